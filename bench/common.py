@@ -1,0 +1,105 @@
+"""Corner set-up, ngspice runs and figure printing shared by the block benches."""
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+PARENTS = {"gated_detector", "lisfrac"}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The corner a bench runs at, as signoff sets it, or a local header for design runs."""
+
+    def __init__(self, name=None, bench="bench"):
+        if os.environ.get("SIGNOFF_HEADER"):
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+            self.workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.process = os.environ["SIGNOFF_PROCESS"]
+            self.coil_scale = float(os.environ.get("SIGNOFF_COIL_SCALE", "1"))
+            self.seed = os.environ.get("SIGNOFF_SEED") or ""
+        else:
+            # design runs: header copied from a signoff sim run, every netlist built by make
+            self.name = name or "tt"
+            self.header = ROOT / "build" / "header" / f"{self.name}.spice"
+            if not self.header.exists():
+                raise BenchError(f"no header {self.header}; run signoff sim once at {self.name}")
+            self.workdir = ROOT / "build" / "work" / bench / self.name
+            self.workdir.mkdir(parents=True, exist_ok=True)
+            self.netlist = self.workdir / "cells.spice"
+            cells = sorted(path for path in (ROOT / "build" / "netlist").glob("*.spice")
+                           if path.stem not in PARENTS)
+            self.netlist.write_text("".join(p.read_text() + "\n" for p in cells))
+            text = self.header.read_text()
+            self.vdd = float(re.search(r"\.param vdd=([\d.]+)", text).group(1))
+            self.temp = float(re.search(r"\.temp ([-\d.]+)", text).group(1))
+            self.process = self.name[:2]
+            self.coil_scale = float(re.search(r"\.param coil_scale=([\d.]+)", text).group(1))
+            self.seed = ""
+        self.workdir.mkdir(parents=True, exist_ok=True)
+
+    def preamble(self):
+        return f".include {self.header}\n.include {self.netlist}\n"
+
+
+def ngspice(deck, name, corner):
+    """Run one deck in the corner's folder and return the 'name = number' lines it printed."""
+    path = corner.workdir / f"{name}.sp"
+    path.write_text(deck)
+    log = corner.workdir / f"{name}.out"
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=corner.workdir,
+                            capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited {result.returncode}, see {log}")
+    for line in (result.stdout + result.stderr).splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE) and "no error" not in line.lower():
+            raise BenchError(f"{name}: {line.strip()} (see {log})")
+    return parse_figures(result.stdout)
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return figures
+
+
+def read_columns(path, count):
+    """Read a wrdata file: pairs of (time, value) columns, returned as time and each value."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise BenchError(f"no waveform file {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * count:
+        raise BenchError(f"{path}: {data.shape[1]} columns, expected {2 * count}")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
+
+
+def figure(name, value):
+    if value is None or not np.isfinite(value):
+        raise BenchError(f"figure {name} has no value")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def main(run, bench):
+    """Entry point of a bench: run(corner) prints its figures; any failure exits non-zero."""
+    corner_name = sys.argv[1] if len(sys.argv) > 1 else None
+    try:
+        run(Corner(corner_name, bench))
+    except BenchError as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

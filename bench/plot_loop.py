@@ -1,0 +1,50 @@
+"""Lock-transient plot of the whole transistor loop: python3 bench/plot_loop.py RUN_FOLDER."""
+import pathlib
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import edges  # noqa: E402
+import loop_measure  # noqa: E402
+from blocks import loop  # noqa: E402
+
+OUTPUT = pathlib.Path(__file__).resolve().parents[1] / "doc" / "plots" / "lock_transient.png"
+
+
+def main(folder):
+    folder = pathlib.Path(folder)
+    time, signals = edges.load_wrdata(folder / "settle.dat", len(loop.PROBES) + 1)
+    wave = dict(zip(loop.PROBES + ["i(vdd)"], signals))
+    vdd = float(np.max(wave["xtop.clk"]))
+    reference = edges.crossings(time, wave["xtop.xdet.ref_g"], vdd / 2)
+    divider = edges.crossings(time, wave["xtop.xdet.div_g"], vdd / 2)
+    when, lag = loop_measure.comparisons(reference, divider, 3e-9)
+    start = when[0]
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
+    top.plot((when - start) * 1e6, lag * 1e12, ".", markersize=3)
+    top.axhline(0, color="grey", linewidth=0.5)
+    top.set_ylabel("divider lag (ps)")
+    top.set_title("Whole loop on transistors, tt, gated, s/q = 1/4 (schematic)")
+    inside = time >= start - 20e-9
+    bottom.plot((time[inside] - start) * 1e6, wave["xtop.vctrl"][inside], linewidth=0.5,
+                label="vctrl")
+    bottom.plot((time[inside] - start) * 1e6, wave["xtop.xfilt.zero"][inside], linewidth=1,
+                label="C1 node")
+    bottom.set_xlabel("time from the first gated comparison (us)")
+    bottom.set_ylabel("V")
+    bottom.legend(loc="upper right")
+    figure.tight_layout()
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(OUTPUT, dpi=90)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: plot_loop.py RUN_FOLDER")
+    main(sys.argv[1])

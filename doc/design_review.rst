@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working concrete
+cases by arithmetic. A second reading of the plan added four cases (S1 to S4). Each finding below
+holds for the plan as it stood, and the plan carries the fix. The last column says which test or
+run covers it and whether that run exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 2 % band step against 27 MHz of fine tuning leaves adjacent bands 22 % apart instead of
+       20 % overlapped, worse at cap-high where the MIM bank grows and the varactor does not.
+     - critical
+     - 15 steps of about 1.3 to 1.7 % and a varactor swing of at least 1.4 steps at cap-high.
+     - Bench ``vco`` rows ``lo_low_edge``, ``lo_high_edge`` and ``band_overlap`` at every corner
+       (exists). The crossing runs are listed in ``signoff/pending``.
+   * - R2
+     - A binary band search that keeps the lower band can leave the target a whole step above the
+       band's mid-tap frequency, which needs ``vctrl`` of about 1.53 V.
+     - critical
+     - One more count of the neighbouring band, keeping the nearer.
+     - Logic bench case with the target midway between bands, and a midway channel in the model's
+       lock-time set (neither built yet).
+   * - R3
+     - Waiting for the accumulator state floor(q/2) never ends at 0/4 and 8/20, so 49 of 174 legal
+       settings never enter gated mode.
+     - critical
+     - Compare where the accumulator holds g floor(q/(2g)) with g = gcd(s, q), and g = q for s = 0.
+     - ``tb/tb_accum.sv`` at 1/4, 1/20, 0/4, 8/20, 2/6, 7/10, 3/8 and every s < q for q = 4 to 20
+       (exists, run by ``tests/test_rtl.py``). The model's lock-time cases are not built yet.
+   * - R4
+     - A divider lagging by more than 5 ns less the pulse width is high when Change opens, so
+       ``dn`` runs for up to q reference periods the wrong way.
+     - major
+     - The linear range of about 2.4 ns is stated, and the first gated comparison with ``wide``
+       high returns the loop to ungated mode.
+     - Detector bench case with a 3 ns lag printing the wrong-way charge (exists). The logic's
+       fallback case is not built yet.
+   * - R5
+     - Counting LO cycles gives 20.5 counts at the lowest gain, so the trim error reaches 23 %, and
+       code 273 overflows 8 bits at q = 20.
+     - major
+     - Count VCO cycles, put N in the trim, clamp the code at 255.
+     - Model rows ``bandwidth_q4``, ``bandwidth_q10`` and ``bandwidth_q20`` and a logic-bench case at
+       the lowest gain (not built yet).
+   * - R6
+     - A T/2 delay on the continuous loop gives 52.7 degrees at q = 20 where the sampled loop gives
+       63 to 66 degrees, and had forced C1 = 84 pF.
+     - major
+     - Bandwidth and margin from the exact sampled loop, C1 about 54 pF with the zero at 80 kHz.
+     - Model phase-margin rows and a unit test of the sampled-loop code (not built yet).
+   * - R7
+     - With the zero at 51 kHz acquisition takes about 12 µs and the taps can't slew the filter,
+       so lock took 27 to 29 µs against 30 µs.
+     - major
+     - Zero at 80 kHz, 9 µs budgeted for acquisition, the taps buffered onto the filter.
+     - Model row ``lock_time`` (not built yet). The tap buffer's settling is printed by the
+       ``filter_bias`` bench (exists).
+   * - R8
+     - ``measure`` runs in both ``model`` and ``loop`` at every corner, so the CPU budget was a third
+       of the real one and ``loop`` at tt overran the default 30 minutes.
+     - major
+     - Each bench holds its own time, ``loop`` carries its own ``minutes``.
+     - The wall time of each bench, taken from the CI sign-off log, in the README's results.
+   * - R9
+     - ``CHANNEL`` accepted N outside 17.0 to 17.8, ending as a band end-stop error.
+     - minor
+     - Settings outside the range are not applied and ``cal_error`` reports a range code.
+     - The accumulator holds its state and ``arm`` low for q outside 4 to 20 or s >= q
+       (``tb/tb_accum.sv``, exists). The register block and its logic-bench case are not built yet.
+   * - R10
+     - A spur at the -40 dBc limit adds about 2.6 ps of integrated jitter on its own.
+     - minor
+     - The jitter row is random jitter from the noise estimate, spurs are reported apart.
+     - The model's jitter and spur figures (not built yet).
+   * - S1
+     - Lock asserted after eight clean gated comparisons while the LO is still about 540 ppm off,
+       because the slow closed-loop pole near 105 kHz has not settled.
+     - major
+     - Lock only after ``wide`` has stayed low for about 6 µs in gated mode, and a model assertion
+       that the LO is within 20 ppm whenever ``lock`` is high.
+     - Lock detector and model assertion (not built yet), listed in ``signoff/pending``.
+   * - S2
+     - A ``wide`` flag that is only a pulse clears before the logic samples it at the falling
+       reference edge, so errors of 1 to 2.4 ns pass as good comparisons.
+     - major
+     - ``wide`` holds the result of the latest comparison until the next one ends.
+     - Detector bench cases at 1.5 ns lead and lag and at 0.3 ns, sampled at the falling reference
+       edge (exist).
+   * - S3
+     - Offset, spur and bandwidth judged near 0.85 V can pass while channels that lock near 0.4 or
+       1.3 V fail, because the pump's currents and the varactor's slope move with ``vctrl``.
+     - major
+     - The detector bench runs at 0.4, 0.85 and 1.3 V and reports the worst offset. Bandwidth and
+       margin are to be computed with the highest and lowest local Kvco.
+     - Detector bench (exists). The model's bandwidth at both ends is not built yet.
+   * - S4
+     - Calibrated cold and warmed to 85 °C, the control voltage runs out within the chosen band and
+       reacquisition in the same band ends in ``cal_error``.
+     - major
+     - After a failed reacquisition the sequencer restarts once from band search, and the VCO
+       drift is budgeted from its bench at both temperature ends.
+     - Sequencer case and a model case that calibrates cold then warms (not built yet), listed in
+       ``signoff/pending``.

@@ -1,0 +1,165 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+
+from common import BenchError  # noqa: E402
+from blocks import detector  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+# CHARGE
+def test_charge_of_a_constant_current():
+    time = np.linspace(0, 10e-9, 11)
+    current = np.full_like(time, 1e-3)
+    assert detector.charge(time, current, 2e-9, 3e-9) == pytest.approx(1e-12, rel=1e-9)
+
+
+def test_charge_of_a_pump_pulse_keeps_its_sign():
+    # 650 uA for 0.4 ns, sampled at 10 ps with 10 ps edges
+    time = np.arange(0, 2e-9, 10e-12)
+    pulse = np.where((time >= 0.5e-9) & (time <= 0.9e-9), 650e-6, 0.0)
+    window = (0.2e-9, 1.5e-9)
+    expected = 650e-6 * 0.41e-9
+    assert detector.charge(time, pulse, *window) == pytest.approx(expected, rel=1e-6)
+    assert detector.charge(time, -pulse, *window) == pytest.approx(-expected, rel=1e-6)
+
+
+def test_charge_window_between_samples_is_interpolated():
+    time = np.array([0.0, 1e-9, 2e-9])
+    ramp = np.array([0.0, 1e-3, 2e-3])
+    # ramp from 0.5 to 1.5 ns averages 1 mA
+    assert detector.charge(time, ramp, 0.5e-9, 1.5e-9) == pytest.approx(1e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("time, current, window", [
+    ([0, 1e-9, 2e-9], [0, 0, 0], (0.5e-9, 3e-9)),
+    ([0, 1e-9, 2e-9], [0, np.nan, 0], (0.5e-9, 1.5e-9)),
+    ([0, 2e-9, 1e-9], [0, 0, 0], (0.5e-9, 1.5e-9)),
+    ([0, 1e-9, 2e-9], [0, 0], (0.5e-9, 1.5e-9)),
+    ([0, 1e-9, 2e-9], [0, 0, 0], (1.5e-9, 0.5e-9)),
+])
+def test_charge_refuses_bad_input(time, current, window):
+    with pytest.raises(BenchError):
+        detector.charge(np.array(time), np.array(current), *window)
+
+
+# ZERO CROSSING
+def test_zero_crossing_of_a_known_line():
+    slope, crossing = 0.78e-3, -14e-12          # C per s of lead, and the offset
+    def net(lead):
+        return slope * (lead - crossing)
+    found = detector.zero_crossing(-50e-12, net(-50e-12), 50e-12, net(50e-12))
+    assert found == pytest.approx(crossing, abs=1e-16)
+
+
+def test_zero_crossing_ignores_point_order_and_finds_sign():
+    forward = detector.zero_crossing(-50e-12, -20e-15, 50e-12, 60e-15)
+    backward = detector.zero_crossing(50e-12, 60e-15, -50e-12, -20e-15)
+    assert forward == pytest.approx(-25e-12)
+    assert backward == pytest.approx(forward)
+    # a pump that delivers more on the divider side moves the crossing the other way
+    assert detector.zero_crossing(-50e-12, -60e-15, 50e-12, 20e-15) == pytest.approx(25e-12)
+
+
+def test_zero_crossing_outside_the_probes_is_extrapolated():
+    assert detector.zero_crossing(-50e-12, 10e-15, 50e-12, 90e-15) == pytest.approx(-62.5e-12)
+
+
+@pytest.mark.parametrize("points", [
+    (-50e-12, 5e-15, 50e-12, 5e-15),
+    (50e-12, 5e-15, 50e-12, 9e-15),
+    (-50e-12, np.nan, 50e-12, 9e-15),
+    (-50e-12, 100e-15, 50e-12, 101e-15),
+])
+def test_zero_crossing_refuses_bad_points(points):
+    with pytest.raises(BenchError):
+        detector.zero_crossing(*points)
+
+
+# WORST OF THE THREE
+@pytest.mark.parametrize("values", [(3e-12, -7e-12, 5e-12), (-7e-12, 5e-12, 3e-12), (5e-12, 3e-12, -7e-12)])
+def test_worst_magnitude_in_every_order(values):
+    assert detector.worst_magnitude(values) == pytest.approx(7e-12)
+
+
+def test_worst_magnitude_of_two_unequal_values_both_orders():
+    assert detector.worst_magnitude([2e-12, 9e-12]) == pytest.approx(9e-12)
+    assert detector.worst_magnitude([9e-12, 2e-12]) == pytest.approx(9e-12)
+
+
+@pytest.mark.parametrize("values", [[], [1e-12, np.nan, 2e-12]])
+def test_worst_magnitude_refuses_missing_values(values):
+    with pytest.raises(BenchError):
+        detector.worst_magnitude(values)
+
+
+# SIGN OF THE CORRECTION
+@pytest.mark.parametrize("lead, net, expected", [
+    (-3e-9, 40e-12, 1),
+    (-3e-9, -40e-12, 0),
+    (1.5e-9, 1e-12, 0),
+    (1.5e-9, -1e-12, 1),
+])
+def test_wrong_way(lead, net, expected):
+    assert detector.wrong_way(lead, net) == expected
+
+
+@pytest.mark.parametrize("lead, net", [(0.0, 1e-12), (-3e-9, 0.0), (-3e-9, np.nan)])
+def test_wrong_way_refuses_no_sign(lead, net):
+    with pytest.raises(BenchError):
+        detector.wrong_way(lead, net)
+
+
+# LOGIC LEVEL
+def test_logic_level():
+    assert detector.logic_level(1.75, 1.8) == 1
+    assert detector.logic_level(0.05, 1.8) == 0
+    assert detector.logic_level(1.60, 1.71) == 1
+
+
+@pytest.mark.parametrize("value", [0.9, np.nan])
+def test_logic_level_refuses_a_middle_value(value):
+    with pytest.raises(BenchError):
+        detector.logic_level(value, 1.8)
+
+
+# STIMULUS
+def test_divider_pulse_sits_at_the_lead():
+    leads = detector.schedule([(2, 1.5e-9), (6, -0.3e-9)])
+    assert leads[0] == leads[2] == 1.5e-9
+    assert leads[3] == leads[6] == -0.3e-9
+    points = detector.div_wave(leads, 8, 1.8)
+    rises = [t for (t, v), (_, w) in zip(points, points[1:]) if v == 0 and w == 1.8]
+    mids = np.array(rises) + detector.EDGE / 2
+    assert mids[2] == pytest.approx(detector.ref_rise(2) - 1.5e-9)
+    assert mids[6] == pytest.approx(detector.ref_rise(6) + 0.3e-9)
+
+
+def test_arm_spans_the_falling_edge_before_the_comparison():
+    points = detector.arm_wave([5], 1.8)
+    up = points[1][0] + detector.EDGE / 2
+    down = points[3][0] + detector.EDGE / 2
+    opening = detector.ref_rise(5) - detector.T_REF / 2
+    assert up < opening < down
+    assert opening - up == pytest.approx(detector.T_REF - detector.ARM_DELAY - detector.EDGE / 2)
+
+
+# WAVEFORM FILES
+def test_read_data_and_integrate_a_written_case():
+    time, into_cp, supply, wide, _ = detector.read_data(CASES / "detector_pulse.data")
+    # 0.5 mA from 2 to 3 ns, sampled every 0.1 ns, so the ramps add 0.05 ns
+    assert detector.charge(time, into_cp, 1e-9, 5e-9) == pytest.approx(0.55e-12, rel=1e-6)
+    assert -detector.charge(time, supply, 0, 10e-9) / 10e-9 == pytest.approx(1e-3)
+    assert detector.logic_level(np.interp(8e-9, time, wide), 1.8) == 1
+
+
+@pytest.mark.parametrize("name", ["detector_garbled.data", "detector_four_columns.data", "no_such_file.data"])
+def test_read_data_refuses_bad_files(name):
+    with pytest.raises(BenchError):
+        detector.read_data(CASES / name)

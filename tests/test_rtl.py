@@ -1,0 +1,130 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+ACCUM = ROOT / "rtl" / "lisfrac_accum.sv"
+COSIM = ROOT / "rtl" / "lisfrac_loop_cosim.sv"
+COSIM_DECK = ROOT / "tests" / "cases" / "rtl_cosim.cir"
+COSIM_SIGNALS = ["ref_b", "carry", "nsel1", "nsel0", "arm", "ungated"]
+VDD = 1.8
+
+
+# HELPERS
+def closing_counts(text, bench):
+    """Pass and fail counts from a testbench's closing line; a missing line is an error."""
+    found = re.findall(rf"^{bench}: (\d+) passed, (\d+) failed$", text, re.MULTILINE)
+    if len(found) == 0:
+        raise ValueError(f"{bench} printed no closing line")
+    passed, failed = found[-1]
+    return int(passed), int(failed)
+
+
+def run_bench(bench, work):
+    image = work / f"{bench}.vvp"
+    subprocess.run(
+        ["iverilog", "-g2012", "-Wall", "-o", str(image), str(ACCUM), str(ROOT / "tb" / f"{bench}.sv")],
+        check=True,
+    )
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    return result.returncode, result.stdout
+
+
+def load_wrdata(path, names):
+    """Time and one column per name from an ngspice wrdata file of len(names) vectors."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(names) or data.shape[0] < 10:
+        raise ValueError(f"{path}: {data.shape} does not hold {len(names)} vectors")
+    return data[:, 0], {name: data[:, 2 * i + 1] for i, name in enumerate(names)}
+
+
+def crossings(time, value, rising, level=VDD / 2):
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+# HELPER TESTS
+def test_closing_line_is_read():
+    assert closing_counts("x\ntb_accum: 12 passed, 3 failed\n", "tb_accum") == (12, 3)
+
+
+def test_missing_closing_line_fails():
+    with pytest.raises(ValueError):
+        closing_counts("tb_accum: 12 passed\n", "tb_accum")
+
+
+def test_crossings_known_ramp():
+    time = np.linspace(0.0, 4.0, 401)
+    value = np.where(time < 2.0, time, 4.0 - time)
+    assert crossings(time, value, True, 0.9) == pytest.approx([0.9])
+    assert crossings(time, value, False, 0.9) == pytest.approx([3.1])
+
+
+def test_garbled_wrdata_fails(tmp_path):
+    path = tmp_path / "short.dat"
+    path.write_text("0 0 0 1\n1 1 1 0\n")
+    with pytest.raises(ValueError):
+        load_wrdata(path, COSIM_SIGNALS)
+    with pytest.raises(OSError):
+        load_wrdata(tmp_path / "absent.dat", COSIM_SIGNALS)
+
+
+# TESTBENCHES
+@pytest.mark.parametrize("bench", ["tb_accum", "tb_reset"])
+def test_icarus_bench(bench, tmp_path):
+    code, output = run_bench(bench, tmp_path)
+    passed, failed = closing_counts(output, bench)
+    assert failed == 0, output
+    assert passed > 500
+    assert code == 0
+
+
+# COSIMULATION
+def test_cosim_deck(tmp_path):
+    shutil.copy(COSIM_DECK, tmp_path)
+    subprocess.run(
+        ["iverilog", "-g2012", "-s", "lisfrac_loop_cosim", "-o", "lisfrac_loop_cosim.vvp", str(ACCUM), str(COSIM)],
+        cwd=tmp_path,
+        check=True,
+    )
+    result = subprocess.run(
+        ["ngspice", "-b", COSIM_DECK.name], cwd=tmp_path, capture_output=True, text=True
+    )
+    assert result.returncode == 0, result.stdout + result.stderr
+    time, wave = load_wrdata(tmp_path / "rtl_cosim.dat", COSIM_SIGNALS)
+
+    # sample each logic cycle 2 ns after its ref_b edge
+    edges = crossings(time, wave["ref_b"], True)
+    samples = {name: [] for name in COSIM_SIGNALS[1:]}
+    for edge in edges:
+        index = np.searchsorted(time, edge + 2e-9)
+        for name in samples:
+            samples[name].append(bool(wave[name][index] > VDD / 2))
+    samples = {name: np.array(bits) for name, bits in samples.items()}
+
+    # reset values while rst_n is low (edges at 5, 15, 25 ns)
+    assert not samples["carry"][:3].any() and not samples["arm"][:3].any()
+    assert samples["ungated"][:3].all() and samples["nsel0"].all() and not samples["nsel1"].any()
+
+    # carry and arm once every 4 cycles, arm two cycles after carry at s/q = 1/4
+    carry_cycles = np.nonzero(samples["carry"])[0]
+    arm_cycles = np.nonzero(samples["arm"])[0]
+    assert len(carry_cycles) >= 3 and len(arm_cycles) >= 2
+    assert set(np.diff(carry_cycles)) == {4} and set(np.diff(arm_cycles)) == {4}
+    assert (arm_cycles[0] - carry_cycles[0]) % 4 == 2
+
+    # handover at the edge that samples the first arm
+    assert samples["ungated"][: arm_cycles[0] + 1].all()
+    assert not samples["ungated"][arm_cycles[0] + 1 :].any()
+
+    # output delay from the clock edge
+    carry_rise = crossings(time, wave["carry"], True)
+    delays = [rise - edges[edges < rise][-1] for rise in carry_rise]
+    assert 200e-12 < min(delays) and max(delays) < 300e-12
