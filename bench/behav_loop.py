@@ -21,16 +21,16 @@ COSIM_SOURCES = [ROOT / "rtl" / "lisfrac_accum.sv", ROOT / "rtl" / "lisfrac_loop
 
 FIT_LEVELS = [0.6, 0.85, 1.1]    # as the transistor loop's preset search
 TABLE_LEVELS = np.round(np.arange(0.40, 1.30001, 0.025), 4)
-TMAX = 20e-12
-COSIM_DELAY = 1e-12
+TMAX = 20e-12                  # below COSIM_DELAY, and LTE steps are 5 to 20 ps anyway
+COSIM_DELAY = 100e-12          # shorter d_cosim delays let ngspice step back past a cosim input
 PATH_GUESS = 100e-12           # bridge edge and kit buffer, taken off the first divider delay
 DELAY_TOLERANCE = 3e-12
 
 PROBE_DELAY = 6e-9
-PROBE_LIMIT = 400e-9           # a first probe that sees no gated comparison by then fails
+PROBE_LIMIT = 200e-9           # a first probe that sees no gated switch by then fails
 PROBE_AFTER = 5e-9
 ALIGN_ATTEMPTS = 5
-START_PPM = 20.0               # VCO error allowed over the 30 ns before the first comparison
+START_PPM = 10.0               # VCO error allowed at the first comparison
 COMPARISON_WINDOW = 4e-9
 
 SETTLE_ERROR = 0.5e-9
@@ -207,7 +207,7 @@ def behavioural_deck(transistor_deck, table, image, divider_delay, edge_log, sav
            "+ freq_array=[" + " ".join(f"{f:.6e}" for f in frequencies) + "]\n"
            "+ duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)\n\n")
     deck = replace_once(deck, r"^\* SUPPLIES$", vco + "* SUPPLIES")
-    deck = replace_once(deck, r"^tran .* uic$", f"tran {TMAX:.4e} {stop:.6e} 0 {TMAX:.4e} uic")
+    deck = replace_once(deck, r"^tran .* uic$", f"tran {TMAX:.4e} {stop:.6e} 0 {TMAX:.4e}")
     deck = replace_once(deck, r"^wrdata .*$", f"wrdata {save} " + " ".join(f"v({p})" for p in PROBES))
     return deck
 
@@ -247,16 +247,32 @@ class Alignment:
         self.compared, self.divider_delay, self.probes = compared, divider_delay, probes
 
 
+def predicted_comparison(reference_edges, divider_edges, switch):
+    """The first reference edge past the gated switch and the divider lag there.
+
+    The edge follows the gated mux edges seen while ungated, so the lag is known even when it
+    lies outside the detector's range and the gated comparison itself does not happen."""
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    divider_edges = np.asarray(divider_edges, dtype=float)
+    before = reference_edges[reference_edges < switch]
+    if before.size < 2 or divider_edges.size == 0:
+        raise edges.EdgeError("no reference or divider edges before the gated switch")
+    period = transistor_loop.T_REF
+    if abs(before[-1] - before[-2] - period) > 1e-12 * 100:
+        raise edges.EdgeError("reference edges before the gated switch are not one period apart")
+    compared = before[-1] + np.ceil((switch - before[-1]) / period) * period
+    nearest = divider_edges[np.argmin(np.abs(divider_edges - compared))]
+    return compared, nearest - compared
+
+
 def align(bench, vctrl, error, transistor_delay, name):
     """Start voltages, reference delay, pump code time and divider delay that put the first gated
     comparison at the asked lag, with the VCO on frequency and clk to div as on transistors.
 
-    Until the pump code steps up, the VCO and divider do not depend on the reference, so moving
+    The deck starts from its operating point with the filter nodes pinned to their start. Until the pump code steps up, the VCO and divider do not depend on the reference, so moving
     the reference (and the logic's reset with it) by the lag error moves the comparison. Each
     probe repeats the run up to the comparison with the last corrections, until all hold."""
-    slope = np.polyval(np.polyder(bench.fit), vctrl)
-    start = transistor_loop.analog_start(bench.corner, vctrl)
-    start.update({node: vctrl for node in transistor_loop.FILTER_NODES})
+    start = {node: vctrl for node in transistor_loop.FILTER_NODES}
     ref_delay, code_time = PROBE_DELAY, None
     divider_delay = max(transistor_delay - PATH_GUESS, 1e-12)
     stop = PROBE_DELAY + PROBE_LIMIT
@@ -264,24 +280,28 @@ def align(bench, vctrl, error, transistor_delay, name):
         probe = bench.run(start, ref_delay, code_time or 1.0, stop, f"{name}_probe{attempt}",
                           divider_delay)
         switch = probe.gated_switch()
-        compared, lag = probe.first_comparison()
-        frequency = loop_measure.frequency(probe.vco_edges, compared - 30e-9, compared - 1e-9)
+        compared, lag = predicted_comparison(probe.edges("xtop.xdet.ref_g"), probe.edges("xtop.div"),
+                                             switch)
+        level = probe.value_at("xtop.vctrl", compared)
+        start_ppm = loop_measure.ppm(np.interp(level, *bench.table), transistor_loop.F_VCO)
         measured = clock_to_divider(probe.vco_edges, probe.edges("xtop.div"), after=ref_delay + 10e-9)
+        print(f"{name} probe {attempt}: lag {lag * 1e12:.1f} ps, vctrl {level:.5f} V ({start_ppm:.1f} ppm), "
+              f"clk to div {measured * 1e12:.1f} ps", file=sys.stderr)
 
         lag_ok = abs(lag - error) <= transistor_loop.ALIGN_TOLERANCE
-        ppm_ok = abs(loop_measure.ppm(frequency, transistor_loop.F_VCO)) <= START_PPM
+        ppm_ok = abs(start_ppm) <= START_PPM
         delay_ok = abs(measured - transistor_delay) <= DELAY_TOLERANCE
         if code_time is not None and lag_ok and ppm_ok and delay_ok:
+            if abs(probe.first_comparison()[1] - error) > transistor_loop.ALIGN_TOLERANCE:
+                raise BenchError(f"{name}: the first gated comparison is not the predicted one")
             return Alignment(start, ref_delay, code_time, compared - ref_delay, divider_delay,
                              attempt + 1)
 
         # corrections for the next probe
+        # The filter nodes move together, so that the correction itself puts no charge between them.
         delay_change = transistor_delay - measured
         divider_delay += delay_change
-        target = vctrl - (frequency - transistor_loop.F_VCO) / slope
-        start = dict(start)
-        for node in transistor_loop.FILTER_NODES:
-            start[node] += target - probe.value_at(node, compared)
+        start = {node: value + vctrl - level for node, value in start.items()}
         shift = lag + delay_change - error
         if ref_delay + shift < 0:
             raise BenchError(f"{name}: lag {lag * 1e9:.2f} ns leaves no room for the reference")
@@ -350,15 +370,17 @@ def run(corner):
 
 # STUDY
 
-def study(corner, lags, ends, window):
-    band, vctrl, fit = preset_fit(corner)
+def study(corner, lags, ends, window, preset=None):
+    if preset:
+        band, fit = preset["band"], np.asarray(preset["fit"], dtype=float)
+        vctrl = tuning_level(fit, transistor_loop.F_VCO, 0.85)
+    else:
+        band, vctrl, fit = preset_fit(corner)
     transistor_delay = counters_delay(corner, band, vctrl)
     figure("behav_band", band)
     figure("behav_vctrl_v", vctrl)
     figure("behav_kvco_mhz_per_v", np.polyval(np.polyder(fit), vctrl) / 1e6)
     figure("counters_delay_ps", transistor_delay * 1e12)
-    record = {"corner": corner.name, "band": band, "vctrl": vctrl, "fit": list(fit),
-              "counters_delay": transistor_delay, "runs": []}
     for lag in lags:
         settling = settle_behavioural(corner, band, fit, lag, max(ends), window, vctrl, transistor_delay)
         tag = f"lag{int(round(lag * 1e12))}ps"
@@ -366,13 +388,15 @@ def study(corner, lags, ends, window):
                   for end in ends]
         for end, value in zip(ends, errors):
             figure(f"{tag}_ppm_{int(round(end * 1e9))}ns", value)
-        simulated = settling.run.stop
-        figure(f"{tag}_cpu_s_per_us", settling.run.cpu / (simulated * 1e6))
+        figure(f"{tag}_cpu_s_per_us", settling.run.cpu / (settling.run.stop * 1e6))
         figure(f"{tag}_probes", settling.probes)
-        record["runs"].append({"lag": lag, "ends": list(ends), "ppm": errors, "cpu": settling.run.cpu,
-                               "simulated": simulated, "times": list(settling.times),
-                               "errors": list(settling.errors)})
-        (corner.workdir / "behav_study.json").write_text(json.dumps(record, indent=1))
+
+        # comparison errors for the plot
+        record = {"corner": corner.name, "band": band, "vctrl": vctrl, "fit": list(fit),
+                  "counters_delay": transistor_delay, "lag": lag, "ends": list(ends), "window": window,
+                  "ppm": errors, "cpu": settling.run.cpu, "simulated": settling.run.stop,
+                  "times": list(settling.times), "errors": list(settling.errors)}
+        (corner.workdir / f"behav_study_{tag}.json").write_text(json.dumps(record, indent=1))
 
 
 def main():
@@ -382,12 +406,14 @@ def main():
     parser.add_argument("--ends", type=float, nargs="*", default=[1.0, 1.5, 2.0, 3.0],
                         help="window ends in us after the first comparison")
     parser.add_argument("--window", type=float, default=0.5, help="window in us")
+    parser.add_argument("--preset", help="json file with band and fit, instead of the preset search")
     arguments = parser.parse_args()
     try:
         corner = Corner(arguments.corner, "behav")
         if arguments.lags:
+            preset = json.loads(pathlib.Path(arguments.preset).read_text()) if arguments.preset else None
             study(corner, [lag * 1e-9 for lag in arguments.lags],
-                  [end * 1e-6 for end in arguments.ends], arguments.window * 1e-6)
+                  [end * 1e-6 for end in arguments.ends], arguments.window * 1e-6, preset)
         else:
             run(corner)
     except BenchError as error:

@@ -9,6 +9,8 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PARENTS = {"gated_detector", "lisfrac"}
+STANDARD_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+    os.environ.get("PDK", "sky130A") / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 class BenchError(RuntimeError):
@@ -72,7 +74,7 @@ def ngspice(deck, name, corner):
 def parse_figures(text):
     figures = {}
     for line in text.splitlines():
-        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(\s+(from|at|targ|trig)=.*)?\s*$", line)
         if match:
             figures[match.group(1).lower()] = float(match.group(2))
     return figures

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Tuning curves of every band from a vco_bands.csv: plot_tuning.py CSV PNG."""
 import sys
 
 import matplotlib

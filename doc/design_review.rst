@@ -97,14 +97,19 @@ run covers it and whether that run exists yet.
        edge (exist).
    * - S3
      - Offset, spur and bandwidth judged near 0.85 V can pass while channels that lock near 0.4 or
-       1.3 V fail, because the pump's currents and the varactor's slope move with ``vctrl``.
+       1.3 V fail, because the pump's currents and the varactor's slope move with ``vctrl``. The
+       varactor case holds: in band 8 at tt the local gain at lock is 1.1 to 1.4 times the gain
+       between the 0.45 and 1.25 V taps (schematic VCO bench and loop bench preset).
      - major
      - The detector bench runs at 0.4, 0.85 and 1.3 V and reports the worst offset. Bandwidth and
        margin are to be computed with the highest and lowest local Kvco.
      - Detector bench (exists). The model's bandwidth at both ends is not built yet.
    * - S4
      - Calibrated cold and warmed to 85 °C, the control voltage runs out within the chosen band and
-       reacquisition in the same band ends in ``cal_error``.
+       reacquisition in the same band ends in ``cal_error``. The case holds: at typical process, band 8
+       with the filter preset to 0.85 V runs at 1743.6, 1729.5 and 1718.3 MHz at -40, 27 and 85 °C
+       (schematic VCO, ``vco_point`` of the loop bench run at each temperature), a drift of about
+       one band step over the range.
      - major
      - After a failed reacquisition the sequencer restarts once from band search, and the VCO
        drift is budgeted from its bench at both temperature ends.

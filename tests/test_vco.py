@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "bench"))
+import edges  # noqa: E402
 from common import BenchError  # noqa: E402
 from blocks import vco  # noqa: E402
 
@@ -40,7 +41,7 @@ def test_square_with_short_high_counts_rising_edges_only():
 def test_rising_crossing_is_placed_on_the_rising_edge():
     time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
     value = np.array([0.0, 2.0, 2.0, 0.0, 0.0])
-    assert vco.rising_crossings(time, value, 0.5) == pytest.approx([0.25])
+    assert edges.crossings(time, value, 0.5) == pytest.approx([0.25])
 
 
 def test_start_up_before_skip_is_ignored():

@@ -49,7 +49,7 @@ C {lab_pin.sym} 580 -50 0 0 {name=l33 lab=y}
 C {lab_pin.sym} 620 -80 0 1 {name=l34 lab=s3}
 C {lab_pin.sym} 620 -20 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 620 -50 0 1 {name=l36 lab=vss}
-T {TSPC flop, q fed back to its own input, toggles on rising clk} 0 -400 0 0 0.2 0.2 {}
+T {TSPC flop, q fed back to its own input, toggles on rising clk up to 4 GHz at every corner} 0 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -260 0 0 {name=M10p L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 -260 0 0 {name=l37 lab=q}
 C {lab_pin.sym} 920 -230 0 1 {name=l38 lab=lo}

@@ -99,6 +99,7 @@ C {lab_pin.sym} -620 410 0 0 {name=l62 lab=band0}
 C {lab_pin.sym} -580 380 0 1 {name=l63 lab=bandb0}
 C {lab_pin.sym} -580 440 0 1 {name=l64 lab=vss}
 C {lab_pin.sym} -580 410 0 1 {name=l65 lab=vss}
+T {minimum, static} -540 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -150 0 0 {name=C5 model=cap_mim_m3_1 W=7.2 L=7.2 MF=2 spiceprefix=X}
 C {lab_pin.sym} -300 -180 0 0 {name=l66 lab=tankp}
 C {lab_pin.sym} -300 -120 0 0 {name=l67 lab=xp1}
@@ -226,6 +227,7 @@ C {lab_pin.sym} 1380 -540 0 0 {name=l154 lab=en}
 C {lab_pin.sym} 1420 -570 0 1 {name=l155 lab=en_b}
 C {lab_pin.sym} 1420 -510 0 1 {name=l156 lab=vss}
 C {lab_pin.sym} 1420 -540 0 1 {name=l157 lab=vss}
+T {minimum, static} 1460 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -250 0 0 {name=C13 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -280 0 0 {name=l158 lab=tankp}
 C {lab_pin.sym} 1200 -220 0 0 {name=l159 lab=sqp}
@@ -266,6 +268,7 @@ C {lab_pin.sym} 1380 160 0 0 {name=l183 lab=ampp}
 C {lab_pin.sym} 1420 130 0 1 {name=l184 lab=drivep}
 C {lab_pin.sym} 1420 190 0 1 {name=l185 lab=vss}
 C {lab_pin.sym} 1420 160 0 1 {name=l186 lab=vss}
+T {same ratio, so it trips at the bias point} 1460 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 40 0 0 {name=M45p L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 40 0 0 {name=l187 lab=drivep}
 C {lab_pin.sym} 1720 70 0 1 {name=l188 lab=clk}

@@ -25,6 +25,7 @@ C {lab_pin.sym} 280 60 0 0 {name=l13 lab=b1}
 C {lab_pin.sym} 320 30 0 1 {name=l14 lab=b2}
 C {lab_pin.sym} 320 90 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 320 60 0 1 {name=l16 lab=vss}
+T {taper about 2.5} 360 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -60 0 0 {name=M3p L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 -60 0 0 {name=l17 lab=b2}
 C {lab_pin.sym} 620 -30 0 1 {name=l18 lab=b3}

@@ -1,11 +1,10 @@
 """Gated detector bench on transistors."""
-import os
 import pathlib
 import sys
 
 import numpy as np
 
-from common import ROOT, BenchError, figure, ngspice
+from common import ROOT, STANDARD_CELLS, BenchError, figure, ngspice
 
 T_REF = 10e-9
 EDGE = 100e-12
@@ -26,8 +25,6 @@ IREF_LENGTH = 49               # res_high_po from vdd, about 20 uA into the pump
 STEP = 500e-12
 LEVEL_BAND = (0.2, 0.8)
 
-STANDARD_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
-    os.environ.get("PDK", "sky130A") / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 # MEASUREMENTS

@@ -1,10 +1,9 @@
 import os
-import pathlib
 
 import numpy as np
 
 import edges
-from common import ROOT, BenchError, figure, ngspice
+from common import ROOT, STANDARD_CELLS, BenchError, figure, ngspice
 
 VCO_MHZ = 1740.0
 STEPS_PER_CYCLE = 50
@@ -20,7 +19,6 @@ EDGE = 60e-12
 AMBIGUOUS = 0.1                 # en this close to a sampling edge, in clock periods, allows either count
 MAIN_WINDOWS = ((10e-9, 45), (55e-9, 70))
 SWEEP_WINDOWS = ((10e-9, 40),)
-STANDARD_CELLS = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 # DECKS
@@ -39,9 +37,8 @@ def en_edges(period, windows):
 
 
 def source(corner, period):
-    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
     vdd = corner.vdd
-    return [corner.preamble(), f".include {kit / STANDARD_CELLS}",
+    return [corner.preamble(), f".include {STANDARD_CELLS}",
             f"vsup vdd 0 {vdd}", f"vcell vdd_cell 0 {vdd}", "vss vss 0 0",
             f"vsrc src 0 pulse(0 {vdd} {SOURCE_DELAY} {EDGE} {EDGE} {period / 2 - EDGE} {period})",
             "xsource1 src vss vss vdd vdd srcb sky130_fd_sc_hd__inv_2",

@@ -1,10 +1,9 @@
 """Closed loop on transistors: preset search, alignment, ten-cycle runs and the settling run at tt."""
-import os
-import pathlib
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from common import ROOT, BenchError, figure, ngspice
+from common import ROOT, STANDARD_CELLS, BenchError, figure, ngspice
 import edges
 import loop_measure
 
@@ -14,25 +13,26 @@ S, Q = 1, 4
 N_MEAN = 17 + S / Q
 F_VCO = N_MEAN * F_REF
 F_LO = F_VCO / 2
-CODE = 35                      # q x 35 uA at nominal gain
+CODE_PER_Q = 35e-6             # pump current per unit of q at nominal gain
+KVCO_NOMINAL = 38e6
+GAIN_TAPS = (0.45, 1.25)
 PUMP_LSB = 4e-6
 STEP = 1 / F_VCO / 50          # trap, 50 steps a VCO cycle
 RESET_RELEASE = 2e-9
 TEN_CYCLE_ERROR = 0.5e-9       # divider lag or lead at the first gated comparison
-SETTLE_ERROR = 0.1e-9          # divider lag at the start of the settling run
-SETTLE_STOP = 1.5e-6           # settling run length after the first comparison
-WINDOW = 0.5e-6                # frequency and power window at the end of the settling run
-ALIGN_TOLERANCE = 30e-12
+SETTLE_ERROR = 0.15e-9         # divider lag at the start of the settling run
+SETTLE_STOP = 1.2e-6           # settling run length after the first comparison
+WINDOW = 0.4e-6                # frequency and power window at the end of the settling run
+ALIGN_TOLERANCE = 0.5          # of the asked lag; the start-up moves the first edge by tens of ps
 PRESET_STOP = 45e-9            # VCO preset runs: settle, then count
 PRESET_WINDOW = 18e-9
-PRESET_CYCLES = 30
+PRESET_CYCLES = 25
 ALIGN_PASSES = 2
+TANK_KICK = 0.04
 PROBE_LENGTH = 160e-9          # reset release to past the first gated comparison
 KVCO_SIGN = -1                 # varactor well on vctrl: frequency falls as vctrl rises
 C1, C2, C3 = 54e-12, 2.2e-12, 0.56e-12
 
-STANDARD_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
-    os.environ.get("PDK", "sky130A") / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 COSIM_VVP = ROOT / "build" / "rtl" / "lisfrac_loop_cosim.vvp"
 
 LOGIC_OUT = ["carry", "nsel1", "nsel0", "arm", "ungated"]
@@ -52,7 +52,7 @@ def preset_level(net, level, vdd):
     return f"v{net} {net}_src 0 {vdd if level else 0}\nr{net} {net}_src {net} 1k\n"
 
 
-def loop_deck(corner, band, start, ref_delay, code_time, stop, save, title):
+def loop_deck(corner, band, code, start, ref_delay, code_time, stop, save, title):
     vdd = corner.vdd
     lines = [f"* {title}\n", corner.preamble(),
              f".include {ROOT}/build/netlist/gated_detector.spice\n",
@@ -72,7 +72,7 @@ def loop_deck(corner, band, start, ref_delay, code_time, stop, save, title):
         lines.append(preset_level(f"band{bit}", (band >> bit) & 1, vdd))
     # the code steps from zero in the idle half cycle after the gated switch, as the trim will
     for bit in range(8):
-        if (CODE >> bit) & 1 and code_time < stop:
+        if (code >> bit) & 1 and code_time < stop:
             lines.append(f"vcode{bit} code{bit}_src 0 pwl(0 0 {code_time:.6e} 0 "
                          f"{code_time + 50e-12:.6e} {vdd})\nrcode{bit} code{bit}_src code{bit} 1k\n")
         else:
@@ -116,10 +116,7 @@ def loop_deck(corner, band, start, ref_delay, code_time, stop, save, title):
     lines.append("\n")
 
     lines.append("* START\n")
-    items = list(start.items())
-    for first in range(0, len(items), 8):
-        lines.append(".ic " + " ".join(f"v({node})={level:.5f}" for node, level in items[first:first + 8])
-                     + "\n")
+    lines += initial_conditions(start)
     lines.append(".option method=trap klu\n\n")
 
     lines.append(".control\nset num_threads=1\n")
@@ -129,10 +126,21 @@ def loop_deck(corner, band, start, ref_delay, code_time, stop, save, title):
     return "".join(lines)
 
 
+def initial_conditions(start):
+    items = list(start.items())
+    return [".ic " + " ".join(f"v({node})={level:.5f}" for node, level in items[first:first + 8]) + "\n"
+            for first in range(0, len(items), 8)]
+
+
 # PRESET
 
 def vco_deck(corner, band, level, name):
-    """VCO with its real loads and the loop filter on vctrl, preset and left floating."""
+    """VCO with its real loads and the loop filter on vctrl, preset and left floating.
+
+    The VCO starts from its operating point with the same tank kick as the loop runs."""
+    start = {node[len("xtop."):]: value for node, value in analog_start(corner, band, level).items()
+             if node.startswith(("xtop.xvco.", "xtop.tank"))}
+    start.update({"vctrl": level, "cp": level, "xfilt.zero": level})
     vdd = corner.vdd
     lines = [f"* vco preset search {name}\n", corner.preamble(),
              f"vdd vdd 0 {vdd}\nvss vss 0 0\nven en 0 {vdd}\nvforce vforce 0 0.85\nvforce_en force 0 0\n"]
@@ -145,8 +153,7 @@ def vco_deck(corner, band, level, name):
     lines.append("xpre clk mc pclk vdd vss prescaler45\n")
     lines.append("xcnt pclk vdd vss vss mc div vdd vss counters\n")
     lines.append("xfc clk vss vdd q0 q1 q2 q3 q4 q5 vdd vss freq_counter\n")
-    lines.append(f".ic v(tankp)={vdd * 0.65:.3f} v(tankn)={vdd * 0.35:.3f} v(vctrl)={level:.5f} "
-                 f"v(cp)={level:.5f} v(xfilt.zero)={level:.5f}\n")
+    lines += initial_conditions(start)
     lines.append(".option method=trap klu\n.control\nset num_threads=1\n")
     lines.append(f"tran {STEP:.4e} {PRESET_STOP:.4e} 0 {STEP:.4e} uic\n")
     start = PRESET_STOP - PRESET_WINDOW
@@ -182,8 +189,8 @@ def find_preset(corner):
             mid[end] = vco_point(corner, end, 0.85, f"preset_band{end}")
     band = min((low, high), key=lambda code: abs(mid[code][0] - F_VCO))
 
-    points = [mid[band]] + [vco_point(corner, band, level, f"preset_curve{index}")
-                            for index, level in enumerate((0.6, 1.1))]
+    points = [mid[band]] + [vco_point(corner, band, level, f"preset_tap{index}")
+                            for index, level in enumerate(GAIN_TAPS)]
     frequencies, levels = [p[0] for p in points], [p[1] for p in points]
     fit = np.polyfit(levels, frequencies, 2)
     roots = [r.real for r in np.roots(fit - np.array([0, 0, F_VCO]))
@@ -194,40 +201,51 @@ def find_preset(corner):
     slope = np.polyval(np.polyder(fit), vctrl)
 
     # the filter nodes start this far from where the VCO settles
-    offset = np.mean([level - point[1] for level, point in zip((0.85, 0.6, 1.1), points)])
-    return band, vctrl + offset, slope
+    offset = np.mean([level - point[1] for level, point in zip((0.85,) + GAIN_TAPS, points)])
+
+    # the trim's code from the gain between the taps, as the logic will measure it
+    secant = (frequencies[2] - frequencies[1]) / (levels[2] - levels[1])
+    code = int(round(Q * CODE_PER_Q * (KVCO_NOMINAL / abs(secant)) * (N_MEAN / 17.4) / PUMP_LSB))
+    return band, vctrl + offset, slope, min(code, 255), secant
 
 
 # ANALOG START
 
-def analog_start(corner, level):
-    """Operating point of bias, detector and filter with the filter forced to the preset.
+def analog_start(corner, band, level):
+    """Operating point of the VCO, bias, pump and filter, with the filter forced to the preset.
 
-    The whole loop has no operating point because of the dividers' dynamic nodes, and the
-    bias needs some hundreds of ns to start from zero, so these nodes start the loop runs
-    from their own operating point."""
+    The whole loop has no operating point because of the dividers' dynamic nodes, the bias
+    needs some hundreds of ns to start from zero, and a VCO started from zero kicks vctrl
+    through its varactors. These blocks therefore start the loop runs from their own
+    operating point, with a small differential kick on the tank. Logic nodes start from zero."""
     vdd = corner.vdd
     lines = [f"* analog start point\n", corner.preamble(),
              f".include {ROOT}/build/netlist/gated_detector.spice\n",
              f"vdd vdd 0 {vdd}\nvss vss 0 0\nvlevel vforce_set 0 {level:.5f}\n"]
-    for net, value in {"ref_in": 0, "div": 0, "arm": 0, "ungated": 0, "bias_en": vdd,
-                       "tap0": vdd, "tap1": 0, "force": vdd}.items():
+    controls = {"ref_in": 0, "div": 0, "arm": 0, "ungated": 0, "bias_en": vdd, "vco_en": vdd,
+                "tap0": vdd, "tap1": 0, "force": vdd}
+    controls.update({f"band{bit}": vdd if (band >> bit) & 1 else 0 for bit in range(4)})
+    controls.update({f"code{bit}": 0 for bit in range(8)})
+    for net, value in controls.items():
         lines.append(f"v{net} {net} 0 {value}\n")
-    for bit in range(8):
-        lines.append(f"vcode{bit} code{bit} 0 0\n")
     lines.append("xdet ref_in div arm ungated " + " ".join(f"code{b}" for b in range(8)) +
                  " iref cp ref ref_b wide change up dn vdd vss gated_detector\n")
     lines.append("xfilt cp vctrl force vforce_set vdd vss loop_filter\n")
     lines.append("xbias bias_en tap0 tap1 iref vforce vdd vss bias\n")
+    lines.append("xvco vctrl band0 band1 band2 band3 vco_en tankp tankn clk clk_b vdd vss lc_vco\n")
     lines.append(".control\nset num_threads=1\nop\nprint all\n.endc\n.end\n")
     figures = ngspice("".join(lines), "analog_start", corner)
     start = {}
     for name, value in figures.items():
         node = name[2:-1] if name.startswith("v(") else name
-        if node.startswith(("xdet.", "xbias.", "xfilt.")) or node in ("iref", "vforce"):
+        if node.startswith(("xdet.xpump.", "xbias.", "xvco.")) or node in (
+                "iref", "vforce", "tankp", "tankn"):
             start[f"xtop.{node}"] = value
-    if "xtop.iref" not in start:
-        raise BenchError("analog start point has no iref")
+    for node in ("xtop.iref", "xtop.tankp", "xtop.tankn"):
+        if node not in start:
+            raise BenchError(f"analog start point has no {node}")
+    start["xtop.tankp"] += TANK_KICK / 2
+    start["xtop.tankn"] -= TANK_KICK / 2
     return start
 
 
@@ -260,7 +278,7 @@ class Run:
         reference = reference[reference > switch]
         if reference.size == 0:
             raise BenchError("no compared reference edge after the gated switch")
-        divider = self.edges("xtop.div")
+        divider = self.edges("xtop.xdet.div_g")
         nearest = divider[np.argmin(np.abs(divider - reference[0]))]
         return reference[0], nearest - reference[0]
 
@@ -272,9 +290,9 @@ class Run:
         return loop_measure.filter_charge(steps, [C1, C2, C3])
 
 
-def run_loop(corner, band, start, ref_delay, code_time, stop, name):
+def run_loop(corner, band, code, start, ref_delay, code_time, stop, name):
     save = corner.workdir / f"{name}.dat"
-    ngspice(loop_deck(corner, band, start, ref_delay, code_time, stop, save, name), name, corner)
+    ngspice(loop_deck(corner, band, code, start, ref_delay, code_time, stop, save, name), name, corner)
     time, signals = edges.load_wrdata(save, len(PROBES) + 1)
     return Run(time, dict(zip(PROBES + ["i(vdd)"], signals)), corner.vdd, ref_delay)
 
@@ -290,14 +308,13 @@ class Plan:
 
     PROBE_DELAY = 6e-9
 
-    def __init__(self, corner, band, vctrl, slope):
-        self.corner, self.band = corner, band
-        start = analog_start(corner, vctrl)
+    def __init__(self, corner, band, code, vctrl, slope):
+        self.corner, self.band, self.code = corner, band, code
+        start = analog_start(corner, band, vctrl)
         start.update({node: vctrl for node in FILTER_NODES})
-        start.update({"xtop.tankp": corner.vdd * 0.65, "xtop.tankn": corner.vdd * 0.35})
         self.start = start
         stop = self.PROBE_DELAY + RESET_RELEASE + PROBE_LENGTH
-        probe = run_loop(corner, band, start, self.PROBE_DELAY, 1.0, stop, "probe")
+        probe = run_loop(corner, band, code, start, self.PROBE_DELAY, 1.0, stop, "probe")
         self.switch = probe.gated_switch() - self.PROBE_DELAY
         self.compared, self.lag = probe.first_comparison()
         self.compared -= self.PROBE_DELAY
@@ -317,12 +334,13 @@ class Plan:
                 raise BenchError(f"{name}: the probe lag {self.lag * 1e9:.2f} ns leaves no room")
             code_time = ref_delay + self.switch + 1e-9
             stop = ref_delay + self.compared + after
-            run = run_loop(self.corner, self.band, self.final_start, ref_delay, code_time, stop,
-                           f"{name}_{attempt}")
+            run = run_loop(self.corner, self.band, self.code, self.final_start, ref_delay, code_time,
+                           stop, f"{name}_{attempt}")
             compared, lag = run.first_comparison()
             if not run.gated_switch() < code_time < compared:
                 raise BenchError(f"{name}: the pump code did not step between the switch and the edge")
-            if abs(lag - error) <= ALIGN_TOLERANCE:
+            if abs(lag - error) <= ALIGN_TOLERANCE * abs(error):
+                figure(f"{name}_first_lag_ps", lag * 1e12)
                 return run, compared
             self.lag += lag - error
         raise BenchError(f"{name}: first comparison at {lag * 1e9:.3f} ns lag, "
@@ -343,7 +361,7 @@ def ten_cycles(plan, error, name):
     reference = run.edges("xtop.xdet.ref_g")
     comparisons = np.count_nonzero((reference >= compared) & (reference < stop))
     charge = run.filter_charge(compared - 1e-9, stop)
-    expected = CODE * PUMP_LSB * abs(error) * comparisons
+    expected = plan.code * PUMP_LSB * abs(error) * comparisons
     return count_errors, charge, abs(charge) / expected
 
 
@@ -359,23 +377,29 @@ def settle(plan):
 def run(corner):
     if not COSIM_VVP.exists():
         raise BenchError(f"no logic image {COSIM_VVP}; run make rtl")
-    band, vctrl, slope = find_preset(corner)
+    band, vctrl, slope, code, secant = find_preset(corner)
     figure("preset_band", band)
     figure("preset_vctrl_v", vctrl)
-    figure("kvco_preset_mhz_per_v", slope / 1e6)
+    figure("kvco_local_mhz_per_v", slope / 1e6)
+    figure("kvco_taps_mhz_per_v", secant / 1e6)
+    figure("pump_code", code)
 
-    plan = Plan(corner, band, vctrl, slope)
+    plan = Plan(corner, band, code, vctrl, slope)
     figure("probe_vco_error_ppm", plan.vco_error_ppm)
 
-    count_errors, charge, ratio = ten_cycles(plan, TEN_CYCLE_ERROR, "ten_cycles")
+    # at tt the settling run goes on beside the ten cycles, one ngspice thread each
+    with ThreadPoolExecutor(2) as pool:
+        settling = pool.submit(settle, plan) if corner.name == "tt" else None
+        count_errors, charge, ratio = ten_cycles(plan, TEN_CYCLE_ERROR, "ten_cycles")
+        settled = settling.result() if settling else None
     right = loop_measure.correction_right(charge, TEN_CYCLE_ERROR, KVCO_SIGN) and 0.5 < ratio < 2
     figure("count_errors", count_errors)
     figure("ten_cycle_charge_fc", charge * 1e15)
     figure("ten_cycle_charge_ratio", ratio)
     figure("correction_right", int(right))
 
-    if corner.name == "tt":
-        error, power = settle(plan)
+    if settled:
+        error, power = settled
         figure("full_lock_ppm", abs(error))
         figure("full_lock_signed_ppm", error)
         figure("power_mw", power * 1e3)

@@ -1,13 +1,12 @@
-"""Tuning range, band overlap, gain and power of the schematic VCO, divide-by-2 and LO buffer."""
 import concurrent.futures
-import os
 import pathlib
 import re
 import sys
 
 import numpy as np
 
-from common import ROOT, BenchError, figure, ngspice, read_columns
+import edges
+from common import ROOT, STANDARD_CELLS, BenchError, figure, ngspice, read_columns
 
 BANDS = range(16)
 CONTROL = (0.4, 0.85, 1.3)
@@ -20,20 +19,9 @@ STEP_PS = 9.0                  # 50 steps a cycle up to 2.2 GHz
 PROCESSES = 2
 CELLS = ("coil_pi", "lc_vco", "div2", "lo_buffer")
 CLOCK_LOADS = ("prescaler45", "freq_counter")
-STANDARD_CELLS = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 # MEASUREMENTS
-
-def rising_crossings(time, value, threshold):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    below = value[:-1] < threshold
-    above = value[1:] >= threshold
-    index = np.nonzero(below & above)[0]
-    fraction = (threshold - value[index]) / (value[index + 1] - value[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
 
 def frequency(time, value, threshold, skip, minimum_cycles=10):
     """Mean frequency over the whole cycles after skip, from interpolated rising crossings."""
@@ -46,7 +34,7 @@ def frequency(time, value, threshold, skip, minimum_cycles=10):
     if np.any(np.diff(time) <= 0):
         raise BenchError("waveform time does not increase")
     keep = time >= skip
-    crossings = rising_crossings(time[keep], value[keep], threshold)
+    crossings = edges.crossings(time[keep], value[keep], threshold)
     if crossings.size < minimum_cycles + 1:
         raise BenchError(f"only {crossings.size} rising crossings of {threshold:.3g} after {skip:.3g} s")
     return (crossings.size - 1) / (crossings[-1] - crossings[0])
@@ -138,11 +126,9 @@ def includes(corner):
                 raise BenchError(f"no netlist for {cell}; run make netlists")
             lines.append(f".include {path}\n")
     if "sky130_fd_sc_hd__inv_1" not in present:
-        kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
-        library = kit / STANDARD_CELLS
-        if not library.exists():
-            raise BenchError(f"no standard-cell netlist at {library}")
-        lines.append(f".include {library}\n")
+        if not STANDARD_CELLS.exists():
+            raise BenchError(f"no standard-cell netlist at {STANDARD_CELLS}")
+        lines.append(f".include {STANDARD_CELLS}\n")
     return "".join(lines)
 
 
@@ -222,15 +208,15 @@ def analyse(time, out, clock, currents, vdd, skip):
     time = np.asarray(time, dtype=float)
     lo = frequency(time, out, vdd / 2, skip)
     keep = time >= skip
-    edges = rising_crossings(time[keep], np.asarray(out, dtype=float)[keep], vdd / 2)
-    clock_edges = rising_crossings(time[keep], np.asarray(clock, dtype=float)[keep], vdd / 2)
-    inside = np.count_nonzero((clock_edges >= edges[0]) & (clock_edges < edges[-1]))
-    if inside != 2 * (edges.size - 1):
-        raise BenchError(f"{inside} clk_b cycles in {edges.size - 1} LO cycles")
+    lo_edges = edges.crossings(time[keep], np.asarray(out, dtype=float)[keep], vdd / 2)
+    clock_edges = edges.crossings(time[keep], np.asarray(clock, dtype=float)[keep], vdd / 2)
+    inside = np.count_nonzero((clock_edges >= lo_edges[0]) & (clock_edges < lo_edges[-1]))
+    if inside != 2 * (lo_edges.size - 1):
+        raise BenchError(f"{inside} clk_b cycles in {lo_edges.size - 1} LO cycles")
 
-    half = edges.size // 2
-    first = half / (edges[half] - edges[0])
-    second = (edges.size - 1 - half) / (edges[-1] - edges[half])
+    half = lo_edges.size // 2
+    first = half / (lo_edges[half] - lo_edges[0])
+    second = (lo_edges.size - 1 - half) / (lo_edges[-1] - lo_edges[half])
     if abs(second / first - 1) > SETTLED:
         raise BenchError(f"LO still moving: {first / 1e6:.3f} then {second / 1e6:.3f} MHz")
 
@@ -266,8 +252,8 @@ def run(corner):
 
     table = {}
     for code in BANDS:
-        vco = {control: 2 * lo for control, lo, _ in outcomes[code]}
-        table[code] = tuple(vco[control] for control in CONTROL)
+        measured = {control: 2 * lo for control, lo, _ in outcomes[code]}
+        table[code] = tuple(measured[control] for control in CONTROL)
     middle_vco = {control: (2 * lo, power) for control, lo, power in outcomes[MIDDLE_BAND]}
     low, high = KVCO_POINTS
     gain = (middle_vco[high][0] - middle_vco[low][0]) / (high - low)

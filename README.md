@@ -20,7 +20,11 @@ Kvco is negative (the varactor's well sits on `vctrl`), so the detector drives t
 
 ## Results
 
+Every figure below comes from the schematic (no block is drawn yet) with junction areas and estimated wire loads. The run that made each is named in the last column; `signoff run` is the CI run of `make test`, and its log and `spec/table.md` stand in `build/signoff/lisfrac/`.
+
 RESULTS_TABLE
+
+Rows not listed here are open and stand in `signoff/pending` with their reasons: the model, the trim, the sequencer, the lock detector, the logic bench, the flow, the bring-up code and the layout are not built yet.
 
 ## Use
 

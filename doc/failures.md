@@ -2,6 +2,30 @@
 
 Each entry is a failure met while designing, with its cause and the fix that went in.
 
+## Oscillator path
+
+- **Non-monotonic tuning, partly positive Kvco.** With the varactor gate tied to the tank (common mode near 0.6 V) the pfet sat at the bottom of its C-V curve. The gate is now coupled through MIM and held at vss by res_high_po.
+- **No oscillation with a regular-Vt pair.** The complementary pair under a top mirror had no headroom (0.46 mA). The pair and the mirror are lvt devices.
+- **0.16 V swing at ss_hot in band 0.** The top mirror was in triode with 0.25 V across it. The pair is 32/64 um and the mirror is made of 8 um units.
+- **Lowest LO of 852 MHz at ff_cold.** The tank moves -6.9 % and +7.2 % over the corners, more than the planned 5.5 %. The bank spans 1.54 to 1.95 GHz at tt.
+- **Frequency drifting inside the measurement window.** The varactor gate bias (80 ns) and the bank bias (30 ns) were slow RCs. The gate resistor is 3.7 kOhm and every bank unit has its own bias resistor.
+- **Time step stalled at start.** A 0.4 V differential initial condition put 73 mA in the coil. Benches and the loop start the tank from its operating point with a 40 mV kick.
+- **Divide-by-2 miscounted at ss, 1.71 V, -40 C.** `clk_b` swung only 0.6 to 1.7 V. The squarer has a third stage and a 6 um header.
+- **LO buffer rise of 177 ps against a 112 ps fall.** The pfets are now 4, 10 and 24 um.
+- **VCO load underestimated.** Inverter stand-ins for the clocked inputs were too light. The bench copies the clock-side transistors of the prescaler and the counter.
+
+## Gated detector
+
+- **Change rose again after its reset.** The reset reached only the output gate, and the weak keeper could not restore the slave during the short pulse. The reset now pulls the latch storage nodes.
+- **Array current 9 % below the reference.** The code switches dropped 7 mV under sources with 0.17 V of overdrive. The reference diodes have the same switch in series.
+- **Dump node 29 mV below cp.** A single-stage amplifier could not supply the up and down current difference. A class-A second stage with Miller compensation was added.
+- **18 ps of offset from skewed phases.** `up_b` and `dn_b` reached the pump 20 ps before `up` and `dn`. The PFD output stage has a cross-coupled pair and was resized, leaving under 9 ps of skew.
+- **No PFD pulses.** The cross-coupled pair, reached through the pass gate, held the flop's NOR latch. Two buffer inverters now sit between them.
+- **Charge per comparison moved 5 to 10 fC with the time step.** The detector bench runs at reltol 1e-4, checked against a 5 ps fixed step.
+- **41 ps offset in one mismatch sample.** The dump amplifier's native pair (5/0.9) left dump 20 mV below cp. The pair is 8 x (5/0.9) and the mirror 4/4.
+- **`wide` low at a 1.5 ns lead at ss_hot.** t_win was 1.75 ns. The RC resistor went from 16 to 8 um.
+- **Change stalled at 0.7 V when it opened during a div pulse.** The master of the clearing flop fought its reset pull-down. Its data is now q1 and the master pull-down is gone.
+
 ## Loop filter and bias
 
 - **Beta multiplier biased wrongly, Iref loop at the rail.** pfet_01v8 with L of 0.35 um or more has a threshold near 1 V in the kit's models. Every analog pfet in the bias is now pfet_01v8_lvt.
