@@ -23,8 +23,9 @@ FIT_LEVELS = [0.6, 0.85, 1.1]    # as the transistor loop's preset search
 TABLE_LEVELS = np.round(np.arange(0.40, 1.30001, 0.025), 4)
 TMAX = 20e-12                  # below COSIM_DELAY, and LTE steps are 5 to 20 ps anyway
 COSIM_DELAY = 100e-12          # shorter d_cosim delays let ngspice step back past a cosim input
-PATH_GUESS = 100e-12           # bridge edge and kit buffer, taken off the first divider delay
+PATH_GUESS = 130e-12           # bridge edge and kit buffer, taken off the first divider delay
 DELAY_TOLERANCE = 3e-12
+ALIGN_TOLERANCE = 30e-12
 
 PROBE_DELAY = 6e-9
 PROBE_LIMIT = 200e-9           # a first probe that sees no gated switch by then fails
@@ -33,6 +34,7 @@ ALIGN_ATTEMPTS = 5
 START_PPM = 10.0               # VCO error allowed at the first comparison
 COMPARISON_WINDOW = 4e-9
 
+CODE = 35                      # q = 4 at nominal gain, for runs given a fit without a preset search
 SETTLE_ERROR = 0.5e-9
 SETTLE_LENGTH = 3.0e-6
 SETTLE_WINDOW = 0.5e-6
@@ -45,13 +47,14 @@ LOGIC_NETS = transistor_loop.LOGIC_OUT
 # FITTED TABLE
 
 def preset_fit(corner):
-    """The transistor loop's preset band, and the quadratic tuning fit of that band at the corner."""
-    band = transistor_loop.find_preset(corner)[0]
+    """The transistor loop's preset band and pump code, and the quadratic tuning fit of that band."""
+    preset = transistor_loop.find_preset(corner)
+    band, code = preset[0], preset[3]
     points = [transistor_loop.vco_point(corner, band, level, f"behav_curve{index}")
               for index, level in enumerate(FIT_LEVELS)]
     frequencies, levels = [point[0] for point in points], [point[1] for point in points]
     fit = np.polyfit(levels, frequencies, 2)
-    return band, tuning_level(fit, transistor_loop.F_VCO, 0.85), fit
+    return band, tuning_level(fit, transistor_loop.F_VCO, 0.85), fit, code
 
 
 def frequency_table(fit, levels=TABLE_LEVELS):
@@ -94,6 +97,13 @@ def clock_to_divider(clock_edges, divider_edges, after=0.0):
     if not delays:
         raise edges.EdgeError("no divider edge with a clock edge before it")
     return float(np.mean(delays))
+
+
+def delay_correction(target, measured, period):
+    """The smallest change that takes `measured` to `target` when both are known modulo `period`."""
+    if period <= 0:
+        raise ValueError("period must be positive")
+    return (target - measured + period / 2) % period - period / 2
 
 
 def counters_delay(corner, band, vctrl):
@@ -215,8 +225,9 @@ def behavioural_deck(transistor_deck, table, image, divider_delay, edge_log, sav
 class Bench:
     """What a behavioural run at one corner needs besides its start and timing."""
 
-    def __init__(self, corner, band, fit):
-        self.corner, self.band, self.fit = corner, band, np.asarray(fit, dtype=float)
+    def __init__(self, corner, band, fit, code):
+        self.corner, self.band, self.code = corner, band, code
+        self.fit = np.asarray(fit, dtype=float)
         self.table = frequency_table(self.fit)
         self.image = compile_cosim(corner)
 
@@ -224,8 +235,9 @@ class Bench:
         save = self.corner.workdir / f"{name}.dat"
         edge_log = self.corner.workdir / f"{name}.edges"
         edge_log.unlink(missing_ok=True)
-        transistor = transistor_loop.loop_deck(self.corner, self.band, start, ref_delay, code_time,
-                                               stop, save, name)
+        transistor = transistor_loop.loop_deck(corner=self.corner, band=self.band, code=self.code,
+                                               start=start, ref_delay=ref_delay, code_time=code_time,
+                                               stop=stop, save=save, title=name)
         deck = behavioural_deck(transistor, self.table, self.image, divider_delay, edge_log, save, stop)
         before = os.times()
         ngspice(deck, name, self.corner)
@@ -247,22 +259,25 @@ class Alignment:
         self.compared, self.divider_delay, self.probes = compared, divider_delay, probes
 
 
-def predicted_comparison(reference_edges, divider_edges, switch):
-    """The first reference edge past the gated switch and the divider lag there.
+def predicted_comparison(reference_edges, divider_edges, gated_divider_edges, switch):
+    """The first reference edge past the gated switch and the divider lag there, at the mux outputs.
 
-    The edge follows the gated mux edges seen while ungated, so the lag is known even when it
-    lies outside the detector's range and the gated comparison itself does not happen."""
+    The edge follows the gated mux edges seen while ungated, and the divider edge is the nearest
+    div edge plus the div to div_g delay seen while ungated. So the lag is known even when it lies
+    outside the detector's range and the gated comparison itself does not happen."""
     reference_edges = np.asarray(reference_edges, dtype=float)
     divider_edges = np.asarray(divider_edges, dtype=float)
+    gated_divider_edges = np.asarray(gated_divider_edges, dtype=float)
     before = reference_edges[reference_edges < switch]
     if before.size < 2 or divider_edges.size == 0:
         raise edges.EdgeError("no reference or divider edges before the gated switch")
     period = transistor_loop.T_REF
     if abs(before[-1] - before[-2] - period) > 1e-12 * 100:
         raise edges.EdgeError("reference edges before the gated switch are not one period apart")
+    path = clock_to_divider(divider_edges, gated_divider_edges[gated_divider_edges < switch])
     compared = before[-1] + np.ceil((switch - before[-1]) / period) * period
     nearest = divider_edges[np.argmin(np.abs(divider_edges - compared))]
-    return compared, nearest - compared
+    return compared, nearest + path - compared
 
 
 def align(bench, vctrl, error, transistor_delay, name):
@@ -273,34 +288,38 @@ def align(bench, vctrl, error, transistor_delay, name):
     the reference (and the logic's reset with it) by the lag error moves the comparison. Each
     probe repeats the run up to the comparison with the last corrections, until all hold."""
     start = {node: vctrl for node in transistor_loop.FILTER_NODES}
+    period = 1 / transistor_loop.F_VCO
     ref_delay, code_time = PROBE_DELAY, None
-    divider_delay = max(transistor_delay - PATH_GUESS, 1e-12)
+    divider_delay = max(transistor_delay - COSIM_DELAY - PATH_GUESS, 1e-12)
     stop = PROBE_DELAY + PROBE_LIMIT
     for attempt in range(ALIGN_ATTEMPTS):
         probe = bench.run(start, ref_delay, code_time or 1.0, stop, f"{name}_probe{attempt}",
                           divider_delay)
         switch = probe.gated_switch()
         compared, lag = predicted_comparison(probe.edges("xtop.xdet.ref_g"), probe.edges("xtop.div"),
-                                             switch)
+                                             probe.edges("xtop.xdet.div_g"), switch)
         level = probe.value_at("xtop.vctrl", compared)
         start_ppm = loop_measure.ppm(np.interp(level, *bench.table), transistor_loop.F_VCO)
         measured = clock_to_divider(probe.vco_edges, probe.edges("xtop.div"), after=ref_delay + 10e-9)
         print(f"{name} probe {attempt}: lag {lag * 1e12:.1f} ps, vctrl {level:.5f} V ({start_ppm:.1f} ppm), "
               f"clk to div {measured * 1e12:.1f} ps", file=sys.stderr)
 
-        lag_ok = abs(lag - error) <= transistor_loop.ALIGN_TOLERANCE
+        lag_ok = abs(lag - error) <= ALIGN_TOLERANCE
         ppm_ok = abs(start_ppm) <= START_PPM
-        delay_ok = abs(measured - transistor_delay) <= DELAY_TOLERANCE
+        delay_ok = abs(delay_correction(transistor_delay, measured, period)) <= DELAY_TOLERANCE
         if code_time is not None and lag_ok and ppm_ok and delay_ok:
-            if abs(probe.first_comparison()[1] - error) > transistor_loop.ALIGN_TOLERANCE:
+            if abs(probe.first_comparison()[1] - error) > ALIGN_TOLERANCE:
                 raise BenchError(f"{name}: the first gated comparison is not the predicted one")
             return Alignment(start, ref_delay, code_time, compared - ref_delay, divider_delay,
                              attempt + 1)
 
         # corrections for the next probe
         # The filter nodes move together, so that the correction itself puts no charge between them.
-        delay_change = transistor_delay - measured
+        # both delays are known modulo one VCO period
+        delay_change = delay_correction(transistor_delay, measured, period)
         divider_delay += delay_change
+        if divider_delay <= 0:
+            divider_delay += period
         start = {node: value + vctrl - level for node, value in start.items()}
         shift = lag + delay_change - error
         if ref_delay + shift < 0:
@@ -338,10 +357,11 @@ def gated_comparisons(reference_edges, divider_edges, first):
     return times - first, errors
 
 
-def settle_behavioural(corner, band, fit, error, length, window, vctrl=None, transistor_delay=None):
+def settle_behavioural(corner, band, fit, error, length, window, vctrl=None, transistor_delay=None,
+                       code=CODE):
     """Settling from a divider lag of `error` at the first gated comparison, run for `length` after
     it. Returns a Settling with the LO error in ppm over the last `window` and the comparisons."""
-    bench = Bench(corner, band, fit)
+    bench = Bench(corner, band, fit, code)
     if vctrl is None:
         vctrl = tuning_level(bench.fit, transistor_loop.F_VCO, 0.85)
     if transistor_delay is None:
@@ -351,7 +371,7 @@ def settle_behavioural(corner, band, fit, error, length, window, vctrl=None, tra
     run = bench.run(plan.start, plan.ref_delay, plan.code_time,
                     plan.ref_delay + plan.compared + length, name, plan.divider_delay)
     first, lag = run.first_comparison()
-    if abs(lag - error) > transistor_loop.ALIGN_TOLERANCE:
+    if abs(lag - error) > ALIGN_TOLERANCE:
         raise BenchError(f"{name}: first comparison at {lag * 1e9:.3f} ns lag, not {error * 1e9:.3f} ns")
     times, errors = gated_comparisons(run.edges("xtop.xdet.ref_g"), run.edges("xtop.xdet.div_g"), first)
     ppm = lo_error(run.lo_edges, first, length, window, run.stop)
@@ -360,10 +380,12 @@ def settle_behavioural(corner, band, fit, error, length, window, vctrl=None, tra
 
 def run(corner):
     """The settling row at one corner: preset and fit from the transistor VCO, then the run."""
-    band, vctrl, fit = preset_fit(corner)
+    band, vctrl, fit, code = preset_fit(corner)
     figure("behav_band", band)
     figure("behav_vctrl_v", vctrl)
-    settling = settle_behavioural(corner, band, fit, SETTLE_ERROR, SETTLE_LENGTH, SETTLE_WINDOW, vctrl)
+    figure("behav_pump_code", code)
+    settling = settle_behavioural(corner, band, fit, SETTLE_ERROR, SETTLE_LENGTH, SETTLE_WINDOW, vctrl,
+                                  code=code)
     figure("settle_ppm", abs(settling.ppm))
     figure("settle_signed_ppm", settling.ppm)
 
@@ -372,17 +394,22 @@ def run(corner):
 
 def study(corner, lags, ends, window, preset=None):
     if preset:
-        band, fit = preset["band"], np.asarray(preset["fit"], dtype=float)
+        band, fit, code = preset["band"], np.asarray(preset["fit"], dtype=float), preset["code"]
         vctrl = tuning_level(fit, transistor_loop.F_VCO, 0.85)
     else:
-        band, vctrl, fit = preset_fit(corner)
-    transistor_delay = counters_delay(corner, band, vctrl)
+        band, vctrl, fit, code = preset_fit(corner)
+    if preset and "counters_delay" in preset:
+        transistor_delay = preset["counters_delay"]
+    else:
+        transistor_delay = counters_delay(corner, band, vctrl)
     figure("behav_band", band)
     figure("behav_vctrl_v", vctrl)
     figure("behav_kvco_mhz_per_v", np.polyval(np.polyder(fit), vctrl) / 1e6)
     figure("counters_delay_ps", transistor_delay * 1e12)
+    figure("behav_pump_code", code)
     for lag in lags:
-        settling = settle_behavioural(corner, band, fit, lag, max(ends), window, vctrl, transistor_delay)
+        settling = settle_behavioural(corner, band, fit, lag, max(ends), window, vctrl, transistor_delay,
+                                      code)
         tag = f"lag{int(round(lag * 1e12))}ps"
         errors = [lo_error(settling.run.lo_edges, settling.compared, end, window, settling.run.stop)
                   for end in ends]
@@ -392,7 +419,7 @@ def study(corner, lags, ends, window, preset=None):
         figure(f"{tag}_probes", settling.probes)
 
         # comparison errors for the plot
-        record = {"corner": corner.name, "band": band, "vctrl": vctrl, "fit": list(fit),
+        record = {"corner": corner.name, "band": band, "code": code, "vctrl": vctrl, "fit": list(fit),
                   "counters_delay": transistor_delay, "lag": lag, "ends": list(ends), "window": window,
                   "ppm": errors, "cpu": settling.run.cpu, "simulated": settling.run.stop,
                   "times": list(settling.times), "errors": list(settling.errors)}

@@ -17,8 +17,10 @@ OUTPUT = pathlib.Path(__file__).resolve().parents[1] / "doc" / "plots" / "lock_t
 
 
 def main(folder):
-    folder = pathlib.Path(folder)
-    time, signals = edges.load_wrdata(folder / "settle.dat", len(loop.PROBES) + 1)
+    runs = sorted(pathlib.Path(folder).glob("settle_*.dat"))
+    if not runs:
+        sys.exit(f"no settling run in {folder}")
+    time, signals = edges.load_wrdata(runs[-1], len(loop.PROBES) + 1)
     wave = dict(zip(loop.PROBES + ["i(vdd)"], signals))
     vdd = float(np.max(wave["xtop.clk"]))
     reference = edges.crossings(time, wave["xtop.xdet.ref_g"], vdd / 2)

@@ -62,21 +62,35 @@ def test_clock_to_divider_needs_edges():
         behav_loop.clock_to_divider([], [1e-9])
 
 
+@pytest.mark.parametrize("target, measured, change", [
+    (340e-12, 471e-12, -131e-12),
+    (471e-12, 340e-12, 131e-12),
+    (435.5e-12, 22.3e-12, -166.8e-12),      # the measured delay wrapped past one VCO period
+    (22.3e-12, 435.5e-12, 166.8e-12),
+])
+def test_delay_correction_wraps_at_one_period(target, measured, change):
+    assert behav_loop.delay_correction(target, measured, 580e-12) == pytest.approx(change, abs=1e-16)
+
+
 def test_predicted_comparison_lag_and_lead():
     reference = 6.3e-9 + np.arange(14) * 10e-9      # ungated mux edges, last at 136.3 ns
     switch = 141.56e-9
+    path = 0.25e-9                                 # div to div_g
     for lag in (0.5e-9, -0.5e-9, 2.9e-9):
-        divider = 146.3e-9 + lag + np.arange(-3, 2) * 9.86e-9
-        compared, found = behav_loop.predicted_comparison(reference, divider, switch)
+        divider = 146.3e-9 - path + lag + np.arange(-14, 2) * 9.86e-9
+        gated = divider[divider < switch - path] + path
+        compared, found = behav_loop.predicted_comparison(reference, divider, gated, switch)
         assert compared == pytest.approx(146.3e-9, abs=1e-15)
         assert found == pytest.approx(lag, abs=1e-15)
 
 
 def test_predicted_comparison_needs_regular_edges():
     with pytest.raises(edges.EdgeError):
-        behav_loop.predicted_comparison([6.3e-9], [10e-9], 20e-9)
+        behav_loop.predicted_comparison([6.3e-9], [10e-9], [10.2e-9], 20e-9)
     with pytest.raises(edges.EdgeError):
-        behav_loop.predicted_comparison([6.3e-9, 21.3e-9], [10e-9], 30e-9)
+        behav_loop.predicted_comparison([6.3e-9, 21.3e-9], [10e-9], [10.2e-9], 30e-9)
+    with pytest.raises(edges.EdgeError):
+        behav_loop.predicted_comparison([6.3e-9, 16.3e-9], [10e-9], [], 20e-9)
 
 
 def test_gated_comparisons_from_the_first_on():

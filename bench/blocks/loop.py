@@ -19,11 +19,11 @@ GAIN_TAPS = (0.45, 1.25)
 PUMP_LSB = 4e-6
 STEP = 1 / F_VCO / 50          # trap, 50 steps a VCO cycle
 RESET_RELEASE = 2e-9
-TEN_CYCLE_ERROR = 0.5e-9       # divider lag or lead at the first gated comparison
-SETTLE_ERROR = 0.15e-9         # divider lag at the start of the settling run
-SETTLE_STOP = 1.2e-6           # settling run length after the first comparison
+TEN_CYCLE_LAG = (0.5e-9, 0.25e-9)   # divider lag at the first gated comparison, and its tolerance
+SETTLE_LAG = (0.08e-9, 0.06e-9)
+SETTLE_STOP = 1.4e-6           # settling run length after the first comparison
 WINDOW = 0.4e-6                # frequency and power window at the end of the settling run
-ALIGN_TOLERANCE = 0.5          # of the asked lag; the start-up moves the first edge by tens of ps
+START_DRIFT = 0.6              # share of the preset's frequency correction seen by the first edge
 PRESET_STOP = 45e-9            # VCO preset runs: settle, then count
 PRESET_WINDOW = 18e-9
 PRESET_CYCLES = 25
@@ -31,7 +31,8 @@ ALIGN_PASSES = 2
 TANK_KICK = 0.04
 PROBE_LENGTH = 160e-9          # reset release to past the first gated comparison
 KVCO_SIGN = -1                 # varactor well on vctrl: frequency falls as vctrl rises
-C1, C2, C3 = 54e-12, 2.2e-12, 0.56e-12
+C1, C2, C3 = 54.5e-12, 2.2e-12, 0.56e-12   # C3 with the varactors at mid control
+QUIET = 11e-9                  # averaging window for the filter nodes
 
 COSIM_VVP = ROOT / "build" / "rtl" / "lisfrac_loop_cosim.vvp"
 
@@ -264,6 +265,13 @@ class Run:
     def value_at(self, probe, when):
         return float(np.interp(when, self.time, self.wave[probe]))
 
+    def mean(self, probe, start, stop):
+        inside = (self.time >= start) & (self.time <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise BenchError(f"no samples of {probe} between {start:g} and {stop:g} s")
+        time, value = self.time[inside], self.wave[probe][inside]
+        return float(np.sum(0.5 * (value[1:] + value[:-1]) * np.diff(time)) / (time[-1] - time[0]))
+
     def gated_switch(self):
         falls = self.edges("ungated", rising=False)
         falls = falls[falls > self.ref_delay + RESET_RELEASE]
@@ -272,21 +280,42 @@ class Run:
         return falls[0]
 
     def first_comparison(self):
-        """The first reference edge compared after the gated switch, and the divider's lag there."""
+        """The first reference edge compared after the gated switch, and the divider's lag there.
+
+        A divider pulse already high when Change opens closes Change before ref_g rises, so
+        that edge is then taken from the ungated cycles before the switch, and the divider's
+        from its own output with the path delay those cycles show."""
         switch = self.gated_switch()
         reference = self.edges("xtop.xdet.ref_g")
-        reference = reference[reference > switch]
-        if reference.size == 0:
-            raise BenchError("no compared reference edge after the gated switch")
-        divider = self.edges("xtop.xdet.div_g")
-        nearest = divider[np.argmin(np.abs(divider - reference[0]))]
-        return reference[0], nearest - reference[0]
+        gated_divider = self.edges("xtop.xdet.div_g")
+        after = reference[reference > switch]
+        if after.size and np.min(np.abs(gated_divider - after[0])) < T_REF / 2:
+            nearest = gated_divider[np.argmin(np.abs(gated_divider - after[0]))]
+            return after[0], nearest - after[0]
+
+        before = reference[reference < switch]
+        if before.size == 0:
+            raise BenchError("no reference edge before the gated switch")
+        compared = before[-1] + T_REF * np.ceil((switch - before[-1]) / T_REF)
+        divider = self.edges("xtop.div")
+        paired = [(edge, divider[np.argmin(np.abs(divider - edge))]) for edge in gated_divider
+                  if edge < switch]
+        if not paired:
+            raise BenchError("no ungated divider edge to take the path delay from")
+        delay = np.median([gated - raw for gated, raw in paired])
+        nearest = divider[np.argmin(np.abs(divider - compared))]
+        return compared, nearest + delay - compared
 
     def vco_frequency(self, start, stop):
         return loop_measure.frequency(self.edges("xtop.clk"), start, stop)
 
     def filter_charge(self, start, stop):
-        steps = [self.value_at(node, stop) - self.value_at(node, start) for node in FILTER_NODES]
+        """Charge added to the filter between two quiet windows that end at start and at stop.
+
+        vctrl carries about 0.2 V of ripple at twice the VCO frequency from the varactors, so
+        each node is averaged over some twenty VCO cycles instead of read at an instant."""
+        steps = [self.mean(node, stop - QUIET, stop) - self.mean(node, start - QUIET, start)
+                 for node in FILTER_NODES]
         return loop_measure.filter_charge(steps, [C1, C2, C3])
 
 
@@ -322,12 +351,15 @@ class Plan:
         frequency = probe.vco_frequency(edge - 30e-9, edge - 1e-9)
         target = vctrl - (frequency - F_VCO) / slope
         self.vco_error_ppm = loop_measure.ppm(frequency, F_VCO)
+        # a faster VCO after the correction brings the first divider edge earlier
+        self.lag += START_DRIFT * self.vco_error_ppm * 1e-6 * self.compared
         self.final_start = dict(start)
         for node in FILTER_NODES:
             self.final_start[node] = target - (probe.value_at(node, edge) - vctrl)
 
-    def run(self, error, after, name):
+    def run(self, lag_asked, after, name):
         """A run whose first gated comparison sees the asked lag, correcting the shift once."""
+        error, tolerance = lag_asked
         for attempt in range(ALIGN_PASSES):
             ref_delay = self.PROBE_DELAY + self.lag - error
             if ref_delay < 0:
@@ -339,7 +371,7 @@ class Plan:
             compared, lag = run.first_comparison()
             if not run.gated_switch() < code_time < compared:
                 raise BenchError(f"{name}: the pump code did not step between the switch and the edge")
-            if abs(lag - error) <= ALIGN_TOLERANCE * abs(error):
+            if abs(lag - error) <= tolerance:
                 figure(f"{name}_first_lag_ps", lag * 1e12)
                 return run, compared
             self.lag += lag - error
@@ -347,9 +379,10 @@ class Plan:
                          f"not {error * 1e9:.3f} ns, after {ALIGN_PASSES} runs")
 
 
-def ten_cycles(plan, error, name):
+def ten_cycles(plan, name):
     """Count check and filter charge over ten reference cycles from the first gated comparison."""
-    run, compared = plan.run(error, 10 * T_REF + 2e-9, name)
+    run, compared = plan.run(TEN_CYCLE_LAG, 10 * T_REF + 2e-9, name)
+    error = run.first_comparison()[1]
     stop = compared + 10 * T_REF
 
     divider = run.edges("xtop.div")
@@ -358,15 +391,17 @@ def ten_cycles(plan, error, name):
     asked = [17 + int(run.value_at("carry", edge + 1e-9) > run.vdd / 2) for edge in divider[:-1]]
     count_errors = int(np.sum(np.asarray(counts) != np.asarray(asked)))
 
-    reference = run.edges("xtop.xdet.ref_g")
-    comparisons = np.count_nonzero((reference >= compared) & (reference < stop))
-    charge = run.filter_charge(compared - 1e-9, stop)
-    expected = plan.code * PUMP_LSB * abs(error) * comparisons
-    return count_errors, charge, abs(charge) / expected
+    # the pump's charge against what the code and each comparison's lag ask for
+    when, lags = loop_measure.comparisons(run.edges("xtop.xdet.ref_g"), run.edges("xtop.xdet.div_g"),
+                                          3e-9)
+    counted = (when >= compared - 1e-12) & (when < stop - QUIET - 1e-9)
+    charge = run.filter_charge(compared - 1e-9, stop - 1e-9)
+    expected = plan.code * PUMP_LSB * np.sum(lags[counted])
+    return count_errors, charge, KVCO_SIGN * charge / expected, error
 
 
 def settle(plan):
-    run, compared = plan.run(SETTLE_ERROR, SETTLE_STOP, "settle")
+    run, _ = plan.run(SETTLE_LAG, SETTLE_STOP, "settle")
     stop = run.time[-1]
     start = stop - WINDOW
     error = loop_measure.ppm(loop_measure.frequency(run.edges("lo"), start, stop), F_LO)
@@ -390,9 +425,9 @@ def run(corner):
     # at tt the settling run goes on beside the ten cycles, one ngspice thread each
     with ThreadPoolExecutor(2) as pool:
         settling = pool.submit(settle, plan) if corner.name == "tt" else None
-        count_errors, charge, ratio = ten_cycles(plan, TEN_CYCLE_ERROR, "ten_cycles")
+        count_errors, charge, ratio, lag = ten_cycles(plan, "ten_cycles")
         settled = settling.result() if settling else None
-    right = loop_measure.correction_right(charge, TEN_CYCLE_ERROR, KVCO_SIGN) and 0.5 < ratio < 2
+    right = loop_measure.correction_right(charge, lag, KVCO_SIGN) and 0.5 < ratio < 2
     figure("count_errors", count_errors)
     figure("ten_cycle_charge_fc", charge * 1e15)
     figure("ten_cycle_charge_ratio", ratio)
