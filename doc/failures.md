@@ -44,7 +44,18 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Flops stayed unknown in the testbench.** A reset low from time 0 gives no negative edge for the asynchronous reset. The testbench starts `rst_n` unknown, so the assertion is an edge.
 - **Logic outputs 1 ns late in the loop deck.** d_cosim's default delay is 1 ns. The model card sets `delay=200p`.
 
+## Dividers
+
+- **Counter ran modulo 2, div every 9 VCO cycles.** In the bit-1 TSPC flop the clocked pfet sat at the top of the XOR pull-up, and a precharged stack node shared charge onto the first-stage output. In every TSPC first stage the clocked pfet now sits next to the output node, and in the second stage the clocked nfet is at the bottom.
+- **freq_counter stage 0 failed at 2.2 GHz at ss_hot.** Two series pfets (one the clear device) pulled its output up, and a NOR gate drove its clock with slow edges. A small input inverter, a local buffer, a NAND clock gate and a stronger stage-0 pull-up fixed it; stage 0 has no clear pfet because its clock is low during clear.
+- **ngspice stopped at ss on a kit delay cell.** `sky130_fd_sc_hd__dlygate4sd3_1` fails BSIM4's parameter check on its long hvt devices. The divider bench uses `dlymetal6s6s_1` for the carry delay.
+- **First div pulse 5 VCO cycles wide.** Its pclk period always held the first swallow. div now comes from the count-0 period, never swallowed for nsel up to 2, and the modulus is latched at the div rising edge.
+
 ## Loop bench
 
 - **Operating point never converged for the whole loop.** The TSPC dividers' dynamic nodes have no DC path, and gmin and source stepping fail before a slow transient operating point. The loop runs start with `uic` from preset filter and tank voltages.
 - **Pump dragged cp 100 mV at start with code 0.** The pump's internal nodes start at 0 V under `uic` and share charge with cp. The probe run measures each filter node's start-up step and the final runs start from the preset less that step.
+- **Ripple on vctrl hid the pump's charge.** vctrl carries about 0.2 V peak to peak at twice the VCO frequency from the varactors, so reading it at an instant gave charge errors of 60 fC against 50 fC a comparison. The filter nodes are averaged over 11 ns quiet windows between comparisons.
+- **First comparison at a lag 50 ps off the one asked.** The preset's frequency correction moves the divider edges during the 140 ns start-up. The probe's lag is corrected by 0.6 of the correction's ppm times that time, and each run accepts a tolerance around the lag asked.
+- **No reference edge at the probe's first comparison at ff_cold.** The divider pulse led by 3.4 ns, so it was high when Change opened and closed Change before `ref_g` rose (the case of design-review finding R4). The probe then takes the compared edge from the ungated cycles and the divider's lag from its own output.
+- **First gated comparison delivers about 60 % of its charge.** The code steps from zero 3.7 ns before the compared edge, as the sequencer will do, and the source-switched unit sources are still settling. Later comparisons deliver 80 to 120 %. The sequencer should step the code before the gated switch.
