@@ -218,7 +218,8 @@ def behavioural_deck(transistor_deck, table, image, divider_delay, edge_log, sav
            "+ duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)\n\n")
     deck = replace_once(deck, r"^\* SUPPLIES$", vco + "* SUPPLIES")
     deck = replace_once(deck, r"^tran .* uic$", f"tran {TMAX:.4e} {stop:.6e} 0 {TMAX:.4e}")
-    deck = replace_once(deck, r"^wrdata .*$", f"wrdata {save} " + " ".join(f"v({p})" for p in PROBES))
+    # wrdata prints six digits by default, which repeats time points past 1 us
+    deck = replace_once(deck, r"^wrdata .*$", f"set numdgt=12\nwrdata {save} " + " ".join(f"v({p})" for p in PROBES))
     return deck
 
 

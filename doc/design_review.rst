@@ -69,7 +69,9 @@ run covers it and whether that run exists yet.
        of the real one and ``loop`` at tt overran the default 30 minutes.
      - major
      - Each bench holds its own time, ``loop`` carries its own ``minutes``.
-     - The wall time of each bench, taken from the CI sign-off log, in the README's results.
+     - The wall time of the bench ``loop`` at tt, taken from the CI sign-off run, in the README's
+       results. It is well over the plan's budget, because the whole transistor loop costs about 3 s
+       of one core per simulated ns.
    * - R9
      - ``CHANNEL`` accepted N outside 17.0 to 17.8, ending as a band end-stop error.
      - minor

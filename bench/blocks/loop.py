@@ -1,4 +1,5 @@
 """Closed loop on transistors: preset search, alignment, ten-cycle runs and the settling run at tt."""
+import re
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -33,6 +34,8 @@ PROBE_LENGTH = 160e-9          # reset release to past the first gated compariso
 KVCO_SIGN = -1                 # varactor well on vctrl: frequency falls as vctrl rises
 C1, C2, C3 = 54.5e-12, 2.2e-12, 0.56e-12   # C3 with the varactors at mid control
 QUIET = 11e-9                  # averaging window for the filter nodes
+VCO_SLOW_NODES = ("gatep", "gaten", "top", "nbias", "nref")
+STALL_AT_START = 1e-12
 
 COSIM_VVP = ROOT / "build" / "rtl" / "lisfrac_loop_cosim.vvp"
 
@@ -320,8 +323,22 @@ class Run:
 
 
 def run_loop(corner, band, code, start, ref_delay, code_time, stop, name):
+    """One loop run. Where the start stalls at t = 0, the VCO keeps only its slow bias nodes.
+
+    A device's internal drain and source nodes take no initial condition, so a node preset far
+    from them can stall the first time step, as the VCO's squarer did at ss_hot."""
     save = corner.workdir / f"{name}.dat"
-    ngspice(loop_deck(corner, band, code, start, ref_delay, code_time, stop, save, name), name, corner)
+    try:
+        ngspice(loop_deck(corner, band, code, start, ref_delay, code_time, stop, save, name), name, corner)
+    except BenchError:
+        stall = re.search(r"Timestep too small; time = ([-+0-9.eE]+)",
+                          (corner.workdir / f"{name}.out").read_text())
+        if not stall or float(stall.group(1)) > STALL_AT_START:
+            raise
+        reduced = {node: level for node, level in start.items()
+                   if not node.startswith("xtop.xvco.") or node[len("xtop.xvco."):] in VCO_SLOW_NODES}
+        ngspice(loop_deck(corner, band, code, reduced, ref_delay, code_time, stop, save, name), name,
+                corner)
     time, signals = edges.load_wrdata(save, len(PROBES) + 1)
     return Run(time, dict(zip(PROBES + ["i(vdd)"], signals)), corner.vdd, ref_delay)
 

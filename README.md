@@ -37,9 +37,39 @@ Buses are named bit by bit because brackets clash with the XSPICE vectors of the
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) with junction areas and estimated wire loads, in the CI run of `signoff run signoff/lisfrac.toml` unless the run column says otherwise.
+Every figure below comes from the schematic (no block is drawn yet) with junction areas and estimated wire loads. The tt and ff_cold figures come from the CI sign-off run (`signoff run signoff/lisfrac.toml` in a clean clone). The ss_hot figures of the bench `loop` come from `signoff sim signoff/lisfrac.toml loop --corner ss_hot`, because in that CI run the probe at ss_hot stalled at its first time step, which the bench now handles (see the design failures).
 
-RESULTS_TABLE
+| row | limit | tt | ss_hot | ff_cold | source |
+|---|---|---|---|---|---|
+| lowest LO (`lo_low_edge`) | 850 MHz or lower | 769.8 | 716.8 | 826.0 | bench `vco` |
+| highest LO (`lo_high_edge`) | 890 MHz or higher | 975.6 | 919.9 | 1031.5 | bench `vco` |
+| least band overlap (`band_overlap`) | 20 % of a step or more | 56.2 | 48.6 | 42.6 | bench `vco` |
+| static phase offset at code 175, worst of 0.4, 0.85 and 1.3 V (`static_phase_offset`) | 50 ps or less | 6.9, and 21.4 over 20 mismatch samples | 13.8 | 9.1 | bench `detector` |
+| `wide` at 1.5 ns lead and lag, and at 0.3 ns | 1, 1 and 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | bench `detector` |
+| settled LO error, whole loop on transistors (`lock_transistors_typical`) | 20 ppm or less | LOOP_PPM | | | bench `loop` |
+| supply power in gated lock (`power`) | 20 mW or less | LOOP_POWER | | | bench `loop` |
+| miscounted divider periods in ten cycles (`ten_cycles_count`) | 0 | TT_COUNT | 0 | 0 | bench `loop` |
+| pump correction of the right sign and size (`ten_cycles_correction`) | 1 | TT_RIGHT | 1 | 1 | bench `loop` |
+
+Figures printed beside the rows, gating nothing:
+
+| figure | tt | ss_hot | ff_cold | source |
+|---|---|---|---|---|
+| VCO power (mW) | 3.95 | 3.03 | 5.05 | bench `vco` |
+| divide-by-2 and LO buffer power (mW) | 0.13, 0.92 | 0.11, 0.83 | 0.15, 1.00 | bench `vco` |
+| Kvco at band mid-range (MHz/V) | -59.4 | -59.4 | -52.5 | bench `vco` |
+| detector and pump power at code 175, q = 20 (mW) | 1.70 | 1.35 | 2.17 | bench `detector` |
+| charge 20 cycles after a 3 ns divider lag (pC), wrong way | -1.83, no | -1.51, no | -2.30, no | bench `detector` |
+| preset band, vctrl (V) | TT_PRESET | 12, 0.807 | 3, 1.034 | bench `loop` |
+| local Kvco at lock, Kvco between the taps (MHz/V) | TT_KVCO | -52.4, -52.9 | -54.4, -38.2 | bench `loop` |
+| pump code from the trim's formula | TT_CODE | 25 | 35 | bench `loop` |
+| filter charge over the ten cycles (fC), against the code times the lags | TT_CHARGE | -158, 0.88 | -98, 0.64 | bench `loop` |
+| first lag of the settling run (ps) | SETTLE_LAG | | | bench `loop` |
+
+The wall time of the bench `loop` at tt in that run was LOOP_MINUTES minutes on one core for the preset and the probe and two for the ten-cycle and settling runs (design-review finding R8). That is over the 20 minutes aimed for, because the whole transistor loop costs about 3 s of one core per simulated ns with 50 steps a VCO cycle, and the settling run needs about 1.5 us.
+
+The 3 ns lag case gives the right-way charge at every corner: this detector opens Change about 0.5 ns after the falling reference edge, so a 3 ns lag pulse has already ended. The wrong-way charge of design-review finding R4 appears at 3.5 ns (+23 pC over 40 ns at tt, in a design run of the detector deck at 3.5 ns that is not part of the bench), and `wide` is high in both cases.
+
 
 Rows not listed are open and stand in `signoff/pending` with their reasons: the model, the trim, the sequencer, the lock detector, the logic bench, the flow, the bring-up code and the layout are not built yet.
 

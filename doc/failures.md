@@ -59,3 +59,4 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **First comparison at a lag 50 ps off the one asked.** The preset's frequency correction moves the divider edges during the 140 ns start-up. The probe's lag is corrected by 0.6 of the correction's ppm times that time, and each run accepts a tolerance around the lag asked.
 - **No reference edge at the probe's first comparison at ff_cold.** The divider pulse led by 3.4 ns, so it was high when Change opened and closed Change before `ref_g` rose (the case of design-review finding R4). The probe then takes the compared edge from the ungated cycles and the divider's lag from its own output.
 - **First gated comparison delivers about 60 % of its charge.** The code steps from zero 3.7 ns before the compared edge, as the sequencer will do, and the source-switched unit sources are still settling. Later comparisons deliver 80 to 120 %. The sequencer should step the code before the gated switch.
+- **First time step stalled at ss_hot.** With the kit's models under the HSPICE compatibility mode, a device's internal source node takes no initial condition, and the VCO squarer's node preset from the operating point stalled the step at t = 0. Where that happens the run starts again with only the VCO's slow bias nodes preset.
