@@ -46,10 +46,10 @@ Every figure below comes from the schematic (no block is drawn yet) with junctio
 | least band overlap (`band_overlap`) | 20 % of a step or more | 56.2 | 48.6 | 42.6 | bench `vco` |
 | static phase offset at code 175, worst of 0.4, 0.85 and 1.3 V (`static_phase_offset`) | 50 ps or less | 6.9, and 21.4 over 20 mismatch samples | 13.8 | 9.1 | bench `detector` |
 | `wide` at 1.5 ns lead and lag, and at 0.3 ns | 1, 1 and 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | bench `detector` |
-| settled LO error, whole loop on transistors (`lock_transistors_typical`) | 20 ppm or less | LOOP_PPM | | | bench `loop` |
-| supply power in gated lock (`power`) | 20 mW or less | LOOP_POWER | | | bench `loop` |
-| miscounted divider periods in ten cycles (`ten_cycles_count`) | 0 | TT_COUNT | 0 | 0 | bench `loop` |
-| pump correction of the right sign and size (`ten_cycles_correction`) | 1 | TT_RIGHT | 1 | 1 | bench `loop` |
+| settled LO error, whole loop on transistors (`lock_transistors_typical`) | 20 ppm or less | 1707 (not met, in signoff/pending) | | | bench `loop` |
+| supply power in gated lock (`power`) | 20 mW or less | 6.0, taken over the last 0.4 us of the settling run, which did not lock | | | bench `loop` |
+| miscounted divider periods in ten cycles (`ten_cycles_count`) | 0 | 0 | 0 | 0 | bench `loop` |
+| pump correction of the right sign and size (`ten_cycles_correction`) | 1 | 1 | 1 | 1 | bench `loop` |
 
 Figures printed beside the rows, gating nothing:
 
@@ -60,13 +60,13 @@ Figures printed beside the rows, gating nothing:
 | Kvco at band mid-range (MHz/V) | -59.4 | -59.4 | -52.5 | bench `vco` |
 | detector and pump power at code 175, q = 20 (mW) | 1.70 | 1.35 | 2.17 | bench `detector` |
 | charge 20 cycles after a 3 ns divider lag (pC), wrong way | -1.83, no | -1.51, no | -2.30, no | bench `detector` |
-| preset band, vctrl (V) | TT_PRESET | 12, 0.807 | 3, 1.034 | bench `loop` |
-| local Kvco at lock, Kvco between the taps (MHz/V) | TT_KVCO | -52.4, -52.9 | -54.4, -38.2 | bench `loop` |
-| pump code from the trim's formula | TT_CODE | 25 | 35 | bench `loop` |
-| filter charge over the ten cycles (fC), against the code times the lags | TT_CHARGE | -158, 0.88 | -98, 0.64 | bench `loop` |
-| first lag of the settling run (ps) | SETTLE_LAG | | | bench `loop` |
+| preset band, vctrl (V) | 8, 0.950 | 12, 0.807 | 3, 1.034 | bench `loop` |
+| local Kvco at lock, Kvco between the taps (MHz/V) | -54.2, -48.3 | -52.4, -52.9 | -54.4, -38.2 | bench `loop` |
+| pump code from the trim's formula | 27 | 25 | 35 | bench `loop` |
+| filter charge over the ten cycles (fC), against the code times the lags | -123, 0.77 | -158, 0.88 | -98, 0.64 | bench `loop` |
+| first lag of the settling run (ps) | 102 | | | bench `loop` |
 
-The wall time of the bench `loop` at tt in that run was LOOP_MINUTES minutes on one core for the preset and the probe and two for the ten-cycle and settling runs (design-review finding R8). That is over the 20 minutes aimed for, because the whole transistor loop costs about 3 s of one core per simulated ns with 50 steps a VCO cycle, and the settling run needs about 1.5 us.
+The bench `loop` at tt took about 87 minutes of wall time in that run (its folder from 10:01 to 11:28), on one core for the preset and the probe and two for the ten-cycle and settling runs (design-review finding R8). That is over the 20 minutes aimed for, because the whole transistor loop costs about 3 s of one core per simulated ns with 50 steps a VCO cycle, and the settling run needs about 1.5 us.
 
 The 3 ns lag case gives the right-way charge at every corner: this detector opens Change about 0.5 ns after the falling reference edge, so a 3 ns lag pulse has already ended. The wrong-way charge of design-review finding R4 appears at 3.5 ns (+23 pC over 40 ns at tt, in a design run of the detector deck at 3.5 ns that is not part of the bench), and `wide` is high in both cases.
 
@@ -108,3 +108,7 @@ Two commands do all the set-up on a fresh machine with the tools of the `chip` i
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `doc/` | design review, design failures and plots |
 | `tests/` | unit tests of every measurement, with their inputs in `tests/cases/` |
+
+## Open
+
+The whole transistor loop at tt does not lock yet. From a 102 ps lag the first comparisons pull the divider edge in, but after about 0.3 us the divider leads more and more (1.7 ns at 1.4 us), `vctrl` keeps falling and the VCO runs 1707 ppm fast. The ten-cycle runs show the right charge for a lagging divider at every corner, so the pump's answer to a leading divider, or a pull-down on the filter in gated mode, is the first thing to examine.
