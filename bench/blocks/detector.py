@@ -72,7 +72,7 @@ def wrong_way(lead, net_charge):
     """1 when the charge would move the VCO further from lock, with a negative VCO gain.
 
     A leading divider means a fast VCO, which needs cp to rise, so the right charge has the
-    sign of the lead.
+    same sign as the divider lead.
     """
     if not (np.isfinite(lead) and np.isfinite(net_charge)) or lead == 0 or net_charge == 0:
         raise BenchError("wrong way: lead and charge must be finite and non-zero")

@@ -60,5 +60,5 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **No reference edge at the probe's first comparison at ff_cold.** The divider pulse led by 3.4 ns, so it was high when Change opened and closed Change before `ref_g` rose (the case of design-review finding R4). The probe then takes the compared edge from the ungated cycles and the divider's lag from its own output.
 - **First gated comparison delivers about 60 % of its charge.** The code steps from zero 3.7 ns before the compared edge, as the sequencer will do, and the source-switched unit sources are still settling. Later comparisons deliver 80 to 120 %. The sequencer should step the code before the gated switch.
 - **First time step stalled at ss_hot.** With the kit's models under the HSPICE compatibility mode, a device's internal source node takes no initial condition, and the VCO squarer's node preset from the operating point stalled the step at t = 0. Where that happens the run starts again with only the VCO's slow bias nodes preset.
-- **Settled LO error over 20 ppm after 1.4 us at tt.** The zero at 80 kHz leaves a closed-loop pole near 100 kHz, so the frequency error after a phase step swings through zero near 1.2 us and then decays with a time constant of about 1.3 us. The loop also settles toward its own static phase offset of a few tens of ps, so a small preset lag does not shorten the tail. The behavioural settling run at tt gave +64, -9 and -44 ppm over 0.4 us windows ending 1.0, 1.2 and 1.4 us after an 80 ps lag. Running the whole transistor loop for the 3 to 4 us the tail needs costs about 3 hours of one core, over the CI budget. Raising the zero, which the plan names as the lever for lock time, is the fix to try next, with the loop model checking the phase margin.
+- **Settled LO error over 20 ppm after 1.4 us at tt.** The zero at 80 kHz leaves a closed-loop pole near 100 kHz, so the frequency error after a phase step swings through zero near 1.2 us and then decays with a time constant of about 1.3 us. The loop also settles toward its own static phase offset of a few tens of ps, so a small preset lag does not shorten the tail. The behavioural settling run at tt (behavioural VCO and dividers, schematic detector, filter and bias; `bench/behav_loop.py tt --lags 0.08`, an estimate for the transistor loop) gave +64, -9 and -44 ppm over 0.4 us windows ending 1.0, 1.2 and 1.4 us after an 80 ps lag. Running the whole transistor loop for the 3 to 4 us the tail needs costs about 3 hours of one core, over the CI budget. Raising the zero, which the plan names as the lever for lock time, is the fix to try next, with the loop model checking the phase margin.
 - **Whole transistor loop at tt drifts instead of locking (open).** In the CI settling run the divider lag went from +102 ps to -1.7 ns over 1.4 us while vctrl fell steadily and the LO ran 1707 ppm fast, although the ten-cycle run showed the right charge for a lagging divider. The cause (the pump's answer to a leading divider, or a pull-down on the filter in gated mode) is not found yet, and the row stays in the pending list.
