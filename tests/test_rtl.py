@@ -1,12 +1,16 @@
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+import edges  # noqa: E402
+
 ACCUM = ROOT / "rtl" / "lisfrac_accum.sv"
 COSIM = ROOT / "rtl" / "lisfrac_loop_cosim.sv"
 COSIM_DECK = ROOT / "tests" / "cases" / "rtl_cosim.cir"
@@ -43,11 +47,7 @@ def load_wrdata(path, names):
 
 
 def crossings(time, value, rising, level=VDD / 2):
-    above = value > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1] == rising]
-    fraction = (level - value[index]) / (value[index + 1] - value[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    return edges.crossings(time, value, level, rising)
 
 
 # HELPER TESTS
