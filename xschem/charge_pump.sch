@@ -497,3 +497,39 @@ C {lab_pin.sym} 480 2130 0 1 {name=l345 lab=vss}
 C {capa.sym} 720 2100 0 0 {name=Cw94 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 720 2070 0 1 {name=l346 lab=vcp}
 C {lab_pin.sym} 720 2130 0 1 {name=l347 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2300 0 0 {name=Mkp L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 2300 0 0 {name=l348 lab=vbp}
+C {lab_pin.sym} 20 2270 0 1 {name=l349 lab=vdd}
+C {lab_pin.sym} 20 2330 0 1 {name=l350 lab=bias_ok}
+C {lab_pin.sym} 20 2300 0 1 {name=l351 lab=vdd}
+T {one array unit, 4 uA when vbp is right} -30 2345 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 2300 0 0 {name=Mkn L=2 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2300 0 0 {name=l352 lab=iref}
+C {lab_pin.sym} 260 2270 0 1 {name=l353 lab=bias_ok}
+C {lab_pin.sym} 260 2330 0 1 {name=l354 lab=vss}
+C {lab_pin.sym} 260 2300 0 1 {name=l355 lab=vss}
+T {3 uA, so bias_ok falls about 30 mV above the vbp operating point} 210 2345 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 2300 0 0 {name=Mki_p L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 460 2300 0 0 {name=l356 lab=bias_ok}
+C {lab_pin.sym} 500 2270 0 1 {name=l357 lab=vdd}
+C {lab_pin.sym} 500 2330 0 1 {name=l358 lab=kick}
+C {lab_pin.sym} 500 2300 0 1 {name=l359 lab=vdd}
+T {pfet twice nfet, equal edges} 450 2345 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2300 0 0 {name=Mki_n L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 700 2300 0 0 {name=l360 lab=bias_ok}
+C {lab_pin.sym} 740 2270 0 1 {name=l361 lab=kick}
+C {lab_pin.sym} 740 2330 0 1 {name=l362 lab=vss}
+C {lab_pin.sym} 740 2300 0 1 {name=l363 lab=vss}
+T {pfet twice nfet, equal edges} 690 2345 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 2300 0 0 {name=Mkick L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 940 2300 0 0 {name=l364 lab=kick}
+C {lab_pin.sym} 980 2270 0 1 {name=l365 lab=vbp}
+C {lab_pin.sym} 980 2330 0 1 {name=l366 lab=vss}
+C {lab_pin.sym} 980 2300 0 1 {name=l367 lab=vss}
+T {85 to 190 uA, off below 3 pA at the operating point} 930 2345 0 0 0.15 0.15 {}
+C {capa.sym} 1200 2300 0 0 {name=Cw95 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1200 2270 0 1 {name=l368 lab=bias_ok}
+C {lab_pin.sym} 1200 2330 0 1 {name=l369 lab=vss}
+C {capa.sym} 1440 2300 0 0 {name=Cw96 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1440 2270 0 1 {name=l370 lab=kick}
+C {lab_pin.sym} 1440 2330 0 1 {name=l371 lab=vss}
