@@ -9,6 +9,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "bench"))
 import edges  # noqa: E402
 from common import BenchError  # noqa: E402
 from blocks import vco  # noqa: E402
+import plot_tuning  # noqa: E402
 
 
 def uneven_time(stop, steps, seed=1):
@@ -213,16 +214,241 @@ def test_clock_load_without_clock_transistors_fails():
         vco.clock_load(text, "prescaler45", "x")
 
 
-def test_deck_sets_band_bits_least_significant_first(tmp_path):
+CELLS = "".join(f".subckt {cell} a b\n.ends\n" for cell in vco.CELLS) + NEXT_STAGE + \
+    ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n"
+
+
+def test_point_include_sets_band_bits_least_significant_first():
+    text = vco.point_include(5, 0.85, False, "probe.txt")
+    assert ".param band0=1 band1=0 band2=1 band3=0" in text
+    assert ".param control=0.85 force=0" in text
+    assert "set outfile=probe.txt" in text
+    assert ".param band0=0 band1=1 band2=0 band3=1" in vco.point_include(10, 0.4, True, "x")
+    assert "force=1" in vco.point_include(10, 0.4, True, "x")
+
+
+def test_corner_include_holds_the_clock_loads(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in vco.CELLS) + NEXT_STAGE
-                       + ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
+    netlist.write_text(CELLS)
     corner = types.SimpleNamespace(netlist=netlist, preamble=lambda: f".include {netlist}\n")
-    text = vco.deck(corner, 5, (0.4, 0.85, 1.3), "probe")
-    assert "Vband0 band0_src 0 dc {1*vdd}" in text
-    assert "Vband1 band1_src 0 dc {0*vdd}" in text
-    assert "Vband2 band2_src 0 dc {1*vdd}" in text
-    assert "Vband3 band3_src 0 dc {0*vdd}" in text
-    assert "set num_threads=1" in text and ".option method=trap" in text
-    assert text.count("tran ") == 3
+    text = vco.corner_include(corner)
+    assert text.startswith(f".include {netlist}\n")
+    assert ".subckt vco_clock_load clk vlogic" in text
     assert "XM1_freq_counter vlogic clk vlogic vlogic" in text
+    assert "XM3_prescaler45 vlogic clk vlogic vlogic" in text
+    assert "XM4_prescaler45" not in text
+
+
+def test_deck_reads_every_point_parameter_and_writes_every_signal():
+    text = vco.DECK.read_text()
+    assert text.startswith("* ")
+    assert ".include ../vco_corner.spice" in text and ".include vco_point.spice" in text
+    for name in ("{band0*vdd}", "{band3*vdd}", "{control}", "{force*vdd}"):
+        assert name in text
+    assert "set num_threads=1" in text and ".option method=trap" in text
+    assert "Xnext clk vlogic vco_clock_load" in text
+    written = next(line for line in text.splitlines() if line.startswith("wrdata $outfile"))
+    assert len(written.split()) - 2 == len(vco.SIGNALS)
+
+
+def test_plan_covers_every_band_and_the_free_points():
+    points = vco.plan()
+    assert len(points) == len(set(points))
+    for code in vco.BANDS:
+        for control in vco.CONTROL:
+            assert (code, control, True) in points
+    for control in vco.KVCO_POINTS:
+        assert (vco.MIDDLE_BAND, control, True) in points
+    free = [point for point in points if not point[2]]
+    assert sorted(free) == sorted((code, control, False) for code in vco.RIPPLE_BANDS for control in vco.CONTROL)
+
+
+# RUNS
+
+def fake_deck(tmp_path, monkeypatch, control):
+    deck = tmp_path / "fake.sp"
+    deck.write_text("* fake\n.include vco_point.spice\nV1 a 0 1\nR1 a 0 1k\n"
+                    ".control\nset num_threads=1\n" + control + "quit\n.endc\n.end\n")
+    monkeypatch.setattr(vco, "DECK", deck)
+
+
+def test_run_without_waveform_fails(tmp_path, monkeypatch):
+    fake_deck(tmp_path, monkeypatch, "op\n")
+    with pytest.raises(BenchError, match="no waveform"):
+        vco.simulate(tmp_path / "point", 8, 0.85, True)
+
+
+def test_run_with_short_waveform_fails(tmp_path, monkeypatch):
+    fake_deck(tmp_path, monkeypatch, "tran 1n 10n\nwrdata $outfile v(a) v(a)\n")
+    with pytest.raises(BenchError, match="columns"):
+        vco.simulate(tmp_path / "point", 8, 0.85, True)
+
+
+def test_run_with_an_ngspice_error_fails(tmp_path, monkeypatch):
+    fake_deck(tmp_path, monkeypatch, "tran 1n 10n\nwrdata $outfile v(nowhere)\n")
+    with pytest.raises(BenchError, match="nowhere"):
+        vco.simulate(tmp_path / "point", 8, 0.85, True)
+
+
+# RIPPLE
+
+F_VCO = 1.73e9
+
+
+def ripple_case(amplitude, harmonic, drift=0.0, seed=11, stop=34e-9, steps=20000):
+    time = uneven_time(stop, steps, seed=seed)
+    clock = square(time, F_VCO, 0.5)
+    value = 0.85 + drift * time / stop + amplitude * np.sin(2 * np.pi * harmonic * F_VCO * time + 0.7)
+    return time, value, clock
+
+
+def test_ripple_at_twice_the_clock_gives_its_swing_and_harmonic():
+    time, value, clock = ripple_case(0.07, 2)
+    swing, harmonic = vco.ripple(time, value, clock, 0.9, 14e-9)
+    assert swing == pytest.approx(0.14, rel=0.01)
+    assert harmonic == pytest.approx(2.0, abs=0.01)
+
+
+@pytest.mark.parametrize("rate", [1, 3])
+def test_ripple_harmonic_follows_the_ripple_rate(rate):
+    time, value, clock = ripple_case(0.03, rate)
+    swing, harmonic = vco.ripple(time, value, clock, 0.9, 14e-9)
+    assert swing == pytest.approx(0.06, rel=0.01)
+    assert harmonic == pytest.approx(rate, abs=0.01)
+
+
+def test_ripple_ignores_slow_drift():
+    time, value, clock = ripple_case(0.05, 2, drift=-0.04)
+    swing, harmonic = vco.ripple(time, value, clock, 0.9, 14e-9)
+    assert swing == pytest.approx(0.10, rel=0.01)
+    assert harmonic == pytest.approx(2.0, abs=0.01)
+
+
+def test_ripple_takes_the_largest_cycle():
+    time = uneven_time(34e-9, 20000, seed=12)
+    clock = square(time, F_VCO, 0.5)
+    amplitude = np.where(time > 55 / F_VCO, 0.05, 0.02)
+    value = 0.85 + amplitude * np.sin(2 * np.pi * 2 * F_VCO * time)
+    swing, harmonic = vco.ripple(time, value, clock, 0.9, 14e-9)
+    assert swing == pytest.approx(0.10, rel=0.01)
+    assert harmonic == pytest.approx(2.0, abs=0.01)
+
+
+def test_ripple_before_skip_is_ignored():
+    time, value, clock = ripple_case(0.02, 2)
+    value = np.where(time < 10e-9, value + 0.2 * np.sin(2 * np.pi * 2 * F_VCO * time), value)
+    swing, _ = vco.ripple(time, value, clock, 0.9, 14e-9)
+    assert swing == pytest.approx(0.04, rel=0.01)
+
+
+def test_flat_control_has_no_ripple():
+    time, _, clock = ripple_case(0.0, 2)
+    with pytest.raises(BenchError):
+        vco.ripple(time, np.full_like(time, 0.85), clock, 0.9, 14e-9)
+
+
+def test_ripple_without_a_clock_fails():
+    time, value, _ = ripple_case(0.07, 2)
+    with pytest.raises(BenchError, match="crossings"):
+        vco.ripple(time, value, np.zeros_like(time), 0.9, 14e-9)
+
+
+def test_ripple_sampled_too_coarsely_fails():
+    time, value, clock = ripple_case(0.07, 2, steps=200)
+    with pytest.raises(BenchError):
+        vco.ripple(time, value, clock, 0.9, 2e-9, minimum_cycles=5)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "time"])
+def test_garbled_ripple_input_fails(garble):
+    time, value, clock = ripple_case(0.07, 2)
+    if garble == "nan":
+        value[5000] = np.nan
+    elif garble == "short":
+        clock = clock[:-1]
+    else:
+        time[5000] = time[4999]
+    with pytest.raises(BenchError):
+        vco.ripple(time, value, clock, 0.9, 14e-9)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_worst_ripple_in_any_order(order):
+    results = [((0, 0.4), 0.031, 2.0), ((8, 0.85), 0.139, 2.0), ((15, 1.3), 0.078, 2.0)]
+    assert vco.worst_ripple([results[k] for k in order]) == ((8, 0.85), 0.139, 2.0)
+
+
+@pytest.mark.parametrize("results", [
+    [],
+    [((8, 0.85), float("nan"), 2.0)],
+    [((8, 0.85), 0.1, 2.0), ((0, 0.4), 0.0, 2.0)],
+    [((8, 0.85), 0.1, float("inf"))],
+])
+def test_unusable_ripple_results_fail(results):
+    with pytest.raises(BenchError):
+        vco.worst_ripple(results)
+
+
+# TUNING PLOT
+
+def band_table(path, rows=16, value="1700.0"):
+    lines = ["band,f_0.40_mhz,f_0.85_mhz,f_1.30_mhz"]
+    lines += [f"{code},{1760 + 20 * code},{value},{1740 + 20 * code}" for code in range(rows)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_tuning_plot_reads_the_band_table(tmp_path):
+    controls, codes, frequencies = plot_tuning.read_bands(band_table(tmp_path / "bands.csv"))
+    assert controls.tolist() == [0.4, 0.85, 1.3]
+    assert codes.tolist() == list(range(16))
+    assert frequencies[3].tolist() == [1820.0, 1700.0, 1800.0]
+    plot_tuning.plot(tmp_path / "bands.csv", tmp_path / "bands.png", "tt")
+    assert (tmp_path / "bands.png").stat().st_size > 1000
+
+
+@pytest.mark.parametrize("rows, value", [(15, "1700.0"), (16, "nan"), (16, "x")])
+def test_tuning_plot_rejects_a_broken_table(tmp_path, rows, value):
+    with pytest.raises(ValueError):
+        plot_tuning.read_bands(band_table(tmp_path / "bands.csv", rows, value))
+
+
+# WHOLE BENCH ON SYNTHETIC WAVEFORMS
+
+def synthetic_lo(code, control):
+    return 800e6 + 10e6 * code - 30e6 * control
+
+
+def test_bench_figures_from_synthetic_points(tmp_path, monkeypatch, capsys):
+    def simulate(folder, code, control, force):
+        time = uneven_time(34e-9, 12000, seed=code + 1)
+        lo = synthetic_lo(code, control)
+        delay = 0.25 / (2 * lo)
+        amplitude = 0.01 * (1 + code) * (1 + control)
+        wave = {
+            "out": square(time - delay, lo, 0.5),
+            "clk_b": square(time, 2 * lo, 0.5),
+            "i_vco": np.full_like(time, -2e-3),
+            "i_div": np.full_like(time, -1e-4),
+            "i_buf": np.full_like(time, -5e-4),
+            "vctrl": control + amplitude * np.sin(2 * np.pi * 4 * lo * time),
+            "cp": np.full_like(time, control),
+        }
+        return time, wave
+
+    monkeypatch.setattr(vco, "simulate", simulate)
+    monkeypatch.setattr(vco, "corner_include", lambda corner: "")
+    corner = types.SimpleNamespace(workdir=tmp_path, vdd=1.8, name="tt")
+    vco.run(corner)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    figures = {name: float(value) for name, value in printed.items()}
+    assert figures["lo_min_mhz"] == pytest.approx(synthetic_lo(0, 1.3) / 1e6, rel=1e-4)
+    assert figures["lo_max_mhz"] == pytest.approx(synthetic_lo(15, 0.4) / 1e6, rel=1e-4)
+    assert figures["kvco_mid_mhz_per_v"] == pytest.approx(-60.0, rel=1e-3)
+    assert figures["overlap_min_pct"] == pytest.approx(170.0, rel=1e-3)
+    assert figures["vco_power_mw"] == pytest.approx(3.6, rel=1e-6)
+    assert figures["div2_power_mw"] == pytest.approx(0.18, rel=1e-6)
+    assert figures["lo_buffer_power_mw"] == pytest.approx(0.9, rel=1e-6)
+    assert figures["vctrl_ripple_mv"] == pytest.approx(2e3 * 0.01 * 16 * 2.3, rel=0.01)
+    assert figures["vctrl_ripple_harmonic"] == pytest.approx(2.0, abs=0.01)
+    assert (tmp_path / "vco_tuning.png").exists()

@@ -1,48 +1,146 @@
 import concurrent.futures
 import pathlib
 import re
+import subprocess
 import sys
 
 import numpy as np
 
 import edges
-from common import ROOT, STANDARD_CELLS, BenchError, figure, ngspice, read_columns
+import plot_tuning
+from common import ROOT, STANDARD_CELLS, BenchError, figure, read_columns
 
+DECK = ROOT / "bench" / "vco.sp"
 BANDS = range(16)
 CONTROL = (0.4, 0.85, 1.3)
 MIDDLE_BAND = 8
+RIPPLE_BANDS = (0, MIDDLE_BAND, 15)
 KVCO_POINTS = (0.75, 0.95)
-STOP_NS = 44.0
-SKIP_NS = 20.0
+SKIP_NS = 14.0
 SETTLED = 5e-4                 # largest change between the two halves of the window
-STEP_PS = 9.0                  # 50 steps a cycle up to 2.2 GHz
-PROCESSES = 2
-CELLS = ("coil_pi", "lc_vco", "div2", "lo_buffer")
+PROCESSES = 3
+CELLS = ("coil_pi", "lc_vco", "div2", "lo_buffer", "loop_filter")
 CLOCK_LOADS = ("prescaler45", "freq_counter")
+OUTPUT = "vco.txt"
+SIGNALS = ("out", "clk_b", "i_vco", "i_div", "i_buf", "vctrl", "cp")
 
 
 # MEASUREMENTS
 
-def frequency(time, value, threshold, skip, minimum_cycles=10):
-    """Mean frequency over the whole cycles after skip, from interpolated rising crossings."""
+def check_waveform(time, *values):
     time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 3:
+    values = [np.asarray(value, dtype=float) for value in values]
+    if time.ndim != 1 or time.size < 3 or any(value.shape != time.shape for value in values):
         raise BenchError("waveform has no usable samples")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+    if not all(np.all(np.isfinite(array)) for array in [time] + values):
         raise BenchError("waveform holds non-finite samples")
     if np.any(np.diff(time) <= 0):
         raise BenchError("waveform time does not increase")
+    return time, values
+
+
+def cycle_edges(time, value, threshold, skip, minimum_cycles):
     keep = time >= skip
     crossings = edges.crossings(time[keep], value[keep], threshold)
     if crossings.size < minimum_cycles + 1:
         raise BenchError(f"only {crossings.size} rising crossings of {threshold:.3g} after {skip:.3g} s")
+    return crossings
+
+
+def frequency(time, value, threshold, skip, minimum_cycles=10):
+    """Mean frequency over the whole cycles after skip, from interpolated rising crossings."""
+    time, (value,) = check_waveform(time, value)
+    crossings = cycle_edges(time, value, threshold, skip, minimum_cycles)
     return (crossings.size - 1) / (crossings[-1] - crossings[0])
+
+
+def ripple(time, value, clock, threshold, skip, minimum_cycles=10):
+    """Ripple of value over the whole clock cycles after skip.
+
+    Returns the largest peak-to-peak swing within one clock cycle, and the rate of the ripple's
+    rising crossings of its running mean over the clock frequency (2 for a ripple at twice the
+    clock)."""
+    time, (value, clock) = check_waveform(time, value, clock)
+    cycles = cycle_edges(time, clock, threshold, skip, minimum_cycles)
+
+    # Drift over a cycle is taken out along the line through the cycle's end values, because
+    # with the filter floating vctrl creeps by tens of millivolts during the run.
+    swings = []
+    for start, stop in zip(cycles[:-1], cycles[1:]):
+        inside = (time > start) & (time < stop)
+        if np.count_nonzero(inside) < 4:
+            raise BenchError(f"only {np.count_nonzero(inside)} samples in the clock cycle at {start:.4g} s")
+        moments = np.concatenate(([start], time[inside], [stop]))
+        samples = np.interp(moments, time, value)
+        samples -= np.interp(moments, [start, stop], samples[[0, -1]])
+        swings.append(samples.max() - samples.min())
+    swing = max(swings)
+    if swing <= 0:
+        raise BenchError("no ripple within the clock cycles")
+
+    period = (cycles[-1] - cycles[0]) / (cycles.size - 1)
+    points = 64
+    grid = np.linspace(cycles[0], cycles[-1], points * (cycles.size - 1) + 1)
+    uniform = np.interp(grid, time, value)
+    weights = np.ones(points + 1)
+    weights[[0, -1]] = 0.5
+    local_mean = np.convolve(uniform, weights / points, mode="valid")
+    wave = uniform[points // 2:points // 2 + local_mean.size] - local_mean
+    moments = grid[points // 2:points // 2 + local_mean.size]
+
+    # Hysteresis is a quarter of the median swing, so that one disturbed cycle can't widen it.
+    band = np.median(swings) / 4
+    rises = []
+    low = False
+    for moment, sample in zip(moments, wave):
+        if sample < -band:
+            low = True
+        elif sample > band and low:
+            rises.append(moment)
+            low = False
+    if len(rises) < 3:
+        raise BenchError(f"ripple crosses its mean only {len(rises)} times")
+    rate = (len(rises) - 1) / (rises[-1] - rises[0])
+    return swing, rate * period
+
+
+def worst_ripple(results):
+    """The result of largest swing among (point, swing, harmonic) results."""
+    if not results:
+        raise BenchError("no ripple results")
+    for point, swing, harmonic in results:
+        if not (np.isfinite(swing) and np.isfinite(harmonic)) or swing <= 0 or harmonic <= 0:
+            raise BenchError(f"unusable ripple at {point}")
+    return max(results, key=lambda result: result[1])
 
 
 def average(time, value):
     area = np.sum((value[1:] + value[:-1]) * np.diff(time)) / 2
     return area / (time[-1] - time[0])
+
+
+def analyse(time, out, clock, currents, vdd, skip):
+    """LO frequency and the supply power of each current, checked for a settled, clean divide-by-2."""
+    time = np.asarray(time, dtype=float)
+    lo = frequency(time, out, vdd / 2, skip)
+    keep = time >= skip
+    lo_edges = edges.crossings(time[keep], np.asarray(out, dtype=float)[keep], vdd / 2)
+    clock_edges = edges.crossings(time[keep], np.asarray(clock, dtype=float)[keep], vdd / 2)
+    inside = np.count_nonzero((clock_edges >= lo_edges[0]) & (clock_edges < lo_edges[-1]))
+    if inside != 2 * (lo_edges.size - 1):
+        raise BenchError(f"{inside} clk_b cycles in {lo_edges.size - 1} LO cycles")
+
+    half = lo_edges.size // 2
+    first = half / (lo_edges[half] - lo_edges[0])
+    second = (lo_edges.size - 1 - half) / (lo_edges[-1] - lo_edges[half])
+    if abs(second / first - 1) > SETTLED:
+        raise BenchError(f"LO still moving: {first / 1e6:.3f} then {second / 1e6:.3f} MHz")
+
+    swing = np.asarray(out, dtype=float)[keep]
+    if swing.max() < 0.9 * vdd or swing.min() > 0.1 * vdd:
+        raise BenchError(f"LO swings only from {swing.min():.2f} to {swing.max():.2f} V")
+    power = [-average(time[keep], np.asarray(i, dtype=float)[keep]) * vdd for i in currents]
+    return lo, power
 
 
 def band_overlap(table):
@@ -128,72 +226,30 @@ def includes(corner):
     if "sky130_fd_sc_hd__inv_1" not in present:
         if not STANDARD_CELLS.exists():
             raise BenchError(f"no standard-cell netlist at {STANDARD_CELLS}")
-        lines.append(f".include {STANDARD_CELLS}\n")
+        # one cell copied, because reading the whole library costs about 0.4 s a run
+        inverter = subcircuit(STANDARD_CELLS.read_text(), "sky130_fd_sc_hd__inv_1")
+        if inverter is None:
+            raise BenchError(f"no sky130_fd_sc_hd__inv_1 in {STANDARD_CELLS}")
+        lines.append("\n".join(inverter) + "\n")
     return "".join(lines)
 
 
-def deck(corner, code, points, stem):
-    bits = "\n".join(
-        f"Vband{k} band{k}_src 0 dc {{{(code >> k) & 1}*vdd}}\n"
-        f"XRband{k} band{k}_src band{k} 0 sky130_fd_pr__res_high_po W=1 L=1 mult=1 m=1"
-        for k in range(4))
+def corner_include(corner):
+    """Models, netlists and the next stages' clock-input copies, shared by every point of a corner."""
     netlist = pathlib.Path(corner.netlist).read_text()
     for cell in CLOCK_LOADS:
         path = ROOT / "build" / "netlist" / f"{cell}.spice"
         if subcircuit(netlist, cell) is None and path.exists():
             netlist += "\n" + path.read_text()
     loads = "\n".join(clock_load(netlist, cell, cell) for cell in CLOCK_LOADS)
-    runs = []
-    for k, control in enumerate(points):
-        runs.append(f"alter vcontrol dc = {control}\n"
-                    f"tran {STEP_PS}p {STOP_NS}n 0 {STEP_PS}p\n"
-                    f"wrdata {stem}_{k}.txt v(out) v(clk_b) i(vvco) i(vdiv) i(vbuf)\n")
-    return f"""* VCO band {code}
-{includes(corner)}
-Vvco vdd_vco 0 dc {{vdd}}
-Vdiv vdd_div 0 dc {{vdd}}
-Vbuf vdd_buf 0 dc {{vdd}}
-Vlogic vlogic 0 dc {{vdd}}
+    return f"{includes(corner)}.subckt vco_clock_load clk vlogic\n{loads}\n.ends\n"
 
-* control voltage as the forced filter presents it, through its switch and buffer
-Vcontrol control_src 0 dc {points[0]}
-XR3 control_src vctrl 0 sky130_fd_pr__res_high_po W=1 L=2.5 mult=1 m=1
-XC3 vctrl 0 sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1 m=1
 
-* static logic inputs through a buffer's output resistance
-{bits}
-Ven en_src 0 dc {{vdd}}
-XRen en_src en 0 sky130_fd_pr__res_high_po W=1 L=1 mult=1 m=1
-
-* path under test
-Xvco vctrl band0 band1 band2 band3 en tankp tankn clk clk_b vdd_vco 0 lc_vco
-Xdiv clk_b lo lo_b vdd_div 0 div2
-Xbuf lo out vdd_buf 0 lo_buffer
-
-* clock inputs of the prescaler and the frequency counter
-{loads}
-
-* lo_b and the mixer
-Xcomplement lo_b 0 0 vlogic vlogic complement sky130_fd_sc_hd__inv_1
-XCmixer out 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 m=1
-
-* estimated wire loads
-Cwire_clk clk 0 11f
-Cwire_clkb clk_b 0 6f
-Cwire_out out 0 11f
-
-* Start-up kick: 40 mV across the tank leaves about 7 mA in the coil after the operating point,
-* close to the final swing. A larger step stalls the time step in the first nanosecond.
-.ic v(tankp)=0.67 v(tankn)=0.63
-.option method=trap
-
-.control
-set num_threads=1
-set wr_vecnames=0
-{"".join(runs)}quit
-.endc
-.end
-"""
+def point_include(code, control, force, output):
+    bits = " ".join(f"band{k}={(code >> k) & 1}" for k in range(4))
+    return (f".param {bits}\n"
+            f".param control={control} force={1 if force else 0}\n"
+            f".control\nset outfile={output}\n.endc\n")
 
 
 def load_waveform(path, count):
@@ -203,69 +259,78 @@ def load_waveform(path, count):
         raise BenchError(f"{path}: unreadable waveform ({error})") from error
 
 
-def analyse(time, out, clock, currents, vdd, skip):
-    """LO frequency and the supply power of each current, checked for a settled, clean divide-by-2."""
-    time = np.asarray(time, dtype=float)
-    lo = frequency(time, out, vdd / 2, skip)
-    keep = time >= skip
-    lo_edges = edges.crossings(time[keep], np.asarray(out, dtype=float)[keep], vdd / 2)
-    clock_edges = edges.crossings(time[keep], np.asarray(clock, dtype=float)[keep], vdd / 2)
-    inside = np.count_nonzero((clock_edges >= lo_edges[0]) & (clock_edges < lo_edges[-1]))
-    if inside != 2 * (lo_edges.size - 1):
-        raise BenchError(f"{inside} clk_b cycles in {lo_edges.size - 1} LO cycles")
-
-    half = lo_edges.size // 2
-    first = half / (lo_edges[half] - lo_edges[0])
-    second = (lo_edges.size - 1 - half) / (lo_edges[-1] - lo_edges[half])
-    if abs(second / first - 1) > SETTLED:
-        raise BenchError(f"LO still moving: {first / 1e6:.3f} then {second / 1e6:.3f} MHz")
-
-    swing = np.asarray(out, dtype=float)[keep]
-    if swing.max() < 0.9 * vdd or swing.min() > 0.1 * vdd:
-        raise BenchError(f"LO swings only from {swing.min():.2f} to {swing.max():.2f} V")
-    power = [-average(time[keep], np.asarray(i, dtype=float)[keep]) * vdd for i in currents]
-    return lo, power
-
-
-def simulate(corner, code, points):
-    stem = f"vco_band{code}"
-    ngspice(deck(corner, code, points, stem), stem, corner)
-    results = []
-    for k, control in enumerate(points):
-        time, (out, clock, *currents) = load_waveform(corner.workdir / f"{stem}_{k}.txt", 5)
-        try:
-            lo, power = analyse(time, out, clock, currents, corner.vdd, SKIP_NS * 1e-9)
-        except BenchError as error:
-            raise BenchError(f"band {code} at {control} V: {error}") from error
-        results.append((control, lo, power))
-    return code, results
+def simulate(folder, code, control, force):
+    """Run the deck once for one point in its own folder under the corner's folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    output = folder / OUTPUT
+    output.unlink(missing_ok=True)
+    (folder / "vco_point.spice").write_text(point_include(code, control, force, OUTPUT))
+    result = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder, capture_output=True, text=True)
+    log = folder / "ngspice.log"
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{folder.name}: ngspice exited {result.returncode}, see {log}")
+    for line in (result.stdout + result.stderr).splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE) and "no error" not in line.lower():
+            raise BenchError(f"{folder.name}: {line.strip()} (see {log})")
+    time, values = load_waveform(output, len(SIGNALS))
+    return time, dict(zip(SIGNALS, values))
 
 
 # BENCH
 
+def plan():
+    """Forced points of every band, with Kvco's two extra levels in the middle band, then the free points."""
+    points = [(MIDDLE_BAND, control, True) for control in sorted(CONTROL + KVCO_POINTS)]
+    points += [(code, control, True) for code in BANDS if code != MIDDLE_BAND for control in CONTROL]
+    points += [(code, control, False) for code in RIPPLE_BANDS for control in CONTROL]
+    return points
+
+
 def run(corner):
-    middle = tuple(sorted(CONTROL + KVCO_POINTS))
-    jobs = [(MIDDLE_BAND, middle)] + [(code, CONTROL) for code in BANDS if code != MIDDLE_BAND]
+    folder = corner.workdir / "vco"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "vco_corner.spice").write_text(corner_include(corner))
+
+    def measure(point):
+        code, control, force = point
+        name = f"band{code}_{control:.2f}_{'forced' if force else 'free'}"
+        time, wave = simulate(folder / name, code, control, force)
+        try:
+            if force:
+                currents = [wave["i_vco"], wave["i_div"], wave["i_buf"]]
+                return analyse(time, wave["out"], wave["clk_b"], currents, corner.vdd, SKIP_NS * 1e-9)
+            return ripple(time, wave["vctrl"], wave["clk_b"], corner.vdd / 2, SKIP_NS * 1e-9)
+        except BenchError as error:
+            raise BenchError(f"band {code} at {control} V, {name}: {error}") from error
+
+    points = plan()
     with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-        futures = [pool.submit(simulate, corner, code, points) for code, points in jobs]
-        outcomes = dict(future.result() for future in futures)
+        outcomes = dict(zip(points, pool.map(measure, points)))
 
-    table = {}
-    for code in BANDS:
-        measured = {control: 2 * lo for control, lo, _ in outcomes[code]}
-        table[code] = tuple(measured[control] for control in CONTROL)
-    middle_vco = {control: (2 * lo, power) for control, lo, power in outcomes[MIDDLE_BAND]}
-    low, high = KVCO_POINTS
-    gain = (middle_vco[high][0] - middle_vco[low][0]) / (high - low)
-    power = middle_vco[CONTROL[1]][1]
-
-    rows = ["band,f_0.40_mhz,f_0.85_mhz,f_1.30_mhz"]
+    # TUNING
+    table = {code: tuple(2 * outcomes[(code, control, True)][0] for control in CONTROL) for code in BANDS}
+    rows = ["band," + ",".join(f"f_{control:.2f}_mhz" for control in CONTROL)]
     rows += [f"{code}," + ",".join(f"{f / 1e6:.3f}" for f in table[code]) for code in BANDS]
-    (corner.workdir / "vco_bands.csv").write_text("\n".join(rows) + "\n")
+    bands_file = corner.workdir / "vco_bands.csv"
+    bands_file.write_text("\n".join(rows) + "\n")
+    try:
+        plot_tuning.plot(bands_file, corner.workdir / "vco_tuning.png", corner.name)
+    except ValueError as error:
+        raise BenchError(f"tuning plot: {error}") from error
 
     every = np.array([table[code] for code in BANDS]) / 2
     overlap, pair = band_overlap(table)
+    low, high = KVCO_POINTS
+    gain = 2 * (outcomes[(MIDDLE_BAND, high, True)][0] - outcomes[(MIDDLE_BAND, low, True)][0]) / (high - low)
+    power = outcomes[(MIDDLE_BAND, CONTROL[1], True)][1]
+
+    # RIPPLE IN LOCK
+    (code, control), swing, harmonic = worst_ripple(
+        [((code, control), *outcomes[(code, control, False)]) for code in RIPPLE_BANDS for control in CONTROL])
+
     print(f"worst overlap between bands {pair} and {pair + 1}", file=sys.stderr)
+    print(f"largest vctrl ripple in band {code} from {control} V", file=sys.stderr)
     figure("lo_min_mhz", every.min() / 1e6)
     figure("lo_max_mhz", every.max() / 1e6)
     figure("overlap_min_pct", overlap)
@@ -273,3 +338,5 @@ def run(corner):
     figure("vco_power_mw", power[0] * 1e3)
     figure("div2_power_mw", power[1] * 1e3)
     figure("lo_buffer_power_mw", power[2] * 1e3)
+    figure("vctrl_ripple_mv", swing * 1e3)
+    figure("vctrl_ripple_harmonic", harmonic)
