@@ -2,6 +2,7 @@
 import argparse
 import json
 import os
+from concurrent.futures import ThreadPoolExecutor
 import pathlib
 import re
 import subprocess
@@ -41,15 +42,16 @@ SETTLE_WINDOW = 0.5e-6
 
 PROBES = ["xtop.xdet.ref_g", "xtop.xdet.div_g", "xtop.vctrl", "xtop.cp", "xtop.xfilt.zero",
           "xtop.div", "carry", "ungated"]
-LOGIC_NETS = transistor_loop.LOGIC_OUT
+LOGIC_NETS = ["carry", "nsel1", "nsel0", "arm", "ungated"]
 
 
 # FITTED TABLE
 
 def preset_fit(corner):
     """The transistor loop's preset band and pump code, and the quadratic tuning fit of that band."""
-    preset = transistor_loop.find_preset(corner)
-    band, code = preset[0], preset[3]
+    with ThreadPoolExecutor(3) as pool:
+        band, _, local, _ = transistor_loop.find_preset(corner, pool)
+    code = transistor_loop.trim_code(local)
     points = [transistor_loop.vco_point(corner, band, level, f"behav_curve{index}")
               for index, level in enumerate(FIT_LEVELS)]
     frequencies, levels = [point[0] for point in points], [point[1] for point in points]

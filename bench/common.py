@@ -13,6 +13,10 @@ STANDARD_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     os.environ.get("PDK", "sky130A") / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
+# the ngspice settings signoff's runs use, for design runs outside signoff
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -49,6 +53,11 @@ class Corner:
             self.process = self.name[:2]
             self.coil_scale = float(re.search(r"\.param coil_scale=([\d.]+)", text).group(1))
             self.seed = ""
+            # ngspice reads $HOME/.spiceinit; without signoff's settings the figures differ
+            home = ROOT / "build" / "header" / "home"
+            home.mkdir(parents=True, exist_ok=True)
+            (home / ".spiceinit").write_text(SPICEINIT)
+            os.environ["HOME"] = str(home)
         self.workdir.mkdir(parents=True, exist_ok=True)
 
     def preamble(self):
@@ -69,6 +78,33 @@ def ngspice(deck, name, corner):
         if re.search(r"\berror\b", line, re.IGNORECASE) and "no error" not in line.lower():
             raise BenchError(f"{name}: {line.strip()} (see {log})")
     return parse_figures(result.stdout)
+
+
+def run_deck(deck, folder, corner, run_include):
+    """Run a plain deck of bench/ in its own folder beside the corner and run includes it reads.
+
+    corner.inc holds the models, the cells, the parents and the standard cells; run.inc holds the
+    parameters and initial conditions of this run. Returns the 'name = number' lines it printed."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "corner.inc").write_text(corner.preamble() + "".join(
+        f".include {path}\n" for path in corner_extras()))
+    (folder / "run.inc").write_text(run_include)
+    log = folder / "ngspice.out"
+    result = subprocess.run(["ngspice", "-b", str(ROOT / "bench" / deck)], cwd=folder,
+                            capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{deck} in {folder}: ngspice exited {result.returncode}, see {log}")
+    for line in (result.stdout + result.stderr).splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE) and "no error" not in line.lower():
+            raise BenchError(f"{deck} in {folder}: {line.strip()} (see {log})")
+    return parse_figures(result.stdout)
+
+
+def corner_extras():
+    """Parent netlists and the standard cells that the loop decks include beside the leaf cells."""
+    return [ROOT / "build" / "netlist" / f"{parent}.spice" for parent in sorted(PARENTS)] + [STANDARD_CELLS]
 
 
 def parse_figures(text):

@@ -17,7 +17,7 @@ OUTPUT = pathlib.Path(__file__).resolve().parents[1] / "doc" / "plots" / "lock_t
 
 
 def main(folder):
-    runs = sorted(pathlib.Path(folder).glob("settle_*.dat"))
+    runs = sorted(pathlib.Path(folder).glob("settle_*/loop.dat"))
     if not runs:
         sys.exit(f"no settling run in {folder}")
     time, signals = edges.load_wrdata(runs[-1], len(loop.PROBES) + 1)

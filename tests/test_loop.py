@@ -104,3 +104,95 @@ def test_measure_lines_are_read_with_their_window():
 
 def test_garbled_figure_is_not_read():
     assert common.parse_figures("frequency = 1.7e9 GHz\nwidth = x\n") == {}
+
+
+# LOOP BENCH
+from blocks import loop  # noqa: E402
+
+
+def loop_run(switch=100e-9, reference=105e-9, divider=105.3e-9, gated_divider=True, bias=(0.0, 0.0, 0.0)):
+    """A run whose signals are steps at the given edges, sampled every ps."""
+    time = np.arange(0, 200000) * 1e-12
+    step = lambda edge: np.where(time >= edge, 1.8, 0.0)  # noqa: E731
+    wave = {probe: np.zeros_like(time) for probe in loop.PROBES}
+    wave["ungated_a"] = 1.8 - step(switch)
+    wave["xtop.xdet.ref_g"] = step(reference)
+    wave["xtop.ref"] = step(reference - 40e-12)
+    wave["xtop.xdet.div_buf"] = step(divider - 40e-12)
+    if gated_divider:
+        wave["xtop.xdet.div_g"] = step(divider)
+    for (name, node), offset in zip(loop.BIAS_NODES.items(), bias):
+        wave[node] = np.full_like(time, 0.5) + offset
+    return loop.Run(time, wave, 1.8, 0.0)
+
+
+@pytest.mark.parametrize("divider,lag", [(105.3e-9, 0.3e-9), (104.6e-9, -0.4e-9)])
+def test_first_comparison_lag_sign(divider, lag):
+    compared, measured = loop_run(divider=divider).first_comparison()
+    assert compared == pytest.approx(105e-9, abs=2e-12)
+    assert measured == pytest.approx(lag, abs=2e-12)
+
+
+def test_first_comparison_from_inputs_without_gated_divider():
+    compared, measured = loop_run(divider=103e-9, gated_divider=False).first_comparison()
+    assert measured == pytest.approx(-2e-9, abs=2e-12)
+
+
+def test_first_comparison_needs_the_switch():
+    with pytest.raises(common.BenchError):
+        loop_run(switch=300e-9).first_comparison()
+
+
+@pytest.mark.parametrize("offset", [0.012, -0.012])
+def test_bias_check_fails_either_way(offset):
+    plan = loop.Plan.__new__(loop.Plan)
+    plan.operating_point = {node: 0.5 for node in loop.BIAS_NODES.values()}
+    plan.check_bias(loop_run(), 105e-9, "quiet")
+    with pytest.raises(common.BenchError):
+        plan.check_bias(loop_run(bias=(0.0, offset, 0.0)), 105e-9, "off")
+
+
+@pytest.mark.parametrize("charge,expected,lag,ratio,right", [
+    (-100e-15, 100e-15, 0.5e-9, 1.0, True),       # lag: charge down on vctrl speeds the VCO
+    (100e-15, -100e-15, -0.5e-9, 1.0, True),      # lead: charge up slows it
+    (100e-15, 100e-15, 0.5e-9, -1.0, False),      # wrong way
+    (-250e-15, 100e-15, 0.5e-9, 2.5, False),      # too large
+    (-40e-15, 100e-15, 0.5e-9, 0.4, False),       # too small
+])
+def test_correction_sign_and_size(charge, expected, lag, ratio, right):
+    got_ratio, got_right = loop.correction(charge, expected, lag)
+    assert got_ratio == pytest.approx(ratio)
+    assert got_right is right
+
+
+def test_correction_needs_expected_charge():
+    with pytest.raises(common.BenchError):
+        loop.correction(-1e-15, 0.0, 0.5e-9)
+
+
+@pytest.mark.parametrize("lag_right,lead_right", [(1, 0), (0, 1)])
+def test_both_cases_must_be_right(lag_right, lead_right):
+    assert loop.both_right({"lag": {"right": 1}, "lead": {"right": 1}}) == 1
+    assert loop.both_right({"lag": {"right": lag_right}, "lead": {"right": lead_right}}) == 0
+
+
+def test_missing_case_fails():
+    with pytest.raises(common.BenchError):
+        loop.both_right({"lag": {"right": 1}})
+
+
+def test_trim_code_scales_inversely_with_gain():
+    assert loop.trim_code(-38e6) == pytest.approx(2 * loop.trim_code(-76e6), abs=1)
+    assert loop.trim_code(-1e6) == 255
+
+
+@pytest.mark.parametrize("channel,band", [(1724e6, 7), (1726e6, 8), (1600e6, 0), (1900e6, 15)])
+def test_nearest_band_at_mid_control(channel, band, monkeypatch):
+    monkeypatch.setattr(loop, "F_VCO", channel)
+    mid = {code: (1650e6 + 10e6 * code, 0.85) for code in range(16)}
+    assert loop.nearest_band(mid) == band
+
+
+def test_nearest_band_needs_the_bands_between():
+    with pytest.raises(common.BenchError):
+        loop.nearest_band({4: (1700e6, 0.85), 8: (1740e6, 0.85)})

@@ -1,12 +1,15 @@
-"""Closed loop on transistors: preset search, alignment, ten-cycle runs and the settling run at tt."""
-import re
+"""Closed loop on transistors: preset, probe, ten cycles from a lead and a lag, and the settling run at tt."""
+import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from common import ROOT, STANDARD_CELLS, BenchError, figure, ngspice
+from common import ROOT, BenchError, figure, run_deck
 import edges
 import loop_measure
+
+sys.path.insert(0, str(ROOT))
+from model.loop import Loop  # noqa: E402
 
 F_REF = 100e6
 T_REF = 1 / F_REF
@@ -17,184 +20,128 @@ F_LO = F_VCO / 2
 CODE_PER_Q = 35e-6             # pump current per unit of q at nominal gain
 KVCO_NOMINAL = 38e6
 GAIN_TAPS = (0.45, 1.25)
+GAIN_STEP = 0.1                # the trim's small step either side of the lock point
 PUMP_LSB = 4e-6
 STEP = 1 / F_VCO / 50          # trap, 50 steps a VCO cycle
 RESET_RELEASE = 2e-9
-TEN_CYCLE_LAG = (0.5e-9, 0.25e-9)   # divider lag at the first gated comparison, and its tolerance
-SETTLE_LAG = (0.08e-9, 0.06e-9)
-SETTLE_STOP = 1.4e-6           # settling run length after the first comparison
-WINDOW = 0.4e-6                # frequency and power window at the end of the settling run
-START_DRIFT = 0.6              # share of the preset's frequency correction seen by the first edge
+TEN_CYCLE_LAGS = {"lag": 0.5e-9, "lead": -0.5e-9}
+TEN_CYCLE_TOLERANCE = 0.25e-9
+STATIC_LAG = 195e-12           # where the loop settles at tt with code 21 (settling run at tt)
+SETTLE_EXCURSION = 30e-12      # the settling run starts this far beyond the static lag
+LINEAR_RANGE = 1.5e-9          # inside the gated detector's linear range of about 2.4 ns
+WINDOW = 0.12e-6               # frequency and power window: three gated periods at q = 4
+SETTLED_PPM = 12               # the model's error at the window's end sets the run length
+SETTLE_MARGIN = 0.05e-6
+SETTLE_LONGEST = 1.6e-6
+START_DRIFT = 1.0              # the correction shifts the VCO frequency from the first cycle on
 PRESET_STOP = 45e-9            # VCO preset runs: settle, then count
 PRESET_WINDOW = 18e-9
 PRESET_CYCLES = 25
 ALIGN_PASSES = 2
-TANK_KICK = 0.04
-PROBE_LENGTH = 160e-9          # reset release to past the first gated comparison
+TANK_KICK = 0.04               # preset runs under uic: differential tank start
+PROBE_LENGTH = 150e-9          # reset release to past the first gated comparison
+PROBE_DELAY = 6e-9
 KVCO_SIGN = -1                 # varactor well on vctrl: frequency falls as vctrl rises
+R1, R3 = 36.6e3, 47.6e3        # landed filter at tt
 C1, C2, C3 = 54.5e-12, 2.2e-12, 0.56e-12   # C3 with the varactors at mid control
 QUIET = 11e-9                  # averaging window for the filter nodes
+BIAS_NODES = {"vbp": "xtop.xdet.xpump.vbp", "vcn": "xtop.xdet.xpump.vcn", "iref": "xtop.iref"}
+BIAS_TOLERANCE = 10e-3
+BIAS_WINDOW = 2e-9
 VCO_SLOW_NODES = ("gatep", "gaten", "top", "nbias", "nref")
-STALL_AT_START = 1e-12
 
 COSIM_VVP = ROOT / "build" / "rtl" / "lisfrac_loop_cosim.vvp"
 
-LOGIC_OUT = ["carry", "nsel1", "nsel0", "arm", "ungated"]
 PROBES = ["lo", "xtop.xdet.ref_g", "xtop.xdet.div_g", "xtop.vctrl", "xtop.cp", "xtop.xfilt.zero",
-          "xtop.clk", "xtop.div", "carry", "ungated"]
+          "xtop.clk", "xtop.div", "carry", "ungated_a", "xtop.ref", "xtop.xdet.div_buf"] + \
+    list(BIAS_NODES.values())
+FILTER_NODES = ("xtop.xfilt.zero", "xtop.cp", "xtop.vctrl")
 
 
-# DECK PIECES
+# RUN INCLUDES
 
-def buffered(net, source_node):
-    """A logic output reaching the IP through a kit buffer on the bench supply."""
-    return f"xbuf_{net} {source_node} 0 0 vdl vdl {net} sky130_fd_sc_hd__buf_2\n"
-
-
-def preset_level(net, level, vdd):
-    """A preset control held through a source resistance."""
-    return f"v{net} {net}_src 0 {vdd if level else 0}\nr{net} {net}_src {net} 1k\n"
-
-
-def loop_deck(corner, band, code, start, ref_delay, code_time, stop, save, title):
-    vdd = corner.vdd
-    lines = [f"* {title}\n", corner.preamble(),
-             f".include {ROOT}/build/netlist/gated_detector.spice\n",
-             f".include {ROOT}/build/netlist/lisfrac.spice\n",
-             f".include {STANDARD_CELLS}\n\n"]
-
-    lines.append("* SUPPLIES\n")
-    lines.append(f"vdd vdd 0 {vdd}\nvdl vdl 0 {vdd}\n\n")
-
-    # 100 MHz reference, 100 ps edges through 200 ohm
-    lines.append("* REFERENCE\n")
-    lines.append(f"vref ref_src 0 pulse(0 {vdd} {ref_delay:.6e} 100p 100p 4.9n 10n)\n")
-    lines.append("rref ref_src ref_in 200\n\n")
-
-    lines.append("* BENCH CONTROLS\n")
-    for bit in range(4):
-        lines.append(preset_level(f"band{bit}", (band >> bit) & 1, vdd))
-    # the code steps from zero in the idle half cycle after the gated switch, as the trim will
-    for bit in range(8):
-        if (code >> bit) & 1 and code_time < stop:
-            lines.append(f"vcode{bit} code{bit}_src 0 pwl(0 0 {code_time:.6e} 0 "
-                         f"{code_time + 50e-12:.6e} {vdd})\nrcode{bit} code{bit}_src code{bit} 1k\n")
-        else:
-            lines.append(preset_level(f"code{bit}", 0, vdd))
-    statics = {"force": 0, "tap0": 1, "tap1": 0, "count_en": 0, "count_clear": 1,
-               "vco_en": 1, "bias_en": 1}
-    for net, level in statics.items():
-        lines.append(preset_level(net, level, vdd))
-    lines.append("\n")
-
-    lines.append("* IP\n")
-    ports = (["ref_in"] + [f"band{b}" for b in range(4)] + [f"code{b}" for b in range(8)] +
-             ["nsel0", "nsel1", "carry", "arm", "ungated", "force", "tap0", "tap1",
-              "count_en", "count_clear", "vco_en", "bias_en"] +
-             [f"count_q{b}" for b in range(6)] + ["wide", "ref_b", "lo", "vdd", "vss"])
-    lines.append("xtop " + " ".join(ports) + " lisfrac\n")
-    lines.append("vss vss 0 0\n")
-    lines.append("* mixer load\n")
-    lines.append("xmixer lo vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1\n\n")
-
-    # s/q = 1/4, gated, reset released with the reference
-    lines.append("* LOGIC\n")
-    release = ref_delay + RESET_RELEASE
-    lines.append(f"vrst rst_n 0 pwl(0 0 {release:.6e} 0 {release + 50e-12:.6e} {vdd})\n")
-    lines.append(f"vhigh logic_high 0 {vdd}\nvlow logic_low 0 0\n")
-    lines.append("abridge_in [rst_n ref_b logic_high logic_low] [rst_d clk_d high_d low_d] adc_in\n")
-    lines.append(f".model adc_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} "
-                 "rise_delay=10p fall_delay=10p)\n")
-    s_bits = [(S >> b) & 1 for b in range(4, -1, -1)]
-    q_bits = [(Q >> b) & 1 for b in range(4, -1, -1)]
-    din = ["rst_d", "clk_d", "high_d"] + ["high_d" if b else "low_d" for b in q_bits + s_bits]
-    dout = [f"{net}_d" for net in LOGIC_OUT]
-    lines.append(f"alogic [{' '.join(din)}] [{' '.join(dout)}] accumulator\n")
-    lines.append(f".model accumulator d_cosim simulation=\"ivlng\" sim_args=[\"{COSIM_VVP}\"] "
-                 "delay=200p\n")
-    lines.append(f"abridge_out [{' '.join(dout)}] [{' '.join(n + '_a' for n in LOGIC_OUT)}] dac_out\n")
-    lines.append(f".model dac_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} "
-                 "input_load=1f t_rise=50p t_fall=50p)\n")
-    for net in LOGIC_OUT:
-        lines.append(buffered(net, f"{net}_a"))
-    lines.append("\n")
-
-    lines.append("* START\n")
-    lines += initial_conditions(start)
-    lines.append(".option method=trap klu\n\n")
-
-    lines.append(".control\nset num_threads=1\n")
-    lines.append(f"tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e} uic\n")
-    lines.append(f"wrdata {save} " + " ".join(f"v({p})" for p in PROBES) + " i(vdd)\n")
-    lines.append(".endc\n.end\n")
-    return "".join(lines)
+def bits(name, value, count):
+    return " ".join(f"{name}{bit}={(value >> bit) & 1}" for bit in range(count))
 
 
 def initial_conditions(start):
     items = list(start.items())
-    return [".ic " + " ".join(f"v({node})={level:.5f}" for node, level in items[first:first + 8]) + "\n"
-            for first in range(0, len(items), 8)]
+    return "".join(".ic " + " ".join(f"v({node})={level:.5f}" for node, level in items[first:first + 8])
+                   + "\n" for first in range(0, len(items), 8))
+
+
+def loop_include(band, code, start, ref_delay, stop):
+    return (f".param {bits('band', band, 4)}\n.param {bits('code', code, 8)}\n"
+            f".param ref_delay={ref_delay:.6e}\n"
+            f".param step={STEP:.4e} stop={stop:.6e}\n"
+            f".model accumulator d_cosim simulation=\"ivlng\" sim_args=[\"{COSIM_VVP}\"] delay=200p\n"
+            + initial_conditions(start))
 
 
 # PRESET
 
-def vco_deck(corner, band, level, name):
-    """VCO with its real loads and the loop filter on vctrl, preset and left floating.
+def vco_point(corner, band, level, name):
+    """VCO frequency and the mean vctrl it ran at, from a preset of the filter nodes.
 
     The VCO starts from its operating point with the same tank kick as the loop runs."""
-    start = {node[len("xtop."):]: value for node, value in analog_start(corner, band, level).items()
+    start = {node[len("xtop."):]: value for node, value in analog_start(corner, band, 0, level, name).items()
              if node.startswith(("xtop.xvco.", "xtop.tank"))}
     start.update({"vctrl": level, "cp": level, "xfilt.zero": level})
-    vdd = corner.vdd
-    lines = [f"* vco preset search {name}\n", corner.preamble(),
-             f"vdd vdd 0 {vdd}\nvss vss 0 0\nven en 0 {vdd}\nvforce vforce 0 0.85\nvforce_en force 0 0\n"]
-    for bit in range(4):
-        lines.append(f"vband{bit} band{bit} 0 {vdd if (band >> bit) & 1 else 0}\n")
-    lines.append("xvco vctrl band0 band1 band2 band3 en tankp tankn clk clk_b vdd vss lc_vco\n")
-    lines.append("xfilt cp vctrl force vforce vdd vss loop_filter\n")
-    lines.append("xdiv2 clk_b lo_int lo_b vdd vss div2\nxlobuf lo_int lo vdd vss lo_buffer\n")
-    lines.append("xmixer lo vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1\n")
-    lines.append("xpre clk mc pclk vdd vss prescaler45\n")
-    lines.append("xcnt pclk vdd vss vss mc div vdd vss counters\n")
-    lines.append("xfc clk vss vdd q0 q1 q2 q3 q4 q5 vdd vss freq_counter\n")
-    lines += initial_conditions(start)
-    lines.append(".option method=trap klu\n.control\nset num_threads=1\n")
-    lines.append(f"tran {STEP:.4e} {PRESET_STOP:.4e} 0 {STEP:.4e} uic\n")
-    start = PRESET_STOP - PRESET_WINDOW
-    lines.append(f"meas tran t_first when v(clk)={vdd / 2} rise=1 td={start:.4e}\n")
-    lines.append(f"meas tran t_last when v(clk)={vdd / 2} rise={PRESET_CYCLES + 1} td={start:.4e}\n")
-    lines.append(f"meas tran vctrl_mean avg v(vctrl) from={start:.4e} to={PRESET_STOP:.4e}\n")
-    lines.append(f"let frequency = {PRESET_CYCLES}/(t_last - t_first)\nprint frequency\n")
-    lines.append(".endc\n.end\n")
-    return "".join(lines)
-
-
-def vco_point(corner, band, level, name):
-    """VCO frequency and the mean vctrl it ran at, from a preset of the filter nodes."""
-    figures = ngspice(vco_deck(corner, band, level, name), name, corner)
+    start["tankp"] += TANK_KICK / 2
+    start["tankn"] -= TANK_KICK / 2
+    include = (f".param {bits('band', band, 4)}\n"
+               f".param step={STEP:.4e} stop={PRESET_STOP:.4e} "
+               f"window_start={PRESET_STOP - PRESET_WINDOW:.4e} cycles={PRESET_CYCLES}\n"
+               + initial_conditions(start))
+    figures = run_deck("loop_preset.sp", corner.workdir / name, corner, include)
     if "frequency" not in figures or "vctrl_mean" not in figures:
         raise BenchError(f"{name}: no frequency or vctrl for band {band} from {level:.3f} V")
     return figures["frequency"], figures["vctrl_mean"]
 
 
-def find_preset(corner):
-    """The band nearest the channel at mid control, then vctrl for the channel in that band."""
-    mid = {}
-    low, high = 0, 15
-    while high - low > 1:
-        middle = (low + high) // 2
-        mid[middle] = vco_point(corner, middle, 0.85, f"preset_band{middle}")
-        if mid[middle][0] > F_VCO:
-            high = middle
-        else:
-            low = middle
-    for end in (low, high):
-        if end not in mid:
-            mid[end] = vco_point(corner, end, 0.85, f"preset_band{end}")
-    band = min((low, high), key=lambda code: abs(mid[code][0] - F_VCO))
+def trim_code(kvco):
+    """The trim's code for a measured gain: q A N / count, here with the gain in Hz/V."""
+    code = Q * CODE_PER_Q * (KVCO_NOMINAL / abs(kvco)) * (N_MEAN / 17.4) / PUMP_LSB
+    return min(int(round(code)), 255)
 
-    points = [mid[band]] + [vco_point(corner, band, level, f"preset_tap{index}")
-                            for index, level in enumerate(GAIN_TAPS)]
+
+def nearest_band(mid):
+    """Of the measured bands that bracket the channel at mid control, the nearer one."""
+    bands = sorted(mid)
+    below = [band for band in bands if mid[band][0] <= F_VCO]
+    above = [band for band in bands if mid[band][0] > F_VCO]
+    if not below:
+        return above[0]
+    if not above:
+        return below[-1]
+    low, high = below[-1], above[0]
+    if high - low != 1:
+        raise BenchError(f"bands {low} and {high} bracket the channel, but those between are not measured")
+    return min((low, high), key=lambda band: abs(mid[band][0] - F_VCO))
+
+
+def find_preset(corner, pool):
+    """The band nearest the channel at mid control, then vctrl for the channel in that band.
+
+    Three bands at a time: the first round finds which quarter of the bank holds the channel,
+    the second measures the bands inside it."""
+    mid = {}
+
+    def measure(bands):
+        bands = [band for band in bands if band not in mid]
+        for band, point in zip(bands, pool.map(
+                lambda band: vco_point(corner, band, 0.85, f"preset_band{band}"), bands)):
+            mid[band] = point
+
+    measure([4, 8, 12])
+    low = max([0] + [band for band in (4, 8, 12) if mid[band][0] <= F_VCO])
+    high = {0: 4, 4: 8, 8: 12, 12: 15}[low]
+    measure(range(low, high + 1))
+    band = nearest_band(mid)
+
+    taps = list(pool.map(lambda item: vco_point(corner, band, item[1], f"preset_tap{item[0]}"),
+                         enumerate(GAIN_TAPS)))
+    points = [mid[band]] + taps
     frequencies, levels = [p[0] for p in points], [p[1] for p in points]
     fit = np.polyfit(levels, frequencies, 2)
     roots = [r.real for r in np.roots(fit - np.array([0, 0, F_VCO]))
@@ -202,61 +149,41 @@ def find_preset(corner):
     if not roots:
         raise BenchError(f"band {band} does not reach {F_VCO / 1e6:.1f} MHz within the control range")
     vctrl = min(roots, key=lambda r: abs(r - 0.85))
-    slope = np.polyval(np.polyder(fit), vctrl)
 
     # the filter nodes start this far from where the VCO settles
     offset = np.mean([level - point[1] for level, point in zip((0.85,) + GAIN_TAPS, points)])
 
-    # the trim's code from the gain between the taps, as the logic will measure it
-    secant = (frequencies[2] - frequencies[1]) / (levels[2] - levels[1])
-    code = int(round(Q * CODE_PER_Q * (KVCO_NOMINAL / abs(secant)) * (N_MEAN / 17.4) / PUMP_LSB))
-    return band, vctrl + offset, slope, min(code, 255), secant
+    # gain between the taps, and at the lock point as the trim measures it
+    secant = (taps[1][0] - taps[0][0]) / (taps[1][1] - taps[0][1])
+    around = list(pool.map(lambda item: vco_point(corner, band, vctrl + offset + item[1],
+                                                  f"preset_lock{item[0]}"),
+                           enumerate((-GAIN_STEP, GAIN_STEP))))
+    local = (around[1][0] - around[0][0]) / (around[1][1] - around[0][1])
+    return band, vctrl + offset, local, secant
 
 
 # ANALOG START
 
-def analog_start(corner, band, level):
+def analog_start(corner, band, code, level, name="start"):
     """Operating point of the VCO, bias, pump and filter, with the filter forced to the preset.
 
-    The whole loop has no operating point because of the dividers' dynamic nodes, the bias
-    needs some hundreds of ns to start from zero, and a VCO started from zero kicks vctrl
-    through its varactors. These blocks therefore start the loop runs from their own
-    operating point, with a small differential kick on the tank. Logic nodes start from zero."""
-    vdd = corner.vdd
-    lines = [f"* analog start point\n", corner.preamble(),
-             f".include {ROOT}/build/netlist/gated_detector.spice\n",
-             f"vdd vdd 0 {vdd}\nvss vss 0 0\nvlevel vforce_set 0 {level:.5f}\n"]
-    controls = {"ref_in": 0, "div": 0, "arm": 0, "ungated": 0, "bias_en": vdd, "vco_en": vdd,
-                "tap0": vdd, "tap1": 0, "force": vdd}
-    controls.update({f"band{bit}": vdd if (band >> bit) & 1 else 0 for bit in range(4)})
-    controls.update({f"code{bit}": 0 for bit in range(8)})
-    for net, value in controls.items():
-        lines.append(f"v{net} {net} 0 {value}\n")
-    lines.append("xdet ref_in div arm ungated " + " ".join(f"code{b}" for b in range(8)) +
-                 " iref cp ref ref_b wide change up dn vdd vss gated_detector\n")
-    lines.append("xfilt cp vctrl force vforce_set vdd vss loop_filter\n")
-    lines.append("xbias bias_en tap0 tap1 iref vforce vdd vss bias\n")
-    lines.append("xvco vctrl band0 band1 band2 band3 vco_en tankp tankn clk clk_b vdd vss lc_vco\n")
-    lines.append(".control\nset num_threads=1\nop\nprint all\n.endc\n.end\n")
-    figures = ngspice("".join(lines), "analog_start", corner)
+    The dividers' dynamic nodes leave the whole loop without an operating point of its own, so
+    these blocks' nodes are held at this one while ngspice finds the loop's start. Logic nodes
+    find their own levels."""
+    include = f".param {bits('band', band, 4)}\n.param {bits('code', code, 8)}\n.param level={level:.5f}\n"
+    figures = run_deck("loop_start.sp", corner.workdir / f"{name}_op", corner, include)
     start = {}
-    for name, value in figures.items():
-        node = name[2:-1] if name.startswith("v(") else name
-        if node.startswith(("xdet.xpump.", "xbias.", "xvco.")) or node in (
-                "iref", "vforce", "tankp", "tankn"):
+    for node_name, value in figures.items():
+        node = node_name[2:-1] if node_name.startswith("v(") else node_name
+        if node.startswith(("xdet.xpump.", "xbias.", "xvco.")) or node in ("iref", "vforce", "tankp", "tankn"):
             start[f"xtop.{node}"] = value
-    for node in ("xtop.iref", "xtop.tankp", "xtop.tankn"):
+    for node in ("xtop.iref", "xtop.tankp", "xtop.tankn", "xtop.xdet.xpump.vbp", "xtop.xdet.xpump.vcn"):
         if node not in start:
             raise BenchError(f"analog start point has no {node}")
-    start["xtop.tankp"] += TANK_KICK / 2
-    start["xtop.tankn"] -= TANK_KICK / 2
     return start
 
 
 # RUNS
-
-FILTER_NODES = ("xtop.xfilt.zero", "xtop.cp", "xtop.vctrl")
-
 
 class Run:
     def __init__(self, time, wave, vdd, ref_delay):
@@ -276,7 +203,7 @@ class Run:
         return float(np.sum(0.5 * (value[1:] + value[:-1]) * np.diff(time)) / (time[-1] - time[0]))
 
     def gated_switch(self):
-        falls = self.edges("ungated", rising=False)
+        falls = self.edges("ungated_a", rising=False)
         falls = falls[falls > self.ref_delay + RESET_RELEASE]
         if falls.size == 0:
             raise BenchError("the logic never left ungated mode")
@@ -285,29 +212,23 @@ class Run:
     def first_comparison(self):
         """The first reference edge compared after the gated switch, and the divider's lag there.
 
-        A divider pulse already high when Change opens closes Change before ref_g rises, so
-        that edge is then taken from the ungated cycles before the switch, and the divider's
-        from its own output with the path delay those cycles show."""
+        A divider pulse already high when Change opens closes Change before ref_g rises. The
+        lag is then taken at the multiplexers' inputs, whose two paths are drawn alike."""
         switch = self.gated_switch()
         reference = self.edges("xtop.xdet.ref_g")
         gated_divider = self.edges("xtop.xdet.div_g")
         after = reference[reference > switch]
-        if after.size and np.min(np.abs(gated_divider - after[0])) < T_REF / 2:
+        if after.size and gated_divider.size and np.min(np.abs(gated_divider - after[0])) < T_REF / 2:
             nearest = gated_divider[np.argmin(np.abs(gated_divider - after[0]))]
             return after[0], nearest - after[0]
 
-        before = reference[reference < switch]
-        if before.size == 0:
-            raise BenchError("no reference edge before the gated switch")
-        compared = before[-1] + T_REF * np.ceil((switch - before[-1]) / T_REF)
-        divider = self.edges("xtop.div")
-        paired = [(edge, divider[np.argmin(np.abs(divider - edge))]) for edge in gated_divider
-                  if edge < switch]
-        if not paired:
-            raise BenchError("no ungated divider edge to take the path delay from")
-        delay = np.median([gated - raw for gated, raw in paired])
-        nearest = divider[np.argmin(np.abs(divider - compared))]
-        return compared, nearest + delay - compared
+        inputs = self.edges("xtop.ref")
+        inputs = inputs[inputs > switch]
+        divider = self.edges("xtop.xdet.div_buf")
+        if inputs.size == 0 or divider.size == 0:
+            raise BenchError("no reference or divider edge after the gated switch")
+        nearest = divider[np.argmin(np.abs(divider - inputs[0]))]
+        return inputs[0], nearest - inputs[0]
 
     def vco_frequency(self, start, stop):
         return loop_measure.frequency(self.edges("xtop.clk"), start, stop)
@@ -321,30 +242,30 @@ class Run:
                  for node in FILTER_NODES]
         return loop_measure.filter_charge(steps, [C1, C2, C3])
 
+    def bias_errors(self, when, operating_point):
+        """Each bias node's mean just before a moment, less its operating point."""
+        return {name: self.mean(node, when - BIAS_WINDOW, when) - operating_point[node]
+                for name, node in BIAS_NODES.items()}
 
-def run_loop(corner, band, code, start, ref_delay, code_time, stop, name):
-    """One loop run. Where the start stalls at t = 0, the VCO keeps only its slow bias nodes.
 
-    A device's internal drain and source nodes take no initial condition, so a node preset far
-    from them can stall the first time step, as the VCO's squarer did at ss_hot."""
-    save = corner.workdir / f"{name}.dat"
+def run_loop(corner, band, code, start, ref_delay, stop, name):
+    """One loop run. Where the start fails, the VCO keeps only its slow bias nodes.
+
+    A device's internal drain and source nodes take no initial condition, so a node held far
+    from them can stop the operating point or the first step, as the VCO's squarer did at ss_hot."""
+    folder = corner.workdir / name
     try:
-        ngspice(loop_deck(corner, band, code, start, ref_delay, code_time, stop, save, name), name, corner)
+        run_deck("loop.sp", folder, corner, loop_include(band, code, start, ref_delay, stop))
     except BenchError:
-        stall = re.search(r"Timestep too small; time = ([-+0-9.eE]+)",
-                          (corner.workdir / f"{name}.out").read_text())
-        if not stall or float(stall.group(1)) > STALL_AT_START:
-            raise
         reduced = {node: level for node, level in start.items()
                    if not node.startswith("xtop.xvco.") or node[len("xtop.xvco."):] in VCO_SLOW_NODES}
-        ngspice(loop_deck(corner, band, code, reduced, ref_delay, code_time, stop, save, name), name,
-                corner)
-    time, signals = edges.load_wrdata(save, len(PROBES) + 1)
+        run_deck("loop.sp", folder, corner, loop_include(band, code, reduced, ref_delay, stop))
+    time, signals = edges.load_wrdata(folder / "loop.dat", len(PROBES) + 1)
     return Run(time, dict(zip(PROBES + ["i(vdd)"], signals)), corner.vdd, ref_delay)
 
 
 class Plan:
-    """What a probe run with the pump idle tells about the start.
+    """What a probe run tells about the start, with the loop open up to the first comparison.
 
     The divider and VCO do not depend on the reference until the pump acts, so moving the
     reference (with the logic's reset) by the measured lag less the wanted one places the
@@ -352,54 +273,71 @@ class Plan:
     is the same in every run, so it is taken off their starting voltages, and the VCO
     frequency seen before that comparison corrects the preset."""
 
-    PROBE_DELAY = 6e-9
-
     def __init__(self, corner, band, code, vctrl, slope):
         self.corner, self.band, self.code = corner, band, code
-        start = analog_start(corner, band, vctrl)
+        start = analog_start(corner, band, code, vctrl)
         start.update({node: vctrl for node in FILTER_NODES})
-        self.start = start
-        stop = self.PROBE_DELAY + RESET_RELEASE + PROBE_LENGTH
-        probe = run_loop(corner, band, code, start, self.PROBE_DELAY, 1.0, stop, "probe")
-        self.switch = probe.gated_switch() - self.PROBE_DELAY
+        self.operating_point = {node: start[node] for node in BIAS_NODES.values()}
+        stop = PROBE_DELAY + RESET_RELEASE + PROBE_LENGTH
+        probe = run_loop(corner, band, code, start, PROBE_DELAY, stop, "probe")
+        self.check_bias(probe, probe.gated_switch(), "probe")
+        self.switch = probe.gated_switch() - PROBE_DELAY
         self.compared, self.lag = probe.first_comparison()
-        self.compared -= self.PROBE_DELAY
-        edge = self.compared + self.PROBE_DELAY
-        frequency = probe.vco_frequency(edge - 30e-9, edge - 1e-9)
+        self.compared -= PROBE_DELAY
+
+        # read while the loop is still open: a divider pulse high when Change opens pumps at once
+        edge = self.switch + PROBE_DELAY - 1e-9
+        frequency = probe.vco_frequency(edge - 30e-9, edge)
         target = vctrl - (frequency - F_VCO) / slope
         self.vco_error_ppm = loop_measure.ppm(frequency, F_VCO)
         # a faster VCO after the correction brings the first divider edge earlier
         self.lag += START_DRIFT * self.vco_error_ppm * 1e-6 * self.compared
         self.final_start = dict(start)
         for node in FILTER_NODES:
-            self.final_start[node] = target - (probe.value_at(node, edge) - vctrl)
+            self.final_start[node] = target - (probe.mean(node, edge - QUIET, edge) - vctrl)
 
-    def run(self, lag_asked, after, name):
-        """A run whose first gated comparison sees the asked lag, correcting the shift once."""
-        error, tolerance = lag_asked
-        for attempt in range(ALIGN_PASSES):
-            ref_delay = self.PROBE_DELAY + self.lag - error
+    def run(self, lag_asked, after, name, passes=ALIGN_PASSES, zero_offset=0.0):
+        """A run whose first gated comparison sees the asked lag, correcting the shift once.
+
+        The lag of a single-pass run is only checked to lie inside the linear range."""
+        lag_estimate = self.lag
+        start = dict(self.final_start)
+        start["xtop.xfilt.zero"] += zero_offset
+        for attempt in range(passes):
+            ref_delay = PROBE_DELAY + lag_estimate - lag_asked
             if ref_delay < 0:
-                raise BenchError(f"{name}: the probe lag {self.lag * 1e9:.2f} ns leaves no room")
-            code_time = ref_delay + self.switch + 1e-9
+                raise BenchError(f"{name}: the probe lag {lag_estimate * 1e9:.2f} ns leaves no room")
             stop = ref_delay + self.compared + after
-            run = run_loop(self.corner, self.band, self.code, self.final_start, ref_delay, code_time,
-                           stop, f"{name}_{attempt}")
+            run = run_loop(self.corner, self.band, self.code, start, ref_delay, stop, f"{name}_{attempt}")
             compared, lag = run.first_comparison()
-            if not run.gated_switch() < code_time < compared:
-                raise BenchError(f"{name}: the pump code did not step between the switch and the edge")
-            if abs(lag - error) <= tolerance:
-                figure(f"{name}_first_lag_ps", lag * 1e12)
-                return run, compared
-            self.lag += lag - error
+            self.check_bias(run, run.gated_switch(), name)
+            if passes == 1:
+                if abs(lag) > LINEAR_RANGE:
+                    raise BenchError(f"{name}: first comparison at {lag * 1e9:.3f} ns, outside the linear range")
+                return run, compared, lag
+            if abs(lag - lag_asked) <= TEN_CYCLE_TOLERANCE:
+                return run, compared, lag
+            lag_estimate += lag - lag_asked
         raise BenchError(f"{name}: first comparison at {lag * 1e9:.3f} ns lag, "
-                         f"not {error * 1e9:.3f} ns, after {ALIGN_PASSES} runs")
+                         f"not {lag_asked * 1e9:.3f} ns, after {passes} runs")
+
+    def check_bias(self, run, switch, name):
+        """The pump's and the bias block's nodes must sit at their operating point when the loop closes.
+
+        They are read just before the gated switch that opens the first comparison, because a
+        divider pulse already high when Change opens starts the pump before the reference edge."""
+        errors = run.bias_errors(switch, self.operating_point)
+        for node, error in errors.items():
+            figure(f"{name}_{node}_error_mv", error * 1e3)
+        worst = max(errors, key=lambda node: abs(errors[node]))
+        if abs(errors[worst]) > BIAS_TOLERANCE:
+            raise BenchError(f"{name}: {worst} is {errors[worst] * 1e3:.1f} mV off its operating point "
+                             "at the first comparison")
 
 
-def ten_cycles(plan, name):
+def ten_cycles(plan, name, lag_asked):
     """Count check and filter charge over ten reference cycles from the first gated comparison."""
-    run, compared = plan.run(TEN_CYCLE_LAG, 10 * T_REF + 2e-9, name)
-    error = run.first_comparison()[1]
+    run, compared, lag = plan.run(lag_asked, 10 * T_REF + 2e-9, name)
     stop = compared + 10 * T_REF
 
     divider = run.edges("xtop.div")
@@ -409,49 +347,94 @@ def ten_cycles(plan, name):
     count_errors = int(np.sum(np.asarray(counts) != np.asarray(asked)))
 
     # the pump's charge against what the code and each comparison's lag ask for
-    when, lags = loop_measure.comparisons(run.edges("xtop.xdet.ref_g"), run.edges("xtop.xdet.div_g"),
-                                          3e-9)
+    when, lags = loop_measure.comparisons(run.edges("xtop.xdet.ref_g"), run.edges("xtop.xdet.div_g"), 3e-9)
     counted = (when >= compared - 1e-12) & (when < stop - QUIET - 1e-9)
     charge = run.filter_charge(compared - 1e-9, stop - 1e-9)
-    expected = plan.code * PUMP_LSB * np.sum(lags[counted])
-    return count_errors, charge, KVCO_SIGN * charge / expected, error
+    ratio, right = correction(charge, plan.code * PUMP_LSB * np.sum(lags[counted]), lag)
+    return {"first_lag_ps": lag * 1e12, "count_errors": count_errors, "charge_fc": charge * 1e15,
+            "charge_ratio": ratio, "right": int(right)}
 
 
-def settle(plan):
-    run, _ = plan.run(SETTLE_LAG, SETTLE_STOP, "settle")
+def correction(charge, expected, lag):
+    """Ratio of the filter's charge to the code times the lags, and whether it corrects the lag.
+
+    Right means the sign that moves the VCO toward the reference and a size within a factor of 2."""
+    if expected == 0 or not np.isfinite(expected) or not np.isfinite(charge):
+        raise BenchError("no charge expected from the comparisons")
+    ratio = KVCO_SIGN * charge / expected
+    return ratio, bool(loop_measure.correction_right(charge, lag, KVCO_SIGN) and 0.5 < ratio < 2)
+
+
+def both_right(results):
+    """The correction holds only when the lead and the lag both give the right charge."""
+    missing = set(TEN_CYCLE_LAGS) - set(results)
+    if missing:
+        raise BenchError(f"no ten-cycle result for {', '.join(sorted(missing))}")
+    return int(all(results[case]["right"] for case in TEN_CYCLE_LAGS))
+
+
+def loop_model(corner, code, slope):
+    return Loop(R1, C1, C2, R3, C3, code * PUMP_LSB, Q * T_REF, slope, F_VCO)
+
+
+def settle(plan, model):
+    """The settling run, once, from a lag with the C1 node preset along the loop's fast modes.
+
+    The pump gives a fixed charge of a few fC at each comparison besides its answer to the lag,
+    so the loop settles at a static lag of about 200 ps at tt. A start at 50 ps spent the run
+    moving there on the slow mode, so the run starts a small excursion beyond that lag."""
+    zero_offset = model.fast_preset(SETTLE_EXCURSION)
+    end = model.settled_after([SETTLE_EXCURSION, zero_offset, 0, 0], WINDOW, SETTLED_PPM,
+                              3 * SETTLE_LONGEST)
+    length = min(end + SETTLE_MARGIN, SETTLE_LONGEST)
+    run, compared, lag = plan.run(STATIC_LAG + SETTLE_EXCURSION, length, "settle", passes=1,
+                                  zero_offset=zero_offset)
     stop = run.time[-1]
     start = stop - WINDOW
     error = loop_measure.ppm(loop_measure.frequency(run.edges("lo"), start, stop), F_LO)
     power = loop_measure.mean_power(run.time, run.wave["i(vdd)"], run.vdd, start, stop)
-    return error, power
+    when, lags = loop_measure.comparisons(run.edges("xtop.xdet.ref_g"), run.edges("xtop.xdet.div_g"), 3e-9)
+    last = lags[when >= start]
+    if last.size == 0:
+        raise BenchError("settle: no comparison in the last window")
+    return {"first_lag_ps": lag * 1e12, "last_lag_ps": float(np.mean(last)) * 1e12, "zero_preset_mv": zero_offset * 1e3, "length_us": length * 1e6,
+            "error_ppm": error, "power_w": power}
 
 
 def run(corner):
     if not COSIM_VVP.exists():
         raise BenchError(f"no logic image {COSIM_VVP}; run make rtl")
-    band, vctrl, slope, code, secant = find_preset(corner)
-    figure("preset_band", band)
-    figure("preset_vctrl_v", vctrl)
-    figure("kvco_local_mhz_per_v", slope / 1e6)
-    figure("kvco_taps_mhz_per_v", secant / 1e6)
-    figure("pump_code", code)
+    with ThreadPoolExecutor(3) as pool:
+        band, vctrl, local, secant = find_preset(corner, pool)
+        code = trim_code(local)
+        figure("preset_band", band)
+        figure("preset_vctrl_v", vctrl)
+        figure("kvco_lock_mhz_per_v", local / 1e6)
+        figure("kvco_taps_mhz_per_v", secant / 1e6)
+        figure("pump_code", code)
+        figure("pump_code_from_taps", trim_code(secant))
 
-    plan = Plan(corner, band, code, vctrl, slope)
-    figure("probe_vco_error_ppm", plan.vco_error_ppm)
+        plan = Plan(corner, band, code, vctrl, local)
+        figure("probe_vco_error_ppm", plan.vco_error_ppm)
 
-    # at tt the settling run goes on beside the ten cycles, one ngspice thread each
-    with ThreadPoolExecutor(2) as pool:
-        settling = pool.submit(settle, plan) if corner.name == "tt" else None
-        count_errors, charge, ratio, lag = ten_cycles(plan, "ten_cycles")
+        # the settling run at tt goes on beside the ten cycles, one ngspice thread each
+        settling = pool.submit(settle, plan, loop_model(corner, code, local)) if corner.name == "tt" else None
+        cases = {case: pool.submit(ten_cycles, plan, f"ten_cycles_{case}", lag)
+                 for case, lag in TEN_CYCLE_LAGS.items()}
+        results = {case: job.result() for case, job in cases.items()}
         settled = settling.result() if settling else None
-    right = loop_measure.correction_right(charge, lag, KVCO_SIGN) and 0.5 < ratio < 2
-    figure("count_errors", count_errors)
-    figure("ten_cycle_charge_fc", charge * 1e15)
-    figure("ten_cycle_charge_ratio", ratio)
-    figure("correction_right", int(right))
+
+    for case, result in results.items():
+        for key in ("first_lag_ps", "charge_fc", "charge_ratio"):
+            figure(f"ten_cycles_{case}_{key}", result[key])
+    figure("count_errors", sum(result["count_errors"] for result in results.values()))
+    figure("correction_right", both_right(results))
 
     if settled:
-        error, power = settled
-        figure("full_lock_ppm", abs(error))
-        figure("full_lock_signed_ppm", error)
-        figure("power_mw", power * 1e3)
+        figure("settle_first_lag_ps", settled["first_lag_ps"])
+        figure("settle_last_lag_ps", settled["last_lag_ps"])
+        figure("settle_zero_preset_mv", settled["zero_preset_mv"])
+        figure("settle_length_us", settled["length_us"])
+        figure("full_lock_ppm", abs(settled["error_ppm"]))
+        figure("full_lock_signed_ppm", settled["error_ppm"])
+        figure("power_mw", settled["power_w"] * 1e3)

@@ -1,0 +1,45 @@
+* Lisfrac VCO preset: VCO with its real loads and the loop filter, started from the preset and left floating
+* corner.inc: models and cells; run.inc: band bits, measurement window and the starting node voltages
+.include corner.inc
+.include run.inc
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+ven en 0 {vdd}
+vforce vforce 0 0.85
+vforce_en force 0 0
+vband0 band0 0 {band0*vdd}
+vband1 band1 0 {band1*vdd}
+vband2 band2 0 {band2*vdd}
+vband3 band3 0 {band3*vdd}
+
+* VCO AND ITS LOADS
+xvco vctrl band0 band1 band2 band3 en tankp tankn clk clk_b vdd vss lc_vco
+xfilt cp vctrl force vforce vdd vss loop_filter
+xdiv2 clk_b lo_int lo_b vdd vss div2
+xlobuf lo_int lo vdd vss lo_buffer
+xmixer lo vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+xpre clk mc pclk vdd vss prescaler45
+xcnt pclk vdd vss vss mc div vdd vss counters
+xfc clk vss vdd q0 q1 q2 q3 q4 q5 vdd vss freq_counter
+
+* RUN
+.option method=trap klu
+.tran {step} {stop} 0 {step} uic
+
+.csparam half={vdd/2}
+.csparam window_start={window_start}
+.csparam window_stop={stop}
+.csparam cycles={cycles}
+.csparam last_rise={cycles+1}
+
+.control
+set num_threads=1
+run
+meas tran t_first when v(clk)=$&half rise=1 td=$&window_start
+meas tran t_last when v(clk)=$&half rise=$&last_rise td=$&window_start
+meas tran vctrl_mean avg v(vctrl) from=$&window_start to=$&window_stop
+let frequency = cycles/(t_last - t_first)
+print frequency
+.endc
+.end
