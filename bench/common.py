@@ -64,20 +64,23 @@ class Corner:
         return f".include {self.header}\n.include {self.netlist}\n"
 
 
+def run_ngspice(deck, folder, log, label):
+    """Run ngspice on a deck file in a folder; any exit code or error line fails. Returns its output."""
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{label}: ngspice exited {result.returncode}, see {log}")
+    for line in (result.stdout + result.stderr).splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE) and "no error" not in line.lower():
+            raise BenchError(f"{label}: {line.strip()} (see {log})")
+    return result.stdout
+
+
 def ngspice(deck, name, corner):
     """Run one deck in the corner's folder and return the 'name = number' lines it printed."""
     path = corner.workdir / f"{name}.sp"
     path.write_text(deck)
-    log = corner.workdir / f"{name}.out"
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=corner.workdir,
-                            capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited {result.returncode}, see {log}")
-    for line in (result.stdout + result.stderr).splitlines():
-        if re.search(r"\berror\b", line, re.IGNORECASE) and "no error" not in line.lower():
-            raise BenchError(f"{name}: {line.strip()} (see {log})")
-    return parse_figures(result.stdout)
+    return parse_figures(run_ngspice(path, corner.workdir, corner.workdir / f"{name}.out", name))
 
 
 def run_deck(deck, folder, corner, run_include):
@@ -90,16 +93,8 @@ def run_deck(deck, folder, corner, run_include):
     (folder / "corner.inc").write_text(corner.preamble() + "".join(
         f".include {path}\n" for path in corner_extras()))
     (folder / "run.inc").write_text(run_include)
-    log = folder / "ngspice.out"
-    result = subprocess.run(["ngspice", "-b", str(ROOT / "bench" / deck)], cwd=folder,
-                            capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"{deck} in {folder}: ngspice exited {result.returncode}, see {log}")
-    for line in (result.stdout + result.stderr).splitlines():
-        if re.search(r"\berror\b", line, re.IGNORECASE) and "no error" not in line.lower():
-            raise BenchError(f"{deck} in {folder}: {line.strip()} (see {log})")
-    return parse_figures(result.stdout)
+    return parse_figures(run_ngspice(ROOT / "bench" / deck, folder, folder / "ngspice.out",
+                                     f"{deck} in {folder}"))
 
 
 def corner_extras():

@@ -1,14 +1,13 @@
 import concurrent.futures
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 import edges
 import plot_tuning
-from common import ROOT, STANDARD_CELLS, BenchError, figure, read_columns
+from common import ROOT, STANDARD_CELLS, BenchError, figure, read_columns, run_ngspice
 
 DECK = ROOT / "bench" / "vco.sp"
 BANDS = range(16)
@@ -265,14 +264,7 @@ def simulate(folder, code, control, force):
     output = folder / OUTPUT
     output.unlink(missing_ok=True)
     (folder / "vco_point.spice").write_text(point_include(code, control, force, OUTPUT))
-    result = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder, capture_output=True, text=True)
-    log = folder / "ngspice.log"
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"{folder.name}: ngspice exited {result.returncode}, see {log}")
-    for line in (result.stdout + result.stderr).splitlines():
-        if re.search(r"\berror\b", line, re.IGNORECASE) and "no error" not in line.lower():
-            raise BenchError(f"{folder.name}: {line.strip()} (see {log})")
+    run_ngspice(DECK, folder, folder / "ngspice.log", folder.name)
     time, values = load_waveform(output, len(SIGNALS))
     return time, dict(zip(SIGNALS, values))
 
