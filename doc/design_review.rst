@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
-cases by arithmetic. A second reading of the plan added four cases (S1 to S4). Each finding below
+cases by arithmetic. A second reading of the plan added four cases (S1 to S4), and a review of the
+first transistor build added R11 to R19. Each finding below
 holds for the plan as it stood, and the plan carries the fix. The last column says which test or
 run covers it and whether that run exists yet.
 
@@ -117,3 +118,70 @@ run covers it and whether that run exists yet.
        drift is budgeted from its bench at both temperature ends.
      - Sequencer case and a model case that calibrates cold then warms (not built yet), listed in
        ``signoff/pending``.
+   * - R11
+     - The pump's pfet bias ``vbp`` comes from a diode fed through a cascode whose gate ``vcn`` is
+       made by a device that ``vbp`` drives, so ``vbp`` at the supply with ``vcn`` low is a stable
+       dead state. From a 1 µs supply ramp at tt the pump stayed in it, and the loop runs, which
+       started under ``uic``, ran with the source half off.
+     - critical
+     - A start-up in the pump that pulls ``vbp`` down while a unit copy of the array carries less
+       than a fixed share of the reference, and is off at the operating point. The loop runs start
+       from an operating point with the dividers' dynamic nodes held, without ``uic``.
+     - Bench ``startup`` from a supply ramp at every corner, a row for each bias loop; and in every
+       loop run the check of ``vbp``, ``vcn`` and ``iref`` against their operating point at the
+       first gated comparison, within 10 mV.
+   * - R12
+     - Ten cycles from a lag alone passed with the pump's source half dead.
+     - major
+     - Ten cycles from a 0.5 ns lead and from a 0.5 ns lag, both of the right sign and within a
+       factor of 2 of the code times the lags.
+     - ``ten_cycles_correction`` at every corner, with both ratios printed (exists).
+   * - R13
+     - The bench ``loop`` carried ``minutes = 150`` against CI's limit of 120 minutes, and a second
+       alignment pass reran the whole settling run.
+     - major
+     - Alignment on the short runs only, one settling run with its C1 node preset along the loop's
+       fast modes and its length from the loop model, the tt runs side by side, ``minutes = 60``.
+     - The wall time of each bench from signoff's log, in the README.
+   * - R14
+     - ``vctrl`` carries about 0.14 V peak to peak at twice the VCO frequency, coupled from the
+       tank through the varactor wells.
+     - minor
+     - Printed by the bench ``vco`` and taken by the spur model; a local capacitance at the wells
+       was weighed (see the VCO notes).
+     - Bench ``vco`` figures ``vctrl_ripple_mv`` and ``vctrl_ripple_harmonic`` (exist). The spur
+       model is not built yet.
+   * - R15
+     - The trim divides by the gain between the taps, while the loop runs at the local gain where it
+       locks, up to 1.4 times higher, so the bandwidth comes out high.
+     - major
+     - The gain is measured by a small step either side of the acquired ``vctrl``.
+     - The loop bench prints the gain at the lock point and the code from it beside the code from
+       the taps (exists). The trim and the model's bandwidth rows at the highest and lowest local
+       gain are not built yet.
+   * - R16
+     - Sampling the 6-bit ripple counter while it counts catches a ripple in flight in about 0.4 %
+       of samples, one count error of 64.
+     - critical
+     - Count the falling edges of ``count_q5`` through its synchronizer and read the six bits only
+       after ``count_en`` has fallen.
+     - A logic-bench case with a count next to a wrap and the model's lock-time set (not built yet).
+   * - R17
+     - With a negative Kvco the gain count taken as high tap minus low tap is negative, so every
+       start ends in ``cal_error``.
+     - major
+     - The gain count is count(0.45 V) minus count(1.25 V), and Kvco carries its sign everywhere.
+     - The logic bench's lowest-gain case and the model's lock-time set (not built yet).
+   * - R18
+     - Eight quiet gated comparisons come while the LO is still 231 ppm off, and acquisition starts
+       at zero phase error, so the gated switch and ``lost`` act on a loop that has not settled.
+     - major
+     - Settle times from the loop model at the worst corner with ``wide`` low throughout, and
+       ``lost`` only after ``lock`` was asserted.
+     - The model's ``lock_time`` row and its lock assertion (not built yet).
+   * - R19
+     - A temperature drift after calibration or a channel hop of 2.8 steps leaves ``vctrl`` at a
+       rail, and reacquisition in the same band times out.
+     - major
+     - Every channel write restarts from the band search, and a failed reacquisition does too.
+     - Logic-bench cases for a channel hop and a warm-up after calibration (not built yet).

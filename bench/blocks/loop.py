@@ -30,7 +30,7 @@ STATIC_LAG = 195e-12           # where the loop settles at tt with code 21 (sett
 SETTLE_EXCURSION = 30e-12      # the settling run starts this far beyond the static lag
 LINEAR_RANGE = 1.5e-9          # inside the gated detector's linear range of about 2.4 ns
 WINDOW = 0.12e-6               # frequency and power window: three gated periods at q = 4
-SETTLED_PPM = 12               # the model's error at the window's end sets the run length
+SETTLED_PPM = 20               # the model's error at the window's end sets the run length
 SETTLE_MARGIN = 0.05e-6
 SETTLE_LONGEST = 1.6e-6
 START_DRIFT = 1.0              # the correction shifts the VCO frequency from the first cycle on
