@@ -196,3 +196,10 @@ def test_nearest_band_at_mid_control(channel, band, monkeypatch):
 def test_nearest_band_needs_the_bands_between():
     with pytest.raises(common.BenchError):
         loop.nearest_band({4: (1700e6, 0.85), 8: (1740e6, 0.85)})
+
+
+def test_logic_image_is_named_in_lower_case_in_the_run_folder():
+    # ngspice lowercases the d_cosim path, so the deck names a copy in its own folder
+    include = loop.loop_include(8, 21, {"xtop.cp": 0.9}, 6e-9, 158e-9)
+    assert f'sim_args=["{loop.LOGIC_IMAGE}"]' in include
+    assert loop.LOGIC_IMAGE == loop.LOGIC_IMAGE.lower() and "/" not in loop.LOGIC_IMAGE

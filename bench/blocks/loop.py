@@ -1,4 +1,5 @@
 """Closed loop on transistors: preset, probe, ten cycles from a lead and a lag, and the settling run at tt."""
+import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -51,6 +52,7 @@ BIAS_WINDOW = 2e-9
 VCO_SLOW_NODES = ("gatep", "gaten", "top", "nbias", "nref")
 
 COSIM_VVP = ROOT / "build" / "rtl" / "lisfrac_loop_cosim.vvp"
+LOGIC_IMAGE = "logic.vvp"      # copied into each run folder: ngspice lowercases the model's path
 
 PROBES = ["lo", "xtop.xdet.ref_g", "xtop.xdet.div_g", "xtop.vctrl", "xtop.cp", "xtop.xfilt.zero",
           "xtop.clk", "xtop.div", "carry", "ungated_a", "xtop.ref", "xtop.xdet.div_buf"] + \
@@ -74,7 +76,7 @@ def loop_include(band, code, start, ref_delay, stop):
     return (f".param {bits('band', band, 4)}\n.param {bits('code', code, 8)}\n"
             f".param ref_delay={ref_delay:.6e}\n"
             f".param step={STEP:.4e} stop={stop:.6e}\n"
-            f".model accumulator d_cosim simulation=\"ivlng\" sim_args=[\"{COSIM_VVP}\"] delay=200p\n"
+            f".model accumulator d_cosim simulation=\"ivlng\" sim_args=[\"{LOGIC_IMAGE}\"] delay=200p\n"
             + initial_conditions(start))
 
 
@@ -254,6 +256,8 @@ def run_loop(corner, band, code, start, ref_delay, stop, name):
     A device's internal drain and source nodes take no initial condition, so a node held far
     from them can stop the operating point or the first step, as the VCO's squarer did at ss_hot."""
     folder = corner.workdir / name
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(COSIM_VVP, folder / LOGIC_IMAGE)
     try:
         run_deck("loop.sp", folder, corner, loop_include(band, code, start, ref_delay, stop))
     except BenchError:
