@@ -33,11 +33,15 @@ def main(folder):
     top.axhline(0, color="grey", linewidth=0.5)
     top.set_ylabel("divider lag (ps)")
     top.set_title("Whole loop on transistors, tt, gated, s/q = 1/4 (schematic)")
-    inside = time >= start - 20e-9
-    bottom.plot((time[inside] - start) * 1e6, wave["xtop.vctrl"][inside], linewidth=0.5,
-                label="vctrl")
-    bottom.plot((time[inside] - start) * 1e6, wave["xtop.xfilt.zero"][inside], linewidth=1,
-                label="C1 node")
+    # vctrl carries ripple at twice the VCO frequency, so it is shown as its mean over 11 ns
+    grid = np.arange(start - 20e-9, time[-1], 0.1e-9)
+    span = int(round(loop.QUIET / 0.1e-9))
+    kernel = np.ones(span) / span
+    vctrl = np.convolve(np.interp(grid, time, wave["xtop.vctrl"]), kernel, mode="valid")
+    zero = np.interp(grid, time, wave["xtop.xfilt.zero"])[span - 1:]
+    moments = grid[span - 1:]
+    bottom.plot((moments - start) * 1e6, vctrl, linewidth=1, label="vctrl, 11 ns mean")
+    bottom.plot((moments - start) * 1e6, zero, linewidth=1, label="C1 node")
     bottom.set_xlabel("time from the first gated comparison (us)")
     bottom.set_ylabel("V")
     bottom.legend(loc="upper right")

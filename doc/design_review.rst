@@ -141,8 +141,10 @@ run covers it and whether that run exists yet.
        alignment pass reran the whole settling run.
      - major
      - Alignment on the short runs only, one settling run with its C1 node preset along the loop's
-       fast modes and its length from the loop model, the tt runs side by side, ``minutes = 60``.
-     - The wall time of each bench from signoff's log, in the README.
+       fast modes and its length from the loop model, the tt runs side by side.
+     - The wall time of each bench from signoff's log, in the README. The bench ``loop`` at tt took
+       44.5 minutes in the CI run, but 59 in a design run beside the other corners, so it carries
+       ``minutes = 75`` and the target stays in ``signoff/pending``.
    * - R14
      - ``vctrl`` carries about 0.14 V peak to peak at twice the VCO frequency, coupled from the
        tank through the varactor wells.

@@ -37,50 +37,64 @@ Buses are named bit by bit because brackets clash with the XSPICE vectors of the
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) with junction areas and estimated wire loads. The tt and ff_cold figures come from the CI sign-off run (`signoff run signoff/lisfrac.toml` in a clean clone). The ss_hot figures of the bench `loop` come from `signoff sim signoff/lisfrac.toml loop --corner ss_hot`, because in that CI run the probe at ss_hot stalled at its first time step, which the bench now handles (see the design failures).
+Every figure below comes from the schematic (no block is drawn yet) with junction areas and estimated wire loads, in the CI sign-off run of this revision (`signoff run signoff/lisfrac.toml` in a clean clone with an empty HOME). Random jitter and phase noise are not estimated yet.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
 | lowest LO (`lo_low_edge`) | 850 MHz or lower | 769.8 | 716.8 | 826.0 | bench `vco` |
-| highest LO (`lo_high_edge`) | 890 MHz or higher | 975.6 | 919.9 | 1031.5 | bench `vco` |
-| least band overlap (`band_overlap`) | 20 % of a step or more | 56.2 | 48.6 | 42.6 | bench `vco` |
-| static phase offset at code 175, worst of 0.4, 0.85 and 1.3 V (`static_phase_offset`) | 50 ps or less | 6.9, and 21.4 over 20 mismatch samples | 13.8 | 9.1 | bench `detector` |
+| highest LO (`lo_high_edge`) | 890 MHz or higher | 975.6 | 919.8 | 1031.8 | bench `vco` |
+| least band overlap (`band_overlap`) | 20 % of a step or more | 56.1 | 48.2 | 44.3 | bench `vco` |
+| static phase offset at code 175, worst of 0.4, 0.85 and 1.3 V (`static_phase_offset`) | 50 ps or less | 6.9, and 21.3 over 20 mismatch samples | 13.8 | 9.1 | bench `detector` |
 | `wide` at 1.5 ns lead and lag, and at 0.3 ns | 1, 1 and 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | bench `detector` |
-| settled LO error, whole loop on transistors (`lock_transistors_typical`) | 20 ppm or less | 1707 (not met, in signoff/pending) | | | bench `loop` |
-| supply power in gated lock (`power`) | 20 mW or less | 6.0, taken over the last 0.4 us of the settling run, which did not lock | | | bench `loop` |
+| bias loops within 2 % from the start of a 1 µs supply ramp: `iref`, `vbp`, `vcn`, dump amplifier, VCO swing, `vforce` (µs) | 2 µs or less each | 1.08, 1.26, 1.28, 1.17, 0.99, 1.18 | 1.14, 1.40, 1.43, 1.35, 1.03, 1.33 | 0.99, 1.14, 1.15, 1.07, 0.99, 1.04 | bench `startup` |
+| settled LO error, whole loop on transistors (`lock_transistors_typical`) | 20 ppm or less | 82.7 (not met, in `signoff/pending`) | | | bench `loop` |
+| supply power in gated lock (`power`) | 20 mW or less | 6.49, over the last 0.12 µs of the settling run | | | bench `loop` |
 | miscounted divider periods in ten cycles (`ten_cycles_count`) | 0 | 0 | 0 | 0 | bench `loop` |
-| pump correction of the right sign and size (`ten_cycles_correction`) | 1 | 1 | 1 | 1 | bench `loop` |
+| pump correction of the right sign and size from a lead and a lag (`ten_cycles_correction`) | 1 | 0 | 0 | 1 | bench `loop` |
 
 Figures printed beside the rows, gating nothing:
 
 | figure | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|
 | VCO power (mW) | 3.95 | 3.03 | 5.05 | bench `vco` |
-| divide-by-2 and LO buffer power (mW) | 0.13, 0.92 | 0.11, 0.83 | 0.15, 1.00 | bench `vco` |
-| Kvco at band mid-range (MHz/V) | -59.4 | -59.4 | -52.5 | bench `vco` |
-| detector and pump power at code 175, q = 20 (mW) | 1.70 | 1.35 | 2.17 | bench `detector` |
-| charge 20 cycles after a 3 ns divider lag (pC), wrong way | -1.83, no | -1.51, no | -2.30, no | bench `detector` |
-| preset band, vctrl (V) | 8, 0.950 | 12, 0.807 | 3, 1.034 | bench `loop` |
-| local Kvco at lock, Kvco between the taps (MHz/V) | -54.2, -48.3 | -52.4, -52.9 | -54.4, -38.2 | bench `loop` |
-| pump code from the trim's formula | 27 | 25 | 35 | bench `loop` |
-| filter charge over the ten cycles (fC), against the code times the lags | -123, 0.77 | -158, 0.88 | -98, 0.64 | bench `loop` |
-| first lag of the settling run (ps) | 102 | | | bench `loop` |
+| divide-by-2 and LO buffer power (mW) | 0.13, 0.91 | 0.11, 0.83 | 0.15, 0.96 | bench `vco` |
+| Kvco in band 8, 0.75 to 0.95 V (MHz/V) | -58.8 | -58.6 | -53.2 | bench `vco` |
+| largest `vctrl` ripple, peak to peak (mV), at twice the VCO frequency | 149.8 | 118.0 | 172.6 | bench `vco` |
+| detector and pump power at code 175, q = 20 (mW) | 1.71 | 1.35 | 2.18 | bench `detector` |
+| preset band, `vctrl` (V) | 8, 0.950 | 12, 0.807 | 3, 1.034 | bench `loop` |
+| Kvco at the lock point, Kvco between the taps (MHz/V) | -62.8, -48.3 | -63.5, -52.9 | -55.7, -38.2 | bench `loop` |
+| pump code from the gain at the lock point, from the taps | 21, 27 | 21, 25 | 24, 35 | bench `loop` |
+| filter charge over ten cycles against the code times the lags, from a 0.5 ns lag and a 0.5 ns lead | 0.48, 0.76 | 0.45, 0.53 | 0.61, 1.08 | bench `loop` |
+| largest error of `vbp`, `vcn` and `iref` at the gated switch (mV) | 0.06 | 0.04 | 0.04 | bench `loop` |
+| settling run: first lag, mean lag over the last window (ps) | 232, 190 | | | bench `loop` |
 
-The bench `loop` at tt took about 87 minutes of wall time in that run (its folder from 10:01 to 11:28), on one core for the preset and the probe and two for the ten-cycle and settling runs (design-review finding R8). That is over the 20 minutes aimed for, because the whole transistor loop costs about 3 s of one core per simulated ns with 50 steps a VCO cycle, and the settling run needs about 1.5 us.
+The settled error is not met. In a design run of the bench's settling run at tt, outside signoff, that started from a 50 ps lag and ran 1.15 µs after the first comparison, the LO error was -11.0 ppm over the last 0.2 µs, but the divider lag rose to about 197 ps on the way, which is the loop's static lag at code 21, and the run took 51 minutes of settling alone. The CI run starts 30 ps beyond a static lag of 195 ps and runs 0.80 µs after the first comparison to be shorter. At its preset the lag fell from 232 to 190 ps, so the static lag was lower and the slow mode was excited (see the design failures). `doc/plots/lock_transient.png` shows the 50 ps design run, with `vctrl` as its 11 ns mean.
 
-The 3 ns lag case gives the right-way charge at every corner: this detector opens Change about 0.5 ns after the falling reference edge, so a 3 ns lag pulse has already ended. The wrong-way charge of design-review finding R4 appears at 3.5 ns (+23 pC over 40 ns at tt, in a design run of the detector deck at 3.5 ns that is not part of the bench), and `wide` is high in both cases.
+The pump's charge in the loop is about 0.6 of the code times the lag at tt, with a fixed few fC a comparison, while the pump alone gives exactly the code's charge and the detector with `cp` held gives 0.8 to 0.95. The cause is not found yet, so `ten_cycles_correction` is open at tt and ss_hot.
 
+Wall time of each bench in the CI run, from signoff's log:
+
+| bench | minutes | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| `vco` | 8 | 4.3 | 3.9 | 4.5 |
+| `detector` (tt with its 20 mismatch samples) | 10 | 10.0 | 3.1 | 3.0 |
+| `startup` | 30 | 12.5 | 11.2 | 15.1 |
+| `loop` | 75 | 44.5 | 18.1 | 25.0 |
+
+Each time runs from the bench's first run folder to its last log in `build/signoff/lisfrac/spec/`. The benches ran side by side, and the whole `.ci/run` took 50 minutes (2998 s), of which `signoff run` took 2973 s. In a design run at tt with the other corners beside it the bench `loop` took 59 minutes, so it carries 75 minutes rather than the 60 planned.
 
 Rows not listed are open and stand in `signoff/pending` with their reasons: the model, the trim, the sequencer, the lock detector, the logic bench, the flow, the bring-up code and the layout are not built yet.
 
 ## Loop runs
 
-The bench `loop` (`bench/blocks/loop.py`) runs the whole loop on transistors, with the accumulator in d_cosim under Icarus and every logic output through a `sky130_fd_sc_hd__buf_2`. At each corner it presets the band and `vctrl` from short runs of the VCO with its real loads and the loop filter, and sets the pump code with the trim's formula from the gain between the 0.45 and 1.25 V taps. The bias, pump and VCO start from their own operating point, because the dividers' dynamic nodes leave the whole loop without one. A probe run with the pump idle then finds where the first gated comparison falls, and the reference is moved so that the next runs start from the asked divider lag.
+The bench `loop` (`bench/blocks/loop.py` with the plain decks `bench/loop*.sp`) runs the whole loop on transistors, with the accumulator in d_cosim under Icarus and every logic output through a `sky130_fd_sc_hd__buf_2`. At each corner it picks the band nearest the channel at mid control from short runs of the VCO with its real loads and the loop filter (three bands at a time), finds `vctrl` for the channel in that band, and measures the gain 0.1 V either side of that point. The pump code comes from the trim's formula with that local gain, and the code from the gain between the 0.45 and 1.25 V taps is printed beside it.
 
-- Ten reference cycles from a 0.5 ns lag, at every corner: the VCO cycles of every divider period against the modulus asked, and the filter's charge, whose sign must speed the VCO and whose size must lie within a factor of 2 of the pump code times the lag.
-- The settling run at tt: 1.4 µs of the whole loop in gated mode at s/q = 1/4 from a lag of about 80 ps, with the LO frequency and the supply power taken over the last 0.4 µs.
+The dividers' dynamic nodes leave the whole loop without an operating point of its own, so the bias, pump, filter and VCO nodes are held by `.ic` at their own operating point, and the loop's operating point then converges without `uic`. The pump code is on from the start, and Change stays closed until the logic's first arm, so the loop is open until the gated switch. A probe run finds where the first gated comparison falls and how far the VCO is off, and the reference is moved so that the next runs start from the asked divider lag. Every run fails when the pump's `vbp` or `vcn` or the bias block's `iref` is more than 10 mV off its operating point just before the gated switch.
 
-`doc/plots/lock_transient.png` shows the comparison errors and `vctrl` of the settling run, and `doc/plots/tuning_curves.png` every band of the VCO at tt.
+- Ten reference cycles from a 0.5 ns lag and from a 0.5 ns lead, at every corner: the VCO cycles of every divider period against the modulus asked, and the filter's charge against the pump code times the lags. `correction_right` is 1 only when both cases give charge of the sign that corrects the lag and a size within a factor of 2.
+- The settling run at tt, once, beside the ten-cycle runs: from 30 ps beyond the static lag that a design run at tt settled to (195 ps), with the C1 node preset for those 30 ps along the loop's fast modes (from the loop model in `model/loop.py`), for the length at which the model's error falls under 20 ppm plus 50 ns, with the LO frequency and the supply power taken over the last 0.12 µs (three gated periods).
+
+`doc/plots/tuning_curves.png` shows every band of the VCO at tt.
 
 The behavioural stand-ins for the settling runs at every corner are in `bench/behav/`: a `d_osc` VCO fitted to the transistor VCO at the corner and a divider in the same d_cosim as the logic.
 
@@ -111,4 +125,4 @@ Two commands do all the set-up on a fresh machine with the tools of the `chip` i
 
 ## Open
 
-The whole transistor loop at tt does not lock yet. From a 102 ps lag the first comparisons pull the divider edge in, but after about 0.3 us the divider leads more and more (1.7 ns at 1.4 us), `vctrl` keeps falling and the VCO runs 1707 ppm fast. The ten-cycle runs show the right charge for a lagging divider at every corner, so the pump's answer to a leading divider, or a pull-down on the filter in gated mode, is the first thing to examine.
+The whole transistor loop locks at tt once its pump is biased, but its settled error in the CI run is over the limit, and the pump's charge per comparison falls short of the code in the loop. The plan's code step at the gated switch kicks the pump's bias for about 100 ns, so the loop runs hold the code from the start. Each of these stands in `signoff/pending` with its figures.

@@ -76,6 +76,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Filter start read after the pump had acted.** The probe, whose first comparison falls at a 4.5 ns lag, pumps as soon as Change opens on a divider pulse, and reading the filter at the compared edge set `cp` 0.1 V low in the next runs. The probe's filter nodes and VCO frequency are now read before the gated switch, and the runs then land within 16 ps of the lag asked at tt.
 - **PFD flop set by the operating point.** With Change closed both PFD inputs stay low until the gated switch, and the operating point left the up flop set, so the pump sank its full current for 140 ns and `cp` fell to 0.08 V. The loop deck starts both flops reset by `.ic`.
 - **Ten cycles from a lag passed with a dead source half.** The check ran only a lagging divider, which the sink answers (design review, R12). Ten cycles now run from a 0.5 ns lead and a 0.5 ns lag, and both must give charge of the right sign within a factor of 2 of the code times the lags.
-- **Settling run spent its length reaching the loop's static lag.** From a 50 ps lag the divider lag rose to about 197 ps over 1.1 us, because the pump gives a fixed charge at each comparison besides its answer to the lag, and the loop settles where the two cancel. The LO error was -11 ppm over the last 0.2 us only 1.15 us after the first comparison (design run of the bench at tt, schematic). The run now starts 30 ps beyond that static lag, with the C1 node preset for the 30 ps, and the window is three gated periods.
+- **Settling run spent its length reaching the loop's static lag.** From a 50 ps lag the divider lag rose to about 197 ps over 1.1 us, because the pump gives a fixed charge at each comparison besides its answer to the lag, and the loop settles where the two cancel. The LO error was -11 ppm over the last 0.2 us only 1.15 us after the first comparison (design run of the bench at tt, schematic). That run also took 51 minutes of settling alone, over the CI budget.
+- **Static lag moved between runs (open).** The settling run was then started 30 ps beyond a static lag of 195 ps, with the C1 node preset for the 30 ps and a run of 0.96 us. In `signoff sim` at tt, where the preset came out 13 mV higher, the lag fell from 232 to 180 ps and was still falling, and the LO error was 77.4 ppm over the last 0.12 us (82.7 ppm in the CI run, whose run is 0.80 us). A static lag set by a fixed charge against a small code moves with the operating point, so it can't be a constant of the bench. The fix is in the pump (no fixed charge a comparison), or the settling run must take the static lag from the ten-cycle charges first, which costs CI time.
 - **Pump charge per comparison below code times lag (open).** In the ten-cycle runs at tt the filter took -20.7 fC a comparison at a 516 ps lag and +29.8 fC at a 484 ps lead, against 43 and 41 fC from the code (0.48 and 0.76), and 0.55 and 0.69 at 1.5 ns. The pump alone with ideal switch drives gives 126.7 fC for a 1.5 ns pulse at code 21, exactly the code's current, and the gated detector with `cp` held at 0.93 V gives -99 fC gated and -108 fC ungated at a 1.5 ns lag with an offset of about +10 fC a comparison. The cause of the remaining loss in the loop, where `cp` moves, is not found yet, and the row stays in the pending list.
 - **Settling run over CI's time.** A second alignment pass reran the whole settling run, and the bench carried `minutes = 150` (design review, R13). Only the short runs align in two passes. The settling run runs once, from a lag with the C1 node preset along the loop's fast modes so the slow pole is barely excited, for a length set by the loop model.
