@@ -96,7 +96,7 @@ The dividers' dynamic nodes leave the whole loop without an operating point of i
 
 `doc/plots/tuning_curves.png` shows every band of the VCO at tt.
 
-The behavioural stand-ins for the settling runs at every corner are in `bench/behav/`: a `d_osc` VCO fitted to the transistor VCO at the corner and a divider in the same d_cosim as the logic.
+The behavioural stand-ins for the settling runs at every corner are in `bench/behav/`: a `d_osc` VCO fitted to the transistor VCO at the corner and a divider in the same d_cosim as the logic. The script that runs them, `bench/behav_loop.py`, still edits the former generated loop deck, so it does not run until it moves onto `bench/loop.sp`.
 
 ## Use
 
