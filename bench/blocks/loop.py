@@ -34,7 +34,6 @@ WINDOW = 0.12e-6               # frequency and power window: three gated periods
 SETTLED_PPM = 20               # the model's error at the window's end sets the run length
 SETTLE_MARGIN = 0.05e-6
 SETTLE_LONGEST = 1.6e-6
-START_DRIFT = 1.0              # the correction shifts the VCO frequency from the first cycle on
 PRESET_STOP = 45e-9            # VCO preset runs: settle, then count
 PRESET_WINDOW = 18e-9
 PRESET_CYCLES = 25
@@ -294,8 +293,8 @@ class Plan:
         frequency = probe.vco_frequency(edge - 30e-9, edge)
         target = vctrl - (frequency - F_VCO) / slope
         self.vco_error_ppm = loop_measure.ppm(frequency, F_VCO)
-        # a faster VCO after the correction brings the first divider edge earlier
-        self.lag += START_DRIFT * self.vco_error_ppm * 1e-6 * self.compared
+        # the correction shifts the VCO from the first cycle on, so a faster VCO brings the edge earlier
+        self.lag += self.vco_error_ppm * 1e-6 * self.compared
         self.final_start = dict(start)
         for node in FILTER_NODES:
             self.final_start[node] = target - (probe.mean(node, edge - QUIET, edge) - vctrl)
@@ -370,14 +369,14 @@ def correction(charge, expected, lag):
 
 
 def both_right(results):
-    """The correction holds only when the lead and the lag both give the right charge."""
+    """1 only when the leading and the lagging divider both give the right charge."""
     missing = set(TEN_CYCLE_LAGS) - set(results)
     if missing:
         raise BenchError(f"no ten-cycle result for {', '.join(sorted(missing))}")
     return int(all(results[case]["right"] for case in TEN_CYCLE_LAGS))
 
 
-def loop_model(corner, code, slope):
+def loop_model(code, slope):
     return Loop(R1, C1, C2, R3, C3, code * PUMP_LSB, Q * T_REF, slope, F_VCO)
 
 
@@ -422,7 +421,7 @@ def run(corner):
         figure("probe_vco_error_ppm", plan.vco_error_ppm)
 
         # the settling run at tt goes on beside the ten cycles, one ngspice thread each
-        settling = pool.submit(settle, plan, loop_model(corner, code, local)) if corner.name == "tt" else None
+        settling = pool.submit(settle, plan, loop_model(code, local)) if corner.name == "tt" else None
         cases = {case: pool.submit(ten_cycles, plan, f"ten_cycles_{case}", lag)
                  for case, lag in TEN_CYCLE_LAGS.items()}
         results = {case: job.result() for case, job in cases.items()}

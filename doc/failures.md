@@ -15,8 +15,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **VCO load underestimated.** Inverter stand-ins for the clocked inputs were too light. The bench copies the clock-side transistors of the prescaler and the counter.
 
 - **Ripple harmonic lost on one disturbed cycle.** The crossing hysteresis was a quarter of the largest cycle's swing, so one large cycle hid the normal ripple. It is now a quarter of the median cycle's swing.
-- **Floating `vctrl` drift read as ripple.** With the filter floating, `vctrl` drifts by up to 40 mV in a run as the start-up moves charge through the wells. Each cycle's swing is taken after removing the line through its end values.
-- **Design runs 2 MHz low at the top LO against sign-off.** Design runs read no `.spiceinit`, so ngspice ran without the HSPICE compatibility mode that signoff sets. Design runs now get the same settings.
+- **Floating `vctrl` drift read as ripple.** With the filter floating, `vctrl` drifts by up to 40 mV in a run of the bench `vco` (schematic) as the start-up moves charge through the wells. Each cycle's swing is taken after removing the line through its end values.
+- **Design runs 2 MHz low at the top LO against sign-off.** A design run of the bench `vco` at tt (schematic) gave 973.4 MHz against 975.6 MHz under `signoff sim`. Design runs read no `.spiceinit`, so ngspice ran without the HSPICE compatibility mode that signoff sets. Design runs now get the same settings.
 
 ## Gated detector
 
@@ -32,7 +32,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 ## Bias start-up
 
-- **Pump bias stuck with `vbp` at the supply (design review, R11).** `vbp` comes from the diode Mpd through the cascode Mnmc, whose gate `vcn` is made by Mpb from `vbp`. With `vbp` at the supply and `vcn` low nothing conducts, and an operating point finds only the good state. At tt, from a 1 us ramp of every supply and enable with `cp` held at 0.9 V and `uic`, `vbp` ended at 1.785 V and `vcn` at 0.129 V after 4 us (the operating point is 0.548 V and 1.122 V). The pump now has a start-up: Mkp, one array unit on `vbp`, against Mkn, 3 uA from `iref`, makes `bias_ok`, and while it is low Mkick pulls `vbp` down with 85 to 190 uA. At the operating point `bias_ok` sits near the supply and Mkick leaks under 3 pA, so the operating point and the code-27 currents are unchanged to six digits. The same ramp now ends at 0.548 V and 1.122 V, with both nodes within 2 % by 1.26 us at tt, 1.40 us at ss_hot and 1.15 us at ff_cold. Released from the stuck state at full supply they settle in 0.22 to 0.39 us. The bench `startup` covers it at every corner. Run at tt with the pump as it was, the same bench reports `vbp`, `vcn` and `dump` never settling (2.5 us, the end of the run).
+- **Pump bias stuck with `vbp` at the supply (design review, R11).** `vbp` comes from the diode Mpd through the cascode Mnmc, whose gate `vcn` is made by Mpb from `vbp`. With `vbp` at the supply and `vcn` low nothing conducts, and an operating point finds only the good state. In design runs of the schematic pump and bias at tt, from a 1 us ramp of every supply and enable with `cp` held at 0.9 V and `uic`, `vbp` ended at 1.785 V and `vcn` at 0.129 V after 4 us (the operating point is 0.548 V and 1.122 V). The pump now has a start-up: Mkp, one array unit on `vbp`, against Mkn, 3 uA from `iref`, makes `bias_ok`, and while it is low Mkick pulls `vbp` down with 85 to 190 uA. At the operating point `bias_ok` sits near the supply and Mkick leaks under 3 pA, so the operating point and the code-27 currents are unchanged to six digits. The same ramp now ends at 0.548 V and 1.122 V, with both nodes within 2 % by 1.26 us at tt, 1.40 us at ss_hot and 1.15 us at ff_cold. Released from the stuck state at full supply they settle in 0.22 to 0.39 us. The bench `startup` covers it at every corner. Run at tt with the pump as it was, the same bench reports `vbp`, `vcn` and `dump` never settling (2.5 us, the end of the run).
 - **VCO idle through most of the start-up run.** The tank is symmetric and ngspice devices are silent, so the oscillation grew only from rounding error and began anywhere from 0.8 to 1.35 us, depending on the time step. The bench `startup` injects a seeded random current of about the tank's thermal noise (1 uA rms held for 100 ps), and the swing then follows the supply.
 
 ## Loop filter and bias
@@ -64,8 +64,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 - **Operating point never converged for the whole loop.** The TSPC dividers' dynamic nodes have no DC path, and gmin and source stepping fail before a slow transient operating point. The analog blocks' nodes are now held by `.ic` at their own operating point, found in a deck of the bias, pump, filter and VCO alone, and the whole loop's operating point then converges with dynamic gmin stepping. The loop runs no longer use `uic`.
 - **Pump bias dead under `uic`.** Under `uic` BSIM4 takes its first charges from zero terminal voltages, not from the `.ic`, so the pump's `vbp` was 2.07 V at the first time point and its bias loop stayed in its dead state (design review, R11). Only the sink half answered, so the settling run drifted 1707 ppm fast while a ten-cycle run from a lag still passed. The pump has a start-up, the loop runs start from an operating point, and every loop run checks `vbp`, `vcn` and `iref` against their operating point at the first gated comparison.
-- **Timestep too small at the first point without `uic`.** The 40 mV differential kick on the tank, held by `.ic` in the operating point, put a DC current of about 1e8 A through the coil. The tank now starts balanced at its operating point, and a 50 fC current pulse across it starts the oscillation.
-- **Pump bias kicked by the code step (open).** Stepping the code from 0 to 21 at the gated switch moved `vbp` by +45 mV, `vcn` by -180 mV and `iref` by -60 mV, recovering over about 100 ns, so the bias check failed at the first gated comparison (ten-cycle runs at tt, schematic). The source nodes of the units that are off sag toward `vbp` plus a threshold, and when their switches close they pull `vbp` up through the gate capacitance. With the pump alone at tt (`up` held, `cp` at 0.9 V) a step from 0 to 27 raised `vbp` by 64 mV and left 61 uA 30 ns later and 94 uA 250 ns later against 105 uA, and a step from 8 to 175 raised it by 190 mV, which also fires the start-up's kick. Possible fixes are a capacitor from `vbp` to the supply, or units that stay biased and are steered at the drain. The loop runs now hold the code from the start and keep Change closed until the logic's first arm, so the loop is open until the gated switch. The plan's code step at the gated switch stays open in the pending list.
+- **Timestep too small at the first point without `uic`.** The 40 mV differential kick on the tank, held by `.ic` in the operating point, put a DC current of about 1e8 A through the coil (probe run of the bench at tt, schematic). The tank now starts balanced at its operating point, and a 50 fC current pulse across it starts the oscillation.
+- **Pump bias kicked by the code step (open).** Stepping the code from 0 to 21 at the gated switch moved `vbp` by +45 mV, `vcn` by -180 mV and `iref` by -60 mV, recovering over about 100 ns, so the bias check failed at the first gated comparison (ten-cycle runs at tt, schematic). The source nodes of the units that are off sag toward `vbp` plus a threshold, and when their switches close they pull `vbp` up through the gate capacitance. In design runs of the schematic pump alone at tt (`up` held, `cp` at 0.9 V) a step from 0 to 27 raised `vbp` by 64 mV and left 61 uA 30 ns later and 94 uA 250 ns later against 105 uA, and a step from 8 to 175 raised it by 190 mV, which also fires the start-up's kick. Possible fixes are a capacitor from `vbp` to the supply, or units that stay biased and are steered at the drain. The loop runs now hold the code from the start and keep Change closed until the logic's first arm, so the loop is open until the gated switch. The plan's code step at the gated switch stays open in the pending list.
 - **Pump dragged cp 100 mV at start with code 0.** The pump's internal nodes start at 0 V under `uic` and share charge with cp. The probe run measures each filter node's start-up step and the final runs start from the preset less that step.
 - **Ripple on vctrl hid the pump's charge.** vctrl carries 0.12 to 0.17 V peak to peak at twice the VCO frequency from the varactors (bench `vco`), so reading it at an instant gave charge errors of 60 fC against 50 fC a comparison. The filter nodes are averaged over 11 ns quiet windows between comparisons.
 - **First comparison at a lag 50 ps off the one asked.** The preset's frequency correction moves the divider edges during the 140 ns start-up. The probe's lag is corrected by the correction's ppm times that time (0.6 of it under `uic`, whose start took part of the time), and each run accepts a tolerance around the lag asked.
@@ -77,6 +77,6 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **PFD flop set by the operating point.** With Change closed both PFD inputs stay low until the gated switch, and the operating point left the up flop set, so the pump sank its full current for 140 ns and `cp` fell to 0.08 V. The loop deck starts both flops reset by `.ic`.
 - **Ten cycles from a lag passed with a dead source half.** The check ran only a lagging divider, which the sink answers (design review, R12). Ten cycles now run from a 0.5 ns lead and a 0.5 ns lag, and both must give charge of the right sign within a factor of 2 of the code times the lags.
 - **Settling run spent its length reaching the loop's static lag.** From a 50 ps lag the divider lag rose to about 197 ps over 1.1 us, because the pump gives a fixed charge at each comparison besides its answer to the lag, and the loop settles where the two cancel. The LO error was -11 ppm over the last 0.2 us only 1.15 us after the first comparison (design run of the bench at tt, schematic). That run also took 51 minutes of settling alone, over the CI budget.
-- **Static lag moved between runs (open).** The settling run was then started 30 ps beyond a static lag of 195 ps, with the C1 node preset for the 30 ps and a run of 0.96 us. In `signoff sim` at tt, where the preset came out 13 mV higher, the lag fell from 232 to 180 ps and was still falling, and the LO error was 77.4 ppm over the last 0.12 us (82.7 ppm in the CI run, whose run is 0.80 us). A static lag set by a fixed charge against a small code moves with the operating point, so it can't be a constant of the bench. The fix is in the pump (no fixed charge a comparison), or the settling run must take the static lag from the ten-cycle charges first, which costs CI time.
-- **Pump charge per comparison below code times lag (open).** In the ten-cycle runs at tt the filter took -20.7 fC a comparison at a 516 ps lag and +29.8 fC at a 484 ps lead, against 43 and 41 fC from the code (0.48 and 0.76), and 0.55 and 0.69 at 1.5 ns. The pump alone with ideal switch drives gives 126.7 fC for a 1.5 ns pulse at code 21, exactly the code's current, and the gated detector with `cp` held at 0.93 V gives -99 fC gated and -108 fC ungated at a 1.5 ns lag with an offset of about +10 fC a comparison. The cause of the remaining loss in the loop, where `cp` moves, is not found yet, and the row stays in the pending list.
+- **Static lag moved between runs (open).** The settling run was then started 30 ps beyond a static lag of 195 ps, with the C1 node preset for the 30 ps and a run of 0.96 us. In `signoff sim` of the bench at tt (schematic), where the preset came out 13 mV higher, the lag fell from 232 to 180 ps and was still falling, and the LO error was 77.4 ppm over the last 0.12 us (82.7 ppm in the CI run, whose run is 0.80 us). A static lag set by a fixed charge against a small code moves with the operating point, so it can't be a constant of the bench. The fix is in the pump (no fixed charge a comparison), or the settling run must take the static lag from the ten-cycle charges first, which costs CI time.
+- **Pump charge per comparison below code times lag (open).** In the ten-cycle runs of the bench at tt (design runs, schematic) the filter took -20.7 fC a comparison at a 516 ps lag and +29.8 fC at a 484 ps lead, against 43 and 41 fC from the code (0.48 and 0.76), and 0.55 and 0.69 at 1.5 ns. In design decks of the schematic at tt, the pump alone with ideal switch drives gives 126.7 fC for a 1.5 ns pulse at code 21, exactly the code's current, and the gated detector with `cp` held at 0.93 V gives -99 fC gated and -108 fC ungated at a 1.5 ns lag with an offset of about +10 fC a comparison. The cause of the remaining loss in the loop, where `cp` moves, is not found yet, and the row stays in the pending list.
 - **Settling run over CI's time.** A second alignment pass reran the whole settling run, and the bench carried `minutes = 150` (design review, R13). Only the short runs align in two passes. The settling run runs once, from a lag with the C1 node preset along the loop's fast modes so the slow pole is barely excited, for a length set by the loop model.
