@@ -44,7 +44,7 @@ def main(folder):
     bottom.plot((moments - start) * 1e6, zero, linewidth=1, label="C1 node")
     bottom.set_xlabel("time from the first gated comparison (us)")
     bottom.set_ylabel("V")
-    bottom.legend(loc="upper right")
+    bottom.legend(loc="lower right")
     figure.tight_layout()
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(OUTPUT, dpi=90)

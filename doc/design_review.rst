@@ -135,16 +135,19 @@ run covers it and whether that run exists yet.
      - major
      - Ten cycles from a 0.5 ns lead and from a 0.5 ns lag, both of the right sign and within a
        factor of 2 of the code times the lags.
-     - ``ten_cycles_correction`` at every corner, with both ratios printed (exists).
+     - ``ten_cycles_correction`` at every corner, with both ratios printed (exists). The same
+       runs give the pump's gain and fixed charge in the loop, which showed the charge that the
+       pump's sum nodes shared with ``cp`` (see the design failures).
    * - R13
      - The bench ``loop`` carried ``minutes = 150`` against CI's limit of 120 minutes, and a second
        alignment pass reran the whole settling run.
      - major
-     - Alignment on the short runs only, one settling run with its C1 node preset along the loop's
-       fast modes and its length from the loop model, the tt runs side by side.
+     - Alignment on the short runs only, one settling run with its C1 node preset against the
+       loop's slow mode and its length from the loop model, the ten-cycle runs side by side. The
+       settling run follows them, because it starts from the static lag they measure.
      - The wall time of each bench from signoff's log, in the README. The bench ``loop`` at tt took
-       44.5 minutes in the CI run, but 59 in a design run beside the other corners, so it carries
-       ``minutes = 75`` and the target stays in ``signoff/pending``.
+       52 minutes in a design run beside the other corners, so it carries ``minutes = 75`` and the
+       target stays in ``signoff/pending``.
    * - R14
      - ``vctrl`` carries about 0.14 V peak to peak at twice the VCO frequency, coupled from the
        tank through the varactor wells.

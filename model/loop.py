@@ -43,20 +43,20 @@ class Loop:
         return values, right, np.linalg.inv(right)
 
     def slow_mode(self):
-        """Index, eigenvalue and left eigenvector of the slowest real mode."""
+        """Index, eigenvalue and left eigenvector of the slowest mode, real or one of a pair."""
         values, _, left = self.modes()
-        real = [k for k in range(values.size) if abs(values[k].imag) < 1e-9 * abs(values[k])]
-        if not real:
-            raise ValueError("the loop has no real mode")
-        slowest = min(real, key=lambda k: abs(values[k].real))
-        return slowest, values[slowest].real, left[slowest].real
+        slowest = min(range(values.size), key=lambda k: abs(values[k].real))
+        return slowest, values[slowest], left[slowest]
 
     def fast_preset(self, lag):
-        """C1 node offset that leaves the slow mode unexcited by a starting lag."""
+        """C1 node offset that excites the slow mode least for a starting lag.
+
+        A real slow mode is cancelled exactly. A slow pair can't be cancelled with one node,
+        so its amplitude is made as small as the C1 node allows."""
         _, _, weights = self.slow_mode()
         if abs(weights[1]) < 1e-30:
             raise ValueError("the C1 node does not reach the slow mode")
-        return -weights[0] * lag / weights[1]
+        return -float(np.real(np.conj(weights[1]) * weights[0])) * lag / abs(weights[1]) ** 2
 
     def response(self, start, times):
         """State at each time from the start state, by the modes."""

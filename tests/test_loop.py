@@ -96,6 +96,38 @@ def test_correction_sign(charge, lag, kvco, right):
     assert loop_measure.correction_right(charge, lag, kvco) == right
 
 
+
+# PUMP LINE
+def test_charge_line_of_known_pump():
+    # 60 uA of gain (sink for a lag) and 6 fC a comparison, three comparisons a run
+    gain, fixed = -60e-6, 6e-15
+    lags = [3 * 0.5e-9, 3 * -0.5e-9]
+    charges = [gain * lag + fixed * 3 for lag in lags]
+    assert loop_measure.charge_line(charges, lags, [3, 3]) == pytest.approx((gain, fixed), rel=1e-9)
+    assert loop_measure.charge_line(charges[::-1], lags[::-1], [3, 3]) == pytest.approx((gain, fixed), rel=1e-9)
+    assert loop_measure.static_lag(gain, fixed) == pytest.approx(0.1e-9)
+
+
+def test_static_lag_sign_follows_fixed_charge():
+    assert loop_measure.static_lag(-60e-6, -6e-15) == pytest.approx(-0.1e-9)
+    assert loop_measure.static_lag(60e-6, 6e-15) == pytest.approx(-0.1e-9)
+
+
+@pytest.mark.parametrize("charges, lags, counts", [
+    ([1e-15], [1e-9], [3]),                          # one run
+    ([1e-15, 2e-15], [1e-9, 2e-9], [3]),             # counts missing
+    ([1e-15, 2e-15], [1e-9, 2e-9], [2, 4]),          # lags in proportion to counts
+    ([1e-15, float("nan")], [1e-9, -1e-9], [3, 3]),  # garbled charge
+])
+def test_charge_line_needs_two_telling_runs(charges, lags, counts):
+    with pytest.raises(ValueError):
+        loop_measure.charge_line(charges, lags, counts)
+
+
+def test_static_lag_needs_gain():
+    with pytest.raises(ValueError):
+        loop_measure.static_lag(0.0, 6e-15)
+
 # FIGURE PARSING
 def test_measure_lines_are_read_with_their_window():
     text = "vctrl_mean          =  8.4e-01 from=  2.7e-08 to=  4.5e-08\nfrequency = 1.7e9\n"
@@ -203,3 +235,65 @@ def test_logic_image_is_named_in_lower_case_in_the_run_folder():
     include = loop.loop_include(8, 21, {"xtop.cp": 0.9}, 6e-9, 158e-9)
     assert f'sim_args=["{loop.LOGIC_IMAGE}"]' in include
     assert loop.LOGIC_IMAGE == loop.LOGIC_IMAGE.lower() and "/" not in loop.LOGIC_IMAGE
+
+
+def ten_cycle_result(lag, current, fixed, count=3):
+    return {"charge": loop.KVCO_SIGN * current * lag * count + fixed * count,
+            "lag_sum": lag * count, "comparisons": count}
+
+
+def test_pump_line_of_known_pump():
+    results = {"lag": ten_cycle_result(0.5e-9, 60e-6, 6e-15), "lead": ten_cycle_result(-0.5e-9, 60e-6, 6e-15)}
+    current, fixed, static = loop.pump_line(results)
+    assert current == pytest.approx(60e-6)
+    assert fixed == pytest.approx(6e-15)
+    assert static == pytest.approx(0.1e-9)
+
+
+def test_pump_line_fails_for_a_pump_of_the_wrong_sign():
+    results = {"lag": ten_cycle_result(0.5e-9, -60e-6, 0.0), "lead": ten_cycle_result(-0.5e-9, -60e-6, 0.0)}
+    with pytest.raises(common.BenchError):
+        loop.pump_line(results)
+
+
+# VCO FREQUENCY OVER AN ACCUMULATOR CYCLE
+def divided(frequency, counts, cycles, wobble=0.0):
+    """VCO edges with a load step after each divider edge, and the divider edges."""
+    clock, divider, index = [], [], 0
+    for _ in range(cycles):
+        for count in counts:
+            divider.append(index / frequency + 0.1e-12)
+            for step in range(count):
+                clock.append(index / frequency + (wobble if step == 1 else 0.0))
+                index += 1
+    return np.array(clock), np.array(divider)
+
+
+def test_cycle_frequency_of_known_vco():
+    clock, divider = divided(1.725e9, [17, 17, 17, 18], 6)
+    frequency, first, last = loop_measure.cycle_frequency(clock, divider, divider[-1], 4)
+    assert frequency == pytest.approx(1.725e9, rel=1e-9)
+    assert last - first == pytest.approx(69 / 1.725e9)
+
+
+def test_cycle_frequency_cancels_the_divider_pattern():
+    # a 2 ps step on the edge after each divider edge fools a plain window of edges
+    clock, divider = divided(1.725e9, [17, 17, 17, 18], 6, wobble=2e-12)
+    frequency, _, _ = loop_measure.cycle_frequency(clock, divider, divider[-1], 4)
+    assert frequency == pytest.approx(1.725e9, rel=1e-9)
+    window = (clock > divider[-5]) & (clock < divider[-1] + 1.2e-9)
+    plain = loop_measure.frequency(clock[window], divider[-5], divider[-1] + 1.2e-9)
+    assert abs(plain / 1.725e9 - 1) > 20e-6
+
+
+def test_cycle_frequency_counts_rising_edges_only():
+    clock, divider = divided(1.725e9, [17, 17, 17, 18], 6)
+    both = np.sort(np.concatenate([clock, clock + 0.5 / 1.725e9]))
+    frequency, _, _ = loop_measure.cycle_frequency(both, divider, divider[-1], 4)
+    assert frequency == pytest.approx(2 * 1.725e9, rel=1e-6)
+
+
+def test_cycle_frequency_needs_a_whole_cycle():
+    clock, divider = divided(1.725e9, [17, 17, 17, 18], 1)
+    with pytest.raises(edges.EdgeError):
+        loop_measure.cycle_frequency(clock, divider, divider[-1], 4)

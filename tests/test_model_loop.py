@@ -69,6 +69,21 @@ def test_preset_removes_slow_tail():
         0.7 * loop.settled_after([50e-12, 0, 0, 0], 0.2e-6, 2, 10e-6)
 
 
+
+def test_preset_for_a_slow_pair_is_least_excitation():
+    # a weaker pump turns the slow real mode into a slow pair, which one node can't cancel
+    loop = Loop(**{**TT, "pump": 53e-6, "kvco": -62.8e6})
+    _, value, left = loop.slow_mode()
+    assert abs(value.imag) > 0
+    preset = loop.fast_preset(30e-12)
+
+    def amplitude(offset):
+        return abs(left @ np.array([30e-12, offset, 0, 0]))
+
+    assert amplitude(preset) < amplitude(0.0)
+    assert amplitude(preset) <= min(amplitude(1.1 * preset), amplitude(0.9 * preset))
+    assert loop.fast_preset(-30e-12) == pytest.approx(-preset)
+
 # SETTLING
 def test_settled_after_orders_limits_and_lags():
     loop = Loop(**TT)

@@ -457,10 +457,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1900 0 0 {name=Cc model=cap_mim_m3_1 W=25 L=
 C {lab_pin.sym} 0 1870 0 1 {name=l320 lab=oz}
 C {lab_pin.sym} 0 1930 0 1 {name=l321 lab=dump}
 T {Miller, about 1.2 pF} -30 1945 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 1900 0 0 {name=Cd model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 1900 0 0 {name=Cd model=cap_mim_m3_1 W=30 L=30 MF=5 spiceprefix=X}
 C {lab_pin.sym} 240 1870 0 1 {name=l322 lab=dump}
 C {lab_pin.sym} 240 1930 0 1 {name=l323 lab=vss}
-T {switching reservoir} 210 1945 0 0 0.15 0.15 {}
+T {switching reservoir, 9 pF} 210 1945 0 0 0.15 0.15 {}
 C {capa.sym} 480 1900 0 0 {name=Cw83 m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 480 1870 0 1 {name=l324 lab=psum}
 C {lab_pin.sym} 480 1930 0 1 {name=l325 lab=vss}

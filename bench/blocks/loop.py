@@ -27,12 +27,12 @@ STEP = 1 / F_VCO / 50          # trap, 50 steps a VCO cycle
 RESET_RELEASE = 2e-9
 TEN_CYCLE_LAGS = {"lag": 0.5e-9, "lead": -0.5e-9}
 TEN_CYCLE_TOLERANCE = 0.25e-9
-STATIC_LAG = 195e-12           # where the loop settles at tt with code 21 (settling run at tt)
 SETTLE_EXCURSION = 30e-12      # the settling run starts this far beyond the static lag
 LINEAR_RANGE = 1.5e-9          # inside the gated detector's linear range of about 2.4 ns
 WINDOW = 0.12e-6               # frequency and power window: three gated periods at q = 4
 SETTLED_PPM = 20               # the model's error at the window's end sets the run length
 SETTLE_MARGIN = 0.05e-6
+SETTLE_SHORTEST = 0.6e-6       # the model's own settling from a good preset is far shorter
 SETTLE_LONGEST = 1.6e-6
 PRESET_STOP = 45e-9            # VCO preset runs: settle, then count
 PRESET_WINDOW = 18e-9
@@ -231,8 +231,10 @@ class Run:
         nearest = divider[np.argmin(np.abs(divider - inputs[0]))]
         return inputs[0], nearest - inputs[0]
 
-    def vco_frequency(self, start, stop):
-        return loop_measure.frequency(self.edges("xtop.clk"), start, stop)
+    def cycle_frequency(self, stop):
+        """VCO frequency and the mean vctrl over the last accumulator cycle before stop."""
+        frequency, first, last = loop_measure.cycle_frequency(self.edges("xtop.clk"), self.edges("xtop.div"), stop, Q)
+        return frequency, self.mean("xtop.vctrl", first, last)
 
     def filter_charge(self, start, stop):
         """Charge added to the filter between two quiet windows that end at start and at stop.
@@ -267,14 +269,29 @@ def run_loop(corner, band, code, start, ref_delay, stop, name):
     return Run(time, dict(zip(PROBES + ["i(vdd)"], signals)), corner.vdd, ref_delay)
 
 
+def start_shift(frequency, vctrl_seen, level, steps, slope):
+    """How far to move the filter's common start so the VCO ends at the channel.
+
+    The probe starts every filter node at one level, and the VCO's start-up takes charge from
+    vctrl, so at the gated switch the nodes are apart and still meeting. Once they meet they
+    sit at the capacitance-weighted mean of their steps, and the VCO's frequency there is the
+    one seen plus the gain times what vctrl has still to move."""
+    capacitance = {"xtop.xfilt.zero": C1, "xtop.cp": C2, "xtop.vctrl": C3}
+    if set(steps) != set(capacitance):
+        raise BenchError("a step for each filter node is needed")
+    settled = sum(capacitance[node] * steps[node] for node in steps) / sum(capacitance.values())
+    final = frequency + slope * (level + settled - vctrl_seen)
+    return (F_VCO - final) / slope
+
+
 class Plan:
     """What a probe run tells about the start, with the loop open up to the first comparison.
 
     The divider and VCO do not depend on the reference until the pump acts, so moving the
     reference (with the logic's reset) by the measured lag less the wanted one places the
-    first gated comparison at the wanted lag. The start-up charge that the filter nodes take
-    is the same in every run, so it is taken off their starting voltages, and the VCO
-    frequency seen before that comparison corrects the preset."""
+    first gated comparison at the wanted lag. Every run starts its filter nodes at one level,
+    as the probe does, so they all see the probe's start-up, shifted by what the VCO's
+    frequency before the switch asks for."""
 
     def __init__(self, corner, band, code, vctrl, slope):
         self.corner, self.band, self.code = corner, band, code
@@ -290,14 +307,43 @@ class Plan:
 
         # read while the loop is still open: a divider pulse high when Change opens pumps at once
         edge = self.switch + PROBE_DELAY - 1e-9
-        frequency = probe.vco_frequency(edge - 30e-9, edge)
-        target = vctrl - (frequency - F_VCO) / slope
+        frequency, vctrl_seen = probe.cycle_frequency(edge)
         self.vco_error_ppm = loop_measure.ppm(frequency, F_VCO)
-        # the correction shifts the VCO from the first cycle on, so a faster VCO brings the edge earlier
-        self.lag += self.vco_error_ppm * 1e-6 * self.compared
+        steps = {node: probe.mean(node, edge - QUIET, edge) - vctrl for node in FILTER_NODES}
+        shift = start_shift(frequency, vctrl_seen, vctrl, steps, slope)
+
+        # the shifted VCO runs faster by the gain times the shift from the first cycle on
+        self.slope = slope
+        self.seen = (frequency, vctrl_seen)
+        self.level = vctrl + shift
+        self.lag -= slope * shift / F_VCO * self.compared
         self.final_start = dict(start)
         for node in FILTER_NODES:
-            self.final_start[node] = target - (probe.mean(node, edge - QUIET, edge) - vctrl)
+            self.final_start[node] = self.level
+        self.aligned = []
+
+    def refine(self, seen):
+        """A second step from the ten-cycle runs, which start where the probe pointed.
+
+        The gain between the probe and those runs is the local one, and their first lags
+        against the reference delays they ran with correct the probe's lag."""
+        if self.aligned:
+            self.lag = float(np.mean(self.aligned))
+        frequency = np.mean([point["frequency"] for point in seen])
+        vctrl_seen = np.mean([point["vctrl_seen"] for point in seen])
+        steps = {node: np.mean([point["steps"][node] for point in seen]) for node in FILTER_NODES}
+        slope = self.slope
+        if abs(vctrl_seen - self.seen[1]) > 1e-3:
+            local = (frequency - self.seen[0]) / (vctrl_seen - self.seen[1])
+            if 0.5 < local / self.slope < 2:
+                slope = local
+        shift = start_shift(frequency, vctrl_seen, self.level, steps, slope)
+        self.level += shift
+        self.lag -= slope * shift / F_VCO * self.compared
+        for node in FILTER_NODES:
+            self.final_start[node] = self.level
+        figure("settle_start_shift_mv", shift * 1e3)
+        figure("settle_start_gain_mhz_per_v", slope / 1e6)
 
     def run(self, lag_asked, after, name, passes=ALIGN_PASSES, zero_offset=0.0):
         """A run whose first gated comparison sees the asked lag, correcting the shift once.
@@ -319,6 +365,7 @@ class Plan:
                     raise BenchError(f"{name}: first comparison at {lag * 1e9:.3f} ns, outside the linear range")
                 return run, compared, lag
             if abs(lag - lag_asked) <= TEN_CYCLE_TOLERANCE:
+                self.aligned.append(lag_estimate + lag - lag_asked)
                 return run, compared, lag
             lag_estimate += lag - lag_asked
         raise BenchError(f"{name}: first comparison at {lag * 1e9:.3f} ns lag, "
@@ -353,9 +400,17 @@ def ten_cycles(plan, name, lag_asked):
     when, lags = loop_measure.comparisons(run.edges("xtop.xdet.ref_g"), run.edges("xtop.xdet.div_g"), 3e-9)
     counted = (when >= compared - 1e-12) & (when < stop - QUIET - 1e-9)
     charge = run.filter_charge(compared - 1e-9, stop - 1e-9)
-    ratio, right = correction(charge, plan.code * PUMP_LSB * np.sum(lags[counted]), lag)
+    lag_sum = float(np.sum(lags[counted]))
+
+    # the VCO before the loop closes, for the settling run's start
+    edge = run.gated_switch() - 1e-9
+    frequency, vctrl_seen = run.cycle_frequency(edge)
+    seen = {"frequency": frequency, "vctrl_seen": vctrl_seen,
+            "steps": {node: run.mean(node, edge - QUIET, edge) - plan.final_start[node] for node in FILTER_NODES}}
+    ratio, right = correction(charge, plan.code * PUMP_LSB * lag_sum, lag)
     return {"first_lag_ps": lag * 1e12, "count_errors": count_errors, "charge_fc": charge * 1e15,
-            "charge_ratio": ratio, "right": int(right)}
+            "charge_ratio": ratio, "right": int(right), "charge": charge, "lag_sum": lag_sum,
+            "comparisons": int(np.count_nonzero(counted)), "seen": seen}
 
 
 def correction(charge, expected, lag):
@@ -376,21 +431,41 @@ def both_right(results):
     return int(all(results[case]["right"] for case in TEN_CYCLE_LAGS))
 
 
-def loop_model(code, slope):
-    return Loop(R1, C1, C2, R3, C3, code * PUMP_LSB, Q * T_REF, slope, F_VCO)
+def pump_line(results):
+    """Pump current and static lag as the lead and lag runs show them in the loop.
+
+    Charge sharing at the pump's switches and their injection give a gain below the code's
+    and a fixed charge at each comparison, so the loop settles where that charge is cancelled."""
+    cases = [results[case] for case in TEN_CYCLE_LAGS]
+    try:
+        gain, fixed = loop_measure.charge_line([case["charge"] for case in cases],
+                                               [case["lag_sum"] for case in cases],
+                                               [case["comparisons"] for case in cases])
+        static = loop_measure.static_lag(gain, fixed)
+    except ValueError as error:
+        raise BenchError(f"pump line: {error}") from error
+    current = KVCO_SIGN * gain
+    if current <= 0:
+        raise BenchError("the pump's charge does not cancel a lag, so the loop can't settle")
+    if abs(static) > LINEAR_RANGE / 2:
+        raise BenchError(f"static lag {static * 1e12:.0f} ps, far into the detector's range")
+    return current, fixed, static
 
 
-def settle(plan, model):
-    """The settling run, once, from a lag with the C1 node preset along the loop's fast modes.
+def loop_model(current, slope):
+    return Loop(R1, C1, C2, R3, C3, current, Q * T_REF, slope, F_VCO)
 
-    The pump gives a fixed charge of a few fC at each comparison besides its answer to the lag,
-    so the loop settles at a static lag of about 200 ps at tt. A start at 50 ps spent the run
-    moving there on the slow mode, so the run starts a small excursion beyond that lag."""
+
+def settle(plan, model, static):
+    """The settling run, once, from a lag beyond the static one with the C1 node preset.
+
+    The preset keeps the loop's slow mode as quiet as one node can, and the run ends when the
+    model's error has stayed under the limit, plus a margin."""
     zero_offset = model.fast_preset(SETTLE_EXCURSION)
     end = model.settled_after([SETTLE_EXCURSION, zero_offset, 0, 0], WINDOW, SETTLED_PPM,
                               3 * SETTLE_LONGEST)
-    length = min(end + SETTLE_MARGIN, SETTLE_LONGEST)
-    run, compared, lag = plan.run(STATIC_LAG + SETTLE_EXCURSION, length, "settle", passes=1,
+    length = min(max(end + SETTLE_MARGIN, SETTLE_SHORTEST), SETTLE_LONGEST)
+    run, compared, lag = plan.run(static + SETTLE_EXCURSION, length, "settle", passes=1,
                                   zero_offset=zero_offset)
     stop = run.time[-1]
     start = stop - WINDOW
@@ -400,7 +475,8 @@ def settle(plan, model):
     last = lags[when >= start]
     if last.size == 0:
         raise BenchError("settle: no comparison in the last window")
-    return {"first_lag_ps": lag * 1e12, "last_lag_ps": float(np.mean(last)) * 1e12, "zero_preset_mv": zero_offset * 1e3, "length_us": length * 1e6,
+    return {"first_lag_ps": lag * 1e12, "last_lag_ps": float(np.mean(last)) * 1e12,
+            "zero_preset_mv": zero_offset * 1e3, "length_us": length * 1e6,
             "error_ppm": error, "power_w": power}
 
 
@@ -420,12 +496,9 @@ def run(corner):
         plan = Plan(corner, band, code, vctrl, local)
         figure("probe_vco_error_ppm", plan.vco_error_ppm)
 
-        # the settling run at tt goes on beside the ten cycles, one ngspice thread each
-        settling = pool.submit(settle, plan, loop_model(code, local)) if corner.name == "tt" else None
         cases = {case: pool.submit(ten_cycles, plan, f"ten_cycles_{case}", lag)
                  for case, lag in TEN_CYCLE_LAGS.items()}
         results = {case: job.result() for case, job in cases.items()}
-        settled = settling.result() if settling else None
 
     for case, result in results.items():
         for key in ("first_lag_ps", "charge_fc", "charge_ratio"):
@@ -433,7 +506,15 @@ def run(corner):
     figure("count_errors", sum(result["count_errors"] for result in results.values()))
     figure("correction_right", both_right(results))
 
-    if settled:
+    current, fixed, static = pump_line(results)
+    figure("pump_gain_ratio", current / (code * PUMP_LSB))
+    figure("pump_fixed_charge_fc", fixed * 1e15)
+    figure("static_lag_ps", static * 1e12)
+
+    # the settling run at tt starts from the static lag the ten cycles found
+    if corner.name == "tt":
+        plan.refine([result["seen"] for result in results.values()])
+        settled = settle(plan, loop_model(current, local), static)
         figure("settle_first_lag_ps", settled["first_lag_ps"])
         figure("settle_last_lag_ps", settled["last_lag_ps"])
         figure("settle_zero_preset_mv", settled["zero_preset_mv"])

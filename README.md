@@ -68,9 +68,9 @@ Figures printed beside the rows, gating nothing:
 | largest error of `vbp`, `vcn` and `iref` at the gated switch (mV) | 0.06 | 0.04 | 0.04 | bench `loop` |
 | settling run: first lag, mean lag over the last window (ps) | 232, 190 | | | bench `loop` |
 
-The settled error is not met. In a design run of the bench's settling run at tt, outside signoff, that started from a 50 ps lag and ran 1.15 µs after the first comparison, the LO error was -11.0 ppm over the last 0.2 µs, but the divider lag rose to about 197 ps on the way, which is the loop's static lag at code 21, and the run took 51 minutes of settling alone. The CI run starts 30 ps beyond a static lag of 195 ps and runs 0.80 µs after the first comparison to be shorter. At its preset the lag fell from 232 to 190 ps, so the static lag was lower and the slow mode was excited (see the design failures). `doc/plots/lock_transient.png` shows the 50 ps design run, with `vctrl` as its 11 ns mean.
+The settling run starts 30 ps beyond the static lag that the ten-cycle runs give and runs for the loop model's settling time plus 50 ns. In the design run of the bench at tt that preceded the CI run (schematic), it started at a 98 ps lag against a static lag of 67 ps, the lag fell to 65 ps, and the LO error was 4.4 ppm over the last 0.12 µs of a 0.84 µs run. `doc/plots/lock_transient.png` shows that run, with `vctrl` as its 11 ns mean.
 
-The pump's charge in the loop is about 0.6 of the code times the lag at tt, with a fixed few fC a comparison, while the pump alone gives exactly the code's charge and the detector with `cp` held gives 0.8 to 0.95. The cause is not found yet, so `ten_cycles_correction` is open at tt and ss_hot.
+In the loop the pump gives 0.73 of the code times the lag at tt (0.56 at ss_hot, 0.90 at ff_cold) and a fixed 4 fC a comparison, because while one half pumps alone the other half's current runs into the dump node, and the second switch then shares the difference with `cp` (see the design failures). The 9 pF reservoir on the dump node took that loss from about 0.4 to about 0.3 at tt, and the bench takes the pump's gain and the static lag from the lead and lag runs.
 
 Wall time of each bench in the CI run, from signoff's log:
 
@@ -89,10 +89,10 @@ Rows not listed are open and stand in `signoff/pending` with their reasons: the 
 
 The bench `loop` (`bench/blocks/loop.py` with the plain decks `bench/loop*.sp`) runs the whole loop on transistors, with the accumulator in d_cosim under Icarus and every logic output through a `sky130_fd_sc_hd__buf_2`. At each corner it picks the band nearest the channel at mid control from short runs of the VCO with its real loads and the loop filter (three bands at a time), finds `vctrl` for the channel in that band, and measures the gain 0.1 V either side of that point. The pump code comes from the trim's formula with that local gain, and the code from the gain between the 0.45 and 1.25 V taps is printed beside it.
 
-The dividers' dynamic nodes leave the whole loop without an operating point of its own, so the bias, pump, filter and VCO nodes are held by `.ic` at their own operating point, and the loop's operating point then converges without `uic`. The pump code is on from the start, and Change stays closed until the logic's first arm, so the loop is open until the gated switch. A probe run finds where the first gated comparison falls and how far the VCO is off, and the reference is moved so that the next runs start from the asked divider lag. Every run fails when the pump's `vbp` or `vcn` or the bias block's `iref` is more than 10 mV off its operating point just before the gated switch.
+The dividers' dynamic nodes leave the whole loop without an operating point of its own, so the bias, pump, filter and VCO nodes are held by `.ic` at their own operating point, and the loop's operating point then converges without `uic`. The pump code is on from the start, and Change stays closed until the logic's first arm, so the loop is open until the gated switch. A probe run finds where the first gated comparison falls and how far the VCO is off, and the reference is moved so that the next runs start from the asked divider lag. The VCO's frequency before the switch is taken over one whole accumulator cycle (four divider periods), because the divider's load steps on the VCO's edges made a plain 30 ns window read up to 80 ppm apart for the same start. Every run starts its three filter nodes at one level, as the probe does, shifted so that the VCO ends at the channel once the nodes have shared the charge its start-up took from `vctrl`. Every run fails when the pump's `vbp` or `vcn` or the bias block's `iref` is more than 10 mV off its operating point just before the gated switch.
 
-- Ten reference cycles from a 0.5 ns lag and from a 0.5 ns lead, at every corner: the VCO cycles of every divider period against the modulus asked, and the filter's charge against the pump code times the lags. `correction_right` is 1 only when both cases give charge of the sign that corrects the lag and a size within a factor of 2.
-- The settling run at tt, once, beside the ten-cycle runs: from 30 ps beyond the static lag that a design run at tt settled to (195 ps), with the C1 node preset for those 30 ps along the loop's fast modes (from the loop model in `model/loop.py`), for the length at which the model's error falls under 20 ppm plus 50 ns, with the LO frequency and the supply power taken over the last 0.12 µs (three gated periods).
+- Ten reference cycles from a 0.5 ns lag and from a 0.5 ns lead, at every corner, side by side: the VCO cycles of every divider period against the modulus asked, and the filter's charge against the pump code times the lags. `correction_right` is 1 only when both cases give charge of the sign that corrects the lag and a size within a factor of 2. A line through the two charges gives the pump's gain in the loop (`pump_gain_ratio`, against the code), its fixed charge a comparison and the static lag where the two cancel.
+- The settling run at tt, once, after the ten-cycle runs, whose VCO frequency before the switch gives a second step of the start: from 30 ps beyond the static lag, with the C1 node preset for those 30 ps so that the loop model's slow mode is least excited (the model in `model/loop.py`, with the pump's gain in the loop), for the length at which the model's error falls under 20 ppm plus 50 ns and 0.6 µs at least, with the LO frequency and the supply power taken over the last 0.12 µs (three gated periods).
 
 `doc/plots/tuning_curves.png` shows every band of the VCO at tt.
 
@@ -125,4 +125,4 @@ Two commands do all the set-up on a fresh machine with the tools of the `chip` i
 
 ## Open
 
-The whole transistor loop locks at tt once its pump is biased, but its settled error in the CI run is over the limit, and the pump's charge per comparison falls short of the code in the loop. The plan's code step at the gated switch kicks the pump's bias for about 100 ns, so the loop runs hold the code from the start. Each of these stands in `signoff/pending` with its figures.
+The pump's charge per comparison in the loop falls short of the code by about a quarter at tt, and its dump amplifier rings after acquisition-size pulses with the larger reservoir. The plan's code step at the gated switch kicks the pump's bias for about 100 ns, so the loop runs hold the code from the start. Each of these stands in `signoff/pending` with its figures.
