@@ -146,8 +146,8 @@ run covers it and whether that run exists yet.
        loop's slow mode and its length from the loop model, the ten-cycle runs side by side. The
        settling run follows them, because it starts from the static lag they measure.
      - The wall time of each bench from signoff's log, in the README. The bench ``loop`` at tt took
-       52 minutes in a design run beside the other corners, so it carries ``minutes = 75`` and the
-       target stays in ``signoff/pending``.
+       58.3 minutes in the CI run, so it carries ``minutes = 75`` and the target stays in
+       ``signoff/pending``.
    * - R14
      - ``vctrl`` carries about 0.14 V peak to peak at twice the VCO frequency, coupled from the
        tank through the varactor wells.

@@ -44,13 +44,13 @@ Every figure below comes from the schematic (no block is drawn yet) with junctio
 | lowest LO (`lo_low_edge`) | 850 MHz or lower | 769.8 | 716.8 | 826.0 | bench `vco` |
 | highest LO (`lo_high_edge`) | 890 MHz or higher | 975.6 | 919.8 | 1031.8 | bench `vco` |
 | least band overlap (`band_overlap`) | 20 % of a step or more | 56.1 | 48.2 | 44.3 | bench `vco` |
-| static phase offset at code 175, worst of 0.4, 0.85 and 1.3 V (`static_phase_offset`) | 50 ps or less | 6.9, and 21.3 over 20 mismatch samples | 13.8 | 9.1 | bench `detector` |
+| static phase offset at code 175, worst of 0.4, 0.85 and 1.3 V (`static_phase_offset`) | 50 ps or less | 8.2, and 23.2 over 20 mismatch samples | 19.4 | 7.5 | bench `detector` |
 | `wide` at 1.5 ns lead and lag, and at 0.3 ns | 1, 1 and 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | bench `detector` |
-| bias loops within 2 % from the start of a 1 µs supply ramp: `iref`, `vbp`, `vcn`, dump amplifier, VCO swing, `vforce` (µs) | 2 µs or less each | 1.08, 1.26, 1.28, 1.17, 0.99, 1.18 | 1.14, 1.40, 1.43, 1.35, 1.03, 1.33 | 0.99, 1.14, 1.15, 1.07, 0.99, 1.04 | bench `startup` |
-| settled LO error, whole loop on transistors (`lock_transistors_typical`) | 20 ppm or less | 82.7 (not met, in `signoff/pending`) | | | bench `loop` |
+| bias loops within 2 % from the start of a 1 µs supply ramp: `iref`, `vbp`, `vcn`, dump amplifier, VCO swing, `vforce` (µs) | 2 µs or less each | 1.08, 1.26, 1.27, 1.23, 0.99, 1.18 | 1.14, 1.40, 1.43, 1.37, 1.03, 1.34 | 0.99, 1.14, 1.15, 1.12, 0.99, 1.04 | bench `startup` |
+| settled LO error, whole loop on transistors (`lock_transistors_typical`) | 20 ppm or less | 4.4 | | | bench `loop` |
 | supply power in gated lock (`power`) | 20 mW or less | 6.49, over the last 0.12 µs of the settling run | | | bench `loop` |
 | miscounted divider periods in ten cycles (`ten_cycles_count`) | 0 | 0 | 0 | 0 | bench `loop` |
-| pump correction of the right sign and size from a lead and a lag (`ten_cycles_correction`) | 1 | 0 | 0 | 1 | bench `loop` |
+| pump correction of the right sign and size from a lead and a lag (`ten_cycles_correction`) | 1 | 1 | 1 | 1 | bench `loop` |
 
 Figures printed beside the rows, gating nothing:
 
@@ -64,11 +64,12 @@ Figures printed beside the rows, gating nothing:
 | preset band, `vctrl` (V) | 8, 0.950 | 12, 0.807 | 3, 1.034 | bench `loop` |
 | Kvco at the lock point, Kvco between the taps (MHz/V) | -62.8, -48.3 | -63.5, -52.9 | -55.7, -38.2 | bench `loop` |
 | pump code from the gain at the lock point, from the taps | 21, 27 | 21, 25 | 24, 35 | bench `loop` |
-| filter charge over ten cycles against the code times the lags, from a 0.5 ns lag and a 0.5 ns lead | 0.48, 0.76 | 0.45, 0.53 | 0.61, 1.08 | bench `loop` |
-| largest error of `vbp`, `vcn` and `iref` at the gated switch (mV) | 0.06 | 0.04 | 0.04 | bench `loop` |
-| settling run: first lag, mean lag over the last window (ps) | 232, 190 | | | bench `loop` |
+| filter charge over ten cycles against the code times the lags, from a 0.5 ns lag and a 0.5 ns lead | 0.62, 0.82 | 0.55, 0.57 | 0.73, 1.06 | bench `loop` |
+| pump gain in the loop against the code, fixed charge a comparison (fC), static lag (ps) | 0.73, 4.1, 67 | 0.56, 0.5, 11 | 0.90, 7.7, 89 | bench `loop` |
+| largest error of `vbp`, `vcn` and `iref` at the gated switch (mV) | 0.13 | 0.03 | 0.05 | bench `loop` |
+| settling run: first lag, mean lag over the last window (ps) | 98, 65 | | | bench `loop` |
 
-The settling run starts 30 ps beyond the static lag that the ten-cycle runs give and runs for the loop model's settling time plus 50 ns. In the design run of the bench at tt that preceded the CI run (schematic), it started at a 98 ps lag against a static lag of 67 ps, the lag fell to 65 ps, and the LO error was 4.4 ppm over the last 0.12 µs of a 0.84 µs run. `doc/plots/lock_transient.png` shows that run, with `vctrl` as its 11 ns mean.
+The settling run starts 30 ps beyond the static lag that the ten-cycle runs give and runs for the loop model's settling time plus 50 ns. In the CI run it started at a 98 ps lag against a static lag of 67 ps, the lag fell to 65 ps, and the LO error was 4.4 ppm over the last 0.12 µs of a 0.84 µs run. The design run before it gave the same figures, and `doc/plots/lock_transient.png` shows that design run, with `vctrl` as its 11 ns mean.
 
 In the loop the pump gives 0.73 of the code times the lag at tt (0.56 at ss_hot, 0.90 at ff_cold) and a fixed 4 fC a comparison, because while one half pumps alone the other half's current runs into the dump node, and the second switch then shares the difference with `cp` (see the design failures). The 9 pF reservoir on the dump node took that loss from about 0.4 to about 0.3 at tt, and the bench takes the pump's gain and the static lag from the lead and lag runs.
 
@@ -76,12 +77,12 @@ Wall time of each bench in the CI run, from signoff's log:
 
 | bench | minutes | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| `vco` | 8 | 4.3 | 3.9 | 4.5 |
-| `detector` (tt with its 20 mismatch samples) | 10 | 10.0 | 3.1 | 3.0 |
-| `startup` | 30 | 12.5 | 11.2 | 15.1 |
-| `loop` | 75 | 44.5 | 18.1 | 25.0 |
+| `vco` | 8 | 4.3 | 4.2 | 4.6 |
+| `detector` (tt with its 20 mismatch samples) | 20 | 10.4 | 3.5 | 2.7 |
+| `startup` | 30 | 13.5 | 11.8 | 15.9 |
+| `loop` | 75 | 58.3 | 19.4 | 27.2 |
 
-Each time runs from the bench's first run folder to its last log in `build/signoff/lisfrac/spec/`. The benches ran side by side, and the whole `.ci/run` took 50 minutes (2998 s), of which `signoff run` took 2973 s. In a design run at tt with the other corners beside it the bench `loop` took 59 minutes, so it carries 75 minutes rather than the 60 planned.
+Each time runs from the bench's first run folder to its last log in `build/signoff/lisfrac/spec/`. The benches ran side by side, and the whole `.ci/run` took 64 minutes (3840 s), of which `signoff run` took 3814 s. The bench `loop` at tt runs its settling run after the ten-cycle runs, because it starts from the static lag they measure, so it carries 75 minutes rather than the 60 planned (52 minutes in a design run at tt with the other corners beside it).
 
 Rows not listed are open and stand in `signoff/pending` with their reasons: the model, the trim, the sequencer, the lock detector, the logic bench, the flow, the bring-up code and the layout are not built yet.
 
