@@ -432,7 +432,7 @@ def both_right(results):
 
 
 def pump_line(results):
-    """Pump current and static lag as the lead and lag runs show them in the loop.
+    """Pump current and static lag as the leading and lagging runs show them in the loop.
 
     Charge sharing at the pump's switches and their injection give a gain below the code's
     and a fixed charge at each comparison, so the loop settles where that charge is cancelled."""

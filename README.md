@@ -71,7 +71,7 @@ Figures printed beside the rows, gating nothing:
 
 The settling run starts 30 ps beyond the static lag that the ten-cycle runs give and runs for the loop model's settling time plus 50 ns. In the CI run it started at a 98 ps lag against a static lag of 67 ps, the lag fell to 65 ps, and the LO error was 4.4 ppm over the last 0.12 µs of a 0.84 µs run. The design run before it gave the same figures, and `doc/plots/lock_transient.png` shows that design run, with `vctrl` as its 11 ns mean.
 
-In the loop the pump gives 0.73 of the code times the lag at tt (0.56 at ss_hot, 0.90 at ff_cold) and a fixed 4 fC a comparison, because while one half pumps alone the other half's current runs into the dump node, and the second switch then shares the difference with `cp` (see the design failures). The 9 pF reservoir on the dump node took that loss from about 0.4 to about 0.3 at tt, and the bench takes the pump's gain and the static lag from the lead and lag runs.
+In the CI run (schematic) the pump gives 0.73 of the code times the lag in the loop at tt (0.56 at ss_hot, 0.90 at ff_cold) and a fixed 4 fC a comparison, because while one half pumps alone the other half's current runs into the dump node, and the second switch then shares the difference with `cp` (see the design failures). The 9 pF reservoir on the dump node took that loss from 0.38 to 0.27 at tt (ten-cycle runs of the bench before and after the change, design runs, schematic), and the bench takes the pump's gain and the static lag from the leading and lagging runs.
 
 Wall time of each bench in the CI run, from signoff's log:
 

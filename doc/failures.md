@@ -77,7 +77,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **PFD flop set by the operating point.** With Change closed both PFD inputs stay low until the gated switch, and the operating point left the up flop set, so the pump sank its full current for 140 ns and `cp` fell to 0.08 V. The loop deck starts both flops reset by `.ic`.
 - **Ten cycles from a lag passed with a dead source half.** The check ran only a lagging divider, which the sink answers (design review, R12). Ten cycles now run from a 0.5 ns lead and a 0.5 ns lag, and both must give charge of the right sign within a factor of 2 of the code times the lags.
 - **Settling run spent its length reaching the loop's static lag.** From a 50 ps lag the divider lag rose to about 197 ps over 1.1 us, because the pump gives a fixed charge at each comparison besides its answer to the lag, and the loop settles where the two cancel. The LO error was -11 ppm over the last 0.2 us only 1.15 us after the first comparison (design run of the bench at tt, schematic). That run also took 51 minutes of settling alone, over the CI budget.
-- **Static lag moved between runs.** The settling run was then started 30 ps beyond a static lag of 195 ps, with the C1 node preset for the 30 ps and a run of 0.96 us. In `signoff sim` of the bench at tt (schematic), where the preset came out 13 mV higher, the lag fell from 232 to 180 ps and was still falling, and the LO error was 77.4 ppm over the last 0.12 us (82.7 ppm in the CI run, whose run is 0.80 us). A static lag set by a fixed charge against a small code moves with the operating point, so it can't be a constant of the bench. The bench now fits the pump's gain and fixed charge to the lead and lag runs and starts the settling run 30 ps beyond the lag where they cancel, after those runs.
+- **Static lag moved between runs.** The settling run was then started 30 ps beyond a static lag of 195 ps, with the C1 node preset for the 30 ps and a run of 0.96 us. In `signoff sim` of the bench at tt (schematic), where the preset came out 13 mV higher, the lag fell from 232 to 180 ps and was still falling, and the LO error was 77.4 ppm over the last 0.12 us (82.7 ppm in the CI run, whose run is 0.80 us). A static lag set by a fixed charge against a small code moves with the operating point, so it can't be a constant of the bench. The bench now fits the pump's gain and fixed charge to the leading and lagging ten-cycle runs and starts the settling run 30 ps beyond the lag where they cancel, after those runs.
 - **Settling run started 100 ppm off the channel.** With the static lag from the ten-cycle runs (72 ps at tt, with the 9 pF reservoir) the lag still rose from 110 to 138 ps and the LO error was 16.8 ppm over the last 0.12 us of a 0.84 us run (design run of the bench at tt, schematic). The VCO ran 100 ppm slow at the first comparison. The probe's frequency came from a 30 ns window of VCO edges, whose two end edges carry the divider's load steps, and two runs from the same start read -1 and -84 ppm. The runs also started the filter nodes apart, so they kept sharing charge after the switch. The frequency is now taken over one whole accumulator cycle (four divider periods), both runs read -10 ppm, every run starts its filter nodes at one level as the probe does, and the ten-cycle runs give a second, local step of the start before the settling run. The next design run of the bench at tt (schematic) started 98 ps from a static lag of 67 ps, the lag fell to 65 ps, and the LO error was 4.4 ppm over the last 0.12 us of a 0.84 us run.
 - **Pump charge per comparison below code times lag.** In the ten-cycle runs of the bench at tt (schematic) the filter took 0.48 of the code times the lag for a 0.5 ns lag and 0.76 for a lead, while the gated detector with `cp` held gave 0.8 to 0.95. While one half pumps alone, the other half's current runs into the dump node, so in a 0.5 ns pulse `dump` rose 23 mV while `cp` fell 19 mV. When the second switch joined, its sum node (the source side carries the drains of all 255 units) shared that difference with `cp`. With `cp` held nothing moved, so the detector bench never saw it. In a design deck of the gated detector into the real filter with ideal edges at tt (schematic), the pump gave -18.3 fC at a 0.5 ns lag, +34.0 fC at a 0.5 ns lead and +6.3 fC at zero lag, which is 0.62 of the code's gain and a fixed charge at each comparison from the switching at the end of the reset pulse. `Cd` went from 1.8 to 9 pF, so a lone pulse moves `dump` about 5 mV, and the same deck gave -22.7, +35.4 and +6.1 fC (0.69 of the code). The fixed charge remains, and the loop bench now measures the pump's gain and fixed charge from its lead and lag runs.
 - **Dump amplifier rings with the 9 pF reservoir (open).** The larger load brings the output pole down under the Miller stage's crossover. In copies of the detector bench's cases deck at tt (schematic, detector with its 50 pF load), `dump` swings -51, +19 and -7 mV after a 3 ns lag and takes 163 ns to come within 1 mV, against 54 ns with 1.8 pF, and 40 ns after a 1.5 ns lead it is 43 mV above `cp` where it was 3 mV below. Pulses in lock are tens of ps and leave under 2 mV, so lock at tt is not affected, but acquisition-size pulses share charge at the next comparison. A Miller capacitor of 5.4 pF instead of 1.25 pF removed the ringing but left 10 mV 40 ns after a 0.3 ns lag. The amplifier needs compensating for the new load, and the item stays in the pending list.
