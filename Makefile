@@ -11,7 +11,8 @@ SYMBOLS := $(wildcard xschem/*.sym)
 
 all: netlists rtl
 
-RTL_SOURCES := rtl/lisfrac_accum.sv
+RTL_SOURCES := rtl/lisfrac_accum.sv rtl/lisfrac_sync.sv rtl/lisfrac_count.sv rtl/lisfrac_trim.sv \
+               rtl/lisfrac_regs.sv rtl/lisfrac_sequencer.sv rtl/lisfrac_ctrl.sv
 
 netlists: $(NETLISTS)
 
@@ -29,7 +30,8 @@ setup:
 # LOGIC
 rtl: build/rtl/lisfrac_loop_cosim.vvp
 
-build/rtl/lisfrac_loop_cosim.vvp: $(RTL_SOURCES) rtl/lisfrac_loop_cosim.sv
+# The loop decks need the accumulator alone.
+build/rtl/lisfrac_loop_cosim.vvp: rtl/lisfrac_accum.sv rtl/lisfrac_loop_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -s lisfrac_loop_cosim -o $@ $^
 
@@ -38,11 +40,42 @@ rtl-test: $(RTL_SOURCES) tb/tb_accum.sv tb/tb_reset.sv
 	iverilog -g2012 -Wall -o build/rtl/tb_accum.vvp $(RTL_SOURCES) tb/tb_accum.sv
 	vvp -n build/rtl/tb_accum.vvp
 	iverilog -g2012 -Wall -o build/rtl/tb_reset.vvp $(RTL_SOURCES) tb/tb_reset.sv
-	vvp -n build/rtl/tb_reset.vvp
+	vvp -n build/rtl/tb_reset.vvp | tee build/rtl/tb_reset.log
+	grep -q '^unknown_outputs = 0$$' build/rtl/tb_reset.log
+	grep -q '^tb_reset: [0-9]* passed, 0 failed$$' build/rtl/tb_reset.log
+
+.PHONY: synth-check lint
+
+# Generic synthesis must leave no latch, no multiple driver and no undriven net.
+synth-check: $(RTL_SOURCES)
+	yosys -q -p "read_slang $(RTL_SOURCES) --top lisfrac_ctrl; synth -top lisfrac_ctrl; check -assert; \
+	  select -assert-none t:\$$_DLATCH*"
+
+lint: $(RTL_SOURCES)
+	verilator --lint-only -Wall --top-module lisfrac_ctrl $(RTL_SOURCES)
+
+# MODEL
+MODEL_SOURCES := model/rn/lisfrac_rn_pkg.sv $(filter-out model/rn/lisfrac_rn_pkg.sv,$(wildcard model/rn/*.sv))
+
+.PHONY: model-lint model-verilator logic-bench
+
+# Every delay in the models comes from the parameter file, so Verilator can't check them statically.
+model-lint: $(MODEL_SOURCES) $(RTL_SOURCES)
+	verilator --lint-only --timing -Wno-ZERODLY --top-module lisfrac_model $^
+
+model-verilator: build/rn/verilator/tb_channels
+
+build/rn/verilator/tb_channels: $(MODEL_SOURCES) $(RTL_SOURCES) tb/tb_channels.sv
+	@mkdir -p build/rn/verilator
+	verilator --binary --timing -Wno-ZERODLY -j 1 --top-module tb_channels \
+	  --Mdir build/rn/verilator/obj -o ../tb_channels $^
+
+logic-bench:
+	$(PYTHON) bench/logic
 
 # TESTS
 # Unit tests first, then the sign-off of every configuration; only SIGNOFF PASS is signed off.
-test: setup all
+test: setup all rtl-test lint synth-check model-lint
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -56,3 +89,9 @@ loop: setup all
 
 clean:
 	rm -rf build
+
+# CROSSINGS
+# The shortest bench of each block at the four corner crossings, outside CI, two ngspice at a time
+.PHONY: crossings
+crossings: netlists
+	$(PYTHON) bench/crossings.py

@@ -22,48 +22,50 @@ run covers it and whether that run exists yet.
      - critical
      - 15 steps of about 1.3 to 1.7 % and a varactor swing of at least 1.4 steps at cap-high.
      - Bench ``vco`` rows ``lo_low_edge``, ``lo_high_edge`` and ``band_overlap`` at every corner
-       (exists). The crossing runs are listed in ``signoff/pending``.
+       (exists). The crossing runs are recorded in ``doc/crossings.md``.
    * - R2
      - A binary band search that keeps the lower band can leave the target a whole step above the
        band's mid-tap frequency, which needs ``vctrl`` of about 1.53 V.
      - critical
      - One more count of the neighbouring band, keeping the nearer.
-     - Logic bench case with the target midway between bands, and a midway channel in the model's
-       lock-time set (neither built yet).
+     - Logic bench case ``midway_bands`` and a midway channel in the lock-time set of bench
+       ``model`` at every corner (both exist).
    * - R3
      - Waiting for the accumulator state floor(q/2) never ends at 0/4 and 8/20, so 49 of 174 legal
        settings never enter gated mode.
      - critical
      - Compare where the accumulator holds g floor(q/(2g)) with g = gcd(s, q), and g = q for s = 0.
      - ``tb/tb_accum.sv`` at 1/4, 1/20, 0/4, 8/20, 2/6, 7/10, 3/8 and every s < q for q = 4 to 20
-       (exists, run by ``tests/test_rtl.py``). The model's lock-time cases are not built yet.
+       (exists, run by ``tests/test_rtl.py``). Logic bench cases ``gated_0_4``, ``gated_8_20`` and
+       ``gated_2_6``, and 0/4 and 8/20 in the lock-time set of bench ``model`` (exist).
    * - R4
      - A divider lagging by more than 5 ns less the pulse width is high when Change opens, so
        ``dn`` runs for up to q reference periods the wrong way.
      - major
      - The linear range of about 2.4 ns is stated, and the first gated comparison with ``wide``
        high returns the loop to ungated mode.
-     - Detector bench case with a 3 ns lag printing the wrong-way charge (exists). The logic's
-       fallback case is not built yet.
+     - Detector bench case with a 3 ns lag printing the wrong-way charge, and logic bench case
+       ``gated_fallback`` (exist).
    * - R5
      - Counting LO cycles gives 20.5 counts at the lowest gain, so the trim error reaches 23 %, and
        code 273 overflows 8 bits at q = 20.
      - major
      - Count VCO cycles, put N in the trim, clamp the code at 255.
-     - Model rows ``bandwidth_q4``, ``bandwidth_q10`` and ``bandwidth_q20`` and a logic-bench case at
-       the lowest gain (not built yet).
+     - Model rows ``bandwidth_q4``, ``bandwidth_q10`` and ``bandwidth_q20`` and logic bench case
+       ``lowest_gain`` (exist; the bandwidth rows miss, see R15).
    * - R6
      - A T/2 delay on the continuous loop gives 52.7 degrees at q = 20 where the sampled loop gives
        63 to 66 degrees, and had forced C1 = 84 pF.
      - major
      - Bandwidth and margin from the exact sampled loop, C1 about 54 pF with the zero at 80 kHz.
-     - Model phase-margin rows and a unit test of the sampled-loop code (not built yet).
+     - Model phase-margin rows and unit tests of the sampled-loop code against closed forms
+       (exist).
    * - R7
      - With the zero at 51 kHz acquisition takes about 12 µs and the taps can't slew the filter,
        so lock took 27 to 29 µs against 30 µs.
      - major
      - Zero at 80 kHz, 9 µs budgeted for acquisition, the taps buffered onto the filter.
-     - Model row ``lock_time`` (not built yet). The tap buffer's settling is printed by the
+     - Model row ``lock_time`` (exists). The tap buffer's settling is printed by the
        ``filter_bias`` bench (exists).
    * - R8
      - ``measure`` runs in both ``model`` and ``loop`` at every corner, so the CPU budget was a third
@@ -78,19 +80,22 @@ run covers it and whether that run exists yet.
      - minor
      - Settings outside the range are not applied and ``cal_error`` reports a range code.
      - The accumulator holds its state and ``arm`` low for q outside 4 to 20 or s >= q
-       (``tb/tb_accum.sv``, exists). The register block and its logic-bench case are not built yet.
+       (``tb/tb_accum.sv``, exists). Logic bench case ``bad_channels`` writes six settings out of
+       range and checks ``cal_error`` 5 (exists).
    * - R10
      - A spur at the -40 dBc limit adds about 2.6 ps of integrated jitter on its own.
      - minor
      - The jitter row is random jitter from the noise estimate, spurs are reported apart.
-     - The model's jitter and spur figures (not built yet).
+     - Bench ``model`` prints the jitter estimate at typical and the gated and ungated spurs apart
+       (exist).
    * - S1
      - Lock asserted after eight clean gated comparisons while the LO is still about 540 ppm off,
        because the slow closed-loop pole near 105 kHz has not settled.
      - major
      - Lock only after ``wide`` has stayed low for about 6 µs in gated mode, and a model assertion
        that the LO is within 20 ppm whenever ``lock`` is high.
-     - Lock detector and model assertion (not built yet), listed in ``signoff/pending``.
+     - The sequencer's settle counts and the model's lock assertion, counted in
+       ``model_assertions`` (exist).
    * - S2
      - A ``wide`` flag that is only a pulse clears before the logic samples it at the falling
        reference edge, so errors of 1 to 2.4 ns pass as good comparisons.
@@ -106,7 +111,8 @@ run covers it and whether that run exists yet.
      - major
      - The detector bench runs at 0.4, 0.85 and 1.3 V and reports the worst offset. Bandwidth and
        margin are to be computed with the highest and lowest local Kvco.
-     - Detector bench (exists). The model's bandwidth at both ends is not built yet.
+     - Detector bench (exists), and the model's bandwidth and margin at the highest and lowest
+       local gain over 0.4 to 1.3 V (exist; they miss, see R15).
    * - S4
      - Calibrated cold and warmed to 85 °C, the control voltage runs out within the chosen band and
        reacquisition in the same band ends in ``cal_error``. The case holds: at typical process, band 8
@@ -116,8 +122,7 @@ run covers it and whether that run exists yet.
      - major
      - After a failed reacquisition the sequencer restarts once from band search, and the VCO
        drift is budgeted from its bench at both temperature ends.
-     - Sequencer case and a model case that calibrates cold then warms (not built yet), listed in
-       ``signoff/pending``.
+     - Logic bench case ``warm_up``, which calibrates and then warms the model's VCO (exists).
    * - R11
      - The pump's pfet bias ``vbp`` comes from a diode fed through a cascode whose gate ``vcn`` is
        made by a device that ``vbp`` drives, so ``vbp`` at the supply with ``vcn`` low is a stable
@@ -152,41 +157,45 @@ run covers it and whether that run exists yet.
      - ``vctrl`` carries about 0.14 V peak to peak at twice the VCO frequency, coupled from the
        tank through the varactor wells.
      - minor
-     - Printed by the bench ``vco`` and taken by the spur model; a local capacitance at the wells
-       was weighed (see the VCO notes).
-     - Bench ``vco`` figures ``vctrl_ripple_mv`` and ``vctrl_ripple_harmonic`` (exist). The spur
-       model is not built yet.
+     - Printed by the bench ``vco``. It is locked to twice the carrier, so it puts no sideband at
+       the 5 MHz comparison offset and the spur model leaves it out. A local capacitance at the
+       wells was weighed and not added (see the VCO notes).
+     - Bench ``vco`` figures ``vctrl_ripple_mv`` and ``vctrl_ripple_harmonic``, and the spur rows of
+       bench ``model`` (exist).
    * - R15
      - The trim divides by the gain between the taps, while the loop runs at the local gain where it
        locks, up to 1.4 times higher, so the bandwidth comes out high.
      - major
      - The gain is measured by a small step either side of the acquired ``vctrl``.
      - The loop bench prints the gain at the lock point and the code from it beside the code from
-       the taps (exists). The trim and the model's bandwidth rows at the highest and lowest local
-       gain are not built yet.
+       the taps (exists). The trim takes the gain of the half of the control range that holds the
+       target. The model's bandwidth rows at the highest and lowest local gain (exist) miss,
+       because the varactor's local gain runs from about -5 to -76 MHz/V over 0.4 to 1.3 V. A
+       flatter varactor is the open fix.
    * - R16
      - Sampling the 6-bit ripple counter while it counts catches a ripple in flight in about 0.4 %
        of samples, one count error of 64.
      - critical
      - Count the falling edges of ``count_q5`` through its synchronizer and read the six bits only
        after ``count_en`` has fallen.
-     - A logic-bench case with a count next to a wrap and the model's lock-time set (not built yet).
+     - Logic bench case ``count_at_wrap`` and the lock-time set of bench ``model`` (exist).
    * - R17
      - With a negative Kvco the gain count taken as high tap minus low tap is negative, so every
        start ends in ``cal_error``.
      - major
      - The gain count is count(0.45 V) minus count(1.25 V), and Kvco carries its sign everywhere.
-     - The logic bench's lowest-gain case and the model's lock-time set (not built yet).
+     - Logic bench case ``lowest_gain``, the lock-time set of bench ``model``, and the fault
+       ``gain_sign`` (exist).
    * - R18
      - Eight quiet gated comparisons come while the LO is still 231 ppm off, and acquisition starts
        at zero phase error, so the gated switch and ``lost`` act on a loop that has not settled.
      - major
      - Settle times from the loop model at the worst corner with ``wide`` low throughout, and
        ``lost`` only after ``lock`` was asserted.
-     - The model's ``lock_time`` row and its lock assertion (not built yet).
+     - The model's ``lock_time`` row and its lock assertion (exist).
    * - R19
      - A temperature drift after calibration or a channel hop of 2.8 steps leaves ``vctrl`` at a
        rail, and reacquisition in the same band times out.
      - major
      - Every channel write restarts from the band search, and a failed reacquisition does too.
-     - Logic-bench cases for a channel hop and a warm-up after calibration (not built yet).
+     - Logic bench cases ``channel_hop`` and ``warm_up`` (exist).

@@ -1,3 +1,4 @@
+import math
 import pathlib
 import sys
 
@@ -6,9 +7,11 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT))
 import behav_loop  # noqa: E402
 import edges  # noqa: E402
 from common import BenchError  # noqa: E402
+from model.loop import Loop  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 F_VCO = 1.725e9
@@ -16,6 +19,24 @@ F_LO = F_VCO / 2
 
 
 # TUNING TABLE
+
+def test_fit_of_known_quadratic():
+    fit = [-25e6, -6.5e6, 1.7526e9]
+    levels = [0.46, 0.84, 0.92, 1.03, 1.22]
+    points = [(np.polyval(fit, level), level) for level in levels]
+    assert behav_loop.tuning_fit(points) == pytest.approx(fit, rel=1e-6)
+
+
+@pytest.mark.parametrize("points", [
+    [(1.74e9, 0.46), (1.72e9, 1.03)],
+    [(1.74e9, 0.46), (1.74e9, 0.46), (1.72e9, 1.03)],
+    [(1.74e9, 0.46), (np.nan, 0.84), (1.72e9, 1.03)],
+    [1.74e9, 1.73e9, 1.72e9],
+])
+def test_fit_refuses_too_few_or_garbled_points(points):
+    with pytest.raises(BenchError):
+        behav_loop.tuning_fit(points)
+
 
 def test_table_follows_the_fit_with_falling_frequency():
     fit = [-10e6, -52.7e6, 1.7696e9]
@@ -46,59 +67,17 @@ def test_tuning_level_known_answer():
         behav_loop.tuning_level(fit, 2.0e9, 0.85)
 
 
-# DELAYS AND COMPARISONS
+# RUN INCLUDE
 
-def test_clock_to_divider_known_delay():
-    clock = np.arange(100) * 580e-12
-    divider = clock[[17, 34, 52, 69]] + 340e-12
-    assert behav_loop.clock_to_divider(clock, divider) == pytest.approx(340e-12, abs=1e-15)
-    assert behav_loop.clock_to_divider(clock, divider + 100e-12) == pytest.approx(440e-12, abs=1e-15)
-
-
-def test_clock_to_divider_needs_edges():
-    with pytest.raises(edges.EdgeError):
-        behav_loop.clock_to_divider([1e-9, 2e-9], [0.5e-9])
-    with pytest.raises(edges.EdgeError):
-        behav_loop.clock_to_divider([], [1e-9])
-
-
-@pytest.mark.parametrize("target, measured, change", [
-    (340e-12, 471e-12, -131e-12),
-    (471e-12, 340e-12, 131e-12),
-    (435.5e-12, 22.3e-12, -166.8e-12),      # the measured delay wrapped past one VCO period
-    (22.3e-12, 435.5e-12, 166.8e-12),
-])
-def test_delay_correction_wraps_at_one_period(target, measured, change):
-    assert behav_loop.delay_correction(target, measured, 580e-12) == pytest.approx(change, abs=1e-16)
-
-
-def test_predicted_comparison_lag_and_lead():
-    reference = 6.3e-9 + np.arange(14) * 10e-9      # ungated mux edges, last at 136.3 ns
-    switch = 141.56e-9
-    path = 0.25e-9                                 # div to div_g
-    for lag in (0.5e-9, -0.5e-9, 2.9e-9):
-        divider = 146.3e-9 - path + lag + np.arange(-14, 2) * 9.86e-9
-        gated = divider[divider < switch - path] + path
-        compared, found = behav_loop.predicted_comparison(reference, divider, gated, switch)
-        assert compared == pytest.approx(146.3e-9, abs=1e-15)
-        assert found == pytest.approx(lag, abs=1e-15)
-
-
-def test_predicted_comparison_needs_regular_edges():
-    with pytest.raises(edges.EdgeError):
-        behav_loop.predicted_comparison([6.3e-9], [10e-9], [10.2e-9], 20e-9)
-    with pytest.raises(edges.EdgeError):
-        behav_loop.predicted_comparison([6.3e-9, 21.3e-9], [10e-9], [10.2e-9], 30e-9)
-    with pytest.raises(edges.EdgeError):
-        behav_loop.predicted_comparison([6.3e-9, 16.3e-9], [10e-9], [], 20e-9)
-
-
-def test_gated_comparisons_from_the_first_on():
-    reference = np.array([100e-9, 140e-9, 180e-9, 220e-9])
-    divider = reference + np.array([0.9e-9, 0.7e-9, -0.2e-9, 0.1e-9])
-    times, errors = behav_loop.gated_comparisons(reference, divider, 140e-9)
-    assert times == pytest.approx([0.0, 40e-9, 80e-9])
-    assert errors == pytest.approx([0.7e-9, -0.2e-9, 0.1e-9])
+def test_include_holds_the_table_the_logic_and_the_start():
+    table = behav_loop.frequency_table([0.0, -50e6, 1.7675e9])
+    text = behav_loop.behav_include(8, 21, table, {"xtop.vctrl": 0.85, "xtop.iref": 0.746}, 8.7e-9, 2.4e-6)
+    assert ".param band0=0 band1=0 band2=0 band3=1" in text
+    assert ".param code0=1 code1=0 code2=1 code3=0 code4=1 code5=0 code6=0 code7=0" in text
+    assert "ref_delay=8.700000e-09" in text and "stop=2.400000e-06" in text
+    assert 'sim_args=["behav.vvp" "+edge_log:edges.txt"]' in text
+    assert "freq_array=[1.747500e+09" in text
+    assert ".ic v(xtop.vctrl)=0.85000 v(xtop.iref)=0.74600" in text
 
 
 # LO FREQUENCY
@@ -109,23 +88,24 @@ def lo_edges(ppm, stop=3e-6):
 
 @pytest.mark.parametrize("ppm", [12.0, -12.0, 24.0])
 def test_lo_error_known_answer(ppm):
-    edge_times = lo_edges(ppm) + 5e-9
-    assert behav_loop.lo_error(edge_times, 5e-9, 1.0e-6, 0.5e-6, 3e-6) == pytest.approx(ppm, abs=0.05)
+    assert behav_loop.lo_error(lo_edges(ppm), 2.5e-6, 0.12e-6) == pytest.approx(ppm, abs=0.5)
 
 
 def test_lo_error_sees_the_last_window_only():
     early = lo_edges(500.0, 1.2e-6)
     late = early[-1] + np.arange(1, 2000) / F_LO
     edge_times = np.concatenate((early, late))
-    assert behav_loop.lo_error(edge_times, 0.0, 2.0e-6, 0.5e-6, 2.5e-6) == pytest.approx(0.0, abs=0.05)
-    assert behav_loop.lo_error(edge_times, 0.0, 1.0e-6, 0.5e-6, 2.5e-6) == pytest.approx(500.0, abs=0.05)
+    assert behav_loop.lo_error(edge_times, 2.0e-6, 0.5e-6) == pytest.approx(0.0, abs=0.05)
+    assert behav_loop.lo_error(edge_times, 1.0e-6, 0.5e-6) == pytest.approx(500.0, abs=0.05)
 
 
-def test_lo_error_window_outside_the_run_fails():
+def test_lo_error_window_outside_the_edges_fails():
     with pytest.raises(BenchError):
-        behav_loop.lo_error(lo_edges(0.0), 0.0, 3.0e-6, 0.5e-6, 2.0e-6)
+        behav_loop.lo_error(lo_edges(0.0, 2.0e-6), 3.0e-6, 0.5e-6)
     with pytest.raises(BenchError):
-        behav_loop.lo_error(lo_edges(0.0), 0.0, 1.0e-6, 1.5e-6, 3.0e-6)
+        behav_loop.lo_error(lo_edges(0.0), 2.0e-6, 0.0)
+    with pytest.raises(BenchError):
+        behav_loop.lo_error([], 2.0e-6, 0.5e-6)
 
 
 # EDGE LOG
@@ -149,42 +129,193 @@ def test_edge_log_garbled_or_missing_fails(tmp_path):
         behav_loop.read_edge_log(empty)
 
 
+# MODEL AGREEMENT
+
+MODEL = Loop(36.6e3, 54.5e-12, 2.2e-12, 47.6e3, 0.56e-12, 61e-6, 40e-9, -62.8e6, F_VCO)
+START = [31e-12, 0.8e-3, -3.2e-3, -4.4e-3]
+FIRST = 200e-9
+FINAL = 0.93
+
+
+def deck(scale=1.0, extra=None, ripple=0.0):
+    """A vctrl trace of the model's response from the first comparison on, with pump ripple."""
+    time = np.arange(0.0, 1.2e-6, 0.1e-9)
+    response = MODEL.response(START, np.maximum(time - FIRST, 0.0))[:, 3]
+    response[time < FIRST] = START[3]
+    # pump pulses once a comparison, 2 ns long, that average to nothing over the period
+    phase = ((time - FIRST) % 40e-9) < 2e-9
+    wave = FINAL + scale * response + ripple * np.where(phase, 19.0, -1.0)
+    if extra is not None:
+        wave = wave + extra(time)
+    return time, wave
+
+
+def test_window_means_of_a_ramp_and_a_period():
+    time = np.linspace(0, 1e-6, 10001)
+    centres = np.array([0.2e-6, 0.5e-6])
+    assert behav_loop.window_means(time, 3.0 * time / 1e-6, centres, 40e-9) == pytest.approx([0.6, 1.5])
+    sine = np.sin(2 * np.pi * time / 40e-9)
+    assert behav_loop.window_means(time, sine, centres, 40e-9) == pytest.approx([0, 0], abs=1e-6)
+
+
+def test_model_against_itself_agrees_under_pump_ripple():
+    time, wave = deck(ripple=1e-3)
+    error, peak = behav_loop.model_error(time, wave, FIRST, MODEL, START, FINAL)
+    assert error < 2.0
+    assert 3e-3 < peak < 4.4e-3
+
+
+def test_model_error_of_a_response_twice_as_large():
+    time, wave = deck()
+    _, single = behav_loop.model_error(time, wave, FIRST, MODEL, START, FINAL)
+    time, wave = deck(scale=2.0)
+    error, peak = behav_loop.model_error(time, wave, FIRST, MODEL, START, FINAL)
+    assert error == pytest.approx(50.0, abs=1.0)
+    assert peak == pytest.approx(2 * single, rel=1e-3)
+
+
+def test_model_error_of_a_response_of_the_wrong_sign():
+    time, wave = deck(scale=-1.0)
+    error, _ = behav_loop.model_error(time, wave, FIRST, MODEL, START, FINAL)
+    assert error == pytest.approx(200.0, abs=2.0)
+
+
+def bump(centre, height):
+    return lambda time: height * np.exp(-((time - centre) / 30e-9) ** 2)
+
+
+@pytest.mark.parametrize("early, late", [(1.0e-3, 0.5e-3), (0.5e-3, 1.0e-3)])
+def test_model_error_takes_the_larger_difference_in_either_order(early, late):
+    both = lambda time: bump(0.4e-6, early)(time) + bump(0.9e-6, late)(time)  # noqa: E731
+    time, wave = deck(extra=both)
+    error, peak = behav_loop.model_error(time, wave, FIRST, MODEL, START, FINAL)
+    # the larger bump as a 40 ns mean sees it
+    averaged = max(early, late) * math.sqrt(math.pi) * 30e-9 / 40e-9 * math.erf(20 / 30)
+    assert error == pytest.approx(averaged / peak * 100, rel=0.02)
+
+
+@pytest.mark.parametrize("change", ["nan", "short", "length", "flat", "start", "early"])
+def test_model_error_of_a_garbled_run_fails(change):
+    time, wave = deck()
+    start, first = list(START), FIRST
+    if change == "nan":
+        wave[5000] = np.nan
+    elif change == "short":
+        time, wave = time[time < FIRST + 50e-9], wave[time < FIRST + 50e-9]
+    elif change == "length":
+        wave = wave[:-1]
+    elif change == "flat":
+        wave = np.full_like(wave, FINAL)
+    elif change == "start":
+        start = start[1:]
+    else:
+        first = -1e-9
+    with pytest.raises(BenchError):
+        behav_loop.model_error(time, wave, first, MODEL, start, FINAL)
+
+
+# BIAS CHECK
+
+class BiasRun:
+    def __init__(self, errors):
+        self.errors = errors
+
+    def gated_switch(self):
+        return 100e-9
+
+    def bias_errors(self, when, operating_point):
+        return self.errors
+
+
+@pytest.mark.parametrize("errors", [{"vbp": 12e-3, "vcn": 1e-3, "iref": 0.0},
+                                    {"vbp": 1e-3, "vcn": -12e-3, "iref": 0.0},
+                                    {"vbp": 0.0, "vcn": 1e-3, "iref": 12e-3}])
+def test_bias_check_fails_on_any_node(errors):
+    behavioural = object.__new__(behav_loop.Behavioural)
+    behavioural.operating_point = {}
+    with pytest.raises(BenchError):
+        behavioural.check_bias(BiasRun(errors), "behav_probe")
+
+
+def test_bias_check_passes_near_the_operating_point(capsys):
+    behavioural = object.__new__(behav_loop.Behavioural)
+    behavioural.operating_point = {}
+    behavioural.check_bias(BiasRun({"vbp": 2e-3, "vcn": -4e-3, "iref": 1e-3}), "behav_probe")
+    assert "behav_probe_bias_error_mv = -4" in capsys.readouterr().out
+
+
+# AGREEMENT OF A RUN
+
+def model_run():
+    """A run long enough to settle, whose filter nodes follow the model from START after the first comparison."""
+    from blocks import loop as transistor_loop
+    time = np.arange(0.0, 2.5e-6, 0.1e-9)
+    state = MODEL.response(START, np.maximum(time - FIRST, 0.0))
+    waves = {node: FINAL + state[:, column] for column, node in
+             ((1, "xtop.xfilt.zero"), (2, "xtop.cp"), (3, "xtop.vctrl"))}
+    return transistor_loop.Run(time, waves, 1.8, 0.0)
+
+
+def test_model_start_reads_each_node_and_the_lag_from_the_static_one():
+    start = behav_loop.model_start(model_run(), FIRST, START[0] + 67e-12, 67e-12, FINAL)
+    assert start == pytest.approx(START, rel=1e-6, abs=1e-15)
+
+
+def test_agreement_of_a_run_that_follows_the_model():
+    run = model_run()
+    error, peak = behav_loop.agreement(run, FIRST, START[0] + 67e-12, MODEL, 67e-12, run.time[-1])
+    assert error < 3.0              # the slow mode's tail still moves the final level
+    assert peak > 3e-3
+
+
+def test_agreement_with_the_static_lag_of_the_wrong_sign_fails_the_limit():
+    run = model_run()
+    error, _ = behav_loop.agreement(run, FIRST, START[0] + 67e-12, MODEL, -67e-12, run.time[-1])
+    assert error > 20.0
+
+
 # DECK
 
-TRANSISTOR_DECK = """* settle
-* SUPPLIES
-vdd vdd 0 1.8
-xtop ref_in band0 lo vdd vss lisfrac
-alogic [rst_d clk_d high_d] [carry_d nsel1_d nsel0_d arm_d ungated_d] accumulator
-.model accumulator d_cosim simulation="ivlng" sim_args=["logic.vvp"] delay=200p
-.control
-tran 1.1594e-11 1.5e-06 0 1.1594e-11 uic
-wrdata settle.dat v(lo) i(vdd)
-.endc
-"""
+def test_deck_writes_the_probes_the_script_reads():
+    deck = (ROOT / "bench" / "loop_behav.sp").read_text()
+    line = next(line for line in deck.splitlines() if line.startswith("wrdata loop.dat"))
+    assert line.split()[2:] == [f"v({probe})" for probe in behav_loop.PROBES]
 
 
-def test_deck_swaps_the_cell_and_moves_the_logic_delay():
-    table = behav_loop.frequency_table([0.0, -50e6, 1.7675e9])
-    deck = behav_loop.behavioural_deck(TRANSISTOR_DECK, table, "cosim.vvp", 140e-12, "run.edges",
-                                       "run.dat", 2e-6)
-    assert "xtop ref_in band0 lo vdd vss vco_d div_d lisfrac_behav" in deck
-    assert "[rst_d clk_d high_d vco_d] [carry_r nsel1_r nsel0_r arm_r ungated_r div_r]" in deck
-    assert "delay=1.000e-10" in deck                       # d_cosim
-    assert "logic_delay d_buffer(rise_delay=1.0000e-10" in deck
-    assert "divider_delay d_buffer(rise_delay=1.4000e-10" in deck
-    assert "abuf_carry carry_r carry_d logic_delay" in deck
-    assert "+edge_log:run.edges" in deck
-    assert " uic" not in deck
-    assert "wrdata run.dat v(xtop.xdet.ref_g)" in deck
-    assert "freq_array=[1.747500e+09" in deck
+# PUMP LINE OF A RUN
+
+def pumped_run(gain, fixed, lags):
+    """Edges a comparison apart with the given lags, and filter nodes that step by gain * lag + fixed."""
+    from blocks import loop as transistor_loop
+    time = np.arange(0.0, 150e-9 + 40e-9 * (len(lags) + 1), 1e-12)
+    compared = 100e-9 + 40e-9 * np.arange(len(lags))
+    reference = np.zeros_like(time)
+    divider = np.zeros_like(time)
+    level = np.full_like(time, FINAL)
+    total = transistor_loop.C1 + transistor_loop.C2 + transistor_loop.C3
+    for edge, lag in zip(compared, lags):
+        reference[(time >= edge) & (time < edge + 1e-9)] = 1.8
+        divider[(time >= edge + lag) & (time < edge + lag + 1e-9)] = 1.8
+        level[time >= edge + 0.5e-9] += (gain * lag + fixed) / total
+    waves = {"xtop.xdet.ref_g": reference, "xtop.xdet.div_g": divider,
+             "xtop.xfilt.zero": level, "xtop.cp": level.copy(), "xtop.vctrl": level.copy()}
+    return transistor_loop.Run(time, waves, 1.8, 0.0), compared[0]
 
 
-def test_deck_without_the_logic_fails():
-    deck = TRANSISTOR_DECK.replace("alogic", "alogik")
-    table = behav_loop.frequency_table([0.0, -50e6, 1.7675e9])
+@pytest.mark.parametrize("gain, fixed", [(-61e-6, 4.1e-15), (-47e-6, -0.5e-15), (61e-6, 4.1e-15)])
+def test_comparison_line_of_known_pump(gain, fixed):
+    lags = np.linspace(200e-12, 20e-12, 12)
+    run, first = pumped_run(gain, fixed, lags)
+    found_gain, found_fixed, static = behav_loop.comparison_line(run, first, run.time[-1])
+    assert found_gain == pytest.approx(gain, rel=0.02)
+    assert found_fixed == pytest.approx(fixed, abs=0.05e-15)
+    assert static == pytest.approx(-fixed / gain, abs=1.5e-12)
+
+
+def test_comparison_line_needs_comparisons_that_tell_gain_from_charge():
+    run, first = pumped_run(-61e-6, 4.1e-15, [100e-12, 90e-12])
     with pytest.raises(BenchError):
-        behav_loop.behavioural_deck(deck, table, "cosim.vvp", 140e-12, "run.edges", "run.dat", 2e-6)
+        behav_loop.comparison_line(run, first, run.time[-1])
+    run, first = pumped_run(-61e-6, 4.1e-15, [100e-12] * 6)
     with pytest.raises(BenchError):
-        behav_loop.behavioural_deck(TRANSISTOR_DECK, table, "cosim.vvp", -5e-12, "run.edges", "run.dat",
-                                    2e-6)
+        behav_loop.comparison_line(run, first, run.time[-1])

@@ -12,6 +12,10 @@ sys.path.insert(0, str(ROOT / "bench"))
 import edges  # noqa: E402
 
 ACCUM = ROOT / "rtl" / "lisfrac_accum.sv"
+RTL = [
+    ROOT / "rtl" / f"lisfrac_{name}.sv"
+    for name in ["accum", "sync", "count", "trim", "regs", "sequencer", "ctrl"]
+]
 COSIM = ROOT / "rtl" / "lisfrac_loop_cosim.sv"
 COSIM_DECK = ROOT / "tests" / "cases" / "rtl_cosim.cir"
 COSIM_SIGNALS = ["ref_b", "carry", "nsel1", "nsel0", "arm", "ungated"]
@@ -31,11 +35,19 @@ def closing_counts(text, bench):
 def run_bench(bench, work):
     image = work / f"{bench}.vvp"
     subprocess.run(
-        ["iverilog", "-g2012", "-Wall", "-o", str(image), str(ACCUM), str(ROOT / "tb" / f"{bench}.sv")],
+        ["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, RTL), str(ROOT / "tb" / f"{bench}.sv")],
         check=True,
     )
     result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
     return result.returncode, result.stdout
+
+
+def unknown_outputs(text):
+    """The count of unknown outputs from tb_reset; a missing or repeated line is an error."""
+    found = re.findall(r"^unknown_outputs = (\d+)$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"tb_reset printed {len(found)} unknown_outputs lines")
+    return int(found[0])
 
 
 def load_wrdata(path, names):
@@ -58,6 +70,20 @@ def test_closing_line_is_read():
 def test_missing_closing_line_fails():
     with pytest.raises(ValueError):
         closing_counts("tb_accum: 12 passed\n", "tb_accum")
+
+
+def test_unknown_outputs_is_read():
+    assert unknown_outputs("tb_reset: 9 passed, 3 failed\nunknown_outputs = 3\n") == 3
+    assert unknown_outputs("unknown_outputs = 0\n") == 0
+
+
+def test_missing_or_repeated_unknown_outputs_fails():
+    with pytest.raises(ValueError):
+        unknown_outputs("tb_reset: 9 passed, 0 failed\n")
+    with pytest.raises(ValueError):
+        unknown_outputs("unknown_outputs = 0\nunknown_outputs = 0\n")
+    with pytest.raises(ValueError):
+        unknown_outputs("unknown_outputs = x\n")
 
 
 def test_crossings_known_ramp():
@@ -84,6 +110,12 @@ def test_icarus_bench(bench, tmp_path):
     assert failed == 0, output
     assert passed > 500
     assert code == 0
+
+
+def test_reset_leaves_no_unknown_output(tmp_path):
+    code, output = run_bench("tb_reset", tmp_path)
+    assert code == 0, output
+    assert unknown_outputs(output) == 0, output
 
 
 # COSIMULATION

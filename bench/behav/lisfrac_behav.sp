@@ -1,5 +1,5 @@
 * lisfrac with behavioural VCO and dividers, transistors elsewhere
-* The deck defines the d_osc model vco_curve. The dividers run in the deck's one d_cosim instance,
+* The run include defines the d_osc model vco_curve. The dividers run in the deck's one d_cosim instance,
 * which takes the digital VCO clock vco_d and returns div_d.
 
 .subckt lisfrac_behav ref_in band0 band1 band2 band3 code0 code1 code2 code3 code4 code5 code6 code7

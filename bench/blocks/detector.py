@@ -152,7 +152,7 @@ def parent_netlist(corner):
     return f".include {path}\n"
 
 
-def deck(corner, vcp, compared_leads, stop, data, title):
+def deck(corner, vcp, compared_leads, stop, data, title, probes=()):
     vdd = corner.vdd
     cycles = int(stop / T_REF) + 2
     compared = [cycle for cycle, _ in compared_leads]
@@ -194,7 +194,7 @@ set num_threads=1
 set wr_singlescale
 option numdgt=9
 tran {STEP} {stop:.6e}
-wrdata {data} i(vsense) i(vdd) v(wide) v(change)
+wrdata {data} i(vsense) i(vdd) v(wide) v(change){''.join(' ' + probe for probe in probes)}
 .endc
 .end
 """

@@ -222,13 +222,13 @@ def counter_reads(period, windows):
     return [start - 7e-9 for start in starts[1:]] + [ends[-1] + 5e-9]
 
 
-def main_divider(corner):
+def main_divider(corner, periods=MAIN_PERIODS):
     period = 1e-6 / VCO_MHZ
-    stop = divider_stop(period, MAIN_PERIODS)
+    stop = divider_stop(period, periods)
     text = divider_deck(corner, period, stop, carry_delay=True)
     time, (clock, divider, pclk, carry, current) = run_deck(corner, "divider_main", text, 5)
-    errors, rises = division(time, clock, divider, carry, corner.vdd, MAIN_PERIODS)
-    if rises.size < MAIN_PERIODS + 1:
+    errors, rises = division(time, clock, divider, carry, corner.vdd, periods)
+    if rises.size < periods + 1:
         raise BenchError(f"only {rises.size} div periods at {VCO_MHZ} MHz")
     figure("count_errors", errors)
 

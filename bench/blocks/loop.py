@@ -1,4 +1,4 @@
-"""Closed loop on transistors: preset, probe, ten cycles from a lead and a lag, and the settling run at tt."""
+"""Closed loop: preset, ten cycles from a lead and a lag, settling on transistors at tt and behavioural."""
 import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -6,6 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from common import ROOT, BenchError, figure, run_deck
+import behav_loop
 import edges
 import loop_measure
 
@@ -160,7 +161,7 @@ def find_preset(corner, pool):
                                                   f"preset_lock{item[0]}"),
                            enumerate((-GAIN_STEP, GAIN_STEP))))
     local = (around[1][0] - around[0][0]) / (around[1][1] - around[0][1])
-    return band, vctrl + offset, local, secant
+    return band, vctrl + offset, local, secant, points + around
 
 
 # ANALOG START
@@ -477,14 +478,19 @@ def settle(plan, model, static):
         raise BenchError("settle: no comparison in the last window")
     return {"first_lag_ps": lag * 1e12, "last_lag_ps": float(np.mean(last)) * 1e12,
             "zero_preset_mv": zero_offset * 1e3, "length_us": length * 1e6,
-            "error_ppm": error, "power_w": power}
+            "error_ppm": error, "power_w": power, "run": run, "compared": compared, "lag": lag}
+
+
+def behavioural_settle(corner, band, code, points):
+    behavioural = behav_loop.Behavioural(corner, band, code, points)
+    return behavioural.settle()
 
 
 def run(corner):
     if not COSIM_VVP.exists():
         raise BenchError(f"no logic image {COSIM_VVP}; run make rtl")
     with ThreadPoolExecutor(3) as pool:
-        band, vctrl, local, secant = find_preset(corner, pool)
+        band, vctrl, local, secant, points = find_preset(corner, pool)
         code = trim_code(local)
         figure("preset_band", band)
         figure("preset_vctrl_v", vctrl)
@@ -492,6 +498,11 @@ def run(corner):
         figure("kvco_taps_mhz_per_v", secant / 1e6)
         figure("pump_code", code)
         figure("pump_code_from_taps", trim_code(secant))
+
+        # the behavioural settling run needs only the preset, so it runs beside the transistor runs
+        side = ThreadPoolExecutor(1)
+        behavioural = side.submit(behavioural_settle, corner, band, code, points)
+        side.shutdown(wait=False)
 
         plan = Plan(corner, band, code, vctrl, local)
         figure("probe_vco_error_ppm", plan.vco_error_ppm)
@@ -512,9 +523,10 @@ def run(corner):
     figure("static_lag_ps", static * 1e12)
 
     # the settling run at tt starts from the static lag the ten cycles found
+    model = loop_model(current, local)
     if corner.name == "tt":
         plan.refine([result["seen"] for result in results.values()])
-        settled = settle(plan, loop_model(current, local), static)
+        settled = settle(plan, model, static)
         figure("settle_first_lag_ps", settled["first_lag_ps"])
         figure("settle_last_lag_ps", settled["last_lag_ps"])
         figure("settle_zero_preset_mv", settled["zero_preset_mv"])
@@ -522,3 +534,36 @@ def run(corner):
         figure("full_lock_ppm", abs(settled["error_ppm"]))
         figure("full_lock_signed_ppm", settled["error_ppm"])
         figure("power_mw", settled["power_w"] * 1e3)
+
+    # BEHAVIOURAL SETTLING AND MODEL AGREEMENT
+    behaviour = behavioural.result()
+    behaviour_run = behaviour["run"]
+    when, lags = loop_measure.comparisons(behaviour_run.edges("xtop.xdet.ref_g"),
+                                          behaviour_run.edges("xtop.xdet.div_g"), 3e-9)
+    last = lags[when >= behaviour["stop"] - behav_loop.WINDOW]
+    if last.size == 0:
+        raise BenchError("behav_settle: no comparison in the last window")
+    figure("behav_first_lag_ps", behaviour["lag"] * 1e12)
+    figure("behav_last_lag_ps", float(np.mean(last)) * 1e12)
+    figure("behav_length_us", (behaviour["stop"] - behaviour["first"]) * 1e6)
+    figure("settle_ppm", abs(behaviour["error_ppm"]))
+    figure("settle_signed_ppm", behaviour["error_ppm"])
+
+    behaviour_error, behaviour_peak = behav_loop.agreement(behaviour_run, behaviour["first"], behaviour["lag"],
+                                                           model, static, behaviour["stop"])
+    figure("behav_model_error_pct", behaviour_error)
+    figure("behav_model_peak_mv", behaviour_peak * 1e3)
+    if corner.name == "tt":
+        step_run, step_first, step_lag = settled["run"], settled["compared"], settled["lag"]
+        step_stop = step_run.time[-1]
+        error, peak = behav_loop.agreement(step_run, step_first, step_lag, model, static, step_stop)
+    else:
+        step_run, step_first, step_stop = behaviour_run, behaviour["first"], behaviour["stop"]
+        error, peak = behaviour_error, behaviour_peak
+    figure("model_error_pct", error)
+    figure("model_peak_mv", peak * 1e3)
+
+    # the pump at the lags of that run, beside the ten-cycle line the model takes
+    step_gain, _, step_static = behav_loop.comparison_line(step_run, step_first, step_stop)
+    figure("step_pump_gain_ratio", KVCO_SIGN * step_gain / (code * PUMP_LSB))
+    figure("step_static_lag_ps", step_static * 1e12)

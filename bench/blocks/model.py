@@ -1,0 +1,758 @@
+"""Model parameters fitted to short block runs at the corner, then the models that read them."""
+import concurrent.futures
+import contextlib
+import copy
+import io
+import math
+import re
+import resource
+import sys
+from time import monotonic
+
+import numpy as np
+
+import edges
+from common import ROOT, BenchError, figure, ngspice, parse_figures, run_deck
+from blocks import detector, divider, filter_bias, vco
+
+sys.path.insert(0, str(ROOT))
+from model import rn_run, rows as loop_rows  # noqa: E402
+from model.params import read_params, write_params  # noqa: E402
+
+PROCESSES = 3
+PARAMS_FILE = "model_params.txt"
+REF_HZ = 100e6
+
+# VCO
+FIT_BANDS = (0, 5, 10, 15)
+BIT_BANDS = (1, 2, 4, 8)       # one point each at mid control, so every bank bit has its own weight
+GRID_CONTROL = tuple(0.4 + 0.225 * k for k in range(5))
+MID_CONTROL = GRID_CONTROL[2]
+DRIFT_BAND = 8
+DRIFT_STEP_C = 10.0
+TEMPERATURE_RANGE = (-40.0, 85.0)
+COIL_HENRY = 5e-9              # coil_pi's nominal L and series R, both scaled by coil_scale
+COIL_OHM = 5.47
+LOSS_SPAN = 4                  # the fitted loss may reach this many times the coil's own
+CONTROL_ORDER = 3
+FIT_LIMIT_PPM = 2000.0
+
+# FILTER
+CP_BIAS = 0.85
+WELL_LEVELS = (0.4, 1.3)
+WELL_PROBE_HZ = 1e6
+FILTER_BAND_HZ = (1e3, 10e6)   # R1 and R3 are distributed, which bends the admittance above
+FILTER_LIMIT = 0.01            # worst relative admittance error of the fitted network
+
+# PUMP AND DETECTOR
+DETECTOR_CP = 0.9
+PUMP_PROBE = 0.5e-9            # lead and lag either side of zero, inside the linear range
+WIDE_LEAD = 1.5e-9
+PROBES = ("v(up)", "v(dn)", "v(xdet.xpfd.x)", "v(xdet.xpfd.xd)")
+LOOP_LEADS = (PUMP_PROBE, -PUMP_PROBE) * 2
+LOW_CODE = 30                  # q = 4 at about nominal gain
+# Comparisons into the filter are 8 cycles apart, about one R1 C2 time constant. At 5 cycles cp
+# was still recovering from the comparison before, and the lags' charge read 10 % low.
+LOOP_SPACING = 8
+GAIN_RATIO_LIMIT = 2.0
+
+# DIVIDERS
+DIVIDER_PERIODS = 4            # one carry period of the bench's Johnson counter
+FMAX_STEPS = 4                 # about 200 MHz, kept as the lower end of the last bracket
+DIV2_SETTLE = 4e-9
+DIV2_PERIODS = 16
+DIV2_STEPS_PER_CYCLE = 50
+DIV2_EDGE = 60e-12
+
+
+# TANK FIT
+
+def bank_bits(band):
+    return [(band >> k) & 1 for k in range(4)]
+
+
+def tank_terms(band, control):
+    """Row of the tank's capacitance: C_fixed, the four bank bits, then C_var's powers of vctrl.
+
+    C_var's coefficients move linearly with the band code, because the varactor's average
+    capacitance depends on the swing, which grows toward the top of the bank."""
+    powers = [control ** power for power in range(1, CONTROL_ORDER + 1)]
+    return [1.0] + bank_bits(band) + powers + [band * power for power in powers]
+
+
+def tank_capacitance(frequency, loss, inductance):
+    """Capacitance that resonates with L and its series loss R at frequency: w^2 = 1/(L C) - (R/L)^2."""
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    return 1 / (inductance * (omega ** 2 + (loss / inductance) ** 2))
+
+
+def tank_frequency(solution, loss, inductance, settings):
+    capacitance = np.array([np.dot(tank_terms(band, control), solution) for band, control in settings])
+    if np.any(capacitance <= 0):
+        raise BenchError("tank fit: negative tank capacitance")
+    square = 1 / (inductance * capacitance) - (loss / inductance) ** 2
+    if np.any(square <= 0):
+        raise BenchError("tank fit: the loss stops the tank from resonating")
+    return np.sqrt(square) / (2 * np.pi)
+
+
+def tank_solve(points, loss, inductance):
+    """Capacitance terms for one loss, and the relative frequency errors at the points."""
+    terms = np.array([tank_terms(band, control) for band, control, _ in points])
+    measured = np.array([frequency for _, _, frequency in points])
+    capacitance = tank_capacitance(measured, loss, inductance)
+
+    # Rows are weighted by 1/C, so the fit spreads relative, not absolute, error.
+    weight = 1 / capacitance
+    solution, _, rank, _ = np.linalg.lstsq(terms * weight[:, None], capacitance * weight, rcond=None)
+    if rank < terms.shape[1]:
+        raise BenchError("tank fit: the points do not fix every bank bit and control term")
+    try:
+        fitted = tank_frequency(solution, loss, inductance, [(band, control) for band, control, _ in points])
+    except BenchError:
+        return solution, np.full(measured.size, np.inf)
+    return solution, fitted / measured - 1
+
+
+def tank_fit(points, inductance, loss_limit):
+    """Fit the lossy tank to (band, vctrl, f) points, with its series loss between 0 and loss_limit.
+
+    Returns the capacitance terms (F, F/V^n and F/V^n per band step), the loss (ohm) and the
+    worst error in ppm."""
+    points = list(points)
+    if len(points) < len(tank_terms(0, 0.0)) + 1:
+        raise BenchError(f"tank fit: {len(points)} points are too few")
+    for band, control, frequency in points:
+        if not (0 <= band <= 15 and np.isfinite(control) and np.isfinite(frequency) and frequency > 0):
+            raise BenchError(f"tank fit: unusable point band {band} at {control} V, {frequency} Hz")
+    if not (np.isfinite(inductance) and inductance > 0 and np.isfinite(loss_limit) and loss_limit > 0):
+        raise BenchError("tank fit: inductance and loss limit must be positive")
+
+    def spread(loss):
+        return float(np.sqrt(np.mean(tank_solve(points, loss, inductance)[1] ** 2)))
+
+    # LOSS BY SCAN, THEN GOLDEN SECTION
+    scan = np.linspace(0, loss_limit, 41)
+    best = int(np.argmin([spread(loss) for loss in scan]))
+    low, high = scan[max(best - 1, 0)], scan[min(best + 1, scan.size - 1)]
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(80):
+        inner_low = high - ratio * (high - low)
+        inner_high = low + ratio * (high - low)
+        if spread(inner_low) <= spread(inner_high):
+            high = inner_high
+        else:
+            low = inner_low
+    loss = (low + high) / 2
+    solution, errors = tank_solve(points, loss, inductance)
+    return solution, loss, float(np.max(np.abs(errors)) * 1e6)
+
+
+def tuning_grid(solution, loss, inductance):
+    """Frequency of every band at every grid control level, checked for the signs of the gains."""
+    grid = np.array([tank_frequency(solution, loss, inductance, [(band, control) for control in GRID_CONTROL])
+                     for band in range(16)])
+    if np.any(np.diff(grid, axis=1) >= 0):
+        raise BenchError("tank fit: frequency does not fall with vctrl in every band")
+    if np.any(np.diff(grid, axis=0) <= 0):
+        raise BenchError("tank fit: frequency does not rise with the band code")
+    return grid
+
+
+# FILTER FIT
+
+def read_filter_ac(path):
+    """Frequency, admittance at cp (vctrl free), admittance at vctrl (cp held), vctrl over cp."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: unreadable filter run ({error})") from error
+    if table.shape[1] != 7 or table.shape[0] < 10:
+        raise BenchError(f"{path}: {table.shape[1]} columns and {table.shape[0]} rows, expected 7 columns")
+    if not np.all(np.isfinite(table)):
+        raise BenchError(f"{path}: non-finite values")
+    frequency = table[:, 0]
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise BenchError(f"{path}: frequency does not increase")
+    return (frequency, table[:, 1] + 1j * table[:, 2], table[:, 3] + 1j * table[:, 4],
+            table[:, 5] + 1j * table[:, 6])
+
+
+def filter_admittances(frequency, r1, c1, c2, r3, c3):
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    at_cp = s * c2 + s * c1 / (1 + s * r1 * c1) + s * c3 / (1 + s * r3 * c3)
+    at_vctrl = 1 / r3 + s * c3
+    return at_cp, at_vctrl
+
+
+def scaled_lstsq(terms, values):
+    """Least squares with every column scaled to unit norm first, since s and s^2 differ by decades."""
+    scale = np.linalg.norm(terms, axis=0)
+    if np.any(scale == 0):
+        raise BenchError("fit: a term is zero at every point")
+    solution, _, rank, _ = np.linalg.lstsq(terms / scale, values, rcond=None)
+    if rank < terms.shape[1]:
+        raise BenchError("fit: the points do not fix every term")
+    return solution / scale
+
+
+def filter_fit(frequency, at_cp, at_vctrl):
+    """R1, C1, C2, R3, C3 of the filter from its two admittances, and the worst relative error.
+
+    R3 and C3 come from vctrl with cp held. Their branch is then taken off the admittance at cp,
+    and what remains, s C2 + s C1 / (1 + s R1 C1), is fitted linearly in C1 + C2, R1 C1 C2 and R1 C1."""
+    frequency = np.asarray(frequency, dtype=float)
+    at_cp = np.asarray(at_cp, dtype=complex)
+    at_vctrl = np.asarray(at_vctrl, dtype=complex)
+    if frequency.size < 6 or at_cp.shape != frequency.shape or at_vctrl.shape != frequency.shape:
+        raise BenchError("filter fit: too few or unequal points")
+    if not (np.all(np.isfinite(at_cp)) and np.all(np.isfinite(at_vctrl))):
+        raise BenchError("filter fit: non-finite admittance")
+    omega = 2 * np.pi * frequency
+    s = 1j * omega
+
+    # R3 AND C3
+    weight = 1 / np.abs(at_vctrl)
+    rows = np.vstack([np.column_stack([weight, 0 * omega]), np.column_stack([0 * omega, omega * weight])])
+    conductance, c3 = scaled_lstsq(rows, np.concatenate([at_vctrl.real * weight, at_vctrl.imag * weight]))
+    if conductance <= 0 or c3 <= 0:
+        raise BenchError(f"filter fit: R3 branch gives 1/R3 = {conductance:.3g} S and C3 = {c3:.3g} F")
+    r3 = 1 / conductance
+
+    # R1, C1 AND C2
+    rest = at_cp - s * c3 / (1 + s * r3 * c3)
+    weight = 1 / np.abs(rest)
+    terms = np.column_stack([s, s * s, -s * rest]) * weight[:, None]
+    target = rest * weight
+    total, product, tau = scaled_lstsq(np.vstack([terms.real, terms.imag]),
+                                       np.concatenate([target.real, target.imag]))
+    if tau <= 0 or product <= 0:
+        raise BenchError(f"filter fit: R1 C1 = {tau:.3g} s and R1 C1 C2 = {product:.3g} give no network")
+    c2 = product / tau
+    c1 = total - c2
+    if c1 <= 0 or c2 <= 0:
+        raise BenchError(f"filter fit: C1 = {c1:.3g} F, C2 = {c2:.3g} F")
+    r1 = tau / c1
+
+    fitted_cp, fitted_vctrl = filter_admittances(frequency, r1, c1, c2, r3, c3)
+    error = max(np.max(np.abs(fitted_cp / at_cp - 1)), np.max(np.abs(fitted_vctrl / at_vctrl - 1)))
+    return (r1, c1, c2, r3, c3), float(error)
+
+
+def filter_run(corner):
+    low, high = WELL_LEVELS
+    include = (f".param cp_bias={CP_BIAS} well_low={low}\n"
+               f".control\nset probe_hz={WELL_PROBE_HZ:g}\nset well_high={high}\n.endc\n")
+    folder = corner.workdir / "model_filter"
+    (folder / "filter_ac.txt").unlink(missing_ok=True)
+    wells = run_deck("model_filter.sp", folder, corner, include)
+    frequency, at_cp, at_vctrl, ratio = read_filter_ac(folder / "filter_ac.txt")
+    keep = (frequency >= FILTER_BAND_HZ[0]) & (frequency <= FILTER_BAND_HZ[1])
+    network, error = filter_fit(frequency[keep], at_cp[keep], at_vctrl[keep])
+    if error > FILTER_LIMIT:
+        raise BenchError(f"filter fit: worst admittance error {100 * error:.2f} % "
+                         f"over the limit of {100 * FILTER_LIMIT:.0f} %")
+    for name in ("cwell_low", "cwell_high"):
+        if not wells.get(name, 0) > 0:
+            raise BenchError(f"model_filter.sp: no positive {name} in its output")
+
+    # The lumped R3 C3 is checked against the measured vctrl/cp, which the fit did not use.
+    r3, c3 = network[3], network[4]
+    lumped = 1 / (1 + 2j * np.pi * frequency[keep] * r3 * c3)
+    transfer_error = float(np.max(np.abs(lumped / ratio[keep] - 1)))
+    return network, error, transfer_error, wells["cwell_low"], wells["cwell_high"]
+
+
+# TAPS AND FORCED SETTLING
+
+def equivalent_tau(settle, step, tolerance=filter_bias.SETTLE_TOLERANCE_V):
+    """Time constant of the single pole that reaches the tolerance at the measured settle time."""
+    if not (np.isfinite(settle) and settle > 0 and np.isfinite(step)) or abs(step) <= tolerance:
+        raise BenchError(f"forced settling: no usable settle time {settle} for a {step} V step")
+    return settle / math.log(abs(step) / tolerance)
+
+
+def taps_run(corner):
+    static = ngspice(filter_bias.static_deck(corner), "model_taps", corner)
+    taps = [filter_bias.need(static, f"tap_{name}", "taps") for name in ("low", "mid", "high")]
+    path = corner.workdir / "model_force_settle.dat"
+    path.unlink(missing_ok=True)
+    ngspice(filter_bias.settle_deck(corner, path), "model_force_settle", corner)
+    time, vctrl = filter_bias.load_wave(path)
+    settle = filter_bias.settle_time(time, vctrl, filter_bias.STEP_TIME_S + 40e-12)
+    return taps, equivalent_tau(settle, taps[2] - taps[0])
+
+
+# PUMP AND DETECTOR
+
+def detector_plan():
+    """An idle window for leakage, then zero lag, a lead and a lag for the pump line, and a wide lead.
+
+    The idle window comes first because the pump current rings for about 60 ns after the charge
+    of a wide lead, and tens of nanoamps of that tail would read as leakage."""
+    idle = detector.FIRST_CYCLE
+    leads = (0.0, PUMP_PROBE, -PUMP_PROBE, WIDE_LEAD)
+    compared = [(idle + detector.SPACING * (k + 1), lead) for k, lead in enumerate(leads)]
+    return compared, idle
+
+
+def read_detector(path):
+    """Time, current into cp, wide, up, dn, and the pfd's OR and delayed OR nodes."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: unreadable detector run ({error})") from error
+    if table.shape[1] != 5 + len(PROBES) or table.shape[0] < 10:
+        raise BenchError(f"{path}: {table.shape[1]} columns and {table.shape[0]} rows, "
+                         f"expected {5 + len(PROBES)} columns")
+    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
+        raise BenchError(f"{path}: non-finite samples or time that does not increase")
+    return table[:, 0], table[:, 1], table[:, 3], table[:, 5], table[:, 6], table[:, 7], table[:, 8]
+
+
+def pulse_width(time, value, level, start, stop):
+    """Length of the first pulse above level within [start, stop], from interpolated crossings."""
+    keep = (time >= start) & (time <= stop)
+    rises = edges.crossings(time[keep], value[keep], level)
+    falls = edges.crossings(time[keep], value[keep], level, rising=False)
+    if rises.size == 0 or not np.any(falls > rises[0]):
+        raise BenchError(f"no whole pulse above {level:.3g} V between {start:.4g} and {stop:.4g} s")
+    return float(falls[falls > rises[0]][0] - rises[0])
+
+
+def first_rise(time, value, level, start, stop):
+    keep = (time >= start) & (time <= stop)
+    rises = edges.crossings(time[keep], value[keep], level)
+    if rises.size == 0:
+        raise BenchError(f"no rise through {level:.3g} V between {start:.4g} and {stop:.4g} s")
+    return float(rises[0])
+
+
+def pump_figures(time, into_cp, wide, up, dn, either, delayed, compared, idle, vdd):
+    """Pump line, fixed charge, leakage, reset width, moment and wide window from one detector run."""
+    length = detector.SPACING
+    (zero, _), (lead_cycle, lead), (lag_cycle, lag), (wide_cycle, _) = compared
+    idle_start, idle_stop = detector.window(idle, length)
+    leak = detector.charge(time, into_cp, idle_start, idle_stop) / (idle_stop - idle_start)
+    charges = {cycle: detector.charge(time, into_cp, *detector.window(cycle, length))
+               for cycle, _ in compared}
+    slope = (charges[lead_cycle] - charges[lag_cycle]) / (lead - lag)
+    if not slope > 0:
+        raise BenchError(f"pump line: charge falls with the divider lead ({slope:.3g} A)")
+
+    start, stop = detector.window(zero, length)
+    fixed = charges[zero] - leak * (stop - start)
+    edge = detector.ref_rise(zero)
+    inside = (time > start) & (time < stop)
+    moment_time = np.concatenate(([start], time[inside], [stop]))
+    moment_current = np.interp(moment_time, time, into_cp) - leak
+    weighted = moment_current * (moment_time - edge)
+    moment = float(np.sum(0.5 * (weighted[1:] + weighted[:-1]) * np.diff(moment_time)))
+
+    level = vdd / 2
+    reset = min(pulse_width(time, up, level, start, stop), pulse_width(time, dn, level, start, stop))
+    if detector.logic_level(float(np.interp(detector.ref_rise(zero) + detector.T_REF / 2, time, wide)), vdd):
+        raise BenchError("wide is set at zero lag")
+    wide_start, wide_stop = detector.window(wide_cycle, length)
+    if not detector.logic_level(float(np.interp(detector.ref_rise(wide_cycle) + detector.T_REF / 2,
+                                                time, wide)), vdd):
+        raise BenchError(f"wide is not set by a {WIDE_LEAD * 1e9:.1f} ns lead")
+    window = (first_rise(time, delayed, level, wide_start, wide_stop)
+              - first_rise(time, either, level, wide_start, wide_stop))
+    if not 0 < window < WIDE_LEAD:
+        raise BenchError(f"wide window {window:.3g} s lies outside 0 to {WIDE_LEAD:.3g} s")
+    return {"pump_lsb_a": slope / detector.CODE, "pump_fixed_c": fixed, "cp_leak_a": leak,
+            "cmp_charge_c": charges[zero], "cmp_moment_cs": moment, "pump_reset_s": reset,
+            "wide_window_s": window}
+
+
+def detector_run(corner):
+    compared, idle = detector_plan()
+    stop = detector.window(compared[-1][0], detector.SPACING)[1] + 1e-9
+    data = corner.workdir / "model_detector.data"
+    data.unlink(missing_ok=True)
+    text = detector.deck(corner, DETECTOR_CP, compared, stop, data, "detector for the model's pump terms",
+                         probes=PROBES)
+    ngspice(text, "model_detector", corner)
+    return pump_figures(*read_detector(data), compared, idle, corner.vdd)
+
+
+# PUMP INTO THE LOOP FILTER
+
+def gain_line(leads, charges, lsb, code=detector.CODE):
+    """Pump gain in the loop over code times LSB, and the fixed charge a comparison at zero lead.
+
+    A straight line is fitted to the charge into cp against the divider lead of each comparison."""
+    leads = np.asarray(leads, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if leads.ndim != 1 or leads.shape != charges.shape or leads.size < 2:
+        raise BenchError("pump gain: one charge for each lead, and two comparisons at least")
+    if not (np.all(np.isfinite(leads)) and np.all(np.isfinite(charges))):
+        raise BenchError("pump gain: a lead or a charge is not a number")
+    if not (np.isfinite(lsb) and lsb > 0 and code > 0):
+        raise BenchError(f"pump gain: no usable LSB ({lsb} A) or code ({code})")
+    if np.ptp(leads) == 0:
+        raise BenchError("pump gain: every comparison has the same lead")
+    slope, fixed = np.polyfit(leads, charges, 1)
+    ratio = slope / (code * lsb)
+    if not 0 < ratio < GAIN_RATIO_LIMIT:
+        raise BenchError(f"pump gain: {ratio:.3g} of the code's charge, outside 0 to {GAIN_RATIO_LIMIT:g}")
+    return float(ratio), float(fixed)
+
+
+def loop_plan():
+    return [(detector.FIRST_CYCLE + LOOP_SPACING * k, lead) for k, lead in enumerate(LOOP_LEADS)]
+
+
+def loop_include(corner, compared, stop, code=detector.CODE):
+    leads = detector.schedule(compared)
+    cycles = int(stop / detector.T_REF) + 2
+    bits = " ".join(f"code{k}={code >> k & 1}" for k in range(8))
+    divider_wave = detector.pwl(detector.div_wave(leads, cycles, corner.vdd))
+    arm = detector.pwl(detector.arm_wave([cycle for cycle, _ in compared], corner.vdd))
+    return (f".param t_ref={detector.T_REF:g} edge={detector.EDGE:g} first_rise={detector.FIRST_RISE:g}\n"
+            f".param start={DETECTOR_CP} iref_length={detector.IREF_LENGTH} {bits}\n"
+            f"vdiv div_src 0 pwl({divider_wave})\n"
+            f"varm arm_src 0 pwl({arm})\n"
+            f".control\nset tstop={stop:.6e}\n.endc\n")
+
+
+def read_pump(path):
+    """Time and current into the filter from the deck's wrdata (time and value pairs)."""
+    time, (into_cp, _) = edges.load_wrdata(path, 2)
+    if time.size < 10:
+        raise BenchError(f"{path}: {time.size} samples")
+    return time, into_cp
+
+
+def fixed_charge_line(low_code, low_fixed, high_code, high_fixed):
+    """Slope per code step and intercept of the fixed charge through two codes."""
+    if not high_code > low_code > 0:
+        raise BenchError(f"codes {low_code} and {high_code} can't make a line")
+    if not (math.isfinite(low_fixed) and math.isfinite(high_fixed)):
+        raise BenchError("fixed charge is not finite")
+    slope = (high_fixed - low_fixed) / (high_code - low_code)
+    return slope, low_fixed - slope * low_code
+
+
+def pump_loop_run(corner, code=detector.CODE):
+    """Leads and charges into the real filter, with the detector bench's stimulus and reference."""
+    compared = loop_plan()
+    stop = detector.window(compared[-1][0], LOOP_SPACING)[1] + 1e-9
+    folder = corner.workdir / f"model_pump_{code}"
+    (folder / "pump.txt").unlink(missing_ok=True)
+    run_deck("model_pump.sp", folder, corner, loop_include(corner, compared, stop, code))
+    return loop_charges(*read_pump(folder / "pump.txt"), compared)
+
+
+def loop_charges(time, into_cp, compared):
+    """Lead and charge into cp of each comparison, over the cycles up to the next one."""
+    charges = [detector.charge(time, into_cp, *detector.window(cycle, LOOP_SPACING)) for cycle, _ in compared]
+    return [lead for _, lead in compared], charges
+
+
+# DIVIDERS
+
+def quiet(function, *arguments):
+    """Run a block bench's function and return its result with the figures it printed."""
+    # redirect_stdout swaps sys.stdout for every thread, so no other job may print while this runs
+    text = io.StringIO()
+    with contextlib.redirect_stdout(text):
+        result = function(*arguments)
+    return result, parse_figures(text.getvalue())
+
+
+def divider_timing(corner):
+    _, figures = quiet(divider.main_divider, corner, DIVIDER_PERIODS)
+    for name in ("count_errors", "div_delay_ps", "div_width_ns"):
+        if name not in figures:
+            raise BenchError(f"divider run printed no {name}")
+    if figures["count_errors"] != 0:
+        raise BenchError(f"divider miscounts at {divider.VCO_MHZ:.0f} MHz, the lowest sweep frequency")
+    return figures["div_delay_ps"] * 1e-12, figures["div_width_ns"] * 1e-9
+
+
+def prescaler_fmax(corner):
+    return 1e6 * divider.bisect(lambda mhz: divider.divider_passes(corner, mhz),
+                                divider.VCO_MHZ, divider.SWEEP_TOP_MHZ, FMAX_STEPS)
+
+
+def halves(time, clock, output, vdd, settle):
+    """True when output toggles once every two clock cycles at full swing after settle."""
+    keep = time >= settle
+    if not divider.full_swing(time, clock, vdd):
+        return False
+    swing = output[keep]
+    if swing.max() < 0.8 * vdd or swing.min() > 0.2 * vdd:
+        return False
+    clock_rises = edges.crossings(time[keep], clock[keep], vdd / 2)
+    output_rises = edges.crossings(time[keep], output[keep], vdd / 2)
+    if clock_rises.size < 2:
+        return False
+    output_rises = output_rises[(output_rises > clock_rises[0]) & (output_rises < clock_rises[-1])]
+    if output_rises.size < 4 or clock_rises.size < 2 * (output_rises.size - 1):
+        return False
+    try:
+        counts = edges.cycles_per_period(clock_rises, output_rises)
+    except BenchError:
+        return False
+    return bool(np.all(counts == 2))
+
+
+def div2_passes(corner, mhz):
+    period = 1e-6 / mhz
+    step = period / DIV2_STEPS_PER_CYCLE
+    stop = DIV2_SETTLE + 2 * DIV2_PERIODS * period
+    folder = corner.workdir / f"model_div2_{mhz:.0f}"
+    (folder / "div2.txt").unlink(missing_ok=True)
+    include = (f".param period={period:.6g} edge={DIV2_EDGE:g}\n"
+               f".control\nset tstep={step:.4g}\nset tstop={stop:.6g}\n.endc\n")
+    run_deck("model_div2.sp", folder, corner, include)
+    time, (clock, output) = edges.load_wrdata(folder / "div2.txt", 2)
+    return halves(time, clock, output, corner.vdd, DIV2_SETTLE)
+
+
+def div2_fmax(corner):
+    if not div2_passes(corner, divider.VCO_MHZ):
+        raise BenchError(f"div2 fails at {divider.VCO_MHZ:.0f} MHz, the lowest sweep frequency")
+    return 1e6 * divider.bisect(lambda mhz: div2_passes(corner, mhz),
+                                divider.VCO_MHZ, divider.SWEEP_TOP_MHZ, FMAX_STEPS)
+
+
+# VCO RUNS
+
+def vco_points():
+    points = [(band, control) for band in FIT_BANDS for control in GRID_CONTROL]
+    return points + [(band, MID_CONTROL) for band in BIT_BANDS]
+
+
+def drift_temperature(temperature):
+    """Ten degrees warmer, or cooler where that would leave the specified range."""
+    if temperature + DRIFT_STEP_C <= TEMPERATURE_RANGE[1]:
+        return temperature + DRIFT_STEP_C
+    return temperature - DRIFT_STEP_C
+
+
+def shifted_corner(corner, temperature, folder):
+    """A copy of the corner whose header sets another temperature."""
+    text = corner.header.read_text()
+    if len(re.findall(r"^\.temp\s", text, re.MULTILINE)) != 1:
+        raise BenchError(f"{corner.header}: expected exactly one .temp line")
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(re.sub(r"^\.temp\s.*$", f".temp {temperature:g}", text, flags=re.MULTILINE))
+    shifted = copy.copy(corner)
+    shifted.header = header
+    shifted.temp = temperature
+    return shifted
+
+
+def vco_frequency(corner, folder, band, control):
+    name = f"band{band}_{control:.3f}"
+    time, wave = vco.simulate(folder / name, band, control, True)
+    try:
+        lo, _ = vco.analyse(time, wave["out"], wave["clk_b"], [wave["i_vco"], wave["i_div"], wave["i_buf"]],
+                            corner.vdd, vco.SKIP_NS * 1e-9)
+    except BenchError as error:
+        raise BenchError(f"VCO band {band} at {control:.3f} V, {name}: {error}") from error
+    return 2 * lo
+
+
+def vco_folder(corner, name):
+    folder = corner.workdir / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "vco_corner.spice").write_text(vco.corner_include(corner))
+    return folder
+
+
+# BENCH
+
+def timed(name, function, *arguments):
+    start = monotonic()
+    result = function(*arguments)
+    return name, monotonic() - start, result
+
+
+def parameters(corner):
+    """Run every block at the corner, fit, and write the parameter file. Returns its path."""
+    folder = vco_folder(corner, "model_vco")
+    warm_temperature = drift_temperature(corner.temp)
+    warm = shifted_corner(corner, warm_temperature, corner.workdir / "model_vco_warm")
+    warm_folder = vco_folder(warm, "model_vco_warm")
+    cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # Long jobs go first, so the bisections overlap the VCO points.
+    jobs = [("prescaler_fmax", prescaler_fmax, corner), ("detector", detector_run, corner),
+            ("pump_loop", pump_loop_run, corner),
+            ("pump_loop_low", pump_loop_run, corner, LOW_CODE),
+            ("divider_timing", divider_timing, corner), ("div2_fmax", div2_fmax, corner),
+            ("taps", taps_run, corner), ("filter", filter_run, corner),
+            (("vco", DRIFT_BAND, MID_CONTROL, "warm"), vco_frequency,
+             warm, warm_folder, DRIFT_BAND, MID_CONTROL)]
+    jobs += [(("vco", band, control), vco_frequency, corner, folder, band, control)
+             for band, control in vco_points()]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        futures = [pool.submit(timed, *job) for job in jobs]
+        try:
+            done = [future.result() for future in futures]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+    results = {name: result for name, _, result in done}
+    spent = {}
+    for name, seconds, _ in done:
+        part = name[0] if isinstance(name, tuple) else name
+        spent[part] = spent.get(part, 0.0) + seconds
+    cpu_end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = cpu_end.ru_utime + cpu_end.ru_stime - cpu_start.ru_utime - cpu_start.ru_stime
+    print("model fit run times (s): " + ", ".join(f"{part} {seconds:.0f}" for part, seconds in spent.items())
+          + f"; ngspice CPU {cpu:.0f} s", file=sys.stderr)
+
+    # TANK
+    inductance = COIL_HENRY * corner.coil_scale
+    measured = [(band, control, results[("vco", band, control)]) for band, control in vco_points()]
+    solution, loss, error_ppm = tank_fit(measured, inductance, LOSS_SPAN * COIL_OHM * corner.coil_scale)
+    figure("vco_fit_error_ppm", error_ppm)
+    figure("tank_loss_ohm", loss)
+    if error_ppm > FIT_LIMIT_PPM:
+        raise BenchError(f"tank fit misses its measured points by {error_ppm:.0f} ppm, "
+                         f"over the limit of {FIT_LIMIT_PPM:.0f} ppm")
+    grid = tuning_grid(solution, loss, inductance)
+    drift = ((results[("vco", DRIFT_BAND, MID_CONTROL, "warm")] - results[("vco", DRIFT_BAND, MID_CONTROL)])
+             / (warm_temperature - corner.temp))
+
+    # FILTER, PUMP AND DIVIDERS
+    (r1, c1, c2, r3, c3), filter_error, transfer_error, cwell_low, cwell_high = results["filter"]
+    taps, tau = results["taps"]
+    pump = results["detector"]
+    gain_ratio, loop_fixed = gain_line(*results["pump_loop"], pump["pump_lsb_a"])
+    low_ratio, low_fixed = gain_line(*results["pump_loop_low"], pump["pump_lsb_a"], code=LOW_CODE)
+    fixed_per_code, fixed_intercept = fixed_charge_line(LOW_CODE, low_fixed, detector.CODE, loop_fixed)
+    delay, width = results["divider_timing"]
+    fmax = min(results["prescaler_fmax"], results["div2_fmax"])
+
+    values = {"vdd": corner.vdd, "temp_c": corner.temp, "ref_hz": REF_HZ}
+    for band in range(16):
+        for k in range(len(GRID_CONTROL)):
+            values[f"vco_hz_b{band}_k{k}"] = grid[band, k]
+    values.update({"vco_drift_hz_per_c": drift,
+                   "tap_low_v": taps[0], "tap_mid_v": taps[1], "tap_high_v": taps[2], "force_tau_s": tau,
+                   "r1_ohm": r1, "c1_f": c1, "c2_f": c2, "r3_ohm": r3, "c3_f": c3,
+                   "cwell_low_f": cwell_low, "cwell_high_f": cwell_high,
+                   "pump_lsb_a": pump["pump_lsb_a"], "pump_gain_ratio": gain_ratio,
+                   "pump_fixed_c": fixed_intercept, "pump_fixed_per_code_c": fixed_per_code,
+                   "pump_reset_s": pump["pump_reset_s"],
+                   "cp_leak_a": pump["cp_leak_a"], "cmp_charge_c": pump["cmp_charge_c"],
+                   "cmp_moment_cs": pump["cmp_moment_cs"], "wide_window_s": pump["wide_window_s"],
+                   "div_delay_s": delay, "div_width_s": width, "divider_fmax_hz": fmax})
+    note = (f"Schematic block runs at {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C).\n"
+            f"VCO grid from the tank fit to {len(measured)} forced points, worst error {error_ppm:.0f} ppm.\n"
+            f"vco_drift_hz_per_c from band {DRIFT_BAND} at {MID_CONTROL:.3f} V and {warm_temperature:g} C.\n"
+            f"Pump terms at code {detector.CODE}, cp {DETECTOR_CP} V.\n"
+            f"pump_gain_ratio from {len(LOOP_LEADS)} comparisons into the loop filter at code {detector.CODE}, "
+            f"started at {DETECTOR_CP} V, against pump_lsb_a. The fixed charge a comparison in the loop is\n"
+            f"pump_fixed_c + pump_fixed_per_code_c x code, a line through codes {LOW_CODE} and {detector.CODE}.\n"
+            f"wide_window_s is the pfd's delay from its OR node to the delayed OR node.\n"
+            f"divider_fmax_hz is the passing end of a {FMAX_STEPS}-step bisection from "
+            f"{divider.VCO_MHZ:g} to {divider.SWEEP_TOP_MHZ:g} MHz.")
+    path = corner.workdir / PARAMS_FILE
+    write_params(path, values, note)
+
+    figure("vco_drift_khz_per_c", drift * 1e-3)
+    figure("r1_kohm", r1 * 1e-3)
+    figure("c1_pf", c1 * 1e12)
+    figure("c2_pf", c2 * 1e12)
+    figure("r3_kohm", r3 * 1e-3)
+    figure("c3_ff", c3 * 1e15)
+    figure("filter_fit_error_pct", filter_error * 100)
+    figure("filter_transfer_error_pct", transfer_error * 100)
+    figure("cwell_low_ff", cwell_low * 1e15)
+    figure("cwell_high_ff", cwell_high * 1e15)
+    figure("force_tau_ns", tau * 1e9)
+    figure("pump_lsb_ua", pump["pump_lsb_a"] * 1e6)
+    figure("pump_fixed_fc", pump["pump_fixed_c"] * 1e15)
+    figure("pump_gain_ratio", gain_ratio)
+    figure("pump_loop_fixed_fc", loop_fixed * 1e15)
+    figure("pump_gain_ratio_low_code", low_ratio)
+    figure("pump_loop_fixed_low_code_fc", low_fixed * 1e15)
+    figure("cp_leak_na", pump["cp_leak_a"] * 1e9)
+    figure("cmp_charge_fc", pump["cmp_charge_c"] * 1e15)
+    figure("cmp_moment_fc_ns", pump["cmp_moment_cs"] * 1e24)
+    figure("pump_reset_ps", pump["pump_reset_s"] * 1e12)
+    figure("wide_window_ps", pump["wide_window_s"] * 1e12)
+    figure("div_delay_ps", delay * 1e12)
+    figure("div_width_ns", width * 1e9)
+    figure("prescaler_fmax_mhz", results["prescaler_fmax"] * 1e-6)
+    figure("div2_fmax_mhz", results["div2_fmax"] * 1e-6)
+    figure("divider_fmax_mhz", fmax * 1e-6)
+    return path
+
+
+# CHANNEL SET
+
+CHANNELS = ((1, 4), (7, 10), (1, 20), (3, 8), (8, 20), (0, 4))
+MODULUS_RANGE = (17.0, 17.8)
+LARGEST_Q = 20
+RUN_US = 80.0                  # tb_channels' default stop time
+NOISE_CORNERS = ("tt",)        # the jitter row binds at typical only
+
+
+def midway_channel(params):
+    """The legal channel nearest to midway between the mid-control frequencies of two adjacent bands.
+
+    Of the band pairs whose midpoint lies in the channel range, the pair nearest the range's
+    centre is taken. Returns (s, q)."""
+    reference = params["ref_hz"]
+    mids = [params[f"vco_hz_b{band}_k{len(GRID_CONTROL) // 2}"] for band in range(16)]
+    low, high = (MODULUS_RANGE[0] * reference, MODULUS_RANGE[1] * reference)
+    centre = (low + high) / 2
+    midpoints = [(mids[band] + mids[band + 1]) / 2 for band in range(15)]
+    inside = [point for point in midpoints if low <= point <= high]
+    if not inside:
+        raise BenchError("no band pair has its midpoint inside the channel range")
+    target = min(inside, key=lambda point: abs(point - centre)) / reference - 17
+    fractions = [(s, q) for q in range(4, LARGEST_Q + 1) for s in range(q) if 5 * s <= 4 * q]
+    return min(fractions, key=lambda fraction: (abs(fraction[0] / fraction[1] - target), fraction[1]))
+
+
+def lock_time(results, run_us=RUN_US):
+    """Worst lock time over the channel runs; a channel that never locked counts as the run length."""
+    if not results:
+        raise BenchError("no channel results")
+    times = []
+    for result in results:
+        if result["lock_us"] < 0:
+            print(f"channel {result['s']}/{result['q']} did not lock within {run_us:g} us", file=sys.stderr)
+            times.append(run_us)
+        else:
+            times.append(result["lock_us"])
+    return max(times)
+
+
+def run(corner):
+    params_path = parameters(corner)
+    params = read_params(params_path)
+
+    # REAL-NUMBER MODELS OVER THE CHANNEL SET
+    channels = list(CHANNELS) + [midway_channel(params)]
+    results = rn_run.run_channels(params_path, channels, corner.workdir / "rn")
+    for result in results:
+        name = f"{result['s']}_{result['q']}"
+        figure(f"lock_us_{name}", result["lock_us"])
+        figure(f"band_{name}", result["band"])
+        figure(f"code_{name}", result["code"])
+        figure(f"vctrl_v_{name}", result["vctrl_v"])
+    midway = channels[-1]
+    figure("midway_s", midway[0])
+    figure("midway_q", midway[1])
+    figure("lock_time_us", lock_time(results))
+    figure("assertion_failures", sum(result["assertions"] for result in results))
+
+    # LOOP MODEL
+    noise = None
+    if corner.name in NOISE_CORNERS:
+        from blocks import noise as noise_runs
+        noise = noise_runs.noise_sources(corner, corner.workdir / "noise")
+    for name, value in loop_rows.model_rows(params, results, noise).items():
+        figure(name, value)

@@ -1,0 +1,260 @@
+#!/usr/bin/env python3
+import argparse
+import concurrent.futures
+import importlib
+import os
+import pathlib
+import subprocess
+import sys
+import time
+import tomllib
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from common import ROOT, SPICEINIT, BenchError, Corner, figure, parse_figures, run_ngspice  # noqa: E402
+
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined"
+FOLDER = ROOT / "build" / "work" / "crossings"
+CONFIG = ROOT / "signoff" / "lisfrac.toml"
+LIMITS = ROOT / "signoff" / "lisfrac.limits.toml"
+STARTUP_DECK = ROOT / "bench" / "startup.sp"
+
+# CROSSINGS
+# Slow and fast keep the passives that their CI corners pair them with. The two passive
+# crossings turn the pairing round, at the supply and temperature given in the crossings notes.
+CROSSINGS = {
+    "ss_cold": {"process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high", "coil_scale": 1.03},
+    "ff_hot": {"process": "ff", "vdd": 1.71, "temp": 85, "res": "low", "cap": "low", "coil_scale": 0.97},
+    "ff_rc_high": {"process": "ff", "vdd": 1.89, "temp": -40, "res": "high", "cap": "high", "coil_scale": 0.97},
+    "ss_rc_low": {"process": "ss", "vdd": 1.71, "temp": 85, "res": "low", "cap": "low", "coil_scale": 1.03},
+}
+BENCHES = ("startup", "vco", "divider", "detector")     # longest first in each crossing
+LANES = 2                      # one ngspice per job
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+VDD_RANGE = (1.71, 1.89)
+TEMP_RANGE = (-40, 85)
+RESCAP = ("low", "high")
+DIVIDER_MARGIN_MIN = 10.0      # the specification's divider_margin row, in percent
+
+
+# HEADERS
+
+def header_text(name, corner):
+    """A corner header laid out as signoff writes its own, for one crossing."""
+    keys = {"process", "vdd", "temp", "res", "cap", "coil_scale"}
+    if set(corner) != keys:
+        raise BenchError(f"{name}: corner keys {sorted(corner)}, expected {sorted(keys)}")
+    process, res, cap = corner["process"], corner["res"], corner["cap"]
+    if process not in PROCESSES:
+        raise BenchError(f"{name}: unknown process {process!r}")
+    if res not in RESCAP or cap not in RESCAP or res != cap:
+        raise BenchError(f"{name}: res {res!r} and cap {cap!r} must be both low or both high")
+    try:
+        vdd, temp, coil = float(corner["vdd"]), float(corner["temp"]), float(corner["coil_scale"])
+    except (TypeError, ValueError) as error:
+        raise BenchError(f"{name}: {error}") from error
+    if not VDD_RANGE[0] <= vdd <= VDD_RANGE[1]:
+        raise BenchError(f"{name}: {vdd} V is outside {VDD_RANGE[0]} to {VDD_RANGE[1]} V")
+    if not TEMP_RANGE[0] <= temp <= TEMP_RANGE[1]:
+        raise BenchError(f"{name}: {temp} C is outside {TEMP_RANGE[0]} to {TEMP_RANGE[1]} C")
+    if not 0.9 <= coil <= 1.1:
+        raise BenchError(f"{name}: coil_scale {coil} is not near 1")
+
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res}.spice",
+             f"continuous/parameters_cap_{cap}.spice"]
+    files += [f"continuous/models_{kind}.spice"
+              for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+              f"rescap/res_{res}__cap_{cap}.spice", f"rescap/res_{res}__cap_{cap}__lin.spice"]
+    missing = [path for path in files if not (KIT / path).exists()]
+    if missing:
+        raise BenchError(f"{name}: no {missing[0]} under {KIT}")
+
+    lines = [f"* {name}"]
+    lines += [f".param {switch}=0" for switch in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
+    lines += [f".param {factor}=1" for factor in ("corner_factor", "process_mc_factor", "mismatch_factor")]
+    lines += [f".include {KIT / path}" for path in files]
+    lines += [".option seed=1 ", f".temp {temp:g}", f".param vdd={vdd:g}", f".param coil_scale={coil:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def write_header(folder, name, corner):
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.spice"
+    path.write_text(header_text(name, corner))
+    return path
+
+
+def write_cells(path):
+    """Every leaf cell of the library, as the design runs of common.Corner include them."""
+    cells = tomllib.loads(CONFIG.read_text())["library"]["cells"]
+    texts = []
+    for cell in cells:
+        netlist = ROOT / "build" / "netlist" / f"{cell}.spice"
+        if not netlist.exists():
+            raise BenchError(f"no netlist for {cell}; run make netlists")
+        texts.append(f"* {cell}\n{netlist.read_text()}\n")
+    path.write_text("".join(texts))
+    return path
+
+
+def environment(name, folder):
+    """The SIGNOFF_* variables a command bench reads, pointed at a crossing's own files."""
+    corner = CROSSINGS[name]
+    home = FOLDER / "home"
+    home.mkdir(parents=True, exist_ok=True)
+    (home / ".spiceinit").write_text(SPICEINIT)
+    return {
+        "SIGNOFF_CORNER": name,
+        "SIGNOFF_PROCESS": corner["process"],
+        "SIGNOFF_VDD": f"{corner['vdd']:g}",
+        "SIGNOFF_TEMP": f"{corner['temp']:g}",
+        "SIGNOFF_COIL_SCALE": f"{corner['coil_scale']:g}",
+        "SIGNOFF_SEED": "",
+        "SIGNOFF_HEADER": str(FOLDER / "header" / f"{name}.spice"),
+        "SIGNOFF_NETLIST": str(FOLDER / name / "cells.spice"),
+        "SIGNOFF_DIR": str(folder),
+        "HOME": str(home),
+    }
+
+
+# ONE BENCH
+
+def startup(corner):
+    deck = STARTUP_DECK.read_text().splitlines()
+    title = (f"* startup at {corner.name}, {corner.process}, {corner.vdd:g} V, {corner.temp:g} C")
+    text = "\n".join([title, f".include {corner.header}", f".include {corner.netlist}"] + deck[1:]) + "\n"
+    path = corner.workdir / "run.sp"
+    path.write_text(text)
+    figures = parse_figures(run_ngspice(path, corner.workdir, corner.workdir / "run.log", "startup"))
+    if not figures:
+        raise BenchError("startup printed no figures")
+    for key, value in figures.items():
+        figure(key, value)
+
+
+def run_one(bench):
+    corner = Corner(bench=bench)
+    if bench == "startup":
+        startup(corner)
+        return
+    module = importlib.import_module(f"blocks.{bench}")
+
+    # The vco bench runs three points at once. One keeps this job to a single ngspice.
+    if hasattr(module, "PROCESSES"):
+        module.PROCESSES = 1
+    module.run(corner)
+
+
+# ALL CROSSINGS
+
+def job(name, bench):
+    folder = FOLDER / name / bench
+    folder.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, **environment(name, folder))
+    start = time.monotonic()
+    result = subprocess.run([sys.executable, __file__, "--one", name, bench], cwd=ROOT, env=env,
+                            capture_output=True, text=True)
+    seconds = time.monotonic() - start
+    (folder / "bench.log").write_text(result.stdout + result.stderr)
+    return name, bench, result.returncode, parse_figures(result.stdout), seconds
+
+
+def limits():
+    """(bench, figure) to (row, min, max) for the specification's rows on these benches."""
+    rows = {}
+    for spec in tomllib.loads(LIMITS.read_text()).get("spec", []):
+        bench, _, name = spec.get("figure", "").partition(".")
+        if bench in BENCHES and ("min" in spec or "max" in spec):
+            rows[(bench, name)] = (spec["name"], spec.get("min"), spec.get("max"))
+    return rows
+
+
+def verdict(value, low, high):
+    if value is None:
+        return "no figure"
+    if (low is not None and value < low) or (high is not None and value > high):
+        return "miss"
+    return "pass"
+
+
+def divider_margin(figures):
+    """Prescaler toggle-rate margin over the highest VCO frequency (twice the highest LO), in percent."""
+    fmax = figures.get(("divider", "divider_fmax_mhz"))
+    lo_max = figures.get(("vco", "lo_max_mhz"))
+    if fmax is None or lo_max is None:
+        return None
+    return 100.0 * (fmax / (2 * lo_max) - 1)
+
+
+def run_all(names, benches):
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    for name in names:
+        write_header(FOLDER / "header", name, CROSSINGS[name])
+        (FOLDER / name).mkdir(parents=True, exist_ok=True)
+        write_cells(FOLDER / name / "cells.spice")
+
+    jobs = [(name, bench) for name in names for bench in benches]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=LANES) as pool:
+        results = list(pool.map(lambda pair: job(*pair), jobs))
+
+    failed = 0
+    figures = {}
+    times = ["crossing,bench,exit,seconds"]
+    for name, bench, code, printed, seconds in results:
+        times.append(f"{name},{bench},{code},{seconds:.0f}")
+        print(f"{name} {bench}: exit {code}, {seconds / 60:.1f} min")
+        if code != 0:
+            failed += 1
+        for key, value in printed.items():
+            figures.setdefault(name, {})[(bench, key)] = value
+    (FOLDER / "times.csv").write_text("\n".join(times) + "\n")
+
+    rows = ["crossing,row,figure,value,min,max,verdict"]
+    missed = 0
+    for name in names:
+        found = figures.get(name, {})
+        checks = [(row, f"{bench}.{key}", found.get((bench, key)), low, high)
+                  for (bench, key), (row, low, high) in limits().items() if bench in benches]
+        if "divider" in benches and "vco" in benches:
+            checks.append(("divider_margin", "divider_margin_pct", divider_margin(found), DIVIDER_MARGIN_MIN, None))
+        for row, key, value, low, high in checks:
+            outcome = verdict(value, low, high)
+            missed += outcome != "pass"
+            shown = "" if value is None else f"{value:.6g}"
+            rows.append(f"{name},{row},{key},{shown},{'' if low is None else low},{'' if high is None else high},"
+                        f"{outcome}")
+            print(f"{name} {row} {key} = {shown or '-'}: {outcome}")
+        for (bench, key), value in sorted(found.items()):
+            print(f"{name}.{bench}.{key} = {value:.6g}")
+    (FOLDER / "results.csv").write_text("\n".join(rows) + "\n")
+    print(f"crossings: {len(results) - failed} benches ran, {failed} failed, {missed} rows missed")
+    return 1 if failed or missed else 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Shortest block benches at the corner crossings")
+    parser.add_argument("--one", nargs=2, metavar=("CROSSING", "BENCH"))
+    parser.add_argument("--crossing", action="append", choices=sorted(CROSSINGS))
+    parser.add_argument("--bench", action="append", choices=BENCHES)
+    parser.add_argument("--headers", action="store_true", help="write the headers only")
+    arguments = parser.parse_args()
+    try:
+        if arguments.one:
+            if arguments.one[1] not in BENCHES:
+                raise BenchError(f"unknown bench {arguments.one[1]!r}")
+            run_one(arguments.one[1])
+            return 0
+        names = arguments.crossing or list(CROSSINGS)
+        if arguments.headers:
+            for name in names:
+                print(write_header(FOLDER / "header", name, CROSSINGS[name]))
+            return 0
+        return run_all(names, [bench for bench in BENCHES if bench in (arguments.bench or BENCHES)])
+    except BenchError as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

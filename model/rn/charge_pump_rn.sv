@@ -1,0 +1,42 @@
+// Current-steering pump: up sinks from cp, dn sources into it, code times the LSB.
+`timescale 1ns / 1fs
+
+module charge_pump_rn (
+    input  logic       up,
+    input  logic       dn,
+    input  logic [7:0] code,
+    input  logic       biased,
+    input  real        cp,
+    output real        current_a,        // into cp
+    output real        fixed_charge_c    // running sum of the fixed charge a comparison
+);
+    import lisfrac_rn_pkg::*;
+
+    // TESTBENCH SETTINGS
+    real mismatch = 0.0;                  // (source - sink) / mean
+
+    // Each half fades out over 0.2 V at its rail. The edges keep the control range, 0.4 to 1.3 V,
+    // inside the compliance at 1.71 V. The detector bench has not measured them.
+    function automatic real fade(real headroom);
+        return headroom >= 0.2 ? 1.0 : headroom <= 0.0 ? 0.0 : headroom / 0.2;
+    endfunction
+
+    initial fixed_charge_c = 0.0;
+
+    real unit, source, sink;
+
+    always @* begin
+        unit = pump_gain_ratio * pump_lsb_a * real'(code);
+        source = unit * (1.0 + mismatch / 2.0) * fade(vdd - 0.2 - cp);
+        sink = unit * (1.0 - mismatch / 2.0) * fade(cp - 0.1);
+        if (!biased || $isunknown(code) || !loaded) current_a = 0.0;
+        else current_a = (dn ? source : 0.0) - (up ? sink : 0.0);
+    end
+
+    // Both outputs fall together at the end of every comparison. The fixed charge grows with the
+    // code, as measured at two codes into the loop filter, and an idle pump at code 0 gives none.
+    always @(negedge up)
+        if (biased && code !== 8'd0 && !$isunknown(code))
+            fixed_charge_c = fixed_charge_c + pump_fixed_c + pump_fixed_per_code_c * real'(code);
+
+endmodule

@@ -1,0 +1,246 @@
+// Parameters of the real-number models, read once from the model parameter file.
+`timescale 1ns / 1fs
+
+package lisfrac_rn_pkg;
+
+    // The VCO phase and the filter advance on this grid. The fastest filter pole (R3 with C3 and
+    // the low well capacitance, about 18 ns) is 36 steps long, and the VCO frequency moves by
+    // well under 100 ppm in one step, so edges placed by linear interpolation inside a step are
+    // accurate to a few femtoseconds.
+    localparam real STEP_NS = 0.5;
+
+    localparam int BANDS = 16;
+    localparam int POINTS = 5;
+    localparam real GRID_START_V = 0.4;
+    localparam real GRID_PITCH_V = 0.225;
+
+    // SCALAR KEYS
+    localparam int SCALARS = 27;
+    function automatic string scalar_name(int index);
+        case (index)
+            0: return "vdd";
+            1: return "temp_c";
+            2: return "ref_hz";
+            3: return "vco_drift_hz_per_c";
+            4: return "tap_low_v";
+            5: return "tap_mid_v";
+            6: return "tap_high_v";
+            7: return "force_tau_s";
+            8: return "r1_ohm";
+            9: return "c1_f";
+            10: return "c2_f";
+            11: return "r3_ohm";
+            12: return "c3_f";
+            13: return "cwell_low_f";
+            14: return "cwell_high_f";
+            15: return "pump_lsb_a";
+            16: return "pump_gain_ratio";
+            17: return "pump_fixed_c";
+            18: return "pump_reset_s";
+            19: return "cp_leak_a";
+            20: return "cmp_charge_c";
+            21: return "cmp_moment_cs";
+            22: return "wide_window_s";
+            23: return "div_delay_s";
+            24: return "div_width_s";
+            25: return "divider_fmax_hz";
+            26: return "pump_fixed_per_code_c";
+            default: return "";
+        endcase
+    endfunction
+
+    // VALUES
+    real vdd, temp_c, ref_hz, vco_drift_hz_per_c;
+    real tap_low_v, tap_mid_v, tap_high_v, force_tau_s;
+    real r1_ohm, c1_f, c2_f, r3_ohm, c3_f, cwell_low_f, cwell_high_f;
+    real pump_lsb_a, pump_gain_ratio, pump_fixed_c, pump_fixed_per_code_c, pump_reset_s, cp_leak_a;
+    real cmp_charge_c, cmp_moment_cs, wide_window_s, div_delay_s, div_width_s;
+    real divider_fmax_hz;
+    real vco_hz [BANDS][POINTS];
+    real vco_slope [BANDS][POINTS];        // tuning slope at each grid point (Hz/V)
+    bit  loaded = 1'b0;
+
+    // NUMBER SYNTAX
+    function automatic bit is_digit(byte c);
+        return c >= "0" && c <= "9";
+    endfunction
+
+    function automatic bit is_number(string text);
+        int i = 0;
+        int digits = 0;
+        if (text.len() == 0) return 1'b0;
+        if (text[i] == "+" || text[i] == "-") i++;
+        while (i < text.len() && is_digit(text[i])) begin i++; digits++; end
+        if (i < text.len() && text[i] == ".") begin
+            i++;
+            while (i < text.len() && is_digit(text[i])) begin i++; digits++; end
+        end
+        if (digits == 0) return 1'b0;
+        if (i < text.len() && (text[i] == "e" || text[i] == "E")) begin
+            i++;
+            digits = 0;
+            if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
+            while (i < text.len() && is_digit(text[i])) begin i++; digits++; end
+            if (digits == 0) return 1'b0;
+        end
+        return i == text.len();
+    endfunction
+
+    function automatic bit is_space(byte c);
+        return c == 8'd32 || c == 8'd9 || c == 8'd10 || c == 8'd13;
+    endfunction
+
+    // KEY LOOKUP
+    // Scalars take 0 to SCALARS - 1, the grid follows band by band, and -1 is an unknown key.
+    // A return from inside the nested loops crashes Icarus 13, so the match is kept until the end.
+    function automatic int key_index(string name);
+        int found = -1;
+        for (int i = 0; i < SCALARS; i++)
+            if (name == scalar_name(i)) found = i;
+        for (int b = 0; b < BANDS; b++)
+            for (int k = 0; k < POINTS; k++)
+                if (name == $sformatf("vco_hz_b%0d_k%0d", b, k)) found = SCALARS + b * POINTS + k;
+        return found;
+    endfunction
+
+    // READER
+    task automatic read_params(input string path);
+        int  file;
+        int  number = 0;
+        int  index;
+        int  count;
+        string line, name, value, text;
+        real scalar [SCALARS];
+        bit  seen [SCALARS + BANDS * POINTS];
+
+        file = $fopen(path, "r");
+        if (file == 0) $fatal(1, "model parameters: cannot open %s", path);
+        foreach (seen[i]) seen[i] = 1'b0;
+
+        while ($fgets(line, file) != 0) begin
+            number++;
+
+            // split on white space
+            count = 0;
+            text = "";
+            for (int i = 0; i <= line.len(); i++) begin
+                if (i == line.len() || is_space(line[i])) begin
+                    if (text.len() > 0) begin
+                        if (count == 0) name = text;
+                        if (count == 1) value = text;
+                        count++;
+                    end
+                    text = "";
+                end else begin
+                    text = {text, line.substr(i, i)};
+                end
+            end
+
+            if (count == 0) continue;
+            if (name[0] == "#") continue;
+            if (count != 2)
+                $fatal(1, "%s:%0d: not a `name value` line", path, number);
+            if (!is_number(value))
+                $fatal(1, "%s:%0d: %s is not a number: %s", path, number, name, value);
+            index = key_index(name);
+            if (index < 0) $fatal(1, "%s:%0d: unknown parameter %s", path, number, name);
+            if (seen[index]) $fatal(1, "%s:%0d: %s given twice", path, number, name);
+            seen[index] = 1'b1;
+            if (index < SCALARS)
+                scalar[index] = value.atoreal();
+            else
+                vco_hz[(index - SCALARS) / POINTS][(index - SCALARS) % POINTS] = value.atoreal();
+        end
+        $fclose(file);
+
+        for (int i = 0; i < SCALARS; i++)
+            if (!seen[i]) $fatal(1, "%s: missing parameter %s", path, scalar_name(i));
+        for (int i = SCALARS; i < SCALARS + BANDS * POINTS; i++)
+            if (!seen[i])
+                $fatal(1, "%s: missing parameter vco_hz_b%0d_k%0d", path, (i - SCALARS) / POINTS,
+                       (i - SCALARS) % POINTS);
+
+        vdd = scalar[0];
+        temp_c = scalar[1];
+        ref_hz = scalar[2];
+        vco_drift_hz_per_c = scalar[3];
+        tap_low_v = scalar[4];
+        tap_mid_v = scalar[5];
+        tap_high_v = scalar[6];
+        force_tau_s = scalar[7];
+        r1_ohm = scalar[8];
+        c1_f = scalar[9];
+        c2_f = scalar[10];
+        r3_ohm = scalar[11];
+        c3_f = scalar[12];
+        cwell_low_f = scalar[13];
+        cwell_high_f = scalar[14];
+        pump_lsb_a = scalar[15];
+        pump_gain_ratio = scalar[16];
+        pump_fixed_c = scalar[17];
+        pump_fixed_per_code_c = scalar[26];
+        pump_reset_s = scalar[18];
+        cp_leak_a = scalar[19];
+        cmp_charge_c = scalar[20];
+        cmp_moment_cs = scalar[21];
+        wide_window_s = scalar[22];
+        div_delay_s = scalar[23];
+        div_width_s = scalar[24];
+        divider_fmax_hz = scalar[25];
+
+        // values the models divide by
+        if (ref_hz <= 0.0 || force_tau_s <= 0.0 || r1_ohm <= 0.0 || c1_f <= 0.0 || c2_f <= 0.0
+            || r3_ohm <= 0.0 || c3_f + cwell_low_f <= 0.0 || c3_f + cwell_high_f <= 0.0)
+            $fatal(1, "%s: a rate, resistor or capacitor is not positive", path);
+
+        fit_splines();
+        loaded = 1'b1;
+    endtask
+
+    // VCO TUNING CURVES
+    // Cubic Hermite curve through the five grid points of each band, with Fritsch and Carlson's
+    // slopes so that a monotone curve keeps the sign of its slope. The varactor's curve is flat
+    // at one end, where a natural spline turns the slope round and gives a positive Kvco. A slope
+    // that would change sign at an end is taken as half the end secant. Outside the grid the
+    // curve continues along the end slope.
+    function automatic real end_slope(real first, real second);
+        real slope = (3.0 * first - second) / 2.0;
+        if (slope * first <= 0.0)
+            return first / 2.0;
+        if (first * second <= 0.0 && slope * slope > 9.0 * first * first)
+            return 3.0 * first;
+        return slope;
+    endfunction
+
+    function automatic void fit_splines();
+        real secant [POINTS - 1];
+        for (int band = 0; band < BANDS; band++) begin
+            for (int k = 0; k < POINTS - 1; k++)
+                secant[k] = (vco_hz[band][k + 1] - vco_hz[band][k]) / GRID_PITCH_V;
+            for (int k = 1; k < POINTS - 1; k++)
+                vco_slope[band][k] = (secant[k - 1] * secant[k] > 0.0)
+                                   ? 2.0 / (1.0 / secant[k - 1] + 1.0 / secant[k]) : 0.0;
+            vco_slope[band][0] = end_slope(secant[0], secant[1]);
+            vco_slope[band][POINTS - 1] = end_slope(secant[POINTS - 2], secant[POINTS - 3]);
+        end
+    endfunction
+
+    function automatic real tuning_hz(int band, real vctrl);
+        real h = GRID_PITCH_V;
+        real x = (vctrl - GRID_START_V) / h;
+        int  k;
+        real t;
+        if (x <= 0.0)
+            return vco_hz[band][0] + vco_slope[band][0] * (vctrl - GRID_START_V);
+        if (x >= POINTS - 1)
+            return vco_hz[band][POINTS - 1]
+                   + vco_slope[band][POINTS - 1] * (vctrl - GRID_START_V - (POINTS - 1) * h);
+        k = int'($floor(x));
+        t = x - k;
+        return (2.0 * t * t * t - 3.0 * t * t + 1.0) * vco_hz[band][k]
+               + (t * t * t - 2.0 * t * t + t) * h * vco_slope[band][k]
+               + (-2.0 * t * t * t + 3.0 * t * t) * vco_hz[band][k + 1]
+               + (t * t * t - t * t) * h * vco_slope[band][k + 1];
+    endfunction
+
+endpackage

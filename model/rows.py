@@ -1,0 +1,365 @@
+import math
+
+import numpy as np
+
+from model import jitter, spur
+from model.params import need
+from model.sampled import Filter, SampledLoop, frequency_step
+
+ROW_CHANNELS = {4: 1, 10: 7, 20: 1}      # q: s of the bandwidth and margin rows
+SPUR_Q = 20
+TARGET_HZ = 400e3
+CONTROL_V = (0.4, 1.3)
+GRID_POINTS = 5
+ACQUIRE_STEP_V = 0.45                     # 0.6 band step
+SETTLE_PPM = 20.0
+EXTREMES = ("low_gain", "high_gain")
+
+
+# VCO GAIN FROM THE GRID
+
+class MonotoneCurve:
+    """Piecewise cubic Hermite curve whose slopes follow Fritsch and Carlson, so a monotone
+    tuning curve keeps the sign of its slope between the grid points."""
+
+    def __init__(self, x, y):
+        self.x, self.y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+        if self.x.size < 3 or np.any(np.diff(self.x) <= 0):
+            raise ValueError("a curve needs three or more increasing points")
+        h = np.diff(self.x)
+        secant = np.diff(self.y) / h
+        slopes = np.zeros_like(self.y)
+        for k in range(1, self.x.size - 1):
+            if secant[k - 1] * secant[k] > 0:
+                w1, w2 = 2 * h[k] + h[k - 1], h[k] + 2 * h[k - 1]
+                slopes[k] = (w1 + w2) / (w1 / secant[k - 1] + w2 / secant[k])
+        slopes[0] = self.end_slope(h[0], h[1], secant[0], secant[1])
+        slopes[-1] = self.end_slope(h[-1], h[-2], secant[-1], secant[-2])
+        self.slopes = slopes
+
+    @staticmethod
+    def end_slope(h0, h1, s0, s1):
+        # A slope that would change sign at a flat end is taken as half the end secant, so the
+        # flat end keeps a small gain of the right sign.
+        slope = ((2 * h0 + h1) * s0 - h0 * s1) / (h0 + h1)
+        if slope * s0 <= 0:
+            return s0 / 2
+        if s0 * s1 <= 0 and abs(slope) > abs(3 * s0):
+            return 3 * s0
+        return slope
+
+    def segment(self, value):
+        value = np.asarray(value, dtype=float)
+        index = np.clip(np.searchsorted(self.x, value) - 1, 0, self.x.size - 2)
+        h = self.x[index + 1] - self.x[index]
+        return index, h, (value - self.x[index]) / h
+
+    def __call__(self, value):
+        k, h, t = self.segment(value)
+        return ((2 * t**3 - 3 * t**2 + 1) * self.y[k] + (t**3 - 2 * t**2 + t) * h * self.slopes[k]
+                + (-2 * t**3 + 3 * t**2) * self.y[k + 1] + (t**3 - t**2) * h * self.slopes[k + 1])
+
+    def deriv(self):
+        def slope(value):
+            k, h, t = self.segment(value)
+            return ((6 * t**2 - 6 * t) * self.y[k] / h + (3 * t**2 - 4 * t + 1) * self.slopes[k]
+                    + (-6 * t**2 + 6 * t) * self.y[k + 1] / h + (3 * t**2 - 2 * t) * self.slopes[k + 1])
+        return slope
+
+
+def band_curve(params, band):
+    """F(vctrl) in Hz through the band's grid points."""
+    names = [f"vco_hz_b{band}_k{k}" for k in range(GRID_POINTS)]
+    frequencies = np.array(need(params, *names))
+    control = np.linspace(*CONTROL_V, GRID_POINTS)
+    return MonotoneCurve(control, frequencies)
+
+
+def well_capacitance(params, vctrl):
+    low, high = need(params, "cwell_low_f", "cwell_high_f")
+    return low + (high - low) * (vctrl - CONTROL_V[0]) / (CONTROL_V[1] - CONTROL_V[0])
+
+
+def local_gains(params, band, control=CONTROL_V, points=181):
+    """Lowest and highest |dF/dvctrl| over the control range, each with its vctrl and wells."""
+    slope = band_curve(params, band).deriv()
+    control = np.linspace(*control, points)
+    gains = slope(control)
+    if np.any(gains >= 0):
+        worst = np.argmax(gains)
+        raise ValueError(f"band {band}: Kvco must be negative over the control range, "
+                         f"{gains[worst] / 1e6:+.1f} MHz/V at {control[worst]:.3f} V")
+    result = {}
+    for name, index in (("low_gain", np.argmin(np.abs(gains))), ("high_gain", np.argmax(np.abs(gains)))):
+        result[name] = {"kvco": float(gains[index]), "vctrl": float(control[index]),
+                        "cwell": float(well_capacitance(params, control[index]))}
+    return result
+
+
+def secant_gain(params, band):
+    low, high = need(params, "tap_low_v", "tap_high_v")
+    curve = band_curve(params, band)
+    return float((curve(high) - curve(low)) / (high - low))
+
+
+# LOOPS
+
+def loop_filter(params, cwell):
+    r1, c1, c2, r3, c3 = need(params, "r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f")
+    return Filter(r1, c1, c2, r3, c3 + cwell)
+
+
+def pump_gain(params, code):
+    lsb, ratio = need(params, "pump_lsb_a", "pump_gain_ratio")
+    return ratio * code * lsb
+
+
+def build(params, channel, gain, gated=True):
+    """Sampled loop and filter at a channel and one local gain, gated or ungated."""
+    (reference,) = need(params, "ref_hz")
+    q, s, nint, code = (channel[key] for key in ("q", "s", "nint", "code"))
+    fvco = (nint + s / q) * reference
+    filter = loop_filter(params, gain["cwell"])
+    if gated:
+        loop = SampledLoop.build(filter, gain["kvco"], fvco, pump_gain(params, code), q / reference)
+    else:
+        loop = SampledLoop.build(filter, gain["kvco"], fvco, pump_gain(params, max(1, code // q)), 1 / reference)
+    return loop, filter
+
+
+def find_channel(channels, q, s):
+    for channel in channels:
+        missing = [key for key in ("s", "q", "nint", "band", "code") if key not in channel]
+        if missing:
+            raise KeyError(f"channel {channel} lacks {', '.join(missing)}")
+        if int(channel["q"]) == q and int(channel["s"]) == s:
+            result = {key: int(channel[key]) for key in ("s", "q", "nint", "band", "code")}
+            if not 1 <= result["code"] <= 255:
+                raise ValueError(f"channel {s}/{q}: code {result['code']} out of range")
+            if not 0 <= result["band"] <= 15:
+                raise ValueError(f"channel {s}/{q}: band {result['band']} out of range")
+            return result
+    raise KeyError(f"no channel {s}/{q} in the model run")
+
+
+# WORST PICKS
+
+def worst_bandwidth(values):
+    """The bandwidth farther from 400 kHz in ratio."""
+    values = list(values)
+    if not values or any(not (np.isfinite(value) and value > 0) for value in values):
+        raise ValueError("bandwidths must be positive")
+    return max(values, key=lambda value: abs(math.log(value / TARGET_HZ)))
+
+
+def worst_margin(values):
+    values = list(values)
+    if not values or any(not np.isfinite(value) for value in values):
+        raise ValueError("phase margins must be finite")
+    return min(values)
+
+
+# ROWS
+
+def model_rows(params, channels, noise=None, control=CONTROL_V):
+    """Every figure of the bench `model` that the loop model owns."""
+    rows = {}
+    loops = {}
+    for q, s in ROW_CHANNELS.items():
+        channel = find_channel(channels, q, s)
+        gains = local_gains(params, channel["band"], control)
+        bandwidths, margins = {}, {}
+        for extreme in EXTREMES:
+            loop, filter = build(params, channel, gains[extreme])
+            loops[q, extreme] = (loop, filter, channel, gains[extreme])
+            bandwidths[extreme] = loop.bandwidth()
+            margins[extreme] = loop.phase_margin(bandwidths[extreme])
+            rows[f"bw_q{q}_{extreme}_khz"] = bandwidths[extreme] / 1e3
+            rows[f"pm_q{q}_{extreme}_deg"] = margins[extreme]
+            rows[f"kvco_q{q}_{extreme}_mhz_per_v"] = gains[extreme]["kvco"] / 1e6
+        rows[f"bw_q{q}_khz"] = worst_bandwidth(bandwidths.values()) / 1e3
+        rows[f"pm_q{q}_deg"] = worst_margin(margins.values())
+
+    charge, moment, leak = need(params, "cmp_charge_c", "cmp_moment_cs", "cp_leak_a")
+    gated, ungated = {}, {}
+    for extreme in EXTREMES:
+        loop, filter, channel, gain = loops[SPUR_Q, extreme]
+        gated[extreme] = spur.gated_spur(loop, filter, charge, moment, leak)
+        slow, slow_filter = build(params, channel, gain, gated=False)
+        ungated[extreme] = spur.ungated_spur(slow, slow_filter, channel["q"], channel["s"])
+        rows[f"spur_gated_{extreme}_dbc"] = gated[extreme]
+        rows[f"spur_ungated_{extreme}_dbc"] = ungated[extreme]
+    rows["spur_gated_dbc"] = max(gated.values())
+    rows["spur_ungated_dbc"] = max(ungated.values())
+
+    if noise is not None:
+        (temp_c,) = need(params, "temp_c")
+        totals = {}
+        for extreme in EXTREMES:
+            loop, filter, channel, _ = loops[SPUR_Q, extreme]
+            result = jitter.budget(loop, filter, noise, temp_c, loop.fvco / 2)
+            totals[extreme] = result["total_s"]
+            rows[f"jitter_{extreme}_ps"] = result["total_s"] * 1e12
+        rows["jitter_ps"] = max(totals.values()) * 1e12
+
+    grid = need(params, *(f"vco_hz_b{band}_k{k}" for band in range(16) for k in range(GRID_POINTS)))
+    (fmax,) = need(params, "divider_fmax_hz")
+    rows["divider_margin_pct"] = 100 * (fmax / max(grid) - 1)
+    return rows
+
+
+def noise_budget(params, channels, noise, extreme="high_gain"):
+    """The jitter budget at s/q = 1/20 at one local gain, for the plot and the per-source table."""
+    channel = find_channel(channels, SPUR_Q, ROW_CHANNELS[SPUR_Q])
+    gain = local_gains(params, channel["band"])[extreme]
+    loop, filter = build(params, channel, gain)
+    (temp_c,) = need(params, "temp_c")
+    return jitter.budget(loop, filter, noise, temp_c, loop.fvco / 2)
+
+
+# SEQUENCER SETTLE TIMES
+
+def search_band(params, target_hz):
+    """Band whose mid-tap frequency lies nearest the target, as the band search leaves it."""
+    (middle,) = need(params, "tap_mid_v")
+    return min(range(16), key=lambda band: abs(band_curve(params, band)(middle) - target_hz))
+
+
+def trimmed_code(params, channel, band):
+    """Code that puts the bandwidth at 400 kHz at the secant gain, the trim's aim, 1 to 255."""
+    gain = {"kvco": secant_gain(params, band), "cwell": well_capacitance(params, sum(CONTROL_V) / 2)}
+
+    def bandwidth(code):
+        return build(params, {**channel, "code": code}, gain)[0].bandwidth()
+
+    low, high = 1, 255
+    if bandwidth(high) < TARGET_HZ:
+        return high
+    if bandwidth(low) > TARGET_HZ:
+        return low
+    while high - low > 1:
+        middle = (low + high) // 2
+        if bandwidth(middle) < TARGET_HZ:
+            low = middle
+        else:
+            high = middle
+    return min((low, high), key=lambda code: abs(bandwidth(code) - TARGET_HZ))
+
+
+def switch_step(params, channel, gated, ungated):
+    """Largest lag step the gated switch can meet with the loop settled ungated (s).
+
+    The comparison is placed at g floor(q / 2g), half a state from the ramp's mean, and the
+    fixed charge and leakage hold a different static lag at code/q every cycle than at the
+    full code every q cycles. Their magnitudes are added because their signs vary."""
+    reference, fixed, per_code, leak = need(params, "ref_hz", "pump_fixed_c", "pump_fixed_per_code_c",
+                                            "cp_leak_a")
+    q, s = channel["q"], channel["s"]
+    g = math.gcd(s, q) if s else q
+    placement = (g * (q // (2 * g)) - (q - g) / 2) / q / gated.fvco
+    code = channel["code"]
+    fixed_part = ((fixed + per_code * max(code // q, 1)) / ungated.gain
+                  - (fixed + per_code * code) / gated.gain)
+    leak_part = leak * (ungated.period / ungated.gain - gated.period / gated.gain)
+    return abs(placement) + abs(fixed_part) + abs(leak_part)
+
+
+def sequencer_settle(params, channels=None, control=CONTROL_V):
+    """Worst times to 20 ppm over q = 4, 10, 20 and both local gains (s).
+
+    acquire: ungated from a forced start 0.45 V from lock. The sequencer restarts its count at
+    every wide comparison, so acquire_cycles counts from the last lag beyond wide_window_s
+    (acquire_quiet_s). gated: after the gated switch, from the lag step of switch_step with the
+    filter settled. Channels, where given, supply the band and code; otherwise the band search
+    and the trim are imitated from the parameter file."""
+    reference, window = need(params, "ref_hz", "wide_window_s")
+    acquire, quiet, gated_settle, peak_lag = 0.0, 0.0, 0.0, 0.0
+    details = {}
+    for q, s in ROW_CHANNELS.items():
+        if channels is not None:
+            channel = find_channel(channels, q, s)
+        else:
+            channel = {"q": q, "s": s, "nint": 17}
+            channel["band"] = search_band(params, (17 + s / q) * reference)
+            channel["code"] = trimmed_code(params, channel, channel["band"])
+        gains = local_gains(params, channel["band"], control)
+        for extreme in EXTREMES:
+            fast, _ = build(params, channel, gains[extreme])
+            slow, _ = build(params, channel, gains[extreme], gated=False)
+
+            start = frequency_step(ACQUIRE_STEP_V)
+            time = slow.settle_time(start, SETTLE_PPM)
+            times, states = slow.response(start, int(np.ceil(time / slow.period)) + 1, points=1)
+            lags = np.abs(states[:, 0])
+            peak_lag = max(peak_lag, float(lags.max()))
+            wide = np.nonzero(lags >= window)[0]
+            last_wide = times[wide[-1]] if wide.size else 0.0
+            acquire = max(acquire, time)
+            quiet = max(quiet, float(time - last_wide))
+
+            start = np.zeros(4)
+            start[0] = switch_step(params, channel, fast, slow)
+            step_time = fast.settle_time(start, SETTLE_PPM)
+            gated_settle = max(gated_settle, step_time)
+            details[f"q{q}_{extreme}"] = {"band": channel["band"], "code": channel["code"],
+                                          "acquire_s": time, "acquire_quiet_s": float(time - last_wide),
+                                          "gated_s": step_time, "step_s": float(start[0])}
+    return {"acquire_s": acquire, "acquire_quiet_s": quiet, "gated_s": gated_settle,
+            "acquire_peak_lag_s": peak_lag, "acquire_cycles": int(np.ceil(quiet * reference)),
+            "gated_cycles": int(np.ceil(gated_settle * reference)), "cases": details}
+
+
+# CHANNEL LINES AND COMMAND
+
+CHANNEL_FIELDS = ("s", "q", "nint", "band", "gain", "code", "lock_us", "error_ppm", "vctrl_v", "assertions")
+
+
+def parse_channels(text):
+    """Channel lines of the real-number model run, as dicts of numbers; other lines are skipped."""
+    channels = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0] != "channel":
+            continue
+        values = {}
+        for field in fields[1:]:
+            name, _, value = field.partition("=")
+            try:
+                values[name] = float(value)
+            except ValueError:
+                raise ValueError(f"line {number}: {field!r} is not name=number") from None
+        missing = [name for name in CHANNEL_FIELDS if name not in values]
+        if missing or not all(math.isfinite(value) for value in values.values()):
+            raise ValueError(f"line {number}: channel line lacks {', '.join(missing) or 'finite values'}")
+        channels.append(values)
+    if not channels:
+        raise ValueError("no channel lines")
+    return channels
+
+
+def main(argv=None):
+    import argparse
+    import pathlib
+
+    from model.params import read_params
+
+    parser = argparse.ArgumentParser(description="Loop model rows from a parameter file and the channel lines.")
+    parser.add_argument("params")
+    parser.add_argument("channels")
+    parser.add_argument("--noise", help="noise source JSON")
+    parser.add_argument("--plot", help="phase noise PNG, needs --noise")
+    args = parser.parse_args(argv)
+
+    params = read_params(args.params)
+    channels = parse_channels(pathlib.Path(args.channels).read_text())
+    noise = jitter.read_sources(args.noise) if args.noise else None
+    for name, value in model_rows(params, channels, noise).items():
+        print(f"{name} = {value:.6g}")
+    if args.plot:
+        if noise is None:
+            parser.error("--plot needs --noise")
+        jitter.plot(noise_budget(params, channels, noise), args.plot)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,561 @@
+// Start-up, calibration and lock sequencer of the synthesizer.
+`timescale 1ns / 1ps
+
+module lisfrac_sequencer #(
+    parameter int ACQUIRE_CYCLES      = 500,
+    parameter int GATED_SETTLE_CYCLES = 250
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+
+    // registers
+    input  logic        enable,
+    input  logic        start,
+    input  logic        channel_applied,
+    input  logic        channel_rejected,
+    input  logic        force_ungated,
+    input  logic        band_override_en,
+    input  logic [3:0]  band_override,
+    input  logic [4:0]  q,
+    input  logic [9:0]  modulus,            // q nint + s
+
+    // measurement and loop
+    input  logic        wide,               // synchronized
+    input  logic [12:0] count,
+    input  logic        arm,
+    input  logic        ungated,
+    input  logic        trim_busy,
+    input  logic [7:0]  code_full,
+    input  logic [7:0]  code_acquire,
+    output logic        trim_start,
+    output logic [8:0]  trim_gain,
+
+    // analog controls
+    output logic [3:0]  band,
+    output logic [7:0]  code,
+    output logic        gated_request,
+    output logic        force_tap,
+    output logic [1:0]  tap,
+    output logic        count_en,
+    output logic        count_clear,
+    output logic        vco_en,
+    output logic        bias_en,
+
+    // status
+    output logic        lock,
+    output logic        cal_done,
+    output logic [2:0]  cal_error,
+    output logic [3:0]  state_code,
+    output logic [11:0] gain,
+    output logic        lock_set,
+    output logic        lost_set,
+    output logic        error_set
+);
+
+    localparam int START_CYCLES       = 100;
+    localparam int BAND_SETTLE_CYCLES = 20;
+    localparam int TAP_SETTLE_CYCLES  = 70;
+    localparam int BAND_WINDOW        = 128;
+    localparam int COARSE_WINDOW      = 64;     // first two bits of the band search
+    localparam int GAIN_WINDOW        = 256;
+    localparam int READ_WAIT_CYCLES   = 4;
+    localparam int LOCK_TIMEOUT       = 6400;
+    localparam int REACQUIRE_TIMEOUT  = 2000;
+    localparam logic signed [13:0] GAIN_MIN = 14'sd20;
+    localparam logic signed [13:0] GAIN_MAX = 14'sd400;
+
+    localparam logic [1:0] TAP_LOW  = 2'b00;
+    localparam logic [1:0] TAP_MID  = 2'b01;
+    localparam logic [1:0] TAP_HIGH = 2'b10;
+
+    localparam logic [2:0] ERROR_NONE      = 3'd0;
+    localparam logic [2:0] ERROR_BAND_LOW  = 3'd1;
+    localparam logic [2:0] ERROR_BAND_HIGH = 3'd2;
+    localparam logic [2:0] ERROR_GAIN      = 3'd3;
+    localparam logic [2:0] ERROR_NO_LOCK   = 3'd4;
+    localparam logic [2:0] ERROR_CHANNEL   = 3'd5;
+
+    localparam logic [15:0] ACQUIRE_LOAD = 16'(ACQUIRE_CYCLES - 1);
+    localparam logic [15:0] UNGATED_LOAD = 16'(ACQUIRE_CYCLES + GATED_SETTLE_CYCLES - 1);
+    localparam logic [15:0] SETTLE_LOAD  = 16'(GATED_SETTLE_CYCLES - 1);
+
+    // STATES
+    typedef enum logic [3:0] {
+        IDLE      = 4'd0,
+        START     = 4'd1,
+        BAND      = 4'd2,
+        NEIGHBOUR = 4'd3,
+        GAIN_LOW  = 4'd4,
+        GAIN_HIGH = 4'd5,
+        TRIM      = 4'd6,
+        ACQUIRE   = 4'd7,
+        SWITCH    = 4'd8,
+        SETTLE    = 4'd9,
+        LOCKED    = 4'd10,
+        FAIL      = 4'd11
+    } state_t;
+
+    typedef enum logic [2:0] {
+        WAIT,
+        CLEAR,
+        GAP,
+        RUN,
+        HOLD
+    } phase_t;
+
+    state_t      state, state_next;
+    phase_t      phase, phase_next;
+    logic [15:0] timer, timer_next;
+    logic [12:0] lock_timer, lock_timer_next;
+    logic [10:0] reacquire_timer, reacquire_timer_next;
+    logic        reacquiring, reacquiring_next;
+    logic [3:0]  band_next, trial_bit, trial_bit_next;
+    logic [2:0]  cal_error_next;
+    logic        cal_done_next, error_set_next;
+    logic [11:0] gain_next;
+    logic [12:0] count_low, count_low_next;
+    logic [17:0] kept_scaled, kept_scaled_next;
+    logic        kept_below, kept_below_next;
+    logic [3:0]  kept_band, kept_band_next;
+    logic [12:0] kept_count, kept_count_next;
+    logic [12:0] mid_count, mid_count_next;
+    logic        mid_below, mid_below_next, mid_valid, mid_valid_next;
+    logic [8:0]  segment_gain, segment_gain_next;
+    logic [1:0]  start_tap, start_tap_next;
+
+    assign state_code = state;
+
+    // BAND TARGET
+    // A count below the target needs a higher band. Both sides are scaled by q so that the
+    // fractional channel compares exactly.
+    logic [17:0] scaled, target, scaled_distance, kept_distance;
+    logic        below;
+
+    // The first two bits decide between bands far apart, so a half-length count does. An error
+    // next to a boundary ends on the adjacent band, which the neighbour count still corrects.
+    logic coarse;
+
+    assign coarse          = (state == BAND) && trial_bit[3:2] != 2'b00;
+    assign scaled          = coarse ? 18'(count) * 18'(q) << 1 : 18'(count) * 18'(q);
+    assign target          = {1'b0, modulus, 7'd0};
+    assign below           = scaled < target;
+    assign scaled_distance = below ? target - scaled : scaled - target;
+    assign kept_distance   = kept_below ? target - kept_scaled : kept_scaled - target;
+
+    // GAIN CHECK
+    logic signed [13:0] difference;
+    logic               gain_valid;
+
+    assign difference = $signed({1'b0, count_low}) - $signed({1'b0, count});
+    assign gain_valid = (difference >= GAIN_MIN) && (difference <= GAIN_MAX);
+
+    // LOCAL GAIN AND START TAP
+    // The varactor's gain varies about threefold over the control range, so the trim takes the
+    // gain of the half (low to mid tap, or mid to high tap) that holds the target, doubled to
+    // the scale of the full difference. Acquisition starts from the tap nearest the target.
+    logic [13:0]        twice_mid;
+    logic signed [15:0] half_difference, segment;
+    logic               segment_valid;
+    logic [18:0]        target_twice, low_sum, high_sum;
+
+    assign twice_mid       = {mid_count, 1'b0};
+    assign half_difference = mid_below ? $signed({2'b0, count_low}) - $signed({1'b0, twice_mid})
+                                       : $signed({1'b0, twice_mid}) - $signed({2'b0, count});
+    assign segment         = mid_valid ? half_difference <<< 1 : 16'(difference);
+    assign segment_valid   = (segment >= 16'(GAIN_MIN)) && (segment <= 16'(GAIN_MAX));
+    assign target_twice    = {modulus, 9'd0};
+    assign low_sum         = 19'(q) * (19'(count_low) + 19'(twice_mid));
+    assign high_sum        = 19'(q) * (19'(count) + 19'(twice_mid));
+
+    // WIDE AT THE TARGET STATE
+    // While ungated, every reference edge is compared and the accumulator's ramp moves the
+    // lag by up to a VCO period, which can reach the wide window. Only the comparison at the
+    // state that gated mode will use counts then. Its wide flag reaches the synchronizer's
+    // output three cycles after arm.
+    logic [2:0] arm_line;
+    logic       wide_seen;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            arm_line <= 3'd0;
+        else
+            arm_line <= {arm_line[1:0], arm};
+    end
+
+    assign wide_seen = wide && (!ungated || arm_line[2]);
+
+    // COUNT WINDOW
+    function automatic logic counting_in(input state_t next);
+        return (next == BAND) || (next == NEIGHBOUR) || (next == GAIN_LOW) || (next == GAIN_HIGH);
+    endfunction
+
+    logic counting, count_read;
+
+    assign counting   = counting_in(state);
+    assign count_read = counting && (phase == HOLD) && (timer == 16'd0);
+
+    // NEXT STATE
+    logic [3:0] chosen_band;
+    logic       chosen_below, restart;
+
+    assign restart = enable && (start || channel_applied);
+
+    always_comb begin
+        state_next           = state;
+        phase_next           = phase;
+        timer_next           = (timer == 16'd0) ? 16'd0 : timer - 16'd1;
+        band_next            = band;
+        trial_bit_next       = trial_bit;
+        cal_error_next       = cal_error;
+        cal_done_next        = cal_done;
+        error_set_next       = 1'b0;
+        gain_next            = gain;
+        count_low_next       = count_low;
+        kept_scaled_next     = kept_scaled;
+        kept_below_next      = kept_below;
+        kept_band_next       = kept_band;
+        kept_count_next      = kept_count;
+        mid_count_next       = mid_count;
+        mid_below_next       = mid_below;
+        mid_valid_next       = mid_valid;
+        segment_gain_next    = segment_gain;
+        start_tap_next       = start_tap;
+        reacquiring_next     = reacquiring;
+        reacquire_timer_next = reacquire_timer;
+        chosen_band          = kept_band;
+        chosen_below         = kept_below;
+
+        // counter gate
+        if (counting) begin
+            case (phase)
+                WAIT:  if (timer == 16'd0) phase_next = CLEAR;
+                CLEAR: phase_next = GAP;
+
+                // The gate opens one cycle after the clear falls, so that the counter's
+                // asynchronous clear has been released before the first counted VCO edge.
+                GAP: begin
+                    phase_next = RUN;
+                    timer_next = (state == GAIN_LOW || state == GAIN_HIGH)
+                               ? 16'(GAIN_WINDOW - 1)
+                               : coarse ? 16'(COARSE_WINDOW - 1) : 16'(BAND_WINDOW - 1);
+                end
+                RUN: if (timer == 16'd0) begin
+                    phase_next = HOLD;
+                    timer_next = 16'(READ_WAIT_CYCLES - 1);
+                end
+                default: ;
+            endcase
+        end
+
+        case (state)
+            IDLE: if (enable) state_next = START;
+
+            START: if (timer == 16'd0) begin
+                if (band_override_en) begin
+                    state_next = GAIN_LOW;
+                    phase_next = WAIT;
+                    timer_next = 16'(TAP_SETTLE_CYCLES - 1);
+                end else begin
+                    // the band was set at the start, so the first count needs no settling
+                    state_next = BAND;
+                    phase_next = CLEAR;
+                end
+            end
+
+            // binary search, one bit a count
+            BAND: if (count_read) begin
+                if (trial_bit != 4'b0001) begin
+                    band_next      = (below ? band : band & ~trial_bit) | (trial_bit >> 1);
+                    trial_bit_next = trial_bit >> 1;
+                    phase_next     = WAIT;
+                    timer_next     = 16'(BAND_SETTLE_CYCLES - 1);
+                end else begin
+                    kept_band_next   = band;
+                    kept_scaled_next = scaled;
+                    kept_below_next  = below;
+                    kept_count_next  = count;
+                    if (below && band == 4'd15) begin
+                        state_next     = FAIL;
+                        cal_error_next = ERROR_BAND_HIGH;
+                        error_set_next = 1'b1;
+                    end else begin
+                        state_next = NEIGHBOUR;
+                        band_next  = below ? band + 4'd1 : band - 4'd1;
+                        phase_next = WAIT;
+                        timer_next = 16'(BAND_SETTLE_CYCLES - 1);
+                    end
+                end
+            end
+
+            // the neighbour on the target's side, and the nearer of the two
+            NEIGHBOUR: if (count_read) begin
+                mid_count_next = kept_count;
+                if (scaled_distance < kept_distance) begin
+                    chosen_band    = band;
+                    chosen_below   = below;
+                    mid_count_next = count;
+                end
+                band_next      = chosen_band;
+                mid_below_next = chosen_below;
+                mid_valid_next = 1'b1;
+                if (chosen_band == 4'd0 && !chosen_below) begin
+                    state_next     = FAIL;
+                    cal_error_next = ERROR_BAND_LOW;
+                    error_set_next = 1'b1;
+                end else if (chosen_band == 4'd15 && chosen_below) begin
+                    state_next     = FAIL;
+                    cal_error_next = ERROR_BAND_HIGH;
+                    error_set_next = 1'b1;
+                end else begin
+                    state_next = GAIN_LOW;
+                    phase_next = WAIT;
+                    timer_next = 16'(TAP_SETTLE_CYCLES - 1);
+                end
+            end
+
+            GAIN_LOW: if (count_read) begin
+                count_low_next = count;
+                state_next     = GAIN_HIGH;
+                phase_next     = WAIT;
+                timer_next     = 16'(TAP_SETTLE_CYCLES - 1);
+            end
+
+            // Kvco is negative, so the low tap gives the higher count
+            GAIN_HIGH: if (count_read) begin
+                gain_next = 12'(difference);
+                segment_gain_next = 9'(segment);
+                if (!mid_valid)
+                    start_tap_next = TAP_MID;
+                else if (mid_below)
+                    start_tap_next = (target_twice > low_sum) ? TAP_LOW : TAP_MID;
+                else
+                    start_tap_next = (target_twice < high_sum) ? TAP_HIGH : TAP_MID;
+                if (gain_valid && segment_valid) begin
+                    state_next = TRIM;
+                    timer_next = 16'(TAP_SETTLE_CYCLES - 1);
+                end else begin
+                    state_next     = FAIL;
+                    cal_error_next = ERROR_GAIN;
+                    error_set_next = 1'b1;
+                end
+            end
+
+            // the filter settles to the start tap while the divider runs
+            TRIM: if (timer == 16'd0 && !trim_busy && !trim_start) begin
+                state_next = ACQUIRE;
+                timer_next = force_ungated ? UNGATED_LOAD : ACQUIRE_LOAD;
+            end
+
+            ACQUIRE: begin
+                if (wide_seen)
+                    timer_next = force_ungated ? UNGATED_LOAD : ACQUIRE_LOAD;
+                else if (timer == 16'd0 && force_ungated)
+                    state_next = LOCKED;
+                else if (timer == 16'd0)
+                    state_next = SWITCH;
+            end
+
+            // ungated falls at the edge that finds arm high, and SETTLE starts at that edge
+            SWITCH: begin
+                if (wide_seen || force_ungated) begin
+                    state_next = ACQUIRE;
+                    timer_next = force_ungated ? UNGATED_LOAD : ACQUIRE_LOAD;
+                end else if (gated_request && arm && ungated) begin
+                    state_next = SETTLE;
+                    timer_next = SETTLE_LOAD;
+                end
+            end
+
+            SETTLE: begin
+                if (wide_seen || force_ungated) begin
+                    state_next = ACQUIRE;
+                    timer_next = force_ungated ? UNGATED_LOAD : ACQUIRE_LOAD;
+                    if (wide_seen && !reacquiring) begin
+                        reacquiring_next     = 1'b1;
+                        reacquire_timer_next = 11'd0;
+                    end
+                end else if (timer == 16'd0) begin
+                    state_next = LOCKED;
+                end
+            end
+
+            LOCKED: if (wide_seen) begin
+                state_next           = ACQUIRE;
+                timer_next           = force_ungated ? UNGATED_LOAD : ACQUIRE_LOAD;
+                reacquiring_next     = 1'b1;
+                reacquire_timer_next = 11'd0;
+            end
+
+            FAIL: ;
+
+            default: state_next = IDLE;
+        endcase
+
+        // reacquisition time-out, back to the band search
+        if (reacquiring) begin
+            if (state == LOCKED || state_next == LOCKED) begin
+                reacquiring_next = 1'b0;
+            end else if (reacquire_timer == 11'(REACQUIRE_TIMEOUT - 1)) begin
+                reacquiring_next = 1'b0;
+                mid_valid_next   = 1'b0;
+                trial_bit_next   = 4'b1000;
+                phase_next       = WAIT;
+                timer_next       = 16'(TAP_SETTLE_CYCLES - 1);
+                if (band_override_en) begin
+                    state_next = GAIN_LOW;
+                    band_next  = band_override;
+                end else begin
+                    state_next = BAND;
+                    band_next  = 4'b1000;
+                end
+            end else begin
+                reacquire_timer_next = reacquire_timer + 11'd1;
+            end
+        end
+
+        // calibration time-out
+        if (state != IDLE && state != LOCKED && state != FAIL
+            && lock_timer == 13'(LOCK_TIMEOUT - 1)) begin
+            state_next       = FAIL;
+            cal_error_next   = ERROR_NO_LOCK;
+            error_set_next   = 1'b1;
+            reacquiring_next = 1'b0;
+        end
+
+        // restart
+        if (restart)
+            state_next = START;
+
+        if (!enable)
+            state_next = IDLE;
+
+        if (state_next == START && (state != START || restart)) begin
+            timer_next       = 16'(START_CYCLES - 1);
+            band_next        = band_override_en ? band_override : 4'b1000;
+            trial_bit_next   = 4'b1000;
+            cal_error_next   = ERROR_NONE;
+            cal_done_next    = 1'b0;
+            reacquiring_next = 1'b0;
+            mid_valid_next   = 1'b0;
+        end
+
+        if (state_next == LOCKED && state != LOCKED)
+            cal_done_next = 1'b1;
+
+        // an out-of-range channel is reported without stopping the sequence
+        if (channel_rejected) begin
+            cal_error_next = ERROR_CHANNEL;
+            error_set_next = 1'b1;
+        end
+    end
+
+    // calibration clock from every start, and again from a lost lock
+    assign lock_timer_next = (state_next == START || state == LOCKED || state_next == IDLE
+                              || state_next == FAIL) ? 13'd0 : lock_timer + 13'd1;
+
+    // OUTPUT DECODE
+    // Every output to the analog blocks is a flop loaded from the next state, so none of them
+    // can glitch.
+    logic forced_next, powered_next, gated_request_next, ungated_after;
+    logic [1:0] tap_next;
+
+    assign powered_next = (state_next != IDLE) && (state_next != FAIL);
+    assign forced_next  = (state_next == START) || (state_next == BAND) || (state_next == NEIGHBOUR)
+                       || (state_next == GAIN_LOW) || (state_next == GAIN_HIGH)
+                       || (state_next == TRIM);
+    assign tap_next     = (state_next == GAIN_LOW) ? TAP_LOW
+                        : (state_next == GAIN_HIGH) ? TAP_HIGH
+                        : (state_next == TRIM) ? start_tap_next : TAP_MID;
+    assign gated_request_next = !force_ungated
+                             && ((state_next == SWITCH) || (state_next == SETTLE)
+                                 || (state_next == LOCKED && gated_request));
+
+    // The accumulator's mode flop after this edge, so that the code steps at the same edge.
+    assign ungated_after = !gated_request || (ungated && !arm);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state           <= IDLE;
+            phase           <= WAIT;
+            timer           <= 16'd0;
+            lock_timer      <= 13'd0;
+            reacquire_timer <= 11'd0;
+            reacquiring     <= 1'b0;
+            band            <= 4'b1000;
+            trial_bit       <= 4'b1000;
+            code            <= 8'd0;
+            gated_request   <= 1'b0;
+            force_tap       <= 1'b0;
+            tap             <= TAP_MID;
+            count_en        <= 1'b0;
+            count_clear     <= 1'b0;
+            vco_en          <= 1'b0;
+            bias_en         <= 1'b0;
+            lock            <= 1'b0;
+            cal_done        <= 1'b0;
+            cal_error       <= ERROR_NONE;
+            gain            <= 12'd0;
+            count_low       <= 13'd0;
+            kept_scaled     <= 18'd0;
+            kept_below      <= 1'b0;
+            kept_band       <= 4'd0;
+            kept_count      <= 13'd0;
+            mid_count       <= 13'd0;
+            mid_below       <= 1'b0;
+            mid_valid       <= 1'b0;
+            segment_gain    <= 9'd0;
+            start_tap       <= TAP_MID;
+            trim_start      <= 1'b0;
+            lock_set        <= 1'b0;
+            lost_set        <= 1'b0;
+            error_set       <= 1'b0;
+        end else begin
+            state           <= state_next;
+            phase           <= phase_next;
+            timer           <= timer_next;
+            lock_timer      <= lock_timer_next;
+            reacquire_timer <= reacquire_timer_next;
+            reacquiring     <= reacquiring_next;
+            band            <= band_next;
+            trial_bit       <= trial_bit_next;
+            cal_error       <= cal_error_next;
+            cal_done        <= cal_done_next;
+            gain            <= gain_next;
+            count_low       <= count_low_next;
+            kept_scaled     <= kept_scaled_next;
+            kept_below      <= kept_below_next;
+            kept_band       <= kept_band_next;
+            kept_count      <= kept_count_next;
+            mid_count       <= mid_count_next;
+            mid_below       <= mid_below_next;
+            mid_valid       <= mid_valid_next;
+            segment_gain    <= segment_gain_next;
+            start_tap       <= start_tap_next;
+
+            gated_request <= gated_request_next;
+            force_tap     <= forced_next;
+            tap           <= tap_next;
+            vco_en        <= powered_next;
+            bias_en       <= powered_next;
+            count_clear   <= counting_in(state_next) && phase_next == CLEAR;
+            count_en      <= counting_in(state_next) && phase_next == RUN;
+            lock          <= (state_next == LOCKED);
+
+            // The pump is idle at code 0 while the filter is forced. A held code would pump
+            // into the force switch every cycle and pull vctrl off the tap.
+            if (state_next == ACQUIRE || state_next == SWITCH || state_next == SETTLE
+                || state_next == LOCKED)
+                code <= ungated_after ? code_acquire : code_full;
+            else
+                code <= 8'd0;
+
+            trim_start <= (state_next == TRIM) && (state != TRIM);
+            lock_set   <= (state_next == LOCKED) && (state != LOCKED);
+            lost_set   <= (state == LOCKED) && (state_next == ACQUIRE);
+            error_set  <= error_set_next;
+        end
+    end
+
+    assign trim_gain = segment_gain;
+
+endmodule

@@ -1,0 +1,415 @@
+// Self-checking bench of the control logic closed around the real-number models.
+`timescale 1ns / 1fs
+
+module tb_logic;
+    import lisfrac_rn_pkg::*;
+
+    logic        rst_n = 1'b0;
+    logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+    logic [7:0]  paddr = 8'h00;
+    logic [15:0] pwdata = 16'h0000;
+    logic [15:0] prdata;
+    logic        pready, pslverr, clk, lock, irq;
+    logic [2:0]  cal_error;
+
+    lisfrac_model model (
+        .rst_n(rst_n), .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr),
+        .pwdata(pwdata), .prdata(prdata), .pready(pready), .pslverr(pslverr), .clk(clk),
+        .lock(lock), .cal_error(cal_error), .irq(irq)
+    );
+
+    localparam logic [7:0] CTRL = 8'h00, CHANNEL = 8'h04, TRIM = 8'h08, STATUS = 8'h0C;
+    localparam logic [7:0] GAIN = 8'h10, TRIM_A = 8'h14, CODE = 8'h18;
+
+    // APB
+    task automatic apb_write(input logic [7:0] address, input logic [15:0] data);
+        @(posedge clk);
+        #1 psel = 1'b1; pwrite = 1'b1; paddr = address; pwdata = data; penable = 1'b0;
+        @(posedge clk);
+        #1 penable = 1'b1;
+        @(posedge clk);
+        #1 psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
+    endtask
+
+    task automatic apb_read(input logic [7:0] address, output logic [15:0] data);
+        @(posedge clk);
+        #1 psel = 1'b1; pwrite = 1'b0; paddr = address; penable = 1'b0;
+        @(posedge clk);
+        #1 penable = 1'b1;
+        #7 data = prdata;
+        @(posedge clk);
+        #1 psel = 1'b0; penable = 1'b0;
+    endtask
+
+    function automatic logic [15:0] channel_word(int s, int q, int nint = 17);
+        return 16'((q << 10) | (s << 5) | nint);
+    endfunction
+
+    // SCORE
+    int failures = 0, cases = 0;
+
+    task automatic report(input string name, input bit passed, input string reason);
+        cases++;
+        if (!passed) failures++;
+        $display("case %s %s %s", name, passed ? "pass" : "fail", reason);
+    endtask
+
+    // WATCHERS
+    // A band search is recognised at the analog ports (a count with the filter forced to the mid
+    // tap), so that the checks do not depend on the sequencer's state encoding.
+    int band_searches = 0, ungated_rises = 0;
+
+    always @(posedge model.count_en)
+        if (model.force_on === 1'b1 && model.tap === 2'b01) band_searches++;
+
+    always @(posedge model.ungated) ungated_rises++;
+
+    int assertions_at_start, change_edges_at_start;
+
+    function automatic int case_assertions();
+        return model.assertion_count - assertions_at_start;
+    endfunction
+
+    function automatic int change_edges();
+        return model.change_edge_count - change_edges_at_start;
+    endfunction
+
+    function automatic bit in_lock();
+        return lock === 1'b1 && model.lo_error_valid && model.lo_error_ppm <= 20.0
+               && model.lo_error_ppm >= -20.0;
+    endfunction
+
+    // Lock within 20 ppm, held for hold_us, within timeout_us from now.
+    task automatic wait_lock(input real timeout_us, output bit locked, output real lock_us);
+        real begin_ns = $realtime, good_ns = -1.0;
+        real hold_us = 2.0;
+        locked = 1'b0;
+        lock_us = -1.0;
+        while ($realtime - begin_ns < timeout_us * 1000.0 && !locked) begin
+            @(posedge clk);
+            if (in_lock()) begin
+                if (good_ns < 0.0) good_ns = $realtime;
+                if ($realtime - good_ns >= hold_us * 1000.0) locked = 1'b1;
+            end else begin
+                good_ns = -1.0;
+            end
+        end
+        if (locked) lock_us = (good_ns - begin_ns) / 1000.0;
+    endtask
+
+    task automatic wait_error(input real timeout_us);
+        real begin_ns = $realtime;
+        while ($realtime - begin_ns < timeout_us * 1000.0 && cal_error === 3'd0) @(posedge clk);
+    endtask
+
+    // CASE SET-UP
+    task automatic begin_case();
+        rst_n = 1'b0;
+        model.vco.swing_scale = 1.0;
+        model.vco.offset_hz = 0.0;
+        model.vco.temperature_rise_c = 0.0;
+        model.vco.kick_cycles = 0.0;
+        model.pump.mismatch = 0.0;
+        repeat (5) @(posedge clk);
+        #1 rst_n = 1'b1;
+        repeat (4) @(posedge clk);
+        assertions_at_start = model.assertion_count;
+        change_edges_at_start = model.change_edge_count;
+    endtask
+
+    task automatic start_channel(input int s, input int q, input logic [15:0] control = 16'h0001);
+        apb_write(CHANNEL, channel_word(s, q));
+        apb_write(CTRL, control);
+    endtask
+
+    function automatic real mid_tap_hz(int band);
+        return tuning_hz(band, GRID_START_V + 2.0 * GRID_PITCH_V);
+    endfunction
+
+    // Lowest band whose mid-tap frequency is at or above the given one.
+    function automatic int band_above(real hz);
+        int found = BANDS - 1;
+        for (int band = BANDS - 1; band >= 0; band--)
+            if (mid_tap_hz(band) >= hz) found = band;
+        return found;
+    endfunction
+
+    // CASES
+    task automatic gated_lock(input string name, input int s, input int q);
+        bit locked;
+        real lock_us;
+        logic [15:0] status;
+        begin_case();
+        start_channel(s, q);
+        wait_lock(60.0, locked, lock_us);
+        apb_read(STATUS, status);
+        report(name, locked && status[10] && cal_error == 3'd0 && case_assertions() == 0,
+               $sformatf("s/q %0d/%0d lock_us %.2f gated %b band %0d error_ppm %.2f cal_error %0d assertions %0d",
+                         s, q, lock_us, status[10], status[9:6], model.lo_error_ppm, cal_error,
+                         case_assertions()));
+    endtask
+
+    task automatic midway_between_bands();
+        real target_hz = 1e8 * (17.0 + 3.0 / 8.0);
+        int  upper = band_above(target_hz);
+        int  lower = upper - 1;
+        bit  locked;
+        real lock_us;
+        logic [15:0] status;
+        begin_case();
+        model.vco.offset_hz = target_hz - (mid_tap_hz(lower) + mid_tap_hz(upper)) / 2.0;
+        start_channel(3, 8);
+        wait_lock(60.0, locked, lock_us);
+        apb_read(STATUS, status);
+        report("midway_bands", locked && (status[9:6] == 4'(lower) || status[9:6] == 4'(upper))
+               && case_assertions() == 0,
+               $sformatf("bands %0d and %0d, chose %0d, lock_us %.2f vctrl %.3f V assertions %0d",
+                         lower, upper, status[9:6], lock_us, model.vctrl, case_assertions()));
+    endtask
+
+    // Kvco over the bands and corners reaches down to 28 MHz/V, so the varactor's swing is
+    // scaled to give that between the taps in the band of the channel. Each of the two counts
+    // is good to one cycle, so the gain may miss the curve by up to two.
+    task automatic lowest_gain();
+        int  band = band_above(1e8 * (17.0 + 1.0 / 20.0));
+        real scale = 28e6 * (tap_high_v - tap_low_v)
+                     / (tuning_hz(band, tap_low_v) - tuning_hz(band, tap_high_v));
+        bit  locked;
+        real lock_us, expected_gain;
+        int  modulus = 20 * 17 + 1, unclamped, expected_code;
+        logic [15:0] status, gain, code, trim_a;
+        begin_case();
+        model.vco.swing_scale = scale;
+        start_channel(1, 20);
+        wait_lock(60.0, locked, lock_us);
+        apb_read(STATUS, status);
+        apb_read(GAIN, gain);
+        apb_read(CODE, code);
+        apb_read(TRIM_A, trim_a);
+        expected_gain = 256.0 / ref_hz * scale * (tuning_hz(int'(status[9:6]), tap_low_v)
+                                                  - tuning_hz(int'(status[9:6]), tap_high_v));
+        unclamped = int'($floor(real'(trim_a) / 16.0 * modulus / real'(gain[11:0])));
+        expected_code = unclamped;
+        if (expected_code > 255) expected_code = 255;
+        if (expected_code < 1) expected_code = 1;
+        report("lowest_gain", locked && gain[11:0] > 0
+               && real'(gain[11:0]) > expected_gain - 2.5 && real'(gain[11:0]) < expected_gain + 2.5
+               && code[7:0] >= expected_code - 1 && code[7:0] <= expected_code + 1
+               && case_assertions() == 0,
+               $sformatf("swing x%.2f, gain %0d (expected %.1f) code %0d (expected %0d, unclamped %0d) lock_us %.2f assertions %0d",
+                         scale, gain[11:0], expected_gain, code[7:0], expected_code, unclamped, lock_us,
+                         case_assertions()));
+    endtask
+
+    // At 0/4 the band target is 128 x 17 = 2176 = 34 x 64. The VCO is moved so that one band's
+    // mid-tap count lands half a count above it, right at a wrap of the six-bit counter.
+    task automatic count_at_wrap();
+        real wrap_hz = (2176.0 + 0.5) * ref_hz / 128.0;
+        int  band = band_above(wrap_hz);
+        bit  locked;
+        real lock_us;
+        logic [15:0] status;
+        begin_case();
+        model.vco.offset_hz = wrap_hz - mid_tap_hz(band);
+        start_channel(0, 4);
+        wait_lock(60.0, locked, lock_us);
+        apb_read(STATUS, status);
+        report("count_at_wrap", locked && status[9:6] == 4'(band) && case_assertions() == 0,
+               $sformatf("band %0d expected %0d, lock_us %.2f assertions %0d", status[9:6], band,
+                         lock_us, case_assertions()));
+    endtask
+
+    // A 3 ns divider lag while gated: the first wide comparison must return to ungated
+    // acquisition, and the loop must relock without a new calibration.
+    task automatic gated_fallback();
+        bit  locked, relocked;
+        real lock_us, relock_us;
+        int  rises, searches, later;
+        logic [15:0] status;
+        begin_case();
+        start_channel(1, 4);
+        wait_lock(60.0, locked, lock_us);
+        rises = ungated_rises;
+        searches = band_searches;
+        @(posedge clk);
+        model.vco.kick_cycles = -3e-9 * model.segment_hz;
+
+        // The kick is a 75000 ppm error over the averaging window while lock is still high, and
+        // it opens Change with div high, so the assertions count only once lock has fallen.
+        repeat (20) @(posedge clk);
+        later = model.lock_off_count + model.vctrl_range_count + model.code_count;
+        repeat (180) @(posedge clk);
+        apb_read(STATUS, status);
+        wait_lock(40.0, relocked, relock_us);
+        later = model.lock_off_count + model.vctrl_range_count + model.code_count - later;
+        report("gated_fallback", locked && ungated_rises > rises && status[1] && !status[0]
+               && relocked && band_searches == searches && later == 0,
+               $sformatf("ungated again %b lost %b lock 2 us after %b relock_us %.2f band searches %0d assertions after lock fell %0d, at the kick %0d",
+                         ungated_rises > rises, status[1], status[0], relock_us,
+                         band_searches - searches, later, case_assertions() - later));
+    endtask
+
+    // q below 4, q above 20, s equal to q, nint 18, N = 17.9 and nint 16
+    function automatic logic [15:0] bad_channel(int index);
+        case (index)
+            0: return channel_word(0, 3);
+            1: return channel_word(0, 21);
+            2: return channel_word(5, 5);
+            3: return channel_word(0, 4, 18);
+            4: return channel_word(9, 10);
+            default: return channel_word(0, 4, 16);
+        endcase
+    endfunction
+
+    task automatic bad_channels();
+        bit  locked, all_rejected = 1'b1;
+        real lock_us;
+        logic [15:0] kept, readback, status;
+        string reason = "";
+        begin_case();
+        start_channel(1, 4);
+        wait_lock(60.0, locked, lock_us);
+        apb_read(CHANNEL, kept);
+        for (int i = 0; i < 6; i++) begin
+            apb_write(CHANNEL, bad_channel(i));
+            repeat (3) @(posedge clk);
+            apb_read(CHANNEL, readback);
+            apb_read(STATUS, status);
+            if (readback != kept || status[5:3] != 3'd5 || !status[0]) begin
+                all_rejected = 1'b0;
+                reason = {reason, $sformatf(" write %h: channel %h cal_error %0d lock %b;",
+                                            bad_channel(i), readback, status[5:3], status[0])};
+            end
+        end
+        if (!locked) reason = "no lock before the writes";
+        else if (all_rejected) reason = "six writes rejected with cal_error 5, lock kept";
+        report("bad_channels", locked && all_rejected && case_assertions() == 0, reason);
+    endtask
+
+    task automatic channel_hop();
+        bit  locked, relocked;
+        real lock_us, relock_us;
+        int  searches;
+        logic [15:0] first, second;
+        begin_case();
+        start_channel(1, 20);
+        wait_lock(60.0, locked, lock_us);
+        apb_read(STATUS, first);
+        searches = band_searches;
+        apb_write(CHANNEL, channel_word(4, 5));
+        wait_lock(60.0, relocked, relock_us);
+        apb_read(STATUS, second);
+        report("channel_hop", locked && relocked && band_searches > searches
+               && second[9:6] != first[9:6] && case_assertions() == 0,
+               $sformatf("band %0d to %0d, band searches %0d, relock_us %.2f assertions %0d",
+                         first[9:6], second[9:6], band_searches - searches, relock_us,
+                         case_assertions()));
+    endtask
+
+    // Calibrated at -40 C and warmed to 85 C in 100 us. The channel is placed 0.4 band step
+    // from the mid tap on the side that the warming drives vctrl toward its nearer end.
+    task automatic warm_up();
+        real target_hz = 1e8 * (17.0 + 3.0 / 8.0);
+        int  band = band_above(target_hz);
+        real step_hz = mid_tap_hz(band + 1) - mid_tap_hz(band);
+        real side = vco_drift_hz_per_c < 0.0 ? 1.0 : -1.0;
+        bit  locked, relocked;
+        real lock_us, relock_us;
+        int  searches;
+        logic [15:0] first, second;
+        begin_case();
+        model.vco.offset_hz = target_hz - mid_tap_hz(band) - side * 0.4 * step_hz;
+        start_channel(3, 8);
+        wait_lock(60.0, locked, lock_us);
+        apb_read(STATUS, first);
+        searches = band_searches;
+
+        for (int i = 1; i <= 1000; i++) begin
+            #100 model.vco.temperature_rise_c = 125.0 * i / 1000.0;
+        end
+        wait_lock(80.0, relocked, relock_us);
+        apb_read(STATUS, second);
+
+        // The drift here is far faster than any real warm-up, so the LO leaves 20 ppm before the
+        // lock detector sees the phase move. The assertions are printed, not held against it.
+        report("warm_up", locked && relocked && band_searches > searches
+               && second[9:6] != first[9:6],
+               $sformatf("band %0d to %0d, band searches %0d, relock_us %.2f after the ramp, vctrl %.3f V, assertions %0d",
+                         first[9:6], second[9:6], band_searches - searches, relock_us,
+                         model.vctrl, case_assertions()));
+    endtask
+
+    task automatic failed_calibration(input string name, input real scale, input real offset_hz,
+                                      input logic [2:0] expected, input int expected_band);
+        logic [15:0] status;
+        begin_case();
+        model.vco.swing_scale = scale;
+        model.vco.offset_hz = offset_hz;
+        start_channel(1, 4);
+        wait_error(40.0);
+        repeat (10) @(posedge clk);
+        apb_read(STATUS, status);
+        report(name, status[5:3] == expected && !status[0] && model.force_on !== 1'b1
+               && (expected_band < 0 || status[9:6] == 4'(expected_band)),
+               $sformatf("cal_error %0d (expected %0d) band %0d lock %b force %b", status[5:3],
+                         expected, status[9:6], status[0], model.force_on));
+    endtask
+
+    task automatic ungated_only();
+        bit  locked;
+        real lock_us;
+        int  rises;
+        logic [15:0] status;
+        begin_case();
+        start_channel(1, 4, 16'h0005);
+        wait_lock(60.0, locked, lock_us);
+        apb_read(STATUS, status);
+        report("force_ungated", locked && !status[10] && model.ungated === 1'b1
+               && case_assertions() == 0,
+               $sformatf("lock_us %.2f gated %b assertions %0d", lock_us, status[10],
+                         case_assertions()));
+    endtask
+
+    // TRACE
+    task automatic trace(input real every_us);
+        forever begin
+            #(every_us * 1000.0);
+            $display("trace %.2f us band=%0d code=%0d force=%b tap=%0d ungated=%b lock=%b wide=%b cal_error=%0d vctrl=%.4f error_ppm=%.1f",
+                     $realtime / 1000.0, model.band, model.code, model.force_on, model.tap,
+                     model.ungated, lock, model.wide, cal_error, model.vctrl, model.lo_error_ppm);
+        end
+    endtask
+
+    // RUN
+    string only = "";
+    real   every_us;
+
+    function automatic bit selected(string name);
+        return only == "" || only == name;
+    endfunction
+
+    initial begin
+        void'($value$plusargs("case=%s", only));
+        if ($value$plusargs("trace_us=%f", every_us)) fork trace(every_us); join_none
+        wait (loaded);
+        if (selected("lock_1_4")) gated_lock("lock_1_4", 1, 4);
+        if (selected("gated_0_4")) gated_lock("gated_0_4", 0, 4);
+        if (selected("gated_8_20")) gated_lock("gated_8_20", 8, 20);
+        if (selected("gated_2_6")) gated_lock("gated_2_6", 2, 6);
+        if (selected("midway_bands")) midway_between_bands();
+        if (selected("lowest_gain")) lowest_gain();
+        if (selected("count_at_wrap")) count_at_wrap();
+        if (selected("gated_fallback")) gated_fallback();
+        if (selected("bad_channels")) bad_channels();
+        if (selected("channel_hop")) channel_hop();
+        if (selected("warm_up")) warm_up();
+        if (selected("no_varactor_gain")) failed_calibration("no_varactor_gain", 0.0, 0.0, 3'd3, -1);
+        if (selected("beyond_band_15")) failed_calibration("beyond_band_15", 1.0, -400e6, 3'd2, 15);
+        if (selected("below_band_0")) failed_calibration("below_band_0", 1.0, 400e6, 3'd1, 0);
+        if (selected("force_ungated")) ungated_only();
+        $display("failures = %0d", failures);
+        $display("cases = %0d", cases);
+        $finish;
+    end
+
+endmodule

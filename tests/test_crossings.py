@@ -1,0 +1,103 @@
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+
+import crossings  # noqa: E402
+from common import BenchError  # noqa: E402
+
+SS_HOT = {"process": "ss", "vdd": 1.71, "temp": 85, "res": "high", "cap": "high", "coil_scale": 1.03}
+
+
+def included(text):
+    return [line.split()[1].split("/combined/")[1] for line in text.splitlines() if line.startswith(".include")]
+
+
+# HEADERS
+def test_ci_corner_header_lines():
+    text = crossings.header_text("ss_hot", SS_HOT)
+    lines = text.splitlines()
+    assert lines[0] == "* ss_hot"
+    assert lines[1:6] == [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+                          ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    assert included(text) == [
+        "continuous/parameters_fet_ss.spice", "continuous/parameters_res_high.spice",
+        "continuous/parameters_cap_high.spice", "continuous/models_global.spice",
+        "continuous/models_fet.spice", "continuous/models_bjt.spice", "continuous/models_diodes.spice",
+        "continuous/models_resistors.spice", "continuous/models_capacitors.spice", "corners/ss.spice",
+        "corners/ss/specialized_cells.spice", "rescap/res_high__cap_high.spice",
+        "rescap/res_high__cap_high__lin.spice"]
+    assert lines[-4:] == [".option seed=1 ", ".temp 85", ".param vdd=1.71", ".param coil_scale=1.03"]
+
+
+def test_crossing_values_reach_the_header(tmp_path):
+    path = crossings.write_header(tmp_path, "ss_cold", crossings.CROSSINGS["ss_cold"])
+    text = path.read_text()
+    assert path.name == "ss_cold.spice"
+    assert float(re.search(r"\.param vdd=([\d.]+)", text).group(1)) == 1.71
+    assert float(re.search(r"\.temp ([-\d.]+)", text).group(1)) == -40
+    assert float(re.search(r"\.param coil_scale=([\d.]+)", text).group(1)) == 1.03
+    assert "continuous/parameters_fet_ss.spice" in included(text)
+
+
+def test_passive_crossings_turn_the_pairing_round():
+    fast = included(crossings.header_text("ff_rc_high", crossings.CROSSINGS["ff_rc_high"]))
+    slow = included(crossings.header_text("ss_rc_low", crossings.CROSSINGS["ss_rc_low"]))
+    assert "continuous/parameters_fet_ff.spice" in fast and "rescap/res_high__cap_high.spice" in fast
+    assert "continuous/parameters_fet_ss.spice" in slow and "rescap/res_low__cap_low.spice" in slow
+    assert "continuous/parameters_res_low.spice" not in fast
+    assert "continuous/parameters_cap_high.spice" not in slow
+
+
+def test_every_crossing_inside_the_ranges():
+    texts = {crossings.header_text(name, corner) for name, corner in crossings.CROSSINGS.items()}
+    assert len(texts) == 4
+    assert crossings.CROSSINGS["ff_hot"]["vdd"] == 1.71 and crossings.CROSSINGS["ff_hot"]["temp"] == 85
+    assert crossings.CROSSINGS["ss_cold"]["temp"] == -40
+
+
+@pytest.mark.parametrize("change", [
+    {"process": "nokit"},
+    {"res": "high", "cap": "low"},
+    {"res": "nom", "cap": "nom"},
+    {"vdd": 1.62},
+    {"vdd": "1.7l"},
+    {"temp": 125},
+    {"coil_scale": 3.0},
+    {"seed": 1},
+])
+def test_garbled_corner_fails(change):
+    with pytest.raises(BenchError):
+        crossings.header_text("garbled", {**SS_HOT, **change})
+
+
+def test_missing_key_fails():
+    corner = dict(SS_HOT)
+    del corner["temp"]
+    with pytest.raises(BenchError):
+        crossings.header_text("garbled", corner)
+
+
+def test_missing_model_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "KIT", tmp_path / "nokit")
+    with pytest.raises(BenchError):
+        crossings.header_text("ss_hot", SS_HOT)
+
+
+# JUDGEMENT
+def test_divider_margin_known_answer():
+    figures = {("divider", "divider_fmax_mhz"): 2000.0, ("vco", "lo_max_mhz"): 900.0}
+    assert crossings.divider_margin(figures) == pytest.approx(100 * (2000 / 1800 - 1))
+    assert crossings.divider_margin({("vco", "lo_max_mhz"): 900.0}) is None
+
+
+def test_verdict_both_ends():
+    assert crossings.verdict(849.0, None, 850) == "pass"
+    assert crossings.verdict(851.0, None, 850) == "miss"
+    assert crossings.verdict(891.0, 890, None) == "pass"
+    assert crossings.verdict(889.0, 890, None) == "miss"
+    assert crossings.verdict(None, 890, None) == "no figure"

@@ -1,0 +1,150 @@
+import importlib.machinery
+import importlib.util
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import rn_run  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+LINE = ("channel s=1 q=4 nint=17 band=8 gain=99 code=35 lock_us=29.859 error_ppm=-0.004 "
+        "vctrl_v=0.9482 assertions=0")
+
+
+def load_logic_bench():
+    loader = importlib.machinery.SourceFileLoader("logic_bench", str(ROOT / "bench" / "logic"))
+    spec = importlib.util.spec_from_loader("logic_bench", loader)
+    module = importlib.util.module_from_spec(spec)
+    loader.exec_module(module)
+    return module
+
+
+logic_bench = load_logic_bench()
+
+
+# SYNTHETIC PARAMETERS
+# Straight tuning lines: band B runs at 1.6 GHz + 20 MHz B at 0.85 V with Kvco -50 MHz/V.
+def grid_hz(band, point):
+    vctrl = 0.4 + 0.225 * point
+    return 1.6e9 + 20e6 * band - 50e6 * (vctrl - 0.85)
+
+
+SCALARS = {
+    "vdd": 1.8, "temp_c": 27, "ref_hz": 1e8, "vco_drift_hz_per_c": -2e5,
+    "tap_low_v": 0.45, "tap_mid_v": 0.85, "tap_high_v": 1.25, "force_tau_s": 1e-7,
+    "r1_ohm": 36.6e3, "c1_f": 54.5e-12, "c2_f": 2.2e-12, "r3_ohm": 47.6e3, "c3_f": 0.15e-12,
+    "cwell_low_f": 0.23e-12, "cwell_high_f": 0.75e-12,
+    "pump_lsb_a": 4e-6, "pump_gain_ratio": 0.73, "pump_fixed_c": 4.1e-15, "pump_fixed_per_code_c": 0.0, "pump_reset_s": 2e-10,
+    "cp_leak_a": 0.0, "cmp_charge_c": 4.1e-15, "cmp_moment_cs": 0.0, "wide_window_s": 1e-9,
+    "div_delay_s": 4e-10, "div_width_s": 2.5e-9, "divider_fmax_hz": 2.1e9,
+}
+
+
+def params_text(drop=None, extra=""):
+    lines = ["# synthetic parameters for the model's tests"]
+    lines += [f"{name} {value:.10g}" for name, value in SCALARS.items() if name != drop]
+    lines += [f"vco_hz_b{b}_k{k} {grid_hz(b, k):.10g}" for b in range(16) for k in range(5)]
+    return "\n".join(lines) + "\n" + extra
+
+
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("rn")
+
+
+# CHANNEL LINES
+def test_channel_line_is_read():
+    result = rn_run.parse_channel_line(LINE)
+    assert (result["s"], result["q"], result["nint"], result["band"]) == (1, 4, 17, 8)
+    assert (result["gain"], result["code"], result["assertions"]) == (99, 35, 0)
+    assert result["lock_us"] == pytest.approx(29.859)
+    assert result["error_ppm"] == pytest.approx(-0.004)
+    assert result["vctrl_v"] == pytest.approx(0.9482)
+
+
+def test_no_lock_reads_minus_one():
+    line = LINE.replace("lock_us=29.859", "lock_us=-1.000")
+    assert rn_run.parse_channel_line(line)["lock_us"] == -1.0
+
+
+@pytest.mark.parametrize("line", [
+    LINE.replace(" gain=99", ""),
+    LINE + " extra=1",
+    LINE.replace("code=35", "code=3x5"),
+    LINE.replace("band=8 gain=99", "gain=99 band=8"),
+    LINE.replace("lock_us=29.859", "lock_us=-29.859"),
+    LINE.replace("error_ppm=-0.004", "error_ppm=nan"),
+    "",
+])
+def test_garbled_channel_line_fails(line):
+    with pytest.raises(rn_run.ModelRunError):
+        rn_run.parse_channel_line(line)
+
+
+def test_other_lines_are_skipped_and_a_garbled_channel_fails():
+    text = f"assertion lock_off: lock with the LO 21.0 ppm off at 3.000 us\n{LINE}\ntrace 1.00 us\n"
+    assert len(rn_run.channel_results(text)) == 1
+    with pytest.raises(rn_run.ModelRunError):
+        rn_run.channel_results(text + "channel s=1 q=4\n")
+
+
+def test_bad_channel_argument_fails():
+    with pytest.raises(ValueError):
+        rn_run.normalise((1,))
+
+
+# PARAMETER FILE
+def test_missing_parameter_file_fails(folder):
+    with pytest.raises(rn_run.ModelRunError):
+        rn_run.run_channels(folder / "absent.txt", [(1, 4)], folder)
+
+
+@pytest.mark.parametrize("name, text", [
+    ("unknown", params_text(extra="vco_hz_b16_k0 1.9e9\n")),
+    ("missing", params_text(drop="c1_f")),
+    ("garbled", params_text().replace("r1_ohm 36600", "r1_ohm 36.6k")),
+    ("twice", params_text(extra="r3_ohm 47600\n")),
+])
+def test_bad_parameter_file_stops_the_model(folder, name, text):
+    path = folder / f"params_{name}.txt"
+    path.write_text(text)
+    with pytest.raises(rn_run.ModelRunError):
+        rn_run.run_channels(path, [(1, 4)], folder)
+
+
+# KNOWN ANSWER
+# At 1/4 the VCO must sit at 1725 MHz. Band 6 reaches it at 0.75 V (band 7 would need 1.05 V),
+# and the taps 0.8 V apart give 256 x 50 MHz/V x 0.8 V / 100 MHz = 102.4 counts.
+def test_cold_start_on_straight_tuning_lines(folder, monkeypatch):
+    path = folder / "params_straight.txt"
+    path.write_text(params_text())
+    monkeypatch.chdir(folder.parent)
+    [result] = rn_run.run_channels(path, [(1, 4)], folder.name)
+    assert result["band"] == 6
+    assert result["vctrl_v"] == pytest.approx(0.75, abs=0.005)
+    assert abs(result["gain"] - 102.4) <= 1.5
+    assert 0 < result["lock_us"] < 64
+    assert abs(result["error_ppm"]) < 1.0
+    assert result["assertions"] == 0
+
+
+# LOGIC BENCH OUTPUT
+def test_logic_figures_are_read():
+    text = (CASES / "logic_one_failure.txt").read_text()
+    assert logic_bench.logic_figures(text) == (1, 3)
+
+
+@pytest.mark.parametrize("case", ["logic_missing_cases.txt", "logic_garbled.txt",
+                                  "logic_miscounted.txt"])
+def test_bad_logic_output_fails(case):
+    with pytest.raises(logic_bench.LogicBenchError):
+        logic_bench.logic_figures((CASES / case).read_text())
+
+
+def test_repeated_figure_fails():
+    with pytest.raises(logic_bench.LogicBenchError):
+        logic_bench.figure_value("unknown_outputs = 0\nunknown_outputs = 0\n", "unknown_outputs")
+    assert logic_bench.figure_value("x\nunknown_outputs = 12\n", "unknown_outputs") == 12

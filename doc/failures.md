@@ -82,3 +82,14 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Pump charge per comparison below code times lag.** In the ten-cycle runs of the bench at tt (schematic) the filter took 0.48 of the code times the lag for a 0.5 ns lag and 0.76 for a lead, while the gated detector with `cp` held gave 0.8 to 0.95. While one half pumps alone, the other half's current runs into the dump node, so in a 0.5 ns pulse `dump` rose 23 mV while `cp` fell 19 mV. When the second switch joined, its sum node (the source side carries the drains of all 255 units) shared that difference with `cp`. With `cp` held nothing moved, so the detector bench never saw it. In a design deck of the gated detector into the real filter with ideal edges at tt (schematic), the pump gave -18.3 fC at a 0.5 ns lag, +34.0 fC at a 0.5 ns lead and +6.3 fC at zero lag, which is 0.62 of the code's gain and a fixed charge at each comparison from the switching at the end of the reset pulse. `Cd` went from 1.8 to 9 pF, so a lone pulse moves `dump` about 5 mV, and the same deck gave -22.7, +35.4 and +6.1 fC (0.69 of the code). The fixed charge remains, and the loop bench now measures the pump's gain and fixed charge from its lead and lag runs.
 - **Dump amplifier rings with the 9 pF reservoir (open).** The larger load brings the output pole down under the Miller stage's crossover. In copies of the detector bench's cases deck at tt (schematic, detector with its 50 pF load), `dump` swings -51, +19 and -7 mV after a 3 ns lag and takes 163 ns to come within 1 mV, against 54 ns with 1.8 pF, and 40 ns after a 1.5 ns lead it is 43 mV above `cp` where it was 3 mV below. Pulses in lock are tens of ps and leave under 2 mV, so lock at tt is not affected, but acquisition-size pulses share charge at the next comparison. A Miller capacitor of 5.4 pF instead of 1.25 pF removed the ringing but left 10 mV 40 ns after a 0.3 ns lag. The amplifier needs compensating for the new load, and the item stays in the pending list.
 - **Settling run over CI's time.** A second alignment pass reran the whole settling run, and the bench carried `minutes = 150` (design review, R13). Only the short runs align in two passes. The settling run runs once, from a lag with the C1 node preset along the loop's fast modes so the slow pole is barely excited, for a length set by the loop model.
+
+## Logic and model
+
+- **Counts 64 low after a clear.** In the real-number counter model `en` rose in the same time step as `clear` fell, so the count's first wrap was lost and a band count read 64 low (logic bench case `count_at_wrap`, band 8 chosen where 7 was right). The sequencer now leaves one idle cycle between `count_clear` and `count_en`, so the counter's asynchronous clear has been released before the gate opens.
+- **Code held into the forced filter.** After a lock the sequencer kept the full code while the filter was forced for a new band search, so the pump pushed 181 units into the force switch every cycle and pulled `vctrl` off the tap, and the restart after a channel hop ended in `cal_error` 3 (logic bench case `channel_hop`). The code is now 0 whenever the filter is forced.
+- **Never switched to gated at ff_cold.** While ungated, every reference edge is compared and the accumulator's ramp moves the lag by up to a VCO period (0.57 ns). With the fixed charge against code/q the lag reached the PFD's `wide` window less its reset width (about 0.45 ns at ff_cold), so `wide` came every few cycles and restarted the acquisition count for ever at 7/10 and 1/20 (channel runs of the real-number models with the ff_cold parameters of bench `model`). Only the comparison at the state that gated mode will use now counts while ungated, which is the same lag the gated loop will see.
+- **Lock time over 30 us.** With the plan's 10 us of acquisition and 3 us of gated settling, lock came at 29.5 to 34.1 us at tt and up to 45 us at ff_cold, where 0/4 locks at 0.66 V on the flat part of the varactor (channel runs of the real-number models). The trim now takes the gain of the half of the control range that holds the target, acquisition starts from the tap nearest the target, the first two band counts are 64 cycles, and the settle counts are 500 and 250 cycles, the shortest that gave no lock assertion at any corner (400 and 220 fired two at ss_hot, 8/20).
+- **Local Kvco spread far beyond the plan's.** The varactor's tuning curve is an S: the local gain runs from -5 to -76 MHz/V over 0.4 to 1.3 V (tank fit of bench `model` at ff_cold, band 8), where the plan allowed for 1.1 to 1.4 times the secant. No trim from counts can hold the bandwidth within 20 % over that range, so the bandwidth and phase-margin rows at the lowest local gain miss. A flatter varactor (segments whose gates sit at offset biases) is the fix, and it is not built yet.
+- **Positive Kvco from the grid polynomial.** A quartic through the five grid points of a band overshot near 0.4 V, where the curve is flat, and gave a small positive slope. The model now interpolates the grid with a monotone cubic (Fritsch and Carlson's slopes), which keeps the sign of the slope.
+- **Gated switch refused at q = 4 with the loop's fixed charge.** With the fixed charge into the real filter at code 175 (8.5 fC at tt) applied at every comparison, ungated acquisition at code/q held a static lag near 0.45 ns, and the first gated comparisons set `wide`, so 1/4 and 7/10 fell back every 5 us and never locked (channel runs of the real-number models with that parameter file at tt and ff_cold). Into the real filter the fixed charge grows with the code (4.1 fC at code 30 and 8.5 fC at code 175 at tt, bench `model`), so the parameter file now carries it as a line in the code and the pump model applies it at the code in use.
+- **Loop model off the behavioural run at the outer corners.** The loop model of the bench `loop` takes the ten-cycle pump line and the filter values landed at tt, and missed the behavioural settling run by 35.6 % at ss_hot and 24.0 % at ff_cold (15.3 % against the whole loop at tt). Over the settling lags the pump's gain is 0.63 and 0.87 of the code rather than the 0.56 and 0.90 of the 0.5 ns line, and the corners' resistors and capacitors move the filter by about 14 %; scaling the filter's RC by 1.3 alone took ss_hot to 23.6 % (design runs of the bench, schematic). The model should take the corner's filter fit, which the bench `model` now makes, and this stays open.

@@ -43,7 +43,7 @@ The tank's common mode swings at twice the VCO frequency and reaches `vctrl` thr
 
 These come from the same sign-off runs. With the filter floating, `vctrl` also drifts by up to 40 mV within the run, because the start-up moves charge through the wells. The measurement takes that drift out cycle by cycle.
 
-The spur model (bench `model`) is not built yet. It will take `vctrl_ripple_mv` at each corner for its AM-to-PM term.
+The spur model of bench `model` leaves the ripple out, because it is locked to twice the carrier (below).
 
 ## Local capacitance at the wells
 
