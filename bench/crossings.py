@@ -20,7 +20,7 @@ STARTUP_DECK = ROOT / "bench" / "startup.sp"
 
 # CROSSINGS
 # Slow and fast keep the passives that their CI corners pair them with. The two passive
-# crossings turn the pairing round, at the supply and temperature given in the crossings notes.
+# crossings turn that pairing round, each at the supply and temperature that hurt its weakest row.
 CROSSINGS = {
     "ss_cold": {"process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high", "coil_scale": 1.03},
     "ff_hot": {"process": "ff", "vdd": 1.71, "temp": 85, "res": "low", "cap": "low", "coil_scale": 0.97},
@@ -29,11 +29,12 @@ CROSSINGS = {
 }
 BENCHES = ("startup", "vco", "divider", "detector")     # longest first in each crossing
 LANES = 2                      # one ngspice per job
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PROCESS_NAMES = ("tt", "ss", "ff", "sf", "fs")
 VDD_RANGE = (1.71, 1.89)
 TEMP_RANGE = (-40, 85)
 RESCAP = ("low", "high")
 DIVIDER_MARGIN_MIN = 10.0      # the specification's divider_margin row, in percent
+COUNT_ROWS = (("divider_counts", "count_errors"), ("counter_reads", "counter_errors"))
 
 
 # HEADERS
@@ -44,7 +45,7 @@ def header_text(name, corner):
     if set(corner) != keys:
         raise BenchError(f"{name}: corner keys {sorted(corner)}, expected {sorted(keys)}")
     process, res, cap = corner["process"], corner["res"], corner["cap"]
-    if process not in PROCESSES:
+    if process not in PROCESS_NAMES:
         raise BenchError(f"{name}: unknown process {process!r}")
     if res not in RESCAP or cap not in RESCAP or res != cap:
         raise BenchError(f"{name}: res {res!r} and cap {cap!r} must be both low or both high")
@@ -122,7 +123,7 @@ def environment(name, folder):
 
 def startup(corner):
     deck = STARTUP_DECK.read_text().splitlines()
-    title = (f"* startup at {corner.name}, {corner.process}, {corner.vdd:g} V, {corner.temp:g} C")
+    title = f"* startup at {corner.name}, {corner.process}, {corner.vdd:g} V, {corner.temp:g} C"
     text = "\n".join([title, f".include {corner.header}", f".include {corner.netlist}"] + deck[1:]) + "\n"
     path = corner.workdir / "run.sp"
     path.write_text(text)
@@ -134,6 +135,9 @@ def startup(corner):
 
 
 def run_one(bench):
+    # without the variables Corner would fall back to a design run at tt
+    if not os.environ.get("SIGNOFF_HEADER"):
+        raise BenchError("no SIGNOFF_HEADER; a crossing bench is started by run_all")
     corner = Corner(bench=bench)
     if bench == "startup":
         startup(corner)
@@ -157,16 +161,17 @@ def job(name, bench):
                             capture_output=True, text=True)
     seconds = time.monotonic() - start
     (folder / "bench.log").write_text(result.stdout + result.stderr)
-    return name, bench, result.returncode, parse_figures(result.stdout), seconds
+    return name, bench, result.returncode, seconds
 
 
 def limits():
     """(bench, figure) to (row, min, max) for the specification's rows on these benches."""
     rows = {}
-    for spec in tomllib.loads(LIMITS.read_text()).get("spec", []):
-        bench, _, name = spec.get("figure", "").partition(".")
-        if bench in BENCHES and ("min" in spec or "max" in spec):
-            rows[(bench, name)] = (spec["name"], spec.get("min"), spec.get("max"))
+    for path in (LIMITS, CONFIG):
+        for spec in tomllib.loads(path.read_text()).get("spec", []):
+            bench, _, name = spec.get("figure", "").partition(".")
+            if bench in BENCHES and ("min" in spec or "max" in spec):
+                rows[(bench, name)] = (spec["name"], spec.get("min"), spec.get("max"))
     return rows
 
 
@@ -199,23 +204,31 @@ def run_all(names, benches):
         results = list(pool.map(lambda pair: job(*pair), jobs))
 
     failed = 0
-    figures = {}
     times = ["crossing,bench,exit,seconds"]
-    for name, bench, code, printed, seconds in results:
+    for name, bench, code, seconds in results:
         times.append(f"{name},{bench},{code},{seconds:.0f}")
         print(f"{name} {bench}: exit {code}, {seconds / 60:.1f} min")
-        if code != 0:
-            failed += 1
-        for key, value in printed.items():
-            figures.setdefault(name, {})[(bench, key)] = value
+        failed += code != 0
     (FOLDER / "times.csv").write_text("\n".join(times) + "\n")
+    missed = judge(names, benches)
+    print(f"crossings: {len(results) - failed} benches ran, {failed} failed, {missed} rows missed")
+    return 1 if failed or missed else 0
 
+
+def judge(names, benches):
+    """Hold the figures in each bench's log to the rows; returns the count of rows not passed."""
     rows = ["crossing,row,figure,value,min,max,verdict"]
     missed = 0
     for name in names:
-        found = figures.get(name, {})
+        found = {}
+        for bench in benches:
+            log = FOLDER / name / bench / "bench.log"
+            printed = parse_figures(log.read_text()) if log.exists() else {}
+            found.update({(bench, key): value for key, value in printed.items()})
         checks = [(row, f"{bench}.{key}", found.get((bench, key)), low, high)
                   for (bench, key), (row, low, high) in limits().items() if bench in benches]
+        if "divider" in benches:
+            checks += [(row, f"divider.{key}", found.get(("divider", key)), None, 0) for row, key in COUNT_ROWS]
         if "divider" in benches and "vco" in benches:
             checks.append(("divider_margin", "divider_margin_pct", divider_margin(found), DIVIDER_MARGIN_MIN, None))
         for row, key, value, low, high in checks:
@@ -225,11 +238,8 @@ def run_all(names, benches):
             rows.append(f"{name},{row},{key},{shown},{'' if low is None else low},{'' if high is None else high},"
                         f"{outcome}")
             print(f"{name} {row} {key} = {shown or '-'}: {outcome}")
-        for (bench, key), value in sorted(found.items()):
-            print(f"{name}.{bench}.{key} = {value:.6g}")
     (FOLDER / "results.csv").write_text("\n".join(rows) + "\n")
-    print(f"crossings: {len(results) - failed} benches ran, {failed} failed, {missed} rows missed")
-    return 1 if failed or missed else 0
+    return missed
 
 
 def main():
@@ -238,6 +248,7 @@ def main():
     parser.add_argument("--crossing", action="append", choices=sorted(CROSSINGS))
     parser.add_argument("--bench", action="append", choices=BENCHES)
     parser.add_argument("--headers", action="store_true", help="write the headers only")
+    parser.add_argument("--judge", action="store_true", help="judge the logs of the last run only")
     arguments = parser.parse_args()
     try:
         if arguments.one:
@@ -250,7 +261,10 @@ def main():
             for name in names:
                 print(write_header(FOLDER / "header", name, CROSSINGS[name]))
             return 0
-        return run_all(names, [bench for bench in BENCHES if bench in (arguments.bench or BENCHES)])
+        benches = [bench for bench in BENCHES if bench in (arguments.bench or BENCHES)]
+        if arguments.judge:
+            return 1 if judge(names, benches) else 0
+        return run_all(names, benches)
     except BenchError as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1

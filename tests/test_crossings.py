@@ -101,3 +101,31 @@ def test_verdict_both_ends():
     assert crossings.verdict(891.0, 890, None) == "pass"
     assert crossings.verdict(889.0, 890, None) == "miss"
     assert crossings.verdict(None, 890, None) == "no figure"
+
+
+def write_log(folder, name, bench, text):
+    path = folder / name / bench / "bench.log"
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+
+
+def test_judge_counts_a_miss_and_a_missing_log(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "FOLDER", tmp_path)
+    write_log(tmp_path, "ss_cold", "vco", "lo_min_mhz = 851\nlo_max_mhz = 930\noverlap_min_pct = 40\n")
+    write_log(tmp_path, "ss_cold", "divider", "count_errors = 0\ncounter_errors = 0\ndivider_fmax_mhz = 2400\n")
+    assert crossings.judge(["ss_cold"], ["vco", "divider"]) == 1
+    rows = (tmp_path / "results.csv").read_text().splitlines()
+    assert "ss_cold,lo_low_edge,vco.lo_min_mhz,851,,850,miss" in rows
+    assert any(row.startswith("ss_cold,divider_margin,") and row.endswith(",pass") for row in rows)
+
+    assert crossings.judge(["ss_cold"], ["vco", "divider", "detector"]) > 1
+    rows = (tmp_path / "results.csv").read_text().splitlines()
+    assert "ss_cold,static_phase_offset,detector.offset_ps,,,50,no figure" in rows
+
+
+def test_judge_all_pass(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "FOLDER", tmp_path)
+    write_log(tmp_path, "ff_hot", "divider", "count_errors = 0\ncounter_errors = 0\ndivider_fmax_mhz = 4000\n")
+    assert crossings.judge(["ff_hot"], ["divider"]) == 0
+    write_log(tmp_path, "ss_cold", "divider", "count_errors = 1\ncounter_errors = 0\n")
+    assert crossings.judge(["ss_cold"], ["divider"]) == 1

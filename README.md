@@ -95,6 +95,8 @@ Wall time of each bench in the CI run, from signoff's log:
 
 Each time runs from the bench's first run folder to its last log in `build/signoff/lisfrac/spec/`. The benches ran side by side, and the whole `.ci/run` took 64 minutes (3840 s), of which `signoff run` took 3814 s. The bench `loop` at tt runs its settling run after the ten-cycle runs, because it starts from the static lag they measure, so it carries 75 minutes rather than the 60 planned (52 minutes in a design run at tt with the other corners beside it).
 
+The shortest bench of each block also ran once outside CI at four crossings of the corners (slow and cold, fast and hot at 1.71 V, and the passives against the transistors both ways), and every row held there (`doc/crossings.md`, `make crossings`).
+
 Rows missed above, and rows not listed, stand in `signoff/pending` with their figures and reasons: the lock flag in the whole transistor run, the flow, the bring-up code and the layout are not built yet.
 
 ## Loop runs
