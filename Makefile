@@ -65,10 +65,10 @@ model-lint: $(MODEL_SOURCES) $(RTL_SOURCES)
 
 model-verilator: build/rn/verilator/tb_channels
 
-build/rn/verilator/tb_channels: $(MODEL_SOURCES) $(RTL_SOURCES) tb/tb_channels.sv
+build/rn/verilator/tb_channels: $(MODEL_SOURCES) $(RTL_SOURCES) tb/tb_channels.sv tb/lisfrac_apb.svh
 	@mkdir -p build/rn/verilator
-	verilator --binary --timing -Wno-ZERODLY -j 1 --top-module tb_channels \
-	  --Mdir build/rn/verilator/obj -o ../tb_channels $^
+	verilator --binary --timing -Wno-ZERODLY -j 1 -Itb --top-module tb_channels \
+	  --Mdir build/rn/verilator/obj -o ../tb_channels $(filter-out %.svh,$^)
 
 logic-bench:
 	$(PYTHON) bench/logic

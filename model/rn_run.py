@@ -45,7 +45,7 @@ def compile_bench(top, folder, sources):
     if image.exists() and all(path.stat().st_mtime <= image.stat().st_mtime for path in sources):
         return image
     result = subprocess.run(
-        ["iverilog", "-g2012", "-s", top, "-o", str(image)] + [str(path) for path in sources],
+        ["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-s", top, "-o", str(image)] + [str(path) for path in sources],
         capture_output=True, text=True,
     )
     if result.returncode != 0:

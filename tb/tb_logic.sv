@@ -22,24 +22,7 @@ module tb_logic;
     localparam logic [7:0] GAIN = 8'h10, TRIM_A = 8'h14, CODE = 8'h18;
 
     // APB
-    task automatic apb_write(input logic [7:0] address, input logic [15:0] data);
-        @(posedge clk);
-        #1 psel = 1'b1; pwrite = 1'b1; paddr = address; pwdata = data; penable = 1'b0;
-        @(posedge clk);
-        #1 penable = 1'b1;
-        @(posedge clk);
-        #1 psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
-    endtask
-
-    task automatic apb_read(input logic [7:0] address, output logic [15:0] data);
-        @(posedge clk);
-        #1 psel = 1'b1; pwrite = 1'b0; paddr = address; penable = 1'b0;
-        @(posedge clk);
-        #1 penable = 1'b1;
-        #7 data = prdata;
-        @(posedge clk);
-        #1 psel = 1'b0; penable = 1'b0;
-    endtask
+    `include "lisfrac_apb.svh"
 
     function automatic logic [15:0] channel_word(int s, int q, int nint = 17);
         return 16'((q << 10) | (s << 5) | nint);
