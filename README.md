@@ -37,7 +37,7 @@ Buses are named bit by bit because brackets clash with the XSPICE vectors of the
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) with junction areas and estimated wire loads. The transistor rows (benches `vco`, `detector`, `startup`, `loop`) come from the CI sign-off run on commit 0e069ca (`signoff run signoff/lisfrac.toml` in a clean clone with an empty HOME), whose circuits and transistor runs this revision keeps. The model rows come from design runs of this revision (`signoff sim signoff/lisfrac.toml model --corner CORNER`), the logic rows from a run of `bench/logic`, and the behavioural settling and agreement rows from design runs of the bench `loop` (tt offline on the saved whole-loop run, ss_hot and ff_cold through the bench). The jitter is an estimate from .noise and the VCO's impulse sensitivity, not a simulation of random noise.
+Every figure below comes from the schematic (no block is drawn yet) with junction areas and estimated wire loads, in the CI sign-off run of commit b9e13a6 (`signoff run signoff/lisfrac.toml` in a clean clone with an empty HOME); the design runs of the same code gave the same figures. The jitter is an estimate from .noise and the VCO's impulse sensitivity, not a simulation of random noise.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
@@ -51,7 +51,7 @@ Every figure below comes from the schematic (no block is drawn yet) with junctio
 | supply power in gated lock (`power`) | 20 mW or less | 6.49, over the last 0.12 µs of the settling run | | | bench `loop` |
 | miscounted divider periods in ten cycles (`ten_cycles_count`) | 0 | 0 | 0 | 0 | bench `loop` |
 | pump correction of the right sign and size from a lead and a lag (`ten_cycles_correction`) | 1 | 1 | 1 | 1 | bench `loop` |
-| settled LO error, behavioural VCO and dividers (`settling_behavioural`) | 20 ppm or less | 9.4 | 13.7 | 9.4 | bench `loop` |
+| settled LO error, behavioural VCO and dividers (`settling_behavioural`) | 20 ppm or less | 9.1 | 12.6 | 9.4 | bench `loop` |
 | model against the deck after a phase step (`model_agreement`) | 20 % or less | 15.3 | 35.6 (missed) | 24.0 (missed) | bench `loop` |
 | divider margin (`divider_margin`) | 10 % or more | 104.0 | 72.1 | 122.5 | bench `model` |
 | bandwidth at s/q = 1/4, 7/10, 1/20, lowest local gain (`bandwidth_q4`, `_q10`, `_q20`) | 320 to 480 kHz | 41.1, 47.7, 47.6 (missed) | 142.1, 167.7, 159.2 (missed) | 42.3, 43.4, 42.9 (missed) | bench `model` |
@@ -84,16 +84,18 @@ The settling run starts 30 ps beyond the static lag that the ten-cycle runs give
 
 In the CI run (schematic) the pump gives 0.73 of the code times the lag in the loop at tt (0.56 at ss_hot, 0.90 at ff_cold) and a fixed 4 fC a comparison, because while one half pumps alone the other half's current runs into the dump node, and the second switch then shares the difference with `cp` (see the design failures). The 9 pF reservoir on the dump node took that loss from 0.38 to 0.27 at tt (ten-cycle runs of the bench before and after the change, design runs, schematic), and the bench takes the pump's gain and the static lag from the leading and lagging runs.
 
-Wall time of each bench in the CI run, from signoff's log:
+Wall time of each bench in the CI run of this revision's code (commit b9e13a6), from signoff's log:
 
 | bench | minutes | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| `vco` | 8 | 4.3 | 4.2 | 4.6 |
-| `detector` (tt with its 20 mismatch samples) | 20 | 10.4 | 3.5 | 2.7 |
-| `startup` | 30 | 13.5 | 11.8 | 15.9 |
-| `loop` | 75 | 58.3 | 19.4 | 27.2 |
+| `vco` | 12 | 7.3 | 6.8 | 8.0 |
+| `detector` (tt with its 20 mismatch samples) | 30 | 19.2 | 3.8 | 4.5 |
+| `model` | 30 | 16.1 (with the noise runs) | 12.2 | 12.4 |
+| `logic` (once) | 15 | 2.3 | | |
+| `startup` | 30 | 18.7 | 16.2 | 22.1 |
+| `loop` | 75 | 63.8 | 24.6 | 33.0 |
 
-Each time runs from the bench's first run folder to its last log in `build/signoff/lisfrac/spec/`. The benches ran side by side, and the whole `.ci/run` took 64 minutes (3840 s), of which `signoff run` took 3814 s. The bench `loop` at tt runs its settling run after the ten-cycle runs, because it starts from the static lag they measure, so it carries 75 minutes rather than the 60 planned (52 minutes in a design run at tt with the other corners beside it).
+Each time runs from the bench's first run folder to its last log in `build/signoff/lisfrac/spec/`. signoff took the bench `model` and the detector's samples first and started the bench `loop` 12 minutes in, so its spec stage took 4563 s (76 minutes). The three faults then took 818 s, and the whole `.ci/run` took about 91 minutes, over the 75 minutes aimed for and under the hard limit of 120. It ended `SIGNOFF OPEN` with every failure on the pending list, and every fault was caught. The `minutes` of `vco` and `detector` were raised after this run, because they came within a minute of their limits under the heavier load.
 
 The shortest bench of each block also ran once outside CI at four crossings of the corners (slow and cold, fast and hot at 1.71 V, and the passives against the transistors both ways), and every row held there (`doc/crossings.md`, `make crossings`).
 
