@@ -285,6 +285,6 @@ def test_raw_file_round_trip(tmp_path):
 def test_truncated_garbled_or_missing_raw_fails(tmp_path):
     time = np.linspace(0, 1e-9, 11)
     write_raw(tmp_path / "short.raw", ["time", "v(a)"], np.column_stack([time, time]), points=20)
-    for path in (tmp_path / "short.raw", CASES / "noise_garbled.raw", tmp_path / "none.raw"):
+    for path in (tmp_path / "short.raw", CASES / "noise_garbled_rawfile.txt", tmp_path / "none.raw"):
         with pytest.raises(BenchError):
             noise.read_raw(path)
