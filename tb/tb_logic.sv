@@ -169,7 +169,7 @@ module tb_logic;
         apb_read(GAIN, gain);
         apb_read(CODE, code);
         apb_read(TRIM_A, trim_a);
-        expected_gain = 256.0 / ref_hz * scale * (tuning_hz(int'(status[9:6]), tap_low_v)
+        expected_gain = 320.0 / ref_hz * scale * (tuning_hz(int'(status[9:6]), tap_low_v)
                                                   - tuning_hz(int'(status[9:6]), tap_high_v));
         unclamped = int'($floor(real'(trim_a) / 16.0 * modulus / real'(gain[11:0])));
         expected_code = unclamped;
