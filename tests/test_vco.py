@@ -501,18 +501,21 @@ def test_flat_interval_counts_as_the_wrong_sign():
 
 
 def test_lock_span_of_a_line():
-    low, high = vco.lock_span(LEVELS, line(LEVELS), 0.8, 24e6)
+    low, high, clipped = vco.lock_span(LEVELS, line(LEVELS), 0.8, 24e6)
     assert (low, high) == pytest.approx((0.5, 1.1))
+    assert not clipped
 
 
 def test_lock_span_scales_with_the_band_step():
-    low, high = vco.lock_span(LEVELS, line(LEVELS), 0.8, 48e6)
+    low, high, clipped = vco.lock_span(LEVELS, line(LEVELS), 0.8, 48e6)
     assert (low, high) == pytest.approx((0.2, 1.4))
+    assert not clipped
 
 
-def test_lock_span_past_the_curve_fails():
-    with pytest.raises(BenchError):
-        vco.lock_span(LEVELS, line(LEVELS), 0.8, 100e6)
+def test_lock_span_past_the_curve_is_clipped_and_flagged():
+    low, high, clipped = vco.lock_span(LEVELS, line(LEVELS), 0.8, 100e6)
+    assert (low, high) == pytest.approx((0.05, 1.75))
+    assert clipped
 
 
 def test_lock_span_over_a_turnover_fails():
@@ -587,7 +590,8 @@ def test_dense_figures_pick_the_worst_band():
     (spread_band, spread), (limit_band, limit), spans = vco.dense_figures(curves, table, 0.8)
     assert (spread_band, spread) == (15, pytest.approx(25.0))
     assert (limit_band, limit) == (8, pytest.approx(0.25))
-    assert spans[0] == pytest.approx((0.8 - 0.75 * 25 / 60, 0.8 + 0.75 * 25 / 60))
+    assert spans[0][:2] == pytest.approx((0.8 - 0.75 * 25 / 60, 0.8 + 0.75 * 25 / 60))
+    assert not spans[0][2]
 
 
 def test_plan_covers_the_reach_of_the_dense_bands():

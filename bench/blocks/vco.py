@@ -211,7 +211,9 @@ def monotonic_down_to(controls, frequencies, sign=-1):
 
 
 def lock_span(controls, frequencies, search, step, half_width=0.75):
-    """Control levels at which the band sits half_width band steps either side of its search-tap frequency."""
+    """Control levels at which the band sits half_width band steps either side of its search-tap frequency.
+
+    An end beyond the curve is clipped to the curve's end and flagged, returning (low, high, clipped)."""
     controls, frequencies = tuning_curve(controls, frequencies)
     if not (np.isfinite(step) and step > 0):
         raise BenchError(f"band step of {step} Hz is unusable")
@@ -224,11 +226,11 @@ def lock_span(controls, frequencies, search, step, half_width=0.75):
     controls, frequencies = controls[keep], frequencies[keep]
     centre = np.interp(search, controls, frequencies)
     falling = frequencies[::-1]
-    ends = np.interp([centre + half_width * step, centre - half_width * step], falling, controls[::-1],
-                     left=np.nan, right=np.nan)
-    if not np.all(np.isfinite(ends)):
-        raise BenchError(f"curve does not reach {half_width} band steps either side of the search tap")
-    return tuple(ends)
+    # A band too narrow for its step is clipped here, because band_overlap is the row that judges it.
+    targets = [centre + half_width * step, centre - half_width * step]
+    clipped = targets[0] > falling[-1] or targets[1] < falling[0]
+    low, high = np.interp(targets, falling, controls[::-1])
+    return low, high, clipped
 
 
 def gain_spread(controls, frequencies, span):
@@ -394,7 +396,7 @@ def dense_figures(curves, table, search):
         try:
             limits.append((code, monotonic_down_to(controls, frequencies)))
             spans[code] = lock_span(controls, frequencies, search, band_step(table, code, search), LOCK_HALF_WIDTH)
-            spreads.append((code, gain_spread(controls, frequencies, spans[code])))
+            spreads.append((code, gain_spread(controls, frequencies, spans[code][:2])))
         except BenchError as error:
             raise BenchError(f"band {code}: {error}") from error
     return worst_by_band(spreads), worst_by_band(limits), spans
@@ -461,9 +463,9 @@ def run(corner):
 
     print(f"worst overlap between bands {pair} and {pair + 1}", file=sys.stderr)
     print(f"largest vctrl ripple in band {code} from {control} V", file=sys.stderr)
-    for band, (start, stop) in spans.items():
-        print(f"band {band}: lock span {start:.3f} to {stop:.3f} V around the search tap at {search:.3f} V",
-              file=sys.stderr)
+    for band, (start, stop, clipped) in spans.items():
+        print(f"band {band}: lock span {start:.3f} to {stop:.3f} V around the search tap at {search:.3f} V"
+              + (", clipped at the end of the curve" if clipped else ""), file=sys.stderr)
     print(f"largest gain spread in band {spread_band}; the slope keeps its sign down to {monotonic:.3f} V "
           f"in band {monotonic_band}", file=sys.stderr)
     figure("lo_min_mhz", every.min() / 1e6)
