@@ -193,19 +193,19 @@ C {lab_pin.sym} 620 410 0 1 {name=l131 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -800 600 0 0 {name=C60 model=cap_mim_m3_1 W=21.0 L=21.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} -800 570 0 0 {name=l301 lab=tankp}
 C {lab_pin.sym} -800 630 0 0 {name=l302 lab=wellp0}
-T {ten times a device's largest capacitance a segment} -770 590 0 0 0.2 0.2 {}
+T {0.1 pF a device, four times its largest} -770 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -600 600 0 0 {name=M62 L=0.5 W=5 nf=1 mult=9 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -620 600 0 0 {name=l303 lab=vctrl}
 C {lab_pin.sym} -580 570 0 1 {name=l304 lab=vss}
 C {lab_pin.sym} -580 630 0 1 {name=l305 lab=vss}
 C {lab_pin.sym} -580 600 0 1 {name=l306 lab=wellp0}
 T {gate on vctrl, source and drain at vss so it never inverts} -540 590 0 0 0.2 0.2 {}
-T {lowest tap, doubled weight carries the curve below 0.3 V} -540 610 0 0 0.2 0.2 {}
+T {well at 0.1 V, heavier since nothing lies below} -540 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -400 600 0 0 {name=R70 W=0.35 L=18.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -400 570 0 0 {name=l307 lab=wellp0}
 C {lab_pin.sym} -400 630 0 0 {name=l308 lab=bias0}
 C {lab_pin.sym} -420 600 0 0 {name=l309 lab=vss}
-T {20 kOhm, 18 ns to settle} -370 590 0 0 0.2 0.2 {}
+T {20 kOhm, about 20 ns to settle} -370 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 600 0 0 {name=C61 model=cap_mim_m3_1 W=21.0 L=21.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 570 0 0 {name=l310 lab=tankn}
 C {lab_pin.sym} 600 630 0 0 {name=l311 lab=welln0}
@@ -301,8 +301,7 @@ C {lab_pin.sym} -620 2200 0 0 {name=l375 lab=vctrl}
 C {lab_pin.sym} -580 2170 0 1 {name=l376 lab=vss}
 C {lab_pin.sym} -580 2230 0 1 {name=l377 lab=vss}
 C {lab_pin.sym} -580 2200 0 1 {name=l378 lab=wellp4}
-T {top tap, one more unit holds the gain to 1.25 V} -540 2190 0 0 0.2 0.2 {}
-T {top tap, one more unit holds the gain to 1.25 V} -540 2210 0 0 0.2 0.2 {}
+T {well at 1.3 V, heavier to hold the gain to 1.4 V} -540 2190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -400 2200 0 0 {name=R78 W=0.35 L=18.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -400 2170 0 0 {name=l379 lab=wellp4}
 C {lab_pin.sym} -400 2230 0 0 {name=l380 lab=bias4}
@@ -349,7 +348,7 @@ C {lab_pin.sym} 1780 1560 0 0 {name=l409 lab=en}
 C {lab_pin.sym} 1820 1530 0 1 {name=l410 lab=ladder_foot}
 C {lab_pin.sym} 1820 1590 0 1 {name=l411 lab=vss}
 C {lab_pin.sym} 1820 1560 0 1 {name=l412 lab=vss}
-T {ladder off with the VCO, 80 Ohm against 108 kOhm} 1860 1550 0 0 0.2 0.2 {}
+T {ladder off with the VCO} 1860 1550 0 0 0.2 0.2 {}
 T {well to substrate, about 2 fF a device, plus 3 fF of wire} -1200 1220 0 0 0.2 0.2 {}
 C {capa.sym} -1200 1300 0 0 {name=C100 m=1 value=21f footprint=1206 device="wire load"}
 C {lab_pin.sym} -1200 1270 0 0 {name=l413 lab=wellp0}
