@@ -407,6 +407,18 @@ def test_tuning_plot_reads_the_band_table(tmp_path):
     assert (tmp_path / "bands.png").stat().st_size > 1000
 
 
+def test_tuning_plot_takes_a_dense_table_with_gains(tmp_path):
+    levels = np.round(np.linspace(0.05, 1.75, 21), 3)
+    lines = ["band," + ",".join(f"f_{level:.3f}_mhz" for level in levels)]
+    lines += [f"{code}," + ",".join(f"{1800 + 25 * code - 60 * level:.3f}" for level in levels) for code in range(16)]
+    (tmp_path / "dense.csv").write_text("\n".join(lines) + "\n")
+    controls, _, frequencies = plot_tuning.read_bands(tmp_path / "dense.csv")
+    assert controls.tolist() == pytest.approx(levels.tolist())
+    assert np.diff(frequencies[5]) / np.diff(controls) == pytest.approx(np.full(20, -60.0))
+    plot_tuning.plot(tmp_path / "dense.csv", tmp_path / "dense.png", "tt")
+    assert (tmp_path / "dense.png").stat().st_size > 1000
+
+
 @pytest.mark.parametrize("rows, value", [(15, "1700.0"), (16, "nan"), (16, "x")])
 def test_tuning_plot_rejects_a_broken_table(tmp_path, rows, value):
     with pytest.raises(ValueError):
@@ -451,7 +463,10 @@ def test_bench_figures_from_synthetic_points(tmp_path, monkeypatch, capsys):
     assert figures["lo_buffer_power_mw"] == pytest.approx(0.9, rel=1e-6)
     assert figures["vctrl_ripple_mv"] == pytest.approx(2e3 * 0.01 * 16 * 2.3, rel=0.01)
     assert figures["vctrl_ripple_harmonic"] == pytest.approx(2.0, abs=0.01)
+    assert figures["kvco_spread_pct"] == pytest.approx(0.0, abs=0.5)
+    assert figures["vctrl_monotonic_min_v"] == pytest.approx(0.05)
     assert (tmp_path / "vco_tuning.png").exists()
+    assert (tmp_path / "vco_dense.csv").read_text().count("\n") == 1 + 3 * 11
 
 
 # LOCAL GAIN, LOCK SPAN AND MONOTONIC REACH
