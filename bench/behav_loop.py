@@ -298,7 +298,7 @@ class Behavioural:
         self.corner, self.band, self.code = corner, band, code
         self.fit = tuning_fit(points)
         self.table = frequency_table(self.fit)
-        self.level = tuning_level(self.fit, transistor_loop.F_VCO, 0.85)
+        self.level = tuning_level(self.fit, transistor_loop.F_VCO, transistor_loop.TAP_MID * corner.vdd)
         self.image = compile_cosim(corner.workdir)
 
         # detector, pump and bias at their operating point, filter nodes at the channel

@@ -23,8 +23,7 @@ F_VCO = N_MEAN * F_REF
 F_LO = F_VCO / 2
 CODE_PER_Q = 35e-6             # pump current per unit of q at nominal gain
 KVCO_NOMINAL = 38e6
-LOWEST_TAP = 0.45              # the lowest tap acquisition can start from
-GAIN_TAPS = (LOWEST_TAP, 1.25)
+TAP_LOW, TAP_MID, TAP_HIGH = 9 / 36, 16 / 36, 23 / 36   # bias ladder taps, fractions of vdd
 GAIN_STEP = 0.1                # the trim's small step either side of the lock point
 PUMP_LSB = 4e-6
 STEP = 1 / F_VCO / 50          # trap, 50 steps a VCO cycle
@@ -168,11 +167,13 @@ def find_preset(corner, pool):
     Three bands at a time: the first round finds which quarter of the bank holds the channel,
     the second measures the bands inside it."""
     mid = {}
+    middle = TAP_MID * corner.vdd
+    gain_taps = (TAP_LOW * corner.vdd, TAP_HIGH * corner.vdd)
 
     def measure(bands):
         bands = [band for band in bands if band not in mid]
         for band, point in zip(bands, pool.map(
-                lambda band: vco_point(corner, band, 0.85, f"preset_band{band}"), bands)):
+                lambda band: vco_point(corner, band, middle, f"preset_band{band}"), bands)):
             mid[band] = point
 
     measure([4, 8, 12])
@@ -182,18 +183,18 @@ def find_preset(corner, pool):
     band = nearest_band(mid)
 
     taps = list(pool.map(lambda item: vco_point(corner, band, item[1], f"preset_tap{item[0]}"),
-                         enumerate(GAIN_TAPS)))
+                         enumerate(gain_taps)))
     points = [mid[band]] + taps
     frequencies, levels = [p[0] for p in points], [p[1] for p in points]
     fit = np.polyfit(levels, frequencies, 2)
     roots = [r.real for r in np.roots(fit - np.array([0, 0, F_VCO]))
-             if abs(r.imag) < 1e-9 and 0.3 <= r.real <= 1.4]
+             if abs(r.imag) < 1e-9 and gain_taps[0] - 0.15 <= r.real <= gain_taps[1] + 0.15]
     if not roots:
         raise BenchError(f"band {band} does not reach {F_VCO / 1e6:.1f} MHz within the control range")
-    vctrl = min(roots, key=lambda r: abs(r - 0.85))
+    vctrl = min(roots, key=lambda r: abs(r - middle))
 
     # the filter nodes start this far from where the VCO settles
-    offset = np.mean([level - point[1] for level, point in zip((0.85,) + GAIN_TAPS, points)])
+    offset = np.mean([level - point[1] for level, point in zip((middle,) + gain_taps, points)])
 
     # gain between the taps, and at the lock point as the trim measures it
     secant = (taps[1][0] - taps[0][0]) / (taps[1][1] - taps[0][1])
@@ -527,7 +528,7 @@ def behavioural_settle(corner, band, code, points):
 
 def behavioural_acquire(corner, band, code, points):
     behavioural = behav_loop.Behavioural(corner, band, code, points, "acquire_start")
-    return behavioural.acquire(LOWEST_TAP)
+    return behavioural.acquire(TAP_LOW * corner.vdd)
 
 
 def run(corner):
