@@ -39,7 +39,7 @@ ACQUIRE_LEVEL_STEP = 0.025
 ACQUIRE_LAG = 7.5e-9           # pumps vctrl down first, clear of the next reference edge
 ACQUIRE_LAG_TOLERANCE = 0.1e-9
 ACQUIRE_PROBE_LENGTH = 30e-9
-ACQUIRE_LENGTH = 2.0e-6
+ACQUIRE_LENGTH = 1.2e-6        # the fitted VCO at ff_cold turns back within 1 us
 ACQUIRE_MEAN = 10e-9           # one ungated comparison period
 RECOVERY_MARGIN = 0.05         # V back toward the lock level from the lowest point
 
