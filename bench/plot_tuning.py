@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import io
 import pathlib
 import sys
 
@@ -7,6 +8,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
 
 SWEEP_POINTS = 21
 
@@ -52,8 +54,12 @@ def plot(table, image, corner="tt"):
     gain_axis.set_ylabel("local gain (MHz/V)")
     gain_axis.grid(True, linewidth=0.3)
     figure.tight_layout()
-    figure.savefig(image)
+
+    # a 64-colour palette keeps the committed plot small
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
     plt.close(figure)
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(image, format="png", optimize=True)
 
 
 def sweep(corner_name, table):

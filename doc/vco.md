@@ -6,15 +6,15 @@ The VCO is a complementary cross-coupled LC oscillator under a pfet top mirror. 
 
 Each tank node carries five varactor segments. A segment is a group of pfet_01v8 devices (L = 0.5 µm, W = 5 µm) with the gates on `vctrl`, the source and drain at vss, and the well coupled to the tank node through its own MIM capacitor. The well is held through its own 20 kΩ res_high_po at a tap of a resistor ladder inside the VCO, so the segment's capacitance rises from depletion to accumulation as `vctrl` passes its tap by about 0.2 V. A higher `vctrl` therefore lowers the frequency, and Kvco is negative as before.
 
-| segment | ladder tap | well at 1.8 V | devices a side | coupling MIM (µm) |
+| segment | ladder tap | well at tt (operating point) | devices a side | coupling MIM (µm) |
 |---|---|---|---|---|
-| 0 | 1/18 of vdd | 0.10 V | 9 | 21.0 × 21.0 |
-| 1 | 4/18 of vdd | 0.40 V | 5 | 15.7 × 15.7 |
-| 2 | 7/18 of vdd | 0.70 V | 6 | 17.2 × 17.2 |
-| 3 | 10/18 of vdd | 1.00 V | 7 | 18.6 × 18.6 |
-| 4 | 13/18 of vdd | 1.30 V | 8 | 19.9 × 19.9 |
+| 0 | 1/18 of vdd | 0.118 V | 9 | 21.0 × 21.0 |
+| 1 | 4/18 of vdd | 0.417 V | 5 | 15.7 × 15.7 |
+| 2 | 7/18 of vdd | 0.716 V | 6 | 17.2 × 17.2 |
+| 3 | 10/18 of vdd | 1.014 V | 7 | 18.6 × 18.6 |
+| 4 | 13/18 of vdd | 1.313 V | 8 | 19.9 × 19.9 |
 
-The segments' curves overlap, so their sum gives a nearly constant gain from about 0.35 to 1.4 V. Segment 0 is heavier because nothing sits below it, and segment 4 is heavier to hold the gain up to 1.25 V. The ladder is 108 kΩ from vdd to an nfet on `en`, so the taps scale with the supply like the bias block's taps. Each tap feeds the same segment on both sides, so the fundamental cancels at the tap.
+The segments' curves overlap, so their sum gives a nearly constant gain from about 0.35 to 1.4 V. Segment 0 is heavier because nothing sits below it, and segment 4 is heavier to hold the gain up to 1.4 V. The ladder is 108 kΩ from vdd to an nfet on `en`, so the taps scale with the supply like the bias block's taps. The nfet and the resistors' end resistance lift the taps by 13 to 18 mV at tt (operating point of a design run). Each tap feeds the same segment on both sides, so the fundamental cancels at the tap.
 
 Source and drain sit at vss, so the channel never inverts (the gate is always above its source). The curve of each segment therefore only rises with `vctrl`, and the VCO has no turnover anywhere between the rails. The previous varactor had its wells on `vctrl` and its gates at vss, and its accumulation side gave a positive slope below about 0.47 V at ff_cold.
 
