@@ -106,7 +106,7 @@ module tb_logic;
     endtask
 
     function automatic real mid_tap_hz(int band);
-        return tuning_hz(band, GRID_START_V + 2.0 * GRID_PITCH_V);
+        return tuning_hz(band, grid_middle_v());
     endfunction
 
     // Lowest band whose mid-tap frequency is at or above the given one.
