@@ -7,7 +7,7 @@ from model.params import need
 # SEQUENCER AND TRIM CONSTANTS
 BAND_WINDOW = 128
 COARSE_WINDOW = 64             # first two bits of the band search
-GAIN_WINDOW = 256
+GAIN_WINDOW = 320
 GAIN_RANGE = (20, 400)
 TRIM_A = 805                   # A with 4 fractional bits, the register's reset value
 NINT = 17
@@ -35,9 +35,9 @@ def counts(frequency, window, reference):
     return (low,) if cycles == low else (low, low + 1)
 
 
-def trim_code(modulus, segment, trim_a=TRIM_A):
+def trim_code(modulus, gain, trim_a=TRIM_A):
     """lisfrac_trim's code: A (q nint + s) / gain rounded to the nearest, clamped to 1 to 255."""
-    quotient = (trim_a * modulus + segment * 8) // (segment * 16)
+    quotient = (trim_a * modulus + gain * 8) // (gain * 16)
     return min(max(quotient, 1), 255)
 
 
@@ -55,12 +55,9 @@ def replay_channel(frequencies, s, q, nint=NINT, reference=1e8):
         for low in counts(frequencies[band, "low"], GAIN_WINDOW, reference):
             for high in counts(frequencies[band, "high"], GAIN_WINDOW, reference):
                 difference = low - high
-                half = low - 2 * mid_count if mid_below else 2 * mid_count - high
-                segment = 2 * half
-                if not (GAIN_RANGE[0] <= difference <= GAIN_RANGE[1]
-                        and GAIN_RANGE[0] <= segment <= GAIN_RANGE[1]):
+                if not GAIN_RANGE[0] <= difference <= GAIN_RANGE[1]:
                     continue
-                results.add((band, trim_code(modulus, segment)))
+                results.add((band, trim_code(modulus, difference)))
 
     def neighbour_stage(kept_band, kept_count, kept_scaled, kept_below):
         if kept_below and kept_band == 15:

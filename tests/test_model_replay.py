@@ -35,14 +35,14 @@ def test_counts_either_side_of_the_fraction():
     assert replay.counts(1720e6, 128, 1e8) == (2201, 2202)
 
 
-@pytest.mark.parametrize("modulus, segment, code", [
+@pytest.mark.parametrize("modulus, gain, code", [
     (341, 98, 175),      # 1/20 at the nominal gain, the reset value's own case
     (69, 100, 35), (69, 102, 34), (69, 106, 33),
     (341, 20, 255),      # clamped at the top
     (68, 400, 9),
 ])
-def test_trim_code_known_answers(modulus, segment, code):
-    assert replay.trim_code(modulus, segment) == code
+def test_trim_code_known_answers(modulus, gain, code):
+    assert replay.trim_code(modulus, gain) == code
 
 
 def test_trim_code_rounds_to_the_nearest():
@@ -53,11 +53,12 @@ def test_trim_code_rounds_to_the_nearest():
 
 # BAND SEARCH AND GAIN
 # At 1/4 the target is 1725 MHz: band 6 (1720 MHz) is 5 MHz low and band 7 15 MHz high, so
-# band 6 is kept. Its half gain is 256 x 20 MHz / 100 MHz = 51.2 counts either way.
+# band 6 is kept. The taps 0.8 V apart give 320 x 40 MHz / 100 MHz = 128 counts exactly, and
+# the code is (805 x 69 + 128 x 8) // (128 x 16) = 27.
 def test_replay_of_a_known_channel():
     outcomes = replay.replay_channel(straight_frequencies(), 1, 4)
     assert {band for band, _ in outcomes} == {6}
-    assert {code for _, code in outcomes} == {33, 34, 35}
+    assert {code for _, code in outcomes} == {27}
 
 
 def test_replay_picks_the_nearer_band_either_side():
