@@ -127,7 +127,7 @@ def test_bad_parameter_file_stops_the_model(folder, name, text):
 
 # KNOWN ANSWER
 # At 1/4 the VCO must sit at 1725 MHz. Band 6 reaches it at 0.75 V (band 7 would need 1.05 V),
-# and the taps 0.8 V apart give 256 x 50 MHz/V x 0.8 V / 100 MHz = 102.4 counts.
+# and the taps 0.8 V apart give 320 x 50 MHz/V x 0.8 V / 100 MHz = 128 counts.
 def test_cold_start_on_straight_tuning_lines(folder, monkeypatch):
     path = folder / "params_straight.txt"
     path.write_text(params_text())
@@ -135,7 +135,7 @@ def test_cold_start_on_straight_tuning_lines(folder, monkeypatch):
     [result] = rn_run.run_channels(path, [(1, 4)], folder.name)
     assert result["band"] == 6
     assert result["vctrl_v"] == pytest.approx(0.75, abs=0.005)
-    assert abs(result["gain"] - 102.4) <= 1.5
+    assert abs(result["gain"] - 128.0) <= 1.5
     assert 0 < result["lock_us"] < 64
     assert abs(result["error_ppm"]) < 1.0
     assert result["assertions"] == 0
