@@ -49,7 +49,7 @@ Local gain between adjacent dense levels, from the same runs (MHz/V, at the inte
 | 8 | ss_hot | -33.3 | -47.3 | -55.9 | -58.2 | -56.1 | -55.8 | -56.9 | -56.7 | -54.1 | -44.3 |
 | 8 | ff_cold | -51.2 | -60.5 | -66.3 | -68.2 | -66.1 | -65.4 | -65.3 | -63.7 | -56.6 | -38.9 |
 
-The top interval runs from 1.45 V to vdd - 0.05 V. From a 1 µs supply ramp (bench `startup` at tt, `signoff sim signoff/lisfrac.toml startup --corner tt`, schematic), the tank's swing settles within 2 % in 0.99 µs from the start of the ramp. The well nodes were not probed; their RC of about 20 ns is an estimate, short against the ramp. The bench also writes the band table, the dense curves and a tuning plot into its run folder (`vco_bands.csv`, `vco_dense.csv`, `vco_tuning.png`). `make tuning-plot` runs every band at tt at 21 levels from 0.05 V to vdd - 0.05 V outside CI and draws `doc/plots/tuning_curves.png`, with the local gain beneath. In its run on the schematic above (1361 s on three processes), every one of the 320 intervals had a negative slope, from -23.9 to -88.6 MHz/V.
+The top interval runs from 1.45 V to vdd - 0.05 V. From a 1 µs supply ramp (bench `startup` at tt, `signoff sim signoff/lisfrac.toml startup --corner tt`, schematic), the tank's swing settles within 2 % in 0.99 µs from the start of the ramp (1.05 µs at ss_hot; ff_cold not run). The well nodes were not probed; their RC of about 20 ns is an estimate, short against the ramp. The bench also writes the band table, the dense curves and a tuning plot into its run folder (`vco_bands.csv`, `vco_dense.csv`, `vco_tuning.png`). `make tuning-plot` runs every band at tt at 21 levels from 0.05 V to vdd - 0.05 V outside CI and draws `doc/plots/tuning_curves.png`, with the local gain beneath. In its run on the schematic above (1361 s on three processes), every one of the 320 intervals had a negative slope, from -23.9 to -88.6 MHz/V.
 
 ## Lock span and gain spread
 
