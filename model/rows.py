@@ -300,14 +300,15 @@ def worst_channel(bandwidths):
 
 
 def model_rows(params, channels, noise=None):
-    """Every figure of the bench `model` that the loop model owns, and the row channels it could
-    not use. channels holds one locked run of every legal channel of q = 4, 10 and 20."""
+    """Every figure of the bench `model` that the loop model owns, the row channels it could not
+    use (their q's rows are left out) and those that differ from the replayed calibration.
+    channels holds one run of every legal channel of q = 4, 10 and 20."""
     rows, loops, unusable = lock_point_rows(params, channels)
     rows.update(control_end_rows(params, channels))
 
     replayed, curves = replay_all(params)
-    wrong = replay.mismatches(replayed, [find_channel(channels, q, s)
-                                         for q in ROW_QS for s, _ in replay.legal_channels(q)])
+    locked = [find_channel(channels, q, s) for q in ROW_QS for s, _ in replay.legal_channels(q)]
+    wrong = replay.mismatches(replayed, [channel for channel in locked if channel["lock_us"] >= 0])
     rows["replay_mismatches"] = len(wrong)
     rows["row_channels_unlocked"] = sum(channel["lock_us"] < 0 for channel in unusable)
     rows.update(all_channel_rows(params, replayed, curves))
@@ -327,8 +328,7 @@ def model_rows(params, channels, noise=None):
     grid = need(params, *(f"vco_hz_b{band}_k{k}" for band in range(16) for k in range(levels.size)))
     (fmax,) = need(params, "divider_fmax_hz")
     rows["divider_margin_pct"] = 100 * (fmax / max(grid) - 1)
-    failed = {(channel["s"], channel["q"]): channel for channel in unusable + wrong}
-    return rows, list(failed.values())
+    return rows, unusable, wrong
 
 
 def noise_budget(params, channels, noise):
@@ -477,13 +477,14 @@ def main(argv=None):
     params = read_params(args.params)
     channels = parse_channels(pathlib.Path(args.channels).read_text())
     noise = jitter.read_sources(args.noise) if args.noise else None
-    rows, unusable = model_rows(params, channels, noise)
+    rows, unusable, wrong = model_rows(params, channels, noise)
     for name, value in rows.items():
         print(f"{name} = {value:.6g}")
-    for channel in unusable:
-        print(f"row channel {channel['s']}/{channel['q']} unusable: band {channel['band']}, code {channel['code']}, "
-              f"{channel['vctrl_v']:.4f} V, lock {channel['lock_us']} us", file=sys.stderr)
-    if unusable:
+    for label, group in (("unusable", unusable), ("differs from the replay", wrong)):
+        for channel in group:
+            print(f"row channel {channel['s']}/{channel['q']} {label}: band {channel['band']}, code {channel['code']}, "
+                  f"{channel['vctrl_v']:.4f} V, lock {channel['lock_us']} us", file=sys.stderr)
+    if wrong:
         sys.exit(1)
     if args.plot:
         if noise is None:

@@ -127,8 +127,8 @@ def provisional_rows():
 
 
 def test_rows_of_the_provisional_values(provisional_rows):
-    params, channels, (result, unusable) = provisional_rows
-    assert unusable == [] and result["replay_mismatches"] == 0
+    params, channels, (result, unusable, wrong) = provisional_rows
+    assert unusable == [] and wrong == [] and result["replay_mismatches"] == 0
     for q in rows.ROW_QS:
         picked = {s: result[f"bw_q{q}_s{s}_khz"] for s, _ in replay.legal_channels(q)}
         assert result[f"bw_q{q}_low_khz"] == min(picked.values()) == picked[result[f"bw_q{q}_low_s"]]
@@ -151,7 +151,7 @@ def test_no_jitter_without_noise(provisional_rows, no_sweep):
 
 
 def test_ends_of_the_control_range_are_printed_apart(provisional_rows):
-    _, _, (result, _) = provisional_rows
+    _, _, (result, _, _) = provisional_rows
     # each band falls from -53 MHz/V at 0.4 V to -63 MHz/V at 1.3 V
     for q in rows.ROW_QS:
         assert result[f"kvco_q{q}_low_end_mhz_per_v"] == pytest.approx(-53, rel=1e-3, abs=0)
@@ -213,20 +213,20 @@ def test_unlocked_channel_leaves_its_row_out(provisional_rows, no_sweep):
     params, channels, _ = provisional_rows
     # a run that never locked can end with the pump idle at code 0
     broken = [dict(c, lock_us=-1.0, code=0) if (c["s"], c["q"]) == (4, 10) else c for c in channels]
-    result, unusable = rows.model_rows(params, broken)
+    result, unusable, wrong = rows.model_rows(params, broken)
     assert "bw_q10_khz" not in result and "pm_q10_deg" not in result
     assert "bw_q4_khz" in result and "bw_q20_khz" in result
-    assert result["row_channels_unlocked"] == 1
-    assert [(c["s"], c["q"]) for c in unusable] == [(4, 10)]
+    assert result["row_channels_unlocked"] == 1 and result["replay_mismatches"] == 0
+    assert [(c["s"], c["q"]) for c in unusable] == [(4, 10)] and wrong == []
 
 
 def test_replay_mismatch_is_returned(provisional_rows, no_sweep):
     params, channels, _ = provisional_rows
     for field, change in (("code", 9), ("band", 1)):
         broken = [dict(c, **{field: c[field] + change}) if (c["s"], c["q"]) == (9, 20) else c for c in channels]
-        result, unusable = rows.model_rows(params, broken)
+        result, _, wrong = rows.model_rows(params, broken)
         assert result["replay_mismatches"] == 1
-        assert [(c["s"], c["q"]) for c in unusable] == [(9, 20)]
+        assert [(c["s"], c["q"]) for c in wrong] == [(9, 20)]
 
 
 def test_missing_channel_fails(provisional_rows):
@@ -364,7 +364,7 @@ def test_parse_channels_garbled(text):
 
 
 def test_command(tmp_path, capsys, provisional_rows, no_sweep):
-    params, channels, (result, _) = provisional_rows
+    params, channels, (result, _, _) = provisional_rows
     path = tmp_path / "channels.txt"
     path.write_text("".join(f"channel s={c['s']} q={c['q']} nint=17 band={c['band']} gain=98 code={c['code']} "
                             f"lock_us=20.0 error_ppm=0.1 vctrl_v={c['vctrl_v']:.6f} assertions=0 release=0 hop=0\n"

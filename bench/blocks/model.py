@@ -840,11 +840,15 @@ def run(corner):
         from blocks import noise as noise_runs
         noise = noise_runs.noise_sources(corner, corner.workdir / "noise")
     row_lines = first_lines(cases, lines)
-    rows, unusable = loop_rows.model_rows(params, row_lines, noise)
+    rows, unusable, wrong = loop_rows.model_rows(params, row_lines, noise)
     for name, value in rows.items():
         figure(name, value)
-    if unusable:
-        described = ", ".join(f"{line['s']}/{line['q']} (band {line['band']}, code {line['code']}, "
-                              f"{line['vctrl_v']:.3f} V, lock {line['lock_us']} us)" for line in unusable)
-        raise BenchError(f"row channels that did not lock, locked on a rising curve or differ from the "
-                         f"replayed calibration: {described}")
+
+    # A row channel that did not lock leaves its q's rows unprinted, so they fail, while the
+    # other rows keep their figures. A replay that disagrees with the models stops the bench.
+    for line in unusable:
+        print(f"row channel {line['s']}/{line['q']} unusable (band {line['band']}, code {line['code']}, "
+              f"{line['vctrl_v']:.3f} V, lock {line['lock_us']} us), its rows are left out", file=sys.stderr)
+    if wrong:
+        described = ", ".join(f"{line['s']}/{line['q']} (band {line['band']}, code {line['code']})" for line in wrong)
+        raise BenchError(f"row channels whose band and code differ from the replayed calibration: {described}")
