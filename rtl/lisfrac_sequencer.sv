@@ -3,7 +3,7 @@
 
 module lisfrac_sequencer #(
     parameter int ACQUIRE_CYCLES      = 500,
-    parameter int GATED_SETTLE_CYCLES = 250
+    parameter int GATED_SETTLE_CYCLES = 350
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -42,23 +42,23 @@ def test_counts_either_side_of_the_fraction():
     (68, 400, 9),
 ])
 def test_trim_code_known_answers(modulus, gain, code):
-    assert replay.trim_code(modulus, gain) == code
+    assert replay.trim_code(modulus, gain, trim_a=805) == code
 
 
 def test_trim_code_rounds_to_the_nearest():
     # 805 x 16 / (16 x 161) = 5 exactly, so a hair either side rounds back to 5
-    assert replay.trim_code(16, 161) == 5
-    assert replay.trim_code(16, 2 * 161) == 3       # 2.5 rounds up
+    assert replay.trim_code(16, 161, trim_a=805) == 5
+    assert replay.trim_code(16, 2 * 161, trim_a=805) == 3       # 2.5 rounds up
 
 
 # BAND SEARCH AND GAIN
 # At 1/4 the target is 1725 MHz: band 6 (1720 MHz) is 5 MHz low and band 7 15 MHz high, so
 # band 6 is kept. The taps 0.8 V apart give 320 x 40 MHz / 100 MHz = 128 counts exactly, and
-# the code is (805 x 69 + 128 x 8) // (128 x 16) = 27.
+# the code is (669 x 69 + 128 x 8) // (128 x 16) = 23.
 def test_replay_of_a_known_channel():
     outcomes = replay.replay_channel(straight_frequencies(), 1, 4)
     assert {band for band, _ in outcomes} == {6}
-    assert {code for _, code in outcomes} == {27}
+    assert {code for _, code in outcomes} == {23}
 
 
 def test_replay_picks_the_nearer_band_either_side():
@@ -121,3 +121,8 @@ def test_wells_are_held_beyond_their_levels():
     assert rows.well_capacitance(STRAIGHT, 1.75) == pytest.approx(high)
     assert rows.well_capacitance(STRAIGHT, 0.85) == pytest.approx((low + high) / 2)
     assert np.isfinite(rows.gain_at(STRAIGHT, 3, 0.1)["kvco"])
+
+
+def test_trim_constant_is_the_register_reset():
+    text = (ROOT / "rtl" / "lisfrac_ctrl.sv").read_text()
+    assert f"TRIM_A_RESET = 12'd{replay.TRIM_A};" in text
