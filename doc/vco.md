@@ -20,6 +20,24 @@ Source and drain sit at vss, so the channel never inverts (the gate is always ab
 
 The well of each segment is a tank-side node in this design. Its junction to the substrate is not in the pfet model, so the schematic carries it as an estimated load of 2 fF a device plus 3 fF of wire on every well node. The fixed tank capacitor C2 was reduced from 22.32 to 20.0 µm square to give back the capacitance that the new segments added.
 
+## Well swing
+
+Each well carries the tank's swing through its MIM, at about 0.9 of the tank's own swing, on top of its tap. The pfet model holds the p+ source and drain junctions to the well but not the n-well to p-substrate diode, so a simulation cannot show a well below vss forward-biasing into the substrate and loading the tank. The wire loads on the well nodes stand in for that junction's capacitance only. We want every well within 0.3 V of the rails, where the diode stays off.
+
+The extremes below are the worst of both tank sides over bands 0, 8 and 15 at 0.05 V, the search tap and vdd - 0.05 V. Every extreme fell in band 15 at 0.05 V, where the swing is largest.
+
+| segment | tt (V) | ss_hot (V) | ff_cold (V) |
+|---|---|---|---|
+| 0 | -0.41 to 0.65 | -0.36 to 0.54 | -0.43 to 0.77 |
+| 1 | -0.13 to 0.95 | -0.10 to 0.82 | -0.14 to 1.10 |
+| 2 | 0.16 to 1.26 | 0.18 to 1.11 | 0.16 to 1.42 |
+| 3 | 0.45 to 1.56 | 0.46 to 1.39 | 0.47 to 1.74 |
+| 4 | 0.74 to 1.87 | 0.74 to 1.68 | 0.78 to 2.06 |
+
+Segment 0 goes past -0.3 V at every corner, and in band 8 at tt it still reaches -0.32 V at the search tap. This is short of the roughly 0.5 V at which the well diode conducts, but it leaves no margin, so the bound is not met yet. Raising segment 0's tap to 3/18 of vdd holds its wells above -0.25 V at every corner, but its curve then piles onto segment 1's and the gain spread over the lock span grows to 16 % at tt and 37 % at ss_hot, so that change is not in this schematic. Segment 4 rises up to 0.17 V above vdd at ff_cold, which only reverse-biases the well's junctions further.
+
+These figures come from design runs of the bench's own deck with the well nodes added to its output, at each corner's header, and not from the bench itself.
+
 ## Tuning
 
 We run every band at 0.4, 0.85 and 1.3 V of `vctrl`, and the middle band (8) also at 0.75 and 0.95 V. Bands 0, 8 and 15 also run at 0.05, 0.25, 0.55, 0.7, 1.0, 1.15 and 1.45 V and at vdd - 0.05 V, which is the whole span that the pump and the tap buffer can drive. A band step is 18.5 to 34.1 MHz at the VCO over the corners, and it is 0.38 to 0.47 V of `vctrl` in every band, because the gain grows with the band as the step does.
