@@ -160,18 +160,18 @@ def test_ends_of_the_control_range_are_printed_apart(provisional_rows):
 
 
 def codes_by_s(params, codes):
-    """q = 20 channels on straight -58 MHz/V lines, every code 175 but those given."""
+    """q = 20 channels on straight -58 MHz/V lines, every code 140 but those given."""
     straight = sloped(params, -58e6, -58e6 - 1.0)
     channels = [dict(c) for c in row_channels(straight)]
     for channel in channels:
         if channel["q"] == 20:
-            channel["code"] = codes.get(channel["s"], 175)
+            channel["code"] = codes.get(channel["s"], 140)
     return straight, channels
 
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_row_picks_the_channel_farthest_from_400_khz(params, reverse):
-    straight, channels = codes_by_s(params, {3: 100, 12: 200})
+    straight, channels = codes_by_s(params, {3: 80, 12: 160})
     if reverse:
         channels = channels[::-1]
     result, _, _ = rows.lock_point_rows(straight, channels)
@@ -179,7 +179,7 @@ def test_row_picks_the_channel_farthest_from_400_khz(params, reverse):
     assert result["bw_q20_worst_s"] == 3
     assert result["bw_q20_khz"] == result["bw_q20_low_khz"]
 
-    straight, channels = codes_by_s(params, {3: 150, 12: 255})
+    straight, channels = codes_by_s(params, {3: 120, 12: 204})
     if reverse:
         channels = channels[::-1]
     result, _, _ = rows.lock_point_rows(straight, channels)

@@ -622,6 +622,7 @@ def parameters(corner):
     jobs = [("prescaler_fmax", prescaler_fmax, corner), ("detector", detector_run, corner),
             ("pump_loop", pump_loop_run, corner),
             ("pump_loop_low", pump_loop_run, corner, LOW_CODE),
+            ("pump_ungated", detector.ungated_fraction, corner),
             ("divider_timing", divider_timing, corner), ("div2_fmax", div2_fmax, corner),
             ("taps", taps_run, corner), ("filter", filter_run, corner),
             (("vco", DRIFT_BAND, MID_CONTROL, "warm"), vco_frequency,
@@ -667,6 +668,7 @@ def parameters(corner):
     pump = results["detector"]
     gain_ratio, loop_fixed = gain_line(*results["pump_loop"], pump["pump_lsb_a"])
     low_ratio, low_fixed = gain_line(*results["pump_loop_low"], pump["pump_lsb_a"], code=LOW_CODE)
+    ungated_ratio, ungated_fixed = results["pump_ungated"]
     fixed_per_code, fixed_intercept = fixed_charge_line(LOW_CODE, low_fixed, detector.CODE, loop_fixed)
     delay, width = results["divider_timing"]
     fmax = min(results["prescaler_fmax"], results["div2_fmax"])
@@ -684,6 +686,7 @@ def parameters(corner):
                    "cwell_low_v": WELL_LEVELS[0], "cwell_high_v": WELL_LEVELS[1],
                    "pump_lsb_a": pump["pump_lsb_a"], "pump_gain_ratio": gain_ratio,
                    "pump_fixed_c": fixed_intercept, "pump_fixed_per_code_c": fixed_per_code,
+                   "pump_ungated_gain_ratio": ungated_ratio, "pump_ungated_fixed_c": ungated_fixed,
                    "pump_reset_s": pump["pump_reset_s"],
                    "cp_leak_a": pump["cp_leak_a"], "cmp_charge_c": pump["cmp_charge_c"],
                    "cmp_moment_cs": pump["cmp_moment_cs"], "wide_window_s": pump["wide_window_s"],
@@ -696,6 +699,8 @@ def parameters(corner):
             f"pump_gain_ratio from {len(LOOP_LEADS)} comparisons into the loop filter at code {detector.CODE}, "
             f"started at {DETECTOR_CP} V, against pump_lsb_a. The fixed charge a comparison in the loop is\n"
             f"pump_fixed_c + pump_fixed_per_code_c x code, a line through codes {LOW_CODE} and {detector.CODE}.\n"
+            f"pump_ungated_gain_ratio and pump_ungated_fixed_c from the detector bench's product deck with Change held\n"
+            f"open, comparisons 10 ns apart at code {detector.CODE // detector.Q}.\n"
             f"wide_window_s is the pfd's delay from its OR node to the delayed OR node.\n"
             f"divider_fmax_hz is the passing end of a {FMAX_STEPS}-step bisection from "
             f"{divider.VCO_MHZ:g} to {divider.SWEEP_TOP_MHZ:g} MHz.")
@@ -718,6 +723,8 @@ def parameters(corner):
     figure("pump_gain_ratio", gain_ratio)
     figure("pump_loop_fixed_fc", loop_fixed * 1e15)
     figure("pump_gain_ratio_low_code", low_ratio)
+    figure("pump_ungated_gain_ratio", ungated_ratio)
+    figure("pump_ungated_fixed_fc", ungated_fixed * 1e15)
     figure("pump_loop_fixed_low_code_fc", low_fixed * 1e15)
     figure("cp_leak_na", pump["cp_leak_a"] * 1e9)
     figure("cmp_charge_fc", pump["cmp_charge_c"] * 1e15)
@@ -835,11 +842,17 @@ def run(corner):
     figure("assertion_failures", sum(stages[-1]["assertions"] for stages in lines))
 
     # LOOP MODEL
+    # The pump's noise and the detector's edges are taken at the code the logic chose for the
+    # jitter channel, because the pump's noise against its current changes with the code.
     noise = None
+    row_lines = first_lines(cases, lines)
     if corner.name in NOISE_CORNERS:
         from blocks import noise as noise_runs
-        noise = noise_runs.noise_sources(corner, corner.workdir / "noise")
-    row_lines = first_lines(cases, lines)
+        jitter_code = int(loop_rows.find_channel(row_lines, loop_rows.SPUR_Q, 1)["code"])
+        if not 1 <= jitter_code <= 255:
+            raise BenchError(f"no pump code for the jitter channel 1/{loop_rows.SPUR_Q}: {jitter_code}")
+        figure("jitter_code", jitter_code)
+        noise = noise_runs.noise_sources(corner, corner.workdir / "noise", jitter_code)
     rows, unusable, wrong = loop_rows.model_rows(params, row_lines, noise)
     for name, value in rows.items():
         figure(name, value)

@@ -13,7 +13,7 @@ package lisfrac_rn_pkg;
     localparam int MAX_POINTS = 16;        // control levels of the VCO grid, as the file gives them
 
     // SCALAR KEYS
-    localparam int SCALARS = 29;
+    localparam int SCALARS = 31;
     function automatic string scalar_name(int index);
         case (index)
             0: return "vdd";
@@ -45,6 +45,8 @@ package lisfrac_rn_pkg;
             26: return "pump_fixed_per_code_c";
             27: return "cwell_low_v";
             28: return "cwell_high_v";
+            29: return "pump_ungated_gain_ratio";
+            30: return "pump_ungated_fixed_c";
             default: return "";
         endcase
     endfunction
@@ -56,6 +58,7 @@ package lisfrac_rn_pkg;
     real pump_lsb_a, pump_gain_ratio, pump_fixed_c, pump_fixed_per_code_c, pump_reset_s, cp_leak_a;
     real cmp_charge_c, cmp_moment_cs, wide_window_s, div_delay_s, div_width_s;
     real divider_fmax_hz, cwell_low_v, cwell_high_v;
+    real pump_ungated_gain_ratio, pump_ungated_fixed_c;
     int  points = 0;
     real grid_v [MAX_POINTS];
     real vco_hz [BANDS][MAX_POINTS];
@@ -213,6 +216,8 @@ package lisfrac_rn_pkg;
         divider_fmax_hz = scalar[25];
         cwell_low_v = scalar[27];
         cwell_high_v = scalar[28];
+        pump_ungated_gain_ratio = scalar[29];
+        pump_ungated_fixed_c = scalar[30];
 
         // values the models divide by
         if (ref_hz <= 0.0 || force_tau_s <= 0.0 || r1_ohm <= 0.0 || c1_f <= 0.0 || c2_f <= 0.0

@@ -15,7 +15,7 @@ The loop uses gated phase comparison. Two pass-transistor multiplexers hold the 
              +--ref_b--> logic: accumulator and Change arm (carry, nsel, arm, ungated)                                      +--clk--> prescaler45 --> counters --> div
 ```
 
-Kvco is negative because the varactor's well sits on `vctrl`, so the detector drives the pump's sink from the PFD's `up`. The coil is a pi model inside `lc_vco`, because the PDK has no inductor.
+Kvco is negative because the varactor's gates sit on `vctrl` and its capacitance rises with it, so the detector drives the pump's sink from the PFD's `up`. The coil is a pi model inside `lc_vco`, because the PDK has no inductor.
 
 | port of `lisfrac` | direction | use |
 |---|---|---|
@@ -24,7 +24,7 @@ Kvco is negative because the varactor's well sits on `vctrl`, so the detector dr
 | `code0`..`code7` | in | pump code, 4 µA a step |
 | `nsel0`, `nsel1`, `carry` | in | divider modulus 16 + nsel + carry, taken at the div rising edge |
 | `arm`, `ungated` | in | Change arm for the next falling reference edge, Change held open |
-| `force`, `tap0`, `tap1` | in | filter forced to the tap (0.45, 0.85 or 1.25 V at 1.8 V) |
+| `force`, `tap0`, `tap1` | in | filter forced to a ladder tap at 0.25, 0.444 or 0.639 of the supply (0.45, 0.80 or 1.15 V at 1.8 V) |
 | `count_en`, `count_clear` | in | VCO cycle counter gate and clear |
 | `vco_en`, `bias_en` | in | enables |
 | `count_q0`..`count_q5` | out | VCO cycle count modulo 64 |
@@ -103,7 +103,7 @@ Rows missed above, and rows not listed, stand in `signoff/pending` with their fi
 
 ## Loop runs
 
-The bench `loop` (`bench/blocks/loop.py` with the plain decks `bench/loop*.sp`) runs the whole loop on transistors, with the accumulator in d_cosim under Icarus and every logic output through a `sky130_fd_sc_hd__buf_2`. At each corner it picks the band nearest the channel at mid control from short runs of the VCO with its real loads and the loop filter (three bands at a time), finds `vctrl` for the channel in that band, and measures the gain 0.1 V either side of that point. The pump code comes from the trim's formula with that local gain, and the code from the gain between the 0.45 and 1.25 V taps is printed beside it.
+The bench `loop` (`bench/blocks/loop.py` with the plain decks `bench/loop*.sp`) runs the whole loop on transistors, with the accumulator in d_cosim under Icarus and every logic output through a `sky130_fd_sc_hd__buf_2`. At each corner it picks the band nearest the channel at mid control from short runs of the VCO with its real loads and the loop filter (three bands at a time), finds `vctrl` for the channel in that band, and measures the gain 0.1 V either side of that point. The pump code comes from the trim's formula with that local gain, and the code from the gain between the gain taps (0.25 and 0.639 of the supply) is printed beside it. The loop model behind the presets and `model_error_pct` takes the corner's own filter, fitted to an AC run of `loop_filter` in the same bench, with the varactor's capacitance at the preset `vctrl`.
 
 The dividers' dynamic nodes leave the whole loop without an operating point of its own, so the bias, pump, filter and VCO nodes are held by `.ic` at their own operating point, and the loop's operating point then converges without `uic`. The pump code is on from the start, and Change stays closed until the logic's first arm, so the loop is open until the gated switch. A probe run finds where the first gated comparison falls and how far the VCO is off, and the reference is moved so that the next runs start from the asked divider lag. The VCO's frequency before the switch is taken over one whole accumulator cycle (four divider periods), because the divider's load steps on the VCO's edges made a plain 30 ns window read up to 80 ppm apart for the same start. Every run starts its three filter nodes at one level, as the probe does, shifted so that the VCO ends at the channel once the nodes have shared the charge its start-up took from `vctrl`. Every run fails when the pump's `vbp` or `vcn` or the bias block's `iref` is more than 10 mV off its operating point just before the gated switch.
 
@@ -112,7 +112,8 @@ The dividers' dynamic nodes leave the whole loop without an operating point of i
 
 `doc/plots/tuning_curves.png` shows every band of the VCO at tt.
 
-- The behavioural settling run at every corner, beside the probe and the ten-cycle runs: the plain deck `bench/loop_behav.sp` is `bench/loop.sp` with a `d_osc` VCO fitted to the corner's VCO preset points and the dividers in the logic's d_cosim (`bench/behav/`), around the transistor detector, pump, filter and bias. It runs 2.2 µs from a 0.2 ns lag and gives `settle_ppm` over the last 0.12 µs. `model_error_pct` compares `vctrl` of the loop model (with the ten-cycle pump line) with the deck after the same step, over one comparison period, against the deck's peak excursion (the whole-loop run at tt, the behavioural run elsewhere).
+- The behavioural settling run at every corner, beside the probe and the ten-cycle runs: the plain deck `bench/loop_behav.sp` is `bench/loop.sp` with a `d_osc` VCO fitted to the corner's VCO preset points and the dividers in the logic's d_cosim (`bench/behav/`), around the transistor detector, pump, filter and bias. It runs 2.2 µs from a 0.2 ns lag and gives `settle_ppm` over the last 0.12 µs. `model_error_pct` compares `vctrl` of the loop model (with the corner's filter fit and ten-cycle pump line, and in the behavioural run that run's fitted VCO gain) with the deck after the same step, over one comparison period, against the deck's peak excursion (the whole-loop run at tt, the behavioural run elsewhere).
+- The acquisition case at ff_cold, on the behavioural thread after the settling run: ungated at code/q from the low tap, with the divider 7.5 ns late so that the pump drives `vctrl` down first, for 1.2 µs. It prints the lowest `vctrl` reached, whether the loop turned back toward lock, and the lowest `vctrl` from which the fitted curve's slope keeps its sign.
 
 ## Logic
 
@@ -120,12 +121,12 @@ The dividers' dynamic nodes leave the whole loop without an operating point of i
 
 1. Bias and VCO on, filter forced to the mid tap, pump at code 0: 100 cycles.
 2. Band search, binary over four bits, then one count of the neighbour on the target's side, keeping the nearer. The first two counts are 64 reference cycles and the rest 128, because a coarse decision next to a boundary ends on the adjacent band, which the neighbour count corrects. A count is 64 times the falling edges of the synchronized `count_q5` plus the six bits read after `count_en` has fallen, and it is compared as count × q against the window times (q × nint + s).
-3. Gain: 256 cycles at the 0.45 V and at the 1.25 V tap. The difference is the count at 0.45 V minus the count at 1.25 V, because Kvco is negative.
-4. Trim: code = A × (q × nint + s) / gain, rounded and clamped to 1 to 255, with A = 50.3 (`TRIM_A`). The gain is that of the half of the control range that holds the target (low to mid tap, or mid to high tap, from the band's own mid-tap count), doubled to the scale of the full difference, because the varactor's slope varies about threefold over the range.
+3. Gain: 320 cycles at the low and at the high gain tap (0.25 and 0.639 of the supply). The difference is the count at the low tap minus the count at the high one, because Kvco is negative. Every lock point lies between the two taps, where the varactor's gain is flat within 4 to 9 %, so the difference is the gain the loop will see, and 320 cycles give 90 counts or more.
+4. Trim: code = A × (q × nint + s) / gain, rounded and clamped to 1 to 255, with A = 41.8 (`TRIM_A`), which centres the bandwidth over the lock points of all 174 channels at tt in the model (381 to 423 kHz). The codes at q = 20 run near 100 to 130 over the lock points, and the logic bench's lowest-gain case (the varactor's swing at 0.47 of typical) asks for 230, under the clamp.
 5. Ungated acquisition at code/q from the tap nearest the target, with Change held open, until `wide` has stayed low for 500 cycles. While ungated only the comparison at the state that gated mode will use counts, because the accumulator's ramp moves the other comparisons by up to a VCO period.
-6. Gated switch at the next arm, with the code stepped to its full value at the same edge, then `lock` after 250 cycles with `wide` low. A gated comparison with `wide` high returns to step 5 at once and, once locked, sets the sticky `lost`. A reacquisition without lock within 2000 cycles restarts at step 2, and no lock within 64 µs of the start ends in `cal_error` 4.
+6. Gated switch at the next arm, with the code stepped to its full value at the same edge, then `lock` after 350 cycles with `wide` low. A gated comparison with `wide` high returns to step 5 at once and, once locked, sets the sticky `lost`. A reacquisition without lock within 2000 cycles restarts at step 2, and no lock within 64 µs of the start ends in `cal_error` 4.
 
-The 500 and 250 cycles are the shortest that gave no lock assertion in the channel runs of the real-number models at every corner (400 and 220 fired two at ss_hot). Every valid `CHANNEL` write while enabled restarts at step 1.
+The 500 and 350 cycles gave no lock assertion in the channel runs of the real-number models at tt and in the channels of 17.5 at ss_hot, where 250 gated cycles let `lock` rise 20 to 24 ppm off. Every valid `CHANNEL` write while enabled restarts at step 1.
 
 | address | register | fields |
 |---|---|---|
@@ -134,7 +135,7 @@ The 500 and 250 cycles are the shortest that gave no lock assertion in the chann
 | 0x08 | `TRIM` | [7:0] `code_override`, [11:8] `band_override`, [12] `code_override_en`, [13] `band_override_en` |
 | 0x0C | `STATUS` | [0] `lock`, [1] `lost` (write 1 to clear), [2] `cal_done`, [5:3] `cal_error`, [9:6] `band`, [10] `gated`, [14:11] sequencer state |
 | 0x10 | `GAIN` | [11:0] last gain count difference |
-| 0x14 | `TRIM_A` | [11:0] trim constant A, 4 fractional bits (reset 805) |
+| 0x14 | `TRIM_A` | [11:0] trim constant A, 4 fractional bits (reset 669) |
 | 0x18 | `CODE` | [7:0] pump code applied now |
 
 | `cal_error` | meaning |
@@ -149,19 +150,20 @@ Yosys maps the logic to 3737 cells of `sky130_fd_sc_hd` at tt, 392 of them flops
 
 ## Model
 
-The bench `model` (`bench/blocks/model.py`) runs short block decks at the corner and writes a parameter file of `name value` lines (`model/params.py`): the VCO's 16 bands at five control levels from a tank fit to 24 forced points (62 to 149 ppm worst error), its drift per degree, the filter fitted to an AC run of `loop_filter`, the varactor wells, the taps and the forced settling, the pump's LSB and zero-lag charge with `cp` held, its gain and fixed charge into the real filter at codes 30 and 175, the PFD's reset width and `wide` window, the dividers' delay, width and highest toggle rate.
+The bench `model` (`bench/blocks/model.py`) runs short block decks at the corner and writes a parameter file of `name value` lines (`model/params.py`): the VCO's 16 bands at eleven control levels from 0.05 V to vdd - 0.05 V, fitted level by level to 48 forced points, its drift per degree, the filter fitted to an AC run of `loop_filter`, the varactor's capacitance at two levels, the taps and the forced settling, the pump's LSB and zero-lag charge with `cp` held, its gain and fixed charge into the real filter at codes 30 and 175, its gain and fixed charge with Change held open and comparisons 10 ns apart at code 8 (from the detector bench's product deck), the PFD's reset width and `wide` window, the dividers' delay, width and highest toggle rate.
 
-- The real-number models (`model/rn/`, one file a block) wrap `lisfrac_ctrl` and read that file. The VCO is modelled by its phase on a 0.5 ns step, with divider and counter edges placed at interpolated times, and the filter takes the pump's charge exactly. The tuning curve between grid points is a monotone cubic, because the varactor's curve is flat near 0.4 V and a spline turns its slope round there. Assertions count a lock more than 20 ppm off, `vctrl` outside 0.4 to 1.3 V in lock, a rising Change while a clock is high and an unknown code. They run in Icarus and build in Verilator.
-- The bench runs a cold start from enable at 1/4, 7/10, 1/20, 3/8, 8/20, 0/4 and a channel midway between two bands at the corner (`tb/tb_channels.sv`). `lock_time` is the worst time to within 20 ppm with `lock` asserted and held 10 µs.
-- The Python loop model (`model/sampled.py`, `model/rows.py`) takes the exact sampled loop, one charge impulse per comparison into the filter and VCO, with the band and code the logic chose, at the highest and lowest local Kvco over 0.4 to 1.3 V with the wells' capacitance there. The gated spur (`model/spur.py`) comes from the pump's charge moment and leakage through the filter, and the ungated spur from the accumulator's ramp at code/q. At tt the jitter estimate (`model/jitter.py`) integrates the VCO's phase noise from its impulse sensitivity (20 charge kicks in one transient) and .noise of its devices, the pump's noise current while on, the filter resistors, the edge jitter of the reference buffer, divider and PFD, the reference and the LO buffer, each through its loop transfer (`bench/blocks/noise.py`, decks `bench/noise_*.sp`).
+- The real-number models (`model/rn/`, one file a block) wrap `lisfrac_ctrl` and read that file. The VCO is modelled by its phase on a 0.5 ns step, with divider and counter edges placed at interpolated times, and the filter takes the pump's charge exactly. The tuning curve between grid points is a monotone cubic over the whole span `vctrl` can reach, so the models never extrapolate. The pump takes the gated line of its fixed charge against the code while gated and the 10 ns figures while ungated. Assertions count a lock more than 20 ppm off, `vctrl` outside 0.4 to 1.3 V in lock, a rising Change while a clock is high and an unknown code. They run in Icarus and build in Verilator.
+- The bench runs a cold start from enable at 1/4, 7/10, 1/20, 3/8, 8/20, 0/4 and a channel midway between two bands at the corner, each from four reference phases at the release of acquisition (the divider moved on by 0, 0.25, 0.5 and 0.75 of a period), and the hops 1/4 to 13/20 and back from the same four phases (`tb/tb_channels.sv`). `lock_time` is the worst time to within 20 ppm with `lock` asserted and held 10 µs, and `model_assertions` counts over every run.
+- The bandwidth and phase-margin rows are taken at the lock point of every legal channel of q = 4, 10 and 20 (4, 9 and 17 channels), with the band, code and locked `vctrl` that the real-number models give there, at the local gain and varactor capacitance of that point. `bw_qQ_khz` is the channel farthest from 400 kHz, with the lowest and highest printed beside it, and `pm_qQ_deg` is the lowest margin. `model/replay.py` replays the band search, the gain counts and the trim's integer arithmetic on the model's curves for all 174 legal channels, following both roundings of every count. The bench fails when a row channel's band and code from the real-number models are not among the replay's outcomes, and prints the worst bandwidth and margin over every outcome beside the rows.
+- The Python loop model (`model/sampled.py`, `model/rows.py`) takes the exact sampled loop, one charge impulse per comparison into the filter and VCO. The gated spur (`model/spur.py`) comes from the pump's charge moment and leakage through the filter, and the ungated spur from the accumulator's ramp at code/q, both at the lock point of 1/20. At tt the jitter estimate (`model/jitter.py`) integrates the VCO's phase noise from its impulse sensitivity (20 charge kicks in one transient) and .noise of its devices, the pump's noise current while on, the filter resistors, the edge jitter of the reference buffer, divider and PFD, the reference and the LO buffer, each through its loop transfer (`bench/blocks/noise.py`, decks `bench/noise_*.sp`).
 
-In the design runs the logic picked codes of 29 to 32 at q = 4 and 150 to 232 at q = 20. The bandwidth holds at the highest local gain (374 to 610 kHz, with 52 to 60 degrees) but falls to 41 to 168 kHz at the lowest, at 0.4 V, where the varactor's local gain is only -2 to -19 MHz/V against -58 to -69 MHz/V in the middle of the range. No trim from counts can cover that spread, so the bandwidth rows and the phase margin at tt and ff_cold miss until the varactor is flattened. The same flat end makes 0/4 at ff_cold, which locks at 0.67 V in band 1, the slowest channel (32.2 µs).
+MODEL_FIGURES
 
 `doc/plots/phase_noise.png` shows the jitter estimate by source at tt (2.77 ps rms at the highest local gain, 2.02 ps at the lowest).
 
 ## Logic bench and faults
 
-`bench/logic` runs `tb/tb_logic.sv`, a self-checking bench of 15 cases around the real-number models with the typical parameter file (`tests/cases/model_params_tt.txt`, written by the bench `model` at tt), and the reset test `tb/tb_reset.sv`, which fails on any unknown output. The cases are lock at 1/4, gated lock at 0/4, 8/20 and 2/6, a channel midway between two bands, the lowest gain, a count next to a wrap of the counter, a 3 ns kick while gated (back to ungated and relock), six channel writes out of range, a hop from 1/20 to 4/5, a warm-up of the VCO after calibration that sends it back to the band search, three calibrations that can't succeed (no varactor gain, a target beyond band 15, below band 0) and `force_ungated`. In the warm-up case `vctrl` runs below 0.4 V for a while before `wide` drops the lock, and the model's assertions fire there; the case is judged on the restart and the relock. The last run took 91 s and gave 0 failures of 15 cases and no unknown output.
+`bench/logic` runs `tb/tb_logic.sv`, a self-checking bench of 15 cases around the real-number models with the typical parameter file (`tests/cases/model_params_tt.txt`, written by the bench `model` at tt), and the reset test `tb/tb_reset.sv`, which fails on any unknown output. The cases are lock at 1/4, gated lock at 0/4, 8/20 and 2/6, a channel midway between two bands, the lowest gain, a count next to a wrap of the counter, a 3 ns kick while gated (back to ungated and relock), six channel writes out of range, a hop from 1/20 to 4/5, a warm-up after calibration and then a step past the band's reach that sends it back to the band search, three calibrations that can't succeed (no varactor gain, a target beyond band 15, below band 0) and `force_ungated`. The segmented varactor drifts by only about 2.7 kHz/°C (bench `model` at tt), so the warm-up case slows the VCO by the first build's -197 kHz/°C over 125 °C in 100 µs, which the band's reach now holds, and then steps it by 1.5 band steps, which must end in a band search and a relock in another band. `vctrl` runs below 0.4 V in lock during the drift and the LO leaves 20 ppm before `wide` drops the lock, so the model's assertions fire there, and the case is judged on the relocks and the restart. LOGIC_FIGURES
 
 | fault | slip | caught by | checked |
 |---|---|---|---|
