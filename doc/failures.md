@@ -101,7 +101,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Local Kvco spread far beyond the plan's.** The varactor's tuning curve is an S: the local gain runs from -5 to -76 MHz/V over 0.4 to 1.3 V (tank fit of bench `model` at ff_cold, band 8), where the plan allowed for 1.1 to 1.4 times the secant. No trim from counts can hold the bandwidth within 20 % over that range, so the bandwidth and phase-margin rows at the lowest local gain miss. A flatter varactor (segments whose gates sit at offset biases) is the fix, and it is not built yet.
 - **Positive Kvco from the grid polynomial.** A quartic through the five grid points of a band overshot near 0.4 V, where the curve is flat, and gave a small positive slope. The model now interpolates the grid with a monotone cubic (Fritsch and Carlson's slopes), which keeps the sign of the slope.
 - **Gated switch refused at q = 4 with the loop's fixed charge.** With the fixed charge into the real filter at code 175 (8.5 fC at tt) applied at every comparison, ungated acquisition at code/q held a static lag near 0.45 ns, and the first gated comparisons set `wide`, so 1/4 and 7/10 fell back every 5 us and never locked (channel runs of the real-number models with that parameter file at tt and ff_cold). Into the real filter the fixed charge grows with the code (4.1 fC at code 30 and 8.5 fC at code 175 at tt, bench `model`), so the parameter file now carries it as a line in the code and the pump model applies it at the code in use.
-- **Loop model off the behavioural run at the outer corners.** The loop model of the bench `loop` takes the ten-cycle pump line and the filter values landed at tt, and missed the behavioural settling run by 35.6 % at ss_hot and 24.0 % at ff_cold (15.3 % against the whole loop at tt). Over the settling lags the pump's gain is 0.63 and 0.87 of the code rather than the 0.56 and 0.90 of the 0.5 ns line, and the corners' resistors and capacitors move the filter by about 14 %; scaling the filter's RC by 1.3 alone took ss_hot to 23.6 % (design runs of the bench, schematic). The model should take the corner's filter fit, which the bench `model` now makes, and this stays open.
+- **Loop model off the behavioural run at the outer corners.** The loop model of the bench `loop` takes the ten-cycle pump line and the filter values landed at tt, and missed the behavioural settling run by 35.6 % at ss_hot and 24.0 % at ff_cold (15.3 % against the whole loop at tt). Over the settling lags the pump's gain is 0.63 and 0.87 of the code rather than the 0.56 and 0.90 of the 0.5 ns line, and the corners' resistors and capacitors move the filter by about 14 %; scaling the filter's RC by 1.3 alone took ss_hot to 23.6 % (design runs of the bench, schematic). The loop bench now fits the filter at its own corner and takes its own pump line, which brought the behavioural runs to 19.5 and 19.9 % on the earlier pump (design runs of the bench, schematic). With the steered pump the ten-cycle line at 0.5 ns gives 0.89 and 1.38 of the code at ss_hot and ff_cold, and the model misses by 27.9 and 23.8 % (CI run of commit c4f26ec), because the pump's charge depends on the lag as well as on the code. This stays open with the pump's delivered fraction.
 - **Trim from half the control range, after the varactor was flattened.** The trim doubled the gain of the half of the range that held the target, which only halved the counts once the varactor's gain was flat. It now takes the whole count difference between the gain taps over 320 cycles (90 counts or more at the least gain), and the taps moved to 0.25, 0.444 and 0.639 of the supply to bracket every lock point.
 - **Lock asserted 20 to 24 ppm off.** With the segmented varactor, the steered pump and the trim constant at 41.8, the 250 gated cycles before `lock` let 9 of 15 logic-bench cases fire the lock assertion (logic bench with the typical parameter file of bench `model` at tt). The gated settle is now 350 cycles, and every lock case passes with no assertion.
 - **Acquisition held `wide` at code 4.** After a step past the band's reach, the warm-up case relocked in frequency in band 11 at code 4, but `wide` never fell in ungated acquisition, and the calibration timed out (logic bench at tt). The pump model applied the gated fixed charge of the line through codes 30 and 175 to ungated comparisons 10 ns apart (-7.7 fC at code 4, a 0.49 ns static lag), where the product deck gives -3.1 fC at code 8. The model bench now takes the ungated pump's gain and fixed charge from the detector's product deck with Change held open, and the pump model uses them while ungated.
