@@ -95,3 +95,9 @@ clean:
 .PHONY: crossings
 crossings: netlists
 	$(PYTHON) bench/crossings.py
+
+# TUNING PLOT
+# Every band at tt over the whole reach of vctrl, 21 points a band, outside CI (about 15 minutes on three cores)
+.PHONY: tuning-plot
+tuning-plot: netlists
+	$(PYTHON) bench/plot_tuning.py --sweep tt build/work/tuning/tuning_tt.csv doc/plots/tuning_curves.png

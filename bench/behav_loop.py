@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Settling from a phase error with the VCO and dividers behavioural, and the loop model's agreement."""
+import math
 import pathlib
 import shutil
 import subprocess
@@ -33,6 +34,15 @@ GRID = 1e-9
 SMALLEST_PEAK = 0.1e-3
 COMPARISON_WINDOW = 3e-9
 
+# ACQUISITION
+ACQUIRE_LEVEL_STEP = 0.025
+ACQUIRE_LAG = 7.5e-9           # pumps vctrl down first, clear of the next reference edge
+ACQUIRE_LAG_TOLERANCE = 0.1e-9
+ACQUIRE_PROBE_LENGTH = 30e-9
+ACQUIRE_LENGTH = 1.2e-6        # the fitted VCO at ff_cold turns back within 1 us
+ACQUIRE_MEAN = 10e-9           # one ungated comparison period
+RECOVERY_MARGIN = 0.05         # V back toward the lock level from the lowest point
+
 PROBES = ["xtop.xdet.ref_g", "xtop.xdet.div_g", "xtop.vctrl", "xtop.cp", "xtop.xfilt.zero", "xtop.div",
           "carry", "ungated_a", "xtop.ref", "xtop.xdet.div_buf", "xtop.xdet.xpump.vbp", "xtop.xdet.xpump.vcn",
           "xtop.iref"]
@@ -63,6 +73,36 @@ def frequency_table(fit, levels=TABLE_LEVELS):
     if np.any(frequencies <= 0) or not (np.all(steps < 0) or np.all(steps > 0)):
         raise BenchError("tuning fit is not monotonic over the control range")
     return levels, frequencies
+
+
+def acquisition_table(fit, top, step=ACQUIRE_LEVEL_STEP):
+    """The fit sampled from 0 V to the supply, so every level vctrl can reach is in the table, turnover and all."""
+    fit = np.asarray(fit, dtype=float)
+    if fit.shape != (3,) or not np.all(np.isfinite(fit)):
+        raise BenchError(f"tuning fit {fit} is not a quadratic")
+    if not (np.isfinite(top) and top > step):
+        raise BenchError(f"table top {top} V is not a supply level")
+    levels = np.round(step * np.arange(math.ceil(top / step - 1e-9) + 1), 4)
+    frequencies = np.polyval(fit, levels)
+    if np.any(frequencies <= 0):
+        raise BenchError("tuning fit gives no positive frequency somewhere from 0 V to the supply")
+    return levels, frequencies
+
+
+def turnover_level(fit, lock, sign, top, step=1e-3):
+    """Lowest vctrl from which the fit's slope keeps the given sign up to the lock level."""
+    fit = np.asarray(fit, dtype=float)
+    if fit.shape != (3,) or not np.all(np.isfinite(fit)) or sign not in (-1, 1):
+        raise BenchError("a quadratic fit and a slope sign of -1 or 1 are needed")
+    if not 0 <= lock <= top:
+        raise BenchError(f"lock level {lock} V is outside 0 V to {top} V")
+    levels = np.arange(0.0, lock + step / 2, step)
+    wrong = np.nonzero(np.sign(np.polyval(np.polyder(fit), levels)) != sign)[0]
+    if wrong.size == 0:
+        return 0.0
+    if wrong[-1] == levels.size - 1:
+        raise BenchError(f"the fit's slope has the wrong sign at the lock level {lock:.3f} V")
+    return float(levels[wrong[-1] + 1])
 
 
 def tuning_level(fit, frequency, near):
@@ -167,7 +207,7 @@ def agreement(run, first, lag, model, static, stop):
     return model_error(run.time[inside], run.wave["xtop.vctrl"][inside], first, model, start, final)
 
 
-def comparison_line(run, first, stop, period=AVERAGE):
+def comparison_line(run, first, stop, capacitance, period=AVERAGE):
     """Pump gain and fixed charge a comparison from each comparison of a run, and the static lag.
 
     A comparison's charge is the filter's charge between the quiet windows before it and before
@@ -177,13 +217,51 @@ def comparison_line(run, first, stop, period=AVERAGE):
     keep = (when >= first - 1e-12) & (when + period <= stop)
     if np.count_nonzero(keep) < 3:
         raise BenchError(f"only {np.count_nonzero(keep)} comparisons between {first:g} and {stop:g} s")
-    charges = [run.filter_charge(edge - 1e-9, edge + period - 1e-9) for edge in when[keep]]
+    charges = [run.filter_charge(edge - 1e-9, edge + period - 1e-9, capacitance) for edge in when[keep]]
     try:
         gain, fixed = loop_measure.charge_line(charges, lags[keep], np.ones(len(charges)))
         static = loop_measure.static_lag(gain, fixed)
     except ValueError as error:
         raise BenchError(f"pump line of the run: {error}") from error
     return gain, fixed, static
+
+
+# ACQUISITION
+
+def first_lag(reference_edges, divider_edges):
+    """Lag of the divider behind the first reference edge, which the detector must see first."""
+    period = transistor_loop.T_REF
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    divider_edges = np.asarray(divider_edges, dtype=float)
+    if reference_edges.size == 0 or divider_edges.size == 0:
+        raise BenchError("no reference or divider edge in the acquisition run")
+    first = reference_edges[0]
+    if np.any((divider_edges < first) & (divider_edges > first - period)):
+        raise BenchError("a divider edge reaches the detector before the first reference edge")
+    after = divider_edges[divider_edges >= first]
+    if after.size == 0:
+        raise BenchError("no divider edge after the first reference edge")
+    return first, float(after[0] - first)
+
+
+def recovery(time, vctrl, start, lock, final_window, average=ACQUIRE_MEAN, margin=RECOVERY_MARGIN):
+    """Lowest and final mean vctrl after start, and whether the loop came back toward lock.
+
+    Both are means over one comparison period. The loop has come back when the final level lies
+    closer to the lock level than the lowest one did, by the margin."""
+    time = np.asarray(time, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    if time.ndim != 1 or time.shape != vctrl.shape or time.size < 2:
+        raise BenchError("time and vctrl must be equal arrays of two or more samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vctrl)) and np.all(np.diff(time) > 0)):
+        raise BenchError("vctrl is not a finite signal on a rising time axis")
+    if start < time[0] or time[-1] - start < final_window + average or final_window < average:
+        raise BenchError("the acquisition run is too short for its final window")
+    centres = np.arange(start + average / 2, time[-1] - average / 2, average / 4)
+    means = window_means(time, vctrl, centres, average)
+    lowest = float(np.min(means))
+    final = float(np.mean(means[centres >= time[-1] - final_window]))
+    return lowest, final, bool(abs(final - lock) < abs(lowest - lock) - margin)
 
 
 # RUNS
@@ -199,11 +277,11 @@ def compile_cosim(folder):
     return image
 
 
-def behav_include(band, code, table, start, ref_delay, stop):
+def behav_include(band, code, table, start, ref_delay, stop, ungated=0):
     levels, frequencies = table
     return (f".param {transistor_loop.bits('band', band, 4)}\n"
             f".param {transistor_loop.bits('code', code, 8)}\n"
-            f".param ref_delay={ref_delay:.6e}\n"
+            f".param ref_delay={ref_delay:.6e} ungated={ungated}\n"
             f".param step={STEP:.4e} stop={stop:.6e}\n"
             f".model accumulator d_cosim simulation=\"ivlng\" sim_args=[\"{COSIM_IMAGE}\" "
             f"\"+edge_log:{EDGE_LOG}\"] delay=100p\n"
@@ -216,27 +294,29 @@ def behav_include(band, code, table, start, ref_delay, stop):
 class Behavioural:
     """The corner's behavioural loop: fitted table, band, code and the analog start."""
 
-    def __init__(self, corner, band, code, points):
+    def __init__(self, corner, band, code, points, start_name="behav_start"):
         self.corner, self.band, self.code = corner, band, code
         self.fit = tuning_fit(points)
         self.table = frequency_table(self.fit)
-        self.level = tuning_level(self.fit, transistor_loop.F_VCO, 0.85)
+        self.level = tuning_level(self.fit, transistor_loop.F_VCO, transistor_loop.TAP_MID * corner.vdd)
         self.image = compile_cosim(corner.workdir)
 
         # detector, pump and bias at their operating point, filter nodes at the channel
-        analog = transistor_loop.analog_start(corner, band, code, self.level, "behav_start")
+        analog = transistor_loop.analog_start(corner, band, code, self.level, start_name)
         self.start = {node: value for node, value in analog.items()
                       if not node.startswith("xtop.xvco.") and node not in ("xtop.tankp", "xtop.tankn")}
         self.start.update({node: self.level for node in transistor_loop.FILTER_NODES})
         self.operating_point = {node: self.start[node] for node in transistor_loop.BIAS_NODES.values()}
 
-    def run(self, ref_delay, stop, name):
+    def run(self, ref_delay, stop, name, code=None, table=None, start=None, ungated=0):
         folder = self.corner.workdir / name
         folder.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(self.image, folder / COSIM_IMAGE)
         (folder / EDGE_LOG).unlink(missing_ok=True)
         run_deck("loop_behav.sp", folder, self.corner,
-                 behav_include(self.band, self.code, self.table, self.start, ref_delay, stop))
+                 behav_include(self.band, self.code if code is None else code,
+                               self.table if table is None else table,
+                               self.start if start is None else start, ref_delay, stop, ungated))
         time, signals = edges.load_wrdata(folder / "loop.dat", len(PROBES))
         run = transistor_loop.Run(time, dict(zip(PROBES, signals)), self.corner.vdd, ref_delay)
         run.vco_edges, run.lo_edges = read_edge_log(folder / EDGE_LOG)
@@ -270,8 +350,50 @@ class Behavioural:
         if abs(lag - lag_asked) > LAG_TOLERANCE:
             raise BenchError(f"behav: first comparison at {lag * 1e12:.0f} ps lag, not {lag_asked * 1e12:.0f} ps")
         end = min(stop, run.lo_edges[-1])
-        return {"run": run, "first": first, "lag": lag, "stop": end,
+        return {"run": run, "first": first, "lag": lag, "stop": end, "slope": self.slope(),
                 "error_ppm": lo_error(run.lo_edges, end, WINDOW)}
+
+    def slope(self):
+        """Gain of the fitted VCO at the channel, which the behavioural runs lock with."""
+        return float(np.polyval(np.polyder(self.fit), self.level))
+
+    def acquire(self, tap, lag_asked=ACQUIRE_LAG, length=ACQUIRE_LENGTH):
+        """Ungated acquisition at code/q from the filter forced to a tap, the divider lagging first.
+
+        The table runs from 0 V so that the fit's own turnover is in the run. A probe places the
+        first divider edge, which does not depend on the reference, and the run moves the
+        reference to the asked lag before it."""
+        code = max(1, self.code // transistor_loop.Q)
+        table = acquisition_table(self.fit, self.corner.vdd)
+        analog = transistor_loop.analog_start(self.corner, self.band, code, tap, "acquire_tap")
+        start = {node: value for node, value in analog.items()
+                 if not node.startswith("xtop.xvco.") and node not in ("xtop.tankp", "xtop.tankn")}
+        start.update({node: tap for node in transistor_loop.FILTER_NODES})
+        operating_point = {node: start[node] for node in transistor_loop.BIAS_NODES.values()}
+
+        probe = self.run(PROBE_DELAY, PROBE_DELAY + ACQUIRE_PROBE_LENGTH, "acquire_probe",
+                         code, table, start, ungated=1)
+        reference, divider = probe.edges("xtop.xdet.ref_g"), probe.edges("xtop.xdet.div_g")
+        if reference.size == 0 or divider.size == 0:
+            raise BenchError("acquire_probe: no reference or divider edge")
+        ref_delay = divider[0] - lag_asked - (reference[0] - PROBE_DELAY)
+        if ref_delay < 0:
+            raise BenchError(f"acquire: the first divider edge at {divider[0] * 1e9:.2f} ns leaves no room")
+
+        run = self.run(ref_delay, ref_delay + length, "acquire", code, table, start, ungated=1)
+        first, lag = first_lag(run.edges("xtop.xdet.ref_g"), run.edges("xtop.xdet.div_g"))
+        if abs(lag - lag_asked) > ACQUIRE_LAG_TOLERANCE:
+            raise BenchError(f"acquire: first comparison at {lag * 1e9:.2f} ns lag, not {lag_asked * 1e9:.2f} ns")
+        errors = run.bias_errors(first, operating_point)
+        worst = max(errors, key=lambda node: abs(errors[node]))
+        if abs(errors[worst]) > transistor_loop.BIAS_TOLERANCE:
+            raise BenchError(f"acquire: {worst} is {errors[worst] * 1e3:.1f} mV off its operating point "
+                             "at the first comparison")
+
+        lowest, final, recovered = recovery(run.time, run.wave["xtop.vctrl"], first, self.level, WINDOW)
+        turnover = turnover_level(self.fit, self.level, transistor_loop.KVCO_SIGN, self.corner.vdd)
+        return {"code": code, "start": tap, "lag": lag, "lowest": lowest, "final": final,
+                "lock": self.level, "turnover": turnover, "recovered": recovered}
 
 
 def main():

@@ -1,6 +1,6 @@
 * Lisfrac loop with behavioural VCO and dividers, gated at s/q = 1/4
 * corner.inc: models, cells, parents and standard cells
-* run.inc: band, code, reference delay, run length, the VCO table, the logic image and the starting node voltages
+* run.inc: band, code, reference delay, ungated, run length, the VCO table, the logic image and the starting node voltages
 .include corner.inc
 .include run.inc
 .include behav/vco_behav.sp
@@ -59,8 +59,9 @@ vvco_en vco_en_src 0 {vdd}
 rvco_en vco_en_src vco_en 1k
 vbias_en bias_en_src 0 {vdd}
 rbias_en bias_en_src bias_en 1k
-* Change stays closed until the logic's first arm, as in the transistor loop
-vungated ungated_src 0 0
+* Change stays closed until the logic's first arm, as in the transistor loop, unless the run
+* holds ungated high for acquisition
+vungated ungated_src 0 {ungated*vdd}
 rungated ungated_src ungated 1k
 
 * IP

@@ -6,7 +6,7 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 ven en 0 {vdd}
-vforce vforce 0 0.85
+vforce vforce 0 {vdd*16/36}
 vforce_en force 0 0
 vband0 band0 0 {band0*vdd}
 vband1 band1 0 {band1*vdd}

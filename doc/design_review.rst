@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
 cases by arithmetic. A second reading of the plan added four cases (S1 to S4), and a review of the
-first transistor build added R11 to R19. Each finding below
+first transistor build added R11 to R19, and a review of the logic, model and corners build added
+R20 to R28. Each finding below
 holds for the plan as it stood, and the plan carries the fix. The last column says which test or
 run covers it and whether that run exists yet.
 
@@ -166,12 +167,10 @@ run covers it and whether that run exists yet.
      - The trim divides by the gain between the taps, while the loop runs at the local gain where it
        locks, up to 1.4 times higher, so the bandwidth comes out high.
      - major
-     - The gain is measured by a small step either side of the acquired ``vctrl``.
-     - The loop bench prints the gain at the lock point and the code from it beside the code from
-       the taps (exists). The trim takes the gain of the half of the control range that holds the
-       target. The model's bandwidth rows at the highest and lowest local gain (exist) miss,
-       because the varactor's local gain runs from about -5 to -76 MHz/V over 0.4 to 1.3 V. A
-       flatter varactor is the open fix.
+     - A varactor whose gain is flat between the gain taps (R20), so the tap-to-tap gain is the
+       gain at every lock point. The small step about the acquired ``vctrl`` was not built.
+     - The loop bench prints the gain at the lock point beside the gain between the taps (exists).
+       The model's bandwidth rows at every lock point of q = 4, 10 and 20 (R20, exist).
    * - R16
      - Sampling the 6-bit ripple counter while it counts catches a ripple in flight in about 0.4 %
        of samples, one count error of 64.
@@ -199,3 +198,63 @@ run covers it and whether that run exists yet.
      - major
      - Every channel write restarts from the band search, and a failed reacquisition does too.
      - Logic bench cases ``channel_hop`` and ``warm_up`` (exist).
+   * - R20
+     - The varactor's gain is bell-shaped, so over the lock points the local gain varies 2 to 2.9
+       times while the trim measures a half-range secant, and the loop runs at 240 to 602 kHz.
+     - major
+     - Five varactor segments a side with their wells on supply taps (gain within 4 to 9 % over
+       1.5 band steps), gain taps at 0.25 and 0.639 of the supply that bracket every lock point,
+       the trim from the whole tap-to-tap count over 320 cycles, and ``TRIM_A`` set again.
+     - Bench ``vco`` figure ``kvco_spread_pct`` and its row ``kvco_flatness``; the bandwidth and
+       phase-margin rows of bench ``model`` at the lock point of every channel of q = 4, 10 and
+       20, with the worst of all 174 channels printed beside (exist).
+   * - R21
+     - At ff_cold the tuning curve turns over below about 0.47 V, and acquisition drives ``vctrl``
+       there, where the loop's feedback reverses.
+     - critical
+     - The segments' gates sit on ``vctrl`` with source and drain at vss, so each segment only
+       rises in capacitance with ``vctrl`` and the curve falls from 0.05 V to vdd - 0.05 V.
+     - Bench ``vco`` figure ``vctrl_monotonic_min_v`` and its row ``kvco_monotonic``; the model's
+       curve over 0.05 V to vdd - 0.05 V with ``vco_falling_from_v``; the acquisition case of
+       bench ``loop`` at ff_cold from the low tap (exist).
+   * - R22
+     - The pump delivers 0.56 to 0.90 of its code by corner, and a code step kicks its bias by up
+       to 190 mV.
+     - major
+     - Current steering at the drain between the output path and a dummy path into the dump node,
+       saturated output switch pairs, a Miller capacitor sized for the reservoir.
+     - Rows ``pump_delivered_fraction`` (bench ``loop``), ``pump_code_step_q4`` and
+       ``pump_code_step_q20`` (bench ``detector``) (exist, open).
+   * - R23
+     - The transistor loop runs at a code the logic never produces.
+     - major
+     - Not built yet.
+     - None yet.
+   * - R24
+     - Ungated acquisition and the gated switch have never run on transistors.
+     - major
+     - Not built yet.
+     - None yet.
+   * - R25
+     - Stale ``wide`` samples from ungated comparisons reach the sequencer after the switch.
+     - major
+     - Not built yet.
+     - None yet.
+   * - R26
+     - The static-offset row is measured with loads the product does not have.
+     - major
+     - The detector bench drives ``loop_filter`` from the pump and feeds the pump from ``bias``.
+     - ``static_phase_offset`` of bench ``detector`` with its 20 mismatch samples (exists).
+   * - R27
+     - The lock time rests on one release phase a channel and a curve cut at 0.4 V.
+     - minor
+     - The lock time over four release phases a channel and the hops 1/4 to 13/20 and back, on a
+       curve over 0.05 V to vdd - 0.05 V.
+     - ``lock_time`` of bench ``model`` (exists).
+   * - R28
+     - The loop model behind ``model_agreement`` takes the filter and pump line of tt, and CI's
+       time has no room for layout and flow.
+     - major
+     - The loop bench fits the filter at its own corner and takes its own pump line. The CI time
+       is not mended yet.
+     - ``model_agreement`` at every corner (exists). The wall time of each bench in the README.

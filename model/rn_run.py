@@ -1,4 +1,6 @@
-"""Cold starts of the real-number model in Icarus, one channel a run, and their result lines."""
+"""Cold starts and hops of the real-number model in Icarus, and their result lines."""
+import concurrent.futures
+import dataclasses
 import pathlib
 import re
 import subprocess
@@ -10,9 +12,10 @@ CHANNEL_LINE = re.compile(
     r"channel s=(?P<s>\d+) q=(?P<q>\d+) nint=(?P<nint>\d+) band=(?P<band>\d+) "
     r"gain=(?P<gain>\d+) code=(?P<code>\d+) lock_us=(?P<lock_us>-1\.0+|\d+\.\d+) "
     r"error_ppm=(?P<error_ppm>-?\d+\.\d+) vctrl_v=(?P<vctrl_v>-?\d+\.\d+) "
-    r"assertions=(?P<assertions>\d+)\Z"
+    r"assertions=(?P<assertions>\d+) release=(?P<release>\d\.\d+) hop=(?P<hop>[01])\Z"
 )
-INTEGERS = ("s", "q", "nint", "band", "gain", "code", "assertions")
+INTEGERS = ("s", "q", "nint", "band", "gain", "code", "assertions", "hop")
+JOBS = 2
 
 
 class ModelRunError(RuntimeError):
@@ -82,34 +85,79 @@ def normalise(channel):
 
 
 # RUNS
-def run_channels(params_path, channels, folder):
-    """One cold start from enable for each (s, q) or (s, q, nint), in order."""
+@dataclasses.dataclass(frozen=True)
+class Case:
+    """One Icarus run: a cold start at (s, q), then a hop to hop = (s, q) if given."""
+    s: int
+    q: int
+    nint: int = 17
+    release: float = 0.0
+    hop: tuple = None
+    hold_us: float = 10.0
+
+    @property
+    def name(self):
+        text = f"{self.s}_{self.q}_{self.nint}_r{round(self.release * 1000):03d}"
+        return text + (f"_to_{self.hop[0]}_{self.hop[1]}" if self.hop else "")
+
+    def arguments(self):
+        words = [f"+s={self.s}", f"+q={self.q}", f"+nint={self.nint}", f"+release={self.release:.6f}",
+                 f"+hold_us={self.hold_us:g}"]
+        if self.hop:
+            words += [f"+hop_s={self.hop[0]}", f"+hop_q={self.hop[1]}"]
+        return words
+
+    def expected(self):
+        stages = [(self.s, self.q, self.nint)]
+        if self.hop:
+            stages.append((self.hop[0], self.hop[1], self.nint))
+        return stages
+
+
+def run_case(image, params_path, case, folder):
+    result = subprocess.run(["vvp", "-n", str(image), f"+params={params_path}"] + case.arguments(),
+                            cwd=folder, capture_output=True, text=True)
+    log = folder / f"channel_{case.name}.log"
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise ModelRunError(f"model run {case.name} failed, see {log}")
+    lines = channel_results(result.stdout)
+    if [(line["s"], line["q"], line["nint"]) for line in lines] != case.expected():
+        raise ModelRunError(f"run {case.name} reported {len(lines)} channel lines that do not match it, see {log}")
+    for stage, line in enumerate(lines):
+        if line["hop"] != stage or abs(line["release"] - case.release) > 5e-4:
+            raise ModelRunError(f"run {case.name}: line {stage} carries hop={line['hop']} "
+                                f"release={line['release']}, see {log}")
+    return lines
+
+
+def run_cases(params_path, cases, folder, jobs=JOBS):
+    """Every case, at most jobs at a time; a list of its channel lines for each, in order."""
     params_path = pathlib.Path(params_path).resolve()
     if not params_path.is_file():
         raise ModelRunError(f"no parameter file {params_path}")
-    channels = [normalise(channel) for channel in channels]
-    if not channels:
-        raise ValueError("no channels")
+    cases = list(cases)
+    if not cases:
+        raise ValueError("no cases")
+    for case in cases:
+        if not 0.0 <= case.release < 1.0:
+            raise ValueError(f"release {case.release} outside 0 to 1")
     folder = pathlib.Path(folder).resolve()
     image = compile_bench("tb_channels", folder,
                           model_sources() + rtl_sources() + [ROOT / "tb" / "tb_channels.sv"])
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(run_case, image, params_path, case, folder) for case in cases]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
 
-    results = []
-    for s, q, nint in channels:
-        result = subprocess.run(
-            ["vvp", "-n", str(image), f"+params={params_path}", f"+s={s}", f"+q={q}",
-             f"+nint={nint}"],
-            cwd=folder, capture_output=True, text=True,
-        )
-        log = folder / f"channel_{s}_{q}_{nint}.log"
-        log.write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-            raise ModelRunError(f"model run of {s}/{q} failed, see {log}")
-        lines = channel_results(result.stdout)
-        if len(lines) != 1:
-            raise ModelRunError(f"{len(lines)} channel lines for {s}/{q}, see {log}")
-        line = lines[0]
-        if (line["s"], line["q"], line["nint"]) != (s, q, nint):
-            raise ModelRunError(f"run of {s}/{q} reported {line['s']}/{line['q']}, see {log}")
-        results.append(line)
-    return results
+
+def run_channels(params_path, channels, folder):
+    """One cold start from enable for each (s, q) or (s, q, nint), in order."""
+    cases = [Case(*normalise(channel)) for channel in channels]
+    if not cases:
+        raise ValueError("no channels")
+    return [lines[0] for lines in run_cases(params_path, cases, folder)]

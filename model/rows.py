@@ -2,15 +2,15 @@ import math
 
 import numpy as np
 
-from model import jitter, spur
+from model import jitter, replay, spur
 from model.params import need
 from model.sampled import Filter, SampledLoop, frequency_step
 
-ROW_CHANNELS = {4: 1, 10: 7, 20: 1}      # q: s of the bandwidth and margin rows
+ROW_QS = (4, 10, 20)
+ROW_CHANNELS = {4: 1, 10: 7, 20: 1}      # q: s of the figures at the ends of the control range
 SPUR_Q = 20
 TARGET_HZ = 400e3
 CONTROL_V = (0.4, 1.3)
-GRID_POINTS = 5
 ACQUIRE_STEP_V = 0.45                     # 0.6 band step
 SETTLE_PPM = 20.0
 EXTREMES = ("low_gain", "high_gain")
@@ -67,17 +67,41 @@ class MonotoneCurve:
         return slope
 
 
+def grid_levels(params):
+    """Control levels of the VCO grid, k0 upward without a gap."""
+    prefix = "vco_ctrl_v_k"
+    levels = []
+    while f"{prefix}{len(levels)}" in params:
+        levels.append(params[f"{prefix}{len(levels)}"])
+    stray = [name for name in params if name.startswith(prefix) and not
+             (name[len(prefix):].isdigit() and int(name[len(prefix):]) < len(levels))]
+    if len(levels) < 3 or stray:
+        raise KeyError(f"control levels: {len(levels)} in a row from k0, stray {', '.join(stray) or 'none'}")
+    if np.any(np.diff(levels) <= 0):
+        raise ValueError("control levels must rise")
+    return np.array(levels)
+
+
 def band_curve(params, band):
     """F(vctrl) in Hz through the band's grid points."""
-    names = [f"vco_hz_b{band}_k{k}" for k in range(GRID_POINTS)]
-    frequencies = np.array(need(params, *names))
-    control = np.linspace(*CONTROL_V, GRID_POINTS)
-    return MonotoneCurve(control, frequencies)
+    control = grid_levels(params)
+    names = [f"vco_hz_b{band}_k{k}" for k in range(control.size)]
+    return MonotoneCurve(control, np.array(need(params, *names)))
 
 
 def well_capacitance(params, vctrl):
-    low, high = need(params, "cwell_low_f", "cwell_high_f")
-    return low + (high - low) * (vctrl - CONTROL_V[0]) / (CONTROL_V[1] - CONTROL_V[0])
+    """Wells' capacitance, linear between its two measured levels and held beyond them."""
+    low, high, low_v, high_v = need(params, "cwell_low_f", "cwell_high_f", "cwell_low_v", "cwell_high_v")
+    if high_v <= low_v:
+        raise ValueError("the wells' levels must rise")
+    fraction = np.clip((vctrl - low_v) / (high_v - low_v), 0.0, 1.0)
+    return low + (high - low) * fraction
+
+
+def gain_at(params, band, vctrl):
+    """Local Kvco and wells at one vctrl of one band."""
+    kvco = float(band_curve(params, band).deriv()(vctrl))
+    return {"kvco": kvco, "vctrl": float(vctrl), "cwell": float(well_capacitance(params, vctrl))}
 
 
 def local_gains(params, band, control=CONTROL_V, points=181):
@@ -129,11 +153,15 @@ def build(params, channel, gain, gated=True):
 
 def find_channel(channels, q, s):
     for channel in channels:
-        missing = [key for key in ("s", "q", "nint", "band", "code") if key not in channel]
+        missing = [key for key in ("s", "q", "nint", "band", "code", "vctrl_v", "lock_us") if key not in channel]
         if missing:
             raise KeyError(f"channel {channel} lacks {', '.join(missing)}")
         if int(channel["q"]) == q and int(channel["s"]) == s:
             result = {key: int(channel[key]) for key in ("s", "q", "nint", "band", "code")}
+            result.update(vctrl_v=float(channel["vctrl_v"]), lock_us=float(channel["lock_us"]))
+            # A run that never locked may end with the pump idle at code 0, and is judged apart.
+            if result["lock_us"] < 0:
+                return result
             if not 1 <= result["code"] <= 255:
                 raise ValueError(f"channel {s}/{q}: code {result['code']} out of range")
             if not 0 <= result["band"] <= 15:
@@ -161,58 +189,152 @@ def worst_margin(values):
 
 # ROWS
 
-def model_rows(params, channels, noise=None, control=CONTROL_V):
-    """Every figure of the bench `model` that the loop model owns."""
+def loop_figures(params, channel, gain):
+    loop, filter = build(params, channel, gain)
+    bandwidth = loop.bandwidth()
+    return loop, filter, bandwidth, loop.phase_margin(bandwidth)
+
+
+def lock_point_rows(params, channels):
+    """Bandwidth and margin at the lock point of every legal channel of q = 4, 10 and 20.
+
+    Returns the rows, the loop of each channel and the row channels that could not be used:
+    a channel that never locked, or whose curve rises where it locked."""
+    rows, loops, unusable = {}, {}, []
+    for q in ROW_QS:
+        bandwidths, margins, usable = {}, {}, True
+        for s, _ in replay.legal_channels(q):
+            channel = find_channel(channels, q, s)
+            if channel["lock_us"] < 0:
+                unusable.append(channel)
+                usable = False
+                continue
+            gain = gain_at(params, channel["band"], channel["vctrl_v"])
+            rows[f"kvco_q{q}_s{s}_mhz_per_v"] = gain["kvco"] / 1e6
+            if gain["kvco"] >= 0:
+                unusable.append(channel)
+                usable = False
+                continue
+            loop, filter, bandwidths[s], margins[s] = loop_figures(params, channel, gain)
+            loops[q, s] = (loop, filter, channel, gain)
+            rows[f"bw_q{q}_s{s}_khz"] = bandwidths[s] / 1e3
+        if not usable:
+            continue
+        worst = worst_channel(bandwidths)
+        rows[f"bw_q{q}_khz"] = bandwidths[worst] / 1e3
+        rows[f"bw_q{q}_worst_s"] = worst
+        for name, pick in (("low", min), ("high", max)):
+            s = pick(bandwidths, key=bandwidths.get)
+            rows[f"bw_q{q}_{name}_khz"] = bandwidths[s] / 1e3
+            rows[f"bw_q{q}_{name}_s"] = s
+        s = min(margins, key=margins.get)
+        rows[f"pm_q{q}_deg"] = margins[s]
+        rows[f"pm_q{q}_s"] = s
+    return rows, loops, unusable
+
+
+def control_end_rows(params, channels):
+    """Figures at the two ends of the control range at 1/4, 7/10 and 1/20, printed only."""
     rows = {}
-    loops = {}
     for q, s in ROW_CHANNELS.items():
         channel = find_channel(channels, q, s)
-        gains = local_gains(params, channel["band"], control)
-        bandwidths, margins = {}, {}
-        for extreme in EXTREMES:
-            loop, filter = build(params, channel, gains[extreme])
-            loops[q, extreme] = (loop, filter, channel, gains[extreme])
-            bandwidths[extreme] = loop.bandwidth()
-            margins[extreme] = loop.phase_margin(bandwidths[extreme])
-            rows[f"bw_q{q}_{extreme}_khz"] = bandwidths[extreme] / 1e3
-            rows[f"pm_q{q}_{extreme}_deg"] = margins[extreme]
-            rows[f"kvco_q{q}_{extreme}_mhz_per_v"] = gains[extreme]["kvco"] / 1e6
-        rows[f"bw_q{q}_khz"] = worst_bandwidth(bandwidths.values()) / 1e3
-        rows[f"pm_q{q}_deg"] = worst_margin(margins.values())
-
-    charge, moment, leak = need(params, "cmp_charge_c", "cmp_moment_cs", "cp_leak_a")
-    gated, ungated = {}, {}
-    for extreme in EXTREMES:
-        loop, filter, channel, gain = loops[SPUR_Q, extreme]
-        gated[extreme] = spur.gated_spur(loop, filter, charge, moment, leak)
-        slow, slow_filter = build(params, channel, gain, gated=False)
-        ungated[extreme] = spur.ungated_spur(slow, slow_filter, channel["q"], channel["s"])
-        rows[f"spur_gated_{extreme}_dbc"] = gated[extreme]
-        rows[f"spur_ungated_{extreme}_dbc"] = ungated[extreme]
-    rows["spur_gated_dbc"] = max(gated.values())
-    rows["spur_ungated_dbc"] = max(ungated.values())
-
-    if noise is not None:
-        (temp_c,) = need(params, "temp_c")
-        totals = {}
-        for extreme in EXTREMES:
-            loop, filter, channel, _ = loops[SPUR_Q, extreme]
-            result = jitter.budget(loop, filter, noise, temp_c, loop.fvco / 2)
-            totals[extreme] = result["total_s"]
-            rows[f"jitter_{extreme}_ps"] = result["total_s"] * 1e12
-        rows["jitter_ps"] = max(totals.values()) * 1e12
-
-    grid = need(params, *(f"vco_hz_b{band}_k{k}" for band in range(16) for k in range(GRID_POINTS)))
-    (fmax,) = need(params, "divider_fmax_hz")
-    rows["divider_margin_pct"] = 100 * (fmax / max(grid) - 1)
+        if channel["lock_us"] < 0:
+            continue
+        for name, vctrl in zip(("low_end", "high_end"), CONTROL_V):
+            gain = gain_at(params, channel["band"], vctrl)
+            rows[f"kvco_q{q}_{name}_mhz_per_v"] = gain["kvco"] / 1e6
+            if gain["kvco"] < 0:
+                _, _, bandwidth, margin = loop_figures(params, channel, gain)
+                rows[f"bw_q{q}_{name}_khz"] = bandwidth / 1e3
+                rows[f"pm_q{q}_{name}_deg"] = margin
     return rows
 
 
-def noise_budget(params, channels, noise, extreme="high_gain"):
-    """The jitter budget at s/q = 1/20 at one local gain, for the plot and the per-source table."""
+def replay_all(params):
+    """Band and code outcomes of the replayed calibration for every legal channel."""
+    curves = [band_curve(params, band) for band in range(16)]
+    (reference,) = need(params, "ref_hz")
+    frequencies = replay.tap_frequencies(params, curves)
+    return {channel: replay.replay_channel(frequencies, *channel, reference=reference)
+            for channel in replay.all_channels()}, curves
+
+
+def all_channel_rows(params, replayed, curves):
+    """Worst bandwidth and lowest margin over every legal channel and every replayed outcome."""
+    reference, middle = need(params, "ref_hz", "tap_mid_v")
+    span = (grid_levels(params)[0], grid_levels(params)[-1])
+    bandwidths, margins, unlockable = {}, {}, 0
+    for (s, q), outcomes in replayed.items():
+        if not outcomes:
+            unlockable += 1
+            continue
+        target = (replay.NINT + s / q) * reference
+        for band, code in sorted(outcomes):
+            vctrl = replay.lock_point(curves[band], target, span, middle)
+            if vctrl is None:
+                unlockable += 1
+                continue
+            channel = {"s": s, "q": q, "nint": replay.NINT, "band": band, "code": code}
+            _, _, bandwidth, margin = loop_figures(params, channel, gain_at(params, band, vctrl))
+            bandwidths[s, q, band, code] = bandwidth
+            margins[s, q, band, code] = margin
+    rows = {"all_channels": len(replayed), "all_unlockable": unlockable}
+    if bandwidths:
+        worst = worst_channel(bandwidths)
+        rows.update({"bw_all_khz": bandwidths[worst] / 1e3, "bw_all_s": worst[0], "bw_all_q": worst[1],
+                     "bw_all_low_khz": min(bandwidths.values()) / 1e3,
+                     "bw_all_high_khz": max(bandwidths.values()) / 1e3,
+                     "pm_all_deg": min(margins.values())})
+        inside = sum(abs(math.log(value / TARGET_HZ)) <= math.log(1.2) for value in bandwidths.values())
+        rows["bw_all_outcomes"] = len(bandwidths)
+        rows["bw_all_outcomes_in_20pct"] = inside
+    return rows
+
+
+def worst_channel(bandwidths):
+    """Key of the bandwidth farthest from 400 kHz in ratio."""
+    if not bandwidths:
+        raise ValueError("no bandwidths")
+    worst = worst_bandwidth(bandwidths.values())
+    return next(key for key, value in bandwidths.items() if value == worst)
+
+
+def model_rows(params, channels, noise=None):
+    """Every figure of the bench `model` that the loop model owns, the row channels it could not
+    use (their q's rows are left out) and those that differ from the replayed calibration.
+    channels holds one run of every legal channel of q = 4, 10 and 20."""
+    rows, loops, unusable = lock_point_rows(params, channels)
+    rows.update(control_end_rows(params, channels))
+
+    replayed, curves = replay_all(params)
+    locked = [find_channel(channels, q, s) for q in ROW_QS for s, _ in replay.legal_channels(q)]
+    wrong = replay.mismatches(replayed, [channel for channel in locked if channel["lock_us"] >= 0])
+    rows["replay_mismatches"] = len(wrong)
+    rows["row_channels_unlocked"] = sum(channel["lock_us"] < 0 for channel in unusable)
+    rows.update(all_channel_rows(params, replayed, curves))
+
+    spur_channel = (SPUR_Q, ROW_CHANNELS[SPUR_Q])
+    if spur_channel in loops:
+        charge, moment, leak = need(params, "cmp_charge_c", "cmp_moment_cs", "cp_leak_a")
+        loop, filter, channel, gain = loops[spur_channel]
+        rows["spur_gated_dbc"] = spur.gated_spur(loop, filter, charge, moment, leak)
+        slow, slow_filter = build(params, channel, gain, gated=False)
+        rows["spur_ungated_dbc"] = spur.ungated_spur(slow, slow_filter, channel["q"], channel["s"])
+        if noise is not None:
+            (temp_c,) = need(params, "temp_c")
+            rows["jitter_ps"] = jitter.budget(loop, filter, noise, temp_c, loop.fvco / 2)["total_s"] * 1e12
+
+    levels = grid_levels(params)
+    grid = need(params, *(f"vco_hz_b{band}_k{k}" for band in range(16) for k in range(levels.size)))
+    (fmax,) = need(params, "divider_fmax_hz")
+    rows["divider_margin_pct"] = 100 * (fmax / max(grid) - 1)
+    return rows, unusable, wrong
+
+
+def noise_budget(params, channels, noise):
+    """The jitter budget at s/q = 1/20 at its lock point, for the plot and the per-source table."""
     channel = find_channel(channels, SPUR_Q, ROW_CHANNELS[SPUR_Q])
-    gain = local_gains(params, channel["band"])[extreme]
-    loop, filter = build(params, channel, gain)
+    loop, filter = build(params, channel, gain_at(params, channel["band"], channel["vctrl_v"]))
     (temp_c,) = need(params, "temp_c")
     return jitter.budget(loop, filter, noise, temp_c, loop.fvco / 2)
 
@@ -311,7 +433,8 @@ def sequencer_settle(params, channels=None, control=CONTROL_V):
 
 # CHANNEL LINES AND COMMAND
 
-CHANNEL_FIELDS = ("s", "q", "nint", "band", "gain", "code", "lock_us", "error_ppm", "vctrl_v", "assertions")
+CHANNEL_FIELDS = ("s", "q", "nint", "band", "gain", "code", "lock_us", "error_ppm", "vctrl_v", "assertions",
+                  "release", "hop")
 
 
 def parse_channels(text):
@@ -340,6 +463,7 @@ def parse_channels(text):
 def main(argv=None):
     import argparse
     import pathlib
+    import sys
 
     from model.params import read_params
 
@@ -353,8 +477,15 @@ def main(argv=None):
     params = read_params(args.params)
     channels = parse_channels(pathlib.Path(args.channels).read_text())
     noise = jitter.read_sources(args.noise) if args.noise else None
-    for name, value in model_rows(params, channels, noise).items():
+    rows, unusable, wrong = model_rows(params, channels, noise)
+    for name, value in rows.items():
         print(f"{name} = {value:.6g}")
+    for label, group in (("unusable", unusable), ("differs from the replay", wrong)):
+        for channel in group:
+            print(f"row channel {channel['s']}/{channel['q']} {label}: band {channel['band']}, code {channel['code']}, "
+                  f"{channel['vctrl_v']:.4f} V, lock {channel['lock_us']} us", file=sys.stderr)
+    if wrong:
+        sys.exit(1)
     if args.plot:
         if noise is None:
             parser.error("--plot needs --noise")

@@ -147,13 +147,16 @@ class SampledLoop:
         falls = np.nonzero((excess[:-1] > 0) & (excess[1:] <= 0))[0]
         if falls.size == 0:
             raise ValueError("open-loop gain does not cross unity below half the comparison rate")
+        # The bracket is refined on grids of 64 points at a time, because one scalar call of
+        # open_loop costs nearly as much as a vector of them.
         low, high = np.log(grid[falls[0]]), np.log(grid[falls[0] + 1])
-        for _ in range(60):
-            middle = 0.5 * (low + high)
-            if np.log(abs(self.open_loop(np.exp(middle))[0])) > 0:
-                low = middle
-            else:
-                high = middle
+        for _ in range(4):
+            inner = np.linspace(low, high, 64)
+            excess = np.log(np.abs(self.open_loop(np.exp(inner))))
+            fall = np.nonzero((excess[:-1] > 0) & (excess[1:] <= 0))[0]
+            if fall.size == 0:
+                break
+            low, high = inner[fall[0]], inner[fall[0] + 1]
         return float(np.exp(0.5 * (low + high)))
 
     def phase_margin(self, bandwidth=None):

@@ -3,7 +3,7 @@
 
 module lisfrac_ctrl #(
     parameter int ACQUIRE_CYCLES      = 500,
-    parameter int GATED_SETTLE_CYCLES = 250
+    parameter int GATED_SETTLE_CYCLES = 350
 ) (
     input  logic        clk,            // ref_b
     input  logic        rst_n,
@@ -34,7 +34,7 @@ module lisfrac_ctrl #(
     output logic        irq
 );
 
-    localparam logic [11:0] TRIM_A_RESET = 12'd805;   // 50.3, code 175 at 1/20 and gain 98
+    localparam logic [11:0] TRIM_A_RESET = 12'd669;   // 41.8, 400 kHz over the lock points at tt
 
     // RESET SYNCHRONIZER
     logic reset_meta, reset_sync_n;

@@ -3,7 +3,7 @@
 
 module lisfrac_sequencer #(
     parameter int ACQUIRE_CYCLES      = 500,
-    parameter int GATED_SETTLE_CYCLES = 250
+    parameter int GATED_SETTLE_CYCLES = 350
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -57,7 +57,7 @@ module lisfrac_sequencer #(
     localparam int TAP_SETTLE_CYCLES  = 70;
     localparam int BAND_WINDOW        = 128;
     localparam int COARSE_WINDOW      = 64;     // first two bits of the band search
-    localparam int GAIN_WINDOW        = 256;
+    localparam int GAIN_WINDOW        = 320;     // 90 or more counts between the gain taps
     localparam int READ_WAIT_CYCLES   = 4;
     localparam int LOCK_TIMEOUT       = 6400;
     localparam int REACQUIRE_TIMEOUT  = 2000;
@@ -120,7 +120,7 @@ module lisfrac_sequencer #(
     logic [12:0] kept_count, kept_count_next;
     logic [12:0] mid_count, mid_count_next;
     logic        mid_below, mid_below_next, mid_valid, mid_valid_next;
-    logic [8:0]  segment_gain, segment_gain_next;
+    logic [8:0]  trim_gain_next;
     logic [1:0]  start_tap, start_tap_next;
 
     assign state_code = state;
@@ -149,23 +149,17 @@ module lisfrac_sequencer #(
     assign difference = $signed({1'b0, count_low}) - $signed({1'b0, count});
     assign gain_valid = (difference >= GAIN_MIN) && (difference <= GAIN_MAX);
 
-    // LOCAL GAIN AND START TAP
-    // The varactor's gain varies about threefold over the control range, so the trim takes the
-    // gain of the half (low to mid tap, or mid to high tap) that holds the target, doubled to
-    // the scale of the full difference. Acquisition starts from the tap nearest the target.
-    logic [13:0]        twice_mid;
-    logic signed [15:0] half_difference, segment;
-    logic               segment_valid;
-    logic [18:0]        target_twice, low_sum, high_sum;
+    // START TAP
+    // The varactor's gain is flat between the gain taps, and every lock point lies between them,
+    // so the trim takes the whole tap-to-tap difference. Acquisition starts from the tap nearest
+    // the target.
+    logic [13:0] twice_mid;
+    logic [18:0] target_twice, low_sum, high_sum;
 
-    assign twice_mid       = {mid_count, 1'b0};
-    assign half_difference = mid_below ? $signed({2'b0, count_low}) - $signed({1'b0, twice_mid})
-                                       : $signed({1'b0, twice_mid}) - $signed({2'b0, count});
-    assign segment         = mid_valid ? half_difference <<< 1 : 16'(difference);
-    assign segment_valid   = (segment >= 16'(GAIN_MIN)) && (segment <= 16'(GAIN_MAX));
-    assign target_twice    = {modulus, 9'd0};
-    assign low_sum         = 19'(q) * (19'(count_low) + 19'(twice_mid));
-    assign high_sum        = 19'(q) * (19'(count) + 19'(twice_mid));
+    assign twice_mid    = {mid_count, 1'b0};
+    assign target_twice = {modulus, 9'd0};
+    assign low_sum      = 19'(q) * (19'(count_low) + 19'(twice_mid));
+    assign high_sum     = 19'(q) * (19'(count) + 19'(twice_mid));
 
     // WIDE AT THE TARGET STATE
     // While ungated, every reference edge is compared and the accumulator's ramp moves the
@@ -218,7 +212,7 @@ module lisfrac_sequencer #(
         mid_count_next       = mid_count;
         mid_below_next       = mid_below;
         mid_valid_next       = mid_valid;
-        segment_gain_next    = segment_gain;
+        trim_gain_next       = trim_gain;
         start_tap_next       = start_tap;
         reacquiring_next     = reacquiring;
         reacquire_timer_next = reacquire_timer;
@@ -323,14 +317,14 @@ module lisfrac_sequencer #(
             // Kvco is negative, so the low tap gives the higher count
             GAIN_HIGH: if (count_read) begin
                 gain_next = 12'(difference);
-                segment_gain_next = 9'(segment);
+                trim_gain_next = 9'(difference);
                 if (!mid_valid)
                     start_tap_next = TAP_MID;
                 else if (mid_below)
                     start_tap_next = (target_twice > low_sum) ? TAP_LOW : TAP_MID;
                 else
                     start_tap_next = (target_twice < high_sum) ? TAP_HIGH : TAP_MID;
-                if (gain_valid && segment_valid) begin
+                if (gain_valid) begin
                     state_next = TRIM;
                     timer_next = 16'(TAP_SETTLE_CYCLES - 1);
                 end else begin
@@ -503,7 +497,7 @@ module lisfrac_sequencer #(
             mid_count       <= 13'd0;
             mid_below       <= 1'b0;
             mid_valid       <= 1'b0;
-            segment_gain    <= 9'd0;
+            trim_gain       <= 9'd0;
             start_tap       <= TAP_MID;
             trim_start      <= 1'b0;
             lock_set        <= 1'b0;
@@ -529,7 +523,7 @@ module lisfrac_sequencer #(
             mid_count       <= mid_count_next;
             mid_below       <= mid_below_next;
             mid_valid       <= mid_valid_next;
-            segment_gain    <= segment_gain_next;
+            trim_gain       <= trim_gain_next;
             start_tap       <= start_tap_next;
 
             gated_request <= gated_request_next;
@@ -555,7 +549,5 @@ module lisfrac_sequencer #(
             error_set  <= error_set_next;
         end
     end
-
-    assign trim_gain = segment_gain;
 
 endmodule

@@ -106,7 +106,7 @@ module tb_logic;
     endtask
 
     function automatic real mid_tap_hz(int band);
-        return tuning_hz(band, GRID_START_V + 2.0 * GRID_PITCH_V);
+        return tuning_hz(band, grid_middle_v());
     endfunction
 
     // Lowest band whose mid-tap frequency is at or above the given one.
@@ -169,7 +169,7 @@ module tb_logic;
         apb_read(GAIN, gain);
         apb_read(CODE, code);
         apb_read(TRIM_A, trim_a);
-        expected_gain = 256.0 / ref_hz * scale * (tuning_hz(int'(status[9:6]), tap_low_v)
+        expected_gain = 320.0 / ref_hz * scale * (tuning_hz(int'(status[9:6]), tap_low_v)
                                                   - tuning_hz(int'(status[9:6]), tap_high_v));
         unclamped = int'($floor(real'(trim_a) / 16.0 * modulus / real'(gain[11:0])));
         expected_code = unclamped;
@@ -289,37 +289,47 @@ module tb_logic;
                          case_assertions()));
     endtask
 
-    // Calibrated at -40 C and warmed to 85 C in 100 us. The channel is placed 0.4 band step
-    // from the mid tap on the side that the warming drives vctrl toward its nearer end.
+    // Warm-up after calibration, then a jump past the band's reach. The segmented varactor leaves
+    // the VCO's own drift at a few kHz/C, so the case slows it by the first build's -197 kHz/C
+    // over 125 C in 100 us instead, from 0.4 band step off the mid tap on the side the drift
+    // drives vctrl toward. The wider reach holds that in the band, so a further step of 1.5 band
+    // steps must then take the reacquisition time-out back to the band search and another band.
     task automatic warm_up();
         real target_hz = 1e8 * (17.0 + 3.0 / 8.0);
         int  band = band_above(target_hz);
         real step_hz = mid_tap_hz(band + 1) - mid_tap_hz(band);
-        real side = vco_drift_hz_per_c < 0.0 ? 1.0 : -1.0;
-        bit  locked, relocked;
-        real lock_us, relock_us;
+        real start_hz;
+        bit  locked, relocked, moved;
+        real lock_us, relock_us, moved_us;
         int  searches;
-        logic [15:0] first, second;
+        logic [15:0] first, second, third;
         begin_case();
-        model.vco.offset_hz = target_hz - mid_tap_hz(band) - side * 0.4 * step_hz;
+        start_hz = target_hz - mid_tap_hz(band) - 0.4 * step_hz;
+        model.vco.offset_hz = start_hz;
         start_channel(3, 8);
         wait_lock(60.0, locked, lock_us);
         apb_read(STATUS, first);
-        searches = band_searches;
 
         for (int i = 1; i <= 1000; i++) begin
-            #100 model.vco.temperature_rise_c = 125.0 * i / 1000.0;
+            #100 model.vco.offset_hz = start_hz - 197e3 * 125.0 * i / 1000.0;
         end
         wait_lock(80.0, relocked, relock_us);
         apb_read(STATUS, second);
+        searches = band_searches;
 
-        // The drift here is far faster than any real warm-up, so the LO leaves 20 ppm before the
-        // lock detector sees the phase move. The assertions are printed, not held against it.
-        report("warm_up", locked && relocked && band_searches > searches
-               && second[9:6] != first[9:6],
-               $sformatf("band %0d to %0d, band searches %0d, relock_us %.2f after the ramp, vctrl %.3f V, assertions %0d",
-                         first[9:6], second[9:6], band_searches - searches, relock_us,
-                         model.vctrl, case_assertions()));
+        model.vco.offset_hz = model.vco.offset_hz - 1.5 * step_hz;
+        #1000;
+        wait_lock(80.0, moved, moved_us);
+        apb_read(STATUS, third);
+
+        // The drift and the step are far faster than any real warm-up, so the LO leaves 20 ppm
+        // before the lock detector sees the phase move. The assertions are printed, not held
+        // against the case.
+        report("warm_up", locked && relocked && moved && band_searches > searches
+               && third[9:6] != second[9:6],
+               $sformatf("band %0d, %0d after the drift (relock_us %.2f), %0d after the step (band searches %0d, relock_us %.2f), vctrl %.3f V, assertions %0d",
+                         first[9:6], second[9:6], relock_us, third[9:6], band_searches - searches,
+                         moved_us, model.vctrl, case_assertions()));
     endtask
 
     task automatic failed_calibration(input string name, input real scale, input real offset_hz,

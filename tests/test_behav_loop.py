@@ -284,6 +284,14 @@ def test_deck_writes_the_probes_the_script_reads():
 
 # PUMP LINE OF A RUN
 
+def network():
+    from blocks import loop as transistor_loop
+    return transistor_loop.Network(36.6e3, 54.5e-12, 2.2e-12, 47.6e3, 0.56e-12)
+
+
+NETWORK = network()
+
+
 def pumped_run(gain, fixed, lags):
     """Edges a comparison apart with the given lags, and filter nodes that step by gain * lag + fixed."""
     from blocks import loop as transistor_loop
@@ -292,7 +300,7 @@ def pumped_run(gain, fixed, lags):
     reference = np.zeros_like(time)
     divider = np.zeros_like(time)
     level = np.full_like(time, FINAL)
-    total = transistor_loop.C1 + transistor_loop.C2 + transistor_loop.C3
+    total = sum(NETWORK.capacitances().values())
     for edge, lag in zip(compared, lags):
         reference[(time >= edge) & (time < edge + 1e-9)] = 1.8
         divider[(time >= edge + lag) & (time < edge + lag + 1e-9)] = 1.8
@@ -306,7 +314,8 @@ def pumped_run(gain, fixed, lags):
 def test_comparison_line_of_known_pump(gain, fixed):
     lags = np.linspace(200e-12, 20e-12, 12)
     run, first = pumped_run(gain, fixed, lags)
-    found_gain, found_fixed, static = behav_loop.comparison_line(run, first, run.time[-1])
+    found_gain, found_fixed, static = behav_loop.comparison_line(run, first, run.time[-1],
+                                                                NETWORK.capacitances())
     assert found_gain == pytest.approx(gain, rel=0.02)
     assert found_fixed == pytest.approx(fixed, abs=0.05e-15)
     assert static == pytest.approx(-fixed / gain, abs=1.5e-12)
@@ -315,7 +324,140 @@ def test_comparison_line_of_known_pump(gain, fixed):
 def test_comparison_line_needs_comparisons_that_tell_gain_from_charge():
     run, first = pumped_run(-61e-6, 4.1e-15, [100e-12, 90e-12])
     with pytest.raises(BenchError):
-        behav_loop.comparison_line(run, first, run.time[-1])
+        behav_loop.comparison_line(run, first, run.time[-1], NETWORK.capacitances())
     run, first = pumped_run(-61e-6, 4.1e-15, [100e-12] * 6)
     with pytest.raises(BenchError):
-        behav_loop.comparison_line(run, first, run.time[-1])
+        behav_loop.comparison_line(run, first, run.time[-1], NETWORK.capacitances())
+
+
+def test_comparison_line_takes_the_corner_capacitance():
+    # the same run read with every capacitor 14 % larger gives a gain 14 % larger
+    from blocks import loop as transistor_loop
+    run, first = pumped_run(-61e-6, 4.1e-15, np.linspace(200e-12, 20e-12, 12))
+    larger = transistor_loop.Network(36.6e3, 1.14 * 54.5e-12, 1.14 * 2.2e-12, 47.6e3, 1.14 * 0.56e-12)
+    gain, _, _ = behav_loop.comparison_line(run, first, run.time[-1], larger.capacitances())
+    assert gain == pytest.approx(1.14 * -61e-6, rel=0.02)
+
+
+# ACQUISITION
+
+# slope -160 MHz/V^2 (v - 0.35), so the curve turns over at 0.35 V
+TURNING = [-80e6, 56e6, 1.78e9]
+
+
+def test_acquisition_table_spans_zero_to_the_supply_with_the_turnover():
+    levels, frequencies = behav_loop.acquisition_table(TURNING, 1.89)
+    assert levels[0] == 0.0 and levels[-1] == pytest.approx(1.9)
+    assert np.all(np.diff(levels) == pytest.approx(0.025))
+    assert frequencies == pytest.approx(np.polyval(TURNING, levels))
+    # the curve rises up to its vertex and falls after it
+    assert np.argmax(frequencies) == 14
+
+
+@pytest.mark.parametrize("fit, top", [([1.0, 2.0], 1.8), ([np.nan, 0, 1.7e9], 1.8),
+                                      ([-2e9, 0, 1.7e9], 1.8), (TURNING, 0.0)])
+def test_acquisition_table_refuses_a_garbled_fit_or_supply(fit, top):
+    with pytest.raises(BenchError):
+        behav_loop.acquisition_table(fit, top)
+
+
+def test_turnover_is_the_vertex_of_a_falling_fit():
+    assert behav_loop.turnover_level(TURNING, 0.95, -1, 1.89) == pytest.approx(0.35, abs=1.5e-3)
+
+
+def test_turnover_of_a_fit_falling_everywhere_is_zero():
+    assert behav_loop.turnover_level([10e6, -60e6, 1.78e9], 0.95, -1, 1.89) == 0.0
+
+
+def test_turnover_follows_the_sign_asked():
+    # the mirrored curve rises above its vertex, so the right sign there is +1
+    mirrored = [-value for value in TURNING[:2]] + [1.7e9]
+    assert behav_loop.turnover_level(mirrored, 0.95, 1, 1.89) == pytest.approx(0.35, abs=1.5e-3)
+    with pytest.raises(BenchError):
+        behav_loop.turnover_level(mirrored, 0.95, -1, 1.89)
+
+
+@pytest.mark.parametrize("fit, lock, sign", [(TURNING, 0.2, -1), (TURNING, 2.0, -1), (TURNING, 0.95, 0),
+                                             ([np.nan, 0, 1.7e9], 0.95, -1)])
+def test_turnover_needs_the_right_slope_at_lock_and_a_whole_fit(fit, lock, sign):
+    with pytest.raises(BenchError):
+        behav_loop.turnover_level(fit, lock, sign, 1.89)
+
+
+def test_first_lag_of_a_lagging_divider():
+    first, lag = behav_loop.first_lag([3e-9, 13e-9, 23e-9], [10.5e-9, 20.6e-9])
+    assert first == pytest.approx(3e-9)
+    assert lag == pytest.approx(7.5e-9)
+
+
+@pytest.mark.parametrize("reference, divider", [([3e-9, 13e-9], [2.5e-9, 12.5e-9]),   # divider first
+                                                ([3e-9], []), ([], [10e-9]),
+                                                ([30e-9], [10e-9, 20e-9])])
+def test_first_lag_fails_unless_the_reference_comes_first(reference, divider):
+    with pytest.raises(BenchError):
+        behav_loop.first_lag(reference, divider)
+
+
+def acquisition(lowest, final, stop=2.0e-6, start=0.45):
+    """vctrl falling from start to lowest at 0.5 us, then moving linearly to final, with pump ripple."""
+    time = np.arange(0.0, stop, 0.1e-9)
+    wave = np.interp(time, [0, 0.5e-6, stop], [start, lowest, final])
+    wave += 5e-3 * np.sin(2 * np.pi * time / 10e-9)
+    return time, wave
+
+
+def test_recovery_of_a_loop_coming_back():
+    time, wave = acquisition(0.30, 0.70)
+    lowest, final, recovered = behav_loop.recovery(time, wave, 1e-9, 1.03, 0.12e-6)
+    assert lowest == pytest.approx(0.30, abs=2e-3)
+    assert final == pytest.approx(0.70 - 0.4 * 0.06e-6 / 1.5e-6, abs=2e-3)
+    assert recovered
+
+
+def test_recovery_of_a_loop_held_at_the_rail():
+    time, wave = acquisition(0.02, 0.01)
+    lowest, final, recovered = behav_loop.recovery(time, wave, 1e-9, 1.03, 0.12e-6)
+    assert lowest == pytest.approx(0.01, abs=2e-3)
+    assert not recovered
+
+
+@pytest.mark.parametrize("lowest, final, recovered", [(0.30, 0.34, False), (0.30, 0.40, True)])
+def test_recovery_needs_the_margin(lowest, final, recovered):
+    time, wave = acquisition(lowest, final)
+    assert behav_loop.recovery(time, wave, 1e-9, 1.03, 0.12e-6)[2] is recovered
+
+
+def test_recovery_toward_a_lock_level_below():
+    # with the lock level under the start, rising away from it is no recovery
+    time, wave = acquisition(0.30, 0.70)
+    assert not behav_loop.recovery(time, wave, 1e-9, 0.1, 0.12e-6)[2]
+
+
+@pytest.mark.parametrize("change", ["nan", "short", "length", "backwards"])
+def test_recovery_of_a_garbled_run_fails(change):
+    time, wave = acquisition(0.30, 0.70)
+    if change == "nan":
+        wave[100] = np.nan
+    elif change == "short":
+        time, wave = time[:1000], wave[:1000]
+    elif change == "length":
+        wave = wave[:-1]
+    else:
+        time = time[::-1].copy()
+    with pytest.raises(BenchError):
+        behav_loop.recovery(time, wave, 1e-9, 1.03, 0.12e-6)
+
+
+def test_deck_holds_ungated_from_the_run_include():
+    deck = (ROOT / "bench" / "loop_behav.sp").read_text()
+    assert "vungated ungated_src 0 {ungated*vdd}" in deck
+    include = behav_loop.behav_include(3, 6, ([0.0, 1.0], [1.75e9, 1.70e9]), {}, 2e-9, 1e-6, ungated=1)
+    assert "ungated=1" in include
+    assert "code1=1 code2=1" in include
+
+
+def test_slope_of_the_fitted_vco_at_the_channel():
+    behavioural = object.__new__(behav_loop.Behavioural)
+    behavioural.fit = np.array([-25e6, -6.5e6, 1.7526e9])
+    behavioural.level = 0.9
+    assert behavioural.slope() == pytest.approx(-2 * 25e6 * 0.9 - 6.5e6, rel=1e-9)

@@ -111,7 +111,8 @@ def write_log(folder, name, bench, text):
 
 def test_judge_counts_a_miss_and_a_missing_log(tmp_path, monkeypatch):
     monkeypatch.setattr(crossings, "FOLDER", tmp_path)
-    write_log(tmp_path, "ss_cold", "vco", "lo_min_mhz = 851\nlo_max_mhz = 930\noverlap_min_pct = 40\n")
+    write_log(tmp_path, "ss_cold", "vco", "lo_min_mhz = 851\nlo_max_mhz = 930\noverlap_min_pct = 40\n"
+              "kvco_spread_pct = 8\nvctrl_monotonic_min_v = 0.05\n")
     write_log(tmp_path, "ss_cold", "divider", "count_errors = 0\ncounter_errors = 0\ndivider_fmax_mhz = 2400\n")
     assert crossings.judge(["ss_cold"], ["vco", "divider"]) == 1
     rows = (tmp_path / "results.csv").read_text().splitlines()

@@ -163,3 +163,106 @@ def test_read_data_and_integrate_a_written_case():
 def test_read_data_refuses_bad_files(name):
     with pytest.raises(BenchError):
         detector.read_data(CASES / name)
+
+
+# PRODUCT LOADS
+def test_cp_levels_follow_the_control_range():
+    levels = dict(detector.CP_LEVELS)
+    assert levels["low"] == detector.CONTROL_RANGE[0]
+    assert levels["high"] == detector.CONTROL_RANGE[1]
+    assert levels["mid"] == pytest.approx(sum(detector.CONTROL_RANGE) / 2)
+
+
+def test_code_bits_step_at_their_time():
+    # 8 to 175 at 30 ns: bit 7 rises, bit 3 stays high and bit 4 low; 8 to 7 drops bit 3
+    steps = [(0, 8), (30e-9, 175)]
+    assert detector.bit_wave(steps, 7, 1.8) == [(0, 0.0), (30e-9, 0.0), (30e-9 + detector.EDGE, 1.8)]
+    assert detector.bit_wave(steps, 3, 1.8) == [(0, 1.8)]
+    assert detector.bit_wave(steps, 4, 1.8) == [(0, 0.0)]
+    falling = [(0, 8), (30e-9, 7)]
+    assert detector.bit_wave(falling, 3, 1.8) == [(0, 1.8), (30e-9, 1.8), (30e-9 + detector.EDGE, 0.0)]
+
+
+def test_level_wave_falls_once():
+    assert detector.level_wave([(0, 1), (25e-9, 0)], 1.8) == [(0, 1.8), (25e-9, 1.8), (25e-9 + detector.EDGE, 0.0)]
+
+
+def test_held_source_reaches_the_end():
+    assert detector.held([(0, 0.0)], 5e-9) == detector.pwl([(0, 0.0), (5e-9, 0.0)])
+    assert detector.held([(0, 0.0), (6e-9, 1.8)], 5e-9) == detector.pwl([(0, 0.0), (6e-9, 1.8)])
+
+
+def test_read_product_names_its_columns():
+    data = detector.read_product(CASES / "detector_product.data")
+    assert set(detector.PRODUCT_COLUMNS) <= set(data)
+    # 0.7 mA for 0.5 ns
+    assert detector.charge(data["time"], data["into_cp"], 1e-9, 4e-9) == pytest.approx(0.35e-12, rel=1e-6)
+    assert detector.unit_current(data["time"], data["iref_current"], 0, 40e-9) == pytest.approx(4.1e-6)
+
+
+@pytest.mark.parametrize("name", ["detector_product_garbled.data", "detector_product_ten_columns.data",
+                                  "detector_pulse.data", "no_such_file.data"])
+def test_read_product_refuses_bad_files(name):
+    with pytest.raises(BenchError):
+        detector.read_product(CASES / name)
+
+
+def test_unit_current_refuses_current_out_of_the_pump():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(BenchError):
+        detector.unit_current(time, np.full_like(time, -20e-6), 0, 10e-9)
+    with pytest.raises(BenchError):
+        detector.unit_current(time, np.full_like(time, 20e-6), 20e-9, 30e-9)
+
+
+# DELIVERED FRACTION
+def test_delivered_fraction_of_a_known_pump():
+    # 0.92 of code 175 at 4 uA, with 6 fC a comparison
+    lsb, code, ratio, fixed = 4e-6, 175, 0.92, 6e-15
+    leads = [0.5e-9, -0.5e-9, 0.5e-9, -0.5e-9]
+    charges = [ratio * code * lsb * lead + fixed for lead in leads]
+    found, found_fixed = detector.delivered_fraction(leads, charges, code, lsb)
+    assert found == pytest.approx(ratio, rel=1e-9)
+    assert found_fixed == pytest.approx(fixed, rel=1e-9)
+
+
+def test_delivered_fraction_sign_follows_the_charge():
+    found, _ = detector.delivered_fraction([-0.5e-9, 0.5e-9], [0.35e-12, -0.35e-12], 175, 4e-6)
+    assert found == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("leads, charges, code, lsb", [
+    ([0.5e-9], [1e-13], 175, 4e-6),
+    ([0.5e-9, 0.5e-9], [1e-13, 2e-13], 175, 4e-6),
+    ([0.5e-9, -0.5e-9], [1e-13, np.nan], 175, 4e-6),
+    ([0.5e-9, -0.5e-9], [1e-13, -1e-13], 0, 4e-6),
+    ([0.5e-9, -0.5e-9], [1e-13, -1e-13], 175, 0.0),
+])
+def test_delivered_fraction_refuses_bad_input(leads, charges, code, lsb):
+    with pytest.raises(BenchError):
+        detector.delivered_fraction(leads, charges, code, lsb)
+
+
+# BIAS AND DUMP SETTLING
+def test_bias_settling_of_a_known_decay():
+    data = detector.read_product(CASES / "detector_product.data")
+    # 30 mV decaying with 4 ns from 5 ns: 30 exp(-5/4) = 8.6 mV at 10 ns, within 10 mV after 4 ln 3 ns
+    offset, settle = detector.settle_figures(data["time"], data["vbp"], 5e-9, 10e-9, 35e-9)
+    assert offset == pytest.approx(0.03 * np.exp(-5 / 4), rel=2e-3)
+    assert settle == pytest.approx(4e-9 * np.log(3), abs=0.1e-9)
+    flat, never = detector.settle_figures(data["time"], data["vcn"], 5e-9, 10e-9, 35e-9)
+    assert flat == pytest.approx(0, abs=1e-12) and never == 0
+
+
+def test_bias_settling_refuses_events_out_of_order():
+    data = detector.read_product(CASES / "detector_product.data")
+    with pytest.raises(BenchError):
+        detector.settle_figures(data["time"], data["vbp"], 10e-9, 5e-9, 35e-9)
+
+
+def test_dump_settling_of_a_known_decay():
+    data = detector.read_product(CASES / "detector_product.data")
+    # 20 mV decaying with 2 ns from 10 ns falls under 1 mV after 2 ln 20 ns
+    settle = detector.dump_settle(data["time"], data["dump"], data["cp"], 10e-9, 40e-9)
+    assert settle == pytest.approx(2e-9 * np.log(20), abs=0.1e-9)
+    assert detector.dump_settle(data["time"], data["cp"], data["cp"], 10e-9, 40e-9) == 0

@@ -297,3 +297,63 @@ def test_cycle_frequency_needs_a_whole_cycle():
     clock, divider = divided(1.725e9, [17, 17, 17, 18], 1)
     with pytest.raises(edges.EdgeError):
         loop_measure.cycle_frequency(clock, divider, divider[-1], 4)
+
+
+# FILTER AT THE CORNER
+FITTED = (36.6e3, 54.5e-12, 2.2e-12, 47.6e3, 0.12e-12)
+
+
+def test_wells_are_added_to_c3_at_the_lock_level():
+    network = loop.with_wells(FITTED, (0.23e-12, 0.75e-12), 0.85)
+    assert network.c3 == pytest.approx(0.12e-12 + 0.49e-12, rel=1e-9)
+    assert (network.r1, network.c1, network.c2, network.r3) == pytest.approx(FITTED[:4])
+    assert loop.with_wells(FITTED, (0.23e-12, 0.75e-12), 0.4).c3 == pytest.approx(0.35e-12, rel=1e-9)
+    assert loop.with_wells(FITTED, (0.23e-12, 0.75e-12), 1.3).c3 == pytest.approx(0.87e-12, rel=1e-9)
+
+
+def test_capacitances_follow_the_filter_nodes():
+    network = loop.with_wells(FITTED, (0.23e-12, 0.75e-12), 0.85)
+    assert network.capacitances() == {"xtop.xfilt.zero": 54.5e-12, "xtop.cp": 2.2e-12, "xtop.vctrl": network.c3}
+
+
+@pytest.mark.parametrize("fitted, wells, level", [
+    (FITTED[:4], (0.23e-12, 0.75e-12), 0.85),
+    ((36.6e3, np.nan, 2.2e-12, 47.6e3, 0.12e-12), (0.23e-12, 0.75e-12), 0.85),
+    ((36.6e3, -54.5e-12, 2.2e-12, 47.6e3, 0.12e-12), (0.23e-12, 0.75e-12), 0.85),
+    (FITTED, (0.0, 0.75e-12), 0.85),
+    (FITTED, (0.23e-12, np.nan), 0.85),
+    (FITTED, (0.23e-12, 0.75e-12), 1.5),
+])
+def test_wells_refuse_a_garbled_fit_or_level(fitted, wells, level):
+    with pytest.raises(common.BenchError):
+        loop.with_wells(fitted, wells, level)
+
+
+def test_loop_model_takes_the_corner_network():
+    network = loop.with_wells(FITTED, (0.23e-12, 0.75e-12), 0.85)
+    model = loop.loop_model(network, 20e-6, -55e6)
+    assert (model.r1, model.c1, model.c2, model.r3, model.c3) == (network.r1, network.c1, network.c2,
+                                                                  network.r3, network.c3)
+    assert model.compare == pytest.approx(4 * loop.T_REF)
+
+
+def test_filter_charge_takes_the_corner_capacitance():
+    run = loop_run()
+    time = run.time
+    run.wave["xtop.xfilt.zero"] = np.where(time > 100e-9, 0.01, 0.0)
+    run.wave["xtop.cp"] = np.where(time > 100e-9, 0.02, 0.0)
+    run.wave["xtop.vctrl"] = np.where(time > 100e-9, 0.03, 0.0)
+    network = loop.with_wells(FITTED, (0.23e-12, 0.75e-12), 0.85)
+    charge = run.filter_charge(60e-9, 180e-9, network.capacitances())
+    assert charge == pytest.approx(0.01 * 54.5e-12 + 0.02 * 2.2e-12 + 0.03 * network.c3, rel=1e-6)
+
+
+def test_start_shift_weighs_the_steps_by_the_corner_capacitance():
+    # nodes that meet at the capacitance-weighted mean of their steps move vctrl by that mean
+    capacitance = {"xtop.xfilt.zero": 50e-12, "xtop.cp": 2e-12, "xtop.vctrl": 0.5e-12}
+    steps = {"xtop.xfilt.zero": 0.0, "xtop.cp": 0.0, "xtop.vctrl": -0.105}
+    settled = -0.105 * 0.5 / 52.5
+    shift = loop.start_shift(loop.F_VCO, 0.8, 0.8, steps, -50e6, capacitance)
+    assert shift == pytest.approx(-settled, rel=1e-9)
+    with pytest.raises(common.BenchError):
+        loop.start_shift(loop.F_VCO, 0.8, 0.8, steps, -50e6, {"xtop.cp": 2e-12})

@@ -14,52 +14,67 @@ CASES = ROOT / "tests" / "cases"
 INDUCTANCE = 5e-9
 LOSS = 8.0
 LOSS_LIMIT = 22.0
-TANK = np.array([2.02e-12, -46e-15, -92e-15, -185e-15, -371e-15, -300e-15, 449e-15, -159e-15,
-                 8.1e-15, -11.4e-15, 4.5e-15])
+LEVELS = model.grid_control(1.8)
+MIDDLE = LEVELS.index(model.MID_CONTROL)
+
+
+def varactor(control):
+    """An S-shaped varactor of 0.3 pF swing and its change per band step."""
+    return 150e-15 * math.tanh((control - 0.9) / 0.35), -5e-15 * math.tanh((control - 0.9) / 0.35)
+
+
+# Bits, then the varactor at each level with the fixed part, then its change per band step
+# relative to the middle level, which the bits carry.
+BITS = np.array([-46e-15, -92e-15, -185e-15, -371e-15])
+SLOPES = np.array([varactor(level)[1] for level in LEVELS])
+TANK = np.concatenate([BITS + SLOPES[MIDDLE] * 2.0 ** np.arange(4),
+                       [2.02e-12 + varactor(level)[0] for level in LEVELS],
+                       np.delete(SLOPES - SLOPES[MIDDLE], MIDDLE)])
 FILTER = (36.7e3, 54.5e-12, 2.2e-12, 48.0e3, 0.17e-12)
 
 
 # TANK FIT
 
 def tank_points(solution=TANK, loss=LOSS, inductance=INDUCTANCE):
-    settings = model.vco_points()
-    capacitance = np.array([np.dot(model.tank_terms(band, control), solution) for band, control in settings])
+    settings = model.vco_points(LEVELS)
+    capacitance = np.array([np.dot(model.tank_terms(band, control, LEVELS), solution)
+                            for band, control in settings])
     omega = np.sqrt(1 / (inductance * capacitance) - (loss / inductance) ** 2)
     return [(band, control, w / (2 * math.pi)) for (band, control), w in zip(settings, omega)]
 
 
 def test_tank_frequency_of_a_plain_lc():
     solution = np.zeros(TANK.size)
-    solution[0] = 2e-12
-    frequency = model.tank_frequency(solution, 0.0, INDUCTANCE, [(0, 0.85)])[0]
+    solution[4 + MIDDLE] = 2e-12
+    frequency = model.tank_frequency(solution, 0.0, INDUCTANCE, [(0, 0.85)], LEVELS)[0]
     assert frequency == pytest.approx(1 / (2 * math.pi * math.sqrt(INDUCTANCE * 2e-12)), rel=1e-12)
 
 
 def test_tank_frequency_falls_with_the_loss():
     solution = np.zeros(TANK.size)
-    solution[0] = 2e-12
-    lossless = model.tank_frequency(solution, 0.0, INDUCTANCE, [(0, 0.85)])[0]
-    lossy = model.tank_frequency(solution, 10.0, INDUCTANCE, [(0, 0.85)])[0]
+    solution[4 + MIDDLE] = 2e-12
+    lossless = model.tank_frequency(solution, 0.0, INDUCTANCE, [(0, 0.85)], LEVELS)[0]
+    lossy = model.tank_frequency(solution, 10.0, INDUCTANCE, [(0, 0.85)], LEVELS)[0]
     expected = math.sqrt(1 - 10.0 ** 2 * 2e-12 / INDUCTANCE)
     assert lossy / lossless == pytest.approx(expected, rel=1e-12)
 
 
 def test_tank_fit_recovers_known_capacitances_and_loss():
-    solution, loss, error_ppm = model.tank_fit(tank_points(), INDUCTANCE, LOSS_LIMIT)
+    solution, loss, error_ppm = model.tank_fit(tank_points(), INDUCTANCE, LOSS_LIMIT, LEVELS)
     assert loss == pytest.approx(LOSS, rel=1e-6)
     assert solution == pytest.approx(TANK, rel=1e-6)
     assert error_ppm < 1e-3
 
 
 def test_tank_fit_of_a_lossless_tank():
-    solution, loss, error_ppm = model.tank_fit(tank_points(loss=0.0), INDUCTANCE, LOSS_LIMIT)
+    solution, loss, error_ppm = model.tank_fit(tank_points(loss=0.0), INDUCTANCE, LOSS_LIMIT, LEVELS)
     assert loss < 1e-3
     assert solution == pytest.approx(TANK, rel=1e-6)
     assert error_ppm < 1e-3
 
 
 def test_tank_fit_scales_with_the_inductance():
-    solution, loss, _ = model.tank_fit(tank_points(loss=0.0), 2 * INDUCTANCE, LOSS_LIMIT)
+    solution, loss, _ = model.tank_fit(tank_points(loss=0.0), 2 * INDUCTANCE, LOSS_LIMIT, LEVELS)
     assert solution == pytest.approx(TANK / 2, rel=1e-6)
 
 
@@ -68,44 +83,63 @@ def test_tank_fit_reports_a_disturbed_point_either_way():
         points = tank_points()
         band, control, frequency = points[7]
         points[7] = (band, control, frequency * (1 + sign * 3000e-6))
-        _, _, error_ppm = model.tank_fit(points, INDUCTANCE, LOSS_LIMIT)
+        _, _, error_ppm = model.tank_fit(points, INDUCTANCE, LOSS_LIMIT, LEVELS)
         assert 500 < error_ppm < 3000
 
 
 def test_tuning_grid_keeps_the_signs():
-    grid = model.tuning_grid(TANK, LOSS, INDUCTANCE)
-    assert grid.shape == (16, 5)
+    grid = model.tuning_grid(TANK, LOSS, INDUCTANCE, LEVELS, (0.45, 1.25))
+    assert grid.shape == (16, len(LEVELS))
+    assert LEVELS[0] == 0.05 and LEVELS[-1] == pytest.approx(1.75)
     assert grid[15, 0] > grid[0, 0]
-    assert grid[8, 0] > grid[8, 4]
-    assert grid[3, 2] == pytest.approx(model.tank_frequency(TANK, LOSS, INDUCTANCE, [(3, 0.85)])[0])
+    assert grid[8, 0] > grid[8, -1]
+    assert grid[3, MIDDLE] == pytest.approx(model.tank_frequency(TANK, LOSS, INDUCTANCE, [(3, 0.85)], LEVELS)[0])
 
 
 def test_tuning_grid_with_a_rising_control_fails():
     rising = TANK.copy()
-    rising[5:] = -rising[5:]
+    rising[4:4 + len(LEVELS)] = rising[4:4 + len(LEVELS)][::-1]
     with pytest.raises(BenchError, match="vctrl"):
-        model.tuning_grid(rising, LOSS, INDUCTANCE)
+        model.tuning_grid(rising, LOSS, INDUCTANCE, LEVELS, (0.45, 1.25))
+
+
+# A turnover below the lowest tap is the VCO's own, so the grid takes it and reports where the
+# curve starts to fall; inside the taps it fails.
+def test_tuning_grid_takes_a_turnover_outside_the_taps():
+    turned = TANK.copy()
+    turned[4] = turned[5] + 5e-15
+    grid = model.tuning_grid(turned, LOSS, INDUCTANCE, LEVELS, (0.45, 1.25))
+    assert np.all(grid[:, 0] < grid[:, 1])
+    assert model.falling_from(grid, LEVELS) == LEVELS[1]
+    assert model.falling_from(model.tuning_grid(TANK, LOSS, INDUCTANCE, LEVELS, (0.45, 1.25)), LEVELS) == LEVELS[0]
+    with pytest.raises(BenchError, match="vctrl"):
+        model.tuning_grid(turned, LOSS, INDUCTANCE, LEVELS, (0.05, 1.25))
 
 
 def test_tuning_grid_with_a_reversed_bank_fails():
     reversed_bank = TANK.copy()
-    reversed_bank[1:5] = -reversed_bank[1:5]
-    reversed_bank[0] -= 0.8e-12
+    reversed_bank[:4] = -reversed_bank[:4]
+    reversed_bank[4:4 + len(LEVELS)] -= 0.8e-12
     with pytest.raises(BenchError, match="band"):
-        model.tuning_grid(reversed_bank, LOSS, INDUCTANCE)
+        model.tuning_grid(reversed_bank, LOSS, INDUCTANCE, LEVELS, (0.45, 1.25))
+
+
+def test_tank_terms_refuse_a_level_off_the_grid():
+    with pytest.raises(BenchError, match="control levels"):
+        model.tank_terms(3, 0.6, LEVELS)
 
 
 def test_tank_fit_with_a_lost_point_fails():
     points = tank_points()
     points[3] = (points[3][0], points[3][1], float("nan"))
     with pytest.raises(BenchError):
-        model.tank_fit(points, INDUCTANCE, LOSS_LIMIT)
+        model.tank_fit(points, INDUCTANCE, LOSS_LIMIT, LEVELS)
 
 
 def test_tank_fit_without_the_bit_bands_fails():
     points = [point for point in tank_points() if point[0] in model.FIT_BANDS]
     with pytest.raises(BenchError, match="bank bit"):
-        model.tank_fit(points, INDUCTANCE, LOSS_LIMIT)
+        model.tank_fit(points, INDUCTANCE, LOSS_LIMIT, LEVELS)
 
 
 # FILTER FIT
@@ -460,3 +494,52 @@ def test_fixed_charge_line_refuses_bad_codes(low, high):
 def test_fixed_charge_line_refuses_nan():
     with pytest.raises(BenchError):
         model.fixed_charge_line(21, float("nan"), 175, 2e-15)
+
+
+# CHANNEL RUNS
+
+SET = list(model.CHANNELS) + [(8, 19)]
+
+
+def test_lock_cases_cover_every_channel_and_hop_at_every_release():
+    cases = model.lock_cases(SET)
+    starts = {((case.s, case.q), case.release) for case in cases}
+    assert starts == {(channel, release) for channel in SET + [(13, 20)] for release in model.RELEASES}
+    assert len(cases) == len(starts)
+    hops = [(case.s, case.q, case.hop) for case in cases if case.hop]
+    assert sorted(hops) == sorted([(1, 4, (13, 20)), (13, 20, (1, 4))] * len(model.RELEASES))
+    assert len(model.RELEASES) >= 4 and len(set(model.RELEASES)) == len(model.RELEASES)
+
+
+def test_row_cases_fill_in_the_row_channels():
+    locks = model.lock_cases(SET)
+    rows_only = model.row_cases(locks)
+    covered = {(case.s, case.q) for case in locks + rows_only if case.release == 0.0}
+    wanted = {(s, q) for q in (4, 10, 20) for s in range(q) if 5 * s <= 4 * q}
+    assert wanted <= covered and len(wanted) == 30
+    assert not {(case.s, case.q) for case in rows_only} & {(case.s, case.q) for case in locks}
+
+
+def line(s, q, lock_us, release=0.0, hop=0):
+    return {"s": s, "q": q, "lock_us": lock_us, "release": release, "hop": hop}
+
+
+def test_lock_time_is_the_worst_either_order():
+    lines = [line(1, 4, 24.0), line(1, 4, 27.5, 0.5), line(13, 20, 26.0, 0.25, 1)]
+    assert model.lock_time(lines) == 27.5
+    assert model.lock_time(lines[::-1]) == 27.5
+
+
+def test_lock_time_counts_a_run_without_lock_as_its_length():
+    assert model.lock_time([line(1, 4, 24.0), line(13, 20, -1.0, 0.75, 1)]) == model.RUN_US
+
+
+def test_lock_time_without_lines_fails():
+    with pytest.raises(BenchError):
+        model.lock_time([])
+
+
+def test_first_lines_take_release_zero_only():
+    cases = [model.rn_run.Case(1, 4, release=0.5), model.rn_run.Case(1, 4, hop=(13, 20))]
+    lines = [[line(1, 4, 25.0, 0.5)], [line(1, 4, 24.0), line(13, 20, 26.0, 0.0, 1)]]
+    assert model.first_lines(cases, lines) == [line(1, 4, 24.0)]

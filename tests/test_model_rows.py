@@ -7,7 +7,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import rows  # noqa: E402
+from model import replay, rows  # noqa: E402
 from model.jitter import read_sources  # noqa: E402
 from model.params import read_params  # noqa: E402
 
@@ -15,10 +15,10 @@ CASES = ROOT / "tests" / "cases"
 PROVISIONAL = CASES / "model_params_provisional.txt"
 NOISE = CASES / "model_noise_synthetic.json"
 CHANNELS = [
-    {"s": 1, "q": 4, "nint": 17, "band": 5, "code": 28, "lock_us": 21.0},
-    {"s": 7, "q": 10, "nint": 17, "band": 7, "code": 71, "lock_us": 22.0},
-    {"s": 1, "q": 20, "nint": 17, "band": 4, "code": 136, "lock_us": 23.0},
-    {"s": 8, "q": 20, "nint": 17, "band": 6, "code": 140, "lock_us": 23.5},
+    {"s": 1, "q": 4, "nint": 17, "band": 5, "code": 28, "lock_us": 21.0, "vctrl_v": 0.8},
+    {"s": 7, "q": 10, "nint": 17, "band": 7, "code": 71, "lock_us": 22.0, "vctrl_v": 0.9},
+    {"s": 1, "q": 20, "nint": 17, "band": 4, "code": 136, "lock_us": 23.0, "vctrl_v": 0.7},
+    {"s": 8, "q": 20, "nint": 17, "band": 6, "code": 140, "lock_us": 23.5, "vctrl_v": 0.75},
 ]
 
 
@@ -100,72 +100,176 @@ def test_missing_grid_point_fails(params):
 
 
 # ROWS
-def test_rows_of_the_provisional_values(params):
-    result = rows.model_rows(params, CHANNELS, read_sources(NOISE))
-    for q in (4, 10, 20):
-        low, high = result[f"bw_q{q}_low_gain_khz"], result[f"bw_q{q}_high_gain_khz"]
-        assert low < high
-        assert result[f"bw_q{q}_khz"] == rows.worst_bandwidth((low, high))
-        assert result[f"pm_q{q}_deg"] == min(result[f"pm_q{q}_low_gain_deg"], result[f"pm_q{q}_high_gain_deg"])
-        assert result[f"kvco_q{q}_low_gain_mhz_per_v"] == pytest.approx(-53, rel=1e-4, abs=0)
-        assert 300 < low < 420 and 50 < result[f"pm_q{q}_deg"] < 70
-    assert result["spur_gated_dbc"] == max(result["spur_gated_low_gain_dbc"], result["spur_gated_high_gain_dbc"])
+def row_channels(params, pick=min):
+    """Every row channel locked where the replayed calibration puts it."""
+    replayed, curves = rows.replay_all(params)
+    channels = []
+    for q in rows.ROW_QS:
+        for s, _ in replay.legal_channels(q):
+            band, code = pick(replayed[s, q])
+            vctrl = replay.lock_point(curves[band], (17 + s / q) * params["ref_hz"], (0.4, 1.3), 0.85)
+            channels.append({"s": s, "q": q, "nint": 17, "band": band, "code": code, "vctrl_v": vctrl,
+                             "lock_us": 20.0})
+    return channels
+
+
+@pytest.fixture
+def no_sweep(monkeypatch):
+    """The sweep over all 174 channels, left out where a test is not about it."""
+    monkeypatch.setattr(rows, "all_channel_rows", lambda *arguments: {})
+
+
+@pytest.fixture(scope="module")
+def provisional_rows():
+    params = read_params(PROVISIONAL)
+    channels = row_channels(params)
+    return params, channels, rows.model_rows(params, channels, read_sources(NOISE))
+
+
+def test_rows_of_the_provisional_values(provisional_rows):
+    params, channels, (result, unusable, wrong) = provisional_rows
+    assert unusable == [] and wrong == [] and result["replay_mismatches"] == 0
+    for q in rows.ROW_QS:
+        picked = {s: result[f"bw_q{q}_s{s}_khz"] for s, _ in replay.legal_channels(q)}
+        assert result[f"bw_q{q}_low_khz"] == min(picked.values()) == picked[result[f"bw_q{q}_low_s"]]
+        assert result[f"bw_q{q}_high_khz"] == max(picked.values()) == picked[result[f"bw_q{q}_high_s"]]
+        assert result[f"bw_q{q}_khz"] == rows.worst_bandwidth(picked.values())
+        assert 300 < result[f"bw_q{q}_low_khz"] and result[f"bw_q{q}_high_khz"] < 520
+        assert 50 < result[f"pm_q{q}_deg"] < 70
+    assert result["all_channels"] == 174 and result["all_unlockable"] == 0
+    assert result["bw_all_low_khz"] <= min(result[f"bw_q{q}_low_khz"] for q in rows.ROW_QS)
+    assert result["bw_all_high_khz"] >= max(result[f"bw_q{q}_high_khz"] for q in rows.ROW_QS)
     assert result["spur_ungated_dbc"] > result["spur_gated_dbc"]
-    assert result["jitter_ps"] == max(result["jitter_low_gain_ps"], result["jitter_high_gain_ps"])
+    assert 0 < result["jitter_ps"] < 10
     grid_top = max(value for name, value in params.items() if name.startswith("vco_hz_b"))
     assert result["divider_margin_pct"] == pytest.approx(100 * (2.2e9 / grid_top - 1), rel=1e-6, abs=0)
-    assert "jitter_ps" not in rows.model_rows(params, CHANNELS)
+
+
+def test_no_jitter_without_noise(provisional_rows, no_sweep):
+    params, channels, _ = provisional_rows
+    assert "jitter_ps" not in rows.model_rows(params, channels)[0]
+
+
+def test_ends_of_the_control_range_are_printed_apart(provisional_rows):
+    _, _, (result, _, _) = provisional_rows
+    # each band falls from -53 MHz/V at 0.4 V to -63 MHz/V at 1.3 V
+    for q in rows.ROW_QS:
+        assert result[f"kvco_q{q}_low_end_mhz_per_v"] == pytest.approx(-53, rel=1e-3, abs=0)
+        assert result[f"kvco_q{q}_high_end_mhz_per_v"] == pytest.approx(-63, rel=1e-3, abs=0)
+        assert result[f"bw_q{q}_low_end_khz"] < result[f"bw_q{q}_high_end_khz"]
+
+
+def codes_by_s(params, codes):
+    """q = 20 channels on straight -58 MHz/V lines, every code 140 but those given."""
+    straight = sloped(params, -58e6, -58e6 - 1.0)
+    channels = [dict(c) for c in row_channels(straight)]
+    for channel in channels:
+        if channel["q"] == 20:
+            channel["code"] = codes.get(channel["s"], 140)
+    return straight, channels
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_row_picks_the_channel_farthest_from_400_khz(params, reverse):
+    straight, channels = codes_by_s(params, {3: 80, 12: 160})
+    if reverse:
+        channels = channels[::-1]
+    result, _, _ = rows.lock_point_rows(straight, channels)
+    assert (result["bw_q20_low_s"], result["bw_q20_high_s"]) == (3, 12)
+    assert result["bw_q20_worst_s"] == 3
+    assert result["bw_q20_khz"] == result["bw_q20_low_khz"]
+
+    straight, channels = codes_by_s(params, {3: 120, 12: 204})
+    if reverse:
+        channels = channels[::-1]
+    result, _, _ = rows.lock_point_rows(straight, channels)
+    assert result["bw_q20_worst_s"] == 12
+    assert result["bw_q20_khz"] == result["bw_q20_high_khz"]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_margin_row_is_the_lowest(params, reverse):
+    # the highest code puts the crossover nearest the filter's upper pole and the sampling delay
+    straight, channels = codes_by_s(params, {5: 255})
+    if reverse:
+        channels = channels[::-1]
+    result, loops, _ = rows.lock_point_rows(straight, channels)
+    margins = {s: loops[20, s][0].phase_margin() for s, _ in replay.legal_channels(20)}
+    assert result["pm_q20_s"] == 5
+    assert result["pm_q20_deg"] == pytest.approx(min(margins.values()), rel=1e-9, abs=0)
 
 
 def test_review_bandwidth_with_the_plain_code(params):
     # the design review, R15, took the pump at code x 4 uA: 455 to 477 kHz at the tt local gain
     params["pump_gain_ratio"] = 1.0
-    result = rows.model_rows(sloped(params, -53.2e6, -53.2e6 - 1e3), CHANNELS)
-    for q in (4, 10, 20):
-        assert 445 < result[f"bw_q{q}_khz"] < 490
+    flat = sloped(params, -53.2e6, -53.2e6 - 1e3)
+    channels = [dict(c, code={4: 28, 10: 71, 20: 136}[c["q"]]) for c in row_channels(flat)]
+    result, _, _ = rows.lock_point_rows(flat, channels)
+    for q in rows.ROW_QS:
+        assert 440 < result[f"bw_q{q}_low_khz"] and result[f"bw_q{q}_high_khz"] < 490
 
 
-def test_row_follows_the_farther_bandwidth(params):
-    # a steep band puts the high-gain bandwidth farther from 400 kHz than the low one
-    steep = rows.model_rows(sloped(params, -60e6, -110e6), CHANNELS)
-    assert steep["bw_q20_khz"] == steep["bw_q20_high_gain_khz"]
-    shallow = rows.model_rows(sloped(params, -30e6, -63e6), CHANNELS)
-    assert shallow["bw_q20_khz"] == shallow["bw_q20_low_gain_khz"]
+def test_unlocked_channel_leaves_its_row_out(provisional_rows, no_sweep):
+    params, channels, _ = provisional_rows
+    # a run that never locked can end with the pump idle at code 0
+    broken = [dict(c, lock_us=-1.0, code=0) if (c["s"], c["q"]) == (4, 10) else c for c in channels]
+    result, unusable, wrong = rows.model_rows(params, broken)
+    assert "bw_q10_khz" not in result and "pm_q10_deg" not in result
+    assert "bw_q4_khz" in result and "bw_q20_khz" in result
+    assert result["row_channels_unlocked"] == 1 and result["replay_mismatches"] == 0
+    assert [(c["s"], c["q"]) for c in unusable] == [(4, 10)] and wrong == []
 
 
-def test_missing_channel_fails(params):
+def test_replay_mismatch_is_returned(provisional_rows, no_sweep):
+    params, channels, _ = provisional_rows
+    for field, change in (("code", 9), ("band", 1)):
+        broken = [dict(c, **{field: c[field] + change}) if (c["s"], c["q"]) == (9, 20) else c for c in channels]
+        result, _, wrong = rows.model_rows(params, broken)
+        assert result["replay_mismatches"] == 1
+        assert [(c["s"], c["q"]) for c in wrong] == [(9, 20)]
+
+
+def test_missing_channel_fails(provisional_rows):
+    params, channels, _ = provisional_rows
     with pytest.raises(KeyError, match="7/10"):
-        rows.model_rows(params, [c for c in CHANNELS if c["q"] != 10])
+        rows.model_rows(params, [c for c in channels if (c["s"], c["q"]) != (7, 10)])
 
 
-@pytest.mark.parametrize("key", ["code", "band", "nint"])
-def test_channel_without_a_field_fails(params, key):
-    broken = [dict(c) for c in CHANNELS]
+@pytest.mark.parametrize("key", ["code", "band", "nint", "vctrl_v", "lock_us"])
+def test_channel_without_a_field_fails(provisional_rows, key):
+    params, channels, _ = provisional_rows
+    broken = [dict(c) for c in channels]
     del broken[0][key]
     with pytest.raises(KeyError, match=key):
         rows.model_rows(params, broken)
 
 
 @pytest.mark.parametrize("field, value", [("code", 0), ("code", 300), ("band", 16)])
-def test_channel_out_of_range_fails(params, field, value):
-    broken = [dict(c) for c in CHANNELS]
+def test_channel_out_of_range_fails(provisional_rows, field, value):
+    params, channels, _ = provisional_rows
+    broken = [dict(c) for c in channels]
     broken[2][field] = value
     with pytest.raises((ValueError, KeyError)):
         rows.model_rows(params, broken)
 
 
-@pytest.mark.parametrize("key", ["c1_f", "pump_gain_ratio", "cmp_moment_cs", "divider_fmax_hz", "vco_hz_b15_k0", "ref_hz"])
-def test_missing_parameter_fails(params, key):
+@pytest.mark.parametrize("key", ["c1_f", "pump_gain_ratio", "cmp_moment_cs", "divider_fmax_hz", "vco_hz_b15_k0",
+                                 "ref_hz", "cwell_high_v", "tap_mid_v"])
+def test_missing_parameter_fails(provisional_rows, key, no_sweep):
+    params, channels, _ = provisional_rows
+    params = dict(params)
     del params[key]
     with pytest.raises(KeyError, match=key):
-        rows.model_rows(params, CHANNELS)
+        rows.model_rows(params, channels)
 
 
-def test_missing_temperature_fails_only_with_noise(params):
+def test_missing_temperature_fails_only_with_noise(provisional_rows, no_sweep):
+    params, channels, _ = provisional_rows
+    params = dict(params)
     del params["temp_c"]
-    rows.model_rows(params, CHANNELS)
+    rows.model_rows(params, channels)
     with pytest.raises(KeyError, match="temp_c"):
-        rows.model_rows(params, CHANNELS, read_sources(NOISE))
+        rows.model_rows(params, channels, read_sources(NOISE))
 
 
 # SEQUENCER SETTLE TIMES
@@ -232,9 +336,9 @@ def test_sequencer_settle_from_the_parameters_alone(params):
 
 # CHANNEL LINES
 LINES = """lock run at tt
-channel s=1 q=4 nint=17 band=5 gain=98 code=28 lock_us=21.0 error_ppm=3.1 vctrl_v=0.82 assertions=0
-channel s=7 q=10 nint=17 band=7 gain=97 code=71 lock_us=22.0 error_ppm=-2.0 vctrl_v=0.91 assertions=0
-channel s=1 q=20 nint=17 band=4 gain=99 code=136 lock_us=-1 error_ppm=1.2 vctrl_v=0.77 assertions=1
+channel s=1 q=4 nint=17 band=5 gain=98 code=28 lock_us=21.0 error_ppm=3.1 vctrl_v=0.82 assertions=0 release=0 hop=0
+channel s=7 q=10 nint=17 band=7 gain=97 code=71 lock_us=22.0 error_ppm=-2.0 vctrl_v=0.91 assertions=0 release=0 hop=0
+channel s=1 q=20 nint=17 band=4 gain=99 code=136 lock_us=-1 error_ppm=1.2 vctrl_v=0.77 assertions=1 release=0 hop=0
 """
 
 
@@ -252,21 +356,35 @@ def test_parse_channels():
     LINES.replace("band=4", "band=four"),
     LINES.replace("gain=98", "gain98"),
     LINES.replace("vctrl_v=0.82", "vctrl_v=nan"),
+    LINES.replace(" hop=0\n", "\n", 1),
 ])
 def test_parse_channels_garbled(text):
     with pytest.raises(ValueError):
         rows.parse_channels(text)
 
 
-def test_command(tmp_path, capsys):
-    channels = tmp_path / "channels.txt"
-    channels.write_text(LINES)
+def test_command(tmp_path, capsys, provisional_rows, no_sweep):
+    params, channels, (result, _, _) = provisional_rows
+    path = tmp_path / "channels.txt"
+    path.write_text("".join(f"channel s={c['s']} q={c['q']} nint=17 band={c['band']} gain=98 code={c['code']} "
+                            f"lock_us=20.0 error_ppm=0.1 vctrl_v={c['vctrl_v']:.6f} assertions=0 release=0 hop=0\n"
+                            for c in channels))
     plot = tmp_path / "phase_noise.png"
-    rows.main([str(PROVISIONAL), str(channels), "--noise", str(NOISE), "--plot", str(plot)])
+    rows.main([str(PROVISIONAL), str(path), "--noise", str(NOISE), "--plot", str(plot)])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["bw_q20_khz"]) == pytest.approx(rows.model_rows(read_params(PROVISIONAL), CHANNELS)["bw_q20_khz"], rel=1e-5, abs=0)
+    assert float(printed["bw_q20_khz"]) == pytest.approx(result["bw_q20_khz"], rel=1e-5, abs=0)
     assert "jitter_ps" in printed
     assert plot.stat().st_size > 1000
+
+
+def test_command_with_an_unusable_channel_fails(tmp_path, provisional_rows, no_sweep):
+    _, channels, _ = provisional_rows
+    path = tmp_path / "channels.txt"
+    path.write_text("".join(f"channel s={c['s']} q={c['q']} nint=17 band={c['band']} gain=98 code={c['code'] + 20} "
+                            f"lock_us=20.0 error_ppm=0.1 vctrl_v={c['vctrl_v']:.6f} assertions=0 release=0 hop=0\n"
+                            for c in channels))
+    with pytest.raises(SystemExit):
+        rows.main([str(PROVISIONAL), str(path)])
 
 
 def test_local_gains_over_a_narrower_range(params):

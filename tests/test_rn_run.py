@@ -11,7 +11,7 @@ from model import rn_run  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 LINE = ("channel s=1 q=4 nint=17 band=8 gain=99 code=35 lock_us=29.859 error_ppm=-0.004 "
-        "vctrl_v=0.9482 assertions=0")
+        "vctrl_v=0.9482 assertions=0 release=0.250 hop=0")
 
 
 def load_logic_bench():
@@ -26,18 +26,21 @@ logic_bench = load_logic_bench()
 
 
 # SYNTHETIC PARAMETERS
-# Straight tuning lines: band B runs at 1.6 GHz + 20 MHz B at 0.85 V with Kvco -50 MHz/V.
+# Straight tuning lines: band B runs at 1.6 GHz + 20 MHz B at 0.85 V with Kvco -50 MHz/V,
+# on uneven control levels over the whole span.
+LEVELS = (0.05, 0.2, 0.4, 0.625, 0.85, 1.075, 1.3, 1.5, 1.75)
+
+
 def grid_hz(band, point):
-    vctrl = 0.4 + 0.225 * point
-    return 1.6e9 + 20e6 * band - 50e6 * (vctrl - 0.85)
+    return 1.6e9 + 20e6 * band - 50e6 * (LEVELS[point] - 0.85)
 
 
 SCALARS = {
     "vdd": 1.8, "temp_c": 27, "ref_hz": 1e8, "vco_drift_hz_per_c": -2e5,
     "tap_low_v": 0.45, "tap_mid_v": 0.85, "tap_high_v": 1.25, "force_tau_s": 1e-7,
     "r1_ohm": 36.6e3, "c1_f": 54.5e-12, "c2_f": 2.2e-12, "r3_ohm": 47.6e3, "c3_f": 0.15e-12,
-    "cwell_low_f": 0.23e-12, "cwell_high_f": 0.75e-12,
-    "pump_lsb_a": 4e-6, "pump_gain_ratio": 0.73, "pump_fixed_c": 4.1e-15, "pump_fixed_per_code_c": 0.0, "pump_reset_s": 2e-10,
+    "cwell_low_f": 0.23e-12, "cwell_high_f": 0.75e-12, "cwell_low_v": 0.4, "cwell_high_v": 1.3,
+    "pump_lsb_a": 4e-6, "pump_gain_ratio": 0.73, "pump_fixed_c": 4.1e-15, "pump_fixed_per_code_c": 0.0, "pump_ungated_gain_ratio": 0.73, "pump_ungated_fixed_c": 4.1e-15, "pump_reset_s": 2e-10,
     "cp_leak_a": 0.0, "cmp_charge_c": 4.1e-15, "cmp_moment_cs": 0.0, "wide_window_s": 1e-9,
     "div_delay_s": 4e-10, "div_width_s": 2.5e-9, "divider_fmax_hz": 2.1e9,
 }
@@ -46,7 +49,8 @@ SCALARS = {
 def params_text(drop=None, extra=""):
     lines = ["# synthetic parameters for the model's tests"]
     lines += [f"{name} {value:.10g}" for name, value in SCALARS.items() if name != drop]
-    lines += [f"vco_hz_b{b}_k{k} {grid_hz(b, k):.10g}" for b in range(16) for k in range(5)]
+    lines += [f"vco_ctrl_v_k{k} {level:g}" for k, level in enumerate(LEVELS) if f"vco_ctrl_v_k{k}" != drop]
+    lines += [f"vco_hz_b{b}_k{k} {grid_hz(b, k):.10g}" for b in range(16) for k in range(len(LEVELS))]
     return "\n".join(lines) + "\n" + extra
 
 
@@ -63,6 +67,7 @@ def test_channel_line_is_read():
     assert result["lock_us"] == pytest.approx(29.859)
     assert result["error_ppm"] == pytest.approx(-0.004)
     assert result["vctrl_v"] == pytest.approx(0.9482)
+    assert (result["release"], result["hop"]) == (0.25, 0)
 
 
 def test_no_lock_reads_minus_one():
@@ -77,6 +82,8 @@ def test_no_lock_reads_minus_one():
     LINE.replace("band=8 gain=99", "gain=99 band=8"),
     LINE.replace("lock_us=29.859", "lock_us=-29.859"),
     LINE.replace("error_ppm=-0.004", "error_ppm=nan"),
+    LINE.replace(" release=0.250", ""),
+    LINE.replace("hop=0", "hop=2"),
     "",
 ])
 def test_garbled_channel_line_fails(line):
@@ -107,6 +114,9 @@ def test_missing_parameter_file_fails(folder):
     ("missing", params_text(drop="c1_f")),
     ("garbled", params_text().replace("r1_ohm 36600", "r1_ohm 36.6k")),
     ("twice", params_text(extra="r3_ohm 47600\n")),
+    ("level_gap", params_text(drop="vco_ctrl_v_k3")),
+    ("level_order", params_text().replace("vco_ctrl_v_k2 0.4", "vco_ctrl_v_k2 0.7")),
+    ("point_beyond", params_text(extra="vco_hz_b3_k9 1.7e9\n")),
 ])
 def test_bad_parameter_file_stops_the_model(folder, name, text):
     path = folder / f"params_{name}.txt"
@@ -117,7 +127,7 @@ def test_bad_parameter_file_stops_the_model(folder, name, text):
 
 # KNOWN ANSWER
 # At 1/4 the VCO must sit at 1725 MHz. Band 6 reaches it at 0.75 V (band 7 would need 1.05 V),
-# and the taps 0.8 V apart give 256 x 50 MHz/V x 0.8 V / 100 MHz = 102.4 counts.
+# and the taps 0.8 V apart give 320 x 50 MHz/V x 0.8 V / 100 MHz = 128 counts.
 def test_cold_start_on_straight_tuning_lines(folder, monkeypatch):
     path = folder / "params_straight.txt"
     path.write_text(params_text())
@@ -125,10 +135,32 @@ def test_cold_start_on_straight_tuning_lines(folder, monkeypatch):
     [result] = rn_run.run_channels(path, [(1, 4)], folder.name)
     assert result["band"] == 6
     assert result["vctrl_v"] == pytest.approx(0.75, abs=0.005)
-    assert abs(result["gain"] - 102.4) <= 1.5
+    assert abs(result["gain"] - 128.0) <= 1.5
     assert 0 < result["lock_us"] < 64
     assert abs(result["error_ppm"]) < 1.0
     assert result["assertions"] == 0
+
+
+# A hop gives a second line timed from its own channel write, and the release phase moves
+# the divider's edge, not the band or the code.
+def test_hop_and_release_phases(folder):
+    path = folder / "params_straight.txt"
+    path.write_text(params_text())
+    cases = [rn_run.Case(1, 4, release=0.0, hop=(13, 20)), rn_run.Case(1, 4, release=0.5)]
+    hop_lines, [plain] = rn_run.run_cases(path, cases, folder)
+    first, second = hop_lines
+    assert (first["hop"], second["hop"]) == (0, 1)
+    assert (second["s"], second["q"]) == (13, 20)
+    assert 0 < second["lock_us"] < 64
+    assert abs(second["error_ppm"]) < 1.0
+    assert (plain["band"], plain["code"]) == (first["band"], first["code"])
+    assert plain["release"] == 0.5
+    assert plain["lock_us"] != first["lock_us"]
+
+
+def test_release_outside_a_period_fails(folder):
+    with pytest.raises(ValueError):
+        rn_run.run_cases(folder / "params_straight.txt", [rn_run.Case(1, 4, release=1.0)], folder)
 
 
 # LOGIC BENCH OUTPUT

@@ -252,7 +252,7 @@ def test_deck_reads_every_point_parameter_and_writes_every_signal():
 
 
 def test_plan_covers_every_band_and_the_free_points():
-    points = vco.plan()
+    points = vco.plan(1.8)
     assert len(points) == len(set(points))
     for code in vco.BANDS:
         for control in vco.CONTROL:
@@ -407,6 +407,18 @@ def test_tuning_plot_reads_the_band_table(tmp_path):
     assert (tmp_path / "bands.png").stat().st_size > 1000
 
 
+def test_tuning_plot_takes_a_dense_table_with_gains(tmp_path):
+    levels = np.round(np.linspace(0.05, 1.75, 21), 3)
+    lines = ["band," + ",".join(f"f_{level:.3f}_mhz" for level in levels)]
+    lines += [f"{code}," + ",".join(f"{1800 + 25 * code - 60 * level:.3f}" for level in levels) for code in range(16)]
+    (tmp_path / "dense.csv").write_text("\n".join(lines) + "\n")
+    controls, _, frequencies = plot_tuning.read_bands(tmp_path / "dense.csv")
+    assert controls.tolist() == pytest.approx(levels.tolist())
+    assert np.diff(frequencies[5]) / np.diff(controls) == pytest.approx(np.full(20, -60.0))
+    plot_tuning.plot(tmp_path / "dense.csv", tmp_path / "dense.png", "tt")
+    assert (tmp_path / "dense.png").stat().st_size > 1000
+
+
 @pytest.mark.parametrize("rows, value", [(15, "1700.0"), (16, "nan"), (16, "x")])
 def test_tuning_plot_rejects_a_broken_table(tmp_path, rows, value):
     with pytest.raises(ValueError):
@@ -451,4 +463,156 @@ def test_bench_figures_from_synthetic_points(tmp_path, monkeypatch, capsys):
     assert figures["lo_buffer_power_mw"] == pytest.approx(0.9, rel=1e-6)
     assert figures["vctrl_ripple_mv"] == pytest.approx(2e3 * 0.01 * 16 * 2.3, rel=0.01)
     assert figures["vctrl_ripple_harmonic"] == pytest.approx(2.0, abs=0.01)
+    assert figures["kvco_spread_pct"] == pytest.approx(0.0, abs=0.5)
+    assert figures["vctrl_monotonic_min_v"] == pytest.approx(0.05)
     assert (tmp_path / "vco_tuning.png").exists()
+    assert (tmp_path / "vco_dense.csv").read_text().count("\n") == 1 + 3 * 11
+
+
+# LOCAL GAIN, LOCK SPAN AND MONOTONIC REACH
+
+def line(controls, gain=-60e6, start=1.75e9):
+    controls = np.asarray(controls, dtype=float)
+    return start + gain * controls
+
+
+LEVELS = np.array([0.05, 0.25, 0.4, 0.55, 0.7, 0.85, 1.0, 1.15, 1.3, 1.45, 1.75])
+
+
+def test_local_gains_of_a_line():
+    middles, slopes = vco.local_gains(LEVELS, line(LEVELS))
+    assert middles == pytest.approx((LEVELS[1:] + LEVELS[:-1]) / 2)
+    assert slopes == pytest.approx(np.full(LEVELS.size - 1, -60e6))
+
+
+def test_local_gains_sort_the_levels():
+    shuffled = LEVELS[[3, 0, 10, 5, 1, 2, 9, 4, 6, 8, 7]]
+    _, slopes = vco.local_gains(shuffled, line(shuffled, gain=-45e6))
+    assert slopes == pytest.approx(np.full(LEVELS.size - 1, -45e6))
+
+
+def bent(controls, turn):
+    """Falling line whose slope turns positive below turn."""
+    controls = np.asarray(controls, dtype=float)
+    return line(controls) - np.where(controls < turn, 150e6 * (turn - controls), 0.0)
+
+
+def test_monotonic_curve_reaches_the_lowest_level():
+    assert vco.monotonic_down_to(LEVELS, line(LEVELS)) == pytest.approx(0.05)
+
+
+def test_turnover_stops_the_monotonic_reach_above_it():
+    assert vco.monotonic_down_to(LEVELS, bent(LEVELS, 0.47)) == pytest.approx(0.55)
+
+
+def test_rising_curve_has_no_monotonic_reach():
+    assert vco.monotonic_down_to(LEVELS, line(LEVELS, gain=60e6)) == pytest.approx(1.75)
+
+
+def test_flat_interval_counts_as_the_wrong_sign():
+    frequencies = line(LEVELS)
+    frequencies[1] = frequencies[2]
+    assert vco.monotonic_down_to(LEVELS, frequencies) == pytest.approx(0.4)
+
+
+def test_lock_span_of_a_line():
+    low, high, clipped = vco.lock_span(LEVELS, line(LEVELS), 0.8, 24e6)
+    assert (low, high) == pytest.approx((0.5, 1.1))
+    assert not clipped
+
+
+def test_lock_span_scales_with_the_band_step():
+    low, high, clipped = vco.lock_span(LEVELS, line(LEVELS), 0.8, 48e6)
+    assert (low, high) == pytest.approx((0.2, 1.4))
+    assert not clipped
+
+
+def test_lock_span_past_the_curve_is_clipped_and_flagged():
+    low, high, clipped = vco.lock_span(LEVELS, line(LEVELS), 0.8, 100e6)
+    assert (low, high) == pytest.approx((0.05, 1.75))
+    assert clipped
+
+
+def test_lock_span_over_a_turnover_fails():
+    with pytest.raises(BenchError):
+        vco.lock_span(LEVELS, bent(LEVELS, 0.9), 0.8, 24e6)
+
+
+@pytest.mark.parametrize("step", [0.0, -24e6, float("nan")])
+def test_unusable_band_step_fails(step):
+    with pytest.raises(BenchError):
+        vco.lock_span(LEVELS, line(LEVELS), 0.8, step)
+
+
+def stepped(gains):
+    """Curve over LEVELS whose interval slopes are the given gains (Hz/V), falling."""
+    steps = np.diff(LEVELS) * -np.asarray(gains, dtype=float)
+    return 1.75e9 + np.concatenate(([0.0], np.cumsum(steps)))
+
+
+@pytest.mark.parametrize("inside", [(50e6, 55e6, 60e6, 55e6), (60e6, 55e6, 50e6, 55e6)])
+def test_gain_spread_known_answer_in_either_order(inside):
+    # intervals with midpoints 0.475, 0.625, 0.775 and 0.925 V lie inside, the others far off and ignored
+    gains = [10e6, 20e6, *inside, 200e6, 200e6, 200e6, 5e6]
+    spread = vco.gain_spread(LEVELS, stepped(gains), (0.45, 0.95))
+    assert spread == pytest.approx(20.0)
+
+
+def test_gain_spread_needs_two_gains_in_the_span():
+    with pytest.raises(BenchError):
+        vco.gain_spread(LEVELS, line(LEVELS), (0.5, 0.6))
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_worst_by_band_in_either_order(order):
+    values = {0: 12.0, 8: 31.0, 15: 7.0}
+    results = [list(values.items())[index] for index in order]
+    assert vco.worst_by_band(results) == (8, 31.0)
+    assert vco.worst_by_band(results, largest=False) == (15, 7.0)
+
+
+def test_worst_by_band_rejects_a_missing_value():
+    with pytest.raises(BenchError):
+        vco.worst_by_band([(0, 5.0), (8, float("nan"))])
+    with pytest.raises(BenchError):
+        vco.worst_by_band([])
+
+
+@pytest.mark.parametrize("controls, frequencies", [
+    ([0.05, 0.4], [1.75e9, 1.73e9]),
+    ([0.05, 0.4, 0.4], [1.75e9, 1.73e9, 1.72e9]),
+    ([0.05, 0.4, 0.85], [1.75e9, float("nan"), 1.70e9]),
+    ([0.05, 0.4, 0.85], [1.75e9, 1.73e9]),
+    ([0.05, 0.4, 0.85], [1.75e9, 0.0, 1.70e9]),
+])
+def test_garbled_tuning_curve_fails(controls, frequencies):
+    with pytest.raises(BenchError):
+        vco.monotonic_down_to(controls, frequencies)
+
+
+def test_band_step_takes_the_larger_neighbour():
+    table = {7: (1739e6, 1712e6, 1686e6), 8: (1766e6, 1738e6, 1711e6), 9: (1793e6, 1763e6, 1735e6)}
+    assert vco.band_step(table, 8, 0.85) == pytest.approx(26e6)
+    assert vco.band_step(table, 9, 0.4) == pytest.approx(27e6)
+
+
+def test_dense_figures_pick_the_worst_band():
+    table = {code: tuple(line(vco.CONTROL, start=1.6e9 + 25e6 * code)) for code in vco.BANDS}
+    curves = {0: (LEVELS, line(LEVELS, start=1.6e9)),
+              8: (LEVELS, bent(LEVELS, 0.3) + 1.6e9 + 25e6 * 8 - 1.75e9),
+              15: (LEVELS, stepped([60e6, 60e6, 60e6, 48e6, 60e6, 60e6, 60e6, 60e6, 60e6, 60e6])
+                   + 1.6e9 + 25e6 * 15 - 1.75e9)}
+    (spread_band, spread), (limit_band, limit), spans = vco.dense_figures(curves, table, 0.8)
+    assert (spread_band, spread) == (15, pytest.approx(25.0))
+    assert (limit_band, limit) == (8, pytest.approx(0.25))
+    assert spans[0][:2] == pytest.approx((0.8 - 0.75 * 25 / 60, 0.8 + 0.75 * 25 / 60))
+    assert not spans[0][2]
+
+
+def test_plan_covers_the_reach_of_the_dense_bands():
+    points = vco.plan(1.71)
+    for code in vco.DENSE_BANDS:
+        levels = [control for band, control, force in points if band == code and force]
+        assert min(levels) == pytest.approx(0.05)
+        assert max(levels) == pytest.approx(1.66)
+    assert len(points) == len(set(points))

@@ -98,7 +98,7 @@ C {sky130_fd_pr/res_high_po.sym} 520 600 0 0 {name=RL1 W=1 L=10.2 model=res_high
 C {lab_pin.sym} 520 570 0 0 {name=l64 lab=vdd}
 C {lab_pin.sym} 520 630 0 0 {name=l65 lab=lad35}
 C {lab_pin.sym} 500 600 0 0 {name=l66 lab=vss}
-T {36 units, taps at 9, 15, 17, 25} 560 530 0 0 0.2 0.2 {}
+T {36 units, taps at 9, 16, 23, pump set at 15} 560 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 840 600 0 0 {name=RL2 W=1 L=10.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 840 570 0 0 {name=l67 lab=lad35}
 C {lab_pin.sym} 840 630 0 0 {name=l68 lab=lad34}
@@ -137,18 +137,18 @@ C {lab_pin.sym} 840 930 0 0 {name=l92 lab=lad26}
 C {lab_pin.sym} 820 900 0 0 {name=l93 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1160 900 0 0 {name=RL11 W=1 L=10.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1160 870 0 0 {name=l94 lab=lad26}
-C {lab_pin.sym} 1160 930 0 0 {name=l95 lab=vhigh}
+C {lab_pin.sym} 1160 930 0 0 {name=l95 lab=lad25}
 C {lab_pin.sym} 1140 900 0 0 {name=l96 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1480 900 0 0 {name=RL12 W=1 L=10.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1480 870 0 0 {name=l97 lab=vhigh}
+C {lab_pin.sym} 1480 870 0 0 {name=l97 lab=lad25}
 C {lab_pin.sym} 1480 930 0 0 {name=l98 lab=lad24}
 C {lab_pin.sym} 1460 900 0 0 {name=l99 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1800 900 0 0 {name=RL13 W=1 L=10.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 870 0 0 {name=l100 lab=lad24}
-C {lab_pin.sym} 1800 930 0 0 {name=l101 lab=lad23}
+C {lab_pin.sym} 1800 930 0 0 {name=l101 lab=vhigh}
 C {lab_pin.sym} 1780 900 0 0 {name=l102 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2120 900 0 0 {name=RL14 W=1 L=10.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2120 870 0 0 {name=l103 lab=lad23}
+C {lab_pin.sym} 2120 870 0 0 {name=l103 lab=vhigh}
 C {lab_pin.sym} 2120 930 0 0 {name=l104 lab=lad22}
 C {lab_pin.sym} 2100 900 0 0 {name=l105 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2440 900 0 0 {name=RL15 W=1 L=10.2 model=res_high_po spiceprefix=X mult=1}
@@ -169,14 +169,14 @@ C {lab_pin.sym} 840 1230 0 0 {name=l116 lab=lad18}
 C {lab_pin.sym} 820 1200 0 0 {name=l117 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1160 1200 0 0 {name=RL19 W=1 L=10.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1160 1170 0 0 {name=l118 lab=lad18}
-C {lab_pin.sym} 1160 1230 0 0 {name=l119 lab=vmid}
+C {lab_pin.sym} 1160 1230 0 0 {name=l119 lab=lad17}
 C {lab_pin.sym} 1140 1200 0 0 {name=l120 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1480 1200 0 0 {name=RL20 W=1 L=10.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1480 1170 0 0 {name=l121 lab=vmid}
-C {lab_pin.sym} 1480 1230 0 0 {name=l122 lab=lad16}
+C {lab_pin.sym} 1480 1170 0 0 {name=l121 lab=lad17}
+C {lab_pin.sym} 1480 1230 0 0 {name=l122 lab=vmid}
 C {lab_pin.sym} 1460 1200 0 0 {name=l123 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1800 1200 0 0 {name=RL21 W=1 L=10.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1800 1170 0 0 {name=l124 lab=lad16}
+C {lab_pin.sym} 1800 1170 0 0 {name=l124 lab=vmid}
 C {lab_pin.sym} 1800 1230 0 0 {name=l125 lab=vset}
 C {lab_pin.sym} 1780 1200 0 0 {name=l126 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2120 1200 0 0 {name=RL22 W=1 L=10.2 model=res_high_po spiceprefix=X mult=1}

@@ -63,7 +63,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -700 0 0 {name=C1 model=cap_mim_m3_1 W=20 
 C {lab_pin.sym} 600 -730 0 0 {name=l40 lab=top}
 C {lab_pin.sym} 600 -670 0 0 {name=l41 lab=vss}
 T {holds the top node at 2f} 630 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -400 0 0 {name=C2 model=cap_mim_m3_1 W=22.32 L=22.32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -400 0 0 {name=C2 model=cap_mim_m3_1 W=20.0 L=20.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -430 0 0 {name=l42 lab=tankp}
 C {lab_pin.sym} 0 -370 0 0 {name=l43 lab=tankn}
 T {fixed part of the tank} 30 -410 0 0 0.2 0.2 {}
@@ -190,33 +190,211 @@ C {lab_pin.sym} 580 410 0 0 {name=l128 lab=band3}
 C {lab_pin.sym} 620 380 0 1 {name=l129 lab=bandb3}
 C {lab_pin.sym} 620 440 0 1 {name=l130 lab=vss}
 C {lab_pin.sym} 620 410 0 1 {name=l131 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -400 600 0 0 {name=C11 model=cap_mim_m3_1 W=30.7 L=30.7 MF=1 spiceprefix=X}
-C {lab_pin.sym} -400 570 0 0 {name=l132 lab=tankp}
-C {lab_pin.sym} -400 630 0 0 {name=l133 lab=gatep}
-T {five times the varactor at its largest} -370 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 750 0 0 {name=M30 L=0.5 W=5 nf=1 mult=18 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -420 750 0 0 {name=l134 lab=gatep}
-C {lab_pin.sym} -380 780 0 1 {name=l135 lab=vctrl}
-C {lab_pin.sym} -380 720 0 1 {name=l136 lab=vctrl}
-C {lab_pin.sym} -380 750 0 1 {name=l137 lab=vctrl}
-T {depletion to inversion over 0.4 to 1.3 V} -340 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -200 750 0 0 {name=R10 W=0.35 L=3 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -200 720 0 0 {name=l138 lab=gatep}
-C {lab_pin.sym} -200 780 0 0 {name=l139 lab=vss}
-C {lab_pin.sym} -220 750 0 0 {name=l140 lab=vss}
-T {gate held at vss, 9 ns to settle} -170 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=C12 model=cap_mim_m3_1 W=30.7 L=30.7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 570 0 0 {name=l141 lab=tankn}
-C {lab_pin.sym} 400 630 0 0 {name=l142 lab=gaten}
-C {sky130_fd_pr/pfet_01v8.sym} 400 750 0 0 {name=M31 L=0.5 W=5 nf=1 mult=18 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 750 0 0 {name=l143 lab=gaten}
-C {lab_pin.sym} 420 780 0 1 {name=l144 lab=vctrl}
-C {lab_pin.sym} 420 720 0 1 {name=l145 lab=vctrl}
-C {lab_pin.sym} 420 750 0 1 {name=l146 lab=vctrl}
-C {sky130_fd_pr/res_high_po.sym} 600 750 0 0 {name=R11 W=0.35 L=3 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 720 0 0 {name=l147 lab=gaten}
-C {lab_pin.sym} 600 780 0 0 {name=l148 lab=vss}
-C {lab_pin.sym} 580 750 0 0 {name=l149 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -800 600 0 0 {name=C60 model=cap_mim_m3_1 W=21.0 L=21.0 MF=1 spiceprefix=X}
+C {lab_pin.sym} -800 570 0 0 {name=l301 lab=tankp}
+C {lab_pin.sym} -800 630 0 0 {name=l302 lab=wellp0}
+T {0.1 pF a device, four times its largest} -770 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -600 600 0 0 {name=M62 L=0.5 W=5 nf=1 mult=9 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -620 600 0 0 {name=l303 lab=vctrl}
+C {lab_pin.sym} -580 570 0 1 {name=l304 lab=vss}
+C {lab_pin.sym} -580 630 0 1 {name=l305 lab=vss}
+C {lab_pin.sym} -580 600 0 1 {name=l306 lab=wellp0}
+T {gate on vctrl, source and drain at vss so it never inverts} -540 590 0 0 0.2 0.2 {}
+T {well at 0.1 V, heavier since nothing lies below} -540 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -400 600 0 0 {name=R70 W=0.35 L=18.7 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -400 570 0 0 {name=l307 lab=wellp0}
+C {lab_pin.sym} -400 630 0 0 {name=l308 lab=bias0}
+C {lab_pin.sym} -420 600 0 0 {name=l309 lab=vss}
+T {20 kOhm, about 20 ns to settle} -370 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 600 0 0 {name=C61 model=cap_mim_m3_1 W=21.0 L=21.0 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 570 0 0 {name=l310 lab=tankn}
+C {lab_pin.sym} 600 630 0 0 {name=l311 lab=welln0}
+C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=M63 L=0.5 W=5 nf=1 mult=9 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 600 0 0 {name=l312 lab=vctrl}
+C {lab_pin.sym} 820 570 0 1 {name=l313 lab=vss}
+C {lab_pin.sym} 820 630 0 1 {name=l314 lab=vss}
+C {lab_pin.sym} 820 600 0 1 {name=l315 lab=welln0}
+C {sky130_fd_pr/res_high_po.sym} 1000 600 0 0 {name=R71 W=0.35 L=18.7 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 570 0 0 {name=l316 lab=welln0}
+C {lab_pin.sym} 1000 630 0 0 {name=l317 lab=bias0}
+C {lab_pin.sym} 980 600 0 0 {name=l318 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -800 1000 0 0 {name=C62 model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
+C {lab_pin.sym} -800 970 0 0 {name=l319 lab=tankp}
+C {lab_pin.sym} -800 1030 0 0 {name=l320 lab=wellp1}
+C {sky130_fd_pr/pfet_01v8.sym} -600 1000 0 0 {name=M64 L=0.5 W=5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -620 1000 0 0 {name=l321 lab=vctrl}
+C {lab_pin.sym} -580 970 0 1 {name=l322 lab=vss}
+C {lab_pin.sym} -580 1030 0 1 {name=l323 lab=vss}
+C {lab_pin.sym} -580 1000 0 1 {name=l324 lab=wellp1}
+T {well at 0.4 V, accumulation edge near 0.6 V} -540 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -400 1000 0 0 {name=R72 W=0.35 L=18.7 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -400 970 0 0 {name=l325 lab=wellp1}
+C {lab_pin.sym} -400 1030 0 0 {name=l326 lab=bias1}
+C {lab_pin.sym} -420 1000 0 0 {name=l327 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1000 0 0 {name=C63 model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 970 0 0 {name=l328 lab=tankn}
+C {lab_pin.sym} 600 1030 0 0 {name=l329 lab=welln1}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1000 0 0 {name=M65 L=0.5 W=5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 1000 0 0 {name=l330 lab=vctrl}
+C {lab_pin.sym} 820 970 0 1 {name=l331 lab=vss}
+C {lab_pin.sym} 820 1030 0 1 {name=l332 lab=vss}
+C {lab_pin.sym} 820 1000 0 1 {name=l333 lab=welln1}
+C {sky130_fd_pr/res_high_po.sym} 1000 1000 0 0 {name=R73 W=0.35 L=18.7 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 970 0 0 {name=l334 lab=welln1}
+C {lab_pin.sym} 1000 1030 0 0 {name=l335 lab=bias1}
+C {lab_pin.sym} 980 1000 0 0 {name=l336 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -800 1400 0 0 {name=C64 model=cap_mim_m3_1 W=17.2 L=17.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} -800 1370 0 0 {name=l337 lab=tankp}
+C {lab_pin.sym} -800 1430 0 0 {name=l338 lab=wellp2}
+C {sky130_fd_pr/pfet_01v8.sym} -600 1400 0 0 {name=M66 L=0.5 W=5 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -620 1400 0 0 {name=l339 lab=vctrl}
+C {lab_pin.sym} -580 1370 0 1 {name=l340 lab=vss}
+C {lab_pin.sym} -580 1430 0 1 {name=l341 lab=vss}
+C {lab_pin.sym} -580 1400 0 1 {name=l342 lab=wellp2}
+T {well at 0.7 V, accumulation edge near 0.9 V} -540 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -400 1400 0 0 {name=R74 W=0.35 L=18.7 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -400 1370 0 0 {name=l343 lab=wellp2}
+C {lab_pin.sym} -400 1430 0 0 {name=l344 lab=bias2}
+C {lab_pin.sym} -420 1400 0 0 {name=l345 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1400 0 0 {name=C65 model=cap_mim_m3_1 W=17.2 L=17.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 1370 0 0 {name=l346 lab=tankn}
+C {lab_pin.sym} 600 1430 0 0 {name=l347 lab=welln2}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1400 0 0 {name=M67 L=0.5 W=5 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 1400 0 0 {name=l348 lab=vctrl}
+C {lab_pin.sym} 820 1370 0 1 {name=l349 lab=vss}
+C {lab_pin.sym} 820 1430 0 1 {name=l350 lab=vss}
+C {lab_pin.sym} 820 1400 0 1 {name=l351 lab=welln2}
+C {sky130_fd_pr/res_high_po.sym} 1000 1400 0 0 {name=R75 W=0.35 L=18.7 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 1370 0 0 {name=l352 lab=welln2}
+C {lab_pin.sym} 1000 1430 0 0 {name=l353 lab=bias2}
+C {lab_pin.sym} 980 1400 0 0 {name=l354 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -800 1800 0 0 {name=C66 model=cap_mim_m3_1 W=18.6 L=18.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} -800 1770 0 0 {name=l355 lab=tankp}
+C {lab_pin.sym} -800 1830 0 0 {name=l356 lab=wellp3}
+C {sky130_fd_pr/pfet_01v8.sym} -600 1800 0 0 {name=M68 L=0.5 W=5 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -620 1800 0 0 {name=l357 lab=vctrl}
+C {lab_pin.sym} -580 1770 0 1 {name=l358 lab=vss}
+C {lab_pin.sym} -580 1830 0 1 {name=l359 lab=vss}
+C {lab_pin.sym} -580 1800 0 1 {name=l360 lab=wellp3}
+T {well at 1.0 V, accumulation edge near 1.2 V} -540 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -400 1800 0 0 {name=R76 W=0.35 L=18.7 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -400 1770 0 0 {name=l361 lab=wellp3}
+C {lab_pin.sym} -400 1830 0 0 {name=l362 lab=bias3}
+C {lab_pin.sym} -420 1800 0 0 {name=l363 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1800 0 0 {name=C67 model=cap_mim_m3_1 W=18.6 L=18.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 1770 0 0 {name=l364 lab=tankn}
+C {lab_pin.sym} 600 1830 0 0 {name=l365 lab=welln3}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1800 0 0 {name=M69 L=0.5 W=5 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 1800 0 0 {name=l366 lab=vctrl}
+C {lab_pin.sym} 820 1770 0 1 {name=l367 lab=vss}
+C {lab_pin.sym} 820 1830 0 1 {name=l368 lab=vss}
+C {lab_pin.sym} 820 1800 0 1 {name=l369 lab=welln3}
+C {sky130_fd_pr/res_high_po.sym} 1000 1800 0 0 {name=R77 W=0.35 L=18.7 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 1770 0 0 {name=l370 lab=welln3}
+C {lab_pin.sym} 1000 1830 0 0 {name=l371 lab=bias3}
+C {lab_pin.sym} 980 1800 0 0 {name=l372 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -800 2200 0 0 {name=C68 model=cap_mim_m3_1 W=19.9 L=19.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} -800 2170 0 0 {name=l373 lab=tankp}
+C {lab_pin.sym} -800 2230 0 0 {name=l374 lab=wellp4}
+C {sky130_fd_pr/pfet_01v8.sym} -600 2200 0 0 {name=M70 L=0.5 W=5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -620 2200 0 0 {name=l375 lab=vctrl}
+C {lab_pin.sym} -580 2170 0 1 {name=l376 lab=vss}
+C {lab_pin.sym} -580 2230 0 1 {name=l377 lab=vss}
+C {lab_pin.sym} -580 2200 0 1 {name=l378 lab=wellp4}
+T {well at 1.3 V, heavier to hold the gain to 1.4 V} -540 2190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -400 2200 0 0 {name=R78 W=0.35 L=18.7 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -400 2170 0 0 {name=l379 lab=wellp4}
+C {lab_pin.sym} -400 2230 0 0 {name=l380 lab=bias4}
+C {lab_pin.sym} -420 2200 0 0 {name=l381 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 2200 0 0 {name=C69 model=cap_mim_m3_1 W=19.9 L=19.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 2170 0 0 {name=l382 lab=tankn}
+C {lab_pin.sym} 600 2230 0 0 {name=l383 lab=welln4}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2200 0 0 {name=M71 L=0.5 W=5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 2200 0 0 {name=l384 lab=vctrl}
+C {lab_pin.sym} 820 2170 0 1 {name=l385 lab=vss}
+C {lab_pin.sym} 820 2230 0 1 {name=l386 lab=vss}
+C {lab_pin.sym} 820 2200 0 1 {name=l387 lab=welln4}
+C {sky130_fd_pr/res_high_po.sym} 1000 2200 0 0 {name=R79 W=0.35 L=18.7 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 2170 0 0 {name=l388 lab=welln4}
+C {lab_pin.sym} 1000 2230 0 0 {name=l389 lab=bias4}
+C {lab_pin.sym} 980 2200 0 0 {name=l390 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1800 600 0 0 {name=R90 W=0.35 L=28.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 570 0 0 {name=l391 lab=vdd}
+C {lab_pin.sym} 1800 630 0 0 {name=l392 lab=bias4}
+C {lab_pin.sym} 1780 600 0 0 {name=l393 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1800 760 0 0 {name=R91 W=0.35 L=16.8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 730 0 0 {name=l394 lab=bias4}
+C {lab_pin.sym} 1800 790 0 0 {name=l395 lab=bias3}
+C {lab_pin.sym} 1780 760 0 0 {name=l396 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1800 920 0 0 {name=R92 W=0.35 L=16.8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 890 0 0 {name=l397 lab=bias3}
+C {lab_pin.sym} 1800 950 0 0 {name=l398 lab=bias2}
+C {lab_pin.sym} 1780 920 0 0 {name=l399 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1800 1080 0 0 {name=R93 W=0.35 L=16.8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 1050 0 0 {name=l400 lab=bias2}
+C {lab_pin.sym} 1800 1110 0 0 {name=l401 lab=bias1}
+C {lab_pin.sym} 1780 1080 0 0 {name=l402 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1800 1240 0 0 {name=R94 W=0.35 L=16.8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 1210 0 0 {name=l403 lab=bias1}
+C {lab_pin.sym} 1800 1270 0 0 {name=l404 lab=bias0}
+C {lab_pin.sym} 1780 1240 0 0 {name=l405 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1800 1400 0 0 {name=R95 W=0.35 L=5.6 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 1370 0 0 {name=l406 lab=bias0}
+C {lab_pin.sym} 1800 1430 0 0 {name=l407 lab=ladder_foot}
+C {lab_pin.sym} 1780 1400 0 0 {name=l408 lab=vss}
+T {taps at 1/18, 4/18, 7/18, 10/18 and 13/18 of vdd} 1830 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1560 0 0 {name=M80 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1780 1560 0 0 {name=l409 lab=en}
+C {lab_pin.sym} 1820 1530 0 1 {name=l410 lab=ladder_foot}
+C {lab_pin.sym} 1820 1590 0 1 {name=l411 lab=vss}
+C {lab_pin.sym} 1820 1560 0 1 {name=l412 lab=vss}
+T {ladder off with the VCO} 1860 1550 0 0 0.2 0.2 {}
+T {well to substrate, about 2 fF a device, plus 3 fF of wire} -1200 1220 0 0 0.2 0.2 {}
+C {capa.sym} -1200 1300 0 0 {name=C100 m=1 value=21f footprint=1206 device="wire load"}
+C {lab_pin.sym} -1200 1270 0 0 {name=l413 lab=wellp0}
+C {lab_pin.sym} -1200 1330 0 0 {name=l414 lab=vss}
+C {capa.sym} -1120 1300 0 0 {name=C101 m=1 value=21f footprint=1206 device="wire load"}
+C {lab_pin.sym} -1120 1270 0 0 {name=l415 lab=welln0}
+C {lab_pin.sym} -1120 1330 0 0 {name=l416 lab=vss}
+C {capa.sym} -1040 1300 0 0 {name=C102 m=1 value=13f footprint=1206 device="wire load"}
+C {lab_pin.sym} -1040 1270 0 0 {name=l417 lab=wellp1}
+C {lab_pin.sym} -1040 1330 0 0 {name=l418 lab=vss}
+C {capa.sym} -960 1300 0 0 {name=C103 m=1 value=13f footprint=1206 device="wire load"}
+C {lab_pin.sym} -960 1270 0 0 {name=l419 lab=welln1}
+C {lab_pin.sym} -960 1330 0 0 {name=l420 lab=vss}
+C {capa.sym} -880 1300 0 0 {name=C104 m=1 value=15f footprint=1206 device="wire load"}
+C {lab_pin.sym} -880 1270 0 0 {name=l421 lab=wellp2}
+C {lab_pin.sym} -880 1330 0 0 {name=l422 lab=vss}
+C {capa.sym} -800 1300 0 0 {name=C105 m=1 value=15f footprint=1206 device="wire load"}
+C {lab_pin.sym} -800 1270 0 0 {name=l423 lab=welln2}
+C {lab_pin.sym} -800 1330 0 0 {name=l424 lab=vss}
+C {capa.sym} -720 1300 0 0 {name=C106 m=1 value=17f footprint=1206 device="wire load"}
+C {lab_pin.sym} -720 1270 0 0 {name=l425 lab=wellp3}
+C {lab_pin.sym} -720 1330 0 0 {name=l426 lab=vss}
+C {capa.sym} -640 1300 0 0 {name=C107 m=1 value=17f footprint=1206 device="wire load"}
+C {lab_pin.sym} -640 1270 0 0 {name=l427 lab=welln3}
+C {lab_pin.sym} -640 1330 0 0 {name=l428 lab=vss}
+C {capa.sym} -560 1300 0 0 {name=C108 m=1 value=19f footprint=1206 device="wire load"}
+C {lab_pin.sym} -560 1270 0 0 {name=l429 lab=wellp4}
+C {lab_pin.sym} -560 1330 0 0 {name=l430 lab=vss}
+C {capa.sym} -480 1300 0 0 {name=C109 m=1 value=19f footprint=1206 device="wire load"}
+C {lab_pin.sym} -480 1270 0 0 {name=l431 lab=welln4}
+C {lab_pin.sym} -480 1330 0 0 {name=l432 lab=vss}
+C {capa.sym} -400 1300 0 0 {name=C110 m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} -400 1270 0 0 {name=l433 lab=bias0}
+C {lab_pin.sym} -400 1330 0 0 {name=l434 lab=vss}
+C {capa.sym} -320 1300 0 0 {name=C111 m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} -320 1270 0 0 {name=l435 lab=bias1}
+C {lab_pin.sym} -320 1330 0 0 {name=l436 lab=vss}
+C {capa.sym} -240 1300 0 0 {name=C112 m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} -240 1270 0 0 {name=l437 lab=bias2}
+C {lab_pin.sym} -240 1330 0 0 {name=l438 lab=vss}
+C {capa.sym} -160 1300 0 0 {name=C113 m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} -160 1270 0 0 {name=l439 lab=bias3}
+C {lab_pin.sym} -160 1330 0 0 {name=l440 lab=vss}
+C {capa.sym} -80 1300 0 0 {name=C114 m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} -80 1270 0 0 {name=l441 lab=bias4}
+C {lab_pin.sym} -80 1330 0 0 {name=l442 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -660 0 0 {name=M40p L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 -660 0 0 {name=l150 lab=en}
 C {lab_pin.sym} 1420 -630 0 1 {name=l151 lab=en_b}
@@ -339,12 +517,6 @@ C {lab_pin.sym} -1040 1130 0 0 {name=l237 lab=vss}
 C {capa.sym} -960 1100 0 0 {name=C33 m=1 value=3f footprint=1206 device="wire load"}
 C {lab_pin.sym} -960 1070 0 0 {name=l238 lab=nbias}
 C {lab_pin.sym} -960 1130 0 0 {name=l239 lab=vss}
-C {capa.sym} -880 1100 0 0 {name=C34 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} -880 1070 0 0 {name=l240 lab=gatep}
-C {lab_pin.sym} -880 1130 0 0 {name=l241 lab=vss}
-C {capa.sym} -800 1100 0 0 {name=C35 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} -800 1070 0 0 {name=l242 lab=gaten}
-C {lab_pin.sym} -800 1130 0 0 {name=l243 lab=vss}
 C {capa.sym} -720 1100 0 0 {name=C36 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} -720 1070 0 0 {name=l244 lab=sqp}
 C {lab_pin.sym} -720 1130 0 0 {name=l245 lab=vss}

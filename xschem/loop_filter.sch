@@ -57,7 +57,7 @@ C {sky130_fd_pr/res_high_po.sym} 1480 300 0 0 {name=R3_1 W=1 L=10.2 model=res_hi
 C {lab_pin.sym} 1480 270 0 0 {name=l35 lab=cp}
 C {lab_pin.sym} 1480 330 0 0 {name=l36 lab=r3_1}
 C {lab_pin.sym} 1460 300 0 0 {name=l37 lab=vss}
-T {R3 13 units, 48.0k, same unit as R1} 1520 230 0 0 0.2 0.2 {}
+T {R3 7 units, 25.8k, same unit as R1, pole near 6.5 MHz with the varactor} 1520 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 300 0 0 {name=R3_2 W=1 L=10.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 270 0 0 {name=l38 lab=r3_1}
 C {lab_pin.sym} 1800 330 0 0 {name=l39 lab=r3_2}
@@ -80,36 +80,12 @@ C {lab_pin.sym} 520 630 0 0 {name=l51 lab=r3_6}
 C {lab_pin.sym} 500 600 0 0 {name=l52 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 840 600 0 0 {name=R3_7 W=1 L=10.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 840 570 0 0 {name=l53 lab=r3_6}
-C {lab_pin.sym} 840 630 0 0 {name=l54 lab=r3_7}
+C {lab_pin.sym} 840 630 0 0 {name=l54 lab=vctrl}
 C {lab_pin.sym} 820 600 0 0 {name=l55 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1160 600 0 0 {name=R3_8 W=1 L=10.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1160 570 0 0 {name=l56 lab=r3_7}
-C {lab_pin.sym} 1160 630 0 0 {name=l57 lab=r3_8}
-C {lab_pin.sym} 1140 600 0 0 {name=l58 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1480 600 0 0 {name=R3_9 W=1 L=10.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1480 570 0 0 {name=l59 lab=r3_8}
-C {lab_pin.sym} 1480 630 0 0 {name=l60 lab=r3_9}
-C {lab_pin.sym} 1460 600 0 0 {name=l61 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1800 600 0 0 {name=R3_10 W=1 L=10.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1800 570 0 0 {name=l62 lab=r3_9}
-C {lab_pin.sym} 1800 630 0 0 {name=l63 lab=r3_10}
-C {lab_pin.sym} 1780 600 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2120 600 0 0 {name=R3_11 W=1 L=10.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2120 570 0 0 {name=l65 lab=r3_10}
-C {lab_pin.sym} 2120 630 0 0 {name=l66 lab=r3_11}
-C {lab_pin.sym} 2100 600 0 0 {name=l67 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2440 600 0 0 {name=R3_12 W=1 L=10.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2440 570 0 0 {name=l68 lab=r3_11}
-C {lab_pin.sym} 2440 630 0 0 {name=l69 lab=r3_12}
-C {lab_pin.sym} 2420 600 0 0 {name=l70 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 900 0 0 {name=R3_13 W=1 L=10.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 200 870 0 0 {name=l71 lab=r3_12}
-C {lab_pin.sym} 200 930 0 0 {name=l72 lab=vctrl}
-C {lab_pin.sym} 180 900 0 0 {name=l73 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 900 0 0 {name=C3 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 520 870 0 0 {name=l74 lab=vctrl}
 C {lab_pin.sym} 520 930 0 0 {name=l75 lab=vss}
-T {0.15p, the varactor adds 0.23p to 0.75p} 560 830 0 0 0.2 0.2 {}
+T {0.15p, the varactor adds 0.5p to 1.05p} 560 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 900 0 0 {name=MIn L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 900 0 0 {name=l76 lab=force}
 C {lab_pin.sym} 860 870 0 0 {name=l77 lab=force_b}

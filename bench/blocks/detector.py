@@ -1,10 +1,11 @@
 """Gated detector bench on transistors."""
 import pathlib
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from common import ROOT, STANDARD_CELLS, BenchError, figure, ngspice
+from common import ROOT, STANDARD_CELLS, BenchError, figure, ngspice, run_deck as run_plain_deck
 
 T_REF = 10e-9
 EDGE = 100e-12
@@ -16,7 +17,8 @@ CODE = 175
 FIRST_CYCLE = 2
 SPACING = 4                    # cycles between comparisons that need no q = 20 window
 OFFSET_PROBES = (-50e-12, 50e-12)
-CP_LEVELS = (("low", 0.4), ("mid", 0.85), ("high", 1.3))
+CONTROL_RANGE = (0.4, 1.3)     # vctrl span the pump must serve, from the VCO's tuning curve
+CP_LEVELS = (("low", CONTROL_RANGE[0]), ("mid", sum(CONTROL_RANGE) / 2), ("high", CONTROL_RANGE[1]))
 WIDE_CASES = (("wide_lead1p5", 1.5e-9), ("wide_0p3", 0.3e-9), ("wide_lag1p5", -1.5e-9))
 LAG_CASE = -3e-9
 ARM_DELAY = 0.3e-9             # logic output delay after the falling ref edge
@@ -24,6 +26,21 @@ LOAD_WIDTH = 158               # cap_mim_m3_1 of about 50 pF on cp
 IREF_LENGTH = 49               # res_high_po from vdd, about 20 uA into the pump diode
 STEP = 500e-12
 LEVEL_BAND = (0.2, 0.8)
+UNITS_IN_DIODE = 5             # the pump's reference diode is five array units
+FRACTION_CODES = (30, CODE)    # q = 4 and q = 20 at about nominal gain
+FRACTION_LEADS = (0.5e-9, -0.5e-9)
+# cp relaxes through R1 with about 90 ns, and until it has, the detector's own capacitance on cp
+# holds part of the charge. Comparisons 24 cycles apart leave cp within about 10 mV of its start.
+FRACTION_SPACING = 24
+UNGATED_CYCLES = 12            # comparisons at each lead while Change is held open
+UNGATED_AVERAGED = 6           # the last ones of each lead, after cp has found its ripple
+CODE_STEPS = (("q4", 31 // 4, 31), ("q20", CODE // Q, CODE))
+STEP_ACQUIRED = 6              # ungated comparisons before the gated switch
+STEP_AFTER = 12                # cycles run after the switch; the last 5 ns give the settled bias
+BIAS_WINDOW = 10e-3            # V, within which the bias nodes count as settled
+DUMP_WINDOW = 1e-3             # V, within which dump counts as back on cp
+RUNS_AT_ONCE = 3               # nominal runs of the bench side by side
+PRODUCT_COLUMNS = ("into_cp", "supply", "wide", "change", "iref_current", "vbp", "vcn", "iref", "cp", "dump")
 
 
 
@@ -229,13 +246,170 @@ def read_data(path):
     return table[:, 0], table[:, 1], table[:, 2], table[:, 3], table[:, 4]
 
 
+# PRODUCT LOADS
+# The plain deck bench/detector.sp puts the loop filter on cp and feeds the pump from the bias block.
+
+def bit_wave(values, bit, vdd):
+    """Logic source of one code bit from (time, code) pairs, each change with the bench's edge."""
+    points = [(0, vdd * (values[0][1] >> bit & 1))]
+    for time, code in values[1:]:
+        level = vdd * (code >> bit & 1)
+        if level != points[-1][1]:
+            points += [(time, points[-1][1]), (time + EDGE, level)]
+    return points
+
+
+def level_wave(changes, vdd):
+    """Logic source from (time, level) pairs, level 0 or 1."""
+    return bit_wave([(time, level) for time, level in changes], 0, vdd)
+
+
+def held(points, stop):
+    """A source's points carried to the end of the run at their last level."""
+    return pwl(points + [(stop, points[-1][1])] if points[-1][0] < stop else points)
+
+
+def product_include(corner, start, compared_leads, stop, codes, ungated=((0, 0),), leads=None):
+    cycles = int(stop / T_REF) + 2
+    vdd = corner.vdd
+    leads = schedule(compared_leads) if leads is None else leads
+    arm = arm_wave([cycle for cycle, _ in compared_leads], vdd)
+    lines = [f".param t_ref={T_REF:g} edge={EDGE:g} first_rise={FIRST_RISE:g} start={start:.4f}",
+             f"vdiv div_src 0 pwl({held(div_wave(leads, cycles, vdd), stop)})",
+             f"varm arm_src 0 pwl({held(arm, stop)})",
+             f"vungated ungated_src 0 pwl({held(level_wave(list(ungated), vdd), stop)})"]
+    lines += [f"vcode{k} code{k}_src 0 pwl({held(bit_wave(list(codes), k, vdd), stop)})" for k in range(8)]
+    lines += [".control", f"set tstop={stop:.6e}", ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def read_product(path):
+    """Columns of bench/detector.sp's wrdata by name, with time."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise BenchError(f"no waveform file {path}")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path}: unreadable waveform file") from error
+    if table.shape[1] != len(PRODUCT_COLUMNS) + 1 or table.shape[0] < 2:
+        raise BenchError(f"{path}: {table.shape[1]} columns and {table.shape[0]} rows, "
+                         f"expected {len(PRODUCT_COLUMNS) + 1} columns")
+    if not np.all(np.isfinite(table)):
+        raise BenchError(f"{path}: samples are not finite")
+    columns = {name: table[:, k + 1] for k, name in enumerate(PRODUCT_COLUMNS)}
+    columns["time"] = table[:, 0]
+    return columns
+
+
+def run_product(corner, name, start, compared_leads, stop, codes, ungated=((0, 0),), leads=None):
+    folder = corner.workdir / name
+    (folder / "detector.data").unlink(missing_ok=True)
+    run_plain_deck("detector.sp", folder, corner,
+                   product_include(corner, start, compared_leads, stop + 1e-9, codes, ungated, leads))
+    return read_product(folder / "detector.data")
+
+
+def unit_current(time, iref_current, start, stop):
+    """Mean current of one array unit over a window, from the bias block's current into the diode."""
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise BenchError("unit current: no samples in the window")
+    mean = float(np.mean(iref_current[inside])) / UNITS_IN_DIODE
+    if not mean > 0:
+        raise BenchError(f"unit current: {mean:.3g} A does not flow into the pump")
+    return mean
+
+
+def delivered_fraction(leads, charges, code, lsb):
+    """Slope of charge against code x LSB x lead, and the fixed charge a comparison at zero lead."""
+    leads = np.asarray(leads, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if leads.ndim != 1 or leads.shape != charges.shape or leads.size < 2:
+        raise BenchError("delivered fraction: one charge for each lead, two at least")
+    if not (np.all(np.isfinite(leads)) and np.all(np.isfinite(charges))):
+        raise BenchError("delivered fraction: a lead or a charge is not a number")
+    if not (np.isfinite(lsb) and lsb > 0 and code > 0):
+        raise BenchError(f"delivered fraction: no usable LSB ({lsb} A) or code ({code})")
+    if np.ptp(leads) == 0:
+        raise BenchError("delivered fraction: every comparison has the same lead")
+    slope, fixed = np.polyfit(leads, charges, 1)
+    return float(slope / (code * lsb)), float(fixed)
+
+
+def fraction(corner, code):
+    compared = [(FIRST_CYCLE + FRACTION_SPACING * k, lead) for k, lead in enumerate(FRACTION_LEADS)]
+    stop = window(compared[-1][0], FRACTION_SPACING)[1]
+    data = run_product(corner, f"detector_fraction_{code}", CP_LEVELS[1][1], compared, stop, [(0, code)])
+    charges = [charge(data["time"], data["into_cp"], *window(cycle, FRACTION_SPACING)) for cycle, _ in compared]
+    lsb = unit_current(data["time"], data["iref_current"], 0, stop)
+    ratio, fixed = delivered_fraction([lead for _, lead in compared], charges, code, lsb)
+    return ratio, fixed, lsb
+
+
+def ungated_fraction(corner, code=CODE // Q):
+    """Fraction with Change held open, so every reference cycle compares (acquisition at code/q)."""
+    lead_cycles = [(FIRST_CYCLE + k, FRACTION_LEADS[0]) for k in range(UNGATED_CYCLES)]
+    lag_cycles = [(FIRST_CYCLE + UNGATED_CYCLES + k, FRACTION_LEADS[1]) for k in range(UNGATED_CYCLES)]
+    leads = schedule(lead_cycles + lag_cycles)
+    stop = window(lag_cycles[-1][0], 1)[1]
+    data = run_product(corner, f"detector_ungated_{code}", CP_LEVELS[1][1], [], stop, [(0, code)],
+                       [(0, 1)], leads)
+    averaged = {}
+    for name, group in (("lead", lead_cycles), ("lag", lag_cycles)):
+        kept = group[-UNGATED_AVERAGED:]
+        averaged[name] = np.mean([charge(data["time"], data["into_cp"], *window(cycle, 1)) for cycle, _ in kept])
+    lsb = unit_current(data["time"], data["iref_current"], 0, stop)
+    return delivered_fraction(FRACTION_LEADS[:2], [averaged["lead"], averaged["lag"]], code, lsb)
+
+
+def settle_figures(time, trace, step, compared, settled_from):
+    """Offset of a bias node from its settled value at the compared edge, and the time after the
+    step until it stays within BIAS_WINDOW."""
+    if not (time[0] <= step < compared < settled_from < time[-1]):
+        raise BenchError("bias settling: the step, the comparison and the settled window are out of order")
+    settled = float(np.mean(trace[time >= settled_from]))
+    at_compare = abs(float(np.interp(compared, time, trace)) - settled)
+    outside = (np.abs(trace - settled) > BIAS_WINDOW) & (time >= step)
+    settle = float(time[outside].max() - step) if outside.any() else 0.0
+    return at_compare, settle
+
+
+def code_step(corner, label, low, high):
+    """Ungated acquisition at code/q, then the gated switch with the code step at the same edge.
+
+    The bias is judged at the first rising reference edge after the step, half a cycle on, which
+    is the earliest edge that can compare."""
+    switch_cycle = FIRST_CYCLE + STEP_ACQUIRED
+    switch = ref_rise(switch_cycle) - T_REF / 2 + ARM_DELAY
+    gated_cycle = switch_cycle + 1
+    stop = ref_rise(gated_cycle) + STEP_AFTER * T_REF
+    data = run_product(corner, f"detector_step_{label}", CP_LEVELS[1][1], [(gated_cycle, 0.0)], stop,
+                       [(0, low), (switch, high)], [(0, 1), (switch, 0)])
+    results = {}
+    for node in ("vbp", "vcn", "iref"):
+        results[node] = settle_figures(data["time"], data[node], switch, ref_rise(switch_cycle), stop - 5e-9)
+    return results
+
+
 def offset(corner, label, vcp):
     """Lead of the divider at which a comparison leaves no net charge on cp."""
     compared = [(FIRST_CYCLE, OFFSET_PROBES[0]), (FIRST_CYCLE + SPACING, OFFSET_PROBES[1])]
     stop = window(compared[-1][0], SPACING)[1]
-    time, into_cp, _, _, _ = run_deck(corner, f"detector_offset_{label}", vcp, compared, stop)
-    charges = [charge(time, into_cp, *window(cycle, SPACING)) for cycle, _ in compared]
+    data = run_product(corner, f"detector_offset_{label}", vcp, compared, stop, [(0, CODE)])
+    charges = [charge(data["time"], data["into_cp"], *window(cycle, SPACING)) for cycle, _ in compared]
     return zero_crossing(OFFSET_PROBES[0], charges[0], OFFSET_PROBES[1], charges[1])
+
+
+def dump_settle(time, dump, cp, start, stop):
+    """Time after start until dump stays within DUMP_WINDOW of cp, against its own settled offset."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise BenchError("dump settling: window outside the run")
+    inside = (time >= start) & (time <= stop)
+    difference = dump[inside] - cp[inside]
+    settled = float(np.mean(difference[time[inside] >= stop - 10e-9]))
+    outside = np.abs(difference - settled) > DUMP_WINDOW
+    return float(time[inside][outside].max() - start) if outside.any() else 0.0
 
 
 def cases(corner):
@@ -245,20 +419,25 @@ def cases(corner):
     lag_cycle = power_cycle + Q
     compared += [(power_cycle, 0.0), (lag_cycle, LAG_CASE)]
     stop = window(lag_cycle, Q)[1]
-    time, into_cp, supply, wide, _ = run_deck(corner, "detector_cases", CP_LEVELS[1][1], compared, stop)
+    data = run_product(corner, "detector_cases", CP_LEVELS[1][1], compared, stop, [(0, CODE)])
+    time = data["time"]
 
     flags = {}
     for (name, _), (cycle, _) in zip(WIDE_CASES, compared):
         sample = ref_rise(cycle) + T_REF / 2
-        flags[name] = logic_level(float(np.interp(sample, time, wide)), corner.vdd)
+        flags[name] = logic_level(float(np.interp(sample, time, data["wide"])), corner.vdd)
     start, end = window(power_cycle, Q)
-    power = -charge(time, supply, start, end) / (end - start) * corner.vdd
-    lag_charge = charge(time, into_cp, *window(lag_cycle, Q))
-    return flags, power, lag_charge
+    power = -charge(time, data["supply"], start, end) / (end - start) * corner.vdd
+    lag_window = window(lag_cycle, Q)
+    lag_charge = charge(time, data["into_cp"], *lag_window)
+    settle = dump_settle(time, data["dump"], data["cp"], ref_rise(lag_cycle), lag_window[1])
+    return flags, power, lag_charge, settle
 
 
 def run(corner):
-    offsets = {label: offset(corner, label, vcp) for label, vcp in CP_LEVELS}
+    with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
+        futures = {label: pool.submit(offset, corner, label, vcp) for label, vcp in CP_LEVELS}
+        offsets = {label: future.result() for label, future in futures.items()}
     signed = ", ".join(f"{label} {value * 1e12:+.2f} ps" for label, value in offsets.items())
     print(f"divider lead at zero charge: {signed}", file=sys.stderr)
     for label, _ in CP_LEVELS:
@@ -268,9 +447,35 @@ def run(corner):
     # a mismatch sample is judged on the offset alone
     if corner.seed:
         return
-    flags, power, lag_charge = cases(corner)
+    jobs = {"cases": (cases, corner), "ungated": (ungated_fraction, corner)}
+    jobs.update({f"fraction_{code}": (fraction, corner, code) for code in FRACTION_CODES})
+    jobs.update({f"step_{label}": (code_step, corner, label, low, high) for label, low, high in CODE_STEPS})
+    with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
+        futures = {name: pool.submit(*job) for name, job in jobs.items()}
+        results = {name: future.result() for name, future in futures.items()}
+
+    flags, power, lag_charge, settle = results["cases"]
     figure("lag3ns_charge_pc", lag_charge * 1e12)
     figure("lag3ns_wrong_way", wrong_way(LAG_CASE, lag_charge))
+    figure("lag3ns_dump_settle_ns", settle * 1e9)
     for name, _ in WIDE_CASES:
         figure(name, flags[name])
     figure("detector_power_mw", power * 1e3)
+
+    # DELIVERED FRACTION
+    for code in FRACTION_CODES:
+        ratio, fixed, lsb = results[f"fraction_{code}"]
+        figure(f"pump_fraction_{code}", ratio)
+        figure(f"pump_fixed_fc_{code}", fixed * 1e15)
+    figure("pump_lsb_ua", lsb * 1e6)
+    ratio, fixed = results["ungated"]
+    figure("pump_fraction_ungated", ratio)
+    figure("pump_fixed_fc_ungated", fixed * 1e15)
+
+    # CODE STEP AT THE GATED SWITCH
+    for label, _, _ in CODE_STEPS:
+        steps = results[f"step_{label}"]
+        for node, (offset_at_edge, settle_time) in steps.items():
+            figure(f"code_step_{label}_{node}_mv", offset_at_edge * 1e3)
+            figure(f"code_step_{label}_{node}_ns", settle_time * 1e9)
+        figure(f"code_step_{label}_mv", worst_magnitude(value for value, _ in steps.values()) * 1e3)

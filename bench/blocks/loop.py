@@ -2,6 +2,7 @@
 import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -9,6 +10,7 @@ from common import ROOT, BenchError, figure, run_deck
 import behav_loop
 import edges
 import loop_measure
+from blocks import model as model_bench
 
 sys.path.insert(0, str(ROOT))
 from model.loop import Loop  # noqa: E402
@@ -21,11 +23,12 @@ F_VCO = N_MEAN * F_REF
 F_LO = F_VCO / 2
 CODE_PER_Q = 35e-6             # pump current per unit of q at nominal gain
 KVCO_NOMINAL = 38e6
-GAIN_TAPS = (0.45, 1.25)
+TAP_LOW, TAP_MID, TAP_HIGH = 9 / 36, 16 / 36, 23 / 36   # bias ladder taps, fractions of vdd
 GAIN_STEP = 0.1                # the trim's small step either side of the lock point
 PUMP_LSB = 4e-6
 STEP = 1 / F_VCO / 50          # trap, 50 steps a VCO cycle
 RESET_RELEASE = 2e-9
+ACQUIRE_CORNERS = ("ff_cold",)  # where the VCO's curve turns over inside the reach of vctrl
 TEN_CYCLE_LAGS = {"lag": 0.5e-9, "lead": -0.5e-9}
 TEN_CYCLE_TOLERANCE = 0.25e-9
 SETTLE_EXCURSION = 30e-12      # the settling run starts this far beyond the static lag
@@ -43,8 +46,6 @@ TANK_KICK = 0.04               # preset runs under uic: differential tank start
 PROBE_LENGTH = 150e-9          # reset release to past the first gated comparison
 PROBE_DELAY = 6e-9
 KVCO_SIGN = -1                 # varactor well on vctrl: frequency falls as vctrl rises
-R1, R3 = 36.6e3, 47.6e3        # landed filter at tt
-C1, C2, C3 = 54.5e-12, 2.2e-12, 0.56e-12   # C3 with the varactors at mid control
 QUIET = 11e-9                  # averaging window for the filter nodes
 BIAS_NODES = {"vbp": "xtop.xdet.xpump.vbp", "vcn": "xtop.xdet.xpump.vcn", "iref": "xtop.iref"}
 BIAS_TOLERANCE = 10e-3
@@ -58,6 +59,44 @@ PROBES = ["lo", "xtop.xdet.ref_g", "xtop.xdet.div_g", "xtop.vctrl", "xtop.cp", "
           "xtop.clk", "xtop.div", "carry", "ungated_a", "xtop.ref", "xtop.xdet.div_buf"] + \
     list(BIAS_NODES.values())
 FILTER_NODES = ("xtop.xfilt.zero", "xtop.cp", "xtop.vctrl")
+
+
+# FILTER AT THE CORNER
+
+@dataclass(frozen=True)
+class Network:
+    r1: float
+    c1: float
+    c2: float
+    r3: float
+    c3: float                  # with the VCO's varactor wells at the lock point
+
+    def capacitances(self):
+        """C1, C2 and C3 in the order of FILTER_NODES."""
+        return dict(zip(FILTER_NODES, (self.c1, self.c2, self.c3)))
+
+
+def filter_fit(corner):
+    """The filter's AC fit at the corner and the varactor wells at both ends of the control range."""
+    network, _, _, cwell_low, cwell_high = model_bench.filter_run(corner)
+    return network, (cwell_low, cwell_high)
+
+
+def with_wells(network, wells, level):
+    """The fitted network with the wells' capacitance at the lock level added to C3.
+
+    The wells are measured at the two ends of the control range and taken as linear between."""
+    values = np.asarray(network, dtype=float)
+    low, high = wells
+    if values.shape != (5,) or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise BenchError(f"filter network {network} is not five positive values")
+    if not (np.isfinite(low) and np.isfinite(high) and low > 0 and high > 0):
+        raise BenchError(f"varactor wells {low:g} and {high:g} F are not positive")
+    bottom, top = model_bench.WELL_LEVELS
+    if not bottom <= level <= top:
+        raise BenchError(f"lock level {level:.3f} V is outside the wells' range")
+    r1, c1, c2, r3, c3 = values
+    return Network(r1, c1, c2, r3, c3 + low + (high - low) * (level - bottom) / (top - bottom))
 
 
 # RUN INCLUDES
@@ -128,11 +167,13 @@ def find_preset(corner, pool):
     Three bands at a time: the first round finds which quarter of the bank holds the channel,
     the second measures the bands inside it."""
     mid = {}
+    middle = TAP_MID * corner.vdd
+    gain_taps = (TAP_LOW * corner.vdd, TAP_HIGH * corner.vdd)
 
     def measure(bands):
         bands = [band for band in bands if band not in mid]
         for band, point in zip(bands, pool.map(
-                lambda band: vco_point(corner, band, 0.85, f"preset_band{band}"), bands)):
+                lambda band: vco_point(corner, band, middle, f"preset_band{band}"), bands)):
             mid[band] = point
 
     measure([4, 8, 12])
@@ -142,18 +183,18 @@ def find_preset(corner, pool):
     band = nearest_band(mid)
 
     taps = list(pool.map(lambda item: vco_point(corner, band, item[1], f"preset_tap{item[0]}"),
-                         enumerate(GAIN_TAPS)))
+                         enumerate(gain_taps)))
     points = [mid[band]] + taps
     frequencies, levels = [p[0] for p in points], [p[1] for p in points]
     fit = np.polyfit(levels, frequencies, 2)
     roots = [r.real for r in np.roots(fit - np.array([0, 0, F_VCO]))
-             if abs(r.imag) < 1e-9 and 0.3 <= r.real <= 1.4]
+             if abs(r.imag) < 1e-9 and gain_taps[0] - 0.15 <= r.real <= gain_taps[1] + 0.15]
     if not roots:
         raise BenchError(f"band {band} does not reach {F_VCO / 1e6:.1f} MHz within the control range")
-    vctrl = min(roots, key=lambda r: abs(r - 0.85))
+    vctrl = min(roots, key=lambda r: abs(r - middle))
 
     # the filter nodes start this far from where the VCO settles
-    offset = np.mean([level - point[1] for level, point in zip((0.85,) + GAIN_TAPS, points)])
+    offset = np.mean([level - point[1] for level, point in zip((middle,) + gain_taps, points)])
 
     # gain between the taps, and at the lock point as the trim measures it
     secant = (taps[1][0] - taps[0][0]) / (taps[1][1] - taps[0][1])
@@ -237,14 +278,14 @@ class Run:
         frequency, first, last = loop_measure.cycle_frequency(self.edges("xtop.clk"), self.edges("xtop.div"), stop, Q)
         return frequency, self.mean("xtop.vctrl", first, last)
 
-    def filter_charge(self, start, stop):
+    def filter_charge(self, start, stop, capacitance):
         """Charge added to the filter between two quiet windows that end at start and at stop.
 
         vctrl carries about 0.2 V of ripple at twice the VCO frequency from the varactors, so
         each node is averaged over some twenty VCO cycles instead of read at an instant."""
         steps = [self.mean(node, stop - QUIET, stop) - self.mean(node, start - QUIET, start)
                  for node in FILTER_NODES]
-        return loop_measure.filter_charge(steps, [C1, C2, C3])
+        return loop_measure.filter_charge(steps, [capacitance[node] for node in FILTER_NODES])
 
     def bias_errors(self, when, operating_point):
         """Each bias node's mean just before a moment, less its operating point."""
@@ -270,15 +311,14 @@ def run_loop(corner, band, code, start, ref_delay, stop, name):
     return Run(time, dict(zip(PROBES + ["i(vdd)"], signals)), corner.vdd, ref_delay)
 
 
-def start_shift(frequency, vctrl_seen, level, steps, slope):
+def start_shift(frequency, vctrl_seen, level, steps, slope, capacitance):
     """How far to move the filter's common start so the VCO ends at the channel.
 
     The probe starts every filter node at one level, and the VCO's start-up takes charge from
     vctrl, so at the gated switch the nodes are apart and still meeting. Once they meet they
     sit at the capacitance-weighted mean of their steps, and the VCO's frequency there is the
     one seen plus the gain times what vctrl has still to move."""
-    capacitance = {"xtop.xfilt.zero": C1, "xtop.cp": C2, "xtop.vctrl": C3}
-    if set(steps) != set(capacitance):
+    if set(steps) != set(FILTER_NODES) or set(capacitance) != set(FILTER_NODES):
         raise BenchError("a step for each filter node is needed")
     settled = sum(capacitance[node] * steps[node] for node in steps) / sum(capacitance.values())
     final = frequency + slope * (level + settled - vctrl_seen)
@@ -294,8 +334,8 @@ class Plan:
     as the probe does, so they all see the probe's start-up, shifted by what the VCO's
     frequency before the switch asks for."""
 
-    def __init__(self, corner, band, code, vctrl, slope):
-        self.corner, self.band, self.code = corner, band, code
+    def __init__(self, corner, band, code, vctrl, slope, network):
+        self.corner, self.band, self.code, self.network = corner, band, code, network
         start = analog_start(corner, band, code, vctrl)
         start.update({node: vctrl for node in FILTER_NODES})
         self.operating_point = {node: start[node] for node in BIAS_NODES.values()}
@@ -311,7 +351,7 @@ class Plan:
         frequency, vctrl_seen = probe.cycle_frequency(edge)
         self.vco_error_ppm = loop_measure.ppm(frequency, F_VCO)
         steps = {node: probe.mean(node, edge - QUIET, edge) - vctrl for node in FILTER_NODES}
-        shift = start_shift(frequency, vctrl_seen, vctrl, steps, slope)
+        shift = start_shift(frequency, vctrl_seen, vctrl, steps, slope, network.capacitances())
 
         # the shifted VCO runs faster by the gain times the shift from the first cycle on
         self.slope = slope
@@ -338,7 +378,7 @@ class Plan:
             local = (frequency - self.seen[0]) / (vctrl_seen - self.seen[1])
             if 0.5 < local / self.slope < 2:
                 slope = local
-        shift = start_shift(frequency, vctrl_seen, self.level, steps, slope)
+        shift = start_shift(frequency, vctrl_seen, self.level, steps, slope, self.network.capacitances())
         self.level += shift
         self.lag -= slope * shift / F_VCO * self.compared
         for node in FILTER_NODES:
@@ -400,7 +440,7 @@ def ten_cycles(plan, name, lag_asked):
     # the pump's charge against what the code and each comparison's lag ask for
     when, lags = loop_measure.comparisons(run.edges("xtop.xdet.ref_g"), run.edges("xtop.xdet.div_g"), 3e-9)
     counted = (when >= compared - 1e-12) & (when < stop - QUIET - 1e-9)
-    charge = run.filter_charge(compared - 1e-9, stop - 1e-9)
+    charge = run.filter_charge(compared - 1e-9, stop - 1e-9, plan.network.capacitances())
     lag_sum = float(np.sum(lags[counted]))
 
     # the VCO before the loop closes, for the settling run's start
@@ -453,8 +493,8 @@ def pump_line(results):
     return current, fixed, static
 
 
-def loop_model(current, slope):
-    return Loop(R1, C1, C2, R3, C3, current, Q * T_REF, slope, F_VCO)
+def loop_model(network, current, slope):
+    return Loop(network.r1, network.c1, network.c2, network.r3, network.c3, current, Q * T_REF, slope, F_VCO)
 
 
 def settle(plan, model, static):
@@ -486,11 +526,23 @@ def behavioural_settle(corner, band, code, points):
     return behavioural.settle()
 
 
+def behavioural_acquire(corner, band, code, points):
+    behavioural = behav_loop.Behavioural(corner, band, code, points, "acquire_start")
+    return behavioural.acquire(TAP_LOW * corner.vdd)
+
+
 def run(corner):
     if not COSIM_VVP.exists():
         raise BenchError(f"no logic image {COSIM_VVP}; run make rtl")
     with ThreadPoolExecutor(3) as pool:
+        fit = pool.submit(filter_fit, corner)
         band, vctrl, local, secant, points = find_preset(corner, pool)
+        network = with_wells(*fit.result(), vctrl)
+        figure("filter_r1_kohm", network.r1 / 1e3)
+        figure("filter_c1_pf", network.c1 * 1e12)
+        figure("filter_c2_pf", network.c2 * 1e12)
+        figure("filter_r3_kohm", network.r3 / 1e3)
+        figure("filter_c3_wells_ff", network.c3 * 1e15)
         code = trim_code(local)
         figure("preset_band", band)
         figure("preset_vctrl_v", vctrl)
@@ -500,11 +552,14 @@ def run(corner):
         figure("pump_code_from_taps", trim_code(secant))
 
         # the behavioural settling run needs only the preset, so it runs beside the transistor runs
+        # the acquisition case follows it on the same thread, so it adds no process
         side = ThreadPoolExecutor(1)
         behavioural = side.submit(behavioural_settle, corner, band, code, points)
+        acquisition = (side.submit(behavioural_acquire, corner, band, code, points)
+                       if corner.name in ACQUIRE_CORNERS else None)
         side.shutdown(wait=False)
 
-        plan = Plan(corner, band, code, vctrl, local)
+        plan = Plan(corner, band, code, vctrl, local, network)
         figure("probe_vco_error_ppm", plan.vco_error_ppm)
 
         cases = {case: pool.submit(ten_cycles, plan, f"ten_cycles_{case}", lag)
@@ -523,7 +578,7 @@ def run(corner):
     figure("static_lag_ps", static * 1e12)
 
     # the settling run at tt starts from the static lag the ten cycles found
-    model = loop_model(current, local)
+    model = loop_model(network, current, local)
     if corner.name == "tt":
         plan.refine([result["seen"] for result in results.values()])
         settled = settle(plan, model, static)
@@ -549,8 +604,12 @@ def run(corner):
     figure("settle_ppm", abs(behaviour["error_ppm"]))
     figure("settle_signed_ppm", behaviour["error_ppm"])
 
+    # The quadratic fit's slope at the channel is not the transistor VCO's local gain, so the
+    # model of the behavioural run takes the slope that run has.
+    figure("behav_kvco_mhz_per_v", behaviour["slope"] / 1e6)
+    behaviour_model = loop_model(network, current, behaviour["slope"])
     behaviour_error, behaviour_peak = behav_loop.agreement(behaviour_run, behaviour["first"], behaviour["lag"],
-                                                           model, static, behaviour["stop"])
+                                                           behaviour_model, static, behaviour["stop"])
     figure("behav_model_error_pct", behaviour_error)
     figure("behav_model_peak_mv", behaviour_peak * 1e3)
     if corner.name == "tt":
@@ -564,6 +623,19 @@ def run(corner):
     figure("model_peak_mv", peak * 1e3)
 
     # the pump at the lags of that run, beside the ten-cycle line the model takes
-    step_gain, _, step_static = behav_loop.comparison_line(step_run, step_first, step_stop)
+    step_gain, _, step_static = behav_loop.comparison_line(step_run, step_first, step_stop,
+                                                           network.capacitances())
     figure("step_pump_gain_ratio", KVCO_SIGN * step_gain / (code * PUMP_LSB))
     figure("step_static_lag_ps", step_static * 1e12)
+
+    # ACQUISITION FROM THE LOWEST TAP
+    if acquisition is not None:
+        acquired = acquisition.result()
+        figure("acquire_code", acquired["code"])
+        figure("acquire_start_vctrl_v", acquired["start"])
+        figure("acquire_first_lag_ns", acquired["lag"] * 1e9)
+        figure("acquire_min_vctrl_v", acquired["lowest"])
+        figure("acquire_final_vctrl_v", acquired["final"])
+        figure("acquire_lock_vctrl_v", acquired["lock"])
+        figure("acquire_fit_turnover_v", acquired["turnover"])
+        figure("acquire_recovered", int(acquired["recovered"]))

@@ -16,25 +16,27 @@ from common import ROOT, BenchError, figure, ngspice, parse_figures, run_deck
 from blocks import detector, divider, filter_bias, vco
 
 sys.path.insert(0, str(ROOT))
-from model import rn_run, rows as loop_rows  # noqa: E402
+from model import replay, rn_run, rows as loop_rows  # noqa: E402
 from model.params import read_params, write_params  # noqa: E402
 
-PROCESSES = 3
+PROCESSES = 2                  # ngspice runs at a time
 PARAMS_FILE = "model_params.txt"
 REF_HZ = 100e6
 
 # VCO
 FIT_BANDS = (0, 5, 10, 15)
 BIT_BANDS = (1, 2, 4, 8)       # one point each at mid control, so every bank bit has its own weight
-GRID_CONTROL = tuple(0.4 + 0.225 * k for k in range(5))
-MID_CONTROL = GRID_CONTROL[2]
+# Forced control levels of the grid. The pump can take vctrl to within about 50 mV of either
+# rail, so the grid spans that and the models never extrapolate. A new VCO needs only this list.
+GRID_CONTROL = (0.05, 0.2, 0.4, 0.55, 0.7, 0.85, 1.0, 1.15, 1.3, 1.5)
+RAIL_MARGIN = 0.05             # top level below vdd
+MID_CONTROL = 0.85
 DRIFT_BAND = 8
 DRIFT_STEP_C = 10.0
 TEMPERATURE_RANGE = (-40.0, 85.0)
 COIL_HENRY = 5e-9              # coil_pi's nominal L and series R, both scaled by coil_scale
 COIL_OHM = 5.47
 LOSS_SPAN = 4                  # the fitted loss may reach this many times the coil's own
-CONTROL_ORDER = 3
 FIT_LIMIT_PPM = 2000.0
 
 # FILTER
@@ -67,17 +69,35 @@ DIV2_EDGE = 60e-12
 
 # TANK FIT
 
+def grid_control(vdd):
+    return GRID_CONTROL + (round(vdd - RAIL_MARGIN, 4),)
+
+
 def bank_bits(band):
     return [(band >> k) & 1 for k in range(4)]
 
 
-def tank_terms(band, control):
-    """Row of the tank's capacitance: C_fixed, the four bank bits, then C_var's powers of vctrl.
+def level_index(control, levels):
+    matches = [k for k, level in enumerate(levels) if abs(level - control) < 1e-9]
+    if len(matches) != 1:
+        raise BenchError(f"tank fit: {control} V is not one of the grid's control levels")
+    return matches[0]
 
-    C_var's coefficients move linearly with the band code, because the varactor's average
-    capacitance depends on the swing, which grows toward the top of the bank."""
-    powers = [control ** power for power in range(1, CONTROL_ORDER + 1)]
-    return [1.0] + bank_bits(band) + powers + [band * power for power in powers]
+
+def tank_terms(band, control, levels):
+    """Row of the tank's capacitance: the four bank bits, the varactor at each control level,
+    then its change per band step at each level but the middle one.
+
+    The varactor's average capacitance depends on the swing, which grows toward the top of the
+    bank, so its term moves with the band code. At the middle level that change cannot be told
+    from the bank bits, which therefore carry it."""
+    k = level_index(control, levels)
+    middle = level_index(MID_CONTROL, levels)
+    level = [0.0] * len(levels)
+    level[k] = 1.0
+    slope = [0.0] * len(levels)
+    slope[k] = float(band)
+    return bank_bits(band) + level + slope[:middle] + slope[middle + 1:]
 
 
 def tank_capacitance(frequency, loss, inductance):
@@ -86,8 +106,8 @@ def tank_capacitance(frequency, loss, inductance):
     return 1 / (inductance * (omega ** 2 + (loss / inductance) ** 2))
 
 
-def tank_frequency(solution, loss, inductance, settings):
-    capacitance = np.array([np.dot(tank_terms(band, control), solution) for band, control in settings])
+def tank_frequency(solution, loss, inductance, settings, levels):
+    capacitance = np.array([np.dot(tank_terms(band, control, levels), solution) for band, control in settings])
     if np.any(capacitance <= 0):
         raise BenchError("tank fit: negative tank capacitance")
     square = 1 / (inductance * capacitance) - (loss / inductance) ** 2
@@ -96,9 +116,9 @@ def tank_frequency(solution, loss, inductance, settings):
     return np.sqrt(square) / (2 * np.pi)
 
 
-def tank_solve(points, loss, inductance):
+def tank_solve(points, loss, inductance, levels):
     """Capacitance terms for one loss, and the relative frequency errors at the points."""
-    terms = np.array([tank_terms(band, control) for band, control, _ in points])
+    terms = np.array([tank_terms(band, control, levels) for band, control, _ in points])
     measured = np.array([frequency for _, _, frequency in points])
     capacitance = tank_capacitance(measured, loss, inductance)
 
@@ -108,19 +128,20 @@ def tank_solve(points, loss, inductance):
     if rank < terms.shape[1]:
         raise BenchError("tank fit: the points do not fix every bank bit and control term")
     try:
-        fitted = tank_frequency(solution, loss, inductance, [(band, control) for band, control, _ in points])
+        fitted = tank_frequency(solution, loss, inductance, [(band, control) for band, control, _ in points],
+                                levels)
     except BenchError:
         return solution, np.full(measured.size, np.inf)
     return solution, fitted / measured - 1
 
 
-def tank_fit(points, inductance, loss_limit):
+def tank_fit(points, inductance, loss_limit, levels):
     """Fit the lossy tank to (band, vctrl, f) points, with its series loss between 0 and loss_limit.
 
-    Returns the capacitance terms (F, F/V^n and F/V^n per band step), the loss (ohm) and the
-    worst error in ppm."""
+    Returns the capacitance terms (F, and F per band step), the loss (ohm) and the worst error
+    in ppm."""
     points = list(points)
-    if len(points) < len(tank_terms(0, 0.0)) + 1:
+    if len(points) < len(tank_terms(0, MID_CONTROL, levels)) + 1:
         raise BenchError(f"tank fit: {len(points)} points are too few")
     for band, control, frequency in points:
         if not (0 <= band <= 15 and np.isfinite(control) and np.isfinite(frequency) and frequency > 0):
@@ -129,7 +150,7 @@ def tank_fit(points, inductance, loss_limit):
         raise BenchError("tank fit: inductance and loss limit must be positive")
 
     def spread(loss):
-        return float(np.sqrt(np.mean(tank_solve(points, loss, inductance)[1] ** 2)))
+        return float(np.sqrt(np.mean(tank_solve(points, loss, inductance, levels)[1] ** 2)))
 
     # LOSS BY SCAN, THEN GOLDEN SECTION
     scan = np.linspace(0, loss_limit, 41)
@@ -144,19 +165,35 @@ def tank_fit(points, inductance, loss_limit):
         else:
             low = inner_low
     loss = (low + high) / 2
-    solution, errors = tank_solve(points, loss, inductance)
+    solution, errors = tank_solve(points, loss, inductance, levels)
     return solution, loss, float(np.max(np.abs(errors)) * 1e6)
 
 
-def tuning_grid(solution, loss, inductance):
-    """Frequency of every band at every grid control level, checked for the signs of the gains."""
-    grid = np.array([tank_frequency(solution, loss, inductance, [(band, control) for control in GRID_CONTROL])
+def tuning_grid(solution, loss, inductance, levels, working):
+    """Frequency of every band at every control level, checked for the signs of the gains.
+
+    The frequency must rise with the band code everywhere and fall with vctrl between the levels
+    inside the working range (the outer taps). Outside it the curve may turn over, and the models
+    take it as it is."""
+    grid = np.array([tank_frequency(solution, loss, inductance, [(band, control) for control in levels], levels)
                      for band in range(16)])
-    if np.any(np.diff(grid, axis=1) >= 0):
-        raise BenchError("tank fit: frequency does not fall with vctrl in every band")
+    levels = np.asarray(levels)
+    inside = (levels[:-1] >= working[0]) & (levels[1:] <= working[1])
+    if np.any(np.diff(grid, axis=1)[:, inside] >= 0):
+        raise BenchError(f"tank fit: frequency does not fall with vctrl from {working[0]:.3f} to "
+                         f"{working[1]:.3f} V in every band")
     if np.any(np.diff(grid, axis=0) <= 0):
         raise BenchError("tank fit: frequency does not rise with the band code")
     return grid
+
+
+def falling_from(grid, levels):
+    """Lowest control level from which every band's grid falls all the way up."""
+    falling = np.all(np.diff(grid, axis=1) < 0, axis=0)
+    k = len(levels) - 1
+    while k > 0 and falling[k - 1]:
+        k -= 1
+    return levels[k]
 
 
 # FILTER FIT
@@ -521,8 +558,8 @@ def div2_fmax(corner):
 
 # VCO RUNS
 
-def vco_points():
-    points = [(band, control) for band in FIT_BANDS for control in GRID_CONTROL]
+def vco_points(levels):
+    points = [(band, control) for band in FIT_BANDS for control in levels]
     return points + [(band, MID_CONTROL) for band in BIT_BANDS]
 
 
@@ -585,12 +622,14 @@ def parameters(corner):
     jobs = [("prescaler_fmax", prescaler_fmax, corner), ("detector", detector_run, corner),
             ("pump_loop", pump_loop_run, corner),
             ("pump_loop_low", pump_loop_run, corner, LOW_CODE),
+            ("pump_ungated", detector.ungated_fraction, corner),
             ("divider_timing", divider_timing, corner), ("div2_fmax", div2_fmax, corner),
             ("taps", taps_run, corner), ("filter", filter_run, corner),
             (("vco", DRIFT_BAND, MID_CONTROL, "warm"), vco_frequency,
              warm, warm_folder, DRIFT_BAND, MID_CONTROL)]
+    levels = grid_control(corner.vdd)
     jobs += [(("vco", band, control), vco_frequency, corner, folder, band, control)
-             for band, control in vco_points()]
+             for band, control in vco_points(levels)]
     with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
         futures = [pool.submit(timed, *job) for job in jobs]
         try:
@@ -611,48 +650,57 @@ def parameters(corner):
 
     # TANK
     inductance = COIL_HENRY * corner.coil_scale
-    measured = [(band, control, results[("vco", band, control)]) for band, control in vco_points()]
-    solution, loss, error_ppm = tank_fit(measured, inductance, LOSS_SPAN * COIL_OHM * corner.coil_scale)
+    measured = [(band, control, results[("vco", band, control)]) for band, control in vco_points(levels)]
+    solution, loss, error_ppm = tank_fit(measured, inductance, LOSS_SPAN * COIL_OHM * corner.coil_scale, levels)
     figure("vco_fit_error_ppm", error_ppm)
     figure("tank_loss_ohm", loss)
     if error_ppm > FIT_LIMIT_PPM:
         raise BenchError(f"tank fit misses its measured points by {error_ppm:.0f} ppm, "
                          f"over the limit of {FIT_LIMIT_PPM:.0f} ppm")
-    grid = tuning_grid(solution, loss, inductance)
+    taps, tau = results["taps"]
+    grid = tuning_grid(solution, loss, inductance, levels, (taps[0], taps[2]))
+    figure("vco_falling_from_v", falling_from(grid, levels))
     drift = ((results[("vco", DRIFT_BAND, MID_CONTROL, "warm")] - results[("vco", DRIFT_BAND, MID_CONTROL)])
              / (warm_temperature - corner.temp))
 
     # FILTER, PUMP AND DIVIDERS
     (r1, c1, c2, r3, c3), filter_error, transfer_error, cwell_low, cwell_high = results["filter"]
-    taps, tau = results["taps"]
     pump = results["detector"]
     gain_ratio, loop_fixed = gain_line(*results["pump_loop"], pump["pump_lsb_a"])
     low_ratio, low_fixed = gain_line(*results["pump_loop_low"], pump["pump_lsb_a"], code=LOW_CODE)
+    ungated_ratio, ungated_fixed = results["pump_ungated"]
     fixed_per_code, fixed_intercept = fixed_charge_line(LOW_CODE, low_fixed, detector.CODE, loop_fixed)
     delay, width = results["divider_timing"]
     fmax = min(results["prescaler_fmax"], results["div2_fmax"])
 
     values = {"vdd": corner.vdd, "temp_c": corner.temp, "ref_hz": REF_HZ}
+    for k, control in enumerate(levels):
+        values[f"vco_ctrl_v_k{k}"] = control
     for band in range(16):
-        for k in range(len(GRID_CONTROL)):
+        for k in range(len(levels)):
             values[f"vco_hz_b{band}_k{k}"] = grid[band, k]
     values.update({"vco_drift_hz_per_c": drift,
                    "tap_low_v": taps[0], "tap_mid_v": taps[1], "tap_high_v": taps[2], "force_tau_s": tau,
                    "r1_ohm": r1, "c1_f": c1, "c2_f": c2, "r3_ohm": r3, "c3_f": c3,
                    "cwell_low_f": cwell_low, "cwell_high_f": cwell_high,
+                   "cwell_low_v": WELL_LEVELS[0], "cwell_high_v": WELL_LEVELS[1],
                    "pump_lsb_a": pump["pump_lsb_a"], "pump_gain_ratio": gain_ratio,
                    "pump_fixed_c": fixed_intercept, "pump_fixed_per_code_c": fixed_per_code,
+                   "pump_ungated_gain_ratio": ungated_ratio, "pump_ungated_fixed_c": ungated_fixed,
                    "pump_reset_s": pump["pump_reset_s"],
                    "cp_leak_a": pump["cp_leak_a"], "cmp_charge_c": pump["cmp_charge_c"],
                    "cmp_moment_cs": pump["cmp_moment_cs"], "wide_window_s": pump["wide_window_s"],
                    "div_delay_s": delay, "div_width_s": width, "divider_fmax_hz": fmax})
     note = (f"Schematic block runs at {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C).\n"
-            f"VCO grid from the tank fit to {len(measured)} forced points, worst error {error_ppm:.0f} ppm.\n"
+            f"VCO grid from the tank fit to {len(measured)} forced points at {len(levels)} control levels, "
+            f"worst error {error_ppm:.0f} ppm.\n"
             f"vco_drift_hz_per_c from band {DRIFT_BAND} at {MID_CONTROL:.3f} V and {warm_temperature:g} C.\n"
             f"Pump terms at code {detector.CODE}, cp {DETECTOR_CP} V.\n"
             f"pump_gain_ratio from {len(LOOP_LEADS)} comparisons into the loop filter at code {detector.CODE}, "
             f"started at {DETECTOR_CP} V, against pump_lsb_a. The fixed charge a comparison in the loop is\n"
             f"pump_fixed_c + pump_fixed_per_code_c x code, a line through codes {LOW_CODE} and {detector.CODE}.\n"
+            f"pump_ungated_gain_ratio and pump_ungated_fixed_c from the detector bench's product deck with Change held\n"
+            f"open, comparisons 10 ns apart at code {detector.CODE // detector.Q}.\n"
             f"wide_window_s is the pfd's delay from its OR node to the delayed OR node.\n"
             f"divider_fmax_hz is the passing end of a {FMAX_STEPS}-step bisection from "
             f"{divider.VCO_MHZ:g} to {divider.SWEEP_TOP_MHZ:g} MHz.")
@@ -675,6 +723,8 @@ def parameters(corner):
     figure("pump_gain_ratio", gain_ratio)
     figure("pump_loop_fixed_fc", loop_fixed * 1e15)
     figure("pump_gain_ratio_low_code", low_ratio)
+    figure("pump_ungated_gain_ratio", ungated_ratio)
+    figure("pump_ungated_fixed_fc", ungated_fixed * 1e15)
     figure("pump_loop_fixed_low_code_fc", low_fixed * 1e15)
     figure("cp_leak_na", pump["cp_leak_a"] * 1e9)
     figure("cmp_charge_fc", pump["cmp_charge_c"] * 1e15)
@@ -696,6 +746,9 @@ MODULUS_RANGE = (17.0, 17.8)
 LARGEST_Q = 20
 RUN_US = 80.0                  # tb_channels' default stop time
 NOISE_CORNERS = ("tt",)        # the jitter row binds at typical only
+RELEASES = (0.0, 0.25, 0.5, 0.75)              # divider phase at the start, in periods
+HOPS = (((1, 4), (13, 20)), ((13, 20), (1, 4)))
+ROW_HOLD_US = 2.0              # row runs need the lock point only
 
 
 def midway_channel(params):
@@ -704,7 +757,8 @@ def midway_channel(params):
     Of the band pairs whose midpoint lies in the channel range, the pair nearest the range's
     centre is taken. Returns (s, q)."""
     reference = params["ref_hz"]
-    mids = [params[f"vco_hz_b{band}_k{len(GRID_CONTROL) // 2}"] for band in range(16)]
+    middle = level_index(MID_CONTROL, loop_rows.grid_levels(params))
+    mids = [params[f"vco_hz_b{band}_k{middle}"] for band in range(16)]
     low, high = (MODULUS_RANGE[0] * reference, MODULUS_RANGE[1] * reference)
     centre = (low + high) / 2
     midpoints = [(mids[band] + mids[band + 1]) / 2 for band in range(15)]
@@ -717,42 +771,97 @@ def midway_channel(params):
 
 
 def lock_time(results, run_us=RUN_US):
-    """Worst lock time over the channel runs; a channel that never locked counts as the run length."""
+    """Worst lock time over the channel lines; a channel that never locked counts as the run length."""
     if not results:
         raise BenchError("no channel results")
     times = []
     for result in results:
         if result["lock_us"] < 0:
-            print(f"channel {result['s']}/{result['q']} did not lock within {run_us:g} us", file=sys.stderr)
+            print(f"channel {result['s']}/{result['q']} (release {result['release']}, hop {result['hop']}) "
+                  f"did not lock within {run_us:g} us", file=sys.stderr)
             times.append(run_us)
         else:
             times.append(result["lock_us"])
     return max(times)
 
 
+def lock_cases(channels):
+    """Cold starts of the channel set and the hops, each at every release phase.
+
+    A hop run's first stage is the cold start of its first channel, so that channel needs no
+    run of its own at the same phase."""
+    cases = [rn_run.Case(*first, release=release, hop=second) for first, second in HOPS for release in RELEASES]
+    started = {((case.s, case.q), case.release) for case in cases}
+    cases += [rn_run.Case(*channel, release=release) for channel in channels for release in RELEASES
+              if (channel, release) not in started]
+    return cases
+
+
+def row_cases(lock_runs):
+    """One cold start of every legal channel of the row q values that the lock runs lack."""
+    started = {((case.s, case.q), case.release) for case in lock_runs}
+    return [rn_run.Case(s, q, hold_us=ROW_HOLD_US) for q in loop_rows.ROW_QS for s, _ in replay.legal_channels(q)
+            if ((s, q), 0.0) not in started]
+
+
+def first_lines(cases, lines):
+    """The cold-start line at release 0 of every channel run."""
+    return [stages[0] for case, stages in zip(cases, lines) if case.release == 0.0]
+
+
 def run(corner):
     params_path = parameters(corner)
     params = read_params(params_path)
 
-    # REAL-NUMBER MODELS OVER THE CHANNEL SET
-    channels = list(CHANNELS) + [midway_channel(params)]
-    results = rn_run.run_channels(params_path, channels, corner.workdir / "rn")
-    for result in results:
-        name = f"{result['s']}_{result['q']}"
-        figure(f"lock_us_{name}", result["lock_us"])
-        figure(f"band_{name}", result["band"])
-        figure(f"code_{name}", result["code"])
-        figure(f"vctrl_v_{name}", result["vctrl_v"])
-    midway = channels[-1]
+    # REAL-NUMBER MODELS
+    # The midway channel can be one of the set (3/8 at ss_hot), and then runs once.
+    midway = midway_channel(params)
+    channels = list(dict.fromkeys(list(CHANNELS) + [midway]))
+    locks = lock_cases(channels)
+    rows_only = row_cases(locks)
+    cases = locks + rows_only
+    lines = rn_run.run_cases(params_path, cases, corner.workdir / "rn")
+    lock_lines = [line for stages in lines[:len(locks)] for line in stages]
+    for case, stages in zip(locks, lines):
+        for line in stages:
+            name = f"{line['s']}_{line['q']}_r{round(100 * case.release):02d}"
+            if line["hop"]:
+                name = f"hop_{case.s}_{case.q}_to_{name}"
+            figure(f"lock_us_{name}", line["lock_us"])
+    for line in first_lines(locks, lines):
+        if line["hop"] == 0:
+            name = f"{line['s']}_{line['q']}"
+            figure(f"band_{name}", line["band"])
+            figure(f"code_{name}", line["code"])
+            figure(f"vctrl_v_{name}", line["vctrl_v"])
     figure("midway_s", midway[0])
     figure("midway_q", midway[1])
-    figure("lock_time_us", lock_time(results))
-    figure("assertion_failures", sum(result["assertions"] for result in results))
+    figure("lock_runs", len(lock_lines))
+    figure("lock_time_us", lock_time(lock_lines))
+    figure("model_runs", len(cases))
+    figure("assertion_failures", sum(stages[-1]["assertions"] for stages in lines))
 
     # LOOP MODEL
+    # The pump's noise and the detector's edges are taken at the code the logic chose for the
+    # jitter channel, because the pump's noise against its current changes with the code.
     noise = None
+    row_lines = first_lines(cases, lines)
     if corner.name in NOISE_CORNERS:
         from blocks import noise as noise_runs
-        noise = noise_runs.noise_sources(corner, corner.workdir / "noise")
-    for name, value in loop_rows.model_rows(params, results, noise).items():
+        jitter_code = int(loop_rows.find_channel(row_lines, loop_rows.SPUR_Q, 1)["code"])
+        if not 1 <= jitter_code <= 255:
+            raise BenchError(f"no pump code for the jitter channel 1/{loop_rows.SPUR_Q}: {jitter_code}")
+        figure("jitter_code", jitter_code)
+        noise = noise_runs.noise_sources(corner, corner.workdir / "noise", jitter_code)
+    rows, unusable, wrong = loop_rows.model_rows(params, row_lines, noise)
+    for name, value in rows.items():
         figure(name, value)
+
+    # A row channel that did not lock leaves its q's rows unprinted, so they fail, while the
+    # other rows keep their figures. A replay that disagrees with the models stops the bench.
+    for line in unusable:
+        print(f"row channel {line['s']}/{line['q']} unusable (band {line['band']}, code {line['code']}, "
+              f"{line['vctrl_v']:.3f} V, lock {line['lock_us']} us), its rows are left out", file=sys.stderr)
+    if wrong:
+        described = ", ".join(f"{line['s']}/{line['q']} (band {line['band']}, code {line['code']})" for line in wrong)
+        raise BenchError(f"row channels whose band and code differ from the replayed calibration: {described}")

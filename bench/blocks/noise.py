@@ -16,7 +16,7 @@ PROCESSES = 2
 BOLTZMANN = 1.380649e-23
 
 # VCO AT THE 1/20 CHANNEL
-BAND = 7                       # 1703.8 MHz at 0.85 V at tt, next to the 1705 MHz of s/q = 1/20
+BAND = 7                       # 1712 MHz at 0.85 V at tt; 1/20 locks in band 7 at 0.98 V
 CONTROL = 0.85
 F_GUESS = 1.704e9              # only spaces the kicks; every phase is read back from the run
 KICKS = 20
@@ -635,13 +635,13 @@ def output_edge(waves, node, after, rising):
 
 # DETECTOR, DIVIDER AND PUMP
 
-def detector_runs(corner, folder):
+def detector_runs(corner, folder, code=CODE):
     deck = "noise_detector.sp"
     text = (ROOT / "bench" / deck).read_text()
     devices = deck_devices(corner, text)
     shared = corner_text(corner, DETECTOR_CELLS + ("bias",), parents=True)
     base = (f".param ref_edge={DETECTOR_EDGE:.6g} lag={STATIC_LAG:.6g}\n"
-            + "".join(f".param code{k}={(CODE >> k) & 1}\n" for k in range(8)))
+            + "".join(f".param code{k}={(code >> k) & 1}\n" for k in range(8)))
     saved = device_nodes(devices, ("xdet.",)) + ["ref_in", "div", "up", "dn"]
     run_point(deck, folder / "transient", shared,
               base + transient_include(sorted(set(saved)), DETECTOR_STOP, EDGE_STEP))
@@ -671,8 +671,8 @@ def pulse_width(waves, node, after):
     return float(fall[0] - rise), rise
 
 
-def pump_density(corner, folder):
-    parameters = "".join(f".param code{k}={(CODE >> k) & 1}\n" for k in range(8))
+def pump_density(corner, folder, code=CODE):
+    parameters = "".join(f".param code{k}={(code >> k) & 1}\n" for k in range(8))
     parameters += f".param cp_level={CP_LEVEL}\n"
     text = run_point("noise_pump.sp", folder / "pump", corner_text(corner, ("charge_pump", "bias")), parameters)
     match = re.search(r"^hold_current = ([-+0-9.eE]+)\s*$", text, re.MULTILINE)
@@ -684,7 +684,7 @@ def pump_density(corner, folder):
 
 # ESTIMATE
 
-def noise_sources(corner, folder):
+def noise_sources(corner, folder, code=CODE):
     """Noise sources of the loop at one corner, every figure an estimate.
 
     VCO. A train of KICKS charge kicks dq into tankp, spaced KICK_SPACING + 1/KICKS cycles so
@@ -731,7 +731,7 @@ def noise_sources(corner, folder):
     divider buffer, both gate multiplexers and the PFD). lo_edges_s is the worse of the rising
     and falling LO edges from clk_b to the LO buffer's output.
 
-    Pump. .noise of the current into cp held at CP_LEVEL with both halves on at code CODE and the
+    Pump. .noise of the current into cp held at CP_LEVEL with both halves on at the loop's code and the
     bias block on, and on_fraction is the longer of the up and dn pulses, from edges lagging by
     STATIC_LAG, over the comparison period at q = Q."""
     folder = pathlib.Path(folder)
@@ -744,8 +744,8 @@ def noise_sources(corner, folder):
     tank_waves, (tail_waves, detector_run, divider_run, pump) = parallel([
         lambda: vco_kicks(corner, folder / "vco" / "tank", context, "tank"),
         lambda: (vco_kicks(corner, folder / "vco" / "tail", context, "tail"),
-                 detector_runs(corner, folder / "detector"), divider_runs(corner, folder / "divider"),
-                 pump_density(corner, folder))])
+                 detector_runs(corner, folder / "detector", code), divider_runs(corner, folder / "divider"),
+                 pump_density(corner, folder, code))])
 
     # FROZEN POINTS
     devices, shared, _, parameters, period = context

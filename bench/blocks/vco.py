@@ -15,6 +15,11 @@ CONTROL = (0.4, 0.85, 1.3)
 MIDDLE_BAND = 8
 RIPPLE_BANDS = (0, MIDDLE_BAND, 15)
 KVCO_POINTS = (0.75, 0.95)
+SEARCH_TAP = 0.444             # of vdd, the band search's tap
+RAIL_MARGIN = 0.05             # the pump and the tap buffer drive vctrl to within this of each rail
+GRID = (0.25, 0.4, 0.55, 0.7, 0.85, 1.0, 1.15, 1.3, 1.45)
+DENSE_BANDS = (0, MIDDLE_BAND, 15)
+LOCK_HALF_WIDTH = 0.75         # band steps either side of the search tap
 SKIP_NS = 14.0
 SETTLED = 5e-4                 # largest change between the two halves of the window
 PROCESSES = 3
@@ -168,6 +173,90 @@ def band_overlap(table):
     return worst
 
 
+def tuning_curve(controls, frequencies):
+    """Control levels and frequencies of one band as arrays sorted by control, checked."""
+    controls = np.asarray(controls, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if controls.ndim != 1 or controls.shape != frequencies.shape or controls.size < 3:
+        raise BenchError("a tuning curve needs at least three control levels, each with a frequency")
+    if not (np.all(np.isfinite(controls)) and np.all(np.isfinite(frequencies))):
+        raise BenchError("tuning curve holds non-finite values")
+    order = np.argsort(controls)
+    controls, frequencies = controls[order], frequencies[order]
+    if np.any(np.diff(controls) <= 0):
+        raise BenchError("tuning curve repeats a control level")
+    if np.any(frequencies <= 0):
+        raise BenchError("tuning curve holds a frequency of zero or less")
+    return controls, frequencies
+
+
+def local_gains(controls, frequencies):
+    """Midpoints and slopes (Hz/V) between adjacent control levels."""
+    controls, frequencies = tuning_curve(controls, frequencies)
+    return (controls[1:] + controls[:-1]) / 2, np.diff(frequencies) / np.diff(controls)
+
+
+def monotonic_down_to(controls, frequencies, sign=-1):
+    """Lowest control level down to which every slope above it has the given sign.
+
+    Returns the top level when even the highest interval has the wrong sign or no slope."""
+    controls, frequencies = tuning_curve(controls, frequencies)
+    lowest = controls[-1]
+    for index in range(controls.size - 2, -1, -1):
+        slope = (frequencies[index + 1] - frequencies[index]) / (controls[index + 1] - controls[index])
+        if slope * sign <= 0:
+            break
+        lowest = controls[index]
+    return lowest
+
+
+def lock_span(controls, frequencies, search, step, half_width=0.75):
+    """Control levels at which the band sits half_width band steps either side of its search-tap frequency.
+
+    An end beyond the curve is clipped to the curve's end and flagged, returning (low, high, clipped)."""
+    controls, frequencies = tuning_curve(controls, frequencies)
+    if not (np.isfinite(step) and step > 0):
+        raise BenchError(f"band step of {step} Hz is unusable")
+    if not controls[0] <= search <= controls[-1]:
+        raise BenchError(f"search tap at {search:.3f} V lies outside the curve")
+    # only the part whose slope keeps the negative sign down from the top counts
+    keep = controls >= monotonic_down_to(controls, frequencies)
+    if np.count_nonzero(keep) < 2 or not controls[keep][0] <= search:
+        raise BenchError(f"slope changes sign above the search tap at {search:.3f} V")
+    controls, frequencies = controls[keep], frequencies[keep]
+    centre = np.interp(search, controls, frequencies)
+    falling = frequencies[::-1]
+    # A band too narrow for its step is clipped here, because band_overlap is the row that judges it.
+    targets = [centre + half_width * step, centre - half_width * step]
+    clipped = targets[0] > falling[-1] or targets[1] < falling[0]
+    low, high = np.interp(targets, falling, controls[::-1])
+    return low, high, clipped
+
+
+def gain_spread(controls, frequencies, span):
+    """Largest over smallest magnitude of the local gains whose midpoints lie in span, less one, in percent."""
+    middles, slopes = local_gains(controls, frequencies)
+    low, high = span
+    inside = (middles >= low) & (middles <= high)
+    if np.count_nonzero(inside) < 2:
+        raise BenchError(f"fewer than two local gains between {low:.3f} and {high:.3f} V")
+    magnitude = np.abs(slopes[inside])
+    if magnitude.min() <= 0:
+        raise BenchError("a local gain of zero in the lock span")
+    return 100.0 * (magnitude.max() / magnitude.min() - 1)
+
+
+def worst_by_band(results, largest=True):
+    """(band, value) of the largest value, or of the smallest with largest False."""
+    if not results:
+        raise BenchError("no band results")
+    for band, value in results:
+        if not np.isfinite(value):
+            raise BenchError(f"band {band} gave a non-finite value")
+    pick = max if largest else min
+    return pick(results, key=lambda result: result[1])
+
+
 # DECKS
 
 def defined_cells(path):
@@ -271,34 +360,73 @@ def simulate(folder, code, control, force):
 
 # BENCH
 
-def plan():
-    """Forced points of every band, with Kvco's two extra levels in the middle band, then the free points."""
-    points = [(MIDDLE_BAND, control, True) for control in sorted(CONTROL + KVCO_POINTS)]
-    points += [(code, control, True) for code in BANDS if code != MIDDLE_BAND for control in CONTROL]
+def grid(vdd):
+    """Control levels of a dense band, from the lowest to the highest level vctrl can reach."""
+    return (RAIL_MARGIN,) + GRID + (round(vdd - RAIL_MARGIN, 3),)
+
+
+def plan(vdd):
+    """Forced points of every band, the dense bands over the whole reach, then the free points."""
+    points = []
+    for code in BANDS:
+        levels = set(CONTROL)
+        if code in DENSE_BANDS:
+            levels |= set(grid(vdd))
+        if code == MIDDLE_BAND:
+            levels |= set(KVCO_POINTS)
+        points += [(code, control, True) for control in sorted(levels)]
     points += [(code, control, False) for code in RIPPLE_BANDS for control in CONTROL]
     return points
 
 
-def run(corner):
-    folder = corner.workdir / "vco"
+def band_step(table, code, control):
+    """Larger distance from the band to a neighbour at one control level, from the three-level table."""
+    levels = np.array(CONTROL)
+    here = np.interp(control, levels, table[code])
+    steps = [abs(np.interp(control, levels, table[other]) - here) for other in (code - 1, code + 1) if other in table]
+    if not steps:
+        raise BenchError(f"band {code} has no neighbour")
+    return max(steps)
+
+
+def dense_figures(curves, table, search):
+    """Worst gain spread over the lock spans and worst monotonic limit, each with its band and detail."""
+    spreads, limits, spans = [], [], {}
+    for code, (controls, frequencies) in sorted(curves.items()):
+        try:
+            limits.append((code, monotonic_down_to(controls, frequencies)))
+            spans[code] = lock_span(controls, frequencies, search, band_step(table, code, search), LOCK_HALF_WIDTH)
+            spreads.append((code, gain_spread(controls, frequencies, spans[code][:2])))
+        except BenchError as error:
+            raise BenchError(f"band {code}: {error}") from error
+    return worst_by_band(spreads), worst_by_band(limits), spans
+
+
+def run_points(corner, points, name="vco"):
+    """Every (band, control, forced) point on PROCESSES ngspice runs at a time, as a dict of results."""
+    folder = corner.workdir / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "vco_corner.spice").write_text(corner_include(corner))
 
     def measure(point):
         code, control, force = point
-        name = f"band{code}_{control:.2f}_{'forced' if force else 'free'}"
-        time, wave = simulate(folder / name, code, control, force)
+        label = f"band{code}_{control:.3f}_{'forced' if force else 'free'}"
+        time, wave = simulate(folder / label, code, control, force)
         try:
             if force:
                 currents = [wave["i_vco"], wave["i_div"], wave["i_buf"]]
                 return analyse(time, wave["out"], wave["clk_b"], currents, corner.vdd, SKIP_NS * 1e-9)
             return ripple(time, wave["vctrl"], wave["clk_b"], corner.vdd / 2, SKIP_NS * 1e-9)
         except BenchError as error:
-            raise BenchError(f"band {code} at {control} V, {name}: {error}") from error
+            raise BenchError(f"band {code} at {control} V, {label}: {error}") from error
 
-    points = plan()
     with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-        outcomes = dict(zip(points, pool.map(measure, points)))
+        return dict(zip(points, pool.map(measure, points)))
+
+
+def run(corner):
+    points = plan(corner.vdd)
+    outcomes = run_points(corner, points)
 
     # TUNING
     table = {code: tuple(2 * outcomes[(code, control, True)][0] for control in CONTROL) for code in BANDS}
@@ -317,16 +445,35 @@ def run(corner):
     gain = 2 * (outcomes[(MIDDLE_BAND, high, True)][0] - outcomes[(MIDDLE_BAND, low, True)][0]) / (high - low)
     power = outcomes[(MIDDLE_BAND, CONTROL[1], True)][1]
 
+    # GAIN OVER THE LOCK SPAN AND MONOTONIC REACH
+    curves = {}
+    for code in DENSE_BANDS:
+        levels = grid(corner.vdd)
+        curves[code] = (np.array(levels), np.array([2 * outcomes[(code, control, True)][0] for control in levels]))
+    search = SEARCH_TAP * corner.vdd
+    (spread_band, spread), (monotonic_band, monotonic), spans = dense_figures(curves, table, search)
+    dense = ["band,vctrl_v,f_mhz"]
+    dense += [f"{code},{control:.3f},{f / 1e6:.3f}" for code, (levels, frequencies) in curves.items()
+              for control, f in zip(levels, frequencies)]
+    (corner.workdir / "vco_dense.csv").write_text("\n".join(dense) + "\n")
+
     # RIPPLE IN LOCK
     (code, control), swing, harmonic = worst_ripple(
         [((code, control), *outcomes[(code, control, False)]) for code in RIPPLE_BANDS for control in CONTROL])
 
     print(f"worst overlap between bands {pair} and {pair + 1}", file=sys.stderr)
     print(f"largest vctrl ripple in band {code} from {control} V", file=sys.stderr)
+    for band, (start, stop, clipped) in spans.items():
+        print(f"band {band}: lock span {start:.3f} to {stop:.3f} V around the search tap at {search:.3f} V"
+              + (", clipped at the end of the curve" if clipped else ""), file=sys.stderr)
+    print(f"largest gain spread in band {spread_band}; the slope keeps its sign down to {monotonic:.3f} V "
+          f"in band {monotonic_band}", file=sys.stderr)
     figure("lo_min_mhz", every.min() / 1e6)
     figure("lo_max_mhz", every.max() / 1e6)
     figure("overlap_min_pct", overlap)
     figure("kvco_mid_mhz_per_v", gain / 1e6)
+    figure("kvco_spread_pct", spread)
+    figure("vctrl_monotonic_min_v", monotonic)
     figure("vco_power_mw", power[0] * 1e3)
     figure("div2_power_mw", power[1] * 1e3)
     figure("lo_buffer_power_mw", power[2] * 1e3)

@@ -25,7 +25,7 @@ module lc_vco_rn (
     end
 
     function automatic real frequency_hz(real control);
-        real middle = tuning_hz(int'(band), GRID_START_V + 2.0 * GRID_PITCH_V);
+        real middle = tuning_hz(int'(band), grid_middle_v());
         real hz = middle + swing_scale * (tuning_hz(int'(band), control) - middle);
         hz += offset_hz + vco_drift_hz_per_c * temperature_rise_c;
         return hz > 0.0 ? hz : 0.0;

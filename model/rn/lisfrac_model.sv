@@ -140,7 +140,7 @@ module lisfrac_model (
     pfd_rn pfd (.ref_g(ref_g), .div_g(div_g), .up(up), .dn(dn), .wide(wide));
 
     charge_pump_rn pump (
-        .up(up), .dn(dn), .code(code), .biased(biased), .cp(cp), .current_a(pump_a),
+        .up(up), .dn(dn), .code(code), .ungated(ungated === 1'b1), .biased(biased), .cp(cp), .current_a(pump_a),
         .fixed_charge_c(fixed_c)
     );
 

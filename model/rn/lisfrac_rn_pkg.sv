@@ -10,12 +10,10 @@ package lisfrac_rn_pkg;
     localparam real STEP_NS = 0.5;
 
     localparam int BANDS = 16;
-    localparam int POINTS = 5;
-    localparam real GRID_START_V = 0.4;
-    localparam real GRID_PITCH_V = 0.225;
+    localparam int MAX_POINTS = 16;        // control levels of the VCO grid, as the file gives them
 
     // SCALAR KEYS
-    localparam int SCALARS = 27;
+    localparam int SCALARS = 31;
     function automatic string scalar_name(int index);
         case (index)
             0: return "vdd";
@@ -45,6 +43,10 @@ package lisfrac_rn_pkg;
             24: return "div_width_s";
             25: return "divider_fmax_hz";
             26: return "pump_fixed_per_code_c";
+            27: return "cwell_low_v";
+            28: return "cwell_high_v";
+            29: return "pump_ungated_gain_ratio";
+            30: return "pump_ungated_fixed_c";
             default: return "";
         endcase
     endfunction
@@ -55,9 +57,12 @@ package lisfrac_rn_pkg;
     real r1_ohm, c1_f, c2_f, r3_ohm, c3_f, cwell_low_f, cwell_high_f;
     real pump_lsb_a, pump_gain_ratio, pump_fixed_c, pump_fixed_per_code_c, pump_reset_s, cp_leak_a;
     real cmp_charge_c, cmp_moment_cs, wide_window_s, div_delay_s, div_width_s;
-    real divider_fmax_hz;
-    real vco_hz [BANDS][POINTS];
-    real vco_slope [BANDS][POINTS];        // tuning slope at each grid point (Hz/V)
+    real divider_fmax_hz, cwell_low_v, cwell_high_v;
+    real pump_ungated_gain_ratio, pump_ungated_fixed_c;
+    int  points = 0;
+    real grid_v [MAX_POINTS];
+    real vco_hz [BANDS][MAX_POINTS];
+    real vco_slope [BANDS][MAX_POINTS];    // tuning slope at each grid point (Hz/V)
     bit  loaded = 1'b0;
 
     // NUMBER SYNTAX
@@ -91,15 +96,24 @@ package lisfrac_rn_pkg;
     endfunction
 
     // KEY LOOKUP
-    // Scalars take 0 to SCALARS - 1, the grid follows band by band, and -1 is an unknown key.
-    // A return from inside the nested loops crashes Icarus 13, so the match is kept until the end.
+    // Scalars take 0 to SCALARS - 1, the control levels the next MAX_POINTS, the grid follows
+    // band by band, and -1 is an unknown key. A return from inside the nested loops crashes
+    // Icarus 13, so the match is kept until the end.
+    localparam int LEVEL_KEYS = SCALARS;
+    localparam int GRID_KEYS = SCALARS + MAX_POINTS;
+    localparam int KEYS = GRID_KEYS + BANDS * MAX_POINTS;
+
     function automatic int key_index(string name);
         int found = -1;
         for (int i = 0; i < SCALARS; i++)
             if (name == scalar_name(i)) found = i;
-        for (int b = 0; b < BANDS; b++)
-            for (int k = 0; k < POINTS; k++)
-                if (name == $sformatf("vco_hz_b%0d_k%0d", b, k)) found = SCALARS + b * POINTS + k;
+        if (name.len() > 9 && name.substr(0, 8) == "vco_ctrl_")
+            for (int k = 0; k < MAX_POINTS; k++)
+                if (name == $sformatf("vco_ctrl_v_k%0d", k)) found = LEVEL_KEYS + k;
+        if (name.len() > 7 && name.substr(0, 6) == "vco_hz_")
+            for (int b = 0; b < BANDS; b++)
+                for (int k = 0; k < MAX_POINTS; k++)
+                    if (name == $sformatf("vco_hz_b%0d_k%0d", b, k)) found = GRID_KEYS + b * MAX_POINTS + k;
         return found;
     endfunction
 
@@ -111,7 +125,7 @@ package lisfrac_rn_pkg;
         int  count;
         string line, name, value, text;
         real scalar [SCALARS];
-        bit  seen [SCALARS + BANDS * POINTS];
+        bit  seen [KEYS];
 
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "model parameters: cannot open %s", path);
@@ -148,17 +162,30 @@ package lisfrac_rn_pkg;
             seen[index] = 1'b1;
             if (index < SCALARS)
                 scalar[index] = value.atoreal();
+            else if (index < GRID_KEYS)
+                grid_v[index - LEVEL_KEYS] = value.atoreal();
             else
-                vco_hz[(index - SCALARS) / POINTS][(index - SCALARS) % POINTS] = value.atoreal();
+                vco_hz[(index - GRID_KEYS) / MAX_POINTS][(index - GRID_KEYS) % MAX_POINTS] = value.atoreal();
         end
         $fclose(file);
 
         for (int i = 0; i < SCALARS; i++)
             if (!seen[i]) $fatal(1, "%s: missing parameter %s", path, scalar_name(i));
-        for (int i = SCALARS; i < SCALARS + BANDS * POINTS; i++)
-            if (!seen[i])
-                $fatal(1, "%s: missing parameter vco_hz_b%0d_k%0d", path, (i - SCALARS) / POINTS,
-                       (i - SCALARS) % POINTS);
+
+        // CONTROL LEVELS
+        // The levels run from k0 without a gap and rise, and every band has a point at each.
+        points = 0;
+        while (points < MAX_POINTS && seen[LEVEL_KEYS + points]) points++;
+        if (points < 3) $fatal(1, "%s: %0d control levels, three or more needed", path, points);
+        for (int k = points; k < MAX_POINTS; k++)
+            if (seen[LEVEL_KEYS + k]) $fatal(1, "%s: vco_ctrl_v_k%0d follows a gap", path, k);
+        for (int k = 1; k < points; k++)
+            if (grid_v[k] <= grid_v[k - 1]) $fatal(1, "%s: control levels do not rise at k%0d", path, k);
+        for (int b = 0; b < BANDS; b++)
+            for (int k = 0; k < MAX_POINTS; k++)
+                if (seen[GRID_KEYS + b * MAX_POINTS + k] != (k < points))
+                    $fatal(1, "%s: vco_hz_b%0d_k%0d %s", path, b, k,
+                           k < points ? "is missing" : "has no control level");
 
         vdd = scalar[0];
         temp_c = scalar[1];
@@ -187,10 +214,15 @@ package lisfrac_rn_pkg;
         div_delay_s = scalar[23];
         div_width_s = scalar[24];
         divider_fmax_hz = scalar[25];
+        cwell_low_v = scalar[27];
+        cwell_high_v = scalar[28];
+        pump_ungated_gain_ratio = scalar[29];
+        pump_ungated_fixed_c = scalar[30];
 
         // values the models divide by
         if (ref_hz <= 0.0 || force_tau_s <= 0.0 || r1_ohm <= 0.0 || c1_f <= 0.0 || c2_f <= 0.0
-            || r3_ohm <= 0.0 || c3_f + cwell_low_f <= 0.0 || c3_f + cwell_high_f <= 0.0)
+            || r3_ohm <= 0.0 || c3_f + cwell_low_f <= 0.0 || c3_f + cwell_high_f <= 0.0
+            || cwell_high_v <= cwell_low_v)
             $fatal(1, "%s: a rate, resistor or capacitor is not positive", path);
 
         fit_splines();
@@ -198,13 +230,13 @@ package lisfrac_rn_pkg;
     endtask
 
     // VCO TUNING CURVES
-    // Cubic Hermite curve through the five grid points of each band, with Fritsch and Carlson's
-    // slopes so that a monotone curve keeps the sign of its slope. The varactor's curve is flat
-    // at one end, where a natural spline turns the slope round and gives a positive Kvco. A slope
-    // that would change sign at an end is taken as half the end secant. Outside the grid the
+    // Cubic Hermite curve through the grid points of each band, with Fritsch and Carlson's
+    // slopes so that a monotone stretch keeps the sign of its slope, and a turnover becomes a
+    // flat top rather than an overshoot. A slope that would change sign at an end is taken as
+    // half the end secant. The levels span every voltage vctrl can reach, and outside them the
     // curve continues along the end slope.
-    function automatic real end_slope(real first, real second);
-        real slope = (3.0 * first - second) / 2.0;
+    function automatic real end_slope(real h0, real h1, real first, real second);
+        real slope = ((2.0 * h0 + h1) * first - h0 * second) / (h0 + h1);
         if (slope * first <= 0.0)
             return first / 2.0;
         if (first * second <= 0.0 && slope * slope > 9.0 * first * first)
@@ -213,30 +245,40 @@ package lisfrac_rn_pkg;
     endfunction
 
     function automatic void fit_splines();
-        real secant [POINTS - 1];
+        real h [MAX_POINTS];
+        real secant [MAX_POINTS];
+        real w1, w2;
+        for (int k = 0; k < points - 1; k++)
+            h[k] = grid_v[k + 1] - grid_v[k];
         for (int band = 0; band < BANDS; band++) begin
-            for (int k = 0; k < POINTS - 1; k++)
-                secant[k] = (vco_hz[band][k + 1] - vco_hz[band][k]) / GRID_PITCH_V;
-            for (int k = 1; k < POINTS - 1; k++)
+            for (int k = 0; k < points - 1; k++)
+                secant[k] = (vco_hz[band][k + 1] - vco_hz[band][k]) / h[k];
+            for (int k = 1; k < points - 1; k++) begin
+                w1 = 2.0 * h[k] + h[k - 1];
+                w2 = h[k] + 2.0 * h[k - 1];
                 vco_slope[band][k] = (secant[k - 1] * secant[k] > 0.0)
-                                   ? 2.0 / (1.0 / secant[k - 1] + 1.0 / secant[k]) : 0.0;
-            vco_slope[band][0] = end_slope(secant[0], secant[1]);
-            vco_slope[band][POINTS - 1] = end_slope(secant[POINTS - 2], secant[POINTS - 3]);
+                                   ? (w1 + w2) / (w1 / secant[k - 1] + w2 / secant[k]) : 0.0;
+            end
+            vco_slope[band][0] = end_slope(h[0], h[1], secant[0], secant[1]);
+            vco_slope[band][points - 1] = end_slope(h[points - 2], h[points - 3], secant[points - 2],
+                                                    secant[points - 3]);
         end
     endfunction
 
+    function automatic real grid_middle_v();
+        return grid_v[points / 2];
+    endfunction
+
     function automatic real tuning_hz(int band, real vctrl);
-        real h = GRID_PITCH_V;
-        real x = (vctrl - GRID_START_V) / h;
-        int  k;
-        real t;
-        if (x <= 0.0)
-            return vco_hz[band][0] + vco_slope[band][0] * (vctrl - GRID_START_V);
-        if (x >= POINTS - 1)
-            return vco_hz[band][POINTS - 1]
-                   + vco_slope[band][POINTS - 1] * (vctrl - GRID_START_V - (POINTS - 1) * h);
-        k = int'($floor(x));
-        t = x - k;
+        int  k = 0;
+        real h, t;
+        if (vctrl <= grid_v[0])
+            return vco_hz[band][0] + vco_slope[band][0] * (vctrl - grid_v[0]);
+        if (vctrl >= grid_v[points - 1])
+            return vco_hz[band][points - 1] + vco_slope[band][points - 1] * (vctrl - grid_v[points - 1]);
+        while (k < points - 2 && vctrl >= grid_v[k + 1]) k++;
+        h = grid_v[k + 1] - grid_v[k];
+        t = (vctrl - grid_v[k]) / h;
         return (2.0 * t * t * t - 3.0 * t * t + 1.0) * vco_hz[band][k]
                + (t * t * t - 2.0 * t * t + t) * h * vco_slope[band][k]
                + (-2.0 * t * t * t + 3.0 * t * t) * vco_hz[band][k + 1]

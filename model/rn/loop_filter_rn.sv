@@ -25,7 +25,7 @@ module loop_filter_rn (
     end
 
     function automatic real well_f(real v);
-        real x = (v - GRID_START_V) / ((POINTS - 1) * GRID_PITCH_V);
+        real x = (v - cwell_low_v) / (cwell_high_v - cwell_low_v);
         x = x < 0.0 ? 0.0 : x > 1.0 ? 1.0 : x;
         return cwell_low_f + x * (cwell_high_f - cwell_low_f);
     endfunction

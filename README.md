@@ -15,7 +15,9 @@ The loop uses gated phase comparison. Two pass-transistor multiplexers hold the 
              +--ref_b--> logic: accumulator and Change arm (carry, nsel, arm, ungated)                                      +--clk--> prescaler45 --> counters --> div
 ```
 
-Kvco is negative because the varactor's well sits on `vctrl`, so the detector drives the pump's sink from the PFD's `up`. The coil is a pi model inside `lc_vco`, because the PDK has no inductor.
+Kvco is negative because the varactor's gates sit on `vctrl` and its capacitance rises with it, so the detector drives the pump's sink from the PFD's `up`. The coil is a pi model inside `lc_vco`, because the PDK has no inductor.
+
+The varactor is five segments a side of pfet_01v8 with their gates on `vctrl` and source and drain at vss. Each segment's n-well is coupled to its tank node through its own MIM and held at a supply tap (1/18 to 13/18 of vdd) through res_high_po, so each segment goes from depletion to accumulation as `vctrl` rises, at a level set by its tap. The sum gives a gain flat within 4 to 9 % over the lock span and a curve that falls from 0.05 V to vdd - 0.05 V at every corner (`doc/vco.md`). The pump is a current-steering array: every unit stays biased, its code bit steers it at the drain to the output path or to a dummy path into the dump node, and the output meets `cp` and `dump` through saturated switch pairs.
 
 | port of `lisfrac` | direction | use |
 |---|---|---|
@@ -24,7 +26,7 @@ Kvco is negative because the varactor's well sits on `vctrl`, so the detector dr
 | `code0`..`code7` | in | pump code, 4 µA a step |
 | `nsel0`, `nsel1`, `carry` | in | divider modulus 16 + nsel + carry, taken at the div rising edge |
 | `arm`, `ungated` | in | Change arm for the next falling reference edge, Change held open |
-| `force`, `tap0`, `tap1` | in | filter forced to the tap (0.45, 0.85 or 1.25 V at 1.8 V) |
+| `force`, `tap0`, `tap1` | in | filter forced to a ladder tap at 0.25, 0.444 or 0.639 of the supply (0.45, 0.80 or 1.15 V at 1.8 V) |
 | `count_en`, `count_clear` | in | VCO cycle counter gate and clear |
 | `vco_en`, `bias_en` | in | enables |
 | `count_q0`..`count_q5` | out | VCO cycle count modulo 64 |
@@ -37,73 +39,76 @@ Buses are named bit by bit because brackets clash with the XSPICE vectors of the
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) with junction areas and estimated wire loads, in the CI sign-off run of commit b9e13a6 (`signoff run signoff/lisfrac.toml` in a clean clone with an empty HOME); the design runs of the same code gave the same figures. The jitter is an estimate from .noise and the VCO's impulse sensitivity, not a simulation of random noise.
+Every figure below comes from the schematic (no block is drawn yet) with junction areas and estimated wire loads. Unless a cell says otherwise it is from the CI run of commit c4f26ec (`.ci/run` in a clean clone with an empty HOME, `signoff run signoff/lisfrac.toml`). In that run the bench `startup` at every corner and the bench `model` at tt ran past their time limits of 30 and 40 minutes under the full load and were stopped, so their figures come from design runs named in the cells, and their limits are now 60 and 75 minutes. The jitter is an estimate from .noise and the VCO's impulse sensitivity, not a simulation of random noise.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
-| lowest LO (`lo_low_edge`) | 850 MHz or lower | 769.8 | 716.8 | 826.0 | bench `vco` |
-| highest LO (`lo_high_edge`) | 890 MHz or higher | 975.6 | 919.8 | 1031.8 | bench `vco` |
-| least band overlap (`band_overlap`) | 20 % of a step or more | 56.1 | 48.2 | 44.3 | bench `vco` |
-| static phase offset at code 175, worst of 0.4, 0.85 and 1.3 V (`static_phase_offset`) | 50 ps or less | 8.2, and 23.2 over 20 mismatch samples | 19.4 | 7.5 | bench `detector` |
+| lowest LO (`lo_low_edge`) | 850 MHz or lower | 772.1 | 723.4 | 823.7 | bench `vco` |
+| highest LO (`lo_high_edge`) | 890 MHz or higher | 991.9 | 940.4 | 1043.9 | bench `vco` |
+| least band overlap (`band_overlap`) | 20 % of a step or more | 111.2 | 96.4 | 126.4 | bench `vco` |
+| VCO gain spread over the lock span (`kvco_flatness`) | 22 % or less | 4.4 | 8.3 | 4.8 | bench `vco` |
+| lowest `vctrl` of a falling curve (`kvco_monotonic`) | 0.1 V or lower | 0.05 | 0.05 | 0.05 | bench `vco` |
+| static phase offset at code 175, worst of 0.4, 0.85 and 1.3 V, pump into the loop filter from the bias block (`static_phase_offset`) | 50 ps or less | 20.7, and 38.0 over 20 mismatch samples | 14.1 | 28.6 | bench `detector` |
 | `wide` at 1.5 ns lead and lag, and at 0.3 ns | 1, 1 and 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | bench `detector` |
-| bias loops within 2 % from the start of a 1 µs supply ramp: `iref`, `vbp`, `vcn`, dump amplifier, VCO swing, `vforce` (µs) | 2 µs or less each | 1.08, 1.26, 1.27, 1.23, 0.99, 1.18 | 1.14, 1.40, 1.43, 1.37, 1.03, 1.34 | 0.99, 1.14, 1.15, 1.12, 0.99, 1.04 | bench `startup` |
-| settled LO error, whole loop on transistors (`lock_transistors_typical`) | 20 ppm or less | 4.4 | | | bench `loop` |
-| supply power in gated lock (`power`) | 20 mW or less | 6.49, over the last 0.12 µs of the settling run | | | bench `loop` |
+| bias moved at the next comparison by the code step at q = 4 and q = 20 (`pump_code_step_q4`, `_q20`, mV) | 10 mV or less | 25.8, 31.2 (missed) | 22.7, 32.6 (missed) | 24.7, 29.8 (missed) | bench `detector` |
+| bias loops within 2 % from the start of a 1 µs supply ramp: `iref`, `vbp`, `vcn`, dump amplifier (µs) | 2 µs or less each | 1.04, 1.51, 1.48, 1.49 | 1.13, 1.55, 1.74, 1.74 | 1.35 (`vbp`), 1.37 (`vcn`), 1.24 (dump) | bench `startup`, design runs with the steered pump and the earlier varactor |
+| VCO swing within 2 % from the same ramp (µs) | 2 µs or less | 0.99 | 1.05 | not run | bench `startup`, design runs with the segmented varactor and the earlier pump |
+| settled LO error, whole loop on transistors (`lock_transistors_typical`) | 20 ppm or less | not measured: the bench ran past its 85-minute limit in the settling run | | | bench `loop` |
+| supply power in gated lock (`power`) | 20 mW or less | not measured, as above | | | bench `loop` |
 | miscounted divider periods in ten cycles (`ten_cycles_count`) | 0 | 0 | 0 | 0 | bench `loop` |
 | pump correction of the right sign and size from a lead and a lag (`ten_cycles_correction`) | 1 | 1 | 1 | 1 | bench `loop` |
-| settled LO error, behavioural VCO and dividers (`settling_behavioural`) | 20 ppm or less | 9.1 | 12.6 | 9.4 | bench `loop` |
-| model against the deck after a phase step (`model_agreement`) | 20 % or less | 15.3 | 35.6 (missed) | 24.0 (missed) | bench `loop` |
-| divider margin (`divider_margin`) | 10 % or more | 104.0 | 72.1 | 122.5 | bench `model` |
-| bandwidth at s/q = 1/4, 7/10, 1/20, lowest local gain (`bandwidth_q4`, `_q10`, `_q20`) | 320 to 480 kHz | 41.1, 47.7, 47.6 (missed) | 142.1, 167.7, 159.2 (missed) | 42.3, 43.4, 42.9 (missed) | bench `model` |
-| same, highest local gain | | 406.7, 404.1, 610.1 | 436.2, 497.6, 511.7 | 373.9, 392.5, 389.3 | bench `model` |
-| phase margin, worse of the two gains (`phase_margin_q4`, `_q10`, `_q20`) | 50 degrees or more | 25.8, 29.1, 29.0 (missed) | 57.9, 54.5, 53.3 | 20.4, 20.9, 20.6 (missed) | bench `model` |
-| lock time, worst of the channel set (`lock_time`) | 30 µs or less | 26.0 | 26.4 | 32.2 (missed, 0/4) | bench `model` |
+| pump's delivered fraction from the ten-cycle lead and lag (`pump_delivered_fraction`) | 0.95 to 1.05 | 1.104 (missed) | 0.888 (missed) | 1.377 (missed) | bench `loop` |
+| settled LO error, behavioural VCO and dividers (`settling_behavioural`) | 20 ppm or less | not measured, as above | 10.3 | 11.9 | bench `loop` |
+| model against the deck after a phase step (`model_agreement`) | 20 % or less | not measured, as above | 27.9 (missed) | 23.8 (missed) | bench `loop` |
+| divider margin (`divider_margin`) | 10 % or more | 98.4 | 66.6 | 117.3 | bench `model`, tt from the design run below |
+| bandwidth at the lock points of q = 4, 10, 20, farthest from 400 kHz (`bandwidth_q4`, `_q10`, `_q20`) | 320 to 480 kHz | 414.4, 388.5, 420.5 | 382.1, 385.6, 417.8 | 378.1, 384.3, 413.0 | bench `model`, tt from the design run below |
+| lowest margin over those lock points (`phase_margin_q4`, `_q10`, `_q20`) | 50 degrees or more | 60.2, 58.6, 56.8 | 58.3, 57.5, 56.0 | 59.0, 58.5, 56.3 | bench `model`, tt from the design run below |
+| lock time, worst over the channel set at four release phases and the hops (`lock_time`) | 30 µs or less | 28.0 | 27.1 | 27.2 | bench `model` |
 | assertions in the real-number models (`model_assertions`) | 0 | 0 | 0 | 0 | bench `model` |
-| gated spur at 5 MHz, s/q = 1/20 (`spur_gated`), ungated beside it | -40 dBc or lower | -86.1 (-37.1 ungated) | -88.8 (-40.5) | -87.6 (-40.3) | bench `model` |
-| LO jitter 10 kHz to 50 MHz, s/q = 1/20, estimate (`jitter`) | 3 ps rms or less | 2.77 | | | bench `model` |
+| gated spur at 5 MHz, s/q = 1/20 (`spur_gated`), ungated beside it | -40 dBc or lower | -92.4 (-40.1 ungated) | -72.4 (-42.1) | -79.8 (-40.3) | bench `model`, tt from the design run below |
+| LO jitter 10 kHz to 50 MHz, s/q = 1/20, estimate (`jitter`) | 3 ps rms or less | 2.25 | | | bench `model`'s noise runs at the logic's code 107, design run below |
 | logic bench failures and cases, unknown outputs after reset | 0, 8 or more, 0 | 0, 15, 0 | | | bench `logic` |
+
+The tt figures of the bench `model` come from the design run `signoff sim signoff/lisfrac.toml model --corner tt` of the same schematics and logic, whose lock time and assertions the CI run repeated (28.0 µs, 0) before its noise runs were stopped. That design run took the pump's noise at the fixed code 175 and gave 3.41 ps, of which the pump was 3.38 ps. The logic picks code 107 for 1/20 at tt, so the bench now takes the pump's noise and the detector's edges at that code, and the bench's own noise functions at code 107 gave 2.25 ps (pump 2.20, filter resistors 0.36, PFD edges 0.21, VCO 0.18 ps). The earlier pump gave 2.77 ps at its code near 175.
+
+Over all 174 legal channels the bench `model` replays the logic's band choice and trim, and the bandwidth at every outcome's lock point lies within 381 to 423 kHz at tt (design run), 381 to 420 kHz at ss_hot and 376 to 414 kHz at ff_cold (CI run), with 55.9 degrees or more.
 
 Figures printed beside the rows, gating nothing:
 
 | figure | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|
-| VCO power (mW) | 3.95 | 3.03 | 5.05 | bench `vco` |
-| divide-by-2 and LO buffer power (mW) | 0.13, 0.91 | 0.11, 0.83 | 0.15, 0.96 | bench `vco` |
-| Kvco in band 8, 0.75 to 0.95 V (MHz/V) | -58.8 | -58.6 | -53.2 | bench `vco` |
-| largest `vctrl` ripple, peak to peak (mV), at twice the VCO frequency | 149.8 | 118.0 | 172.6 | bench `vco` |
-| detector and pump power at code 175, q = 20 (mW) | 1.71 | 1.35 | 2.18 | bench `detector` |
-| preset band, `vctrl` (V) | 8, 0.950 | 12, 0.807 | 3, 1.034 | bench `loop` |
-| Kvco at the lock point, Kvco between the taps (MHz/V) | -62.8, -48.3 | -63.5, -52.9 | -55.7, -38.2 | bench `loop` |
-| pump code from the gain at the lock point, from the taps | 21, 27 | 21, 25 | 24, 35 | bench `loop` |
-| filter charge over ten cycles against the code times the lags, from a 0.5 ns lag and a 0.5 ns lead | 0.62, 0.82 | 0.55, 0.57 | 0.73, 1.06 | bench `loop` |
-| pump gain in the loop against the code, fixed charge a comparison (fC), static lag (ps) | 0.73, 4.1, 67 | 0.56, 0.5, 11 | 0.90, 7.7, 89 | bench `loop` |
-| largest error of `vbp`, `vcn` and `iref` at the gated switch (mV) | 0.13 | 0.03 | 0.05 | bench `loop` |
-| settling run: first lag, mean lag over the last window (ps) | 98, 65 | | | bench `loop` |
+| VCO power (mW) | 3.98 | 3.07 | 5.08 | bench `vco` |
+| divide-by-2 and LO buffer power (mW) | 0.13, 0.90 | 0.11, 0.86 | 0.15, 0.96 | bench `vco` |
+| Kvco in band 8, 0.75 to 0.95 V (MHz/V) | -61.0 | -55.6 | -65.5 | bench `vco` |
+| largest `vctrl` ripple, peak to peak (mV), at twice the VCO frequency | 97.8 | 77.6 | 110.1 | bench `vco` |
+| detector and pump power at code 175, q = 20 (mW) | 2.30 | 1.81 | 2.98 | bench `detector` |
+| pump's delivered fraction at code 30 and 175 into the loop filter | 1.078, 0.940 | 1.073, 0.953 | 1.067, 0.902 | bench `detector` |
+| VCO drift (kHz/°C) | 2.7 | 28.3 | 1.4 | bench `model` |
+| pump's gain and fixed charge ungated, comparisons 10 ns apart at code 8 (fC) | 1.046, -3.1 | 1.025, -3.4 | 1.063, -3.6 | bench `model` |
+| codes the logic picks at 1/4 and 1/20 | 22, 107 | 21, 109 | 23, 115 | bench `model` |
+| preset band, `vctrl` (V) | 7, 0.603 | 11, 0.684 | 3, 0.870 | bench `loop` |
+| Kvco at the lock point, Kvco between the gain taps (MHz/V) | -62.3, -60.4 | -69.1, -66.8 | -55.1, -55.9 | bench `loop` |
+| pump code from the gain at the lock point, from the taps | 21, 22 | 19, 20 | 24, 24 | bench `loop` |
+| fixed charge a comparison (fC), static lag (ps), from the ten-cycle line | -2.3, -25 | -2.0, -30 | -3.4, -26 | bench `loop` |
+| filter fit: R1, C1, C2, R3 (kΩ, pF), C3 with the varactor at the preset (fF) | 36.9, 54.6, 2.22, 25.9, 838 | 42.8, 61.2, 2.49, 30.0, 860 | 31.0, 48.3, 1.97, 21.7, 1041 | bench `loop` |
+| acquisition at ff_cold from the low tap, pumped down first: lowest and final `vctrl`, lock level (V), back toward lock | | | 0.154, 0.912, 0.845, 1 | bench `loop` |
 
-The settling run starts 30 ps beyond the static lag that the ten-cycle runs give and runs for the loop model's settling time plus 50 ns. In the CI run it started at a 98 ps lag against a static lag of 67 ps, the lag fell to 65 ps, and the LO error was 4.4 ppm over the last 0.12 µs of a 0.84 µs run. The design run before it gave the same figures, and `doc/plots/lock_transient.png` shows that design run, with `vctrl` as its 11 ns mean.
-
-In the CI run (schematic) the pump gives 0.73 of the code times the lag in the loop at tt (0.56 at ss_hot, 0.90 at ff_cold) and a fixed 4 fC a comparison, because while one half pumps alone the other half's current runs into the dump node, and the second switch then shares the difference with `cp` (see the design failures). The 9 pF reservoir on the dump node took that loss from 0.38 to 0.27 at tt (ten-cycle runs of the bench before and after the change, design runs, schematic), and the bench takes the pump's gain and the static lag from the leading and lagging runs.
-
-Wall time of each bench in the CI run of this revision's code (commit b9e13a6), from signoff's log:
+Wall time of each bench in the CI run of commit c4f26ec, from the first to the last file of its run folders in `build/signoff/lisfrac/spec/`:
 
 | bench | minutes | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| `vco` | 12 | 7.3 | 6.8 | 8.0 |
-| `detector` (tt with its 20 mismatch samples) | 30 | 19.2 | 3.8 | 4.5 |
-| `model` | 30 | 16.1 (with the noise runs) | 12.2 | 12.4 |
-| `logic` (once) | 15 | 2.3 | | |
-| `startup` | 30 | 18.7 | 16.2 | 22.1 |
-| `loop` | 75 | 63.8 | 24.6 | 33.0 |
+| `vco` | 18 | 11.6 | 10.8 | 12.8 |
+| `detector` (tt with its 20 mismatch samples) | 30 a run | 56.5 | 17.9 | 14.3 |
+| `model` | 75 (40 in that run) | stopped at 40 | 35.1 | 37.0 |
+| `logic` (once) | 15 | 4.6 | | |
+| `startup` | 60 (30 in that run) | stopped at 30 | stopped at 30 | stopped at 30 |
+| `loop` | 85 | stopped at 85 | 42.0 | 58.0 |
 
-Each time runs from the bench's first run folder to its last log in `build/signoff/lisfrac/spec/`. signoff took the bench `model` and the detector's samples first and started the bench `loop` 12 minutes in, so its spec stage took 4563 s (76 minutes). The three faults then took 818 s, and the whole `.ci/run` took about 91 minutes, over the 75 minutes aimed for and under the hard limit of 120. It ended `SIGNOFF OPEN` with every failure on the pending list, and every fault was caught. The `minutes` of `vco` and `detector` were raised after this run, because they came within a minute of their limits under the heavier load.
-
-The shortest bench of each block also ran once outside CI at four crossings of the corners (slow and cold, fast and hot at 1.71 V, and the passives against the transistors both ways), and every row held there (`doc/crossings.md`, `make crossings`).
-
-Rows missed above, and rows not listed, stand in `signoff/pending` with their figures and reasons: the lock flag in the whole transistor run, the flow, the bring-up code and the layout are not built yet.
+signoff started every bench but `loop` in the first 36 minutes, and the machine ran at a load of about 20 on 8 cores until the detector's samples and the model's corners were done, which is what stretched `startup` and `model` past their limits. The bench `loop` started 17 minutes in, and its whole-loop settling run at tt started 62 minutes in, alone on the machine for its last half. The spec stage ended after 6063 s (101 minutes) with the benches `startup`, `model` at tt and `loop` at tt stopped by their limits, so that run ended in errors, not in SIGNOFF OPEN. This is over the 75 minutes aimed for, and the pending row `ci_wall_time` carries it.
 
 ## Loop runs
 
-The bench `loop` (`bench/blocks/loop.py` with the plain decks `bench/loop*.sp`) runs the whole loop on transistors, with the accumulator in d_cosim under Icarus and every logic output through a `sky130_fd_sc_hd__buf_2`. At each corner it picks the band nearest the channel at mid control from short runs of the VCO with its real loads and the loop filter (three bands at a time), finds `vctrl` for the channel in that band, and measures the gain 0.1 V either side of that point. The pump code comes from the trim's formula with that local gain, and the code from the gain between the 0.45 and 1.25 V taps is printed beside it.
+The bench `loop` (`bench/blocks/loop.py` with the plain decks `bench/loop*.sp`) runs the whole loop on transistors, with the accumulator in d_cosim under Icarus and every logic output through a `sky130_fd_sc_hd__buf_2`. At each corner it picks the band nearest the channel at mid control from short runs of the VCO with its real loads and the loop filter (three bands at a time), finds `vctrl` for the channel in that band, and measures the gain 0.1 V either side of that point. The pump code comes from the trim's formula with that local gain, and the code from the gain between the gain taps (0.25 and 0.639 of the supply) is printed beside it. The loop model behind the presets and `model_error_pct` takes the corner's own filter, fitted to an AC run of `loop_filter` in the same bench, with the varactor's capacitance at the preset `vctrl`.
 
 The dividers' dynamic nodes leave the whole loop without an operating point of its own, so the bias, pump, filter and VCO nodes are held by `.ic` at their own operating point, and the loop's operating point then converges without `uic`. The pump code is on from the start, and Change stays closed until the logic's first arm, so the loop is open until the gated switch. A probe run finds where the first gated comparison falls and how far the VCO is off, and the reference is moved so that the next runs start from the asked divider lag. The VCO's frequency before the switch is taken over one whole accumulator cycle (four divider periods), because the divider's load steps on the VCO's edges made a plain 30 ns window read up to 80 ppm apart for the same start. Every run starts its three filter nodes at one level, as the probe does, shifted so that the VCO ends at the channel once the nodes have shared the charge its start-up took from `vctrl`. Every run fails when the pump's `vbp` or `vcn` or the bias block's `iref` is more than 10 mV off its operating point just before the gated switch.
 
@@ -112,7 +117,8 @@ The dividers' dynamic nodes leave the whole loop without an operating point of i
 
 `doc/plots/tuning_curves.png` shows every band of the VCO at tt.
 
-- The behavioural settling run at every corner, beside the probe and the ten-cycle runs: the plain deck `bench/loop_behav.sp` is `bench/loop.sp` with a `d_osc` VCO fitted to the corner's VCO preset points and the dividers in the logic's d_cosim (`bench/behav/`), around the transistor detector, pump, filter and bias. It runs 2.2 µs from a 0.2 ns lag and gives `settle_ppm` over the last 0.12 µs. `model_error_pct` compares `vctrl` of the loop model (with the ten-cycle pump line) with the deck after the same step, over one comparison period, against the deck's peak excursion (the whole-loop run at tt, the behavioural run elsewhere).
+- The behavioural settling run at every corner, beside the probe and the ten-cycle runs: the plain deck `bench/loop_behav.sp` is `bench/loop.sp` with a `d_osc` VCO fitted to the corner's VCO preset points and the dividers in the logic's d_cosim (`bench/behav/`), around the transistor detector, pump, filter and bias. It runs 2.2 µs from a 0.2 ns lag and gives `settle_ppm` over the last 0.12 µs. `model_error_pct` compares `vctrl` of the loop model (with the corner's filter fit and ten-cycle pump line, and in the behavioural run that run's fitted VCO gain) with the deck after the same step, over one comparison period, against the deck's peak excursion (the whole-loop run at tt, the behavioural run elsewhere).
+- The acquisition case at ff_cold, on the behavioural thread after the settling run: ungated at code/q from the low tap, with the divider 7.5 ns late so that the pump drives `vctrl` down first, for 1.2 µs. It prints the lowest `vctrl` reached, whether the loop turned back toward lock, and the lowest `vctrl` from which the fitted curve's slope keeps its sign.
 
 ## Logic
 
@@ -120,12 +126,12 @@ The dividers' dynamic nodes leave the whole loop without an operating point of i
 
 1. Bias and VCO on, filter forced to the mid tap, pump at code 0: 100 cycles.
 2. Band search, binary over four bits, then one count of the neighbour on the target's side, keeping the nearer. The first two counts are 64 reference cycles and the rest 128, because a coarse decision next to a boundary ends on the adjacent band, which the neighbour count corrects. A count is 64 times the falling edges of the synchronized `count_q5` plus the six bits read after `count_en` has fallen, and it is compared as count × q against the window times (q × nint + s).
-3. Gain: 256 cycles at the 0.45 V and at the 1.25 V tap. The difference is the count at 0.45 V minus the count at 1.25 V, because Kvco is negative.
-4. Trim: code = A × (q × nint + s) / gain, rounded and clamped to 1 to 255, with A = 50.3 (`TRIM_A`). The gain is that of the half of the control range that holds the target (low to mid tap, or mid to high tap, from the band's own mid-tap count), doubled to the scale of the full difference, because the varactor's slope varies about threefold over the range.
+3. Gain: 320 cycles at the low and at the high gain tap (0.25 and 0.639 of the supply). The difference is the count at the low tap minus the count at the high one, because Kvco is negative. Every lock point lies between the two taps, where the varactor's gain is flat within 4 to 9 %, so the difference is the gain the loop will see, and 320 cycles give 90 counts or more.
+4. Trim: code = A × (q × nint + s) / gain, rounded and clamped to 1 to 255, with A = 41.8 (`TRIM_A`), which centres the bandwidth over the lock points of all 174 channels at tt in the model (381 to 423 kHz). The codes at q = 20 run near 100 to 130 over the lock points, and the logic bench's lowest-gain case (the varactor's swing at 0.47 of typical) asks for 230, under the clamp.
 5. Ungated acquisition at code/q from the tap nearest the target, with Change held open, until `wide` has stayed low for 500 cycles. While ungated only the comparison at the state that gated mode will use counts, because the accumulator's ramp moves the other comparisons by up to a VCO period.
-6. Gated switch at the next arm, with the code stepped to its full value at the same edge, then `lock` after 250 cycles with `wide` low. A gated comparison with `wide` high returns to step 5 at once and, once locked, sets the sticky `lost`. A reacquisition without lock within 2000 cycles restarts at step 2, and no lock within 64 µs of the start ends in `cal_error` 4.
+6. Gated switch at the next arm, with the code stepped to its full value at the same edge, then `lock` after 350 cycles with `wide` low. A gated comparison with `wide` high returns to step 5 at once and, once locked, sets the sticky `lost`. A reacquisition without lock within 2000 cycles restarts at step 2, and no lock within 64 µs of the start ends in `cal_error` 4.
 
-The 500 and 250 cycles are the shortest that gave no lock assertion in the channel runs of the real-number models at every corner (400 and 220 fired two at ss_hot). Every valid `CHANNEL` write while enabled restarts at step 1.
+The 500 and 350 cycles gave no lock assertion in the channel runs of the real-number models at tt and in the channels of 17.5 at ss_hot, where 250 gated cycles let `lock` rise 20 to 24 ppm off. Every valid `CHANNEL` write while enabled restarts at step 1.
 
 | address | register | fields |
 |---|---|---|
@@ -134,7 +140,7 @@ The 500 and 250 cycles are the shortest that gave no lock assertion in the chann
 | 0x08 | `TRIM` | [7:0] `code_override`, [11:8] `band_override`, [12] `code_override_en`, [13] `band_override_en` |
 | 0x0C | `STATUS` | [0] `lock`, [1] `lost` (write 1 to clear), [2] `cal_done`, [5:3] `cal_error`, [9:6] `band`, [10] `gated`, [14:11] sequencer state |
 | 0x10 | `GAIN` | [11:0] last gain count difference |
-| 0x14 | `TRIM_A` | [11:0] trim constant A, 4 fractional bits (reset 805) |
+| 0x14 | `TRIM_A` | [11:0] trim constant A, 4 fractional bits (reset 669) |
 | 0x18 | `CODE` | [7:0] pump code applied now |
 
 | `cal_error` | meaning |
@@ -149,19 +155,18 @@ Yosys maps the logic to 3737 cells of `sky130_fd_sc_hd` at tt, 392 of them flops
 
 ## Model
 
-The bench `model` (`bench/blocks/model.py`) runs short block decks at the corner and writes a parameter file of `name value` lines (`model/params.py`): the VCO's 16 bands at five control levels from a tank fit to 24 forced points (62 to 149 ppm worst error), its drift per degree, the filter fitted to an AC run of `loop_filter`, the varactor wells, the taps and the forced settling, the pump's LSB and zero-lag charge with `cp` held, its gain and fixed charge into the real filter at codes 30 and 175, the PFD's reset width and `wide` window, the dividers' delay, width and highest toggle rate.
+The bench `model` (`bench/blocks/model.py`) runs short block decks at the corner and writes a parameter file of `name value` lines (`model/params.py`): the VCO's 16 bands at eleven control levels from 0.05 V to vdd - 0.05 V, fitted level by level to 48 forced points, its drift per degree, the filter fitted to an AC run of `loop_filter`, the varactor's capacitance at two levels, the taps and the forced settling, the pump's LSB and zero-lag charge with `cp` held, its gain and fixed charge into the real filter at codes 30 and 175, its gain and fixed charge with Change held open and comparisons 10 ns apart at code 8 (from the detector bench's product deck), the PFD's reset width and `wide` window, the dividers' delay, width and highest toggle rate.
 
-- The real-number models (`model/rn/`, one file a block) wrap `lisfrac_ctrl` and read that file. The VCO is modelled by its phase on a 0.5 ns step, with divider and counter edges placed at interpolated times, and the filter takes the pump's charge exactly. The tuning curve between grid points is a monotone cubic, because the varactor's curve is flat near 0.4 V and a spline turns its slope round there. Assertions count a lock more than 20 ppm off, `vctrl` outside 0.4 to 1.3 V in lock, a rising Change while a clock is high and an unknown code. They run in Icarus and build in Verilator.
-- The bench runs a cold start from enable at 1/4, 7/10, 1/20, 3/8, 8/20, 0/4 and a channel midway between two bands at the corner (`tb/tb_channels.sv`). `lock_time` is the worst time to within 20 ppm with `lock` asserted and held 10 µs.
-- The Python loop model (`model/sampled.py`, `model/rows.py`) takes the exact sampled loop, one charge impulse per comparison into the filter and VCO, with the band and code the logic chose, at the highest and lowest local Kvco over 0.4 to 1.3 V with the wells' capacitance there. The gated spur (`model/spur.py`) comes from the pump's charge moment and leakage through the filter, and the ungated spur from the accumulator's ramp at code/q. At tt the jitter estimate (`model/jitter.py`) integrates the VCO's phase noise from its impulse sensitivity (20 charge kicks in one transient) and .noise of its devices, the pump's noise current while on, the filter resistors, the edge jitter of the reference buffer, divider and PFD, the reference and the LO buffer, each through its loop transfer (`bench/blocks/noise.py`, decks `bench/noise_*.sp`).
+- The real-number models (`model/rn/`, one file a block) wrap `lisfrac_ctrl` and read that file. The VCO is modelled by its phase on a 0.5 ns step, with divider and counter edges placed at interpolated times, and the filter takes the pump's charge exactly. The tuning curve between grid points is a monotone cubic over the whole span `vctrl` can reach, so the models never extrapolate. The pump takes the gated line of its fixed charge against the code while gated and the 10 ns figures while ungated. Assertions count a lock more than 20 ppm off, `vctrl` outside 0.4 to 1.3 V in lock, a rising Change while a clock is high and an unknown code. They run in Icarus and build in Verilator.
+- The bench runs a cold start from enable at 1/4, 7/10, 1/20, 3/8, 8/20, 0/4 and a channel midway between two bands at the corner, each from four reference phases at the release of acquisition (the divider moved on by 0, 0.25, 0.5 and 0.75 of a period), and the hops 1/4 to 13/20 and back from the same four phases (`tb/tb_channels.sv`). `lock_time` is the worst time to within 20 ppm with `lock` asserted and held 10 µs, and `model_assertions` counts over every run.
+- The bandwidth and phase-margin rows are taken at the lock point of every legal channel of q = 4, 10 and 20 (4, 9 and 17 channels), with the band, code and locked `vctrl` that the real-number models give there, at the local gain and varactor capacitance of that point. `bw_qQ_khz` is the channel farthest from 400 kHz, with the lowest and highest printed beside it, and `pm_qQ_deg` is the lowest margin. `model/replay.py` replays the band search, the gain counts and the trim's integer arithmetic on the model's curves for all 174 legal channels, following both roundings of every count. The bench fails when a row channel's band and code from the real-number models are not among the replay's outcomes, and prints the worst bandwidth and margin over every outcome beside the rows.
+- The Python loop model (`model/sampled.py`, `model/rows.py`) takes the exact sampled loop, one charge impulse per comparison into the filter and VCO. The gated spur (`model/spur.py`) comes from the pump's charge moment and leakage through the filter, and the ungated spur from the accumulator's ramp at code/q, both at the lock point of 1/20. At tt the jitter estimate (`model/jitter.py`) integrates the VCO's phase noise from its impulse sensitivity (20 charge kicks in one transient) and .noise of its devices, the pump's noise current while on, the filter resistors, the edge jitter of the reference buffer, divider and PFD, the reference and the LO buffer, each through its loop transfer (`bench/blocks/noise.py`, decks `bench/noise_*.sp`).
 
-In the design runs the logic picked codes of 29 to 32 at q = 4 and 150 to 232 at q = 20. The bandwidth holds at the highest local gain (374 to 610 kHz, with 52 to 60 degrees) but falls to 41 to 168 kHz at the lowest, at 0.4 V, where the varactor's local gain is only -2 to -19 MHz/V against -58 to -69 MHz/V in the middle of the range. No trim from counts can cover that spread, so the bandwidth rows and the phase margin at tt and ff_cold miss until the varactor is flattened. The same flat end makes 0/4 at ff_cold, which locks at 0.67 V in band 1, the slowest channel (32.2 µs).
-
-`doc/plots/phase_noise.png` shows the jitter estimate by source at tt (2.77 ps rms at the highest local gain, 2.02 ps at the lowest).
+With the segmented varactor the local gain at the lock points of the row channels runs -58 to -66 MHz/V at tt, and the bandwidth over every lock point stays within 5 % of 400 kHz at each corner, so the rows that missed by a factor of up to ten on the bell-shaped varactor now pass with margin (figures above). `doc/plots/phase_noise.png` still shows the jitter estimate by source of the earlier blocks at tt and has not been redrawn.
 
 ## Logic bench and faults
 
-`bench/logic` runs `tb/tb_logic.sv`, a self-checking bench of 15 cases around the real-number models with the typical parameter file (`tests/cases/model_params_tt.txt`, written by the bench `model` at tt), and the reset test `tb/tb_reset.sv`, which fails on any unknown output. The cases are lock at 1/4, gated lock at 0/4, 8/20 and 2/6, a channel midway between two bands, the lowest gain, a count next to a wrap of the counter, a 3 ns kick while gated (back to ungated and relock), six channel writes out of range, a hop from 1/20 to 4/5, a warm-up of the VCO after calibration that sends it back to the band search, three calibrations that can't succeed (no varactor gain, a target beyond band 15, below band 0) and `force_ungated`. In the warm-up case `vctrl` runs below 0.4 V for a while before `wide` drops the lock, and the model's assertions fire there; the case is judged on the restart and the relock. The last run took 91 s and gave 0 failures of 15 cases and no unknown output.
+`bench/logic` runs `tb/tb_logic.sv`, a self-checking bench of 15 cases around the real-number models with the typical parameter file (`tests/cases/model_params_tt.txt`, written by the bench `model` at tt), and the reset test `tb/tb_reset.sv`, which fails on any unknown output. The cases are lock at 1/4, gated lock at 0/4, 8/20 and 2/6, a channel midway between two bands, the lowest gain, a count next to a wrap of the counter, a 3 ns kick while gated (back to ungated and relock), six channel writes out of range, a hop from 1/20 to 4/5, a warm-up after calibration and then a step past the band's reach that sends it back to the band search, three calibrations that can't succeed (no varactor gain, a target beyond band 15, below band 0) and `force_ungated`. The segmented varactor drifts by only about 2.7 kHz/°C (bench `model` at tt), so the warm-up case slows the VCO by the first build's -197 kHz/°C over 125 °C in 100 µs, which the band's reach now holds, and then steps it by 1.5 band steps, which must end in a band search and a relock in another band. `vctrl` runs below 0.4 V in lock during the drift and the LO leaves 20 ppm before `wide` drops the lock, so the model's assertions fire there, and the case is judged on the relocks and the restart. The CI run of commit c4f26ec gave 0 failures of 15 cases and no unknown output.
 
 | fault | slip | caught by | checked |
 |---|---|---|---|
@@ -197,4 +202,4 @@ Two commands do all the set-up on a fresh machine with the tools of the `chip` i
 
 ## Open
 
-The varactor's tuning curve is flat near 0.4 V, so the loop's bandwidth there falls to about a tenth of its value in the middle of the range, and the bandwidth and phase-margin rows, and the lock time at ff_cold, miss until the varactor is flattened (segments whose gates sit at offset biases). The loop model of the bench `loop` misses the behavioural run at ss_hot and ff_cold, because it still takes the filter values landed at tt. The pump's charge per comparison in the loop falls short of the code by about a quarter at tt, and its dump amplifier rings after acquisition-size pulses with the larger reservoir. The plan's code step at the gated switch kicks the pump's bias for about 100 ns, so the transistor loop runs hold the code from the start, while the logic steps it as the plan does. Each of these stands in `signoff/pending` with its figures.
+The steered pump delivers 0.90 to 0.94 of its code at code 175 and 1.07 at code 30 (bench `detector`), where the plan's bandwidth budget allows 0.95 to 1.05. In DC its units give 0.94 to 0.96 of the LSB, and about 7 fC a comparison goes to whichever half has the longer pulse, from a source not found yet. A code step at the gated switch still moves `vcn` by 22 to 31 mV, because `vcn` is both the output switches' rail and the dummy path's gate bias. Two attempts at each are recorded in `doc/failures.md`. The lowest varactor segment's wells swing to about -0.4 V, past the 0.3 V margin we keep from the n-well diode, and the tap that cures it costs the gain's flatness (`doc/vco.md`). The crossing runs have not been repeated on the segmented varactor and the steered pump. Each of these stands in `signoff/pending` with its figures, beside the parts not built yet: the logic's own start-up sequence in the whole transistor run and its lock flag, the flow, the bring-up code and the layout.

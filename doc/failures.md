@@ -18,6 +18,11 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Floating `vctrl` drift read as ripple.** With the filter floating, `vctrl` drifts by up to 40 mV in a run of the bench `vco` (schematic) as the start-up moves charge through the wells. Each cycle's swing is taken after removing the line through its end values.
 - **Design runs 2 MHz low at the top LO against sign-off.** A design run of the bench `vco` at tt (schematic) gave 973.4 MHz against 975.6 MHz under `signoff sim`. Design runs read no `.spiceinit`, so ngspice ran without the HSPICE compatibility mode that signoff sets. Design runs now get the same settings.
 
+- **Varactor turned over inside the control range.** With the wells on `vctrl` and the gates held at vss, the pfet's accumulation side gives a rising capacitance at low `vctrl`, so the tuning curve peaked near 0.4 V at tt and between 0.4 and 0.55 V at ff_cold (tank fit of bench `model` over 0.05 V to vdd - 0.05 V, schematic). Any gate level between the rails leaves that turnover in range. The gates are now on `vctrl` with source and drain at vss, and the wells sit on supply taps through their MIM, so each segment only goes from depletion to accumulation as `vctrl` rises.
+- **First varactor segments pulled the bank down 5 %.** The segments' MIM, junctions and well loads add fixed tank capacitance, and band 8 came to 1647 MHz at 0.8 V where 1730 MHz was wanted (design sweep of band 8 at tt, schematic). The fixed tank MIM went from 22.32 to 20.0 um square.
+- **Gain drooped at the top of the span.** With segment weights of 9, 6, 6, 6 and 7 devices the band-8 gain at tt fell from -55.5 MHz/V at 0.5 V to -44.7 MHz/V at 1.25 to 1.4 V (design sweeps, schematic). Weights of 9, 5, 6, 7 and 8 give -57.4 to -63.3 MHz/V over 0.35 to 1.4 V.
+- **Fault copy read as not measured.** On the copy with the bank's weight-8 pair drawn with ten units, the VCO bench stopped where a band's lock span ran past the end of its curve, so `band_overlap` was never judged. The lock span is now cut at the curve's end and flagged, and the fault fails `band_overlap` at -31.1 % at tt.
+
 ## Gated detector
 
 - **Change rose again after its reset.** The reset reached only the output gate, and the weak keeper could not restore the slave during the short pulse. The reset now pulls the latch storage nodes.
@@ -29,6 +34,10 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **41 ps offset in one mismatch sample.** The dump amplifier's native pair (5/0.9) left dump 20 mV below cp. The pair is 8 x (5/0.9) and the mirror 4/4.
 - **`wide` low at a 1.5 ns lead at ss_hot.** t_win was 1.75 ns. The RC resistor went from 16 to 8 um.
 - **Change stalled at 0.7 V when it opened during a div pulse.** The master of the clearing flop fought its reset pull-down. Its data is now q1 and the master pull-down is gone.
+- **Steered pump behind fixed cascodes.** A first current-steering pump with its output switches behind fixed-gate cascodes let the idle side's source node drift by about 0.5 V, which gave 55 to 128 ps of offset and 0.58 of the code (design runs of the detector on the loop filter and bias block at tt, schematic). The output now meets `cp` and `dump` through saturated switch pairs whose gates swing between a rail and a bias.
+- **Fixed charge from slow switch gates.** Slow nfet gate drivers left +115 fC a comparison until the pull-up was strengthened (same design runs).
+- **Delivered fraction 0.90 to 0.94 at code 175 and 1.07 at code 30 (open).** The output switches' source nodes follow `cp` by about a fifth of its step during a pulse, so the selected units' drain capacitance takes part of the current and returns it to `dump`. Longer switches raised the gain only at tt: L = 0.18 um gave 1.03 there but +47 fC at ff_cold, about 53 ps of offset (design runs, schematic). The row `pump_delivered_fraction` stays open.
+- **Code step still moves `vcn` by 22 to 31 mV (open).** `vcn` is both the switch rail and the dummy path's gate bias, so a code step moves it for up to 73 ns (bench `detector`, schematic, every corner). It was 180 mV with the source-switched pump.
 
 ## Bias start-up
 
@@ -80,7 +89,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Static lag moved between runs.** The settling run was then started 30 ps beyond a static lag of 195 ps, with the C1 node preset for the 30 ps and a run of 0.96 us. In `signoff sim` of the bench at tt (schematic), where the preset came out 13 mV higher, the lag fell from 232 to 180 ps and was still falling, and the LO error was 77.4 ppm over the last 0.12 us (82.7 ppm in the CI run, whose run is 0.80 us). A static lag set by a fixed charge against a small code moves with the operating point, so it can't be a constant of the bench. The bench now fits the pump's gain and fixed charge to the leading and lagging ten-cycle runs and starts the settling run 30 ps beyond the lag where they cancel, after those runs.
 - **Settling run started 100 ppm off the channel.** With the static lag from the ten-cycle runs (72 ps at tt, with the 9 pF reservoir) the lag still rose from 110 to 138 ps and the LO error was 16.8 ppm over the last 0.12 us of a 0.84 us run (design run of the bench at tt, schematic). The VCO ran 100 ppm slow at the first comparison. The probe's frequency came from a 30 ns window of VCO edges, whose two end edges carry the divider's load steps, and two runs from the same start read -1 and -84 ppm. The runs also started the filter nodes apart, so they kept sharing charge after the switch. The frequency is now taken over one whole accumulator cycle (four divider periods), both runs read -10 ppm, every run starts its filter nodes at one level as the probe does, and the ten-cycle runs give a second, local step of the start before the settling run. The next design run of the bench at tt (schematic) started 98 ps from a static lag of 67 ps, the lag fell to 65 ps, and the LO error was 4.4 ppm over the last 0.12 us of a 0.84 us run.
 - **Pump charge per comparison below code times lag.** In the ten-cycle runs of the bench at tt (schematic) the filter took 0.48 of the code times the lag for a 0.5 ns lag and 0.76 for a lead, while the gated detector with `cp` held gave 0.8 to 0.95. While one half pumps alone, the other half's current runs into the dump node, so in a 0.5 ns pulse `dump` rose 23 mV while `cp` fell 19 mV. When the second switch joined, its sum node (the source side carries the drains of all 255 units) shared that difference with `cp`. With `cp` held nothing moved, so the detector bench never saw it. In a design deck of the gated detector into the real filter with ideal edges at tt (schematic), the pump gave -18.3 fC at a 0.5 ns lag, +34.0 fC at a 0.5 ns lead and +6.3 fC at zero lag, which is 0.62 of the code's gain and a fixed charge at each comparison from the switching at the end of the reset pulse. `Cd` went from 1.8 to 9 pF, so a lone pulse moves `dump` about 5 mV, and the same deck gave -22.7, +35.4 and +6.1 fC (0.69 of the code). The fixed charge remains, and the loop bench now measures the pump's gain and fixed charge from its lead and lag runs.
-- **Dump amplifier rings with the 9 pF reservoir (open).** The larger load brings the output pole down under the Miller stage's crossover. In copies of the detector bench's cases deck at tt (schematic, detector with its 50 pF load), `dump` swings -51, +19 and -7 mV after a 3 ns lag and takes 163 ns to come within 1 mV, against 54 ns with 1.8 pF, and 40 ns after a 1.5 ns lead it is 43 mV above `cp` where it was 3 mV below. Pulses in lock are tens of ps and leave under 2 mV, so lock at tt is not affected, but acquisition-size pulses share charge at the next comparison. A Miller capacitor of 5.4 pF instead of 1.25 pF removed the ringing but left 10 mV 40 ns after a 0.3 ns lag. The amplifier needs compensating for the new load, and the item stays in the pending list.
+- **Dump amplifier rings with the 9 pF reservoir.** The larger load brings the output pole down under the Miller stage's crossover. In copies of the detector bench's cases deck at tt (schematic, detector with its 50 pF load), `dump` swings -51, +19 and -7 mV after a 3 ns lag and takes 163 ns to come within 1 mV, against 54 ns with 1.8 pF, and 40 ns after a 1.5 ns lead it is 43 mV above `cp` where it was 3 mV below. Pulses in lock are tens of ps and leave under 2 mV, so lock at tt is not affected, but acquisition-size pulses share charge at the next comparison. A Miller capacitor of 5.4 pF instead of 1.25 pF removed the ringing but left 10 mV 40 ns after a 0.3 ns lag. The steered pump takes a 5 pF Miller capacitor, so `dump` no longer rings, but after a 3 ns lag it is slew-limited and still about 35 mV off `cp` at the next q = 20 comparison (bench `detector` cases at tt, schematic). With saturated output switches that offset is not expected to move the charge on `cp`, which was not measured.
 - **Settling run over CI's time.** A second alignment pass reran the whole settling run, and the bench carried `minutes = 150` (design review, R13). Only the short runs align in two passes. The settling run runs once, from a lag with the C1 node preset along the loop's fast modes so the slow pole is barely excited, for a length set by the loop model.
 
 ## Logic and model
@@ -92,4 +101,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Local Kvco spread far beyond the plan's.** The varactor's tuning curve is an S: the local gain runs from -5 to -76 MHz/V over 0.4 to 1.3 V (tank fit of bench `model` at ff_cold, band 8), where the plan allowed for 1.1 to 1.4 times the secant. No trim from counts can hold the bandwidth within 20 % over that range, so the bandwidth and phase-margin rows at the lowest local gain miss. A flatter varactor (segments whose gates sit at offset biases) is the fix, and it is not built yet.
 - **Positive Kvco from the grid polynomial.** A quartic through the five grid points of a band overshot near 0.4 V, where the curve is flat, and gave a small positive slope. The model now interpolates the grid with a monotone cubic (Fritsch and Carlson's slopes), which keeps the sign of the slope.
 - **Gated switch refused at q = 4 with the loop's fixed charge.** With the fixed charge into the real filter at code 175 (8.5 fC at tt) applied at every comparison, ungated acquisition at code/q held a static lag near 0.45 ns, and the first gated comparisons set `wide`, so 1/4 and 7/10 fell back every 5 us and never locked (channel runs of the real-number models with that parameter file at tt and ff_cold). Into the real filter the fixed charge grows with the code (4.1 fC at code 30 and 8.5 fC at code 175 at tt, bench `model`), so the parameter file now carries it as a line in the code and the pump model applies it at the code in use.
-- **Loop model off the behavioural run at the outer corners.** The loop model of the bench `loop` takes the ten-cycle pump line and the filter values landed at tt, and missed the behavioural settling run by 35.6 % at ss_hot and 24.0 % at ff_cold (15.3 % against the whole loop at tt). Over the settling lags the pump's gain is 0.63 and 0.87 of the code rather than the 0.56 and 0.90 of the 0.5 ns line, and the corners' resistors and capacitors move the filter by about 14 %; scaling the filter's RC by 1.3 alone took ss_hot to 23.6 % (design runs of the bench, schematic). The model should take the corner's filter fit, which the bench `model` now makes, and this stays open.
+- **Loop model off the behavioural run at the outer corners.** The loop model of the bench `loop` takes the ten-cycle pump line and the filter values landed at tt, and missed the behavioural settling run by 35.6 % at ss_hot and 24.0 % at ff_cold (15.3 % against the whole loop at tt). Over the settling lags the pump's gain is 0.63 and 0.87 of the code rather than the 0.56 and 0.90 of the 0.5 ns line, and the corners' resistors and capacitors move the filter by about 14 %; scaling the filter's RC by 1.3 alone took ss_hot to 23.6 % (design runs of the bench, schematic). The loop bench now fits the filter at its own corner and takes its own pump line, which brought the behavioural runs to 19.5 and 19.9 % on the earlier pump (design runs of the bench, schematic). With the steered pump the ten-cycle line at 0.5 ns gives 0.89 and 1.38 of the code at ss_hot and ff_cold, and the model misses by 27.9 and 23.8 % (CI run of commit c4f26ec), because the pump's charge depends on the lag as well as on the code. This stays open with the pump's delivered fraction.
+- **Trim from half the control range, after the varactor was flattened.** The trim doubled the gain of the half of the range that held the target, which only halved the counts once the varactor's gain was flat. It now takes the whole count difference between the gain taps over 320 cycles (90 counts or more at the least gain), and the taps moved to 0.25, 0.444 and 0.639 of the supply to bracket every lock point.
+- **Lock asserted 20 to 24 ppm off.** With the segmented varactor, the steered pump and the trim constant at 41.8, the 250 gated cycles before `lock` let 9 of 15 logic-bench cases fire the lock assertion (logic bench with the typical parameter file of bench `model` at tt). The gated settle is now 350 cycles, and every lock case passes with no assertion.
+- **Acquisition held `wide` at code 4.** After a step past the band's reach, the warm-up case relocked in frequency in band 11 at code 4, but `wide` never fell in ungated acquisition, and the calibration timed out (logic bench at tt). The pump model applied the gated fixed charge of the line through codes 30 and 175 to ungated comparisons 10 ns apart (-7.7 fC at code 4, a 0.49 ns static lag), where the product deck gives -3.1 fC at code 8. The model bench now takes the ungated pump's gain and fixed charge from the detector's product deck with Change held open, and the pump model uses them while ungated.
