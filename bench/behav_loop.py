@@ -163,6 +163,17 @@ def window_means(time, value, centres, width):
     return (np.interp(high, time, area) - np.interp(low, time, area)) / width
 
 
+def control_wave(time, vctrl):
+    """time and vctrl as arrays, checked to be a finite signal on a rising time axis."""
+    time = np.asarray(time, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    if time.ndim != 1 or time.shape != vctrl.shape or time.size < 2:
+        raise BenchError("time and vctrl must be equal arrays of two or more samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vctrl)) and np.all(np.diff(time) > 0)):
+        raise BenchError("vctrl is not a finite signal on a rising time axis")
+    return time, vctrl
+
+
 def model_error(time, vctrl, first, model, start, final, average=AVERAGE, grid=GRID):
     """Largest difference between the model's vctrl and the deck's after a phase step, in percent.
 
@@ -170,13 +181,8 @@ def model_error(time, vctrl, first, model, start, final, average=AVERAGE, grid=G
     varactors' ripple out of the deck, and the difference is taken over the peak excursion of
     the deck's response from its final level. The model starts at the first comparison from
     `start`, the state of the loop model there. Returns the error and the peak excursion."""
-    time = np.asarray(time, dtype=float)
-    vctrl = np.asarray(vctrl, dtype=float)
+    time, vctrl = control_wave(time, vctrl)
     start = np.asarray(start, dtype=float)
-    if time.ndim != 1 or time.shape != vctrl.shape or time.size < 2:
-        raise BenchError("time and vctrl must be equal arrays of two or more samples")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vctrl)) and np.all(np.diff(time) > 0)):
-        raise BenchError("vctrl is not a finite signal on a rising time axis")
     if start.shape != (4,) or not np.all(np.isfinite(start)) or not np.isfinite(final):
         raise BenchError("the model's start needs a lag and three filter node levels")
     if first < time[0] or time[-1] - first < 4 * average:
@@ -249,12 +255,7 @@ def recovery(time, vctrl, start, lock, final_window, average=ACQUIRE_MEAN, margi
 
     Both are means over one comparison period. The loop has come back when the final level lies
     closer to the lock level than the lowest one did, by the margin."""
-    time = np.asarray(time, dtype=float)
-    vctrl = np.asarray(vctrl, dtype=float)
-    if time.ndim != 1 or time.shape != vctrl.shape or time.size < 2:
-        raise BenchError("time and vctrl must be equal arrays of two or more samples")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vctrl)) and np.all(np.diff(time) > 0)):
-        raise BenchError("vctrl is not a finite signal on a rising time axis")
+    time, vctrl = control_wave(time, vctrl)
     if start < time[0] or time[-1] - start < final_window + average or final_window < average:
         raise BenchError("the acquisition run is too short for its final window")
     centres = np.arange(start + average / 2, time[-1] - average / 2, average / 4)

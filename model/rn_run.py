@@ -15,7 +15,7 @@ CHANNEL_LINE = re.compile(
     r"assertions=(?P<assertions>\d+) release=(?P<release>\d\.\d+) hop=(?P<hop>[01])\Z"
 )
 INTEGERS = ("s", "q", "nint", "band", "gain", "code", "assertions", "hop")
-JOBS = 2
+JOBS = 3
 
 
 class ModelRunError(RuntimeError):

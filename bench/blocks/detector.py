@@ -46,14 +46,20 @@ PRODUCT_COLUMNS = ("into_cp", "supply", "wide", "change", "iref_current", "vbp",
 
 # MEASUREMENTS
 
+def paired(first, second, words):
+    """Two equal 1-D arrays of two or more finite samples."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.ndim != 1 or first.shape != second.shape or first.size < 2:
+        raise BenchError(f"{words} must be equal 1-D arrays of two or more samples")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise BenchError(f"{words} are not finite")
+    return first, second
+
+
 def charge(time, current, start, stop):
     """Charge in coulombs of a sampled current over [start, stop], trapezoidal."""
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
-        raise BenchError("charge: time and current must be equal 1-D arrays")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
-        raise BenchError("charge: samples are not finite")
+    time, current = paired(time, current, "charge: time and current")
     if np.any(np.diff(time) <= 0):
         raise BenchError("charge: time is not increasing")
     if not time[0] <= start < stop <= time[-1]:
@@ -233,7 +239,8 @@ def run_deck(corner, name, vcp, compared_leads, stop):
     return read_data(data)
 
 
-def read_data(path):
+def load_table(path, columns):
+    """A wrdata table with the given number of columns and two rows or more."""
     path = pathlib.Path(path)
     if not path.exists():
         raise BenchError(f"no waveform file {path}")
@@ -241,8 +248,13 @@ def read_data(path):
         table = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise BenchError(f"{path}: unreadable waveform file") from error
-    if table.shape[1] != 5 or table.shape[0] < 2:
-        raise BenchError(f"{path}: {table.shape[1]} columns and {table.shape[0]} rows, expected 5 columns")
+    if table.shape[1] != columns or table.shape[0] < 2:
+        raise BenchError(f"{path}: {table.shape[1]} columns and {table.shape[0]} rows, expected {columns} columns")
+    return table
+
+
+def read_data(path):
+    table = load_table(path, 5)
     return table[:, 0], table[:, 1], table[:, 2], table[:, 3], table[:, 4]
 
 
@@ -285,16 +297,7 @@ def product_include(corner, start, compared_leads, stop, codes, ungated=((0, 0),
 
 def read_product(path):
     """Columns of bench/detector.sp's wrdata by name, with time."""
-    path = pathlib.Path(path)
-    if not path.exists():
-        raise BenchError(f"no waveform file {path}")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path}: unreadable waveform file") from error
-    if table.shape[1] != len(PRODUCT_COLUMNS) + 1 or table.shape[0] < 2:
-        raise BenchError(f"{path}: {table.shape[1]} columns and {table.shape[0]} rows, "
-                         f"expected {len(PRODUCT_COLUMNS) + 1} columns")
+    table = load_table(path, len(PRODUCT_COLUMNS) + 1)
     if not np.all(np.isfinite(table)):
         raise BenchError(f"{path}: samples are not finite")
     columns = {name: table[:, k + 1] for k, name in enumerate(PRODUCT_COLUMNS)}
@@ -323,12 +326,7 @@ def unit_current(time, iref_current, start, stop):
 
 def delivered_fraction(leads, charges, code, lsb):
     """Slope of charge against code x LSB x lead, and the fixed charge a comparison at zero lead."""
-    leads = np.asarray(leads, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if leads.ndim != 1 or leads.shape != charges.shape or leads.size < 2:
-        raise BenchError("delivered fraction: one charge for each lead, two at least")
-    if not (np.all(np.isfinite(leads)) and np.all(np.isfinite(charges))):
-        raise BenchError("delivered fraction: a lead or a charge is not a number")
+    leads, charges = paired(leads, charges, "delivered fraction: leads and charges")
     if not (np.isfinite(lsb) and lsb > 0 and code > 0):
         raise BenchError(f"delivered fraction: no usable LSB ({lsb} A) or code ({code})")
     if np.ptp(leads) == 0:

@@ -31,7 +31,8 @@ RESET_RELEASE = 2e-9
 ACQUIRE_CORNERS = ("ff_cold",)  # where the VCO's curve turns over inside the reach of vctrl
 TEN_CYCLE_LAGS = {"lag": 0.5e-9, "lead": -0.5e-9}
 TEN_CYCLE_TOLERANCE = 0.25e-9
-SETTLE_EXCURSION = 30e-12      # the settling run starts this far beyond the static lag
+SETTLE_LAG = 30e-12            # first lag of the settling run
+STATIC_ALLOWANCE = 30e-12      # static lag the settling run's length allows for
 LINEAR_RANGE = 1.5e-9          # inside the gated detector's linear range of about 2.4 ns
 WINDOW = 0.12e-6               # frequency and power window: three gated periods at q = 4
 SETTLED_PPM = 20               # the model's error at the window's end sets the run length
@@ -361,30 +362,6 @@ class Plan:
         self.final_start = dict(start)
         for node in FILTER_NODES:
             self.final_start[node] = self.level
-        self.aligned = []
-
-    def refine(self, seen):
-        """A second step from the ten-cycle runs, which start where the probe pointed.
-
-        The gain between the probe and those runs is the local one, and their first lags
-        against the reference delays they ran with correct the probe's lag."""
-        if self.aligned:
-            self.lag = float(np.mean(self.aligned))
-        frequency = np.mean([point["frequency"] for point in seen])
-        vctrl_seen = np.mean([point["vctrl_seen"] for point in seen])
-        steps = {node: np.mean([point["steps"][node] for point in seen]) for node in FILTER_NODES}
-        slope = self.slope
-        if abs(vctrl_seen - self.seen[1]) > 1e-3:
-            local = (frequency - self.seen[0]) / (vctrl_seen - self.seen[1])
-            if 0.5 < local / self.slope < 2:
-                slope = local
-        shift = start_shift(frequency, vctrl_seen, self.level, steps, slope, self.network.capacitances())
-        self.level += shift
-        self.lag -= slope * shift / F_VCO * self.compared
-        for node in FILTER_NODES:
-            self.final_start[node] = self.level
-        figure("settle_start_shift_mv", shift * 1e3)
-        figure("settle_start_gain_mhz_per_v", slope / 1e6)
 
     def run(self, lag_asked, after, name, passes=ALIGN_PASSES, zero_offset=0.0):
         """A run whose first gated comparison sees the asked lag, correcting the shift once.
@@ -406,7 +383,6 @@ class Plan:
                     raise BenchError(f"{name}: first comparison at {lag * 1e9:.3f} ns, outside the linear range")
                 return run, compared, lag
             if abs(lag - lag_asked) <= TEN_CYCLE_TOLERANCE:
-                self.aligned.append(lag_estimate + lag - lag_asked)
                 return run, compared, lag
             lag_estimate += lag - lag_asked
         raise BenchError(f"{name}: first comparison at {lag * 1e9:.3f} ns lag, "
@@ -442,16 +418,10 @@ def ten_cycles(plan, name, lag_asked):
     counted = (when >= compared - 1e-12) & (when < stop - QUIET - 1e-9)
     charge = run.filter_charge(compared - 1e-9, stop - 1e-9, plan.network.capacitances())
     lag_sum = float(np.sum(lags[counted]))
-
-    # the VCO before the loop closes, for the settling run's start
-    edge = run.gated_switch() - 1e-9
-    frequency, vctrl_seen = run.cycle_frequency(edge)
-    seen = {"frequency": frequency, "vctrl_seen": vctrl_seen,
-            "steps": {node: run.mean(node, edge - QUIET, edge) - plan.final_start[node] for node in FILTER_NODES}}
     ratio, right = correction(charge, plan.code * PUMP_LSB * lag_sum, lag)
     return {"first_lag_ps": lag * 1e12, "count_errors": count_errors, "charge_fc": charge * 1e15,
             "charge_ratio": ratio, "right": int(right), "charge": charge, "lag_sum": lag_sum,
-            "comparisons": int(np.count_nonzero(counted)), "seen": seen}
+            "comparisons": int(np.count_nonzero(counted))}
 
 
 def correction(charge, expected, lag):
@@ -497,17 +467,18 @@ def loop_model(network, current, slope):
     return Loop(network.r1, network.c1, network.c2, network.r3, network.c3, current, Q * T_REF, slope, F_VCO)
 
 
-def settle(plan, model, static):
-    """The settling run, once, from a lag beyond the static one with the C1 node preset.
+def settle(plan, model):
+    """The whole-loop settling run, once, from a small lag with the C1 node preset.
 
-    The preset keeps the loop's slow mode as quiet as one node can, and the run ends when the
-    model's error has stayed under the limit, plus a margin."""
-    zero_offset = model.fast_preset(SETTLE_EXCURSION)
-    end = model.settled_after([SETTLE_EXCURSION, zero_offset, 0, 0], WINDOW, SETTLED_PPM,
+    It needs nothing from the ten-cycle runs, so it runs beside them. The loop settles toward
+    its own static lag, which is not known yet, so the preset is for the lag asked and the
+    length, from the model at the code's nominal current, allows for a static lag too."""
+    zero_offset = model.fast_preset(SETTLE_LAG)
+    excursion = SETTLE_LAG + STATIC_ALLOWANCE
+    end = model.settled_after([excursion, model.fast_preset(excursion), 0, 0], WINDOW, SETTLED_PPM,
                               3 * SETTLE_LONGEST)
     length = min(max(end + SETTLE_MARGIN, SETTLE_SHORTEST), SETTLE_LONGEST)
-    run, compared, lag = plan.run(static + SETTLE_EXCURSION, length, "settle", passes=1,
-                                  zero_offset=zero_offset)
+    run, compared, lag = plan.run(SETTLE_LAG, length, "settle", passes=1, zero_offset=zero_offset)
     stop = run.time[-1]
     start = stop - WINDOW
     error = loop_measure.ppm(loop_measure.frequency(run.edges("lo"), start, stop), F_LO)
@@ -562,9 +533,13 @@ def run(corner):
         plan = Plan(corner, band, code, vctrl, local, network)
         figure("probe_vco_error_ppm", plan.vco_error_ppm)
 
+        # the settling run at tt needs only the probe, so it runs beside the ten cycles
+        settling = (pool.submit(settle, plan, loop_model(network, code * PUMP_LSB, local))
+                    if corner.name == "tt" else None)
         cases = {case: pool.submit(ten_cycles, plan, f"ten_cycles_{case}", lag)
                  for case, lag in TEN_CYCLE_LAGS.items()}
         results = {case: job.result() for case, job in cases.items()}
+        settled = settling.result() if settling else None
 
     for case, result in results.items():
         for key in ("first_lag_ps", "charge_fc", "charge_ratio"):
@@ -577,11 +552,8 @@ def run(corner):
     figure("pump_fixed_charge_fc", fixed * 1e15)
     figure("static_lag_ps", static * 1e12)
 
-    # the settling run at tt starts from the static lag the ten cycles found
     model = loop_model(network, current, local)
-    if corner.name == "tt":
-        plan.refine([result["seen"] for result in results.values()])
-        settled = settle(plan, model, static)
+    if settled:
         figure("settle_first_lag_ps", settled["first_lag_ps"])
         figure("settle_last_lag_ps", settled["last_lag_ps"])
         figure("settle_zero_preset_mv", settled["zero_preset_mv"])

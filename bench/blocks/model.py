@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 from model import replay, rn_run, rows as loop_rows  # noqa: E402
 from model.params import read_params, write_params  # noqa: E402
 
-PROCESSES = 2                  # ngspice runs at a time
+PROCESSES = 3                  # ngspice runs at a time
 PARAMS_FILE = "model_params.txt"
 REF_HZ = 100e6
 
@@ -420,21 +420,10 @@ def gain_line(leads, charges, lsb, code=detector.CODE):
     """Pump gain in the loop over code times LSB, and the fixed charge a comparison at zero lead.
 
     A straight line is fitted to the charge into cp against the divider lead of each comparison."""
-    leads = np.asarray(leads, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if leads.ndim != 1 or leads.shape != charges.shape or leads.size < 2:
-        raise BenchError("pump gain: one charge for each lead, and two comparisons at least")
-    if not (np.all(np.isfinite(leads)) and np.all(np.isfinite(charges))):
-        raise BenchError("pump gain: a lead or a charge is not a number")
-    if not (np.isfinite(lsb) and lsb > 0 and code > 0):
-        raise BenchError(f"pump gain: no usable LSB ({lsb} A) or code ({code})")
-    if np.ptp(leads) == 0:
-        raise BenchError("pump gain: every comparison has the same lead")
-    slope, fixed = np.polyfit(leads, charges, 1)
-    ratio = slope / (code * lsb)
+    ratio, fixed = detector.delivered_fraction(leads, charges, code, lsb)
     if not 0 < ratio < GAIN_RATIO_LIMIT:
         raise BenchError(f"pump gain: {ratio:.3g} of the code's charge, outside 0 to {GAIN_RATIO_LIMIT:g}")
-    return float(ratio), float(fixed)
+    return ratio, fixed
 
 
 def loop_plan():

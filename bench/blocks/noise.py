@@ -12,7 +12,7 @@ import edges
 from blocks import detector, vco
 from common import ROOT, BenchError, figure, run_ngspice
 
-PROCESSES = 2
+PROCESSES = 3
 BOLTZMANN = 1.380649e-23
 
 # VCO AT THE 1/20 CHANNEL
