@@ -31,7 +31,7 @@ RESET_RELEASE = 2e-9
 ACQUIRE_CORNERS = ("ff_cold",)  # where the VCO's curve turns over inside the reach of vctrl
 TEN_CYCLE_LAGS = {"lag": 0.5e-9, "lead": -0.5e-9}
 TEN_CYCLE_TOLERANCE = 0.25e-9
-SETTLE_LAG = 30e-12            # first lag of the settling run
+SETTLE_LAG = 15e-12            # first lag of the settling run
 STATIC_ALLOWANCE = 30e-12      # static lag the settling run's length allows for
 LINEAR_RANGE = 1.5e-9          # inside the gated detector's linear range of about 2.4 ns
 WINDOW = 0.12e-6               # frequency and power window: three gated periods at q = 4

@@ -91,7 +91,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Pump charge per comparison below code times lag.** In the ten-cycle runs of the bench at tt (schematic) the filter took 0.48 of the code times the lag for a 0.5 ns lag and 0.76 for a lead, while the gated detector with `cp` held gave 0.8 to 0.95. While one half pumps alone, the other half's current runs into the dump node, so in a 0.5 ns pulse `dump` rose 23 mV while `cp` fell 19 mV. When the second switch joined, its sum node (the source side carries the drains of all 255 units) shared that difference with `cp`. With `cp` held nothing moved, so the detector bench never saw it. In a design deck of the gated detector into the real filter with ideal edges at tt (schematic), the pump gave -18.3 fC at a 0.5 ns lag, +34.0 fC at a 0.5 ns lead and +6.3 fC at zero lag, which is 0.62 of the code's gain and a fixed charge at each comparison from the switching at the end of the reset pulse. `Cd` went from 1.8 to 9 pF, so a lone pulse moves `dump` about 5 mV, and the same deck gave -22.7, +35.4 and +6.1 fC (0.69 of the code). The fixed charge remains, and the loop bench now measures the pump's gain and fixed charge from its lead and lag runs.
 - **Dump amplifier rings with the 9 pF reservoir.** The larger load brings the output pole down under the Miller stage's crossover. In copies of the detector bench's cases deck at tt (schematic, detector with its 50 pF load), `dump` swings -51, +19 and -7 mV after a 3 ns lag and takes 163 ns to come within 1 mV, against 54 ns with 1.8 pF, and 40 ns after a 1.5 ns lead it is 43 mV above `cp` where it was 3 mV below. Pulses in lock are tens of ps and leave under 2 mV, so lock at tt is not affected, but acquisition-size pulses share charge at the next comparison. A Miller capacitor of 5.4 pF instead of 1.25 pF removed the ringing but left 10 mV 40 ns after a 0.3 ns lag. The steered pump takes a 5 pF Miller capacitor, so `dump` no longer rings, but after a 3 ns lag it is slew-limited and still about 35 mV off `cp` at the next q = 20 comparison (bench `detector` cases at tt, schematic). With saturated output switches that offset is not expected to move the charge on `cp`, which was not measured.
 - **Settling run over CI's time.** A second alignment pass reran the whole settling run, and the bench carried `minutes = 150` (design review, R13). Only the short runs align in two passes. The settling run runs once, from a lag with the C1 node preset along the loop's fast modes so the slow pole is barely excited, for a length set by the loop model.
-- **Whole-loop run twice as slow, and past the CI limit.** With the segmented varactor and the steered pump the whole loop at tt costs 2.7 s of one idle core per simulated ns (a 12 ns copy of the settling deck took 1122 steps and 4670 Newton iterations in 31.9 s, most of it in device evaluation), against about 1.2 s before. The settling run followed the ten-cycle runs, because it started from the static lag they measure, so in the CI run of commit c4f26ec it started 62 minutes in and was stopped by the bench's 85-minute limit. The settling run now starts from a 30 ps lag right after the probe, beside the ten-cycle runs, with its length from the loop model at the code's nominal current for 60 ps (the 30 ps and up to 30 ps of static lag), and the bench `loop` at tt is the only bench left at normal priority.
+- **Whole-loop run twice as slow, and past the CI limit.** With the segmented varactor and the steered pump the whole loop at tt costs 2.7 s of one idle core per simulated ns (a 12 ns copy of the settling deck took 1122 steps and 4670 Newton iterations in 31.9 s, most of it in device evaluation), against about 1.2 s before. The settling run followed the ten-cycle runs, because it started from the static lag they measure, so in the CI run of commit c4f26ec it started 62 minutes in and was stopped by the bench's 85-minute limit. The settling run now starts from a 15 ps lag right after the probe, beside the ten-cycle runs, with its length from the loop model at the code's nominal current for 45 ps (the 15 ps and up to 30 ps of static lag), and the bench `loop` at tt is the only bench left at normal priority.
 - **Device bypass changed the loop.** `.option bypass=1` halved the cost of the first 12 ns of the settling deck (27.7 s against 49.6 s), but over 60 ns the LO period came out 1190 ps against 1160 ps and `vctrl` differed by up to 0.92 V from the same deck without it (design runs of a copy of the settling deck at tt, schematic). It is not used.
 
 ## Logic and model
