@@ -357,3 +357,17 @@ def test_start_shift_weighs_the_steps_by_the_corner_capacitance():
     assert shift == pytest.approx(-settled, rel=1e-9)
     with pytest.raises(common.BenchError):
         loop.start_shift(loop.F_VCO, 0.8, 0.8, steps, -50e6, {"xtop.cp": 2e-12})
+
+
+def test_probe_gain_between_two_probes():
+    # -55 MHz/V between the probes, against -62 MHz/V from the preset
+    gain = loop.probe_gain((1.7260e9, 0.600), (1.7260e9 - 1.375e6, 0.625), -62e6)
+    assert gain == pytest.approx(-55e6, rel=1e-9)
+    assert loop.probe_gain((1.7260e9 - 1.375e6, 0.625), (1.7260e9, 0.600), -62e6) == pytest.approx(-55e6, rel=1e-9)
+
+
+def test_probe_gain_falls_back_to_the_preset():
+    # vctrl seen within 1 mV, a gain of the wrong sign, and one over twice the preset's
+    assert loop.probe_gain((1.726e9, 0.6000), (1.725e9, 0.6005), -62e6) == -62e6
+    assert loop.probe_gain((1.726e9, 0.600), (1.727e9, 0.625), -62e6) == -62e6
+    assert loop.probe_gain((1.726e9, 0.600), (1.726e9 - 4e6, 0.625), -62e6) == -62e6

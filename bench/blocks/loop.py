@@ -46,6 +46,7 @@ ALIGN_PASSES = 2
 TANK_KICK = 0.04               # preset runs under uic: differential tank start
 PROBE_LENGTH = 150e-9          # reset release to past the first gated comparison
 PROBE_DELAY = 6e-9
+PROBE_STEP = 25e-3             # second probe's start, about the shift the VCO's start-up asks for
 KVCO_SIGN = -1                 # varactor well on vctrl: frequency falls as vctrl rises
 QUIET = 11e-9                  # averaging window for the filter nodes
 BIAS_NODES = {"vbp": "xtop.xdet.xpump.vbp", "vcn": "xtop.xdet.xpump.vcn", "iref": "xtop.iref"}
@@ -326,42 +327,66 @@ def start_shift(frequency, vctrl_seen, level, steps, slope, capacitance):
     return (F_VCO - final) / slope
 
 
+def probe_gain(first, second, preset):
+    """VCO gain between two probes' (frequency, vctrl) before the switch, or the preset's.
+
+    The preset's gain stands where the probes' vctrl lie within 1 mV or their gain is off it
+    by a factor of 2 or more."""
+    (low, low_seen), (high, high_seen) = first, second
+    if abs(high_seen - low_seen) <= 1e-3:
+        return preset
+    local = (high - low) / (high_seen - low_seen)
+    return local if 0.5 < local / preset < 2 else preset
+
+
 class Plan:
-    """What a probe run tells about the start, with the loop open up to the first comparison.
+    """What two probe runs tell about the start, with the loop open up to the first comparison.
 
     The divider and VCO do not depend on the reference until the pump acts, so moving the
     reference (with the logic's reset) by the measured lag less the wanted one places the
     first gated comparison at the wanted lag. Every run starts its filter nodes at one level,
-    as the probe does, so they all see the probe's start-up, shifted by what the VCO's
-    frequency before the switch asks for."""
+    as the probes do, so they all see the probes' start-up, shifted by what the VCO's
+    frequency before the switch asks for. The probes start 25 mV apart, and the VCO's gain
+    between them, over the same start-up, sets the shift."""
 
-    def __init__(self, corner, band, code, vctrl, slope, network):
+    def __init__(self, corner, band, code, vctrl, slope, network, pool):
         self.corner, self.band, self.code, self.network = corner, band, code, network
         start = analog_start(corner, band, code, vctrl)
-        start.update({node: vctrl for node in FILTER_NODES})
         self.operating_point = {node: start[node] for node in BIAS_NODES.values()}
         stop = PROBE_DELAY + RESET_RELEASE + PROBE_LENGTH
-        probe = run_loop(corner, band, code, start, PROBE_DELAY, stop, "probe")
-        self.check_bias(probe, probe.gated_switch(), "probe")
-        self.switch = probe.gated_switch() - PROBE_DELAY
-        self.compared, self.lag = probe.first_comparison()
-        self.compared -= PROBE_DELAY
+        levels = {"probe": vctrl, "probe_step": vctrl + PROBE_STEP}
 
-        # read while the loop is still open: a divider pulse high when Change opens pumps at once
-        edge = self.switch + PROBE_DELAY - 1e-9
-        frequency, vctrl_seen = probe.cycle_frequency(edge)
-        self.vco_error_ppm = loop_measure.ppm(frequency, F_VCO)
-        steps = {node: probe.mean(node, edge - QUIET, edge) - vctrl for node in FILTER_NODES}
-        shift = start_shift(frequency, vctrl_seen, vctrl, steps, slope, network.capacitances())
+        def probe(name):
+            begin = dict(start)
+            begin.update({node: levels[name] for node in FILTER_NODES})
+            return run_loop(corner, band, code, begin, PROBE_DELAY, stop, name)
+
+        seen = {}
+        for name, run in zip(levels, pool.map(probe, levels)):
+            switch = run.gated_switch()
+            self.check_bias(run, switch, name)
+            compared, lag = run.first_comparison()
+
+            # read while the loop is still open: a divider pulse high when Change opens pumps at once
+            edge = switch - 1e-9
+            frequency, vctrl_seen = run.cycle_frequency(edge)
+            steps = {node: run.mean(node, edge - QUIET, edge) - levels[name] for node in FILTER_NODES}
+            seen[name] = (frequency, vctrl_seen, steps, compared - PROBE_DELAY, lag, switch - PROBE_DELAY)
+        self.vco_error_ppm = loop_measure.ppm(seen["probe"][0], F_VCO)
+
+        low, low_seen, *_ = seen["probe"]
+        high, high_seen, steps, self.compared, self.lag, self.switch = seen["probe_step"]
+        self.slope = probe_gain((low, low_seen), (high, high_seen), slope)
+        shift = start_shift(high, high_seen, levels["probe_step"], steps, self.slope, network.capacitances())
 
         # the shifted VCO runs faster by the gain times the shift from the first cycle on
-        self.slope = slope
-        self.seen = (frequency, vctrl_seen)
-        self.level = vctrl + shift
-        self.lag -= slope * shift / F_VCO * self.compared
+        self.level = levels["probe_step"] + shift
+        self.lag -= self.slope * shift / F_VCO * self.compared
         self.final_start = dict(start)
         for node in FILTER_NODES:
             self.final_start[node] = self.level
+        figure("probe_gain_mhz_per_v", self.slope / 1e6)
+        figure("probe_step_shift_mv", shift * 1e3)
 
     def run(self, lag_asked, after, name, passes=ALIGN_PASSES, zero_offset=0.0):
         """A run whose first gated comparison sees the asked lag, correcting the shift once.
@@ -530,7 +555,7 @@ def run(corner):
                        if corner.name in ACQUIRE_CORNERS else None)
         side.shutdown(wait=False)
 
-        plan = Plan(corner, band, code, vctrl, local, network)
+        plan = Plan(corner, band, code, vctrl, local, network, pool)
         figure("probe_vco_error_ppm", plan.vco_error_ppm)
 
         # the settling run at tt needs only the probe, so it runs beside the ten cycles
