@@ -110,7 +110,7 @@ signoff started every bench but `loop` in the first 36 minutes, and the machine 
 
 The bench `loop` (`bench/blocks/loop.py` with the plain decks `bench/loop*.sp`) runs the whole loop on transistors, with the accumulator in d_cosim under Icarus and every logic output through a `sky130_fd_sc_hd__buf_2`. At each corner it picks the band nearest the channel at mid control from short runs of the VCO with its real loads and the loop filter (three bands at a time), finds `vctrl` for the channel in that band, and measures the gain 0.1 V either side of that point. The pump code comes from the trim's formula with that local gain, and the code from the gain between the gain taps (0.25 and 0.639 of the supply) is printed beside it. The loop model behind the presets and `model_error_pct` takes the corner's own filter, fitted to an AC run of `loop_filter` in the same bench, with the varactor's capacitance at the preset `vctrl`.
 
-The dividers' dynamic nodes leave the whole loop without an operating point of its own, so the bias, pump, filter and VCO nodes are held by `.ic` at their own operating point, and the loop's operating point then converges without `uic`. The pump code is on from the start, and Change stays closed until the logic's first arm, so the loop is open until the gated switch. A probe run finds where the first gated comparison falls and how far the VCO is off, and the reference is moved so that the next runs start from the asked divider lag. The VCO's frequency before the switch is taken over one whole accumulator cycle (four divider periods), because the divider's load steps on the VCO's edges made a plain 30 ns window read up to 80 ppm apart for the same start. Every run starts its three filter nodes at one level, as the probe does, shifted so that the VCO ends at the channel once the nodes have shared the charge its start-up took from `vctrl`. Every run fails when the pump's `vbp` or `vcn` or the bias block's `iref` is more than 10 mV off its operating point just before the gated switch.
+The dividers' dynamic nodes leave the whole loop without an operating point of its own, so the bias, pump, filter and VCO nodes are held by `.ic` at their own operating point, and the loop's operating point then converges without `uic`. The pump code is on from the start, and Change stays closed until the logic's first arm, so the loop is open until the gated switch. Two probe runs, with the filter nodes started 25 mV apart, find where the first gated comparison falls and how far the VCO is off, and the VCO's gain between them over the same start-up sets the start of the next runs; the reference is moved so that those runs start from the asked divider lag. The VCO's frequency before the switch is taken over one whole accumulator cycle (four divider periods), because the divider's load steps on the VCO's edges made a plain 30 ns window read up to 80 ppm apart for the same start. Every run starts its three filter nodes at one level, as the probe does, shifted so that the VCO ends at the channel once the nodes have shared the charge its start-up took from `vctrl`. Every run fails when the pump's `vbp` or `vcn` or the bias block's `iref` is more than 10 mV off its operating point just before the gated switch.
 
 - Ten reference cycles from a 0.5 ns lag and from a 0.5 ns lead, at every corner, side by side: the VCO cycles of every divider period against the modulus asked, and the filter's charge against the pump code times the lags. `correction_right` is 1 only when both cases give charge of the sign that corrects the lag and a size within a factor of 2. A line through the two charges gives the pump's gain in the loop (`pump_gain_ratio`, against the code), its fixed charge a comparison and the static lag where the two cancel.
 - The settling run at tt, once, beside the ten-cycle runs, from the probe's start: from a 15 ps lag, with the C1 node preset for those 15 ps so that the loop model's slow mode is least excited (the model in `model/loop.py`, at the code's nominal current), for the length at which the model's error from 45 ps falls under 20 ppm plus 50 ns and 0.6 µs at least. The 45 ps allow for the loop's static lag of up to 30 ps, which the ten-cycle runs measure only later. The LO frequency and the supply power are taken over the last 0.12 µs (three gated periods).
