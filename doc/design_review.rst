@@ -150,7 +150,8 @@ run covers it and whether that run exists yet.
      - major
      - Alignment on the short runs only, one settling run with its C1 node preset against the
        loop's slow mode and its length from the loop model, the ten-cycle runs side by side. The
-       settling run follows them, because it starts from the static lag they measure.
+       settling run starts after two probes, beside the ten-cycle runs, and its length allows for
+       the static lag that they measure later.
      - The wall time of each bench from signoff's log, in the README. The bench ``loop`` at tt took
        58.3 minutes in the CI run, so it carries ``minutes = 75`` and the target stays in
        ``signoff/pending``.
