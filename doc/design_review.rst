@@ -153,8 +153,8 @@ run covers it and whether that run exists yet.
        settling run starts after two probes, beside the ten-cycle runs, and its length allows for
        the static lag that they measure later.
      - The wall time of each bench from signoff's log, in the README. The bench ``loop`` at tt took
-       58.3 minutes in the CI run, so it carries ``minutes = 75`` and the target stays in
-       ``signoff/pending``.
+       52.5 minutes in the CI run of commit 3250d7c, 43.7 of them in the settling run, so it carries
+       ``minutes = 85`` and the target stays in ``signoff/pending``.
    * - R14
      - ``vctrl`` carries about 0.14 V peak to peak at twice the VCO frequency, coupled from the
        tank through the varactor wells.
@@ -256,6 +256,9 @@ run covers it and whether that run exists yet.
      - The loop model behind ``model_agreement`` takes the filter and pump line of tt, and CI's
        time has no room for layout and flow.
      - major
-     - The loop bench fits the filter at its own corner and takes its own pump line. The CI time
-       is not mended yet.
-     - ``model_agreement`` at every corner (exists). The wall time of each bench in the README.
+     - The loop bench fits the filter at its own corner and takes its own pump line. The settling
+       run at tt runs beside the ten-cycle runs, the bench ``loop`` at tt keeps normal priority
+       while the other command benches run lower, and the model bench runs three processes. The CI run of commit 3250d7c took 88.3 minutes, over
+       the 75 aimed for.
+     - ``model_agreement`` at every corner (exists, missed). The wall time of each bench in the
+       README.

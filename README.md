@@ -39,7 +39,7 @@ Buses are named bit by bit because brackets clash with the XSPICE vectors of the
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) with junction areas and estimated wire loads. Unless a cell says otherwise it is from the CI run of commit c4f26ec (`.ci/run` in a clean clone with an empty HOME, `signoff run signoff/lisfrac.toml`). In that run the bench `startup` at every corner and the bench `model` at tt ran past their time limits of 30 and 40 minutes under the full load and were stopped, so their figures come from design runs named in the cells, and their limits are now 60 and 75 minutes. The jitter is an estimate from .noise and the VCO's impulse sensitivity, not a simulation of random noise.
+Every figure below comes from the schematic (no block is drawn yet) with junction areas and estimated wire loads. Unless a cell says otherwise it is from the CI run of commit 3250d7c (`.ci/run` in a clean clone with an empty HOME, `signoff run signoff/lisfrac.toml`). The jitter is an estimate from .noise and the VCO's impulse sensitivity, not a simulation of random noise.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
@@ -51,27 +51,27 @@ Every figure below comes from the schematic (no block is drawn yet) with junctio
 | static phase offset at code 175, worst of 0.4, 0.85 and 1.3 V, pump into the loop filter from the bias block (`static_phase_offset`) | 50 ps or less | 20.7, and 38.0 over 20 mismatch samples | 14.1 | 28.6 | bench `detector` |
 | `wide` at 1.5 ns lead and lag, and at 0.3 ns | 1, 1 and 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | bench `detector` |
 | bias moved at the next comparison by the code step at q = 4 and q = 20 (`pump_code_step_q4`, `_q20`, mV) | 10 mV or less | 25.8, 31.2 (missed) | 22.7, 32.6 (missed) | 24.7, 29.8 (missed) | bench `detector` |
-| bias loops within 2 % from the start of a 1 µs supply ramp: `iref`, `vbp`, `vcn`, dump amplifier (µs) | 2 µs or less each | 1.04, 1.51, 1.48, 1.49 | 1.13, 1.55, 1.74, 1.74 | 1.35 (`vbp`), 1.37 (`vcn`), 1.24 (dump) | bench `startup`, design runs with the steered pump and the earlier varactor |
-| VCO swing within 2 % from the same ramp (µs) | 2 µs or less | 0.99 | 1.05 | not run | bench `startup`, design runs with the segmented varactor and the earlier pump |
-| settled LO error, whole loop on transistors (`lock_transistors_typical`) | 20 ppm or less | not measured: the bench ran past its 85-minute limit in the settling run | | | bench `loop` |
-| supply power in gated lock (`power`) | 20 mW or less | not measured, as above | | | bench `loop` |
+| bias loops within 2 % from the start of a 1 µs supply ramp: `iref`, `vbp`, `vcn`, dump amplifier (µs) | 2 µs or less each | 1.04, 1.51, 1.48, 1.49 | 1.13, 1.55, 1.74, 1.74 | 0.98, 1.34, 1.29, 1.28 | bench `startup` |
+| VCO swing within 2 % from the same ramp (µs) | 2 µs or less | 0.99 | 1.04 | 1.00 | bench `startup` |
+| settled LO error, whole loop on transistors (`lock_transistors_typical`) | 20 ppm or less | 95.6 (missed: the VCO drifts after its start, see below) | | | bench `loop` |
+| supply power in gated lock (`power`) | 20 mW or less | 8.23 | | | bench `loop` |
 | miscounted divider periods in ten cycles (`ten_cycles_count`) | 0 | 0 | 0 | 0 | bench `loop` |
 | pump correction of the right sign and size from a lead and a lag (`ten_cycles_correction`) | 1 | 1 | 1 | 1 | bench `loop` |
 | pump's delivered fraction from the ten-cycle lead and lag (`pump_delivered_fraction`) | 0.95 to 1.05 | 1.104 (missed) | 0.888 (missed) | 1.377 (missed) | bench `loop` |
-| settled LO error, behavioural VCO and dividers (`settling_behavioural`) | 20 ppm or less | not measured, as above | 10.3 | 11.9 | bench `loop` |
-| model against the deck after a phase step (`model_agreement`) | 20 % or less | not measured, as above | 27.9 (missed) | 23.8 (missed) | bench `loop` |
-| divider margin (`divider_margin`) | 10 % or more | 98.4 | 66.6 | 117.3 | bench `model`, tt from the design run below |
-| bandwidth at the lock points of q = 4, 10, 20, farthest from 400 kHz (`bandwidth_q4`, `_q10`, `_q20`) | 320 to 480 kHz | 414.4, 388.5, 420.5 | 382.1, 385.6, 417.8 | 378.1, 384.3, 413.0 | bench `model`, tt from the design run below |
-| lowest margin over those lock points (`phase_margin_q4`, `_q10`, `_q20`) | 50 degrees or more | 60.2, 58.6, 56.8 | 58.3, 57.5, 56.0 | 59.0, 58.5, 56.3 | bench `model`, tt from the design run below |
+| settled LO error, behavioural VCO and dividers (`settling_behavioural`) | 20 ppm or less | 13.2 | 10.3 | 11.9 | bench `loop` |
+| model against the deck after a phase step (`model_agreement`) | 20 % or less | 23.7 (missed) | 27.9 (missed) | 23.7 (missed) | bench `loop` |
+| divider margin (`divider_margin`) | 10 % or more | 98.4 | 66.6 | 117.3 | bench `model` |
+| bandwidth at the lock points of q = 4, 10, 20, farthest from 400 kHz (`bandwidth_q4`, `_q10`, `_q20`) | 320 to 480 kHz | 414.4, 388.5, 420.5 | 382.1, 385.6, 417.8 | 378.1, 384.3, 413.0 | bench `model` |
+| lowest margin over those lock points (`phase_margin_q4`, `_q10`, `_q20`) | 50 degrees or more | 60.2, 58.6, 56.8 | 58.3, 57.5, 56.0 | 59.0, 58.5, 56.3 | bench `model` |
 | lock time, worst over the channel set at four release phases and the hops (`lock_time`) | 30 µs or less | 28.0 | 27.1 | 27.2 | bench `model` |
 | assertions in the real-number models (`model_assertions`) | 0 | 0 | 0 | 0 | bench `model` |
-| gated spur at 5 MHz, s/q = 1/20 (`spur_gated`), ungated beside it | -40 dBc or lower | -92.4 (-40.1 ungated) | -72.4 (-42.1) | -79.8 (-40.3) | bench `model`, tt from the design run below |
-| LO jitter 10 kHz to 50 MHz, s/q = 1/20, estimate (`jitter`) | 3 ps rms or less | 2.25 | | | bench `model`'s noise runs at the logic's code 107, design run below |
+| gated spur at 5 MHz, s/q = 1/20 (`spur_gated`), ungated beside it | -40 dBc or lower | -92.4 (-40.1 ungated) | -72.4 (-42.1) | -79.8 (-40.3) | bench `model` |
+| LO jitter 10 kHz to 50 MHz, s/q = 1/20, estimate (`jitter`) | 3 ps rms or less | 2.25 | | | bench `model`'s noise runs at the logic's code 107 |
 | logic bench failures and cases, unknown outputs after reset | 0, 8 or more, 0 | 0, 15, 0 | | | bench `logic` |
 
-The tt figures of the bench `model` come from the design run `signoff sim signoff/lisfrac.toml model --corner tt` of the same schematics and logic, whose lock time and assertions the CI run repeated (28.0 µs, 0) before its noise runs were stopped. That design run took the pump's noise at the fixed code 175 and gave 3.41 ps, of which the pump was 3.38 ps. The logic picks code 107 for 1/20 at tt, so the bench now takes the pump's noise and the detector's edges at that code, and the bench's own noise functions at code 107 gave 2.25 ps (pump 2.20, filter resistors 0.36, PFD edges 0.21, VCO 0.18 ps). The earlier pump gave 2.77 ps at its code near 175.
+The jitter estimate takes the pump's noise and the detector's edges at the code the logic picks for 1/20 at tt (107). A design run of the bench's own noise functions at that code split the 2.25 ps as pump 2.20, filter resistors 0.36, PFD edges 0.21 and VCO 0.18 ps; at the fixed code 175 it gave 3.41 ps. The earlier pump gave 2.77 ps at its code near 175.
 
-Over all 174 legal channels the bench `model` replays the logic's band choice and trim, and the bandwidth at every outcome's lock point lies within 381 to 423 kHz at tt (design run), 381 to 420 kHz at ss_hot and 376 to 414 kHz at ff_cold (CI run), with 55.9 degrees or more.
+Over all 174 legal channels the bench `model` replays the logic's band choice and trim, and the bandwidth at every outcome's lock point lies within 381 to 423 kHz at tt, 381 to 420 kHz at ss_hot and 376 to 414 kHz at ff_cold, with 55.9 degrees or more.
 
 Figures printed beside the rows, gating nothing:
 
@@ -89,22 +89,24 @@ Figures printed beside the rows, gating nothing:
 | preset band, `vctrl` (V) | 7, 0.603 | 11, 0.684 | 3, 0.870 | bench `loop` |
 | Kvco at the lock point, Kvco between the gain taps (MHz/V) | -62.3, -60.4 | -69.1, -66.8 | -55.1, -55.9 | bench `loop` |
 | pump code from the gain at the lock point, from the taps | 21, 22 | 19, 20 | 24, 24 | bench `loop` |
-| fixed charge a comparison (fC), static lag (ps), from the ten-cycle line | -2.3, -25 | -2.0, -30 | -3.4, -26 | bench `loop` |
+| fixed charge a comparison (fC), static lag (ps), from the ten-cycle line | -2.4, -26 | -2.0, -30 | -3.5, -26 | bench `loop` |
+| VCO gain between the two probes (MHz/V), second probe's shift (mV) | -62.4, -2.0 | -69.3, -2.0 | -55.0, +1.1 | bench `loop` |
+| whole-loop settling run: first and last lag (ps), length (µs) | 12.0, -485.3, 0.94 | | | bench `loop` |
 | filter fit: R1, C1, C2, R3 (kΩ, pF), C3 with the varactor at the preset (fF) | 36.9, 54.6, 2.22, 25.9, 838 | 42.8, 61.2, 2.49, 30.0, 860 | 31.0, 48.3, 1.97, 21.7, 1041 | bench `loop` |
 | acquisition at ff_cold from the low tap, pumped down first: lowest and final `vctrl`, lock level (V), back toward lock | | | 0.154, 0.912, 0.845, 1 | bench `loop` |
 
-Wall time of each bench in the CI run of commit c4f26ec, from the first to the last file of its run folders in `build/signoff/lisfrac/spec/`:
+Wall time of each bench in the CI run of commit 3250d7c, from the first to the last file of its run folders in `build/signoff/lisfrac/spec/`:
 
 | bench | minutes | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| `vco` | 18 | 11.6 | 10.8 | 12.8 |
-| `detector` (tt with its 20 mismatch samples) | 30 a run | 56.5 | 17.9 | 14.3 |
-| `model` | 75 (40 in that run) | stopped at 40 | 35.1 | 37.0 |
-| `logic` (once) | 15 | 4.6 | | |
-| `startup` | 60 (30 in that run) | stopped at 30 | stopped at 30 | stopped at 30 |
-| `loop` | 85 | stopped at 85 | 42.0 | 58.0 |
+| `vco` | 18 | 9.3 | 8.8 | 10.6 |
+| `detector` (each of the 20 mismatch samples at tt 2.6 or less) | 30 a run | 19.0 | 15.6 | 14.6 |
+| `model` | 75 | 38.8 | 31.1 | 32.6 |
+| `logic` (once) | 15 | 1.7 | | |
+| `startup` | 60 | 11.5 | 9.8 | 14.9 |
+| `loop` | 85 | 52.5 | 40.5 | 51.3 |
 
-signoff started every bench but `loop` in the first 36 minutes, and the machine ran at a load of about 20 on 8 cores until the detector's samples and the model's corners were done, which is what stretched `startup` and `model` past their limits. The bench `loop` started 17 minutes in, and its whole-loop settling run at tt started 62 minutes in, alone on the machine for its last half. The spec stage ended after 6063 s (101 minutes) with the benches `startup`, `model` at tt and `loop` at tt stopped by their limits, so that run ended in errors, not in SIGNOFF OPEN. This is over the 75 minutes aimed for, and the pending row `ci_wall_time` carries it.
+The whole `.ci/run` took 88.3 minutes (19:51:39 to 21:19:55 UTC, exit 0, SIGNOFF OPEN): about a minute of set-up and unit tests, 65.4 minutes of the spec stage (3926 s) and 21.7 minutes of faults (1304 s). signoff starts the runs in the order of the rows, so the vco, model and detector runs went first and the bench `loop` started 13 minutes in. At tt its two probes ended 22 minutes in, and its settling run took 43.7 minutes beside the ten-cycle runs at normal priority (the bench `startup` is a plain deck and also runs at normal priority; every other bench runs lower), so the spec stage ended with it. The faults stage is the bench `model` again at every corner for `prescaler_slow`. This is over the 75 minutes aimed for, and the pending rows `ci_wall_time` and `loop_wall_time` carry it.
 
 ## Loop runs
 
@@ -114,6 +116,8 @@ The dividers' dynamic nodes leave the whole loop without an operating point of i
 
 - Ten reference cycles from a 0.5 ns lag and from a 0.5 ns lead, at every corner, side by side: the VCO cycles of every divider period against the modulus asked, and the filter's charge against the pump code times the lags. `correction_right` is 1 only when both cases give charge of the sign that corrects the lag and a size within a factor of 2. A line through the two charges gives the pump's gain in the loop (`pump_gain_ratio`, against the code), its fixed charge a comparison and the static lag where the two cancel.
 - The settling run at tt, once, beside the ten-cycle runs, from the probe's start: from a 15 ps lag, with the C1 node preset for those 15 ps so that the loop model's slow mode is least excited (the model in `model/loop.py`, at the code's nominal current), for the length at which the model's error from 45 ps falls under 20 ppm plus 50 ns and 0.6 µs at least. The 45 ps allow for the loop's static lag of up to 30 ps, which the ten-cycle runs measure only later. The LO frequency and the supply power are taken over the last 0.12 µs (three gated periods).
+
+In the CI run of commit 3250d7c the settling run went from a 12 ps lag to a 485 ps lead and ended 95.6 ppm slow. The VCO's frequency drifts up by about 2300 ppm over the first 400 ns after it starts, because its varactor wells rectify and pull their bias ladder, and every loop run starts the VCO from its operating point 150 ns before the first comparison, so the loop spends the run chasing that drift (see the design failures). `lock_transistors_typical` stays in the pending list until the runs start the VCO's wells at their oscillating levels or the ladder is made stiffer.
 
 `doc/plots/tuning_curves.png` shows every band of the VCO at tt.
 
@@ -166,7 +170,7 @@ With the segmented varactor the local gain at the lock points of the row channel
 
 ## Logic bench and faults
 
-`bench/logic` runs `tb/tb_logic.sv`, a self-checking bench of 15 cases around the real-number models with the typical parameter file (`tests/cases/model_params_tt.txt`, written by the bench `model` at tt), and the reset test `tb/tb_reset.sv`, which fails on any unknown output. The cases are lock at 1/4, gated lock at 0/4, 8/20 and 2/6, a channel midway between two bands, the lowest gain, a count next to a wrap of the counter, a 3 ns kick while gated (back to ungated and relock), six channel writes out of range, a hop from 1/20 to 4/5, a warm-up after calibration and then a step past the band's reach that sends it back to the band search, three calibrations that can't succeed (no varactor gain, a target beyond band 15, below band 0) and `force_ungated`. The segmented varactor drifts by only about 2.7 kHz/°C (bench `model` at tt), so the warm-up case slows the VCO by the first build's -197 kHz/°C over 125 °C in 100 µs, which the band's reach now holds, and then steps it by 1.5 band steps, which must end in a band search and a relock in another band. `vctrl` runs below 0.4 V in lock during the drift and the LO leaves 20 ppm before `wide` drops the lock, so the model's assertions fire there, and the case is judged on the relocks and the restart. The CI run of commit c4f26ec gave 0 failures of 15 cases and no unknown output.
+`bench/logic` runs `tb/tb_logic.sv`, a self-checking bench of 15 cases around the real-number models with the typical parameter file (`tests/cases/model_params_tt.txt`, written by the bench `model` at tt), and the reset test `tb/tb_reset.sv`, which fails on any unknown output. The cases are lock at 1/4, gated lock at 0/4, 8/20 and 2/6, a channel midway between two bands, the lowest gain, a count next to a wrap of the counter, a 3 ns kick while gated (back to ungated and relock), six channel writes out of range, a hop from 1/20 to 4/5, a warm-up after calibration and then a step past the band's reach that sends it back to the band search, three calibrations that can't succeed (no varactor gain, a target beyond band 15, below band 0) and `force_ungated`. The segmented varactor drifts by only about 2.7 kHz/°C (bench `model` at tt), so the warm-up case slows the VCO by the first build's -197 kHz/°C over 125 °C in 100 µs, which the band's reach now holds, and then steps it by 1.5 band steps, which must end in a band search and a relock in another band. `vctrl` runs below 0.4 V in lock during the drift and the LO leaves 20 ppm before `wide` drops the lock, so the model's assertions fire there, and the case is judged on the relocks and the restart. The CI run of commit 3250d7c gave 0 failures of 15 cases and no unknown output.
 
 | fault | slip | caught by | checked |
 |---|---|---|---|
