@@ -225,7 +225,9 @@ run covers it and whether that run exists yet.
      - Current steering at the drain between the output path and a dummy path into the dump node,
        saturated output switch pairs, a Miller capacitor sized for the reservoir.
      - Rows ``pump_delivered_fraction`` (bench ``loop``), ``pump_code_step_q4`` and
-       ``pump_code_step_q20`` (bench ``detector``) (exist, open).
+       ``pump_code_step_q20`` (bench ``detector``) (exist, missed in the CI run of commit 3250d7c).
+       Three design attempts are recorded in the design failures; the third met the code step in
+       the detector bench but not the offset or the fraction, and was not taken.
    * - R23
      - The transistor loop runs at a code the logic never produces.
      - major

@@ -38,7 +38,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Fixed charge from slow switch gates.** Slow nfet gate drivers left +115 fC a comparison until the pull-up was strengthened (same design runs).
 - **Delivered fraction 0.90 to 0.94 at code 175 and 1.07 at code 30 (open).** The output switches' source nodes follow `cp` by about a fifth of its step during a pulse, so the selected units' drain capacitance takes part of the current and returns it to `dump`. Longer switches raised the gain only at tt: L = 0.18 um gave 1.03 there but +47 fC at ff_cold, about 53 ps of offset (design runs, schematic). The row `pump_delivered_fraction` stays open.
 - **Code step still moves `vcn` by 22 to 31 mV (open).** `vcn` is both the switch rail and the dummy path's gate bias, so a code step moves it for up to 73 ns (bench `detector`, schematic, every corner). It was 180 mV with the source-switched pump.
-- **Third attempt: cascoded units, code step met, offset and fraction not (open).** Every unit got its own cascode, the reference diodes were cascoded to the units' drain voltage, the switch rail was split from a quiet cascode bias `vcn`, the code inverters were scaled with their bit (the pfet switches of bit 7 had turned on 2 ns after their dummy switches turned off, which kicked `vbp`), and the output pairs and their drivers were made faster. In `signoff sim` of the bench `detector` at the three corners (schematic, not committed) the code step moved the bias by 4.9 to 9.3 mV at q = 4 and 4.0 to 7.2 mV at q = 20, and the delivered fraction was 0.996 to 1.001 at code 30, but 0.934 to 0.944 at code 175, and the static offset was 80.9 ps at ss_hot. The faster drivers traded the code-175 fraction for fixed charge (up to -71 fC a comparison at tt), and the raised switch rail moved the offset by about 30 ps. The remaining deficit at code 175 is the output pairs' finite gain against the step of `cp` during a pulse. The pump is unchanged, and `pump_delivered_fraction`, `pump_code_step_q4` and `pump_code_step_q20` stay open after three attempts.
+- **Third attempt: cascoded units, code step met, offset and fraction not (open).** Every unit got its own cascode, the reference diodes were cascoded to the units' drain voltage, the switch rail was split from a quiet cascode bias `vcn`, the code inverters were scaled with their bit (the pfet switches of bit 7 had turned on 2 ns after their dummy switches turned off, which kicked `vbp`), and the output pairs and their drivers were made faster. In `signoff sim` of the bench `detector` at the three corners (schematic, not committed) the code step moved the bias by 4.9 to 9.3 mV at q = 4 and 4.0 to 7.2 mV at q = 20, and the delivered fraction was 0.996 to 1.001 at code 30, but 0.934 to 0.944 at code 175, and the static offset was 80.9 ps at ss_hot. The faster drivers traded the code-175 fraction for fixed charge (up to -71 fC a comparison in design runs of the bench's `fraction` case at tt, schematic), and the raised switch rail moved the offset by about 30 ps. The remaining deficit at code 175 is the output pairs' finite gain against the step of `cp` during a pulse. The pump is unchanged, and `pump_delivered_fraction`, `pump_code_step_q4` and `pump_code_step_q20` stay open after three attempts.
 
 ## Bias start-up
 
@@ -92,9 +92,9 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Pump charge per comparison below code times lag.** In the ten-cycle runs of the bench at tt (schematic) the filter took 0.48 of the code times the lag for a 0.5 ns lag and 0.76 for a lead, while the gated detector with `cp` held gave 0.8 to 0.95. While one half pumps alone, the other half's current runs into the dump node, so in a 0.5 ns pulse `dump` rose 23 mV while `cp` fell 19 mV. When the second switch joined, its sum node (the source side carries the drains of all 255 units) shared that difference with `cp`. With `cp` held nothing moved, so the detector bench never saw it. In a design deck of the gated detector into the real filter with ideal edges at tt (schematic), the pump gave -18.3 fC at a 0.5 ns lag, +34.0 fC at a 0.5 ns lead and +6.3 fC at zero lag, which is 0.62 of the code's gain and a fixed charge at each comparison from the switching at the end of the reset pulse. `Cd` went from 1.8 to 9 pF, so a lone pulse moves `dump` about 5 mV, and the same deck gave -22.7, +35.4 and +6.1 fC (0.69 of the code). The fixed charge remains, and the loop bench now measures the pump's gain and fixed charge from its lead and lag runs.
 - **Dump amplifier rings with the 9 pF reservoir.** The larger load brings the output pole down under the Miller stage's crossover. In copies of the detector bench's cases deck at tt (schematic, detector with its 50 pF load), `dump` swings -51, +19 and -7 mV after a 3 ns lag and takes 163 ns to come within 1 mV, against 54 ns with 1.8 pF, and 40 ns after a 1.5 ns lead it is 43 mV above `cp` where it was 3 mV below. Pulses in lock are tens of ps and leave under 2 mV, so lock at tt is not affected, but acquisition-size pulses share charge at the next comparison. A Miller capacitor of 5.4 pF instead of 1.25 pF removed the ringing but left 10 mV 40 ns after a 0.3 ns lag. The steered pump takes a 5 pF Miller capacitor, so `dump` no longer rings, but after a 3 ns lag it is slew-limited and still about 35 mV off `cp` at the next q = 20 comparison (bench `detector` cases at tt, schematic). With saturated output switches that offset is not expected to move the charge on `cp`, which was not measured.
 - **Settling run over CI's time.** A second alignment pass reran the whole settling run, and the bench carried `minutes = 150` (design review, R13). Only the short runs align in two passes. The settling run runs once, from a lag with the C1 node preset along the loop's fast modes so the slow pole is barely excited, for a length set by the loop model.
-- **Whole-loop run twice as slow, and past the CI limit.** With the segmented varactor and the steered pump the whole loop at tt costs 2.7 s of one idle core per simulated ns (a 12 ns copy of the settling deck took 1122 steps and 4670 Newton iterations in 31.9 s, most of it in device evaluation), against about 1.2 s before. The settling run followed the ten-cycle runs, because it started from the static lag they measure, so in the CI run of commit c4f26ec it started 62 minutes in and was stopped by the bench's 85-minute limit. The settling run now starts from a 15 ps lag right after the probe, beside the ten-cycle runs, with its length from the loop model at the code's nominal current for 45 ps (the 15 ps and up to 30 ps of static lag), and the bench `loop` at tt is the only bench left at normal priority.
+- **Whole-loop run twice as slow, and past the CI limit.** With the segmented varactor and the steered pump the whole loop at tt costs 2.7 s of one idle core per simulated ns (a design run of a 12 ns copy of the settling deck at tt, schematic, took 1122 steps and 4670 Newton iterations in 31.9 s, most of it in device evaluation), against about 1.2 s before. The settling run followed the ten-cycle runs, because it started from the static lag they measure, so in the CI run of commit c4f26ec it started 62 minutes in and was stopped by the bench's 85-minute limit. The settling run now starts from a 15 ps lag right after the probe, beside the ten-cycle runs, with its length from the loop model at the code's nominal current for 45 ps (the 15 ps and up to 30 ps of static lag), and the bench `loop` at tt is the only bench left at normal priority.
 - **Settling run beside the ten-cycle runs ended 151 ppm off.** Started from the probe's start alone, the settling run went from a 37 ps lag to a 476 ps lead over 1.02 us, and the LO was 150.6 ppm slow over its last 0.12 us (`signoff sim` of the bench `loop` at tt, schematic). The probe's VCO was 890 ppm off before the switch, and the shift taken with the preset's gain of 62 MHz/V left about 4 mV, which the ten-cycle runs had corrected as a second step (with 53 MHz/V between them and the probe). Two probes now start 25 mV apart side by side, and the gain between them sets the shift.
-- **VCO frequency drifts 2300 ppm after its start (open).** With two probes the settling run still went from a 12 ps lag to a 485 ps lead, `vctrl` rose 42 mV, and the LO was 95.6 ppm slow over the last 0.12 us of a 0.94 us run (`signoff sim` of the bench `loop` at tt, schematic). The LO ran 234 ppm fast at the first comparison and 1080 ppm fast 240 ns later with `vctrl` higher. A copy of the VCO preset deck run for 800 ns at band 7 (VCO with its loads and the floating filter, tt) shows why: the varactor wells swing below ground, their source and drain junctions rectify, and the ladder tap `bias0` moves from 0.089 V at the operating point to 0.118 V with a time constant of about 100 ns, so the VCO rises from 1712.7 to 1716.7 MHz over 400 ns with the tank's swing already settled at 20 ns. Every loop run starts the VCO from its operating point 150 ns before the first comparison, so the loop chases that drift through the whole settling run. The VCO needs its wells and ladder at their oscillating levels before the loop closes (in the product it runs for microseconds during calibration), or a stiffer ladder; `lock_transistors_typical` stays open until then.
+- **VCO frequency drifts 2300 ppm after its start (open).** With two probes the settling run still went from a 12 ps lag to a 485 ps lead, `vctrl` rose 42 mV, and the LO was 95.6 ppm slow over the last 0.12 us of a 0.94 us run (`signoff sim` of the bench `loop` at tt, schematic). The LO ran 234 ppm fast at the first comparison and 1080 ppm fast 240 ns later with `vctrl` higher. A copy of the VCO preset deck run for 800 ns at band 7 (design run, VCO with its loads and the floating filter, tt, schematic) shows why: the varactor wells swing below ground, their source and drain junctions rectify, and the ladder tap `bias0` moves from 0.089 V at the operating point to 0.118 V with a time constant of about 100 ns, so the VCO rises from 1712.7 to 1716.7 MHz over 400 ns with the tank's swing already settled at 20 ns. Every loop run starts the VCO from its operating point 150 ns before the first comparison, so the loop chases that drift through the whole settling run. The VCO needs its wells and ladder at their oscillating levels before the loop closes (in the product it runs for microseconds during calibration), or a stiffer ladder; `lock_transistors_typical` stays open until then.
 - **Device bypass changed the loop.** `.option bypass=1` halved the cost of the first 12 ns of the settling deck (27.7 s against 49.6 s), but over 60 ns the LO period came out 1190 ps against 1160 ps and `vctrl` differed by up to 0.92 V from the same deck without it (design runs of a copy of the settling deck at tt, schematic). It is not used.
 
 ## Logic and model
