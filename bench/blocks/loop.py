@@ -558,7 +558,7 @@ def run(corner):
         plan = Plan(corner, band, code, vctrl, local, network, pool)
         figure("probe_vco_error_ppm", plan.vco_error_ppm)
 
-        # the settling run at tt needs only the probe, so it runs beside the ten cycles
+        # the settling run at tt needs only the probes, so it runs beside the ten cycles
         settling = (pool.submit(settle, plan, loop_model(network, code * PUMP_LSB, local))
                     if corner.name == "tt" else None)
         cases = {case: pool.submit(ten_cycles, plan, f"ten_cycles_{case}", lag)
