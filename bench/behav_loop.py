@@ -403,7 +403,7 @@ def main():
     try:
         corner = Corner(corner_name, "behav")
         with ThreadPoolExecutor(3) as pool:
-            band, _, local, _, points = transistor_loop.find_preset(corner, pool)
+            band, _, local, _, points, _ = transistor_loop.find_preset(corner, pool)
         behavioural = Behavioural(corner, band, transistor_loop.trim_code(local), points)
         settled = behavioural.settle()
         figure("behav_first_lag_ps", settled["lag"] * 1e12)

@@ -371,3 +371,39 @@ def test_probe_gain_falls_back_to_the_preset():
     assert loop.probe_gain((1.726e9, 0.6000), (1.725e9, 0.6005), -62e6) == -62e6
     assert loop.probe_gain((1.726e9, 0.600), (1.727e9, 0.625), -62e6) == -62e6
     assert loop.probe_gain((1.726e9, 0.600), (1.726e9 - 4e6, 0.625), -62e6) == -62e6
+
+
+# VCO WARM-UP
+def warm_figures(**changes):
+    figures = {node: 0.1 * index for index, node in enumerate(loop.WARM_NODES)}
+    figures.update(tankp=0.84, tankn=0.80)
+    figures.update(changes)
+    return figures
+
+
+def fake_warm(monkeypatch, figures):
+    monkeypatch.setattr(loop, "vco_start", lambda *args: {"tankp": 0.9})
+    monkeypatch.setattr(loop, "run_deck", lambda *args: dict(figures))
+
+
+def test_warm_levels_go_to_the_vco_nodes(monkeypatch, tmp_path):
+    fake_warm(monkeypatch, warm_figures(bias0=0.117, top=1.297))
+    levels = loop.warm_vco(type("Corner", (), {"workdir": tmp_path})(), 7, 0.6)
+    assert levels["xtop.xvco.bias0"] == pytest.approx(0.117)
+    assert levels["xtop.xvco.top"] == pytest.approx(1.297)
+    assert len(levels) == len(loop.WARM_NODES) + 2
+
+
+def test_warm_tank_nodes_take_one_mean(monkeypatch, tmp_path):
+    fake_warm(monkeypatch, warm_figures(tankp=0.84, tankn=0.80))
+    levels = loop.warm_vco(type("Corner", (), {"workdir": tmp_path})(), 7, 0.6)
+    assert levels["xtop.tankp"] == levels["xtop.tankn"] == pytest.approx(0.82)
+
+
+@pytest.mark.parametrize("missing", ["wellp0", "tankn"])
+def test_warm_run_without_a_level_fails(monkeypatch, tmp_path, missing):
+    figures = warm_figures()
+    del figures[missing]
+    fake_warm(monkeypatch, figures)
+    with pytest.raises(common.BenchError, match=missing):
+        loop.warm_vco(type("Corner", (), {"workdir": tmp_path})(), 7, 0.6)

@@ -44,6 +44,8 @@ PRESET_WINDOW = 18e-9
 PRESET_CYCLES = 25
 ALIGN_PASSES = 2
 TANK_KICK = 0.04               # preset runs under uic: differential tank start
+WARM_STOP = 400e-9             # four time constants of the varactor wells' bias
+WARM_WINDOW = 20e-9
 PROBE_LENGTH = 150e-9          # reset release to past the first gated comparison
 PROBE_DELAY = 6e-9
 PROBE_STEP = 25e-3             # second probe's start, about the shift the VCO's start-up asks for
@@ -52,7 +54,10 @@ QUIET = 11e-9                  # averaging window for the filter nodes
 BIAS_NODES = {"vbp": "xtop.xdet.xpump.vbp", "vcn": "xtop.xdet.xpump.vcn", "iref": "xtop.iref"}
 BIAS_TOLERANCE = 10e-3
 BIAS_WINDOW = 2e-9
-VCO_SLOW_NODES = ("gatep", "gaten", "top", "nbias", "nref")
+WARM_NODES = ("bias0", "bias1", "bias2", "bias3", "bias4", "ladder_foot",
+              "wellp0", "wellp1", "wellp2", "wellp3", "wellp4", "welln0", "welln1", "welln2", "welln3", "welln4",
+              "xp0", "xp1", "xp2", "xp3", "xn0", "xn1", "xn2", "xn3", "top", "nbias")
+VCO_SLOW_NODES = WARM_NODES + ("nref",)
 
 COSIM_VVP = ROOT / "build" / "rtl" / "lisfrac_loop_cosim.vvp"
 LOGIC_IMAGE = "logic.vvp"      # copied into each run folder: ngspice lowercases the model's path
@@ -123,23 +128,49 @@ def loop_include(band, code, start, ref_delay, stop):
 
 # PRESET
 
-def vco_point(corner, band, level, name):
-    """VCO frequency and the mean vctrl it ran at, from a preset of the filter nodes.
-
-    The VCO starts from its operating point with the same tank kick as the loop runs."""
+def vco_start(corner, band, level, name):
+    """The VCO's nodes at its operating point with the filter at the level, the tank kicked apart."""
     start = {node[len("xtop."):]: value for node, value in analog_start(corner, band, 0, level, name).items()
              if node.startswith(("xtop.xvco.", "xtop.tank"))}
     start.update({"vctrl": level, "cp": level, "xfilt.zero": level})
     start["tankp"] += TANK_KICK / 2
     start["tankn"] -= TANK_KICK / 2
+    return start
+
+
+def vco_point(corner, band, level, name):
+    """VCO frequency and the mean vctrl it ran at, from a preset of the filter nodes.
+
+    The VCO starts from its operating point with the same tank kick as the loop runs."""
     include = (f".param {bits('band', band, 4)}\n"
                f".param step={STEP:.4e} stop={PRESET_STOP:.4e} "
                f"window_start={PRESET_STOP - PRESET_WINDOW:.4e} cycles={PRESET_CYCLES}\n"
-               + initial_conditions(start))
+               + initial_conditions(vco_start(corner, band, level, name)))
     figures = run_deck("loop_preset.sp", corner.workdir / name, corner, include)
     if "frequency" not in figures or "vctrl_mean" not in figures:
         raise BenchError(f"{name}: no frequency or vctrl for band {band} from {level:.3f} V")
     return figures["frequency"], figures["vctrl_mean"]
+
+
+def warm_vco(corner, band, level, name="warm"):
+    """Mean levels of the VCO's slow nodes once it has run at the lock level.
+
+    Once the tank oscillates its mean sits below the operating point, which pulls the varactor
+    wells down through their capacitors, and their resistors bring them back with a time
+    constant of about 100 ns while the VCO speeds up by a few thousand ppm. The product's VCO
+    has run for microseconds of calibration by acquisition, so every loop run starts here."""
+    include = (f".param {bits('band', band, 4)}\n.param level={level:.5f}\n"
+               f".param step={STEP:.4e} stop={WARM_STOP:.4e} window_start={WARM_STOP - WARM_WINDOW:.4e}\n"
+               + initial_conditions(vco_start(corner, band, level, name)))
+    figures = run_deck("vco_warm.sp", corner.workdir / name, corner, include)
+    missing = [node for node in WARM_NODES + ("tankp", "tankn") if node not in figures]
+    if missing:
+        raise BenchError(f"{name}: no level for {', '.join(missing)}")
+    levels = {f"xtop.xvco.{node}": figures[node] for node in WARM_NODES}
+
+    # one mean for both tank nodes, so the .ic puts no current through the coil
+    levels["xtop.tankp"] = levels["xtop.tankn"] = (figures["tankp"] + figures["tankn"]) / 2
+    return levels
 
 
 def trim_code(kvco):
@@ -163,11 +194,12 @@ def nearest_band(mid):
     return min((low, high), key=lambda band: abs(mid[band][0] - F_VCO))
 
 
-def find_preset(corner, pool):
+def find_preset(corner, pool, beside=None):
     """The band nearest the channel at mid control, then vctrl for the channel in that band.
 
     Three bands at a time: the first round finds which quarter of the bank holds the channel,
-    the second measures the bands inside it."""
+    the second measures the bands inside it. A job of the band and lock level, if given, runs
+    beside the last round and its future is returned last."""
     mid = {}
     middle = TAP_MID * corner.vdd
     gain_taps = (TAP_LOW * corner.vdd, TAP_HIGH * corner.vdd)
@@ -200,11 +232,12 @@ def find_preset(corner, pool):
 
     # gain between the taps, and at the lock point as the trim measures it
     secant = (taps[1][0] - taps[0][0]) / (taps[1][1] - taps[0][1])
+    job = pool.submit(beside, band, vctrl + offset) if beside else None
     around = list(pool.map(lambda item: vco_point(corner, band, vctrl + offset + item[1],
                                                   f"preset_lock{item[0]}"),
                            enumerate((-GAIN_STEP, GAIN_STEP))))
     local = (around[1][0] - around[0][0]) / (around[1][1] - around[0][1])
-    return band, vctrl + offset, local, secant, points + around
+    return band, vctrl + offset, local, secant, points + around, job
 
 
 # ANALOG START
@@ -349,9 +382,10 @@ class Plan:
     frequency before the switch asks for. The probes start 25 mV apart, and the VCO's gain
     between them, over the same start-up, sets the shift."""
 
-    def __init__(self, corner, band, code, vctrl, slope, network, pool):
+    def __init__(self, corner, band, code, vctrl, slope, network, pool, warm):
         self.corner, self.band, self.code, self.network = corner, band, code, network
         start = analog_start(corner, band, code, vctrl)
+        start.update(warm)
         self.operating_point = {node: start[node] for node in BIAS_NODES.values()}
         stop = PROBE_DELAY + RESET_RELEASE + PROBE_LENGTH
         levels = {"probe": vctrl, "probe_step": vctrl + PROBE_STEP}
@@ -532,7 +566,8 @@ def run(corner):
         raise BenchError(f"no logic image {COSIM_VVP}; run make rtl")
     with ThreadPoolExecutor(3) as pool:
         fit = pool.submit(filter_fit, corner)
-        band, vctrl, local, secant, points = find_preset(corner, pool)
+        band, vctrl, local, secant, points, warm = find_preset(
+            corner, pool, lambda band, level: warm_vco(corner, band, level))
         network = with_wells(*fit.result(), vctrl)
         figure("filter_r1_kohm", network.r1 / 1e3)
         figure("filter_c1_pf", network.c1 * 1e12)
@@ -555,7 +590,7 @@ def run(corner):
                        if corner.name in ACQUIRE_CORNERS else None)
         side.shutdown(wait=False)
 
-        plan = Plan(corner, band, code, vctrl, local, network, pool)
+        plan = Plan(corner, band, code, vctrl, local, network, pool, warm.result())
         figure("probe_vco_error_ppm", plan.vco_error_ppm)
 
         # the settling run at tt needs only the probes, so it runs beside the ten cycles
