@@ -394,10 +394,11 @@ def test_warm_levels_go_to_the_vco_nodes(monkeypatch, tmp_path):
     assert len(levels) == len(loop.WARM_NODES) + 2
 
 
-def test_warm_tank_nodes_take_one_mean(monkeypatch, tmp_path):
+def test_warm_tank_takes_its_mean_on_one_side(monkeypatch, tmp_path):
     fake_warm(monkeypatch, warm_figures(tankp=0.84, tankn=0.80))
     levels = loop.warm_vco(type("Corner", (), {"workdir": tmp_path})(), 7, 0.6)
-    assert levels["xtop.tankp"] == levels["xtop.tankn"] == pytest.approx(0.82)
+    assert levels["xtop.tankp"] == levels[loop.COIL_MIDDLE] == pytest.approx(0.82)
+    assert "xtop.tankn" not in levels
 
 
 @pytest.mark.parametrize("missing", ["wellp0", "tankn"])

@@ -58,6 +58,7 @@ WARM_NODES = ("bias0", "bias1", "bias2", "bias3", "bias4", "ladder_foot",
               "wellp0", "wellp1", "wellp2", "wellp3", "wellp4", "welln0", "welln1", "welln2", "welln3", "welln4",
               "xp0", "xp1", "xp2", "xp3", "xn0", "xn1", "xn2", "xn3", "top", "nbias")
 VCO_SLOW_NODES = WARM_NODES + ("nref",)
+COIL_MIDDLE = "xtop.xvco.x1.mid"  # between the coil's inductance and its resistance
 
 COSIM_VVP = ROOT / "build" / "rtl" / "lisfrac_loop_cosim.vvp"
 LOGIC_IMAGE = "logic.vvp"      # copied into each run folder: ngspice lowercases the model's path
@@ -168,8 +169,10 @@ def warm_vco(corner, band, level, name="warm"):
         raise BenchError(f"{name}: no level for {', '.join(missing)}")
     levels = {f"xtop.xvco.{node}": figures[node] for node in WARM_NODES}
 
-    # one mean for both tank nodes, so the .ic puts no current through the coil
-    levels["xtop.tankp"] = levels["xtop.tankn"] = (figures["tankp"] + figures["tankn"]) / 2
+    # The coil shorts the tank in DC, so one side and the coil's inner node take the mean and
+    # the other side is left free. A node held apart across the coil stops the first step.
+    mean = (figures["tankp"] + figures["tankn"]) / 2
+    levels["xtop.tankp"] = levels[COIL_MIDDLE] = mean
     return levels
 
 
@@ -329,19 +332,27 @@ class Run:
 
 
 def run_loop(corner, band, code, start, ref_delay, stop, name):
-    """One loop run. Where the start fails, the VCO keeps only its slow bias nodes.
+    """One loop run. Where the start fails, the VCO keeps only its slow bias nodes, and then the
+    whole start is tried once more.
 
     A device's internal drain and source nodes take no initial condition, so a node held far
-    from them can stop the operating point or the first step, as the VCO's squarer did at ss_hot."""
+    from them can stop the operating point or the first step, as the VCO's squarer did at ss_hot.
+    A settling run's start also failed once at its first step beside two other loop runs, and the
+    same run folder then passed on its own, so a failed start is not taken as final."""
     folder = corner.workdir / name
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(COSIM_VVP, folder / LOGIC_IMAGE)
-    try:
-        run_deck("loop.sp", folder, corner, loop_include(band, code, start, ref_delay, stop))
-    except BenchError:
-        reduced = {node: level for node, level in start.items()
-                   if not node.startswith("xtop.xvco.") or node[len("xtop.xvco."):] in VCO_SLOW_NODES}
-        run_deck("loop.sp", folder, corner, loop_include(band, code, reduced, ref_delay, stop))
+    reduced = {node: level for node, level in start.items()
+               if not node.startswith("xtop.xvco.") or node[len("xtop.xvco."):] in VCO_SLOW_NODES}
+    starts = [start, reduced, start]
+    for attempt, begin in enumerate(starts):
+        try:
+            run_deck("loop.sp", folder, corner, loop_include(band, code, begin, ref_delay, stop))
+            break
+        except BenchError as error:
+            if attempt == len(starts) - 1:
+                raise
+            print(f"{name}: start {attempt + 1} of {len(starts)} failed: {error}", file=sys.stderr)
     time, signals = edges.load_wrdata(folder / "loop.dat", len(PROBES) + 1)
     return Run(time, dict(zip(PROBES + ["i(vdd)"], signals)), corner.vdd, ref_delay)
 
@@ -386,6 +397,7 @@ class Plan:
         self.corner, self.band, self.code, self.network = corner, band, code, network
         start = analog_start(corner, band, code, vctrl)
         start.update(warm)
+        start.pop("xtop.tankn")
         self.operating_point = {node: start[node] for node in BIAS_NODES.values()}
         stop = PROBE_DELAY + RESET_RELEASE + PROBE_LENGTH
         levels = {"probe": vctrl, "probe_step": vctrl + PROBE_STEP}

@@ -175,7 +175,7 @@ With the segmented varactor the local gain at the lock points of the row channel
 | fault | slip | caught by | checked |
 |---|---|---|---|
 | `vco_bank_weight` | the weight-8 pair of the VCO bank drawn with ten units | `band_overlap` | bench `vco` at tt on a patched copy |
-| `prescaler_slow` | one clock pfet of the prescaler at L = 0.5 instead of 0.15 | `divider_margin` at ss_hot (-5.4 %) | prescaler bisection at ss_hot, tt and ff_cold on a patched copy |
+| `prescaler_slow` | one clock pfet of the prescaler at L = 0.5 instead of 0.15 | `divider_margin` at ss_hot (-8.4 % in the CI run of commit 3250d7c) | prescaler bisection at ss_hot, tt and ff_cold on a patched copy |
 | `gain_sign` | the gain count taken as high tap minus low tap | `logic_bench_failures` (12 of 15 cases fail) | `bench/logic` on a patched copy |
 
 ## Use
