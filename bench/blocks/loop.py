@@ -332,27 +332,20 @@ class Run:
 
 
 def run_loop(corner, band, code, start, ref_delay, stop, name):
-    """One loop run. Where the start fails, the VCO keeps only its slow bias nodes, and then the
-    whole start is tried once more.
+    """One loop run. Where the start fails, the VCO keeps only its slow bias nodes.
 
     A device's internal drain and source nodes take no initial condition, so a node held far
-    from them can stop the operating point or the first step, as the VCO's squarer did at ss_hot.
-    A settling run's start also failed once at its first step beside two other loop runs, and the
-    same run folder then passed on its own, so a failed start is not taken as final."""
+    from them can stop the operating point or the first step, as the VCO's squarer did at ss_hot."""
     folder = corner.workdir / name
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(COSIM_VVP, folder / LOGIC_IMAGE)
-    reduced = {node: level for node, level in start.items()
-               if not node.startswith("xtop.xvco.") or node[len("xtop.xvco."):] in VCO_SLOW_NODES}
-    starts = [start, reduced, start]
-    for attempt, begin in enumerate(starts):
-        try:
-            run_deck("loop.sp", folder, corner, loop_include(band, code, begin, ref_delay, stop))
-            break
-        except BenchError as error:
-            if attempt == len(starts) - 1:
-                raise
-            print(f"{name}: start {attempt + 1} of {len(starts)} failed: {error}", file=sys.stderr)
+    try:
+        run_deck("loop.sp", folder, corner, loop_include(band, code, start, ref_delay, stop))
+    except BenchError as error:
+        print(f"{name}: whole start failed, the VCO keeps its slow nodes: {error}", file=sys.stderr)
+        reduced = {node: level for node, level in start.items()
+                   if not node.startswith("xtop.xvco.") or node[len("xtop.xvco."):] in VCO_SLOW_NODES}
+        run_deck("loop.sp", folder, corner, loop_include(band, code, reduced, ref_delay, stop))
     time, signals = edges.load_wrdata(folder / "loop.dat", len(PROBES) + 1)
     return Run(time, dict(zip(PROBES + ["i(vdd)"], signals)), corner.vdd, ref_delay)
 
