@@ -94,7 +94,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Settling run over CI's time.** A second alignment pass reran the whole settling run, and the bench carried `minutes = 150` (design review, R13). Only the short runs align in two passes. The settling run runs once, from a lag with the C1 node preset along the loop's fast modes so the slow pole is barely excited, for a length set by the loop model.
 - **Whole-loop run twice as slow, and past the CI limit.** With the segmented varactor and the steered pump the whole loop at tt costs 2.7 s of one idle core per simulated ns (a design run of a 12 ns copy of the settling deck at tt, schematic, took 1122 steps and 4670 Newton iterations in 31.9 s, most of it in device evaluation), against about 1.2 s before. The settling run followed the ten-cycle runs, because it started from the static lag they measure, so in the CI run of commit c4f26ec it started 62 minutes in and was stopped by the bench's 85-minute limit. The settling run now starts from a 15 ps lag right after the probe, beside the ten-cycle runs, with its length from the loop model at the code's nominal current for 45 ps (the 15 ps and up to 30 ps of static lag), and the bench `loop` at tt is the only bench left at normal priority.
 - **Settling run beside the ten-cycle runs ended 151 ppm off.** Started from the probe's start alone, the settling run went from a 37 ps lag to a 476 ps lead over 1.02 us, and the LO was 150.6 ppm slow over its last 0.12 us (`signoff sim` of the bench `loop` at tt, schematic). The probe's VCO was 890 ppm off before the switch, and the shift taken with the preset's gain of 62 MHz/V left about 4 mV, which the ten-cycle runs had corrected as a second step (with 53 MHz/V between them and the probe). Two probes now start 25 mV apart side by side, and the gain between them sets the shift.
-- **VCO frequency drifts 2300 ppm after its start (open).** With two probes the settling run still went from a 12 ps lag to a 485 ps lead, `vctrl` rose 42 mV, and the LO was 95.6 ppm slow over the last 0.12 us of a 0.94 us run (`signoff sim` of the bench `loop` at tt, schematic). The LO ran 234 ppm fast at the first comparison and 1080 ppm fast 240 ns later with `vctrl` higher. A copy of the VCO preset deck run for 800 ns at band 7 (design run, VCO with its loads and the floating filter, tt, schematic) shows why: the varactor wells swing below ground, their source and drain junctions rectify, and the ladder tap `bias0` moves from 0.089 V at the operating point to 0.118 V with a time constant of about 100 ns, so the VCO rises from 1712.7 to 1716.7 MHz over 400 ns with the tank's swing already settled at 20 ns. Every loop run starts the VCO from its operating point 150 ns before the first comparison, so the loop chases that drift through the whole settling run. The VCO needs its wells and ladder at their oscillating levels before the loop closes (in the product it runs for microseconds during calibration), or a stiffer ladder; `lock_transistors_typical` stays open until then.
+- **VCO frequency drifts 2300 ppm after its start.** With two probes the settling run still went from a 12 ps lag to a 485 ps lead, `vctrl` rose 42 mV, and the LO was 95.6 ppm slow over the last 0.12 us of a 0.94 us run (CI run of commit 3250d7c, bench `loop` at tt, schematic). The LO ran 234 ppm fast at the first comparison and 1080 ppm fast 240 ns later. A 400 ns run of the VCO with its loads and the filter forced to the lock level (design run of `bench/vco_warm.sp` at band 7, tt, schematic, started under `uic` from the operating point with the tank kick) shows the cause. Once the tank oscillates its mean sits at 0.596 V against 0.732 V at the operating point, and `top` at 1.297 V against 1.440 V. The varactor wells follow that step through their capacitors (`wellp0` from 0.118 to a mean of 0.035 V at 20 ns), and their resistors and the ladder bring them back with a time constant of about 100 ns, so the VCO rose from 1721.7 to 1728.1 MHz between 20 and 390 ns. Every loop run started the VCO from its operating point 150 ns before the first comparison, so the loop chased that drift. The loop bench now runs that 400 ns warm-up beside its last preset runs and starts every loop run with the wells, the ladder, the band-switch nodes, `top` and the tank's mean held at their means over its last 20 ns. In an open-loop design run from that start (whole loop at tt, band 7, no comparison for 250 ns) the LO moved from 864.77 to 864.43 MHz between 30 and 230 ns while `vctrl` rose 15 mV as the filter nodes met, which accounts for it at the VCO's gain. The product's VCO has run for microseconds of calibration by the time the loop acquires, so this start is the product's. The tuning curves of the bench `vco` come from 34 ns runs started near the operating point and still carry part of the drift (their tank starts at 0.65 V), so they read low by about 0.15 % (an estimate scaled from the same warm-up run, not measured); that stays open.
+- **Warm start stopped the first step.** The first warm start held both tank nodes at the mean and left the coil's inner node at its operating point, 0.14 V apart across the coil's inductance. The operating point then put up to 7e8 A through the coil and the first time step failed, in some runs and not others (probe and settling runs of the bench at tt, schematic). Only `tankp` and the coil's inner node are held now, at the same level, and the other side is left free.
 - **Device bypass changed the loop.** `.option bypass=1` halved the cost of the first 12 ns of the settling deck (27.7 s against 49.6 s), but over 60 ns the LO period came out 1190 ps against 1160 ps and `vctrl` differed by up to 0.92 V from the same deck without it (design runs of a copy of the settling deck at tt, schematic). It is not used.
 
 ## Logic and model
