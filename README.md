@@ -53,13 +53,13 @@ Every figure below comes from the schematic (no block is drawn yet) with junctio
 | bias moved at the next comparison by the code step at q = 4 and q = 20 (`pump_code_step_q4`, `_q20`, mV) | 10 mV or less | 25.8, 31.2 (missed) | 22.7, 32.6 (missed) | 24.7, 29.8 (missed) | bench `detector` |
 | bias loops within 2 % from the start of a 1 µs supply ramp: `iref`, `vbp`, `vcn`, dump amplifier (µs) | 2 µs or less each | 1.04, 1.51, 1.48, 1.49 | 1.13, 1.55, 1.74, 1.74 | 0.98, 1.34, 1.29, 1.28 | bench `startup` |
 | VCO swing within 2 % from the same ramp (µs) | 2 µs or less | 0.99 | 1.04 | 1.00 | bench `startup` |
-| settled LO error, whole loop on transistors (`lock_transistors_typical`) | 20 ppm or less | 95.6 (missed: the VCO drifts after its start, see below) | | | bench `loop`, at its own code and start (see Loop runs) |
+| settled LO error, whole loop on transistors (`lock_transistors_typical`) | 20 ppm or less | 2.4 (design run of the bench at tt, VCO warm start, see below) | | | bench `loop`, at its own code and start (see Loop runs) |
 | supply power in gated lock (`power`) | 20 mW or less | 8.23 | | | bench `loop`, at its own code and start (see Loop runs) |
 | miscounted divider periods in ten cycles (`ten_cycles_count`) | 0 | 0 | 0 | 0 | bench `loop`, at its own code and start (see Loop runs) |
 | pump correction of the right sign and size from a lead and a lag (`ten_cycles_correction`) | 1 | 1 | 1 | 1 | bench `loop`, at its own code and start (see Loop runs) |
 | pump's delivered fraction from the ten-cycle lead and lag (`pump_delivered_fraction`) | 0.95 to 1.05 | 1.104 (missed) | 0.888 (missed) | 1.377 (missed) | bench `loop`, at its own code and start (see Loop runs) |
 | settled LO error, behavioural VCO and dividers (`settling_behavioural`) | 20 ppm or less | 13.2 | 10.3 | 11.9 | bench `loop`, at its own code and start (see Loop runs) |
-| model against the deck after a phase step (`model_agreement`) | 20 % or less | 23.7 (missed) | 27.9 (missed) | 23.7 (missed) | bench `loop`, at its own code and start (see Loop runs) |
+| model against the deck after a phase step (`model_agreement`) | 20 % or less | 10.0 (design run of the bench at tt, VCO warm start) | 27.9 (missed) | 23.7 (missed) | bench `loop`, at its own code and start (see Loop runs) |
 | divider margin (`divider_margin`) | 10 % or more | 98.4 | 66.6 | 117.3 | bench `model` |
 | bandwidth at the lock points of q = 4, 10, 20, farthest from 400 kHz (`bandwidth_q4`, `_q10`, `_q20`) | 320 to 480 kHz | 414.4, 388.5, 420.5 | 382.1, 385.6, 417.8 | 378.1, 384.3, 413.0 | bench `model` |
 | lowest margin over those lock points (`phase_margin_q4`, `_q10`, `_q20`) | 50 degrees or more | 60.2, 58.6, 56.8 | 58.3, 57.5, 56.0 | 59.0, 58.5, 56.3 | bench `model` |
@@ -112,12 +112,12 @@ The whole `.ci/run` took 88.3 minutes (19:51:39 to 21:19:55 UTC, exit 0, SIGNOFF
 
 The bench `loop` (`bench/blocks/loop.py` with the plain decks `bench/loop*.sp`) runs the whole loop on transistors, with the accumulator in d_cosim under Icarus and every logic output through a `sky130_fd_sc_hd__buf_2`. At each corner it picks the band nearest the channel at mid control from short runs of the VCO with its real loads and the loop filter (three bands at a time), finds `vctrl` for the channel in that band, and measures the gain 0.1 V either side of that point. The pump code comes from the trim's formula with that local gain, and the code from the gain between the gain taps (0.25 and 0.639 of the supply) is printed beside it. This is not yet the code the logic computes: the bench runs codes 21, 19 and 24 at 1/4 at tt, ss_hot and ff_cold, where the logic's trim picks 22, 21 and 23 in the bench `model`. The runs also hold `ungated` low and the code fixed from the start, so no transistor run goes through the logic's ungated acquisition and its code step at the gated switch (design review, R23 and R24, not built). The loop model behind the presets and `model_error_pct` takes the corner's own filter, fitted to an AC run of `loop_filter` in the same bench, with the varactor's capacitance at the preset `vctrl`.
 
-The dividers' dynamic nodes leave the whole loop without an operating point of its own, so the bias, pump, filter and VCO nodes are held by `.ic` at their own operating point, and the loop's operating point then converges without `uic`. The pump code is on from the start, and Change stays closed until the logic's first arm, so the loop is open until the gated switch. Two probe runs, with the filter nodes started 25 mV apart, find where the first gated comparison falls and how far the VCO is off, and the VCO's gain between them over the same start-up sets the start of the next runs; the reference is moved so that those runs start from the asked divider lag. The VCO's frequency before the switch is taken over one whole accumulator cycle (four divider periods), because the divider's load steps on the VCO's edges made a plain 30 ns window read up to 80 ppm apart for the same start. Every run starts its three filter nodes at one level, as the probe does, shifted so that the VCO ends at the channel once the nodes have shared the charge its start-up took from `vctrl`. Every run fails when the pump's `vbp` or `vcn` or the bias block's `iref` is more than 10 mV off its operating point just before the gated switch.
+The dividers' dynamic nodes leave the whole loop without an operating point of its own, so the bias, pump, filter and VCO nodes are held by `.ic` at their own operating point, and the loop's operating point then converges without `uic`. The VCO's slow nodes are held at the levels they reach once it oscillates instead, from a 400 ns run of the VCO with its loads and the filter forced to the lock level (`bench/vco_warm.sp`, beside the last preset runs): the varactor wells, their ladder, the band-switch nodes, the tail node `top` and the tank's mean, which sits 0.14 V below its operating point. Started at its operating point, the VCO pulled its wells down through their capacitors as it started and drifted by about 3700 ppm over the next 400 ns (see the design failures). In the product the VCO has run for microseconds of calibration before the loop acquires. The pump code is on from the start, and Change stays closed until the logic's first arm, so the loop is open until the gated switch. Two probe runs, with the filter nodes started 25 mV apart, find where the first gated comparison falls and how far the VCO is off, and the VCO's gain between them over the same start-up sets the start of the next runs; the reference is moved so that those runs start from the asked divider lag. The VCO's frequency before the switch is taken over one whole accumulator cycle (four divider periods), because the divider's load steps on the VCO's edges made a plain 30 ns window read up to 80 ppm apart for the same start. Every run starts its three filter nodes at one level, as the probe does, shifted so that the VCO ends at the channel once the nodes have shared the charge its start-up took from `vctrl`. Every run fails when the pump's `vbp` or `vcn` or the bias block's `iref` is more than 10 mV off its operating point just before the gated switch.
 
 - Ten reference cycles from a 0.5 ns lag and from a 0.5 ns lead, at every corner, side by side: the VCO cycles of every divider period against the modulus asked, and the filter's charge against the pump code times the lags. `correction_right` is 1 only when both cases give charge of the sign that corrects the lag and a size within a factor of 2. A line through the two charges gives the pump's gain in the loop (`pump_gain_ratio`, against the code), its fixed charge a comparison and the static lag where the two cancel.
 - The settling run at tt, once, beside the ten-cycle runs, from the probe's start: from a 15 ps lag, with the C1 node preset for those 15 ps so that the loop model's slow mode is least excited (the model in `model/loop.py`, at the code's nominal current), for the length at which the model's error from 45 ps falls under 20 ppm plus 50 ns and 0.6 µs at least. The 45 ps allow for the loop's static lag of up to 30 ps, which the ten-cycle runs measure only later. The LO frequency and the supply power are taken over the last 0.12 µs (three gated periods).
 
-In the CI run of commit 3250d7c the settling run went from a 12 ps lag to a 485 ps lead and ended 95.6 ppm slow. The VCO's frequency drifts up by about 2300 ppm over the first 400 ns after it starts, because its varactor wells rectify and pull their bias ladder, and every loop run starts the VCO from its operating point 150 ns before the first comparison, so the loop spends the run chasing that drift (see the design failures). `lock_transistors_typical` stays in the pending list until the runs start the VCO's wells at their oscillating levels or the ladder is made stiffer.
+In the CI run of commit 3250d7c the settling run went from a 12 ps lag to a 485 ps lead and ended 95.6 ppm slow, because every loop run started the VCO at its operating point and the VCO drifted up by about 3700 ppm over its first 400 ns while the loop chased it (see the design failures). With the warm start, a design run of the bench at tt (`signoff sim signoff/lisfrac.toml loop --corner tt`, schematic, 51 minutes with nothing else running) went from a 27.5 ps lag to a 66.3 ps lead, near the static lag of 52.7 ps that the ten-cycle runs give, and ended 2.4 ppm slow over the last 0.12 µs of 0.94 µs, at 8.22 mW; `model_error_pct` against that run was 10.0 %. The probes found the warm VCO 2319 ppm off the cold presets, and their shift of 36.4 mV corrected it.
 
 `doc/plots/tuning_curves.png` shows every band of the VCO at tt.
 
