@@ -153,7 +153,7 @@ run covers it and whether that run exists yet.
        settling run starts after two probes, beside the ten-cycle runs, and its length allows for
        the static lag that they measure later.
      - The wall time of each bench from signoff's log, in the README. The bench ``loop`` at tt took
-       52.5 minutes in the CI run of commit 3250d7c, 43.7 of them in the settling run, so it carries
+       58.6 minutes in the CI run of commit 19b1be3, 44.6 of them in the settling run, so it carries
        ``minutes = 85`` and the target stays in ``signoff/pending``.
    * - R14
      - ``vctrl`` carries about 0.14 V peak to peak at twice the VCO frequency, coupled from the
@@ -225,9 +225,9 @@ run covers it and whether that run exists yet.
      - Current steering at the drain between the output path and a dummy path into the dump node,
        saturated output switch pairs, a Miller capacitor sized for the reservoir.
      - Rows ``pump_delivered_fraction`` (bench ``loop``), ``pump_code_step_q4`` and
-       ``pump_code_step_q20`` (bench ``detector``) (exist, missed in the CI run of commit 3250d7c).
-       Three design attempts are recorded in the design failures; the third met the code step in
-       the detector bench but not the offset or the fraction, and was not taken.
+       ``pump_code_step_q20`` (bench ``detector``) (exist, missed in the CI run of commit 19b1be3).
+       Four design attempts are recorded in the design failures; the third and fourth met the code
+       step in the detector bench but not the offset margin or the fraction, and were not taken.
    * - R23
      - The transistor loop runs at a code the logic never produces.
      - major
@@ -260,7 +260,7 @@ run covers it and whether that run exists yet.
      - major
      - The loop bench fits the filter at its own corner and takes its own pump line. The settling
        run at tt runs beside the ten-cycle runs, the bench ``loop`` at tt keeps normal priority
-       while the other command benches run lower, and the model bench runs three processes. The CI run of commit 3250d7c took 88.3 minutes, over
+       while the other command benches run lower, and the model bench runs three processes. The CI run of commit 19b1be3 took 96.6 minutes, over
        the 75 aimed for.
-     - ``model_agreement`` at every corner (exists, missed). The wall time of each bench in the
+     - ``model_agreement`` at every corner (exists, met at tt and ss_hot, missed at ff_cold). The wall time of each bench in the
        README.

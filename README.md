@@ -39,7 +39,7 @@ Buses are named bit by bit because brackets clash with the XSPICE vectors of the
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) with junction areas and estimated wire loads. Unless a cell says otherwise it is from the CI run of commit 3250d7c (`.ci/run` in a clean clone with an empty HOME, `signoff run signoff/lisfrac.toml`). The jitter is an estimate from .noise and the VCO's impulse sensitivity, not a simulation of random noise.
+Every figure below comes from the schematic (no block is drawn yet) with junction areas and estimated wire loads. Unless a cell says otherwise it is from the CI run of commit 19b1be3 (`.ci/run` in a clean clone with an empty HOME, `signoff run signoff/lisfrac.toml`). The jitter is an estimate from .noise and the VCO's impulse sensitivity, not a simulation of random noise.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
@@ -53,13 +53,13 @@ Every figure below comes from the schematic (no block is drawn yet) with junctio
 | bias moved at the next comparison by the code step at q = 4 and q = 20 (`pump_code_step_q4`, `_q20`, mV) | 10 mV or less | 25.8, 31.2 (missed) | 22.7, 32.6 (missed) | 24.7, 29.8 (missed) | bench `detector` |
 | bias loops within 2 % from the start of a 1 µs supply ramp: `iref`, `vbp`, `vcn`, dump amplifier (µs) | 2 µs or less each | 1.04, 1.51, 1.48, 1.49 | 1.13, 1.55, 1.74, 1.74 | 0.98, 1.34, 1.29, 1.28 | bench `startup` |
 | VCO swing within 2 % from the same ramp (µs) | 2 µs or less | 0.99 | 1.04 | 1.00 | bench `startup` |
-| settled LO error, whole loop on transistors (`lock_transistors_typical`) | 20 ppm or less | 2.4 (design run of the bench at tt, VCO warm start, see below) | | | bench `loop`, at its own code and start (see Loop runs) |
-| supply power in gated lock (`power`) | 20 mW or less | 8.23 | | | bench `loop`, at its own code and start (see Loop runs) |
+| settled LO error, whole loop on transistors (`lock_transistors_typical`) | 20 ppm or less | 2.4 (VCO warm start, see below) | | | bench `loop`, at its own code and start (see Loop runs) |
+| supply power in gated lock (`power`) | 20 mW or less | 8.22 | | | bench `loop`, at its own code and start (see Loop runs) |
 | miscounted divider periods in ten cycles (`ten_cycles_count`) | 0 | 0 | 0 | 0 | bench `loop`, at its own code and start (see Loop runs) |
 | pump correction of the right sign and size from a lead and a lag (`ten_cycles_correction`) | 1 | 1 | 1 | 1 | bench `loop`, at its own code and start (see Loop runs) |
-| pump's delivered fraction from the ten-cycle lead and lag (`pump_delivered_fraction`) | 0.95 to 1.05 | 1.104 (missed) | 0.888 (missed) | 1.377 (missed) | bench `loop`, at its own code and start (see Loop runs) |
+| pump's delivered fraction from the ten-cycle lead and lag (`pump_delivered_fraction`) | 0.95 to 1.05 | 1.100 (missed) | 0.884 (missed) | 1.374 (missed) | bench `loop`, at its own code and start (see Loop runs) |
 | settled LO error, behavioural VCO and dividers (`settling_behavioural`) | 20 ppm or less | 13.2 | 10.3 | 11.9 | bench `loop`, at its own code and start (see Loop runs) |
-| model against the deck after a phase step (`model_agreement`) | 20 % or less | 10.0 (design run of the bench at tt, VCO warm start) | 27.9 (missed) | 23.7 (missed) | bench `loop`, at its own code and start (see Loop runs) |
+| model against the deck after a phase step (`model_agreement`) | 20 % or less | 10.0 | 15.2 | 21.3 (missed) | bench `loop`, at its own code and start (see Loop runs) |
 | divider margin (`divider_margin`) | 10 % or more | 98.4 | 66.6 | 117.3 | bench `model` |
 | bandwidth at the lock points of q = 4, 10, 20, farthest from 400 kHz (`bandwidth_q4`, `_q10`, `_q20`) | 320 to 480 kHz | 414.4, 388.5, 420.5 | 382.1, 385.6, 417.8 | 378.1, 384.3, 413.0 | bench `model` |
 | lowest margin over those lock points (`phase_margin_q4`, `_q10`, `_q20`) | 50 degrees or more | 60.2, 58.6, 56.8 | 58.3, 57.5, 56.0 | 59.0, 58.5, 56.3 | bench `model` |
@@ -89,24 +89,24 @@ Figures printed beside the rows, gating nothing:
 | preset band, `vctrl` (V) | 7, 0.603 | 11, 0.684 | 3, 0.870 | bench `loop` |
 | Kvco at the lock point, Kvco between the gain taps (MHz/V) | -62.3, -60.4 | -69.1, -66.8 | -55.1, -55.9 | bench `loop` |
 | pump code from the gain at the lock point, from the taps | 21, 22 | 19, 20 | 24, 24 | bench `loop` |
-| fixed charge a comparison (fC), static lag (ps), from the ten-cycle line | -2.4, -26 | -2.0, -30 | -3.5, -26 | bench `loop` |
-| VCO gain between the two probes (MHz/V), second probe's shift (mV) | -62.4, -2.0 | -69.3, -2.0 | -55.0, +1.1 | bench `loop` |
-| whole-loop settling run: first and last lag (ps), length (µs) | 12.0, -485.3, 0.94 | | | bench `loop` |
+| fixed charge a comparison (fC), static lag (ps), from the ten-cycle line | -4.9, -53 | -5.3, -78 | -5.7, -43 | bench `loop` |
+| VCO gain between the two probes (MHz/V), second probe's shift (mV), warm VCO off the channel at the preset (ppm) | -60.6, +36.4, +2319 | -67.0, +46.9, +2931 | -53.9, +26.8, +1779 | bench `loop` |
+| whole-loop settling run: first and last lag (ps), length (µs) | 27.5, -66.3, 0.94 | | | bench `loop` |
 | filter fit: R1, C1, C2, R3 (kΩ, pF), C3 with the varactor at the preset (fF) | 36.9, 54.6, 2.22, 25.9, 838 | 42.8, 61.2, 2.49, 30.0, 860 | 31.0, 48.3, 1.97, 21.7, 1041 | bench `loop` |
 | acquisition at ff_cold from the low tap, pumped down first: lowest and final `vctrl`, lock level (V), back toward lock | | | 0.154, 0.912, 0.845, 1 | bench `loop` |
 
-Wall time of each bench in the CI run of commit 3250d7c, from the first to the last file of its run folders in `build/signoff/lisfrac/spec/`:
+Wall time of each bench in the CI run of commit 19b1be3, from its command's start to its log's last write in `build/signoff/lisfrac/spec/`:
 
 | bench | minutes | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| `vco` | 18 | 9.3 | 8.8 | 10.6 |
-| `detector` (each of the 20 mismatch samples at tt 2.6 or less) | 30 a run | 19.0 | 15.6 | 14.6 |
-| `model` | 75 | 38.8 | 31.1 | 32.6 |
-| `logic` (once) | 15 | 1.7 | | |
-| `startup` | 60 | 11.5 | 9.8 | 14.9 |
-| `loop` | 85 | 52.5 | 40.5 | 51.3 |
+| `vco` | 18 | 12.5 | 11.7 | 14.1 |
+| `detector` (each of the 20 mismatch samples at tt 3.0 or less) | 30 a run | 17.8 | 17.0 | 15.6 |
+| `model` | 75 | 43.1 | 33.8 | 36.0 |
+| `logic` (once) | 15 | 2.3 | | |
+| `startup` | 60 | 13.3 | 11.6 | 15.0 |
+| `loop` | 85 | 58.6 | 46.4 | 56.3 |
 
-The whole `.ci/run` took 88.3 minutes (19:51:39 to 21:19:55 UTC, exit 0, SIGNOFF OPEN): about a minute of set-up and unit tests, 65.4 minutes of the spec stage (3926 s) and 21.7 minutes of faults (1304 s). signoff starts the runs in the order of the rows, so the vco, model and detector runs went first and the bench `loop` started 13 minutes in. At tt its two probes ended 22 minutes in, and its settling run took 43.7 minutes beside the ten-cycle runs at normal priority (the bench `startup` is a plain deck and also runs at normal priority; every other bench runs lower), so the spec stage ended with it. The faults stage is the bench `model` again at every corner for `prescaler_slow`. This is over the 75 minutes aimed for, and the pending rows `ci_wall_time` and `loop_wall_time` carry it.
+The whole `.ci/run` took 96.6 minutes (01:00:05 to 02:36:38 UTC, exit 0, SIGNOFF OPEN): about a minute of set-up and unit tests, 75.3 minutes of the spec stage (4519 s) and 20.1 minutes of faults (1203 s). signoff starts the runs in the order of the rows, so the vco, model and detector runs went first, and the bench `loop` started 18 minutes in at every corner. At tt its VCO warm-up ran 5.5 minutes beside the last preset runs, its two probes ended 32 minutes in, and its settling run took 44.6 minutes beside the ten-cycle runs at normal priority (the bench `startup` is a plain deck and also runs at normal priority; every other bench runs lower), so the spec stage ended with it. The faults stage is the bench `model` again at every corner for `prescaler_slow`. This is over the 75 minutes aimed for, and the pending rows `ci_wall_time` and `loop_wall_time` carry it.
 
 ## Loop runs
 
@@ -117,7 +117,7 @@ The dividers' dynamic nodes leave the whole loop without an operating point of i
 - Ten reference cycles from a 0.5 ns lag and from a 0.5 ns lead, at every corner, side by side: the VCO cycles of every divider period against the modulus asked, and the filter's charge against the pump code times the lags. `correction_right` is 1 only when both cases give charge of the sign that corrects the lag and a size within a factor of 2. A line through the two charges gives the pump's gain in the loop (`pump_gain_ratio`, against the code), its fixed charge a comparison and the static lag where the two cancel.
 - The settling run at tt, once, beside the ten-cycle runs, from the probe's start: from a 15 ps lag, with the C1 node preset for those 15 ps so that the loop model's slow mode is least excited (the model in `model/loop.py`, at the code's nominal current), for the length at which the model's error from 45 ps falls under 20 ppm plus 50 ns and 0.6 µs at least. The 45 ps allow for the loop's static lag of up to 30 ps, which the ten-cycle runs measure only later. The LO frequency and the supply power are taken over the last 0.12 µs (three gated periods).
 
-In the CI run of commit 3250d7c the settling run went from a 12 ps lag to a 485 ps lead and ended 95.6 ppm slow, because every loop run started the VCO at its operating point and the VCO drifted up by about 3700 ppm over its first 400 ns while the loop chased it (see the design failures). With the warm start, a design run of the bench at tt (`signoff sim signoff/lisfrac.toml loop --corner tt`, schematic, 51 minutes with nothing else running) went from a 27.5 ps lag to a 66.3 ps lead, near the static lag of 52.7 ps that the ten-cycle runs give, and ended 2.4 ppm slow over the last 0.12 µs of 0.94 µs, at 8.22 mW; `model_error_pct` against that run was 10.0 %. The probes found the warm VCO 2319 ppm off the cold presets, and their shift of 36.4 mV corrected it.
+In the CI run of commit 3250d7c the settling run went from a 12 ps lag to a 485 ps lead and ended 95.6 ppm slow, because every loop run started the VCO at its operating point and the VCO drifted up by about 3700 ppm over its first 400 ns while the loop chased it (see the design failures). From the warm start, in the CI run of commit 19b1be3 the settling run went from a 27.5 ps lag to a 66.3 ps lead, near the static lag of 52.7 ps that the ten-cycle runs give, and ended 2.4 ppm slow over the last 0.12 µs of 0.94 µs, at 8.22 mW, and `model_error_pct` against it was 10.0 %. A design run of the bench at tt before it (`signoff sim`, schematic) gave the same figures. The probes found the warm VCO 1779 to 2931 ppm faster than the cold preset runs, and their shift corrected it.
 
 `doc/plots/tuning_curves.png` shows every band of the VCO at tt.
 
@@ -170,12 +170,12 @@ With the segmented varactor the local gain at the lock points of the row channel
 
 ## Logic bench and faults
 
-`bench/logic` runs `tb/tb_logic.sv`, a self-checking bench of 15 cases around the real-number models with the typical parameter file (`tests/cases/model_params_tt.txt`, written by the bench `model` at tt), and the reset test `tb/tb_reset.sv`, which fails on any unknown output. The cases are lock at 1/4, gated lock at 0/4, 8/20 and 2/6, a channel midway between two bands, the lowest gain, a count next to a wrap of the counter, a 3 ns kick while gated (back to ungated and relock), six channel writes out of range, a hop from 1/20 to 4/5, a warm-up after calibration and then a step past the band's reach that sends it back to the band search, three calibrations that can't succeed (no varactor gain, a target beyond band 15, below band 0) and `force_ungated`. The segmented varactor drifts by only about 2.7 kHz/°C (bench `model` at tt), so the warm-up case slows the VCO by the first build's -197 kHz/°C over 125 °C in 100 µs, which the band's reach now holds, and then steps it by 1.5 band steps, which must end in a band search and a relock in another band. `vctrl` runs below 0.4 V in lock during the drift and the LO leaves 20 ppm before `wide` drops the lock, so the model's assertions fire there, and the case is judged on the relocks and the restart. The CI run of commit 3250d7c gave 0 failures of 15 cases and no unknown output.
+`bench/logic` runs `tb/tb_logic.sv`, a self-checking bench of 15 cases around the real-number models with the typical parameter file (`tests/cases/model_params_tt.txt`, written by the bench `model` at tt), and the reset test `tb/tb_reset.sv`, which fails on any unknown output. The cases are lock at 1/4, gated lock at 0/4, 8/20 and 2/6, a channel midway between two bands, the lowest gain, a count next to a wrap of the counter, a 3 ns kick while gated (back to ungated and relock), six channel writes out of range, a hop from 1/20 to 4/5, a warm-up after calibration and then a step past the band's reach that sends it back to the band search, three calibrations that can't succeed (no varactor gain, a target beyond band 15, below band 0) and `force_ungated`. The segmented varactor drifts by only about 2.7 kHz/°C (bench `model` at tt), so the warm-up case slows the VCO by the first build's -197 kHz/°C over 125 °C in 100 µs, which the band's reach now holds, and then steps it by 1.5 band steps, which must end in a band search and a relock in another band. `vctrl` runs below 0.4 V in lock during the drift and the LO leaves 20 ppm before `wide` drops the lock, so the model's assertions fire there, and the case is judged on the relocks and the restart. The CI run of commit 19b1be3 gave 0 failures of 15 cases and no unknown output.
 
 | fault | slip | caught by | checked |
 |---|---|---|---|
 | `vco_bank_weight` | the weight-8 pair of the VCO bank drawn with ten units | `band_overlap` | bench `vco` at tt on a patched copy |
-| `prescaler_slow` | one clock pfet of the prescaler at L = 0.5 instead of 0.15 | `divider_margin` at ss_hot (-8.4 % in the CI run of commit 3250d7c) | prescaler bisection at ss_hot, tt and ff_cold on a patched copy |
+| `prescaler_slow` | one clock pfet of the prescaler at L = 0.5 instead of 0.15 | `divider_margin` at ss_hot (-8.4 % in the CI run of commit 19b1be3) | prescaler bisection at ss_hot, tt and ff_cold on a patched copy |
 | `gain_sign` | the gain count taken as high tap minus low tap | `logic_bench_failures` (12 of 15 cases fail) | `bench/logic` on a patched copy |
 
 ## Use
