@@ -408,3 +408,12 @@ def test_warm_run_without_a_level_fails(monkeypatch, tmp_path, missing):
     fake_warm(monkeypatch, figures)
     with pytest.raises(common.BenchError, match=missing):
         loop.warm_vco(type("Corner", (), {"workdir": tmp_path})(), 7, 0.6)
+
+
+def test_warm_start_replaces_the_operating_point_and_frees_one_tank_side():
+    start = {"xtop.tankp": 0.73, "xtop.tankn": 0.73, loop.COIL_MIDDLE: 0.73,
+             "xtop.xvco.bias0": 0.118, "xtop.iref": 0.74}
+    warm = {"xtop.tankp": 0.60, loop.COIL_MIDDLE: 0.60, "xtop.xvco.bias0": 0.117}
+    begin = loop.warm_start(start, warm)
+    assert begin == {"xtop.tankp": 0.60, loop.COIL_MIDDLE: 0.60, "xtop.xvco.bias0": 0.117, "xtop.iref": 0.74}
+    assert start["xtop.tankn"] == 0.73

@@ -168,12 +168,18 @@ def warm_vco(corner, band, level, name="warm"):
     if missing:
         raise BenchError(f"{name}: no level for {', '.join(missing)}")
     levels = {f"xtop.xvco.{node}": figures[node] for node in WARM_NODES}
-
-    # The coil shorts the tank in DC, so one side and the coil's inner node take the mean and
-    # the other side is left free. A node held apart across the coil stops the first step.
-    mean = (figures["tankp"] + figures["tankn"]) / 2
-    levels["xtop.tankp"] = levels[COIL_MIDDLE] = mean
+    levels["xtop.tankp"] = levels[COIL_MIDDLE] = (figures["tankp"] + figures["tankn"]) / 2
     return levels
+
+
+def warm_start(start, warm):
+    """The loop's start with the VCO's warm levels in place of its operating point.
+
+    The coil shorts the tank in DC, so one side and the coil's inner node take the tank's mean
+    and the other side is left free. A node held apart across the coil stops the first step."""
+    begin = {node: level for node, level in start.items() if node != "xtop.tankn"}
+    begin.update(warm)
+    return begin
 
 
 def trim_code(kvco):
@@ -388,9 +394,7 @@ class Plan:
 
     def __init__(self, corner, band, code, vctrl, slope, network, pool, warm):
         self.corner, self.band, self.code, self.network = corner, band, code, network
-        start = analog_start(corner, band, code, vctrl)
-        start.update(warm)
-        start.pop("xtop.tankn")
+        start = warm_start(analog_start(corner, band, code, vctrl), warm)
         self.operating_point = {node: start[node] for node in BIAS_NODES.values()}
         stop = PROBE_DELAY + RESET_RELEASE + PROBE_LENGTH
         levels = {"probe": vctrl, "probe_step": vctrl + PROBE_STEP}

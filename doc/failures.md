@@ -39,7 +39,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Delivered fraction 0.90 to 0.94 at code 175 and 1.07 at code 30 (open).** The output switches' source nodes follow `cp` by about a fifth of its step during a pulse, so the selected units' drain capacitance takes part of the current and returns it to `dump`. Longer switches raised the gain only at tt: L = 0.18 um gave 1.03 there but +47 fC at ff_cold, about 53 ps of offset (design runs, schematic). The row `pump_delivered_fraction` stays open.
 - **Code step still moves `vcn` by 22 to 31 mV (open).** `vcn` is both the switch rail and the dummy path's gate bias, so a code step moves it for up to 73 ns (bench `detector`, schematic, every corner). It was 180 mV with the source-switched pump.
 - **Third attempt: cascoded units, code step met, offset and fraction not (open).** Every unit got its own cascode, the reference diodes were cascoded to the units' drain voltage, the switch rail was split from a quiet cascode bias `vcn`, the code inverters were scaled with their bit (the pfet switches of bit 7 had turned on 2 ns after their dummy switches turned off, which kicked `vbp`), and the output pairs and their drivers were made faster. In `signoff sim` of the bench `detector` at the three corners (schematic, not committed) the code step moved the bias by 4.9 to 9.3 mV at q = 4 and 4.0 to 7.2 mV at q = 20, and the delivered fraction was 0.996 to 1.001 at code 30, but 0.934 to 0.944 at code 175, and the static offset was 80.9 ps at ss_hot. The faster drivers traded the code-175 fraction for fixed charge (up to -71 fC a comparison in design runs of the bench's `fraction` case at tt, schematic), and the raised switch rail moved the offset by about 30 ps. The remaining deficit at code 175 is the output pairs' finite gain against the step of `cp` during a pulse. The pump is unchanged, and `pump_delivered_fraction`, `pump_code_step_q4` and `pump_code_step_q20` stay open after three attempts.
-- **Fourth attempt: the third's array with the committed rail, drivers tuned (open).** The cascoded array, the scaled code inverters and the quiet cascode bias (`Ccbc` 7 pF) were kept, with the switch rail back at its committed level. Two driver sets went through `signoff sim` of the bench `detector` at the three corners (schematic, no mismatch samples, not committed). The first (the pfet dump-side pull-up at W = 4, the nfet lvt pull-up at 4.5) gave code steps of 1.9 to 3.7 mV, fractions of 1.035 to 1.055 at code 30 and 0.914 to 0.955 at code 175, and 22.0, 26.6 and 40.5 ps of static offset at tt, ss_hot and ff_cold. The second (every driver fast, pairs at L = 0.21) gave 1.002 to 1.007 at code 30 but 0.931 to 0.941 at code 175, and 20.1, 39.6 and 27.6 ps. Probe runs at tt show why the fraction at the loop's codes is worse than the bench's 0.5 ns case: each half delivers about 53 ps more effective width in a long pulse than in the 0.3 ns reset pulse, a fixed charge per comparison, so at code 20 the first set gave 1.27 at 0.1 ns and 1.12 at 0.25 ns. Driver changes move both codes together; the loss of about 9 % at code 175 is the output pairs' finite gain against the step of `cp`, and the corner spread of the offset follows the pfet half's charge in the reset pulse. The start-up of the first set at tt took 1.96 us for `vcn` against the 2 us row, because the 7 pF bias charges from 8 uA. Neither set holds the offset margin and the fraction together, so the pump is unchanged. The next attempt should start from the second set with more start-up current on `vcn`, and judge every variant at 0.1 ns lags too.
+- **Fourth attempt: the third's array with the committed rail, drivers tuned (open).** The cascoded array, the scaled code inverters and the quiet cascode bias (`Ccbc` 7 pF) were kept, with the switch rail back at its committed level. Two driver sets went through `signoff sim` of the bench `detector` at the three corners (schematic, no mismatch samples, not committed). The first (the pfet dump-side pull-up at W = 4, the nfet lvt pull-up at 4.5) gave code steps of 1.9 to 3.7 mV, fractions of 1.035 to 1.055 at code 30 and 0.914 to 0.955 at code 175, and 22.0, 26.6 and 40.5 ps of static offset at tt, ss_hot and ff_cold. The second (every driver fast, pairs at L = 0.21) gave 1.002 to 1.007 at code 30 but 0.931 to 0.941 at code 175, and 20.1, 39.6 and 27.6 ps. Probe runs at tt (design runs of a copy of the detector deck, schematic) show why the fraction at the loop's codes is worse than the bench's 0.5 ns case: each half delivers about 53 ps more effective width in a long pulse than in the 0.3 ns reset pulse, a fixed charge per comparison, so at code 20 the first set gave 1.27 at 0.1 ns and 1.12 at 0.25 ns. Driver changes move both codes together; the loss of about 9 % at code 175 is the output pairs' finite gain against the step of `cp`, and the corner spread of the offset follows the pfet half's charge in the reset pulse. The start-up of the first set at tt took 1.96 us for `vcn` against the 2 us row (`signoff sim` of the bench `startup` at tt, schematic), because the 7 pF bias charges from 8 uA. Neither set holds the offset margin and the fraction together, so the pump is unchanged. The next attempt should start from the second set with more start-up current on `vcn`, and judge every variant at 0.1 ns lags too.
 
 ## Bias start-up
 
@@ -95,8 +95,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Settling run over CI's time.** A second alignment pass reran the whole settling run, and the bench carried `minutes = 150` (design review, R13). Only the short runs align in two passes. The settling run runs once, from a lag with the C1 node preset along the loop's fast modes so the slow pole is barely excited, for a length set by the loop model.
 - **Whole-loop run twice as slow, and past the CI limit.** With the segmented varactor and the steered pump the whole loop at tt costs 2.7 s of one idle core per simulated ns (a design run of a 12 ns copy of the settling deck at tt, schematic, took 1122 steps and 4670 Newton iterations in 31.9 s, most of it in device evaluation), against about 1.2 s before. The settling run followed the ten-cycle runs, because it started from the static lag they measure, so in the CI run of commit c4f26ec it started 62 minutes in and was stopped by the bench's 85-minute limit. The settling run now starts from a 15 ps lag right after the probe, beside the ten-cycle runs, with its length from the loop model at the code's nominal current for 45 ps (the 15 ps and up to 30 ps of static lag), and the bench `loop` at tt is the only bench left at normal priority.
 - **Settling run beside the ten-cycle runs ended 151 ppm off.** Started from the probe's start alone, the settling run went from a 37 ps lag to a 476 ps lead over 1.02 us, and the LO was 150.6 ppm slow over its last 0.12 us (`signoff sim` of the bench `loop` at tt, schematic). The probe's VCO was 890 ppm off before the switch, and the shift taken with the preset's gain of 62 MHz/V left about 4 mV, which the ten-cycle runs had corrected as a second step (with 53 MHz/V between them and the probe). Two probes now start 25 mV apart side by side, and the gain between them sets the shift.
-- **VCO frequency drifts 2300 ppm after its start.** With two probes the settling run still went from a 12 ps lag to a 485 ps lead, `vctrl` rose 42 mV, and the LO was 95.6 ppm slow over the last 0.12 us of a 0.94 us run (CI run of commit 3250d7c, bench `loop` at tt, schematic). The LO ran 234 ppm fast at the first comparison and 1080 ppm fast 240 ns later. A 400 ns run of the VCO with its loads and the filter forced to the lock level (design run of `bench/vco_warm.sp` at band 7, tt, schematic, started under `uic` from the operating point with the tank kick) shows the cause. Once the tank oscillates its mean sits at 0.596 V against 0.732 V at the operating point, and `top` at 1.297 V against 1.440 V. The varactor wells follow that step through their capacitors (`wellp0` from 0.118 to a mean of 0.035 V at 20 ns), and their resistors and the ladder bring them back with a time constant of about 100 ns, so the VCO rose from 1721.7 to 1728.1 MHz between 20 and 390 ns. Every loop run started the VCO from its operating point 150 ns before the first comparison, so the loop chased that drift. The loop bench now runs that 400 ns warm-up beside its last preset runs and starts every loop run with the wells, the ladder, the band-switch nodes, `top` and the tank's mean held at their means over its last 20 ns. In an open-loop design run from that start (whole loop at tt, band 7, no comparison for 250 ns) the LO moved from 864.77 to 864.43 MHz between 30 and 230 ns while `vctrl` rose 15 mV as the filter nodes met, which accounts for it at the VCO's gain. The product's VCO has run for microseconds of calibration by the time the loop acquires, so this start is the product's. The tuning curves of the bench `vco` come from 34 ns runs started near the operating point and still carry part of the drift (their tank starts at 0.65 V), so they read low by about 0.15 % (an estimate scaled from the same warm-up run, not measured); that stays open.
-- **Warm start stopped the first step.** The first warm start held both tank nodes at the mean and left the coil's inner node at its operating point, 0.14 V apart across the coil's inductance. The operating point then put up to 7e8 A through the coil and the first time step failed, in some runs and not others (probe and settling runs of the bench at tt, schematic). Only `tankp` and the coil's inner node are held now, at the same level, and the other side is left free.
+- **VCO frequency drifts 2300 ppm after its start.** With two probes the settling run still went from a 12 ps lag to a 485 ps lead, `vctrl` rose 42 mV, and the LO was 95.6 ppm slow over the last 0.12 us of a 0.94 us run (CI run of commit 3250d7c, bench `loop` at tt, schematic). The LO ran 234 ppm fast at the first comparison and 1080 ppm fast 240 ns later. A 400 ns run of the VCO with its loads and the filter forced to the lock level (design run of `bench/vco_warm.sp` at band 7, tt, schematic, started under `uic` from the operating point with the tank kick) shows the cause. Once the tank oscillates its mean sits at 0.596 V against 0.732 V at the operating point, and `top` at 1.297 V against 1.440 V. The varactor wells follow that step through their capacitors (`wellp0` from 0.118 to a mean of 0.035 V at 20 ns), and their resistors and the ladder bring them back with a time constant of about 100 ns, so the VCO rose from 1721.7 to 1728.1 MHz between 20 and 390 ns. Every loop run started the VCO from its operating point 150 ns before the first comparison, so the loop chased that drift. The loop bench now runs that 400 ns warm-up beside its last preset runs and starts every loop run with the wells, the ladder, the band-switch nodes, `top` and the tank's mean held at their means over its last 20 ns. In an open-loop design run from that start (whole loop at tt, band 7, schematic, no comparison for 250 ns) the LO moved from 864.77 to 864.43 MHz between 30 and 230 ns while `vctrl` rose 15 mV as the filter nodes met, which accounts for it at the VCO's gain. The product's VCO has run for microseconds of calibration by the time the loop acquires, so this start is the product's. The tuning curves of the bench `vco` come from 34 ns runs started near the operating point and still carry part of the drift (their tank starts at 0.65 V), so they read low by about 0.15 % (an estimate scaled from the same warm-up run, not measured); that stays open.
+- **Warm start stopped the first step.** The first warm start held both tank nodes at the mean and left the coil's inner node at its operating point, 0.14 V apart across the coil's inductance. The operating point then put up to 7e8 A through the coil and the first time step failed, in some runs and not others (probe and settling runs in design runs of the bench `loop` at tt, `signoff sim`, schematic). Only `tankp` and the coil's inner node are held now, at the same level, and the other side is left free.
 - **Device bypass changed the loop.** `.option bypass=1` halved the cost of the first 12 ns of the settling deck (27.7 s against 49.6 s), but over 60 ns the LO period came out 1190 ps against 1160 ps and `vctrl` differed by up to 0.92 V from the same deck without it (design runs of a copy of the settling deck at tt, schematic). It is not used.
 
 ## Logic and model
