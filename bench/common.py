@@ -2,6 +2,7 @@
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
@@ -128,11 +129,29 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def cpu_minutes(start, end):
+    """User and system time of this process and its finished children between two pairs of
+    resource.getrusage results (self, children), in minutes."""
+    spent = 0.0
+    for before, after in zip(start, end):
+        used = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        if not (np.isfinite(used) and used >= 0):
+            raise BenchError(f"CPU time went backwards: {used} s")
+        spent += used
+    return spent / 60
+
+
+def usage():
+    return resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+
+
 def main(run, bench):
     """Entry point of a bench: run(corner) prints its figures; any failure exits non-zero."""
     corner_name = sys.argv[1] if len(sys.argv) > 1 else None
+    start = usage()
     try:
         run(Corner(corner_name, bench))
+        figure("cpu_minutes", cpu_minutes(start, usage()))
     except BenchError as error:
         print(f"bench failed: {error}", file=sys.stderr)
         sys.exit(1)
