@@ -40,6 +40,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Code step still moves `vcn` by 22 to 31 mV (open).** `vcn` is both the switch rail and the dummy path's gate bias, so a code step moves it for up to 73 ns (bench `detector`, schematic, every corner). It was 180 mV with the source-switched pump.
 - **Third attempt: cascoded units, code step met, offset and fraction not (open).** Every unit got its own cascode, the reference diodes were cascoded to the units' drain voltage, the switch rail was split from a quiet cascode bias `vcn`, the code inverters were scaled with their bit (the pfet switches of bit 7 had turned on 2 ns after their dummy switches turned off, which kicked `vbp`), and the output pairs and their drivers were made faster. In `signoff sim` of the bench `detector` at the three corners (schematic, not committed) the code step moved the bias by 4.9 to 9.3 mV at q = 4 and 4.0 to 7.2 mV at q = 20, and the delivered fraction was 0.996 to 1.001 at code 30, but 0.934 to 0.944 at code 175, and the static offset was 80.9 ps at ss_hot. The faster drivers traded the code-175 fraction for fixed charge (up to -71 fC a comparison in design runs of the bench's `fraction` case at tt, schematic), and the raised switch rail moved the offset by about 30 ps. The remaining deficit at code 175 is the output pairs' finite gain against the step of `cp` during a pulse. The pump is unchanged, and `pump_delivered_fraction`, `pump_code_step_q4` and `pump_code_step_q20` stay open after three attempts.
 - **Fourth attempt: the third's array with the committed rail, drivers tuned (open).** The cascoded array, the scaled code inverters and the quiet cascode bias (`Ccbc` 7 pF) were kept, with the switch rail back at its committed level. Two driver sets went through `signoff sim` of the bench `detector` at the three corners (schematic, no mismatch samples, not committed). The first (the pfet dump-side pull-up at W = 4, the nfet lvt pull-up at 4.5) gave code steps of 1.9 to 3.7 mV, fractions of 1.035 to 1.055 at code 30 and 0.914 to 0.955 at code 175, and 22.0, 26.6 and 40.5 ps of static offset at tt, ss_hot and ff_cold. The second (every driver fast, pairs at L = 0.21) gave 1.002 to 1.007 at code 30 but 0.931 to 0.941 at code 175, and 20.1, 39.6 and 27.6 ps. Probe runs at tt (design runs of a copy of the detector deck, schematic) show why the fraction at the loop's codes is worse than the bench's 0.5 ns case: each half delivers about 53 ps more effective width in a long pulse than in the 0.3 ns reset pulse, a fixed charge per comparison, so at code 20 the first set gave 1.27 at 0.1 ns and 1.12 at 0.25 ns. Driver changes move both codes together; the loss of about 9 % at code 175 is the output pairs' finite gain against the step of `cp`, and the corner spread of the offset follows the pfet half's charge in the reset pulse. The start-up of the first set at tt took 1.96 us for `vcn` against the 2 us row (`signoff sim` of the bench `startup` at tt, schematic), because the 7 pF bias charges from 8 uA. Neither set holds the offset margin and the fraction together, so the pump is unchanged. The next attempt should start from the second set with more start-up current on `vcn`, and judge every variant at 0.1 ns lags too.
+- **Fifth attempt: faster sink gate drivers, bend gone, offset lost (open).** Probe runs of the detector's product deck at tt (design runs, schematic, `cp` at 0.85 V, nine comparisons from -0.5 to +0.5 ns, 24 cycles apart) showed that at zero lag the sink half turns on about 100 ps after the source half, because `gn_dump` falls slowly through its weak pull-down (1.13 to 0.31 V in about 250 ps). The overshoot of `gn_cp` comes at turn-off, not turn-on: it reaches 1.22 V against `vcn` at 1.13 V when `dn_b` rises, and the sink current spikes to 1.35 mA. On the committed pump the slope within 25 ps of the static lag was 1.21 of code x iref/5 at code 175 and 1.16 at code 24, with 1.25 and 1.03 below and above zero lag at code 175 and 1.47 and 1.15 at code 24. Pull-downs of W 1, L 0.15 and lvt pull-ups of W 2 on the sink drivers straightened the slopes to 0.92 and 0.94 at code 175 and 0.94 and 0.99 at code 24, but the charge at zero lag rose to +148 and +14.5 fC, so the static lag went to -200 and -136 ps and the variant was not taken. At code 175 long pulses deliver 0.89 of the code against 1.01 to 1.05 at code 24. About 0.06 of that is DC (the units give 0.94 of the LSB, and the sink's switch node idles at 0.23 V against 0.37 V at code 24); the rest was not traced. Only tt was run. The next attempt should keep the sink's faster turn-on and restore the balance of the two halves' charge in the reset pulse (the source half's drivers, or a matched delay), judging the offset first.
 
 ## Bias start-up
 
