@@ -51,16 +51,22 @@ DETECTOR_CP = 0.9
 PUMP_PROBE = 0.5e-9            # lead and lag either side of zero, inside the linear range
 WIDE_LEAD = 1.5e-9
 PROBES = ("v(up)", "v(dn)", "v(xdet.xpfd.x)", "v(xdet.xpfd.xd)")
-LOOP_LEADS = (PUMP_PROBE, -PUMP_PROBE) * 2
-LOW_CODE = 30                  # q = 4 at about nominal gain
-# Comparisons into the filter are 8 cycles apart, about one R1 C2 time constant. At 5 cycles cp
-# was still recovering from the comparison before, and the lags' charge read 10 % low.
-LOOP_SPACING = 8
-GAIN_RATIO_LIMIT = 2.0
+# Divider leads (ps) of the gated comparisons at the loop's cadence, FRACTION_SPACING apart. The
+# static lag sat at +47, +18 and -2 ps at codes 20, 48 and 113 at tt, the fixed charge being
+# about -4.5 fC, so the 10 ps steps reach further on the leading side. The leads alternate about
+# the middle so that what a comparison leaves on cp does not build up along the sweep.
+SWEEP_LEADS = tuple(lead * 1e-12 for lead in (30, 40, 20, 50, 10, 60, 0, 70, -10, 85, -20, 100, -60, -100))
+LOCK_WINDOW = 25e-12           # the slope at lock is taken within this of the static lag
+LOCK_POINTS = 5                # fewest comparisons inside that window
 
 # DIVIDERS
 DIVIDER_PERIODS = 4            # one carry period of the bench's Johnson counter
 FMAX_STEPS = 4                 # about 200 MHz, kept as the lower end of the last bracket
+# The prescaler's passing rates at each corner in this bench's 4-step bisections (CI run of
+# commit 19b1be3). One run at the bracket's low end picks the side, then two steps bisect it.
+PRESCALER_EXPECTED_MHZ = {"tt": 3981.0, "ss_hot": 3166.0, "ff_cold": 4389.0}
+PRESCALER_BRACKET = (0.9, 1.1)
+PRESCALER_STEPS = 2
 DIV2_SETTLE = 4e-9
 DIV2_PERIODS = 16
 DIV2_STEPS_PER_CYCLE = 50
@@ -414,67 +420,113 @@ def detector_run(corner):
     return pump_figures(*read_detector(data), compared, idle, corner.vdd)
 
 
-# PUMP INTO THE LOOP FILTER
+# PUMP GAIN AT LOCK
 
-def gain_line(leads, charges, lsb, code=detector.CODE):
-    """Pump gain in the loop over code times LSB, and the fixed charge a comparison at zero lead.
-
-    A straight line is fitted to the charge into cp against the divider lead of each comparison."""
-    ratio, fixed = detector.delivered_fraction(leads, charges, code, lsb)
-    if not 0 < ratio < GAIN_RATIO_LIMIT:
-        raise BenchError(f"pump gain: {ratio:.3g} of the code's charge, outside 0 to {GAIN_RATIO_LIMIT:g}")
-    return ratio, fixed
-
-
-def loop_plan():
-    return [(detector.FIRST_CYCLE + LOOP_SPACING * k, lead) for k, lead in enumerate(LOOP_LEADS)]
+def grid_params(grid, levels, taps):
+    """The parameters the replay reads: the VCO grid and the taps."""
+    values = {"ref_hz": REF_HZ, "tap_low_v": taps[0], "tap_mid_v": taps[1], "tap_high_v": taps[2]}
+    for k, control in enumerate(levels):
+        values[f"vco_ctrl_v_k{k}"] = control
+    for band in range(16):
+        for k in range(len(levels)):
+            values[f"vco_hz_b{band}_k{k}"] = grid[band, k]
+    return values
 
 
-def loop_include(corner, compared, stop, code=detector.CODE):
-    leads = detector.schedule(compared)
-    cycles = int(stop / detector.T_REF) + 2
-    bits = " ".join(f"code{k}={code >> k & 1}" for k in range(8))
-    divider_wave = detector.pwl(detector.div_wave(leads, cycles, corner.vdd))
-    arm = detector.pwl(detector.arm_wave([cycle for cycle, _ in compared], corner.vdd))
-    return (f".param t_ref={detector.T_REF:g} edge={detector.EDGE:g} first_rise={detector.FIRST_RISE:g}\n"
-            f".param start={DETECTOR_CP} iref_length={detector.IREF_LENGTH} {bits}\n"
-            f"vdiv div_src 0 pwl({divider_wave})\n"
-            f"varm arm_src 0 pwl({arm})\n"
-            f".control\nset tstop={stop:.6e}\n.endc\n")
+def sweep_codes(replayed):
+    """Lowest and highest code of every replayed outcome, and the rounded geometric mean between."""
+    codes = sorted({code for outcomes in replayed.values() for _, code in outcomes})
+    if not codes:
+        raise BenchError("pump sweep: the replay gives no code at any channel")
+    low, high = codes[0], codes[-1]
+    middle = round(math.sqrt(low * high))
+    if not low < middle < high:
+        raise BenchError(f"pump sweep: codes {low} to {high} leave no code between")
+    return low, middle, high
 
 
-def read_pump(path):
-    """Time and current into the filter from the deck's wrdata (time and value pairs)."""
-    time, (into_cp, _) = edges.load_wrdata(path, 2)
-    if time.size < 10:
-        raise BenchError(f"{path}: {time.size} samples")
-    return time, into_cp
+def lowest_code(replayed, q):
+    codes = [code for (_, channel_q), outcomes in replayed.items() if channel_q == q for _, code in outcomes]
+    if not codes:
+        raise BenchError(f"the replay gives no code at q = {q}")
+    return min(codes)
 
 
-def fixed_charge_line(low_code, low_fixed, high_code, high_fixed):
-    """Slope per code step and intercept of the fixed charge through two codes."""
-    if not high_code > low_code > 0:
-        raise BenchError(f"codes {low_code} and {high_code} can't make a line")
-    if not (math.isfinite(low_fixed) and math.isfinite(high_fixed)):
-        raise BenchError("fixed charge is not finite")
-    slope = (high_fixed - low_fixed) / (high_code - low_code)
-    return slope, low_fixed - slope * low_code
+def offset_code_check(corner, params):
+    """The detector bench's offset code at the corner must not lie above the lowest q = 20 code
+    of the replay, so the offset row covers the worst code the logic picks."""
+    codes = getattr(detector, "OFFSET_CODE", None)
+    if codes is None:
+        raise BenchError("the detector bench has no OFFSET_CODE to check against the replay")
+    if corner.name not in codes:
+        raise BenchError(f"the detector bench's OFFSET_CODE has no code for {corner.name}")
+    lowest = lowest_code(loop_rows.replay_all(params)[0], detector.Q)
+    if lowest < codes[corner.name]:
+        raise BenchError(f"the replay gives code {lowest} at q = {detector.Q}, below the detector bench's "
+                         f"offset code {codes[corner.name]}")
 
 
-def pump_loop_run(corner, code=detector.CODE):
-    """Leads and charges into the real filter, with the detector bench's stimulus and reference."""
-    compared = loop_plan()
-    stop = detector.window(compared[-1][0], LOOP_SPACING)[1] + 1e-9
-    folder = corner.workdir / f"model_pump_{code}"
-    (folder / "pump.txt").unlink(missing_ok=True)
-    run_deck("model_pump.sp", folder, corner, loop_include(corner, compared, stop, code))
-    return loop_charges(*read_pump(folder / "pump.txt"), compared)
+def lock_slope(leads, charges, window=LOCK_WINDOW, points=LOCK_POINTS):
+    """Static lag (the divider lead of zero charge), the slope of charge against lead within
+    window of it (A) and that line's charge at zero lead (C).
+
+    The first static lag is the crossing of the measured points; the line through the points
+    within the window then moves it, until the window holds the same points twice."""
+    leads, charges = detector.paired(leads, charges, "lock slope: leads and charges")
+    order = np.argsort(leads)
+    leads, charges = leads[order], charges[order]
+    if np.any(np.diff(leads) == 0):
+        raise BenchError("lock slope: two comparisons have the same lead")
+    if np.any(np.diff(charges) <= 0):
+        raise BenchError("lock slope: the charge does not rise with the divider lead at every step")
+    if not charges[0] < 0 < charges[-1]:
+        raise BenchError(f"lock slope: no zero charge between {leads[0] * 1e12:.0f} and "
+                         f"{leads[-1] * 1e12:.0f} ps")
+    static = float(np.interp(0.0, charges, leads))
+    chosen = None
+    for _ in range(10):
+        near = np.abs(leads - static) <= window * (1 + 1e-9)
+        if near.sum() < points:
+            raise BenchError(f"lock slope: {near.sum()} comparisons within {window * 1e12:.0f} ps of the "
+                             f"static lag {static * 1e12:.1f} ps, {points} needed")
+        if chosen is not None and np.array_equal(near, chosen):
+            return static, slope, intercept
+        chosen = near
+        slope, intercept = np.polyfit(leads[near], charges[near], 1)
+        slope, intercept = float(slope), float(intercept)
+        static = -intercept / slope
+    raise BenchError("lock slope: the points within the window do not settle")
 
 
-def loop_charges(time, into_cp, compared):
-    """Lead and charge into cp of each comparison, over the cycles up to the next one."""
-    charges = [detector.charge(time, into_cp, *detector.window(cycle, LOOP_SPACING)) for cycle, _ in compared]
-    return [lead for _, lead in compared], charges
+def sweep_plan():
+    return [(detector.FIRST_CYCLE + detector.FRACTION_SPACING * k, lead) for k, lead in enumerate(SWEEP_LEADS)]
+
+
+def pump_sweep(corner, code):
+    """Gated comparisons at the loop's cadence through the detector's product deck at one code.
+
+    Returns the static lag, the slope at lock (A), its charge at zero lead and the corner's LSB."""
+    compared = sweep_plan()
+    stop = detector.window(compared[-1][0], detector.FRACTION_SPACING)[1]
+    data = detector.run_product(corner, f"model_sweep_{code}", detector.CP_LEVELS[1][1], compared, stop,
+                                [(0, code)])
+    charges = [detector.charge(data["time"], data["into_cp"], *detector.window(cycle, detector.FRACTION_SPACING))
+               for cycle, _ in compared]
+    lsb = detector.unit_current(data["time"], data["iref_current"], 0, stop)
+    static, slope, fixed = lock_slope([lead for _, lead in compared], charges)
+    return {"code": code, "static_s": static, "slope_a": slope, "fixed_c": fixed, "lsb_a": lsb,
+            "fraction": slope / (code * lsb)}
+
+
+def pump_fractions(sweeps):
+    """Fractions at the lowest and highest swept codes, and the one farther from 1 by |ln|."""
+    if len(sweeps) < 2:
+        raise BenchError("pump fraction: fewer than two swept codes")
+    ordered = sorted(sweeps, key=lambda sweep: sweep["code"])
+    low, high = ordered[0]["fraction"], ordered[-1]["fraction"]
+    if not (low > 0 and high > 0 and math.isfinite(low) and math.isfinite(high)):
+        raise BenchError(f"pump fraction: {low} and {high} are not positive")
+    return low, high, max((low, high), key=lambda value: abs(math.log(value)))
 
 
 # DIVIDERS
@@ -499,8 +551,20 @@ def divider_timing(corner):
 
 
 def prescaler_fmax(corner):
-    return 1e6 * divider.bisect(lambda mhz: divider.divider_passes(corner, mhz),
-                                divider.VCO_MHZ, divider.SWEEP_TOP_MHZ, FMAX_STEPS)
+    """Highest passing rate, bisected near the corner's expected rate where the corner has one.
+
+    A prescaler that fails the bracket's low end is bisected down to the lowest sweep
+    frequency, so a slow one still reads slow."""
+    def passes(mhz):
+        return divider.divider_passes(corner, mhz)
+
+    expected = PRESCALER_EXPECTED_MHZ.get(corner.name)
+    if expected is None:
+        return 1e6 * divider.bisect(passes, divider.VCO_MHZ, divider.SWEEP_TOP_MHZ, FMAX_STEPS)
+    low, high = (expected * share for share in PRESCALER_BRACKET)
+    if passes(low):
+        return 1e6 * divider.bisect(passes, low, high, PRESCALER_STEPS)
+    return 1e6 * divider.bisect(passes, divider.VCO_MHZ, low, PRESCALER_STEPS)
 
 
 def halves(time, clock, output, vdd, settle):
@@ -607,21 +671,31 @@ def parameters(corner):
     warm_folder = vco_folder(warm, "model_vco_warm")
     cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    # Long jobs go first, so the bisections overlap the VCO points.
-    jobs = [("prescaler_fmax", prescaler_fmax, corner), ("detector", detector_run, corner),
-            ("pump_loop", pump_loop_run, corner),
-            ("pump_loop_low", pump_loop_run, corner, LOW_CODE),
-            ("pump_ungated", detector.ungated_fraction, corner),
-            ("divider_timing", divider_timing, corner), ("div2_fmax", div2_fmax, corner),
-            ("taps", taps_run, corner), ("filter", filter_run, corner),
-            (("vco", DRIFT_BAND, MID_CONTROL, "warm"), vco_frequency,
-             warm, warm_folder, DRIFT_BAND, MID_CONTROL)]
+    # Long jobs go first, so the bisections overlap the VCO points. The sweeps join the queue
+    # once the VCO points and the taps give the replay its codes.
+    jobs = [("prescaler_fmax", prescaler_fmax, corner), ("taps", taps_run, corner)]
     levels = grid_control(corner.vdd)
     jobs += [(("vco", band, control), vco_frequency, corner, folder, band, control)
              for band, control in vco_points(levels)]
+    jobs += [("detector", detector_run, corner), ("pump_ungated", detector.ungated_fraction, corner),
+             ("divider_timing", divider_timing, corner), ("div2_fmax", div2_fmax, corner),
+             ("filter", filter_run, corner),
+             (("vco", DRIFT_BAND, MID_CONTROL, "warm"), vco_frequency,
+              warm, warm_folder, DRIFT_BAND, MID_CONTROL)]
+    inductance = COIL_HENRY * corner.coil_scale
     with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
         futures = [pool.submit(timed, *job) for job in jobs]
         try:
+            grid_jobs = futures[:2 + len(vco_points(levels))]
+            measured = [(band, control, future.result()[2])
+                        for (band, control), future in zip(vco_points(levels), grid_jobs[2:])]
+            solution, loss, error_ppm = tank_fit(measured, inductance, LOSS_SPAN * COIL_OHM * corner.coil_scale,
+                                                 levels)
+            taps, tau = grid_jobs[1].result()[2]
+            grid = tuning_grid(solution, loss, inductance, levels, (taps[0], taps[2]))
+            replayed, _ = loop_rows.replay_all(grid_params(grid, levels, taps))
+            codes = sweep_codes(replayed)
+            futures += [pool.submit(timed, ("sweep", code), pump_sweep, corner, code) for code in codes]
             done = [future.result() for future in futures]
         except BaseException:
             for future in futures:
@@ -638,16 +712,11 @@ def parameters(corner):
           + f"; ngspice CPU {cpu:.0f} s", file=sys.stderr)
 
     # TANK
-    inductance = COIL_HENRY * corner.coil_scale
-    measured = [(band, control, results[("vco", band, control)]) for band, control in vco_points(levels)]
-    solution, loss, error_ppm = tank_fit(measured, inductance, LOSS_SPAN * COIL_OHM * corner.coil_scale, levels)
     figure("vco_fit_error_ppm", error_ppm)
     figure("tank_loss_ohm", loss)
     if error_ppm > FIT_LIMIT_PPM:
         raise BenchError(f"tank fit misses its measured points by {error_ppm:.0f} ppm, "
                          f"over the limit of {FIT_LIMIT_PPM:.0f} ppm")
-    taps, tau = results["taps"]
-    grid = tuning_grid(solution, loss, inductance, levels, (taps[0], taps[2]))
     figure("vco_falling_from_v", falling_from(grid, levels))
     drift = ((results[("vco", DRIFT_BAND, MID_CONTROL, "warm")] - results[("vco", DRIFT_BAND, MID_CONTROL)])
              / (warm_temperature - corner.temp))
@@ -655,44 +724,43 @@ def parameters(corner):
     # FILTER, PUMP AND DIVIDERS
     (r1, c1, c2, r3, c3), filter_error, transfer_error, cwell_low, cwell_high = results["filter"]
     pump = results["detector"]
-    gain_ratio, loop_fixed = gain_line(*results["pump_loop"], pump["pump_lsb_a"])
-    low_ratio, low_fixed = gain_line(*results["pump_loop_low"], pump["pump_lsb_a"], code=LOW_CODE)
+    sweeps = [results[("sweep", code)] for code in codes]
+    low_fraction, high_fraction, worst_fraction = pump_fractions(sweeps)
+    unit = float(np.mean([sweep["lsb_a"] for sweep in sweeps]))
     ungated_ratio, ungated_fixed = results["pump_ungated"]
-    fixed_per_code, fixed_intercept = fixed_charge_line(LOW_CODE, low_fixed, detector.CODE, loop_fixed)
     delay, width = results["divider_timing"]
     fmax = min(results["prescaler_fmax"], results["div2_fmax"])
 
-    values = {"vdd": corner.vdd, "temp_c": corner.temp, "ref_hz": REF_HZ}
-    for k, control in enumerate(levels):
-        values[f"vco_ctrl_v_k{k}"] = control
-    for band in range(16):
-        for k in range(len(levels)):
-            values[f"vco_hz_b{band}_k{k}"] = grid[band, k]
-    values.update({"vco_drift_hz_per_c": drift,
-                   "tap_low_v": taps[0], "tap_mid_v": taps[1], "tap_high_v": taps[2], "force_tau_s": tau,
+    values = {"vdd": corner.vdd, "temp_c": corner.temp, **grid_params(grid, levels, taps)}
+    values.update({"vco_drift_hz_per_c": drift, "force_tau_s": tau,
                    "r1_ohm": r1, "c1_f": c1, "c2_f": c2, "r3_ohm": r3, "c3_f": c3,
                    "cwell_low_f": cwell_low, "cwell_high_f": cwell_high,
                    "cwell_low_v": WELL_LEVELS[0], "cwell_high_v": WELL_LEVELS[1],
-                   "pump_lsb_a": pump["pump_lsb_a"], "pump_gain_ratio": gain_ratio,
-                   "pump_fixed_c": fixed_intercept, "pump_fixed_per_code_c": fixed_per_code,
-                   "pump_ungated_gain_ratio": ungated_ratio, "pump_ungated_fixed_c": ungated_fixed,
+                   "pump_unit_a": unit, "pump_ungated_gain_ratio": ungated_ratio, "pump_ungated_fixed_c": ungated_fixed,
                    "pump_reset_s": pump["pump_reset_s"],
                    "cp_leak_a": pump["cp_leak_a"], "cmp_charge_c": pump["cmp_charge_c"],
                    "cmp_moment_cs": pump["cmp_moment_cs"], "wide_window_s": pump["wide_window_s"],
                    "div_delay_s": delay, "div_width_s": width, "divider_fmax_hz": fmax})
+    for k, sweep in enumerate(sweeps):
+        values.update({f"pump_code_k{k}": sweep["code"], f"pump_gain_a_k{k}": sweep["slope_a"] / sweep["code"],
+                       f"pump_fixed_c_k{k}": sweep["fixed_c"]})
     note = (f"Schematic block runs at {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C).\n"
             f"VCO grid from the tank fit to {len(measured)} forced points at {len(levels)} control levels, "
             f"worst error {error_ppm:.0f} ppm.\n"
             f"vco_drift_hz_per_c from band {DRIFT_BAND} at {MID_CONTROL:.3f} V and {warm_temperature:g} C.\n"
             f"Pump terms at code {detector.CODE}, cp {DETECTOR_CP} V.\n"
-            f"pump_gain_ratio from {len(LOOP_LEADS)} comparisons into the loop filter at code {detector.CODE}, "
-            f"started at {DETECTOR_CP} V, against pump_lsb_a. The fixed charge a comparison in the loop is\n"
-            f"pump_fixed_c + pump_fixed_per_code_c x code, a line through codes {LOW_CODE} and {detector.CODE}.\n"
+            f"pump_code_kN are the lowest, a middle and the highest code of the replayed calibration. At each, "
+            f"{len(SWEEP_LEADS)} gated comparisons\n"
+            f"{detector.FRACTION_SPACING} cycles apart through the detector bench's product deck give the static lag "
+            f"(zero charge), the slope within {LOCK_WINDOW * 1e12:.0f} ps of it\n"
+            f"over the code (pump_gain_a_kN) and that line's charge at zero lag (pump_fixed_c_kN). The models "
+            f"take both linear in the code\n"
+            f"between the swept codes and held beyond them. pump_unit_a is the bias block's iref/5 in those runs.\n"
             f"pump_ungated_gain_ratio and pump_ungated_fixed_c from the detector bench's product deck with Change held\n"
-            f"open, comparisons 10 ns apart at code {detector.CODE // detector.Q}.\n"
+            f"open, comparisons 10 ns apart at code {detector.CODE // detector.Q}, against pump_unit_a.\n"
             f"wide_window_s is the pfd's delay from its OR node to the delayed OR node.\n"
-            f"divider_fmax_hz is the passing end of a {FMAX_STEPS}-step bisection from "
-            f"{divider.VCO_MHZ:g} to {divider.SWEEP_TOP_MHZ:g} MHz.")
+            f"divider_fmax_hz is the lower of the prescaler's and the divide-by-2's passing rates, each the "
+            f"passing end of a bisection.")
     path = corner.workdir / PARAMS_FILE
     write_params(path, values, note)
 
@@ -709,12 +777,19 @@ def parameters(corner):
     figure("force_tau_ns", tau * 1e9)
     figure("pump_lsb_ua", pump["pump_lsb_a"] * 1e6)
     figure("pump_fixed_fc", pump["pump_fixed_c"] * 1e15)
-    figure("pump_gain_ratio", gain_ratio)
-    figure("pump_loop_fixed_fc", loop_fixed * 1e15)
-    figure("pump_gain_ratio_low_code", low_ratio)
     figure("pump_ungated_gain_ratio", ungated_ratio)
     figure("pump_ungated_fixed_fc", ungated_fixed * 1e15)
-    figure("pump_loop_fixed_low_code_fc", low_fixed * 1e15)
+    for sweep in sweeps:
+        code = sweep["code"]
+        figure(f"pump_sweep_lsb_ua_{code}", sweep["lsb_a"] * 1e6)
+        figure(f"pump_static_lag_ps_{code}", sweep["static_s"] * 1e12)
+        figure(f"pump_slope_ua_per_code_{code}", sweep["slope_a"] / code * 1e6)
+        figure(f"pump_fraction_{code}", sweep["fraction"])
+        figure(f"pump_fixed_at_lock_fc_{code}", sweep["fixed_c"] * 1e15)
+    figure("pump_fraction_low_code", low_fraction)
+    figure("pump_fraction_high_code", high_fraction)
+    figure("pump_fraction_worst", worst_fraction)
+    figure("q20_lowest_code", lowest_code(replayed, detector.Q))
     figure("cp_leak_na", pump["cp_leak_a"] * 1e9)
     figure("cmp_charge_fc", pump["cmp_charge_c"] * 1e15)
     figure("cmp_moment_fc_ns", pump["cmp_moment_cs"] * 1e24)
@@ -854,3 +929,4 @@ def run(corner):
     if wrong:
         described = ", ".join(f"{line['s']}/{line['q']} (band {line['band']}, code {line['code']})" for line in wrong)
         raise BenchError(f"row channels whose band and code differ from the replayed calibration: {described}")
+    offset_code_check(corner, params)
