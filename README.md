@@ -39,7 +39,7 @@ Buses are named bit by bit because brackets clash with the XSPICE vectors of the
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) with junction areas and estimated wire loads. Unless a cell says otherwise it is from the CI run of commit 19b1be3 (`.ci/run` in a clean clone with an empty HOME, `signoff run signoff/lisfrac.toml`). The jitter is an estimate from .noise and the VCO's impulse sensitivity, not a simulation of random noise.
+Every figure below comes from the schematic (no block is drawn yet) with junction areas and estimated wire loads. Unless a cell says otherwise it is from the CI run of commit 19b1be3 (the CI run of commit bebe6fa gave the same figures) (`.ci/run` in a clean clone with an empty HOME, `signoff run signoff/lisfrac.toml`). The jitter is an estimate from .noise and the VCO's impulse sensitivity, not a simulation of random noise.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
@@ -95,18 +95,18 @@ Figures printed beside the rows, gating nothing:
 | filter fit: R1, C1, C2, R3 (kΩ, pF), C3 with the varactor at the preset (fF) | 36.9, 54.6, 2.22, 25.9, 838 | 42.8, 61.2, 2.49, 30.0, 860 | 31.0, 48.3, 1.97, 21.7, 1041 | bench `loop` |
 | acquisition at ff_cold from the low tap, pumped down first: lowest and final `vctrl`, lock level (V), back toward lock | | | 0.154, 0.912, 0.845, 1 | bench `loop` |
 
-Wall time of each bench in the CI run of commit 19b1be3, from its command's start to its log's last write in `build/signoff/lisfrac/spec/`:
+Wall and CPU time of each bench in the CI run of commit bebe6fa (a clean clone with an empty HOME, 14:16:36 to 14:50:12 UTC), wall from its command's start to its log's last write in `build/signoff/lisfrac/spec/`, CPU from the bench's own `cpu_minutes` figure (the bench process and its finished children). The bench `startup` is a plain deck and `logic` runs outside `bench/measure`, so neither prints its CPU; each is one process.
 
-| bench | minutes | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| `vco` | 18 | 12.5 | 11.7 | 14.1 |
-| `detector` (each of the 20 mismatch samples at tt 3.0 or less) | 30 a run | 17.8 | 17.0 | 15.6 |
-| `model` | 75 | 43.1 | 33.8 | 36.0 |
-| `logic` (once) | 15 | 2.3 | | |
-| `startup` | 60 | 13.3 | 11.6 | 15.0 |
-| `loop` | 85 | 58.6 | 46.4 | 56.3 |
+| bench | minutes | wall tt | wall ss_hot | wall ff_cold | CPU tt | CPU ss_hot | CPU ff_cold |
+|---|---|---|---|---|---|---|---|
+| `vco` | 18 | 4.9 | 4.6 | 5.3 | 4.8 | 4.6 | 5.3 |
+| `detector` (nominal runs; the 20 mismatch samples at tt run apart) | 30 a run | 5.9 | 5.7 | 5.0 | 6.0 | 5.9 | 5.9 |
+| `model` | 75 | 15.9 | 12.4 | 13.4 | 12.3 | 10.6 | 11.5 |
+| `logic` (once) | 15 | 0.7 | | | | | |
+| `startup` | 60 | 5.4 | 4.4 | 6.3 | | | |
+| `loop` | 85 | 18.3 | 16.0 | 19.0 | 33.0 | 18.9 | 28.5 |
 
-The whole `.ci/run` took 96.6 minutes (01:00:05 to 02:36:38 UTC, exit 0, SIGNOFF OPEN): about a minute of set-up and unit tests, 75.3 minutes of the spec stage (4519 s) and 20.1 minutes of faults (1203 s). signoff starts the runs in the order of the rows, so the vco, model and detector runs went first, and the bench `loop` started 18 minutes in at every corner. At tt its VCO warm-up ran 5.5 minutes beside the last preset runs, its two probes ended 32 minutes in, and its settling run took 44.6 minutes beside the ten-cycle runs at normal priority (the bench `startup` is a plain deck and also runs at normal priority; every other bench runs lower), so the spec stage ended with it. The faults stage is the bench `model` again at every corner for `prescaler_slow`. This is over the 75 minutes aimed for, and the pending rows `ci_wall_time` and `loop_wall_time` carry it.
+The whole `.ci/run` took 33.6 minutes (exit 0, SIGNOFF OPEN): the spec stage 1519 s and the faults stage 461 s (3 of 3 caught). The figures of the rows are those of the CI run of commit 19b1be3 to the printed digit (for example `full_lock_ppm` 2.4, `power_mw` 8.22, `model_error_pct` 10.0, 15.2 and 21.3 %), since the blocks did not change, but every bench ran two to three times faster than in that run's 96.6 minutes. We have not traced why. The machine had nothing else running, while that run shared its cores, so the earlier figure stays the one we plan by.
 
 ## Loop runs
 
