@@ -34,12 +34,16 @@ vcode7 code7 0 {code7*vdd}
 xdet ref_in div arm ungated code0 code1 code2 code3 code4 code5 code6 code7 iref cp ref ref_b wide change up dn vdd vss
 + gated_detector
 xfilt cp vctrl force vforce_set vdd vss loop_filter
-xbias bias_en tap0 tap1 iref vforce vdd vss bias
+xbias bias_en tap0 tap1 iref_bias vforce vdd vss bias
+* the bias block's current into the pump's reference diode
+viref iref_bias iref 0
 xvco vctrl band0 band1 band2 band3 vco_en tankp tankn clk clk_b vdd vss lc_vco
 
 .control
 set num_threads=1
 op
+let iref_current = i(viref)
 print all
+print iref_current
 .endc
 .end

@@ -1,10 +1,7 @@
 // Control logic of the synthesizer: registers, synchronizers, sequencer and accumulator.
 `timescale 1ns / 1ps
 
-module lisfrac_ctrl #(
-    parameter int ACQUIRE_CYCLES      = 500,
-    parameter int GATED_SETTLE_CYCLES = 350
-) (
+module lisfrac_ctrl (
     input  logic        clk,            // ref_b
     input  logic        rst_n,
     input  logic        psel,
@@ -68,6 +65,8 @@ module lisfrac_ctrl #(
     logic [3:0]  band_override;
     logic        code_override_en, band_override_en;
     logic [11:0] trim_a;
+    logic [4:0]  start_wait, acquire_count, settle_count;
+    logic        settle_rejected;
     logic        cal_done;
     logic [3:0]  state_code;
     logic [11:0] gain;
@@ -97,6 +96,10 @@ module lisfrac_ctrl #(
         .code_override_en(code_override_en),
         .band_override_en(band_override_en),
         .trim_a          (trim_a),
+        .start_wait      (start_wait),
+        .acquire_count   (acquire_count),
+        .settle_count    (settle_count),
+        .settle_rejected (settle_rejected),
         .lock            (lock),
         .cal_done        (cal_done),
         .cal_error       (cal_error),
@@ -146,21 +149,23 @@ module lisfrac_ctrl #(
     // SEQUENCER
     logic gated_request;
 
-    lisfrac_sequencer #(
-        .ACQUIRE_CYCLES     (ACQUIRE_CYCLES),
-        .GATED_SETTLE_CYCLES(GATED_SETTLE_CYCLES)
-    ) sequencer (
+    lisfrac_sequencer sequencer (
         .clk             (clk),
         .rst_n           (reset_sync_n),
         .enable          (enable),
         .start           (start),
         .channel_applied (channel_applied),
         .channel_rejected(channel_rejected),
+        .settle_rejected (settle_rejected),
         .force_ungated   (force_ungated),
         .band_override_en(band_override_en),
+        .code_override_en(code_override_en),
         .band_override   (band_override),
         .q               (q),
         .modulus         (modulus),
+        .start_wait      (start_wait),
+        .acquire_count   (acquire_count),
+        .settle_count    (settle_count),
         .wide            (wide_sync),
         .count           (count_value),
         .arm             (arm),

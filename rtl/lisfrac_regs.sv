@@ -32,6 +32,10 @@ module lisfrac_regs #(
     output logic        code_override_en,
     output logic        band_override_en,
     output logic [11:0] trim_a,
+    output logic [4:0]  start_wait,         // 4 reference cycles a unit
+    output logic [4:0]  acquire_count,      // 20 reference cycles a unit
+    output logic [4:0]  settle_count,       // 25 reference cycles a unit
+    output logic        settle_rejected,    // one cycle per SETTLE write with a zero field
 
     // status from the sequencer
     input  logic        lock,
@@ -55,6 +59,12 @@ module lisfrac_regs #(
     localparam logic [7:0] ADDR_GAIN    = 8'h10;
     localparam logic [7:0] ADDR_TRIM_A  = 8'h14;
     localparam logic [7:0] ADDR_CODE    = 8'h18;
+    localparam logic [7:0] ADDR_SETTLE  = 8'h1C;
+
+    // 100, 500 and 350 reference cycles
+    localparam logic [4:0] START_WAIT_RESET    = 5'd25;
+    localparam logic [4:0] ACQUIRE_COUNT_RESET = 5'd25;
+    localparam logic [4:0] SETTLE_COUNT_RESET  = 5'd14;
 
     // ACCESS DECODE
     logic mapped, write_access, read_access;
@@ -62,7 +72,8 @@ module lisfrac_regs #(
     always_comb begin
         case (paddr)
             ADDR_CTRL, ADDR_CHANNEL, ADDR_TRIM, ADDR_STATUS,
-            ADDR_GAIN, ADDR_TRIM_A, ADDR_CODE: mapped = 1'b1;
+            ADDR_GAIN, ADDR_TRIM_A, ADDR_CODE,
+            ADDR_SETTLE:                       mapped = 1'b1;
             default:                           mapped = 1'b0;
         endcase
     end
@@ -85,6 +96,11 @@ module lisfrac_regs #(
                         && (s_written < q_written)
                         && ({1'b0, s_written, 2'b00} + {3'b000, s_written} <= {1'b0, q_written, 2'b00});
 
+    // SETTLE RANGE
+    logic settle_valid;
+
+    assign settle_valid = pwdata[4:0] != 5'd0 && pwdata[9:5] != 5'd0 && pwdata[14:10] != 5'd0;
+
     // WRITES
     logic irq_en, lost, irq_pending;
 
@@ -104,10 +120,15 @@ module lisfrac_regs #(
             code_override_en <= 1'b0;
             band_override_en <= 1'b0;
             trim_a           <= TRIM_A_RESET;
+            start_wait       <= START_WAIT_RESET;
+            acquire_count    <= ACQUIRE_COUNT_RESET;
+            settle_count     <= SETTLE_COUNT_RESET;
+            settle_rejected  <= 1'b0;
         end else begin
             start            <= 1'b0;
             channel_applied  <= 1'b0;
             channel_rejected <= 1'b0;
+            settle_rejected  <= 1'b0;
             if (write_access) begin
                 case (paddr)
                     ADDR_CTRL: begin
@@ -133,6 +154,15 @@ module lisfrac_regs #(
                         band_override_en <= pwdata[13];
                     end
                     ADDR_TRIM_A: trim_a <= pwdata[11:0];
+                    ADDR_SETTLE: begin
+                        if (settle_valid) begin
+                            start_wait    <= pwdata[4:0];
+                            acquire_count <= pwdata[9:5];
+                            settle_count  <= pwdata[14:10];
+                        end else begin
+                            settle_rejected <= 1'b1;
+                        end
+                    end
                     default: ;
                 endcase
             end
@@ -178,6 +208,7 @@ module lisfrac_regs #(
                 ADDR_GAIN:    prdata = {4'd0, gain};
                 ADDR_TRIM_A:  prdata = {4'd0, trim_a};
                 ADDR_CODE:    prdata = {8'd0, code};
+                ADDR_SETTLE:  prdata = {1'b0, settle_count, acquire_count, start_wait};
                 default:      prdata = 16'd0;
             endcase
         end

@@ -1,10 +1,7 @@
 // Start-up, calibration and lock sequencer of the synthesizer.
 `timescale 1ns / 1ps
 
-module lisfrac_sequencer #(
-    parameter int ACQUIRE_CYCLES      = 500,
-    parameter int GATED_SETTLE_CYCLES = 350
-) (
+module lisfrac_sequencer (
     input  logic        clk,
     input  logic        rst_n,
 
@@ -13,11 +10,16 @@ module lisfrac_sequencer #(
     input  logic        start,
     input  logic        channel_applied,
     input  logic        channel_rejected,
+    input  logic        settle_rejected,
     input  logic        force_ungated,
     input  logic        band_override_en,
+    input  logic        code_override_en,
     input  logic [3:0]  band_override,
     input  logic [4:0]  q,
     input  logic [9:0]  modulus,            // q nint + s
+    input  logic [4:0]  start_wait,         // 4 cycles a unit
+    input  logic [4:0]  acquire_count,      // 20 cycles a unit
+    input  logic [4:0]  settle_count,       // 25 cycles a unit
 
     // measurement and loop
     input  logic        wide,               // synchronized
@@ -52,7 +54,6 @@ module lisfrac_sequencer #(
     output logic        error_set
 );
 
-    localparam int START_CYCLES       = 100;
     localparam int BAND_SETTLE_CYCLES = 20;
     localparam int TAP_SETTLE_CYCLES  = 70;
     localparam int BAND_WINDOW        = 128;
@@ -74,10 +75,22 @@ module lisfrac_sequencer #(
     localparam logic [2:0] ERROR_GAIN      = 3'd3;
     localparam logic [2:0] ERROR_NO_LOCK   = 3'd4;
     localparam logic [2:0] ERROR_CHANNEL   = 3'd5;
+    localparam logic [2:0] ERROR_SETTLE    = 3'd6;
 
-    localparam logic [15:0] ACQUIRE_LOAD = 16'(ACQUIRE_CYCLES - 1);
-    localparam logic [15:0] UNGATED_LOAD = 16'(ACQUIRE_CYCLES + GATED_SETTLE_CYCLES - 1);
-    localparam logic [15:0] SETTLE_LOAD  = 16'(GATED_SETTLE_CYCLES - 1);
+    // WAITS FROM THE SETTLE REGISTER
+    // The register never holds a zero field, so no load wraps.
+    logic [15:0] start_load, acquire_load, ungated_load, settle_load;
+
+    assign start_load   = {9'd0, start_wait, 2'b00} - 16'd1;
+    assign acquire_load = {7'd0, acquire_count, 4'b0000} + {9'd0, acquire_count, 2'b00} - 16'd1;
+    assign settle_load  = {7'd0, settle_count, 4'b0000} + {8'd0, settle_count, 3'b000}
+                        + {11'd0, settle_count} - 16'd1;
+    assign ungated_load = acquire_load + settle_load + 16'd1;
+
+    // With both overrides the calibration is stored, and the start leads straight to acquisition.
+    logic stored, stored_trim, stored_trim_next;
+
+    assign stored = band_override_en && code_override_en;
 
     // STATES
     typedef enum logic [3:0] {
@@ -166,17 +179,23 @@ module lisfrac_sequencer #(
     // lag by up to a VCO period, which can reach the wide window. Only the comparison at the
     // state that gated mode will use counts then. Its wide flag reaches the synchronizer's
     // output three cycles after arm.
+    // After ungated falls, the synchronizer still holds the last two ungated comparisons, which
+    // met other accumulator states, so wide is ignored until the first gated one arrives.
     logic [2:0] arm_line;
+    logic [1:0] ungated_line;
     logic       wide_seen;
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            arm_line <= 3'd0;
-        else
-            arm_line <= {arm_line[1:0], arm};
+        if (!rst_n) begin
+            arm_line     <= 3'd0;
+            ungated_line <= 2'b00;
+        end else begin
+            arm_line     <= {arm_line[1:0], arm};
+            ungated_line <= {ungated_line[0], ungated};
+        end
     end
 
-    assign wide_seen = wide && (!ungated || arm_line[2]);
+    assign wide_seen = wide && (ungated ? arm_line[2] : ungated_line == 2'b00);
 
     // COUNT WINDOW
     function automatic logic counting_in(input state_t next);
@@ -190,7 +209,7 @@ module lisfrac_sequencer #(
 
     // NEXT STATE
     logic [3:0] chosen_band;
-    logic       chosen_below, restart;
+    logic       chosen_below, restart, timed_out, start_entry;
 
     assign restart = enable && (start || channel_applied);
 
@@ -218,6 +237,7 @@ module lisfrac_sequencer #(
         reacquire_timer_next = reacquire_timer;
         chosen_band          = kept_band;
         chosen_below         = kept_below;
+        timed_out            = 1'b0;
 
         // counter gate
         if (counting) begin
@@ -245,7 +265,12 @@ module lisfrac_sequencer #(
             IDLE: if (enable) state_next = START;
 
             START: if (timer == 16'd0) begin
-                if (band_override_en) begin
+                if (stored) begin
+                    if (stored_trim && !trim_busy && !trim_start) begin
+                        state_next = ACQUIRE;
+                        timer_next = force_ungated ? ungated_load : acquire_load;
+                    end
+                end else if (band_override_en) begin
                     state_next = GAIN_LOW;
                     phase_next = WAIT;
                     timer_next = 16'(TAP_SETTLE_CYCLES - 1);
@@ -337,12 +362,12 @@ module lisfrac_sequencer #(
             // the filter settles to the start tap while the divider runs
             TRIM: if (timer == 16'd0 && !trim_busy && !trim_start) begin
                 state_next = ACQUIRE;
-                timer_next = force_ungated ? UNGATED_LOAD : ACQUIRE_LOAD;
+                timer_next = force_ungated ? ungated_load : acquire_load;
             end
 
             ACQUIRE: begin
                 if (wide_seen)
-                    timer_next = force_ungated ? UNGATED_LOAD : ACQUIRE_LOAD;
+                    timer_next = force_ungated ? ungated_load : acquire_load;
                 else if (timer == 16'd0 && force_ungated)
                     state_next = LOCKED;
                 else if (timer == 16'd0)
@@ -353,17 +378,17 @@ module lisfrac_sequencer #(
             SWITCH: begin
                 if (wide_seen || force_ungated) begin
                     state_next = ACQUIRE;
-                    timer_next = force_ungated ? UNGATED_LOAD : ACQUIRE_LOAD;
+                    timer_next = force_ungated ? ungated_load : acquire_load;
                 end else if (gated_request && arm && ungated) begin
                     state_next = SETTLE;
-                    timer_next = SETTLE_LOAD;
+                    timer_next = settle_load;
                 end
             end
 
             SETTLE: begin
                 if (wide_seen || force_ungated) begin
                     state_next = ACQUIRE;
-                    timer_next = force_ungated ? UNGATED_LOAD : ACQUIRE_LOAD;
+                    timer_next = force_ungated ? ungated_load : acquire_load;
                     if (wide_seen && !reacquiring) begin
                         reacquiring_next     = 1'b1;
                         reacquire_timer_next = 11'd0;
@@ -375,7 +400,7 @@ module lisfrac_sequencer #(
 
             LOCKED: if (wide_seen) begin
                 state_next           = ACQUIRE;
-                timer_next           = force_ungated ? UNGATED_LOAD : ACQUIRE_LOAD;
+                timer_next           = force_ungated ? ungated_load : acquire_load;
                 reacquiring_next     = 1'b1;
                 reacquire_timer_next = 11'd0;
             end
@@ -385,7 +410,8 @@ module lisfrac_sequencer #(
             default: state_next = IDLE;
         endcase
 
-        // reacquisition time-out, back to the band search
+        // Reacquisition time-out, back to the band search. Stored calibration goes back to the
+        // start wait instead, and the calibration clock runs on through it.
         if (reacquiring) begin
             if (state == LOCKED || state_next == LOCKED) begin
                 reacquiring_next = 1'b0;
@@ -395,7 +421,10 @@ module lisfrac_sequencer #(
                 trial_bit_next   = 4'b1000;
                 phase_next       = WAIT;
                 timer_next       = 16'(TAP_SETTLE_CYCLES - 1);
-                if (band_override_en) begin
+                if (stored) begin
+                    state_next = START;
+                    timed_out  = 1'b1;
+                end else if (band_override_en) begin
                     state_next = GAIN_LOW;
                     band_next  = band_override;
                 end else begin
@@ -423,8 +452,9 @@ module lisfrac_sequencer #(
         if (!enable)
             state_next = IDLE;
 
-        if (state_next == START && (state != START || restart)) begin
-            timer_next       = 16'(START_CYCLES - 1);
+        start_entry = state_next == START && (state != START || restart);
+        if (start_entry) begin
+            timer_next       = start_load;
             band_next        = band_override_en ? band_override : 4'b1000;
             trial_bit_next   = 4'b1000;
             cal_error_next   = ERROR_NONE;
@@ -436,15 +466,18 @@ module lisfrac_sequencer #(
         if (state_next == LOCKED && state != LOCKED)
             cal_done_next = 1'b1;
 
-        // an out-of-range channel is reported without stopping the sequence
+        // an out-of-range setting is reported without stopping the sequence
         if (channel_rejected) begin
             cal_error_next = ERROR_CHANNEL;
+            error_set_next = 1'b1;
+        end else if (settle_rejected) begin
+            cal_error_next = ERROR_SETTLE;
             error_set_next = 1'b1;
         end
     end
 
     // calibration clock from every start, and again from a lost lock
-    assign lock_timer_next = (state_next == START || state == LOCKED || state_next == IDLE
+    assign lock_timer_next = ((start_entry && !timed_out) || state == LOCKED || state_next == IDLE
                               || state_next == FAIL) ? 13'd0 : lock_timer + 13'd1;
 
     // OUTPUT DECODE
@@ -463,6 +496,11 @@ module lisfrac_sequencer #(
     assign gated_request_next = !force_ungated
                              && ((state_next == SWITCH) || (state_next == SETTLE)
                                  || (state_next == LOCKED && gated_request));
+
+    // STORED CODE
+    // The trim divides the stored code by q once a start, as soon as it is idle.
+    assign stored_trim_next = stored && state_next == START && !start_entry && !stored_trim
+                           && !trim_busy && !trim_start;
 
     // The accumulator's mode flop after this edge, so that the code steps at the same edge.
     assign ungated_after = !gated_request || (ungated && !arm);
@@ -500,6 +538,7 @@ module lisfrac_sequencer #(
             trim_gain       <= 9'd0;
             start_tap       <= TAP_MID;
             trim_start      <= 1'b0;
+            stored_trim     <= 1'b0;
             lock_set        <= 1'b0;
             lost_set        <= 1'b0;
             error_set       <= 1'b0;
@@ -543,7 +582,8 @@ module lisfrac_sequencer #(
             else
                 code <= 8'd0;
 
-            trim_start <= (state_next == TRIM) && (state != TRIM);
+            trim_start  <= ((state_next == TRIM) && (state != TRIM)) || stored_trim_next;
+            stored_trim <= !start_entry && (stored_trim || stored_trim_next);
             lock_set   <= (state_next == LOCKED) && (state != LOCKED);
             lost_set   <= (state == LOCKED) && (state_next == ACQUIRE);
             error_set  <= error_set_next;

@@ -62,8 +62,12 @@ module lisfrac_trim (
             code_acquire <= 8'd1;
         end else begin
             case (phase)
+                // An override needs only the division by q, so that stored calibration
+                // reaches acquisition within its start wait.
                 IDLE: begin
-                    if (start) begin
+                    if (start && override_en) begin
+                        phase <= LOAD_ACQUIRE;
+                    end else if (start) begin
                         multiplicand <= {10'd0, trim_a};
                         multiplier   <= modulus;
                         product      <= 22'd0;
@@ -101,12 +105,13 @@ module lisfrac_trim (
                         phase <= FINISH;
                 end
 
+                // the code enters at the top, so eight steps leave its quotient in the low byte
                 LOAD_ACQUIRE: begin
                     code_full <= chosen;
-                    quotient  <= {14'd0, chosen};
+                    quotient  <= {chosen, 14'd0};
                     remainder <= 13'd0;
                     divisor   <= {8'd0, q};
-                    steps     <= 5'd21;
+                    steps     <= 5'd7;
                     phase     <= DIVIDE_ACQUIRE;
                 end
 

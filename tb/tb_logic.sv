@@ -19,7 +19,11 @@ module tb_logic;
     );
 
     localparam logic [7:0] CTRL = 8'h00, CHANNEL = 8'h04, TRIM = 8'h08, STATUS = 8'h0C;
-    localparam logic [7:0] GAIN = 8'h10, TRIM_A = 8'h14, CODE = 8'h18;
+    localparam logic [7:0] GAIN = 8'h10, TRIM_A = 8'h14, CODE = 8'h18, SETTLE = 8'h1C;
+
+    // SETTLE fields: start wait in 4 cycles, acquisition in 20, gated settle in 25
+    localparam logic [15:0] SETTLE_RESET = {1'b0, 5'd14, 5'd25, 5'd25};
+    localparam logic [15:0] SETTLE_SHORT = {1'b0, 5'd2, 5'd2, 5'd1};
 
     // APB
     `include "lisfrac_apb.svh"
@@ -363,6 +367,42 @@ module tb_logic;
                          case_assertions()));
     endtask
 
+
+    // Normal calibration, then a restart from the band and code it found with both overrides
+    // set. Acquisition must begin within 30 cycles of the restart at the short counts.
+    task automatic stored_relock(input string name, input int s, input int q,
+                                 input logic [15:0] settle);
+        bit  locked, relocked;
+        real lock_us, relock_us, written_ns, acquire_ns = -1.0;
+        int  searches;
+        logic [15:0] status, code;
+        begin_case();
+        start_channel(s, q);
+        wait_lock(60.0, locked, lock_us);
+        apb_read(STATUS, status);
+        apb_read(CODE, code);
+        searches = band_searches;
+        apb_write(SETTLE, settle);
+        apb_write(TRIM, {2'b11, status[9:6], code[7:0]});
+        apb_write(CTRL, 16'h0003);
+        written_ns = $realtime;
+        fork
+            begin
+                wait (model.force_on === 1'b0 && model.ungated === 1'b1 && model.code !== 8'd0);
+                acquire_ns = $realtime;
+            end
+            wait_lock(60.0, relocked, relock_us);
+        join
+        report(name, locked && relocked && band_searches == searches && acquire_ns > 0.0
+               && (settle != SETTLE_SHORT || acquire_ns - written_ns < 300.0)
+               && case_assertions() == 0,
+               $sformatf("band %0d code %0d, acquisition after %.0f ns, relock_us %.2f band searches %0d assertions %0d",
+                         status[9:6], code[7:0], acquire_ns - written_ns, relock_us,
+                         band_searches - searches, case_assertions()));
+        apb_write(TRIM, 16'h0000);
+        apb_write(SETTLE, SETTLE_RESET);
+    endtask
+
     // TRACE
     task automatic trace(input real every_us);
         forever begin
@@ -400,6 +440,7 @@ module tb_logic;
         if (selected("beyond_band_15")) failed_calibration("beyond_band_15", 1.0, -400e6, 3'd2, 15);
         if (selected("below_band_0")) failed_calibration("below_band_0", 1.0, 400e6, 3'd1, 0);
         if (selected("force_ungated")) ungated_only();
+        if (selected("stored_1_4")) stored_relock("stored_1_4", 1, 4, SETTLE_RESET);
         $display("failures = %0d", failures);
         $display("cases = %0d", cases);
         $finish;

@@ -266,3 +266,105 @@ def test_dump_settling_of_a_known_decay():
     settle = detector.dump_settle(data["time"], data["dump"], data["cp"], 10e-9, 40e-9)
     assert settle == pytest.approx(2e-9 * np.log(20), abs=0.1e-9)
     assert detector.dump_settle(data["time"], data["cp"], data["cp"], 10e-9, 40e-9) == 0
+
+
+# OFFSET CODE
+class Named:
+    def __init__(self, name):
+        self.name = name
+
+
+def test_offset_code_is_the_corners_own():
+    for name, code in detector.OFFSET_CODE.items():
+        assert detector.offset_code(Named(name)) == code
+        assert 1 <= code < detector.CODE
+
+
+@pytest.mark.parametrize("table, name", [
+    ({"tt": 98}, "nokit"),
+    ({"tt": 0}, "tt"),
+    ({"tt": 256}, "tt"),
+    ({"tt": 98.5}, "tt"),
+])
+def test_offset_code_refuses_a_missing_or_bad_code(monkeypatch, table, name):
+    monkeypatch.setattr(detector, "OFFSET_CODE", table)
+    with pytest.raises(BenchError):
+        detector.offset_code(Named(name))
+
+
+# COMPLIANCE
+# A pump whose halves are on together for the reset width at every lead, with a fixed charge.
+WIDTH, FIXED, LSB, CODE = 0.3e-9, -5e-15, 4e-6, 30
+
+
+def pump_point(level, source, sink, leads=detector.COMPLIANCE_LEADS, lsb=LSB):
+    charges = []
+    for lead in leads:
+        dn, up = (abs(lead) + WIDTH, WIDTH) if lead > 0 else (WIDTH, abs(lead) + WIDTH)
+        charges.append(source * CODE * lsb * dn - sink * CODE * lsb * up + FIXED)
+    return list(leads), charges, [level] * len(leads), lsb
+
+
+def test_half_slopes_find_each_half_alone():
+    leads, charges, _, _ = pump_point(0.1, 0.96, 0.30)
+    source, sink = detector.half_slopes(leads, charges)
+    assert source == pytest.approx(0.96 * CODE * LSB, rel=1e-9)
+    assert sink == pytest.approx(0.30 * CODE * LSB, rel=1e-9)
+    # swapped halves come out swapped, in any order of the comparisons
+    leads, charges, _, _ = pump_point(0.1, 0.30, 0.96, leads=(1e-9, -0.5e-9, 0.5e-9, -1e-9))
+    assert detector.half_slopes(leads, charges) == pytest.approx((0.30 * CODE * LSB, 0.96 * CODE * LSB))
+
+
+@pytest.mark.parametrize("leads", [(0.5e-9, 1e-9, -0.5e-9), (0.5e-9, 0.5e-9, -0.5e-9, -1e-9),
+                                   (0.5e-9, 1e-9, 1.5e-9, -1e-9)])
+def test_half_slopes_refuse_a_missing_width(leads):
+    with pytest.raises(BenchError):
+        detector.half_slopes(leads, [1e-15] * len(leads))
+
+
+def test_compliance_table_of_a_known_pump():
+    halves = {0.1: (0.97, 0.25), 0.2: (0.99, 0.60), 0.3: (1.0, 0.85), 0.4: (1.0, 0.95)}
+    levels = list(halves)
+    points = [pump_point(level, *halves[level]) for level in levels]
+    table = detector.compliance_table(levels, points, CODE)
+    assert [row[0] for row in table] == levels
+    for level, fraction, source, sink in table:
+        assert source == pytest.approx(halves[level][0] / 1.0, rel=1e-9)
+        assert sink == pytest.approx(halves[level][1] / 0.95, rel=1e-9)
+    # equal halves give their own fraction
+    level, fraction, _, _ = detector.compliance_table([0.1, 0.4], [pump_point(0.1, 0.8, 0.8),
+                                                                   pump_point(0.4, 1.0, 1.0)], CODE)[0]
+    assert fraction == pytest.approx(0.8, rel=1e-9)
+
+
+def test_compliance_table_sorts_its_levels_and_keeps_each_runs_lsb():
+    points = {0.4: pump_point(0.4, 1.0, 1.0, lsb=4e-6), 0.1: pump_point(0.1, 0.9, 0.3, lsb=5e-6)}
+    for order in ([0.1, 0.4], [0.4, 0.1]):
+        table = detector.compliance_table(order, [points[level] for level in order], CODE)
+        assert [row[0] for row in table] == [0.1, 0.4]
+        assert table[0][2:] == pytest.approx((0.9, 0.3))
+        assert table[1][2:] == (1.0, 1.0)
+
+
+def test_compliance_table_refuses_bad_runs():
+    good = [pump_point(0.1, 0.9, 0.3), pump_point(0.4, 1.0, 1.0)]
+    with pytest.raises(BenchError):
+        detector.compliance_table([0.1, 0.4], good[:1], CODE)
+    with pytest.raises(BenchError):
+        detector.compliance_table([0.4, 0.4], good, CODE)
+    with pytest.raises(BenchError):
+        detector.compliance_table([0.1, 0.4], [pump_point(0.1, 0.9, -0.3), good[1]], CODE)
+    leads, charges, levels, lsb = good[0]
+    with pytest.raises(BenchError):
+        detector.compliance_table([0.1, 0.4], [(leads, charges[:3], levels, lsb), good[1]], CODE)
+    with pytest.raises(BenchError):
+        detector.compliance_table([0.1, 0.4], [(leads, charges, [0.12] * 4, lsb), good[1]], CODE)
+    with pytest.raises(BenchError):
+        detector.compliance_table([0.1, 0.4], [(leads, charges[:3] + [np.nan], levels, lsb), good[1]], CODE)
+
+
+def test_compliance_parameters_name_every_level():
+    table = [(0.1, 0.6, 0.97, 0.26), (0.4, 0.98, 1.0, 1.0)]
+    assert detector.compliance_parameters(table) == {
+        "pump_compliance_v_k0": 0.1, "pump_compliance_source_k0": 0.97, "pump_compliance_sink_k0": 0.26,
+        "pump_compliance_v_k1": 0.4, "pump_compliance_source_k1": 1.0, "pump_compliance_sink_k1": 1.0}

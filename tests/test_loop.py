@@ -256,6 +256,177 @@ def test_pump_line_fails_for_a_pump_of_the_wrong_sign():
         loop.pump_line(results)
 
 
+# PUMP NEAR THE STATIC LAG
+CENTRE = -43e-12
+
+
+def bent_charge(lag, count, fixed=-4e-15, below=110e-6, above=160e-6):
+    """Charge of a pump whose gain bends at zero lag, as the ten-cycle runs read it."""
+    current = above if lag > 0 else below
+    return loop.KVCO_SIGN * current * lag * count + fixed * count
+
+
+def small_result(lag, current=120e-6, fixed=None, count=3, lags=None):
+    # a pump of 120 uA whose charge cancels at -38 ps
+    fixed = loop.KVCO_SIGN * current * 38e-12 if fixed is None else fixed
+    lags = np.full(count, lag) if lags is None else np.asarray(lags)
+    return {"charge": loop.KVCO_SIGN * current * float(np.sum(lags)) + fixed * count,
+            "lag_sum": float(np.sum(lags)), "comparisons": count, "first_lag": float(lags[0]), "lags": lags}
+
+
+def small_results(lag_first=True, **changes):
+    cases = [("small_lag", small_result(CENTRE + 13e-12, **changes)),
+             ("small_lead", small_result(CENTRE - 13e-12, **changes))]
+    return dict(cases if lag_first else cases[::-1])
+
+
+def test_small_signal_line_of_known_pump():
+    current, fixed, static = loop.small_signal_line(small_results(), CENTRE)
+    assert current == pytest.approx(120e-6, rel=1e-9)
+    assert fixed == pytest.approx(loop.KVCO_SIGN * 120e-6 * 38e-12, rel=1e-9)
+    assert static == pytest.approx(-38e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("lag_first", [True, False])
+def test_small_signal_line_takes_a_lead_and_a_lag_in_either_order(lag_first):
+    current, fixed, static = loop.small_signal_line(small_results(lag_first), CENTRE)
+    assert (current, fixed, static) == pytest.approx((120e-6, loop.KVCO_SIGN * 120e-6 * 38e-12, -38e-12))
+
+
+def test_small_signal_line_sees_the_bend_the_ten_cycle_line_averages():
+    # below zero lag the pump gives 110 uA and above it 160 uA; the 0.5 ns line takes the mean
+    line = {case: {"charge": bent_charge(lag, 3), "lag_sum": 3 * lag, "comparisons": 3}
+            for case, lag in loop.TEN_CYCLE_LAGS.items()}
+    line_current, _, _ = loop.pump_line(line)
+    small = {case: {"charge": bent_charge(CENTRE + offset, 3), "lag_sum": 3 * (CENTRE + offset),
+                    "comparisons": 3, "first_lag": CENTRE + offset, "lags": np.full(3, CENTRE + offset)}
+             for case, offset in loop.SMALL_LAGS.items()}
+    current, _, static = loop.small_signal_line(small, CENTRE)
+    assert line_current == pytest.approx(135e-6, rel=1e-9)
+    assert current == pytest.approx(110e-6, rel=1e-9)
+    assert static == pytest.approx(-4e-15 / 110e-6, rel=1e-9)
+
+
+def test_small_signal_line_refuses_cases_on_the_wrong_side():
+    results = small_results()
+    swapped = {"small_lag": results["small_lead"], "small_lead": results["small_lag"]}
+    with pytest.raises(common.BenchError, match="wrong side"):
+        loop.small_signal_line(swapped, CENTRE)
+
+
+def test_small_signal_line_refuses_a_comparison_beyond_reach():
+    results = small_results()
+    results["small_lag"] = small_result(CENTRE + 13e-12, lags=[CENTRE + 13e-12, CENTRE + 30e-12, CENTRE + 8e-12])
+    with pytest.raises(common.BenchError, match="more than 25 ps"):
+        loop.small_signal_line(results, CENTRE)
+
+
+@pytest.mark.parametrize("case", ["small_lag", "small_lead"])
+def test_small_signal_line_needs_both_cases(case):
+    results = small_results()
+    del results[case]
+    with pytest.raises(common.BenchError, match=case):
+        loop.small_signal_line(results, CENTRE)
+
+
+@pytest.mark.parametrize("key, value", [("lags", np.array([])), ("lags", np.array([np.nan, -40e-12, -41e-12])),
+                                        ("first_lag", np.nan), ("charge", np.nan), ("lag_sum", np.inf)])
+def test_small_signal_line_refuses_garbled_results(key, value):
+    results = small_results()
+    results["small_lead"][key] = value
+    with pytest.raises(common.BenchError):
+        loop.small_signal_line(results, CENTRE)
+
+
+def test_small_signal_line_fails_for_a_pump_of_the_wrong_sign():
+    with pytest.raises(common.BenchError):
+        loop.small_signal_line(small_results(current=-120e-6), CENTRE)
+
+
+def test_small_lag_runs_are_placed_about_the_line_static_lag(monkeypatch):
+    asked = {}
+
+    def fake_ten_cycles(plan, name, lag, tolerance, estimate):
+        asked[name] = (lag, tolerance, estimate)
+        return name
+
+    class Now:
+        def submit(self, function, *args):
+            return function(*args)
+
+    monkeypatch.setattr(loop, "ten_cycles", fake_ten_cycles)
+    results = {case: dict(ten_cycle_result(lag, 60e-6, 6e-15), probe_lag=probe)
+               for (case, lag), probe in zip(loop.TEN_CYCLE_LAGS.items(), (1.20e-9, 1.22e-9))}
+    static, jobs = loop.small_lag_runs(None, Now(), results)
+    assert static == pytest.approx(0.1e-9)
+    assert set(jobs) == set(loop.SMALL_LAGS)
+    assert asked["ten_cycles_small_lag"] == pytest.approx((0.113e-9, loop.SMALL_TOLERANCE, 1.21e-9))
+    assert asked["ten_cycles_small_lead"] == pytest.approx((0.087e-9, loop.SMALL_TOLERANCE, 1.21e-9))
+
+
+# CORNER LSB
+def test_pump_lsb_is_the_iref_current_over_the_diode_units():
+    assert loop.pump_lsb({"iref_current": 25.5e-6}) == pytest.approx(5.1e-6)
+
+
+@pytest.mark.parametrize("figures", [{}, {"iref_current": np.nan}, {"iref_current": -20e-6},
+                                     {"iref_current": 0.0}])
+def test_pump_lsb_refuses_a_missing_or_garbled_current(figures):
+    with pytest.raises(common.BenchError):
+        loop.pump_lsb(figures)
+
+
+def test_start_deck_prints_the_iref_current():
+    deck = (ROOT / "bench" / "loop_start.sp").read_text()
+    assert "viref iref_bias iref 0" in deck and "print iref_current" in deck
+
+
+# PLACEMENT
+class PlacedRun:
+    """A run whose divider edge lies at a fixed time, so its lag follows the reference delay."""
+
+    def __init__(self, ref_delay, divider):
+        self.lag = divider - ref_delay
+
+    def first_comparison(self):
+        return 150e-9, self.lag
+
+    def gated_switch(self):
+        return 140e-9
+
+
+def placing_plan(monkeypatch, divider):
+    plan = loop.Plan.__new__(loop.Plan)
+    plan.corner, plan.band, plan.code, plan.final_start = None, 7, 24, {"xtop.xfilt.zero": 0.8}
+    plan.lag, plan.compared = 0.30e-9, 140e-9
+    plan.check_bias = lambda *args: None
+    runs = []
+
+    def fake_run_loop(corner, band, code, start, ref_delay, stop, name):
+        runs.append(ref_delay)
+        return PlacedRun(ref_delay, divider)
+
+    monkeypatch.setattr(loop, "run_loop", fake_run_loop)
+    return plan, runs
+
+
+def test_run_keeps_the_probe_lag_its_placement_implies(monkeypatch):
+    # the probe read 0.30 ns, but the divider edge sits 0.32 ns after the probe's reference
+    plan, runs = placing_plan(monkeypatch, loop.PROBE_DELAY + 0.32e-9)
+    run, _, lag = plan.run(0.5e-9, 100e-9, "lag")
+    assert len(runs) == 1 and lag == pytest.approx(0.52e-9)
+    assert run.probe_lag == pytest.approx(0.32e-9)
+
+
+def test_small_lag_run_takes_a_second_pass_for_its_tolerance(monkeypatch):
+    plan, runs = placing_plan(monkeypatch, loop.PROBE_DELAY + 0.32e-9)
+    _, _, lag = plan.run(-30e-12, 100e-9, "small", tolerance=loop.SMALL_TOLERANCE)
+    assert len(runs) == 2 and lag == pytest.approx(-30e-12, abs=1e-15)
+    plan, runs = placing_plan(monkeypatch, loop.PROBE_DELAY + 0.32e-9)
+    _, _, lag = plan.run(-30e-12, 100e-9, "small", tolerance=loop.SMALL_TOLERANCE, estimate=0.32e-9)
+    assert len(runs) == 1 and lag == pytest.approx(-30e-12, abs=1e-15)
+
+
 # VCO FREQUENCY OVER AN ACCUMULATOR CYCLE
 def divided(frequency, counts, cycles, wobble=0.0):
     """VCO edges with a load step after each divider edge, and the divider edges."""

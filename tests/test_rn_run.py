@@ -46,9 +46,14 @@ SCALARS = {
 }
 
 
+# sink down to 0.3 of its own at 0.1 V, source unchanged
+COMPLIANCE = {"pump_compliance_v_k0": 0.1, "pump_compliance_source_k0": 1.0, "pump_compliance_sink_k0": 0.3,
+              "pump_compliance_v_k1": 0.4, "pump_compliance_source_k1": 1.0, "pump_compliance_sink_k1": 1.0}
+
+
 def params_text(drop=None, extra=""):
     lines = ["# synthetic parameters for the model's tests"]
-    lines += [f"{name} {value:.10g}" for name, value in SCALARS.items() if name != drop]
+    lines += [f"{name} {value:.10g}" for name, value in {**SCALARS, **COMPLIANCE}.items() if name != drop]
     lines += [f"vco_ctrl_v_k{k} {level:g}" for k, level in enumerate(LEVELS) if f"vco_ctrl_v_k{k}" != drop]
     lines += [f"vco_hz_b{b}_k{k} {grid_hz(b, k):.10g}" for b in range(16) for k in range(len(LEVELS))]
     return "\n".join(lines) + "\n" + extra
@@ -117,6 +122,9 @@ def test_missing_parameter_file_fails(folder):
     ("level_gap", params_text(drop="vco_ctrl_v_k3")),
     ("level_order", params_text().replace("vco_ctrl_v_k2 0.4", "vco_ctrl_v_k2 0.7")),
     ("point_beyond", params_text(extra="vco_hz_b3_k9 1.7e9\n")),
+    ("compliance_missing", params_text(drop="pump_compliance_sink_k1")),
+    ("compliance_top", params_text().replace("pump_compliance_sink_k1 1", "pump_compliance_sink_k1 0.9")),
+    ("compliance_gap", params_text(extra="pump_compliance_v_k3 0.5\n")),
 ])
 def test_bad_parameter_file_stops_the_model(folder, name, text):
     path = folder / f"params_{name}.txt"

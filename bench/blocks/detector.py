@@ -17,6 +17,11 @@ CODE = 175
 FIRST_CYCLE = 2
 SPACING = 4                    # cycles between comparisons that need no q = 20 window
 OFFSET_PROBES = (-50e-12, 50e-12)
+# Lowest code the logic picks at q = 20 at each corner, from the bench model's replay of the
+# calibration over all 174 legal channels with TRIM_A 669. The bench can't run the model, so the
+# codes are kept here and follow the model whenever the trim or the VCO changes. ss_hot and
+# ff_cold are the codes for 1/20 less the 9 codes that separate 1/20 from the lowest at tt.
+OFFSET_CODE = {"tt": 98, "ss_hot": 100, "ff_cold": 106}
 CONTROL_RANGE = (0.4, 1.3)     # vctrl span the pump must serve, from the VCO's tuning curve
 CP_LEVELS = (("low", CONTROL_RANGE[0]), ("mid", sum(CONTROL_RANGE) / 2), ("high", CONTROL_RANGE[1]))
 WIDE_CASES = (("wide_lead1p5", 1.5e-9), ("wide_0p3", 0.3e-9), ("wide_lag1p5", -1.5e-9))
@@ -32,6 +37,15 @@ FRACTION_LEADS = (0.5e-9, -0.5e-9)
 # cp relaxes through R1 with about 90 ns, and until it has, the detector's own capacitance on cp
 # holds part of the charge. Comparisons 24 cycles apart leave cp within about 10 mV of its start.
 FRACTION_SPACING = 24
+# cp levels at the bottom of the pump's compliance; the highest is the reference of each half's ratio
+COMPLIANCE_LEVELS = (0.1, 0.2, 0.3, 0.4)
+COMPLIANCE_CODE = FRACTION_CODES[0]
+# The sink's current falls fastest near 0.1 V, so its two lags go first, at the level itself, and
+# the leads follow about 15 mV lower. Twelve cycles apart, each comparison leaves cp a few
+# millivolts off for the next.
+COMPLIANCE_LEADS = (-0.5e-9, -1e-9, 0.5e-9, 1e-9)
+COMPLIANCE_SPACING = 12
+COMPLIANCE_START_WINDOW = 5e-3 # V, within which the first comparison must find its level
 UNGATED_CYCLES = 12            # comparisons at each lead while Change is held open
 UNGATED_AVERAGED = 6           # the last ones of each lead, after cp has found its ripple
 CODE_STEPS = (("q4", 31 // 4, 31), ("q20", CODE // Q, CODE))
@@ -335,14 +349,84 @@ def delivered_fraction(leads, charges, code, lsb):
     return float(slope / (code * lsb)), float(fixed)
 
 
-def fraction(corner, code):
-    compared = [(FIRST_CYCLE + FRACTION_SPACING * k, lead) for k, lead in enumerate(FRACTION_LEADS)]
-    stop = window(compared[-1][0], FRACTION_SPACING)[1]
-    data = run_product(corner, f"detector_fraction_{code}", CP_LEVELS[1][1], compared, stop, [(0, code)])
-    charges = [charge(data["time"], data["into_cp"], *window(cycle, FRACTION_SPACING)) for cycle, _ in compared]
+def leads_into_filter(corner, name, code, start, leads=FRACTION_LEADS, spacing=FRACTION_SPACING):
+    """Comparisons spacing cycles apart at the given leads: each one's lead, charge into the filter
+    and cp as it opens, and the run's LSB."""
+    compared = [(FIRST_CYCLE + spacing * k, lead) for k, lead in enumerate(leads)]
+    stop = window(compared[-1][0], spacing)[1]
+    data = run_product(corner, name, start, compared, stop, [(0, code)])
+    charges = [charge(data["time"], data["into_cp"], *window(cycle, spacing)) for cycle, _ in compared]
     lsb = unit_current(data["time"], data["iref_current"], 0, stop)
-    ratio, fixed = delivered_fraction([lead for _, lead in compared], charges, code, lsb)
+    levels = [float(np.interp(window(cycle, spacing)[0], data["time"], data["cp"])) for cycle, _ in compared]
+    return [lead for _, lead in compared], charges, levels, lsb
+
+
+def fraction(corner, code):
+    leads, charges, _, lsb = leads_into_filter(corner, f"detector_fraction_{code}", code, CP_LEVELS[1][1])
+    ratio, fixed = delivered_fraction(leads, charges, code, lsb)
     return ratio, fixed, lsb
+
+
+# COMPLIANCE
+
+def compliance_point(corner, level, code=COMPLIANCE_CODE):
+    return leads_into_filter(corner, f"detector_compliance_{code}_{round(level * 1e3)}mv", code, level,
+                             COMPLIANCE_LEADS, COMPLIANCE_SPACING)
+
+
+def half_slopes(leads, charges):
+    """Each half's current, as the charge's slope over the two leads (source) and the two lags (sink).
+
+    Both halves are on for the reset width at every lead, so the slope over one sign of lead is
+    that half's current alone. Both come out positive for a working pump."""
+    leads, charges = paired(leads, charges, "half slopes: leads and charges")
+    halves = []
+    for side in (leads > 0, leads < 0):
+        if side.sum() != 2 or np.ptp(leads[side]) == 0:
+            raise BenchError("half slopes: two distinct leads and two distinct lags are needed")
+        slope = float(np.diff(charges[side])[0] / np.diff(leads[side])[0])
+        halves.append(slope)
+    return tuple(halves)
+
+
+def compliance_table(levels, points, code=COMPLIANCE_CODE):
+    """Delivered fraction at each cp level, and each half's current against its own at the highest level.
+
+    points holds leads_into_filter's result at each level, whose first comparison must open at
+    the level. Returns (level, fraction, source ratio, sink ratio) rising in level."""
+    levels = [float(level) for level in levels]
+    if len(levels) < 2 or len(points) != len(levels):
+        raise BenchError("compliance: two or more levels, each with its run, are needed")
+    if not all(np.isfinite(level) and level > 0 for level in levels) or len(set(levels)) != len(levels):
+        raise BenchError("compliance: levels must be distinct, finite and positive")
+    found = {}
+    for level, (leads, charges, start_levels, lsb) in zip(levels, points):
+        if not abs(start_levels[0] - level) <= COMPLIANCE_START_WINDOW:
+            raise BenchError(f"compliance at {level} V: cp starts at {start_levels[0]:.4f} V")
+        print(f"compliance at {level} V: cp at each comparison "
+              + ", ".join(f"{value:.4f}" for value in start_levels) + " V", file=sys.stderr)
+        ratio, _ = delivered_fraction(leads, charges, code, lsb)
+        source, sink = half_slopes(leads, charges)
+        if not (source > 0 and sink > 0):
+            raise BenchError(f"compliance at {level} V: a half pumps the wrong way "
+                             f"({source:.3g} A, {sink:.3g} A)")
+        found[level] = (ratio, source / lsb, sink / lsb)
+    top = found[max(levels)]
+    return [(level, found[level][0], found[level][1] / top[1], found[level][2] / top[2]) for level in sorted(levels)]
+
+
+def compliance(corner, code=COMPLIANCE_CODE, levels=COMPLIANCE_LEVELS):
+    """compliance_table from one run at each level, one after another."""
+    return compliance_table(levels, [compliance_point(corner, level, code) for level in levels], code)
+
+
+def compliance_parameters(table):
+    """Model parameter entries of compliance_table's result."""
+    values = {}
+    for k, (level, _, source, sink) in enumerate(table):
+        values.update({f"pump_compliance_v_k{k}": level, f"pump_compliance_source_k{k}": source,
+                       f"pump_compliance_sink_k{k}": sink})
+    return values
 
 
 def ungated_fraction(corner, code=CODE // Q):
@@ -390,11 +474,18 @@ def code_step(corner, label, low, high):
     return results
 
 
-def offset(corner, label, vcp):
+def offset_code(corner):
+    code = OFFSET_CODE.get(corner.name)
+    if not isinstance(code, int) or not 1 <= code <= 255:
+        raise BenchError(f"no offset code for the corner {corner.name!r}")
+    return code
+
+
+def offset(corner, label, vcp, code):
     """Lead of the divider at which a comparison leaves no net charge on cp."""
     compared = [(FIRST_CYCLE, OFFSET_PROBES[0]), (FIRST_CYCLE + SPACING, OFFSET_PROBES[1])]
     stop = window(compared[-1][0], SPACING)[1]
-    data = run_product(corner, f"detector_offset_{label}", vcp, compared, stop, [(0, CODE)])
+    data = run_product(corner, f"detector_offset_{label}_{code}", vcp, compared, stop, [(0, code)])
     charges = [charge(data["time"], data["into_cp"], *window(cycle, SPACING)) for cycle, _ in compared]
     return zero_crossing(OFFSET_PROBES[0], charges[0], OFFSET_PROBES[1], charges[1])
 
@@ -432,25 +523,39 @@ def cases(corner):
     return flags, power, lag_charge, settle
 
 
-def run(corner):
-    with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
-        futures = {label: pool.submit(offset, corner, label, vcp) for label, vcp in CP_LEVELS}
-        offsets = {label: future.result() for label, future in futures.items()}
+def offset_figures(offsets, suffix=""):
     signed = ", ".join(f"{label} {value * 1e12:+.2f} ps" for label, value in offsets.items())
-    print(f"divider lead at zero charge: {signed}", file=sys.stderr)
+    print(f"divider lead at zero charge{suffix}: {signed}", file=sys.stderr)
     for label, _ in CP_LEVELS:
-        figure(f"offset_ps_{label}", abs(offsets[label]) * 1e12)
-    figure("offset_ps", worst_magnitude(offsets.values()) * 1e12)
+        figure(f"offset_ps{suffix}_{label}", abs(offsets[label]) * 1e12)
+    figure(f"offset_ps{suffix}", worst_magnitude(offsets.values()) * 1e12)
+
+
+def run(corner):
+    code = offset_code(corner)
+    figure("offset_code", code)
 
     # a mismatch sample is judged on the offset alone
     if corner.seed:
+        with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
+            futures = {label: pool.submit(offset, corner, label, vcp, code) for label, vcp in CP_LEVELS}
+            offset_figures({label: future.result() for label, future in futures.items()})
         return
+
+    # Long runs go first, so the short ones fill in behind them.
     jobs = {"cases": (cases, corner), "ungated": (ungated_fraction, corner)}
-    jobs.update({f"fraction_{code}": (fraction, corner, code) for code in FRACTION_CODES})
+    jobs.update({f"fraction_{fraction_code}": (fraction, corner, fraction_code) for fraction_code in FRACTION_CODES})
+    jobs.update({f"compliance_{level}": (compliance_point, corner, level) for level in COMPLIANCE_LEVELS})
     jobs.update({f"step_{label}": (code_step, corner, label, low, high) for label, low, high in CODE_STEPS})
+    jobs.update({f"offset_{label}": (offset, corner, label, vcp, code) for label, vcp in CP_LEVELS})
+    jobs.update({f"offset175_{label}": (offset, corner, label, vcp, CODE) for label, vcp in CP_LEVELS})
     with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
         futures = {name: pool.submit(*job) for name, job in jobs.items()}
         results = {name: future.result() for name, future in futures.items()}
+
+    # STATIC OFFSET
+    offset_figures({label: results[f"offset_{label}"] for label, _ in CP_LEVELS})
+    offset_figures({label: results[f"offset175_{label}"] for label, _ in CP_LEVELS}, f"_code{CODE}")
 
     flags, power, lag_charge, settle = results["cases"]
     figure("lag3ns_charge_pc", lag_charge * 1e12)
@@ -461,14 +566,22 @@ def run(corner):
     figure("detector_power_mw", power * 1e3)
 
     # DELIVERED FRACTION
-    for code in FRACTION_CODES:
-        ratio, fixed, lsb = results[f"fraction_{code}"]
-        figure(f"pump_fraction_{code}", ratio)
-        figure(f"pump_fixed_fc_{code}", fixed * 1e15)
+    for fraction_code in FRACTION_CODES:
+        ratio, fixed, lsb = results[f"fraction_{fraction_code}"]
+        figure(f"pump_fraction_{fraction_code}", ratio)
+        figure(f"pump_fixed_fc_{fraction_code}", fixed * 1e15)
     figure("pump_lsb_ua", lsb * 1e6)
     ratio, fixed = results["ungated"]
     figure("pump_fraction_ungated", ratio)
     figure("pump_fixed_fc_ungated", fixed * 1e15)
+
+    # COMPLIANCE AT THE BOTTOM OF THE CONTROL RANGE
+    table = compliance_table(COMPLIANCE_LEVELS, [results[f"compliance_{level}"] for level in COMPLIANCE_LEVELS])
+    for level, ratio, source, sink in table:
+        millivolts = round(level * 1e3)
+        figure(f"pump_fraction_cp{millivolts}mv", ratio)
+        figure(f"pump_source_ratio_cp{millivolts}mv", source)
+        figure(f"pump_sink_ratio_cp{millivolts}mv", sink)
 
     # CODE STEP AT THE GATED SWITCH
     for label, _, _ in CODE_STEPS:

@@ -10,7 +10,7 @@ from common import ROOT, BenchError, figure, run_deck
 import behav_loop
 import edges
 import loop_measure
-from blocks import model as model_bench
+from blocks import detector, model as model_bench
 
 sys.path.insert(0, str(ROOT))
 from model.loop import Loop  # noqa: E402
@@ -31,6 +31,9 @@ RESET_RELEASE = 2e-9
 ACQUIRE_CORNERS = ("ff_cold",)  # where the VCO's curve turns over inside the reach of vctrl
 TEN_CYCLE_LAGS = {"lag": 0.5e-9, "lead": -0.5e-9}
 TEN_CYCLE_TOLERANCE = 0.25e-9
+SMALL_LAGS = {"small_lag": 13e-12, "small_lead": -13e-12}   # from the ten-cycle line's static lag
+SMALL_TOLERANCE = 12e-12       # so the first comparison stays on its side, within 25 ps
+SMALL_REACH = 25e-12           # where a settled loop works
 SETTLE_LAG = 15e-12            # first lag of the settling run
 STATIC_ALLOWANCE = 30e-12      # static lag the settling run's length allows for
 LINEAR_RANGE = 1.5e-9          # inside the gated detector's linear range of about 2.4 ns
@@ -251,14 +254,22 @@ def find_preset(corner, pool, beside=None):
 
 # ANALOG START
 
-def analog_start(corner, band, code, level, name="start"):
+def analog_point(corner, band, code, level, name="start"):
     """Operating point of the VCO, bias, pump and filter, with the filter forced to the preset.
 
     The dividers' dynamic nodes leave the whole loop without an operating point of its own, so
     these blocks' nodes are held at this one while ngspice finds the loop's start. Logic nodes
-    find their own levels."""
+    find their own levels. Returns the start levels and the deck's figures."""
     include = f".param {bits('band', band, 4)}\n.param {bits('code', code, 8)}\n.param level={level:.5f}\n"
     figures = run_deck("loop_start.sp", corner.workdir / f"{name}_op", corner, include)
+    return start_levels(figures), figures
+
+
+def analog_start(corner, band, code, level, name="start"):
+    return analog_point(corner, band, code, level, name)[0]
+
+
+def start_levels(figures):
     start = {}
     for node_name, value in figures.items():
         node = node_name[2:-1] if node_name.startswith("v(") else node_name
@@ -268,6 +279,17 @@ def analog_start(corner, band, code, level, name="start"):
         if node not in start:
             raise BenchError(f"analog start point has no {node}")
     return start
+
+
+def pump_lsb(figures):
+    """The corner's LSB: the bias block's current into the pump's reference diode over its units."""
+    current = figures.get("iref_current")
+    if current is None or not np.isfinite(current):
+        raise BenchError("analog start point has no iref current")
+    lsb = current / detector.UNITS_IN_DIODE
+    if not lsb > 0:
+        raise BenchError(f"iref current {current:.3g} A does not flow into the pump")
+    return lsb
 
 
 # RUNS
@@ -394,7 +416,9 @@ class Plan:
 
     def __init__(self, corner, band, code, vctrl, slope, network, pool, warm):
         self.corner, self.band, self.code, self.network = corner, band, code, network
-        start = warm_start(analog_start(corner, band, code, vctrl), warm)
+        point, figures = analog_point(corner, band, code, vctrl)
+        self.lsb = pump_lsb(figures)
+        start = warm_start(point, warm)
         self.operating_point = {node: start[node] for node in BIAS_NODES.values()}
         stop = PROBE_DELAY + RESET_RELEASE + PROBE_LENGTH
         levels = {"probe": vctrl, "probe_step": vctrl + PROBE_STEP}
@@ -431,11 +455,13 @@ class Plan:
         figure("probe_gain_mhz_per_v", self.slope / 1e6)
         figure("probe_step_shift_mv", shift * 1e3)
 
-    def run(self, lag_asked, after, name, passes=ALIGN_PASSES, zero_offset=0.0):
+    def run(self, lag_asked, after, name, passes=ALIGN_PASSES, zero_offset=0.0,
+            tolerance=TEN_CYCLE_TOLERANCE, estimate=None):
         """A run whose first gated comparison sees the asked lag, correcting the shift once.
 
-        The lag of a single-pass run is only checked to lie inside the linear range."""
-        lag_estimate = self.lag
+        The lag of a single-pass run is only checked to lie inside the linear range. The run
+        keeps the probe lag its own placement implies, which later runs can start from."""
+        lag_estimate = self.lag if estimate is None else estimate
         start = dict(self.final_start)
         start["xtop.xfilt.zero"] += zero_offset
         for attempt in range(passes):
@@ -446,11 +472,12 @@ class Plan:
             run = run_loop(self.corner, self.band, self.code, start, ref_delay, stop, f"{name}_{attempt}")
             compared, lag = run.first_comparison()
             self.check_bias(run, run.gated_switch(), name)
+            run.probe_lag = lag_estimate + lag - lag_asked
             if passes == 1:
                 if abs(lag) > LINEAR_RANGE:
                     raise BenchError(f"{name}: first comparison at {lag * 1e9:.3f} ns, outside the linear range")
                 return run, compared, lag
-            if abs(lag - lag_asked) <= TEN_CYCLE_TOLERANCE:
+            if abs(lag - lag_asked) <= tolerance:
                 return run, compared, lag
             lag_estimate += lag - lag_asked
         raise BenchError(f"{name}: first comparison at {lag * 1e9:.3f} ns lag, "
@@ -470,9 +497,9 @@ class Plan:
                              "at the first comparison")
 
 
-def ten_cycles(plan, name, lag_asked):
+def ten_cycles(plan, name, lag_asked, tolerance=TEN_CYCLE_TOLERANCE, estimate=None):
     """Count check and filter charge over ten reference cycles from the first gated comparison."""
-    run, compared, lag = plan.run(lag_asked, 10 * T_REF + 2e-9, name)
+    run, compared, lag = plan.run(lag_asked, 10 * T_REF + 2e-9, name, tolerance=tolerance, estimate=estimate)
     stop = compared + 10 * T_REF
 
     divider = run.edges("xtop.div")
@@ -489,7 +516,8 @@ def ten_cycles(plan, name, lag_asked):
     ratio, right = correction(charge, plan.code * PUMP_LSB * lag_sum, lag)
     return {"first_lag_ps": lag * 1e12, "count_errors": count_errors, "charge_fc": charge * 1e15,
             "charge_ratio": ratio, "right": int(right), "charge": charge, "lag_sum": lag_sum,
-            "comparisons": int(np.count_nonzero(counted))}
+            "comparisons": int(np.count_nonzero(counted)), "first_lag": lag, "lags": lags[counted],
+            "probe_lag": run.probe_lag}
 
 
 def correction(charge, expected, lag):
@@ -529,6 +557,52 @@ def pump_line(results):
     if abs(static) > LINEAR_RANGE / 2:
         raise BenchError(f"static lag {static * 1e12:.0f} ps, far into the detector's range")
     return current, fixed, static
+
+
+def small_signal_line(results, centre, reach=SMALL_REACH):
+    """Pump current, fixed charge and static lag from a lead and a lag close to a static lag.
+
+    The pump's charge bends at zero lag, so the line through the ten-cycle runs at 0.5 ns
+    misses the gain a settled loop sees. These two runs start either side of that line's
+    static lag, and every comparison they count must stay within reach of it."""
+    missing = set(SMALL_LAGS) - set(results)
+    if missing:
+        raise BenchError(f"no small-lag result for {', '.join(sorted(missing))}")
+    for case, offset in SMALL_LAGS.items():
+        lags = np.asarray(results[case]["lags"], dtype=float)
+        first = results[case]["first_lag"]
+        if lags.size == 0 or not (np.all(np.isfinite(lags)) and np.isfinite(first)):
+            raise BenchError(f"{case}: no comparison to take")
+        if np.sign(first - centre) != np.sign(offset):
+            raise BenchError(f"{case}: first comparison at {first * 1e12:.1f} ps, on the wrong side "
+                             f"of the static lag {centre * 1e12:.1f} ps")
+        if np.max(np.abs(lags - centre)) > reach:
+            raise BenchError(f"{case}: a comparison lies more than {reach * 1e12:.0f} ps "
+                             f"from the static lag {centre * 1e12:.1f} ps")
+    cases = [results[case] for case in SMALL_LAGS]
+    try:
+        gain, fixed = loop_measure.charge_line([case["charge"] for case in cases],
+                                               [case["lag_sum"] for case in cases],
+                                               [case["comparisons"] for case in cases])
+        static = loop_measure.static_lag(gain, fixed)
+    except ValueError as error:
+        raise BenchError(f"small-signal line: {error}") from error
+    current = KVCO_SIGN * gain
+    if current <= 0:
+        raise BenchError("the pump's charge near the static lag does not cancel a lag")
+    return current, fixed, static
+
+
+def small_lag_runs(plan, pool, results):
+    """The two small-lag runs, placed about the ten-cycle line's static lag.
+
+    The placement starts from the probe lag the two ten-cycle runs imply, so one pass is
+    usually enough for the tighter tolerance."""
+    _, _, static = pump_line(results)
+    estimate = float(np.mean([results[case]["probe_lag"] for case in TEN_CYCLE_LAGS]))
+    return static, {case: pool.submit(ten_cycles, plan, f"ten_cycles_{case}", static + offset,
+                                      SMALL_TOLERANCE, estimate)
+                    for case, offset in SMALL_LAGS.items()}
 
 
 def loop_model(network, current, slope):
@@ -608,6 +682,10 @@ def run(corner):
         cases = {case: pool.submit(ten_cycles, plan, f"ten_cycles_{case}", lag)
                  for case, lag in TEN_CYCLE_LAGS.items()}
         results = {case: job.result() for case, job in cases.items()}
+
+        # near the static lag, beside the settling or behavioural run that takes longer
+        centre, small_jobs = small_lag_runs(plan, pool, results)
+        small = {case: job.result() for case, job in small_jobs.items()}
         settled = settling.result() if settling else None
 
     for case, result in results.items():
@@ -616,12 +694,27 @@ def run(corner):
     figure("count_errors", sum(result["count_errors"] for result in results.values()))
     figure("correction_right", both_right(results))
 
-    current, fixed, static = pump_line(results)
-    figure("pump_gain_ratio", current / (code * PUMP_LSB))
+    line_current, fixed, line_static = pump_line(results)
+    figure("pump_gain_ratio", line_current / (code * PUMP_LSB))
     figure("pump_fixed_charge_fc", fixed * 1e15)
-    figure("static_lag_ps", static * 1e12)
+    figure("static_lag_ps", line_static * 1e12)
 
+    # PUMP NEAR THE STATIC LAG
+    figure("pump_lsb_ua", plan.lsb * 1e6)
+    figure("pump_gain_ratio_corner_lsb", line_current / (code * plan.lsb))
+    for case, result in small.items():
+        for key in ("first_lag_ps", "charge_fc"):
+            figure(f"ten_cycles_{case}_{key}", result[key])
+    figure("count_errors_small_lags", sum(result["count_errors"] for result in small.values()))
+    current, small_fixed, static = small_signal_line(small, centre)
+    figure("small_signal_current_ua", current * 1e6)
+    figure("small_signal_ratio", current / (code * plan.lsb))
+    figure("small_signal_fixed_charge_fc", small_fixed * 1e15)
+    figure("small_signal_static_lag_ps", static * 1e12)
+
+    # the loop model takes the pump near the static lag; the ten-cycle line's model is printed beside
     model = loop_model(network, current, local)
+    line_model = loop_model(network, line_current, local)
     if settled:
         figure("settle_first_lag_ps", settled["first_lag_ps"])
         figure("settle_last_lag_ps", settled["last_lag_ps"])
@@ -653,15 +746,21 @@ def run(corner):
                                                            behaviour_model, static, behaviour["stop"])
     figure("behav_model_error_pct", behaviour_error)
     figure("behav_model_peak_mv", behaviour_peak * 1e3)
+    behaviour_line_error, _ = behav_loop.agreement(behaviour_run, behaviour["first"], behaviour["lag"],
+                                                   loop_model(network, line_current, behaviour["slope"]),
+                                                   line_static, behaviour["stop"])
     if corner.name == "tt":
         step_run, step_first, step_lag = settled["run"], settled["compared"], settled["lag"]
         step_stop = step_run.time[-1]
         error, peak = behav_loop.agreement(step_run, step_first, step_lag, model, static, step_stop)
+        line_error, _ = behav_loop.agreement(step_run, step_first, step_lag, line_model, line_static, step_stop)
     else:
         step_run, step_first, step_stop = behaviour_run, behaviour["first"], behaviour["stop"]
         error, peak = behaviour_error, behaviour_peak
+        line_error = behaviour_line_error
     figure("model_error_pct", error)
     figure("model_peak_mv", peak * 1e3)
+    figure("line_model_error_pct", line_error)
 
     # the pump at the lags of that run, beside the ten-cycle line the model takes
     step_gain, _, step_static = behav_loop.comparison_line(step_run, step_first, step_stop,

@@ -612,6 +612,7 @@ def parameters(corner):
             ("pump_loop", pump_loop_run, corner),
             ("pump_loop_low", pump_loop_run, corner, LOW_CODE),
             ("pump_ungated", detector.ungated_fraction, corner),
+            ("pump_compliance", detector.compliance, corner),
             ("divider_timing", divider_timing, corner), ("div2_fmax", div2_fmax, corner),
             ("taps", taps_run, corner), ("filter", filter_run, corner),
             (("vco", DRIFT_BAND, MID_CONTROL, "warm"), vco_frequency,
@@ -693,6 +694,7 @@ def parameters(corner):
             f"wide_window_s is the pfd's delay from its OR node to the delayed OR node.\n"
             f"divider_fmax_hz is the passing end of a {FMAX_STEPS}-step bisection from "
             f"{divider.VCO_MHZ:g} to {divider.SWEEP_TOP_MHZ:g} MHz.")
+    values.update(detector.compliance_parameters(results["pump_compliance"]))
     path = corner.workdir / PARAMS_FILE
     write_params(path, values, note)
 
@@ -715,6 +717,10 @@ def parameters(corner):
     figure("pump_ungated_gain_ratio", ungated_ratio)
     figure("pump_ungated_fixed_fc", ungated_fixed * 1e15)
     figure("pump_loop_fixed_low_code_fc", low_fixed * 1e15)
+    for level, ratio, source, sink in results["pump_compliance"]:
+        figure(f"pump_fraction_cp{round(level * 1e3)}mv", ratio)
+        figure(f"pump_source_ratio_cp{round(level * 1e3)}mv", source)
+        figure(f"pump_sink_ratio_cp{round(level * 1e3)}mv", sink)
     figure("cp_leak_na", pump["cp_leak_a"] * 1e9)
     figure("cmp_charge_fc", pump["cmp_charge_c"] * 1e15)
     figure("cmp_moment_fc_ns", pump["cmp_moment_cs"] * 1e24)

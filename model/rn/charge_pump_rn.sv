@@ -16,8 +16,8 @@ module charge_pump_rn (
     // TESTBENCH SETTINGS
     real mismatch = 0.0;                  // (source - sink) / mean
 
-    // Each half fades out over 0.2 V at its rail. The edges keep the control range, 0.4 to 1.3 V,
-    // inside the compliance at 1.71 V. The detector bench has not measured them.
+    // At the bottom each half takes the compliance the detector bench measured. At the top the
+    // source fades out over 0.2 V below 1.6 V, which no bench has measured.
     function automatic real fade(real headroom);
         return headroom >= 0.2 ? 1.0 : headroom <= 0.0 ? 0.0 : headroom / 0.2;
     endfunction
@@ -28,8 +28,8 @@ module charge_pump_rn (
 
     always @* begin
         unit = (ungated ? pump_ungated_gain_ratio : pump_gain_ratio) * pump_lsb_a * real'(code);
-        source = unit * (1.0 + mismatch / 2.0) * fade(vdd - 0.2 - cp);
-        sink = unit * (1.0 - mismatch / 2.0) * fade(cp - 0.1);
+        source = unit * (1.0 + mismatch / 2.0) * fade(vdd - 0.2 - cp) * compliance_ratio(cp, 1'b0);
+        sink = unit * (1.0 - mismatch / 2.0) * compliance_ratio(cp, 1'b1);
         if (!biased || $isunknown(code) || !loaded) current_a = 0.0;
         else current_a = (dn ? source : 0.0) - (up ? sink : 0.0);
     end

@@ -11,6 +11,7 @@ package lisfrac_rn_pkg;
 
     localparam int BANDS = 16;
     localparam int MAX_POINTS = 16;        // control levels of the VCO grid, as the file gives them
+    localparam int MAX_COMPLIANCE = 8;     // cp levels of the pump's compliance table
 
     // SCALAR KEYS
     localparam int SCALARS = 31;
@@ -63,6 +64,10 @@ package lisfrac_rn_pkg;
     real grid_v [MAX_POINTS];
     real vco_hz [BANDS][MAX_POINTS];
     real vco_slope [BANDS][MAX_POINTS];    // tuning slope at each grid point (Hz/V)
+    int  compliance_points = 0;
+    real compliance_v [MAX_COMPLIANCE];
+    real compliance_source [MAX_COMPLIANCE];
+    real compliance_sink [MAX_COMPLIANCE];
     bit  loaded = 1'b0;
 
     // NUMBER SYNTAX
@@ -97,11 +102,12 @@ package lisfrac_rn_pkg;
 
     // KEY LOOKUP
     // Scalars take 0 to SCALARS - 1, the control levels the next MAX_POINTS, the grid follows
-    // band by band, and -1 is an unknown key. A return from inside the nested loops crashes
+    // band by band, then the compliance table's levels, source and sink ratios, and -1 is an unknown key. A return from inside the nested loops crashes
     // Icarus 13, so the match is kept until the end.
     localparam int LEVEL_KEYS = SCALARS;
     localparam int GRID_KEYS = SCALARS + MAX_POINTS;
-    localparam int KEYS = GRID_KEYS + BANDS * MAX_POINTS;
+    localparam int COMPLIANCE_KEYS = GRID_KEYS + BANDS * MAX_POINTS;
+    localparam int KEYS = COMPLIANCE_KEYS + 3 * MAX_COMPLIANCE;
 
     function automatic int key_index(string name);
         int found = -1;
@@ -114,6 +120,14 @@ package lisfrac_rn_pkg;
             for (int b = 0; b < BANDS; b++)
                 for (int k = 0; k < MAX_POINTS; k++)
                     if (name == $sformatf("vco_hz_b%0d_k%0d", b, k)) found = GRID_KEYS + b * MAX_POINTS + k;
+        if (name.len() > 15 && name.substr(0, 14) == "pump_compliance")
+            for (int k = 0; k < MAX_COMPLIANCE; k++) begin
+                if (name == $sformatf("pump_compliance_v_k%0d", k)) found = COMPLIANCE_KEYS + k;
+                if (name == $sformatf("pump_compliance_source_k%0d", k))
+                    found = COMPLIANCE_KEYS + MAX_COMPLIANCE + k;
+                if (name == $sformatf("pump_compliance_sink_k%0d", k))
+                    found = COMPLIANCE_KEYS + 2 * MAX_COMPLIANCE + k;
+            end
         return found;
     endfunction
 
@@ -164,8 +178,14 @@ package lisfrac_rn_pkg;
                 scalar[index] = value.atoreal();
             else if (index < GRID_KEYS)
                 grid_v[index - LEVEL_KEYS] = value.atoreal();
-            else
+            else if (index < COMPLIANCE_KEYS)
                 vco_hz[(index - GRID_KEYS) / MAX_POINTS][(index - GRID_KEYS) % MAX_POINTS] = value.atoreal();
+            else if (index < COMPLIANCE_KEYS + MAX_COMPLIANCE)
+                compliance_v[index - COMPLIANCE_KEYS] = value.atoreal();
+            else if (index < COMPLIANCE_KEYS + 2 * MAX_COMPLIANCE)
+                compliance_source[index - COMPLIANCE_KEYS - MAX_COMPLIANCE] = value.atoreal();
+            else
+                compliance_sink[index - COMPLIANCE_KEYS - 2 * MAX_COMPLIANCE] = value.atoreal();
         end
         $fclose(file);
 
@@ -186,6 +206,23 @@ package lisfrac_rn_pkg;
                 if (seen[GRID_KEYS + b * MAX_POINTS + k] != (k < points))
                     $fatal(1, "%s: vco_hz_b%0d_k%0d %s", path, b, k,
                            k < points ? "is missing" : "has no control level");
+
+        // PUMP COMPLIANCE
+        // Levels from k0 without a gap, rising, each with both ratios, and the top level the reference.
+        compliance_points = 0;
+        while (compliance_points < MAX_COMPLIANCE && seen[COMPLIANCE_KEYS + compliance_points])
+            compliance_points++;
+        if (compliance_points < 2) $fatal(1, "%s: %0d compliance levels, two or more needed", path, compliance_points);
+        for (int k = 0; k < MAX_COMPLIANCE; k++)
+            for (int part = 0; part < 3; part++)
+                if (seen[COMPLIANCE_KEYS + part * MAX_COMPLIANCE + k] != (k < compliance_points))
+                    $fatal(1, "%s: compliance level k%0d is incomplete or follows a gap", path, k);
+        for (int k = 0; k < compliance_points; k++)
+            if (compliance_v[k] <= (k == 0 ? 0.0 : compliance_v[k - 1]) || compliance_source[k] <= 0.0
+                || compliance_sink[k] <= 0.0)
+                $fatal(1, "%s: compliance level k%0d does not rise or has a ratio that is not positive", path, k);
+        if (compliance_source[compliance_points - 1] != 1.0 || compliance_sink[compliance_points - 1] != 1.0)
+            $fatal(1, "%s: the top compliance level's ratios are not 1", path);
 
         vdd = scalar[0];
         temp_c = scalar[1];
@@ -263,6 +300,24 @@ package lisfrac_rn_pkg;
             vco_slope[band][points - 1] = end_slope(h[points - 2], h[points - 3], secant[points - 2],
                                                     secant[points - 3]);
         end
+    endfunction
+
+    // PUMP COMPLIANCE
+    // A half's current against its own at the top level, interpolated between the measured levels
+    // and 1 above them. Below the lowest level the sink falls to nothing at 0 V, where it has no
+    // headroom left, and the source holds its lowest value.
+    function automatic real compliance_ratio(real cp, bit sink);
+        int  k = 0;
+        real low, high;
+        if (cp >= compliance_v[compliance_points - 1]) return 1.0;
+        if (cp <= compliance_v[0]) begin
+            if (!sink) return compliance_source[0];
+            return cp <= 0.0 ? 0.0 : compliance_sink[0] * cp / compliance_v[0];
+        end
+        while (k < compliance_points - 2 && cp >= compliance_v[k + 1]) k++;
+        low = sink ? compliance_sink[k] : compliance_source[k];
+        high = sink ? compliance_sink[k + 1] : compliance_source[k + 1];
+        return low + (high - low) * (cp - compliance_v[k]) / (compliance_v[k + 1] - compliance_v[k]);
     endfunction
 
     function automatic real grid_middle_v();
