@@ -1,4 +1,4 @@
-"""Cold starts and hops of the real-number model in Icarus, and their result lines."""
+"""Cold starts, hops and stored-calibration relocks of the real-number model in Icarus, and their result lines."""
 import concurrent.futures
 import dataclasses
 import pathlib
@@ -12,10 +12,24 @@ CHANNEL_LINE = re.compile(
     r"channel s=(?P<s>\d+) q=(?P<q>\d+) nint=(?P<nint>\d+) band=(?P<band>\d+) "
     r"gain=(?P<gain>\d+) code=(?P<code>\d+) lock_us=(?P<lock_us>-1\.0+|\d+\.\d+) "
     r"error_ppm=(?P<error_ppm>-?\d+\.\d+) vctrl_v=(?P<vctrl_v>-?\d+\.\d+) "
-    r"assertions=(?P<assertions>\d+) release=(?P<release>\d\.\d+) hop=(?P<hop>[01])\Z"
+    r"assertions=(?P<assertions>\d+) release=(?P<release>\d\.\d+) hop=(?P<hop>[01]) "
+    r"stored=(?P<stored>[01]) cal_error=(?P<cal_error>[0-7])\Z"
 )
-INTEGERS = ("s", "q", "nint", "band", "gain", "code", "assertions", "hop")
+REFUSED_LINE = re.compile(
+    r"refused s=(?P<s>\d+) q=(?P<q>\d+) nint=(?P<nint>\d+) cal_error=(?P<cal_error>[0-7]) "
+    r"held_s=(?P<held_s>\d+) held_q=(?P<held_q>\d+) lost_cycles=(?P<lost_cycles>\d+) "
+    r"error_ppm=(?P<error_ppm>-?\d+\.\d+) assertions=(?P<assertions>\d+) "
+    r"release=(?P<release>\d\.\d+) hop=(?P<hop>1)\Z"
+)
+INTEGERS = ("s", "q", "nint", "band", "gain", "code", "assertions", "hop", "stored", "cal_error",
+            "held_s", "held_q", "lost_cycles")
 JOBS = 3
+
+# Icarus runs the model at about 0.1 s of one idle core per simulated microsecond. A run is
+# given ten times that, so that a loaded machine never stops a sound run.
+WALL_S_PER_US = 1.0
+WALL_START_S = 30.0
+SETUP_US = 2.0                 # reset, register writes and the restart wait of a stage
 
 
 class ModelRunError(RuntimeError):
@@ -58,19 +72,37 @@ def compile_bench(top, folder, sources):
 
 
 # RESULT LINES
-def parse_channel_line(line):
-    match = CHANNEL_LINE.match(line.strip())
+def parse_line(pattern, line, refused):
+    match = pattern.match(line.strip())
     if not match:
-        raise ModelRunError(f"garbled channel line: {line!r}")
-    result = {}
-    for name, text in match.groupdict().items():
-        result[name] = int(text) if name in INTEGERS else float(text)
+        raise ModelRunError(f"garbled {'refused' if refused else 'channel'} line: {line!r}")
+    result = {name: int(text) if name in INTEGERS else float(text) for name, text in match.groupdict().items()}
+    result["refused"] = int(refused)
     return result
 
 
-def channel_results(text):
-    """Every `channel` line of a run's output; any garbled one raises."""
-    return [parse_channel_line(line) for line in text.splitlines() if line.startswith("channel")]
+def parse_channel_line(line):
+    return parse_line(CHANNEL_LINE, line, False)
+
+
+def parse_refused_line(line):
+    """A channel write that the logic refused, and how the loop held its own channel meanwhile."""
+    return parse_line(REFUSED_LINE, line, True)
+
+
+def result_lines(text):
+    """Every `channel` and `refused` line of a run's output, in order; any garbled one raises."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("channel"):
+            lines.append(parse_channel_line(line))
+        elif line.startswith("refused"):
+            lines.append(parse_refused_line(line))
+    return lines
+
+
+def failure_lines(text):
+    return [line.strip() for line in text.splitlines() if line.startswith(("FATAL", "time-out"))]
 
 
 def normalise(channel):
@@ -87,52 +119,91 @@ def normalise(channel):
 # RUNS
 @dataclasses.dataclass(frozen=True)
 class Case:
-    """One Icarus run: a cold start at (s, q), then a hop to hop = (s, q) if given."""
+    """One Icarus run: a cold start at (s, q), then a hop to hop = (s, q) or a relock from the
+    stored band and code, if asked for. Every stage ends within stop_us."""
     s: int
     q: int
     nint: int = 17
     release: float = 0.0
     hop: tuple = None
+    stored: bool = False
     hold_us: float = 10.0
+    stop_us: float = 80.0
+    restart_cycles: int = 20   # from a hop's write to its restart or refusal
+
+    def __post_init__(self):
+        if self.hop and self.stored:
+            raise ValueError("a run takes a hop or a stored relock, not both")
+        if not 0 < self.hold_us < self.stop_us:
+            raise ValueError(f"hold of {self.hold_us} us outside a stage of {self.stop_us} us")
 
     @property
     def name(self):
         text = f"{self.s}_{self.q}_{self.nint}_r{round(self.release * 1000):03d}"
+        if self.stored:
+            text += "_stored"
         return text + (f"_to_{self.hop[0]}_{self.hop[1]}" if self.hop else "")
 
     def arguments(self):
         words = [f"+s={self.s}", f"+q={self.q}", f"+nint={self.nint}", f"+release={self.release:.6f}",
-                 f"+hold_us={self.hold_us:g}"]
+                 f"+hold_us={self.hold_us:g}", f"+stop_us={self.stop_us:g}",
+                 f"+restart_cycles={self.restart_cycles}"]
         if self.hop:
             words += [f"+hop_s={self.hop[0]}", f"+hop_q={self.hop[1]}"]
+        if self.stored:
+            words.append("+stored=1")
         return words
 
     def expected(self):
-        stages = [(self.s, self.q, self.nint)]
+        """(s, q, nint, hop, stored) of each stage's line."""
+        stages = [(self.s, self.q, self.nint, 0, 0)]
         if self.hop:
-            stages.append((self.hop[0], self.hop[1], self.nint))
+            stages.append((self.hop[0], self.hop[1], self.nint, 1, 0))
+        if self.stored:
+            stages.append((self.s, self.q, self.nint, 0, 1))
         return stages
+
+    def wall_limit_s(self):
+        """Time-out of the Icarus run, from the longest it can simulate."""
+        return WALL_START_S + WALL_S_PER_US * len(self.expected()) * (self.stop_us + SETUP_US)
+
+
+def text_of(output):
+    if output is None:
+        return ""
+    return output.decode(errors="replace") if isinstance(output, bytes) else output
 
 
 def run_case(image, params_path, case, folder):
-    result = subprocess.run(["vvp", "-n", str(image), f"+params={params_path}"] + case.arguments(),
-                            cwd=folder, capture_output=True, text=True)
+    """The case's result lines, after a check that they are the stages it asked for."""
     log = folder / f"channel_{case.name}.log"
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-        raise ModelRunError(f"model run {case.name} failed, see {log}")
-    lines = channel_results(result.stdout)
-    if [(line["s"], line["q"], line["nint"]) for line in lines] != case.expected():
-        raise ModelRunError(f"run {case.name} reported {len(lines)} channel lines that do not match it, see {log}")
-    for stage, line in enumerate(lines):
-        if line["hop"] != stage or abs(line["release"] - case.release) > 5e-4:
-            raise ModelRunError(f"run {case.name}: line {stage} carries hop={line['hop']} "
-                                f"release={line['release']}, see {log}")
+    limit = case.wall_limit_s()
+    command = ["vvp", "-n", str(image), f"+params={params_path}"] + case.arguments()
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=limit)
+    except subprocess.TimeoutExpired as expired:
+        log.write_text(text_of(expired.stdout) + text_of(expired.stderr))
+        raise ModelRunError(f"model run {case.name} timed out after {limit:.0f} s, see {log}") from None
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    if result.returncode != 0 or "FATAL" in output:
+        reason = "; ".join(failure_lines(output)) or f"exit code {result.returncode}"
+        raise ModelRunError(f"model run {case.name} failed ({reason}), see {log}")
+    lines = result_lines(result.stdout)
+    expected = case.expected()
+    if len(lines) != len(expected):
+        raise ModelRunError(f"run {case.name} reported {len(lines)} result lines for {len(expected)} stages, "
+                            f"see {log}")
+    for stage, (line, wanted) in enumerate(zip(lines, expected)):
+        got = (line["s"], line["q"], line["nint"], line["hop"], line.get("stored", 0))
+        if got != wanted or abs(line["release"] - case.release) > 5e-4:
+            raise ModelRunError(f"run {case.name}: line {stage} reports s, q, nint, hop, stored {got} "
+                                f"at release {line['release']}, expected {wanted}, see {log}")
     return lines
 
 
 def run_cases(params_path, cases, folder, jobs=JOBS):
-    """Every case, at most jobs at a time; a list of its channel lines for each, in order."""
+    """Every case, at most jobs at a time; a list of its result lines for each, in order."""
     params_path = pathlib.Path(params_path).resolve()
     if not params_path.is_file():
         raise ModelRunError(f"no parameter file {params_path}")

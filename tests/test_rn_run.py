@@ -7,11 +7,16 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench"))
+from common import BenchError  # noqa: E402
+from blocks import model as bench_model  # noqa: E402
 from model import rn_run  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 LINE = ("channel s=1 q=4 nint=17 band=8 gain=99 code=35 lock_us=29.859 error_ppm=-0.004 "
-        "vctrl_v=0.9482 assertions=0 release=0.250 hop=0")
+        "vctrl_v=0.9482 assertions=0 release=0.250 hop=0 stored=0 cal_error=0")
+REFUSED = ("refused s=19 q=20 nint=17 cal_error=5 held_s=1 held_q=20 lost_cycles=0 error_ppm=0.012 "
+           "assertions=0 release=0.750 hop=1")
 
 
 def load_logic_bench():
@@ -72,7 +77,8 @@ def test_channel_line_is_read():
     assert result["lock_us"] == pytest.approx(29.859)
     assert result["error_ppm"] == pytest.approx(-0.004)
     assert result["vctrl_v"] == pytest.approx(0.9482)
-    assert (result["release"], result["hop"]) == (0.25, 0)
+    assert (result["release"], result["hop"], result["stored"]) == (0.25, 0, 0)
+    assert (result["cal_error"], result["refused"]) == (0, 0)
 
 
 def test_no_lock_reads_minus_one():
@@ -89,6 +95,10 @@ def test_no_lock_reads_minus_one():
     LINE.replace("error_ppm=-0.004", "error_ppm=nan"),
     LINE.replace(" release=0.250", ""),
     LINE.replace("hop=0", "hop=2"),
+    LINE.replace("stored=0", "stored=2"),
+    LINE.replace(" stored=0", ""),
+    LINE.replace(" cal_error=0", ""),
+    LINE.replace("cal_error=0", "cal_error=8"),
     "",
 ])
 def test_garbled_channel_line_fails(line):
@@ -96,16 +106,65 @@ def test_garbled_channel_line_fails(line):
         rn_run.parse_channel_line(line)
 
 
-def test_other_lines_are_skipped_and_a_garbled_channel_fails():
-    text = f"assertion lock_off: lock with the LO 21.0 ppm off at 3.000 us\n{LINE}\ntrace 1.00 us\n"
-    assert len(rn_run.channel_results(text)) == 1
+def test_refused_line_is_read():
+    result = rn_run.parse_refused_line(REFUSED)
+    assert (result["s"], result["q"], result["nint"], result["cal_error"]) == (19, 20, 17, 5)
+    assert (result["held_s"], result["held_q"], result["lost_cycles"]) == (1, 20, 0)
+    assert (result["release"], result["hop"], result["refused"]) == (0.75, 1, 1)
+    assert result["error_ppm"] == pytest.approx(0.012)
+
+
+@pytest.mark.parametrize("line", [
+    REFUSED.replace(" held_q=20", ""),
+    REFUSED.replace("lost_cycles=0", "lost_cycles=-3"),
+    REFUSED.replace("hop=1", "hop=0"),
+    REFUSED.replace("cal_error=5", "cal_error=x"),
+    REFUSED + " stored=0",
+    "refused",
+])
+def test_garbled_refused_line_fails(line):
     with pytest.raises(rn_run.ModelRunError):
-        rn_run.channel_results(text + "channel s=1 q=4\n")
+        rn_run.parse_refused_line(line)
+
+
+def test_other_lines_are_skipped_and_a_garbled_result_fails():
+    text = f"assertion lock_off: lock with the LO 21.0 ppm off at 3.000 us\n{LINE}\ntrace 1.00 us\n{REFUSED}\n"
+    assert [line["refused"] for line in rn_run.result_lines(text)] == [0, 1]
+    with pytest.raises(rn_run.ModelRunError):
+        rn_run.result_lines(text + "channel s=1 q=4\n")
+    with pytest.raises(rn_run.ModelRunError):
+        rn_run.result_lines(text + "refused s=19 q=20\n")
 
 
 def test_bad_channel_argument_fails():
     with pytest.raises(ValueError):
         rn_run.normalise((1,))
+
+
+# CASES
+def test_a_case_takes_a_hop_or_a_stored_relock_not_both():
+    with pytest.raises(ValueError):
+        rn_run.Case(1, 4, hop=(13, 20), stored=True)
+
+
+@pytest.mark.parametrize("hold_us, stop_us", [(80.0, 80.0), (0.0, 80.0), (10.0, 5.0)])
+def test_a_hold_outside_the_stage_fails(hold_us, stop_us):
+    with pytest.raises(ValueError):
+        rn_run.Case(1, 4, hold_us=hold_us, stop_us=stop_us)
+
+
+def test_stages_and_arguments_of_a_stored_relock():
+    case = rn_run.Case(1, 20, release=0.25, stored=True)
+    assert case.expected() == [(1, 20, 17, 0, 0), (1, 20, 17, 0, 1)]
+    assert "+stored=1" in case.arguments() and not any(word.startswith("+hop") for word in case.arguments())
+    assert case.name == "1_20_17_r250_stored"
+
+
+# The time-out is 30 s and 1 s a simulated microsecond over every stage's bound.
+def test_time_out_follows_the_simulated_length():
+    assert rn_run.Case(1, 4).wall_limit_s() == pytest.approx(30.0 + 82.0)
+    assert rn_run.Case(1, 4, hop=(13, 20)).wall_limit_s() == pytest.approx(30.0 + 164.0)
+    assert rn_run.Case(1, 4, stored=True, stop_us=40.0).wall_limit_s() == pytest.approx(30.0 + 84.0)
 
 
 # PARAMETER FILE
@@ -166,6 +225,53 @@ def test_hop_and_release_phases(folder):
     assert plain["lock_us"] != first["lock_us"]
 
 
+# The relock from the stored band and code skips the band search and the gain counts, about
+# 16 us of the cold start's 26 us on these lines.
+def test_refused_hop_and_stored_relock(folder):
+    path = folder / "params_straight.txt"
+    path.write_text(params_text())
+    cases = [rn_run.Case(1, 20, release=0.25, hop=(19, 20), hold_us=2.0, stop_us=40.0),
+             rn_run.Case(1, 4, stored=True, hold_us=2.0, stop_us=40.0)]
+    (first, refused), (cold, stored) = rn_run.run_cases(path, cases, folder)
+    assert first["lock_us"] > 0 and not first["refused"]
+    assert (refused["refused"], refused["cal_error"]) == (1, 5)
+    assert (refused["s"], refused["q"], refused["held_s"], refused["held_q"]) == (19, 20, 1, 20)
+    assert refused["lost_cycles"] == 0 and refused["assertions"] == 0
+    assert (stored["stored"], stored["hop"], stored["cal_error"]) == (1, 0, 0)
+    assert (stored["band"], stored["code"]) == (cold["band"], cold["code"])
+    assert 8.0 < stored["lock_us"] < 14.0 < cold["lock_us"]
+    assert abs(stored["error_ppm"]) <= 20.0 and stored["assertions"] == 0
+
+
+# A restart that never comes ends the run at its bound, with the reason in the error.
+def test_restart_wait_runs_out(folder):
+    path = folder / "params_straight.txt"
+    path.write_text(params_text())
+    case = rn_run.Case(1, 4, hop=(13, 20), restart_cycles=0, hold_us=2.0, stop_us=40.0)
+    with pytest.raises(rn_run.ModelRunError, match="time-out: no restart or refusal of the write of 13/20"):
+        rn_run.run_cases(path, [case], folder)
+
+
+def test_lock_wait_runs_out_as_no_lock(folder):
+    path = folder / "params_straight.txt"
+    path.write_text(params_text())
+    [[line]] = rn_run.run_cases(path, [rn_run.Case(1, 4, hold_us=2.0, stop_us=5.0)], folder)
+    assert line["lock_us"] == -1.0
+    log = (folder / "channel_1_4_17_r000.log").read_text()
+    assert "no lock: 1/4 not held for 200 reference cycles within 500 of its start" in log
+
+
+def test_icarus_time_out_fails(folder, monkeypatch):
+    path = folder / "params_straight.txt"
+    path.write_text(params_text())
+    monkeypatch.setattr(rn_run, "WALL_S_PER_US", 0.0)
+    monkeypatch.setattr(rn_run, "WALL_START_S", 0.5)
+    case = rn_run.Case(1, 4, release=0.5)
+    with pytest.raises(rn_run.ModelRunError, match="timed out after 0 s"):
+        rn_run.run_cases(path, [case], folder)
+    assert (folder / f"channel_{case.name}.log").exists()
+
+
 def test_release_outside_a_period_fails(folder):
     with pytest.raises(ValueError):
         rn_run.run_cases(folder / "params_straight.txt", [rn_run.Case(1, 4, release=1.0)], folder)
@@ -188,3 +294,75 @@ def test_repeated_figure_fails():
     with pytest.raises(logic_bench.LogicBenchError):
         logic_bench.figure_value("unknown_outputs = 0\nunknown_outputs = 0\n", "unknown_outputs")
     assert logic_bench.figure_value("x\nunknown_outputs = 12\n", "unknown_outputs") == 12
+
+
+# BENCH CHANNEL RUNS
+def stage(s, q, lock_us, release=0.0, hop=0, stored=0):
+    return {"s": s, "q": q, "nint": 17, "lock_us": lock_us, "release": release, "hop": hop, "stored": stored,
+            "cal_error": 0, "refused": 0, "band": 6, "code": 23, "assertions": 0}
+
+
+def refusal(release=0.0, cal_error=5, held=(1, 20), lost=0):
+    return {"s": 19, "q": 20, "nint": 17, "cal_error": cal_error, "held_s": held[0], "held_q": held[1],
+            "lost_cycles": lost, "release": release, "hop": 1, "refused": 1, "assertions": 0}
+
+
+def test_write_cases_cover_every_release():
+    cases = bench_model.write_cases()
+    refused = {(case.s, case.q, case.hop, case.release) for case in cases if case.hop}
+    stored = {(case.s, case.q, case.release) for case in cases if case.stored}
+    assert refused == {(1, 20, (19, 20), release) for release in bench_model.RELEASES}
+    assert stored == {(s, q, release) for s, q in ((1, 4), (1, 20)) for release in bench_model.RELEASES}
+    assert len(cases) == len(refused) + len(stored)
+
+
+def test_stored_lock_is_the_worst_of_its_q_either_order():
+    lines = [stage(1, 4, 10.5, stored=1), stage(1, 4, 12.25, 0.5, stored=1), stage(1, 4, 30.0),
+             stage(1, 20, 11.0, stored=1)]
+    assert bench_model.stored_lock(lines, 4) == 12.25
+    assert bench_model.stored_lock(lines[::-1], 4) == 12.25
+    assert bench_model.stored_lock(lines, 20) == 11.0
+
+
+def test_stored_lock_without_lock_counts_the_stage_length():
+    lines = [stage(1, 20, 11.0, stored=1), stage(1, 20, -1.0, 0.75, stored=1)]
+    assert bench_model.stored_lock(lines, 20) == bench_model.RUN_US
+
+
+def test_stored_lock_without_relocks_fails():
+    with pytest.raises(BenchError):
+        bench_model.stored_lock([stage(1, 4, 25.0)], 4)
+
+
+def test_refused_hop_passes_only_refused_and_held():
+    hop = rn_run.Case(1, 20, release=0.25, hop=(19, 20))
+    cold = stage(1, 20, 26.0, 0.25)
+    assert bench_model.refusal_faults([hop], [[cold, refusal(0.25)]]) == []
+    for wrong in (refusal(0.25, cal_error=0), refusal(0.25, held=(19, 20)), refusal(0.25, lost=3),
+                  stage(19, 20, 25.0, 0.25, hop=1)):
+        [fault] = bench_model.refusal_faults([hop], [[cold, wrong]])
+        assert "hop 1/20 to 19/20 at release 0.25" in fault
+
+
+def test_a_refused_legal_hop_is_a_fault():
+    hop = rn_run.Case(1, 4, hop=(13, 20))
+    wrong = dict(refusal(), s=13, q=20, held_s=1, held_q=4)
+    assert bench_model.refusal_faults([hop], [[stage(1, 4, 26.0), stage(13, 20, 25.0, hop=1)]]) == []
+    assert len(bench_model.refusal_faults([hop], [[stage(1, 4, 26.0), wrong]])) == 1
+
+
+def test_stage_figures_name_each_stage_once():
+    cases = [rn_run.Case(1, 20, release=0.25, hop=(19, 20)), rn_run.Case(1, 20, release=0.25, stored=True)]
+    cold = stage(1, 20, 26.0, 0.25)
+    lines = [[cold, refusal(0.25)], [cold, stage(1, 20, 11.5, 0.25, stored=1)]]
+    figures, timed = bench_model.stage_figures(cases, lines)
+    assert figures == {"lock_us_1_20_r25": 26.0, "cal_error_hop_1_20_to_19_20_r25": 5,
+                       "lost_cycles_hop_1_20_to_19_20_r25": 0, "lock_us_stored_1_20_r25": 11.5}
+    assert list(timed) == ["1_20_r25"]
+
+
+def test_disagreeing_repeats_of_a_cold_start_fail():
+    cases = [rn_run.Case(1, 20, hop=(19, 20)), rn_run.Case(1, 20, stored=True)]
+    lines = [[stage(1, 20, 26.0), refusal()], [stage(1, 20, 26.5), stage(1, 20, 11.5, stored=1)]]
+    with pytest.raises(BenchError):
+        bench_model.stage_figures(cases, lines)

@@ -739,10 +739,13 @@ def parameters(corner):
 CHANNELS = ((1, 4), (7, 10), (1, 20), (3, 8), (8, 20), (0, 4))
 MODULUS_RANGE = (17.0, 17.8)
 LARGEST_Q = 20
-RUN_US = 80.0                  # tb_channels' default stop time
+RUN_US = 80.0                  # stop time of every stage of a channel run
 NOISE_CORNERS = ("tt",)        # the jitter row binds at typical only
 RELEASES = (0.0, 0.25, 0.5, 0.75)              # divider phase at the start, in periods
 HOPS = (((1, 4), (13, 20)), ((13, 20), (1, 4)))
+REFUSED_HOPS = (((1, 20), (19, 20)),)          # N = 17.95 is out of range
+REFUSED_ERROR = 5
+STORED_CHANNELS = ((1, 4), (1, 20))            # relock from the cold start's band and code
 ROW_HOLD_US = 2.0              # row runs need the lock point only
 
 
@@ -772,12 +775,20 @@ def lock_time(results, run_us=RUN_US):
     times = []
     for result in results:
         if result["lock_us"] < 0:
-            print(f"channel {result['s']}/{result['q']} (release {result['release']}, hop {result['hop']}) "
-                  f"did not lock within {run_us:g} us", file=sys.stderr)
+            print(f"channel {result['s']}/{result['q']} (release {result['release']}, hop {result['hop']}, "
+                  f"stored {result.get('stored', 0)}) did not lock within {run_us:g} us", file=sys.stderr)
             times.append(run_us)
         else:
             times.append(result["lock_us"])
     return max(times)
+
+
+def stored_lock(results, q, run_us=RUN_US):
+    """Worst lock time from stored calibration over the relocks at q."""
+    chosen = [result for result in results if result.get("stored") and result["q"] == q]
+    if not chosen:
+        raise BenchError(f"no relock from stored calibration at q = {q}")
+    return lock_time(chosen, run_us)
 
 
 def lock_cases(channels):
@@ -785,23 +796,89 @@ def lock_cases(channels):
 
     A hop run's first stage is the cold start of its first channel, so that channel needs no
     run of its own at the same phase."""
-    cases = [rn_run.Case(*first, release=release, hop=second) for first, second in HOPS for release in RELEASES]
+    cases = [rn_run.Case(*first, release=release, hop=second, stop_us=RUN_US) for first, second in HOPS
+             for release in RELEASES]
     started = {((case.s, case.q), case.release) for case in cases}
-    cases += [rn_run.Case(*channel, release=release) for channel in channels for release in RELEASES
-              if (channel, release) not in started]
+    cases += [rn_run.Case(*channel, release=release, stop_us=RUN_US) for channel in channels
+              for release in RELEASES if (channel, release) not in started]
     return cases
+
+
+def write_cases():
+    """The refused hops and the relocks from stored calibration, each at every release phase.
+
+    Each repeats a cold start of the lock runs as its first stage."""
+    cases = [rn_run.Case(*first, release=release, hop=second, stop_us=RUN_US) for first, second in REFUSED_HOPS
+             for release in RELEASES]
+    return cases + [rn_run.Case(*channel, release=release, stored=True, stop_us=RUN_US)
+                    for channel in STORED_CHANNELS for release in RELEASES]
 
 
 def row_cases(lock_runs):
     """One cold start of every legal channel of the row q values that the lock runs lack."""
     started = {((case.s, case.q), case.release) for case in lock_runs}
-    return [rn_run.Case(s, q, hold_us=ROW_HOLD_US) for q in loop_rows.ROW_QS for s, _ in replay.legal_channels(q)
-            if ((s, q), 0.0) not in started]
+    return [rn_run.Case(s, q, hold_us=ROW_HOLD_US, stop_us=RUN_US) for q in loop_rows.ROW_QS
+            for s, _ in replay.legal_channels(q) if ((s, q), 0.0) not in started]
 
 
 def first_lines(cases, lines):
-    """The cold-start line at release 0 of every channel run."""
-    return [stages[0] for case, stages in zip(cases, lines) if case.release == 0.0]
+    """The cold-start line at release 0 of every channel, once a channel."""
+    chosen = {}
+    for case, stages in zip(cases, lines):
+        if case.release == 0.0:
+            chosen.setdefault((case.s, case.q, case.nint), stages[0])
+    return list(chosen.values())
+
+
+def stage_name(case, line):
+    name = f"{line['s']}_{line['q']}_r{round(100 * case.release):02d}"
+    if line["hop"]:
+        return f"hop_{case.s}_{case.q}_to_{name}"
+    return f"stored_{name}" if line.get("stored") else name
+
+
+def stage_figures(cases, lines):
+    """The figures of every stage of the lock runs, by name, and the cold-start and hop lines by
+    name for the lock time.
+
+    A cold start that a refused hop or a stored relock repeats must give the same line, and is
+    named once."""
+    figures, timed = {}, {}
+    for case, stages in zip(cases, lines):
+        for line in stages:
+            name = stage_name(case, line)
+            if line["refused"]:
+                found = {f"cal_error_{name}": line["cal_error"], f"lost_cycles_{name}": line["lost_cycles"]}
+            else:
+                found = {f"lock_us_{name}": line["lock_us"]}
+                if not line["stored"]:
+                    if name in timed and timed[name] != line:
+                        raise BenchError(f"two runs of the cold start {name} disagree")
+                    timed[name] = line
+            figures.update(found)
+    return figures, timed
+
+
+def refusal_faults(cases, lines):
+    """A refused hop must come back refused with cal_error 5, its first channel kept and in lock
+    at every reference cycle of the hold; every other hop must be taken."""
+    faults = []
+    for case, stages in zip(cases, lines):
+        if not case.hop:
+            continue
+        name = f"hop {case.s}/{case.q} to {case.hop[0]}/{case.hop[1]} at release {case.release:g}"
+        line = stages[-1]
+        if ((case.s, case.q), case.hop) not in REFUSED_HOPS:
+            if line["refused"]:
+                faults.append(f"{name} refused with cal_error {line['cal_error']}")
+        elif not line["refused"]:
+            faults.append(f"{name} taken, not refused")
+        elif (line["cal_error"] != REFUSED_ERROR or (line["held_s"], line["held_q"]) != (case.s, case.q)
+              or line["lost_cycles"] > 0):
+            faults.append(f"{name} refused with cal_error {line['cal_error']}, channel "
+                          f"{line['held_s']}/{line['held_q']} kept, {line['lost_cycles']} reference cycles "
+                          f"out of lock")
+    return faults
 
 
 def run(corner):
@@ -812,17 +889,13 @@ def run(corner):
     # The midway channel can be one of the set (3/8 at ss_hot), and then runs once.
     midway = midway_channel(params)
     channels = list(dict.fromkeys(list(CHANNELS) + [midway]))
-    locks = lock_cases(channels)
+    locks = lock_cases(channels) + write_cases()
     rows_only = row_cases(locks)
     cases = locks + rows_only
     lines = rn_run.run_cases(params_path, cases, corner.workdir / "rn")
-    lock_lines = [line for stages in lines[:len(locks)] for line in stages]
-    for case, stages in zip(locks, lines):
-        for line in stages:
-            name = f"{line['s']}_{line['q']}_r{round(100 * case.release):02d}"
-            if line["hop"]:
-                name = f"hop_{case.s}_{case.q}_to_{name}"
-            figure(f"lock_us_{name}", line["lock_us"])
+    values, timed = stage_figures(locks, lines)
+    for name, value in values.items():
+        figure(name, value)
     for line in first_lines(locks, lines):
         if line["hop"] == 0:
             name = f"{line['s']}_{line['q']}"
@@ -831,10 +904,16 @@ def run(corner):
             figure(f"vctrl_v_{name}", line["vctrl_v"])
     figure("midway_s", midway[0])
     figure("midway_q", midway[1])
-    figure("lock_runs", len(lock_lines))
-    figure("lock_time_us", lock_time(lock_lines))
+    figure("lock_runs", len(timed))
+    figure("lock_time_us", lock_time(list(timed.values())))
+    stored = [line for stages in lines[:len(locks)] for line in stages if line.get("stored")]
+    for q in sorted({q for _, q in STORED_CHANNELS}):
+        figure(f"stored_lock_us_q{q}", stored_lock(stored, q))
     figure("model_runs", len(cases))
     figure("assertion_failures", sum(stages[-1]["assertions"] for stages in lines))
+    faults = refusal_faults(locks, lines)
+    if faults:
+        raise BenchError("channel writes: " + "; ".join(faults))
 
     # LOOP MODEL
     # The pump's noise and the detector's edges are taken at the code the logic chose for the
