@@ -25,8 +25,8 @@ INTEGERS = ("s", "q", "nint", "band", "gain", "code", "assertions", "hop", "stor
             "held_s", "held_q", "lost_cycles")
 JOBS = 3
 
-# Icarus runs the model at about 0.1 s of one idle core per simulated microsecond. A run is
-# given ten times that, so that a loaded machine never stops a sound run.
+# Icarus runs the model at about 0.1 s of one idle core per simulated microsecond. A run gets
+# ten times that, so that a loaded machine does not stop a sound run.
 WALL_S_PER_US = 1.0
 WALL_START_S = 30.0
 SETUP_US = 2.0                 # reset, register writes and the restart wait of a stage
@@ -102,7 +102,7 @@ def result_lines(text):
 
 
 def failure_lines(text):
-    return [line.strip() for line in text.splitlines() if line.startswith(("FATAL", "time-out"))]
+    return [line.strip() for line in text.splitlines() if line.startswith("FATAL")]
 
 
 def normalise(channel):

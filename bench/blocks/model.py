@@ -860,8 +860,9 @@ def stage_figures(cases, lines):
 
 
 def refusal_faults(cases, lines):
-    """A refused hop must come back refused with cal_error 5, its first channel kept and in lock
-    at every reference cycle of the hold; every other hop must be taken."""
+    """What is wrong with the hops, as a list. A refused hop must come back refused with
+    cal_error 5, its first channel kept and in lock at every reference cycle of the hold. Every
+    other hop must be taken."""
     faults = []
     for case, stages in zip(cases, lines):
         if not case.hop:
