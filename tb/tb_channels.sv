@@ -30,7 +30,7 @@ module tb_channels;
     int  hop_s = -1, hop_q = 0;
     int  stored = 0;
     int  restart_cycles = 20;           // from a channel write to its restart or refusal
-    real release_phase = 0.0;           // divider's offset at each channel write, in periods
+    real release_phase = 0.0;           // divider's offset at each start, in periods
     real stop_us = 80.0, hold_us = 10.0, trace_us = 0.0;
     real start_ns;
     int  clocks = 0;
