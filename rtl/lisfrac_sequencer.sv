@@ -62,6 +62,7 @@ module lisfrac_sequencer (
     localparam int READ_WAIT_CYCLES   = 4;
     localparam int LOCK_TIMEOUT       = 6400;
     localparam int REACQUIRE_TIMEOUT  = 2000;
+    localparam int QUIET_CYCLES       = 800;    // no wide this long before lock, whatever SETTLE holds
     localparam logic signed [13:0] GAIN_MIN = 14'sd20;
     localparam logic signed [13:0] GAIN_MAX = 14'sd400;
 
@@ -196,6 +197,17 @@ module lisfrac_sequencer (
     end
 
     assign wide_seen = wide && (ungated ? arm_line[2] : ungated_line == 2'b00);
+
+    // LOCK DETECTOR
+    // The wide window is hundreds of ppm wide in the loop's slow settling, so a short run of
+    // quiet comparisons says nothing about 20 ppm. Lock therefore also waits for QUIET_CYCLES
+    // reference cycles since acquisition began or since the last wide comparison, which covers
+    // the slow settling from the window's edge at every corner. Short SETTLE counts shorten the
+    // gated switch, never this wait.
+    logic [9:0] quiet, quiet_next;
+    logic       quiet_done;
+
+    assign quiet_done = quiet == 10'(QUIET_CYCLES);
 
     // COUNT WINDOW
     function automatic logic counting_in(input state_t next);
@@ -368,7 +380,7 @@ module lisfrac_sequencer (
             ACQUIRE: begin
                 if (wide_seen)
                     timer_next = force_ungated ? ungated_load : acquire_load;
-                else if (timer == 16'd0 && force_ungated)
+                else if (timer == 16'd0 && force_ungated && quiet_done)
                     state_next = LOCKED;
                 else if (timer == 16'd0)
                     state_next = SWITCH;
@@ -393,7 +405,7 @@ module lisfrac_sequencer (
                         reacquiring_next     = 1'b1;
                         reacquire_timer_next = 11'd0;
                     end
-                end else if (timer == 16'd0) begin
+                end else if (timer == 16'd0 && quiet_done) begin
                     state_next = LOCKED;
                 end
             end
@@ -480,6 +492,10 @@ module lisfrac_sequencer (
     assign lock_timer_next = ((start_entry && !timed_out) || state == LOCKED || state_next == IDLE
                               || state_next == FAIL) ? 13'd0 : lock_timer + 13'd1;
 
+    assign quiet_next = (wide_seen || !(state_next == ACQUIRE || state_next == SWITCH
+                                        || state_next == SETTLE || state_next == LOCKED)) ? 10'd0
+                      : quiet_done ? quiet : quiet + 10'd1;
+
     // OUTPUT DECODE
     // Every output to the analog blocks is a flop loaded from the next state, so none of them
     // can glitch.
@@ -513,6 +529,7 @@ module lisfrac_sequencer (
             lock_timer      <= 13'd0;
             reacquire_timer <= 11'd0;
             reacquiring     <= 1'b0;
+            quiet           <= 10'd0;
             band            <= 4'b1000;
             trial_bit       <= 4'b1000;
             code            <= 8'd0;
@@ -549,6 +566,7 @@ module lisfrac_sequencer (
             lock_timer      <= lock_timer_next;
             reacquire_timer <= reacquire_timer_next;
             reacquiring     <= reacquiring_next;
+            quiet           <= quiet_next;
             band            <= band_next;
             trial_bit       <= trial_bit_next;
             cal_error       <= cal_error_next;

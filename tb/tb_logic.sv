@@ -22,8 +22,13 @@ module tb_logic;
     localparam logic [7:0] GAIN = 8'h10, TRIM_A = 8'h14, CODE = 8'h18, SETTLE = 8'h1C;
 
     // SETTLE fields: start wait in 4 cycles, acquisition in 20, gated settle in 25
-    localparam logic [15:0] SETTLE_RESET = {1'b0, 5'd14, 5'd25, 5'd25};
-    localparam logic [15:0] SETTLE_SHORT = {1'b0, 5'd2, 5'd2, 5'd1};
+    localparam logic [15:0] SETTLE_RESET = {1'b0, 5'd14, 5'd25, 5'd25};    // 100, 500, 350 cycles
+    localparam logic [15:0] SETTLE_SHORT = {1'b0, 5'd1, 5'd2, 5'd2};       // 8, 40, 25 cycles
+
+    function automatic string settle_label(logic [15:0] settle);
+        return $sformatf("SETTLE %h (start %0d, acquisition %0d, settle %0d cycles)", settle,
+                         4 * settle[4:0], 20 * settle[9:5], 25 * settle[14:10]);
+    endfunction
 
     // APB
     `include "lisfrac_apb.svh"
@@ -369,9 +374,11 @@ module tb_logic;
 
 
     // Normal calibration, then a restart from the band and code it found with both overrides
-    // set. Acquisition must begin within 30 cycles of the restart at the short counts.
+    // set. At the short counts acquisition must begin within 30 cycles of the restart, and at
+    // any counts lock must not come before the LO is within 20 ppm.
     task automatic stored_relock(input string name, input int s, input int q,
                                  input logic [15:0] settle);
+        int  entry_cycles = settle == SETTLE_SHORT ? 30 : 4 * int'(settle[4:0]) + 30;
         bit  locked, relocked;
         real lock_us, relock_us, written_ns, acquire_ns = -1.0;
         int  searches;
@@ -394,11 +401,52 @@ module tb_logic;
             wait_lock(60.0, relocked, relock_us);
         join
         report(name, locked && relocked && band_searches == searches && acquire_ns > 0.0
-               && (settle != SETTLE_SHORT || acquire_ns - written_ns < 300.0)
-               && case_assertions() == 0,
-               $sformatf("band %0d code %0d, acquisition after %.0f ns, relock_us %.2f band searches %0d assertions %0d",
-                         status[9:6], code[7:0], acquire_ns - written_ns, relock_us,
-                         band_searches - searches, case_assertions()));
+               && acquire_ns - written_ns < real'(entry_cycles) / ref_hz * 1e9 && case_assertions() == 0,
+               $sformatf("%s band %0d code %0d, acquisition after %.0f ns, relock_us %.2f band searches %0d assertions %0d",
+                         settle_label(settle), status[9:6], code[7:0], acquire_ns - written_ns,
+                         relock_us, band_searches - searches, case_assertions()));
+        apb_write(TRIM, 16'h0000);
+        apb_write(SETTLE, SETTLE_RESET);
+    endtask
+
+    // Stored calibration after the VCO has moved, so that the stored band's reach at vctrl = 0 V
+    // ends 0.2 % below the channel. No lock may come while the LO is more than 20 ppm off, and
+    // the run must end in a band search or a cal_error.
+    task automatic stored_short_reach(input string name, input logic [15:0] settle);
+        real target_hz = 1e8 * (17.0 + 1.0 / 4.0);
+        bit  locked;
+        real lock_us;
+        int  searches, lock_rises = 0, lock_offs;
+        logic [15:0] status, code, final_status;
+        begin_case();
+        start_channel(1, 4);
+        wait_lock(60.0, locked, lock_us);
+        apb_read(STATUS, status);
+        apb_read(CODE, code);
+        searches = band_searches;
+        lock_offs = model.lock_off_count;
+        apb_write(SETTLE, settle);
+        apb_write(TRIM, {2'b11, status[9:6], code[7:0]});
+        apb_write(CTRL, 16'h0003);
+        wait (lock === 1'b0);
+        model.vco.offset_hz = 0.998 * target_hz - tuning_hz(int'(status[9:6]), 0.0);
+        fork
+            begin : watch
+                forever @(posedge lock) lock_rises++;
+            end
+            begin
+                wait_error(80.0);
+                disable watch;
+            end
+        join
+        apb_read(STATUS, final_status);
+        lock_offs = model.lock_off_count - lock_offs;
+        report(name, locked && lock_offs == 0 && (final_status[5:3] != 3'd0
+                                                  || band_searches > searches),
+               $sformatf("%s band %0d code %0d, cal_error %0d band searches %0d lock rises %0d locks off %0d error_ppm %.0f vctrl %.3f V",
+                         settle_label(settle), status[9:6], code[7:0], final_status[5:3],
+                         band_searches - searches, lock_rises, lock_offs, model.lo_error_ppm,
+                         model.vctrl));
         apb_write(TRIM, 16'h0000);
         apb_write(SETTLE, SETTLE_RESET);
     endtask
@@ -441,6 +489,11 @@ module tb_logic;
         if (selected("below_band_0")) failed_calibration("below_band_0", 1.0, 400e6, 3'd1, 0);
         if (selected("force_ungated")) ungated_only();
         if (selected("stored_1_4")) stored_relock("stored_1_4", 1, 4, SETTLE_RESET);
+        if (selected("stored_1_4_short")) stored_relock("stored_1_4_short", 1, 4, SETTLE_SHORT);
+        if (selected("stored_1_20")) stored_relock("stored_1_20", 1, 20, SETTLE_RESET);
+        if (selected("stored_1_20_short")) stored_relock("stored_1_20_short", 1, 20, SETTLE_SHORT);
+        if (selected("stored_reach")) stored_short_reach("stored_reach", SETTLE_RESET);
+        if (selected("stored_reach_short")) stored_short_reach("stored_reach_short", SETTLE_SHORT);
         $display("failures = %0d", failures);
         $display("cases = %0d", cases);
         $finish;
