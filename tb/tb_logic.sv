@@ -451,6 +451,78 @@ module tb_logic;
         apb_write(SETTLE, SETTLE_RESET);
     endtask
 
+    // Ungated comparisons far from the gated state may still be in the synchronizer when the
+    // switch is made. The window is set to the one of bench model at ff_cold (0.44 ns past the
+    // reset), and a fixed charge at each ungated comparison puts the ungated loop's lag (the mean
+    // over a fraction period) at 0.3 ns, so that a comparison next to the gated state is wide.
+    // The switch must hold. A first run finds the lag without the charge, and the charge moves
+    // it by its ratio to the ungated pump current.
+    localparam real FF_COLD_WIDE_S = 0.44e-9;
+
+    real ref_rise_ns = 0.0, last_lag_ns = 0.0, before_last_lag_ns = 0.0, mean_lag_ns = 0.0;
+    real lag_sum_ns = 0.0;
+    int  lags_summed = 0;
+
+    // Lags are taken within half a period of the reference edge, and a lead is negative.
+    always @(posedge model.ref_g) ref_rise_ns = $realtime;
+    always @(posedge model.div_g) if (model.ungated === 1'b1) begin
+        before_last_lag_ns = last_lag_ns;
+        last_lag_ns = $realtime - ref_rise_ns;
+        if (last_lag_ns > 0.5 / ref_hz * 1e9) last_lag_ns -= 1.0 / ref_hz * 1e9;
+        lag_sum_ns += last_lag_ns;
+        lags_summed++;
+        if (lags_summed == model.target_q) begin
+            mean_lag_ns = lag_sum_ns / real'(lags_summed);
+            lag_sum_ns = 0.0;
+            lags_summed = 0;
+        end
+    end
+
+    task automatic wait_switch(input real timeout_us, output bit switched);
+        real begin_ns = $realtime;
+        switched = 1'b0;
+        while (!switched && $realtime - begin_ns < timeout_us * 1000.0) begin
+            @(posedge clk);
+            switched = model.ungated === 1'b0;
+        end
+    endtask
+
+    task automatic stale_wide(input string name, input int s, input int q);
+        real window_s = wide_window_s, fixed_c = pump_ungated_fixed_c, extra_c = 0.0, base_ns;
+        real first_ns, second_ns, switch_mean_ns;
+        bit  switched, locked;
+        real lock_us;
+        int  rises;
+        wide_window_s = pump_reset_s + FF_COLD_WIDE_S;
+
+        begin_case();
+        start_channel(s, q);
+        wait_switch(60.0, switched);
+        base_ns = mean_lag_ns;
+
+        if (switched) begin
+            begin_case();
+            start_channel(s, q);
+            wait (model.force_on === 1'b0 && model.ungated === 1'b1 && model.code !== 8'd0);
+            extra_c = pump_ungated_gain_ratio * pump_lsb_a * real'(model.code) * (0.3 - base_ns) * 1e-9;
+            pump_ungated_fixed_c = fixed_c + extra_c;
+            wait_switch(60.0, switched);
+        end
+        first_ns = before_last_lag_ns;
+        second_ns = last_lag_ns;
+        switch_mean_ns = mean_lag_ns;
+        rises = ungated_rises;
+        wait_lock(60.0, locked, lock_us);
+        report(name, switched && locked && ungated_rises == rises && case_assertions() == 0
+               && switch_mean_ns > 0.27 && switch_mean_ns < 0.33
+               && (first_ns > FF_COLD_WIDE_S * 1e9 || second_ns > FF_COLD_WIDE_S * 1e9),
+               $sformatf("s/q %0d/%0d window %.2f ns past the reset, %.2f fC more a comparison, ungated lag %.3f ns (%.3f without), last two ungated lags %.3f and %.3f ns, falls back %0d, lock_us %.2f assertions %0d",
+                         s, q, FF_COLD_WIDE_S * 1e9, extra_c * 1e15, switch_mean_ns, base_ns,
+                         first_ns, second_ns, ungated_rises - rises, lock_us, case_assertions()));
+        wide_window_s = window_s;
+        pump_ungated_fixed_c = fixed_c;
+    endtask
+
     // TRACE
     task automatic trace(input real every_us);
         forever begin
@@ -488,6 +560,8 @@ module tb_logic;
         if (selected("beyond_band_15")) failed_calibration("beyond_band_15", 1.0, -400e6, 3'd2, 15);
         if (selected("below_band_0")) failed_calibration("below_band_0", 1.0, 400e6, 3'd1, 0);
         if (selected("force_ungated")) ungated_only();
+        if (selected("stale_wide_1_4")) stale_wide("stale_wide_1_4", 1, 4);
+        if (selected("stale_wide_3_8")) stale_wide("stale_wide_3_8", 3, 8);
         if (selected("stored_1_4")) stored_relock("stored_1_4", 1, 4, SETTLE_RESET);
         if (selected("stored_1_4_short")) stored_relock("stored_1_4_short", 1, 4, SETTLE_SHORT);
         if (selected("stored_1_20")) stored_relock("stored_1_20", 1, 20, SETTLE_RESET);
