@@ -1,3 +1,5 @@
+import importlib.machinery
+import importlib.util
 import re
 import shutil
 import subprocess
@@ -20,6 +22,17 @@ COSIM = ROOT / "rtl" / "lisfrac_loop_cosim.sv"
 COSIM_DECK = ROOT / "tests" / "cases" / "rtl_cosim.cir"
 COSIM_SIGNALS = ["ref_b", "carry", "nsel1", "nsel0", "arm", "ungated"]
 VDD = 1.8
+
+
+def load_logic_bench():
+    loader = importlib.machinery.SourceFileLoader("logic_bench_cases", str(ROOT / "bench" / "logic"))
+    spec = importlib.util.spec_from_loader("logic_bench_cases", loader)
+    module = importlib.util.module_from_spec(spec)
+    loader.exec_module(module)
+    return module
+
+
+logic_bench = load_logic_bench()
 
 
 # HELPERS
@@ -100,6 +113,33 @@ def test_garbled_wrdata_fails(tmp_path):
         load_wrdata(path, COSIM_SIGNALS)
     with pytest.raises(OSError):
         load_wrdata(tmp_path / "absent.dat", COSIM_SIGNALS)
+
+
+# LOGIC BENCH CASE LIST
+def case_lines(names, verdict="pass"):
+    return "".join(f"case {name} {verdict} reason\n" for name in names)
+
+
+def test_every_listed_case_is_run_and_no_other():
+    assert logic_bench.selected_cases((ROOT / "tb" / "tb_logic.sv").read_text()) == logic_bench.CASES
+
+
+def test_case_list_is_read():
+    expected = ("stored_1_4", "stored_1_4_short")
+    logic_bench.check_cases("trace x\n" + case_lines(expected), expected)
+    logic_bench.check_cases(case_lines(expected[:1]) + case_lines(expected[1:], "fail"), expected)
+
+
+@pytest.mark.parametrize("names", [("stored_1_4",), ("stored_1_4", "stored_1_4_short", "stale_wide_1_4"),
+                                   ("stored_1_4_short", "stored_1_4"), ("stored_1_4", "stored_1_4"), ()])
+def test_missing_extra_or_reordered_case_fails(names):
+    with pytest.raises(logic_bench.LogicBenchError):
+        logic_bench.check_cases(case_lines(names), ("stored_1_4", "stored_1_4_short"))
+
+
+def test_selected_cases_are_read_in_order():
+    source = 'if (selected("b_2")) one();\n    if (selected("a_1")) two("a_1", 1, 4);\n'
+    assert logic_bench.selected_cases(source) == ("b_2", "a_1")
 
 
 # TESTBENCHES
