@@ -164,16 +164,13 @@ module lisfrac_sequencer (
     assign gain_valid = (difference >= GAIN_MIN) && (difference <= GAIN_MAX);
 
     // START TAP
-    // The varactor's gain is flat between the gain taps, and every lock point lies between them,
-    // so the trim takes the whole tap-to-tap difference. Acquisition starts from the tap nearest
-    // the target.
-    logic [13:0] twice_mid;
-    logic [18:0] target_twice, low_sum, high_sum;
-
-    assign twice_mid    = {mid_count, 1'b0};
-    assign target_twice = {modulus, 9'd0};
-    assign low_sum      = 19'(q) * (19'(count_low) + 19'(twice_mid));
-    assign high_sum     = 19'(q) * (19'(count) + 19'(twice_mid));
+    // Acquisition starts from the mid tap when the mid-tap count is below the target, and from
+    // the high tap otherwise, so the VCO always starts slow of the target. The phase detector
+    // runs through the forced steps and leaves the high-tap gain count in the state a slow VCO
+    // gives, so it pulls the right way from the first comparison. A start on the fast side
+    // first pumps the wrong way until the phase slips through, which can carry vctrl past the
+    // low tap, and costs more than the longer way from the high tap. Without a band search
+    // there is no mid-tap count, and acquisition starts from the mid tap.
 
     // WIDE AT THE TARGET STATE
     // While ungated, every reference edge is compared and the accumulator's ramp moves the
@@ -355,12 +352,7 @@ module lisfrac_sequencer (
             GAIN_HIGH: if (count_read) begin
                 gain_next = 12'(difference);
                 trim_gain_next = 9'(difference);
-                if (!mid_valid)
-                    start_tap_next = TAP_MID;
-                else if (mid_below)
-                    start_tap_next = (target_twice > low_sum) ? TAP_LOW : TAP_MID;
-                else
-                    start_tap_next = (target_twice < high_sum) ? TAP_HIGH : TAP_MID;
+                start_tap_next = (!mid_valid || mid_below) ? TAP_MID : TAP_HIGH;
                 if (gain_valid) begin
                     state_next = TRIM;
                     timer_next = 16'(TAP_SETTLE_CYCLES - 1);

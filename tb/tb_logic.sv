@@ -523,6 +523,36 @@ module tb_logic;
         pump_ungated_fixed_c = fixed_c;
     endtask
 
+    // The start tap follows the mid-tap count against the target, so the VCO's mid-tap frequency
+    // is put 1.5 counts of the band search on either side of the channel, as near as the count's
+    // resolution lets the decision be made surely. Below needs the mid tap and above the high one.
+    logic [1:0] forced_tap;
+
+    always @(posedge clk) if (model.force_on === 1'b1) forced_tap = model.tap;
+
+    task automatic start_tap(input string name, input int s, input int q, input real counts);
+        real target_hz = 1e8 * (17.0 + real'(s) / real'(q));
+        real count_hz = ref_hz / 128.0;
+        int  band = 0;
+        bit  locked;
+        real lock_us;
+        logic [1:0] expected = counts < 0.0 ? 2'b01 : 2'b10, started;
+        logic [15:0] status;
+        for (int b = 1; b < BANDS; b++)
+            if ($abs(tuning_hz(b, tap_mid_v) - target_hz) < $abs(tuning_hz(band, tap_mid_v) - target_hz))
+                band = b;
+        begin_case();
+        model.vco.offset_hz = target_hz + counts * count_hz - tuning_hz(band, tap_mid_v);
+        start_channel(s, q);
+        @(negedge model.force_on);
+        started = forced_tap;
+        wait_lock(60.0, locked, lock_us);
+        apb_read(STATUS, status);
+        report(name, started == expected && status[9:6] == 4'(band) && locked && case_assertions() == 0,
+               $sformatf("s/q %0d/%0d mid tap %+.1f counts from the target, band %0d (expected %0d), start tap %0d (expected %0d), lock_us %.2f from acquisition, assertions %0d",
+                         s, q, counts, status[9:6], band, started, expected, lock_us, case_assertions()));
+    endtask
+
     // TRACE
     task automatic trace(input real every_us);
         forever begin
@@ -562,6 +592,10 @@ module tb_logic;
         if (selected("force_ungated")) ungated_only();
         if (selected("stale_wide_1_4")) stale_wide("stale_wide_1_4", 1, 4);
         if (selected("stale_wide_3_8")) stale_wide("stale_wide_3_8", 3, 8);
+        if (selected("tap_1_4_below")) start_tap("tap_1_4_below", 1, 4, -1.5);
+        if (selected("tap_1_4_above")) start_tap("tap_1_4_above", 1, 4, 1.5);
+        if (selected("tap_1_20_below")) start_tap("tap_1_20_below", 1, 20, -1.5);
+        if (selected("tap_1_20_above")) start_tap("tap_1_20_above", 1, 20, 1.5);
         if (selected("stored_1_4")) stored_relock("stored_1_4", 1, 4, SETTLE_RESET);
         if (selected("stored_1_4_short")) stored_relock("stored_1_4_short", 1, 4, SETTLE_SHORT);
         if (selected("stored_1_20")) stored_relock("stored_1_20", 1, 20, SETTLE_RESET);
