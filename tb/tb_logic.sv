@@ -471,7 +471,7 @@ module tb_logic;
         if (last_lag_ns > 0.5 / ref_hz * 1e9) last_lag_ns -= 1.0 / ref_hz * 1e9;
         lag_sum_ns += last_lag_ns;
         lags_summed++;
-        if (lags_summed == model.target_q) begin
+        if (lags_summed >= model.target_q) begin
             mean_lag_ns = lag_sum_ns / real'(lags_summed);
             lag_sum_ns = 0.0;
             lags_summed = 0;
