@@ -131,8 +131,6 @@ module lisfrac_sequencer (
     logic [17:0] kept_scaled, kept_scaled_next;
     logic        kept_below, kept_below_next;
     logic [3:0]  kept_band, kept_band_next;
-    logic [12:0] kept_count, kept_count_next;
-    logic [12:0] mid_count, mid_count_next;
     logic        mid_below, mid_below_next, mid_valid, mid_valid_next;
     logic [8:0]  trim_gain_next;
     logic [1:0]  start_tap, start_tap_next;
@@ -236,8 +234,6 @@ module lisfrac_sequencer (
         kept_scaled_next     = kept_scaled;
         kept_below_next      = kept_below;
         kept_band_next       = kept_band;
-        kept_count_next      = kept_count;
-        mid_count_next       = mid_count;
         mid_below_next       = mid_below;
         mid_valid_next       = mid_valid;
         trim_gain_next       = trim_gain;
@@ -301,7 +297,6 @@ module lisfrac_sequencer (
                     kept_band_next   = band;
                     kept_scaled_next = scaled;
                     kept_below_next  = below;
-                    kept_count_next  = count;
                     if (below && band == 4'd15) begin
                         state_next     = FAIL;
                         cal_error_next = ERROR_BAND_HIGH;
@@ -317,11 +312,9 @@ module lisfrac_sequencer (
 
             // the neighbour on the target's side, and the nearer of the two
             NEIGHBOUR: if (count_read) begin
-                mid_count_next = kept_count;
                 if (scaled_distance < kept_distance) begin
                     chosen_band    = band;
                     chosen_below   = below;
-                    mid_count_next = count;
                 end
                 band_next      = chosen_band;
                 mid_below_next = chosen_below;
@@ -540,8 +533,6 @@ module lisfrac_sequencer (
             kept_scaled     <= 18'd0;
             kept_below      <= 1'b0;
             kept_band       <= 4'd0;
-            kept_count      <= 13'd0;
-            mid_count       <= 13'd0;
             mid_below       <= 1'b0;
             mid_valid       <= 1'b0;
             trim_gain       <= 9'd0;
@@ -568,8 +559,6 @@ module lisfrac_sequencer (
             kept_scaled     <= kept_scaled_next;
             kept_below      <= kept_below_next;
             kept_band       <= kept_band_next;
-            kept_count      <= kept_count_next;
-            mid_count       <= mid_count_next;
             mid_below       <= mid_below_next;
             mid_valid       <= mid_valid_next;
             trim_gain       <= trim_gain_next;

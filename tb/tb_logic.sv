@@ -455,8 +455,8 @@ module tb_logic;
     // switch is made. The window is set to the one of bench model at ff_cold (0.44 ns past the
     // reset), and a fixed charge at each ungated comparison puts the ungated loop's lag (the mean
     // over a fraction period) at 0.3 ns, so that a comparison next to the gated state is wide.
-    // The switch must hold. A first run finds the lag without the charge, and the charge moves
-    // it by its ratio to the ungated pump current.
+    // The switch must hold. A first run finds the lag without the charge, a second takes the
+    // charge from the ungated pump current, and a third corrects it by the lag the second gave.
     localparam real FF_COLD_WIDE_S = 0.44e-9;
 
     real ref_rise_ns = 0.0, last_lag_ns = 0.0, before_last_lag_ns = 0.0, mean_lag_ns = 0.0;
@@ -489,7 +489,7 @@ module tb_logic;
 
     task automatic stale_wide(input string name, input int s, input int q);
         real window_s = wide_window_s, fixed_c = pump_ungated_fixed_c, extra_c = 0.0, base_ns;
-        real first_ns, second_ns, switch_mean_ns;
+        real first_ns, second_ns, switch_mean_ns = 0.0;
         bit  switched, locked;
         real lock_us;
         int  rises;
@@ -500,17 +500,20 @@ module tb_logic;
         wait_switch(60.0, switched);
         base_ns = mean_lag_ns;
 
-        if (switched) begin
+        for (int pass = 0; pass < 2 && switched; pass++) begin
             begin_case();
             start_channel(s, q);
             wait (model.force_on === 1'b0 && model.ungated === 1'b1 && model.code !== 8'd0);
-            extra_c = pump_ungated_gain_ratio * pump_lsb_a * real'(model.code) * (0.3 - base_ns) * 1e-9;
+            if (pass == 0)
+                extra_c = pump_ungated_gain_ratio * pump_lsb_a * real'(model.code) * (0.3 - base_ns) * 1e-9;
+            else if (switch_mean_ns != base_ns)
+                extra_c = extra_c * (0.3 - base_ns) / (switch_mean_ns - base_ns);
             pump_ungated_fixed_c = fixed_c + extra_c;
             wait_switch(60.0, switched);
+            switch_mean_ns = mean_lag_ns;
         end
         first_ns = before_last_lag_ns;
         second_ns = last_lag_ns;
-        switch_mean_ns = mean_lag_ns;
         rises = ungated_rises;
         wait_lock(60.0, locked, lock_us);
         report(name, switched && locked && ungated_rises == rises && case_assertions() == 0
