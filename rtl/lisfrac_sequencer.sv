@@ -62,6 +62,7 @@ module lisfrac_sequencer (
     localparam int READ_WAIT_CYCLES   = 4;
     localparam int LOCK_TIMEOUT       = 6400;
     localparam int REACQUIRE_TIMEOUT  = 2000;
+    localparam int QUIET_CYCLES       = 800;    // no wide this long before lock, whatever SETTLE holds
     localparam logic signed [13:0] GAIN_MIN = 14'sd20;
     localparam logic signed [13:0] GAIN_MAX = 14'sd400;
 
@@ -130,8 +131,6 @@ module lisfrac_sequencer (
     logic [17:0] kept_scaled, kept_scaled_next;
     logic        kept_below, kept_below_next;
     logic [3:0]  kept_band, kept_band_next;
-    logic [12:0] kept_count, kept_count_next;
-    logic [12:0] mid_count, mid_count_next;
     logic        mid_below, mid_below_next, mid_valid, mid_valid_next;
     logic [8:0]  trim_gain_next;
     logic [1:0]  start_tap, start_tap_next;
@@ -163,16 +162,13 @@ module lisfrac_sequencer (
     assign gain_valid = (difference >= GAIN_MIN) && (difference <= GAIN_MAX);
 
     // START TAP
-    // The varactor's gain is flat between the gain taps, and every lock point lies between them,
-    // so the trim takes the whole tap-to-tap difference. Acquisition starts from the tap nearest
-    // the target.
-    logic [13:0] twice_mid;
-    logic [18:0] target_twice, low_sum, high_sum;
-
-    assign twice_mid    = {mid_count, 1'b0};
-    assign target_twice = {modulus, 9'd0};
-    assign low_sum      = 19'(q) * (19'(count_low) + 19'(twice_mid));
-    assign high_sum     = 19'(q) * (19'(count) + 19'(twice_mid));
+    // Acquisition starts from the mid tap when the mid-tap count is below the target, and from
+    // the high tap otherwise, so the VCO always starts slow of the target. The phase detector
+    // runs through the forced steps and leaves the high-tap gain count in the state a slow VCO
+    // gives, so it pulls the right way from the first comparison. A start on the fast side
+    // first pumps the wrong way until the phase slips through, which can carry vctrl past the
+    // low tap, and costs more than the longer way from the high tap. Without a band search
+    // there is no mid-tap count, and acquisition starts from the mid tap.
 
     // WIDE AT THE TARGET STATE
     // While ungated, every reference edge is compared and the accumulator's ramp moves the
@@ -196,6 +192,17 @@ module lisfrac_sequencer (
     end
 
     assign wide_seen = wide && (ungated ? arm_line[2] : ungated_line == 2'b00);
+
+    // LOCK DETECTOR
+    // The wide window is hundreds of ppm wide in the loop's slow settling, so a short run of
+    // quiet comparisons says nothing about 20 ppm. Lock therefore also waits for QUIET_CYCLES
+    // reference cycles since acquisition began or since the last wide comparison, which covers
+    // the slow settling from the window's edge at every corner. Short SETTLE counts shorten the
+    // gated switch, never this wait.
+    logic [9:0] quiet, quiet_next;
+    logic       quiet_done;
+
+    assign quiet_done = quiet == 10'(QUIET_CYCLES);
 
     // COUNT WINDOW
     function automatic logic counting_in(input state_t next);
@@ -227,8 +234,6 @@ module lisfrac_sequencer (
         kept_scaled_next     = kept_scaled;
         kept_below_next      = kept_below;
         kept_band_next       = kept_band;
-        kept_count_next      = kept_count;
-        mid_count_next       = mid_count;
         mid_below_next       = mid_below;
         mid_valid_next       = mid_valid;
         trim_gain_next       = trim_gain;
@@ -292,7 +297,6 @@ module lisfrac_sequencer (
                     kept_band_next   = band;
                     kept_scaled_next = scaled;
                     kept_below_next  = below;
-                    kept_count_next  = count;
                     if (below && band == 4'd15) begin
                         state_next     = FAIL;
                         cal_error_next = ERROR_BAND_HIGH;
@@ -308,11 +312,9 @@ module lisfrac_sequencer (
 
             // the neighbour on the target's side, and the nearer of the two
             NEIGHBOUR: if (count_read) begin
-                mid_count_next = kept_count;
                 if (scaled_distance < kept_distance) begin
                     chosen_band    = band;
                     chosen_below   = below;
-                    mid_count_next = count;
                 end
                 band_next      = chosen_band;
                 mid_below_next = chosen_below;
@@ -343,12 +345,7 @@ module lisfrac_sequencer (
             GAIN_HIGH: if (count_read) begin
                 gain_next = 12'(difference);
                 trim_gain_next = 9'(difference);
-                if (!mid_valid)
-                    start_tap_next = TAP_MID;
-                else if (mid_below)
-                    start_tap_next = (target_twice > low_sum) ? TAP_LOW : TAP_MID;
-                else
-                    start_tap_next = (target_twice < high_sum) ? TAP_HIGH : TAP_MID;
+                start_tap_next = (!mid_valid || mid_below) ? TAP_MID : TAP_HIGH;
                 if (gain_valid) begin
                     state_next = TRIM;
                     timer_next = 16'(TAP_SETTLE_CYCLES - 1);
@@ -368,7 +365,7 @@ module lisfrac_sequencer (
             ACQUIRE: begin
                 if (wide_seen)
                     timer_next = force_ungated ? ungated_load : acquire_load;
-                else if (timer == 16'd0 && force_ungated)
+                else if (timer == 16'd0 && force_ungated && quiet_done)
                     state_next = LOCKED;
                 else if (timer == 16'd0)
                     state_next = SWITCH;
@@ -393,7 +390,7 @@ module lisfrac_sequencer (
                         reacquiring_next     = 1'b1;
                         reacquire_timer_next = 11'd0;
                     end
-                end else if (timer == 16'd0) begin
+                end else if (timer == 16'd0 && quiet_done) begin
                     state_next = LOCKED;
                 end
             end
@@ -480,6 +477,10 @@ module lisfrac_sequencer (
     assign lock_timer_next = ((start_entry && !timed_out) || state == LOCKED || state_next == IDLE
                               || state_next == FAIL) ? 13'd0 : lock_timer + 13'd1;
 
+    assign quiet_next = (wide_seen || !(state_next == ACQUIRE || state_next == SWITCH
+                                        || state_next == SETTLE || state_next == LOCKED)) ? 10'd0
+                      : quiet_done ? quiet : quiet + 10'd1;
+
     // OUTPUT DECODE
     // Every output to the analog blocks is a flop loaded from the next state, so none of them
     // can glitch.
@@ -513,6 +514,7 @@ module lisfrac_sequencer (
             lock_timer      <= 13'd0;
             reacquire_timer <= 11'd0;
             reacquiring     <= 1'b0;
+            quiet           <= 10'd0;
             band            <= 4'b1000;
             trial_bit       <= 4'b1000;
             code            <= 8'd0;
@@ -531,8 +533,6 @@ module lisfrac_sequencer (
             kept_scaled     <= 18'd0;
             kept_below      <= 1'b0;
             kept_band       <= 4'd0;
-            kept_count      <= 13'd0;
-            mid_count       <= 13'd0;
             mid_below       <= 1'b0;
             mid_valid       <= 1'b0;
             trim_gain       <= 9'd0;
@@ -549,6 +549,7 @@ module lisfrac_sequencer (
             lock_timer      <= lock_timer_next;
             reacquire_timer <= reacquire_timer_next;
             reacquiring     <= reacquiring_next;
+            quiet           <= quiet_next;
             band            <= band_next;
             trial_bit       <= trial_bit_next;
             cal_error       <= cal_error_next;
@@ -558,8 +559,6 @@ module lisfrac_sequencer (
             kept_scaled     <= kept_scaled_next;
             kept_below      <= kept_below_next;
             kept_band       <= kept_band_next;
-            kept_count      <= kept_count_next;
-            mid_count       <= mid_count_next;
             mid_below       <= mid_below_next;
             mid_valid       <= mid_valid_next;
             trim_gain       <= trim_gain_next;

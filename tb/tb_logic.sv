@@ -22,8 +22,13 @@ module tb_logic;
     localparam logic [7:0] GAIN = 8'h10, TRIM_A = 8'h14, CODE = 8'h18, SETTLE = 8'h1C;
 
     // SETTLE fields: start wait in 4 cycles, acquisition in 20, gated settle in 25
-    localparam logic [15:0] SETTLE_RESET = {1'b0, 5'd14, 5'd25, 5'd25};
-    localparam logic [15:0] SETTLE_SHORT = {1'b0, 5'd2, 5'd2, 5'd1};
+    localparam logic [15:0] SETTLE_RESET = {1'b0, 5'd14, 5'd25, 5'd25};    // 100, 500, 350 cycles
+    localparam logic [15:0] SETTLE_SHORT = {1'b0, 5'd1, 5'd2, 5'd2};       // 8, 40, 25 cycles
+
+    function automatic string settle_label(logic [15:0] settle);
+        return $sformatf("SETTLE %h (start %0d, acquisition %0d, settle %0d cycles)", settle,
+                         4 * settle[4:0], 20 * settle[9:5], 25 * settle[14:10]);
+    endfunction
 
     // APB
     `include "lisfrac_apb.svh"
@@ -369,9 +374,11 @@ module tb_logic;
 
 
     // Normal calibration, then a restart from the band and code it found with both overrides
-    // set. Acquisition must begin within 30 cycles of the restart at the short counts.
+    // set. At the short counts acquisition must begin within 30 cycles of the restart, and at
+    // any counts lock must not come before the LO is within 20 ppm.
     task automatic stored_relock(input string name, input int s, input int q,
                                  input logic [15:0] settle);
+        int  entry_cycles = settle == SETTLE_SHORT ? 30 : 4 * int'(settle[4:0]) + 30;
         bit  locked, relocked;
         real lock_us, relock_us, written_ns, acquire_ns = -1.0;
         int  searches;
@@ -394,13 +401,159 @@ module tb_logic;
             wait_lock(60.0, relocked, relock_us);
         join
         report(name, locked && relocked && band_searches == searches && acquire_ns > 0.0
-               && (settle != SETTLE_SHORT || acquire_ns - written_ns < 300.0)
-               && case_assertions() == 0,
-               $sformatf("band %0d code %0d, acquisition after %.0f ns, relock_us %.2f band searches %0d assertions %0d",
-                         status[9:6], code[7:0], acquire_ns - written_ns, relock_us,
-                         band_searches - searches, case_assertions()));
+               && acquire_ns - written_ns < real'(entry_cycles) / ref_hz * 1e9 && case_assertions() == 0,
+               $sformatf("%s band %0d code %0d, acquisition after %.0f ns, relock_us %.2f band searches %0d assertions %0d",
+                         settle_label(settle), status[9:6], code[7:0], acquire_ns - written_ns,
+                         relock_us, band_searches - searches, case_assertions()));
         apb_write(TRIM, 16'h0000);
         apb_write(SETTLE, SETTLE_RESET);
+    endtask
+
+    // Stored calibration after the VCO has moved, so that the stored band's reach at vctrl = 0 V
+    // ends 0.2 % below the channel. No lock may come while the LO is more than 20 ppm off, and
+    // the run must end in a band search or a cal_error.
+    task automatic stored_short_reach(input string name, input logic [15:0] settle);
+        real target_hz = 1e8 * (17.0 + 1.0 / 4.0);
+        bit  locked;
+        real lock_us;
+        int  searches, lock_rises = 0, lock_offs;
+        logic [15:0] status, code, final_status;
+        begin_case();
+        start_channel(1, 4);
+        wait_lock(60.0, locked, lock_us);
+        apb_read(STATUS, status);
+        apb_read(CODE, code);
+        searches = band_searches;
+        lock_offs = model.lock_off_count;
+        apb_write(SETTLE, settle);
+        apb_write(TRIM, {2'b11, status[9:6], code[7:0]});
+        apb_write(CTRL, 16'h0003);
+        wait (lock === 1'b0);
+        model.vco.offset_hz = 0.998 * target_hz - tuning_hz(int'(status[9:6]), 0.0);
+        fork
+            begin : watch
+                forever @(posedge lock) lock_rises++;
+            end
+            begin
+                wait_error(80.0);
+                disable watch;
+            end
+        join
+        apb_read(STATUS, final_status);
+        lock_offs = model.lock_off_count - lock_offs;
+        report(name, locked && lock_offs == 0 && (final_status[5:3] != 3'd0
+                                                  || band_searches > searches),
+               $sformatf("%s band %0d code %0d, cal_error %0d band searches %0d lock rises %0d locks off %0d error_ppm %.0f vctrl %.3f V",
+                         settle_label(settle), status[9:6], code[7:0], final_status[5:3],
+                         band_searches - searches, lock_rises, lock_offs, model.lo_error_ppm,
+                         model.vctrl));
+        apb_write(TRIM, 16'h0000);
+        apb_write(SETTLE, SETTLE_RESET);
+    endtask
+
+    // Ungated comparisons far from the gated state may still be in the synchronizer when the
+    // switch is made. The window is set to the one of bench model at ff_cold (0.44 ns past the
+    // reset), and a fixed charge at each ungated comparison puts the ungated loop's lag (the mean
+    // over a fraction period) at 0.3 ns, so that a comparison next to the gated state is wide.
+    // The switch must hold. A first run finds the lag without the charge, a second takes the
+    // charge from the ungated pump current, and a third corrects it by the lag the second gave.
+    localparam real FF_COLD_WIDE_S = 0.44e-9;
+
+    real ref_rise_ns = 0.0, last_lag_ns = 0.0, before_last_lag_ns = 0.0, mean_lag_ns = 0.0;
+    real lag_sum_ns = 0.0;
+    int  lags_summed = 0;
+
+    // Lags are taken within half a period of the reference edge, and a lead is negative.
+    always @(posedge model.ref_g) ref_rise_ns = $realtime;
+    always @(posedge model.div_g) if (model.ungated === 1'b1) begin
+        before_last_lag_ns = last_lag_ns;
+        last_lag_ns = $realtime - ref_rise_ns;
+        if (last_lag_ns > 0.5 / ref_hz * 1e9) last_lag_ns -= 1.0 / ref_hz * 1e9;
+        lag_sum_ns += last_lag_ns;
+        lags_summed++;
+        if (lags_summed >= model.target_q) begin
+            mean_lag_ns = lag_sum_ns / real'(lags_summed);
+            lag_sum_ns = 0.0;
+            lags_summed = 0;
+        end
+    end
+
+    task automatic wait_switch(input real timeout_us, output bit switched);
+        real begin_ns = $realtime;
+        switched = 1'b0;
+        while (!switched && $realtime - begin_ns < timeout_us * 1000.0) begin
+            @(posedge clk);
+            switched = model.ungated === 1'b0;
+        end
+    endtask
+
+    task automatic stale_wide(input string name, input int s, input int q);
+        real window_s = wide_window_s, fixed_c = pump_ungated_fixed_c, extra_c = 0.0, base_ns;
+        real first_ns, second_ns, switch_mean_ns = 0.0;
+        bit  switched, locked;
+        real lock_us;
+        int  rises;
+        wide_window_s = pump_reset_s + FF_COLD_WIDE_S;
+
+        begin_case();
+        start_channel(s, q);
+        wait_switch(60.0, switched);
+        base_ns = mean_lag_ns;
+
+        for (int pass = 0; pass < 2 && switched; pass++) begin
+            begin_case();
+            start_channel(s, q);
+            wait (model.force_on === 1'b0 && model.ungated === 1'b1 && model.code !== 8'd0);
+            if (pass == 0)
+                extra_c = pump_ungated_gain_ratio * pump_lsb_a * real'(model.code) * (0.3 - base_ns) * 1e-9;
+            else if (switch_mean_ns != base_ns)
+                extra_c = extra_c * (0.3 - base_ns) / (switch_mean_ns - base_ns);
+            pump_ungated_fixed_c = fixed_c + extra_c;
+            wait_switch(60.0, switched);
+            switch_mean_ns = mean_lag_ns;
+        end
+        first_ns = before_last_lag_ns;
+        second_ns = last_lag_ns;
+        rises = ungated_rises;
+        wait_lock(60.0, locked, lock_us);
+        report(name, switched && locked && ungated_rises == rises && case_assertions() == 0
+               && switch_mean_ns > 0.27 && switch_mean_ns < 0.33
+               && (first_ns > FF_COLD_WIDE_S * 1e9 || second_ns > FF_COLD_WIDE_S * 1e9),
+               $sformatf("s/q %0d/%0d window %.2f ns past the reset, %.2f fC more a comparison, ungated lag %.3f ns (%.3f without), last two ungated lags %.3f and %.3f ns, falls back %0d, lock_us %.2f assertions %0d",
+                         s, q, FF_COLD_WIDE_S * 1e9, extra_c * 1e15, switch_mean_ns, base_ns,
+                         first_ns, second_ns, ungated_rises - rises, lock_us, case_assertions()));
+        wide_window_s = window_s;
+        pump_ungated_fixed_c = fixed_c;
+    endtask
+
+    // The start tap follows the mid-tap count against the target, so the VCO's mid-tap frequency
+    // is put 1.5 counts of the band search on either side of the channel, as near as the count's
+    // resolution lets the decision be made surely. Below needs the mid tap and above the high one.
+    logic [1:0] forced_tap;
+
+    always @(posedge clk) if (model.force_on === 1'b1) forced_tap = model.tap;
+
+    task automatic start_tap(input string name, input int s, input int q, input real counts);
+        real target_hz = 1e8 * (17.0 + real'(s) / real'(q));
+        real count_hz = ref_hz / 128.0;
+        int  band = 0;
+        bit  locked;
+        real lock_us;
+        logic [1:0] expected = counts < 0.0 ? 2'b01 : 2'b10, started;
+        logic [15:0] status;
+        for (int b = 1; b < BANDS; b++)
+            if ($abs(tuning_hz(b, tap_mid_v) - target_hz) < $abs(tuning_hz(band, tap_mid_v) - target_hz))
+                band = b;
+        begin_case();
+        model.vco.offset_hz = target_hz + counts * count_hz - tuning_hz(band, tap_mid_v);
+        start_channel(s, q);
+        @(negedge model.force_on);
+        started = forced_tap;
+        wait_lock(60.0, locked, lock_us);
+        apb_read(STATUS, status);
+        report(name, started == expected && status[9:6] == 4'(band) && locked && case_assertions() == 0,
+               $sformatf("s/q %0d/%0d mid tap %+.1f counts from the target, band %0d (expected %0d), start tap %0d (expected %0d), lock_us %.2f from acquisition, assertions %0d",
+                         s, q, counts, status[9:6], band, started, expected, lock_us, case_assertions()));
     endtask
 
     // TRACE
@@ -440,7 +593,18 @@ module tb_logic;
         if (selected("beyond_band_15")) failed_calibration("beyond_band_15", 1.0, -400e6, 3'd2, 15);
         if (selected("below_band_0")) failed_calibration("below_band_0", 1.0, 400e6, 3'd1, 0);
         if (selected("force_ungated")) ungated_only();
+        if (selected("stale_wide_1_4")) stale_wide("stale_wide_1_4", 1, 4);
+        if (selected("stale_wide_3_8")) stale_wide("stale_wide_3_8", 3, 8);
+        if (selected("tap_1_4_below")) start_tap("tap_1_4_below", 1, 4, -1.5);
+        if (selected("tap_1_4_above")) start_tap("tap_1_4_above", 1, 4, 1.5);
+        if (selected("tap_1_20_below")) start_tap("tap_1_20_below", 1, 20, -1.5);
+        if (selected("tap_1_20_above")) start_tap("tap_1_20_above", 1, 20, 1.5);
         if (selected("stored_1_4")) stored_relock("stored_1_4", 1, 4, SETTLE_RESET);
+        if (selected("stored_1_4_short")) stored_relock("stored_1_4_short", 1, 4, SETTLE_SHORT);
+        if (selected("stored_1_20")) stored_relock("stored_1_20", 1, 20, SETTLE_RESET);
+        if (selected("stored_1_20_short")) stored_relock("stored_1_20_short", 1, 20, SETTLE_SHORT);
+        if (selected("stored_reach")) stored_short_reach("stored_reach", SETTLE_RESET);
+        if (selected("stored_reach_short")) stored_short_reach("stored_reach_short", SETTLE_SHORT);
         $display("failures = %0d", failures);
         $display("cases = %0d", cases);
         $finish;
