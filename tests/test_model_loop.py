@@ -7,7 +7,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.loop import Loop  # noqa: E402
+from model.loop import Loop, PumpCurve  # noqa: E402
 
 TT = dict(r1=36.6e3, c1=54.5e-12, c2=2.2e-12, r3=47.6e3, c3=0.56e-12,
           pump=96e-6, compare=40e-9, kvco=-54.2e6, fvco=1.725e9)
@@ -117,3 +117,93 @@ def test_unsettled_horizon_fails():
 def test_garbled_parameters_fail(name, value):
     with pytest.raises(ValueError):
         Loop(**{**TT, name: value})
+
+
+# SAMPLED PUMP
+def linear_pump(current=96e-6, kvco=-54.2e6):
+    # the charge that cancels a lag: a lagging divider needs a faster VCO
+    return PumpCurve([-1e-9, 1e-9], [np.sign(kvco) * current * -1e-9, np.sign(kvco) * current * 1e-9])
+
+
+def test_drift_spreads_a_charge_over_the_filter():
+    loop = Loop(**TT)
+    charge = 20e-15
+    state = loop.drift([0, 0, charge / loop.c2, 0], [0, 1e-12, 10e-6])
+    total = loop.c1 + loop.c2 + loop.c3
+    assert state[0, 2] == pytest.approx(charge / loop.c2)
+    held = state[:, 1:] @ np.array([loop.c1, loop.c2, loop.c3])
+    assert held == pytest.approx(np.full(3, charge), rel=1e-9)
+    assert state[2, 1:] == pytest.approx(np.full(3, charge / total), rel=1e-6)
+
+
+@pytest.mark.parametrize("kvco", [-54.2e6, 54.2e6])
+def test_drift_moves_the_lag_by_the_gain_times_a_held_vctrl(kvco):
+    # with every node at 10 mV the VCO runs kvco x 10 mV off for 40 ns
+    loop = Loop(**{**TT, "kvco": kvco})
+    state = loop.drift([5e-12, 0.01, 0.01, 0.01], [40e-9])[0]
+    assert state[0] == pytest.approx(5e-12 - kvco * 0.01 / loop.fvco * 40e-9, rel=1e-9)
+    assert state[1:] == pytest.approx([0.01] * 3, rel=1e-9)
+
+
+@pytest.mark.parametrize("kvco", [-54.2e6, 54.2e6])
+def test_sampled_linear_pump_follows_the_averaged_model(kvco):
+    loop = Loop(**{**TT, "kvco": kvco})
+    times = np.linspace(0, 3e-6, 3001)
+    averaged = loop.response([50e-12, 0, 0, 0], times)
+    sampled = loop.sampled_response([50e-12, 0, 0, 0], times, linear_pump(kvco=kvco))
+    peak = np.max(np.abs(averaged[:, 3]))
+    assert np.sign(sampled[300, 3]) == np.sign(averaged[300, 3]) == np.sign(kvco)
+    assert np.max(np.abs(sampled[:, 3] - averaged[:, 3])) < 0.25 * peak
+    late = loop.sampled_response([50e-12, 0, 0, 0], [20e-6], linear_pump(kvco=kvco))
+    assert abs(late[0, 0]) < 0.1e-12
+
+
+def test_sampled_first_charge_lands_at_time_zero():
+    loop = Loop(**TT)
+    state = loop.sampled_response([50e-12, 0, 0, 0], [0.0, 39e-9], linear_pump())
+    assert state[0, 2] == pytest.approx(-96e-6 * 50e-12 / loop.c2, rel=1e-9)
+    held = state[1, 1:] @ np.array([loop.c1, loop.c2, loop.c3])
+    assert held == pytest.approx(-96e-6 * 50e-12, rel=1e-9)
+
+
+def test_sampled_pump_twice_as_strong_moves_vctrl_twice_as_far_at_first():
+    loop = Loop(**TT)
+    one = loop.sampled_response([50e-12, 0, 0, 0], [20e-9], linear_pump())[0, 3]
+    two = loop.sampled_response([50e-12, 0, 0, 0], [20e-9], linear_pump(2 * 96e-6))[0, 3]
+    assert two == pytest.approx(2 * one, rel=1e-9)
+
+
+@pytest.mark.parametrize("start,times", [([50e-12, 0, 0], [0.0]), ([np.nan, 0, 0, 0], [0.0]),
+                                         ([50e-12, 0, 0, 0], [-1e-9, 0.0]), ([50e-12, 0, 0, 0], [2e-9, 1e-9]),
+                                         ([50e-12, 0, 0, 0], [])])
+def test_sampled_response_of_garbled_start_or_times_fails(start, times):
+    with pytest.raises(ValueError):
+        Loop(**TT).sampled_response(start, times, linear_pump())
+
+
+def test_sampled_response_fails_without_a_charge():
+    with pytest.raises(ValueError):
+        Loop(**TT).sampled_response([50e-12, 0, 0, 0], [0.0, 50e-9], lambda lag: float("nan"))
+
+
+def test_pump_curve_between_and_beyond_its_points():
+    curve = PumpCurve([0.0, -20e-12, 300e-12], [0.0, 3e-15, -60e-15])
+    assert curve(-10e-12) == pytest.approx(1.5e-15)
+    assert curve(150e-12) == pytest.approx(-30e-15)
+    assert curve(600e-12) == pytest.approx(-120e-15)
+    assert curve(-40e-12) == pytest.approx(6e-15)
+    assert curve.slopes() == pytest.approx([-150e-6, -200e-6])
+
+
+def test_pump_curve_takes_its_points_in_either_order():
+    one = PumpCurve([-20e-12, 0.0, 300e-12], [3e-15, 0.0, -60e-15])
+    other = PumpCurve([300e-12, 0.0, -20e-12], [-60e-15, 0.0, 3e-15])
+    for lag in (-50e-12, -5e-12, 100e-12, 400e-12):
+        assert one(lag) == pytest.approx(other(lag))
+
+
+@pytest.mark.parametrize("lags,charges", [([0.0], [0.0]), ([0.0, 1e-12], [0.0]), ([0.0, np.nan], [0.0, 1e-15]),
+                                          ([0.0, 1e-12], [0.0, np.inf]), ([1e-12, 1e-12], [0.0, 1e-15])])
+def test_garbled_pump_curve_fails(lags, charges):
+    with pytest.raises(ValueError):
+        PumpCurve(lags, charges)

@@ -13,7 +13,7 @@ import loop_measure
 from blocks import detector, model as model_bench
 
 sys.path.insert(0, str(ROOT))
-from model.loop import Loop  # noqa: E402
+from model.loop import Loop, PumpCurve, SampledLoop  # noqa: E402
 
 F_REF = 100e6
 T_REF = 1 / F_REF
@@ -34,6 +34,8 @@ TEN_CYCLE_TOLERANCE = 0.25e-9
 SMALL_LAGS = {"small_lag": 13e-12, "small_lead": -13e-12}   # from the ten-cycle line's static lag
 SMALL_TOLERANCE = 12e-12       # so the first comparison stays on its side, within 25 ps
 SMALL_REACH = 25e-12           # where a settled loop works
+STEP_LAGS = {"step": 0.2e-9, "half_step": 0.1e-9}   # the behavioural settling run's first lag and half of it
+STEP_TOLERANCE = 30e-12
 SETTLE_LAG = 15e-12            # first lag of the settling run
 STATIC_ALLOWANCE = 30e-12      # static lag the settling run's length allows for
 LINEAR_RANGE = 1.5e-9          # inside the gated detector's linear range of about 2.4 ns
@@ -605,6 +607,34 @@ def small_lag_runs(plan, pool, results):
                     for case, offset in SMALL_LAGS.items()}
 
 
+def pump_curve(results, static):
+    """Filter charge a comparison against the lag from the static lag, through every ten-cycle run.
+
+    Each run gives its mean lag and mean charge a comparison. The pump's gain changes with the
+    lag, most at zero lag, so the loop model takes the charge at each comparison's own lag
+    instead of one line."""
+    cases = list(TEN_CYCLE_LAGS) + list(STEP_LAGS) + list(SMALL_LAGS)
+    missing = [case for case in cases if case not in results]
+    if missing:
+        raise BenchError(f"no ten-cycle result for {', '.join(missing)}")
+    if not np.isfinite(static):
+        raise BenchError("no static lag for the pump curve")
+    lags, charges = [], []
+    for case in cases:
+        count = results[case]["comparisons"]
+        if not count > 0:
+            raise BenchError(f"{case}: no comparison counted")
+        lags.append(results[case]["lag_sum"] / count - static)
+        charges.append(results[case]["charge"] / count)
+    try:
+        curve = PumpCurve(lags, charges)
+    except ValueError as error:
+        raise BenchError(f"pump curve: {error}") from error
+    if np.any(np.sign(curve.slopes()) != KVCO_SIGN):
+        raise BenchError("the pump's charge does not cancel the lag all along the curve")
+    return curve
+
+
 def loop_model(network, current, slope):
     return Loop(network.r1, network.c1, network.c2, network.r3, network.c3, current, Q * T_REF, slope, F_VCO)
 
@@ -681,11 +711,14 @@ def run(corner):
                     if corner.name == "tt" else None)
         cases = {case: pool.submit(ten_cycles, plan, f"ten_cycles_{case}", lag)
                  for case, lag in TEN_CYCLE_LAGS.items()}
+        step_jobs = {case: pool.submit(ten_cycles, plan, f"ten_cycles_{case}", lag, STEP_TOLERANCE)
+                     for case, lag in STEP_LAGS.items()}
         results = {case: job.result() for case, job in cases.items()}
 
         # near the static lag, beside the settling or behavioural run that takes longer
         centre, small_jobs = small_lag_runs(plan, pool, results)
         small = {case: job.result() for case, job in small_jobs.items()}
+        steps = {case: job.result() for case, job in step_jobs.items()}
         settled = settling.result() if settling else None
 
     for case, result in results.items():
@@ -712,8 +745,19 @@ def run(corner):
     figure("small_signal_fixed_charge_fc", small_fixed * 1e15)
     figure("small_signal_static_lag_ps", static * 1e12)
 
-    # the loop model takes the pump near the static lag; the ten-cycle line's model is printed beside
-    model = loop_model(network, current, local)
+    # PUMP OVER THE STEP
+    for case, result in steps.items():
+        for key in ("first_lag_ps", "charge_fc", "charge_ratio"):
+            figure(f"ten_cycles_{case}_{key}", result[key])
+    figure("count_errors_step_lags", sum(result["count_errors"] for result in steps.values()))
+    curve = pump_curve({**results, **steps, **small}, static)
+    slopes = KVCO_SIGN * curve.slopes() / (code * plan.lsb)
+    figure("pump_curve_slope_least_ratio", float(np.min(slopes)))
+    figure("pump_curve_slope_most_ratio", float(np.max(slopes)))
+
+    # the loop model takes the pump curve at each comparison; the averaged models are printed beside
+    averaged_model = loop_model(network, current, local)
+    model = SampledLoop(averaged_model, curve)
     line_model = loop_model(network, line_current, local)
     if settled:
         figure("settle_first_lag_ps", settled["first_lag_ps"])
@@ -741,7 +785,8 @@ def run(corner):
     # The quadratic fit's slope at the channel is not the transistor VCO's local gain, so the
     # model of the behavioural run takes the slope that run has.
     figure("behav_kvco_mhz_per_v", behaviour["slope"] / 1e6)
-    behaviour_model = loop_model(network, current, behaviour["slope"])
+    behaviour_averaged = loop_model(network, current, behaviour["slope"])
+    behaviour_model = SampledLoop(behaviour_averaged, curve)
     behaviour_error, behaviour_peak = behav_loop.agreement(behaviour_run, behaviour["first"], behaviour["lag"],
                                                            behaviour_model, static, behaviour["stop"])
     figure("behav_model_error_pct", behaviour_error)
@@ -749,17 +794,21 @@ def run(corner):
     behaviour_line_error, _ = behav_loop.agreement(behaviour_run, behaviour["first"], behaviour["lag"],
                                                    loop_model(network, line_current, behaviour["slope"]),
                                                    line_static, behaviour["stop"])
+    behaviour_averaged_error, _ = behav_loop.agreement(behaviour_run, behaviour["first"], behaviour["lag"],
+                                                       behaviour_averaged, static, behaviour["stop"])
     if corner.name == "tt":
         step_run, step_first, step_lag = settled["run"], settled["compared"], settled["lag"]
         step_stop = step_run.time[-1]
         error, peak = behav_loop.agreement(step_run, step_first, step_lag, model, static, step_stop)
         line_error, _ = behav_loop.agreement(step_run, step_first, step_lag, line_model, line_static, step_stop)
+        averaged_error, _ = behav_loop.agreement(step_run, step_first, step_lag, averaged_model, static, step_stop)
     else:
         step_run, step_first, step_stop = behaviour_run, behaviour["first"], behaviour["stop"]
         error, peak = behaviour_error, behaviour_peak
-        line_error = behaviour_line_error
+        line_error, averaged_error = behaviour_line_error, behaviour_averaged_error
     figure("model_error_pct", error)
     figure("model_peak_mv", peak * 1e3)
+    figure("averaged_model_error_pct", averaged_error)
     figure("line_model_error_pct", line_error)
 
     # the pump at the lags of that run, beside the ten-cycle line the model takes
