@@ -126,16 +126,6 @@ class Loop:
         return states
 
 
-@dataclass
-class SampledLoop:
-    """The loop with the pump as one charge a comparison, taken from a pump curve."""
-    loop: Loop
-    charge: "PumpCurve"
-
-    def response(self, start, times):
-        return self.loop.sampled_response(start, times, self.charge)
-
-
 class PumpCurve:
     """Filter charge a comparison against the lag, linear between measured points.
 
@@ -163,3 +153,13 @@ class PumpCurve:
         if lag > self.lags[-1]:
             return float(self.charges[-1] + slopes[-1] * (lag - self.lags[-1]))
         return float(np.interp(lag, self.lags, self.charges))
+
+
+@dataclass
+class SampledLoop:
+    """The loop with the pump as one charge a comparison, taken from a pump curve."""
+    loop: Loop
+    charge: PumpCurve
+
+    def response(self, start, times):
+        return self.loop.sampled_response(start, times, self.charge)

@@ -343,6 +343,77 @@ def test_small_signal_line_fails_for_a_pump_of_the_wrong_sign():
         loop.small_signal_line(small_results(current=-120e-6), CENTRE)
 
 
+# PUMP CURVE
+def curve_results(above=160e-6, below=110e-6, fixed=-4e-15):
+    # every case's comparisons all at the case's own lag, on a pump that bends at zero lag
+    lags = {**loop.TEN_CYCLE_LAGS, **loop.STEP_LAGS, **{case: CENTRE + offset for case, offset in loop.SMALL_LAGS.items()}}
+    return {case: {"charge": bent_charge(lag, 3, fixed, below, above), "lag_sum": 3 * lag, "comparisons": 3}
+            for case, lag in lags.items()}
+
+
+def test_pump_curve_follows_the_bend_through_every_run():
+    static = -38e-12
+    curve = loop.pump_curve(curve_results(), static)
+    assert curve.lags == pytest.approx(sorted(lag - static for lag in (-0.5e-9, CENTRE - 13e-12, CENTRE + 13e-12,
+                                                                       0.1e-9, 0.2e-9, 0.5e-9)))
+    assert curve(0.2e-9 - static) == pytest.approx(loop.KVCO_SIGN * 160e-6 * 0.2e-9 - 4e-15, rel=1e-9)
+    assert curve(-0.3e-9 - static) == pytest.approx(loop.KVCO_SIGN * 110e-6 * -0.3e-9 - 4e-15, rel=1e-9)
+    assert curve.slopes()[-1] == pytest.approx(loop.KVCO_SIGN * 160e-6, rel=1e-9)
+    assert curve.slopes()[0] == pytest.approx(loop.KVCO_SIGN * 110e-6, rel=1e-9)
+
+
+def test_pump_curve_uses_each_run_mean_and_the_static_lag():
+    results = curve_results()
+    # two comparisons at 200 and 190 ps giving 36 and 34 fC
+    results["step"] = {"charge": -36e-15 - 34e-15, "lag_sum": 0.2e-9 + 0.19e-9, "comparisons": 2}
+    curve = loop.pump_curve(results, 10e-12)
+    assert np.min(np.abs(curve.lags - 0.185e-9)) < 1e-18
+    assert curve(0.185e-9) == pytest.approx(-35e-15)
+
+
+def test_pump_curve_takes_its_cases_in_either_order():
+    results = curve_results()
+    backward = dict(reversed(list(results.items())))
+    one, other = loop.pump_curve(results, -38e-12), loop.pump_curve(backward, -38e-12)
+    assert list(one.lags) == pytest.approx(list(other.lags))
+    assert list(one.charges) == pytest.approx(list(other.charges))
+
+
+def test_pump_curve_of_a_pump_that_adds_to_the_lag_fails():
+    results = curve_results()
+    results["half_step"]["charge"] = -results["half_step"]["charge"]
+    with pytest.raises(common.BenchError, match="cancel"):
+        loop.pump_curve(results, -38e-12)
+
+
+@pytest.mark.parametrize("case", ["lag", "step", "half_step", "small_lead"])
+def test_pump_curve_needs_every_case(case):
+    results = curve_results()
+    del results[case]
+    with pytest.raises(common.BenchError, match=case):
+        loop.pump_curve(results, -38e-12)
+
+
+@pytest.mark.parametrize("key, value", [("charge", np.nan), ("lag_sum", np.inf), ("comparisons", 0)])
+def test_pump_curve_of_garbled_results_fails(key, value):
+    results = curve_results()
+    results["step"][key] = value
+    with pytest.raises(common.BenchError):
+        loop.pump_curve(results, -38e-12)
+
+
+def test_pump_curve_needs_a_static_lag():
+    with pytest.raises(common.BenchError):
+        loop.pump_curve(curve_results(), np.nan)
+
+
+def test_step_runs_take_the_behavioural_step_and_half_of_it():
+    import behav_loop
+    assert loop.STEP_LAGS["step"] == behav_loop.LAG
+    assert loop.STEP_LAGS["half_step"] == pytest.approx(behav_loop.LAG / 2)
+    assert loop.STEP_TOLERANCE < loop.STEP_LAGS["half_step"] / 2
+
+
 def test_small_lag_runs_are_placed_about_the_line_static_lag(monkeypatch):
     asked = {}
 

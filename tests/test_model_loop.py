@@ -7,7 +7,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.loop import Loop, PumpCurve  # noqa: E402
+from model.loop import Loop, PumpCurve, SampledLoop  # noqa: E402
 
 TT = dict(r1=36.6e3, c1=54.5e-12, c2=2.2e-12, r3=47.6e3, c3=0.56e-12,
           pump=96e-6, compare=40e-9, kvco=-54.2e6, fvco=1.725e9)
@@ -171,6 +171,16 @@ def test_sampled_pump_twice_as_strong_moves_vctrl_twice_as_far_at_first():
     one = loop.sampled_response([50e-12, 0, 0, 0], [20e-9], linear_pump())[0, 3]
     two = loop.sampled_response([50e-12, 0, 0, 0], [20e-9], linear_pump(2 * 96e-6))[0, 3]
     assert two == pytest.approx(2 * one, rel=1e-9)
+
+
+@pytest.mark.parametrize("lag", [50e-12, -50e-12])
+def test_sampled_pump_takes_the_side_of_the_bend_its_lag_lies_on(lag):
+    # twice the gain above zero lag: only a lagging start sees it at first
+    loop = Loop(**TT)
+    bent = SampledLoop(loop, PumpCurve([-1e-9, 0.0, 1e-9], [96e-6 * 1e-9, 0.0, -2 * 96e-6 * 1e-9]))
+    plain = SampledLoop(loop, linear_pump())
+    ratio = bent.response([lag, 0, 0, 0], [20e-9])[0, 3] / plain.response([lag, 0, 0, 0], [20e-9])[0, 3]
+    assert ratio == pytest.approx(2.0 if lag > 0 else 1.0, rel=1e-9)
 
 
 @pytest.mark.parametrize("start,times", [([50e-12, 0, 0], [0.0]), ([np.nan, 0, 0, 0], [0.0]),
