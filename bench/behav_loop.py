@@ -206,7 +206,7 @@ def model_start(run, first, lag, static, final):
 
 
 def agreement(run, first, lag, model, static, stop):
-    """model_error_pct of one run against the model with the pump line the bench measured."""
+    """model_error_pct of one run against a loop model with the pump the bench measured."""
     final = run.mean("xtop.vctrl", stop - WINDOW, stop)
     start = model_start(run, first, lag, static, final)
     inside = (run.time >= first - AVERAGE) & (run.time <= stop)
