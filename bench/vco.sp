@@ -2,7 +2,8 @@
 
 * CORNER AND POINT
 * Run from a point folder. vco_corner.spice in the folder above holds the models, the netlists and
-* vco_clock_load, and vco_point.spice holds band0 to band3, control, force and outfile.
+* vco_clock_load, and vco_point.spice holds band0 to band3, control, force, outfile and stop, and
+* sets cold for a run from the operating point without the warm start.
 .include ../vco_corner.spice
 .include vco_point.spice
 
@@ -59,10 +60,48 @@ Cwire_vctrl vctrl 0 8f
 .ic v(cp)={control} v(vctrl)={control} v(xfilter.zero)={control}
 .option method=trap
 
+* WARM START
+* The wells and band-switch nodes hang on the tank through their MIM and settle through their
+* resistors over about 300 ns. The tank's mean drops once it oscillates and pulls them down with it,
+* so a run from the operating point reads over 1000 ppm low at 34 ns. The control block therefore
+* runs 5 ns first and starts each of these nodes at twice its operating point less its mean over
+* three tank cycles, and the same step then lands it close to its settled level.
+.param start_wellp0=0 start_wellp1=0 start_wellp2=0 start_wellp3=0 start_wellp4=0
+.param start_welln0=0 start_welln1=0 start_welln2=0 start_welln3=0 start_welln4=0
+.param start_xp0=0 start_xp1=0 start_xp2=0 start_xp3=0
+.param start_xn0=0 start_xn1=0 start_xn2=0 start_xn3=0
+.ic v(xvco.wellp0)={start_wellp0} v(xvco.wellp1)={start_wellp1} v(xvco.wellp2)={start_wellp2} v(xvco.wellp3)={start_wellp3} v(xvco.wellp4)={start_wellp4}
+.ic v(xvco.welln0)={start_welln0} v(xvco.welln1)={start_welln1} v(xvco.welln2)={start_welln2} v(xvco.welln3)={start_welln3} v(xvco.welln4)={start_welln4}
+.ic v(xvco.xp0)={start_xp0} v(xvco.xp1)={start_xp1} v(xvco.xp2)={start_xp2} v(xvco.xp3)={start_xp3}
+.ic v(xvco.xn0)={start_xn0} v(xvco.xn1)={start_xn1} v(xvco.xn2)={start_xn2} v(xvco.xn3)={start_xn3}
+
 .control
 set num_threads=1
 set wr_vecnames=0
-tran 9p 34n 0 9p
+set slow = ( wellp0 wellp1 wellp2 wellp3 wellp4 welln0 welln1 welln2 welln3 welln4 xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3 )
+
+* operating point of the slow nodes
+op
+foreach node $slow
+  let level = v(xvco.$node)
+  alterparam start_$node = $&level
+end
+reset
+
+* first run and compensated start
+if $?cold = 0
+  tran 9p 5n 0 9p
+  meas tran tank_first when v(tankp)=v(tankn) rise=1 td=2n
+  meas tran tank_last when v(tankp)=v(tankn) rise=4 td=2n
+  foreach node $slow
+    meas tran mean_$node avg v(xvco.$node) from=$&tank_first to=$&tank_last
+    let level = 2*v(xvco.$node)[0] - mean_$node
+    alterparam start_$node = $&level
+  end
+  reset
+end
+
+tran 9p $stop 0 9p
 wrdata $outfile v(out) v(clk_b) i(vvco) i(vdiv) i(vbuf) v(vctrl) v(cp)
 quit
 .endc

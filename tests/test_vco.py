@@ -1,4 +1,5 @@
 import pathlib
+import re
 import sys
 import types
 
@@ -10,6 +11,7 @@ import edges  # noqa: E402
 from common import BenchError  # noqa: E402
 from blocks import vco  # noqa: E402
 import plot_tuning  # noqa: E402
+import vco_settled  # noqa: E402
 
 
 def uneven_time(stop, steps, seed=1):
@@ -227,6 +229,13 @@ def test_point_include_sets_band_bits_least_significant_first():
     assert "force=1" in vco.point_include(10, 0.4, True, "x")
 
 
+def test_point_include_sets_run_length_and_start():
+    warm = vco.point_include(8, 0.85, True, "x")
+    assert "set stop=34n" in warm and "set cold" not in warm
+    cold = vco.point_include(8, 0.85, True, "x", 1000, warm=False)
+    assert "set stop=1000n" in cold and "set cold" in cold
+
+
 def test_corner_include_holds_the_clock_loads(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(CELLS)
@@ -249,6 +258,29 @@ def test_deck_reads_every_point_parameter_and_writes_every_signal():
     assert "Xnext clk vlogic vco_clock_load" in text
     written = next(line for line in text.splitlines() if line.startswith("wrdata $outfile"))
     assert len(written.split()) - 2 == len(vco.SIGNALS)
+    assert "tran 9p $stop 0 9p" in text and "if $?cold = 0" in text
+
+
+def warm_start_nodes(text):
+    """Slow nodes the control block compensates, their parameters and their .ic lines."""
+    listed = re.search(r"^set slow = \( (.*) \)$", text, re.MULTILINE).group(1).split()
+    params = re.findall(r"\bstart_(\w+)=0\b", text)
+    held = re.findall(r"v\(xvco\.(\w+)\)=\{start_(\w+)\}", text)
+    return listed, params, held
+
+
+@pytest.mark.parametrize("deck", ["vco.sp", "loop_preset.sp"])
+def test_warm_start_holds_every_listed_node_once(deck):
+    listed, params, held = warm_start_nodes((vco.ROOT / "bench" / deck).read_text())
+    assert len(listed) == 18 and len(set(listed)) == len(listed)
+    assert sorted(params) == sorted(listed)
+    assert sorted(held) == sorted((node, node) for node in listed)
+
+
+def test_preset_warm_start_follows_the_run_include():
+    text = (vco.ROOT / "bench" / "loop_preset.sp").read_text()
+    assert text.index(".include run.inc") < text.index(".ic v(xvco.wellp0)")
+    assert warm_start_nodes(text)[0] == warm_start_nodes(vco.DECK.read_text())[0]
 
 
 def test_plan_covers_every_band_and_the_free_points():
@@ -616,3 +648,64 @@ def test_plan_covers_the_reach_of_the_dense_bands():
         assert min(levels) == pytest.approx(0.05)
         assert max(levels) == pytest.approx(1.66)
     assert len(points) == len(set(points))
+
+
+# SETTLED CHECK
+
+def stepped_lo(stop, early, late, change, steps=120000, seed=21):
+    """LO and clk_b whose frequency steps from early to late at change, phase continuous."""
+    time = uneven_time(stop, steps, seed=seed)
+    rate = np.where(time < change, early, late)
+    phase = np.cumsum(np.concatenate(([0.0], rate[:-1] * np.diff(time))))
+    wave = {"out": 0.9 + 0.9 * np.sin(2 * np.pi * phase), "clk_b": 0.9 + 0.9 * np.sin(4 * np.pi * phase + 0.5)}
+    wave.update({name: np.full_like(time, -1e-3) for name in ("i_vco", "i_div", "i_buf")})
+    return time, wave
+
+
+def test_late_frequency_reads_only_the_last_window():
+    time, wave = stepped_lo(200e-9, 869e6, 870e6, 120e-9)
+    assert vco_settled.late_frequency(time, wave, 1.8, 40e-9) == pytest.approx(1740e6, rel=2e-6)
+
+
+def test_late_frequency_across_the_step_fails():
+    time, wave = stepped_lo(200e-9, 866e6, 870e6, 170e-9)
+    with pytest.raises(BenchError, match="moving"):
+        vco_settled.late_frequency(time, wave, 1.8, 40e-9)
+
+
+def test_late_frequency_of_a_short_run_fails():
+    time, wave = stepped_lo(30e-9, 870e6, 870e6, 0.0, steps=20000)
+    with pytest.raises(BenchError, match="shorter"):
+        vco_settled.late_frequency(time, wave, 1.8, 40e-9)
+
+
+def test_late_frequency_of_a_garbled_run_fails():
+    time, wave = stepped_lo(200e-9, 870e6, 870e6, 0.0)
+    wave["out"][-500] = np.nan
+    with pytest.raises(BenchError):
+        vco_settled.late_frequency(time, wave, 1.8, 40e-9)
+    with pytest.raises(KeyError):
+        vco_settled.late_frequency(time, {"out": wave["out"]}, 1.8, 40e-9)
+
+
+def test_offset_is_positive_when_the_run_reads_high():
+    assert vco_settled.offset_ppm(1741.74e6, 1740e6) == pytest.approx(1000.0, rel=1e-6)
+    assert vco_settled.offset_ppm(1740e6, 1741.74e6) == pytest.approx(-999.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("pair", [(np.nan, 1740e6), (1740e6, 0.0), (-1.0, 1740e6)])
+def test_unusable_offset_inputs_fail(pair):
+    with pytest.raises(BenchError):
+        vco_settled.offset_ppm(*pair)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 0, 2)])
+def test_worst_offset_takes_the_largest_magnitude_in_any_order(order):
+    offsets = [(0.4, 30.0), (0.85, -150.0), (1.3, 90.0)]
+    assert vco_settled.worst_offset([offsets[k] for k in order]) == (0.85, -150.0)
+
+
+@pytest.mark.parametrize("offsets", [[], [(0.4, 10.0), (0.85, np.nan)]])
+def test_unusable_offsets_fail(offsets):
+    with pytest.raises(BenchError):
+        vco_settled.worst_offset(offsets)

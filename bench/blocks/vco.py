@@ -21,6 +21,7 @@ GRID = (0.25, 0.4, 0.55, 0.7, 0.85, 1.0, 1.15, 1.3, 1.45)
 DENSE_BANDS = (0, MIDDLE_BAND, 15)
 LOCK_HALF_WIDTH = 0.75         # band steps either side of the search tap
 SKIP_NS = 14.0
+RUN_NS = 34.0
 SETTLED = 5e-4                 # largest change between the two halves of the window
 PROCESSES = 3
 CELLS = ("coil_pi", "lc_vco", "div2", "lo_buffer", "loop_filter")
@@ -333,11 +334,12 @@ def corner_include(corner):
     return f"{includes(corner)}.subckt vco_clock_load clk vlogic\n{loads}\n.ends\n"
 
 
-def point_include(code, control, force, output):
+def point_include(code, control, force, output, stop_ns=RUN_NS, warm=True):
     bits = " ".join(f"band{k}={(code >> k) & 1}" for k in range(4))
     return (f".param {bits}\n"
             f".param control={control} force={1 if force else 0}\n"
-            f".control\nset outfile={output}\n.endc\n")
+            f".control\nset outfile={output}\nset stop={stop_ns:g}n\n"
+            + ("" if warm else "set cold\n") + ".endc\n")
 
 
 def load_waveform(path, count):
@@ -347,12 +349,12 @@ def load_waveform(path, count):
         raise BenchError(f"{path}: unreadable waveform ({error})") from error
 
 
-def simulate(folder, code, control, force):
+def simulate(folder, code, control, force, stop_ns=RUN_NS, warm=True):
     """Run the deck once for one point in its own folder under the corner's folder."""
     folder.mkdir(parents=True, exist_ok=True)
     output = folder / OUTPUT
     output.unlink(missing_ok=True)
-    (folder / "vco_point.spice").write_text(point_include(code, control, force, OUTPUT))
+    (folder / "vco_point.spice").write_text(point_include(code, control, force, OUTPUT, stop_ns, warm))
     run_ngspice(DECK, folder, folder / "ngspice.log", folder.name)
     time, values = load_waveform(output, len(SIGNALS))
     return time, dict(zip(SIGNALS, values))
