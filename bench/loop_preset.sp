@@ -24,23 +24,21 @@ xcnt pclk vdd vss vss mc div vdd vss counters
 xfc clk vss vdd q0 q1 q2 q3 q4 q5 vdd vss freq_counter
 
 * WARM START
-* As in the VCO deck, the wells and band-switch nodes start at twice their operating point less
-* their mean over three tank cycles of a first 5 ns run. These lines come after run.inc's, so
-* they hold these nodes in both runs.
-.param start_wellp0=0 start_wellp1=0 start_wellp2=0 start_wellp3=0 start_wellp4=0
-.param start_welln0=0 start_welln1=0 start_welln2=0 start_welln3=0 start_welln4=0
-.param start_xp0=0 start_xp1=0 start_xp2=0 start_xp3=0
-.param start_xn0=0 start_xn1=0 start_xn2=0 start_xn3=0
-.ic v(xvco.wellp0)={start_wellp0} v(xvco.wellp1)={start_wellp1} v(xvco.wellp2)={start_wellp2} v(xvco.wellp3)={start_wellp3} v(xvco.wellp4)={start_wellp4}
-.ic v(xvco.welln0)={start_welln0} v(xvco.welln1)={start_welln1} v(xvco.welln2)={start_welln2} v(xvco.welln3)={start_welln3} v(xvco.welln4)={start_welln4}
-.ic v(xvco.xp0)={start_xp0} v(xvco.xp1)={start_xp1} v(xvco.xp2)={start_xp2} v(xvco.xp3)={start_xp3}
-.ic v(xvco.xn0)={start_xn0} v(xvco.xn1)={start_xn1} v(xvco.xn2)={start_xn2} v(xvco.xn3)={start_xn3}
+* Under uic the tank's mean takes about 8 ns to fall to its running level, and the wells and vctrl
+* follow it through their capacitors. The control block runs 12 ns first and then starts the tank
+* and the tail node top at their means over three tank cycles, so the wells stay near their
+* operating point, which is close to where they settle. The tank is kicked 40 mV apart here, and
+* these lines come after run.inc's, so they hold in both runs.
+.param kick=0.04
+.param start_tankp=0 start_tankn=0 start_mid=0 start_top=0
+.ic v(tankp)={start_tankp} v(tankn)={start_tankn} v(xvco.x1.mid)={start_mid} v(xvco.top)={start_top}
 
 * RUN
 .option method=trap klu
 .tran {step} {stop} 0 {step} uic
 
 .csparam step={step}
+.csparam kick={kick}
 .csparam half={vdd/2}
 .csparam window_start={window_start}
 .csparam window_stop={stop}
@@ -49,25 +47,34 @@ xfc clk vss vdd q0 q1 q2 q3 q4 q5 vdd vss freq_counter
 
 .control
 set num_threads=1
-set slow = ( wellp0 wellp1 wellp2 wellp3 wellp4 welln0 welln1 welln2 welln3 welln4 xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3 )
 
-* operating point of the slow nodes
+* operating point
 op
-foreach node $slow
-  let level = v(xvco.$node)
-  alterparam start_$node = $&level
-end
+let level = v(tankp) + kick/2
+alterparam start_tankp = $&level
+let level = v(tankn) - kick/2
+alterparam start_tankn = $&level
+let level = v(xvco.x1.mid)
+alterparam start_mid = $&level
+let level = v(xvco.top)
+alterparam start_top = $&level
 reset
 
-* first run and compensated start
-tran $&step 5n 0 $&step uic
-meas tran tank_first when v(tankp)=v(tankn) rise=1 td=2n
-meas tran tank_last when v(tankp)=v(tankn) rise=4 td=2n
-foreach node $slow
-  meas tran mean_$node avg v(xvco.$node) from=$&tank_first to=$&tank_last
-  let level = 2*v(xvco.$node)[0] - mean_$node
-  alterparam start_$node = $&level
-end
+* first run and warm start
+tran $&step 12n 0 $&step uic
+meas tran tank_first when v(tankp)=v(tankn) rise=1 td=9n
+meas tran tank_last when v(tankp)=v(tankn) rise=4 td=9n
+meas tran mean_tankp avg v(tankp) from=$&tank_first to=$&tank_last
+meas tran mean_tankn avg v(tankn) from=$&tank_first to=$&tank_last
+meas tran mean_top avg v(xvco.top) from=$&tank_first to=$&tank_last
+let middle = (mean_tankp + mean_tankn)/2
+let level = middle + kick/2
+alterparam start_tankp = $&level
+let level = middle - kick/2
+alterparam start_tankn = $&level
+alterparam start_mid = $&middle
+let level = mean_top
+alterparam start_top = $&level
 reset
 
 run

@@ -269,18 +269,22 @@ def warm_start_nodes(text):
     return listed, params, held
 
 
-@pytest.mark.parametrize("deck", ["vco.sp", "loop_preset.sp"])
-def test_warm_start_holds_every_listed_node_once(deck):
-    listed, params, held = warm_start_nodes((vco.ROOT / "bench" / deck).read_text())
+def test_warm_start_holds_every_listed_node_once():
+    listed, params, held = warm_start_nodes(vco.DECK.read_text())
     assert len(listed) == 18 and len(set(listed)) == len(listed)
     assert sorted(params) == sorted(listed)
     assert sorted(held) == sorted((node, node) for node in listed)
 
 
-def test_preset_warm_start_follows_the_run_include():
+def test_preset_warm_start_overrides_the_run_include_in_both_runs():
     text = (vco.ROOT / "bench" / "loop_preset.sp").read_text()
-    assert text.index(".include run.inc") < text.index(".ic v(xvco.wellp0)")
-    assert warm_start_nodes(text)[0] == warm_start_nodes(vco.DECK.read_text())[0]
+    names = ("start_tankp", "start_tankn", "start_mid", "start_top")
+    held = text.index(".ic v(tankp)={start_tankp}")
+    assert text.index(".include run.inc") < held
+    for name in names:
+        assert f"={{{name}}}" in text[held:text.index("\n", held)]
+        assert text.count(f"alterparam {name} =") == 2
+    assert text.count("\nreset\n") == 2 and text.count(" uic\n") == 2
 
 
 def test_plan_covers_every_band_and_the_free_points():
