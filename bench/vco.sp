@@ -88,9 +88,9 @@ foreach node $slow
 end
 reset
 
-* first run and compensated start
+* first run and compensated start, on a coarser step that is enough for the means
 if $?cold = 0
-  tran 9p 5n 0 9p
+  tran 20p 5n 0 20p
   meas tran tank_first when v(tankp)=v(tankn) rise=1 td=2n
   meas tran tank_last when v(tankp)=v(tankn) rise=4 td=2n
   foreach node $slow
