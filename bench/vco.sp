@@ -56,43 +56,49 @@ Cwire_vctrl vctrl 0 8f
 * A kick of 40 mV across the tank leaves about 7 mA in the coil after the operating point, close
 * to the final swing. A larger step stalls the time step in the first nanosecond. The filter nodes
 * are held at the control level in the operating point, because with force low nothing else sets them.
-.param start_tankp=0.67 start_tankn=0.63 start_top=0
-.ic v(tankp)={start_tankp} v(tankn)={start_tankn} v(xvco.top)={start_top}
+.ic v(tankp)=0.67 v(tankn)=0.63
 .ic v(cp)={control} v(vctrl)={control} v(xfilter.zero)={control}
 .option method=trap
 
 * WARM START
-* Once the tank oscillates its mean falls by about 0.1 V, within 2 ns at tt and 14 ns at ss_hot.
-* Started at the operating point, the varactor wells and band-switch nodes follow that step through
-* their MIM and take about 300 ns to come back through their resistors, and a 34 ns run reads
-* 1000 ppm low. The control block therefore runs 15 ns first and starts the tank and the tail node
-* top at their means over three tank cycles, and every other node at its operating point.
+* The wells and band-switch nodes hang on the tank through their MIM and settle through their
+* resistors over about 300 ns. The tank's mean falls by about 0.1 V once it oscillates, within 2 ns
+* at tt and about 12 ns at ss_hot, and pulls them down with it, so a run from the operating point
+* reads about 1000 ppm low at 34 ns. The control block therefore runs 15 ns first and starts each of
+* these nodes at twice its operating point less its mean over three tank cycles from 11 ns, and the
+* same step then lands it close to its settled level.
+.param start_wellp0=0 start_wellp1=0 start_wellp2=0 start_wellp3=0 start_wellp4=0
+.param start_welln0=0 start_welln1=0 start_welln2=0 start_welln3=0 start_welln4=0
+.param start_xp0=0 start_xp1=0 start_xp2=0 start_xp3=0
+.param start_xn0=0 start_xn1=0 start_xn2=0 start_xn3=0
+.ic v(xvco.wellp0)={start_wellp0} v(xvco.wellp1)={start_wellp1} v(xvco.wellp2)={start_wellp2} v(xvco.wellp3)={start_wellp3} v(xvco.wellp4)={start_wellp4}
+.ic v(xvco.welln0)={start_welln0} v(xvco.welln1)={start_welln1} v(xvco.welln2)={start_welln2} v(xvco.welln3)={start_welln3} v(xvco.welln4)={start_welln4}
+.ic v(xvco.xp0)={start_xp0} v(xvco.xp1)={start_xp1} v(xvco.xp2)={start_xp2} v(xvco.xp3)={start_xp3}
+.ic v(xvco.xn0)={start_xn0} v(xvco.xn1)={start_xn1} v(xvco.xn2)={start_xn2} v(xvco.xn3)={start_xn3}
 
 .control
 set num_threads=1
 set wr_vecnames=0
+set slow = ( wellp0 wellp1 wellp2 wellp3 wellp4 welln0 welln1 welln2 welln3 welln4 xp0 xp1 xp2 xp3 xn0 xn1 xn2 xn3 )
 
-* operating point of top
+* operating point of the slow nodes
 op
-let level = v(xvco.top)
-alterparam start_top = $&level
+foreach node $slow
+  let level = v(xvco.$node)
+  alterparam start_$node = $&level
+end
 reset
 
-* first run and warm start, on a coarser step that is enough for the means
+* first run and compensated start, on a coarser step that is enough for the means
 if $?cold = 0
   tran 20p 15n 0 20p
   meas tran tank_first when v(tankp)=v(tankn) rise=1 td=11n
   meas tran tank_last when v(tankp)=v(tankn) rise=4 td=11n
-  meas tran mean_tankp avg v(tankp) from=$&tank_first to=$&tank_last
-  meas tran mean_tankn avg v(tankn) from=$&tank_first to=$&tank_last
-  meas tran mean_top avg v(xvco.top) from=$&tank_first to=$&tank_last
-  let middle = (mean_tankp + mean_tankn)/2
-  let level = middle + 0.02
-  alterparam start_tankp = $&level
-  let level = middle - 0.02
-  alterparam start_tankn = $&level
-  let level = mean_top
-  alterparam start_top = $&level
+  foreach node $slow
+    meas tran mean_$node avg v(xvco.$node) from=$&tank_first to=$&tank_last
+    let level = 2*v(xvco.$node)[0] - mean_$node
+    alterparam start_$node = $&level
+  end
   reset
 end
 

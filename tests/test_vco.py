@@ -1,4 +1,5 @@
 import pathlib
+import re
 import sys
 import types
 
@@ -260,14 +261,19 @@ def test_deck_reads_every_point_parameter_and_writes_every_signal():
     assert "tran 9p $stop 0 9p" in text and "if $?cold = 0" in text
 
 
-def test_warm_start_sets_the_tank_and_top_only_after_the_first_run():
-    text = vco.DECK.read_text()
-    assert ".ic v(tankp)={start_tankp} v(tankn)={start_tankn} v(xvco.top)={start_top}" in text
-    switched = text[text.index("if $?cold = 0"):text.index("\nend\n")]
-    for name in ("start_tankp", "start_tankn", "start_top"):
-        assert f"alterparam {name} =" in switched
-    assert text.count("alterparam start_top =") == 2
-    assert "reset" in switched and text.count("\nreset\n") == 1
+def warm_start_nodes(text):
+    """Slow nodes the control block compensates, their parameters and their .ic lines."""
+    listed = re.search(r"^set slow = \( (.*) \)$", text, re.MULTILINE).group(1).split()
+    params = re.findall(r"\bstart_(\w+)=0\b", text)
+    held = re.findall(r"v\(xvco\.(\w+)\)=\{start_(\w+)\}", text)
+    return listed, params, held
+
+
+def test_warm_start_holds_every_listed_node_once():
+    listed, params, held = warm_start_nodes(vco.DECK.read_text())
+    assert len(listed) == 18 and len(set(listed)) == len(listed)
+    assert sorted(params) == sorted(listed)
+    assert sorted(held) == sorted((node, node) for node in listed)
 
 
 def test_preset_warm_start_overrides_the_run_include_in_both_runs():
