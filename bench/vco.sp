@@ -63,10 +63,10 @@ Cwire_vctrl vctrl 0 8f
 * WARM START
 * The wells and band-switch nodes hang on the tank through their MIM and settle through their
 * resistors over about 300 ns. The tank's mean falls by about 0.1 V once it oscillates, within 2 ns
-* at tt and about 12 ns at ss_hot, and pulls them down with it, so a run from the operating point
-* reads about 1000 ppm low at 34 ns. The control block therefore runs 15 ns first and starts each of
-* these nodes at twice its operating point less its mean over three tank cycles from 11 ns, and the
-* same step then lands it close to its settled level.
+* at tt but only after several nanoseconds at ss_hot, and pulls them with it, so a run from the
+* operating point reads up to 1300 ppm off at 34 ns. The control block therefore runs 15 ns first
+* and starts each of these nodes at twice its operating point less its mean over three tank cycles
+* from 11 ns, and the same step then lands it close to its settled level.
 .param start_wellp0=0 start_wellp1=0 start_wellp2=0 start_wellp3=0 start_wellp4=0
 .param start_welln0=0 start_welln1=0 start_welln2=0 start_welln3=0 start_welln4=0
 .param start_xp0=0 start_xp1=0 start_xp2=0 start_xp3=0
