@@ -23,10 +23,22 @@ xpre clk mc pclk vdd vss prescaler45
 xcnt pclk vdd vss vss mc div vdd vss counters
 xfc clk vss vdd q0 q1 q2 q3 q4 q5 vdd vss freq_counter
 
+* WARM START
+* Under uic the tank's mean takes about 8 ns to fall to its running level, and the wells and vctrl
+* follow it through their capacitors. The control block runs 12 ns first and then starts the tank
+* and the tail node top at their means over three tank cycles, so the wells stay near their
+* operating point, which is close to where they settle. The tank is kicked 40 mV apart here, and
+* these lines come after run.inc's, so they hold in both runs.
+.param kick=0.04
+.param start_tankp=0 start_tankn=0 start_mid=0 start_top=0
+.ic v(tankp)={start_tankp} v(tankn)={start_tankn} v(xvco.x1.mid)={start_mid} v(xvco.top)={start_top}
+
 * RUN
 .option method=trap klu
 .tran {step} {stop} 0 {step} uic
 
+.csparam step={step}
+.csparam kick={kick}
 .csparam half={vdd/2}
 .csparam window_start={window_start}
 .csparam window_stop={stop}
@@ -35,6 +47,36 @@ xfc clk vss vdd q0 q1 q2 q3 q4 q5 vdd vss freq_counter
 
 .control
 set num_threads=1
+
+* operating point
+op
+let level = v(tankp) + kick/2
+alterparam start_tankp = $&level
+let level = v(tankn) - kick/2
+alterparam start_tankn = $&level
+let level = v(xvco.x1.mid)
+alterparam start_mid = $&level
+let level = v(xvco.top)
+alterparam start_top = $&level
+reset
+
+* first run and warm start
+tran $&step 12n 0 $&step uic
+meas tran tank_first when v(tankp)=v(tankn) rise=1 td=9n
+meas tran tank_last when v(tankp)=v(tankn) rise=4 td=9n
+meas tran mean_tankp avg v(tankp) from=$&tank_first to=$&tank_last
+meas tran mean_tankn avg v(tankn) from=$&tank_first to=$&tank_last
+meas tran mean_top avg v(xvco.top) from=$&tank_first to=$&tank_last
+let middle = (mean_tankp + mean_tankn)/2
+let level = middle + kick/2
+alterparam start_tankp = $&level
+let level = middle - kick/2
+alterparam start_tankn = $&level
+alterparam start_mid = $&middle
+let level = mean_top
+alterparam start_top = $&level
+reset
+
 run
 meas tran t_first when v(clk)=$&half rise=1 td=$&window_start
 meas tran t_last when v(clk)=$&half rise=$&last_rise td=$&window_start
