@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
 cases by arithmetic. A second reading of the plan added four cases (S1 to S4), and a review of the
-first transistor build added R11 to R19, and a review of the logic, model and corners build added
-R20 to R28. Each finding below
+first transistor build added R11 to R19, a review of the logic, model and corners build added
+R20 to R28, and a review of the loop-gain build added R29 to R35. Each finding below
 holds for the plan as it stood, and the plan carries the fix. The last column says which test or
 run covers it and whether that run exists yet.
 
@@ -241,8 +241,10 @@ run covers it and whether that run exists yet.
    * - R25
      - Stale ``wide`` samples from ungated comparisons reach the sequencer after the switch.
      - major
-     - Not built yet.
-     - None yet.
+     - The sequencer ignores ``wide`` for the synchronizer's two cycles after ``ungated`` falls.
+     - Logic bench cases ``stale_wide_1_4`` and ``stale_wide_3_8`` at ff_cold's ``wide`` window
+       with a 0.3 ns ungated lag (exist, run with the typical file in CI; passed with every
+       corner's file in design runs).
    * - R26
      - The static-offset row is measured with loads the product does not have.
      - major
@@ -264,3 +266,47 @@ run covers it and whether that run exists yet.
        the 75 aimed for.
      - ``model_agreement`` at every corner (exists, met at tt and ss_hot, missed at ff_cold). The wall time of each bench in the
        README.
+   * - R29
+     - The start-tap rule doesn't do what its comment and the README say, and the nearest tap was
+       slower in a patched trial.
+     - minor
+     - The rule as built is kept, because it is the faster one (worst lock 28.01, 27.06 and
+       27.25 µs against 28.40, 28.83 and 28.00 µs for the nearest tap at tt, ss_hot and
+       ff_cold, channel set of bench ``model``, real-number models, patched copy): a start fast
+       of the target pumps the wrong way first, because the PFD leaves the high-tap count in the
+       state a slow VCO gives. The code and the README now say that acquisition starts from the
+       mid tap when its count is below the target and from the high tap otherwise.
+     - Logic bench cases ``tap_1_4_below``, ``tap_1_4_above``, ``tap_1_20_below`` and
+       ``tap_1_20_above``, and ``lock_time`` (exist).
+   * - R33
+     - The planned start-up run on transistors can't fit in CI time.
+     - critical
+     - The ``SETTLE`` register (start wait, acquisition and gated settle counts, reset 100, 500
+       and 350 cycles) and a stored-calibration mode: with both overrides the sequencer goes from
+       the start wait to ungated acquisition at the stored band and code/q, about 14 cycles after
+       ``enable`` at the shortest wait. ``lock`` also waits for 800 cycles without a wide
+       comparison, because short counts gave a lock 21 ppm off, so a sound ``lock`` can't come in
+       the planned 1.2 µs; the transistor start-up run is not built yet.
+     - Logic bench cases ``stored_1_4``, ``stored_1_20``, ``stored_reach`` and their ``_short``
+       forms at 8, 40 and 25 cycles; ``stored_lock_us_q4`` and ``_q20`` of bench ``model`` at
+       every corner (exist). ``lock_transistors_typical`` and ``lock_flag_typical`` from the
+       start-up run (not built).
+   * - R34
+     - The VCO's tuning data come from runs whose wells have not settled.
+     - minor
+     - The VCO deck starts the wells and band-switch nodes at twice their operating point less
+       their mean over three tank cycles of a 15 ns first run, and the loop's preset deck starts
+       the tank and ``top`` at their running means.
+     - ``bench/vco_settled.py`` against 1 µs runs in band 8 at 0.40, 0.85 and 1.30 V: within
+       165 ppm at every corner (design runs of commit 0bf8a23, not in CI); the figures of bench
+       ``vco`` and the model's grid (exist).
+   * - R35
+     - The channel harness hangs on a refused channel write, and acquisition leans on an
+       unmeasured pump compliance.
+     - minor
+     - Every wait of ``tb/tb_channels.sv`` is bounded in reference cycles and every Icarus run
+       has a time-out; bench ``model`` runs the refused hop 1/20 to 19/20. The detector bench
+       and the model's parameter runs measure the pump's charge per half with ``cp`` at 0.1 to
+       0.4 V, and the real-number pump takes that table.
+     - The refused hop in bench ``model``'s channel runs (``cal_error`` 5, 1/20 held, no cycle
+       out of lock) and the compliance figures of bench ``detector`` (exist).

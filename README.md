@@ -128,14 +128,16 @@ In the CI run of commit 3250d7c the settling run went from a 12 ps lag to a 485 
 
 `lisfrac_ctrl` (`rtl/`) is clocked by `ref_b`, so its edges are the falling reference edges, and every output to the analog blocks is a flop. `wide` and `count_q` pass through two-flop synchronizers. The sequencer runs the loop open with the filter forced, then closes it:
 
-1. Bias and VCO on, filter forced to the mid tap, pump at code 0: 100 cycles.
+1. Bias and VCO on, filter forced to the mid tap, pump at code 0, for the start wait (100 cycles at reset).
 2. Band search, binary over four bits, then one count of the neighbour on the target's side, keeping the nearer. The first two counts are 64 reference cycles and the rest 128, because a coarse decision next to a boundary ends on the adjacent band, which the neighbour count corrects. A count is 64 times the falling edges of the synchronized `count_q5` plus the six bits read after `count_en` has fallen, and it is compared as count × q against the window times (q × nint + s).
 3. Gain: 320 cycles at the low and at the high gain tap (0.25 and 0.639 of the supply). The difference is the count at the low tap minus the count at the high one, because Kvco is negative. Every lock point lies between the two taps, where the varactor's gain is flat within 4 to 9 %, so the difference is the gain the loop will see, and 320 cycles give 90 counts or more.
-4. Trim: code = A × (q × nint + s) / gain, rounded and clamped to 1 to 255, with A = 41.8 (`TRIM_A`), which centres the bandwidth over the lock points of all 174 channels at tt in the model (381 to 423 kHz). The codes at q = 20 run near 100 to 130 over the lock points, and the logic bench's lowest-gain case (the varactor's swing at 0.47 of typical) asks for 230, under the clamp.
-5. Ungated acquisition at code/q from the tap nearest the target, with Change held open, until `wide` has stayed low for 500 cycles. While ungated only the comparison at the state that gated mode will use counts, because the accumulator's ramp moves the other comparisons by up to a VCO period.
-6. Gated switch at the next arm, with the code stepped to its full value at the same edge, then `lock` after 350 cycles with `wide` low. A gated comparison with `wide` high returns to step 5 at once and, once locked, sets the sticky `lost`. A reacquisition without lock within 2000 cycles restarts at step 2, and no lock within 64 µs of the start ends in `cal_error` 4.
+4. Trim: code = A × (q × nint + s) / gain, rounded and clamped to 1 to 255, with A from `TRIM_A` (see the model for how it is centred).
+5. Ungated acquisition at code/q with Change held open, until `wide` has stayed low for the acquisition count (500 cycles at reset). It starts from the mid tap when the band's count at the mid tap is below the target, and from the high tap otherwise, so the VCO always starts slow of the target; the low tap is never a start. While ungated only the comparison at the state that gated mode will use counts, because the accumulator's ramp moves the other comparisons by up to a VCO period.
+6. Gated switch at the next arm, with the code stepped to its full value at the same edge. `wide` is ignored for two cycles after `ungated` falls, the synchronizer's latency, so the last ungated comparisons can't send the loop back. `lock` is asserted once the gated settle count (350 cycles at reset) has passed with `wide` low and no comparison has been wide for 800 cycles, whatever `SETTLE` holds. A gated comparison with `wide` high returns to step 5 at once and, once locked, sets the sticky `lost`. A reacquisition without lock within 2000 cycles restarts at step 2, and no lock within 64 µs of the start ends in `cal_error` 4.
 
-The 500 and 350 cycles gave no lock assertion in the channel runs of the real-number models at tt and in the channels of 17.5 at ss_hot, where 250 gated cycles let `lock` rise 20 to 24 ppm off. Every valid `CHANNEL` write while enabled restarts at step 1.
+The 500 and 350 cycles gave no lock assertion in the channel runs of the real-number models at every corner. The 800 quiet cycles are there because `wide` (about 0.45 ns past the PFD's reset) allows hundreds of ppm while the loop settles along its slow zero: with 40 acquisition and 25 settle cycles a relock switched at +477 ppm and `lock` rose at 21 ppm off, after which the error grew to 190 ppm (logic bench at tt, real-number models). Every valid `CHANNEL` write while enabled restarts at step 1.
+
+With both `code_override_en` and `band_override_en` set, the calibration is stored: after the start wait the sequencer skips the band search and the gain counts and goes to ungated acquisition in the stored band at the stored code divided by q, from the mid tap. With the shortest start wait acquisition begins about 14 cycles after `enable`. A stored band that no longer reaches the channel can't lock, and ends in `cal_error` 4.
 
 | address | register | fields |
 |---|---|---|
@@ -146,6 +148,7 @@ The 500 and 350 cycles gave no lock assertion in the channel runs of the real-nu
 | 0x10 | `GAIN` | [11:0] last gain count difference |
 | 0x14 | `TRIM_A` | [11:0] trim constant A, 4 fractional bits (reset 669) |
 | 0x18 | `CODE` | [7:0] pump code applied now |
+| 0x1C | `SETTLE` | [4:0] start wait in units of 4 cycles (reset 25), [9:5] acquisition count in units of 20 cycles (reset 25), [14:10] gated settle count in units of 25 cycles (reset 14); a write with a zero field is not applied and sets `cal_error` 6 |
 
 | `cal_error` | meaning |
 |---|---|
@@ -154,6 +157,7 @@ The 500 and 350 cycles gave no lock assertion in the channel runs of the real-nu
 | 3 | gain count difference, or that of the target's half, outside 20 to 400 |
 | 4 | no lock within 64 µs |
 | 5 | channel out of range, not applied |
+| 6 | `SETTLE` write with a zero field, not applied |
 
 Yosys maps the logic to 3737 cells of `sky130_fd_sc_hd` at tt, 392 of them flops, in 30 463 µm² (synthesis only, before the flow). `make synth-check` fails on a latch, and `make lint` runs Verilator's lint.
 
@@ -170,7 +174,23 @@ With the segmented varactor the local gain at the lock points of the row channel
 
 ## Logic bench and faults
 
-`bench/logic` runs `tb/tb_logic.sv`, a self-checking bench of 15 cases around the real-number models with the typical parameter file (`tests/cases/model_params_tt.txt`, written by the bench `model` at tt), and the reset test `tb/tb_reset.sv`, which fails on any unknown output. The cases are lock at 1/4, gated lock at 0/4, 8/20 and 2/6, a channel midway between two bands, the lowest gain, a count next to a wrap of the counter, a 3 ns kick while gated (back to ungated and relock), six channel writes out of range, a hop from 1/20 to 4/5, a warm-up after calibration and then a step past the band's reach that sends it back to the band search, three calibrations that can't succeed (no varactor gain, a target beyond band 15, below band 0) and `force_ungated`. The segmented varactor drifts by only about 2.7 kHz/°C (bench `model` at tt), so the warm-up case slows the VCO by the first build's -197 kHz/°C over 125 °C in 100 µs, which the band's reach now holds, and then steps it by 1.5 band steps, which must end in a band search and a relock in another band. `vctrl` runs below 0.4 V in lock during the drift and the LO leaves 20 ppm before `wide` drops the lock, so the model's assertions fire there, and the case is judged on the relocks and the restart. The CI run of commit 19b1be3 gave 0 failures of 15 cases and no unknown output.
+`bench/logic` runs `tb/tb_logic.sv`, a self-checking bench of 27 cases around the real-number models with the typical parameter file (`tests/cases/model_params_tt.txt`, written by the bench `model` at tt), and the reset test `tb/tb_reset.sv`, which fails on any unknown output. The bench holds the list of cases and fails on a missing, extra or reordered one.
+
+| cases | what they check |
+|---|---|
+| `lock_1_4`, `gated_0_4`, `gated_8_20`, `gated_2_6`, `midway_bands` | lock from enable, gated, and midway between two bands |
+| `lowest_gain`, `count_at_wrap` | the varactor's swing at 0.47 of typical, and a count next to a wrap of the counter |
+| `gated_fallback` | a 3 ns kick while gated goes back to ungated and relocks |
+| `bad_channels`, `channel_hop` | six channel writes out of range, and a hop from 1/20 to 4/5 |
+| `warm_up` | a drift after calibration, then a step past the band's reach back to the band search |
+| `no_varactor_gain`, `beyond_band_15`, `below_band_0` | calibrations that can't succeed |
+| `force_ungated` | the loop held ungated |
+| `stale_wide_1_4`, `stale_wide_3_8` | an ungated lag of 0.3 ns against ff_cold's `wide` window (0.44 ns past the reset): the switch holds |
+| `tap_1_4_below`, `tap_1_4_above`, `tap_1_20_below`, `tap_1_20_above` | the mid-tap count 1.5 counts either side of the target picks the mid and the high start tap |
+| `stored_1_4`, `stored_1_20`, and `_short` | a relock from stored calibration at reset counts and at 8, 40 and 25 cycles (`SETTLE` 0x0442) |
+| `stored_reach`, `stored_reach_short` | a stored band whose reach ends 0.2 % short of the channel ends in `cal_error` 4 and never asserts `lock` |
+
+The segmented varactor drifts by only about 2.7 kHz/°C (bench `model` at tt), so `warm_up` slows the VCO by the first build's -197 kHz/°C over 125 °C in 100 µs, which the band's reach holds, and then steps it by 1.5 band steps. `vctrl` runs below 0.4 V in lock during the drift and the LO leaves 20 ppm before `wide` drops the lock, so the model's assertions fire there, and the case is judged on the relocks and the restart. The stale-`wide` cases add a fixed charge to every ungated comparison so that the mean lag is 0.3 ns, and one of the last two ungated comparisons is then wide in every run. A copy of the sequencer without the two ignored cycles fell back four and five times and never locked. In design runs with each corner's parameter file every case passed except `lowest_gain` with the ss_hot file, which locks at 0.246 V and fires the `vctrl` range assertion (the same with the logic before these changes); the bench runs the typical file only. Relock times from stored calibration at tt were 10.61 and 11.45 µs at reset counts and 9.95 and 10.99 µs at the short counts, against about 25 µs from enable.
 
 | fault | slip | caught by | checked |
 |---|---|---|---|

@@ -23,6 +23,9 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Gain drooped at the top of the span.** With segment weights of 9, 6, 6, 6 and 7 devices the band-8 gain at tt fell from -55.5 MHz/V at 0.5 V to -44.7 MHz/V at 1.25 to 1.4 V (design sweeps, schematic). Weights of 9, 5, 6, 7 and 8 give -57.4 to -63.3 MHz/V over 0.35 to 1.4 V.
 - **Fault copy read as not measured.** On the copy with the bank's weight-8 pair drawn with ten units, the VCO bench stopped where a band's lock span ran past the end of its curve, so `band_overlap` was never judged. The lock span is now cut at the curve's end and flagged, and the fault fails `band_overlap` at -31.1 % at tt.
 
+- **VCO block runs read low from the operating point.** The tank's first step drags the wells and band-switch nodes through their MIM, and the 34 ns runs read 1111 to 1331 ppm low at tt, 884 to 995 at ss_hot and 212 to 342 at ff_cold in band 8 against 1 µs runs (`bench/vco_settled.py`, schematic). A well compensation from a 5 ns first run with its window from 2 ns still read 684 to 822 ppm low at ss_hot, where the tank's mean settles only after several nanoseconds, and starting the tank and `top` at their running means with the wells at the operating point read 256 to 289 ppm high at ff_cold. The VCO deck now runs 15 ns first and starts each of the 18 slow nodes at twice its operating point less its mean over three tank cycles from 11 ns, which reads within 165 ppm at every corner (design runs of commit 0bf8a23).
+- **Well compensation missed in the loop's preset deck.** Under `uic` with the filter floating, a 5 ns first run read 1360 ppm low and a 12 ns one 640 ppm high, because the dip of `vctrl` was compensated as well (design runs at tt, band 8, schematic). The preset deck starts the tank, the coil's inner node and `top` at their running means from a 12 ns first run instead, which read 23 ppm low against a 1 µs run.
+
 ## Gated detector
 
 - **Change rose again after its reset.** The reset reached only the output gate, and the weak keeper could not restore the slave during the short pulse. The reset now pulls the latch storage nodes.
@@ -96,7 +99,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Settling run over CI's time.** A second alignment pass reran the whole settling run, and the bench carried `minutes = 150` (design review, R13). Only the short runs align in two passes. The settling run runs once, from a lag with the C1 node preset along the loop's fast modes so the slow pole is barely excited, for a length set by the loop model.
 - **Whole-loop run twice as slow, and past the CI limit.** With the segmented varactor and the steered pump the whole loop at tt costs 2.7 s of one idle core per simulated ns (a design run of a 12 ns copy of the settling deck at tt, schematic, took 1122 steps and 4670 Newton iterations in 31.9 s, most of it in device evaluation), against about 1.2 s before. The settling run followed the ten-cycle runs, because it started from the static lag they measure, so in the CI run of commit c4f26ec it started 62 minutes in and was stopped by the bench's 85-minute limit. The settling run now starts from a 15 ps lag right after the probe, beside the ten-cycle runs, with its length from the loop model at the code's nominal current for 45 ps (the 15 ps and up to 30 ps of static lag), and the bench `loop` at tt is the only bench left at normal priority.
 - **Settling run beside the ten-cycle runs ended 151 ppm off.** Started from the probe's start alone, the settling run went from a 37 ps lag to a 476 ps lead over 1.02 us, and the LO was 150.6 ppm slow over its last 0.12 us (`signoff sim` of the bench `loop` at tt, schematic). The probe's VCO was 890 ppm off before the switch, and the shift taken with the preset's gain of 62 MHz/V left about 4 mV, which the ten-cycle runs had corrected as a second step (with 53 MHz/V between them and the probe). Two probes now start 25 mV apart side by side, and the gain between them sets the shift.
-- **VCO frequency drifts 2300 ppm after its start.** With two probes the settling run still went from a 12 ps lag to a 485 ps lead, `vctrl` rose 42 mV, and the LO was 95.6 ppm slow over the last 0.12 us of a 0.94 us run (CI run of commit 3250d7c, bench `loop` at tt, schematic). The LO ran 234 ppm fast at the first comparison and 1080 ppm fast 240 ns later. A 400 ns run of the VCO with its loads and the filter forced to the lock level (design run of `bench/vco_warm.sp` at band 7, tt, schematic, started under `uic` from the operating point with the tank kick) shows the cause. Once the tank oscillates its mean sits at 0.596 V against 0.732 V at the operating point, and `top` at 1.297 V against 1.440 V. The varactor wells follow that step through their capacitors (`wellp0` from 0.118 to a mean of 0.035 V at 20 ns), and their resistors and the ladder bring them back with a time constant of about 100 ns, so the VCO rose from 1721.7 to 1728.1 MHz between 20 and 390 ns. Every loop run started the VCO from its operating point 150 ns before the first comparison, so the loop chased that drift. The loop bench now runs that 400 ns warm-up beside its last preset runs and starts every loop run with the wells, the ladder, the band-switch nodes, `top` and the tank's mean held at their means over its last 20 ns. In an open-loop design run from that start (whole loop at tt, band 7, schematic, no comparison for 250 ns) the LO moved from 864.77 to 864.43 MHz between 30 and 230 ns while `vctrl` rose 15 mV as the filter nodes met, which accounts for it at the VCO's gain. The product's VCO has run for microseconds of calibration by the time the loop acquires, so this start is the product's. The tuning curves of the bench `vco` come from 34 ns runs started near the operating point and still carry part of the drift (their tank starts at 0.65 V), so they read low by about 0.15 % (an estimate scaled from the same warm-up run, not measured); that stays open.
+- **VCO frequency drifts 2300 ppm after its start.** With two probes the settling run still went from a 12 ps lag to a 485 ps lead, `vctrl` rose 42 mV, and the LO was 95.6 ppm slow over the last 0.12 us of a 0.94 us run (CI run of commit 3250d7c, bench `loop` at tt, schematic). The LO ran 234 ppm fast at the first comparison and 1080 ppm fast 240 ns later. A 400 ns run of the VCO with its loads and the filter forced to the lock level (design run of `bench/vco_warm.sp` at band 7, tt, schematic, started under `uic` from the operating point with the tank kick) shows the cause. Once the tank oscillates its mean sits at 0.596 V against 0.732 V at the operating point, and `top` at 1.297 V against 1.440 V. The varactor wells follow that step through their capacitors (`wellp0` from 0.118 to a mean of 0.035 V at 20 ns), and their resistors and the ladder bring them back with a time constant of about 100 ns, so the VCO rose from 1721.7 to 1728.1 MHz between 20 and 390 ns. Every loop run started the VCO from its operating point 150 ns before the first comparison, so the loop chased that drift. The loop bench now runs that 400 ns warm-up beside its last preset runs and starts every loop run with the wells, the ladder, the band-switch nodes, `top` and the tank's mean held at their means over its last 20 ns. In an open-loop design run from that start (whole loop at tt, band 7, schematic, no comparison for 250 ns) the LO moved from 864.77 to 864.43 MHz between 30 and 230 ns while `vctrl` rose 15 mV as the filter nodes met, which accounts for it at the VCO's gain. The product's VCO has run for microseconds of calibration by the time the loop acquires, so this start is the product's. The tuning curves of the bench `vco` come from 34 ns runs started near the operating point and still carry part of the drift (their tank starts at 0.65 V), so they read low by about 0.15 % (an estimate scaled from the same warm-up run, not measured). The VCO deck now starts warm (see the oscillator path).
 - **Warm start stopped the first step.** The first warm start held both tank nodes at the mean and left the coil's inner node at its operating point, 0.14 V apart across the coil's inductance. The operating point then put up to 7e8 A through the coil and the first time step failed, in some runs and not others (probe and settling runs in design runs of the bench `loop` at tt, `signoff sim`, schematic). Only `tankp` and the coil's inner node are held now, at the same level, and the other side is left free.
 - **Device bypass changed the loop.** `.option bypass=1` halved the cost of the first 12 ns of the settling deck (27.7 s against 49.6 s), but over 60 ns the LO period came out 1190 ps against 1160 ps and `vctrl` differed by up to 0.92 V from the same deck without it (design runs of a copy of the settling deck at tt, schematic). It is not used.
 
@@ -113,3 +116,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Trim from half the control range, after the varactor was flattened.** The trim doubled the gain of the half of the range that held the target, which only halved the counts once the varactor's gain was flat. It now takes the whole count difference between the gain taps over 320 cycles (90 counts or more at the least gain), and the taps moved to 0.25, 0.444 and 0.639 of the supply to bracket every lock point.
 - **Lock asserted 20 to 24 ppm off.** With the segmented varactor, the steered pump and the trim constant at 41.8, the 250 gated cycles before `lock` let 9 of 15 logic-bench cases fire the lock assertion (logic bench with the typical parameter file of bench `model` at tt). The gated settle is now 350 cycles, and every lock case passes with no assertion.
 - **Acquisition held `wide` at code 4.** After a step past the band's reach, the warm-up case relocked in frequency in band 11 at code 4, but `wide` never fell in ungated acquisition, and the calibration timed out (logic bench at tt). The pump model applied the gated fixed charge of the line through codes 30 and 175 to ungated comparisons 10 ns apart (-7.7 fC at code 4, a 0.49 ns static lag), where the product deck gives -3.1 fC at code 8. The model bench now takes the ungated pump's gain and fixed charge from the detector's product deck with Change held open, and the pump model uses them while ungated.
+- **Lock asserted 21 ppm off at short settle counts.** `lock` needed only the gated settle count with `wide` low, and `wide` (about 0.45 ns past the reset) allows hundreds of ppm while the loop settles along its slow zero. A relock from stored calibration with 40 acquisition and 25 settle cycles switched at +477 ppm, `lock` rose 25 cycles later at 21 ppm off, and the error then grew to about 190 ppm (logic bench at tt, real-number models). `lock` now also waits for 800 cycles without a wide comparison, whatever `SETTLE` holds. 400 cycles failed on four of five channels at tt and 600 passed all five.
+- **Start-tap rule described wrongly, and the nearest tap slower.** With 320-cycle gain counts the start-tap sums reduced to the mid tap when its count is below the target and the high tap otherwise, while the comment and the README described the nearest tap. The nearest tap over equal windows gave worst lock times of 28.40, 28.83 and 28.00 µs against 28.01, 27.06 and 27.25 µs at tt, ss_hot and ff_cold (channel set of bench `model`, real-number models, patched copy). The PFD runs through the forced steps and leaves the high-tap gain count in the state a slow VCO gives, so a start fast of the target first pumps the wrong way until the phase slips: 11 of 16 mid-tap starts at tt went down to 0.34 to 0.55 V and +8000 to +17800 ppm, and none of the high-tap starts did. The rule as built stays, and the code and the README now state it.
+- **Channel harness hung on a refused channel write.** After a hop the testbench waited with no limit for the filter to be forced, and an out-of-range write is refused without a restart, so the run hung; Icarus had no time-out either. Every wait of the testbench is now bounded in reference cycles, a refusal is reported as its own result, and each Icarus run has a time-out from its simulated length.
+- **Lock time taken without the hold.** The channel harness took a lock time when the LO happened to be in lock at the end of the stage, without the 10 µs hold. No figure moved, since every channel locked well before 80 µs. A lock time now needs the whole hold inside the stage.
+- **Loop model off the transistor loop at ff_cold by the pump's bend.** With one gain, the small-signal line within 25 ps of the static lag, the model missed the behavioural settling run by 20.72 % at ff_cold (bench `loop`, design run of commit 0e41293, schematic). The pump gives much more charge per ps on the lagging side of zero lag (36.9 fC at 200 ps and 23.5 fC at 97 ps, where the line gives 32.8 and 18.5 fC), and the averaged model spreads the first comparisons' charge over time. Sampling alone with the same line gave 13.2 %, and a curve through only the ±0.5 ns and small-lag runs 15.0 to 15.2 % (offline replays of the saved run, model only). The loop model now takes one charge a comparison from a curve through six ten-cycle runs (±0.5 ns, 0.2 and 0.1 ns, and the static lag ±13 ps), which gave 2.28 % at ff_cold, 11.36 % at tt and 4.94 % at ss_hot (design runs of commits 4f7aa63 and bb81b2d, schematic).

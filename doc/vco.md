@@ -96,7 +96,7 @@ This is about twice the 0.23 to 0.75 pF of the previous varactor, because a cons
 
 The bench is a plain deck, one run per point. Each run holds the VCO, the divide-by-2 and the LO buffer with their real loads: copies of the clock-side transistors of the prescaler and the frequency counter on `clk`, an inverter on `lo_b` and the mixer's MIM on the LO. The band bits and the enable come through res_high_po from DC sources, as from a buffer's output.
 
-`vctrl` comes from the real loop filter. With `force` high the filter's switches tie `vctrl`, the pump node and the C1 node to a tap source behind 2.5 squares of res_high_po, as in calibration, and these runs give the frequency and the power. With `force` low the filter holds `vctrl` on its own capacitors, as in lock, and these runs give the ripple. The tank starts from its operating point with a 40 mV kick, and the first 14 ns are skipped.
+`vctrl` comes from the real loop filter. With `force` high the filter's switches tie `vctrl`, the pump node and the C1 node to a tap source behind 2.5 squares of res_high_po, as in calibration, and these runs give the frequency and the power. With `force` low the filter holds `vctrl` on its own capacitors, as in lock, and these runs give the ripple. The tank starts from its operating point with a 40 mV kick. When the tank starts, its mean falls by about 0.1 V and drags the varactor wells and the band-switch nodes through their MIM, and their resistors take about 300 ns to bring them back. A first 15 ns run therefore gives the mean of each of those 18 nodes over three tank cycles from 11 ns, and the measured run starts each of them at twice its operating point less that mean. The first 14 ns are skipped. In band 8 at 0.40, 0.85 and 1.30 V the runs read within 165 ppm of a 1 µs run at every corner, where a start from the operating point read 212 to 1331 ppm low (`bench/vco_settled.py`, design runs of commit 0bf8a23, schematic). The check runs by hand and not in CI.
 
 Each forced point must show a settled LO (its two half windows within 500 ppm of each other), two `clk_b` cycles for each LO cycle over the window, and an LO reaching within 10 % of each rail. A point that fails any check stops the bench.
 
