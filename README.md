@@ -166,7 +166,7 @@ Yosys maps the logic to 3737 cells of `sky130_fd_sc_hd` at tt, 392 of them flops
 The bench `model` (`bench/blocks/model.py`) runs short block decks at the corner and writes a parameter file of `name value` lines (`model/params.py`): the VCO's 16 bands at eleven control levels from 0.05 V to vdd - 0.05 V, fitted level by level to 48 forced points, its drift per degree, the filter fitted to an AC run of `loop_filter`, the varactor's capacitance at two levels, the taps and the forced settling, the pump's LSB and zero-lag charge with `cp` held, its gain and fixed charge into the real filter at codes 30 and 175, its gain and fixed charge with Change held open and comparisons 10 ns apart at code 8 (from the detector bench's product deck), the PFD's reset width and `wide` window, the dividers' delay, width and highest toggle rate.
 
 - The real-number models (`model/rn/`, one file a block) wrap `lisfrac_ctrl` and read that file. The VCO is modelled by its phase on a 0.5 ns step, with divider and counter edges placed at interpolated times, and the filter takes the pump's charge exactly. The tuning curve between grid points is a monotone cubic over the whole span `vctrl` can reach, so the models never extrapolate. The pump takes the gated line of its fixed charge against the code while gated and the 10 ns figures while ungated. Assertions count a lock more than 20 ppm off, `vctrl` outside 0.4 to 1.3 V in lock, a rising Change while a clock is high and an unknown code. They run in Icarus and build in Verilator.
-- The bench runs a cold start from enable at 1/4, 7/10, 1/20, 3/8, 8/20, 0/4 and a channel midway between two bands at the corner, each from four reference phases at the release of acquisition (the divider moved on by 0, 0.25, 0.5 and 0.75 of a period), and the hops 1/4 to 13/20 and back from the same four phases (`tb/tb_channels.sv`). `lock_time` is the worst time to within 20 ppm with `lock` asserted and held 10 µs, and `model_assertions` counts over every run.
+- The bench runs a cold start from enable at 1/4, 7/10, 1/20, 3/8, 8/20, 0/4 and a channel midway between two bands at the corner, each from four reference phases at the release of acquisition (the divider moved on by 0, 0.25, 0.5 and 0.75 of a period), and the hops 1/4 to 13/20 and back from the same four phases (`tb/tb_channels.sv`). `lock_time` is the worst time to within 20 ppm with `lock` asserted and held 10 µs, and `model_assertions` counts over every run. The bench also writes the out-of-range channel 19/20 (N = 17.95) while locked at 1/20, from the same four phases, and fails unless the write is refused with `cal_error` 5 and 1/20 stays in lock through a 10 µs hold. It restarts 1/4 and 1/20 from stored calibration (the cold start's band and code in the override fields, `SETTLE` at reset) and prints `stored_lock_us_q4` and `stored_lock_us_q20`, the worst over the four phases, beside `lock_time` with no limit. Every wait of the testbench is bounded in reference cycles and every Icarus run has a time-out, and either failure fails the bench.
 - The bandwidth and phase-margin rows are taken at the lock point of every legal channel of q = 4, 10 and 20 (4, 9 and 17 channels), with the band, code and locked `vctrl` that the real-number models give there, at the local gain and varactor capacitance of that point. `bw_qQ_khz` is the channel farthest from 400 kHz, with the lowest and highest printed beside it, and `pm_qQ_deg` is the lowest margin. `model/replay.py` replays the band search, the gain counts and the trim's integer arithmetic on the model's curves for all 174 legal channels, following both roundings of every count. The bench fails when a row channel's band and code from the real-number models are not among the replay's outcomes, and prints the worst bandwidth and margin over every outcome beside the rows.
 - The Python loop model (`model/sampled.py`, `model/rows.py`) takes the exact sampled loop, one charge impulse per comparison into the filter and VCO. The gated spur (`model/spur.py`) comes from the pump's charge moment and leakage through the filter, and the ungated spur from the accumulator's ramp at code/q, both at the lock point of 1/20. At tt the jitter estimate (`model/jitter.py`) integrates the VCO's phase noise from its impulse sensitivity (20 charge kicks in one transient) and .noise of its devices, the pump's noise current while on, the filter resistors, the edge jitter of the reference buffer, divider and PFD, the reference and the LO buffer, each through its loop transfer (`bench/blocks/noise.py`, decks `bench/noise_*.sp`).
 
