@@ -41,7 +41,7 @@ def trim_code(modulus, gain, trim_a=TRIM_A):
     return min(max(quotient, 1), 255)
 
 
-def replay_channel(frequencies, s, q, nint=NINT, reference=1e8):
+def replay_channel(frequencies, s, q, nint=NINT, reference=1e8, trim_a=TRIM_A):
     """Every (band, code) that the band search, the gain counts and the trim can give.
 
     frequencies maps (band, tap) to the VCO frequency with vctrl forced to that tap, tap being
@@ -57,7 +57,7 @@ def replay_channel(frequencies, s, q, nint=NINT, reference=1e8):
                 difference = low - high
                 if not GAIN_RANGE[0] <= difference <= GAIN_RANGE[1]:
                     continue
-                results.add((band, trim_code(modulus, difference)))
+                results.add((band, trim_code(modulus, difference, trim_a)))
 
     def neighbour_stage(kept_band, kept_count, kept_scaled, kept_below):
         if kept_below and kept_band == 15:

@@ -133,9 +133,34 @@ def loop_filter(params, cwell):
     return Filter(r1, c1, c2, r3, c3 + cwell)
 
 
+def sweep_points(params):
+    """Swept codes, rising, with the pump's gain per code step (A) and fixed charge (C) at each."""
+    codes, gains, fixed = [], [], []
+    while f"pump_code_k{len(codes)}" in params:
+        k = len(codes)
+        code, gain, charge = need(params, f"pump_code_k{k}", f"pump_gain_a_k{k}", f"pump_fixed_c_k{k}")
+        codes.append(code)
+        gains.append(gain)
+        fixed.append(charge)
+    if len(codes) < 2 or np.any(np.diff(codes) <= 0) or not all(gain > 0 for gain in gains):
+        raise ValueError(f"pump sweep: {len(codes)} codes from k0, rising with positive gains needed")
+    return codes, gains, fixed
+
+
+def pump_at(params, code):
+    """Gain per code step and fixed charge a comparison at a code, linear in the code between the
+    swept codes and held beyond them."""
+    codes, gains, fixed = sweep_points(params)
+    return float(np.interp(code, codes, gains)), float(np.interp(code, codes, fixed))
+
+
 def pump_gain(params, code):
-    lsb, ratio = need(params, "pump_lsb_a", "pump_gain_ratio")
-    return ratio * code * lsb
+    return code * pump_at(params, code)[0]
+
+
+def ungated_gain(params, code):
+    unit, ratio = need(params, "pump_unit_a", "pump_ungated_gain_ratio")
+    return ratio * code * unit
 
 
 def build(params, channel, gain, gated=True):
@@ -147,7 +172,7 @@ def build(params, channel, gain, gated=True):
     if gated:
         loop = SampledLoop.build(filter, gain["kvco"], fvco, pump_gain(params, code), q / reference)
     else:
-        loop = SampledLoop.build(filter, gain["kvco"], fvco, pump_gain(params, max(1, code // q)), 1 / reference)
+        loop = SampledLoop.build(filter, gain["kvco"], fvco, ungated_gain(params, max(1, code // q)), 1 / reference)
     return loop, filter
 
 
@@ -250,17 +275,18 @@ def control_end_rows(params, channels):
     return rows
 
 
-def replay_all(params):
+def replay_all(params, trim_a=replay.TRIM_A):
     """Band and code outcomes of the replayed calibration for every legal channel."""
     curves = [band_curve(params, band) for band in range(16)]
     (reference,) = need(params, "ref_hz")
     frequencies = replay.tap_frequencies(params, curves)
-    return {channel: replay.replay_channel(frequencies, *channel, reference=reference)
+    return {channel: replay.replay_channel(frequencies, *channel, reference=reference, trim_a=trim_a)
             for channel in replay.all_channels()}, curves
 
 
-def all_channel_rows(params, replayed, curves):
-    """Worst bandwidth and lowest margin over every legal channel and every replayed outcome."""
+def replay_loops(params, replayed, curves):
+    """Bandwidth and margin at the lock point of every replayed outcome, and how many channels
+    or outcomes could not lock."""
     reference, middle = need(params, "ref_hz", "tap_mid_v")
     span = (grid_levels(params)[0], grid_levels(params)[-1])
     bandwidths, margins, unlockable = {}, {}, 0
@@ -278,6 +304,12 @@ def all_channel_rows(params, replayed, curves):
             _, _, bandwidth, margin = loop_figures(params, channel, gain_at(params, band, vctrl))
             bandwidths[s, q, band, code] = bandwidth
             margins[s, q, band, code] = margin
+    return bandwidths, margins, unlockable
+
+
+def all_channel_rows(params, replayed, curves):
+    """Worst bandwidth and lowest margin over every legal channel and every replayed outcome."""
+    bandwidths, margins, unlockable = replay_loops(params, replayed, curves)
     rows = {"all_channels": len(replayed), "all_unlockable": unlockable}
     if bandwidths:
         worst = worst_channel(bandwidths)
@@ -289,6 +321,44 @@ def all_channel_rows(params, replayed, curves):
         rows["bw_all_outcomes"] = len(bandwidths)
         rows["bw_all_outcomes_in_20pct"] = inside
     return rows
+
+
+def trim_spread(corners, trim_a):
+    """Lowest and highest bandwidth over every replayed outcome of every corner's parameters."""
+    values = []
+    for params in corners:
+        replayed, curves = replay_all(params, trim_a)
+        values += replay_loops(params, replayed, curves)[0].values()
+    if not values:
+        raise ValueError(f"no outcome locks at A = {trim_a}")
+    return min(values), max(values)
+
+
+def centre_trim(corners, start=replay.TRIM_A):
+    """A (4 fractional bits) whose lowest and highest bandwidth over the corners have their
+    geometric mean nearest 400 kHz, with that spread.
+
+    The centre rises with A, so A is first scaled by the centre's miss and then stepped by one
+    until the miss changes sign."""
+    def miss(trim_a):
+        low, high = trim_spread(corners, trim_a)
+        return math.log(math.sqrt(low * high) / TARGET_HZ), (low, high)
+
+    trim_a = int(start)
+    error, _ = miss(trim_a)
+    for _ in range(3):
+        trim_a = max(1, round(trim_a * math.exp(-error)))
+        error, _ = miss(trim_a)
+    step = -1 if error > 0 else 1
+    tried = {trim_a: miss(trim_a)}
+    while len(tried) <= 60:
+        following = trim_a + step
+        tried[following] = miss(following)
+        if (tried[following][0] > 0) != (tried[trim_a][0] > 0):
+            break
+        trim_a = following
+    best = min(tried, key=lambda value: abs(tried[value][0]))
+    return best, tried[best][1]
 
 
 def worst_channel(bandwidths):
@@ -374,14 +444,12 @@ def switch_step(params, channel, gated, ungated):
     The comparison is placed at g floor(q / 2g), half a state from the ramp's mean, and the
     fixed charge and leakage hold a different static lag at code/q every cycle than at the
     full code every q cycles. Their magnitudes are added because their signs vary."""
-    reference, fixed, per_code, leak = need(params, "ref_hz", "pump_fixed_c", "pump_fixed_per_code_c",
-                                            "cp_leak_a")
+    reference, ungated_fixed, leak = need(params, "ref_hz", "pump_ungated_fixed_c", "cp_leak_a")
     q, s = channel["q"], channel["s"]
     g = math.gcd(s, q) if s else q
     placement = (g * (q // (2 * g)) - (q - g) / 2) / q / gated.fvco
     code = channel["code"]
-    fixed_part = ((fixed + per_code * max(code // q, 1)) / ungated.gain
-                  - (fixed + per_code * code) / gated.gain)
+    fixed_part = ungated_fixed / ungated.gain - pump_at(params, code)[1] / gated.gain
     leak_part = leak * (ungated.period / ungated.gain - gated.period / gated.gain)
     return abs(placement) + abs(fixed_part) + abs(leak_part)
 

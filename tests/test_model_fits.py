@@ -292,107 +292,130 @@ def test_detector_output_missing_or_garbled_fails(tmp_path):
         model.read_detector(CASES / "detector_pulse.data")
 
 
-# PUMP INTO THE LOOP FILTER
+# PUMP GAIN AT LOCK
 
-LOOP_RATIO = 0.7
-LOOP_FIXED = 4e-15
-LSB = 4e-6
-
-
-def loop_charge(lead, ratio=LOOP_RATIO, fixed=LOOP_FIXED):
-    return ratio * detector.CODE * LSB * lead + fixed
+SLOPE = 0.1e-3                 # A: 20 x 4.08 uA x 1.23
+STATIC = 40e-12
 
 
-def synthetic_loop(ratio=LOOP_RATIO, fixed=LOOP_FIXED):
-    compared = model.loop_plan()
-    stop = detector.window(compared[-1][0], model.LOOP_SPACING)[1] + 1e-9
-    time = np.arange(0, stop, 2e-12)
-    into_cp = np.zeros(time.size)
-    spread = 80e-12
-    for cycle, lead in compared:
-        centre = detector.ref_rise(cycle) + 0.5e-9
-        shape = np.exp(-0.5 * ((time - centre) / spread) ** 2) / (spread * math.sqrt(2 * math.pi))
-        into_cp += loop_charge(lead, ratio, fixed) * shape
-    return time, into_cp, compared
+def bent(lead, below=0.8, above=1.5):
+    """Charge with a bend at zero lag: its slope is SLOPE within 25 ps of STATIC, far from both."""
+    charge = SLOPE * (lead - STATIC)
+    if lead < 0:
+        charge += (below - 1) * SLOPE * lead
+    if lead > STATIC + 40e-12:
+        charge += (above - 1) * SLOPE * (lead - STATIC - 40e-12)
+    return charge
 
 
-def test_gain_line_of_known_charges():
-    leads = [0.5e-9, -0.5e-9, 0.5e-9, -0.5e-9]
-    ratio, fixed = model.gain_line(leads, [loop_charge(lead) for lead in leads], LSB)
-    assert ratio == pytest.approx(LOOP_RATIO, rel=1e-9)
-    assert fixed == pytest.approx(LOOP_FIXED, rel=1e-9)
+def test_lock_slope_of_a_bent_line():
+    leads = list(model.SWEEP_LEADS)
+    static, slope, fixed = model.lock_slope(leads, [bent(lead) for lead in leads])
+    assert static == pytest.approx(STATIC, abs=1e-15)
+    assert slope == pytest.approx(SLOPE, rel=1e-9)
+    assert fixed == pytest.approx(-SLOPE * STATIC, rel=1e-9)
 
 
-def test_gain_line_with_the_lag_first():
-    leads = [-0.5e-9, 0.3e-9, 0.5e-9]
-    ratio, fixed = model.gain_line(leads, [loop_charge(lead, 0.56, -1e-15) for lead in leads], LSB)
-    assert ratio == pytest.approx(0.56, rel=1e-9)
-    assert fixed == pytest.approx(-1e-15, rel=1e-9)
+def test_lock_slope_keeps_its_sign_in_any_order():
+    leads = [lead * 1e-12 for lead in (-100, -20, -10, 0, 10, 20, 100)]
+    charges = [5e-6 * (lead + 3e-12) for lead in leads]
+    static, slope, fixed = model.lock_slope(leads[::-1], charges[::-1])
+    assert static == pytest.approx(-3e-12, abs=1e-16)
+    assert slope == pytest.approx(5e-6, rel=1e-9)
+    assert fixed == pytest.approx(5e-6 * 3e-12, rel=1e-9)
 
 
-def test_gain_line_scales_with_the_lsb():
-    leads = [0.5e-9, -0.5e-9]
-    charges = [loop_charge(lead) for lead in leads]
-    assert model.gain_line(leads, charges, LSB / 2)[0] == pytest.approx(2 * LOOP_RATIO, rel=1e-9)
-    assert model.gain_line(leads, charges, 2 * LSB)[0] == pytest.approx(LOOP_RATIO / 2, rel=1e-9)
+def test_lock_slope_with_too_few_points_near_the_lag_fails():
+    leads = [lead * 1e-12 for lead in (-100, -60, 0, 10, 20, 60, 100)]
+    with pytest.raises(BenchError, match="within"):
+        model.lock_slope(leads, [bent(lead) for lead in leads])
 
 
-def test_gain_line_of_the_wrong_sign_fails():
-    leads = [0.5e-9, -0.5e-9]
-    with pytest.raises(BenchError, match="outside"):
-        model.gain_line(leads, [loop_charge(-lead) for lead in leads], LSB)
+def test_lock_slope_of_a_falling_or_missing_zero_fails():
+    leads = list(model.SWEEP_LEADS)
+    with pytest.raises(BenchError, match="rise"):
+        model.lock_slope(leads, [-bent(lead) for lead in leads])
+    with pytest.raises(BenchError, match="zero"):
+        model.lock_slope(leads, [bent(lead) + 1e-13 for lead in leads])
 
 
-def test_gain_line_over_twice_the_code_fails():
-    leads = [0.5e-9, -0.5e-9]
-    with pytest.raises(BenchError, match="outside"):
-        model.gain_line(leads, [loop_charge(lead, 2.2) for lead in leads], LSB)
-
-
-def test_gain_line_of_garbled_input_fails():
-    leads = [0.5e-9, -0.5e-9]
-    charges = [loop_charge(lead) for lead in leads]
-    for bad_leads, bad_charges, lsb in (([0.5e-9], charges[:1], LSB), (leads, charges[:1], LSB),
-                                        (leads, [charges[0], math.nan], LSB), ([0.5e-9, 0.5e-9], charges, LSB),
-                                        (leads, charges, 0.0), (leads, charges, math.inf)):
+def test_lock_slope_of_garbled_input_fails():
+    leads = list(model.SWEEP_LEADS)
+    charges = [bent(lead) for lead in leads]
+    for bad_leads, bad_charges in ((leads[:1], charges[:1]), (leads, charges[:-1]),
+                                   (leads, charges[:-1] + [math.nan]), (leads[:-1] + [leads[0]], charges)):
         with pytest.raises(BenchError):
-            model.gain_line(bad_leads, bad_charges, lsb)
+            model.lock_slope(bad_leads, bad_charges)
 
 
-def test_loop_charges_of_a_known_waveform():
-    leads, charges = model.loop_charges(*synthetic_loop())
-    assert leads == [lead for _, lead in model.loop_plan()]
-    assert charges == pytest.approx([loop_charge(lead) for lead in leads], rel=1e-6)
-    ratio, fixed = model.gain_line(leads, charges, LSB)
-    assert ratio == pytest.approx(LOOP_RATIO, rel=1e-6)
-    assert fixed == pytest.approx(LOOP_FIXED, rel=1e-4)
+def test_sweep_leads_hold_five_points_about_the_lags_seen():
+    # static lags of +47, +18 and -2 ps at codes 20, 48 and 113 at tt
+    for static in (47e-12, 18e-12, -2e-12):
+        leads = np.array(model.SWEEP_LEADS)
+        assert np.sum(np.abs(leads - static) <= model.LOCK_WINDOW) >= model.LOCK_POINTS
+    assert min(model.SWEEP_LEADS) <= -100e-12 and max(model.SWEEP_LEADS) >= 100e-12
 
 
-def test_loop_plan_leads_and_lags_alike():
-    leads = [lead for _, lead in model.loop_plan()]
-    assert sum(lead > 0 for lead in leads) == sum(lead < 0 for lead in leads) >= 2
-    assert max(abs(lead) for lead in leads) == model.PUMP_PROBE
+def test_pump_sweep_fills_in_about_a_far_static_lag(monkeypatch):
+    runs = []
+
+    def fake_run(corner, name, code, leads):
+        runs.append(name)
+        return list(leads), [SLOPE * (lead + 35e-12) for lead in leads], 4e-6
+
+    monkeypatch.setattr(model, "sweep_run", fake_run)
+    result = model.pump_sweep(None, 25)
+    assert runs == ["model_sweep_25", "model_sweep_25_fill"]
+    assert result["static_s"] == pytest.approx(-35e-12, abs=1e-15)
+    assert result["fraction"] == pytest.approx(SLOPE / (25 * 4e-6), rel=1e-9)
+
+    runs.clear()
+    monkeypatch.setattr(model, "sweep_run", lambda corner, name, code, leads: runs.append(name) or
+                        (list(leads), [bent(lead) for lead in leads], 4e-6))
+    assert model.pump_sweep(None, 25)["static_s"] == pytest.approx(STATIC, abs=1e-15)
+    assert runs == ["model_sweep_25"]
 
 
-def test_loop_include_has_the_stimulus():
-    class Corner:
-        vdd = 1.8
-    compared = model.loop_plan()
-    text = model.loop_include(Corner(), compared, 1e-7)
-    assert "vdiv div_src 0 pwl(" in text and "varm arm_src 0 pwl(" in text
-    assert "code0=1 code1=1 code2=1 code3=1 code4=0 code5=1 code6=0 code7=1" in text
-    assert "set tstop=1.000000e-07" in text
+def sweep(code, fraction):
+    return {"code": code, "fraction": fraction}
 
 
-def test_pump_output_missing_or_garbled_fails(tmp_path):
+@pytest.mark.parametrize("low, high, worst", [(1.13, 1.2, 1.2), (1.2, 1.13, 1.2), (0.9, 1.08, 0.9),
+                                              (1.08, 0.9, 0.9)])
+def test_pump_fractions_worst_either_order(low, high, worst):
+    for order in (1, -1):
+        found = model.pump_fractions([sweep(24, low), sweep(60, 1.0), sweep(175, high)][::order])
+        assert found == (low, high, worst)
+
+
+@pytest.mark.parametrize("sweeps", [[sweep(24, 1.1)], [sweep(24, 1.1), sweep(24, 1.0)],
+                                    [sweep(24, 0.0), sweep(175, 1.0)], [sweep(24, math.nan), sweep(175, 1.0)]])
+def test_pump_fractions_refuse_bad_sweeps(sweeps):
     with pytest.raises(BenchError):
-        model.read_pump(tmp_path / "pump.txt")
+        model.pump_fractions(sweeps)
+
+
+def test_sweep_codes_span_the_replay():
+    replayed = {(1, 4): {(5, 21), (5, 22)}, (1, 20): {(4, 107)}, (19, 20): set(), (9, 10): {(9, 55)}}
+    assert model.sweep_codes(replayed) == (21, round(math.sqrt(21 * 107)), 107)
     with pytest.raises(BenchError):
-        model.read_pump(CASES / "detector_garbled.data")
-    short = tmp_path / "short.txt"
-    short.write_text("0 0 0 0.9\n1e-9 0 1e-9 0.9\n")
-    with pytest.raises(BenchError, match="samples"):
-        model.read_pump(short)
+        model.sweep_codes({(1, 4): set()})
+    with pytest.raises(BenchError):
+        model.sweep_codes({(1, 4): {(5, 21)}, (2, 4): {(5, 22)}})
+
+
+def test_lowest_code_at_q20_and_the_offset_check(monkeypatch):
+    replayed = {(1, 4): {(5, 21)}, (1, 20): {(4, 107), (4, 108)}, (16, 20): {(11, 99)}}
+    assert model.lowest_code(replayed, 20) == 99
+    with pytest.raises(BenchError):
+        model.lowest_code(replayed, 10)
+    monkeypatch.setattr(detector, "OFFSET_CODE", {"tt": 99, "ss_hot": 100})
+    model.offset_code_check("tt", 99)
+    model.offset_code_check("tt", 120)
+    with pytest.raises(BenchError, match="below"):
+        model.offset_code_check("ss_hot", 99)
+    with pytest.raises(BenchError, match="no offset code"):
+        model.offset_code_check("ff_cold", 120)
 
 
 # DIVIDERS
@@ -473,27 +496,6 @@ def test_quiet_returns_the_printed_figures():
     result, figures = model.quiet(lambda value: print(f"a_b = {value}") or value * 2, 1.5)
     assert result == 3.0
     assert figures == {"a_b": 1.5}
-
-
-def test_fixed_charge_line_known_answer():
-    # 3.8 fC at code 21 and 8.5 fC at code 175
-    slope, intercept = model.fixed_charge_line(21, 3.8e-15, 175, 8.5e-15)
-    assert slope == pytest.approx(4.7e-15 / 154, rel=1e-9, abs=0)
-    assert intercept + slope * 21 == pytest.approx(3.8e-15, rel=1e-9, abs=0)
-    assert intercept + slope * 175 == pytest.approx(8.5e-15, rel=1e-9, abs=0)
-    falling, _ = model.fixed_charge_line(21, 8.5e-15, 175, 3.8e-15)
-    assert falling == pytest.approx(-slope, rel=1e-9, abs=0)
-
-
-@pytest.mark.parametrize("low, high", [(175, 21), (0, 175), (30, 30)])
-def test_fixed_charge_line_refuses_bad_codes(low, high):
-    with pytest.raises(BenchError):
-        model.fixed_charge_line(low, 1e-15, high, 2e-15)
-
-
-def test_fixed_charge_line_refuses_nan():
-    with pytest.raises(BenchError):
-        model.fixed_charge_line(21, float("nan"), 175, 2e-15)
 
 
 # CHANNEL RUNS

@@ -27,6 +27,16 @@ def params():
     return read_params(PROVISIONAL)
 
 
+def flat_pump(params, gain, fixed=None):
+    """The swept pump's gain per code step (and fixed charge) alike at every code."""
+    values = dict(params)
+    for k in range(3):
+        values[f"pump_gain_a_k{k}"] = gain
+        if fixed is not None:
+            values[f"pump_fixed_c_k{k}"] = fixed
+    return values
+
+
 def sloped(params, low_slope, high_slope):
     """Every band a quadratic whose slope runs from low_slope at 0.4 V to high_slope at 1.3 V."""
     values = dict(params)
@@ -201,8 +211,7 @@ def test_margin_row_is_the_lowest(params, reverse):
 
 def test_review_bandwidth_with_the_plain_code(params):
     # the design review, R15, took the pump at code x 4 uA: 455 to 477 kHz at the tt local gain
-    params["pump_gain_ratio"] = 1.0
-    flat = sloped(params, -53.2e6, -53.2e6 - 1e3)
+    flat = sloped(flat_pump(params, 4e-6), -53.2e6, -53.2e6 - 1e3)
     channels = [dict(c, code={4: 28, 10: 71, 20: 136}[c["q"]]) for c in row_channels(flat)]
     result, _, _ = rows.lock_point_rows(flat, channels)
     for q in rows.ROW_QS:
@@ -253,7 +262,7 @@ def test_channel_out_of_range_fails(provisional_rows, field, value):
         rows.model_rows(params, broken)
 
 
-@pytest.mark.parametrize("key", ["c1_f", "pump_gain_ratio", "cmp_moment_cs", "divider_fmax_hz", "vco_hz_b15_k0",
+@pytest.mark.parametrize("key", ["c1_f", "pump_gain_a_k1", "pump_fixed_c_k2", "cmp_moment_cs", "divider_fmax_hz", "vco_hz_b15_k0",
                                  "ref_hz", "cwell_high_v", "tap_mid_v"])
 def test_missing_parameter_fails(provisional_rows, key, no_sweep):
     params, channels, _ = provisional_rows
@@ -274,7 +283,7 @@ def test_missing_temperature_fails_only_with_noise(provisional_rows, no_sweep):
 
 # SEQUENCER SETTLE TIMES
 def test_switch_step_placement(params):
-    quiet = dict(params, pump_fixed_c=0.0, cp_leak_a=0.0)
+    quiet = dict(flat_pump(params, 3.64e-6, 0.0), pump_ungated_fixed_c=0.0, cp_leak_a=0.0)
     for (q, s), states in {(20, 1): 0.5, (4, 1): 0.5, (4, 0): 0.0, (20, 8): 0.0, (6, 2): 0.0}.items():
         channel = {"q": q, "s": s, "nint": 17, "band": 5, "code": 28}
         gain = rows.local_gains(params, 5)["low_gain"]
@@ -286,24 +295,24 @@ def test_switch_step_placement(params):
 def test_switch_step_fixed_charge(params):
     channel = {"q": 4, "s": 0, "nint": 17, "band": 5, "code": 28}
     gain = rows.local_gains(params, 5)["low_gain"]
-    charged = dict(params, pump_fixed_c=4.1e-15, cp_leak_a=0.0)
+    charged = dict(flat_pump(params, 3.64e-6, 4.1e-15), pump_ungated_fixed_c=-3.1e-15, cp_leak_a=0.0)
     fast, _ = rows.build(charged, channel, gain)
     slow, _ = rows.build(charged, channel, gain, gated=False)
-    lsb = params["pump_lsb_a"] * params["pump_gain_ratio"]
-    expected = 4.1e-15 * (1 / (7 * lsb) - 1 / (28 * lsb))
+    ungated = params["pump_unit_a"] * params["pump_ungated_gain_ratio"]
+    expected = abs(-3.1e-15 / (7 * ungated) - 4.1e-15 / (28 * 3.64e-6))
     assert rows.switch_step(charged, channel, fast, slow) == pytest.approx(expected, rel=1e-9, abs=0)
-    flipped = dict(charged, pump_fixed_c=-4.1e-15)
+    flipped = dict(flat_pump(charged, 3.64e-6, -4.1e-15), pump_ungated_fixed_c=3.1e-15)
     assert rows.switch_step(flipped, channel, fast, slow) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_switch_step_leak(params):
     channel = {"q": 4, "s": 0, "nint": 17, "band": 5, "code": 30}
     gain = rows.local_gains(params, 5)["low_gain"]
-    leaking = dict(params, pump_fixed_c=0.0, cp_leak_a=2e-9)
+    leaking = dict(flat_pump(params, 3.64e-6, 0.0), pump_ungated_fixed_c=0.0, cp_leak_a=2e-9)
     fast, _ = rows.build(leaking, channel, gain)
     slow, _ = rows.build(leaking, channel, gain, gated=False)
-    lsb = params["pump_lsb_a"] * params["pump_gain_ratio"]
-    expected = 2e-9 * abs(10e-9 / (7 * lsb) - 40e-9 / (30 * lsb))
+    ungated = params["pump_unit_a"] * params["pump_ungated_gain_ratio"]
+    expected = 2e-9 * abs(10e-9 / (7 * ungated) - 40e-9 / (30 * 3.64e-6))
     assert rows.switch_step(leaking, channel, fast, slow) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
@@ -421,3 +430,55 @@ def test_monotone_curve_refuses_bad_points():
         rows.MonotoneCurve([0.4, 0.85], [1.0, 2.0])
     with pytest.raises(ValueError):
         rows.MonotoneCurve([0.4, 0.4, 1.3], [1.0, 2.0, 3.0])
+
+
+# PUMP AT LOCK
+def swept(params):
+    values = dict(params)
+    for k, (code, gain, fixed) in enumerate(((20, 4e-6, -5e-15), (60, 5e-6, -3e-15), (200, 4.5e-6, 1e-15))):
+        values.update({f"pump_code_k{k}": code, f"pump_gain_a_k{k}": gain, f"pump_fixed_c_k{k}": fixed})
+    return values
+
+
+@pytest.mark.parametrize("code, gain, fixed", [(40, 4.5e-6, -4e-15), (130, 4.75e-6, -1e-15), (60, 5e-6, -3e-15),
+                                               (8, 4e-6, -5e-15), (255, 4.5e-6, 1e-15)])
+def test_pump_at_is_linear_between_the_codes_and_held_beyond(params, code, gain, fixed):
+    assert rows.pump_at(swept(params), code) == pytest.approx((gain, fixed), rel=1e-9)
+    assert rows.pump_gain(swept(params), code) == pytest.approx(code * gain, rel=1e-9)
+
+
+def test_ungated_gain_takes_the_unit_and_its_own_ratio(params):
+    assert rows.ungated_gain(dict(params, pump_unit_a=5e-6, pump_ungated_gain_ratio=1.1), 7) == \
+        pytest.approx(7 * 5.5e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("change", [{"pump_code_k1": 250}, {"pump_gain_a_k2": 0.0}, {"pump_gain_a_k0": -4e-6}])
+def test_pump_sweep_out_of_order_or_not_positive_fails(params, change):
+    with pytest.raises(ValueError, match="pump sweep"):
+        rows.pump_at({**swept(params), **change}, 40)
+
+
+def test_pump_sweep_of_one_code_fails(params):
+    one = {name: value for name, value in swept(params).items() if not name.endswith(("_k1", "_k2"))}
+    with pytest.raises(ValueError, match="pump sweep"):
+        rows.pump_at(one, 40)
+
+
+def test_trim_spread_spans_the_corners_either_order(params, monkeypatch):
+    monkeypatch.setattr(replay, "all_channels", lambda: replay.legal_channels(4) + replay.legal_channels(20))
+    strong = flat_pump(params, 2 * 3.64e-6)
+    low, high = rows.trim_spread([params], 669)
+    both = rows.trim_spread([params, strong], 669)
+    assert both == rows.trim_spread([strong, params], 669)
+    assert both[0] == pytest.approx(low, rel=1e-9)
+    # twice the pump's gain raises every bandwidth, by well under twice
+    assert 1.2 * high < both[1] < 2 * high
+
+
+def test_centre_trim_of_a_known_spread(monkeypatch):
+    monkeypatch.setattr(rows, "trim_spread", lambda corners, trim_a: (300e3 * trim_a / 600, 500e3 * trim_a / 600))
+    # the centre sqrt(300 x 500) = 387.3 kHz at 600 reaches 400 kHz at 619.7
+    trim_a, (low, high) = rows.centre_trim([None], start=669)
+    assert trim_a == 620
+    assert (low, high) == pytest.approx((310e3, 516.67e3), rel=1e-4)
+    assert rows.centre_trim([None], start=300)[0] == 620

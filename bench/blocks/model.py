@@ -51,12 +51,13 @@ DETECTOR_CP = 0.9
 PUMP_PROBE = 0.5e-9            # lead and lag either side of zero, inside the linear range
 WIDE_LEAD = 1.5e-9
 PROBES = ("v(up)", "v(dn)", "v(xdet.xpfd.x)", "v(xdet.xpfd.xd)")
-LOOP_LEADS = (PUMP_PROBE, -PUMP_PROBE) * 2
-LOW_CODE = 30                  # q = 4 at about nominal gain
-# Comparisons into the filter are 8 cycles apart, about one R1 C2 time constant. At 5 cycles cp
-# was still recovering from the comparison before, and the lags' charge read 10 % low.
-LOOP_SPACING = 8
-GAIN_RATIO_LIMIT = 2.0
+# Divider leads of the gated comparisons at lock. The static lag sat at +47, +18 and -2 ps at
+# codes 20, 48 and 113 at tt, so the 10 ps steps reach further on the leading side. The leads
+# alternate about the middle so that what a comparison leaves on cp does not build up.
+SWEEP_LEADS = tuple(lead * 1e-12 for lead in (30, 40, 20, 50, 10, 60, 0, 70, -10, 85, -20, 100, -30, -60, -100))
+FILL_OFFSETS = tuple(offset * 1e-12 for offset in (-20, 10, -10, 20, 0))
+LOCK_WINDOW = 25e-12           # the slope at lock is taken within this of the static lag
+LOCK_POINTS = 5                # fewest comparisons inside that window
 
 # DIVIDERS
 DIVIDER_PERIODS = 4            # one carry period of the bench's Johnson counter
@@ -414,67 +415,131 @@ def detector_run(corner):
     return pump_figures(*read_detector(data), compared, idle, corner.vdd)
 
 
-# PUMP INTO THE LOOP FILTER
+# PUMP GAIN AT LOCK
 
-def gain_line(leads, charges, lsb, code=detector.CODE):
-    """Pump gain in the loop over code times LSB, and the fixed charge a comparison at zero lead.
-
-    A straight line is fitted to the charge into cp against the divider lead of each comparison."""
-    ratio, fixed = detector.delivered_fraction(leads, charges, code, lsb)
-    if not 0 < ratio < GAIN_RATIO_LIMIT:
-        raise BenchError(f"pump gain: {ratio:.3g} of the code's charge, outside 0 to {GAIN_RATIO_LIMIT:g}")
-    return ratio, fixed
-
-
-def loop_plan():
-    return [(detector.FIRST_CYCLE + LOOP_SPACING * k, lead) for k, lead in enumerate(LOOP_LEADS)]
+def grid_params(grid, levels, taps):
+    """The parameters the replay reads: the VCO grid and the taps."""
+    values = {"ref_hz": REF_HZ, "tap_low_v": taps[0], "tap_mid_v": taps[1], "tap_high_v": taps[2]}
+    for k, control in enumerate(levels):
+        values[f"vco_ctrl_v_k{k}"] = control
+    for band in range(16):
+        for k in range(len(levels)):
+            values[f"vco_hz_b{band}_k{k}"] = grid[band, k]
+    return values
 
 
-def loop_include(corner, compared, stop, code=detector.CODE):
-    leads = detector.schedule(compared)
-    cycles = int(stop / detector.T_REF) + 2
-    bits = " ".join(f"code{k}={code >> k & 1}" for k in range(8))
-    divider_wave = detector.pwl(detector.div_wave(leads, cycles, corner.vdd))
-    arm = detector.pwl(detector.arm_wave([cycle for cycle, _ in compared], corner.vdd))
-    return (f".param t_ref={detector.T_REF:g} edge={detector.EDGE:g} first_rise={detector.FIRST_RISE:g}\n"
-            f".param start={DETECTOR_CP} iref_length={detector.IREF_LENGTH} {bits}\n"
-            f"vdiv div_src 0 pwl({divider_wave})\n"
-            f"varm arm_src 0 pwl({arm})\n"
-            f".control\nset tstop={stop:.6e}\n.endc\n")
+def sweep_codes(replayed):
+    """Lowest and highest code over every replayed outcome, and their rounded geometric mean."""
+    codes = sorted({code for outcomes in replayed.values() for _, code in outcomes})
+    if not codes:
+        raise BenchError("pump sweep: the replay gives no code at any channel")
+    low, high = codes[0], codes[-1]
+    middle = round(math.sqrt(low * high))
+    if not low < middle < high:
+        raise BenchError(f"pump sweep: codes {low} to {high} leave no code between")
+    return low, middle, high
 
 
-def read_pump(path):
-    """Time and current into the filter from the deck's wrdata (time and value pairs)."""
-    time, (into_cp, _) = edges.load_wrdata(path, 2)
-    if time.size < 10:
-        raise BenchError(f"{path}: {time.size} samples")
-    return time, into_cp
+def lowest_code(replayed, q):
+    codes = [code for (_, channel_q), outcomes in replayed.items() if channel_q == q for _, code in outcomes]
+    if not codes:
+        raise BenchError(f"the replay gives no code at q = {q}")
+    return min(codes)
 
 
-def fixed_charge_line(low_code, low_fixed, high_code, high_fixed):
-    """Slope per code step and intercept of the fixed charge through two codes."""
-    if not high_code > low_code > 0:
-        raise BenchError(f"codes {low_code} and {high_code} can't make a line")
-    if not (math.isfinite(low_fixed) and math.isfinite(high_fixed)):
-        raise BenchError("fixed charge is not finite")
-    slope = (high_fixed - low_fixed) / (high_code - low_code)
-    return slope, low_fixed - slope * low_code
+def offset_code_check(corner_name, lowest):
+    """The detector bench's offset code must not lie above the replay's lowest q = 20 code."""
+    if corner_name not in detector.OFFSET_CODE:
+        raise BenchError(f"the detector bench has no offset code for {corner_name}")
+    held = detector.OFFSET_CODE[corner_name]
+    if lowest < held:
+        raise BenchError(f"the replay gives code {lowest} at q = {detector.Q}, below the detector bench's "
+                         f"offset code {held} at {corner_name}")
 
 
-def pump_loop_run(corner, code=detector.CODE):
-    """Leads and charges into the real filter, with the detector bench's stimulus and reference."""
-    compared = loop_plan()
-    stop = detector.window(compared[-1][0], LOOP_SPACING)[1] + 1e-9
-    folder = corner.workdir / f"model_pump_{code}"
-    (folder / "pump.txt").unlink(missing_ok=True)
-    run_deck("model_pump.sp", folder, corner, loop_include(corner, compared, stop, code))
-    return loop_charges(*read_pump(folder / "pump.txt"), compared)
+def lock_slope(leads, charges, window=LOCK_WINDOW, points=LOCK_POINTS):
+    """Static lag (the divider lead of zero charge), the slope of charge against lead within
+    window of it (A) and that line's charge at zero lead (C).
+
+    The first static lag is the crossing of the measured points. The line through the points
+    within the window then moves it, until the window holds the same points twice."""
+    leads, charges = detector.paired(leads, charges, "lock slope: leads and charges")
+    order = np.argsort(leads)
+    leads, charges = leads[order], charges[order]
+    if np.any(np.diff(leads) == 0):
+        raise BenchError("lock slope: two comparisons have the same lead")
+    if np.any(np.diff(charges) <= 0):
+        raise BenchError("lock slope: the charge does not rise with the divider lead at every step")
+    if not charges[0] < 0 < charges[-1]:
+        raise BenchError(f"lock slope: no zero charge between {leads[0] * 1e12:.0f} and "
+                         f"{leads[-1] * 1e12:.0f} ps")
+    static = float(np.interp(0.0, charges, leads))
+    chosen = None
+    for _ in range(10):
+        near = np.abs(leads - static) <= window * (1 + 1e-9)
+        if near.sum() < points:
+            raise BenchError(f"lock slope: {near.sum()} comparisons within {window * 1e12:.0f} ps of the "
+                             f"static lag {static * 1e12:.1f} ps, {points} needed")
+        if chosen is not None and np.array_equal(near, chosen):
+            return static, slope, intercept
+        chosen = near
+        slope, intercept = (float(value) for value in np.polyfit(leads[near], charges[near], 1))
+        static = -intercept / slope
+    raise BenchError("lock slope: the points within the window do not settle")
 
 
-def loop_charges(time, into_cp, compared):
-    """Lead and charge into cp of each comparison, over the cycles up to the next one."""
-    charges = [detector.charge(time, into_cp, *detector.window(cycle, LOOP_SPACING)) for cycle, _ in compared]
-    return [lead for _, lead in compared], charges
+def near_static(leads, charges, window=LOCK_WINDOW):
+    """How many leads lie within window of the crossing of the measured points, and that crossing."""
+    leads, charges = detector.paired(leads, charges, "pump sweep: leads and charges")
+    order = np.argsort(charges)
+    if not charges[order[0]] < 0 < charges[order[-1]]:
+        raise BenchError("pump sweep: no zero charge inside the swept leads")
+    static = float(np.interp(0.0, charges[order], leads[order]))
+    return int(np.sum(np.abs(leads - static) <= window)), static
+
+
+def sweep_plan(leads):
+    return [(detector.FIRST_CYCLE + detector.FRACTION_SPACING * k, lead) for k, lead in enumerate(leads)]
+
+
+def sweep_run(corner, name, code, leads):
+    """Leads, charges into the filter and the bias block's LSB of one run of gated comparisons."""
+    compared = sweep_plan(leads)
+    stop = detector.window(compared[-1][0], detector.FRACTION_SPACING)[1]
+    data = detector.run_product(corner, name, detector.CP_LEVELS[1][1], compared, stop, [(0, code)])
+    charges = [detector.charge(data["time"], data["into_cp"], *detector.window(cycle, detector.FRACTION_SPACING))
+               for cycle, _ in compared]
+    return list(leads), charges, detector.unit_current(data["time"], data["iref_current"], 0, stop)
+
+
+def pump_sweep(corner, code):
+    """Static lag, slope at lock (A), its line's charge at zero lead (C) and the LSB at one code.
+
+    Where the first run leaves fewer than LOCK_POINTS comparisons near its static lag, a second
+    run fills in about it."""
+    leads, charges, lsb = sweep_run(corner, f"model_sweep_{code}", code, SWEEP_LEADS)
+    count, static = near_static(leads, charges)
+    if count < LOCK_POINTS:
+        fill = [round((static + offset) / 1e-12) * 1e-12 for offset in FILL_OFFSETS]
+        fill = [lead for lead in fill if min(abs(lead - taken) for taken in leads) > 3e-12]
+        more_leads, more_charges, more_lsb = sweep_run(corner, f"model_sweep_{code}_fill", code, fill)
+        leads, charges, lsb = leads + more_leads, charges + more_charges, (lsb + more_lsb) / 2
+    static, slope, fixed = lock_slope(leads, charges)
+    return {"code": code, "static_s": static, "slope_a": slope, "fixed_c": fixed, "lsb_a": lsb,
+            "fraction": slope / (code * lsb), "leads": leads, "charges": charges}
+
+
+def pump_fractions(sweeps):
+    """Fractions at the lowest and highest swept codes, and the one farther from 1 in ratio."""
+    if len(sweeps) < 2:
+        raise BenchError("pump fraction: fewer than two swept codes")
+    ordered = sorted(sweeps, key=lambda sweep: sweep["code"])
+    if ordered[0]["code"] == ordered[-1]["code"]:
+        raise BenchError("pump fraction: the swept codes are all alike")
+    low, high = ordered[0]["fraction"], ordered[-1]["fraction"]
+    if not all(math.isfinite(value) and value > 0 for value in (low, high)):
+        raise BenchError(f"pump fraction: {low} and {high} are not both positive")
+    return low, high, max((low, high), key=lambda value: abs(math.log(value)))
 
 
 # DIVIDERS
@@ -607,23 +672,35 @@ def parameters(corner):
     warm_folder = vco_folder(warm, "model_vco_warm")
     cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    # Long jobs go first, so the bisections overlap the VCO points.
+    # The VCO points and the taps go first, since the replay's codes wait on them and the pump
+    # sweeps on those codes. The long jobs follow, so the bisections overlap the sweeps.
+    levels = grid_control(corner.vdd)
+    grid_jobs = [("taps", taps_run, corner)]
+    grid_jobs += [(("vco", band, control), vco_frequency, corner, folder, band, control)
+                  for band, control in vco_points(levels)]
     jobs = [("prescaler_fmax", prescaler_fmax, corner), ("detector", detector_run, corner),
-            ("pump_loop", pump_loop_run, corner),
-            ("pump_loop_low", pump_loop_run, corner, LOW_CODE),
             ("pump_ungated", detector.ungated_fraction, corner),
             ("pump_compliance", detector.compliance, corner),
             ("divider_timing", divider_timing, corner), ("div2_fmax", div2_fmax, corner),
-            ("taps", taps_run, corner), ("filter", filter_run, corner),
+            ("filter", filter_run, corner),
             (("vco", DRIFT_BAND, MID_CONTROL, "warm"), vco_frequency,
              warm, warm_folder, DRIFT_BAND, MID_CONTROL)]
-    levels = grid_control(corner.vdd)
-    jobs += [(("vco", band, control), vco_frequency, corner, folder, band, control)
-             for band, control in vco_points(levels)]
+    inductance = COIL_HENRY * corner.coil_scale
     with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-        futures = [pool.submit(timed, *job) for job in jobs]
+        futures = [pool.submit(timed, *job) for job in grid_jobs]
         try:
             done = [future.result() for future in futures]
+            results = {name: result for name, _, result in done}
+            measured = [(band, control, results[("vco", band, control)]) for band, control in vco_points(levels)]
+            solution, loss, error_ppm = tank_fit(measured, inductance, LOSS_SPAN * COIL_OHM * corner.coil_scale,
+                                                 levels)
+            taps, tau = results["taps"]
+            grid = tuning_grid(solution, loss, inductance, levels, (taps[0], taps[2]))
+            replayed, _ = loop_rows.replay_all(grid_params(grid, levels, taps))
+            codes = sweep_codes(replayed)
+            jobs = [(("sweep", code), pump_sweep, corner, code) for code in codes] + jobs
+            futures = [pool.submit(timed, *job) for job in jobs]
+            done += [future.result() for future in futures]
         except BaseException:
             for future in futures:
                 future.cancel()
@@ -639,16 +716,11 @@ def parameters(corner):
           + f"; ngspice CPU {cpu:.0f} s", file=sys.stderr)
 
     # TANK
-    inductance = COIL_HENRY * corner.coil_scale
-    measured = [(band, control, results[("vco", band, control)]) for band, control in vco_points(levels)]
-    solution, loss, error_ppm = tank_fit(measured, inductance, LOSS_SPAN * COIL_OHM * corner.coil_scale, levels)
     figure("vco_fit_error_ppm", error_ppm)
     figure("tank_loss_ohm", loss)
     if error_ppm > FIT_LIMIT_PPM:
         raise BenchError(f"tank fit misses its measured points by {error_ppm:.0f} ppm, "
                          f"over the limit of {FIT_LIMIT_PPM:.0f} ppm")
-    taps, tau = results["taps"]
-    grid = tuning_grid(solution, loss, inductance, levels, (taps[0], taps[2]))
     figure("vco_falling_from_v", falling_from(grid, levels))
     drift = ((results[("vco", DRIFT_BAND, MID_CONTROL, "warm")] - results[("vco", DRIFT_BAND, MID_CONTROL)])
              / (warm_temperature - corner.temp))
@@ -656,45 +728,48 @@ def parameters(corner):
     # FILTER, PUMP AND DIVIDERS
     (r1, c1, c2, r3, c3), filter_error, transfer_error, cwell_low, cwell_high = results["filter"]
     pump = results["detector"]
-    gain_ratio, loop_fixed = gain_line(*results["pump_loop"], pump["pump_lsb_a"])
-    low_ratio, low_fixed = gain_line(*results["pump_loop_low"], pump["pump_lsb_a"], code=LOW_CODE)
+    sweeps = [results[("sweep", code)] for code in codes]
+    low_fraction, high_fraction, worst_fraction = pump_fractions(sweeps)
+    unit = float(np.mean([sweep["lsb_a"] for sweep in sweeps]))
     ungated_ratio, ungated_fixed = results["pump_ungated"]
-    fixed_per_code, fixed_intercept = fixed_charge_line(LOW_CODE, low_fixed, detector.CODE, loop_fixed)
     delay, width = results["divider_timing"]
     fmax = min(results["prescaler_fmax"], results["div2_fmax"])
 
-    values = {"vdd": corner.vdd, "temp_c": corner.temp, "ref_hz": REF_HZ}
-    for k, control in enumerate(levels):
-        values[f"vco_ctrl_v_k{k}"] = control
-    for band in range(16):
-        for k in range(len(levels)):
-            values[f"vco_hz_b{band}_k{k}"] = grid[band, k]
-    values.update({"vco_drift_hz_per_c": drift,
-                   "tap_low_v": taps[0], "tap_mid_v": taps[1], "tap_high_v": taps[2], "force_tau_s": tau,
+    values = {"vdd": corner.vdd, "temp_c": corner.temp, **grid_params(grid, levels, taps)}
+    values.update({"vco_drift_hz_per_c": drift, "force_tau_s": tau,
                    "r1_ohm": r1, "c1_f": c1, "c2_f": c2, "r3_ohm": r3, "c3_f": c3,
                    "cwell_low_f": cwell_low, "cwell_high_f": cwell_high,
                    "cwell_low_v": WELL_LEVELS[0], "cwell_high_v": WELL_LEVELS[1],
-                   "pump_lsb_a": pump["pump_lsb_a"], "pump_gain_ratio": gain_ratio,
-                   "pump_fixed_c": fixed_intercept, "pump_fixed_per_code_c": fixed_per_code,
-                   "pump_ungated_gain_ratio": ungated_ratio, "pump_ungated_fixed_c": ungated_fixed,
-                   "pump_reset_s": pump["pump_reset_s"],
+                   "pump_unit_a": unit, "pump_ungated_gain_ratio": ungated_ratio,
+                   "pump_ungated_fixed_c": ungated_fixed, "pump_reset_s": pump["pump_reset_s"],
                    "cp_leak_a": pump["cp_leak_a"], "cmp_charge_c": pump["cmp_charge_c"],
                    "cmp_moment_cs": pump["cmp_moment_cs"], "wide_window_s": pump["wide_window_s"],
                    "div_delay_s": delay, "div_width_s": width, "divider_fmax_hz": fmax})
+    for k, sweep in enumerate(sweeps):
+        values.update({f"pump_code_k{k}": sweep["code"], f"pump_gain_a_k{k}": sweep["slope_a"] / sweep["code"],
+                       f"pump_fixed_c_k{k}": sweep["fixed_c"]})
+    values.update(detector.compliance_parameters(results["pump_compliance"]))
     note = (f"Schematic block runs at {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C).\n"
             f"VCO grid from the tank fit to {len(measured)} forced points at {len(levels)} control levels, "
             f"worst error {error_ppm:.0f} ppm.\n"
             f"vco_drift_hz_per_c from band {DRIFT_BAND} at {MID_CONTROL:.3f} V and {warm_temperature:g} C.\n"
-            f"Pump terms at code {detector.CODE}, cp {DETECTOR_CP} V.\n"
-            f"pump_gain_ratio from {len(LOOP_LEADS)} comparisons into the loop filter at code {detector.CODE}, "
-            f"started at {DETECTOR_CP} V, against pump_lsb_a. The fixed charge a comparison in the loop is\n"
-            f"pump_fixed_c + pump_fixed_per_code_c x code, a line through codes {LOW_CODE} and {detector.CODE}.\n"
-            f"pump_ungated_gain_ratio and pump_ungated_fixed_c from the detector bench's product deck with Change held\n"
-            f"open, comparisons 10 ns apart at code {detector.CODE // detector.Q}.\n"
+            f"Leakage, comparison charge and moment, reset and wide window at code {detector.CODE}, cp {DETECTOR_CP} V.\n"
+            f"pump_code_kN are the lowest, a middle and the highest code of the replayed calibration over every\n"
+            f"legal channel. At each, {len(SWEEP_LEADS)} gated comparisons {detector.FRACTION_SPACING} cycles apart "
+            f"through the detector bench's product deck\n"
+            f"give the static lag, the slope within {LOCK_WINDOW * 1e12:.0f} ps of it over the code (pump_gain_a_kN) "
+            f"and that line's charge\n"
+            f"at zero lag (pump_fixed_c_kN). The models take both linear in the code between the swept codes and "
+            f"held beyond them.\n"
+            f"pump_unit_a is the bias block's iref/5 in those runs.\n"
+            f"pump_ungated_gain_ratio and pump_ungated_fixed_c from the detector bench's product deck with Change "
+            f"held open,\n"
+            f"comparisons 10 ns apart at code {detector.CODE // detector.Q}, against the same iref/5.\n"
+            f"pump_compliance_* are each half's current at the bottom of cp against its own at "
+            f"{detector.COMPLIANCE_LEVELS[-1]:g} V, at code {detector.COMPLIANCE_CODE}.\n"
             f"wide_window_s is the pfd's delay from its OR node to the delayed OR node.\n"
             f"divider_fmax_hz is the passing end of a {FMAX_STEPS}-step bisection from "
             f"{divider.VCO_MHZ:g} to {divider.SWEEP_TOP_MHZ:g} MHz.")
-    values.update(detector.compliance_parameters(results["pump_compliance"]))
     path = corner.workdir / PARAMS_FILE
     write_params(path, values, note)
 
@@ -709,14 +784,27 @@ def parameters(corner):
     figure("cwell_low_ff", cwell_low * 1e15)
     figure("cwell_high_ff", cwell_high * 1e15)
     figure("force_tau_ns", tau * 1e9)
-    figure("pump_lsb_ua", pump["pump_lsb_a"] * 1e6)
+
+    # PUMP AT LOCK
+    figure("pump_lsb_ua", unit * 1e6)
+    for sweep in sweeps:
+        code = sweep["code"]
+        print(f"pump sweep at code {code}: " + ", ".join(
+            f"{lead * 1e12:+.0f} ps {charge * 1e15:+.2f} fC"
+            for lead, charge in sorted(zip(sweep["leads"], sweep["charges"]))), file=sys.stderr)
+        figure(f"pump_static_lag_ps_{code}", sweep["static_s"] * 1e12)
+        figure(f"pump_slope_ua_per_code_{code}", sweep["slope_a"] / code * 1e6)
+        figure(f"pump_fraction_{code}", sweep["fraction"])
+        figure(f"pump_fixed_at_lock_fc_{code}", sweep["fixed_c"] * 1e15)
+    figure("pump_fraction_low_code", low_fraction)
+    figure("pump_fraction_high_code", high_fraction)
+    figure("pump_fraction_worst", worst_fraction)
+    figure("q20_lowest_code", lowest_code(replayed, detector.Q))
+
+    figure("pump_detector_line_ua_per_code", pump["pump_lsb_a"] * 1e6)
     figure("pump_fixed_fc", pump["pump_fixed_c"] * 1e15)
-    figure("pump_gain_ratio", gain_ratio)
-    figure("pump_loop_fixed_fc", loop_fixed * 1e15)
-    figure("pump_gain_ratio_low_code", low_ratio)
     figure("pump_ungated_gain_ratio", ungated_ratio)
     figure("pump_ungated_fixed_fc", ungated_fixed * 1e15)
-    figure("pump_loop_fixed_low_code_fc", low_fixed * 1e15)
     for level, ratio, source, sink in results["pump_compliance"]:
         figure(f"pump_fraction_cp{round(level * 1e3)}mv", ratio)
         figure(f"pump_source_ratio_cp{round(level * 1e3)}mv", source)
@@ -860,3 +948,6 @@ def run(corner):
     if wrong:
         described = ", ".join(f"{line['s']}/{line['q']} (band {line['band']}, code {line['code']})" for line in wrong)
         raise BenchError(f"row channels whose band and code differ from the replayed calibration: {described}")
+
+    # The offset row must hold the lowest code the logic picks at q = 20 here.
+    offset_code_check(corner.name, lowest_code(loop_rows.replay_all(params)[0], detector.Q))

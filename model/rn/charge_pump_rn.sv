@@ -27,19 +27,19 @@ module charge_pump_rn (
     real unit, source, sink;
 
     always @* begin
-        unit = (ungated ? pump_ungated_gain_ratio : pump_gain_ratio) * pump_lsb_a * real'(code);
+        unit = (ungated ? pump_ungated_gain_ratio * pump_unit_a : pump_at(real'(code), 1'b0)) * real'(code);
         source = unit * (1.0 + mismatch / 2.0) * fade(vdd - 0.2 - cp) * compliance_ratio(cp, 1'b0);
         sink = unit * (1.0 - mismatch / 2.0) * compliance_ratio(cp, 1'b1);
         if (!biased || $isunknown(code) || !loaded) current_a = 0.0;
         else current_a = (dn ? source : 0.0) - (up ? sink : 0.0);
     end
 
-    // Both outputs fall together at the end of every comparison. Gated, the fixed charge grows
-    // with the code, as measured at two codes into the loop filter. Ungated, the comparisons are
-    // 10 ns apart and the charge is the one measured so at code/q. An idle pump at code 0 gives none.
+    // Both outputs fall together at the end of every comparison. Gated, the fixed charge follows
+    // the code as swept at lock. Ungated, the comparisons are 10 ns apart and the charge is the
+    // one measured so at code/q. An idle pump at code 0 gives none.
     always @(negedge up)
         if (biased && code !== 8'd0 && !$isunknown(code))
             fixed_charge_c = fixed_charge_c + (ungated === 1'b1 ? pump_ungated_fixed_c
-                                               : pump_fixed_c + pump_fixed_per_code_c * real'(code));
+                                               : pump_at(real'(code), 1'b1));
 
 endmodule

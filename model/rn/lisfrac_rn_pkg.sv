@@ -12,9 +12,10 @@ package lisfrac_rn_pkg;
     localparam int BANDS = 16;
     localparam int MAX_POINTS = 16;        // control levels of the VCO grid, as the file gives them
     localparam int MAX_COMPLIANCE = 8;     // cp levels of the pump's compliance table
+    localparam int PUMP_CODES = 3;         // codes of the pump's sweep at lock
 
     // SCALAR KEYS
-    localparam int SCALARS = 31;
+    localparam int SCALARS = 37;
     function automatic string scalar_name(int index);
         case (index)
             0: return "vdd";
@@ -32,9 +33,9 @@ package lisfrac_rn_pkg;
             12: return "c3_f";
             13: return "cwell_low_f";
             14: return "cwell_high_f";
-            15: return "pump_lsb_a";
-            16: return "pump_gain_ratio";
-            17: return "pump_fixed_c";
+            15: return "pump_unit_a";
+            16: return "pump_code_k0";
+            17: return "pump_gain_a_k0";
             18: return "pump_reset_s";
             19: return "cp_leak_a";
             20: return "cmp_charge_c";
@@ -43,11 +44,17 @@ package lisfrac_rn_pkg;
             23: return "div_delay_s";
             24: return "div_width_s";
             25: return "divider_fmax_hz";
-            26: return "pump_fixed_per_code_c";
+            26: return "pump_fixed_c_k0";
             27: return "cwell_low_v";
             28: return "cwell_high_v";
             29: return "pump_ungated_gain_ratio";
             30: return "pump_ungated_fixed_c";
+            31: return "pump_code_k1";
+            32: return "pump_gain_a_k1";
+            33: return "pump_fixed_c_k1";
+            34: return "pump_code_k2";
+            35: return "pump_gain_a_k2";
+            36: return "pump_fixed_c_k2";
             default: return "";
         endcase
     endfunction
@@ -56,7 +63,10 @@ package lisfrac_rn_pkg;
     real vdd, temp_c, ref_hz, vco_drift_hz_per_c;
     real tap_low_v, tap_mid_v, tap_high_v, force_tau_s;
     real r1_ohm, c1_f, c2_f, r3_ohm, c3_f, cwell_low_f, cwell_high_f;
-    real pump_lsb_a, pump_gain_ratio, pump_fixed_c, pump_fixed_per_code_c, pump_reset_s, cp_leak_a;
+    real pump_unit_a, pump_reset_s, cp_leak_a;
+    real pump_code [PUMP_CODES];           // swept codes, rising
+    real pump_gain_a [PUMP_CODES];         // gain per code step at lock (A)
+    real pump_fixed_c [PUMP_CODES];        // charge a comparison at zero lag
     real cmp_charge_c, cmp_moment_cs, wide_window_s, div_delay_s, div_width_s;
     real divider_fmax_hz, cwell_low_v, cwell_high_v;
     real pump_ungated_gain_ratio, pump_ungated_fixed_c;
@@ -239,10 +249,16 @@ package lisfrac_rn_pkg;
         c3_f = scalar[12];
         cwell_low_f = scalar[13];
         cwell_high_f = scalar[14];
-        pump_lsb_a = scalar[15];
-        pump_gain_ratio = scalar[16];
-        pump_fixed_c = scalar[17];
-        pump_fixed_per_code_c = scalar[26];
+        pump_unit_a = scalar[15];
+        pump_code[0] = scalar[16];
+        pump_code[1] = scalar[31];
+        pump_code[2] = scalar[34];
+        pump_gain_a[0] = scalar[17];
+        pump_gain_a[1] = scalar[32];
+        pump_gain_a[2] = scalar[35];
+        pump_fixed_c[0] = scalar[26];
+        pump_fixed_c[1] = scalar[33];
+        pump_fixed_c[2] = scalar[36];
         pump_reset_s = scalar[18];
         cp_leak_a = scalar[19];
         cmp_charge_c = scalar[20];
@@ -261,6 +277,9 @@ package lisfrac_rn_pkg;
             || r3_ohm <= 0.0 || c3_f + cwell_low_f <= 0.0 || c3_f + cwell_high_f <= 0.0
             || cwell_high_v <= cwell_low_v)
             $fatal(1, "%s: a rate, resistor or capacitor is not positive", path);
+        for (int k = 0; k < PUMP_CODES; k++)
+            if (pump_gain_a[k] <= 0.0 || (k > 0 && pump_code[k] <= pump_code[k - 1]))
+                $fatal(1, "%s: pump codes do not rise or a gain is not positive at k%0d", path, k);
 
         fit_splines();
         loaded = 1'b1;
@@ -318,6 +337,21 @@ package lisfrac_rn_pkg;
         low = sink ? compliance_sink[k] : compliance_source[k];
         high = sink ? compliance_sink[k + 1] : compliance_source[k + 1];
         return low + (high - low) * (cp - compliance_v[k]) / (compliance_v[k + 1] - compliance_v[k]);
+    endfunction
+
+    // PUMP AT LOCK
+    // Gain per code step (fixed = 0) or fixed charge (fixed = 1), linear in the code between the
+    // swept codes and held beyond them.
+    function automatic real pump_at(real code, bit fixed);
+        int  k = 0;
+        real low, high;
+        if (code <= pump_code[0]) return fixed ? pump_fixed_c[0] : pump_gain_a[0];
+        if (code >= pump_code[PUMP_CODES - 1])
+            return fixed ? pump_fixed_c[PUMP_CODES - 1] : pump_gain_a[PUMP_CODES - 1];
+        while (k < PUMP_CODES - 2 && code >= pump_code[k + 1]) k++;
+        low = fixed ? pump_fixed_c[k] : pump_gain_a[k];
+        high = fixed ? pump_fixed_c[k + 1] : pump_gain_a[k + 1];
+        return low + (high - low) * (code - pump_code[k]) / (pump_code[k + 1] - pump_code[k]);
     endfunction
 
     function automatic real grid_middle_v();
