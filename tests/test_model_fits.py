@@ -296,6 +296,7 @@ def test_detector_output_missing_or_garbled_fails(tmp_path):
 
 SLOPE = 0.1e-3                 # A: 20 x 4.08 uA x 1.23
 STATIC = 40e-12
+SWEPT = [lead * 1e-12 for lead in (0, -50, 50, -100, 100, 40, 30, 20, 60)]
 
 
 def bent(lead, below=0.8, above=1.5):
@@ -309,7 +310,7 @@ def bent(lead, below=0.8, above=1.5):
 
 
 def test_lock_slope_of_a_bent_line():
-    leads = list(model.SWEEP_LEADS)
+    leads = list(SWEPT)
     static, slope, fixed = model.lock_slope(leads, [bent(lead) for lead in leads])
     assert static == pytest.approx(STATIC, abs=1e-15)
     assert slope == pytest.approx(SLOPE, rel=1e-9)
@@ -332,7 +333,7 @@ def test_lock_slope_with_too_few_points_near_the_lag_fails():
 
 
 def test_lock_slope_of_a_falling_or_missing_zero_fails():
-    leads = list(model.SWEEP_LEADS)
+    leads = list(SWEPT)
     with pytest.raises(BenchError, match="rise"):
         model.lock_slope(leads, [-bent(lead) for lead in leads])
     with pytest.raises(BenchError, match="zero"):
@@ -340,7 +341,7 @@ def test_lock_slope_of_a_falling_or_missing_zero_fails():
 
 
 def test_lock_slope_of_garbled_input_fails():
-    leads = list(model.SWEEP_LEADS)
+    leads = list(SWEPT)
     charges = [bent(lead) for lead in leads]
     for bad_leads, bad_charges in ((leads[:1], charges[:1]), (leads, charges[:-1]),
                                    (leads, charges[:-1] + [math.nan]), (leads[:-1] + [leads[0]], charges)):
@@ -348,32 +349,39 @@ def test_lock_slope_of_garbled_input_fails():
             model.lock_slope(bad_leads, bad_charges)
 
 
-def test_sweep_leads_hold_five_points_about_the_lags_seen():
-    # static lags of +47, +18 and -2 ps at codes 20, 48 and 113 at tt
-    for static in (47e-12, 18e-12, -2e-12):
-        leads = np.array(model.SWEEP_LEADS)
-        assert np.sum(np.abs(leads - static) <= model.LOCK_WINDOW) >= model.LOCK_POINTS
-    assert min(model.SWEEP_LEADS) <= -100e-12 and max(model.SWEEP_LEADS) >= 100e-12
+def test_crossing_between_the_points_in_any_order():
+    leads = [lead * 1e-12 for lead in (0, -50, 50, -100, 100)]
+    assert model.crossing(leads, [bent(lead) for lead in leads]) == pytest.approx(STATIC, abs=1e-15)
+    with pytest.raises(BenchError, match="rise"):
+        model.crossing(leads, [-bent(lead) for lead in leads])
+    with pytest.raises(BenchError, match="zero"):
+        model.crossing(leads, [bent(lead) - 1e-12 for lead in leads])
+    with pytest.raises(BenchError):
+        model.crossing(leads, [bent(lead) for lead in leads[:-1]])
 
 
-def test_pump_sweep_fills_in_about_a_far_static_lag(monkeypatch):
+def test_fine_leads_sit_about_the_lag_and_skip_those_run():
+    coarse = [lead * 1e-12 for lead in (0, -50, 50, -100, 100)]
+    assert model.fine_leads(17.6e-12, coarse) == pytest.approx([18e-12, 8e-12, 28e-12, 38e-12], abs=1e-18)
+    assert model.fine_leads(-31.2e-12, coarse) == pytest.approx([-31e-12, -41e-12, -21e-12, -11e-12], abs=1e-18)
+
+
+def test_pump_sweep_runs_coarse_then_fine(monkeypatch):
     runs = []
 
     def fake_run(corner, name, code, leads):
-        runs.append(name)
-        return list(leads), [SLOPE * (lead + 35e-12) for lead in leads], 4e-6
+        runs.append((name, list(leads)))
+        return list(leads), [bent(lead) for lead in leads], 4e-6
 
     monkeypatch.setattr(model, "sweep_run", fake_run)
     result = model.pump_sweep(None, 25)
-    assert runs == ["model_sweep_25", "model_sweep_25_fill"]
-    assert result["static_s"] == pytest.approx(-35e-12, abs=1e-15)
+    assert [name for name, _ in runs] == ["model_sweep_25", "model_sweep_25_fine"]
+    # 50 ps was run coarse, so the fine run leaves it out
+    assert runs[1][1] == pytest.approx([40e-12, 30e-12, 20e-12, 60e-12], abs=1e-18)
+    assert result["static_s"] == pytest.approx(STATIC, abs=1e-15)
+    assert result["slope_a"] == pytest.approx(SLOPE, rel=1e-9)
     assert result["fraction"] == pytest.approx(SLOPE / (25 * 4e-6), rel=1e-9)
-
-    runs.clear()
-    monkeypatch.setattr(model, "sweep_run", lambda corner, name, code, leads: runs.append(name) or
-                        (list(leads), [bent(lead) for lead in leads], 4e-6))
-    assert model.pump_sweep(None, 25)["static_s"] == pytest.approx(STATIC, abs=1e-15)
-    assert runs == ["model_sweep_25"]
+    assert len(result["leads"]) == len(result["charges"]) == 9
 
 
 def sweep(code, fraction):

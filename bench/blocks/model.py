@@ -51,11 +51,12 @@ DETECTOR_CP = 0.9
 PUMP_PROBE = 0.5e-9            # lead and lag either side of zero, inside the linear range
 WIDE_LEAD = 1.5e-9
 PROBES = ("v(up)", "v(dn)", "v(xdet.xpfd.x)", "v(xdet.xpfd.xd)")
-# Divider leads of the gated comparisons at lock. The static lag sat at +47, +18 and -2 ps at
-# codes 20, 48 and 113 at tt, so the 10 ps steps reach further on the leading side. The leads
-# alternate about the middle so that what a comparison leaves on cp does not build up.
-SWEEP_LEADS = tuple(lead * 1e-12 for lead in (30, 40, 20, 50, 10, 60, 0, 70, -10, 85, -20, 100, -30, -60, -100))
-FILL_OFFSETS = tuple(offset * 1e-12 for offset in (-20, 10, -10, 20, 0))
+# Gated comparisons at lock: a coarse run finds the static lag and the bend, then a fine run
+# places five leads about that lag. A comparison's charge is taken over 12 cycles, which held
+# 99.7 % of the 24-cycle charge at codes 20 to 113 at tt, and its tail into the next one is small.
+COARSE_LEADS = tuple(lead * 1e-12 for lead in (0, -50, 50, -100, 100))
+FINE_OFFSETS = tuple(offset * 1e-12 for offset in (0, -10, 10, -20, 20))
+SWEEP_SPACING = 12
 LOCK_WINDOW = 25e-12           # the slope at lock is taken within this of the static lag
 LOCK_POINTS = 5                # fewest comparisons inside that window
 
@@ -488,42 +489,44 @@ def lock_slope(leads, charges, window=LOCK_WINDOW, points=LOCK_POINTS):
     raise BenchError("lock slope: the points within the window do not settle")
 
 
-def near_static(leads, charges, window=LOCK_WINDOW):
-    """How many leads lie within window of the crossing of the measured points, and that crossing."""
+def crossing(leads, charges):
+    """Lead of zero charge between the measured points, which must rise with the lead."""
     leads, charges = detector.paired(leads, charges, "pump sweep: leads and charges")
-    order = np.argsort(charges)
-    if not charges[order[0]] < 0 < charges[order[-1]]:
-        raise BenchError("pump sweep: no zero charge inside the swept leads")
-    static = float(np.interp(0.0, charges[order], leads[order]))
-    return int(np.sum(np.abs(leads - static) <= window)), static
+    order = np.argsort(leads)
+    leads, charges = leads[order], charges[order]
+    if np.any(np.diff(leads) == 0) or np.any(np.diff(charges) <= 0):
+        raise BenchError("pump sweep: the charge does not rise with the divider lead at every step")
+    if not charges[0] < 0 < charges[-1]:
+        raise BenchError(f"pump sweep: no zero charge between {leads[0] * 1e12:.0f} and {leads[-1] * 1e12:.0f} ps")
+    return float(np.interp(0.0, charges, leads))
+
+
+def fine_leads(static, taken):
+    """Leads about the static lag on a 1 ps grid, leaving out any within 3 ps of one already run."""
+    leads = [round((static + offset) / 1e-12) * 1e-12 for offset in FINE_OFFSETS]
+    return [lead for lead in leads if min(abs(lead - other) for other in taken) > 3e-12]
 
 
 def sweep_plan(leads):
-    return [(detector.FIRST_CYCLE + detector.FRACTION_SPACING * k, lead) for k, lead in enumerate(leads)]
+    return [(detector.FIRST_CYCLE + SWEEP_SPACING * k, lead) for k, lead in enumerate(leads)]
 
 
 def sweep_run(corner, name, code, leads):
     """Leads, charges into the filter and the bias block's LSB of one run of gated comparisons."""
     compared = sweep_plan(leads)
-    stop = detector.window(compared[-1][0], detector.FRACTION_SPACING)[1]
+    stop = detector.window(compared[-1][0], SWEEP_SPACING)[1]
     data = detector.run_product(corner, name, detector.CP_LEVELS[1][1], compared, stop, [(0, code)])
-    charges = [detector.charge(data["time"], data["into_cp"], *detector.window(cycle, detector.FRACTION_SPACING))
+    charges = [detector.charge(data["time"], data["into_cp"], *detector.window(cycle, SWEEP_SPACING))
                for cycle, _ in compared]
     return list(leads), charges, detector.unit_current(data["time"], data["iref_current"], 0, stop)
 
 
 def pump_sweep(corner, code):
-    """Static lag, slope at lock (A), its line's charge at zero lead (C) and the LSB at one code.
-
-    Where the first run leaves fewer than LOCK_POINTS comparisons near its static lag, a second
-    run fills in about it."""
-    leads, charges, lsb = sweep_run(corner, f"model_sweep_{code}", code, SWEEP_LEADS)
-    count, static = near_static(leads, charges)
-    if count < LOCK_POINTS:
-        fill = [round((static + offset) / 1e-12) * 1e-12 for offset in FILL_OFFSETS]
-        fill = [lead for lead in fill if min(abs(lead - taken) for taken in leads) > 3e-12]
-        more_leads, more_charges, more_lsb = sweep_run(corner, f"model_sweep_{code}_fill", code, fill)
-        leads, charges, lsb = leads + more_leads, charges + more_charges, (lsb + more_lsb) / 2
+    """Static lag, slope at lock (A), its line's charge at zero lead (C) and the LSB at one code."""
+    leads, charges, lsb = sweep_run(corner, f"model_sweep_{code}", code, COARSE_LEADS)
+    fine = fine_leads(crossing(leads, charges), leads)
+    more_leads, more_charges, more_lsb = sweep_run(corner, f"model_sweep_{code}_fine", code, fine)
+    leads, charges, lsb = leads + more_leads, charges + more_charges, (lsb + more_lsb) / 2
     static, slope, fixed = lock_slope(leads, charges)
     return {"code": code, "static_s": static, "slope_a": slope, "fixed_c": fixed, "lsb_a": lsb,
             "fraction": slope / (code * lsb), "leads": leads, "charges": charges}
@@ -755,9 +758,9 @@ def parameters(corner):
             f"vco_drift_hz_per_c from band {DRIFT_BAND} at {MID_CONTROL:.3f} V and {warm_temperature:g} C.\n"
             f"Leakage, comparison charge and moment, reset and wide window at code {detector.CODE}, cp {DETECTOR_CP} V.\n"
             f"pump_code_kN are the lowest, a middle and the highest code of the replayed calibration over every\n"
-            f"legal channel. At each, {len(SWEEP_LEADS)} gated comparisons {detector.FRACTION_SPACING} cycles apart "
-            f"through the detector bench's product deck\n"
-            f"give the static lag, the slope within {LOCK_WINDOW * 1e12:.0f} ps of it over the code (pump_gain_a_kN) "
+            f"legal channel. At each, gated comparisons {SWEEP_SPACING} cycles apart through the detector bench's "
+            f"product deck,\n"
+            f"{len(COARSE_LEADS)} from -100 to +100 ps and {len(FINE_OFFSETS)} about the static lag, give the static lag, the slope within {LOCK_WINDOW * 1e12:.0f} ps of it over the code (pump_gain_a_kN) "
             f"and that line's charge\n"
             f"at zero lag (pump_fixed_c_kN). The models take both linear in the code between the swept codes and "
             f"held beyond them.\n"
