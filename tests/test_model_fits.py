@@ -366,6 +366,26 @@ def test_fine_leads_sit_about_the_lag_and_skip_those_run():
     assert model.fine_leads(-31.2e-12, coarse) == pytest.approx([-31e-12, -41e-12, -21e-12, -11e-12], abs=1e-18)
 
 
+def test_sweep_run_drops_the_opening_comparison(monkeypatch):
+    leads = [lead * 1e-12 for lead in (0, -50, 50)]
+
+    def fake_product(corner, name, start, compared, stop, codes):
+        assert [lead for _, lead in compared] == [leads[0]] + leads and codes == [(0, 25)]
+        time = np.arange(0, stop + 1e-9, 5e-12)
+        into_cp = np.zeros(time.size)
+        for number, (cycle, lead) in enumerate(compared):
+            centre = detector.ref_rise(cycle) + 0.5e-9
+            shape = np.exp(-0.5 * ((time - centre) / 80e-12) ** 2) / (80e-12 * math.sqrt(2 * math.pi))
+            into_cp += (bent(lead) - (0.5e-15 if number == 0 else 0.0)) * shape
+        return {"time": time, "into_cp": into_cp, "iref_current": np.full(time.size, 20.4e-6)}
+
+    monkeypatch.setattr(detector, "run_product", fake_product)
+    found, charges, lsb = model.sweep_run(None, "sweep", 25, leads)
+    assert found == leads
+    assert charges == pytest.approx([bent(lead) for lead in leads], rel=1e-6)
+    assert lsb == pytest.approx(4.08e-6, rel=1e-9)
+
+
 def test_pump_sweep_runs_coarse_then_fine(monkeypatch):
     runs = []
 

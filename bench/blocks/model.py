@@ -512,12 +512,15 @@ def sweep_plan(leads):
 
 
 def sweep_run(corner, name, code, leads):
-    """Leads, charges into the filter and the bias block's LSB of one run of gated comparisons."""
-    compared = sweep_plan(leads)
+    """Leads, charges into the filter and the bias block's LSB of one run of gated comparisons.
+
+    The run opens with one more comparison at the first lead, whose charge is dropped, because
+    the first comparison after the start read up to 0.5 fC low at code 113 at tt."""
+    compared = sweep_plan([leads[0]] + list(leads))
     stop = detector.window(compared[-1][0], SWEEP_SPACING)[1]
     data = detector.run_product(corner, name, detector.CP_LEVELS[1][1], compared, stop, [(0, code)])
     charges = [detector.charge(data["time"], data["into_cp"], *detector.window(cycle, SWEEP_SPACING))
-               for cycle, _ in compared]
+               for cycle, _ in compared[1:]]
     return list(leads), charges, detector.unit_current(data["time"], data["iref_current"], 0, stop)
 
 
