@@ -54,11 +54,12 @@ def test_trim_code_rounds_to_the_nearest():
 # BAND SEARCH AND GAIN
 # At 1/4 the target is 1725 MHz: band 6 (1720 MHz) is 5 MHz low and band 7 15 MHz high, so
 # band 6 is kept. The taps 0.8 V apart give 320 x 40 MHz / 100 MHz = 128 counts exactly, and
-# the code is (669 x 69 + 128 x 8) // (128 x 16) = 23.
+# the code is (669 x 69 + 128 x 8) // (128 x 16) = 23, and with A = 805 it is 27.
 def test_replay_of_a_known_channel():
-    outcomes = replay.replay_channel(straight_frequencies(), 1, 4)
+    outcomes = replay.replay_channel(straight_frequencies(), 1, 4, trim_a=669)
     assert {band for band, _ in outcomes} == {6}
     assert {code for _, code in outcomes} == {23}
+    assert replay.replay_channel(straight_frequencies(), 1, 4, trim_a=805) == {(6, 27)}
 
 
 def test_replay_picks_the_nearer_band_either_side():
