@@ -181,6 +181,8 @@ def codes_by_s(params, codes):
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_row_picks_the_channel_farthest_from_400_khz(params, reverse):
+    # codes chosen for a pump of 3.64 uA a code step, one bandwidth either side of 400 kHz
+    params = flat_pump(params, 3.64e-6)
     straight, channels = codes_by_s(params, {3: 80, 12: 160})
     if reverse:
         channels = channels[::-1]
