@@ -9,7 +9,9 @@ BAND_WINDOW = 128
 COARSE_WINDOW = 64             # first two bits of the band search
 GAIN_WINDOW = 320
 GAIN_RANGE = (20, 400)
-TRIM_A = 669                   # A with 4 fractional bits, the register's reset value
+TRIM_A = 522                   # A with 4 fractional bits, the register's reset value
+# A puts the geometric mean of the lowest and highest bandwidth over the lock points of every
+# channel at the three corners at 400 kHz, with the pump swept at lock (rows.centre_trim).
 NINT = 17
 MODULUS_RANGE = (17.0, 17.8)
 Q_RANGE = (4, 20)
@@ -41,7 +43,7 @@ def trim_code(modulus, gain, trim_a=TRIM_A):
     return min(max(quotient, 1), 255)
 
 
-def replay_channel(frequencies, s, q, nint=NINT, reference=1e8):
+def replay_channel(frequencies, s, q, nint=NINT, reference=1e8, trim_a=TRIM_A):
     """Every (band, code) that the band search, the gain counts and the trim can give.
 
     frequencies maps (band, tap) to the VCO frequency with vctrl forced to that tap, tap being
@@ -57,7 +59,7 @@ def replay_channel(frequencies, s, q, nint=NINT, reference=1e8):
                 difference = low - high
                 if not GAIN_RANGE[0] <= difference <= GAIN_RANGE[1]:
                     continue
-                results.add((band, trim_code(modulus, difference)))
+                results.add((band, trim_code(modulus, difference, trim_a)))
 
     def neighbour_stage(kept_band, kept_count, kept_scaled, kept_below):
         if kept_below and kept_band == 15:
