@@ -47,7 +47,7 @@ SCALARS = {
     "cwell_low_f": 0.23e-12, "cwell_high_f": 0.75e-12, "cwell_low_v": 0.4, "cwell_high_v": 1.3,
     "pump_unit_a": 4e-6, "pump_ungated_gain_ratio": 0.73, "pump_ungated_fixed_c": 4.1e-15, "pump_reset_s": 2e-10,
     "pump_code_k0": 20, "pump_code_k1": 50, "pump_code_k2": 120,
-    "pump_gain_a_k0": 2.92e-6, "pump_gain_a_k1": 2.92e-6, "pump_gain_a_k2": 2.92e-6,
+    "pump_gain_a_k0": 4.8e-6, "pump_gain_a_k1": 4.8e-6, "pump_gain_a_k2": 4.8e-6,
     "pump_fixed_c_k0": 4.1e-15, "pump_fixed_c_k1": 4.1e-15, "pump_fixed_c_k2": 4.1e-15,
     "cp_leak_a": 0.0, "cmp_charge_c": 4.1e-15, "cmp_moment_cs": 0.0, "wide_window_s": 1e-9,
     "div_delay_s": 4e-10, "div_width_s": 2.5e-9, "divider_fmax_hz": 2.1e9,
