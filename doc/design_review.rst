@@ -264,8 +264,9 @@ run covers it and whether that run exists yet.
        run at tt runs beside the ten-cycle runs, the bench ``loop`` at tt keeps normal priority
        while the other command benches run lower, and the model bench runs three processes. The CI run of commit 19b1be3 took 96.6 minutes, over
        the 75 aimed for.
-     - ``model_agreement`` at every corner (exists, met at tt and ss_hot, missed at ff_cold). The wall time of each bench in the
-       README.
+     - ``model_agreement`` at every corner (exists). The loop model now takes one charge a
+       comparison from a curve through six ten-cycle runs, because one averaged gain missed the
+       pump's bend at ff_cold. The wall time of each bench in the README.
    * - R29
      - The start-tap rule doesn't do what its comment and the README say, and the nearest tap was
        slower in a patched trial.
@@ -278,6 +279,35 @@ run covers it and whether that run exists yet.
        mid tap when its count is below the target and from the high tap otherwise.
      - Logic bench cases ``tap_1_4_below``, ``tap_1_4_above``, ``tap_1_20_below`` and
        ``tap_1_20_above``, and ``lock_time`` (exist).
+   * - R30
+     - The bandwidth rows are met on a pump gain 18 to 25 % below the pump's gain at lock.
+     - major
+     - Bench ``model`` sweeps gated comparisons through the detector's product deck at the
+       lowest, a middle and the highest code its replay gives over the 174 channels, coarse at 0
+       and ±50 and ±100 ps and then at five leads about the static lag, and takes the slope and
+       fixed charge near the static lag with the corner's iref/5; the loop model and the
+       real-number pump interpolate them over the code. ``TRIM_A`` went from 669 to 522, centred
+       on that gain over every lock point at the three corners. The pump's bend itself is not
+       repaired (five attempts in the design failures).
+     - The bandwidth and phase-margin rows of bench ``model`` (exist, met in design runs of
+       commit fca580d at 341 to 469 kHz over all channels). ``model_agreement`` with a sampled
+       pump curve from the loop bench's own ten-cycle runs (exists).
+   * - R31
+     - The pump's delivered-fraction row divides by a nominal 4 µA that the design never promised.
+     - minor
+     - The row is the slope within 25 ps of the static lag against code × the corner's iref/5,
+       the worse of the lowest and highest swept codes, from the same sweep.
+     - ``pump_delivered_fraction`` from bench ``model`` (exists, missed at every corner: 1.215,
+       1.101 and 1.361 in design runs of commit fca580d).
+   * - R32
+     - The static-offset row runs at code 175, where the logic's q = 20 codes are 98 to 130.
+     - major
+     - The detector bench holds the offset and its 20 samples at the lowest q = 20 code of the
+       replay at its corner (76, 75 and 83 at tt, ss_hot and ff_cold with ``TRIM_A`` at 522),
+       a committed constant, and prints the code-175 figure beside it. Bench ``model`` fails when
+       its replay gives a lower q = 20 code than that constant.
+     - ``static_phase_offset`` of bench ``detector`` with its 20 samples, and the code check of
+       bench ``model`` (exist).
    * - R33
      - The planned start-up run on transistors can't fit in CI time.
      - critical
