@@ -540,20 +540,24 @@ def both_right(results):
     return int(all(results[case]["right"] for case in TEN_CYCLE_LAGS))
 
 
-def pump_line(results):
-    """Pump current and static lag as the leading and lagging runs show them in the loop.
-
-    Charge sharing at the pump's switches and their injection give a gain below the code's
-    and a fixed charge at each comparison, so the loop settles where that charge is cancelled."""
-    cases = [results[case] for case in TEN_CYCLE_LAGS]
+def charge_line(cases, name):
+    """Pump current, fixed charge and static lag of a line through the runs' charges and lags."""
     try:
         gain, fixed = loop_measure.charge_line([case["charge"] for case in cases],
                                                [case["lag_sum"] for case in cases],
                                                [case["comparisons"] for case in cases])
         static = loop_measure.static_lag(gain, fixed)
     except ValueError as error:
-        raise BenchError(f"pump line: {error}") from error
-    current = KVCO_SIGN * gain
+        raise BenchError(f"{name}: {error}") from error
+    return KVCO_SIGN * gain, fixed, static
+
+
+def pump_line(results):
+    """Pump current and static lag as the leading and lagging runs show them in the loop.
+
+    Charge sharing at the pump's switches and their injection give a gain below the code's
+    and a fixed charge at each comparison, so the loop settles where that charge is cancelled."""
+    current, fixed, static = charge_line([results[case] for case in TEN_CYCLE_LAGS], "pump line")
     if current <= 0:
         raise BenchError("the pump's charge does not cancel a lag, so the loop can't settle")
     if abs(static) > LINEAR_RANGE / 2:
@@ -581,15 +585,7 @@ def small_signal_line(results, centre, reach=SMALL_REACH):
         if np.max(np.abs(lags - centre)) > reach:
             raise BenchError(f"{case}: a comparison lies more than {reach * 1e12:.0f} ps "
                              f"from the static lag {centre * 1e12:.1f} ps")
-    cases = [results[case] for case in SMALL_LAGS]
-    try:
-        gain, fixed = loop_measure.charge_line([case["charge"] for case in cases],
-                                               [case["lag_sum"] for case in cases],
-                                               [case["comparisons"] for case in cases])
-        static = loop_measure.static_lag(gain, fixed)
-    except ValueError as error:
-        raise BenchError(f"small-signal line: {error}") from error
-    current = KVCO_SIGN * gain
+    current, fixed, static = charge_line([results[case] for case in SMALL_LAGS], "small-signal line")
     if current <= 0:
         raise BenchError("the pump's charge near the static lag does not cancel a lag")
     return current, fixed, static
