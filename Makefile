@@ -96,6 +96,14 @@ clean:
 crossings: netlists
 	$(PYTHON) bench/crossings.py
 
+# PHASE NOISE PLOT
+# From the noise runs of bench model at tt under signoff sim, outside CI
+MODEL_TT = build/signoff/lisfrac.sim.model/spec/model/tt
+.PHONY: phase-noise-plot
+phase-noise-plot:
+	$(PYTHON) -m model.rows $(MODEL_TT)/model_params.txt $(MODEL_TT)/row_channels.txt \
+	  --noise $(MODEL_TT)/noise_sources.json --plot doc/plots/phase_noise.png
+
 # TUNING PLOT
 # Every band at tt over the whole reach of vctrl, 21 points a band, outside CI (about 15 minutes on three cores)
 .PHONY: tuning-plot

@@ -573,3 +573,23 @@ def test_first_lines_take_release_zero_only():
     cases = [model.rn_run.Case(1, 4, release=0.5), model.rn_run.Case(1, 4, hop=(13, 20))]
     lines = [[line(1, 4, 25.0, 0.5)], [line(1, 4, 24.0), line(13, 20, 26.0, 0.0, 1)]]
     assert model.first_lines(cases, lines) == [line(1, 4, 24.0)]
+
+
+# NOISE INPUTS FOR THE PLOT
+def test_noise_inputs_read_back(tmp_path):
+    from model import jitter, rows
+    sources = jitter.read_sources(ROOT / "tests" / "cases" / "model_noise_synthetic.json")
+    noisy = dict(sources, vco={name: np.asarray(value) if isinstance(value, list) else value
+                               for name, value in sources["vco"].items()},
+                 lo_edges_s=np.float64(sources["lo_edges_s"]))
+    line = {"s": 1, "q": 20, "nint": 17, "band": 7, "gain": 120, "code": 80, "lock_us": 12.5,
+            "error_ppm": -3.25, "vctrl_v": 0.75, "assertions": 0, "release": 0.25, "hop": 0}
+    model.write_noise_inputs(tmp_path, noisy, [line, dict(line, s=3, code=90)])
+    assert jitter.read_sources(tmp_path / "noise_sources.json") == sources
+    back = rows.parse_channels((tmp_path / "row_channels.txt").read_text())
+    assert [(channel["s"], channel["code"], channel["error_ppm"]) for channel in back] == [(1, 80, -3.25), (3, 90, -3.25)]
+
+
+def test_noise_inputs_refuse_other_objects(tmp_path):
+    with pytest.raises(TypeError, match="set is not JSON"):
+        model.write_noise_inputs(tmp_path, {"vco": {1, 2}}, [])

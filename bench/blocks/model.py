@@ -3,6 +3,7 @@ import concurrent.futures
 import contextlib
 import copy
 import io
+import json
 import math
 import re
 import resource
@@ -976,6 +977,23 @@ def refusal_faults(cases, lines):
     return faults
 
 
+def plain(value):
+    """JSON form of NumPy values."""
+    if isinstance(value, np.ndarray):
+        return value.tolist()
+    if isinstance(value, np.generic):
+        return value.item()
+    raise TypeError(f"{type(value).__name__} is not JSON")
+
+
+def write_noise_inputs(folder, noise, row_lines):
+    """Noise sources and row channels, from which `make phase-noise-plot` draws the estimate."""
+    (folder / "noise_sources.json").write_text(json.dumps(noise, default=plain))
+    text = "".join("channel " + " ".join(f"{name}={line[name]}" for name in loop_rows.CHANNEL_FIELDS) + "\n"
+                   for line in row_lines)
+    (folder / "row_channels.txt").write_text(text)
+
+
 def run(corner):
     params_path = parameters(corner)
     params = read_params(params_path)
@@ -1022,6 +1040,7 @@ def run(corner):
             raise BenchError(f"no pump code for the jitter channel 1/{loop_rows.SPUR_Q}: {jitter_code}")
         figure("jitter_code", jitter_code)
         noise = noise_runs.noise_sources(corner, corner.workdir / "noise", jitter_code)
+        write_noise_inputs(corner.workdir, noise, row_lines)
     rows, unusable, wrong = loop_rows.model_rows(params, row_lines, noise)
     for name, value in rows.items():
         figure(name, value)
