@@ -505,7 +505,7 @@ module tb_logic;
             start_channel(s, q);
             wait (model.force_on === 1'b0 && model.ungated === 1'b1 && model.code !== 8'd0);
             if (pass == 0)
-                extra_c = pump_ungated_gain_ratio * pump_lsb_a * real'(model.code) * (0.3 - base_ns) * 1e-9;
+                extra_c = pump_ungated_gain_ratio * pump_unit_a * real'(model.code) * (0.3 - base_ns) * 1e-9;
             else if (switch_mean_ns != base_ns)
                 extra_c = extra_c * (0.3 - base_ns) / (switch_mean_ns - base_ns);
             pump_ungated_fixed_c = fixed_c + extra_c;
