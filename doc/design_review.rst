@@ -289,16 +289,16 @@ run covers it and whether that run exists yet.
        real-number pump interpolate them over the code. ``TRIM_A`` went from 669 to 522, centred
        on that gain over every lock point at the three corners. The pump's bend itself is not
        repaired (five attempts in the design failures).
-     - The bandwidth and phase-margin rows of bench ``model`` (exist, met in design runs of
-       commit fca580d at 341 to 469 kHz over all channels). ``model_agreement`` with a sampled
+     - The bandwidth and phase-margin rows of bench ``model`` (exist, met in the CI run of
+       commit 968e675 at 338 to 471 kHz over all channels). ``model_agreement`` with a sampled
        pump curve from the loop bench's own ten-cycle runs (exists).
    * - R31
      - The pump's delivered-fraction row divides by a nominal 4 µA that the design never promised.
      - minor
      - The row is the slope within 25 ps of the static lag against code × the corner's iref/5,
        the worse of the lowest and highest swept codes, from the same sweep.
-     - ``pump_delivered_fraction`` from bench ``model`` (exists, missed at every corner: 1.215,
-       1.101 and 1.361 in design runs of commit fca580d).
+     - ``pump_delivered_fraction`` from bench ``model`` (exists, missed at every corner: 1.213,
+       1.100 and 1.355 in the CI run of commit 968e675).
    * - R32
      - The static-offset row runs at code 175, where the logic's q = 20 codes are 98 to 130.
      - major
@@ -307,7 +307,8 @@ run covers it and whether that run exists yet.
        a committed constant, and prints the code-175 figure beside it. Bench ``model`` fails when
        its replay gives a lower q = 20 code than that constant.
      - ``static_phase_offset`` of bench ``detector`` with its 20 samples, and the code check of
-       bench ``model`` (exist).
+       bench ``model`` (exist, met in the CI run of commit 968e675: 7.1, 35.8 and 11.1 ps, and
+       35.2 ps over the samples).
    * - R33
      - The planned start-up run on transistors can't fit in CI time.
      - critical

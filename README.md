@@ -39,89 +39,91 @@ Buses are named bit by bit because brackets clash with the XSPICE vectors of the
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) with junction areas and estimated wire loads. Unless a cell says otherwise it is from the CI run of commit 19b1be3 (the CI run of commit bebe6fa gave the same figures) (`.ci/run` in a clean clone with an empty HOME, `signoff run signoff/lisfrac.toml`). The jitter is an estimate from .noise and the VCO's impulse sensitivity, not a simulation of random noise.
+Every figure below comes from the schematic (no block is drawn yet) with junction areas and estimated wire loads. Unless a cell says otherwise it is from the spec stage of the CI run of commit 968e675 (`.ci/run` in a clean clone with an empty HOME, `signoff run signoff/lisfrac.toml`). That run's logic bench stopped at compilation, because a merge had left the stale-`wide` cases reading a parameter the pump model no longer has; commit 7b3dff4 fixed the one line, and its logic-bench figures come from `python3 bench/logic` at that commit. The jitter is an estimate from .noise and the VCO's impulse sensitivity, not a simulation of random noise.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
-| lowest LO (`lo_low_edge`) | 850 MHz or lower | 772.1 | 723.4 | 823.7 | bench `vco` |
-| highest LO (`lo_high_edge`) | 890 MHz or higher | 991.9 | 940.4 | 1043.9 | bench `vco` |
-| least band overlap (`band_overlap`) | 20 % of a step or more | 111.2 | 96.4 | 126.4 | bench `vco` |
-| VCO gain spread over the lock span (`kvco_flatness`) | 22 % or less | 4.4 | 8.3 | 4.8 | bench `vco` |
+| lowest LO (`lo_low_edge`) | 850 MHz or lower | 772.9 | 723.0 | 824.2 | bench `vco` |
+| highest LO (`lo_high_edge`) | 890 MHz or higher | 992.5 | 941.6 | 1043.6 | bench `vco` |
+| least band overlap (`band_overlap`) | 20 % of a step or more | 109.7 | 94.5 | 126.6 | bench `vco` |
+| VCO gain spread over the lock span (`kvco_flatness`) | 22 % or less | 4.0 | 10.5 | 5.3 | bench `vco` |
 | lowest `vctrl` of a falling curve (`kvco_monotonic`) | 0.1 V or lower | 0.05 | 0.05 | 0.05 | bench `vco` |
-| static phase offset at code 175, worst of 0.4, 0.85 and 1.3 V, pump into the loop filter from the bias block (`static_phase_offset`) | 50 ps or less | 20.7, and 38.0 over 20 mismatch samples | 14.1 | 28.6 | bench `detector` |
+| static phase offset at the lowest q = 20 code (76, 75, 83), worst of 0.4, 0.85 and 1.3 V, pump into the loop filter from the bias block (`static_phase_offset`, ps) | 50 ps or less | 7.1, and 35.2 over 20 mismatch samples | 35.8 | 11.1 | bench `detector` |
 | `wide` at 1.5 ns lead and lag, and at 0.3 ns | 1, 1 and 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | bench `detector` |
 | bias moved at the next comparison by the code step at q = 4 and q = 20 (`pump_code_step_q4`, `_q20`, mV) | 10 mV or less | 25.8, 31.2 (missed) | 22.7, 32.6 (missed) | 24.7, 29.8 (missed) | bench `detector` |
-| bias loops within 2 % from the start of a 1 µs supply ramp: `iref`, `vbp`, `vcn`, dump amplifier (µs) | 2 µs or less each | 1.04, 1.51, 1.48, 1.49 | 1.13, 1.55, 1.74, 1.74 | 0.98, 1.34, 1.29, 1.28 | bench `startup` |
-| VCO swing within 2 % from the same ramp (µs) | 2 µs or less | 0.99 | 1.04 | 1.00 | bench `startup` |
-| settled LO error, whole loop on transistors (`lock_transistors_typical`) | 20 ppm or less | 2.4 (VCO warm start, see below) | | | bench `loop`, at its own code and start (see Loop runs) |
-| supply power in gated lock (`power`) | 20 mW or less | 8.22 | | | bench `loop`, at its own code and start (see Loop runs) |
-| miscounted divider periods in ten cycles (`ten_cycles_count`) | 0 | 0 | 0 | 0 | bench `loop`, at its own code and start (see Loop runs) |
-| pump correction of the right sign and size from a lead and a lag (`ten_cycles_correction`) | 1 | 1 | 1 | 1 | bench `loop`, at its own code and start (see Loop runs) |
-| pump's delivered fraction from the ten-cycle lead and lag (`pump_delivered_fraction`) | 0.95 to 1.05 | 1.100 (missed) | 0.884 (missed) | 1.374 (missed) | bench `loop`, at its own code and start (see Loop runs) |
-| settled LO error, behavioural VCO and dividers (`settling_behavioural`) | 20 ppm or less | 13.2 | 10.3 | 11.9 | bench `loop`, at its own code and start (see Loop runs) |
-| model against the deck after a phase step (`model_agreement`) | 20 % or less | 10.0 | 15.2 | 21.3 (missed) | bench `loop`, at its own code and start (see Loop runs) |
-| divider margin (`divider_margin`) | 10 % or more | 98.4 | 66.6 | 117.3 | bench `model` |
-| bandwidth at the lock points of q = 4, 10, 20, farthest from 400 kHz (`bandwidth_q4`, `_q10`, `_q20`) | 320 to 480 kHz | 414.4, 388.5, 420.5 | 382.1, 385.6, 417.8 | 378.1, 384.3, 413.0 | bench `model` |
-| lowest margin over those lock points (`phase_margin_q4`, `_q10`, `_q20`) | 50 degrees or more | 60.2, 58.6, 56.8 | 58.3, 57.5, 56.0 | 59.0, 58.5, 56.3 | bench `model` |
-| lock time, worst over the channel set at four release phases and the hops (`lock_time`) | 30 µs or less | 28.0 | 27.1 | 27.2 | bench `model` |
-| assertions in the real-number models (`model_assertions`) | 0 | 0 | 0 | 0 | bench `model` |
-| gated spur at 5 MHz, s/q = 1/20 (`spur_gated`), ungated beside it | -40 dBc or lower | -92.4 (-40.1 ungated) | -72.4 (-42.1) | -79.8 (-40.3) | bench `model` |
-| LO jitter 10 kHz to 50 MHz, s/q = 1/20, estimate (`jitter`) | 3 ps rms or less | 2.25 | | | bench `model`'s noise runs at the logic's code 107 |
-| logic bench failures and cases, unknown outputs after reset | 0, 8 or more, 0 | 0, 15, 0 | | | bench `logic` |
+| settled LO error, whole loop on transistors (`lock_transistors_typical`) | 20 ppm or less | 12.1 (VCO warm start, see below) | | | bench `loop`, at its own code and start (see Loop runs) |
+| supply power in gated lock (`power`) | 20 mW or less | 8.23 | | | bench `loop`, at its own code and start (see Loop runs) |
+| miscounted divider periods in ten cycles (`ten_cycles_count`) | 0 | 0 | 0 | 0 | bench `loop` |
+| pump correction of the right sign and size from a lead and a lag (`ten_cycles_correction`) | 1 | 1 | 1 | 1 | bench `loop` |
+| pump's delivered fraction: slope within 25 ps of the static lag over code × iref/5, worse of the lowest and highest swept codes (`pump_delivered_fraction`) | 0.95 to 1.05 | 1.213 (missed) | 1.100 (missed) | 1.355 (missed) | bench `model` |
+| settled LO error, behavioural VCO and dividers (`settling_behavioural`) | 20 ppm or less | 10.9 | 4.7 | 13.3 | bench `loop` |
+| model against the deck after a phase step (`model_agreement`) | 20 % or less | 12.1 | 4.5 | 2.6 | bench `loop` |
+| divider margin (`divider_margin`) | 10 % or more | 98.3 | 66.5 | 117.3 | bench `model` |
+| bandwidth at the lock points of q = 4, 10, 20, farthest from 400 kHz (`bandwidth_q4`, `_q10`, `_q20`) | 320 to 480 kHz | 369.5, 375.4, 413.1 | 338.4, 374.4, 354.5 | 362.2, 418.9, 465.5 | bench `model` |
+| lowest margin over those lock points (`phase_margin_q4`, `_q10`, `_q20`) | 50 degrees or more | 60.6, 58.9, 56.9 | 59.4, 58.4, 57.6 | 58.9, 58.5, 55.5 | bench `model` |
+| lock time, worst over the channel set at four release phases and the hops (`lock_time`) | 30 µs or less | 28.0 | 28.7 | 28.0 | bench `model` |
+| gated spur at 5 MHz, s/q = 1/20 (`spur_gated`), ungated beside it | -40 dBc or lower | -91.4 (-41.9 ungated) | -72.5 (-43.8) | -79.8 (-41.0) | bench `model` |
+| LO jitter 10 kHz to 50 MHz, s/q = 1/20, estimate (`jitter`) | 3 ps rms or less | 1.83 | | | bench `model`'s noise runs at the logic's code 88 |
+| logic bench failures and cases, unknown outputs after reset | 0, 8 or more, 0 | 0, 27, 0 | | | `python3 bench/logic` at commit 7b3dff4 |
 
-The jitter estimate takes the pump's noise and the detector's edges at the code the logic picks for 1/20 at tt (107). A design run of the bench's own noise functions at that code split the 2.25 ps as pump 2.20, filter resistors 0.36, PFD edges 0.21 and VCO 0.18 ps; at the fixed code 175 it gave 3.41 ps. The earlier pump gave 2.77 ps at its code near 175.
+The bias start-up rows (bench `startup`) and `model_assertions` (0 at every corner) passed in the same run. `doc/plots/phase_noise.png` splits the 1.83 ps estimate by source at the code the logic picks for 1/20 at tt (88): pump 1.77, filter resistors 0.25 and 0.24, PFD edges 0.21, VCO 0.18 ps and the rest under 0.12 ps (design run of bench `model` at tt at commit 23ae4e0 through `make phase-noise-plot`, schematic, the same figures as the CI run). The earlier pump gave 2.77 ps at its code near 175.
 
-Over all 174 legal channels the bench `model` replays the logic's band choice and trim, and the bandwidth at every outcome's lock point lies within 381 to 423 kHz at tt, 381 to 420 kHz at ss_hot and 376 to 414 kHz at ff_cold, with 55.9 degrees or more.
+Over all 174 legal channels the bench `model` replays the logic's band choice and trim, and the bandwidth at every outcome's lock point lies within 363 to 415 kHz at tt, 338 to 393 kHz at ss_hot and 354 to 471 kHz at ff_cold, with 55.4 degrees or more.
 
 Figures printed beside the rows, gating nothing:
 
 | figure | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|
-| VCO power (mW) | 3.98 | 3.07 | 5.08 | bench `vco` |
-| divide-by-2 and LO buffer power (mW) | 0.13, 0.90 | 0.11, 0.86 | 0.15, 0.96 | bench `vco` |
-| Kvco in band 8, 0.75 to 0.95 V (MHz/V) | -61.0 | -55.6 | -65.5 | bench `vco` |
-| largest `vctrl` ripple, peak to peak (mV), at twice the VCO frequency | 97.8 | 77.6 | 110.1 | bench `vco` |
+| VCO power (mW) | 3.98 | 3.06 | 5.08 | bench `vco` |
+| divide-by-2 and LO buffer power (mW) | 0.13, 0.90 | 0.11, 0.87 | 0.15, 0.96 | bench `vco` |
+| Kvco in band 8, 0.75 to 0.95 V (MHz/V) | -60.4 | -55.7 | -65.5 | bench `vco` |
+| largest `vctrl` ripple, peak to peak (mV), at twice the VCO frequency | 96.5 | 75.2 | 108.9 | bench `vco` |
 | detector and pump power at code 175, q = 20 (mW) | 2.30 | 1.81 | 2.98 | bench `detector` |
-| pump's delivered fraction at code 30 and 175 into the loop filter | 1.078, 0.940 | 1.073, 0.953 | 1.067, 0.902 | bench `detector` |
-| VCO drift (kHz/°C) | 2.7 | 28.3 | 1.4 | bench `model` |
+| static offset at code 175 (ps) | 20.7 | 14.1 | 28.6 | bench `detector` |
+| VCO drift (kHz/°C) | -3.3 | 21.1 | -1.0 | bench `model` |
+| pump's LSB, iref/5 (µA) | 4.08 | 3.34 | 5.10 | bench `model` |
+| swept codes | 16, 38, 89 | 15, 36, 86 | 17, 40, 92 | bench `model` |
+| pump's slope at lock (µA a code), lowest to highest swept code | 4.63, 4.82, 4.95 | 3.65, 4.01, 3.68 | 5.63, 6.14, 6.91 | bench `model` |
+| pump's static lag (ps) and fixed charge (fC) at the lowest and highest swept codes | 58.2, -4.3; 3.5, -1.5 | 90.1, -4.9; 31.4, -9.9 | 52.4, -5.0; -4.0, 2.5 | bench `model` |
 | pump's gain and fixed charge ungated, comparisons 10 ns apart at code 8 (fC) | 1.046, -3.1 | 1.025, -3.4 | 1.063, -3.6 | bench `model` |
-| codes the logic picks at 1/4 and 1/20 | 22, 107 | 21, 109 | 23, 115 | bench `model` |
-| preset band, `vctrl` (V) | 7, 0.603 | 11, 0.684 | 3, 0.870 | bench `loop` |
-| Kvco at the lock point, Kvco between the gain taps (MHz/V) | -62.3, -60.4 | -69.1, -66.8 | -55.1, -55.9 | bench `loop` |
-| pump code from the gain at the lock point, from the taps | 21, 22 | 19, 20 | 24, 24 | bench `loop` |
-| fixed charge a comparison (fC), static lag (ps), from the ten-cycle line | -4.9, -53 | -5.3, -78 | -5.7, -43 | bench `loop` |
-| VCO gain between the two probes (MHz/V), second probe's shift (mV), warm VCO off the channel at the preset (ppm) | -60.6, +36.4, +2319 | -67.0, +46.9, +2931 | -53.9, +26.8, +1779 | bench `loop` |
-| whole-loop settling run: first and last lag (ps), length (µs) | 27.5, -66.3, 0.94 | | | bench `loop` |
-| filter fit: R1, C1, C2, R3 (kΩ, pF), C3 with the varactor at the preset (fF) | 36.9, 54.6, 2.22, 25.9, 838 | 42.8, 61.2, 2.49, 30.0, 860 | 31.0, 48.3, 1.97, 21.7, 1041 | bench `loop` |
-| acquisition at ff_cold from the low tap, pumped down first: lowest and final `vctrl`, lock level (V), back toward lock | | | 0.154, 0.912, 0.845, 1 | bench `loop` |
+| codes the logic picks at 1/4 and 1/20 | 17, 88 | 16, 84 | 18, 90 | bench `model` |
+| lock from stored calibration at 1/4 and 1/20, worst of four phases (µs) | 12.0, 12.6 | 12.2, 12.2 | 13.6, 13.6 | bench `model` |
+| preset band, `vctrl` (V) | 7, 0.677 | 11, 0.760 | 3, 0.931 | bench `loop` |
+| Kvco at the lock point, Kvco between the gain taps (MHz/V) | -60.1, -59.0 | -66.0, -65.7 | -54.5, -55.0 | bench `loop` |
+| ten-cycle line at ±0.5 ns over code × iref/5, static lag (ps) | 1.110, -52.2 | 0.893, -76.1 | 1.385, -45.5 | bench `loop` |
+| pump curve's least and greatest slope over code × iref/5 | 0.99, 1.37 | 0.98, 1.24 | 0.96, 1.46 | bench `loop` |
+| averaged loop model against the deck (%) | 8.3 | 13.9 | 20.2 | bench `loop` |
+| VCO gain between the two probes (MHz/V), second probe's shift (mV), warm VCO off the channel at the preset (ppm) | -60.7, -37.9, -296 | -66.1, -29.3, -34 | -54.5, -34.3, -115 | bench `loop` |
+| whole-loop settling run: first and last lag (ps), length (µs) | 14.1, -61.3, 0.93 | | | bench `loop` |
+| filter fit: R1, C1, C2, R3 (kΩ, pF), C3 with the varactor at the preset (fF) | 36.9, 54.6, 2.22, 25.9, 884 | 42.8, 61.2, 2.49, 30.0, 910 | 31.0, 48.3, 1.97, 21.7, 1078 | bench `loop` |
 
-Wall and CPU time of each bench in the CI run of commit bebe6fa (a clean clone with an empty HOME, 14:16:36 to 14:50:12 UTC), wall from its command's start to its log's last write in `build/signoff/lisfrac/spec/`, CPU from the bench's own `cpu_minutes` figure (the bench process and its finished children). The bench `startup` is a plain deck and `logic` runs outside `bench/measure`, so neither prints its CPU; each is one process.
+Wall and CPU time of each bench in the spec stage of the CI run of commit 968e675 (a clean clone with an empty HOME, started 19:17:48 UTC), wall from its command file's time to its log's last write in `build/signoff/lisfrac/spec/`, CPU from the bench's own `cpu_minutes` figure (the bench process and its finished children). A design run of the bench `model` at tt ran beside it at the lowest priority from 19:34 to 20:10. The bench `startup` is a plain deck and `logic` runs outside `bench/measure`, so neither prints its CPU.
 
 | bench | minutes | wall tt | wall ss_hot | wall ff_cold | CPU tt | CPU ss_hot | CPU ff_cold |
 |---|---|---|---|---|---|---|---|
-| `vco` | 18 | 4.9 | 4.6 | 5.3 | 4.8 | 4.6 | 5.3 |
-| `detector` (nominal runs; the 20 mismatch samples at tt run apart) | 30 a run | 5.9 | 5.7 | 5.0 | 6.0 | 5.9 | 5.9 |
-| `model` | 75 | 15.9 | 12.4 | 13.4 | 12.3 | 10.6 | 11.5 |
-| `logic` (once) | 15 | 0.7 | | | | | |
-| `startup` | 60 | 5.4 | 4.4 | 6.3 | | | |
-| `loop` | 85 | 18.3 | 16.0 | 19.0 | 33.0 | 18.9 | 28.5 |
+| `vco` | 18 | 6.0 | 5.6 | 7.7 | 6.0 | 5.6 | 7.7 |
+| `detector` (nominal runs; the 20 mismatch samples at tt ran from 19:18 to 19:26) | 30 a run | 15.0 | 11.2 | 7.4 | 13.2 | 12.7 | 11.4 |
+| `model` | 75 | 35.6 | 33.7 | 34.7 | 27.8 | 26.1 | 27.8 |
+| `logic` (once; failed to compile in this run, 1.5 min at commit 7b3dff4) | 15 | 0.0 | | | | | |
+| `startup` | 60 | 5.5 | 4.7 | 6.5 | | | |
+| `loop` | 85 | 20.9 | 36.9 | 37.0 | 49.5 | 47.6 | 54.8 |
 
-The whole `.ci/run` took 33.6 minutes (exit 0, SIGNOFF OPEN): the spec stage 1519 s and the faults stage 461 s (3 of 3 caught). The figures of the rows are those of the CI run of commit 19b1be3 to the printed digit (for example `full_lock_ppm` 2.4, `power_mw` 8.22, `model_error_pct` 10.0, 15.2 and 21.3 %), since the blocks did not change, but every bench ran two to three times faster than in that run's 96.6 minutes. We have not traced why. The machine had nothing else running, while that run shared its cores, so the earlier figure stays the one we plan by.
+The spec stage took 2679 s (44.7 minutes). The faults stage was stopped at 20:14 once the logic bench's failure was found, so this run gives no whole `.ci/run` time; the previous whole run (commit bebe6fa) took 33.6 minutes with about half of today's CPU in the benches `model` and `loop`. The bench `model` now sweeps the pump at three codes and restarts from stored calibration, and the bench `loop` runs six ten-cycle runs a corner, which is where the extra CPU goes.
 
 ## Loop runs
 
-The bench `loop` (`bench/blocks/loop.py` with the plain decks `bench/loop*.sp`) runs the whole loop on transistors, with the accumulator in d_cosim under Icarus and every logic output through a `sky130_fd_sc_hd__buf_2`. At each corner it picks the band nearest the channel at mid control from short runs of the VCO with its real loads and the loop filter (three bands at a time), finds `vctrl` for the channel in that band, and measures the gain 0.1 V either side of that point. The pump code comes from the trim's formula with that local gain, and the code from the gain between the gain taps (0.25 and 0.639 of the supply) is printed beside it. This is not yet the code the logic computes: the bench runs codes 21, 19 and 24 at 1/4 at tt, ss_hot and ff_cold, where the logic's trim picks 22, 21 and 23 in the bench `model`. The runs also hold `ungated` low and the code fixed from the start, so no transistor run goes through the logic's ungated acquisition and its code step at the gated switch (design review, R23 and R24, not built). The loop model behind the presets and `model_error_pct` takes the corner's own filter, fitted to an AC run of `loop_filter` in the same bench, with the varactor's capacitance at the preset `vctrl`.
+The bench `loop` (`bench/blocks/loop.py` with the plain decks `bench/loop*.sp`) runs the whole loop on transistors, with the accumulator in d_cosim under Icarus and every logic output through a `sky130_fd_sc_hd__buf_2`. At each corner it picks the band nearest the channel at mid control from short runs of the VCO with its real loads and the loop filter (three bands at a time), finds `vctrl` for the channel in that band, and measures the gain 0.1 V either side of that point. The pump code comes from the trim's formula with that local gain, and the code from the gain between the gain taps (0.25 and 0.639 of the supply) is printed beside it. This is not yet the code the logic computes: the bench's formula takes the plan's constants and gives codes 22, 20 and 24 at 1/4 at tt, ss_hot and ff_cold, where the logic's trim, centred on the pump's gain at lock, picks 17, 16 and 18 in the bench `model`, so the transistor loop runs at about 1.3 times the product's gain. The runs also hold `ungated` low and the code fixed from the start, so no transistor run goes through the logic's ungated acquisition and its code step at the gated switch (design review, R23 and R24, not built). The loop model behind the presets and `model_error_pct` takes the corner's own filter, fitted to an AC run of `loop_filter` in the same bench, with the varactor's capacitance at the preset `vctrl`.
 
 The dividers' dynamic nodes leave the whole loop without an operating point of its own, so the bias, pump, filter and VCO nodes are held by `.ic` at their own operating point, and the loop's operating point then converges without `uic`. The VCO's slow nodes are held at the levels they reach once it oscillates instead, from a 400 ns run of the VCO with its loads and the filter forced to the lock level (`bench/vco_warm.sp`, beside the last preset runs): the varactor wells, their ladder, the band-switch nodes, the tail node `top` and the tank's mean, which sits 0.14 V below its operating point. Started at its operating point, the VCO pulled its wells down through their capacitors as it started and drifted by about 3700 ppm over the next 400 ns (see the design failures). In the product the VCO has run for microseconds of calibration before the loop acquires. The pump code is on from the start, and Change stays closed until the logic's first arm, so the loop is open until the gated switch. Two probe runs, with the filter nodes started 25 mV apart, find where the first gated comparison falls and how far the VCO is off, and the VCO's gain between them over the same start-up sets the start of the next runs; the reference is moved so that those runs start from the asked divider lag. The VCO's frequency before the switch is taken over one whole accumulator cycle (four divider periods), because the divider's load steps on the VCO's edges made a plain 30 ns window read up to 80 ppm apart for the same start. Every run starts its three filter nodes at one level, as the probe does, shifted so that the VCO ends at the channel once the nodes have shared the charge its start-up took from `vctrl`. Every run fails when the pump's `vbp` or `vcn` or the bias block's `iref` is more than 10 mV off its operating point just before the gated switch.
 
 - Ten reference cycles from a 0.5 ns lag and from a 0.5 ns lead, at every corner, side by side: the VCO cycles of every divider period against the modulus asked, and the filter's charge against the pump code times the lags. `correction_right` is 1 only when both cases give charge of the sign that corrects the lag and a size within a factor of 2. A line through the two charges gives the pump's gain in the loop (`pump_gain_ratio`, against the code), its fixed charge a comparison and the static lag where the two cancel.
 - The settling run at tt, once, beside the ten-cycle runs, from the probe's start: from a 15 ps lag, with the C1 node preset for those 15 ps so that the loop model's slow mode is least excited (the model in `model/loop.py`, at the code's nominal current), for the length at which the model's error from 45 ps falls under 20 ppm plus 50 ns and 0.6 µs at least. The 45 ps allow for the loop's static lag of up to 30 ps, which the ten-cycle runs measure only later. The LO frequency and the supply power are taken over the last 0.12 µs (three gated periods).
 
-In the CI run of commit 3250d7c the settling run went from a 12 ps lag to a 485 ps lead and ended 95.6 ppm slow, because every loop run started the VCO at its operating point and the VCO drifted up by about 3700 ppm over its first 400 ns while the loop chased it (see the design failures). From the warm start, in the CI run of commit 19b1be3 the settling run went from a 27.5 ps lag to a 66.3 ps lead, near the static lag of 52.7 ps that the ten-cycle runs give, and ended 2.4 ppm slow over the last 0.12 µs of 0.94 µs, at 8.22 mW, and `model_error_pct` against it was 10.0 %. A design run of the bench at tt before it (`signoff sim`, schematic) gave the same figures. The probes found the warm VCO 1779 to 2931 ppm faster than the cold preset runs, and their shift corrected it.
+In the CI run of commit 3250d7c the settling run went from a 12 ps lag to a 485 ps lead and ended 95.6 ppm slow, because every loop run started the VCO at its operating point and the VCO drifted up by about 3700 ppm over its first 400 ns while the loop chased it (see the design failures). From the warm start, in the CI run of commit 19b1be3 the settling run went from a 27.5 ps lag to a 66.3 ps lead, near the static lag of 52.7 ps that the ten-cycle runs give, and ended 2.4 ppm slow over the last 0.12 µs of 0.94 µs, at 8.22 mW, and `model_error_pct` against it was 10.0 %. A design run of the bench at tt before it (`signoff sim`, schematic) gave the same figures. The probes found the warm VCO 1779 to 2931 ppm faster than the cold preset runs, and their shift corrected it. With the VCO deck's warm start the preset runs moved, and in the CI run of commit 968e675 the settling run went from a 14.1 ps lag to a 61.3 ps lead and ended 12.1 ppm slow over the last 0.12 µs of 0.93 µs, at 8.23 mW, with `model_error_pct` at 12.1 %.
 
 `doc/plots/tuning_curves.png` shows every band of the VCO at tt.
 
-- The behavioural settling run at every corner, beside the probe and the ten-cycle runs: the plain deck `bench/loop_behav.sp` is `bench/loop.sp` with a `d_osc` VCO fitted to the corner's VCO preset points and the dividers in the logic's d_cosim (`bench/behav/`), around the transistor detector, pump, filter and bias. It runs 2.2 µs from a 0.2 ns lag and gives `settle_ppm` over the last 0.12 µs. `model_error_pct` compares `vctrl` of the loop model (with the corner's filter fit and ten-cycle pump line, and in the behavioural run that run's fitted VCO gain) with the deck after the same step, over one comparison period, against the deck's peak excursion (the whole-loop run at tt, the behavioural run elsewhere).
+- The behavioural settling run at every corner, beside the probe and the ten-cycle runs: the plain deck `bench/loop_behav.sp` is `bench/loop.sp` with a `d_osc` VCO fitted to the corner's VCO preset points and the dividers in the logic's d_cosim (`bench/behav/`), around the transistor detector, pump, filter and bias. It runs 2.2 µs from a 0.2 ns lag and gives `settle_ppm` over the last 0.12 µs. `model_error_pct` compares `vctrl` of a sampled loop model (with the corner's filter fit, and in the behavioural run that run's fitted VCO gain) with the deck after the same step, over one comparison period, against the deck's peak excursion (the whole-loop run at tt, the behavioural run elsewhere). The model's pump gives one charge at each comparison, interpolated from the mean charge against the mean lag of six ten-cycle runs (±0.5 ns, 0.2 and 0.1 ns, and the static lag ±13 ps), because the pump's charge bends at zero lag and one averaged gain missed the transistor loop by 20.2 % at ff_cold. The averaged model is printed beside it as `averaged_model_error_pct`.
 - The acquisition case at ff_cold, on the behavioural thread after the settling run: ungated at code/q from the low tap, with the divider 7.5 ns late so that the pump drives `vctrl` down first, for 1.2 µs. It prints the lowest `vctrl` reached, whether the loop turned back toward lock, and the lowest `vctrl` from which the fitted curve's slope keeps its sign.
 
 ## Logic
@@ -228,4 +230,4 @@ Two commands do all the set-up on a fresh machine with the tools of the `chip` i
 
 ## Open
 
-The steered pump delivers 0.90 to 0.94 of its code at code 175 and 1.07 at code 30 (bench `detector`), where the plan's bandwidth budget allows 0.95 to 1.05. In DC its units give 0.94 to 0.96 of the LSB, and about 7 fC a comparison goes to whichever half has the longer pulse, from a source not found yet. A code step at the gated switch still moves `vcn` by 22 to 31 mV, because `vcn` is both the output switches' rail and the dummy path's gate bias. Two attempts at each are recorded in `doc/failures.md`. The lowest varactor segment's wells swing to about -0.4 V, past the 0.3 V margin we keep from the n-well diode, and the tap that cures it costs the gain's flatness (`doc/vco.md`). The crossing runs have not been repeated on the segmented varactor and the steered pump. Each of these stands in `signoff/pending` with its figures, beside the parts not built yet: the logic's own start-up sequence in the whole transistor run and its lock flag, the flow, the bring-up code and the layout.
+The pump's charge bends at zero lag: near the static lag, where the settled loop works, its slope is 1.10 to 1.36 of code × iref/5 over the corners (bench `model`), where the plan's bandwidth budget allows 0.95 to 1.05. The loop model and the bandwidth rows take the measured gain, and the trim constant holds the bandwidth, so the loop's gain is controlled, but the pump row stays open. A code step at the gated switch still moves `vcn` by 22 to 33 mV, because `vcn` is both the output switches' rail and the dummy path's gate bias. Five attempts at the pump are recorded in `doc/failures.md`. `lock` can't be sound within the 1.2 µs planned for the start-up run on transistors, because it needs 800 quiet cycles. The lowest varactor segment's wells swing to about -0.4 V, past the 0.3 V margin we keep from the n-well diode, and the tap that cures it costs the gain's flatness (`doc/vco.md`). The crossing runs have not been repeated on the segmented varactor and the steered pump. Each of these stands in `signoff/pending` with its figures, beside the parts not built yet: the logic's own start-up sequence in the whole transistor run and its lock flag, the flow, the bring-up code and the layout.
