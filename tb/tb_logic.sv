@@ -379,7 +379,7 @@ module tb_logic;
     task automatic stored_relock(input string name, input int s, input int q,
                                  input logic [15:0] settle);
         int  entry_cycles = settle == SETTLE_SHORT ? 30 : 4 * int'(settle[4:0]) + 30;
-        bit  locked, relocked;
+        bit  locked, relocked, acquired;
         real lock_us, relock_us, written_ns, acquire_ns = -1.0;
         int  searches;
         logic [15:0] status, code;
@@ -395,8 +395,9 @@ module tb_logic;
         written_ns = $realtime;
         fork
             begin
-                wait (model.force_on === 1'b0 && model.ungated === 1'b1 && model.code !== 8'd0);
-                acquire_ns = $realtime;
+                wait_acquire(60.0, acquired);
+                if (acquired)
+                    acquire_ns = $realtime;
             end
             wait_lock(60.0, relocked, relock_us);
         join
@@ -478,6 +479,17 @@ module tb_logic;
         end
     end
 
+    // ungated acquisition with the pump on, or the time-out
+    task automatic wait_acquire(input real timeout_us, output bit acquired);
+        real begin_ns = $realtime;
+        acquired = 1'b0;
+        while (!acquired && $realtime - begin_ns < timeout_us * 1000.0) begin
+            acquired = model.force_on === 1'b0 && model.ungated === 1'b1 && model.code !== 8'd0;
+            if (!acquired)
+                @(posedge clk);
+        end
+    endtask
+
     task automatic wait_switch(input real timeout_us, output bit switched);
         real begin_ns = $realtime;
         switched = 1'b0;
@@ -490,7 +502,7 @@ module tb_logic;
     task automatic stale_wide(input string name, input int s, input int q);
         real window_s = wide_window_s, fixed_c = pump_ungated_fixed_c, extra_c = 0.0, base_ns;
         real first_ns, second_ns, switch_mean_ns = 0.0;
-        bit  switched, locked;
+        bit  switched, locked, acquired;
         real lock_us;
         int  rises;
         wide_window_s = pump_reset_s + FF_COLD_WIDE_S;
@@ -503,7 +515,11 @@ module tb_logic;
         for (int pass = 0; pass < 2 && switched; pass++) begin
             begin_case();
             start_channel(s, q);
-            wait (model.force_on === 1'b0 && model.ungated === 1'b1 && model.code !== 8'd0);
+            wait_acquire(60.0, acquired);
+            if (!acquired) begin
+                switched = 1'b0;
+                break;
+            end
             if (pass == 0)
                 extra_c = pump_ungated_gain_ratio * pump_unit_a * real'(model.code) * (0.3 - base_ns) * 1e-9;
             else if (switch_mean_ns != base_ns)

@@ -124,3 +124,5 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Bandwidth over the limit at the pump's gain at lock.** With the trim constant at 669 and the gain swept near the static lag (1.13 to 1.24 of iref/5 at tt), q = 20 came to 529.9 kHz at tt and the channels up to 600 kHz at ff_cold (bench `model`, schematic, commits 25186af and 6313392), because the old rows took one gain of 0.906 × 4.33 µA a code from a line through ±0.5 ns at code 175. `TRIM_A` is now 522, centred on the swept gain, which gives 341 to 469 kHz over every lock point at the three corners (commit fca580d).
 - **First comparison of a sweep run reads low.** The first gated comparison after a run's start read 0.5 fC low at code 113 at tt (+1.08 against +1.58 fC at zero lead, bench `model`, schematic, commit 25186af), from a start-up effect of the product deck that we have not traced. Every sweep run now opens with a comparison whose charge is dropped.
 - **Harness test's synthetic loop too slow after the trim moved.** The channel harness's unit tests kept a synthetic pump of 2.92 µA a code while the trim constant fell to 522, so their loop ran at about 0.6 of the product's gain, and a lock came 24.5 ppm off at 1/20 even after 800 quiet cycles (Icarus, synthetic parameters). The synthetic pump now takes 4.8 µA a code, near the swept gain at tt. A loop that far below its bandwidth is outside the bandwidth rows, but the lock detector does not guard against it.
+- **Logic bench hung on the gain-sign fault.** The stored-relock cases waited for ungated acquisition with no limit, and with the gain's sign slipped every calibration ends in `cal_error` 3, so the patched run never finished and took the bench past its 15 minutes. The wait is now bounded at 60 µs like the lock waits, and a case that never reaches acquisition fails.
+- **Stale-wide cases read a parameter the pump model no longer had.** After the pump model took its gain at lock, the stale-wide cases still scaled their extra charge by the old LSB parameter, and the logic bench stopped at compilation in the CI run of commit 968e675. They now scale by the pump's unit current, as the ungated pump model does.
