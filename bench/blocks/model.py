@@ -491,7 +491,7 @@ def lock_slope(leads, charges, window=LOCK_WINDOW, points=LOCK_POINTS):
 
 
 def crossing(leads, charges):
-    """Lead of zero charge between the measured points, which must rise with the lead."""
+    """Divider offset of zero charge between the measured points; the charge must rise with it."""
     leads, charges = detector.paired(leads, charges, "pump sweep: leads and charges")
     order = np.argsort(leads)
     leads, charges = leads[order], charges[order]

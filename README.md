@@ -50,7 +50,7 @@ Every figure below comes from the schematic (no block is drawn yet) with junctio
 | lowest `vctrl` of a falling curve (`kvco_monotonic`) | 0.1 V or lower | 0.05 | 0.05 | 0.05 | bench `vco` |
 | static phase offset at the lowest q = 20 code (76, 75, 83), worst of 0.4, 0.85 and 1.3 V, pump into the loop filter from the bias block (`static_phase_offset`, ps) | 50 ps or less | 7.1, and 35.2 over 20 mismatch samples | 35.8 | 11.1 | bench `detector` |
 | `wide` at 1.5 ns lead and lag, and at 0.3 ns | 1, 1 and 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | bench `detector` |
-| bias moved at the next comparison by the code step at q = 4 and q = 20 (`pump_code_step_q4`, `_q20`, mV) | 10 mV or less | 25.8, 31.2 (missed) | 22.7, 32.6 (missed) | 24.7, 29.8 (missed) | bench `detector` |
+| bias moved at the next comparison by the code step at q = 4 and q = 20 (`pump_code_step_q4`, `_q20`, mV), from code 31/4 to 31 and 175/20 to 175, the plan's codes rather than the logic's (17 and 88 at tt) | 10 mV or less | 25.8, 31.2 (missed) | 22.7, 32.6 (missed) | 24.7, 29.8 (missed) | bench `detector` |
 | settled LO error, whole loop on transistors (`lock_transistors_typical`) | 20 ppm or less | 12.1 (VCO warm start, see below) | | | bench `loop`, at its own code and start (see Loop runs) |
 | supply power in gated lock (`power`) | 20 mW or less | 8.23 | | | bench `loop`, at its own code and start (see Loop runs) |
 | miscounted divider periods in ten cycles (`ten_cycles_count`) | 0 | 0 | 0 | 0 | bench `loop` |
