@@ -66,7 +66,8 @@ module lisfrac_ctrl (
     logic        code_override_en, band_override_en;
     logic [11:0] trim_a;
     logic [4:0]  start_wait, acquire_count, settle_count;
-    logic        settle_rejected;
+    logic [5:0]  quiet_wait;
+    logic        wait_rejected;
     logic        cal_done;
     logic [3:0]  state_code;
     logic [11:0] gain;
@@ -99,7 +100,8 @@ module lisfrac_ctrl (
         .start_wait      (start_wait),
         .acquire_count   (acquire_count),
         .settle_count    (settle_count),
-        .settle_rejected (settle_rejected),
+        .quiet_wait      (quiet_wait),
+        .wait_rejected   (wait_rejected),
         .lock            (lock),
         .cal_done        (cal_done),
         .cal_error       (cal_error),
@@ -156,7 +158,7 @@ module lisfrac_ctrl (
         .start           (start),
         .channel_applied (channel_applied),
         .channel_rejected(channel_rejected),
-        .settle_rejected (settle_rejected),
+        .wait_rejected   (wait_rejected),
         .force_ungated   (force_ungated),
         .band_override_en(band_override_en),
         .code_override_en(code_override_en),
@@ -166,6 +168,7 @@ module lisfrac_ctrl (
         .start_wait      (start_wait),
         .acquire_count   (acquire_count),
         .settle_count    (settle_count),
+        .quiet_wait      (quiet_wait),
         .wide            (wide_sync),
         .count           (count_value),
         .arm             (arm),

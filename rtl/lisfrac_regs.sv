@@ -35,7 +35,8 @@ module lisfrac_regs #(
     output logic [4:0]  start_wait,         // 4 reference cycles a unit
     output logic [4:0]  acquire_count,      // 20 reference cycles a unit
     output logic [4:0]  settle_count,       // 25 reference cycles a unit
-    output logic        settle_rejected,    // one cycle per SETTLE write with a zero field
+    output logic [5:0]  quiet_wait,         // 25 reference cycles a unit
+    output logic        wait_rejected,      // one cycle per SETTLE or QUIET write with a zero field
 
     // status from the sequencer
     input  logic        lock,
@@ -60,11 +61,13 @@ module lisfrac_regs #(
     localparam logic [7:0] ADDR_TRIM_A  = 8'h14;
     localparam logic [7:0] ADDR_CODE    = 8'h18;
     localparam logic [7:0] ADDR_SETTLE  = 8'h1C;
+    localparam logic [7:0] ADDR_QUIET   = 8'h20;
 
     // 100, 500 and 350 reference cycles
     localparam logic [4:0] START_WAIT_RESET    = 5'd25;
     localparam logic [4:0] ACQUIRE_COUNT_RESET = 5'd25;
     localparam logic [4:0] SETTLE_COUNT_RESET  = 5'd14;
+    localparam logic [5:0] QUIET_WAIT_RESET    = 6'd32;    // 800 reference cycles
 
     // ACCESS DECODE
     logic mapped, write_access, read_access;
@@ -73,7 +76,7 @@ module lisfrac_regs #(
         case (paddr)
             ADDR_CTRL, ADDR_CHANNEL, ADDR_TRIM, ADDR_STATUS,
             ADDR_GAIN, ADDR_TRIM_A, ADDR_CODE,
-            ADDR_SETTLE:                       mapped = 1'b1;
+            ADDR_SETTLE, ADDR_QUIET:           mapped = 1'b1;
             default:                           mapped = 1'b0;
         endcase
     end
@@ -96,10 +99,11 @@ module lisfrac_regs #(
                         && (s_written < q_written)
                         && ({1'b0, s_written, 2'b00} + {3'b000, s_written} <= {1'b0, q_written, 2'b00});
 
-    // SETTLE RANGE
-    logic settle_valid;
+    // WAIT RANGE
+    logic settle_valid, quiet_valid;
 
     assign settle_valid = pwdata[4:0] != 5'd0 && pwdata[9:5] != 5'd0 && pwdata[14:10] != 5'd0;
+    assign quiet_valid  = pwdata[5:0] != 6'd0;
 
     // WRITES
     logic irq_en, lost, irq_pending;
@@ -123,12 +127,13 @@ module lisfrac_regs #(
             start_wait       <= START_WAIT_RESET;
             acquire_count    <= ACQUIRE_COUNT_RESET;
             settle_count     <= SETTLE_COUNT_RESET;
-            settle_rejected  <= 1'b0;
+            quiet_wait       <= QUIET_WAIT_RESET;
+            wait_rejected    <= 1'b0;
         end else begin
             start            <= 1'b0;
             channel_applied  <= 1'b0;
             channel_rejected <= 1'b0;
-            settle_rejected  <= 1'b0;
+            wait_rejected    <= 1'b0;
             if (write_access) begin
                 case (paddr)
                     ADDR_CTRL: begin
@@ -160,8 +165,14 @@ module lisfrac_regs #(
                             acquire_count <= pwdata[9:5];
                             settle_count  <= pwdata[14:10];
                         end else begin
-                            settle_rejected <= 1'b1;
+                            wait_rejected <= 1'b1;
                         end
+                    end
+                    ADDR_QUIET: begin
+                        if (quiet_valid)
+                            quiet_wait <= pwdata[5:0];
+                        else
+                            wait_rejected <= 1'b1;
                     end
                     default: ;
                 endcase
@@ -209,6 +220,7 @@ module lisfrac_regs #(
                 ADDR_TRIM_A:  prdata = {4'd0, trim_a};
                 ADDR_CODE:    prdata = {8'd0, code};
                 ADDR_SETTLE:  prdata = {1'b0, settle_count, acquire_count, start_wait};
+                ADDR_QUIET:   prdata = {10'd0, quiet_wait};
                 default:      prdata = 16'd0;
             endcase
         end

@@ -10,7 +10,7 @@ module lisfrac_sequencer (
     input  logic        start,
     input  logic        channel_applied,
     input  logic        channel_rejected,
-    input  logic        settle_rejected,
+    input  logic        wait_rejected,
     input  logic        force_ungated,
     input  logic        band_override_en,
     input  logic        code_override_en,
@@ -20,6 +20,7 @@ module lisfrac_sequencer (
     input  logic [4:0]  start_wait,         // 4 cycles a unit
     input  logic [4:0]  acquire_count,      // 20 cycles a unit
     input  logic [4:0]  settle_count,       // 25 cycles a unit
+    input  logic [5:0]  quiet_wait,         // 25 cycles a unit
 
     // measurement and loop
     input  logic        wide,               // synchronized
@@ -62,7 +63,6 @@ module lisfrac_sequencer (
     localparam int READ_WAIT_CYCLES   = 4;
     localparam int LOCK_TIMEOUT       = 6400;
     localparam int REACQUIRE_TIMEOUT  = 2000;
-    localparam int QUIET_CYCLES       = 800;    // no wide this long before lock, whatever SETTLE holds
     localparam logic signed [13:0] GAIN_MIN = 14'sd20;
     localparam logic signed [13:0] GAIN_MAX = 14'sd400;
 
@@ -76,7 +76,7 @@ module lisfrac_sequencer (
     localparam logic [2:0] ERROR_GAIN      = 3'd3;
     localparam logic [2:0] ERROR_NO_LOCK   = 3'd4;
     localparam logic [2:0] ERROR_CHANNEL   = 3'd5;
-    localparam logic [2:0] ERROR_SETTLE    = 3'd6;
+    localparam logic [2:0] ERROR_WAIT      = 3'd6;
 
     // WAITS FROM THE SETTLE REGISTER
     // The register never holds a zero field, so no load wraps.
@@ -195,14 +195,16 @@ module lisfrac_sequencer (
 
     // LOCK DETECTOR
     // The wide window is hundreds of ppm wide in the loop's slow settling, so a short run of
-    // quiet comparisons says nothing about 20 ppm. Lock therefore also waits for QUIET_CYCLES
-    // reference cycles since acquisition began or since the last wide comparison, which covers
-    // the slow settling from the window's edge at every corner. Short SETTLE counts shorten the
-    // gated switch, never this wait.
-    logic [9:0] quiet, quiet_next;
-    logic       quiet_done;
+    // quiet comparisons says nothing about 20 ppm. Lock therefore also waits for the QUIET
+    // register's count of reference cycles since acquisition began or since the last wide
+    // comparison. Its reset, 800 cycles, covers the slow settling from the window's edge at
+    // every corner, and SETTLE never shortens it. The count is compared, not matched, because
+    // a write may lower it below a count already reached.
+    logic [10:0] quiet, quiet_next, quiet_cycles;
+    logic        quiet_done;
 
-    assign quiet_done = quiet == 10'(QUIET_CYCLES);
+    assign quiet_cycles = {1'b0, quiet_wait, 4'b0000} + {2'b00, quiet_wait, 3'b000} + {5'd0, quiet_wait};
+    assign quiet_done   = quiet >= quiet_cycles;
 
     // COUNT WINDOW
     function automatic logic counting_in(input state_t next);
@@ -467,8 +469,8 @@ module lisfrac_sequencer (
         if (channel_rejected) begin
             cal_error_next = ERROR_CHANNEL;
             error_set_next = 1'b1;
-        end else if (settle_rejected) begin
-            cal_error_next = ERROR_SETTLE;
+        end else if (wait_rejected) begin
+            cal_error_next = ERROR_WAIT;
             error_set_next = 1'b1;
         end
     end
@@ -478,8 +480,8 @@ module lisfrac_sequencer (
                               || state_next == FAIL) ? 13'd0 : lock_timer + 13'd1;
 
     assign quiet_next = (wide_seen || !(state_next == ACQUIRE || state_next == SWITCH
-                                        || state_next == SETTLE || state_next == LOCKED)) ? 10'd0
-                      : quiet_done ? quiet : quiet + 10'd1;
+                                        || state_next == SETTLE || state_next == LOCKED)) ? 11'd0
+                      : quiet_done ? quiet : quiet + 11'd1;
 
     // OUTPUT DECODE
     // Every output to the analog blocks is a flop loaded from the next state, so none of them
@@ -514,7 +516,7 @@ module lisfrac_sequencer (
             lock_timer      <= 13'd0;
             reacquire_timer <= 11'd0;
             reacquiring     <= 1'b0;
-            quiet           <= 10'd0;
+            quiet           <= 11'd0;
             band            <= 4'b1000;
             trial_bit       <= 4'b1000;
             code            <= 8'd0;

@@ -20,10 +20,18 @@ module tb_logic;
 
     localparam logic [7:0] CTRL = 8'h00, CHANNEL = 8'h04, TRIM = 8'h08, STATUS = 8'h0C;
     localparam logic [7:0] GAIN = 8'h10, TRIM_A = 8'h14, CODE = 8'h18, SETTLE = 8'h1C;
+    localparam logic [7:0] QUIET = 8'h20;
 
     // SETTLE fields: start wait in 4 cycles, acquisition in 20, gated settle in 25
     localparam logic [15:0] SETTLE_RESET = {1'b0, 5'd14, 5'd25, 5'd25};    // 100, 500, 350 cycles
     localparam logic [15:0] SETTLE_SHORT = {1'b0, 5'd1, 5'd2, 5'd2};       // 8, 40, 25 cycles
+
+    // QUIET in 25 cycles
+    localparam logic [15:0] QUIET_RESET = 16'd32;                           // 800 cycles
+    localparam logic [15:0] QUIET_SHORT = 16'd2;                            // 50 cycles
+
+    // SETTLE_SHORT and QUIET_SHORT are the counts the transistor start-up run of bench loop
+    // writes, so they must change together with that run.
 
     function automatic string settle_label(logic [15:0] settle);
         return $sformatf("SETTLE %h (start %0d, acquisition %0d, settle %0d cycles)", settle,

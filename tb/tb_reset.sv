@@ -131,8 +131,30 @@ module tb_reset;
         #1 check_ctrl_known(when);
     endtask
 
+    task automatic check_register(input logic [7:0] address, input logic [15:0] mask,
+                                  input logic [15:0] expected, input string when);
+        logic [15:0] value;
+        @(posedge ref_clk);
+        psel    = 1'b1;
+        penable = 1'b0;
+        pwrite  = 1'b0;
+        paddr   = address;
+        @(posedge ref_clk);
+        penable = 1'b1;
+        #1 value = prdata;
+        @(posedge ref_clk);
+        psel    = 1'b0;
+        penable = 1'b0;
+        if ((value & mask) === expected) passed++;
+        else begin
+            failed++;
+            $display("FAIL %s: register 0x%02h reads %h under mask %h, expected %h", when,
+                     address, value, mask, expected);
+        end
+    endtask
+
     task automatic read_every_register(input string when);
-        for (int address = 0; address <= 8'h1C; address += 4)
+        for (int address = 0; address <= 8'h20; address += 4)
             apb_access(1'b0, 8'(address), 16'd0, $sformatf("%s, read of 0x%02h", when, address));
     endtask
 
@@ -198,6 +220,16 @@ module tb_reset;
         #2 ctrl_rst_n = 1'b1;
         run_ctrl_cycles(20, "lisfrac_ctrl after release");
         read_every_register("lisfrac_ctrl after release");
+
+        // wait registers at reset, a rejected zero QUIET and a short one
+        check_register(8'h1C, 16'hFFFF, 16'h3B39, "SETTLE at reset");
+        check_register(8'h20, 16'hFFFF, 16'd32, "QUIET at reset");
+        apb_access(1'b1, 8'h20, 16'd0, "zero QUIET write");
+        check_register(8'h20, 16'hFFFF, 16'd32, "QUIET after a zero write");
+        check_register(8'h0C, 16'h0038, 16'h0030, "cal_error after a zero QUIET write");
+        apb_access(1'b1, 8'h20, 16'h7FC2, "QUIET write of 2");
+        check_register(8'h20, 16'hFFFF, 16'd2, "QUIET after a write of 2");
+        apb_access(1'b1, 8'h20, 16'd32, "QUIET back to reset");
 
         // whole sequence from enable with a counting VCO and wide low
         counting = 1'b1;
