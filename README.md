@@ -135,7 +135,7 @@ In the CI run of commit 3250d7c the settling run went from a 12 ps lag to a 485 
 3. Gain: 320 cycles at the low and at the high gain tap (0.25 and 0.639 of the supply). The difference is the count at the low tap minus the count at the high one, because Kvco is negative. Every lock point lies between the two taps, where the varactor's gain is flat within 4 to 9 %, so the difference is the gain the loop will see, and 320 cycles give 90 counts or more.
 4. Trim: code = A × (q × nint + s) / gain, rounded and clamped to 1 to 255, with A from `TRIM_A` (see the model for how it is centred).
 5. Ungated acquisition at code/q with Change held open, until `wide` has stayed low for the acquisition count (500 cycles at reset). It starts from the mid tap when the band's count at the mid tap is below the target, and from the high tap otherwise, so the VCO always starts slow of the target; the low tap is never a start. While ungated only the comparison at the state that gated mode will use counts, because the accumulator's ramp moves the other comparisons by up to a VCO period.
-6. Gated switch at the next arm, with the code stepped to its full value at the same edge. `wide` is ignored for two cycles after `ungated` falls, the synchronizer's latency, so the last ungated comparisons can't send the loop back. `lock` is asserted once the gated settle count (350 cycles at reset) has passed with `wide` low and no comparison has been wide for 800 cycles, whatever `SETTLE` holds. A gated comparison with `wide` high returns to step 5 at once and, once locked, sets the sticky `lost`. A reacquisition without lock within 2000 cycles restarts at step 2, and no lock within 64 µs of the start ends in `cal_error` 4.
+6. Gated switch at the next arm, with the code stepped to its full value at the same edge. `wide` is ignored for two cycles after `ungated` falls, the synchronizer's latency, so the last ungated comparisons can't send the loop back. `lock` is asserted once the gated settle count (350 cycles at reset) has passed with `wide` low and no comparison has been wide for the `QUIET` count (800 cycles at reset), whatever `SETTLE` holds. A gated comparison with `wide` high returns to step 5 at once and, once locked, sets the sticky `lost`. A reacquisition without lock within 2000 cycles restarts at step 2, and no lock within 64 µs of the start ends in `cal_error` 4.
 
 The 500 and 350 cycles gave no lock assertion in the channel runs of the real-number models at every corner. The 800 quiet cycles are there because `wide` (about 0.45 ns past the PFD's reset) allows hundreds of ppm while the loop settles along its slow zero: with 40 acquisition and 25 settle cycles a relock switched at +477 ppm and `lock` rose at 21 ppm off, after which the error grew to 190 ppm (logic bench at tt, real-number models). Every valid `CHANNEL` write while enabled restarts at step 1.
 
@@ -151,6 +151,7 @@ With both `code_override_en` and `band_override_en` set, the calibration is stor
 | 0x14 | `TRIM_A` | [11:0] trim constant A, 4 fractional bits (reset 522, 32.625) |
 | 0x18 | `CODE` | [7:0] pump code applied now |
 | 0x1C | `SETTLE` | [4:0] start wait in units of 4 cycles (reset 25), [9:5] acquisition count in units of 20 cycles (reset 25), [14:10] gated settle count in units of 25 cycles (reset 14); a write with a zero field is not applied and sets `cal_error` 6 |
+| 0x20 | `QUIET` | [5:0] the lock detector's quiet wait in units of 25 cycles (reset 32, 800 cycles); a zero write is not applied and sets `cal_error` 6 |
 
 | `cal_error` | meaning |
 |---|---|
@@ -159,7 +160,7 @@ With both `code_override_en` and `band_override_en` set, the calibration is stor
 | 3 | gain count difference, or that of the target's half, outside 20 to 400 |
 | 4 | no lock within 64 µs |
 | 5 | channel out of range, not applied |
-| 6 | `SETTLE` write with a zero field, not applied |
+| 6 | `SETTLE` or `QUIET` write with a zero field, not applied |
 
 Yosys maps the logic to 3737 cells of `sky130_fd_sc_hd` at tt, 392 of them flops, in 30 463 µm² (synthesis only, before the flow). `make synth-check` fails on a latch, and `make lint` runs Verilator's lint.
 
