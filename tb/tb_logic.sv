@@ -46,13 +46,32 @@ module tb_logic;
     endfunction
 
     // SCORE
-    int failures = 0, cases = 0;
+    int    failures = 0, cases = 0;
+    string ended = "";              // why a wait of the case ended early
+    string label = "";              // parameter file other than the typical one
 
     task automatic report(input string name, input bit passed, input string reason);
+        string suffix = "";
+        if (label != "") suffix = {"_", label};
         cases++;
         if (!passed) failures++;
-        $display("case %s %s %s", name, passed ? "pass" : "fail", reason);
+        $display("case %s%s %s %s%s", name, suffix, passed ? "pass" : "fail", reason, ended);
     endtask
+
+    // ERROR STOP
+    // A sequence that has ended in an error can't lock or switch any more, so every wait for
+    // such an event ends at once, and the case fails with the error in its reason.
+    localparam logic [3:0] FAIL_STATE = 4'd11;
+
+    function automatic bit sequence_failed();
+        return cal_error !== 3'd0 || model.logic_core.state_code === FAIL_STATE;
+    endfunction
+
+    function automatic void note_stop(string wait_name);
+        if (ended == "")
+            ended = $sformatf(", %s ended at cal_error %0d state %0d at %.2f us", wait_name,
+                              cal_error, model.logic_core.state_code, $realtime / 1000.0);
+    endfunction
 
     // WATCHERS
     // A band search is recognised at the analog ports (a count with the filter forced to the mid
@@ -86,6 +105,10 @@ module tb_logic;
         locked = 1'b0;
         lock_us = -1.0;
         while ($realtime - begin_ns < timeout_us * 1000.0 && !locked) begin
+            if (sequence_failed()) begin
+                note_stop("wait for lock");
+                break;
+            end
             @(posedge clk);
             if (in_lock()) begin
                 if (good_ns < 0.0) good_ns = $realtime;
@@ -110,6 +133,7 @@ module tb_logic;
         model.vco.temperature_rise_c = 0.0;
         model.vco.kick_cycles = 0.0;
         model.pump.mismatch = 0.0;
+        ended = "";
         repeat (5) @(posedge clk);
         #1 rst_n = 1'b1;
         repeat (4) @(posedge clk);
@@ -327,7 +351,7 @@ module tb_logic;
         wait_lock(60.0, locked, lock_us);
         apb_read(STATUS, first);
 
-        for (int i = 1; i <= 1000; i++) begin
+        for (int i = 1; i <= 1000 && !sequence_failed(); i++) begin
             #100 model.vco.offset_hz = start_hz - 197e3 * 125.0 * i / 1000.0;
         end
         wait_lock(80.0, relocked, relock_us);
@@ -394,6 +418,10 @@ module tb_logic;
         begin_case();
         start_channel(s, q);
         wait_lock(60.0, locked, lock_us);
+        if (!locked) begin
+            report(name, 1'b0, "no first lock to store");
+            return;
+        end
         apb_read(STATUS, status);
         apb_read(CODE, code);
         searches = band_searches;
@@ -421,7 +449,8 @@ module tb_logic;
     // Stored calibration after the VCO has moved, so that the stored band's reach at vctrl = 0 V
     // ends 0.2 % below the channel. No lock may come while the LO is more than 20 ppm off, and
     // the run must end in a band search or a cal_error.
-    task automatic stored_short_reach(input string name, input logic [15:0] settle);
+    task automatic stored_short_reach(input string name, input logic [15:0] settle,
+                                      input logic [15:0] quiet);
         real target_hz = 1e8 * (17.0 + 1.0 / 4.0);
         bit  locked;
         real lock_us;
@@ -430,14 +459,19 @@ module tb_logic;
         begin_case();
         start_channel(1, 4);
         wait_lock(60.0, locked, lock_us);
+        if (!locked) begin
+            report(name, 1'b0, "no first lock to store");
+            return;
+        end
         apb_read(STATUS, status);
         apb_read(CODE, code);
         searches = band_searches;
         lock_offs = model.lock_off_count;
         apb_write(SETTLE, settle);
+        apb_write(QUIET, quiet);
         apb_write(TRIM, {2'b11, status[9:6], code[7:0]});
         apb_write(CTRL, 16'h0003);
-        wait (lock === 1'b0);
+        for (int cycle = 0; cycle < 10 && lock === 1'b1; cycle++) @(posedge clk);
         model.vco.offset_hz = 0.998 * target_hz - tuning_hz(int'(status[9:6]), 0.0);
         fork
             begin : watch
@@ -452,12 +486,91 @@ module tb_logic;
         lock_offs = model.lock_off_count - lock_offs;
         report(name, locked && lock_offs == 0 && (final_status[5:3] != 3'd0
                                                   || band_searches > searches),
-               $sformatf("%s band %0d code %0d, cal_error %0d band searches %0d lock rises %0d locks off %0d error_ppm %.0f vctrl %.3f V",
-                         settle_label(settle), status[9:6], code[7:0], final_status[5:3],
+               $sformatf("%s QUIET %0d cycles, band %0d code %0d, cal_error %0d band searches %0d lock rises %0d locks off %0d error_ppm %.0f vctrl %.3f V",
+                         settle_label(settle), 25 * quiet, status[9:6], code[7:0], final_status[5:3],
                          band_searches - searches, lock_rises, lock_offs, model.lo_error_ppm,
                          model.vctrl));
         apb_write(TRIM, 16'h0000);
         apb_write(SETTLE, SETTLE_RESET);
+        apb_write(QUIET, QUIET_RESET);
+    endtask
+
+    // vctrl where the band's tuning curve meets the given VCO frequency, by bisection over the
+    // supply range. The curve falls with vctrl.
+    function automatic real lock_voltage(int band, real hz);
+        real low = 0.0, high = vdd, middle;
+        repeat (40) begin
+            middle = (low + high) / 2.0;
+            if (tuning_hz(band, middle) > hz) low = middle;
+            else high = middle;
+        end
+        return (low + high) / 2.0;
+    endfunction
+
+    // Stored calibration at 1/4 at the counts of the transistor start-up run, started as that
+    // run starts. The filter is preset at the start (at the lock voltage of 1/4 or at the mid
+    // tap) with the VCO running and the divider moved by a phase error. Lock must come with the
+    // LO within 20 ppm, and both must hold for the following 10 us.
+    task automatic preset_relock(input string name, input bit at_lock_voltage, input real lag_ps,
+                                input logic [15:0] quiet);
+        real target_hz = 1e8 * (17.0 + 1.0 / 4.0);
+        real hold_us = 10.0;
+        bit  locked, acquired, rose = 1'b0, held = 1'b1;
+        real lock_us, preset_v, written_ns, acquire_ns = -1.0, rise_ns = -1.0;
+        real rise_ppm = 0.0, worst_ppm = 0.0;
+        int  searches;
+        logic [15:0] status, code;
+        begin_case();
+        start_channel(1, 4);
+        wait_lock(60.0, locked, lock_us);
+        if (!locked) begin
+            report(name, 1'b0, "no first lock to store");
+            return;
+        end
+        apb_read(STATUS, status);
+        apb_read(CODE, code);
+        searches = band_searches;
+        preset_v = at_lock_voltage ? lock_voltage(int'(status[9:6]), target_hz) : tap_mid_v;
+        apb_write(SETTLE, SETTLE_SHORT);
+        apb_write(QUIET, quiet);
+        apb_write(TRIM, {2'b11, status[9:6], code[7:0]});
+        apb_write(CTRL, 16'h0003);
+        written_ns = $realtime;
+
+        // the preset at the first start cycle, when lock falls
+        for (int cycle = 0; cycle < 10 && lock === 1'b1; cycle++) @(posedge clk);
+        model.filter.preset(preset_v);
+        model.vco.kick_cycles = -lag_ps * 1e-12 * model.segment_hz;
+        fork
+            begin
+                wait_acquire(20.0, acquired);
+                if (acquired)
+                    acquire_ns = $realtime;
+            end
+            begin
+                wait_rise(20.0, rose);
+                if (rose) begin
+                    rise_ns = $realtime;
+                    rise_ppm = model.lo_error_ppm;
+                end
+            end
+        join
+        while (rose && held && $realtime - rise_ns < hold_us * 1000.0) begin
+            if ($abs(model.lo_error_ppm) > $abs(worst_ppm)) worst_ppm = model.lo_error_ppm;
+            held = lock === 1'b1;
+            @(posedge clk);
+        end
+        report(name, locked && rose && held && $abs(rise_ppm) <= 20.0 && $abs(worst_ppm) <= 20.0
+               && band_searches == searches && acquire_ns > 0.0
+               && acquire_ns - written_ns < 30.0 / ref_hz * 1e9 && case_assertions() == 0,
+               $sformatf("%s QUIET %0d cycles, filter preset %.3f V, lag %.0f ps, band %0d code %0d, acquisition after %.0f ns, lock after %.0f ns at %.2f ppm, worst %.2f ppm over %.0f us, held %b band searches %0d assertions %0d",
+                         settle_label(SETTLE_SHORT), 25 * quiet, preset_v, lag_ps,
+                         status[9:6], code[7:0], acquire_ns - written_ns, rise_ns - written_ns,
+                         rise_ppm, worst_ppm, hold_us, held, band_searches - searches,
+                         case_assertions()));
+        apb_write(TRIM, 16'h0000);
+        apb_write(SETTLE, SETTLE_RESET);
+        apb_write(QUIET, QUIET_RESET);
     endtask
 
     // Ungated comparisons far from the gated state may still be in the synchronizer when the
@@ -493,8 +606,39 @@ module tb_logic;
         acquired = 1'b0;
         while (!acquired && $realtime - begin_ns < timeout_us * 1000.0) begin
             acquired = model.force_on === 1'b0 && model.ungated === 1'b1 && model.code !== 8'd0;
+            if (!acquired && sequence_failed()) begin
+                note_stop("wait for acquisition");
+                break;
+            end
             if (!acquired)
                 @(posedge clk);
+        end
+    endtask
+
+    // the end of the forced steps, once the filter has been forced
+    task automatic wait_release(input real timeout_us);
+        real begin_ns = $realtime;
+        bit  forced = 1'b0;
+        while ((!forced || model.force_on !== 1'b0) && $realtime - begin_ns < timeout_us * 1000.0) begin
+            if (sequence_failed()) begin
+                note_stop("wait for the release of the filter");
+                break;
+            end
+            @(posedge clk);
+            forced = forced || model.force_on === 1'b1;
+        end
+    endtask
+
+    task automatic wait_rise(input real timeout_us, output bit rose);
+        real begin_ns = $realtime;
+        rose = 1'b0;
+        while (!rose && $realtime - begin_ns < timeout_us * 1000.0) begin
+            if (sequence_failed()) begin
+                note_stop("wait for lock");
+                break;
+            end
+            @(posedge clk);
+            rose = lock === 1'b1;
         end
     endtask
 
@@ -502,6 +646,10 @@ module tb_logic;
         real begin_ns = $realtime;
         switched = 1'b0;
         while (!switched && $realtime - begin_ns < timeout_us * 1000.0) begin
+            if (sequence_failed()) begin
+                note_stop("wait for the gated switch");
+                break;
+            end
             @(posedge clk);
             switched = model.ungated === 1'b0;
         end
@@ -571,7 +719,7 @@ module tb_logic;
         begin_case();
         model.vco.offset_hz = target_hz + counts * count_hz - tuning_hz(band, tap_mid_v);
         start_channel(s, q);
-        @(negedge model.force_on);
+        wait_release(60.0);
         started = forced_tap;
         wait_lock(60.0, locked, lock_us);
         apb_read(STATUS, status);
@@ -600,6 +748,7 @@ module tb_logic;
 
     initial begin
         void'($value$plusargs("case=%s", only));
+        void'($value$plusargs("label=%s", label));
         if ($value$plusargs("trace_us=%f", every_us)) fork trace(every_us); join_none
         wait (loaded);
         if (selected("lock_1_4")) gated_lock("lock_1_4", 1, 4);
@@ -627,8 +776,11 @@ module tb_logic;
         if (selected("stored_1_4_short")) stored_relock("stored_1_4_short", 1, 4, SETTLE_SHORT);
         if (selected("stored_1_20")) stored_relock("stored_1_20", 1, 20, SETTLE_RESET);
         if (selected("stored_1_20_short")) stored_relock("stored_1_20_short", 1, 20, SETTLE_SHORT);
-        if (selected("stored_reach")) stored_short_reach("stored_reach", SETTLE_RESET);
-        if (selected("stored_reach_short")) stored_short_reach("stored_reach_short", SETTLE_SHORT);
+        if (selected("stored_reach")) stored_short_reach("stored_reach", SETTLE_RESET, QUIET_RESET);
+        if (selected("stored_reach_short")) stored_short_reach("stored_reach_short", SETTLE_SHORT, QUIET_SHORT);
+        if (selected("preset_1_4")) preset_relock("preset_1_4", 1'b1, 300.0, QUIET_RESET);
+        if (selected("preset_1_4_short")) preset_relock("preset_1_4_short", 1'b1, 300.0, QUIET_SHORT);
+        if (selected("mid_1_4_short")) preset_relock("mid_1_4_short", 1'b0, 300.0, QUIET_SHORT);
         $display("failures = %0d", failures);
         $display("cases = %0d", cases);
         $finish;

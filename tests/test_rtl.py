@@ -137,6 +137,34 @@ def test_missing_extra_or_reordered_case_fails(names):
         logic_bench.check_cases(case_lines(names), ("stored_1_4", "stored_1_4_short"))
 
 
+def test_corner_cases_are_expected_under_their_corner():
+    assert set(logic_bench.CORNER_CASES) <= set(logic_bench.CASES)
+    corner_names = logic_bench.EXPECTED[len(logic_bench.CASES):]
+    assert corner_names == ("stale_wide_1_4_ss_hot", "stale_wide_3_8_ss_hot",
+                            "stale_wide_1_4_ff_cold", "stale_wide_3_8_ff_cold")
+    with pytest.raises(logic_bench.LogicBenchError):
+        logic_bench.check_cases(case_lines(logic_bench.CASES))
+
+
+@pytest.mark.parametrize("corner", ["ss_hot", "ff_cold"])
+def test_corner_parameter_files_hold_the_typical_keys(corner):
+    def keys(path):
+        return [line.split()[0] for line in path.read_text().splitlines() if line and not line.startswith("#")]
+
+    path = logic_bench.CORNER_PARAMS[corner]
+    assert path.read_text().startswith("# Written by bench model")
+    assert keys(path) == keys(logic_bench.PARAMS)
+
+
+def test_timed_out_run_fails(tmp_path, monkeypatch):
+    def hang(*args, **kwargs):
+        raise subprocess.TimeoutExpired(args[0], kwargs["timeout"])
+
+    monkeypatch.setattr(logic_bench.subprocess, "run", hang)
+    with pytest.raises(logic_bench.LogicBenchError):
+        logic_bench.run(tmp_path / "tb_logic.vvp", [], tmp_path, "tb_logic", 1)
+
+
 def test_selected_cases_are_read_in_order():
     source = 'if (selected("b_2")) one();\n    if (selected("a_1")) two("a_1", 1, 4);\n'
     assert logic_bench.selected_cases(source) == ("b_2", "a_1")

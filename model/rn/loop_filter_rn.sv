@@ -24,6 +24,17 @@ module loop_filter_rn (
         vctrl = 0.0;
     end
 
+    // TESTBENCH SETTINGS
+    // All three nodes at one voltage, as a transient from preset voltages starts, with the
+    // pump charge since the last step dropped.
+    task automatic preset(input real volts);
+        charge = 0.0;
+        changed_ns = $realtime;
+        zero_v = volts;
+        cp = volts;
+        vctrl = volts;
+    endtask
+
     function automatic real well_f(real v);
         real x = (v - cwell_low_v) / (cwell_high_v - cwell_low_v);
         x = x < 0.0 ? 0.0 : x > 1.0 ? 1.0 : x;
