@@ -510,7 +510,9 @@ module tb_logic;
     // Stored calibration at 1/4 at the counts of the transistor start-up run, started as that
     // run starts. The filter is preset at the start (at the lock voltage of 1/4 or at the mid
     // tap) with the VCO running and the divider moved by a phase error. Lock must come with the
-    // LO within 20 ppm, and both must hold for the following 10 us.
+    // LO within 20 ppm, and both must hold for the following 10 us. The start wait forces the
+    // filter toward the mid tap whatever the preset, and at the short QUIET lock comes before
+    // the loop has settled from either start, so those cases fail and are kept as misses.
     task automatic preset_relock(input string name, input bit at_lock_voltage, input real lag_ps,
                                 input logic [15:0] quiet);
         real target_hz = 1e8 * (17.0 + 1.0 / 4.0);
