@@ -137,6 +137,26 @@ def test_missing_extra_or_reordered_case_fails(names):
         logic_bench.check_cases(case_lines(names), ("stored_1_4", "stored_1_4_short"))
 
 
+MISSES = {"mid_1_4_short": "reason"}
+
+
+def test_listed_miss_is_kept_apart_from_failures():
+    text = case_lines(("lock_1_4",)) + case_lines(("mid_1_4_short", "gated_0_4"), "fail")
+    assert logic_bench.split_misses(text, MISSES) == (["gated_0_4"], ["mid_1_4_short"])
+    assert logic_bench.split_misses(case_lines(("lock_1_4",)) + case_lines(("mid_1_4_short",), "fail"),
+                                    MISSES) == ([], ["mid_1_4_short"])
+
+
+@pytest.mark.parametrize("text", [case_lines(("mid_1_4_short", "lock_1_4")), case_lines(("lock_1_4",))])
+def test_listed_miss_that_passes_or_is_absent_fails(text):
+    with pytest.raises(logic_bench.LogicBenchError):
+        logic_bench.split_misses(text, MISSES)
+
+
+def test_listed_misses_are_cases():
+    assert set(logic_bench.LISTED_MISSES) <= set(logic_bench.CASES)
+
+
 def test_corner_cases_are_expected_under_their_corner():
     assert set(logic_bench.CORNER_CASES) <= set(logic_bench.CASES)
     corner_names = logic_bench.EXPECTED[len(logic_bench.CASES):]
