@@ -179,7 +179,7 @@ With the segmented varactor the local gain at the lock points of the row channel
 
 ## Logic bench and faults
 
-`bench/logic` runs `tb/tb_logic.sv`, a self-checking bench of 27 cases around the real-number models with the typical parameter file (`tests/cases/model_params_tt.txt`, written by the bench `model` at tt), and the reset test `tb/tb_reset.sv`, which fails on any unknown output. The bench holds the list of cases and fails on a missing, extra or reordered one.
+`bench/logic` runs `tb/tb_logic.sv`, a self-checking bench of 30 cases around the real-number models with the typical parameter file (`tests/cases/model_params_tt.txt`, written by the bench `model` at tt), the two stale-`wide` cases again with the ss_hot and ff_cold files (taken from the bench `model` in the CI run of commit 968e675), 34 in all, and the reset test `tb/tb_reset.sv`, which fails on any unknown output. The bench holds the list of cases and fails on a missing, extra or reordered one. Every wait of the testbench ends at a `cal_error` or the FAIL state, and every Icarus run has a time-out. Two cases fail on the product as it stands and are listed misses (below): they print, they stand in `signoff/pending`, `failures` leaves them out, and the bench fails if one of them passes.
 
 | cases | what they check |
 |---|---|
@@ -193,15 +193,18 @@ With the segmented varactor the local gain at the lock points of the row channel
 | `stale_wide_1_4`, `stale_wide_3_8` | an ungated lag of 0.3 ns against ff_cold's `wide` window (0.44 ns past the reset): the switch holds |
 | `tap_1_4_below`, `tap_1_4_above`, `tap_1_20_below`, `tap_1_20_above` | the mid-tap count 1.5 counts either side of the target picks the mid and the high start tap |
 | `stored_1_4`, `stored_1_20`, and `_short` | a relock from stored calibration at reset counts and at 8, 40 and 25 cycles (`SETTLE` 0x0442) |
-| `stored_reach`, `stored_reach_short` | a stored band whose reach ends 0.2 % short of the channel ends in `cal_error` 4 and never asserts `lock` |
+| `stored_reach`, `stored_reach_short` (also `QUIET` 2) | a stored band whose reach ends 0.2 % short of the channel ends in `cal_error` 4 and never asserts `lock` |
+| `preset_1_4` | a relock from stored calibration with the filter preset at the lock voltage and a 300 ps lag, `QUIET` at reset: lock within 20 ppm, held 10 µs |
+| `preset_1_4_short`, `mid_1_4_short` | the same at the transistor start-up run's counts (`SETTLE` 0x0442, `QUIET` 2), from the preset and from the mid tap: listed misses, lock comes 142.8 and 144.5 ppm off |
+| `stale_wide_1_4_ss_hot`, `_3_8_ss_hot`, `_1_4_ff_cold`, `_3_8_ff_cold` | the stale-`wide` cases with the corner's parameter file |
 
-The segmented varactor drifts by only about 2.7 kHz/°C (bench `model` at tt), so `warm_up` slows the VCO by the first build's -197 kHz/°C over 125 °C in 100 µs, which the band's reach holds, and then steps it by 1.5 band steps. `vctrl` runs below 0.4 V in lock during the drift and the LO leaves 20 ppm before `wide` drops the lock, so the model's assertions fire there, and the case is judged on the relocks and the restart. The stale-`wide` cases add a fixed charge to every ungated comparison so that the mean lag is 0.3 ns, and one of the last two ungated comparisons is then wide in every run. A copy of the sequencer without the two ignored cycles fell back four and five times and never locked. In design runs with each corner's parameter file every case passed except `lowest_gain` with the ss_hot file, which locks at 0.246 V and fires the `vctrl` range assertion (the same with the logic before these changes); the bench runs the typical file only. Relock times from stored calibration at tt were 10.61 and 11.45 µs at reset counts and 9.95 and 10.99 µs at the short counts, against about 25 µs from enable.
+The segmented varactor drifts by only about 2.7 kHz/°C (bench `model` at tt), so `warm_up` slows the VCO by the first build's -197 kHz/°C over 125 °C in 100 µs, which the band's reach holds, and then steps it by 1.5 band steps. `vctrl` runs below 0.4 V in lock during the drift and the LO leaves 20 ppm before `wide` drops the lock, so the model's assertions fire there, and the case is judged on the relocks and the restart. The stale-`wide` cases add a fixed charge to every ungated comparison so that the mean lag is 0.3 ns, and one of the last two ungated comparisons is then wide in every run. A copy of the sequencer without the two ignored cycles fell back four and five times and never locked. In design runs with each corner's parameter file every case passed except `lowest_gain` with the ss_hot file, which locks at 0.246 V and fires the `vctrl` range assertion (the same with the logic before these changes), so the bench runs the other cases with the typical file only. Relock times from stored calibration at tt were 10.61 and 11.45 µs at reset counts and 9.95 and 10.99 µs at the short counts, against about 25 µs from enable. A short `QUIET` is not sound from either start: the start wait forces the filter toward the mid tap whatever it held, ungated acquisition then sees `wide` for about 2.6 µs, the gated switch comes about 460 ppm off and `lock` follows 25 cycles later about 140 ppm off. In design runs of the same case `QUIET` 4 to 16 (100 to 400 cycles) locked 34 to 122 ppm off, and 20 (500 cycles) was the shortest that locked within 20 ppm, 7.4 µs after the write.
 
 | fault | slip | caught by | checked |
 |---|---|---|---|
 | `vco_bank_weight` | the weight-8 pair of the VCO bank drawn with ten units | `band_overlap` | bench `vco` at tt on a patched copy |
 | `prescaler_slow` | one clock pfet of the prescaler at L = 0.5 instead of 0.15 | `divider_margin` at ss_hot (-8.4 % in the CI run of commit 19b1be3) | prescaler bisection at ss_hot, tt and ff_cold on a patched copy |
-| `gain_sign` | the gain count taken as high tap minus low tap | `logic_bench_failures` (12 of 15 cases failed before the stored-calibration, start-tap and stale-wide cases were added; with them the patched bench runs past its 15 minutes, so the fault stands in `signoff/pending`) | `bench/logic` on a patched copy |
+| `gain_sign` | the gain count taken as high tap minus low tap | `logic_bench_failures` (29 failures besides the two listed misses, in 55 s) | `bench/logic` on a patched copy of commit d8f3ffb |
 
 ## Use
 
