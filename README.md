@@ -204,7 +204,7 @@ The segmented varactor drifts by only about 2.7 kHz/°C (bench `model` at tt), s
 |---|---|---|---|
 | `vco_bank_weight` | the weight-8 pair of the VCO bank drawn with ten units | `band_overlap` | bench `vco` at tt on a patched copy |
 | `prescaler_slow` | one clock pfet of the prescaler at L = 0.5 instead of 0.15 | `divider_margin` at ss_hot (-8.4 % in the CI run of commit 19b1be3) | prescaler bisection at ss_hot, tt and ff_cold on a patched copy |
-| `gain_sign` | the gain count taken as high tap minus low tap | `logic_bench_failures` (29 failures besides the two listed misses, in 55 s) | `bench/logic` on a patched copy of commit d8f3ffb |
+| `gain_sign` | the gain count taken as high tap minus low tap | `logic_bench_failures` (29 failures besides the two listed misses, in 55 s) | `bench/logic` on a patched copy of commit 5dfbb23 |
 
 ## Use
 
