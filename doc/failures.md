@@ -126,3 +126,5 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Harness test's synthetic loop too slow after the trim moved.** The channel harness's unit tests kept a synthetic pump of 2.92 µA a code while the trim constant fell to 522, so their loop ran at about 0.6 of the product's gain, and a lock came 24.5 ppm off at 1/20 even after 800 quiet cycles (Icarus, synthetic parameters). The synthetic pump now takes 4.8 µA a code, near the swept gain at tt. A loop that far below its bandwidth is outside the bandwidth rows, but the lock detector does not guard against it.
 - **Logic bench hung on the gain-sign fault.** The stored-relock cases waited for ungated acquisition with no limit, and with the gain's sign slipped every calibration ends in `cal_error` 3, so the patched run never finished and took the bench past its 15 minutes. The wait is now bounded at 60 µs like the lock waits, and a case that never reaches acquisition fails.
 - **Stale-wide cases read a parameter the pump model no longer had.** After the pump model took its gain at lock, the stale-wide cases still scaled their extra charge by the old LSB parameter, and the logic bench stopped at compilation in the CI run of commit 968e675. They now scale by the pump's unit current, as the ungated pump model does.
+- **Patched gain-sign bench still past its minutes.** With the stored-relock wait bounded, the cases added for stale `wide`, the start tap and stored calibration still waited out their time-outs one after another under the slipped sign, and the patched bench ran past 15.7 minutes. Every wait of `tb_logic` now ends at a `cal_error` or the FAIL state, and the stored-calibration cases stop when the first calibration never locks. The patched bench now takes 55 s with 29 failures besides the two listed misses.
+- **Lock at the transistor run's short counts before the loop settles.** With `SETTLE` 0x0442 and `QUIET` 2 (50 cycles), a relock from stored calibration at 1/4 locked 142.8 ppm off, 3.05 µs after the write, from a filter preset at the 0.638 V lock voltage with a 300 ps lag (logic bench at tt, real-number models). The start wait forces the filter toward the mid tap whatever it held, so `vctrl` reaches about 0.705 V, ungated acquisition at code 4 sees `wide` for about 2.6 µs, and the gated switch comes about 460 ppm off. A preset held through to acquisition still locked 223 to 549 ppm off for lags of -500 to +500 ps, and `QUIET` 4 to 16 locked 34 to 122 ppm off; 20 (500 cycles) was the shortest within 20 ppm, at 7.4 µs (design runs of the same case). No change of the logic makes a short `QUIET` sound from this start, so the two short cases stay as listed misses.
