@@ -75,7 +75,8 @@ run covers it and whether that run exists yet.
      - Each bench holds its own time, ``loop`` carries its own ``minutes``.
      - The wall time of the bench ``loop`` at tt, taken from the CI sign-off run, in the README's
        results. It is well over the plan's budget, because the whole transistor loop costs about 3 s
-       of one core per simulated ns.
+       of one core per simulated ns. That figure was stale: the whole transistor loop costs about
+       1.2 s of one idle core per simulated ns at tt and about twice that with every core busy.
    * - R9
      - ``CHANNEL`` accepted N outside 17.0 to 17.8, ending as a band end-stop error.
      - minor
@@ -243,8 +244,7 @@ run covers it and whether that run exists yet.
      - major
      - The sequencer ignores ``wide`` for the synchronizer's two cycles after ``ungated`` falls.
      - Logic bench cases ``stale_wide_1_4`` and ``stale_wide_3_8`` at ff_cold's ``wide`` window
-       with a 0.3 ns ungated lag (exist, run with the typical file in CI; passed with every
-       corner's file in design runs).
+       with a 0.3 ns ungated lag, run with the tt, ss_hot and ff_cold parameter files (exist).
    * - R26
      - The static-offset row is measured with loads the product does not have.
      - major
