@@ -354,10 +354,30 @@ def test_crossing_between_the_points_in_any_order():
     assert model.crossing(leads, [bent(lead) for lead in leads]) == pytest.approx(STATIC, abs=1e-15)
     with pytest.raises(BenchError, match="rise"):
         model.crossing(leads, [-bent(lead) for lead in leads])
-    with pytest.raises(BenchError, match="zero"):
-        model.crossing(leads, [bent(lead) - 1e-12 for lead in leads])
     with pytest.raises(BenchError):
         model.crossing(leads, [bent(lead) for lead in leads[:-1]])
+
+
+@pytest.mark.parametrize("lag", [90e-12, -30e-12])
+def test_crossing_past_the_points_follows_the_outer_pair(lag):
+    leads = [lead * 1e-12 for lead in (0, 50)]
+    charges = [SLOPE * (lead - lag) for lead in leads]
+    assert model.crossing(leads, charges) == pytest.approx(lag, abs=1e-16)
+    assert model.crossing(leads[::-1], charges[::-1]) == pytest.approx(lag, abs=1e-16)
+
+    # a third point, off the line and away from the lag, does not move it
+    far = -100e-12 if lag > 0 else 100e-12
+    assert model.crossing(leads + [far], charges + [2 * SLOPE * (far - lag)]) == pytest.approx(lag, abs=1e-16)
+
+
+def test_crossing_too_far_from_the_points_fails():
+    leads = [0.0, 50e-12]
+    assert model.crossing(leads, [SLOPE * (lead - 240e-12) for lead in leads], reach=200e-12) == \
+        pytest.approx(240e-12, abs=1e-16)
+    with pytest.raises(BenchError, match="within 200 ps"):
+        model.crossing(leads, [SLOPE * (lead - 260e-12) for lead in leads], reach=200e-12)
+    with pytest.raises(BenchError, match="within 200 ps"):
+        model.crossing(leads, [SLOPE * (lead + 210e-12) for lead in leads], reach=200e-12)
 
 
 def test_fine_leads_sit_about_the_lag_and_skip_those_run():
@@ -380,6 +400,7 @@ def test_sweep_run_drops_the_opening_comparison(monkeypatch):
         return {"time": time, "into_cp": into_cp, "iref_current": np.full(time.size, 20.4e-6)}
 
     monkeypatch.setattr(detector, "run_product", fake_product)
+    assert [cycle for cycle, _ in model.sweep_plan(leads)] == [detector.FIRST_CYCLE + gap for gap in (0, 8, 20, 32)]
     found, charges, lsb = model.sweep_run(None, "sweep", 25, leads)
     assert found == leads
     assert charges == pytest.approx([bent(lead) for lead in leads], rel=1e-6)
@@ -391,17 +412,46 @@ def test_pump_sweep_runs_coarse_then_fine(monkeypatch):
 
     def fake_run(corner, name, code, leads):
         runs.append((name, list(leads)))
-        return list(leads), [bent(lead) for lead in leads], 4e-6
+        return list(leads), [bent(lead) for lead in leads], 4e-6 if len(runs) == 1 else 4.2e-6
 
     monkeypatch.setattr(model, "sweep_run", fake_run)
     result = model.pump_sweep(None, 25)
     assert [name for name, _ in runs] == ["model_sweep_25", "model_sweep_25_fine"]
+    assert runs[0][1] == pytest.approx([0.0, 50e-12], abs=1e-18)
     # 50 ps was run coarse, so the fine run leaves it out
     assert runs[1][1] == pytest.approx([40e-12, 30e-12, 20e-12, 60e-12], abs=1e-18)
     assert result["static_s"] == pytest.approx(STATIC, abs=1e-15)
     assert result["slope_a"] == pytest.approx(SLOPE, rel=1e-9)
-    assert result["fraction"] == pytest.approx(SLOPE / (25 * 4e-6), rel=1e-9)
-    assert len(result["leads"]) == len(result["charges"]) == 9
+    assert result["lsb_a"] == pytest.approx(4.1e-6, rel=1e-9)
+    assert result["fraction"] == pytest.approx(SLOPE / (25 * 4.1e-6), rel=1e-9)
+    assert len(result["leads"]) == len(result["charges"]) == 6
+
+
+def far_lag(lead, lag=110e-12):
+    """A charge that steepens by a half above 50 ps, so the coarse line puts the lag at 140 ps."""
+    offset = 1.5 * SLOPE * (lag - 50e-12)
+    return (1.5 if lead > 50e-12 else 1.0) * SLOPE * (lead - 50e-12) - offset
+
+
+def test_pump_sweep_adds_a_fine_run_when_the_lag_moves(monkeypatch):
+    runs = []
+
+    def fake_run(corner, name, code, leads):
+        runs.append((name, list(leads)))
+        return list(leads), [far_lag(lead) for lead in leads], 4e-6
+
+    monkeypatch.setattr(model, "sweep_run", fake_run)
+    result = model.pump_sweep(None, 25)
+    assert [name for name, _ in runs] == ["model_sweep_25", "model_sweep_25_fine", "model_sweep_25_fine2"]
+    assert runs[1][1] == pytest.approx([lead * 1e-12 for lead in (140, 130, 150, 120, 160)], abs=1e-18)
+    assert runs[2][1] == pytest.approx([lead * 1e-12 for lead in (110, 100, 90)], abs=1e-18)
+    assert result["static_s"] == pytest.approx(110e-12, abs=1e-15)
+    assert result["slope_a"] == pytest.approx(1.5 * SLOPE, rel=1e-9)
+
+    runs.clear()
+    with pytest.raises(BenchError, match="within"):
+        model.pump_sweep(None, 25, runs=1)
+    assert len(runs) == 2
 
 
 def sweep(code, fraction):
@@ -552,6 +602,19 @@ def test_row_cases_fill_in_the_row_channels():
 
 def line(s, q, lock_us, release=0.0, hop=0):
     return {"s": s, "q": q, "lock_us": lock_us, "release": release, "hop": hop}
+
+
+def test_longest_first_puts_two_stage_runs_first_and_rows_last():
+    cold = model.rn_run.Case(1, 4, stop_us=80.0)
+    hop = model.rn_run.Case(1, 4, hop=(13, 20), stop_us=80.0)
+    stored = model.rn_run.Case(1, 20, stored=True, stop_us=80.0)
+    row = model.rn_run.Case(2, 4, hold_us=2.0, stop_us=80.0)
+    for cases in ([row, cold, hop, stored], [stored, hop, cold, row][::-1]):
+        order = model.longest_first(cases)
+        assert sorted(order) == list(range(len(cases)))
+        ranked = [cases[index] for index in order]
+        assert set(ranked[:2]) == {hop, stored}
+        assert ranked[2:] == [cold, row]
 
 
 def test_lock_time_is_the_worst_either_order():

@@ -414,11 +414,6 @@ def compliance_table(levels, points, code=COMPLIANCE_CODE):
     return [(level, found[level][0], found[level][1] / top[1], found[level][2] / top[2]) for level in sorted(levels)]
 
 
-def compliance(corner, code=COMPLIANCE_CODE, levels=COMPLIANCE_LEVELS):
-    """compliance_table from one run at each level, one after another."""
-    return compliance_table(levels, [compliance_point(corner, level, code) for level in levels], code)
-
-
 def compliance_parameters(table):
     """Model parameter entries of compliance_table's result."""
     values = {}
@@ -541,10 +536,10 @@ def run(corner):
             offset_figures({label: future.result() for label, future in futures.items()})
         return
 
-    # Long runs go first, so the short ones fill in behind them.
-    jobs = {"cases": (cases, corner), "ungated": (ungated_fraction, corner)}
+    # Long runs go first, so the short ones fill in behind them. The compliance levels and the
+    # ungated fraction are left to the bench model, which runs the same decks for its parameters.
+    jobs = {"cases": (cases, corner)}
     jobs.update({f"fraction_{fraction_code}": (fraction, corner, fraction_code) for fraction_code in FRACTION_CODES})
-    jobs.update({f"compliance_{level}": (compliance_point, corner, level) for level in COMPLIANCE_LEVELS})
     jobs.update({f"step_{label}": (code_step, corner, label, low, high) for label, low, high in CODE_STEPS})
     jobs.update({f"offset_{label}": (offset, corner, label, vcp, code) for label, vcp in CP_LEVELS})
     jobs.update({f"offset175_{label}": (offset, corner, label, vcp, CODE) for label, vcp in CP_LEVELS})
@@ -570,17 +565,6 @@ def run(corner):
         figure(f"pump_fraction_{fraction_code}", ratio)
         figure(f"pump_fixed_fc_{fraction_code}", fixed * 1e15)
     figure("pump_lsb_ua", lsb * 1e6)
-    ratio, fixed = results["ungated"]
-    figure("pump_fraction_ungated", ratio)
-    figure("pump_fixed_fc_ungated", fixed * 1e15)
-
-    # COMPLIANCE AT THE BOTTOM OF THE CONTROL RANGE
-    table = compliance_table(COMPLIANCE_LEVELS, [results[f"compliance_{level}"] for level in COMPLIANCE_LEVELS])
-    for level, ratio, source, sink in table:
-        millivolts = round(level * 1e3)
-        figure(f"pump_fraction_cp{millivolts}mv", ratio)
-        figure(f"pump_source_ratio_cp{millivolts}mv", source)
-        figure(f"pump_sink_ratio_cp{millivolts}mv", sink)
 
     # CODE STEP AT THE GATED SWITCH
     for label, _, _ in CODE_STEPS:

@@ -52,12 +52,19 @@ DETECTOR_CP = 0.9
 PUMP_PROBE = 0.5e-9            # lead and lag either side of zero, inside the linear range
 WIDE_LEAD = 1.5e-9
 PROBES = ("v(up)", "v(dn)", "v(xdet.xpfd.x)", "v(xdet.xpfd.xd)")
-# Gated comparisons at lock: a coarse run finds the static lag and the bend, then a fine run
+# Gated comparisons at lock: a coarse run at two leads finds the static lag, then a fine run
 # places five leads about that lag. A comparison's charge is taken over 12 cycles, which held
 # 99.7 % of the 24-cycle charge at codes 20 to 113 at tt, and its tail into the next one is small.
-COARSE_LEADS = tuple(lead * 1e-12 for lead in (0, -50, 50, -100, 100))
+# Above zero lag the charge is straight to within 0.1 fC up to 100 ps, so the line through the
+# two coarse leads also finds a lag beyond them.
+COARSE_LEADS = tuple(lead * 1e-12 for lead in (0, 50))
 FINE_OFFSETS = tuple(offset * 1e-12 for offset in (0, -10, 10, -20, 20))
+FINE_RUNS = 3                  # fine runs at most a code, each about the lag found so far
+REACH = 200e-12                # farthest a lag may lie from the coarse leads
 SWEEP_SPACING = 12
+# The opening comparison's charge has settled within 0.01 fC after 8 cycles (tt, codes 16 to 89),
+# and the first comparison kept 8 cycles later read within 0.03 fC of one 12 cycles on.
+OPENING_GAP = 8
 LOCK_WINDOW = 25e-12           # the slope at lock is taken within this of the static lag
 LOCK_POINTS = 5                # fewest comparisons inside that window
 
@@ -490,16 +497,31 @@ def lock_slope(leads, charges, window=LOCK_WINDOW, points=LOCK_POINTS):
     raise BenchError("lock slope: the points within the window do not settle")
 
 
-def crossing(leads, charges):
-    """Divider offset of zero charge between the measured points; the charge must rise with it."""
+def crossing(leads, charges, reach=REACH):
+    """Divider lead of zero charge; the charge must rise with the lead.
+
+    Between the measured points it is interpolated. Past them it is extrapolated along the two
+    outermost points on that side, at most reach beyond the last one."""
     leads, charges = detector.paired(leads, charges, "pump sweep: leads and charges")
     order = np.argsort(leads)
     leads, charges = leads[order], charges[order]
     if np.any(np.diff(leads) == 0) or np.any(np.diff(charges) <= 0):
         raise BenchError("pump sweep: the charge does not rise with the divider lead at every step")
-    if not charges[0] < 0 < charges[-1]:
-        raise BenchError(f"pump sweep: no zero charge between {leads[0] * 1e12:.0f} and {leads[-1] * 1e12:.0f} ps")
-    return float(np.interp(0.0, charges, leads))
+    if charges[0] < 0 < charges[-1]:
+        return float(np.interp(0.0, charges, leads))
+    pair = slice(-2, None) if charges[-1] <= 0 else slice(0, 2)
+    (lead_a, lead_b), (charge_a, charge_b) = leads[pair], charges[pair]
+    found = float(lead_a - charge_a * (lead_b - lead_a) / (charge_b - charge_a))
+    if not leads[0] - reach <= found <= leads[-1] + reach:
+        raise BenchError(f"pump sweep: no zero charge within {reach * 1e12:.0f} ps of "
+                         f"{leads[0] * 1e12:.0f} to {leads[-1] * 1e12:.0f} ps")
+    return found
+
+
+def near_lag(leads, charges, window=LOCK_WINDOW):
+    """Comparisons within window of the lag found so far."""
+    static = crossing(leads, charges)
+    return int(np.sum(np.abs(np.asarray(leads) - static) <= window * (1 + 1e-9)))
 
 
 def fine_leads(static, taken):
@@ -509,7 +531,9 @@ def fine_leads(static, taken):
 
 
 def sweep_plan(leads):
-    return [(detector.FIRST_CYCLE + SWEEP_SPACING * k, lead) for k, lead in enumerate(leads)]
+    """The opening comparison at the first lead, then every lead SWEEP_SPACING cycles apart."""
+    first = detector.FIRST_CYCLE + OPENING_GAP
+    return [(detector.FIRST_CYCLE, leads[0])] + [(first + SWEEP_SPACING * k, lead) for k, lead in enumerate(leads)]
 
 
 def sweep_run(corner, name, code, leads):
@@ -517,7 +541,7 @@ def sweep_run(corner, name, code, leads):
 
     The run opens with one more comparison at the first lead, whose charge is dropped, because
     the first comparison after the start read up to 0.5 fC low at code 113 at tt."""
-    compared = sweep_plan([leads[0]] + list(leads))
+    compared = sweep_plan(list(leads))
     stop = detector.window(compared[-1][0], SWEEP_SPACING)[1]
     data = detector.run_product(corner, name, detector.CP_LEVELS[1][1], compared, stop, [(0, code)])
     charges = [detector.charge(data["time"], data["into_cp"], *detector.window(cycle, SWEEP_SPACING))
@@ -525,12 +549,25 @@ def sweep_run(corner, name, code, leads):
     return list(leads), charges, detector.unit_current(data["time"], data["iref_current"], 0, stop)
 
 
-def pump_sweep(corner, code):
-    """Static lag, slope at lock (A), its line's charge at zero lead (C) and the LSB at one code."""
+def pump_sweep(corner, code, runs=FINE_RUNS):
+    """Static lag, slope at lock (A), its line's charge at zero lead (C) and the LSB at one code.
+
+    A fine run is added while fewer than LOCK_POINTS comparisons lie within LOCK_WINDOW of the
+    lag that all the runs so far give, so a lag far from the coarse leads costs a run, not a wrong
+    slope."""
     leads, charges, lsb = sweep_run(corner, f"model_sweep_{code}", code, COARSE_LEADS)
-    fine = fine_leads(crossing(leads, charges), leads)
-    more_leads, more_charges, more_lsb = sweep_run(corner, f"model_sweep_{code}_fine", code, fine)
-    leads, charges, lsb = leads + more_leads, charges + more_charges, (lsb + more_lsb) / 2
+    units = [lsb]
+    for number in range(runs):
+        if near_lag(leads, charges) >= LOCK_POINTS:
+            break
+        fine = fine_leads(crossing(leads, charges), leads)
+        if not fine:
+            raise BenchError(f"pump sweep at code {code}: no new lead about the static lag")
+        name = f"model_sweep_{code}_fine" + (f"{number + 1}" if number else "")
+        more_leads, more_charges, more_lsb = sweep_run(corner, name, code, fine)
+        leads, charges = leads + more_leads, charges + more_charges
+        units.append(more_lsb)
+    lsb = float(np.mean(units))
     static, slope, fixed = lock_slope(leads, charges)
     return {"code": code, "static_s": static, "slope_a": slope, "fixed_c": fixed, "lsb_a": lsb,
             "fraction": slope / (code * lsb), "leads": leads, "charges": charges}
@@ -678,20 +715,22 @@ def parameters(corner):
     warm = shifted_corner(corner, warm_temperature, corner.workdir / "model_vco_warm")
     warm_folder = vco_folder(warm, "model_vco_warm")
     cpu_start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    wall_start = monotonic()
 
     # The VCO points and the taps go first, since the replay's codes wait on them and the pump
-    # sweeps on those codes. The long jobs follow, so the bisections overlap the sweeps.
+    # sweeps on those codes. The other runs follow the sweeps, longest first, so that the lanes
+    # end together. Each compliance level is a run of its own for the same reason.
     levels = grid_control(corner.vdd)
     grid_jobs = [("taps", taps_run, corner)]
     grid_jobs += [(("vco", band, control), vco_frequency, corner, folder, band, control)
                   for band, control in vco_points(levels)]
-    jobs = [("prescaler_fmax", prescaler_fmax, corner), ("detector", detector_run, corner),
-            ("pump_ungated", detector.ungated_fraction, corner),
-            ("pump_compliance", detector.compliance, corner),
-            ("divider_timing", divider_timing, corner), ("div2_fmax", div2_fmax, corner),
-            ("filter", filter_run, corner),
-            (("vco", DRIFT_BAND, MID_CONTROL, "warm"), vco_frequency,
-             warm, warm_folder, DRIFT_BAND, MID_CONTROL)]
+    jobs = [("prescaler_fmax", prescaler_fmax, corner)]
+    jobs += [(("pump_compliance", level), detector.compliance_point, corner, level)
+             for level in detector.COMPLIANCE_LEVELS]
+    jobs += [("pump_ungated", detector.ungated_fraction, corner), ("divider_timing", divider_timing, corner),
+             ("detector", detector_run, corner),
+             (("vco", DRIFT_BAND, MID_CONTROL, "warm"), vco_frequency, warm, warm_folder, DRIFT_BAND, MID_CONTROL),
+             ("div2_fmax", div2_fmax, corner), ("filter", filter_run, corner)]
     inductance = COIL_HENRY * corner.coil_scale
     with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
         futures = [pool.submit(timed, *job) for job in grid_jobs]
@@ -720,7 +759,9 @@ def parameters(corner):
     cpu_end = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = cpu_end.ru_utime + cpu_end.ru_stime - cpu_start.ru_utime - cpu_start.ru_stime
     print("model fit run times (s): " + ", ".join(f"{part} {seconds:.0f}" for part, seconds in spent.items())
-          + f"; ngspice CPU {cpu:.0f} s", file=sys.stderr)
+          + f"; ngspice CPU {cpu:.0f} s; wall {monotonic() - wall_start:.0f} s", file=sys.stderr)
+    compliance = detector.compliance_table(
+        detector.COMPLIANCE_LEVELS, [results[("pump_compliance", level)] for level in detector.COMPLIANCE_LEVELS])
 
     # TANK
     figure("vco_fit_error_ppm", error_ppm)
@@ -755,7 +796,7 @@ def parameters(corner):
     for k, sweep in enumerate(sweeps):
         values.update({f"pump_code_k{k}": sweep["code"], f"pump_gain_a_k{k}": sweep["slope_a"] / sweep["code"],
                        f"pump_fixed_c_k{k}": sweep["fixed_c"]})
-    values.update(detector.compliance_parameters(results["pump_compliance"]))
+    values.update(detector.compliance_parameters(compliance))
     note = (f"Schematic block runs at {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C).\n"
             f"VCO grid from the tank fit to {len(measured)} forced points at {len(levels)} control levels, "
             f"worst error {error_ppm:.0f} ppm.\n"
@@ -812,7 +853,7 @@ def parameters(corner):
     figure("pump_fixed_fc", pump["pump_fixed_c"] * 1e15)
     figure("pump_ungated_gain_ratio", ungated_ratio)
     figure("pump_ungated_fixed_fc", ungated_fixed * 1e15)
-    for level, ratio, source, sink in results["pump_compliance"]:
+    for level, ratio, source, sink in compliance:
         figure(f"pump_fraction_cp{round(level * 1e3)}mv", ratio)
         figure(f"pump_source_ratio_cp{round(level * 1e3)}mv", source)
         figure(f"pump_sink_ratio_cp{round(level * 1e3)}mv", sink)
@@ -916,6 +957,12 @@ def row_cases(lock_runs):
             for s, _ in replay.legal_channels(q) if ((s, q), 0.0) not in started]
 
 
+def longest_first(cases):
+    """Indices of the cases with the runs of most stages first, then those of the longest hold, so
+    that the short row runs fill the lanes at the end."""
+    return sorted(range(len(cases)), key=lambda index: (-len(cases[index].expected()), -cases[index].hold_us))
+
+
 def first_lines(cases, lines):
     """The cold-start line at release 0 of every channel, once a channel."""
     chosen = {}
@@ -1005,7 +1052,10 @@ def run(corner):
     locks = lock_cases(channels) + write_cases()
     rows_only = row_cases(locks)
     cases = locks + rows_only
-    lines = rn_run.run_cases(params_path, cases, corner.workdir / "rn")
+    order = longest_first(cases)
+    lines = [None] * len(cases)
+    for index, found in zip(order, rn_run.run_cases(params_path, [cases[k] for k in order], corner.workdir / "rn")):
+        lines[index] = found
     values, timed = stage_figures(locks, lines)
     for name, value in values.items():
         figure(name, value)
