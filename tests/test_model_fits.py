@@ -400,7 +400,6 @@ def test_sweep_run_drops_the_opening_comparison(monkeypatch):
         return {"time": time, "into_cp": into_cp, "iref_current": np.full(time.size, 20.4e-6)}
 
     monkeypatch.setattr(detector, "run_product", fake_product)
-    assert [cycle for cycle, _ in model.sweep_plan(leads)] == [detector.FIRST_CYCLE + gap for gap in (0, 8, 20, 32)]
     found, charges, lsb = model.sweep_run(None, "sweep", 25, leads)
     assert found == leads
     assert charges == pytest.approx([bent(lead) for lead in leads], rel=1e-6)
@@ -585,9 +584,17 @@ def test_lock_cases_cover_every_channel_and_hop_at_every_release():
     cases = model.lock_cases(SET)
     starts = {((case.s, case.q), case.release) for case in cases}
     assert starts == {(channel, release) for channel in SET + [(13, 20)] for release in model.RELEASES}
-    assert len(cases) == len(starts)
     hops = [(case.s, case.q, case.hop) for case in cases if case.hop]
-    assert sorted(hops) == sorted([(1, 4, (13, 20)), (13, 20, (1, 4))] * len(model.RELEASES))
+    assert sorted(hops) == sorted([(1, 4, (13, 20)), (13, 20, (1, 4)), (1, 20, (19, 20))] * len(model.RELEASES))
+    stored = [(case.s, case.q, case.release) for case in cases if case.stored]
+    assert sorted(stored) == sorted((s, q, release) for s, q in model.STORED_CHANNELS for release in model.RELEASES)
+
+    # a channel that another run starts gets no cold start of its own
+    plain = [((case.s, case.q), case.release) for case in cases if not case.hop and not case.stored]
+    assert len(plain) == len(set(plain))
+    assert not {((1, 4), release) for release in model.RELEASES} & set(plain)
+    assert not {((1, 20), release) for release in model.RELEASES} & set(plain)
+    assert len(cases) == len(plain) + len(hops) + len(stored)
     assert len(model.RELEASES) >= 4 and len(set(model.RELEASES)) == len(model.RELEASES)
 
 

@@ -62,9 +62,6 @@ FINE_OFFSETS = tuple(offset * 1e-12 for offset in (0, -10, 10, -20, 20))
 FINE_RUNS = 3                  # fine runs at most a code, each about the lag found so far
 REACH = 200e-12                # farthest a lag may lie from the coarse leads
 SWEEP_SPACING = 12
-# The opening comparison's charge has settled within 0.01 fC after 8 cycles (tt, codes 16 to 89),
-# and the first comparison kept 8 cycles later read within 0.03 fC of one 12 cycles on.
-OPENING_GAP = 8
 LOCK_WINDOW = 25e-12           # the slope at lock is taken within this of the static lag
 LOCK_POINTS = 5                # fewest comparisons inside that window
 
@@ -531,9 +528,7 @@ def fine_leads(static, taken):
 
 
 def sweep_plan(leads):
-    """The opening comparison at the first lead, then every lead SWEEP_SPACING cycles apart."""
-    first = detector.FIRST_CYCLE + OPENING_GAP
-    return [(detector.FIRST_CYCLE, leads[0])] + [(first + SWEEP_SPACING * k, lead) for k, lead in enumerate(leads)]
+    return [(detector.FIRST_CYCLE + SWEEP_SPACING * k, lead) for k, lead in enumerate(leads)]
 
 
 def sweep_run(corner, name, code, leads):
@@ -541,7 +536,7 @@ def sweep_run(corner, name, code, leads):
 
     The run opens with one more comparison at the first lead, whose charge is dropped, because
     the first comparison after the start read up to 0.5 fC low at code 113 at tt."""
-    compared = sweep_plan(list(leads))
+    compared = sweep_plan([leads[0]] + list(leads))
     stop = detector.window(compared[-1][0], SWEEP_SPACING)[1]
     data = detector.run_product(corner, name, detector.CP_LEVELS[1][1], compared, stop, [(0, code)])
     charges = [detector.charge(data["time"], data["into_cp"], *detector.window(cycle, SWEEP_SPACING))
@@ -928,12 +923,13 @@ def stored_lock(results, q, run_us=RUN_US):
 
 
 def lock_cases(channels):
-    """Cold starts of the channel set and the hops, each at every release phase.
+    """Cold starts of the channel set, the hops, the refused hops and the relocks from stored
+    calibration, each at every release phase.
 
-    A hop run's first stage is the cold start of its first channel, so that channel needs no
-    run of its own at the same phase."""
+    The first stage of every other run is a cold start of its first channel, so that channel
+    needs no run of its own at the same phase."""
     cases = [rn_run.Case(*first, release=release, hop=second, stop_us=RUN_US) for first, second in HOPS
-             for release in RELEASES]
+             for release in RELEASES] + write_cases()
     started = {((case.s, case.q), case.release) for case in cases}
     cases += [rn_run.Case(*channel, release=release, stop_us=RUN_US) for channel in channels
               for release in RELEASES if (channel, release) not in started]
@@ -941,9 +937,7 @@ def lock_cases(channels):
 
 
 def write_cases():
-    """The refused hops and the relocks from stored calibration, each at every release phase.
-
-    Each repeats a cold start of the lock runs as its first stage."""
+    """The refused hops and the relocks from stored calibration, each at every release phase."""
     cases = [rn_run.Case(*first, release=release, hop=second, stop_us=RUN_US) for first, second in REFUSED_HOPS
              for release in RELEASES]
     return cases + [rn_run.Case(*channel, release=release, stored=True, stop_us=RUN_US)
@@ -1049,7 +1043,7 @@ def run(corner):
     # The midway channel can be one of the set (3/8 at ss_hot), and then runs once.
     midway = midway_channel(params)
     channels = list(dict.fromkeys(list(CHANNELS) + [midway]))
-    locks = lock_cases(channels) + write_cases()
+    locks = lock_cases(channels)
     rows_only = row_cases(locks)
     cases = locks + rows_only
     order = longest_first(cases)
