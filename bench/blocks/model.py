@@ -55,8 +55,9 @@ PROBES = ("v(up)", "v(dn)", "v(xdet.xpfd.x)", "v(xdet.xpfd.xd)")
 # Gated comparisons at lock: a coarse run at two leads finds the static lag, then a fine run
 # places five leads about that lag. A comparison's charge is taken over 12 cycles, which held
 # 99.7 % of the 24-cycle charge at codes 20 to 113 at tt, and its tail into the next one is small.
-# Above zero lag the charge is straight to within 0.1 fC up to 100 ps, so the line through the
-# two coarse leads also finds a lag beyond them.
+# Above zero lag the charge is nearly straight, so the line through the two coarse leads finds
+# the lag within 3.1 ps even at 90 ps (the swept codes at the three corners in the CI run of
+# commit 968e675), and all five fine leads then lie within 25 ps of it.
 COARSE_LEADS = tuple(lead * 1e-12 for lead in (0, 50))
 FINE_OFFSETS = tuple(offset * 1e-12 for offset in (0, -10, 10, -20, 20))
 FINE_RUNS = 3                  # fine runs at most a code, each about the lag found so far
@@ -1047,8 +1048,9 @@ def run(corner):
     rows_only = row_cases(locks)
     cases = locks + rows_only
     order = longest_first(cases)
+    ran = rn_run.run_cases(params_path, [cases[index] for index in order], corner.workdir / "rn")
     lines = [None] * len(cases)
-    for index, found in zip(order, rn_run.run_cases(params_path, [cases[k] for k in order], corner.workdir / "rn")):
+    for index, found in zip(order, ran):
         lines[index] = found
     values, timed = stage_figures(locks, lines)
     for name, value in values.items():
