@@ -416,14 +416,14 @@ def test_pump_sweep_runs_coarse_then_fine(monkeypatch):
     monkeypatch.setattr(model, "sweep_run", fake_run)
     result = model.pump_sweep(None, 25)
     assert [name for name, _ in runs] == ["model_sweep_25", "model_sweep_25_fine"]
-    assert runs[0][1] == pytest.approx([0.0, 50e-12], abs=1e-18)
+    assert runs[0][1] == pytest.approx([0.0, -50e-12, 50e-12], abs=1e-18)
     # 50 ps was run coarse, so the fine run leaves it out
     assert runs[1][1] == pytest.approx([40e-12, 30e-12, 20e-12, 60e-12], abs=1e-18)
     assert result["static_s"] == pytest.approx(STATIC, abs=1e-15)
     assert result["slope_a"] == pytest.approx(SLOPE, rel=1e-9)
     assert result["lsb_a"] == pytest.approx(4.1e-6, rel=1e-9)
     assert result["fraction"] == pytest.approx(SLOPE / (25 * 4.1e-6), rel=1e-9)
-    assert len(result["leads"]) == len(result["charges"]) == 6
+    assert len(result["leads"]) == len(result["charges"]) == 7
 
 
 def far_lag(lead, lag=110e-12):

@@ -52,13 +52,14 @@ DETECTOR_CP = 0.9
 PUMP_PROBE = 0.5e-9            # lead and lag either side of zero, inside the linear range
 WIDE_LEAD = 1.5e-9
 PROBES = ("v(up)", "v(dn)", "v(xdet.xpfd.x)", "v(xdet.xpfd.xd)")
-# Gated comparisons at lock: a coarse run at two leads finds the static lag, then a fine run
+# Gated comparisons at lock: a coarse run at three leads finds the static lag, then a fine run
 # places five leads about that lag. A comparison's charge is taken over 12 cycles, which held
 # 99.7 % of the 24-cycle charge at codes 20 to 113 at tt, and its tail into the next one is small.
-# Above zero lag the charge is nearly straight, so the line through the two coarse leads finds
-# the lag within 3.1 ps even at 90 ps (the swept codes at the three corners in the CI run of
-# commit 968e675), and all five fine leads then lie within 25 ps of it.
-COARSE_LEADS = tuple(lead * 1e-12 for lead in (0, 50))
+# The charge bends at zero lag, so a lag within 50 ps is interpolated across the bend, and one
+# beyond is extrapolated along the straight part. That found the lag within 3.1 ps even at
+# 90 ps (the swept codes at the three corners in the CI run of commit 968e675), so all five fine
+# leads lie within 25 ps of it.
+COARSE_LEADS = tuple(lead * 1e-12 for lead in (0, -50, 50))
 FINE_OFFSETS = tuple(offset * 1e-12 for offset in (0, -10, 10, -20, 20))
 FINE_RUNS = 3                  # fine runs at most a code, each about the lag found so far
 REACH = 200e-12                # farthest a lag may lie from the coarse leads
