@@ -169,9 +169,9 @@ Yosys maps the logic to 3737 cells of `sky130_fd_sc_hd` at tt, 392 of them flops
 The bench `model` (`bench/blocks/model.py`) runs short block decks at the corner and writes a parameter file of `name value` lines (`model/params.py`): the VCO's 16 bands at eleven control levels from 0.05 V to vdd - 0.05 V, fitted level by level to 48 forced points, its drift per degree, the filter fitted to an AC run of `loop_filter`, the varactor's capacitance at two levels, the taps and the forced settling, the pump's zero-lag charge with `cp` held, its gain and fixed charge at lock (below), its charge per half with `cp` at 0.1 to 0.4 V, its gain and fixed charge with Change held open and comparisons 10 ns apart at code 8 (from the detector bench's product deck), the PFD's reset width and `wide` window, the dividers' delay, width and highest toggle rate.
 
 - The real-number models (`model/rn/`, one file a block) wrap `lisfrac_ctrl` and read that file. The VCO is modelled by its phase on a 0.5 ns step, with divider and counter edges placed at interpolated times, and the filter takes the pump's charge exactly. The tuning curve between grid points is a monotone cubic over the whole span `vctrl` can reach, so the models never extrapolate. While gated the pump takes the gain and fixed charge at lock at the code in use, and while ungated the 10 ns figures, each scaled by the compliance table when `cp` is low. Assertions count a lock more than 20 ppm off, `vctrl` outside 0.4 to 1.3 V in lock, a rising Change while a clock is high and an unknown code. They run in Icarus and build in Verilator.
-- The bench runs a cold start from enable at 1/4, 7/10, 1/20, 3/8, 8/20, 0/4 and a channel midway between two bands at the corner, each from four reference phases at the release of acquisition (the divider moved on by 0, 0.25, 0.5 and 0.75 of a period), and the hops 1/4 to 13/20 and back from the same four phases (`tb/tb_channels.sv`). `lock_time` is the worst time to within 20 ppm with `lock` asserted and held 10 µs, and `model_assertions` counts over every run. The bench also writes the out-of-range channel 19/20 (N = 17.95) while locked at 1/20, from the same four phases, and fails unless the write is refused with `cal_error` 5 and 1/20 stays in lock through a 10 µs hold. It restarts 1/4 and 1/20 from stored calibration (the cold start's band and code in the override fields, `SETTLE` at reset) and prints `stored_lock_us_q4` and `stored_lock_us_q20`, the worst over the four phases, beside `lock_time` with no limit. Every wait of the testbench is bounded in reference cycles and every Icarus run has a time-out, and either failure fails the bench.
+- The bench runs a cold start from enable at 1/4, 7/10, 1/20, 3/8, 8/20, 0/4 and a channel midway between two bands at the corner, each from four reference phases at the release of acquisition (the divider moved on by 0, 0.25, 0.5 and 0.75 of a period), and the hops 1/4 to 13/20 and back from the same four phases (`tb/tb_channels.sv`). `lock_time` is the worst time to within 20 ppm with `lock` asserted and held 10 µs, and `model_assertions` counts over every run. The bench also writes the out-of-range channel 19/20 (N = 17.95) while locked at 1/20, from the same four phases, and fails unless the write is refused with `cal_error` 5 and 1/20 stays in lock through a 10 µs hold. It restarts 1/4 and 1/20 from stored calibration (the cold start's band and code in the override fields, `SETTLE` at reset) and prints `stored_lock_us_q4` and `stored_lock_us_q20`, the worst over the four phases, beside `lock_time` with no limit. Every wait of the testbench is bounded in reference cycles and every Icarus run has a time-out, and either failure fails the bench. The cold starts of 1/20 are the first stages of the refused-hop and stored-relock runs, which begin with them, so they are not run again on their own, and the Icarus runs start longest first.
 - The bandwidth and phase-margin rows are taken at the lock point of every legal channel of q = 4, 10 and 20 (4, 9 and 17 channels), with the band, code and locked `vctrl` that the real-number models give there, at the local gain and varactor capacitance of that point. `bw_qQ_khz` is the channel farthest from 400 kHz, with the lowest and highest printed beside it, and `pm_qQ_deg` is the lowest margin. `model/replay.py` replays the band search, the gain counts and the trim's integer arithmetic on the model's curves for all 174 legal channels, following both roundings of every count. The bench fails when a row channel's band and code from the real-number models are not among the replay's outcomes, and prints the worst bandwidth and margin over every outcome beside the rows.
-- The pump's gain at lock comes from gated comparisons through the detector's product deck (the multiplexers, the bias block and the loop filter, with real clock edges), 12 cycles apart, at the lowest and highest codes the replay gives over the 174 channels at the corner and one code between. Each code has a coarse run at 0, ±50 and ±100 ps and a fine run at five leads about the static lag it finds, and each run opens with one comparison whose charge is dropped. The bench takes the corner's LSB (iref/5 from the same run), the static lag, the slope within 25 ps of it and the fixed charge, and the loop model and the real-number pump interpolate them linearly over the code. `pump_delivered_fraction` is that slope over code × iref/5, the worse of the lowest and highest codes. The bench fails when its replay gives a lower q = 20 code than the detector bench's committed offset code for the corner.
+- The pump's gain at lock comes from gated comparisons through the detector's product deck (the multiplexers, the bias block and the loop filter, with real clock edges), 12 cycles apart, at the lowest and highest codes the replay gives over the 174 channels at the corner and one code between. Each code has a coarse run at 0 and ±50 ps, whose points give a first static lag (extrapolated along the two outer points when it lies beyond them, 200 ps at most), and a fine run at five leads about it, with another fine run, three at most, while fewer than five comparisons lie within 25 ps of the lag. Each run opens with one comparison, 12 cycles ahead, whose charge is dropped. The bench takes the corner's LSB (iref/5 from the same run), the static lag, the slope within 25 ps of it and the fixed charge, and the loop model and the real-number pump interpolate them linearly over the code. `pump_delivered_fraction` is that slope over code × iref/5, the worse of the lowest and highest codes. The bench fails when its replay gives a lower q = 20 code than the detector bench's committed offset code for the corner.
 - `TRIM_A` is 522 (32.625). `rows.centre_trim` chose it from the three corners' parameter files so that the lowest and highest bandwidth over every lock point of all 174 channels have their geometric mean at 400 kHz. It was 669 while the model took one gain from ±0.5 ns comparisons at code 175, about 20 % below the gain at lock.
 - The Python loop model (`model/sampled.py`, `model/rows.py`) takes the exact sampled loop, one charge impulse per comparison into the filter and VCO. The gated spur (`model/spur.py`) comes from the pump's charge moment and leakage through the filter, and the ungated spur from the accumulator's ramp at code/q, both at the lock point of 1/20. At tt the jitter estimate (`model/jitter.py`) integrates the VCO's phase noise from its impulse sensitivity (20 charge kicks in one transient) and .noise of its devices, the pump's noise current while on, the filter resistors, the edge jitter of the reference buffer, divider and PFD, the reference and the LO buffer, each through its loop transfer (`bench/blocks/noise.py`, decks `bench/noise_*.sp`).
 
