@@ -232,13 +232,25 @@ run covers it and whether that run exists yet.
    * - R23
      - The transistor loop runs at a code the logic never produces.
      - major
-     - Not built yet.
-     - None yet.
+     - The loop bench takes the band from a copy of the logic's search on its own mid-tap VCO runs,
+       the gain counts at the ladder's taps, and the code by the trim's arithmetic, checked
+       against ``lisfrac_trim`` itself in Icarus. In design runs it gave band 7, counts 5559 and
+       5427 and code 17 at tt, and band 11 and code 16 at ss_hot, equal to the logic's in bench
+       ``model``. It is not in the tree, because the behavioural settling run's fixed length ends
+       20.88 ppm off at ss_hot at code 16 (see the design failures).
+     - None in CI yet; the loop bench still runs the plan's codes 22, 20 and 24.
    * - R24
      - Ungated acquisition and the gated switch have never run on transistors.
      - major
-     - Not built yet.
-     - None yet.
+     - The ``QUIET`` register (the lock detector's wait, reset 800 cycles) joins ``SETTLE``, so
+       every wait of the start-up sequence can be shortened. A start-up deck with the whole
+       ``lisfrac_ctrl`` in d_cosim entered ungated acquisition 13 cycles after ``enable`` in a
+       design run at tt, but the start wait forces the filter toward the mid tap, and no gated
+       switch came within 1.5 µs. In the real-number models the sound ``lock`` from stored
+       calibration needs ``QUIET`` of 500 cycles or more and comes at about 7.4 µs (see the
+       design failures).
+     - Logic bench cases ``preset_1_4``, ``preset_1_4_short`` and ``mid_1_4_short`` (exist; the
+       two short ones are listed misses). ``lock_flag_typical`` from a start-up run (not built).
    * - R25
      - Stale ``wide`` samples from ungated comparisons reach the sequencer after the switch.
      - major

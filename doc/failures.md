@@ -103,6 +103,9 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Warm start stopped the first step.** The first warm start held both tank nodes at the mean and left the coil's inner node at its operating point, 0.14 V apart across the coil's inductance. The operating point then put up to 7e8 A through the coil and the first time step failed, in some runs and not others (probe and settling runs in design runs of the bench `loop` at tt, `signoff sim`, schematic). Only `tankp` and the coil's inner node are held now, at the same level, and the other side is left free.
 - **Device bypass changed the loop.** `.option bypass=1` halved the cost of the first 12 ns of the settling deck (27.7 s against 49.6 s), but over 60 ns the LO period came out 1190 ps against 1160 ps and `vctrl` differed by up to 0.92 V from the same deck without it (design runs of a copy of the settling deck at tt, schematic). It is not used.
 
+- **Start-up run from stored calibration lost its preset.** A start-up deck carrying the whole `lisfrac_ctrl` in d_cosim (registers written through the bus: 1/4, band 7 and code 17 stored, `SETTLE` 0x0442, `QUIET` 2) started from the filter preset at 0.677 V with the first ungated comparison about 0.3 ns late. The start wait forces the filter toward the mid tap under stored calibration too, and the stored code's division holds the start for 13 cycles, so `vctrl` reached about 0.79 V, acquisition began about 3300 ppm slow, `wide` stayed high and no gated switch came within the 1.5 µs run, which ended 616 ppm off with `lock` low (design run of bench `loop` at tt with that deck, schematic, 86.6 CPU minutes). In the real-number models the same start switches 2.9 µs after enable and is within 20 ppm from 7.3 µs. A copy of the sequencer that leaves the filter unforced during a stored start switched at 0.56 µs and was within 20 ppm from 1.85 µs, because ungated acquisition at code/q holds a different static lag from the gated loop and the code step swings the LO from +350 to -215 ppm. Neither fits a CI run yet, so the deck is not in the tree and the whole-loop settling run stays.
+- **Behavioural settling short at the logic's code at ss_hot.** With the code the logic computes (16 at ss_hot, where the plan's constants gave 20) the behavioural settling run's fixed 2.2 µs ended 20.88 ppm off (design run of bench `loop` at ss_hot, schematic). Its length must come from the loop model at the code in use before the bench takes the logic's code.
+
 ## Logic and model
 
 - **Counts 64 low after a clear.** In the real-number counter model `en` rose in the same time step as `clear` fell, so the count's first wrap was lost and a band count read 64 low (logic bench case `count_at_wrap`, band 8 chosen where 7 was right). The sequencer now leaves one idle cycle between `count_clear` and `count_en`, so the counter's asynchronous clear has been released before the gate opens.
