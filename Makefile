@@ -83,9 +83,10 @@ test: setup all rtl-test lint synth-check model-lint
 	done
 
 # Whole loop at typical on transistors, with the lock-transient plot
+# The plot is drawn from a run whose rows missed too, and make still returns the sim's status.
 loop: setup all
-	signoff sim signoff/lisfrac.toml loop --corner tt
-	$(PYTHON) bench/plot_loop.py build/signoff/lisfrac.sim.loop/spec/loop/tt
+	signoff sim signoff/lisfrac.toml loop --corner tt; status=$$?; \
+	$(PYTHON) bench/plot_loop.py build/signoff/lisfrac.sim.loop/spec/loop/tt && exit $$status
 
 clean:
 	rm -rf build
