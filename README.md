@@ -123,6 +123,10 @@ In the CI run of commit 3250d7c the settling run went from a 12 ps lag to a 485 
 
 `doc/plots/tuning_curves.png` shows every band of the VCO at tt.
 
+`doc/plots/lock_transient.png` shows the divider lag and `vctrl` of the settling run at tt in the CI run of commit 968e675 (schematic), drawn by `bench/plot_loop.py` from the run's folder, as `make loop` draws it after its own run whatever the rows gave.
+
+A start-up run with the whole `lisfrac_ctrl` in d_cosim, entering ungated acquisition from stored calibration through the registers, has been built and run once at tt outside the tree. It entered acquisition 13 cycles after `enable` but reached no gated switch within 1.5 µs, because the start wait forces the filter toward the mid tap (see the design failures), so `lock_flag_typical` stays open and the settling run above stays.
+
 - The behavioural settling run at every corner, beside the probe and the ten-cycle runs: the plain deck `bench/loop_behav.sp` is `bench/loop.sp` with a `d_osc` VCO fitted to the corner's VCO preset points and the dividers in the logic's d_cosim (`bench/behav/`), around the transistor detector, pump, filter and bias. It runs 2.2 µs from a 0.2 ns lag and gives `settle_ppm` over the last 0.12 µs. `model_error_pct` compares `vctrl` of a sampled loop model (with the corner's filter fit, and in the behavioural run that run's fitted VCO gain) with the deck after the same step, over one comparison period, against the deck's peak excursion (the whole-loop run at tt, the behavioural run elsewhere). The model's pump gives one charge at each comparison, interpolated from the mean charge against the mean lag of six ten-cycle runs (±0.5 ns, 0.2 and 0.1 ns, and the static lag ±13 ps), because the pump's charge bends at zero lag and one averaged gain missed the transistor loop by 20.2 % at ff_cold. The averaged model is printed beside it as `averaged_model_error_pct`.
 - The acquisition case at ff_cold, on the behavioural thread after the settling run: ungated at code/q from the low tap, with the divider 7.5 ns late so that the pump drives `vctrl` down first, for 1.2 µs. It prints the lowest `vctrl` reached, whether the loop turned back toward lock, and the lowest `vctrl` from which the fitted curve's slope keeps its sign.
 
