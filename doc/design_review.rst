@@ -310,7 +310,7 @@ run covers it and whether that run exists yet.
      - The row is the slope within 25 ps of the static lag against code × the corner's iref/5,
        the worse of the lowest and highest swept codes, from the same sweep.
      - ``pump_delivered_fraction`` from bench ``model`` (exists, missed at every corner: 1.213,
-       1.100 and 1.355 in the CI run of commit 968e675).
+       1.117 and 1.355 in the CI run of commit 38b4131).
    * - R32
      - The static-offset row runs at code 175, where the logic's q = 20 codes are 98 to 130.
      - major
@@ -319,8 +319,8 @@ run covers it and whether that run exists yet.
        a committed constant, and prints the code-175 figure beside it. Bench ``model`` fails when
        its replay gives a lower q = 20 code than that constant.
      - ``static_phase_offset`` of bench ``detector`` with its 20 samples, and the code check of
-       bench ``model`` (exist, met in the CI run of commit 968e675: 7.1, 35.8 and 11.1 ps, and
-       35.2 ps over the samples).
+       bench ``model`` (exist, met in the CI run of commit 38b4131: 11.1, 35.8 and 7.1 ps at tt,
+       ss_hot and ff_cold, and 35.2 ps over the samples).
    * - R33
      - The planned start-up run on transistors can't fit in CI time.
      - critical

@@ -39,7 +39,7 @@ Buses are named bit by bit because brackets clash with the XSPICE vectors of the
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) with junction areas and estimated wire loads. Unless a cell says otherwise it is from the spec stage of the CI run of commit 968e675 (`.ci/run` in a clean clone with an empty HOME, `signoff run signoff/lisfrac.toml`). That run's logic bench stopped at compilation, because a merge had left the stale-`wide` cases reading a parameter the pump model no longer has; commit 7b3dff4 fixed the one line, and its logic-bench figures come from `python3 bench/logic` at that commit. The jitter is an estimate from .noise and the VCO's impulse sensitivity, not a simulation of random noise.
+Every figure below comes from the schematic (no block is drawn yet) with junction areas and estimated wire loads. Unless a cell says otherwise it is from the spec stage of the CI run of commit 38b4131 (`.ci/run` in a clean clone with an empty HOME, `signoff run signoff/lisfrac.toml`). The jitter is an estimate from .noise and the VCO's impulse sensitivity, not a simulation of random noise.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
@@ -48,14 +48,14 @@ Every figure below comes from the schematic (no block is drawn yet) with junctio
 | least band overlap (`band_overlap`) | 20 % of a step or more | 109.7 | 94.5 | 126.6 | bench `vco` |
 | VCO gain spread over the lock span (`kvco_flatness`) | 22 % or less | 4.0 | 10.5 | 5.3 | bench `vco` |
 | lowest `vctrl` of a falling curve (`kvco_monotonic`) | 0.1 V or lower | 0.05 | 0.05 | 0.05 | bench `vco` |
-| static phase offset at the lowest q = 20 code (76, 75, 83), worst of 0.4, 0.85 and 1.3 V, pump into the loop filter from the bias block (`static_phase_offset`, ps) | 50 ps or less | 7.1, and 35.2 over 20 mismatch samples | 35.8 | 11.1 | bench `detector` |
+| static phase offset at the lowest q = 20 code (76, 75, 83), worst of 0.4, 0.85 and 1.3 V, pump into the loop filter from the bias block (`static_phase_offset`, ps) | 50 ps or less | 11.1, and 35.2 over 20 mismatch samples | 35.8 | 7.1 | bench `detector` |
 | `wide` at 1.5 ns lead and lag, and at 0.3 ns | 1, 1 and 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | bench `detector` |
 | bias moved at the next comparison by the code step at q = 4 and q = 20 (`pump_code_step_q4`, `_q20`, mV), from code 31/4 to 31 and 175/20 to 175, the plan's codes rather than the logic's (17 and 88 at tt) | 10 mV or less | 25.8, 31.2 (missed) | 22.7, 32.6 (missed) | 24.7, 29.8 (missed) | bench `detector` |
 | settled LO error, whole loop on transistors (`lock_transistors_typical`) | 20 ppm or less | 12.1 (VCO warm start, see below) | | | bench `loop`, at its own code and start (see Loop runs) |
 | supply power in gated lock (`power`) | 20 mW or less | 8.23 | | | bench `loop`, at its own code and start (see Loop runs) |
 | miscounted divider periods in ten cycles (`ten_cycles_count`) | 0 | 0 | 0 | 0 | bench `loop` |
 | pump correction of the right sign and size from a lead and a lag (`ten_cycles_correction`) | 1 | 1 | 1 | 1 | bench `loop` |
-| pump's delivered fraction: slope within 25 ps of the static lag over code × iref/5, worse of the lowest and highest swept codes (`pump_delivered_fraction`) | 0.95 to 1.05 | 1.213 (missed) | 1.100 (missed) | 1.355 (missed) | bench `model` |
+| pump's delivered fraction: slope within 25 ps of the static lag over code × iref/5, worse of the lowest and highest swept codes (`pump_delivered_fraction`) | 0.95 to 1.05 | 1.213 (missed) | 1.117 (missed) | 1.355 (missed) | bench `model` |
 | settled LO error, behavioural VCO and dividers (`settling_behavioural`) | 20 ppm or less | 10.9 | 4.7 | 13.3 | bench `loop` |
 | model against the deck after a phase step (`model_agreement`) | 20 % or less | 12.1 | 4.5 | 2.6 | bench `loop` |
 | divider margin (`divider_margin`) | 10 % or more | 98.3 | 66.5 | 117.3 | bench `model` |
@@ -64,7 +64,7 @@ Every figure below comes from the schematic (no block is drawn yet) with junctio
 | lock time, worst over the channel set at four release phases and the hops (`lock_time`) | 30 µs or less | 28.0 | 28.7 | 28.0 | bench `model` |
 | gated spur at 5 MHz, s/q = 1/20 (`spur_gated`), ungated beside it | -40 dBc or lower | -91.4 (-41.9 ungated) | -72.5 (-43.8) | -79.8 (-41.0) | bench `model` |
 | LO jitter 10 kHz to 50 MHz, s/q = 1/20, estimate (`jitter`) | 3 ps rms or less | 1.83 | | | bench `model`'s noise runs at the logic's code 88 |
-| logic bench failures and cases, unknown outputs after reset | 0, 8 or more, 0 | 0, 27, 0 | | | `python3 bench/logic` at commit 7b3dff4 |
+| logic bench failures and cases, unknown outputs after reset | 0, 8 or more, 0 | 0, 34, 0 (two listed misses) | | | bench `logic` |
 
 The bias start-up rows (bench `startup`) and `model_assertions` (0 at every corner) passed in the same run. `doc/plots/phase_noise.png` splits the 1.83 ps estimate by source at the code the logic picks for 1/20 at tt (88): pump 1.77, filter resistors 0.25 and 0.24, PFD edges 0.21, VCO 0.18 ps and the rest under 0.12 ps (design run of bench `model` at tt at commit 23ae4e0 through `make phase-noise-plot`, schematic, the same figures as the CI run). The earlier pump gave 2.77 ps at its code near 175.
 
@@ -83,8 +83,8 @@ Figures printed beside the rows, gating nothing:
 | VCO drift (kHz/°C) | -3.3 | 21.1 | -1.0 | bench `model` |
 | pump's LSB, iref/5 (µA) | 4.08 | 3.34 | 5.10 | bench `model` |
 | swept codes | 16, 38, 89 | 15, 36, 86 | 17, 40, 92 | bench `model` |
-| pump's slope at lock (µA a code), lowest to highest swept code | 4.63, 4.82, 4.95 | 3.65, 4.01, 3.68 | 5.63, 6.14, 6.91 | bench `model` |
-| pump's static lag (ps) and fixed charge (fC) at the lowest and highest swept codes | 58.2, -4.3; 3.5, -1.5 | 90.1, -4.9; 31.4, -9.9 | 52.4, -5.0; -4.0, 2.5 | bench `model` |
+| pump's slope at lock (µA a code), lowest to highest swept code | 4.63, 4.82, 4.95 | 3.73, 4.01, 3.68 | 5.63, 6.14, 6.91 | bench `model` |
+| pump's static lag (ps) and fixed charge (fC) at the lowest and highest swept codes | 58.2, -4.3; 3.5, -1.5 | 89.7, -5.0; 31.4, -9.9 | 52.4, -5.0; -4.0, 2.5 | bench `model` |
 | pump's gain and fixed charge ungated, comparisons 10 ns apart at code 8 (fC) | 1.046, -3.1 | 1.025, -3.4 | 1.063, -3.6 | bench `model` |
 | codes the logic picks at 1/4 and 1/20 | 17, 88 | 16, 84 | 18, 90 | bench `model` |
 | lock from stored calibration at 1/4 and 1/20, worst of four phases (µs) | 12.0, 12.6 | 12.2, 12.2 | 13.6, 13.6 | bench `model` |
