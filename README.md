@@ -97,18 +97,21 @@ Figures printed beside the rows, gating nothing:
 | whole-loop settling run: first and last lag (ps), length (µs) | 14.1, -61.3, 0.93 | | | bench `loop` |
 | filter fit: R1, C1, C2, R3 (kΩ, pF), C3 with the varactor at the preset (fF) | 36.9, 54.6, 2.22, 25.9, 884 | 42.8, 61.2, 2.49, 30.0, 910 | 31.0, 48.3, 1.97, 21.7, 1078 | bench `loop` |
 
-Wall and CPU time of each bench in the spec stage of the CI run of commit 968e675 (a clean clone with an empty HOME, started 19:17:48 UTC), wall from its command file's time to its log's last write in `build/signoff/lisfrac/spec/`, CPU from the bench's own `cpu_minutes` figure (the bench process and its finished children). A design run of the bench `model` at tt ran beside it at the lowest priority from 19:34 to 20:10. The bench `startup` is a plain deck and `logic` runs outside `bench/measure`, so neither prints its CPU.
+Wall and CPU time of each bench in the CI run of commit 38b4131 (a clean clone with an empty HOME, started 00:49:27 UTC, 8 cores), wall from its command file's time to its log's last write in `build/signoff/lisfrac/`, CPU from the bench's own `cpu_minutes` figure (the bench process and its finished children). The bench `startup` is a plain deck and `logic` runs outside `bench/measure`, so neither prints its CPU.
 
 | bench | minutes | wall tt | wall ss_hot | wall ff_cold | CPU tt | CPU ss_hot | CPU ff_cold |
 |---|---|---|---|---|---|---|---|
-| `vco` | 18 | 6.0 | 5.6 | 7.7 | 6.0 | 5.6 | 7.7 |
-| `detector` (nominal runs; the 20 mismatch samples at tt ran from 19:18 to 19:26) | 30 a run | 15.0 | 11.2 | 7.4 | 13.2 | 12.7 | 11.4 |
-| `model` | 75 | 35.6 | 33.7 | 34.7 | 27.8 | 26.1 | 27.8 |
-| `logic` (once; failed to compile in this run, 1.5 min at commit 7b3dff4) | 15 | 0.0 | | | | | |
-| `startup` | 60 | 5.5 | 4.7 | 6.5 | | | |
-| `loop` | 85 | 20.9 | 36.9 | 37.0 | 49.5 | 47.6 | 54.8 |
+| `vco` | 15 | 6.0 | 5.7 | 7.7 | 6.1 | 5.7 | 7.7 |
+| `detector` (nominal runs; the 20 mismatch samples at tt took 20.1 CPU minutes in all) | 30 a run | 10.7 | 9.8 | 8.3 | 8.2 | 8.3 | 9.9 |
+| `model` | 60 | 34.4 | 32.7 | 34.1 | 30.6 | 28.7 | 30.5 |
+| `logic` (once) | 10 | 2.3 | | | | | |
+| `startup` | 15 | 5.1 | 4.4 | 6.5 | | | |
+| `loop` | 70 | 23.2 | 46.6 | 45.8 | 54.4 | 74.8 | 83.3 |
+| faults: `vco` under `vco_bank_weight` | 15 | 3.4 | 3.2 | 3.1 | 6.5 | 6.2 | 8.1 |
+| faults: `model` under `prescaler_slow` | 60 | 11.3 | 10.1 | 7.6 | 26.9 | 25.1 | 22.6 |
+| faults: `logic` under `gain_sign` | 10 | 0.9 | | | | | |
 
-The spec stage took 2679 s (44.7 minutes). The faults stage was stopped at 20:14 once the logic bench's failure was found, so this run gives no whole `.ci/run` time; the previous whole run (commit bebe6fa) took 33.6 minutes with about half of today's CPU in the benches `model` and `loop`. The bench `model` now sweeps the pump at three codes and restarts from stored calibration, and the bench `loop` runs six ten-cycle runs a corner, which is where the extra CPU goes.
+The whole `.ci/run` took 4375 s (72.9 minutes): the spec stage 3264 s (54.4 minutes) and the faults stage 1065 s (17.8 minutes). The benches that print their CPU took about 465 CPU minutes (370 in the spec stage and 95 in the faults stage), over the 400 aimed for. The bench `model`'s parameter stage is shorter now (its compliance levels run side by side and the pump sweep's coarse run is shorter), but with more runs at once the benches `loop` at ss_hot and ff_cold, which start only when the bench `vco` frees its cores, took 46 minutes and 75 to 83 CPU minutes for the same runs that took 37 minutes and 48 to 55 CPU minutes in the CI run of commit 968e675, and they end the spec stage.
 
 ## Loop runs
 
