@@ -153,9 +153,9 @@ run covers it and whether that run exists yet.
        loop's slow mode and its length from the loop model, the ten-cycle runs side by side. The
        settling run starts after two probes, beside the ten-cycle runs, and its length allows for
        the static lag that they measure later.
-     - The wall time of each bench from signoff's log, in the README. The bench ``loop`` at tt took
-       58.6 minutes in the CI run of commit 19b1be3, 44.6 of them in the settling run, so it carries
-       ``minutes = 85`` and the target stays in ``signoff/pending``.
+     - The wall time of each bench from signoff's log, in the README. The bench ``loop`` took 23.2
+       minutes at tt and 46.6 and 45.8 at ss_hot and ff_cold in the CI run of commit 38b4131, so it
+       carries ``minutes = 70`` and the target stays in ``signoff/pending``.
    * - R14
      - ``vctrl`` carries about 0.14 V peak to peak at twice the VCO frequency, coupled from the
        tank through the varactor wells.
@@ -274,8 +274,8 @@ run covers it and whether that run exists yet.
      - major
      - The loop bench fits the filter at its own corner and takes its own pump line. The settling
        run at tt runs beside the ten-cycle runs, the bench ``loop`` at tt keeps normal priority
-       while the other command benches run lower, and the model bench runs three processes. The CI run of commit 19b1be3 took 96.6 minutes, over
-       the 75 aimed for.
+       while the other command benches run lower, and the model bench runs three processes. The whole CI run of commit 38b4131 took 72.9
+       minutes and about 465 CPU minutes, over the 60 minutes and 400 CPU minutes aimed for.
      - ``model_agreement`` at every corner (exists). The loop model now takes one charge a
        comparison from a curve through six ten-cycle runs, because one averaged gain missed the
        pump's bend at ff_cold. The wall time of each bench in the README.
