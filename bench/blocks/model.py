@@ -497,7 +497,7 @@ def lock_slope(leads, charges, window=LOCK_WINDOW, points=LOCK_POINTS):
 
 
 def crossing(leads, charges, reach=REACH):
-    """Divider lead of zero charge; the charge must rise with the lead.
+    """Divider lead at which the charge crosses zero, rising with the lead, or a BenchError.
 
     Between the measured points it is interpolated. Past them it is extrapolated along the two
     outermost points on that side, at most reach beyond the last one."""
