@@ -62,7 +62,7 @@ set num_threads=1
 set wr_singlescale
 option numdgt=9
 tran 500p $tstop
-wrdata detector.data i(vsense) i(vdd) v(wide) v(change) i(viref) v(xdet.xpump.vbp) v(xdet.xpump.vcn) v(iref) v(cp) v(xdet.xpump.dump)
+wrdata detector.data i(vsense) i(vdd) v(wide) v(change) i(viref) v(xdet.xpump.vbp) v(xdet.xpump.vcn) v(iref) v(cp) v(xdet.xpump.dump) v(xdet.ref_g) v(xdet.div_g)
 quit
 .endc
 .end

@@ -386,24 +386,106 @@ def test_fine_leads_sit_about_the_lag_and_skip_those_run():
     assert model.fine_leads(-31.2e-12, coarse) == pytest.approx([-31e-12, -41e-12, -21e-12, -11e-12], abs=1e-18)
 
 
-def test_sweep_run_drops_the_opening_comparison(monkeypatch):
-    leads = [lead * 1e-12 for lead in (0, -50, 50)]
+class Corner:
+    vdd = 1.8
 
-    def fake_product(corner, name, start, compared, stop, codes):
-        assert [lead for _, lead in compared] == [leads[0]] + leads and codes == [(0, 25)]
-        time = np.arange(0, stop + 1e-9, 5e-12)
+
+def gated_edges(time, compared, shift, vdd=1.8, edge=40e-12):
+    """ref_g and div_g of gated comparisons: one pulse each a comparison, div_g's rise ahead of
+    ref_g's by the asked lead plus shift(lead)."""
+    ref_g, div_g = np.zeros(time.size), np.zeros(time.size)
+    for cycle, lead in compared:
+        rise = detector.ref_rise(cycle)
+        for wave, at in ((ref_g, rise), (div_g, rise - lead - shift(lead))):
+            wave += np.interp(time, [at - edge / 2, at + edge / 2, at + 2e-9, at + 2e-9 + edge], [0, vdd, vdd, 0])
+    return ref_g, div_g
+
+
+def fake_product(leads, code, shift=lambda lead: 0.0, charge=bent):
+    """A product run whose charge follows the measured lead, and whose first comparison reads low."""
+    def run(corner, name, start, compared, stop, codes):
+        assert [lead for _, lead in compared] == [leads[0]] + leads and codes == [(0, code)]
+        time = np.arange(0, stop + 1e-9, 1e-12)
         into_cp = np.zeros(time.size)
         for number, (cycle, lead) in enumerate(compared):
             centre = detector.ref_rise(cycle) + 0.5e-9
             shape = np.exp(-0.5 * ((time - centre) / 80e-12) ** 2) / (80e-12 * math.sqrt(2 * math.pi))
-            into_cp += (bent(lead) - (0.5e-15 if number == 0 else 0.0)) * shape
-        return {"time": time, "into_cp": into_cp, "iref_current": np.full(time.size, 20.4e-6)}
+            into_cp += (charge(lead + shift(lead)) - (0.5e-15 if number == 0 else 0.0)) * shape
+        ref_g, div_g = gated_edges(time, compared, shift)
+        return {"time": time, "into_cp": into_cp, "iref_current": np.full(time.size, 20.4e-6),
+                "ref_g": ref_g, "div_g": div_g}
+    return run
 
-    monkeypatch.setattr(detector, "run_product", fake_product)
-    found, charges, lsb = model.sweep_run(None, "sweep", 25, leads)
-    assert found == leads
+
+def test_sweep_run_drops_the_opening_comparison(monkeypatch):
+    leads = [lead * 1e-12 for lead in (0, -50, 50)]
+    monkeypatch.setattr(detector, "run_product", fake_product(leads, 25))
+    asked, measured, charges, lsb = model.sweep_run(Corner(), "sweep", 25, leads)
+    assert asked == leads
+    assert measured == pytest.approx(leads, abs=1e-15)
     assert charges == pytest.approx([bent(lead) for lead in leads], rel=1e-6)
     assert lsb == pytest.approx(4.08e-6, rel=1e-9)
+
+
+def test_measured_lead_follows_the_edges_not_the_asked_lead(monkeypatch):
+    leads = [lead * 1e-12 for lead in (0, -50, 50)]
+    monkeypatch.setattr(detector, "run_product", fake_product(leads, 25, lambda lead: 7e-12 - 0.02 * lead))
+    _, measured, charges, _ = model.sweep_run(Corner(), "sweep", 25, leads)
+    assert measured == pytest.approx([7e-12, -42e-12, 56e-12], abs=1e-15)
+    assert charges == pytest.approx([bent(lead) for lead in measured], rel=1e-6)
+
+
+def test_measured_lead_without_an_edge_fails(monkeypatch):
+    leads = [lead * 1e-12 for lead in (0, -50, 50)]
+    for column in ("ref_g", "div_g"):
+        def product(*arguments, column=column):
+            data = fake_product(leads, 25)(*arguments)
+            stuck = data["time"] > detector.ref_rise(model.sweep_plan(leads)[2][0]) - 1e-9
+            data[column] = np.where(stuck, 0.0, data[column])
+            return data
+        monkeypatch.setattr(detector, "run_product", product)
+        with pytest.raises(BenchError, match="cycle"):
+            model.sweep_run(Corner(), "sweep", 25, leads)
+
+
+def test_measured_lead_of_the_product_file():
+    # div_g crosses 0.9 V at 11.9 ns and ref_g at 12.0 ns, the reference edge of cycle 1
+    data = detector.read_product(CASES / "detector_product.data")
+    assert model.measured_lead(data, 1, 1.8) == pytest.approx(100e-12, abs=1e-16)
+    with pytest.raises(BenchError, match="cycle 2"):
+        model.measured_lead(data, 2, 1.8)
+
+
+def test_pump_sweep_fits_against_the_measured_lead(monkeypatch):
+    # The PFD sees each lead 6 ps late and 3 % compressed, so a fit against the asked lead would
+    # put the lag 6 ps off and the slope 3 % high.
+    def shift(lead):
+        return -6e-12 - 0.03 * lead
+
+    runs = []
+
+    def fake_run(corner, name, code, leads):
+        runs.append(list(leads))
+        measured = [lead + shift(lead) for lead in leads]
+        return list(leads), measured, [bent(lead) for lead in measured], 4.1e-6
+
+    monkeypatch.setattr(model, "sweep_run", fake_run)
+    result = model.pump_sweep(None, 25)
+    assert result["static_s"] == pytest.approx(STATIC, abs=1e-15)
+    assert result["slope_a"] == pytest.approx(SLOPE, rel=1e-9)
+    assert result["fixed_c"] == pytest.approx(-SLOPE * STATIC, rel=1e-9)
+    assert result["fraction"] == pytest.approx(SLOPE / (25 * 4.1e-6), rel=1e-9)
+    # the fine leads are asked so that they land about the measured lag
+    assert runs[1] == pytest.approx([lead * 1e-12 for lead in (46, 36, 56, 26, 66)], abs=1e-18)
+    assert result["asked"] == runs[0] + runs[1]
+    assert model.lead_shifts([result]) == pytest.approx((shift(66e-12), shift(-50e-12)), abs=1e-18)
+
+
+def test_lead_shifts_refuse_a_sweep_without_leads():
+    with pytest.raises(BenchError):
+        model.lead_shifts([{"asked": [], "leads": []}])
+    with pytest.raises(BenchError):
+        model.lead_shifts([{"asked": [0.0], "leads": [math.nan]}])
 
 
 def test_pump_sweep_runs_coarse_then_fine(monkeypatch):
@@ -411,7 +493,7 @@ def test_pump_sweep_runs_coarse_then_fine(monkeypatch):
 
     def fake_run(corner, name, code, leads):
         runs.append((name, list(leads)))
-        return list(leads), [bent(lead) for lead in leads], 4e-6 if len(runs) == 1 else 4.2e-6
+        return list(leads), list(leads), [bent(lead) for lead in leads], 4e-6 if len(runs) == 1 else 4.2e-6
 
     monkeypatch.setattr(model, "sweep_run", fake_run)
     result = model.pump_sweep(None, 25)
@@ -437,7 +519,7 @@ def test_pump_sweep_adds_a_fine_run_when_the_lag_moves(monkeypatch):
 
     def fake_run(corner, name, code, leads):
         runs.append((name, list(leads)))
-        return list(leads), [far_lag(lead) for lead in leads], 4e-6
+        return list(leads), list(leads), [far_lag(lead) for lead in leads], 4e-6
 
     monkeypatch.setattr(model, "sweep_run", fake_run)
     result = model.pump_sweep(None, 25)

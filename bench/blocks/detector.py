@@ -53,7 +53,8 @@ STEP_AFTER = 12                # cycles run after the switch; the last 5 ns give
 BIAS_WINDOW = 10e-3            # V, within which the bias nodes count as settled
 DUMP_WINDOW = 1e-3             # V, within which dump counts as back on cp
 RUNS_AT_ONCE = 3               # nominal runs of the bench side by side
-PRODUCT_COLUMNS = ("into_cp", "supply", "wide", "change", "iref_current", "vbp", "vcn", "iref", "cp", "dump")
+PRODUCT_COLUMNS = ("into_cp", "supply", "wide", "change", "iref_current", "vbp", "vcn", "iref", "cp", "dump",
+                   "ref_g", "div_g")
 
 
 

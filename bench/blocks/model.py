@@ -533,41 +533,66 @@ def sweep_plan(leads):
     return [(detector.FIRST_CYCLE + SWEEP_SPACING * k, lead) for k, lead in enumerate(leads)]
 
 
+def measured_lead(data, cycle, vdd):
+    """Divider lead of one comparison at the multiplexers' outputs: the rise of ref_g less that of
+    div_g at vdd/2, both within the reference cycle after Change opens."""
+    start = detector.window(cycle, SWEEP_SPACING)[0]
+    stop = start + detector.T_REF
+    try:
+        reference = first_rise(data["time"], data["ref_g"], vdd / 2, start, stop)
+        divided = first_rise(data["time"], data["div_g"], vdd / 2, start, stop)
+    except BenchError as error:
+        raise BenchError(f"pump sweep: comparison at cycle {cycle}: {error}") from error
+    return reference - divided
+
+
 def sweep_run(corner, name, code, leads):
-    """Leads, charges into the filter and the bias block's LSB of one run of gated comparisons.
+    """Asked leads, the leads measured at the PFD's inputs, charges into the filter and the bias
+    block's LSB of one run of gated comparisons.
 
     The run opens with one more comparison at the first lead, whose charge is dropped, because
     the first comparison after the start read up to 0.5 fC low at code 113 at tt."""
     compared = sweep_plan([leads[0]] + list(leads))
     stop = detector.window(compared[-1][0], SWEEP_SPACING)[1]
     data = detector.run_product(corner, name, detector.CP_LEVELS[1][1], compared, stop, [(0, code)])
+    measured = [measured_lead(data, cycle, corner.vdd) for cycle, _ in compared[1:]]
     charges = [detector.charge(data["time"], data["into_cp"], *detector.window(cycle, SWEEP_SPACING))
                for cycle, _ in compared[1:]]
-    return list(leads), charges, detector.unit_current(data["time"], data["iref_current"], 0, stop)
+    return list(leads), measured, charges, detector.unit_current(data["time"], data["iref_current"], 0, stop)
 
 
 def pump_sweep(corner, code, runs=FINE_RUNS):
-    """Static lag, slope at lock (A), its line's charge at zero lead (C) and the LSB at one code.
+    """Static lag, slope at lock (A), its line's charge at zero lead (C) and the LSB at one code,
+    all against the lead measured at the PFD's inputs.
 
     A fine run is added while fewer than LOCK_POINTS comparisons lie within LOCK_WINDOW of the
     lag that all the runs so far give, so a lag far from the coarse leads costs a run, not a wrong
-    slope."""
-    leads, charges, lsb = sweep_run(corner, f"model_sweep_{code}", code, COARSE_LEADS)
+    slope. Its leads are asked for less the mean of measured less asked lead so far."""
+    asked, leads, charges, lsb = sweep_run(corner, f"model_sweep_{code}", code, COARSE_LEADS)
     units = [lsb]
     for number in range(runs):
         if near_lag(leads, charges) >= LOCK_POINTS:
             break
-        fine = fine_leads(crossing(leads, charges), leads)
+        shift = float(np.mean(np.subtract(leads, asked)))
+        fine = fine_leads(crossing(leads, charges) - shift, asked)
         if not fine:
             raise BenchError(f"pump sweep at code {code}: no new lead about the static lag")
         name = f"model_sweep_{code}_fine" + (f"{number + 1}" if number else "")
-        more_leads, more_charges, more_lsb = sweep_run(corner, name, code, fine)
-        leads, charges = leads + more_leads, charges + more_charges
+        more_asked, more_leads, more_charges, more_lsb = sweep_run(corner, name, code, fine)
+        asked, leads, charges = asked + more_asked, leads + more_leads, charges + more_charges
         units.append(more_lsb)
     lsb = float(np.mean(units))
     static, slope, fixed = lock_slope(leads, charges)
     return {"code": code, "static_s": static, "slope_a": slope, "fixed_c": fixed, "lsb_a": lsb,
-            "fraction": slope / (code * lsb), "leads": leads, "charges": charges}
+            "fraction": slope / (code * lsb), "asked": asked, "leads": leads, "charges": charges}
+
+
+def lead_shifts(sweeps):
+    """Lowest and highest measured less asked lead over every comparison of the sweeps."""
+    shifts = [measured - asked for sweep in sweeps for asked, measured in zip(sweep["asked"], sweep["leads"])]
+    if not shifts or not all(math.isfinite(shift) for shift in shifts):
+        raise BenchError("pump sweep: no measured leads")
+    return min(shifts), max(shifts)
 
 
 def pump_fractions(sweeps):
@@ -802,7 +827,9 @@ def parameters(corner):
             f"pump_code_kN are the lowest, a middle and the highest code of the replayed calibration over every\n"
             f"legal channel. At each, gated comparisons {SWEEP_SPACING} cycles apart through the detector bench's "
             f"product deck,\n"
-            f"{len(COARSE_LEADS)} from -100 to +100 ps and {len(FINE_OFFSETS)} about the static lag, give the static lag, the slope within {LOCK_WINDOW * 1e12:.0f} ps of it over the code (pump_gain_a_kN) "
+            f"{len(COARSE_LEADS)} at 0 and +-50 ps and {len(FINE_OFFSETS)} about the static lag, each against its lead "
+            f"measured from div_g to ref_g at vdd/2,\n"
+            f"give the static lag, the slope within {LOCK_WINDOW * 1e12:.0f} ps of it over the code (pump_gain_a_kN) "
             f"and that line's charge\n"
             f"at zero lag (pump_fixed_c_kN). The models take both linear in the code between the swept codes and "
             f"held beyond them.\n"
@@ -834,13 +861,17 @@ def parameters(corner):
     figure("pump_lsb_ua", unit * 1e6)
     for sweep in sweeps:
         code = sweep["code"]
-        print(f"pump sweep at code {code}: " + ", ".join(
-            f"{lead * 1e12:+.0f} ps {charge * 1e15:+.2f} fC"
-            for lead, charge in sorted(zip(sweep["leads"], sweep["charges"]))), file=sys.stderr)
+        print(f"pump sweep at code {code}, asked and measured lead: " + ", ".join(
+            f"{asked * 1e12:+.0f} ps {lead * 1e12:+.2f} ps {charge * 1e15:+.2f} fC"
+            for asked, lead, charge in sorted(zip(sweep["asked"], sweep["leads"], sweep["charges"]))),
+            file=sys.stderr)
         figure(f"pump_static_lag_ps_{code}", sweep["static_s"] * 1e12)
         figure(f"pump_slope_ua_per_code_{code}", sweep["slope_a"] / code * 1e6)
         figure(f"pump_fraction_{code}", sweep["fraction"])
         figure(f"pump_fixed_at_lock_fc_{code}", sweep["fixed_c"] * 1e15)
+    shift_low, shift_high = lead_shifts(sweeps)
+    figure("pump_lead_shift_low_ps", shift_low * 1e12)
+    figure("pump_lead_shift_high_ps", shift_high * 1e12)
     figure("pump_fraction_low_code", low_fraction)
     figure("pump_fraction_high_code", high_fraction)
     figure("pump_fraction_worst", worst_fraction)
