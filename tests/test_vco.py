@@ -10,6 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "bench"))
 import edges  # noqa: E402
 from common import BenchError  # noqa: E402
 from blocks import vco  # noqa: E402
+import bands  # noqa: E402
 import plot_tuning  # noqa: E402
 import vco_settled  # noqa: E402
 
@@ -435,11 +436,11 @@ def band_table(path, rows=16, value="1700.0"):
 
 
 def test_tuning_plot_reads_the_band_table(tmp_path):
-    controls, codes, frequencies = plot_tuning.read_bands(band_table(tmp_path / "bands.csv"))
+    controls, codes, frequencies = bands.read_bands(band_table(tmp_path / "bands.csv"))
     assert controls.tolist() == [0.4, 0.85, 1.3]
     assert codes.tolist() == list(range(16))
     assert frequencies[3].tolist() == [1820.0, 1700.0, 1800.0]
-    plot_tuning.plot(tmp_path / "bands.csv", tmp_path / "bands.png", "tt")
+    bands.plot(tmp_path / "bands.csv", tmp_path / "bands.png", "tt")
     assert (tmp_path / "bands.png").stat().st_size > 1000
 
 
@@ -448,17 +449,34 @@ def test_tuning_plot_takes_a_dense_table_with_gains(tmp_path):
     lines = ["band," + ",".join(f"f_{level:.3f}_mhz" for level in levels)]
     lines += [f"{code}," + ",".join(f"{1800 + 25 * code - 60 * level:.3f}" for level in levels) for code in range(16)]
     (tmp_path / "dense.csv").write_text("\n".join(lines) + "\n")
-    controls, _, frequencies = plot_tuning.read_bands(tmp_path / "dense.csv")
+    controls, _, frequencies = bands.read_bands(tmp_path / "dense.csv")
     assert controls.tolist() == pytest.approx(levels.tolist())
     assert np.diff(frequencies[5]) / np.diff(controls) == pytest.approx(np.full(20, -60.0))
-    plot_tuning.plot(tmp_path / "dense.csv", tmp_path / "dense.png", "tt")
+    bands.plot(tmp_path / "dense.csv", tmp_path / "dense.png", "tt")
     assert (tmp_path / "dense.png").stat().st_size > 1000
+
+
+def test_band_table_written_as_read(tmp_path):
+    frequencies = {code: [1760.0 + 20 * code, 1700.0 + 0.0004 * code, 1740.0 + 20 * code] for code in range(16)}
+    bands.write_bands(tmp_path / "bands.csv", vco.CONTROL, frequencies, 2)
+    assert (tmp_path / "bands.csv").read_text().splitlines()[:2] == ["band,f_0.40_mhz,f_0.85_mhz,f_1.30_mhz",
+                                                                     "0,1760.000,1700.000,1740.000"]
+    controls, codes, found = bands.read_bands(tmp_path / "bands.csv")
+    assert controls.tolist() == [0.4, 0.85, 1.3] and codes.tolist() == list(range(16))
+    assert found[15].tolist() == [2060.0, 1700.006, 2040.0]
+
+
+def test_tuning_script_plots_a_band_table(tmp_path, monkeypatch):
+    monkeypatch.setattr(sys, "argv", ["plot_tuning.py", str(band_table(tmp_path / "bands.csv")),
+                                      str(tmp_path / "bands.png"), "ss_hot"])
+    plot_tuning.main()
+    assert (tmp_path / "bands.png").stat().st_size > 1000
 
 
 @pytest.mark.parametrize("rows, value", [(15, "1700.0"), (16, "nan"), (16, "x")])
 def test_tuning_plot_rejects_a_broken_table(tmp_path, rows, value):
     with pytest.raises(ValueError):
-        plot_tuning.read_bands(band_table(tmp_path / "bands.csv", rows, value))
+        bands.read_bands(band_table(tmp_path / "bands.csv", rows, value))
 
 
 # WHOLE BENCH ON SYNTHETIC WAVEFORMS

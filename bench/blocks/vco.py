@@ -5,8 +5,8 @@ import sys
 
 import numpy as np
 
+import bands
 import edges
-import plot_tuning
 from common import ROOT, STANDARD_CELLS, BenchError, figure, read_columns, run_ngspice
 
 DECK = ROOT / "bench" / "vco.sp"
@@ -432,12 +432,10 @@ def run(corner):
 
     # TUNING
     table = {code: tuple(2 * outcomes[(code, control, True)][0] for control in CONTROL) for code in BANDS}
-    rows = ["band," + ",".join(f"f_{control:.2f}_mhz" for control in CONTROL)]
-    rows += [f"{code}," + ",".join(f"{f / 1e6:.3f}" for f in table[code]) for code in BANDS]
     bands_file = corner.workdir / "vco_bands.csv"
-    bands_file.write_text("\n".join(rows) + "\n")
+    bands.write_bands(bands_file, CONTROL, {code: [f / 1e6 for f in table[code]] for code in BANDS}, 2)
     try:
-        plot_tuning.plot(bands_file, corner.workdir / "vco_tuning.png", corner.name)
+        bands.plot(bands_file, corner.workdir / "vco_tuning.png", corner.name)
     except ValueError as error:
         raise BenchError(f"tuning plot: {error}") from error
 
