@@ -9,7 +9,7 @@ BAND_WINDOW = 128
 COARSE_WINDOW = 64             # first two bits of the band search
 GAIN_WINDOW = 320
 GAIN_RANGE = (20, 400)
-TRIM_A = 522                   # A with 4 fractional bits, the register's reset value
+TRIM_A = 516                   # A with 4 fractional bits, the register's reset value
 # A puts the geometric mean of the lowest and highest bandwidth over the lock points of every
 # channel at the three corners at 400 kHz, with the pump swept at lock (rows.centre_trim).
 NINT = 17

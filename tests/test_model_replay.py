@@ -1,4 +1,5 @@
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -125,5 +126,7 @@ def test_wells_are_held_beyond_their_levels():
 
 
 def test_trim_constant_is_the_register_reset():
-    text = (ROOT / "rtl" / "lisfrac_ctrl.sv").read_text()
-    assert f"TRIM_A_RESET = 12'd{replay.TRIM_A};" in text
+    for name in ("lisfrac_ctrl.sv", "lisfrac_regs.sv"):
+        text = (ROOT / "rtl" / name).read_text()
+        assert len(re.findall(r"TRIM_A_RESET = 12'd(\d+)", text)) == 1, name
+        assert f"TRIM_A_RESET = 12'd{replay.TRIM_A}" in text, name

@@ -18,9 +18,9 @@ FIRST_CYCLE = 2
 SPACING = 4                    # cycles between comparisons that need no q = 20 window
 OFFSET_PROBES = (-50e-12, 50e-12)
 # Lowest code the logic picks at q = 20 at each corner, from the bench model's replay of the
-# calibration over all 174 legal channels with TRIM_A 522. The bench can't run the model, so the
+# calibration over all 174 legal channels with TRIM_A 516. The bench can't run the model, so the
 # codes are kept here, and the bench model fails when its replay gives a lower one.
-OFFSET_CODE = {"tt": 76, "ss_hot": 75, "ff_cold": 83}
+OFFSET_CODE = {"tt": 79, "ss_hot": 75, "ff_cold": 82}
 CONTROL_RANGE = (0.4, 1.3)     # vctrl span the pump must serve, from the VCO's tuning curve
 CP_LEVELS = (("low", CONTROL_RANGE[0]), ("mid", sum(CONTROL_RANGE) / 2), ("high", CONTROL_RANGE[1]))
 WIDE_CASES = (("wide_lead1p5", 1.5e-9), ("wide_0p3", 0.3e-9), ("wide_lag1p5", -1.5e-9))

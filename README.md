@@ -155,7 +155,7 @@ With both `code_override_en` and `band_override_en` set, the calibration is stor
 | 0x08 | `TRIM` | [7:0] `code_override`, [11:8] `band_override`, [12] `code_override_en`, [13] `band_override_en` |
 | 0x0C | `STATUS` | [0] `lock`, [1] `lost` (write 1 to clear), [2] `cal_done`, [5:3] `cal_error`, [9:6] `band`, [10] `gated`, [14:11] sequencer state |
 | 0x10 | `GAIN` | [11:0] last gain count difference |
-| 0x14 | `TRIM_A` | [11:0] trim constant A, 4 fractional bits (reset 522, 32.625) |
+| 0x14 | `TRIM_A` | [11:0] trim constant A, 4 fractional bits (reset 516, 32.25) |
 | 0x18 | `CODE` | [7:0] pump code applied now |
 | 0x1C | `SETTLE` | [4:0] start wait in units of 4 cycles (reset 25), [9:5] acquisition count in units of 20 cycles (reset 25), [14:10] gated settle count in units of 25 cycles (reset 14); a write with a zero field is not applied and sets `cal_error` 6 |
 | 0x20 | `QUIET` | [5:0] the lock detector's quiet wait in units of 25 cycles (reset 32, 800 cycles); a zero write is not applied and sets `cal_error` 6 |
