@@ -1,6 +1,15 @@
+import pathlib
+import re
+import sys
+
 import pytest
 
+from model import rows
 from model.params import format_params, need, parse_params, read_params, write_params
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+from blocks import detector, model as bench_model  # noqa: E402
 
 
 def test_round_trip(tmp_path):
@@ -42,3 +51,28 @@ def test_write_refuses_bad_values():
         format_params({"x": float("inf")}, "note")
     with pytest.raises(ValueError):
         format_params({"x-y": 1}, "note")
+
+
+# COMMITTED PARAMETER FILES
+
+CORNERS = {"tt": (1.8, 27.0), "ss_hot": (1.71, 85.0), "ff_cold": (1.89, -40.0)}
+WRITTEN = re.compile(r"# Written by bench model \(bench/blocks/model\.py\) at (\w+) in "
+                     r"(a design run|the CI run) of commit [0-9a-f]{7,40}\.")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_file_names_its_run_and_corner(corner):
+    path = ROOT / "tests" / "cases" / f"model_params_{corner}.txt"
+    match = WRITTEN.fullmatch(path.read_text().splitlines()[0])
+    assert match and match.group(1) == corner
+    values = read_params(path)
+    assert (values["vdd"], values["temp_c"]) == pytest.approx(CORNERS[corner])
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_file_was_swept_at_the_trim_in_use(corner):
+    values = read_params(ROOT / "tests" / "cases" / f"model_params_{corner}.txt")
+    replayed, _ = rows.replay_all(values)
+    codes, _, _ = rows.sweep_points(values)
+    assert tuple(codes) == bench_model.sweep_codes(replayed)
+    assert bench_model.lowest_code(replayed, detector.Q) == detector.OFFSET_CODE[corner]
