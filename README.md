@@ -178,15 +178,30 @@ The bench `model` (`bench/blocks/model.py`) runs short block decks at the corner
 - The real-number models (`model/rn/`, one file a block) wrap `lisfrac_ctrl` and read that file. The VCO is modelled by its phase on a 0.5 ns step, with divider and counter edges placed at interpolated times, and the filter takes the pump's charge exactly. The tuning curve between grid points is a monotone cubic over the whole span `vctrl` can reach, so the models never extrapolate. While gated the pump takes the gain and fixed charge at lock at the code in use, and while ungated the 10 ns figures, each scaled by the compliance table when `cp` is low. Assertions count a lock more than 20 ppm off, `vctrl` outside 0.4 to 1.3 V in lock, a rising Change while a clock is high and an unknown code. They run in Icarus and build in Verilator.
 - The bench runs a cold start from enable at 1/4, 7/10, 1/20, 3/8, 8/20, 0/4 and a channel midway between two bands at the corner, each from four reference phases at the release of acquisition (the divider moved on by 0, 0.25, 0.5 and 0.75 of a period), and the hops 1/4 to 13/20 and back from the same four phases (`tb/tb_channels.sv`). `lock_time` is the worst time to within 20 ppm with `lock` asserted and held 10 µs, and `model_assertions` counts over every run. The bench also writes the out-of-range channel 19/20 (N = 17.95) while locked at 1/20, from the same four phases, and fails unless the write is refused with `cal_error` 5 and 1/20 stays in lock through a 10 µs hold. It restarts 1/4 and 1/20 from stored calibration (the cold start's band and code in the override fields, `SETTLE` at reset) and prints `stored_lock_us_q4` and `stored_lock_us_q20`, the worst over the four phases, beside `lock_time` with no limit. Every wait of the testbench is bounded in reference cycles and every Icarus run has a time-out, and either failure fails the bench. The cold starts of 1/20 are the first stages of the refused-hop and stored-relock runs, which begin with them, so they are not run again on their own, and the Icarus runs start longest first.
 - The bandwidth and phase-margin rows are taken at the lock point of every legal channel of q = 4, 10 and 20 (4, 9 and 17 channels), with the band, code and locked `vctrl` that the real-number models give there, at the local gain and varactor capacitance of that point. `bw_qQ_khz` is the channel farthest from 400 kHz, with the lowest and highest printed beside it, and `pm_qQ_deg` is the lowest margin. `model/replay.py` replays the band search, the gain counts and the trim's integer arithmetic on the model's curves for all 174 legal channels, following both roundings of every count. The bench fails when a row channel's band and code from the real-number models are not among the replay's outcomes, and prints the worst bandwidth and margin over every outcome beside the rows.
-- The pump's gain at lock comes from gated comparisons through the detector's product deck (the multiplexers, the bias block and the loop filter, with real clock edges), 12 cycles apart, at the lowest and highest codes the replay gives over the 174 channels at the corner and one code between. Each code has a coarse run at 0 and ±50 ps, whose points give a first static lag (extrapolated along the two outer points when it lies beyond them, 200 ps at most), and a fine run at five leads about it, with another fine run, three at most, while fewer than five comparisons lie within 25 ps of the lag. Each run opens with one comparison, 12 cycles ahead, whose charge is dropped. The bench takes the corner's LSB (iref/5 from the same run), the static lag, the slope within 25 ps of it and the fixed charge, and the loop model and the real-number pump interpolate them linearly over the code. `pump_delivered_fraction` is that slope over code × iref/5, the worse of the lowest and highest codes. The bench fails when its replay gives a lower q = 20 code than the detector bench's committed offset code for the corner.
-- `TRIM_A` is 522 (32.625). `rows.centre_trim` chose it from the three corners' parameter files so that the lowest and highest bandwidth over every lock point of all 174 channels have their geometric mean at 400 kHz. It was 669 while the model took one gain from ±0.5 ns comparisons at code 175, about 20 % below the gain at lock.
+- The pump's gain at lock comes from gated comparisons through the detector's product deck (the multiplexers, the bias block and the loop filter, with real clock edges), 12 cycles apart, at the lowest and highest codes the replay gives over the 174 channels at the corner and one code between. Each code has a coarse run at 0 and ±50 ps, whose points give a first static lag (extrapolated along the two outer points when it lies beyond them, 200 ps at most), and a fine run at five leads about it, with another fine run, three at most, while fewer than five comparisons lie within 25 ps of the lag. Each run opens with one comparison, 12 cycles ahead, whose charge is dropped. Every comparison's lead is measured where the PFD sees it, from the rise of `div_g` to that of `ref_g` at vdd/2 (positive when the divider leads), and a fine run asks for its leads less the mean difference found so far, so that they land about the measured lag. The bench takes the corner's LSB (iref/5 from the same run) and, against the measured lead, the static lag, the slope within 25 ps of it and the fixed charge, and the loop model and the real-number pump interpolate them linearly over the code. The measured lead differs from the one asked by -0.57 to +0.87 ps over the swept codes at the three corners (design runs of commit 097aba8, below). At ff_cold's code 17 the slope against the measured lead is 5.43 µA a code (design run of commit 0555661), where the fit against the asked lead gave 5.63 in the CI run of commit 38b4131. `pump_delivered_fraction` is that slope over code × iref/5, the worse of the lowest and highest codes. The bench fails when its replay gives a lower q = 20 code than the detector bench's committed offset code for the corner.
+- `TRIM_A` is 516 (32.25). `rows.centre_trim` chose it from the three corners' parameter files so that the lowest and highest bandwidth over every lock point of all 174 channels have their geometric mean at 400 kHz. On the files of the design runs at 522 with the sweep against the measured lead (commits 0b6a09b at tt and 0555661 at ss_hot and ff_cold) A = 516 gives 339.4 to 466.1 kHz, a mean of 397.7 kHz, where 522 gives 343.3 to 472.0 kHz and 402.5 kHz. The bandwidths move in steps with the integer codes, so A = 512 to 516 give the same spread on the committed files (339.4 to 467.5 kHz, 398.3 kHz), and `centre_trim` returns 515 from that plateau there. The detector bench's committed offset codes are the replay's lowest q = 20 codes at 516: 79, 75 and 82 at tt, ss_hot and ff_cold. `TRIM_A` was 522 while the sweep fitted against the asked lead, and 669 while the model took one gain from ±0.5 ns comparisons at code 175, about 20 % below the gain at lock.
 - The Python loop model (`model/sampled.py`, `model/rows.py`) takes the exact sampled loop, one charge impulse per comparison into the filter and VCO. The gated spur (`model/spur.py`) comes from the pump's charge moment and leakage through the filter, and the ungated spur from the accumulator's ramp at code/q, both at the lock point of 1/20. At tt the jitter estimate (`model/jitter.py`) integrates the VCO's phase noise from its impulse sensitivity (20 charge kicks in one transient) and .noise of its devices, the pump's noise current while on, the filter resistors, the edge jitter of the reference buffer, divider and PFD, the reference and the LO buffer, each through its loop transfer (`bench/blocks/noise.py`, decks `bench/noise_*.sp`).
 
-With the segmented varactor the local gain at the lock points of the row channels runs -58 to -66 MHz/V at tt. With the pump's gain at lock, the bandwidth over every lock point runs 341 to 469 kHz over the three corners (figures above).
+With the segmented varactor the local gain at the lock points of the row channels runs -58 to -66 MHz/V at tt. The design runs of bench `model` at commit 097aba8 with `TRIM_A` at 516 (`signoff sim` one corner at a time, outside CI, schematic) gave the figures below. The committed parameter files `tests/cases/model_params_*.txt` are those runs' files. The bench `detector` has not been run at the new offset codes.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `bw_q4_khz`, `bw_q10_khz`, `bw_q20_khz` | 360.8, 375.4, 382.0 | 344.8, 363.5, 348.2 | 345.1, 411.3, 462.4 |
+| `pm_q4_deg`, `pm_q10_deg`, `pm_q20_deg` | 60.7, 58.8, 57.1 | 59.2, 58.7, 57.8 | 58.9, 58.5, 55.6 |
+| bandwidth over every lock point of the 174 channels (kHz), lowest margin there (degrees) | 357.0 to 407.4, 57.0 | 344.8 to 384.9, 57.6 | 339.4 to 467.5, 55.4 |
+| `lock_time_us` | 28.03 | 28.75 | 27.97 |
+| `pump_fraction_worst` | 1.200 | 1.117 | 1.361 |
+| swept codes, and the slope at lock at each (µA a code) | 16, 38, 88: 4.61, 4.86, 4.90 | 15, 36, 85: 3.73, 3.93, 3.66 | 16, 38, 91: 5.43, 6.14, 6.94 |
+| codes the logic picks at 1/4 and 1/20, lowest q = 20 code | 17, 87, 79 | 16, 83, 75 | 17, 89, 82 |
+| `spur_gated_dbc` | -91.4 | -72.5 | -79.8 |
+| `jitter_ps` (estimate, at the logic's code 87) | 1.84 | | |
+| `divider_margin_pct` | 98.3 | 66.5 | 117.3 |
+| `assertion_failures` | 0 | 0 | 0 |
+| CPU and wall minutes | 26.5, 9.5 | 22.9, 7.8 | 22.6, 7.6 |
 
 ## Logic bench and faults
 
-`bench/logic` runs `tb/tb_logic.sv`, a self-checking bench of 30 cases around the real-number models with the typical parameter file (`tests/cases/model_params_tt.txt`, written by the bench `model` at tt), the two stale-`wide` cases again with the ss_hot and ff_cold files (taken from the bench `model` in the CI run of commit 968e675), 34 in all, and the reset test `tb/tb_reset.sv`, which fails on any unknown output. The bench holds the list of cases and fails on a missing, extra or reordered one. Every wait of the testbench ends at a `cal_error` or the FAIL state, and every Icarus run has a time-out. Two cases fail on the product as it stands and are listed misses (below): they print, they stand in `signoff/pending`, `failures` leaves them out, and the bench fails if one of them passes.
+`bench/logic` runs `tb/tb_logic.sv`, a self-checking bench of 30 cases around the real-number models with the typical parameter file (`tests/cases/model_params_tt.txt`), the two stale-`wide` cases again with the ss_hot and ff_cold files, 34 in all (each file written by the bench `model` in the run its first line names), and the reset test `tb/tb_reset.sv`, which fails on any unknown output. The bench holds the list of cases and fails on a missing, extra or reordered one. Every wait of the testbench ends at a `cal_error` or the FAIL state, and every Icarus run has a time-out. Two cases fail on the product as it stands and are listed misses (below): they print, they stand in `signoff/pending`, `failures` leaves them out, and the bench fails if one of them passes.
 
 | cases | what they check |
 |---|---|
