@@ -567,7 +567,8 @@ def pump_sweep(corner, code, runs=FINE_RUNS):
 
     A fine run is added while fewer than LOCK_POINTS comparisons lie within LOCK_WINDOW of the
     lag that all the runs so far give, so a lag far from the coarse leads costs a run, not a wrong
-    slope. Its leads are asked for less the mean of measured less asked lead so far."""
+    slope. A fine run asks for its leads less the mean amount by which the measured leads have
+    exceeded the asked ones, so that they land about the measured lag."""
     asked, leads, charges, lsb = sweep_run(corner, f"model_sweep_{code}", code, COARSE_LEADS)
     units = [lsb]
     for number in range(runs):
