@@ -131,5 +131,5 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Stale-wide cases read a parameter the pump model no longer had.** After the pump model took its gain at lock, the stale-wide cases still scaled their extra charge by the old LSB parameter, and the logic bench stopped at compilation in the CI run of commit 968e675. They now scale by the pump's unit current, as the ungated pump model does.
 - **Patched gain-sign bench still past its minutes.** With the stored-relock wait bounded, the cases added for stale `wide`, the start tap and stored calibration still waited out their time-outs one after another under the slipped sign, and the patched bench ran past 15.7 minutes. Every wait of `tb_logic` now ends at a `cal_error` or the FAIL state, and the stored-calibration cases stop when the first calibration never locks. The patched bench now takes 55 s with 29 failures besides the two listed misses.
 - **Lock at the transistor run's short counts before the loop settles.** With `SETTLE` 0x0442 and `QUIET` 2 (50 cycles), a relock from stored calibration at 1/4 locked 142.8 ppm off, 3.05 µs after the write, from a filter preset at the 0.638 V lock voltage with a 300 ps lag (logic bench at tt, real-number models). The start wait forces the filter toward the mid tap whatever it held, so `vctrl` reaches about 0.705 V, ungated acquisition at code 4 sees `wide` for about 2.6 µs, and the gated switch comes about 460 ppm off. A preset held through to acquisition still locked 223 to 549 ppm off for lags of -500 to +500 ps, and `QUIET` 4 to 16 locked 34 to 122 ppm off; 20 (500 cycles) was the shortest within 20 ppm, at 7.4 µs (design runs of the same case). No change of the logic makes a short `QUIET` sound from this start, so the two short cases stay as listed misses.
-- **Pump sweep fitted against the asked lead.** The sweep fitted each comparison's charge against the lead its sources were given, while the lead at the PFD's inputs (`div_g` to `ref_g` at vdd/2) differs from it by -0.57 to +0.80 ps over the swept codes at the three corners (design runs of bench `model` at commits 0b6a09b and 0555661, schematic). The difference grows by about 1.3 ps over the fine leads at ff_cold's lowest code (17), so the slope within 25 ps of the static lag fell from 5.63 to 5.43 µA a code once fitted against the measured lead, and the model's bandwidth at 0/4 with it. We have not traced whether the difference comes from the circuit or from the simulator's time points. The sweep now measures every comparison's lead at the multiplexers' outputs and fits the static lag, the slope and the fixed charge against it, and `TRIM_A` was centred again (522 to 516).
+- **Pump sweep fitted against the asked lead.** The sweep fitted each comparison's charge against the lead its sources were given, while the lead at the PFD's inputs (`div_g` to `ref_g` at vdd/2) differs from it by -0.57 to +0.80 ps over the swept codes at the three corners (design runs of bench `model` at commits 0b6a09b and 0555661, schematic). The difference grows by about 1.3 ps over the fine leads at ff_cold's lowest code (17), so the slope within 25 ps of the static lag fell from 5.63 µA a code (CI run of commit 38b4131) to 5.43 once fitted against the measured lead, and the model's bandwidth at 0/4 with it. We have not traced whether the difference comes from the circuit or from the simulator's time points. The sweep now measures every comparison's lead at the multiplexers' outputs and fits the static lag, the slope and the fixed charge against it, and `TRIM_A` was centred again (522 to 516).
 - **Bench `model` over its CPU in loaded design runs.** With the sweep fitted against the measured lead and `TRIM_A` at 522 the bench took 31.5, 31.1 and 33.4 CPU minutes at tt, ss_hot and ff_cold, against 30.6, 28.7 and 30.5 in the CI run of commit 38b4131, while other runs kept five to seven cores of the machine busy (design runs of commits 0b6a09b and 0555661, schematic). The ngspice runs are the same in number and length, and the next runs at tt and ss_hot took 26.5 and 22.9 CPU minutes for the same work, so the excess came from the load and not from the two probes added to the product deck. No run was shortened.
