@@ -105,6 +105,13 @@ phase-noise-plot:
 	$(PYTHON) -m model.rows $(MODEL_TT)/model_params.txt $(MODEL_TT)/row_channels.txt \
 	  --noise $(MODEL_TT)/noise_sources.json --plot doc/plots/phase_noise.png
 
+# LOCK MINIMA
+# The shortest SETTLE and QUIET fields over the model bench's channel set at every corner's
+# committed parameter file, outside CI (Icarus, three runs at a time, about two hours)
+.PHONY: lock-minima
+lock-minima:
+	$(PYTHON) -m model.lock_minima
+
 # TUNING PLOT
 # Every band at tt over the whole reach of vctrl, 21 points a band, outside CI (about 15 minutes on three cores)
 .PHONY: tuning-plot

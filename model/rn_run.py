@@ -12,16 +12,16 @@ CHANNEL_LINE = re.compile(
     r"channel s=(?P<s>\d+) q=(?P<q>\d+) nint=(?P<nint>\d+) band=(?P<band>\d+) "
     r"gain=(?P<gain>\d+) code=(?P<code>\d+) lock_us=(?P<lock_us>-1\.0+|\d+\.\d+) "
     r"error_ppm=(?P<error_ppm>-?\d+\.\d+) vctrl_v=(?P<vctrl_v>-?\d+\.\d+) "
-    r"assertions=(?P<assertions>\d+) release=(?P<release>\d\.\d+) hop=(?P<hop>[01]) "
-    r"stored=(?P<stored>[01]) cal_error=(?P<cal_error>[0-7])\Z"
+    r"assertions=(?P<assertions>\d+) lock_off=(?P<lock_off>\d+) lock_off_ppm=(?P<lock_off_ppm>-?\d+\.\d+) "
+    r"release=(?P<release>\d\.\d+) hop=(?P<hop>[01]) stored=(?P<stored>[01]) cal_error=(?P<cal_error>[0-7])\Z"
 )
 REFUSED_LINE = re.compile(
     r"refused s=(?P<s>\d+) q=(?P<q>\d+) nint=(?P<nint>\d+) cal_error=(?P<cal_error>[0-7]) "
     r"held_s=(?P<held_s>\d+) held_q=(?P<held_q>\d+) lost_cycles=(?P<lost_cycles>\d+) "
     r"error_ppm=(?P<error_ppm>-?\d+\.\d+) assertions=(?P<assertions>\d+) "
-    r"release=(?P<release>\d\.\d+) hop=(?P<hop>1)\Z"
+    r"release=(?P<release>\d\.\d+) hop=(?P<hop>[01])\Z"
 )
-INTEGERS = ("s", "q", "nint", "band", "gain", "code", "assertions", "hop", "stored", "cal_error",
+INTEGERS = ("s", "q", "nint", "band", "gain", "code", "assertions", "lock_off", "hop", "stored", "cal_error",
             "held_s", "held_q", "lost_cycles")
 JOBS = 3
 
@@ -86,7 +86,8 @@ def parse_channel_line(line):
 
 
 def parse_refused_line(line):
-    """A channel write that the logic refused, and how the loop held its own channel meanwhile."""
+    """A channel write that the logic refused: after a hop (hop 1), how the loop held its own
+    channel meanwhile, and after a cold start (hop 0), whether the loop started."""
     return parse_line(REFUSED_LINE, line, True)
 
 
@@ -120,7 +121,9 @@ def normalise(channel):
 @dataclasses.dataclass(frozen=True)
 class Case:
     """One Icarus run: a cold start at (s, q), then a hop to hop = (s, q) or a relock from the
-    stored band and code, if asked for. Every stage ends within stop_us."""
+    stored band, code and start tap, if asked for. Every stage ends within stop_us. A nonzero
+    settle or quiet is driven onto the SETTLE or QUIET fields past the register block, so that
+    counts below its minima can run, and control is CTRL at each enable."""
     s: int
     q: int
     nint: int = 17
@@ -130,12 +133,21 @@ class Case:
     hold_us: float = 10.0
     stop_us: float = 80.0
     restart_cycles: int = 20   # from a hop's write to its restart or refusal
+    settle: int = 0
+    quiet: int = 0
+    control: int = 1
 
     def __post_init__(self):
         if self.hop and self.stored:
             raise ValueError("a run takes a hop or a stored relock, not both")
         if not 0 < self.hold_us < self.stop_us:
             raise ValueError(f"hold of {self.hold_us} us outside a stage of {self.stop_us} us")
+        if self.settle and not all(self.settle >> shift & 31 for shift in (0, 5, 10)) or self.settle >> 15:
+            raise ValueError(f"SETTLE {self.settle:#06x} has a zero or an unknown field")
+        if not 0 <= self.quiet < 64:
+            raise ValueError(f"QUIET {self.quiet} outside its six bits")
+        if not self.control & 1:
+            raise ValueError(f"CTRL {self.control:#x} does not enable")
 
     @property
     def name(self):
@@ -152,6 +164,12 @@ class Case:
             words += [f"+hop_s={self.hop[0]}", f"+hop_q={self.hop[1]}"]
         if self.stored:
             words.append("+stored=1")
+        if self.settle:
+            words.append(f"+force_settle={self.settle:04x}")
+        if self.quiet:
+            words.append(f"+force_quiet={self.quiet}")
+        if self.control != 1:
+            words.append(f"+control={self.control}")
         return words
 
     def expected(self):

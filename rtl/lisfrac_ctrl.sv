@@ -64,12 +64,16 @@ module lisfrac_ctrl (
     logic [7:0]  code_override;
     logic [3:0]  band_override;
     logic        code_override_en, band_override_en;
+    logic [1:0]  tap_override;
+    logic        overrides_taken;
     logic [11:0] trim_a;
     logic [4:0]  start_wait, acquire_count, settle_count;
     logic [5:0]  quiet_wait;
     logic        wait_rejected;
     logic        cal_done;
     logic [3:0]  state_code;
+    logic [1:0]  start_tap;
+    logic [7:0]  code_full, code_acquire;
     logic [11:0] gain;
     logic        lock_set, lost_set, error_set;
 
@@ -96,6 +100,8 @@ module lisfrac_ctrl (
         .band_override   (band_override),
         .code_override_en(code_override_en),
         .band_override_en(band_override_en),
+        .tap_override    (tap_override),
+        .overrides_taken (overrides_taken),
         .trim_a          (trim_a),
         .start_wait      (start_wait),
         .acquire_count   (acquire_count),
@@ -109,7 +115,8 @@ module lisfrac_ctrl (
         .gated           (!ungated),
         .state           (state_code),
         .gain            (gain),
-        .code            (code),
+        .gated_code      (code_full),
+        .start_tap       (start_tap),
         .lock_set        (lock_set),
         .lost_set        (lost_set),
         .error_set       (error_set),
@@ -121,7 +128,8 @@ module lisfrac_ctrl (
     logic [9:0]  modulus;
     logic        trim_start, trim_busy;
     logic [8:0]  trim_gain;
-    logic [7:0]  code_full, code_acquire;
+    logic        trim_override_en;
+    logic [7:0]  trim_override_code;
 
     assign modulus = 10'(q) * 10'(nint) + 10'(s);
 
@@ -141,8 +149,8 @@ module lisfrac_ctrl (
         .modulus      (modulus),
         .q            (q),
         .gain         (trim_gain),
-        .override_en  (code_override_en),
-        .override_code(code_override),
+        .override_en  (trim_override_en),
+        .override_code(trim_override_code),
         .busy         (trim_busy),
         .code_full    (code_full),
         .code_acquire (code_acquire)
@@ -163,12 +171,15 @@ module lisfrac_ctrl (
         .band_override_en(band_override_en),
         .code_override_en(code_override_en),
         .band_override   (band_override),
+        .code_override   (code_override),
+        .tap_override    (tap_override),
         .q               (q),
         .modulus         (modulus),
         .start_wait      (start_wait),
         .acquire_count   (acquire_count),
         .settle_count    (settle_count),
         .quiet_wait      (quiet_wait),
+        .overrides_taken (overrides_taken),
         .wide            (wide_sync),
         .count           (count_value),
         .arm             (arm),
@@ -178,6 +189,8 @@ module lisfrac_ctrl (
         .code_acquire    (code_acquire),
         .trim_start      (trim_start),
         .trim_gain       (trim_gain),
+        .trim_override_en  (trim_override_en),
+        .trim_override_code(trim_override_code),
         .band            (band),
         .code            (code),
         .gated_request   (gated_request),
@@ -191,6 +204,7 @@ module lisfrac_ctrl (
         .cal_done        (cal_done),
         .cal_error       (cal_error),
         .state_code      (state_code),
+        .start_tap       (start_tap),
         .gain            (gain),
         .lock_set        (lock_set),
         .lost_set        (lost_set),

@@ -10,10 +10,7 @@ module lisfrac_regs #(
     input  logic        penable,
     input  logic        pwrite,
     input  logic [7:0]  paddr,
-    // Bit 15 is reserved in every register, so it is never read from pwdata.
-    /* verilator lint_off UNUSEDSIGNAL */
     input  logic [15:0] pwdata,
-    /* verilator lint_on UNUSEDSIGNAL */
     output logic [15:0] prdata,
     output logic        pready,
     output logic        pslverr,
@@ -31,12 +28,14 @@ module lisfrac_regs #(
     output logic [3:0]  band_override,
     output logic        code_override_en,
     output logic        band_override_en,
+    output logic [1:0]  tap_override,       // start tap of a stored start
+    input  logic        overrides_taken,    // a start took the enables
     output logic [11:0] trim_a,
     output logic [4:0]  start_wait,         // 4 reference cycles a unit
     output logic [4:0]  acquire_count,      // 20 reference cycles a unit
     output logic [4:0]  settle_count,       // 25 reference cycles a unit
     output logic [5:0]  quiet_wait,         // 25 reference cycles a unit
-    output logic        wait_rejected,      // one cycle per SETTLE or QUIET write with a zero field
+    output logic        wait_rejected,      // one cycle per SETTLE or QUIET write below a minimum
 
     // status from the sequencer
     input  logic        lock,
@@ -46,7 +45,8 @@ module lisfrac_regs #(
     input  logic        gated,
     input  logic [3:0]  state,
     input  logic [11:0] gain,
-    input  logic [7:0]  code,
+    input  logic [7:0]  gated_code,         // the trim's or the stored code, not code/q
+    input  logic [1:0]  start_tap,
     input  logic        lock_set,
     input  logic        lost_set,
     input  logic        error_set,
@@ -63,11 +63,19 @@ module lisfrac_regs #(
     localparam logic [7:0] ADDR_SETTLE  = 8'h1C;
     localparam logic [7:0] ADDR_QUIET   = 8'h20;
 
-    // 100, 500 and 350 reference cycles
+    // 100, 500 and 350 reference cycles, and 350 from the gated switch
     localparam logic [4:0] START_WAIT_RESET    = 5'd25;
     localparam logic [4:0] ACQUIRE_COUNT_RESET = 5'd25;
     localparam logic [4:0] SETTLE_COUNT_RESET  = 5'd14;
-    localparam logic [5:0] QUIET_WAIT_RESET    = 6'd32;    // 800 reference cycles
+    localparam logic [5:0] QUIET_WAIT_RESET    = 6'd14;
+
+    // The shortest counts with which the real-number models locked within 20 ppm over the
+    // channel set at every corner and never asserted lock further off (make lock-minima), with
+    // no margin added. A write below any of them is refused.
+    localparam logic [4:0] START_WAIT_MIN    = 5'd12;
+    localparam logic [4:0] ACQUIRE_COUNT_MIN = 5'd24;
+    localparam logic [4:0] SETTLE_COUNT_MIN  = 5'd12;
+    localparam logic [5:0] QUIET_WAIT_MIN    = 6'd12;
 
     // ACCESS DECODE
     logic mapped, write_access, read_access;
@@ -102,8 +110,9 @@ module lisfrac_regs #(
     // WAIT RANGE
     logic settle_valid, quiet_valid;
 
-    assign settle_valid = pwdata[4:0] != 5'd0 && pwdata[9:5] != 5'd0 && pwdata[14:10] != 5'd0;
-    assign quiet_valid  = pwdata[5:0] != 6'd0;
+    assign settle_valid = pwdata[4:0] >= START_WAIT_MIN && pwdata[9:5] >= ACQUIRE_COUNT_MIN
+                       && pwdata[14:10] >= SETTLE_COUNT_MIN;
+    assign quiet_valid  = pwdata[5:0] >= QUIET_WAIT_MIN;
 
     // WRITES
     logic irq_en, lost, irq_pending;
@@ -123,6 +132,7 @@ module lisfrac_regs #(
             band_override    <= 4'd0;
             code_override_en <= 1'b0;
             band_override_en <= 1'b0;
+            tap_override     <= 2'b01;
             trim_a           <= TRIM_A_RESET;
             start_wait       <= START_WAIT_RESET;
             acquire_count    <= ACQUIRE_COUNT_RESET;
@@ -134,6 +144,13 @@ module lisfrac_regs #(
             channel_applied  <= 1'b0;
             channel_rejected <= 1'b0;
             wait_rejected    <= 1'b0;
+
+            // A TRIM write arms the next start, and wins over a start taking it in the same cycle.
+            if (overrides_taken && !(write_access && paddr == ADDR_TRIM)) begin
+                code_override_en <= 1'b0;
+                band_override_en <= 1'b0;
+            end
+
             if (write_access) begin
                 case (paddr)
                     ADDR_CTRL: begin
@@ -157,6 +174,7 @@ module lisfrac_regs #(
                         band_override    <= pwdata[11:8];
                         code_override_en <= pwdata[12];
                         band_override_en <= pwdata[13];
+                        tap_override     <= pwdata[15:14];
                     end
                     ADDR_TRIM_A: trim_a <= pwdata[11:0];
                     ADDR_SETTLE: begin
@@ -213,12 +231,12 @@ module lisfrac_regs #(
             case (paddr)
                 ADDR_CTRL:    prdata = {12'd0, irq_en, force_ungated, 1'b0, enable};
                 ADDR_CHANNEL: prdata = {1'b0, q, s, nint};
-                ADDR_TRIM:    prdata = {2'b00, band_override_en, code_override_en, band_override,
+                ADDR_TRIM:    prdata = {tap_override, band_override_en, code_override_en, band_override,
                                         code_override};
                 ADDR_STATUS:  prdata = {1'b0, state, gated, band, cal_error, cal_done, lost, lock};
                 ADDR_GAIN:    prdata = {4'd0, gain};
                 ADDR_TRIM_A:  prdata = {4'd0, trim_a};
-                ADDR_CODE:    prdata = {8'd0, code};
+                ADDR_CODE:    prdata = {6'd0, start_tap, gated_code};
                 ADDR_SETTLE:  prdata = {1'b0, settle_count, acquire_count, start_wait};
                 ADDR_QUIET:   prdata = {10'd0, quiet_wait};
                 default:      prdata = 16'd0;

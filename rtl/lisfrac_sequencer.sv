@@ -15,12 +15,15 @@ module lisfrac_sequencer (
     input  logic        band_override_en,
     input  logic        code_override_en,
     input  logic [3:0]  band_override,
+    input  logic [7:0]  code_override,
+    input  logic [1:0]  tap_override,
     input  logic [4:0]  q,
     input  logic [9:0]  modulus,            // q nint + s
     input  logic [4:0]  start_wait,         // 4 cycles a unit
     input  logic [4:0]  acquire_count,      // 20 cycles a unit
     input  logic [4:0]  settle_count,       // 25 cycles a unit
     input  logic [5:0]  quiet_wait,         // 25 cycles a unit
+    output logic        overrides_taken,    // a start takes the override enables
 
     // measurement and loop
     input  logic        wide,               // synchronized
@@ -32,6 +35,8 @@ module lisfrac_sequencer (
     input  logic [7:0]  code_acquire,
     output logic        trim_start,
     output logic [8:0]  trim_gain,
+    output logic        trim_override_en,
+    output logic [7:0]  trim_override_code,
 
     // analog controls
     output logic [3:0]  band,
@@ -49,6 +54,7 @@ module lisfrac_sequencer (
     output logic        cal_done,
     output logic [2:0]  cal_error,
     output logic [3:0]  state_code,
+    output logic [1:0]  start_tap,
     output logic [11:0] gain,
     output logic        lock_set,
     output logic        lost_set,
@@ -62,13 +68,18 @@ module lisfrac_sequencer (
     localparam int GAIN_WINDOW        = 320;     // 90 or more counts between the gain taps
     localparam int READ_WAIT_CYCLES   = 4;
     localparam int LOCK_TIMEOUT       = 6400;
-    localparam int REACQUIRE_TIMEOUT  = 2000;
     localparam logic signed [13:0] GAIN_MIN = 14'sd20;
     localparam logic signed [13:0] GAIN_MAX = 14'sd400;
+
+    // The longest legal acquisition (620 cycles) and QUIET (1575 cycles) take 2195 cycles with
+    // no wide comparison, so the time-out leaves a sound relock at any legal count 200 cycles of
+    // wide comparisons before it is cut off.
+    localparam int REACQUIRE_TIMEOUT  = 2400;
 
     localparam logic [1:0] TAP_LOW  = 2'b00;
     localparam logic [1:0] TAP_MID  = 2'b01;
     localparam logic [1:0] TAP_HIGH = 2'b10;
+    localparam logic [1:0] TAP_NONE = 2'b11;    // stored start with the filter left unforced
 
     localparam logic [2:0] ERROR_NONE      = 3'd0;
     localparam logic [2:0] ERROR_BAND_LOW  = 3'd1;
@@ -78,35 +89,33 @@ module lisfrac_sequencer (
     localparam logic [2:0] ERROR_CHANNEL   = 3'd5;
     localparam logic [2:0] ERROR_WAIT      = 3'd6;
 
-    // WAITS FROM THE SETTLE REGISTER
-    // The register never holds a zero field, so no load wraps.
-    logic [15:0] start_load, acquire_load, ungated_load, settle_load;
+    // WAITS FROM THE SETTLE AND QUIET REGISTERS
+    // The registers never hold a zero field, so no load wraps.
+    logic [15:0] start_load, acquire_load, settle_load;
+    logic [10:0] quiet_last;
 
     assign start_load   = {9'd0, start_wait, 2'b00} - 16'd1;
     assign acquire_load = {7'd0, acquire_count, 4'b0000} + {9'd0, acquire_count, 2'b00} - 16'd1;
     assign settle_load  = {7'd0, settle_count, 4'b0000} + {8'd0, settle_count, 3'b000}
                         + {11'd0, settle_count} - 16'd1;
-    assign ungated_load = acquire_load + settle_load + 16'd1;
-
-    // With both overrides the calibration is stored, and the start leads straight to acquisition.
-    logic stored, stored_trim, stored_trim_next;
-
-    assign stored = band_override_en && code_override_en;
+    assign quiet_last   = {1'b0, quiet_wait, 4'b0000} + {2'b00, quiet_wait, 3'b000}
+                        + {5'd0, quiet_wait} - 11'd1;
 
     // STATES
     typedef enum logic [3:0] {
-        IDLE      = 4'd0,
-        START     = 4'd1,
-        BAND      = 4'd2,
-        NEIGHBOUR = 4'd3,
-        GAIN_LOW  = 4'd4,
-        GAIN_HIGH = 4'd5,
-        TRIM      = 4'd6,
-        ACQUIRE   = 4'd7,
-        SWITCH    = 4'd8,
-        SETTLE    = 4'd9,
-        LOCKED    = 4'd10,
-        FAIL      = 4'd11
+        IDLE           = 4'd0,
+        START          = 4'd1,
+        BAND           = 4'd2,
+        NEIGHBOUR      = 4'd3,
+        GAIN_LOW       = 4'd4,
+        GAIN_HIGH      = 4'd5,
+        TRIM           = 4'd6,
+        ACQUIRE        = 4'd7,
+        SWITCH         = 4'd8,
+        SETTLE         = 4'd9,
+        LOCKED         = 4'd10,
+        FAIL           = 4'd11,
+        SETTLE_UNGATED = 4'd12
     } state_t;
 
     typedef enum logic [2:0] {
@@ -121,11 +130,11 @@ module lisfrac_sequencer (
     phase_t      phase, phase_next;
     logic [15:0] timer, timer_next;
     logic [12:0] lock_timer, lock_timer_next;
-    logic [10:0] reacquire_timer, reacquire_timer_next;
+    logic [11:0] reacquire_timer, reacquire_timer_next;
     logic        reacquiring, reacquiring_next;
     logic [3:0]  band_next, trial_bit, trial_bit_next;
     logic [2:0]  cal_error_next;
-    logic        cal_done_next, error_set_next;
+    logic        cal_done_next, error_set_next, lost_next;
     logic [11:0] gain_next;
     logic [12:0] count_low, count_low_next;
     logic [17:0] kept_scaled, kept_scaled_next;
@@ -133,9 +142,25 @@ module lisfrac_sequencer (
     logic [3:0]  kept_band, kept_band_next;
     logic        mid_below, mid_below_next, mid_valid, mid_valid_next;
     logic [8:0]  trim_gain_next;
-    logic [1:0]  start_tap, start_tap_next;
+    logic [1:0]  start_tap_next;
+    logic        refused, refused_next;
 
     assign state_code = state;
+
+    // OVERRIDES TAKEN BY THE START
+    // Every start takes the override fields and clears their enables in the register block, so
+    // a stored calibration serves only the start that follows its TRIM write. With both enables
+    // the calibration is stored, and the start leads straight to acquisition.
+    logic       held_band_en, held_code_en, held_band_en_next, held_code_en_next;
+    logic [3:0] held_band, held_band_next;
+    logic [7:0] held_code, held_code_next;
+    logic [1:0] held_tap, held_tap_next;
+    logic       stored, stored_next, stored_trim, stored_trim_next;
+
+    assign stored             = held_band_en && held_code_en;
+    assign stored_next        = held_band_en_next && held_code_en_next;
+    assign trim_override_en   = held_code_en;
+    assign trim_override_code = held_code;
 
     // BAND TARGET
     // A count below the target needs a higher band. Both sides are scaled by q so that the
@@ -167,8 +192,8 @@ module lisfrac_sequencer (
     // runs through the forced steps and leaves the high-tap gain count in the state a slow VCO
     // gives, so it pulls the right way from the first comparison. A start on the fast side
     // first pumps the wrong way until the phase slips through, which can carry vctrl past the
-    // low tap, and costs more than the longer way from the high tap. Without a band search
-    // there is no mid-tap count, and acquisition starts from the mid tap.
+    // low tap, and costs more than the longer way from the high tap. A stored start takes the
+    // tap from TRIM, and with TAP_NONE the filter keeps its level through the start wait.
 
     // WIDE AT THE TARGET STATE
     // While ungated, every reference edge is compared and the accumulator's ramp moves the
@@ -194,21 +219,27 @@ module lisfrac_sequencer (
     assign wide_seen = wide && (ungated ? arm_line[2] : ungated_line == 2'b00);
 
     // LOCK DETECTOR
-    // The wide window is hundreds of ppm wide in the loop's slow settling, so a short run of
-    // quiet comparisons says nothing about 20 ppm. Lock therefore also waits for the QUIET
-    // register's count of reference cycles since acquisition began or since the last wide
-    // comparison. Its reset, 800 cycles, covers the slow settling from the window's edge at
-    // every corner, and SETTLE never shortens it. The count is compared, not matched, because
-    // a write may lower it below a count already reached.
-    logic [10:0] quiet, quiet_next, quiet_cycles;
+    // The wide window is hundreds of ppm wide in the loop's slow settling, and the code step at
+    // the gated switch moves the LO by hundreds of ppm, so no phase window can judge 20 ppm.
+    // Lock waits instead for both the gated settle count and the QUIET count, each counted in
+    // reference cycles from the gated switch, or from the start of the ungated settle under
+    // force_ungated. A wide comparison always leaves the wait, so the count starts again from
+    // the next switch. The count is compared, not matched, because a write may lower QUIET
+    // below a count already reached.
+    logic [10:0] quiet, quiet_next;
     logic        quiet_done;
 
-    assign quiet_cycles = {1'b0, quiet_wait, 4'b0000} + {2'b00, quiet_wait, 3'b000} + {5'd0, quiet_wait};
-    assign quiet_done   = quiet >= quiet_cycles;
+    function automatic logic waiting_in(input state_t now);
+        return (now == SETTLE) || (now == SETTLE_UNGATED) || (now == LOCKED);
+    endfunction
+
+    assign quiet_done = quiet >= quiet_last;
+    assign quiet_next = (!waiting_in(state) || wide_seen) ? 11'd0
+                      : quiet_done ? quiet : quiet + 11'd1;
 
     // COUNT WINDOW
-    function automatic logic counting_in(input state_t next);
-        return (next == BAND) || (next == NEIGHBOUR) || (next == GAIN_LOW) || (next == GAIN_HIGH);
+    function automatic logic counting_in(input state_t now);
+        return (now == BAND) || (now == NEIGHBOUR) || (now == GAIN_LOW) || (now == GAIN_HIGH);
     endfunction
 
     logic counting, count_read;
@@ -217,10 +248,13 @@ module lisfrac_sequencer (
     assign count_read = counting && (phase == HOLD) && (timer == 16'd0);
 
     // NEXT STATE
+    // A refused channel stands until the next valid CHANNEL write, and no start is taken while
+    // it does. A loop already running keeps its channel.
     logic [3:0] chosen_band;
-    logic       chosen_below, restart, timed_out, start_entry;
+    logic       chosen_below, restart, fallback, start_entry;
 
-    assign restart = enable && (start || channel_applied);
+    assign refused_next = channel_rejected || (refused && !channel_applied);
+    assign restart      = enable && !refused_next && (start || channel_applied);
 
     always_comb begin
         state_next           = state;
@@ -228,9 +262,10 @@ module lisfrac_sequencer (
         timer_next           = (timer == 16'd0) ? 16'd0 : timer - 16'd1;
         band_next            = band;
         trial_bit_next       = trial_bit;
-        cal_error_next       = cal_error;
+        cal_error_next       = (channel_applied && cal_error == ERROR_CHANNEL) ? ERROR_NONE : cal_error;
         cal_done_next        = cal_done;
         error_set_next       = 1'b0;
+        lost_next            = 1'b0;
         gain_next            = gain;
         count_low_next       = count_low;
         kept_scaled_next     = kept_scaled;
@@ -242,9 +277,14 @@ module lisfrac_sequencer (
         start_tap_next       = start_tap;
         reacquiring_next     = reacquiring;
         reacquire_timer_next = reacquire_timer;
+        held_band_en_next    = held_band_en;
+        held_code_en_next    = held_code_en;
+        held_band_next       = held_band;
+        held_code_next       = held_code;
+        held_tap_next        = held_tap;
         chosen_band          = kept_band;
         chosen_below         = kept_below;
-        timed_out            = 1'b0;
+        fallback             = 1'b0;
 
         // counter gate
         if (counting) begin
@@ -269,15 +309,18 @@ module lisfrac_sequencer (
         end
 
         case (state)
-            IDLE: if (enable) state_next = START;
+            IDLE: if (enable && !refused_next) state_next = START;
 
+            // a stored start counts against the reacquisition time-out from its acquisition
             START: if (timer == 16'd0) begin
                 if (stored) begin
                     if (stored_trim && !trim_busy && !trim_start) begin
-                        state_next = ACQUIRE;
-                        timer_next = force_ungated ? ungated_load : acquire_load;
+                        state_next           = ACQUIRE;
+                        timer_next           = acquire_load;
+                        reacquiring_next     = 1'b1;
+                        reacquire_timer_next = 12'd0;
                     end
-                end else if (band_override_en) begin
+                end else if (held_band_en) begin
                     state_next = GAIN_LOW;
                     phase_next = WAIT;
                     timer_next = 16'(TAP_SETTLE_CYCLES - 1);
@@ -361,47 +404,63 @@ module lisfrac_sequencer (
             // the filter settles to the start tap while the divider runs
             TRIM: if (timer == 16'd0 && !trim_busy && !trim_start) begin
                 state_next = ACQUIRE;
-                timer_next = force_ungated ? ungated_load : acquire_load;
+                timer_next = acquire_load;
             end
 
+            // Under force_ungated the loop settles ungated, so lock waits as long as after a switch.
             ACQUIRE: begin
-                if (wide_seen)
-                    timer_next = force_ungated ? ungated_load : acquire_load;
-                else if (timer == 16'd0 && force_ungated && quiet_done)
-                    state_next = LOCKED;
-                else if (timer == 16'd0)
+                if (wide_seen) begin
+                    timer_next = acquire_load;
+                end else if (timer == 16'd0 && force_ungated) begin
+                    state_next = SETTLE_UNGATED;
+                    timer_next = settle_load;
+                end else if (timer == 16'd0) begin
                     state_next = SWITCH;
+                end
             end
 
             // ungated falls at the edge that finds arm high, and SETTLE starts at that edge
             SWITCH: begin
                 if (wide_seen || force_ungated) begin
                     state_next = ACQUIRE;
-                    timer_next = force_ungated ? ungated_load : acquire_load;
+                    timer_next = acquire_load;
                 end else if (gated_request && arm && ungated) begin
                     state_next = SETTLE;
                     timer_next = settle_load;
                 end
             end
 
-            SETTLE: begin
-                if (wide_seen || force_ungated) begin
+            SETTLE, SETTLE_UNGATED: begin
+                if (wide_seen || (state == SETTLE && force_ungated)) begin
                     state_next = ACQUIRE;
-                    timer_next = force_ungated ? ungated_load : acquire_load;
+                    timer_next = acquire_load;
                     if (wide_seen && !reacquiring) begin
                         reacquiring_next     = 1'b1;
-                        reacquire_timer_next = 11'd0;
+                        reacquire_timer_next = 12'd0;
                     end
+                end else if (state == SETTLE_UNGATED && !force_ungated) begin
+                    state_next = SWITCH;
                 end else if (timer == 16'd0 && quiet_done) begin
                     state_next = LOCKED;
                 end
             end
 
-            LOCKED: if (wide_seen) begin
-                state_next           = ACQUIRE;
-                timer_next           = force_ungated ? ungated_load : acquire_load;
-                reacquiring_next     = 1'b1;
-                reacquire_timer_next = 11'd0;
+            // A change of force_ungated drops lock for the other mode's acquisition or switch,
+            // and only a wide comparison is a loss.
+            LOCKED: begin
+                if (wide_seen) begin
+                    state_next = ACQUIRE;
+                    lost_next  = 1'b1;
+                end else if (force_ungated && gated_request) begin
+                    state_next = ACQUIRE;
+                end else if (!force_ungated && !gated_request) begin
+                    state_next = SWITCH;
+                end
+                if (state_next != LOCKED) begin
+                    timer_next           = acquire_load;
+                    reacquiring_next     = 1'b1;
+                    reacquire_timer_next = 12'd0;
+                end
             end
 
             FAIL: ;
@@ -409,34 +468,38 @@ module lisfrac_sequencer (
             default: state_next = IDLE;
         endcase
 
-        // Reacquisition time-out, back to the band search. Stored calibration goes back to the
-        // start wait instead, and the calibration clock runs on through it.
+        // Reacquisition time-out, back to the band search. A stored start has no band search
+        // of its own, so it falls back to a full calibration, which takes the calibration
+        // clock from zero again.
         if (reacquiring) begin
             if (state == LOCKED || state_next == LOCKED) begin
                 reacquiring_next = 1'b0;
-            end else if (reacquire_timer == 11'(REACQUIRE_TIMEOUT - 1)) begin
+            end else if (reacquire_timer == 12'(REACQUIRE_TIMEOUT - 1)) begin
                 reacquiring_next = 1'b0;
                 mid_valid_next   = 1'b0;
                 trial_bit_next   = 4'b1000;
                 phase_next       = WAIT;
                 timer_next       = 16'(TAP_SETTLE_CYCLES - 1);
-                if (stored) begin
-                    state_next = START;
-                    timed_out  = 1'b1;
-                end else if (band_override_en) begin
+                if (held_band_en && !stored) begin
                     state_next = GAIN_LOW;
-                    band_next  = band_override;
+                    band_next  = held_band;
                 end else begin
                     state_next = BAND;
                     band_next  = 4'b1000;
+                    fallback   = stored;
                 end
             end else begin
-                reacquire_timer_next = reacquire_timer + 11'd1;
+                reacquire_timer_next = reacquire_timer + 12'd1;
             end
         end
 
+        if (fallback) begin
+            held_band_en_next = 1'b0;
+            held_code_en_next = 1'b0;
+        end
+
         // calibration time-out
-        if (state != IDLE && state != LOCKED && state != FAIL
+        if (state != IDLE && state != LOCKED && state != FAIL && !fallback
             && lock_timer == 13'(LOCK_TIMEOUT - 1)) begin
             state_next       = FAIL;
             cal_error_next   = ERROR_NO_LOCK;
@@ -453,49 +516,57 @@ module lisfrac_sequencer (
 
         start_entry = state_next == START && (state != START || restart);
         if (start_entry) begin
-            timer_next       = start_load;
-            band_next        = band_override_en ? band_override : 4'b1000;
-            trial_bit_next   = 4'b1000;
-            cal_error_next   = ERROR_NONE;
-            cal_done_next    = 1'b0;
-            reacquiring_next = 1'b0;
-            mid_valid_next   = 1'b0;
+            timer_next        = start_load;
+            band_next         = band_override_en ? band_override : 4'b1000;
+            trial_bit_next    = 4'b1000;
+            cal_error_next    = ERROR_NONE;
+            cal_done_next     = 1'b0;
+            reacquiring_next  = 1'b0;
+            mid_valid_next    = 1'b0;
+            held_band_en_next = band_override_en;
+            held_code_en_next = code_override_en;
+            held_band_next    = band_override;
+            held_code_next    = code_override;
+            held_tap_next     = tap_override;
+            if (band_override_en && code_override_en)
+                start_tap_next = tap_override;
         end
 
         if (state_next == LOCKED && state != LOCKED)
             cal_done_next = 1'b1;
 
-        // an out-of-range setting is reported without stopping the sequence
-        if (channel_rejected) begin
+        // a refused setting is reported without stopping the sequence
+        if (refused_next)
             cal_error_next = ERROR_CHANNEL;
-            error_set_next = 1'b1;
-        end else if (wait_rejected) begin
+        else if (wait_rejected)
             cal_error_next = ERROR_WAIT;
+        if (channel_rejected || wait_rejected)
             error_set_next = 1'b1;
-        end
     end
 
-    // calibration clock from every start, and again from a lost lock
-    assign lock_timer_next = ((start_entry && !timed_out) || state == LOCKED || state_next == IDLE
-                              || state_next == FAIL) ? 13'd0 : lock_timer + 13'd1;
+    assign overrides_taken = start_entry;
 
-    assign quiet_next = (wide_seen || !(state_next == ACQUIRE || state_next == SWITCH
-                                        || state_next == SETTLE || state_next == LOCKED)) ? 11'd0
-                      : quiet_done ? quiet : quiet + 11'd1;
+    // calibration clock from every start, from a fallback and again from a lost lock
+    assign lock_timer_next = (start_entry || fallback || state == LOCKED || state_next == IDLE
+                              || state_next == FAIL) ? 13'd0 : lock_timer + 13'd1;
 
     // OUTPUT DECODE
     // Every output to the analog blocks is a flop loaded from the next state, so none of them
     // can glitch.
     logic forced_next, powered_next, gated_request_next, ungated_after;
-    logic [1:0] tap_next;
+    logic [1:0] tap_next, start_wait_tap;
 
-    assign powered_next = (state_next != IDLE) && (state_next != FAIL);
-    assign forced_next  = (state_next == START) || (state_next == BAND) || (state_next == NEIGHBOUR)
-                       || (state_next == GAIN_LOW) || (state_next == GAIN_HIGH)
-                       || (state_next == TRIM);
-    assign tap_next     = (state_next == GAIN_LOW) ? TAP_LOW
-                        : (state_next == GAIN_HIGH) ? TAP_HIGH
-                        : (state_next == TRIM) ? start_tap_next : TAP_MID;
+    assign start_wait_tap = stored_next ? held_tap_next : TAP_MID;
+    assign powered_next   = (state_next != IDLE) && (state_next != FAIL);
+    assign forced_next    = (state_next == START && start_wait_tap != TAP_NONE)
+                         || (state_next == BAND) || (state_next == NEIGHBOUR)
+                         || (state_next == GAIN_LOW) || (state_next == GAIN_HIGH)
+                         || (state_next == TRIM);
+    assign tap_next       = (state_next == GAIN_LOW) ? TAP_LOW
+                          : (state_next == GAIN_HIGH) ? TAP_HIGH
+                          : (state_next == TRIM) ? start_tap_next
+                          : (state_next == START && start_wait_tap != TAP_NONE) ? start_wait_tap
+                          : TAP_MID;
     assign gated_request_next = !force_ungated
                              && ((state_next == SWITCH) || (state_next == SETTLE)
                                  || (state_next == LOCKED && gated_request));
@@ -514,7 +585,7 @@ module lisfrac_sequencer (
             phase           <= WAIT;
             timer           <= 16'd0;
             lock_timer      <= 13'd0;
-            reacquire_timer <= 11'd0;
+            reacquire_timer <= 12'd0;
             reacquiring     <= 1'b0;
             quiet           <= 11'd0;
             band            <= 4'b1000;
@@ -539,6 +610,12 @@ module lisfrac_sequencer (
             mid_valid       <= 1'b0;
             trim_gain       <= 9'd0;
             start_tap       <= TAP_MID;
+            refused         <= 1'b0;
+            held_band_en    <= 1'b0;
+            held_code_en    <= 1'b0;
+            held_band       <= 4'd0;
+            held_code       <= 8'd0;
+            held_tap        <= TAP_MID;
             trim_start      <= 1'b0;
             stored_trim     <= 1'b0;
             lock_set        <= 1'b0;
@@ -565,6 +642,12 @@ module lisfrac_sequencer (
             mid_valid       <= mid_valid_next;
             trim_gain       <= trim_gain_next;
             start_tap       <= start_tap_next;
+            refused         <= refused_next;
+            held_band_en    <= held_band_en_next;
+            held_code_en    <= held_code_en_next;
+            held_band       <= held_band_next;
+            held_code       <= held_code_next;
+            held_tap        <= held_tap_next;
 
             gated_request <= gated_request_next;
             force_tap     <= forced_next;
@@ -578,16 +661,16 @@ module lisfrac_sequencer (
             // The pump is idle at code 0 while the filter is forced. A held code would pump
             // into the force switch every cycle and pull vctrl off the tap.
             if (state_next == ACQUIRE || state_next == SWITCH || state_next == SETTLE
-                || state_next == LOCKED)
+                || state_next == SETTLE_UNGATED || state_next == LOCKED)
                 code <= ungated_after ? code_acquire : code_full;
             else
                 code <= 8'd0;
 
             trim_start  <= ((state_next == TRIM) && (state != TRIM)) || stored_trim_next;
             stored_trim <= !start_entry && (stored_trim || stored_trim_next);
-            lock_set   <= (state_next == LOCKED) && (state != LOCKED);
-            lost_set   <= (state == LOCKED) && (state_next == ACQUIRE);
-            error_set  <= error_set_next;
+            lock_set    <= (state_next == LOCKED) && (state != LOCKED);
+            lost_set    <= lost_next;
+            error_set   <= error_set_next;
         end
     end
 

@@ -35,6 +35,8 @@ module lisfrac_trim (
     logic [13:0] trial;
     logic        fits;
     logic [7:0]  clamped, chosen;
+    logic        taken_en;                // the override this run was started with
+    logic [7:0]  taken_code;
 
     assign busy = (phase != IDLE);
 
@@ -46,7 +48,7 @@ module lisfrac_trim (
     assign clamped = (quotient[21:8] != 14'd0) ? 8'd255
                    : (quotient[7:0] == 8'd0)   ? 8'd1
                    : quotient[7:0];
-    assign chosen  = override_en ? override_code : clamped;
+    assign chosen  = taken_en ? taken_code : clamped;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -60,11 +62,17 @@ module lisfrac_trim (
             divisor      <= 13'd0;
             code_full    <= 8'd1;
             code_acquire <= 8'd1;
+            taken_en     <= 1'b0;
+            taken_code   <= 8'd0;
         end else begin
             case (phase)
                 // An override needs only the division by q, so that stored calibration
                 // reaches acquisition within its start wait.
                 IDLE: begin
+                    if (start) begin
+                        taken_en   <= override_en;
+                        taken_code <= override_code;
+                    end
                     if (start && override_en) begin
                         phase <= LOAD_ACQUIRE;
                     end else if (start) begin

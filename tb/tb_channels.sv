@@ -19,6 +19,7 @@ module tb_channels;
 
     localparam logic [7:0] CTRL = 8'h00, CHANNEL = 8'h04, TRIM = 8'h08, STATUS = 8'h0C;
     localparam logic [7:0] GAIN = 8'h10, CODE = 8'h18;
+    localparam int ENABLE = 1;
     localparam logic [2:0] ERROR_CHANNEL = 3'd5;
     localparam int SHIFT_CYCLES = 4;    // a div pulse lasts well under one reference cycle
 
@@ -30,6 +31,8 @@ module tb_channels;
     int  hop_s = -1, hop_q = 0;
     int  stored = 0;
     int  restart_cycles = 20;           // from a channel write to its restart or refusal
+    int  control = ENABLE;              // CTRL at each enable
+    logic [15:0] forced_settle = 16'h0000, forced_quiet = 16'h0000;
     real release_phase = 0.0;           // divider's offset at each start, in periods
     real stop_us = 80.0, hold_us = 10.0, trace_us = 0.0;
     real start_ns;
@@ -96,8 +99,24 @@ module tb_channels;
                     restart_cycles);
     endtask
 
+    // WAITS BELOW THE REGISTERS' MINIMA
+    // The lock-minima sweep drives SETTLE and QUIET past the register block, which refuses
+    // writes below the minima it has been given.
+    task automatic force_waits();
+        if (forced_settle != 16'h0000) begin
+            force model.logic_core.regs.start_wait = forced_settle[4:0];
+            force model.logic_core.regs.acquire_count = forced_settle[9:5];
+            force model.logic_core.regs.settle_count = forced_settle[14:10];
+        end
+        if (forced_quiet != 16'h0000)
+            force model.logic_core.regs.quiet_wait = forced_quiet[5:0];
+    endtask
+
     // LOCK AND REPORT
-    // Within 20 ppm with lock, and staying so for hold_us, timed from start_ns.
+    // Within 20 ppm with lock, and staying so for hold_us, timed from start_ns. The line names
+    // the channel the logic holds, so that a refused write can never read as the asked channel.
+    // It is taken from the register block's outputs, because another bus read would move the
+    // next stage's start against the accumulator.
     task automatic report(input int hop, input int relock);
         int  stop_cycles = reference_cycles(stop_us), hold_cycles = reference_cycles(hold_us);
         int  held = 0;
@@ -122,37 +141,45 @@ module tb_channels;
         apb_read(STATUS, status);
         apb_read(GAIN, gain);
         apb_read(CODE, code);
-        $display("channel s=%0d q=%0d nint=%0d band=%0d gain=%0d code=%0d lock_us=%.3f error_ppm=%.3f vctrl_v=%.4f assertions=%0d release=%.3f hop=%0d stored=%0d cal_error=%0d",
-                 s, q, nint, status[9:6], gain[11:0], code[7:0], lock_us, model.lo_error_ppm,
-                 model.vctrl, model.assertion_count, release_phase, hop, relock, status[5:3]);
+        $display("channel s=%0d q=%0d nint=%0d band=%0d gain=%0d code=%0d lock_us=%.3f error_ppm=%.3f vctrl_v=%.4f assertions=%0d lock_off=%0d lock_off_ppm=%.3f release=%.3f hop=%0d stored=%0d cal_error=%0d",
+                 model.logic_core.s, model.logic_core.q, model.logic_core.nint, status[9:6], gain[11:0], code[7:0],
+                 lock_us, model.lo_error_ppm, model.vctrl, model.assertion_count,
+                 model.lock_off_count, model.lock_off_worst_ppm, release_phase, hop, relock,
+                 status[5:3]);
     endtask
 
-    // The loop must stay in lock on its own channel through the hold after a refused write.
-    task automatic report_refused();
+    // After a refused hop the loop must stay in lock on its own channel through the hold, and
+    // after a refused cold start it must never start: lost_cycles counts the reference cycles
+    // of the hold out of lock, or with the loop powered or locked.
+    function automatic bit started();
+        return model.bias_en === 1'b1 || model.vco_en === 1'b1 || lock === 1'b1;
+    endfunction
+
+    task automatic report_refused(input int hop, input int asked_s, input int asked_q);
         int  hold_cycles = reference_cycles(hold_us), lost = 0;
         logic [15:0] status, kept;
         for (int cycle = 0; cycle < hold_cycles; cycle++) begin
             @(posedge clk);
-            if (!in_lock()) lost++;
+            if (hop != 0 ? !in_lock() : started()) lost++;
         end
         apb_read(STATUS, status);
         apb_read(CHANNEL, kept);
-        $display("refused s=%0d q=%0d nint=%0d cal_error=%0d held_s=%0d held_q=%0d lost_cycles=%0d error_ppm=%.3f assertions=%0d release=%.3f hop=1",
-                 hop_s, hop_q, nint, status[5:3], kept[9:5], kept[14:10], lost, model.lo_error_ppm,
-                 model.assertion_count, release_phase);
+        $display("refused s=%0d q=%0d nint=%0d cal_error=%0d held_s=%0d held_q=%0d lost_cycles=%0d error_ppm=%.3f assertions=%0d release=%.3f hop=%0d",
+                 asked_s, asked_q, nint, status[5:3], kept[9:5], kept[14:10], lost,
+                 model.lo_error_ppm, model.assertion_count, release_phase, hop);
     endtask
 
     // STORED CALIBRATION
-    // The band and code of the cold start go into the override fields while disabled, so the
-    // enable leads from the start wait straight to acquisition.
+    // The band, code and start tap of the cold start go into TRIM while disabled, so the enable
+    // leads from the start wait straight to acquisition.
     task automatic stored_relock();
         logic [15:0] status, code;
         apb_read(STATUS, status);
         apb_read(CODE, code);
         apb_write(CTRL, 16'h0000);
-        apb_write(TRIM, {2'b00, 2'b11, status[9:6], code[7:0]});
+        apb_write(TRIM, {code[9:8], 2'b11, status[9:6], code[7:0]});
         shift_divider();
-        apb_write(CTRL, 16'h0001);
+        apb_write(CTRL, 16'(control));
         start_ns = $realtime;
         report(0, 1);
     endtask
@@ -171,16 +198,26 @@ module tb_channels;
         void'($value$plusargs("stop_us=%f", stop_us));
         void'($value$plusargs("hold_us=%f", hold_us));
         void'($value$plusargs("trace_us=%f", trace_us));
+        void'($value$plusargs("control=%d", control));
+        void'($value$plusargs("force_settle=%h", forced_settle));
+        void'($value$plusargs("force_quiet=%d", forced_quiet));
         if (trace_us > 0.0) fork trace(); join_none
+        force_waits();
 
         if (release_phase < 0.0 || release_phase >= 1.0) $fatal(1, "release %f outside 0 to 1", release_phase);
         if (stored != 0 && hop_s >= 0) $fatal(1, "a run takes a hop or a stored relock, not both");
         #20 rst_n = 1'b1;
         shift_divider();
         repeat (4) @(posedge clk);
+        // a refusal reaches cal_error one cycle after its write, well within the enable's write
         apb_write(CHANNEL, channel_word(s, q));
-        apb_write(CTRL, 16'h0001);
+        apb_write(CTRL, 16'(control));
         start_ns = $realtime;
+        refused = cal_error === ERROR_CHANNEL;
+        if (refused) begin
+            report_refused(0, s, q);
+            $finish;
+        end
         report(0, 0);
 
         if (hop_s >= 0) begin
@@ -188,7 +225,7 @@ module tb_channels;
             start_ns = $realtime;
             wait_restart(refused);
             if (refused) begin
-                report_refused();
+                report_refused(1, hop_s, hop_q);
             end else begin
                 s = hop_s;
                 q = hop_q;

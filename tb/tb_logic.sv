@@ -25,13 +25,20 @@ module tb_logic;
     // SETTLE fields: start wait in 4 cycles, acquisition in 20, gated settle in 25
     localparam logic [15:0] SETTLE_RESET = {1'b0, 5'd14, 5'd25, 5'd25};    // 100, 500, 350 cycles
     localparam logic [15:0] SETTLE_SHORT = {1'b0, 5'd1, 5'd2, 5'd2};       // 8, 40, 25 cycles
+    localparam logic [15:0] SETTLE_LEAST = {1'b0, 5'd12, 5'd24, 5'd12};
+    localparam logic [15:0] SETTLE_LONG  = {1'b0, 5'd12, 5'd31, 5'd12};
 
-    // QUIET in 25 cycles
-    localparam logic [15:0] QUIET_RESET = 16'd32;                           // 800 cycles
+    // QUIET in 25 cycles from the gated switch
+    localparam logic [15:0] QUIET_RESET = 16'd14;                           // 350 cycles
     localparam logic [15:0] QUIET_SHORT = 16'd2;                            // 50 cycles
+    localparam logic [15:0] QUIET_LEAST = 16'd12;
 
-    // SETTLE_SHORT and QUIET_SHORT are the counts the transistor start-up run of bench loop
-    // writes, so they must change together with that run.
+    // SETTLE_LEAST and QUIET_LEAST are the register block's minima. SETTLE_SHORT and QUIET_SHORT
+    // are the counts the transistor start-up run of bench loop wrote, below the minima.
+
+    function automatic string quiet_label(logic [15:0] quiet);
+        return $sformatf("QUIET %0d (%0d cycles)", quiet, 25 * quiet);
+    endfunction
 
     function automatic string settle_label(logic [15:0] settle);
         return $sformatf("SETTLE %h (start %0d, acquisition %0d, settle %0d cycles)", settle,
@@ -99,9 +106,9 @@ module tb_logic;
     endfunction
 
     // Lock within 20 ppm, held for hold_us, within timeout_us from now.
-    task automatic wait_lock(input real timeout_us, output bit locked, output real lock_us);
+    task automatic wait_lock(input real timeout_us, output bit locked, output real lock_us,
+                             input real hold_us = 2.0);
         real begin_ns = $realtime, good_ns = -1.0;
-        real hold_us = 2.0;
         locked = 1'b0;
         lock_us = -1.0;
         while ($realtime - begin_ns < timeout_us * 1000.0 && !locked) begin
@@ -405,16 +412,66 @@ module tb_logic;
     endtask
 
 
-    // Normal calibration, then a restart from the band and code it found with both overrides
-    // set. At the short counts acquisition must begin within 30 cycles of the restart, and at
-    // any counts lock must not come before the LO is within 20 ppm.
+    // WAIT REGISTERS AND STORED CALIBRATION
+    function automatic bit settle_legal(logic [15:0] settle);
+        return settle[4:0] >= SETTLE_LEAST[4:0] && settle[9:5] >= SETTLE_LEAST[9:5]
+               && settle[14:10] >= SETTLE_LEAST[14:10];
+    endfunction
+
+    function automatic bit quiet_legal(logic [15:0] quiet);
+        return quiet[5:0] >= QUIET_LEAST[5:0];
+    endfunction
+
+    // A write below a minimum must be refused with cal_error 6 and leave the register as it
+    // was, and any other must be applied. held is what the register holds after the write.
+    task automatic write_wait(input logic [7:0] address, input logic [15:0] value,
+                              output logic [15:0] held, inout bit writes_right);
+        logic [15:0] previous, status;
+        bit legal;
+        legal = address == SETTLE ? settle_legal(value) : quiet_legal(value);
+        apb_read(address, previous);
+        apb_write(address, value);
+        apb_read(address, held);
+        apb_read(STATUS, status);
+        if (legal ? held != value : held != previous || status[5:3] != 3'd6) writes_right = 1'b0;
+    endtask
+
+    function automatic string wait_label(logic [15:0] written, logic [15:0] held, bit is_settle);
+        string text, kept;
+        if (is_settle) begin
+            text = settle_label(written);
+            kept = settle_label(held);
+        end else begin
+            text = quiet_label(written);
+            kept = quiet_label(held);
+        end
+        if (held != written)
+            text = {text, " refused, kept ", kept};
+        return text;
+    endfunction
+
+    // The band, code and start tap that software reads back after a calibration, as TRIM with
+    // both enables.
+    function automatic logic [15:0] stored_word(logic [15:0] status, logic [15:0] code);
+        return {code[9:8], 2'b11, status[9:6], code[7:0]};
+    endfunction
+
+    // The start clears a standing cal_error one cycle after its write.
+    task automatic start_again();
+        apb_write(CTRL, 16'h0003);
+        repeat (2) @(posedge clk);
+    endtask
+
+    // Normal calibration, then a restart from the band, code and start tap it found with both
+    // overrides set, which the start takes. Acquisition must begin within the start wait and 22
+    // cycles of the restart, and lock must not come before the LO is within 20 ppm. A SETTLE
+    // below the minima must be refused first.
     task automatic stored_relock(input string name, input int s, input int q,
                                  input logic [15:0] settle);
-        int  entry_cycles = settle == SETTLE_SHORT ? 30 : 4 * int'(settle[4:0]) + 30;
-        bit  locked, relocked, acquired;
+        bit  locked, relocked, acquired, writes_right = 1'b1;
         real lock_us, relock_us, written_ns, acquire_ns = -1.0;
-        int  searches;
-        logic [15:0] status, code;
+        int  searches, entry_cycles;
+        logic [15:0] status, code, applied, armed, taken;
         begin_case();
         start_channel(s, q);
         wait_lock(60.0, locked, lock_us);
@@ -425,10 +482,12 @@ module tb_logic;
         apb_read(STATUS, status);
         apb_read(CODE, code);
         searches = band_searches;
-        apb_write(SETTLE, settle);
-        apb_write(TRIM, {2'b11, status[9:6], code[7:0]});
-        apb_write(CTRL, 16'h0003);
+        write_wait(SETTLE, settle, applied, writes_right);
+        entry_cycles = 4 * int'(applied[4:0]) + 22;
+        apb_write(TRIM, stored_word(status, code));
+        apb_read(TRIM, armed);
         written_ns = $realtime;
+        start_again();
         fork
             begin
                 wait_acquire(60.0, acquired);
@@ -437,25 +496,28 @@ module tb_logic;
             end
             wait_lock(60.0, relocked, relock_us);
         join
-        report(name, locked && relocked && band_searches == searches && acquire_ns > 0.0
+        apb_read(TRIM, taken);
+        report(name, locked && relocked && writes_right && armed[13:12] == 2'b11 && taken[13:12] == 2'b00
+               && band_searches == searches && acquire_ns > 0.0
                && acquire_ns - written_ns < real'(entry_cycles) / ref_hz * 1e9 && case_assertions() == 0,
-               $sformatf("%s band %0d code %0d, acquisition after %.0f ns, relock_us %.2f band searches %0d assertions %0d",
-                         settle_label(settle), status[9:6], code[7:0], acquire_ns - written_ns,
-                         relock_us, band_searches - searches, case_assertions()));
+               $sformatf("%s, band %0d code %0d tap %0d, enables %b then %b, acquisition after %.0f ns, relock_us %.2f band searches %0d assertions %0d",
+                         wait_label(settle, applied, 1'b1), status[9:6], code[7:0], code[9:8],
+                         armed[13:12], taken[13:12], acquire_ns - written_ns, relock_us,
+                         band_searches - searches, case_assertions()));
         apb_write(TRIM, 16'h0000);
         apb_write(SETTLE, SETTLE_RESET);
     endtask
 
     // Stored calibration after the VCO has moved, so that the stored band's reach at vctrl = 0 V
-    // ends 0.2 % below the channel. No lock may come while the LO is more than 20 ppm off, and
-    // the run must end in a band search or a cal_error.
+    // ends 0.2 % below the channel. The stored start must time out into a band search and lock
+    // in the band it finds, with no lock while the LO is more than 20 ppm off and no cal_error.
     task automatic stored_short_reach(input string name, input logic [15:0] settle,
                                       input logic [15:0] quiet);
         real target_hz = 1e8 * (17.0 + 1.0 / 4.0);
-        bit  locked;
-        real lock_us;
-        int  searches, lock_rises = 0, lock_offs;
-        logic [15:0] status, code, final_status;
+        bit  locked, relocked, searched = 1'b0, writes_right = 1'b1;
+        real lock_us, relock_us, written_ns, search_us = -1.0;
+        int  searches, lock_offs;
+        logic [15:0] status, code, final_status, applied_settle, applied_quiet;
         begin_case();
         start_channel(1, 4);
         wait_lock(60.0, locked, lock_us);
@@ -467,32 +529,189 @@ module tb_logic;
         apb_read(CODE, code);
         searches = band_searches;
         lock_offs = model.lock_off_count;
-        apb_write(SETTLE, settle);
-        apb_write(QUIET, quiet);
-        apb_write(TRIM, {2'b11, status[9:6], code[7:0]});
-        apb_write(CTRL, 16'h0003);
+        write_wait(SETTLE, settle, applied_settle, writes_right);
+        write_wait(QUIET, quiet, applied_quiet, writes_right);
+        apb_write(TRIM, stored_word(status, code));
+        written_ns = $realtime;
+        start_again();
         for (int cycle = 0; cycle < 10 && lock === 1'b1; cycle++) @(posedge clk);
         model.vco.offset_hz = 0.998 * target_hz - tuning_hz(int'(status[9:6]), 0.0);
-        fork
-            begin : watch
-                forever @(posedge lock) lock_rises++;
-            end
-            begin
-                wait_error(80.0);
-                disable watch;
-            end
-        join
+        while (!searched && $realtime - written_ns < 40e3 && !sequence_failed()) begin
+            @(posedge clk);
+            searched = band_searches > searches;
+        end
+        if (searched) search_us = ($realtime - written_ns) / 1000.0;
+        wait_lock(60.0, relocked, relock_us);
         apb_read(STATUS, final_status);
         lock_offs = model.lock_off_count - lock_offs;
-        report(name, locked && lock_offs == 0 && (final_status[5:3] != 3'd0
-                                                  || band_searches > searches),
-               $sformatf("%s QUIET %0d cycles, band %0d code %0d, cal_error %0d band searches %0d lock rises %0d locks off %0d error_ppm %.0f vctrl %.3f V",
-                         settle_label(settle), 25 * quiet, status[9:6], code[7:0], final_status[5:3],
-                         band_searches - searches, lock_rises, lock_offs, model.lo_error_ppm,
-                         model.vctrl));
+        report(name, locked && writes_right && searched && relocked && final_status[5:3] == 3'd0
+               && lock_offs == 0,
+               $sformatf("%s, %s, stored band %0d code %0d, band search %.2f us after the start, then band %0d, relock_us %.2f cal_error %0d locks off %0d error_ppm %.2f vctrl %.3f V",
+                         wait_label(settle, applied_settle, 1'b1), wait_label(quiet, applied_quiet, 1'b0),
+                         status[9:6], code[7:0], search_us, final_status[9:6], relock_us,
+                         final_status[5:3], lock_offs, model.lo_error_ppm, model.vctrl));
         apb_write(TRIM, 16'h0000);
         apb_write(SETTLE, SETTLE_RESET);
         apb_write(QUIET, QUIET_RESET);
+    endtask
+
+    // Store 1/4 and relock from it, then write 1/20 alone. The start took the overrides, so the
+    // new channel is calibrated in full and locks at its own code.
+    task automatic stored_hop();
+        bit  locked, relocked, hopped;
+        real lock_us, relock_us, hop_us;
+        int  searches, after_relock, modulus = 20 * 17 + 1, expected;
+        logic [15:0] status, code, taken, gain, trim_a, second, second_code;
+        begin_case();
+        start_channel(1, 4);
+        wait_lock(60.0, locked, lock_us);
+        apb_read(STATUS, status);
+        apb_read(CODE, code);
+        searches = band_searches;
+        apb_write(TRIM, stored_word(status, code));
+        start_again();
+        wait_lock(40.0, relocked, relock_us);
+        apb_read(TRIM, taken);
+        after_relock = band_searches;
+        apb_write(CHANNEL, channel_word(1, 20));
+        wait_lock(60.0, hopped, hop_us);
+        apb_read(STATUS, second);
+        apb_read(CODE, second_code);
+        apb_read(GAIN, gain);
+        apb_read(TRIM_A, trim_a);
+        expected = gain[11:0] == 12'd0 ? -1
+                 : (int'(trim_a[11:0]) * modulus + 8 * int'(gain[11:0])) / (16 * int'(gain[11:0]));
+        if (expected > 255) expected = 255;
+        report("stored_hop", locked && relocked && after_relock == searches && taken[13:12] == 2'b00
+               && hopped && band_searches > after_relock && second_code[7:0] == 8'(expected)
+               && second_code[7:0] != code[7:0] && case_assertions() == 0,
+               $sformatf("1/4 band %0d code %0d, stored relock_us %.2f with %0d band searches, enables then %b; 1/20 alone: %0d band searches, band %0d code %0d (trim %0d), lock_us %.2f error_ppm %.2f assertions %0d",
+                         status[9:6], code[7:0], relock_us, after_relock - searches, taken[13:12],
+                         band_searches - after_relock, second[9:6], second_code[7:0], expected, hop_us,
+                         model.lo_error_ppm, case_assertions()));
+    endtask
+
+    // Calibrate 1/4 and keep its values, hop to 1/20 in full, then write TRIM and CHANNEL 1/4:
+    // the relock takes the stored band and code with no band search.
+    task automatic stored_channel();
+        bit  locked, hopped, relocked;
+        real lock_us, hop_us, relock_us;
+        int  searches;
+        logic [15:0] status, code, between, back, back_code;
+        begin_case();
+        start_channel(1, 4);
+        wait_lock(60.0, locked, lock_us);
+        apb_read(STATUS, status);
+        apb_read(CODE, code);
+        apb_write(CHANNEL, channel_word(1, 20));
+        wait_lock(60.0, hopped, hop_us);
+        apb_read(STATUS, between);
+        searches = band_searches;
+        apb_write(TRIM, stored_word(status, code));
+        apb_write(CHANNEL, channel_word(1, 4));
+        wait_lock(40.0, relocked, relock_us);
+        apb_read(STATUS, back);
+        apb_read(CODE, back_code);
+        report("stored_channel", locked && hopped && relocked && band_searches == searches
+               && back[9:6] == status[9:6] && back_code[7:0] == code[7:0] && case_assertions() == 0,
+               $sformatf("1/4 band %0d code %0d, 1/20 band %0d after a full calibration, TRIM then CHANNEL 1/4: band %0d code %0d, band searches %0d, relock_us %.2f error_ppm %.2f assertions %0d",
+                         status[9:6], code[7:0], between[9:6], back[9:6], back_code[7:0],
+                         band_searches - searches, relock_us, model.lo_error_ppm, case_assertions()));
+    endtask
+
+    // A cold start and then a relock from its stored calibration from enable, at the given
+    // counts. Writes one below each minimum must be refused first.
+    task automatic least_counts(input string name, input int s, input int q, input logic [15:0] settle);
+        bit  locked, relocked, writes_right = 1'b1;
+        real lock_us, relock_us;
+        int  searches;
+        logic [15:0] held, status, code;
+        begin_case();
+        for (int field = 0; field < 3; field++)
+            if (SETTLE_LEAST[5 * field +: 5] > 5'd1)
+                write_wait(SETTLE, settle - (16'd1 << (5 * field)), held, writes_right);
+        if (QUIET_LEAST > 16'd1)
+            write_wait(QUIET, QUIET_LEAST - 16'd1, held, writes_right);
+        write_wait(SETTLE, settle, held, writes_right);
+        write_wait(QUIET, QUIET_LEAST, held, writes_right);
+        start_channel(s, q);
+        repeat (2) @(posedge clk);
+        wait_lock(60.0, locked, lock_us, 10.0);
+        apb_read(STATUS, status);
+        apb_read(CODE, code);
+        searches = band_searches;
+        apb_write(CTRL, 16'h0000);
+        apb_write(TRIM, stored_word(status, code));
+        apb_write(CTRL, 16'h0001);
+        wait_lock(40.0, relocked, relock_us, 10.0);
+        report(name, writes_right && locked && relocked && band_searches == searches && case_assertions() == 0,
+               $sformatf("s/q %0d/%0d %s %s, writes below the minima refused %b, lock_us %.2f, stored band %0d code %0d tap %0d relock_us %.2f band searches %0d, both held 10 us, assertions %0d",
+                         s, q, settle_label(settle), quiet_label(QUIET_LEAST), writes_right, lock_us,
+                         status[9:6], code[7:0], code[9:8], relock_us, band_searches - searches,
+                         case_assertions()));
+        apb_write(SETTLE, SETTLE_RESET);
+        apb_write(QUIET, QUIET_RESET);
+        apb_write(TRIM, 16'h0000);
+    endtask
+
+    // force_ungated set while locked gated, and cleared while locked ungated. Lock must fall
+    // within a few cycles, the loop must go to the other mode and lock soundly there, and only
+    // a wide comparison may set lost.
+    task automatic mode_change(input string name, input bit to_ungated);
+        bit  locked, relocked, fell = 1'b0, changed = 1'b0;
+        real lock_us, relock_us;
+        int  rises;
+        logic [15:0] first, second;
+        string change = "switched gated";
+        if (to_ungated) change = "ungated again";
+        begin_case();
+        start_channel(1, 4, to_ungated ? 16'h0001 : 16'h0005);
+        wait_lock(60.0, locked, lock_us);
+        apb_read(STATUS, first);
+        rises = ungated_rises;
+        apb_write(CTRL, to_ungated ? 16'h0005 : 16'h0001);
+        for (int cycle = 0; cycle < 4 && !fell; cycle++) begin
+            @(posedge clk);
+            fell = lock === 1'b0;
+        end
+        for (int cycle = 0; cycle < 2000 && !changed && !sequence_failed(); cycle++) begin
+            @(posedge clk);
+            changed = to_ungated ? ungated_rises > rises : model.ungated === 1'b0;
+        end
+        wait_lock(40.0, relocked, relock_us);
+        apb_read(STATUS, second);
+        report(name, locked && first[10] == to_ungated && fell && changed && relocked
+               && second[10] == !to_ungated && !second[1] && case_assertions() == 0,
+               $sformatf("gated %b, lock fell %b, %s %b, relock_us %.2f gated %b lost %b error_ppm %.2f assertions %0d",
+                         first[10], fell, change, changed,
+                         relock_us, second[10], second[1], model.lo_error_ppm, case_assertions()));
+    endtask
+
+    // A channel out of range written before enable: neither enable nor start may start the
+    // loop while the refusal stands, and cal_error 5 stays. A valid write then locks.
+    task automatic refused_before_enable();
+        bit  locked, started = 1'b0, rose = 1'b0;
+        real lock_us;
+        logic [15:0] status, after;
+        begin_case();
+        apb_write(CHANNEL, channel_word(17, 19));
+        apb_write(CTRL, 16'h0001);
+        repeat (100) @(posedge clk);
+        apb_write(CTRL, 16'h0003);
+        for (int cycle = 0; cycle < 400; cycle++) begin
+            @(posedge clk);
+            started = started || model.bias_en === 1'b1 || model.vco_en === 1'b1;
+            rose = rose || lock === 1'b1;
+        end
+        apb_read(STATUS, status);
+        apb_write(CHANNEL, channel_word(1, 4));
+        repeat (2) @(posedge clk);
+        wait_lock(60.0, locked, lock_us);
+        apb_read(STATUS, after);
+        report("refused_before_enable", !started && !rose && status[5:3] == 3'd5 && status[14:11] == 4'd0
+               && locked && after[5:3] == 3'd0 && case_assertions() == 0,
+               $sformatf("17/19 then enable and start: started %b lock %b cal_error %0d state %0d; 1/4: lock_us %.2f cal_error %0d assertions %0d",
+                         started, rose, status[5:3], status[14:11], lock_us, after[5:3], case_assertions()));
     endtask
 
     // vctrl where the band's tuning curve meets the given VCO frequency, by bisection over the
@@ -507,21 +726,22 @@ module tb_logic;
         return (low + high) / 2.0;
     endfunction
 
-    // Stored calibration at 1/4 at the counts of the transistor start-up run, started as that
-    // run starts. The filter is preset at the start (at the lock voltage of 1/4 or at the mid
-    // tap) with the VCO running and the divider moved by a phase error. Lock must come with the
-    // LO within 20 ppm, and both must hold for the following 10 us. The start wait forces the
-    // filter toward the mid tap whatever the preset, and at the short QUIET lock comes before
-    // the loop has settled from either start, so those cases fail and are kept as misses.
+    // Stored calibration at 1/4 started as the transistor start-up run starts. The filter is
+    // preset at the start (at the lock voltage of 1/4 or at the mid tap) with the VCO running and
+    // the divider moved by a phase error. Lock must come with the LO within 20 ppm, and both must
+    // hold for the following 10 us. Counts below the minima must be refused first, and the
+    // relock then runs at the counts the registers kept. The stored start forces the filter to
+    // the stored tap through the start wait, and with TAP_NONE it must keep the preset.
     task automatic preset_relock(input string name, input bit at_lock_voltage, input real lag_ps,
-                                input logic [15:0] quiet);
+                                input logic [15:0] settle, input logic [15:0] quiet,
+                                input logic [1:0] tap);
         real target_hz = 1e8 * (17.0 + 1.0 / 4.0);
         real hold_us = 10.0;
-        bit  locked, acquired, rose = 1'b0, held = 1'b1;
-        real lock_us, preset_v, written_ns, acquire_ns = -1.0, rise_ns = -1.0;
+        bit  locked, acquired, rose = 1'b0, held = 1'b1, writes_right = 1'b1;
+        real lock_us, preset_v, written_ns, acquire_ns = -1.0, rise_ns = -1.0, acquire_v = 0.0;
         real rise_ppm = 0.0, worst_ppm = 0.0;
-        int  searches;
-        logic [15:0] status, code;
+        int  searches, entry_cycles;
+        logic [15:0] status, code, applied_settle, applied_quiet;
         begin_case();
         start_channel(1, 4);
         wait_lock(60.0, locked, lock_us);
@@ -533,11 +753,12 @@ module tb_logic;
         apb_read(CODE, code);
         searches = band_searches;
         preset_v = at_lock_voltage ? lock_voltage(int'(status[9:6]), target_hz) : tap_mid_v;
-        apb_write(SETTLE, SETTLE_SHORT);
-        apb_write(QUIET, quiet);
-        apb_write(TRIM, {2'b11, status[9:6], code[7:0]});
-        apb_write(CTRL, 16'h0003);
+        write_wait(SETTLE, settle, applied_settle, writes_right);
+        write_wait(QUIET, quiet, applied_quiet, writes_right);
+        entry_cycles = 4 * int'(applied_settle[4:0]) + 22;
+        apb_write(TRIM, {tap, 2'b11, status[9:6], code[7:0]});
         written_ns = $realtime;
+        start_again();
 
         // the preset at the first start cycle, when lock falls
         for (int cycle = 0; cycle < 10 && lock === 1'b1; cycle++) @(posedge clk);
@@ -546,8 +767,10 @@ module tb_logic;
         fork
             begin
                 wait_acquire(20.0, acquired);
-                if (acquired)
+                if (acquired) begin
                     acquire_ns = $realtime;
+                    acquire_v = model.vctrl;
+                end
             end
             begin
                 wait_rise(20.0, rose);
@@ -562,14 +785,15 @@ module tb_logic;
             held = lock === 1'b1;
             @(posedge clk);
         end
-        report(name, locked && rose && held && $abs(rise_ppm) <= 20.0 && $abs(worst_ppm) <= 20.0
+        report(name, locked && writes_right && rose && held && $abs(rise_ppm) <= 20.0 && $abs(worst_ppm) <= 20.0
                && band_searches == searches && acquire_ns > 0.0
-               && acquire_ns - written_ns < 30.0 / ref_hz * 1e9 && case_assertions() == 0,
-               $sformatf("%s QUIET %0d cycles, filter preset %.3f V, lag %.0f ps, band %0d code %0d, acquisition after %.0f ns, lock after %.0f ns at %.2f ppm, worst %.2f ppm over %.0f us, held %b band searches %0d assertions %0d",
-                         settle_label(SETTLE_SHORT), 25 * quiet, preset_v, lag_ps,
-                         status[9:6], code[7:0], acquire_ns - written_ns, rise_ns - written_ns,
-                         rise_ppm, worst_ppm, hold_us, held, band_searches - searches,
-                         case_assertions()));
+               && acquire_ns - written_ns < real'(entry_cycles) / ref_hz * 1e9
+               && (tap != 2'b11 || $abs(acquire_v - preset_v) < 0.02) && case_assertions() == 0,
+               $sformatf("%s, %s, start tap %0d, filter preset %.3f V, lag %.0f ps, band %0d code %0d, acquisition after %.0f ns at %.3f V, lock after %.0f ns at %.2f ppm, worst %.2f ppm over %.0f us, held %b band searches %0d assertions %0d",
+                         wait_label(settle, applied_settle, 1'b1), wait_label(quiet, applied_quiet, 1'b0),
+                         tap, preset_v, lag_ps, status[9:6], code[7:0], acquire_ns - written_ns,
+                         acquire_v, rise_ns - written_ns, rise_ppm, worst_ppm, hold_us, held,
+                         band_searches - searches, case_assertions()));
         apb_write(TRIM, 16'h0000);
         apb_write(SETTLE, SETTLE_RESET);
         apb_write(QUIET, QUIET_RESET);
@@ -741,15 +965,20 @@ module tb_logic;
     endtask
 
     // RUN
+    // +case runs one case, and +first and +last a slice of the list by position.
     string only = "";
     real   every_us;
+    int    first = 0, last = 1000, position = -1;
 
     function automatic bit selected(string name);
-        return only == "" || only == name;
+        position++;
+        return (only == "" || only == name) && position >= first && position <= last;
     endfunction
 
     initial begin
         void'($value$plusargs("case=%s", only));
+        void'($value$plusargs("first=%d", first));
+        void'($value$plusargs("last=%d", last));
         void'($value$plusargs("label=%s", label));
         if ($value$plusargs("trace_us=%f", every_us)) fork trace(every_us); join_none
         wait (loaded);
@@ -780,9 +1009,17 @@ module tb_logic;
         if (selected("stored_1_20_short")) stored_relock("stored_1_20_short", 1, 20, SETTLE_SHORT);
         if (selected("stored_reach")) stored_short_reach("stored_reach", SETTLE_RESET, QUIET_RESET);
         if (selected("stored_reach_short")) stored_short_reach("stored_reach_short", SETTLE_SHORT, QUIET_SHORT);
-        if (selected("preset_1_4")) preset_relock("preset_1_4", 1'b1, 300.0, QUIET_RESET);
-        if (selected("preset_1_4_short")) preset_relock("preset_1_4_short", 1'b1, 300.0, QUIET_SHORT);
-        if (selected("mid_1_4_short")) preset_relock("mid_1_4_short", 1'b0, 300.0, QUIET_SHORT);
+        if (selected("preset_1_4")) preset_relock("preset_1_4", 1'b1, 300.0, SETTLE_SHORT, QUIET_RESET, 2'b01);
+        if (selected("preset_1_4_short")) preset_relock("preset_1_4_short", 1'b1, 300.0, SETTLE_SHORT, QUIET_SHORT, 2'b01);
+        if (selected("mid_1_4_short")) preset_relock("mid_1_4_short", 1'b0, 300.0, SETTLE_SHORT, QUIET_SHORT, 2'b01);
+        if (selected("preset_1_4_unforced")) preset_relock("preset_1_4_unforced", 1'b1, 300.0, SETTLE_RESET, QUIET_RESET, 2'b11);
+        if (selected("stored_hop")) stored_hop();
+        if (selected("stored_channel")) stored_channel();
+        if (selected("ungated_set")) mode_change("ungated_set", 1'b1);
+        if (selected("ungated_clear")) mode_change("ungated_clear", 1'b0);
+        if (selected("refused_before_enable")) refused_before_enable();
+        if (selected("minima")) least_counts("minima", 1, 4, SETTLE_LEAST);
+        if (selected("minima_long")) least_counts("minima_long", 1, 4, SETTLE_LONG);
         $display("failures = %0d", failures);
         $display("cases = %0d", cases);
         $finish;

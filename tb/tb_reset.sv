@@ -19,6 +19,14 @@ module tb_reset;
     always #5 if (clock_on) ref_clk = ~ref_clk;
 
     // CONTROL LOGIC
+    // the register block's minima, SETTLE as one word
+    logic [5:0]  quiet_least;
+    logic [15:0] settle_least;
+
+    assign quiet_least  = ctrl.regs.QUIET_WAIT_MIN;
+    assign settle_least = {1'b0, ctrl.regs.SETTLE_COUNT_MIN, ctrl.regs.ACQUIRE_COUNT_MIN,
+                           ctrl.regs.START_WAIT_MIN};
+
     logic        ctrl_rst_n = 1'bx;
     logic        psel = 1'bx, penable = 1'bx, pwrite = 1'bx;
     logic [7:0]  paddr = 8'bx;
@@ -221,15 +229,26 @@ module tb_reset;
         run_ctrl_cycles(20, "lisfrac_ctrl after release");
         read_every_register("lisfrac_ctrl after release");
 
-        // wait registers at reset, a rejected zero QUIET and a short one
+        // wait registers at reset, writes below the minima refused and the minima applied
         check_register(8'h1C, 16'hFFFF, 16'h3B39, "SETTLE at reset");
-        check_register(8'h20, 16'hFFFF, 16'd32, "QUIET at reset");
+        check_register(8'h20, 16'hFFFF, 16'd14, "QUIET at reset");
+        check_register(8'h08, 16'hFFFF, 16'h4000, "TRIM at reset");
         apb_access(1'b1, 8'h20, 16'd0, "zero QUIET write");
-        check_register(8'h20, 16'hFFFF, 16'd32, "QUIET after a zero write");
+        check_register(8'h20, 16'hFFFF, 16'd14, "QUIET after a zero write");
         check_register(8'h0C, 16'h0038, 16'h0030, "cal_error after a zero QUIET write");
-        apb_access(1'b1, 8'h20, 16'h7FC2, "QUIET write of 2");
-        check_register(8'h20, 16'hFFFF, 16'd2, "QUIET after a write of 2");
-        apb_access(1'b1, 8'h20, 16'd32, "QUIET back to reset");
+        apb_access(1'b1, 8'h20, 16'h7FC0 | 16'(quiet_least - 6'd1), "QUIET write below the minimum");
+        check_register(8'h20, 16'hFFFF, 16'd14, "QUIET after a write below the minimum");
+        apb_access(1'b1, 8'h20, 16'h7FC0 | 16'(quiet_least), "QUIET write of the minimum");
+        check_register(8'h20, 16'hFFFF, 16'(quiet_least), "QUIET after a write of the minimum");
+        apb_access(1'b1, 8'h20, 16'd14, "QUIET back to reset");
+        for (int field = 0; field < 3; field++) begin
+            apb_access(1'b1, 8'h1C, settle_least - (16'd1 << (5 * field)), "SETTLE write below a minimum");
+            check_register(8'h1C, 16'hFFFF, 16'h3B39, "SETTLE after a write below a minimum");
+            check_register(8'h0C, 16'h0038, 16'h0030, "cal_error after a SETTLE write below a minimum");
+        end
+        apb_access(1'b1, 8'h1C, settle_least, "SETTLE write of the minima");
+        check_register(8'h1C, 16'hFFFF, settle_least, "SETTLE after a write of the minima");
+        apb_access(1'b1, 8'h1C, 16'h3B39, "SETTLE back to reset");
 
         // whole sequence from enable with a counting VCO and wide low
         counting = 1'b1;
@@ -238,7 +257,8 @@ module tb_reset;
         run_ctrl_cycles(3200, "lisfrac_ctrl enabled");
         read_every_register("lisfrac_ctrl enabled");
 
-        // wide pulses, a rejected channel, a restart
+        // wide pulses, a rejected channel, a start it holds off, and a stored start from a
+        // valid channel, which takes the enables
         wide = 1'b1;
         run_ctrl_cycles(3, "wide high");
         wide = 1'b0;
@@ -246,6 +266,14 @@ module tb_reset;
         apb_access(1'b1, 8'h00, 16'h000B, "start");
         run_ctrl_cycles(500, "after start");
         read_every_register("after start");
+        check_register(8'h0C, 16'h0038, 16'h0028, "cal_error with a refused channel standing");
+        apb_access(1'b1, 8'h08, 16'hB528, "stored TRIM write");
+        check_register(8'h08, 16'hFFFF, 16'hB528, "TRIM armed");
+        apb_access(1'b1, 8'h04, {1'b0, 5'd20, 5'd1, 5'd17}, "valid CHANNEL write");
+        run_ctrl_cycles(300, "stored start");
+        check_register(8'h08, 16'hFFFF, 16'h8528, "TRIM after the stored start took it");
+        check_register(8'h18, 16'h0300, 16'h0200, "start tap from TRIM");
+        read_every_register("after the stored start");
 
         // asynchronous reset mid-cycle
         @(posedge ref_clk);

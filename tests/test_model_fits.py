@@ -583,17 +583,16 @@ SET = list(model.CHANNELS) + [(8, 19)]
 def test_lock_cases_cover_every_channel_and_hop_at_every_release():
     cases = model.lock_cases(SET)
     starts = {((case.s, case.q), case.release) for case in cases}
-    assert starts == {(channel, release) for channel in SET + [(13, 20)] for release in model.RELEASES}
+    assert starts == ({(channel, release) for channel in SET + [(13, 20)] for release in model.RELEASES}
+                      | {((17, 19), 0.0)})
     hops = [(case.s, case.q, case.hop) for case in cases if case.hop]
     assert sorted(hops) == sorted([(1, 4, (13, 20)), (13, 20, (1, 4)), (1, 20, (19, 20))] * len(model.RELEASES))
     stored = [(case.s, case.q, case.release) for case in cases if case.stored]
-    assert sorted(stored) == sorted((s, q, release) for s, q in model.STORED_CHANNELS for release in model.RELEASES)
+    assert sorted(stored) == sorted((s, q, release) for s, q in SET for release in model.RELEASES)
 
-    # a channel that another run starts gets no cold start of its own
+    # every channel of the set starts a stored relock, so only the refused cold start runs alone
     plain = [((case.s, case.q), case.release) for case in cases if not case.hop and not case.stored]
-    assert len(plain) == len(set(plain))
-    assert not {((1, 4), release) for release in model.RELEASES} & set(plain)
-    assert not {((1, 20), release) for release in model.RELEASES} & set(plain)
+    assert plain == [((17, 19), 0.0)]
     assert len(cases) == len(plain) + len(hops) + len(stored)
     assert len(model.RELEASES) >= 4 and len(set(model.RELEASES)) == len(model.RELEASES)
 

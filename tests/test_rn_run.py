@@ -14,9 +14,11 @@ from model import rn_run  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 LINE = ("channel s=1 q=4 nint=17 band=8 gain=99 code=35 lock_us=29.859 error_ppm=-0.004 "
-        "vctrl_v=0.9482 assertions=0 release=0.250 hop=0 stored=0 cal_error=0")
+        "vctrl_v=0.9482 assertions=2 lock_off=1 lock_off_ppm=-24.500 release=0.250 hop=0 stored=0 cal_error=0")
 REFUSED = ("refused s=19 q=20 nint=17 cal_error=5 held_s=1 held_q=20 lost_cycles=0 error_ppm=0.012 "
            "assertions=0 release=0.750 hop=1")
+REFUSED_START = ("refused s=17 q=19 nint=17 cal_error=5 held_s=0 held_q=4 lost_cycles=0 error_ppm=0.000 "
+                 "assertions=0 release=0.000 hop=0")
 
 
 def load_logic_bench():
@@ -76,7 +78,8 @@ def folder(tmp_path_factory):
 def test_channel_line_is_read():
     result = rn_run.parse_channel_line(LINE)
     assert (result["s"], result["q"], result["nint"], result["band"]) == (1, 4, 17, 8)
-    assert (result["gain"], result["code"], result["assertions"]) == (99, 35, 0)
+    assert (result["gain"], result["code"], result["assertions"]) == (99, 35, 2)
+    assert result["lock_off"] == 1 and result["lock_off_ppm"] == pytest.approx(-24.5)
     assert result["lock_us"] == pytest.approx(29.859)
     assert result["error_ppm"] == pytest.approx(-0.004)
     assert result["vctrl_v"] == pytest.approx(0.9482)
@@ -102,6 +105,9 @@ def test_no_lock_reads_minus_one():
     LINE.replace(" stored=0", ""),
     LINE.replace(" cal_error=0", ""),
     LINE.replace("cal_error=0", "cal_error=8"),
+    LINE.replace(" lock_off=1", ""),
+    LINE.replace("lock_off_ppm=-24.500", "lock_off_ppm=x"),
+    LINE.replace("lock_off=1 lock_off_ppm=-24.500", "lock_off_ppm=-24.500 lock_off=1"),
     "",
 ])
 def test_garbled_channel_line_fails(line):
@@ -117,10 +123,16 @@ def test_refused_line_is_read():
     assert result["error_ppm"] == pytest.approx(0.012)
 
 
+def test_refused_cold_start_line_is_read():
+    result = rn_run.parse_refused_line(REFUSED_START)
+    assert (result["s"], result["q"], result["held_s"], result["held_q"]) == (17, 19, 0, 4)
+    assert (result["hop"], result["refused"], result["cal_error"]) == (0, 1, 5)
+
+
 @pytest.mark.parametrize("line", [
     REFUSED.replace(" held_q=20", ""),
     REFUSED.replace("lost_cycles=0", "lost_cycles=-3"),
-    REFUSED.replace("hop=1", "hop=0"),
+    REFUSED.replace("hop=1", "hop=2"),
     REFUSED.replace("cal_error=5", "cal_error=x"),
     REFUSED + " stored=0",
     "refused",
@@ -161,6 +173,20 @@ def test_stages_and_arguments_of_a_stored_relock():
     assert case.expected() == [(1, 20, 17, 0, 0), (1, 20, 17, 0, 1)]
     assert "+stored=1" in case.arguments() and not any(word.startswith("+hop") for word in case.arguments())
     assert case.name == "1_20_17_r250_stored"
+
+
+def test_forced_counts_and_control_reach_the_arguments():
+    words = rn_run.Case(1, 4, settle=0x3B39, quiet=14, control=5).arguments()
+    assert {"+force_settle=3b39", "+force_quiet=14", "+control=5"} <= set(words)
+    plain = rn_run.Case(1, 4).arguments()
+    assert not any(word.startswith(("+force", "+control")) for word in plain)
+
+
+@pytest.mark.parametrize("settings", [{"settle": 0x3B20}, {"settle": 0x0339}, {"settle": 0x8442},
+                                      {"quiet": 64}, {"quiet": -1}, {"control": 4}])
+def test_a_bad_forced_count_or_control_fails(settings):
+    with pytest.raises(ValueError):
+        rn_run.Case(1, 4, **settings)
 
 
 # The time-out is 30 s and 1 s a simulated microsecond over every stage's bound.
@@ -246,6 +272,26 @@ def test_refused_hop_and_stored_relock(folder):
     assert abs(stored["error_ppm"]) <= 20.0 and stored["assertions"] == 0
 
 
+# A cold start written out of range must come back as a refusal of the asked channel, with
+# the reset channel kept and the loop never started.
+def test_refused_cold_start(folder):
+    path = folder / "params_straight.txt"
+    path.write_text(params_text())
+    [[line]] = rn_run.run_cases(path, [rn_run.Case(17, 19, hold_us=2.0, stop_us=40.0)], folder)
+    assert (line["refused"], line["hop"], line["cal_error"]) == (1, 0, 5)
+    assert (line["s"], line["q"], line["held_s"], line["held_q"], line["lost_cycles"]) == (17, 19, 0, 4, 0)
+
+
+# Counts driven past the register block reach the sequencer: with acquisition and gated settle
+# at 20 and 25 cycles and QUIET at 25, lock comes early and off on these lines.
+def test_forced_short_counts_lock_off(folder):
+    path = folder / "params_straight.txt"
+    path.write_text(params_text())
+    cases = [rn_run.Case(1, 4, hold_us=2.0, stop_us=40.0, settle=0x0439, quiet=1)]
+    [[line]] = rn_run.run_cases(path, cases, folder)
+    assert line["lock_off"] > 0 and abs(line["lock_off_ppm"]) > 20.0
+
+
 # A restart that never comes ends the run at its bound, with the reason in the error.
 def test_restart_wait_runs_out(folder):
     path = folder / "params_straight.txt"
@@ -311,30 +357,40 @@ def refusal(release=0.0, cal_error=5, held=(1, 20), lost=0):
 
 
 def test_write_cases_cover_every_release():
-    cases = bench_model.write_cases()
+    channels = [(1, 4), (7, 10), (3, 8)]
+    cases = bench_model.write_cases(channels)
     refused = {(case.s, case.q, case.hop, case.release) for case in cases if case.hop}
     stored = {(case.s, case.q, case.release) for case in cases if case.stored}
+    starts = [(case.s, case.q, case.release) for case in cases if not case.hop and not case.stored]
     assert refused == {(1, 20, (19, 20), release) for release in bench_model.RELEASES}
-    assert stored == {(s, q, release) for s, q in ((1, 4), (1, 20)) for release in bench_model.RELEASES}
-    assert len(cases) == len(refused) + len(stored)
+    assert stored == {(s, q, release) for s, q in channels for release in bench_model.RELEASES}
+    assert starts == [(17, 19, 0.0)]
+    assert len(cases) == len(refused) + len(stored) + 1
 
 
-def test_stored_lock_is_the_worst_of_its_q_either_order():
-    lines = [stage(1, 4, 10.5, stored=1), stage(1, 4, 12.25, 0.5, stored=1), stage(1, 4, 30.0),
+def test_every_cold_start_of_the_set_opens_a_stored_relock():
+    channels = [(1, 4), (7, 10), (0, 4)]
+    cases = bench_model.lock_cases(channels)
+    alone = [case for case in cases if not case.hop and not case.stored and (case.s, case.q) in channels]
+    assert alone == []
+    assert sum(1 for case in cases if case.stored) == len(channels) * len(bench_model.RELEASES)
+
+
+def test_stored_lock_is_the_worst_either_order():
+    lines = [stage(1, 4, 10.5, stored=1), stage(7, 10, 12.25, 0.5, stored=1), stage(1, 4, 30.0),
              stage(1, 20, 11.0, stored=1)]
-    assert bench_model.stored_lock(lines, 4) == 12.25
-    assert bench_model.stored_lock(lines[::-1], 4) == 12.25
-    assert bench_model.stored_lock(lines, 20) == 11.0
+    assert bench_model.stored_lock(lines) == 12.25
+    assert bench_model.stored_lock(lines[::-1]) == 12.25
 
 
 def test_stored_lock_without_lock_counts_the_stage_length():
     lines = [stage(1, 20, 11.0, stored=1), stage(1, 20, -1.0, 0.75, stored=1)]
-    assert bench_model.stored_lock(lines, 20) == bench_model.RUN_US
+    assert bench_model.stored_lock(lines) == bench_model.RUN_US
 
 
 def test_stored_lock_without_relocks_fails():
     with pytest.raises(BenchError):
-        bench_model.stored_lock([stage(1, 4, 25.0)], 4)
+        bench_model.stored_lock([stage(1, 4, 25.0)])
 
 
 def test_refused_hop_passes_only_refused_and_held():
@@ -345,6 +401,31 @@ def test_refused_hop_passes_only_refused_and_held():
                   stage(19, 20, 25.0, 0.25, hop=1)):
         [fault] = bench_model.refusal_faults([hop], [[cold, wrong]])
         assert "hop 1/20 to 19/20 at release 0.25" in fault
+
+
+def refused_start(cal_error=5, held=(0, 4), lost=0):
+    return dict(refusal(cal_error=cal_error, held=held, lost=lost), s=17, q=19, hop=0)
+
+
+def test_refused_cold_start_passes_only_refused_and_never_started():
+    start = rn_run.Case(17, 19)
+    assert bench_model.refusal_faults([start], [[refused_start()]]) == []
+    for wrong in (refused_start(cal_error=0), refused_start(held=(17, 19)), refused_start(lost=12),
+                  dict(stage(17, 19, 25.0), refused=0)):
+        [fault] = bench_model.refusal_faults([start], [[wrong]])
+        assert "cold start of 17/19" in fault
+
+
+def test_a_refused_legal_cold_start_is_a_fault():
+    cold = rn_run.Case(1, 4, stored=True)
+    assert bench_model.refusal_faults([cold], [[stage(1, 4, 26.0), stage(1, 4, 12.0, stored=1)]]) == []
+    [fault] = bench_model.refusal_faults([cold], [[dict(refused_start(), s=1, q=4)]])
+    assert "cold start of 1/4" in fault
+
+
+def test_first_lines_leave_a_refused_cold_start_out():
+    cases = [rn_run.Case(17, 19), rn_run.Case(1, 4)]
+    assert bench_model.first_lines(cases, [[refused_start()], [stage(1, 4, 26.0)]]) == [stage(1, 4, 26.0)]
 
 
 def test_a_refused_legal_hop_is_a_fault():

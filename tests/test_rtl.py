@@ -160,10 +160,25 @@ def test_listed_misses_are_cases():
 def test_corner_cases_are_expected_under_their_corner():
     assert set(logic_bench.CORNER_CASES) <= set(logic_bench.CASES)
     corner_names = logic_bench.EXPECTED[len(logic_bench.CASES):]
-    assert corner_names == ("stale_wide_1_4_ss_hot", "stale_wide_3_8_ss_hot",
-                            "stale_wide_1_4_ff_cold", "stale_wide_3_8_ff_cold")
+    assert corner_names == ("stale_wide_1_4_ss_hot", "stale_wide_3_8_ss_hot", "minima_ss_hot", "minima_long_ss_hot",
+                            "stale_wide_1_4_ff_cold", "stale_wide_3_8_ff_cold", "minima_ff_cold",
+                            "minima_long_ff_cold")
     with pytest.raises(logic_bench.LogicBenchError):
         logic_bench.check_cases(case_lines(logic_bench.CASES))
+
+
+def test_slices_cover_the_list_once_in_order():
+    cases = ("a", "b", "c", "d", "e")
+    assert logic_bench.slices(cases, ("a", "c", "e")) == [(0, 1), (2, 3), (4, 4)]
+    spans = logic_bench.slices()
+    assert spans[0][0] == 0 and spans[-1][1] == len(logic_bench.CASES) - 1
+    assert all(last + 1 == first for (_, last), (first, _) in zip(spans, spans[1:]))
+
+
+@pytest.mark.parametrize("starts", [("b", "c"), ("a", "d", "c"), ("a", "a"), ("a", "x")])
+def test_slices_out_of_order_or_not_from_the_top_fail(starts):
+    with pytest.raises((logic_bench.LogicBenchError, ValueError)):
+        logic_bench.slices(("a", "b", "c", "d"), starts)
 
 
 @pytest.mark.parametrize("corner", ["ss_hot", "ff_cold"])

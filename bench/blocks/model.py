@@ -877,8 +877,9 @@ NOISE_CORNERS = ("tt",)        # the jitter row binds at typical only
 RELEASES = (0.0, 0.25, 0.5, 0.75)              # divider phase at the start, in periods
 HOPS = (((1, 4), (13, 20)), ((13, 20), (1, 4)))
 REFUSED_HOPS = (((1, 20), (19, 20)),)          # N = 17.95 is out of range
+REFUSED_STARTS = ((17, 19),)                   # N = 17.895, written before enable
 REFUSED_ERROR = 5
-STORED_CHANNELS = ((1, 4), (1, 20))            # relock from the cold start's band and code
+RESET_CHANNEL = (0, 4)
 ROW_HOLD_US = 2.0              # row runs need the lock point only
 
 
@@ -916,34 +917,37 @@ def lock_time(results, run_us=RUN_US):
     return max(times)
 
 
-def stored_lock(results, q, run_us=RUN_US):
-    """Worst lock time from stored calibration over the relocks at q."""
-    chosen = [result for result in results if result.get("stored") and result["q"] == q]
+def stored_lock(results, run_us=RUN_US):
+    """Worst lock time over the relocks from stored calibration."""
+    chosen = [result for result in results if result.get("stored")]
     if not chosen:
-        raise BenchError(f"no relock from stored calibration at q = {q}")
+        raise BenchError("no relock from stored calibration")
     return lock_time(chosen, run_us)
 
 
 def lock_cases(channels):
-    """Cold starts of the channel set, the hops, the refused hops and the relocks from stored
+    """Cold starts of the channel set, the hops, the refused writes and the relocks from stored
     calibration, each at every release phase.
 
     The first stage of every other run is a cold start of its first channel, so that channel
-    needs no run of its own at the same phase."""
+    needs no run of its own at the same phase. Every channel of the set relocks from its own
+    stored calibration, so no cold start runs alone."""
     cases = [rn_run.Case(*first, release=release, hop=second, stop_us=RUN_US) for first, second in HOPS
-             for release in RELEASES] + write_cases()
+             for release in RELEASES] + write_cases(channels)
     started = {((case.s, case.q), case.release) for case in cases}
     cases += [rn_run.Case(*channel, release=release, stop_us=RUN_US) for channel in channels
               for release in RELEASES if (channel, release) not in started]
     return cases
 
 
-def write_cases():
-    """The refused hops and the relocks from stored calibration, each at every release phase."""
+def write_cases(channels):
+    """The refused hops and the relocks from stored calibration of every channel, each at every
+    release phase, and the refused cold starts once."""
     cases = [rn_run.Case(*first, release=release, hop=second, stop_us=RUN_US) for first, second in REFUSED_HOPS
              for release in RELEASES]
+    cases += [rn_run.Case(*channel, stop_us=RUN_US) for channel in REFUSED_STARTS]
     return cases + [rn_run.Case(*channel, release=release, stored=True, stop_us=RUN_US)
-                    for channel in STORED_CHANNELS for release in RELEASES]
+                    for channel in channels for release in RELEASES]
 
 
 def row_cases(lock_runs):
@@ -960,10 +964,10 @@ def longest_first(cases):
 
 
 def first_lines(cases, lines):
-    """The cold-start line at release 0 of every channel, once a channel."""
+    """The cold-start line at release 0 of every channel, once a channel; a refused one is left out."""
     chosen = {}
     for case, stages in zip(cases, lines):
-        if case.release == 0.0:
+        if case.release == 0.0 and not stages[0].get("refused"):
             chosen.setdefault((case.s, case.q, case.nint), stages[0])
     return list(chosen.values())
 
@@ -998,12 +1002,14 @@ def stage_figures(cases, lines):
 
 
 def refusal_faults(cases, lines):
-    """What is wrong with the hops, as a list. A refused hop must come back refused with
-    cal_error 5, its first channel kept and in lock at every reference cycle of the hold. Every
-    other hop must be taken."""
+    """What is wrong with the channel writes, as a list. A refused hop must come back refused with
+    cal_error 5, its first channel kept and in lock at every reference cycle of the hold. A
+    refused cold start must come back refused with cal_error 5, the reset channel kept and the
+    loop never started. Every other write must be taken."""
     faults = []
     for case, stages in zip(cases, lines):
         if not case.hop:
+            faults += start_refusal_faults(case, stages[0])
             continue
         name = f"hop {case.s}/{case.q} to {case.hop[0]}/{case.hop[1]} at release {case.release:g}"
         line = stages[-1]
@@ -1018,6 +1024,19 @@ def refusal_faults(cases, lines):
                           f"{line['held_s']}/{line['held_q']} kept, {line['lost_cycles']} reference cycles "
                           f"out of lock")
     return faults
+
+
+def start_refusal_faults(case, line):
+    name = f"cold start of {case.s}/{case.q} at release {case.release:g}"
+    if (case.s, case.q) not in REFUSED_STARTS:
+        return [f"{name} refused with cal_error {line['cal_error']}"] if line["refused"] else []
+    if not line["refused"]:
+        return [f"{name} taken, not refused"]
+    if (line["cal_error"] != REFUSED_ERROR or (line["held_s"], line["held_q"]) != RESET_CHANNEL
+            or line["lost_cycles"] > 0):
+        return [f"{name} refused with cal_error {line['cal_error']}, channel {line['held_s']}/{line['held_q']} "
+                f"kept, {line['lost_cycles']} reference cycles started"]
+    return []
 
 
 def plain(value):
@@ -1067,8 +1086,7 @@ def run(corner):
     figure("lock_runs", len(timed))
     figure("lock_time_us", lock_time(list(timed.values())))
     stored = [line for stages in lines[:len(locks)] for line in stages if line.get("stored")]
-    for q in sorted({q for _, q in STORED_CHANNELS}):
-        figure(f"stored_lock_us_q{q}", stored_lock(stored, q))
+    figure("stored_lock_us", stored_lock(stored))
     figure("model_runs", len(cases))
     figure("assertion_failures", sum(stages[-1]["assertions"] for stages in lines))
     faults = refusal_faults(locks, lines)

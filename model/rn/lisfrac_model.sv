@@ -202,6 +202,7 @@ module lisfrac_model (
     // ASSERTIONS
     int  lock_off_count = 0, vctrl_range_count = 0, change_edge_count = 0, code_count = 0;
     int  assertion_count;
+    real lock_off_worst_ppm = 0.0;  // farthest LO error with lock asserted off
     bit  lock_off = 1'b0, vctrl_out = 1'b0, code_bad = 1'b0;
     int  running = 0;               // reference cycles out of reset
 
@@ -213,6 +214,11 @@ module lisfrac_model (
         if (count == 5) $display("assertion %s: further ones are counted, not printed", what);
     endtask
 
+    // $abs is missing from Verilator.
+    function automatic real magnitude(real value);
+        return value < 0.0 ? -value : value;
+    endfunction
+
     // Called once a reference cycle, after the LO error is updated.
     task automatic check_cycle();
         bit now_off, now_out, now_bad;
@@ -222,6 +228,8 @@ module lisfrac_model (
                   && (lo_error_ppm > 20.0 || lo_error_ppm < -20.0);
         if (now_off && !lock_off)
             fired(lock_off_count, $sformatf("lock_off: lock with the LO %.1f ppm off", lo_error_ppm));
+        if (now_off && magnitude(lo_error_ppm) > magnitude(lock_off_worst_ppm))
+            lock_off_worst_ppm = lo_error_ppm;
         lock_off = now_off;
 
         now_out = lock === 1'b1 && (vctrl < 0.4 || vctrl > 1.3);
