@@ -150,15 +150,17 @@ With both `code_override_en` and `band_override_en` set, the calibration is stor
 
 | address | register | fields |
 |---|---|---|
-| 0x00 | `CTRL` | [0] `enable`, [1] `start` (write 1 to recalibrate), [2] `force_ungated`, [3] `irq_en` |
-| 0x04 | `CHANNEL` | [4:0] `nint` (reset 17), [9:5] `s`, [14:10] `q` (reset 4); applied only for 4 ≤ q ≤ 20, s < q and N in 17.0 to 17.8 |
-| 0x08 | `TRIM` | [7:0] `code_override`, [11:8] `band_override`, [12] `code_override_en`, [13] `band_override_en` |
+| 0x00 | `CTRL` | [0] `enable`, [1] `start` (write 1 to recalibrate), [2] `force_ungated`, [3] `irq_en`; while a refused channel stands, neither `enable` from idle nor `start` starts the loop |
+| 0x04 | `CHANNEL` | [4:0] `nint` (reset 17), [9:5] `s`, [14:10] `q` (reset 4); applied only for 4 ≤ q ≤ 20, s < q and N in 17.0 to 17.8, and a valid write while enabled restarts the loop |
+| 0x08 | `TRIM` | [7:0] `code_override`, [11:8] `band_override`, [12] `code_override_en`, [13] `band_override_en`, [15:14] start tap of a stored start (0 low, 1 mid, 2 high, 3 none, reset 1); the next start takes the enables and clears them |
 | 0x0C | `STATUS` | [0] `lock`, [1] `lost` (write 1 to clear), [2] `cal_done`, [5:3] `cal_error`, [9:6] `band`, [10] `gated`, [14:11] sequencer state |
 | 0x10 | `GAIN` | [11:0] last gain count difference |
 | 0x14 | `TRIM_A` | [11:0] trim constant A, 4 fractional bits (reset 522, 32.625) |
-| 0x18 | `CODE` | [7:0] pump code applied now |
-| 0x1C | `SETTLE` | [4:0] start wait in units of 4 cycles (reset 25), [9:5] acquisition count in units of 20 cycles (reset 25), [14:10] gated settle count in units of 25 cycles (reset 14); a write with a zero field is not applied and sets `cal_error` 6 |
-| 0x20 | `QUIET` | [5:0] the lock detector's quiet wait in units of 25 cycles (reset 32, 800 cycles); a zero write is not applied and sets `cal_error` 6 |
+| 0x18 | `CODE` | [7:0] pump code applied now, [9:8] start tap of the last calibration or stored start |
+| 0x1C | `SETTLE` | [4:0] start wait in units of 4 cycles (reset 25, least 12, 48 cycles), [9:5] acquisition count in units of 20 cycles (reset 25, least 24, 480 cycles), [14:10] gated settle count in units of 25 cycles from the gated switch (reset 14, least 12, 300 cycles); a write with any field below its least value is not applied and sets `cal_error` 6 |
+| 0x20 | `QUIET` | [5:0] the lock detector's quiet wait in units of 25 cycles from the gated switch (reset 14, least 12, 300 cycles); a write below the least value is not applied and sets `cal_error` 6 |
+
+A start is `enable` from idle, `CTRL.start`, or a valid `CHANNEL` write while enabled. To relock from stored calibration, software reads the band from `STATUS` and the code and start tap from `CODE` while locked gated, writes them to `TRIM` with both enables set, and then writes `CHANNEL` or `CTRL.start` (or sets `enable`). That start takes the enables, so `TRIM` reads them back as 0 once the start has begun, and a later `CHANNEL` write without a new `TRIM` write calibrates in full. During a stored start the filter is forced to the stored tap for the start wait, and with tap 3 it is not forced at all, so acquisition begins from the level the filter holds (a lock point held since the last lock, or a preset). A stored start that finds no lock within 2400 cycles of its acquisition falls back to a full calibration, with the 64 µs clock started again. The least values are the shortest counts that locked soundly in the sweep of the real-number models (see the logic bench below).
 
 | `cal_error` | meaning |
 |---|---|
@@ -166,8 +168,8 @@ With both `code_override_en` and `band_override_en` set, the calibration is stor
 | 2 | band search ended at band 15 with the count below the target |
 | 3 | gain count difference, or that of the target's half, outside 20 to 400 |
 | 4 | no lock within 64 µs |
-| 5 | channel out of range, not applied |
-| 6 | `SETTLE` or `QUIET` write with a zero field, not applied |
+| 5 | channel out of range, not applied; it stands until the next valid `CHANNEL` write, and no start is taken meanwhile, while a loop already running keeps its channel and lock |
+| 6 | `SETTLE` or `QUIET` write with a field below its least value, not applied |
 
 Yosys maps the logic to 3737 cells of `sky130_fd_sc_hd` at tt, 392 of them flops, in 30 463 µm² (synthesis only, before the flow). `make synth-check` fails on a latch, and `make lint` runs Verilator's lint.
 
@@ -186,32 +188,61 @@ With the segmented varactor the local gain at the lock points of the row channel
 
 ## Logic bench and faults
 
-`bench/logic` runs `tb/tb_logic.sv`, a self-checking bench of 30 cases around the real-number models with the typical parameter file (`tests/cases/model_params_tt.txt`, written by the bench `model` at tt), the two stale-`wide` cases again with the ss_hot and ff_cold files (taken from the bench `model` in the CI run of commit 968e675), 34 in all, and the reset test `tb/tb_reset.sv`, which fails on any unknown output. The bench holds the list of cases and fails on a missing, extra or reordered one. Every wait of the testbench ends at a `cal_error` or the FAIL state, and every Icarus run has a time-out. Two cases fail on the product as it stands and are listed misses (below): they print, they stand in `signoff/pending`, `failures` leaves them out, and the bench fails if one of them passes.
+`bench/logic` runs `tb/tb_logic.sv`, a self-checking bench of 38 cases around the real-number models with the typical parameter file (`tests/cases/model_params_tt.txt`, written by the bench `model` at tt), the two stale-`wide` cases and the two cases at the least counts again with the ss_hot and ff_cold files (taken from the bench `model` in the CI run of commit 968e675), 46 in all, and the reset test `tb/tb_reset.sv`, which fails on any unknown output. The list runs in three slices side by side, with the corner cases beside them. The bench holds the list of cases and fails on a missing, extra or reordered one. Every wait of the testbench ends at a `cal_error` or the FAIL state, and every Icarus run has a time-out. A case that fails on the product as it stands would be a listed miss, which prints, stays out of `failures`, and fails the bench once it passes. No case is listed now.
 
 | cases | what they check |
 |---|---|
 | `lock_1_4`, `gated_0_4`, `gated_8_20`, `gated_2_6`, `midway_bands` | lock from enable, gated, and midway between two bands |
 | `lowest_gain`, `count_at_wrap` | the varactor's swing at 0.47 of typical, and a count next to a wrap of the counter |
 | `gated_fallback` | a 3 ns kick while gated goes back to ungated and relocks |
-| `bad_channels`, `channel_hop` | six channel writes out of range, and a hop from 1/20 to 4/5 |
+| `bad_channels`, `channel_hop` | six channel writes out of range while locked, and a hop from 1/20 to 4/5 |
 | `warm_up` | a drift after calibration, then a step past the band's reach back to the band search |
 | `no_varactor_gain`, `beyond_band_15`, `below_band_0` | calibrations that can't succeed |
-| `force_ungated` | the loop held ungated |
+| `force_ungated` | the loop held ungated from enable |
 | `stale_wide_1_4`, `stale_wide_3_8` | an ungated lag of 0.3 ns against ff_cold's `wide` window (0.44 ns past the reset): the switch holds |
 | `tap_1_4_below`, `tap_1_4_above`, `tap_1_20_below`, `tap_1_20_above` | the mid-tap count 1.5 counts either side of the target picks the mid and the high start tap |
-| `stored_1_4`, `stored_1_20`, and `_short` | a relock from stored calibration at reset counts and at 8, 40 and 25 cycles (`SETTLE` 0x0442) |
-| `stored_reach`, `stored_reach_short` (also `QUIET` 2) | a stored band whose reach ends 0.2 % short of the channel ends in `cal_error` 4 and never asserts `lock` |
-| `preset_1_4` | a relock from stored calibration with the filter preset at the lock voltage and a 300 ps lag, `QUIET` at reset: lock within 20 ppm, held 10 µs |
-| `preset_1_4_short`, `mid_1_4_short` | the same at the transistor start-up run's counts (`SETTLE` 0x0442, `QUIET` 2), from the preset and from the mid tap: listed misses, lock comes 142.8 and 144.5 ppm off |
-| `stale_wide_1_4_ss_hot`, `_3_8_ss_hot`, `_1_4_ff_cold`, `_3_8_ff_cold` | the stale-`wide` cases with the corner's parameter file |
+| `stored_1_4`, `stored_1_20`, and `_short` | a relock from stored calibration (band, code and start tap read back) through `CTRL.start` at reset counts; the `_short` cases first write `SETTLE` 0x0442, which must be refused with `cal_error` 6 and leave the register as it was |
+| `stored_reach`, `stored_reach_short` (also `QUIET` 2) | a stored band whose reach ends 0.2 % short of the channel falls back to a band search and locks, with no `cal_error` and no lock more than 20 ppm off |
+| `preset_1_4`, `preset_1_4_short`, `mid_1_4_short` | a relock from stored calibration from the filter preset at the lock voltage (or the mid tap) with a 300 ps lag after the transistor start-up run's `SETTLE` 0x0442 (and `QUIET` 2), both refused: lock within 20 ppm at the kept counts, held 10 µs |
+| `preset_1_4_unforced` | the same with start tap 3 at reset counts: the filter keeps the preset through the start wait |
+| `stored_hop` | 1/4 stored and relocked, then 1/20 written alone: a band search and a lock at 1/20's own trim code |
+| `stored_channel` | 1/4's values written to `TRIM` while at 1/20, then `CHANNEL` 1/4: a relock with no band search at the stored band and code |
+| `ungated_set`, `ungated_clear` | `force_ungated` set while locked gated and cleared while locked ungated: `lock` falls, the other mode locks within 20 ppm, `lost` stays 0 |
+| `refused_before_enable` | 17/19 written before `enable`: neither `enable` nor `start` starts the loop, `cal_error` 5 stands, then 1/4 locks |
+| `minima`, `minima_long` | writes one unit below each least value refused, then a cold start of 1/4 and a relock from its stored calibration from enable at every least value, and with the longest acquisition (620 cycles), each held 10 µs |
+| `stale_wide_*`, `minima_*` with `_ss_hot`, `_ff_cold` | the stale-`wide` and least-count cases with the corner's parameter file |
 
-The segmented varactor drifts by only about 2.7 kHz/°C (bench `model` at tt), so `warm_up` slows the VCO by the first build's -197 kHz/°C over 125 °C in 100 µs, which the band's reach holds, and then steps it by 1.5 band steps. `vctrl` runs below 0.4 V in lock during the drift and the LO leaves 20 ppm before `wide` drops the lock, so the model's assertions fire there, and the case is judged on the relocks and the restart. The stale-`wide` cases add a fixed charge to every ungated comparison so that the mean lag is 0.3 ns, and one of the last two ungated comparisons is then wide in every run. A copy of the sequencer without the two ignored cycles fell back four and five times and never locked. In design runs with each corner's parameter file every case passed except `lowest_gain` with the ss_hot file, which locks at 0.246 V and fires the `vctrl` range assertion (the same with the logic before these changes), so the bench runs the other cases with the typical file only. Relock times from stored calibration at tt were 10.61 and 11.45 µs at reset counts and 9.95 and 10.99 µs at the short counts, against about 25 µs from enable. A short `QUIET` is not sound from either start: the start wait forces the filter toward the mid tap whatever it held, ungated acquisition then sees `wide` for about 2.6 µs, the gated switch comes about 460 ppm off and `lock` follows 25 cycles later about 140 ppm off. In design runs of the same case `QUIET` 4 to 16 (100 to 400 cycles) locked 34 to 122 ppm off, and 20 (500 cycles) was the shortest that locked within 20 ppm, 7.4 µs after the write.
+In a design run of the bench at commit 27c4e27 (Icarus, real-number models, 3.1 CPU minutes and 1.1 minutes of wall time, three runs at a time) all 46 cases passed and the reset test left no unknown output. At tt the relocks from stored calibration through `CTRL.start` took 11.1 and 11.3 µs at 1/4 and 1/20 against about 25 µs from enable. The transistor start-up run's `SETTLE` 0x0442 and `QUIET` 2 lie below the least values and are now refused, and the preset relocks at the kept counts asserted `lock` 11.1 µs after the start with the LO 7.0 and 6.9 ppm off, from the preset and from the mid tap, where the short counts had asserted it 142.8 and 144.5 ppm off. With start tap 3 the filter held the preset's 0.638 V to acquisition, and lock came 9.6 µs after the start. The stale stored band fell back to a band search 25.8 µs after its start (the start wait and 2400 cycles) and locked in band 9 26.3 µs later. At the least values the cold start of 1/4 locked within 20 ppm after 24.8, 26.9 and 25.5 µs and its relock from enable after 14.8, 18.4 and 14.3 µs at tt, ss_hot and ff_cold, both held 10 µs with no assertion.
+
+The segmented varactor drifts by only about 2.7 kHz/°C (bench `model` at tt), so `warm_up` slows the VCO by the first build's -197 kHz/°C over 125 °C in 100 µs, which the band's reach holds, and then steps it by 1.5 band steps. `vctrl` runs below 0.4 V in lock during the drift and the LO leaves 20 ppm before `wide` drops the lock, so the model's assertions fire there, and the case is judged on the relocks and the restart. The stale-`wide` cases add a fixed charge to every ungated comparison so that the mean lag is 0.3 ns, and one of the last two ungated comparisons is then wide in every run. A copy of the sequencer without the two ignored cycles fell back four and five times and never locked. In design runs with each corner's parameter file every case passed except `lowest_gain` with the ss_hot file, which locks at 0.246 V and fires the `vctrl` range assertion (the same with the logic before these changes), so the bench runs the other cases with the typical file only.
+
+### Least counts
+
+The least values of `SETTLE` and `QUIET` come from `make lock-minima` (`model/lock_minima.py`), which runs the channel set of the bench `model` in Icarus at each of the three committed parameter files with the counts driven past the register block: cold starts of 1/4, 7/10, 1/20, 3/8, 8/20, 0/4 and the corner's midway channel (2/4, 7/20 and 2/5 at tt, ss_hot and ff_cold), each relocked from its own stored band, code and start tap from enable, and the hops 1/4 to 13/20 and back, each at the release phases 0, 0.25, 0.5 and 0.75, 108 runs a setting. A setting is sound when every stage locks within 20 ppm and holds 10 µs and `lock` is never asserted with the LO more than 20 ppm off (the model's `lock_off` assertion). Each field was searched with the others at their least values, and the gated settle and `QUIET`, which both count from the switch and both gate `lock`, each with the other at 1, so that either alone makes `lock` sound. Searches repeat until no least value moves. Each least value is the shortest sound one, with no margin added. A setting stops at its first unsound run, and the table gives the first faults found (real-number models, design runs on the tree committed as 27c4e27).
+
+| field | least value (cycles) | one unit shorter | other fields while searched |
+|---|---|---|---|
+| start wait | 12 (48) | 11 (44): 13/20 cold start at ff_cold never locked, 17 500 to 17 600 ppm off at every phase; 10 (40): 1/4 at ff_cold never locked, 41 100 ppm off | acquisition 25 and 24, gated settle and `QUIET` 12 |
+| acquisition | 24 (480) | 23 (460): 1/4 cold start at ss_hot locked 20.7 to 20.9 ppm off; 21 (420) 23.5, 18 (360) 28.6 and 12 (240) 44.3 ppm off | start 12, gated settle and `QUIET` 12 |
+| gated settle | 12 (300) | 11 (275): 1/4 cold start at ss_hot locked 22.3 to 22.5 ppm off | start 12, acquisition 24, `QUIET` 1 |
+| `QUIET` | 12 (300) | 11 (275): 1/4 cold start at ss_hot locked 22.3 to 22.5 ppm off | start 12, acquisition 24, gated settle 1 |
+
+With start wait and acquisition at reset (100 and 500 cycles) and `QUIET` at 1, the gated settle's search gave the same least value: 12 sound, 11 locked 21.3 ppm off and 10 (250 cycles) 24.5 ppm off at 1/4 at ss_hot, and 7 (175 cycles) 22.1 ppm off on the 13/20 hop at tt. A start wait of 44 cycles or less lets the first band count begin before the bias block is ready (0.5 µs after `bias_en` in the models), so the search ends in a wrong band. Every field at its least value, the longest acquisition (620 cycles) with the other fields at their least values, the least values under `force_ungated` and the reset values were all sound in all 108 runs:
+
+| setting | `lock_time` ss_hot, tt, ff_cold (µs) | worst stored relock from enable (µs) |
+|---|---|---|
+| reset values (100, 500, 350 and 350 cycles) | 28.75, 28.40, 27.97 | 13.88, 13.56, 12.88 |
+| least values (48, 480, 300 and 300 cycles) | 27.38, 27.33, 26.51 | 18.64, 16.96, 14.56 |
+| least values, acquisition 620 cycles | 28.78, 28.73, 27.91 | 20.04, 18.36, 15.96 |
+| least values, forced ungated | 27.44, 27.16, 26.50 | 18.64, 16.76, 14.48 |
+
+The reset values keep the lock instant of the logic before `QUIET` counted from the switch, because the 800 quiet cycles from acquisition were always done by the end of the gated settle: cold starts and hops at ss_hot gave the same lock times to the nanosecond (28.599, 28.009 and 28.439 µs for 1/4, 8/20 and 1/4 to 13/20). The stored relocks from enable at the least start wait are slower than at reset, because their acquisition begins before the bias block is ready.
 
 | fault | slip | caught by | checked |
 |---|---|---|---|
 | `vco_bank_weight` | the weight-8 pair of the VCO bank drawn with ten units | `band_overlap` | bench `vco` at tt on a patched copy |
 | `prescaler_slow` | one clock pfet of the prescaler at L = 0.5 instead of 0.15 | `divider_margin` at ss_hot (-8.4 % in the CI run of commit 19b1be3) | prescaler bisection at ss_hot, tt and ff_cold on a patched copy |
-| `gain_sign` | the gain count taken as high tap minus low tap | `logic_bench_failures` (29 failures besides the two listed misses, in 55 s) | `bench/logic` on a patched copy of commit 5dfbb23 |
+| `gain_sign` | the gain count taken as high tap minus low tap | `logic_bench_failures` (43 failures of 46, in 23 s) | `bench/logic` on a patched copy of commit 27c4e27 |
 
 ## Use
 

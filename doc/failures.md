@@ -131,3 +131,10 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Stale-wide cases read a parameter the pump model no longer had.** After the pump model took its gain at lock, the stale-wide cases still scaled their extra charge by the old LSB parameter, and the logic bench stopped at compilation in the CI run of commit 968e675. They now scale by the pump's unit current, as the ungated pump model does.
 - **Patched gain-sign bench still past its minutes.** With the stored-relock wait bounded, the cases added for stale `wide`, the start tap and stored calibration still waited out their time-outs one after another under the slipped sign, and the patched bench ran past 15.7 minutes. Every wait of `tb_logic` now ends at a `cal_error` or the FAIL state, and the stored-calibration cases stop when the first calibration never locks. The patched bench now takes 55 s with 29 failures besides the two listed misses.
 - **Lock at the transistor run's short counts before the loop settles.** With `SETTLE` 0x0442 and `QUIET` 2 (50 cycles), a relock from stored calibration at 1/4 locked 142.8 ppm off, 3.05 µs after the write, from a filter preset at the 0.638 V lock voltage with a 300 ps lag (logic bench at tt, real-number models). The start wait forces the filter toward the mid tap whatever it held, so `vctrl` reaches about 0.705 V, ungated acquisition at code 4 sees `wide` for about 2.6 µs, and the gated switch comes about 460 ppm off. A preset held through to acquisition still locked 223 to 549 ppm off for lags of -500 to +500 ps, and `QUIET` 4 to 16 locked 34 to 122 ppm off; 20 (500 cycles) was the shortest within 20 ppm, at 7.4 µs (design runs of the same case). No change of the logic makes a short `QUIET` sound from this start, so the two short cases stay as listed misses.
+- **Lock counted from acquisition.** `QUIET` counted from the start of acquisition or the last wide comparison, so with a long acquisition (`SETTLE` 0x07F9, 620 cycles) it was long done at the gated switch and `lock` came 25 to 180 cycles after it, while the code step at the switch swings the LO by +350 and -215 ppm (design review, R36). `QUIET` now counts reference cycles from the switch, `lock` waits for it and for the gated settle count, and under `force_ungated` the loop settles ungated for the same wait after its acquisition. `SETTLE` and `QUIET` writes below the least values are refused with `cal_error` 6.
+- **Locks off at counts one unit below the least values.** In the sweep of `make lock-minima` (channel set of the bench `model` at the three committed parameter files, 108 runs a setting, real-number models, design runs on the tree committed as 27c4e27) a start wait of 44 cycles left 13/20 at ff_cold in a wrong band 17 500 ppm off at every phase, and 40 cycles left 1/4 at ff_cold 41 100 ppm off, because the first band count began before the bias block was ready. An acquisition of 460 cycles locked 1/4 at ss_hot 20.7 to 20.9 ppm off, 420 cycles 23.5, 360 cycles 28.6 and 240 cycles 44.3 ppm off. A gated settle or `QUIET` of 275 cycles (the other at 25) locked 1/4 at ss_hot 22.3 to 22.5 ppm off, and with the reset start wait and acquisition 275 cycles gave 21.3, 250 cycles 24.5 (1/4 at ss_hot) and 175 cycles 22.1 ppm off (the hop to 13/20 at tt). The least values are the next unit up (48, 480, 300 and 300 cycles), with no margin.
+- **Stored calibration carried to the next channel.** The override enables stayed set, so a `CHANNEL` write after a stored relock restarted the new channel in the stored band at the stored code (code 17 at q = 20 where the trim gives 88, design review, R37), and a stored band that no longer reached its channel was retried until `cal_error` 4 at 64 µs. A start now takes the enables and clears them, `TRIM` holds the start tap, and a stored start with no lock within 2400 cycles of its acquisition falls back to a full calibration. The stale-band cases now end in a band search and a lock 52 µs after the start (logic bench at tt).
+- **Stored code read back as code/q.** `CODE` read the code applied at that moment, so under `force_ungated` software storing it stored code/q, and every relock from it ran ungated at that code divided by q again (code 1 instead of 4 at 1/4) and timed out into a full calibration, 51.3 to 52.1 µs after enable (sweep of the least values under `force_ungated`, real-number models, before the fix). `CODE` [7:0] now reads the trim's or the stored code whatever the mode, and the same sweep then relocked within 18.6 µs.
+- **Mode changes while locked.** `LOCKED` had no `force_ungated` branch, so setting it kept `lock` high through the change of static lag, and clearing it left the loop ungated for good (design review, R38). Either change now drops `lock` without setting `lost`, to ungated acquisition or to the gated switch.
+- **Refused channel forgotten at enable.** A channel refused before `enable` set `cal_error` 5, the start cleared it, and the loop locked the reset channel 0/4 with `cal_error` 0, which the channel harness printed under the asked channel's name (design review, R39). A refusal now stands until the next valid `CHANNEL` write and holds off every start, the harness names the channel the logic holds and reports a refused cold start as a refusal, and the bench `model` fails unless 17/19 written before `enable` is refused with the loop never started.
+- **Channel harness moved by a bus read.** A read of `CHANNEL` added to each result line moved the next stage's start by three reference cycles against the accumulator, and the hop from 1/4 to 13/20 at ss_hot and release 0.25 locked in 27.83 µs against 26.43 µs. The line now takes the channel from the register block's outputs, and every lock time of the old logic came back to the nanosecond.
