@@ -13,7 +13,10 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from common import ROOT, BenchError, Corner, figure, run_deck  # noqa: E402
 import edges  # noqa: E402
 import loop_measure  # noqa: E402
-from blocks import loop as transistor_loop  # noqa: E402
+import loop_setup as transistor_loop  # noqa: E402
+
+sys.path.insert(0, str(ROOT))
+from model.loop import Loop  # noqa: E402
 
 BEHAV = ROOT / "bench" / "behav"
 COSIM_SOURCES = [ROOT / "rtl" / "lisfrac_accum.sv", ROOT / "rtl" / "lisfrac_loop_cosim.sv",
@@ -27,8 +30,18 @@ PROBE_DELAY = 6e-9
 PROBE_LENGTH = 150e-9
 LAG = 0.2e-9                   # inside the detector's linear range, beyond every static lag seen
 LAG_TOLERANCE = 30e-12
-LENGTH = 2.2e-6                # the loop model, with the pump lines of the CI run, settles in 1.1 to 1.8 us
 WINDOW = 0.12e-6               # as the whole-loop run: three gated periods at q = 4
+
+# LENGTH
+# The loop model at the code's current on the corner's LSB sets the length. The loop settles
+# toward a static lag that is measured only later, up to about 100 ps at the logic's codes, and
+# the averaged model's tail ran under the deck's, so the model must fall under 15 ppm.
+STATIC_ALLOWANCE = 0.1e-9
+SETTLED_PPM = 15
+SETTLE_MARGIN = 0.05e-6
+SHORTEST = 1.6e-6
+LONGEST = 4.0e-6               # holds the bench within its CPU time in CI
+HORIZON = 12e-6
 AVERAGE = 40e-9                # one comparison period at q = 4
 GRID = 1e-9
 SMALLEST_PEAK = 0.1e-3
@@ -292,6 +305,13 @@ def behav_include(band, code, table, start, ref_delay, stop, ungated=0):
             + transistor_loop.initial_conditions(start))
 
 
+def settle_length(end, margin=SETTLE_MARGIN, shortest=SHORTEST, longest=LONGEST):
+    """The run's length from the model's settling time, bounded both ways."""
+    if not (np.isfinite(end) and end >= 0):
+        raise BenchError(f"the loop model's settling time {end} is not a time")
+    return min(max(end + margin, shortest), longest)
+
+
 class Behavioural:
     """The corner's behavioural loop: fitted table, band, code and the analog start."""
 
@@ -303,7 +323,8 @@ class Behavioural:
         self.image = compile_cosim(corner.workdir)
 
         # detector, pump and bias at their operating point, filter nodes at the channel
-        analog = transistor_loop.analog_start(corner, band, code, self.level, start_name)
+        analog, figures = transistor_loop.analog_point(corner, band, code, self.level, start_name)
+        self.lsb = transistor_loop.pump_lsb(figures)
         self.start = {node: value for node, value in analog.items()
                       if not node.startswith("xtop.xvco.") and node not in ("xtop.tankp", "xtop.tankn")}
         self.start.update({node: self.level for node in transistor_loop.FILTER_NODES})
@@ -331,7 +352,27 @@ class Behavioural:
             raise BenchError(f"{name}: {worst} is {errors[worst] * 1e3:.1f} mV off its operating point "
                              "at the first comparison")
 
-    def settle(self, lag_asked=LAG, length=LENGTH):
+    def model(self, network):
+        """The averaged loop model of this run: the corner's filter, the code on the corner's LSB
+        and the fitted VCO's gain at the channel."""
+        return Loop(network.r1, network.c1, network.c2, network.r3, network.c3, self.code * self.lsb,
+                    transistor_loop.Q * transistor_loop.T_REF, self.slope(), transistor_loop.F_VCO)
+
+    def settle_length(self, network, lag=LAG):
+        """The settling run's length from the loop model, and the model's own settling time.
+
+        The model starts at the asked lag plus the static lag allowed for, with the filter
+        nodes at one level as the run starts them. A model that has not settled within the
+        horizon gives the longest run."""
+        try:
+            end = self.model(network).settled_after([lag + STATIC_ALLOWANCE, 0, 0, 0], WINDOW, SETTLED_PPM,
+                                                    HORIZON)
+        except ValueError as error:
+            print(f"behav: {error}, the run takes the longest length", file=sys.stderr)
+            return LONGEST, HORIZON
+        return settle_length(end), float(end)
+
+    def settle(self, length, lag_asked=LAG):
         """A probe to the first gated comparison, then one run from the asked lag.
 
         The dividers and the VCO do not depend on the reference until the pump acts, so the
@@ -358,13 +399,14 @@ class Behavioural:
         """Gain of the fitted VCO at the channel, which the behavioural runs lock with."""
         return float(np.polyval(np.polyder(self.fit), self.level))
 
-    def acquire(self, tap, lag_asked=ACQUIRE_LAG, length=ACQUIRE_LENGTH):
-        """Ungated acquisition at code/q from the filter forced to a tap, the divider lagging first.
+    def acquire(self, tap, code, lag_asked=ACQUIRE_LAG, length=ACQUIRE_LENGTH):
+        """Ungated acquisition at the trim's code/q from the filter forced to a tap, the divider lagging first.
 
         The table runs from 0 V so that the fit's own turnover is in the run. A probe places the
         first divider edge, which does not depend on the reference, and the run moves the
         reference to the asked lag before it."""
-        code = max(1, self.code // transistor_loop.Q)
+        if not 1 <= code <= self.code:
+            raise BenchError(f"acquire: code {code} is not an ungated code under {self.code}")
         table = acquisition_table(self.fit, self.corner.vdd)
         analog = transistor_loop.analog_start(self.corner, self.band, code, tap, "acquire_tap")
         start = {node: value for node, value in analog.items()
@@ -398,15 +440,21 @@ class Behavioural:
 
 
 def main():
-    """A design run of the behavioural settling alone at a corner, with the preset search."""
+    """A design run of the behavioural settling alone at a corner, with the preset and the logic's code."""
     corner_name = sys.argv[1] if len(sys.argv) > 1 else "tt"
     try:
         corner = Corner(corner_name, "behav")
-        with ThreadPoolExecutor(3) as pool:
-            band, _, local, _, points, _ = transistor_loop.find_preset(corner, pool)
-        behavioural = Behavioural(corner, band, transistor_loop.trim_code(local), points)
-        settled = behavioural.settle()
+        trim = transistor_loop.LogicTrim(corner.workdir / "trim")
+        with ThreadPoolExecutor(transistor_loop.pool_size()) as pool:
+            fit = pool.submit(transistor_loop.filter_fit, corner)
+            preset = transistor_loop.find_preset(corner, pool, trim)
+            network = transistor_loop.with_wells(*fit.result(), preset.vctrl)
+        behavioural = Behavioural(corner, preset.band, preset.calibration.code, preset.points)
+        length, end = behavioural.settle_length(network)
+        figure("behav_model_settled_us", end * 1e6)
+        settled = behavioural.settle(length)
         figure("behav_first_lag_ps", settled["lag"] * 1e12)
+        figure("behav_length_us", (settled["stop"] - settled["first"]) * 1e6)
         figure("settle_ppm", abs(settled["error_ppm"]))
     except BenchError as error:
         print(f"bench failed: {error}", file=sys.stderr)

@@ -1,4 +1,8 @@
-"""Figures of the loop runs: frequency, comparison errors, filter charge and supply power."""
+"""Figures of the loop runs (frequency, comparison errors, filter charge, supply power) and the logic's
+calibration replayed on measured VCO frequencies."""
+import math
+from dataclasses import dataclass
+
 import numpy as np
 
 from edges import EdgeError
@@ -101,3 +105,127 @@ def cycle_frequency(clock_edges, divider_edges, stop, periods):
         raise EdgeError("no clock edge after the divider edges")
     cycles = np.count_nonzero((clock_edges > first) & (clock_edges <= last))
     return cycles / (after_last[0] - after_first[0]), first, last
+
+
+# CALIBRATION
+# The sequencer's band search and gain counts, as lisfrac_sequencer does them
+BAND_WINDOW = 128
+COARSE_WINDOW = 64             # first two bits of the band search
+GAIN_WINDOW = 320
+GAIN_RANGE = (20, 400)
+FIRST_BAND = 8
+TOP_BAND = 15
+
+
+def gate_cycles(frequency, window, reference):
+    """VCO cycles inside a gate of window reference cycles."""
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise ValueError(f"no VCO frequency to count: {frequency}")
+    if not (np.isfinite(reference) and reference > 0 and window > 0):
+        raise ValueError(f"no gate of {window} cycles at {reference} Hz")
+    return frequency * window / reference
+
+
+def nearest_count(frequency, window, reference):
+    """The count the bench takes: the gate's cycles rounded to the nearest."""
+    return (math.floor(gate_cycles(frequency, window, reference) + 0.5),)
+
+
+def both_counts(frequency, window, reference):
+    """The counts a gate can give with the VCO's phase unknown: the cycles rounded down and up."""
+    cycles = gate_cycles(frequency, window, reference)
+    low = math.floor(cycles)
+    return (low,) if cycles == low else (low, low + 1)
+
+
+@dataclass(frozen=True)
+class BandOutcome:
+    band: int                  # the chosen band, or -1 after a calibration error
+    error: str                 # empty unless the search ended at an end stop
+    counts: tuple              # (band, window, count) of every count, in order
+
+
+def band_search(mid, modulus, q, reference, rounding=both_counts):
+    """Every end of the logic's band search on mid-tap frequencies, and the bands it still needs.
+
+    Binary over four bits from band 8, 64-cycle counts for the first two bits and 128 after,
+    then one count of the neighbour on the target's side, keeping the nearer of the two (a tie
+    keeps the searched band). A count below the target asks for a higher band. Both sides are
+    scaled by q, so the target is the modulus times 128. Every count the rounding gives is
+    followed. A branch that reaches a band missing from mid stops there and the band is returned."""
+    target = modulus * BAND_WINDOW
+    outcomes, missing = [], set()
+
+    def counted(band, window):
+        if band not in mid:
+            missing.add(band)
+            return ()
+        return rounding(mid[band], window, reference)
+
+    def search(band, bit, path):
+        coarse = bit >= 4
+        window = COARSE_WINDOW if coarse else BAND_WINDOW
+        for count in counted(band, window):
+            scaled = count * q * (2 if coarse else 1)
+            below = scaled < target
+            step = path + ((band, window, count),)
+            if bit != 1:
+                search((band if below else band & ~bit) | (bit >> 1), bit >> 1, step)
+            elif below and band == TOP_BAND:
+                outcomes.append(BandOutcome(-1, "band above the top", step))
+            else:
+                neighbour(band, scaled, below, step)
+
+    def neighbour(kept, kept_scaled, kept_below, path):
+        band = kept + 1 if kept_below else kept - 1
+        for count in counted(band, BAND_WINDOW):
+            scaled = count * q
+            below = scaled < target
+            chosen, chosen_below = (band, below) if abs(target - scaled) < abs(target - kept_scaled) \
+                else (kept, kept_below)
+            step = path + ((band, BAND_WINDOW, count),)
+            if chosen == 0 and not chosen_below:
+                outcomes.append(BandOutcome(-1, "band below the bottom", step))
+            elif chosen == TOP_BAND and chosen_below:
+                outcomes.append(BandOutcome(-1, "band above the top", step))
+            else:
+                outcomes.append(BandOutcome(chosen, "", step))
+
+    search(FIRST_BAND, FIRST_BAND, ())
+    return outcomes, missing
+
+
+def gain_counts(low_tap, high_tap, reference, rounding=both_counts):
+    """Count at the low tap less the count at the high tap, for every pair of counts the rounding gives.
+
+    The VCO's gain is negative, so the low tap gives the higher count."""
+    return sorted({low - high for low in rounding(low_tap, GAIN_WINDOW, reference)
+                   for high in rounding(high_tap, GAIN_WINDOW, reference)})
+
+
+def gain_valid(gain):
+    return GAIN_RANGE[0] <= gain <= GAIN_RANGE[1]
+
+
+def calibration_spread(outcomes, band, gains, codes, code):
+    """What another rounding of the counts would give instead of the band and code in use.
+
+    outcomes are the band search's ends, gains the gain counts the chosen band's taps can
+    give, and codes maps each valid gain to its code. An outcome that keeps the band and
+    code is no spread. Returns one line for each other result."""
+    if not outcomes or not gains:
+        raise ValueError("no outcome of the band search or the gain counts to compare")
+    other = set()
+    for outcome in outcomes:
+        if outcome.error:
+            other.add(f"{outcome.error} after counts {[count for _, _, count in outcome.counts]}")
+        elif outcome.band != band:
+            other.add(f"band {outcome.band} after counts {[count for _, _, count in outcome.counts]}")
+    for gain in gains:
+        if not gain_valid(gain):
+            other.add(f"gain count {gain} outside {GAIN_RANGE[0]} to {GAIN_RANGE[1]}")
+        elif gain not in codes:
+            raise ValueError(f"no code for the gain count {gain}")
+        elif codes[gain] != code:
+            other.add(f"code {codes[gain]} from the gain count {gain}")
+    return sorted(other)

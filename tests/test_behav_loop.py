@@ -248,7 +248,7 @@ def test_bias_check_passes_near_the_operating_point(capsys):
 
 def model_run():
     """A run long enough to settle, whose filter nodes follow the model from START after the first comparison."""
-    from blocks import loop as transistor_loop
+    import loop_setup as transistor_loop
     time = np.arange(0.0, 2.5e-6, 0.1e-9)
     state = MODEL.response(START, np.maximum(time - FIRST, 0.0))
     waves = {node: FINAL + state[:, column] for column, node in
@@ -285,7 +285,7 @@ def test_deck_writes_the_probes_the_script_reads():
 # PUMP LINE OF A RUN
 
 def network():
-    from blocks import loop as transistor_loop
+    import loop_setup as transistor_loop
     return transistor_loop.Network(36.6e3, 54.5e-12, 2.2e-12, 47.6e3, 0.56e-12)
 
 
@@ -294,7 +294,7 @@ NETWORK = network()
 
 def pumped_run(gain, fixed, lags):
     """Edges a comparison apart with the given lags, and filter nodes that step by gain * lag + fixed."""
-    from blocks import loop as transistor_loop
+    import loop_setup as transistor_loop
     time = np.arange(0.0, 150e-9 + 40e-9 * (len(lags) + 1), 1e-12)
     compared = 100e-9 + 40e-9 * np.arange(len(lags))
     reference = np.zeros_like(time)
@@ -332,7 +332,7 @@ def test_comparison_line_needs_comparisons_that_tell_gain_from_charge():
 
 def test_comparison_line_takes_the_corner_capacitance():
     # the same run read with every capacitor 14 % larger gives a gain 14 % larger
-    from blocks import loop as transistor_loop
+    import loop_setup as transistor_loop
     run, first = pumped_run(-61e-6, 4.1e-15, np.linspace(200e-12, 20e-12, 12))
     larger = transistor_loop.Network(36.6e3, 1.14 * 54.5e-12, 1.14 * 2.2e-12, 47.6e3, 1.14 * 0.56e-12)
     gain, _, _ = behav_loop.comparison_line(run, first, run.time[-1], larger.capacitances())
@@ -461,3 +461,58 @@ def test_slope_of_the_fitted_vco_at_the_channel():
     behavioural.fit = np.array([-25e6, -6.5e6, 1.7526e9])
     behavioural.level = 0.9
     assert behavioural.slope() == pytest.approx(-2 * 25e6 * 0.9 - 6.5e6, rel=1e-9)
+
+
+# RUN LENGTH FROM THE LOOP MODEL
+@pytest.mark.parametrize("end,length", [(0.5e-6, behav_loop.SHORTEST), (2.5e-6, 2.5e-6 + behav_loop.SETTLE_MARGIN),
+                                        (9e-6, behav_loop.LONGEST)])
+def test_settle_length_bounded_both_ways(end, length):
+    assert behav_loop.settle_length(end) == pytest.approx(length)
+
+
+@pytest.mark.parametrize("end", [np.nan, -1e-6, np.inf])
+def test_settle_length_refuses_a_garbled_time(end):
+    with pytest.raises(BenchError):
+        behav_loop.settle_length(end)
+
+
+def fitted_loop(code, lsb=3.34e-6):
+    behavioural = object.__new__(behav_loop.Behavioural)
+    behavioural.fit = np.array([-25e6, -20e6, 1.7526e9])
+    behavioural.level = 0.5
+    behavioural.code, behavioural.lsb = code, lsb
+    return behavioural
+
+
+def test_model_takes_the_code_on_the_corner_lsb_and_the_fitted_gain():
+    behavioural = fitted_loop(16)
+    model = behavioural.model(network())
+    assert model.pump == pytest.approx(16 * 3.34e-6)
+    assert model.kvco == pytest.approx(behavioural.slope())
+    assert model.compare == pytest.approx(40e-9)
+    assert (model.r1, model.c1, model.c3) == (network().r1, network().c1, network().c3)
+
+
+def test_settle_length_is_the_model_settling_from_the_lag_and_static_allowance():
+    behavioural = fitted_loop(16)
+    length, end = behavioural.settle_length(network())
+    start = [behav_loop.LAG + behav_loop.STATIC_ALLOWANCE, 0, 0, 0]
+    expected = behavioural.model(network()).settled_after(start, behav_loop.WINDOW, behav_loop.SETTLED_PPM,
+                                                          behav_loop.HORIZON)
+    assert end == pytest.approx(expected)
+    assert length == pytest.approx(behav_loop.settle_length(expected))
+    # half the allowance's lag settles sooner
+    shorter, _ = behavioural.settle_length(network(), lag=-behav_loop.STATIC_ALLOWANCE / 2)
+    assert shorter <= length
+
+
+def test_settle_length_of_a_model_that_never_settles_is_the_longest(monkeypatch):
+    monkeypatch.setattr(behav_loop, "HORIZON", 0.2e-6)
+    length, end = fitted_loop(16).settle_length(network())
+    assert length == behav_loop.LONGEST and end == pytest.approx(0.2e-6)
+
+
+@pytest.mark.parametrize("code", [0, 17])
+def test_acquisition_refuses_a_code_that_is_not_code_over_q(code):
+    with pytest.raises(BenchError):
+        fitted_loop(16).acquire(0.43, code)

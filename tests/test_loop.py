@@ -140,6 +140,7 @@ def test_garbled_figure_is_not_read():
 
 # LOOP BENCH
 from blocks import loop  # noqa: E402
+import loop_setup  # noqa: E402
 
 
 def loop_run(switch=100e-9, reference=105e-9, divider=105.3e-9, gated_divider=True, bias=(0.0, 0.0, 0.0)):
@@ -155,7 +156,7 @@ def loop_run(switch=100e-9, reference=105e-9, divider=105.3e-9, gated_divider=Tr
         wave["xtop.xdet.div_g"] = step(divider)
     for (name, node), offset in zip(loop.BIAS_NODES.items(), bias):
         wave[node] = np.full_like(time, 0.5) + offset
-    return loop.Run(time, wave, 1.8, 0.0)
+    return loop_setup.Run(time, wave, 1.8, 0.0)
 
 
 @pytest.mark.parametrize("divider,lag", [(105.3e-9, 0.3e-9), (104.6e-9, -0.4e-9)])
@@ -211,23 +212,6 @@ def test_both_cases_must_be_right(lag_right, lead_right):
 def test_missing_case_fails():
     with pytest.raises(common.BenchError):
         loop.both_right({"lag": {"right": 1}})
-
-
-def test_trim_code_scales_inversely_with_gain():
-    assert loop.trim_code(-38e6) == pytest.approx(2 * loop.trim_code(-76e6), abs=1)
-    assert loop.trim_code(-1e6) == 255
-
-
-@pytest.mark.parametrize("channel,band", [(1724e6, 7), (1726e6, 8), (1600e6, 0), (1900e6, 15)])
-def test_nearest_band_at_mid_control(channel, band, monkeypatch):
-    monkeypatch.setattr(loop, "F_VCO", channel)
-    mid = {code: (1650e6 + 10e6 * code, 0.85) for code in range(16)}
-    assert loop.nearest_band(mid) == band
-
-
-def test_nearest_band_needs_the_bands_between():
-    with pytest.raises(common.BenchError):
-        loop.nearest_band({4: (1700e6, 0.85), 8: (1740e6, 0.85)})
 
 
 def test_logic_image_is_named_in_lower_case_in_the_run_folder():
@@ -437,14 +421,14 @@ def test_small_lag_runs_are_placed_about_the_line_static_lag(monkeypatch):
 
 # CORNER LSB
 def test_pump_lsb_is_the_iref_current_over_the_diode_units():
-    assert loop.pump_lsb({"iref_current": 25.5e-6}) == pytest.approx(5.1e-6)
+    assert loop_setup.pump_lsb({"iref_current": 25.5e-6}) == pytest.approx(5.1e-6)
 
 
 @pytest.mark.parametrize("figures", [{}, {"iref_current": np.nan}, {"iref_current": -20e-6},
                                      {"iref_current": 0.0}])
 def test_pump_lsb_refuses_a_missing_or_garbled_current(figures):
     with pytest.raises(common.BenchError):
-        loop.pump_lsb(figures)
+        loop_setup.pump_lsb(figures)
 
 
 def test_start_deck_prints_the_iref_current():
@@ -546,15 +530,15 @@ FITTED = (36.6e3, 54.5e-12, 2.2e-12, 47.6e3, 0.12e-12)
 
 
 def test_wells_are_added_to_c3_at_the_lock_level():
-    network = loop.with_wells(FITTED, (0.23e-12, 0.75e-12), 0.85)
+    network = loop_setup.with_wells(FITTED, (0.23e-12, 0.75e-12), 0.85)
     assert network.c3 == pytest.approx(0.12e-12 + 0.49e-12, rel=1e-9)
     assert (network.r1, network.c1, network.c2, network.r3) == pytest.approx(FITTED[:4])
-    assert loop.with_wells(FITTED, (0.23e-12, 0.75e-12), 0.4).c3 == pytest.approx(0.35e-12, rel=1e-9)
-    assert loop.with_wells(FITTED, (0.23e-12, 0.75e-12), 1.3).c3 == pytest.approx(0.87e-12, rel=1e-9)
+    assert loop_setup.with_wells(FITTED, (0.23e-12, 0.75e-12), 0.4).c3 == pytest.approx(0.35e-12, rel=1e-9)
+    assert loop_setup.with_wells(FITTED, (0.23e-12, 0.75e-12), 1.3).c3 == pytest.approx(0.87e-12, rel=1e-9)
 
 
 def test_capacitances_follow_the_filter_nodes():
-    network = loop.with_wells(FITTED, (0.23e-12, 0.75e-12), 0.85)
+    network = loop_setup.with_wells(FITTED, (0.23e-12, 0.75e-12), 0.85)
     assert network.capacitances() == {"xtop.xfilt.zero": 54.5e-12, "xtop.cp": 2.2e-12, "xtop.vctrl": network.c3}
 
 
@@ -568,11 +552,11 @@ def test_capacitances_follow_the_filter_nodes():
 ])
 def test_wells_refuse_a_garbled_fit_or_level(fitted, wells, level):
     with pytest.raises(common.BenchError):
-        loop.with_wells(fitted, wells, level)
+        loop_setup.with_wells(fitted, wells, level)
 
 
 def test_loop_model_takes_the_corner_network():
-    network = loop.with_wells(FITTED, (0.23e-12, 0.75e-12), 0.85)
+    network = loop_setup.with_wells(FITTED, (0.23e-12, 0.75e-12), 0.85)
     model = loop.loop_model(network, 20e-6, -55e6)
     assert (model.r1, model.c1, model.c2, model.r3, model.c3) == (network.r1, network.c1, network.c2,
                                                                   network.r3, network.c3)
@@ -585,7 +569,7 @@ def test_filter_charge_takes_the_corner_capacitance():
     run.wave["xtop.xfilt.zero"] = np.where(time > 100e-9, 0.01, 0.0)
     run.wave["xtop.cp"] = np.where(time > 100e-9, 0.02, 0.0)
     run.wave["xtop.vctrl"] = np.where(time > 100e-9, 0.03, 0.0)
-    network = loop.with_wells(FITTED, (0.23e-12, 0.75e-12), 0.85)
+    network = loop_setup.with_wells(FITTED, (0.23e-12, 0.75e-12), 0.85)
     charge = run.filter_charge(60e-9, 180e-9, network.capacitances())
     assert charge == pytest.approx(0.01 * 54.5e-12 + 0.02 * 2.2e-12 + 0.03 * network.c3, rel=1e-6)
 
@@ -659,3 +643,295 @@ def test_warm_start_replaces_the_operating_point_and_frees_one_tank_side():
     begin = loop.warm_start(start, warm)
     assert begin == {"xtop.tankp": 0.60, loop.COIL_MIDDLE: 0.60, "xtop.xvco.bias0": 0.117, "xtop.iref": 0.74}
     assert start["xtop.tankn"] == 0.73
+
+
+# CALIBRATION AS THE LOGIC DOES IT
+from model import replay  # noqa: E402
+
+MODULUS = 4 * 17 + 1           # 1/4: the target is 69 x 128 scaled counts
+
+
+def bands(first, step, bottom=0):
+    """Mid-tap frequencies rising by a step a band, from the first band's."""
+    return {band: first + step * (band - bottom) for band in range(16)}
+
+
+def test_counts_round_both_ways_or_to_the_nearest():
+    assert loop_measure.both_counts(1725.3e6, 128, 1e8) == (2208, 2209)
+    assert loop_measure.nearest_count(1725.3e6, 128, 1e8) == (2208,)
+    assert loop_measure.nearest_count(1725.5e6, 128, 1e8) == (2209,)
+    assert loop_measure.both_counts(1725e6, 64, 1e8) == (1104,)
+    assert loop_measure.both_counts(1725e6, 320, 1e8) == (5520,)
+
+
+@pytest.mark.parametrize("frequency", [np.nan, 0.0, -1.7e9, np.inf])
+def test_counts_refuse_a_garbled_frequency(frequency):
+    with pytest.raises(ValueError):
+        loop_measure.both_counts(frequency, 128, 1e8)
+    with pytest.raises(ValueError):
+        loop_measure.nearest_count(frequency, 128, 1e8)
+
+
+def ends(outcomes):
+    return sorted({(outcome.band, outcome.error) for outcome in outcomes})
+
+
+def test_band_search_known_answer_keeps_the_nearer_searched_band():
+    # 8 is fast, 4 slow, 6 slow, 7 fast by 1 MHz: its neighbour 6 is 17 MHz slow, so 7 stays
+    mid = bands(1600e6, 18e6)
+    outcomes, missing = loop_measure.band_search(mid, MODULUS, 4, 1e8)
+    assert not missing
+    assert ends(outcomes) == [(7, "")]
+    (used,), _ = loop_measure.band_search(mid, MODULUS, 4, 1e8, loop_measure.nearest_count)
+    assert [band for band, _, _ in used.counts] == [8, 4, 6, 7, 6]
+    assert [window for _, window, _ in used.counts] == [64, 64, 128, 128, 128]
+    assert used.counts[0][2] == 1116 and used.counts[3][2] == 2209
+
+
+def test_band_search_takes_the_nearer_neighbour_below():
+    # the search ends on 7, 15 MHz fast, and 6 is 3 MHz slow
+    outcomes, _ = loop_measure.band_search(bands(1614e6, 18e6), MODULUS, 4, 1e8)
+    assert ends(outcomes) == [(6, "")]
+
+
+def test_band_search_takes_the_nearer_neighbour_above():
+    # the search ends on 7, 15 MHz slow, and 8 is 3 MHz fast
+    outcomes, _ = loop_measure.band_search(bands(1584e6, 18e6), MODULUS, 4, 1e8)
+    assert ends(outcomes) == [(8, "")]
+    assert all(outcome.counts[-1][0] == 8 for outcome in outcomes)
+
+
+def test_band_search_midway_between_two_bands_gives_both():
+    # 1725 MHz sits 5 MHz from 7 and from 8, so the counts' rounding picks either
+    mid = bands(1650e6, 10e6)
+    outcomes, _ = loop_measure.band_search(mid, MODULUS, 4, 1e8)
+    assert ends(outcomes) == [(7, ""), (8, "")]
+    (used,), _ = loop_measure.band_search(mid, MODULUS, 4, 1e8, loop_measure.nearest_count)
+    assert used.band == 7   # a tie keeps the searched band
+
+
+def test_band_search_scales_the_target_by_q():
+    # 3/8 at q = 8: 17.375 x 100 MHz, nearest band 8 of a 10 MHz grid from 1657.5 MHz
+    outcomes, _ = loop_measure.band_search(bands(1657.5e6, 10e6), 8 * 17 + 3, 8, 1e8)
+    assert ends(outcomes) == [(8, "")]
+
+
+def test_band_search_asks_only_for_the_bands_it_visits():
+    mid = bands(1600e6, 18e6)
+    assert loop_measure.band_search({}, MODULUS, 4, 1e8) == ([], {8})
+    assert loop_measure.band_search({8: mid[8]}, MODULUS, 4, 1e8) == ([], {4})
+    # a coarse count at band 8 that rounds either side of the target asks for both branches
+    straddle = 1103.5e8 / 64
+    assert loop_measure.band_search({8: straddle}, MODULUS, 4, 1e8)[1] == {4, 12}
+
+
+def test_band_search_ends_at_the_stops():
+    outcomes, _ = loop_measure.band_search(bands(1000e6, 10e6), MODULUS, 4, 1e8)
+    assert ends(outcomes) == [(-1, "band above the top")]
+    outcomes, _ = loop_measure.band_search(bands(2500e6, 10e6), MODULUS, 4, 1e8)
+    assert ends(outcomes) == [(-1, "band below the bottom")]
+
+
+def test_band_search_refuses_a_garbled_frequency():
+    mid = bands(1600e6, 18e6)
+    mid[4] = np.nan
+    with pytest.raises(ValueError):
+        loop_measure.band_search(mid, MODULUS, 4, 1e8)
+
+
+def test_gain_counts_low_tap_less_high_tap_both_ways():
+    # 5559.04 and 5426.88 cycles in 320 reference cycles
+    assert loop_measure.gain_counts(1737.2e6, 1695.9e6, 1e8) == [132, 133, 134]
+    assert loop_measure.gain_counts(1737.2e6, 1695.9e6, 1e8, loop_measure.nearest_count) == [132]
+    assert loop_measure.gain_counts(1695.9e6, 1737.2e6, 1e8, loop_measure.nearest_count) == [-132]
+
+
+def outcome(band, error=""):
+    return loop_measure.BandOutcome(band, error, ((8, 64, 1116), (4, 64, 1070)))
+
+
+def test_spread_is_empty_when_every_rounding_agrees():
+    assert loop_measure.calibration_spread([outcome(7), outcome(7)], 7, [131, 132, 133],
+                                           {131: 17, 132: 17, 133: 17}, 17) == []
+
+
+def test_spread_names_another_band_code_or_error():
+    spread = loop_measure.calibration_spread([outcome(7), outcome(8), outcome(-1, "band above the top")], 7,
+                                             [136, 137, 401], {136: 17, 137: 16}, 17)
+    assert len(spread) == 4
+    assert any("band 8" in line for line in spread)
+    assert any("code 16" in line and "137" in line for line in spread)
+    assert any("401" in line for line in spread)
+    assert any("band above the top" in line for line in spread)
+
+
+def test_spread_needs_outcomes_and_a_code_for_each_gain():
+    with pytest.raises(ValueError):
+        loop_measure.calibration_spread([], 7, [132], {132: 17}, 17)
+    with pytest.raises(ValueError):
+        loop_measure.calibration_spread([outcome(7)], 7, [], {}, 17)
+    with pytest.raises(ValueError):
+        loop_measure.calibration_spread([outcome(7)], 7, [132, 133], {132: 17}, 17)
+
+
+# the logic's trim in Icarus
+@pytest.fixture(scope="module")
+def trim(tmp_path_factory):
+    return loop_setup.LogicTrim(tmp_path_factory.mktemp("trim"))
+
+
+@pytest.mark.parametrize("gain", [20, 132, 136, 137, 400])
+def test_icarus_trim_matches_the_replay(trim, gain):
+    code, acquire = trim.codes(gain)
+    assert code == replay.trim_code(MODULUS, gain, trim.trim_a)
+    assert acquire == max(1, code // 4)
+
+
+def test_icarus_trim_known_answers_at_the_reset_constant(tmp_path):
+    at_522 = loop_setup.LogicTrim(tmp_path, trim_a=522)
+    assert at_522.codes(132) == (17, 4)       # 522 x 69 / (16 x 132) = 17.05
+    assert at_522.codes(137) == (16, 4)       # 16.43
+    assert at_522.codes(20) == (113, 28)
+    assert loop_setup.LogicTrim(tmp_path, trim_a=4095).codes(20) == (255, 63)
+
+
+@pytest.mark.parametrize("gain", [600, -1])
+def test_icarus_trim_refuses_a_gain_off_its_port(trim, gain):
+    with pytest.raises(common.BenchError):
+        trim.codes(gain)
+
+
+def write_ctrl(tmp_path, line):
+    path = tmp_path / "ctrl.sv"
+    path.write_text("module lisfrac_ctrl;\n" + line + "\n    lisfrac_regs #(.TRIM_A_RESET(TRIM_A_RESET)) regs ();\n"
+                    "endmodule\n")
+    return path
+
+
+@pytest.mark.parametrize("literal,value", [("12'd522", 522), ("12'h20A", 522), ("600", 600), ("12'd1_000", 1000)])
+def test_trim_a_is_read_from_the_reset_localparam(tmp_path, literal, value):
+    line = f"    localparam logic [11:0] TRIM_A_RESET = {literal};   // centred"
+    assert loop_setup.reset_trim_a(write_ctrl(tmp_path, line)) == value
+
+
+@pytest.mark.parametrize("line", [
+    "",
+    "    localparam logic [11:0] TRIM_A_RESET = FOO;",
+    "    localparam logic [11:0] TRIM_A_RESET = 13'd5000;",
+    "    localparam logic [11:0] TRIM_A_RESET = 12'd522;\n    localparam logic [11:0] TRIM_A_RESET = 12'd523;",
+])
+def test_trim_a_missing_or_garbled_fails(tmp_path, line):
+    with pytest.raises(common.BenchError):
+        loop_setup.reset_trim_a(write_ctrl(tmp_path, line))
+
+
+def test_trim_a_of_the_tree_fits_its_register():
+    assert 0 < loop_setup.reset_trim_a() < 4096
+
+
+def test_trim_output_is_read_once_and_in_range():
+    assert loop_setup.parse_trim("code_full = 17\ncode_acquire = 4\ncycles = 42\n") == (17, 4)
+    for text in ("code_full = 17\n", "code_full = 0\ncode_acquire = 1\n", "code_full = 17\ncode_acquire = x\n",
+                 "code_full = 17\ncode_full = 18\ncode_acquire = 4\n"):
+        with pytest.raises(common.BenchError):
+            loop_setup.parse_trim(text)
+
+
+class ReplayTrim:
+    """A trim that answers with the replay's arithmetic, or with its own codes where given."""
+
+    def __init__(self, trim_a=522, codes=None):
+        self.trim_a, self.fixed = trim_a, codes or {}
+
+    def codes(self, gain, modulus=MODULUS, q=4):
+        return self.fixed.get(gain) or (replay.trim_code(modulus, gain, self.trim_a),
+                                        max(1, replay.trim_code(modulus, gain, self.trim_a) // q))
+
+
+def test_trim_codes_differing_from_the_replay_fail():
+    with pytest.raises(common.BenchError, match="replay"):
+        loop_setup.codes_of(ReplayTrim(codes={132: (18, 4)}), [131, 132])
+    with pytest.raises(common.BenchError, match="code/q"):
+        loop_setup.codes_of(ReplayTrim(codes={132: (17, 5)}), [132])
+    codes, acquire = loop_setup.codes_of(ReplayTrim(), [10, 132, 450])
+    assert codes == {132: 17} and acquire == {132: 4}
+
+
+def used_end(mid):
+    (used,), _ = loop_measure.band_search(mid, MODULUS, 4, 1e8, loop_measure.nearest_count)
+    return used
+
+
+def test_calibration_known_answer():
+    mid = bands(1600e6, 18e6)
+    outcomes, _ = loop_measure.band_search(mid, MODULUS, 4, 1e8)
+    calibration = loop_setup.calibrate(outcomes, used_end(mid), (1737.2e6, 1695.9e6), ReplayTrim())
+    assert (calibration.band, calibration.count_low, calibration.count_high) == (7, 5559, 5427)
+    assert (calibration.gain, calibration.code, calibration.acquire) == (132, 17, 4)
+    assert calibration.replay_code == 17 and calibration.spread == []
+
+
+def test_calibration_with_a_code_either_side_fails(capsys):
+    # 5525.5 - 5389.0 cycles: gain counts 136 and 137 give codes 17 and 16
+    mid = bands(1600e6, 18e6)
+    outcomes, _ = loop_measure.band_search(mid, MODULUS, 4, 1e8)
+    calibration = loop_setup.calibrate(outcomes, used_end(mid), (5525.5e8 / 320, 5389.0e8 / 320), ReplayTrim())
+    assert calibration.spread
+    with pytest.raises(common.BenchError, match="not the only"):
+        loop_setup.print_calibration(calibration)
+    assert "pump_code = " in capsys.readouterr().out
+
+
+def test_calibration_midway_between_bands_fails():
+    mid = bands(1650e6, 10e6)
+    outcomes, _ = loop_measure.band_search(mid, MODULUS, 4, 1e8)
+    calibration = loop_setup.calibrate(outcomes, used_end(mid), (1737.2e6, 1695.9e6), ReplayTrim())
+    assert any("band 8" in line for line in calibration.spread)
+
+
+def test_calibration_refuses_a_gain_out_of_range_or_an_error_end():
+    mid = bands(1600e6, 18e6)
+    outcomes, _ = loop_measure.band_search(mid, MODULUS, 4, 1e8)
+    with pytest.raises(common.BenchError, match="gain count"):
+        loop_setup.calibrate(outcomes, used_end(mid), (1737.2e6, 1736.0e6), ReplayTrim())
+    with pytest.raises(common.BenchError, match="error"):
+        loop_setup.calibrate(outcomes, outcome(-1, "band above the top"), (1737.2e6, 1695.9e6), ReplayTrim())
+
+
+def test_calibration_code_unlike_the_replay_fails():
+    calibration = loop_setup.calibrate([outcome(7)], outcome(7), (1737.2e6, 1695.9e6), ReplayTrim())
+    calibration.replay_code = 18
+    with pytest.raises(common.BenchError, match="replay"):
+        loop_setup.print_calibration(calibration)
+
+
+class SerialPool:
+    def map(self, function, items):
+        return [function(item) for item in items]
+
+
+def test_search_runs_only_the_bands_the_search_visits(monkeypatch):
+    mid = bands(1600e6, 18e6)
+    asked = []
+
+    def point(corner, band, level, name):
+        asked.append(band)
+        return mid[band], level
+    monkeypatch.setattr(loop_setup, "vco_point", point)
+    measured, outcomes, used = loop_setup.search_bands(None, SerialPool(), 0.76)
+    assert asked == [8, 4, 6, 7]
+    assert sorted(measured) == [4, 6, 7, 8] and used.band == 7
+    assert ends(outcomes) == [(7, "")]
+
+
+@pytest.mark.parametrize("text,size", [("", 3), ("1", 1), ("2", 2)])
+def test_pool_size_from_the_environment(monkeypatch, text, size):
+    monkeypatch.setenv(loop_setup.POOL_VARIABLE, text)
+    assert loop_setup.pool_size() == size
+
+
+@pytest.mark.parametrize("text", ["0", "4", "two", "-1"])
+def test_pool_size_refuses_a_garbled_value(monkeypatch, text):
+    monkeypatch.setenv(loop_setup.POOL_VARIABLE, text)
+    with pytest.raises(common.BenchError):
+        loop_setup.pool_size()

@@ -2,7 +2,6 @@
 import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 
 import numpy as np
 
@@ -10,24 +9,14 @@ from common import ROOT, BenchError, figure, run_deck
 import behav_loop
 import edges
 import loop_measure
-from blocks import detector, model as model_bench
+import loop_setup
+from loop_setup import (BIAS_NODES, BIAS_TOLERANCE, F_LO, F_VCO, FILTER_NODES, KVCO_SIGN, PUMP_LSB, Q, QUIET,
+                        RESET_RELEASE, STEP, T_REF, TAP_LOW, Run, analog_point, bits, filter_fit,
+                        initial_conditions, pump_lsb, vco_start, with_wells)
 
 sys.path.insert(0, str(ROOT))
 from model.loop import Loop, PumpCurve, SampledLoop  # noqa: E402
 
-F_REF = 100e6
-T_REF = 1 / F_REF
-S, Q = 1, 4
-N_MEAN = 17 + S / Q
-F_VCO = N_MEAN * F_REF
-F_LO = F_VCO / 2
-CODE_PER_Q = 35e-6             # pump current per unit of q at nominal gain
-KVCO_NOMINAL = 38e6
-TAP_LOW, TAP_MID, TAP_HIGH = 9 / 36, 16 / 36, 23 / 36   # bias ladder taps, fractions of vdd
-GAIN_STEP = 0.1                # the trim's small step either side of the lock point
-PUMP_LSB = 4e-6
-STEP = 1 / F_VCO / 50          # trap, 50 steps a VCO cycle
-RESET_RELEASE = 2e-9
 ACQUIRE_CORNERS = ("ff_cold",)  # where the VCO's curve turns over inside the reach of vctrl
 TEN_CYCLE_LAGS = {"lag": 0.5e-9, "lead": -0.5e-9}
 TEN_CYCLE_TOLERANCE = 0.25e-9
@@ -44,21 +33,12 @@ SETTLED_PPM = 20               # the model's error at the window's end sets the 
 SETTLE_MARGIN = 0.05e-6
 SETTLE_SHORTEST = 0.6e-6       # the model's own settling from a good preset is far shorter
 SETTLE_LONGEST = 1.6e-6
-PRESET_STOP = 45e-9            # VCO preset runs: settle, then count
-PRESET_WINDOW = 18e-9
-PRESET_CYCLES = 25
 ALIGN_PASSES = 2
-TANK_KICK = 0.04               # preset runs under uic: differential tank start
 WARM_STOP = 400e-9             # four time constants of the varactor wells' bias
 WARM_WINDOW = 20e-9
 PROBE_LENGTH = 150e-9          # reset release to past the first gated comparison
 PROBE_DELAY = 6e-9
 PROBE_STEP = 25e-3             # second probe's start, about the shift the VCO's start-up asks for
-KVCO_SIGN = -1                 # varactor well on vctrl: frequency falls as vctrl rises
-QUIET = 11e-9                  # averaging window for the filter nodes
-BIAS_NODES = {"vbp": "xtop.xdet.xpump.vbp", "vcn": "xtop.xdet.xpump.vcn", "iref": "xtop.iref"}
-BIAS_TOLERANCE = 10e-3
-BIAS_WINDOW = 2e-9
 WARM_NODES = ("bias0", "bias1", "bias2", "bias3", "bias4", "ladder_foot",
               "wellp0", "wellp1", "wellp2", "wellp3", "wellp4", "welln0", "welln1", "welln2", "welln3", "welln4",
               "xp0", "xp1", "xp2", "xp3", "xn0", "xn1", "xn2", "xn3", "top", "nbias")
@@ -71,58 +51,9 @@ LOGIC_IMAGE = "logic.vvp"      # copied into each run folder: ngspice lowercases
 PROBES = ["lo", "xtop.xdet.ref_g", "xtop.xdet.div_g", "xtop.vctrl", "xtop.cp", "xtop.xfilt.zero",
           "xtop.clk", "xtop.div", "carry", "ungated_a", "xtop.ref", "xtop.xdet.div_buf"] + \
     list(BIAS_NODES.values())
-FILTER_NODES = ("xtop.xfilt.zero", "xtop.cp", "xtop.vctrl")
-
-
-# FILTER AT THE CORNER
-
-@dataclass(frozen=True)
-class Network:
-    r1: float
-    c1: float
-    c2: float
-    r3: float
-    c3: float                  # with the VCO's varactor wells at the lock point
-
-    def capacitances(self):
-        """C1, C2 and C3 in the order of FILTER_NODES."""
-        return dict(zip(FILTER_NODES, (self.c1, self.c2, self.c3)))
-
-
-def filter_fit(corner):
-    """The filter's AC fit at the corner and the varactor wells at both ends of the control range."""
-    network, _, _, cwell_low, cwell_high = model_bench.filter_run(corner)
-    return network, (cwell_low, cwell_high)
-
-
-def with_wells(network, wells, level):
-    """The fitted network with the wells' capacitance at the lock level added to C3.
-
-    The wells are measured at the two ends of the control range and taken as linear between."""
-    values = np.asarray(network, dtype=float)
-    low, high = wells
-    if values.shape != (5,) or not np.all(np.isfinite(values)) or np.any(values <= 0):
-        raise BenchError(f"filter network {network} is not five positive values")
-    if not (np.isfinite(low) and np.isfinite(high) and low > 0 and high > 0):
-        raise BenchError(f"varactor wells {low:g} and {high:g} F are not positive")
-    bottom, top = model_bench.WELL_LEVELS
-    if not bottom <= level <= top:
-        raise BenchError(f"lock level {level:.3f} V is outside the wells' range")
-    r1, c1, c2, r3, c3 = values
-    return Network(r1, c1, c2, r3, c3 + low + (high - low) * (level - bottom) / (top - bottom))
 
 
 # RUN INCLUDES
-
-def bits(name, value, count):
-    return " ".join(f"{name}{bit}={(value >> bit) & 1}" for bit in range(count))
-
-
-def initial_conditions(start):
-    items = list(start.items())
-    return "".join(".ic " + " ".join(f"v({node})={level:.5f}" for node, level in items[first:first + 8])
-                   + "\n" for first in range(0, len(items), 8))
-
 
 def loop_include(band, code, start, ref_delay, stop):
     return (f".param {bits('band', band, 4)}\n.param {bits('code', code, 8)}\n"
@@ -132,31 +63,7 @@ def loop_include(band, code, start, ref_delay, stop):
             + initial_conditions(start))
 
 
-# PRESET
-
-def vco_start(corner, band, level, name):
-    """The VCO's nodes at its operating point with the filter at the level, the tank kicked apart."""
-    start = {node[len("xtop."):]: value for node, value in analog_start(corner, band, 0, level, name).items()
-             if node.startswith(("xtop.xvco.", "xtop.tank"))}
-    start.update({"vctrl": level, "cp": level, "xfilt.zero": level})
-    start["tankp"] += TANK_KICK / 2
-    start["tankn"] -= TANK_KICK / 2
-    return start
-
-
-def vco_point(corner, band, level, name):
-    """VCO frequency and the mean vctrl it ran at, from a preset of the filter nodes.
-
-    The VCO starts from its operating point with the same tank kick as the loop runs."""
-    include = (f".param {bits('band', band, 4)}\n"
-               f".param step={STEP:.4e} stop={PRESET_STOP:.4e} "
-               f"window_start={PRESET_STOP - PRESET_WINDOW:.4e} cycles={PRESET_CYCLES}\n"
-               + initial_conditions(vco_start(corner, band, level, name)))
-    figures = run_deck("loop_preset.sp", corner.workdir / name, corner, include)
-    if "frequency" not in figures or "vctrl_mean" not in figures:
-        raise BenchError(f"{name}: no frequency or vctrl for band {band} from {level:.3f} V")
-    return figures["frequency"], figures["vctrl_mean"]
-
+# WARM VCO
 
 def warm_vco(corner, band, level, name="warm"):
     """Mean levels of the VCO's slow nodes once it has run at the lock level.
@@ -187,179 +94,7 @@ def warm_start(start, warm):
     return begin
 
 
-def trim_code(kvco):
-    """The trim's code for a measured gain: q A N / count, here with the gain in Hz/V."""
-    code = Q * CODE_PER_Q * (KVCO_NOMINAL / abs(kvco)) * (N_MEAN / 17.4) / PUMP_LSB
-    return min(int(round(code)), 255)
-
-
-def nearest_band(mid):
-    """Of the measured bands that bracket the channel at mid control, the nearer one."""
-    bands = sorted(mid)
-    below = [band for band in bands if mid[band][0] <= F_VCO]
-    above = [band for band in bands if mid[band][0] > F_VCO]
-    if not below:
-        return above[0]
-    if not above:
-        return below[-1]
-    low, high = below[-1], above[0]
-    if high - low != 1:
-        raise BenchError(f"bands {low} and {high} bracket the channel, but those between are not measured")
-    return min((low, high), key=lambda band: abs(mid[band][0] - F_VCO))
-
-
-def find_preset(corner, pool, beside=None):
-    """The band nearest the channel at mid control, then vctrl for the channel in that band.
-
-    Three bands at a time: the first round finds which quarter of the bank holds the channel,
-    the second measures the bands inside it. A job of the band and lock level, if given, runs
-    beside the last round and its future is returned last."""
-    mid = {}
-    middle = TAP_MID * corner.vdd
-    gain_taps = (TAP_LOW * corner.vdd, TAP_HIGH * corner.vdd)
-
-    def measure(bands):
-        bands = [band for band in bands if band not in mid]
-        for band, point in zip(bands, pool.map(
-                lambda band: vco_point(corner, band, middle, f"preset_band{band}"), bands)):
-            mid[band] = point
-
-    measure([4, 8, 12])
-    low = max([0] + [band for band in (4, 8, 12) if mid[band][0] <= F_VCO])
-    high = {0: 4, 4: 8, 8: 12, 12: 15}[low]
-    measure(range(low, high + 1))
-    band = nearest_band(mid)
-
-    taps = list(pool.map(lambda item: vco_point(corner, band, item[1], f"preset_tap{item[0]}"),
-                         enumerate(gain_taps)))
-    points = [mid[band]] + taps
-    frequencies, levels = [p[0] for p in points], [p[1] for p in points]
-    fit = np.polyfit(levels, frequencies, 2)
-    roots = [r.real for r in np.roots(fit - np.array([0, 0, F_VCO]))
-             if abs(r.imag) < 1e-9 and gain_taps[0] - 0.15 <= r.real <= gain_taps[1] + 0.15]
-    if not roots:
-        raise BenchError(f"band {band} does not reach {F_VCO / 1e6:.1f} MHz within the control range")
-    vctrl = min(roots, key=lambda r: abs(r - middle))
-
-    # the filter nodes start this far from where the VCO settles
-    offset = np.mean([level - point[1] for level, point in zip((middle,) + gain_taps, points)])
-
-    # gain between the taps, and at the lock point as the trim measures it
-    secant = (taps[1][0] - taps[0][0]) / (taps[1][1] - taps[0][1])
-    job = pool.submit(beside, band, vctrl + offset) if beside else None
-    around = list(pool.map(lambda item: vco_point(corner, band, vctrl + offset + item[1],
-                                                  f"preset_lock{item[0]}"),
-                           enumerate((-GAIN_STEP, GAIN_STEP))))
-    local = (around[1][0] - around[0][0]) / (around[1][1] - around[0][1])
-    return band, vctrl + offset, local, secant, points + around, job
-
-
-# ANALOG START
-
-def analog_point(corner, band, code, level, name="start"):
-    """Operating point of the VCO, bias, pump and filter, with the filter forced to the preset.
-
-    The dividers' dynamic nodes leave the whole loop without an operating point of its own, so
-    these blocks' nodes are held at this one while ngspice finds the loop's start. Logic nodes
-    find their own levels. Returns the start levels and the deck's figures."""
-    include = f".param {bits('band', band, 4)}\n.param {bits('code', code, 8)}\n.param level={level:.5f}\n"
-    figures = run_deck("loop_start.sp", corner.workdir / f"{name}_op", corner, include)
-    return start_levels(figures), figures
-
-
-def analog_start(corner, band, code, level, name="start"):
-    return analog_point(corner, band, code, level, name)[0]
-
-
-def start_levels(figures):
-    start = {}
-    for node_name, value in figures.items():
-        node = node_name[2:-1] if node_name.startswith("v(") else node_name
-        if node.startswith(("xdet.xpump.", "xbias.", "xvco.")) or node in ("iref", "vforce", "tankp", "tankn"):
-            start[f"xtop.{node}"] = value
-    for node in ("xtop.iref", "xtop.tankp", "xtop.tankn", "xtop.xdet.xpump.vbp", "xtop.xdet.xpump.vcn"):
-        if node not in start:
-            raise BenchError(f"analog start point has no {node}")
-    return start
-
-
-def pump_lsb(figures):
-    """The corner's LSB: the bias block's current into the pump's reference diode over its units."""
-    current = figures.get("iref_current")
-    if current is None or not np.isfinite(current):
-        raise BenchError("analog start point has no iref current")
-    lsb = current / detector.UNITS_IN_DIODE
-    if not lsb > 0:
-        raise BenchError(f"iref current {current:.3g} A does not flow into the pump")
-    return lsb
-
-
 # RUNS
-
-class Run:
-    def __init__(self, time, wave, vdd, ref_delay):
-        self.time, self.wave, self.vdd, self.ref_delay = time, wave, vdd, ref_delay
-
-    def edges(self, probe, rising=True):
-        return edges.crossings(self.time, self.wave[probe], self.vdd / 2, rising)
-
-    def value_at(self, probe, when):
-        return float(np.interp(when, self.time, self.wave[probe]))
-
-    def mean(self, probe, start, stop):
-        inside = (self.time >= start) & (self.time <= stop)
-        if np.count_nonzero(inside) < 2:
-            raise BenchError(f"no samples of {probe} between {start:g} and {stop:g} s")
-        time, value = self.time[inside], self.wave[probe][inside]
-        return float(np.sum(0.5 * (value[1:] + value[:-1]) * np.diff(time)) / (time[-1] - time[0]))
-
-    def gated_switch(self):
-        falls = self.edges("ungated_a", rising=False)
-        falls = falls[falls > self.ref_delay + RESET_RELEASE]
-        if falls.size == 0:
-            raise BenchError("the logic never left ungated mode")
-        return falls[0]
-
-    def first_comparison(self):
-        """The first reference edge compared after the gated switch, and the divider's lag there.
-
-        A divider pulse already high when Change opens closes Change before ref_g rises. The
-        lag is then taken at the multiplexers' inputs, whose two paths are drawn alike."""
-        switch = self.gated_switch()
-        reference = self.edges("xtop.xdet.ref_g")
-        gated_divider = self.edges("xtop.xdet.div_g")
-        after = reference[reference > switch]
-        if after.size and gated_divider.size and np.min(np.abs(gated_divider - after[0])) < T_REF / 2:
-            nearest = gated_divider[np.argmin(np.abs(gated_divider - after[0]))]
-            return after[0], nearest - after[0]
-
-        inputs = self.edges("xtop.ref")
-        inputs = inputs[inputs > switch]
-        divider = self.edges("xtop.xdet.div_buf")
-        if inputs.size == 0 or divider.size == 0:
-            raise BenchError("no reference or divider edge after the gated switch")
-        nearest = divider[np.argmin(np.abs(divider - inputs[0]))]
-        return inputs[0], nearest - inputs[0]
-
-    def cycle_frequency(self, stop):
-        """VCO frequency and the mean vctrl over the last accumulator cycle before stop."""
-        frequency, first, last = loop_measure.cycle_frequency(self.edges("xtop.clk"), self.edges("xtop.div"), stop, Q)
-        return frequency, self.mean("xtop.vctrl", first, last)
-
-    def filter_charge(self, start, stop, capacitance):
-        """Charge added to the filter between two quiet windows that end at start and at stop.
-
-        vctrl carries about 0.2 V of ripple at twice the VCO frequency from the varactors, so
-        each node is averaged over some twenty VCO cycles instead of read at an instant."""
-        steps = [self.mean(node, stop - QUIET, stop) - self.mean(node, start - QUIET, start)
-                 for node in FILTER_NODES]
-        return loop_measure.filter_charge(steps, [capacitance[node] for node in FILTER_NODES])
-
-    def bias_errors(self, when, operating_point):
-        """Each bias node's mean just before a moment, less its operating point."""
-        return {name: self.mean(node, when - BIAS_WINDOW, when) - operating_point[node]
-                for name, node in BIAS_NODES.items()}
-
 
 def run_loop(corner, band, code, start, ref_delay, stop, name):
     """One loop run. Where the start fails, the VCO keeps only its slow bias nodes.
@@ -660,46 +395,45 @@ def settle(plan, model):
             "error_ppm": error, "power_w": power, "run": run, "compared": compared, "lag": lag}
 
 
-def behavioural_settle(corner, band, code, points):
+def behavioural_settle(corner, band, code, points, network):
     behavioural = behav_loop.Behavioural(corner, band, code, points)
-    return behavioural.settle()
+    length, end = behavioural.settle_length(network)
+    return {**behavioural.settle(length), "model_settled": end}
 
 
-def behavioural_acquire(corner, band, code, points):
+def behavioural_acquire(corner, band, code, acquire_code, points):
     behavioural = behav_loop.Behavioural(corner, band, code, points, "acquire_start")
-    return behavioural.acquire(TAP_LOW * corner.vdd)
+    return behavioural.acquire(TAP_LOW * corner.vdd, acquire_code)
 
 
 def run(corner):
     if not COSIM_VVP.exists():
         raise BenchError(f"no logic image {COSIM_VVP}; run make rtl")
-    with ThreadPoolExecutor(3) as pool:
+    trim = loop_setup.LogicTrim(corner.workdir / "trim")
+    with ThreadPoolExecutor(loop_setup.pool_size()) as pool:
         fit = pool.submit(filter_fit, corner)
-        band, vctrl, local, secant, points, warm = find_preset(
-            corner, pool, lambda band, level: warm_vco(corner, band, level))
+        preset = loop_setup.find_preset(corner, pool, trim, lambda band, level: warm_vco(corner, band, level))
+        band, vctrl, local, points = preset.band, preset.vctrl, preset.local, preset.points
         network = with_wells(*fit.result(), vctrl)
         figure("filter_r1_kohm", network.r1 / 1e3)
         figure("filter_c1_pf", network.c1 * 1e12)
         figure("filter_c2_pf", network.c2 * 1e12)
         figure("filter_r3_kohm", network.r3 / 1e3)
         figure("filter_c3_wells_ff", network.c3 * 1e15)
-        code = trim_code(local)
-        figure("preset_band", band)
+        code = preset.calibration.code
         figure("preset_vctrl_v", vctrl)
         figure("kvco_lock_mhz_per_v", local / 1e6)
-        figure("kvco_taps_mhz_per_v", secant / 1e6)
-        figure("pump_code", code)
-        figure("pump_code_from_taps", trim_code(secant))
+        figure("kvco_taps_mhz_per_v", preset.secant / 1e6)
 
         # the behavioural settling run needs only the preset, so it runs beside the transistor runs
         # the acquisition case follows it on the same thread, so it adds no process
         side = ThreadPoolExecutor(1)
-        behavioural = side.submit(behavioural_settle, corner, band, code, points)
-        acquisition = (side.submit(behavioural_acquire, corner, band, code, points)
+        behavioural = side.submit(behavioural_settle, corner, band, code, points, network)
+        acquisition = (side.submit(behavioural_acquire, corner, band, code, preset.calibration.acquire, points)
                        if corner.name in ACQUIRE_CORNERS else None)
         side.shutdown(wait=False)
 
-        plan = Plan(corner, band, code, vctrl, local, network, pool, warm.result())
+        plan = Plan(corner, band, code, vctrl, local, network, pool, preset.job.result())
         figure("probe_vco_error_ppm", plan.vco_error_ppm)
 
         # the settling run at tt needs only the probes, so it runs beside the ten cycles
@@ -774,6 +508,7 @@ def run(corner):
         raise BenchError("behav_settle: no comparison in the last window")
     figure("behav_first_lag_ps", behaviour["lag"] * 1e12)
     figure("behav_last_lag_ps", float(np.mean(last)) * 1e12)
+    figure("behav_model_settled_us", behaviour["model_settled"] * 1e6)
     figure("behav_length_us", (behaviour["stop"] - behaviour["first"]) * 1e6)
     figure("settle_ppm", abs(behaviour["error_ppm"]))
     figure("settle_signed_ppm", behaviour["error_ppm"])
