@@ -1,13 +1,13 @@
-* Lisfrac VCO preset: VCO with its real loads and the loop filter, started from the preset and left floating
-* corner.inc: models and cells; run.inc: band bits, measurement window and the starting node voltages
+* Lisfrac VCO preset: VCO with its real loads and the loop filter, started from the preset, floating or forced there
+* corner.inc: models and cells; run.inc: band bits, force switch and level, measurement window and the starting node voltages
 .include corner.inc
 .include run.inc
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 ven en 0 {vdd}
-vforce vforce 0 {vdd*16/36}
-vforce_en force 0 0
+vforce vforce 0 {force_level}
+vforce_en force 0 {forced*vdd}
 vband0 band0 0 {band0*vdd}
 vband1 band1 0 {band1*vdd}
 vband2 band2 0 {band2*vdd}

@@ -227,11 +227,13 @@ def vco_start(corner, band, level, name):
     return start
 
 
-def vco_point(corner, band, level, name):
+def vco_point(corner, band, level, name, forced=False):
     """VCO frequency and the mean vctrl it ran at, from a preset of the filter nodes.
 
-    The VCO starts from its operating point with the same tank kick as the loop runs."""
+    The VCO starts from its operating point with the same tank kick as the loop runs. A forced
+    run holds the filter at the level through its force switch, as the logic's counts do."""
     include = (f".param {bits('band', band, 4)}\n"
+               f".param forced={int(forced)} force_level={level:.5f}\n"
                f".param step={STEP:.4e} stop={PRESET_STOP:.4e} "
                f"window_start={PRESET_STOP - PRESET_WINDOW:.4e} cycles={PRESET_CYCLES}\n"
                + initial_conditions(vco_start(corner, band, level, name)))
@@ -396,7 +398,7 @@ def print_calibration(calibration):
 
 
 def search_bands(corner, pool, level, mid=None):
-    """The logic's band search on VCO runs at the level, measuring only the bands it visits.
+    """The logic's band search on VCO runs forced to the level, measuring only the bands it visits.
 
     Every branch that a count rounded either way can take is followed, a round of runs at a
     time. Returns the mid points by band, the search's ends and the end of the nearest counts."""
@@ -411,7 +413,7 @@ def search_bands(corner, pool, level, mid=None):
             break
         bands = sorted(missing)
         for band, point in zip(bands, pool.map(
-                lambda band: vco_point(corner, band, level, f"preset_band{band}"), bands)):
+                lambda band: vco_point(corner, band, level, f"cal_band{band}", forced=True), bands)):
             mid[band] = point
     used, _ = loop_measure.band_search(frequencies, MODULUS, Q, F_REF, loop_measure.nearest_count)
     if len(used) != 1:
@@ -437,17 +439,21 @@ def find_preset(corner, pool, trim, beside=None):
     future is kept in the preset."""
     middle = TAP_MID * corner.vdd
     gain_taps = (TAP_LOW * corner.vdd, TAP_HIGH * corner.vdd)
-    mid, outcomes, used = search_bands(corner, pool, middle)
+    _, outcomes, used = search_bands(corner, pool, middle)
     if used.error:
         raise BenchError(f"the band search ends in an error: {used.error}")
     band = used.band
 
-    taps = list(pool.map(lambda item: vco_point(corner, band, item[1], f"preset_tap{item[0]}"),
-                         enumerate(gain_taps)))
-    calibration = calibrate(outcomes, used, [point[0] for point in taps], trim)
+    # the gain taps forced as the logic counts them, and the band's preset points left floating
+    runs = [(f"cal_tap{index}", level, True) for index, level in enumerate(gain_taps)] + \
+        [(f"preset_band{band}", middle, False)] + \
+        [(f"preset_tap{index}", level, False) for index, level in enumerate(gain_taps)]
+    measured = list(pool.map(lambda run: vco_point(corner, band, run[1], run[0], forced=run[2]), runs))
+    calibration = calibrate(outcomes, used, [point[0] for point in measured[:2]], trim)
     print_calibration(calibration)
 
-    points = [mid[band]] + taps
+    points = measured[2:]
+    taps = points[1:]
     frequencies, levels = [p[0] for p in points], [p[1] for p in points]
     fit = np.polyfit(levels, frequencies, 2)
     roots = [r.real for r in np.roots(fit - np.array([0, 0, F_VCO]))

@@ -914,7 +914,8 @@ def test_search_runs_only_the_bands_the_search_visits(monkeypatch):
     mid = bands(1600e6, 18e6)
     asked = []
 
-    def point(corner, band, level, name):
+    def point(corner, band, level, name, forced=False):
+        assert forced
         asked.append(band)
         return mid[band], level
     monkeypatch.setattr(loop_setup, "vco_point", point)
@@ -935,3 +936,23 @@ def test_pool_size_refuses_a_garbled_value(monkeypatch, text):
     monkeypatch.setenv(loop_setup.POOL_VARIABLE, text)
     with pytest.raises(common.BenchError):
         loop_setup.pool_size()
+
+
+@pytest.mark.parametrize("forced", [True, False])
+def test_vco_point_forces_the_filter_only_when_asked(monkeypatch, tmp_path, forced):
+    seen = {}
+
+    def deck(name, folder, corner, include):
+        seen["include"] = include
+        return {"frequency": 1.72e9, "vctrl_mean": 0.76}
+    monkeypatch.setattr(loop_setup, "run_deck", deck)
+    monkeypatch.setattr(loop_setup, "vco_start", lambda corner, band, level, name: {"vctrl": level})
+    corner = type("Corner", (), {"workdir": tmp_path})()
+    assert loop_setup.vco_point(corner, 11, 0.76, "cal_band11", forced=forced) == (1.72e9, 0.76)
+    assert f".param forced={int(forced)} force_level=0.76000" in seen["include"]
+
+
+def test_preset_deck_takes_the_force_switch_and_level_from_the_include():
+    deck = (ROOT / "bench" / "loop_preset.sp").read_text()
+    assert "vforce vforce 0 {force_level}" in deck
+    assert "vforce_en force 0 {forced*vdd}" in deck
