@@ -51,13 +51,13 @@ Every figure below comes from the schematic (no block is drawn yet) with junctio
 | static phase offset at the lowest q = 20 code (76, 75, 83), worst of 0.4, 0.85 and 1.3 V, pump into the loop filter from the bias block (`static_phase_offset`, ps) | 50 ps or less | 11.1, and 35.2 over 20 mismatch samples | 35.8 | 7.1 | bench `detector` |
 | `wide` at 1.5 ns lead and lag, and at 0.3 ns | 1, 1 and 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | bench `detector` |
 | bias moved at the next comparison by the code step at q = 4 and q = 20 (`pump_code_step_q4`, `_q20`, mV), from code 31/4 to 31 and 175/20 to 175, the plan's codes rather than the logic's (17 and 88 at tt) | 10 mV or less | 25.8, 31.2 (missed) | 22.7, 32.6 (missed) | 24.7, 29.8 (missed) | bench `detector` |
-| settled LO error, whole loop on transistors (`lock_transistors_typical`) | 20 ppm or less | 12.1 (VCO warm start, see below) | | | bench `loop`, at its own code and start (see Loop runs) |
-| supply power in gated lock (`power`) | 20 mW or less | 8.23 | | | bench `loop`, at its own code and start (see Loop runs) |
-| miscounted divider periods in ten cycles (`ten_cycles_count`) | 0 | 0 | 0 | 0 | bench `loop` |
-| pump correction of the right sign and size from a lead and a lag (`ten_cycles_correction`) | 1 | 1 | 1 | 1 | bench `loop` |
+| settled LO error, whole loop on transistors (`lock_transistors_typical`) | 20 ppm or less | 12.1 (VCO warm start, see below) | | | bench `loop`, at the plan's code 22 (see Loop runs for the logic's code) |
+| supply power in gated lock (`power`) | 20 mW or less | 8.23 | | | bench `loop`, at the plan's code 22 (see Loop runs for the logic's code) |
+| miscounted divider periods in ten cycles (`ten_cycles_count`) | 0 | 0 | 0 | 0 | bench `loop`, at the plan's codes 22, 20 and 24 (see Loop runs for the logic's) |
+| pump correction of the right sign and size from a lead and a lag (`ten_cycles_correction`) | 1 | 1 | 1 | 1 | bench `loop`, at the plan's codes 22, 20 and 24 (see Loop runs for the logic's) |
 | pump's delivered fraction: slope within 25 ps of the static lag over code × iref/5, worse of the lowest and highest swept codes (`pump_delivered_fraction`) | 0.95 to 1.05 | 1.213 (missed) | 1.117 (missed) | 1.355 (missed) | bench `model` |
-| settled LO error, behavioural VCO and dividers (`settling_behavioural`) | 20 ppm or less | 10.9 | 4.7 | 13.3 | bench `loop` |
-| model against the deck after a phase step (`model_agreement`) | 20 % or less | 12.1 | 4.5 | 2.6 | bench `loop` |
+| settled LO error, behavioural VCO and dividers (`settling_behavioural`) | 20 ppm or less | 10.9 | 4.7 | 13.3 | bench `loop`, at the plan's codes 22, 20 and 24 (see Loop runs for the logic's) |
+| model against the deck after a phase step (`model_agreement`) | 20 % or less | 12.1 | 4.5 | 2.6 | bench `loop`, at the plan's codes 22, 20 and 24 (see Loop runs for the logic's) |
 | divider margin (`divider_margin`) | 10 % or more | 98.3 | 66.5 | 117.3 | bench `model` |
 | bandwidth at the lock points of q = 4, 10, 20, farthest from 400 kHz (`bandwidth_q4`, `_q10`, `_q20`) | 320 to 480 kHz | 369.5, 375.4, 413.1 | 338.4, 374.4, 354.5 | 362.2, 418.9, 465.5 | bench `model` |
 | lowest margin over those lock points (`phase_margin_q4`, `_q10`, `_q20`) | 50 degrees or more | 60.6, 58.9, 56.9 | 59.4, 58.4, 57.6 | 58.9, 58.5, 55.5 | bench `model` |
@@ -115,7 +115,33 @@ The whole `.ci/run` took 4375 s (72.9 minutes): the spec stage 3264 s (54.4 minu
 
 ## Loop runs
 
-The bench `loop` (`bench/blocks/loop.py` with the plain decks `bench/loop*.sp`) runs the whole loop on transistors, with the accumulator in d_cosim under Icarus and every logic output through a `sky130_fd_sc_hd__buf_2`. At each corner it picks the band nearest the channel at mid control from short runs of the VCO with its real loads and the loop filter (three bands at a time), finds `vctrl` for the channel in that band, and measures the gain 0.1 V either side of that point. The pump code comes from the trim's formula with that local gain, and the code from the gain between the gain taps (0.25 and 0.639 of the supply) is printed beside it. This is not yet the code the logic computes: the bench's formula takes the plan's constants and gives codes 22, 20 and 24 at 1/4 at tt, ss_hot and ff_cold, where the logic's trim, centred on the pump's gain at lock, picks 17, 16 and 18 in the bench `model`, so the transistor loop runs at about 1.3 times the product's gain. The runs also hold `ungated` low and the code fixed from the start, so no transistor run goes through the logic's ungated acquisition and its code step at the gated switch (design review, R23 and R24, not built). The loop model behind the presets and `model_error_pct` takes the corner's own filter, fitted to an AC run of `loop_filter` in the same bench, with the varactor's capacitance at the preset `vctrl`.
+The bench `loop` (`bench/blocks/loop.py` with the plain decks `bench/loop*.sp`, and `bench/loop_setup.py` for what its transistor and behavioural runs share) runs the whole loop on transistors, with the accumulator in d_cosim under Icarus and every logic output through a `sky130_fd_sc_hd__buf_2`. Every run of the bench takes the band and code that the logic's own calibration gives at its corner, worked on short runs of the VCO with its real loads and the loop filter held at a tap through the filter's force switch, as the sequencer holds it:
+
+- The band comes from a copy of the sequencer's band search on runs at the mid tap (16/36 of the supply): binary over the four bits from band 8, 64-cycle counts for the first two bits and 128-cycle counts after, then one count of the neighbour on the target's side, keeping the nearer. Only the bands the search visits are run.
+- The gain count is the 320-cycle count at the low tap (9/36 of the supply) less the count at the high tap (23/36) in that band.
+- The code comes from `lisfrac_trim` itself, compiled with a small driver (`bench/trim_driver.sv`) and run in Icarus at modulus 69, q = 4, that gain count and the reset value of `TRIM_A`, which the bench reads from `rtl/lisfrac_ctrl.sv`. Its `code_full` is the code of every gated run and its `code_acquire` (code/q) the code of the acquisition case.
+
+Each count is the gate's cycles rounded to the nearest. A gate can give the count on either side of its fractional cycle, so the bench also follows both counts at every count through the search, the gain counts and the trim, as the replay of bench `model` does, and fails when any of them gives another band, another code or a calibration error. It prints the band, the counts of the search and of both taps, the gain count, the code and code/q, and the code of the replay's `trim_code` on the same counts, and fails when that differs from the code in Icarus (checked at every gain count followed). The bench then runs the chosen band's mid tap and gain taps again with the filter left floating, finds `vctrl` for the channel from those three points and measures the gain 0.1 V either side of that point for the loop model. The runs hold `ungated` low and the code fixed from the start, so no transistor run goes through the logic's ungated acquisition and its code step at the gated switch (design review, R24, not built). The loop model behind the presets and `model_error_pct` takes the corner's own filter, fitted to an AC run of `loop_filter` in the same bench, with the varactor's capacitance at the preset `vctrl`.
+
+| corner | band | counts at the low and high taps | gain count | code, code/q | run |
+|---|---|---|---|---|---|
+| tt | 7 | 5559, 5428 | 131 | 17, 4 | design run of commit 7035ace, schematic |
+| ss_hot | 11 | 5585, 5446 | 139 | 16, 4 | design run of commit 7035ace, schematic |
+
+Every rounding of the counts gave the same band and code in those runs, and the codes equal the ones the replay of bench `model` picks at 1/4 (17, 16 and 18 at tt, ss_hot and ff_cold in the CI run of commit 38b4131). Before, the bench computed its code from the plan's constants (35 µA per unit of q at 38 MHz/V) and ran 22, 20 and 24, about 1.3 times the product's gain, and every figure of bench `loop` in the results above comes from those codes. The design runs (`signoff sim` of bench `loop` at commit 7035ace, schematic, one ngspice in the pool beside the behavioural thread under `nice` on a shared machine, so their wall times don't compare with CI's) gave these rows and figures at the logic's code:
+
+| figure | tt | ss_hot |
+|---|---|---|
+| `count_errors`, `correction_right` | 0, 1 | 0, 1 |
+| `settle_ppm`, behavioural (ppm) | 7.71 | 9.40 |
+| behavioural run's length and the model's settling time (µs) | 3.37, 3.32 | 2.82, 2.77 |
+| `model_error_pct` (%) | 9.64 | 4.75 |
+| `full_lock_ppm` (ppm), whole-loop settling run's first and last lag (ps) and length (µs) | 1.97; 13.0, -77.1, 1.06 | |
+| `power_mw` (mW) | 8.22 | |
+| ten-cycle line over code × 4 µA, its static lag (ps) | 1.109, -62.7 | 0.889, -86.5 |
+| `cpu_minutes`, wall minutes | 56.9, 49.3 | 53.0, 44.0 |
+
+At tt the bench took 56.9 CPU minutes, more than the 54.4 of the CI run of commit 38b4131. The whole-loop settling run's length comes from the loop model at the code in use and grew from 0.93 to 1.06 µs at code 17 (about 2 CPU minutes from its run time), and the behavioural run grew from 2.2 to 3.37 µs (about 2.6 CPU minutes). The behavioural run's bound can't take that back, because the deck was still 19.5 ppm off at 2.2 µs at tt. At ss_hot the bench took 53.0 CPU minutes against 74.8.
 
 The dividers' dynamic nodes leave the whole loop without an operating point of its own, so the bias, pump, filter and VCO nodes are held by `.ic` at their own operating point, and the loop's operating point then converges without `uic`. The VCO's slow nodes are held at the levels they reach once it oscillates instead, from a 400 ns run of the VCO with its loads and the filter forced to the lock level (`bench/vco_warm.sp`, beside the last preset runs): the varactor wells, their ladder, the band-switch nodes, the tail node `top` and the tank's mean, which sits 0.14 V below its operating point. Started at its operating point, the VCO pulled its wells down through their capacitors as it started and drifted by about 3700 ppm over the next 400 ns (see the design failures). In the product the VCO has run for microseconds of calibration before the loop acquires. The pump code is on from the start, and Change stays closed until the logic's first arm, so the loop is open until the gated switch. Two probe runs, with the filter nodes started 25 mV apart, find where the first gated comparison falls and how far the VCO is off, and the VCO's gain between them over the same start-up sets the start of the next runs; the reference is moved so that those runs start from the asked divider lag. The VCO's frequency before the switch is taken over one whole accumulator cycle (four divider periods), because the divider's load steps on the VCO's edges made a plain 30 ns window read up to 80 ppm apart for the same start. Every run starts its three filter nodes at one level, as the probe does, shifted so that the VCO ends at the channel once the nodes have shared the charge its start-up took from `vctrl`. Every run fails when the pump's `vbp` or `vcn` or the bias block's `iref` is more than 10 mV off its operating point just before the gated switch.
 
@@ -130,7 +156,7 @@ In the CI run of commit 3250d7c the settling run went from a 12 ps lag to a 485 
 
 A start-up run with the whole `lisfrac_ctrl` in d_cosim, entering ungated acquisition from stored calibration through the registers, has been built and run once at tt outside the tree. It entered acquisition 13 cycles after `enable` but reached no gated switch within 1.5 µs, because the start wait forces the filter toward the mid tap (see the design failures), so `lock_flag_typical` stays open and the settling run above stays.
 
-- The behavioural settling run at every corner, beside the probe and the ten-cycle runs: the plain deck `bench/loop_behav.sp` is `bench/loop.sp` with a `d_osc` VCO fitted to the corner's VCO preset points and the dividers in the logic's d_cosim (`bench/behav/`), around the transistor detector, pump, filter and bias. It runs 2.2 µs from a 0.2 ns lag and gives `settle_ppm` over the last 0.12 µs. `model_error_pct` compares `vctrl` of a sampled loop model (with the corner's filter fit, and in the behavioural run that run's fitted VCO gain) with the deck after the same step, over one comparison period, against the deck's peak excursion (the whole-loop run at tt, the behavioural run elsewhere). The model's pump gives one charge at each comparison, interpolated from the mean charge against the mean lag of six ten-cycle runs (±0.5 ns, 0.2 and 0.1 ns, and the static lag ±13 ps), because the pump's charge bends at zero lag and one averaged gain missed the transistor loop by 20.2 % at ff_cold. The averaged model is printed beside it as `averaged_model_error_pct`.
+- The behavioural settling run at every corner, beside the probe and the ten-cycle runs: the plain deck `bench/loop_behav.sp` is `bench/loop.sp` with a `d_osc` VCO fitted to the corner's VCO preset points and the dividers in the logic's d_cosim (`bench/behav/`), around the transistor detector, pump, filter and bias. It runs from a 0.2 ns lag and gives `settle_ppm` over the last 0.12 µs. Its length comes from the averaged loop model at the code in use (the corner's filter fit, the code on the corner's LSB and the fitted VCO's gain): the time after which the model's error from 0.3 ns, the lag and 0.1 ns for the static lag it settles toward, stays under 15 ppm, plus 50 ns, within 1.6 to 4.0 µs. The upper bound holds the bench's CPU time within the CI run of commit 38b4131. It was a fixed 2.2 µs at the plan's codes, which ended 20.88 ppm off at ss_hot at code 16 (see the design failures). `model_error_pct` compares `vctrl` of a sampled loop model (with the corner's filter fit, and in the behavioural run that run's fitted VCO gain) with the deck after the same step, over one comparison period, against the deck's peak excursion (the whole-loop run at tt, the behavioural run elsewhere). The model's pump gives one charge at each comparison, interpolated from the mean charge against the mean lag of six ten-cycle runs (±0.5 ns, 0.2 and 0.1 ns, and the static lag ±13 ps), because the pump's charge bends at zero lag and one averaged gain missed the transistor loop by 20.2 % at ff_cold. The averaged model is printed beside it as `averaged_model_error_pct`.
 - The acquisition case at ff_cold, on the behavioural thread after the settling run: ungated at code/q from the low tap, with the divider 7.5 ns late so that the pump drives `vctrl` down first, for 1.2 µs. It prints the lowest `vctrl` reached, whether the loop turned back toward lock, and the lowest `vctrl` from which the fitted curve's slope keeps its sign.
 
 ## Logic
