@@ -127,15 +127,19 @@ def gate_cycles(frequency, window, reference):
 
 
 def nearest_count(frequency, window, reference):
-    """The count the bench takes: the gate's cycles rounded to the nearest."""
-    return (math.floor(gate_cycles(frequency, window, reference) + 0.5),)
+    """The gate's cycles rounded to the nearest, as one count of chance 1."""
+    return ((math.floor(gate_cycles(frequency, window, reference) + 0.5), 1.0),)
 
 
 def both_counts(frequency, window, reference):
-    """The counts a gate can give with the VCO's phase unknown: the cycles rounded down and up."""
+    """The counts a gate can give and their chances: the cycles rounded down and up.
+
+    The VCO's phase at the gate's opening is taken as uniform, so the count rounds up with a
+    chance equal to the cycles' fraction."""
     cycles = gate_cycles(frequency, window, reference)
     low = math.floor(cycles)
-    return (low,) if cycles == low else (low, low + 1)
+    fraction = cycles - low
+    return ((low, 1.0),) if fraction == 0 else ((low, 1.0 - fraction), (low + 1, fraction))
 
 
 @dataclass(frozen=True)
@@ -143,6 +147,7 @@ class BandOutcome:
     band: int                  # the chosen band, or -1 after a calibration error
     error: str                 # empty unless the search ended at an end stop
     counts: tuple              # (band, window, count) of every count, in order
+    chance: float = 1.0
 
 
 def band_search(mid, modulus, q, reference, rounding=both_counts):
@@ -152,7 +157,8 @@ def band_search(mid, modulus, q, reference, rounding=both_counts):
     then one count of the neighbour on the target's side, keeping the nearer of the two (a tie
     keeps the searched band). A count below the target asks for a higher band. Both sides are
     scaled by q, so the target is the modulus times 128. Every count the rounding gives is
-    followed. A branch that reaches a band missing from mid stops there and the band is returned."""
+    followed with its chance. A branch that reaches a band missing from mid stops there and the
+    band is returned."""
     target = modulus * BAND_WINDOW
     outcomes, missing = [], set()
 
@@ -162,70 +168,77 @@ def band_search(mid, modulus, q, reference, rounding=both_counts):
             return ()
         return rounding(mid[band], window, reference)
 
-    def search(band, bit, path):
+    def search(band, bit, path, chance):
         coarse = bit >= 4
         window = COARSE_WINDOW if coarse else BAND_WINDOW
-        for count in counted(band, window):
+        for count, share in counted(band, window):
             scaled = count * q * (2 if coarse else 1)
             below = scaled < target
             step = path + ((band, window, count),)
             if bit != 1:
-                search((band if below else band & ~bit) | (bit >> 1), bit >> 1, step)
+                search((band if below else band & ~bit) | (bit >> 1), bit >> 1, step, chance * share)
             elif below and band == TOP_BAND:
-                outcomes.append(BandOutcome(-1, "band above the top", step))
+                outcomes.append(BandOutcome(-1, "band above the top", step, chance * share))
             else:
-                neighbour(band, scaled, below, step)
+                neighbour(band, scaled, below, step, chance * share)
 
-    def neighbour(kept, kept_scaled, kept_below, path):
+    def neighbour(kept, kept_scaled, kept_below, path, chance):
         band = kept + 1 if kept_below else kept - 1
-        for count in counted(band, BAND_WINDOW):
+        for count, share in counted(band, BAND_WINDOW):
             scaled = count * q
             below = scaled < target
             chosen, chosen_below = (band, below) if abs(target - scaled) < abs(target - kept_scaled) \
                 else (kept, kept_below)
             step = path + ((band, BAND_WINDOW, count),)
             if chosen == 0 and not chosen_below:
-                outcomes.append(BandOutcome(-1, "band below the bottom", step))
+                outcomes.append(BandOutcome(-1, "band below the bottom", step, chance * share))
             elif chosen == TOP_BAND and chosen_below:
-                outcomes.append(BandOutcome(-1, "band above the top", step))
+                outcomes.append(BandOutcome(-1, "band above the top", step, chance * share))
             else:
-                outcomes.append(BandOutcome(chosen, "", step))
+                outcomes.append(BandOutcome(chosen, "", step, chance * share))
 
-    search(FIRST_BAND, FIRST_BAND, ())
+    search(FIRST_BAND, FIRST_BAND, (), 1.0)
     return outcomes, missing
 
 
+def band_chances(outcomes):
+    """Chance of each band the search can end on, with -1 for every calibration error."""
+    chances = {}
+    for outcome in outcomes:
+        chances[outcome.band] = chances.get(outcome.band, 0.0) + outcome.chance
+    return chances
+
+
 def gain_counts(low_tap, high_tap, reference, rounding=both_counts):
-    """Count at the low tap less the count at the high tap, for every pair of counts the rounding gives.
+    """Count at the low tap less the count at the high tap, with its chance, for every pair of counts.
 
     The VCO's gain is negative, so the low tap gives the higher count."""
-    return sorted({low - high for low in rounding(low_tap, GAIN_WINDOW, reference)
-                   for high in rounding(high_tap, GAIN_WINDOW, reference)})
+    chances = {}
+    for low, low_share in rounding(low_tap, GAIN_WINDOW, reference):
+        for high, high_share in rounding(high_tap, GAIN_WINDOW, reference):
+            chances[low - high] = chances.get(low - high, 0.0) + low_share * high_share
+    return chances
 
 
 def gain_valid(gain):
     return GAIN_RANGE[0] <= gain <= GAIN_RANGE[1]
 
 
-def calibration_spread(outcomes, band, gains, codes, code):
-    """What another rounding of the counts would give instead of the band and code in use.
+def calibration_chances(outcomes, band, gains, codes):
+    """Chance of every calibration the counts can give, keyed by (band, code).
 
-    outcomes are the band search's ends, gains the gain counts the chosen band's taps can
-    give, and codes maps each valid gain to its code. An outcome that keeps the band and
-    code is no spread. Returns one line for each other result."""
+    outcomes are the band search's ends, gains the chances of the gain counts in the chosen
+    band, and codes maps each valid gain count to its code. Another band, a calibration error
+    and a gain count outside its range are keyed with the code -1."""
     if not outcomes or not gains:
         raise ValueError("no outcome of the band search or the gain counts to compare")
-    other = set()
-    for outcome in outcomes:
-        if outcome.error:
-            other.add(f"{outcome.error} after counts {[count for _, _, count in outcome.counts]}")
-        elif outcome.band != band:
-            other.add(f"band {outcome.band} after counts {[count for _, _, count in outcome.counts]}")
-    for gain in gains:
-        if not gain_valid(gain):
-            other.add(f"gain count {gain} outside {GAIN_RANGE[0]} to {GAIN_RANGE[1]}")
-        elif gain not in codes:
+    bands = band_chances(outcomes)
+    if band not in bands:
+        raise ValueError(f"band {band} is not an end of the search")
+    chances = {(other, -1): chance for other, chance in bands.items() if other != band}
+    for gain, chance in gains.items():
+        if gain_valid(gain) and gain not in codes:
             raise ValueError(f"no code for the gain count {gain}")
-        elif codes[gain] != code:
-            other.add(f"code {codes[gain]} from the gain count {gain}")
-    return sorted(other)
+        key = (band, codes[gain] if gain_valid(gain) else -1)
+        chances[key] = chances.get(key, 0.0) + bands[band] * chance
+    return chances

@@ -319,11 +319,17 @@ class LogicTrim:
 
 
 # CALIBRATION AT THE CORNER
+# The bench runs at the band and code the counts give most often and fails unless they hold
+# more than half the chance, because a gate can give its count on either side of its
+# fractional cycle.
+MAJORITY = 0.5
+ROUNDING = 1e-9                # the chances' sums and products carry rounding; an even split must fail
+
 
 @dataclass
 class Calibration:
     band: int
-    search: tuple              # (band, window, count) of each count of the band search
+    search: tuple              # (band, window, count) of each count of the likeliest search to the band
     count_low: int
     count_high: int
     gain: int
@@ -332,7 +338,9 @@ class Calibration:
     replay_code: int
     trim_a: int
     outcomes: int              # ends of the band search over both roundings
-    spread: list               # other bands or codes that another rounding gives
+    band_chance: float
+    chance: float              # of the band and code together
+    others: list               # every other result with its chance
 
 
 def codes_of(trim, gains, modulus=MODULUS, q=Q):
@@ -351,57 +359,88 @@ def codes_of(trim, gains, modulus=MODULUS, q=Q):
     return codes, acquire
 
 
-def calibrate(outcomes, used, taps, trim, modulus=MODULUS, q=Q, reference=F_REF):
-    """Band and code from the search's ends, the used end, and the chosen band's two tap frequencies.
+def likeliest_band(outcomes):
+    """The band the search ends on most often, its chance, and its likeliest search."""
+    chances = loop_measure.band_chances(outcomes)
+    band = max(chances, key=chances.get)
+    if band < 0:
+        raise BenchError(f"the band search ends in a calibration error with a chance of {chances[band]:.3f}")
+    path = max((outcome for outcome in outcomes if outcome.band == band), key=lambda outcome: outcome.chance)
+    return band, chances[band], path.counts
 
-    The bench takes every count as the gate's cycles rounded to the nearest. It also follows
-    both counts a gate can give at every count, and fails when any of them leads to another
-    band, another code or a calibration error."""
-    if used.error:
-        raise BenchError(f"the band search ends in an error: {used.error}")
+
+def calibrate(outcomes, taps, trim, modulus=MODULUS, q=Q, reference=F_REF):
+    """Band and code from the search's ends and the chosen band's two tap frequencies.
+
+    Every count is followed both ways with its chance through the search, the gain counts and
+    the trim, and the band and code with the largest chance are taken."""
+    band, band_chance, search = likeliest_band(outcomes)
     low_tap, high_tap = taps
-    (count_low,) = loop_measure.nearest_count(low_tap, loop_measure.GAIN_WINDOW, reference)
-    (count_high,) = loop_measure.nearest_count(high_tap, loop_measure.GAIN_WINDOW, reference)
-    gain = count_low - count_high
-    if not loop_measure.gain_valid(gain):
-        raise BenchError(f"gain count {gain} lies outside {loop_measure.GAIN_RANGE}, a calibration error")
     gains = loop_measure.gain_counts(low_tap, high_tap, reference)
-    codes, acquire = codes_of(trim, sorted(set(gains) | {gain}), modulus, q)
+    codes, acquire = codes_of(trim, sorted(gains), modulus, q)
     try:
-        spread = loop_measure.calibration_spread(outcomes, used.band, gains, codes, codes[gain])
+        chances = loop_measure.calibration_chances(outcomes, band, gains, codes)
     except ValueError as error:
         raise BenchError(f"calibration: {error}") from error
-    return Calibration(used.band, used.counts, count_low, count_high, gain, codes[gain], acquire[gain],
-                       replay.trim_code(modulus, gain, trim.trim_a), trim.trim_a, len(outcomes), spread)
+    valid = {key: chance for key, chance in chances.items() if key[0] == band and key[1] > 0}
+    if not valid:
+        raise BenchError(f"no gain count in band {band} lies within {loop_measure.GAIN_RANGE}")
+    _, code = max(valid, key=valid.get)
+    gain = max((gain for gain in codes if codes[gain] == code), key=gains.get)
+
+    # the likeliest pair of tap counts behind that gain count
+    pairs = [(low, high, low_share * high_share)
+             for low, low_share in loop_measure.both_counts(low_tap, loop_measure.GAIN_WINDOW, reference)
+             for high, high_share in loop_measure.both_counts(high_tap, loop_measure.GAIN_WINDOW, reference)
+             if low - high == gain]
+    count_low, count_high, _ = max(pairs, key=lambda pair: pair[2])
+
+    others = []
+    for (other_band, other_code), chance in sorted(chances.items(), key=lambda item: -item[1]):
+        if (other_band, other_code) == (band, code):
+            continue
+        if other_band < 0:
+            others.append(f"a calibration error at {chance:.3f}")
+        elif other_band != band:
+            others.append(f"band {other_band} at {chance:.3f}")
+        elif other_code < 0:
+            others.append(f"a gain count outside {loop_measure.GAIN_RANGE} at {chance:.3f}")
+        else:
+            others.append(f"code {other_code} at {chance:.3f}")
+    return Calibration(band, search, int(count_low), int(count_high), gain, code, acquire[gain],
+                       replay.trim_code(modulus, gain, trim.trim_a), trim.trim_a, len(outcomes), band_chance,
+                       chances[(band, code)], others)
 
 
 def print_calibration(calibration):
-    """The calibration's figures, then a failure where another rounding changes the band or code."""
+    """The calibration's figures, then a failure where the band and code are not the likely result."""
     figure("trim_a_reset", calibration.trim_a)
     for step, (band, _, count) in enumerate(calibration.search, 1):
         figure(f"search_{step}_band", band)
         figure(f"search_{step}_count", count)
     figure("search_outcomes", calibration.outcomes)
     figure("preset_band", calibration.band)
+    figure("band_chance", calibration.band_chance)
     figure("gain_count_low", calibration.count_low)
     figure("gain_count_high", calibration.count_high)
     figure("gain_count", calibration.gain)
     figure("pump_code", calibration.code)
     figure("pump_code_acquire", calibration.acquire)
     figure("replay_code", calibration.replay_code)
+    figure("calibration_chance", calibration.chance)
     if calibration.code != calibration.replay_code:
         raise BenchError(f"lisfrac_trim gives code {calibration.code}, the replay's trim_code "
                          f"{calibration.replay_code}")
-    if calibration.spread:
-        raise BenchError(f"band {calibration.band} and code {calibration.code} are not the only calibration "
-                         f"the counts can give: {'; '.join(calibration.spread)}")
+    if not calibration.chance > MAJORITY + ROUNDING:
+        raise BenchError(f"band {calibration.band} and code {calibration.code} come with a chance of only "
+                         f"{calibration.chance:.3f}, beside {'; '.join(calibration.others)}")
 
 
 def search_bands(corner, pool, level, mid=None):
     """The logic's band search on VCO runs forced to the level, measuring only the bands it visits.
 
     Every branch that a count rounded either way can take is followed, a round of runs at a
-    time. Returns the mid points by band, the search's ends and the end of the nearest counts."""
+    time. Returns the mid points by band and the search's ends."""
     mid = {} if mid is None else mid
     while True:
         frequencies = {band: point[0] for band, point in mid.items()}
@@ -410,15 +449,11 @@ def search_bands(corner, pool, level, mid=None):
         except ValueError as error:
             raise BenchError(f"band search: {error}") from error
         if not missing:
-            break
+            return mid, outcomes
         bands = sorted(missing)
         for band, point in zip(bands, pool.map(
                 lambda band: vco_point(corner, band, level, f"cal_band{band}", forced=True), bands)):
             mid[band] = point
-    used, _ = loop_measure.band_search(frequencies, MODULUS, Q, F_REF, loop_measure.nearest_count)
-    if len(used) != 1:
-        raise BenchError(f"the nearest counts give {len(used)} ends of the band search")
-    return mid, outcomes, used[0]
 
 
 @dataclass
@@ -439,17 +474,17 @@ def find_preset(corner, pool, trim, beside=None):
     future is kept in the preset."""
     middle = TAP_MID * corner.vdd
     gain_taps = (TAP_LOW * corner.vdd, TAP_HIGH * corner.vdd)
-    _, outcomes, used = search_bands(corner, pool, middle)
-    if used.error:
-        raise BenchError(f"the band search ends in an error: {used.error}")
-    band = used.band
+    _, outcomes = search_bands(corner, pool, middle)
+    band, band_chance, _ = likeliest_band(outcomes)
+    if not band_chance > MAJORITY + ROUNDING:
+        raise BenchError(f"the band search ends on band {band} with a chance of only {band_chance:.3f}")
 
     # the gain taps forced as the logic counts them, and the band's preset points left floating
     runs = [(f"cal_tap{index}", level, True) for index, level in enumerate(gain_taps)] + \
         [(f"preset_band{band}", middle, False)] + \
         [(f"preset_tap{index}", level, False) for index, level in enumerate(gain_taps)]
     measured = list(pool.map(lambda run: vco_point(corner, band, run[1], run[0], forced=run[2]), runs))
-    calibration = calibrate(outcomes, used, [point[0] for point in measured[:2]], trim)
+    calibration = calibrate(outcomes, [point[0] for point in measured[:2]], trim)
     print_calibration(calibration)
 
     points = measured[2:]

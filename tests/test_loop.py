@@ -656,12 +656,14 @@ def bands(first, step, bottom=0):
     return {band: first + step * (band - bottom) for band in range(16)}
 
 
-def test_counts_round_both_ways_or_to_the_nearest():
-    assert loop_measure.both_counts(1725.3e6, 128, 1e8) == (2208, 2209)
-    assert loop_measure.nearest_count(1725.3e6, 128, 1e8) == (2208,)
-    assert loop_measure.nearest_count(1725.5e6, 128, 1e8) == (2209,)
-    assert loop_measure.both_counts(1725e6, 64, 1e8) == (1104,)
-    assert loop_measure.both_counts(1725e6, 320, 1e8) == (5520,)
+def test_counts_round_both_ways_with_their_chances_or_to_the_nearest():
+    (low, low_chance), (high, high_chance) = loop_measure.both_counts(1725.3e6, 128, 1e8)   # 2208.384 cycles
+    assert (low, high) == (2208, 2209)
+    assert (low_chance, high_chance) == pytest.approx((0.616, 0.384))
+    assert loop_measure.nearest_count(1725.3e6, 128, 1e8) == ((2208, 1.0),)
+    assert loop_measure.nearest_count(1725.5e6, 128, 1e8) == ((2209, 1.0),)
+    assert loop_measure.both_counts(1725e6, 64, 1e8) == ((1104, 1.0),)
+    assert loop_measure.both_counts(1725e6, 320, 1e8) == ((5520, 1.0),)
 
 
 @pytest.mark.parametrize("frequency", [np.nan, 0.0, -1.7e9, np.inf])
@@ -682,6 +684,7 @@ def test_band_search_known_answer_keeps_the_nearer_searched_band():
     outcomes, missing = loop_measure.band_search(mid, MODULUS, 4, 1e8)
     assert not missing
     assert ends(outcomes) == [(7, "")]
+    assert sum(outcome.chance for outcome in outcomes) == pytest.approx(1.0)
     (used,), _ = loop_measure.band_search(mid, MODULUS, 4, 1e8, loop_measure.nearest_count)
     assert [band for band, _, _ in used.counts] == [8, 4, 6, 7, 6]
     assert [window for _, window, _ in used.counts] == [64, 64, 128, 128, 128]
@@ -701,13 +704,14 @@ def test_band_search_takes_the_nearer_neighbour_above():
     assert all(outcome.counts[-1][0] == 8 for outcome in outcomes)
 
 
-def test_band_search_midway_between_two_bands_gives_both():
-    # 1725 MHz sits 5 MHz from 7 and from 8, so the counts' rounding picks either
+def test_band_search_midway_between_two_bands_gives_both_with_their_chances():
+    # 1725 MHz sits 5 MHz from 7 and from 8: 8 only when 7 counts 2201 (0.4) and 8 counts 2214 (0.6)
     mid = bands(1650e6, 10e6)
     outcomes, _ = loop_measure.band_search(mid, MODULUS, 4, 1e8)
     assert ends(outcomes) == [(7, ""), (8, "")]
+    assert loop_measure.band_chances(outcomes) == pytest.approx({7: 0.76, 8: 0.24})
     (used,), _ = loop_measure.band_search(mid, MODULUS, 4, 1e8, loop_measure.nearest_count)
-    assert used.band == 7   # a tie keeps the searched band
+    assert used.band == 7   # 2202 and 2214 lie 6 counts either side: a tie keeps the searched band
 
 
 def test_band_search_scales_the_target_by_q():
@@ -730,6 +734,7 @@ def test_band_search_ends_at_the_stops():
     assert ends(outcomes) == [(-1, "band above the top")]
     outcomes, _ = loop_measure.band_search(bands(2500e6, 10e6), MODULUS, 4, 1e8)
     assert ends(outcomes) == [(-1, "band below the bottom")]
+    assert loop_measure.band_chances(outcomes) == pytest.approx({-1: 1.0})
 
 
 def test_band_search_refuses_a_garbled_frequency():
@@ -741,37 +746,38 @@ def test_band_search_refuses_a_garbled_frequency():
 
 def test_gain_counts_low_tap_less_high_tap_both_ways():
     # 5559.04 and 5426.88 cycles in 320 reference cycles
-    assert loop_measure.gain_counts(1737.2e6, 1695.9e6, 1e8) == [132, 133, 134]
-    assert loop_measure.gain_counts(1737.2e6, 1695.9e6, 1e8, loop_measure.nearest_count) == [132]
-    assert loop_measure.gain_counts(1695.9e6, 1737.2e6, 1e8, loop_measure.nearest_count) == [-132]
+    gains = loop_measure.gain_counts(1737.2e6, 1695.9e6, 1e8)
+    assert gains == pytest.approx({132: 0.96 * 0.88, 133: 0.96 * 0.12 + 0.04 * 0.88, 134: 0.04 * 0.12})
+    assert loop_measure.gain_counts(1737.2e6, 1695.9e6, 1e8, loop_measure.nearest_count) == {132: 1.0}
+    assert loop_measure.gain_counts(1695.9e6, 1737.2e6, 1e8, loop_measure.nearest_count) == {-132: 1.0}
 
 
-def outcome(band, error=""):
-    return loop_measure.BandOutcome(band, error, ((8, 64, 1116), (4, 64, 1070)))
+def outcome(band, error="", chance=1.0):
+    return loop_measure.BandOutcome(band, error, ((8, 64, 1116), (4, 64, 1070)), chance)
 
 
-def test_spread_is_empty_when_every_rounding_agrees():
-    assert loop_measure.calibration_spread([outcome(7), outcome(7)], 7, [131, 132, 133],
-                                           {131: 17, 132: 17, 133: 17}, 17) == []
+def test_chances_of_one_band_and_one_code():
+    chances = loop_measure.calibration_chances([outcome(7, chance=0.3), outcome(7, chance=0.7)], 7,
+                                               {131: 0.2, 132: 0.5, 133: 0.3}, {131: 17, 132: 17, 133: 17})
+    assert chances == pytest.approx({(7, 17): 1.0})
 
 
-def test_spread_names_another_band_code_or_error():
-    spread = loop_measure.calibration_spread([outcome(7), outcome(8), outcome(-1, "band above the top")], 7,
-                                             [136, 137, 401], {136: 17, 137: 16}, 17)
-    assert len(spread) == 4
-    assert any("band 8" in line for line in spread)
-    assert any("code 16" in line and "137" in line for line in spread)
-    assert any("401" in line for line in spread)
-    assert any("band above the top" in line for line in spread)
+def test_chances_of_another_band_code_error_and_gain_out_of_range():
+    chances = loop_measure.calibration_chances(
+        [outcome(7, chance=0.6), outcome(8, chance=0.3), outcome(-1, "band above the top", 0.1)], 7,
+        {136: 0.5, 137: 0.4, 401: 0.1}, {136: 17, 137: 16})
+    assert chances == pytest.approx({(7, 17): 0.3, (7, 16): 0.24, (7, -1): 0.06, (8, -1): 0.3, (-1, -1): 0.1})
 
 
-def test_spread_needs_outcomes_and_a_code_for_each_gain():
+def test_chances_need_outcomes_the_band_and_a_code_for_each_gain():
     with pytest.raises(ValueError):
-        loop_measure.calibration_spread([], 7, [132], {132: 17}, 17)
+        loop_measure.calibration_chances([], 7, {132: 1.0}, {132: 17})
     with pytest.raises(ValueError):
-        loop_measure.calibration_spread([outcome(7)], 7, [], {}, 17)
+        loop_measure.calibration_chances([outcome(7)], 7, {}, {})
     with pytest.raises(ValueError):
-        loop_measure.calibration_spread([outcome(7)], 7, [132, 133], {132: 17}, 17)
+        loop_measure.calibration_chances([outcome(7)], 7, {132: 0.5, 133: 0.5}, {132: 17})
+    with pytest.raises(ValueError):
+        loop_measure.calibration_chances([outcome(8)], 7, {132: 1.0}, {132: 17})
 
 
 # the logic's trim in Icarus
@@ -857,52 +863,73 @@ def test_trim_codes_differing_from_the_replay_fail():
     assert codes == {132: 17} and acquire == {132: 4}
 
 
-def used_end(mid):
-    (used,), _ = loop_measure.band_search(mid, MODULUS, 4, 1e8, loop_measure.nearest_count)
-    return used
+def calibration(mid, taps, trim=None):
+    outcomes, _ = loop_measure.band_search(mid, MODULUS, 4, 1e8)
+    return loop_setup.calibrate(outcomes, taps, trim or ReplayTrim())
 
 
 def test_calibration_known_answer():
-    mid = bands(1600e6, 18e6)
-    outcomes, _ = loop_measure.band_search(mid, MODULUS, 4, 1e8)
-    calibration = loop_setup.calibrate(outcomes, used_end(mid), (1737.2e6, 1695.9e6), ReplayTrim())
-    assert (calibration.band, calibration.count_low, calibration.count_high) == (7, 5559, 5427)
-    assert (calibration.gain, calibration.code, calibration.acquire) == (132, 17, 4)
-    assert calibration.replay_code == 17 and calibration.spread == []
+    result = calibration(bands(1600e6, 18e6), (1737.2e6, 1695.9e6))
+    assert (result.band, result.count_low, result.count_high) == (7, 5559, 5427)
+    assert (result.gain, result.code, result.acquire) == (132, 17, 4)
+    assert result.replay_code == 17 and result.chance == pytest.approx(1.0) and result.others == []
+    assert [band for band, _, _ in result.search] == [8, 4, 6, 7, 6]
 
 
-def test_calibration_with_a_code_either_side_fails(capsys):
-    # 5525.5 - 5389.0 cycles: gain counts 136 and 137 give codes 17 and 16
-    mid = bands(1600e6, 18e6)
-    outcomes, _ = loop_measure.band_search(mid, MODULUS, 4, 1e8)
-    calibration = loop_setup.calibrate(outcomes, used_end(mid), (5525.5e8 / 320, 5389.0e8 / 320), ReplayTrim())
-    assert calibration.spread
-    with pytest.raises(common.BenchError, match="not the only"):
-        loop_setup.print_calibration(calibration)
+def test_calibration_takes_the_likelier_code(capsys):
+    # 5596.405 and 5468.822 cycles: gain count 129 (code 17) only when the low tap rounds up
+    # and the high tap down; 127 and 128 give 18
+    result = calibration(bands(1600e6, 18e6), (5596.4054288e8 / 320, 5468.8215648e8 / 320))
+    assert (result.code, result.gain, result.count_low, result.count_high) == (18, 127, 5596, 5469)
+    assert result.chance == pytest.approx(1 - 0.4054288 * (1 - 0.8215648))
+    assert result.others == ["code 17 at 0.072"]
+    loop_setup.print_calibration(result)
+    assert "calibration_chance = 0.92" in capsys.readouterr().out
+
+
+def test_calibration_with_a_code_either_side_at_even_chances_fails(capsys):
+    # 5525.5 - 5389.0 cycles: gain counts 136 and 137, codes 17 and 16, half the chance each
+    result = calibration(bands(1600e6, 18e6), (5525.5e8 / 320, 5389.0e8 / 320))
+    assert result.chance == pytest.approx(0.5)
+    with pytest.raises(common.BenchError, match="chance of only"):
+        loop_setup.print_calibration(result)
     assert "pump_code = " in capsys.readouterr().out
 
 
-def test_calibration_midway_between_bands_fails():
+def test_calibration_midway_between_bands_takes_the_likelier():
+    result = calibration(bands(1650e6, 10e6), (1737.2e6, 1695.9e6))
+    assert (result.band, result.code) == (7, 17)
+    assert result.chance == pytest.approx(0.76) and result.others == ["band 8 at 0.240"]
+
+
+def test_calibration_between_bands_at_even_chances_fails():
+    # 7 counts 2201 and 8 counts 2214 or 2215 (half each): 8 is nearer only at 2214
     mid = bands(1650e6, 10e6)
-    outcomes, _ = loop_measure.band_search(mid, MODULUS, 4, 1e8)
-    calibration = loop_setup.calibrate(outcomes, used_end(mid), (1737.2e6, 1695.9e6), ReplayTrim())
-    assert any("band 8" in line for line in calibration.spread)
+    mid[7], mid[8] = 2201.0e8 / 128, 2214.5e8 / 128
+    result = calibration(mid, (1737.2e6, 1695.9e6))
+    assert result.band_chance == pytest.approx(0.5)
+    with pytest.raises(common.BenchError):
+        loop_setup.print_calibration(result)
 
 
 def test_calibration_refuses_a_gain_out_of_range_or_an_error_end():
-    mid = bands(1600e6, 18e6)
-    outcomes, _ = loop_measure.band_search(mid, MODULUS, 4, 1e8)
     with pytest.raises(common.BenchError, match="gain count"):
-        loop_setup.calibrate(outcomes, used_end(mid), (1737.2e6, 1736.0e6), ReplayTrim())
+        calibration(bands(1600e6, 18e6), (1737.2e6, 1736.0e6))
     with pytest.raises(common.BenchError, match="error"):
-        loop_setup.calibrate(outcomes, outcome(-1, "band above the top"), (1737.2e6, 1695.9e6), ReplayTrim())
+        calibration(bands(1000e6, 10e6), (1737.2e6, 1695.9e6))
 
 
 def test_calibration_code_unlike_the_replay_fails():
-    calibration = loop_setup.calibrate([outcome(7)], outcome(7), (1737.2e6, 1695.9e6), ReplayTrim())
-    calibration.replay_code = 18
+    result = calibration(bands(1600e6, 18e6), (1737.2e6, 1695.9e6))
+    result.replay_code = 18
     with pytest.raises(common.BenchError, match="replay"):
-        loop_setup.print_calibration(calibration)
+        loop_setup.print_calibration(result)
+
+
+def test_calibration_in_icarus_known_answer(trim):
+    result = calibration(bands(1600e6, 18e6), (1737.2e6, 1695.9e6), trim)
+    assert (result.code, result.acquire) == (replay.trim_code(MODULUS, 132, trim.trim_a),
+                                             max(1, replay.trim_code(MODULUS, 132, trim.trim_a) // 4))
 
 
 class SerialPool:
@@ -919,9 +946,9 @@ def test_search_runs_only_the_bands_the_search_visits(monkeypatch):
         asked.append(band)
         return mid[band], level
     monkeypatch.setattr(loop_setup, "vco_point", point)
-    measured, outcomes, used = loop_setup.search_bands(None, SerialPool(), 0.76)
+    measured, outcomes = loop_setup.search_bands(None, SerialPool(), 0.76)
     assert asked == [8, 4, 6, 7]
-    assert sorted(measured) == [4, 6, 7, 8] and used.band == 7
+    assert sorted(measured) == [4, 6, 7, 8]
     assert ends(outcomes) == [(7, "")]
 
 
