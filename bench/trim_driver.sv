@@ -26,7 +26,7 @@ module trim_driver;
 
     // ARGUMENTS
     task automatic argument(input string name, input int found, input int number, input int width);
-        if (!found || number < 0 || number >= (1 << width)) begin
+        if (found == 0 || number < 0 || number >= (1 << width)) begin
             $display("trim_driver: no %0d-bit +%s=", width, name);
             $fatal(1);
         end

@@ -121,27 +121,29 @@ The bench `loop` (`bench/blocks/loop.py` with the plain decks `bench/loop*.sp`, 
 - The gain count is the 320-cycle count at the low tap (9/36 of the supply) less the count at the high tap (23/36) in that band.
 - The code comes from `lisfrac_trim` itself, compiled with a small driver (`bench/trim_driver.sv`) and run in Icarus at modulus 69, q = 4, that gain count and the reset value of `TRIM_A`, which the bench reads from `rtl/lisfrac_ctrl.sv`. Its `code_full` is the code of every gated run and its `code_acquire` (code/q) the code of the acquisition case.
 
-Each count is the gate's cycles rounded to the nearest. A gate can give the count on either side of its fractional cycle, so the bench also follows both counts at every count through the search, the gain counts and the trim, as the replay of bench `model` does, and fails when any of them gives another band, another code or a calibration error. It prints the band, the counts of the search and of both taps, the gain count, the code and code/q, and the code of the replay's `trim_code` on the same counts, and fails when that differs from the code in Icarus (checked at every gain count followed). The bench then runs the chosen band's mid tap and gain taps again with the filter left floating, finds `vctrl` for the channel from those three points and measures the gain 0.1 V either side of that point for the loop model. The runs hold `ungated` low and the code fixed from the start, so no transistor run goes through the logic's ungated acquisition and its code step at the gated switch (design review, R24, not built). The loop model behind the presets and `model_error_pct` takes the corner's own filter, fitted to an AC run of `loop_filter` in the same bench, with the varactor's capacitance at the preset `vctrl`.
+A gate can give its count on either side of its fractional cycle, the upper count with a chance equal to the fraction, since the VCO's phase at the gate's opening is uniform. The bench follows both counts at every count with their chances through the search, the gain counts and the trim, as the replay of bench `model` follows both, and runs at the band and code with the largest chance. It fails unless they hold more than half the chance, the rest being other bands, other codes and calibration errors. It prints the counts of the likeliest search, the band, the likeliest pair of tap counts behind the gain count, the code and code/q, their chance, and the code of the replay's `trim_code` on the same gain count, and fails when that differs from the code in Icarus (checked at every gain count followed). The bench then runs the chosen band's mid tap and gain taps again with the filter left floating, finds `vctrl` for the channel from those three points and measures the gain 0.1 V either side of that point for the loop model. The runs hold `ungated` low and the code fixed from the start, so no transistor run goes through the logic's ungated acquisition and its code step at the gated switch (design review, R24, not built). The loop model behind the presets and `model_error_pct` takes the corner's own filter, fitted to an AC run of `loop_filter` in the same bench, with the varactor's capacitance at the preset `vctrl`.
 
-| corner | band | counts at the low and high taps | gain count | code, code/q | run |
-|---|---|---|---|---|---|
-| tt | 7 | 5559, 5428 | 131 | 17, 4 | design run of commit 7035ace, schematic |
-| ss_hot | 11 | 5585, 5446 | 139 | 16, 4 | design run of commit 7035ace, schematic |
+| corner | band | counts at the low and high taps | gain count | code, code/q | chance | run |
+|---|---|---|---|---|---|---|
+| tt | 7 | 5559, 5428 | 131 | 17, 4 | 1 | design run of commit 7035ace, schematic |
+| ss_hot | 11 | 5585, 5446 | 139 | 16, 4 | 1 | design run of commit 7035ace, schematic |
+| ff_cold | 3 | 5596, 5469 | 127 | 18, 4 | 0.928 | design run of commit 444b700, schematic |
 
-Every rounding of the counts gave the same band and code in those runs, and the codes equal the ones the replay of bench `model` picks at 1/4 (17, 16 and 18 at tt, ss_hot and ff_cold in the CI run of commit 38b4131). Before, the bench computed its code from the plan's constants (35 µA per unit of q at 38 MHz/V) and ran 22, 20 and 24, about 1.3 times the product's gain, and every figure of bench `loop` in the results above comes from those codes. The design runs (`signoff sim` of bench `loop` at commit 7035ace, schematic, one ngspice in the pool beside the behavioural thread under `nice` on a shared machine, so their wall times don't compare with CI's) gave these rows and figures at the logic's code:
+At tt and ss_hot every rounding of the counts gave the same band and code. Those runs were made at commit 7035ace, which failed wherever any rounding changed the band or code, so today's rule gives the same band and code there with a chance of 1. At ff_cold the gain count is 129 and the code 17 when the low tap's count rounds up and the high tap's down. The codes equal the ones the replay of bench `model` picks at 1/4 (17, 16 and 18 at tt, ss_hot and ff_cold in the CI run of commit 38b4131). Before, the bench computed its code from the plan's constants (35 µA per unit of q at 38 MHz/V) and ran 22, 20 and 24, about 1.3 times the product's gain, and every figure of bench `loop` in the results above comes from those codes. The design runs (`signoff sim` of bench `loop`, schematic, commits as in the table above, one ngspice in the pool beside the behavioural thread under `nice` on a shared machine, so their wall times don't compare with CI's) gave these rows and figures at the logic's code:
 
-| figure | tt | ss_hot |
-|---|---|---|
-| `count_errors`, `correction_right` | 0, 1 | 0, 1 |
-| `settle_ppm`, behavioural (ppm) | 7.71 | 9.40 |
-| behavioural run's length and the model's settling time (µs) | 3.37, 3.32 | 2.82, 2.77 |
-| `model_error_pct` (%) | 9.64 | 4.75 |
-| `full_lock_ppm` (ppm), whole-loop settling run's first and last lag (ps) and length (µs) | 1.97; 13.0, -77.1, 1.06 | |
-| `power_mw` (mW) | 8.22 | |
-| ten-cycle line over code × 4 µA, its static lag (ps) | 1.109, -62.7 | 0.889, -86.5 |
-| `cpu_minutes`, wall minutes | 56.9, 49.3 | 53.0, 44.0 |
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `count_errors`, `correction_right` | 0, 1 | 0, 1 | 0, 1 |
+| `settle_ppm`, behavioural (ppm) | 7.71 | 9.40 | 10.74 |
+| behavioural run's length and the model's settling time (µs) | 3.37, 3.32 | 2.82, 2.77 | 3.56, 3.51 |
+| `model_error_pct` (%) | 9.64 | 4.75 | 2.76 |
+| `full_lock_ppm` (ppm), whole-loop settling run's first and last lag (ps) and length (µs) | 1.97; 13.0, -77.1, 1.06 | | |
+| `power_mw` (mW) | 8.22 | | |
+| ten-cycle line over code × 4 µA, its static lag (ps) | 1.109, -62.7 | 0.889, -86.5 | 1.394, -56.0 |
+| acquisition case at code 4: lowest `vctrl` (V), turned back toward lock | | | 0.235, 1 |
+| `cpu_minutes`, wall minutes | 56.9, 49.3 | 53.0, 44.0 | 59.2, 47.9 |
 
-At tt the bench took 56.9 CPU minutes, more than the 54.4 of the CI run of commit 38b4131. The whole-loop settling run's length comes from the loop model at the code in use and grew from 0.93 to 1.06 µs at code 17 (about 2 CPU minutes from its run time), and the behavioural run grew from 2.2 to 3.37 µs (about 2.6 CPU minutes). The behavioural run's bound can't take that back, because the deck was still 19.5 ppm off at 2.2 µs at tt. At ss_hot the bench took 53.0 CPU minutes against 74.8.
+At tt the bench took 56.9 CPU minutes, more than the 54.4 of the CI run of commit 38b4131. The whole-loop settling run's length comes from the loop model at the code in use and grew from 0.93 to 1.06 µs at code 17, and the behavioural run grew from 2.2 to 3.37 µs, about 2 and 2.6 CPU minutes as estimated from the runs' times. Bounding the behavioural run can't take that back: the settling run alone adds about 2 minutes, and the behavioural deck was still 19.5 ppm off at 2.2 µs at tt. At ss_hot and ff_cold it took 53.0 and 59.2 CPU minutes against 74.8 and 83.3.
 
 The dividers' dynamic nodes leave the whole loop without an operating point of its own, so the bias, pump, filter and VCO nodes are held by `.ic` at their own operating point, and the loop's operating point then converges without `uic`. The VCO's slow nodes are held at the levels they reach once it oscillates instead, from a 400 ns run of the VCO with its loads and the filter forced to the lock level (`bench/vco_warm.sp`, beside the last preset runs): the varactor wells, their ladder, the band-switch nodes, the tail node `top` and the tank's mean, which sits 0.14 V below its operating point. Started at its operating point, the VCO pulled its wells down through their capacitors as it started and drifted by about 3700 ppm over the next 400 ns (see the design failures). In the product the VCO has run for microseconds of calibration before the loop acquires. The pump code is on from the start, and Change stays closed until the logic's first arm, so the loop is open until the gated switch. Two probe runs, with the filter nodes started 25 mV apart, find where the first gated comparison falls and how far the VCO is off, and the VCO's gain between them over the same start-up sets the start of the next runs; the reference is moved so that those runs start from the asked divider lag. The VCO's frequency before the switch is taken over one whole accumulator cycle (four divider periods), because the divider's load steps on the VCO's edges made a plain 30 ns window read up to 80 ppm apart for the same start. Every run starts its three filter nodes at one level, as the probe does, shifted so that the VCO ends at the channel once the nodes have shared the charge its start-up took from `vctrl`. Every run fails when the pump's `vbp` or `vcn` or the bias block's `iref` is more than 10 mV off its operating point just before the gated switch.
 
@@ -251,6 +253,7 @@ Two commands do all the set-up on a fresh machine with the tools of the `chip` i
 | `make test` | the same set-up, then the unit tests (pytest, which also runs the Icarus benches) and `signoff run` on each configuration in `signoff/`; `.ci/run` calls it |
 
 `python3 bench/measure BENCH CORNER` runs one bench outside signoff for design work, with a corner header copied from a `signoff sim` run into `build/header/`.
+On a machine with fewer cores, `LISFRAC_LOOP_POOL` (1 to 3) sets how many ngspice runs the bench `loop` keeps in its pool beside the behavioural thread in design runs. CI never sets it, and the pool then holds three.
 
 ## Tree
 

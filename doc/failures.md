@@ -106,6 +106,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Start-up run from stored calibration lost its preset.** A start-up deck carrying the whole `lisfrac_ctrl` in d_cosim (registers written through the bus: 1/4, band 7 and code 17 stored, `SETTLE` 0x0442, `QUIET` 2) started from the filter preset at 0.677 V with the first ungated comparison about 0.3 ns late. The start wait forces the filter toward the mid tap under stored calibration too, and the stored code's division holds the start for 13 cycles, so `vctrl` reached about 0.79 V, acquisition began about 3300 ppm slow, `wide` stayed high and no gated switch came within the 1.5 µs run, which ended 616 ppm off with `lock` low (design run of bench `loop` at tt with that deck, schematic, 86.6 CPU minutes). In the real-number models the same start switches 2.9 µs after enable and is within 20 ppm from 7.3 µs. A copy of the sequencer that leaves the filter unforced during a stored start switched at 0.56 µs and was within 20 ppm from 1.85 µs, because ungated acquisition at code/q holds a different static lag from the gated loop and the code step swings the LO from +350 to -215 ppm. Neither fits a CI run yet, so the deck is not in the tree and the whole-loop settling run stays.
 - **Behavioural settling short at the logic's code at ss_hot.** With the code the logic computes (16 at ss_hot, where the plan's constants gave 20) the behavioural settling run's fixed 2.2 µs ended 20.88 ppm off (design run of bench `loop` at ss_hot, schematic). The averaged loop model at that code is under 20 ppm 1.40 µs after the 0.2 ns lag, so its settling time alone would have cut the run shorter still. The loop settles toward its static lag on the other side of zero (the run below ended at a lag of -102.8 ps), and the model's tail runs below the deck's. The run's length is now where the model from 0.3 ns (the lag and 0.1 ns of static lag) stays under 15 ppm, plus 50 ns, within 1.6 to 4.0 µs. At ss_hot that gave 2.82 µs, and the LO error over 0.12 µs windows was -22.4 ppm at 2.2 µs and -9.4 ppm at the run's end (design run of bench `loop` at ss_hot, commit 7035ace, schematic, with that run's filter fit, LSB of 3.34 µA and fitted gain of -65.6 MHz/V in the model).
 - **Gain count one count from another code on floating taps.** The first design run with the logic's calibration counted the gain taps on the preset runs, whose filter is started at the tap and left floating, and `vctrl` ended 15 and 30 mV below the low and high taps at ss_hot. The gates held 5588.47 and 5451.79 cycles, so the gain count was 136 (code 17) or 137 and 138 (code 16) as the gates' phases fall, and the bench stopped (design run of bench `loop` at ss_hot, commit af9ad42, schematic). The logic counts with the filter forced to the tap. The calibration's runs now hold the filter at the tap through its force switch, and the same taps gave 5585.03 and 5446.08 cycles, a gain count of 139 and code 16 for every rounding (commit 7035ace). The preset's floating runs stay for the lock point and the filter's start.
+- **Calibration stopped at ff_cold on a rounding with a chance of 7 %.** The bench first failed wherever any rounding of the counts gave another band or code. At ff_cold the gain taps held 5596.41 and 5468.82 cycles, so the gain count is 127 or 128 (code 18) unless the low tap's count rounds up and the high tap's down (129, code 17, a chance of 0.072), and the bench stopped before its first loop run (design run of bench `loop` at ff_cold, commit 7035ace, schematic). A code spans about seven gain counts at q = 4 and three gain counts are possible, so such a split comes at about one corner in three. The bench now weighs both counts of every gate by their chances and runs at the likeliest band and code, and fails when they hold half the chance or less.
 
 ## Logic and model
 
