@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
 cases by arithmetic. A second reading of the plan added four cases (S1 to S4), and a review of the
 first transistor build added R11 to R19, a review of the logic, model and corners build added
-R20 to R28, and a review of the loop-gain build added R29 to R35. Each finding below
+R20 to R28, a review of the loop-gain build added R29 to R35, and a review of the pump-gain
+build added R36 to R43. Each finding below
 holds for the plan as it stood, and the plan carries the fix. The last column says which test or
 run covers it and whether that run exists yet.
 
@@ -232,13 +233,16 @@ run covers it and whether that run exists yet.
    * - R23
      - The transistor loop runs at a code the logic never produces.
      - major
-     - The loop bench takes the band from a copy of the logic's search on its own mid-tap VCO runs,
-       the gain counts at the ladder's taps, and the code by the trim's arithmetic, checked
-       against ``lisfrac_trim`` itself in Icarus. In design runs it gave band 7, counts 5559 and
-       5427 and code 17 at tt, and band 11 and code 16 at ss_hot, equal to the logic's in bench
-       ``model``. It is not in the tree, because the behavioural settling run's fixed length ends
-       20.88 ppm off at ss_hot at code 16 (see the design failures).
-     - None in CI yet; the loop bench still runs the plan's codes 22, 20 and 24.
+     - The loop bench runs the logic's calibration on its own transistor VCO runs at the corner:
+       a copy of the band search on mid-tap runs, the gain counts from runs with the filter held
+       at the two gain taps through its force switch, and the code from ``lisfrac_trim`` itself
+       in Icarus with ``TRIM_A`` read from the RTL. Every count is followed both ways, and the
+       likeliest band and code are used unless they hold half the chance or less. The
+       behavioural settling run's length comes from the loop model at that code.
+     - The bench ``loop`` prints the band, the counts and the code beside the replay's code and
+       fails when they differ (exists). Design runs at commits 7035ace and 444b700: band 7, 11
+       and 3, code 17, 16 and 18 at tt, ss_hot and ff_cold, equal to bench ``model``'s, with
+       every row of the bench met.
    * - R24
      - Ungated acquisition and the gated switch have never run on transistors.
      - major
@@ -353,3 +357,54 @@ run covers it and whether that run exists yet.
        0.4 V, and the real-number pump takes that table.
      - The refused hop in bench ``model``'s channel runs (``cal_error`` 5, 1/20 held, no cycle
        out of lock) and the compliance figures of bench ``detector`` (exist).
+   * - R36
+     - ``lock`` can assert more than 20 ppm off at register values the logic accepts, because
+       the quiet count ran from acquisition.
+     - critical
+     - ``QUIET`` counts reference cycles from the gated switch, any wide comparison restarts it,
+       and ``lock`` waits for it and the gated settle count. ``SETTLE`` and ``QUIET`` refuse
+       with ``cal_error`` 6 any count below the least values of ``make lock-minima`` (start wait
+       48, acquisition 480, gated settle 300 and ``QUIET`` 300 cycles), the shortest sound over
+       the channel set at the three parameter files. ``QUIET`` resets to 350 cycles.
+     - Logic bench cases ``minima`` and ``minima_long`` at the three parameter files, and the
+       former listed misses and ``_short`` cases, whose counts are now refused (exist);
+       ``lock_time`` of bench ``model``; the sweep's table in the README (design runs).
+   * - R37
+     - Stored calibration outlives its channel, and a stale one is retried until the 64 µs
+       time-out.
+     - major
+     - A start takes the override enables and clears them, so a ``CHANNEL`` write without a new
+       ``TRIM`` write calibrates in full. ``TRIM`` [15:14] holds the start tap, read back in
+       ``CODE`` [9:8]. A stored start with no lock within 2400 cycles falls back to a full
+       calibration.
+     - Logic bench cases ``stored_hop``, ``stored_channel``, ``stored_reach`` and
+       ``stored_reach_short`` (exist). Bench ``model`` prints ``stored_lock_us``, the worst
+       relock from stored calibration over its whole channel set (exists).
+   * - R38
+     - ``force_ungated`` written while locked keeps ``lock`` through the mode change, and
+       clearing it never returns to gated.
+     - major
+     - Either change while locked drops ``lock`` without setting ``lost`` and goes to ungated
+       acquisition or to the gated switch. The forced-ungated loop settles for the same counts
+       before ``lock``.
+     - Logic bench cases ``ungated_set``, ``ungated_clear`` and ``force_ungated`` (exist).
+   * - R39
+     - A refused channel written before ``enable`` is forgotten, and the reset channel locks
+       with ``cal_error`` 0.
+     - major
+     - A refusal stands in ``cal_error`` 5 until the next valid ``CHANNEL`` write and holds off
+       every start. The channel harness reports a refused cold start as a refusal and names
+       the channel the logic holds.
+     - Logic bench case ``refused_before_enable`` and the refused cold start of 17/19 in bench
+       ``model`` (exist). The bring-up code's cases (not built).
+   * - R42
+     - The committed tt parameter file was older than the README's tt figures, and the pump
+       sweep fitted its slope against the lead asked for.
+     - minor
+     - The sweep fits the static lag, the slope and the fixed charge against the lead measured
+       from ``div_g`` to ``ref_g`` at every comparison, which differs from the asked lead by
+       -0.57 to +0.87 ps. ``TRIM_A`` went from 522 to 516, centred on the refitted files, and
+       the detector's offset codes to 79, 75 and 82. Each committed parameter file names the
+       run that wrote it in its first line.
+     - ``tests/test_model_params.py`` checks each file's first line, its swept codes against the
+       replay at the ``TRIM_A`` in use, and the offset codes (exists).

@@ -170,11 +170,10 @@ A start-up run with the whole `lisfrac_ctrl` in d_cosim, entering ungated acquis
 3. Gain: 320 cycles at the low and at the high gain tap (0.25 and 0.639 of the supply). The difference is the count at the low tap minus the count at the high one, because Kvco is negative. Every lock point lies between the two taps, where the varactor's gain is flat within 4 to 9 %, so the difference is the gain the loop will see, and 320 cycles give 90 counts or more.
 4. Trim: code = A × (q × nint + s) / gain, rounded and clamped to 1 to 255, with A from `TRIM_A` (see the model for how it is centred).
 5. Ungated acquisition at code/q with Change held open, until `wide` has stayed low for the acquisition count (500 cycles at reset). It starts from the mid tap when the band's count at the mid tap is below the target, and from the high tap otherwise, so the VCO always starts slow of the target; the low tap is never a start. While ungated only the comparison at the state that gated mode will use counts, because the accumulator's ramp moves the other comparisons by up to a VCO period.
-6. Gated switch at the next arm, with the code stepped to its full value at the same edge. `wide` is ignored for two cycles after `ungated` falls, the synchronizer's latency, so the last ungated comparisons can't send the loop back. `lock` is asserted once the gated settle count (350 cycles at reset) has passed with `wide` low and no comparison has been wide for the `QUIET` count (800 cycles at reset), whatever `SETTLE` holds. A gated comparison with `wide` high returns to step 5 at once and, once locked, sets the sticky `lost`. A reacquisition without lock within 2000 cycles restarts at step 2, and no lock within 64 µs of the start ends in `cal_error` 4.
+6. Gated switch at the next arm, with the code stepped to its full value at the same edge. `wide` is ignored for two cycles after `ungated` falls, the synchronizer's latency, so the last ungated comparisons can't send the loop back.
+7. Lock. The gated settle count and the `QUIET` count (350 cycles each at reset) both run from the gated switch, and any wide comparison restarts `QUIET`. `lock` is asserted once both have passed. A gated comparison with `wide` high returns to step 5 at once and, once locked, sets the sticky `lost`. A reacquisition without lock within 2400 cycles restarts at step 2, and no lock within 64 µs of the start ends in `cal_error` 4.
 
-The 500 and 350 cycles gave no lock assertion in the channel runs of the real-number models at every corner. The 800 quiet cycles are there because `wide` (about 0.45 ns past the PFD's reset) allows hundreds of ppm while the loop settles along its slow zero: with 40 acquisition and 25 settle cycles a relock switched at +477 ppm and `lock` rose at 21 ppm off, after which the error grew to 190 ppm (logic bench at tt, real-number models). Every valid `CHANNEL` write while enabled restarts at step 1.
-
-With both `code_override_en` and `band_override_en` set, the calibration is stored: after the start wait the sequencer skips the band search and the gain counts and goes to ungated acquisition in the stored band at the stored code divided by q, from the mid tap. With the shortest start wait acquisition begins about 14 cycles after `enable`. A stored band that no longer reaches the channel can't lock, and ends in `cal_error` 4.
+In the loop's slow tail 20 ppm at 1/4 is about 0.6 mV on C1, held by a mean lag of about 0.01 ps, so no phase window can tell a settled loop from one 100 ppm off. The wait after the switch is what makes `lock` sound, and `SETTLE` and `QUIET` refuse any count shorter than the least values of the sweep below (the logic bench's least counts). Counted from the start of acquisition, as first built, a long acquisition used up the quiet count before the switch, and `lock` came 25 to 180 cycles after it while the code step still swung the LO by +350 and -215 ppm. With `force_ungated` set the loop acquires, then settles ungated for the same two counts before `lock`. Setting or clearing `force_ungated` while locked drops `lock` without setting `lost`, and goes to ungated acquisition or to the gated switch. Every valid `CHANNEL` write while enabled restarts at step 1.
 
 | address | register | fields |
 |---|---|---|
@@ -206,7 +205,7 @@ Yosys maps the logic to 3737 cells of `sky130_fd_sc_hd` at tt, 392 of them flops
 The bench `model` (`bench/blocks/model.py`) runs short block decks at the corner and writes a parameter file of `name value` lines (`model/params.py`): the VCO's 16 bands at eleven control levels from 0.05 V to vdd - 0.05 V, fitted level by level to 48 forced points, its drift per degree, the filter fitted to an AC run of `loop_filter`, the varactor's capacitance at two levels, the taps and the forced settling, the pump's zero-lag charge with `cp` held, its gain and fixed charge at lock (below), its charge per half with `cp` at 0.1 to 0.4 V, its gain and fixed charge with Change held open and comparisons 10 ns apart at code 8 (from the detector bench's product deck), the PFD's reset width and `wide` window, the dividers' delay, width and highest toggle rate.
 
 - The real-number models (`model/rn/`, one file a block) wrap `lisfrac_ctrl` and read that file. The VCO is modelled by its phase on a 0.5 ns step, with divider and counter edges placed at interpolated times, and the filter takes the pump's charge exactly. The tuning curve between grid points is a monotone cubic over the whole span `vctrl` can reach, so the models never extrapolate. While gated the pump takes the gain and fixed charge at lock at the code in use, and while ungated the 10 ns figures, each scaled by the compliance table when `cp` is low. Assertions count a lock more than 20 ppm off, `vctrl` outside 0.4 to 1.3 V in lock, a rising Change while a clock is high and an unknown code. They run in Icarus and build in Verilator.
-- The bench runs a cold start from enable at 1/4, 7/10, 1/20, 3/8, 8/20, 0/4 and a channel midway between two bands at the corner, each from four reference phases at the release of acquisition (the divider moved on by 0, 0.25, 0.5 and 0.75 of a period), and the hops 1/4 to 13/20 and back from the same four phases (`tb/tb_channels.sv`). `lock_time` is the worst time to within 20 ppm with `lock` asserted and held 10 µs, and `model_assertions` counts over every run. The bench also writes the out-of-range channel 19/20 (N = 17.95) while locked at 1/20, from the same four phases, and fails unless the write is refused with `cal_error` 5 and 1/20 stays in lock through a 10 µs hold. It restarts 1/4 and 1/20 from stored calibration (the cold start's band and code in the override fields, `SETTLE` at reset) and prints `stored_lock_us_q4` and `stored_lock_us_q20`, the worst over the four phases, beside `lock_time` with no limit. Every wait of the testbench is bounded in reference cycles and every Icarus run has a time-out, and either failure fails the bench. The cold starts of 1/20 are the first stages of the refused-hop and stored-relock runs, which begin with them, so they are not run again on their own, and the Icarus runs start longest first.
+- The bench runs a cold start from enable at 1/4, 7/10, 1/20, 3/8, 8/20, 0/4 and a channel midway between two bands at the corner, each from four reference phases at the release of acquisition (the divider moved on by 0, 0.25, 0.5 and 0.75 of a period), and the hops 1/4 to 13/20 and back from the same four phases (`tb/tb_channels.sv`). `lock_time` is the worst time to within 20 ppm with `lock` asserted and held 10 µs, and `model_assertions` counts over every run. The bench also writes the out-of-range channel 19/20 (N = 17.95) while locked at 1/20, from the same four phases, and fails unless the write is refused with `cal_error` 5 and 1/20 stays in lock through a 10 µs hold. It restarts every channel of the set from stored calibration (its own cold start's band, code and start tap in `TRIM`, `SETTLE` at reset) at the four phases and prints `stored_lock_us`, the worst of them, beside `lock_time` with no limit, and it writes 17/19 (N = 17.895) before `enable` and fails unless the write is refused and the loop never starts. Every wait of the testbench is bounded in reference cycles and every Icarus run has a time-out, and either failure fails the bench. The cold starts of 1/20 are the first stages of the refused-hop and stored-relock runs, which begin with them, so they are not run again on their own, and the Icarus runs start longest first.
 - The bandwidth and phase-margin rows are taken at the lock point of every legal channel of q = 4, 10 and 20 (4, 9 and 17 channels), with the band, code and locked `vctrl` that the real-number models give there, at the local gain and varactor capacitance of that point. `bw_qQ_khz` is the channel farthest from 400 kHz, with the lowest and highest printed beside it, and `pm_qQ_deg` is the lowest margin. `model/replay.py` replays the band search, the gain counts and the trim's integer arithmetic on the model's curves for all 174 legal channels, following both roundings of every count. The bench fails when a row channel's band and code from the real-number models are not among the replay's outcomes, and prints the worst bandwidth and margin over every outcome beside the rows.
 - The pump's gain at lock comes from gated comparisons through the detector's product deck (the multiplexers, the bias block and the loop filter, with real clock edges), 12 cycles apart, at the lowest and highest codes the replay gives over the 174 channels at the corner and one code between. Each code has a coarse run at 0 and ±50 ps, whose points give a first static lag (extrapolated along the two outer points when it lies beyond them, 200 ps at most), and a fine run at five leads about it, with another fine run, three at most, while fewer than five comparisons lie within 25 ps of the lag. Each run opens with one comparison, 12 cycles ahead, whose charge is dropped. Every comparison's lead is measured where the PFD sees it, from the rise of `div_g` to that of `ref_g` at vdd/2 (positive when the divider leads), and a fine run asks for its leads less the mean difference found so far, so that they land about the measured lag. The bench takes the corner's LSB (iref/5 from the same run) and, against the measured lead, the static lag, the slope within 25 ps of it and the fixed charge, and the loop model and the real-number pump interpolate them linearly over the code. The measured lead differs from the one asked by -0.57 to +0.87 ps over the swept codes at the three corners (design runs of commit 097aba8, below). At ff_cold's code 17 the slope against the measured lead is 5.43 µA a code (design run of commit 0555661), where the fit against the asked lead gave 5.63 in the CI run of commit 38b4131. `pump_delivered_fraction` is that slope over code × iref/5, the worse of the lowest and highest codes. The bench fails when its replay gives a lower q = 20 code than the detector bench's committed offset code for the corner.
 - `TRIM_A` is 516 (32.25). `rows.centre_trim` chose it from the three corners' parameter files so that the lowest and highest bandwidth over every lock point of all 174 channels have their geometric mean at 400 kHz. On the files of the design runs at 522 with the sweep against the measured lead (commits 0b6a09b at tt and 0555661 at ss_hot and ff_cold) A = 516 gives 339.4 to 466.1 kHz, a mean of 397.7 kHz, where 522 gives 343.3 to 472.0 kHz and 402.5 kHz. The bandwidths move in steps with the integer codes, so A = 512 to 516 give the same spread on the committed files (339.4 to 467.5 kHz, 398.3 kHz), and `centre_trim` returns 515 from that plateau there. The detector bench's committed offset codes are the replay's lowest q = 20 codes at 516: 79, 75 and 82 at tt, ss_hot and ff_cold. `TRIM_A` was 522 while the sweep fitted against the asked lead, and 669 while the model took one gain from ±0.5 ns comparisons at code 175, about 20 % below the gain at lock.
@@ -297,6 +296,8 @@ Two commands do all the set-up on a fresh machine with the tools of the `chip` i
 |---|---|
 | `make loop` | installs the Python packages, builds the netlists and the logic, runs the bench `loop` at tt through `signoff sim`, prints its figures and writes `doc/plots/lock_transient.png` |
 | `make test` | the same set-up, then the unit tests (pytest, which also runs the Icarus benches) and `signoff run` on each configuration in `signoff/`; `.ci/run` calls it |
+
+`signoff sim` exits with 1 when any row of its bench is missed or not measured, and `make loop` still draws the plot and then fails with that status. While `lock_flag_typical` stands pending (the bench `loop` prints no `full_lock_flag`), `make loop` therefore always ends in an error, with that row shown as not measured in the sim's table (`spec/table.md` in its run folder), and every other row of the bench judged as usual.
 
 `python3 bench/measure BENCH CORNER` runs one bench outside signoff for design work, with a corner header copied from a `signoff sim` run into `build/header/`.
 On a machine with fewer cores, `LISFRAC_LOOP_POOL` (1 to 3) sets how many ngspice runs the bench `loop` keeps in its pool beside the behavioural thread in design runs. CI never sets it, and the pool then holds three.

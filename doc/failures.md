@@ -126,7 +126,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Channel harness hung on a refused channel write.** After a hop the testbench waited with no limit for the filter to be forced, and an out-of-range write is refused without a restart, so the run hung; Icarus had no time-out either. Every wait of the testbench is now bounded in reference cycles, a refusal is reported as its own result, and each Icarus run has a time-out from its simulated length.
 - **Lock time taken without the hold.** The channel harness took a lock time when the LO happened to be in lock at the end of the stage, without the 10 µs hold. No figure moved, since every channel locked well before 80 µs. A lock time now needs the whole hold inside the stage.
 - **Loop model off the transistor loop at ff_cold by the pump's bend.** With one gain, the small-signal line within 25 ps of the static lag, the model missed the behavioural settling run by 20.72 % at ff_cold (bench `loop`, design run of commit 0e41293, schematic). The pump gives much more charge per ps on the lagging side of zero lag (36.9 fC at 200 ps and 23.5 fC at 97 ps, where the line gives 32.8 and 18.5 fC), and the averaged model spreads the first comparisons' charge over time. Sampling alone with the same line gave 13.2 %, and a curve through only the ±0.5 ns and small-lag runs 15.0 to 15.2 % (offline replays of the saved run, model only). The loop model now takes one charge a comparison from a curve through six ten-cycle runs (±0.5 ns, 0.2 and 0.1 ns, and the static lag ±13 ps), which gave 2.28 % at ff_cold, 11.36 % at tt and 4.94 % at ss_hot (design runs of commits 4f7aa63 and bb81b2d, schematic).
-- **Bandwidth over the limit at the pump's gain at lock.** With the trim constant at 669 and the gain swept near the static lag (1.13 to 1.24 of iref/5 at tt), q = 20 came to 529.9 kHz at tt and the channels up to 600 kHz at ff_cold (bench `model`, schematic, commits 25186af and 6313392), because the old rows took one gain of 0.906 × 4.33 µA a code from a line through ±0.5 ns at code 175. `TRIM_A` is now 522, centred on the swept gain, which gives 341 to 469 kHz over every lock point at the three corners (commit fca580d).
+- **Bandwidth over the limit at the pump's gain at lock.** With the trim constant at 669 and the gain swept near the static lag (1.13 to 1.24 of iref/5 at tt), q = 20 came to 529.9 kHz at tt and the channels up to 600 kHz at ff_cold (bench `model`, schematic, commits 25186af and 6313392), because the old rows took one gain of 0.906 × 4.33 µA a code from a line through ±0.5 ns at code 175. `TRIM_A` went to 522, centred on the swept gain, which gave 341 to 469 kHz over every lock point at the three corners (commit fca580d).
 - **First comparison of a sweep run reads low.** The first gated comparison after a run's start read 0.5 fC low at code 113 at tt (+1.08 against +1.58 fC at zero lead, bench `model`, schematic, commit 25186af), from a start-up effect of the product deck that we have not traced. Every sweep run now opens with a comparison whose charge is dropped.
 - **Harness test's synthetic loop too slow after the trim moved.** The channel harness's unit tests kept a synthetic pump of 2.92 µA a code while the trim constant fell to 522, so their loop ran at about 0.6 of the product's gain, and a lock came 24.5 ppm off at 1/20 even after 800 quiet cycles (Icarus, synthetic parameters). The synthetic pump now takes 4.8 µA a code, near the swept gain at tt. A loop that far below its bandwidth is outside the bandwidth rows, but the lock detector does not guard against it.
 - **Logic bench hung on the gain-sign fault.** The stored-relock cases waited for ungated acquisition with no limit, and with the gain's sign slipped every calibration ends in `cal_error` 3, so the patched run never finished and took the bench past its 15 minutes. The wait is now bounded at 60 µs like the lock waits, and a case that never reaches acquisition fails.
