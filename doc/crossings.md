@@ -1,6 +1,6 @@
 # Corner crossings
 
-The CI corners pair slow transistors with a low supply, heat and high passives (ss_hot), and fast transistors with a high supply, cold and low passives (ff_cold). The specification's ranges of 1.8 V ± 5 % and -40 to 85 °C also allow the crossings of those pairings. Before the corners count as closed, we ran the shortest bench of each block once at four crossings, outside CI. Every figure here comes from the schematic, with junction areas and estimated wire loads, in one run of `bench/crossings.py`, the command behind `make crossings`, on this revision.
+The CI corners pair slow transistors with a low supply, heat and high passives (ss_hot), and fast transistors with a high supply, cold and low passives (ff_cold). The specification's ranges of 1.8 V ± 5 % and -40 to 85 °C also allow the crossings of those pairings. Before the corners count as closed, we ran the shortest bench of each block once at four crossings, outside CI. Every figure here comes from the schematic, with junction areas and estimated wire loads, in one run of `bench/crossings.py`, the command behind `make crossings`, at commit 97c6d4f. That design had the earlier varactor, with its wells on `vctrl`, and the source-switched pump, and its offset row is at code 175, not at the lowest q = 20 code. The crossings have not been run on the segmented varactor and the steered pump, and on the steered pump the static offset at `ss_rc_low` at the lowest q = 20 code fails the 50 ps limit.
 
 ## Crossings
 
@@ -44,7 +44,7 @@ Every row is held to the specification's limit. The divider margin is the presca
 | miscounted divider periods, wrong counter reads | 0 and 0 | 0, 0 pass | 0, 0 pass | 0, 0 pass | 0, 0 pass | `divider` |
 | prescaler rate over twice the highest LO (`divider_margin`, %) | 10 or more | 53.8 pass | 93.2 pass | 147.5 pass | 57.3 pass | `divider` and `vco` |
 
-No block stopped working and no row was missed at any crossing. Figures printed beside the rows, from the same runs:
+Figures printed beside the rows, from the same runs:
 
 | figure | ss_cold | ff_hot | ff_rc_high | ss_rc_low | run |
 |---|---|---|---|---|---|
