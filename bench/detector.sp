@@ -3,6 +3,7 @@
 * CORNER AND RUN
 * Run from a folder holding corner.inc (models, cells, gated_detector and the kit buffer) and
 * run.inc (start level and the divider, arm, ungated and code sources, and tstop as a control variable).
+* div_src leads its port by the stage's delay, which the run include takes out.
 .include corner.inc
 .include run.inc
 
@@ -11,10 +12,23 @@ vdd vdd 0 dc {vdd}
 vss vss 0 0
 vbench vbench 0 dc {vdd}
 
-* REFERENCE AND DIVIDER THROUGH THE SOURCE IMPEDANCE
+* REFERENCE THROUGH THE SOURCE IMPEDANCE
 vref ref_src 0 pulse(0 {vdd} {first_rise-edge/2} {edge} {edge} {t_ref/2-edge} {t_ref})
 rref ref_src ref_in 300
-rdiv div_src div 300
+
+* DIVIDER FROM A COPY OF THE COUNTERS' OUTPUT STAGE
+* The stack stands for the counters' clocked pull-down of divb, and div carries the counters' own
+* 5 fF and lisfrac's 10 fF of wire.
+xstagep divb div_src vbench vbench sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 mult=1 m=1
+xstagen divb div_src divbn vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 mult=1 m=1
+xstagen2 divbn div_src vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 mult=1 m=1
+xlatchp latch divb vbench vbench sky130_fd_pr__pfet_01v8 L=0.15 W=1.3 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 nrd=0.223 nrs=0.223 sa=0 sb=0 sd=0 mult=1 m=1
+xlatchn latch divb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 mult=1 m=1
+cdivb divb vss 1.5f
+xoutp div divb vbench vbench sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xoutn div divb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+cdiv_counters div vss 5f
+cdiv_wire div vss 10f
 
 * LOGIC OUTPUTS THROUGH KIT BUFFERS
 xarm arm_src vss vss vbench vbench arm sky130_fd_sc_hd__buf_2
@@ -62,7 +76,7 @@ set num_threads=1
 set wr_singlescale
 option numdgt=9
 tran 500p $tstop
-wrdata detector.data i(vsense) i(vdd) v(wide) v(change) i(viref) v(xdet.xpump.vbp) v(xdet.xpump.vcn) v(iref) v(cp) v(xdet.xpump.dump) v(xdet.ref_g) v(xdet.div_g)
+wrdata detector.data i(vsense) i(vdd) v(wide) v(change) i(viref) v(xdet.xpump.vbp) v(xdet.xpump.vcn) v(iref) v(cp) v(xdet.xpump.dump) v(xdet.ref_g) v(xdet.div_g) v(ref_in) v(div)
 quit
 .endc
 .end

@@ -49,37 +49,126 @@ def test_charge_refuses_bad_input(time, current, window):
         detector.charge(np.array(time), np.array(current), *window)
 
 
-# ZERO CROSSING
-def test_zero_crossing_of_a_known_line():
-    slope, crossing = 0.78e-3, -14e-12          # C per s of lead, and the offset
-    def net(lead):
-        return slope * (lead - crossing)
-    found = detector.zero_crossing(-50e-12, net(-50e-12), 50e-12, net(50e-12))
-    assert found == pytest.approx(crossing, abs=1e-16)
+# ZERO LEAD
+SLOPE, ZERO = 0.27e-3, 27e-12          # C per s of lead at code 75, and the offset
 
 
-def test_zero_crossing_ignores_point_order_and_finds_sign():
-    forward = detector.zero_crossing(-50e-12, -20e-15, 50e-12, 60e-15)
-    backward = detector.zero_crossing(50e-12, 60e-15, -50e-12, -20e-15)
-    assert forward == pytest.approx(-25e-12)
-    assert backward == pytest.approx(forward)
-    # a pump that delivers more on the divider side moves the crossing the other way
-    assert detector.zero_crossing(-50e-12, -60e-15, 50e-12, 20e-15) == pytest.approx(25e-12)
+def line(leads, slope=SLOPE, zero=ZERO):
+    return [slope * (lead - zero) for lead in leads]
 
 
-def test_zero_crossing_outside_the_probes_is_extrapolated():
-    assert detector.zero_crossing(-50e-12, 10e-15, 50e-12, 90e-15) == pytest.approx(-62.5e-12)
+def test_zero_lead_of_a_known_line():
+    leads = list(detector.OFFSET_LEADS)
+    assert detector.zero_lead(leads, line(leads)) == pytest.approx(ZERO, abs=1e-16)
 
 
-@pytest.mark.parametrize("points", [
-    (-50e-12, 5e-15, 50e-12, 5e-15),
-    (50e-12, 5e-15, 50e-12, 9e-15),
-    (-50e-12, np.nan, 50e-12, 9e-15),
-    (-50e-12, 100e-15, 50e-12, 101e-15),
+def test_zero_lead_in_both_orders_and_signs():
+    leads = [60e-12, -20e-12, 20e-12, 0.0, 40e-12]
+    assert detector.zero_lead(leads, line(leads, zero=-13e-12)) == pytest.approx(-13e-12, abs=1e-16)
+    assert detector.zero_lead(leads[::-1], line(leads[::-1], zero=-13e-12)) == pytest.approx(-13e-12, abs=1e-16)
+    assert detector.zero_lead(leads, line(leads, zero=13e-12)) == pytest.approx(13e-12, abs=1e-16)
+
+
+def test_zero_lead_takes_only_the_comparisons_near_it():
+    # the charge bends past 50 ps, so a line through every comparison would miss the zero
+    leads = [-60e-12, -40e-12, -20e-12, 0.0, 20e-12, 40e-12, 60e-12]
+    charges = [SLOPE * (lead - 10e-12) + (3 * SLOPE * (lead - 50e-12) if lead > 50e-12 else 0) for lead in leads]
+    slope, intercept = np.polyfit(leads, charges, 1)
+    assert abs(-intercept / slope - 10e-12) > 2e-12
+    assert detector.zero_lead(leads, charges) == pytest.approx(10e-12, abs=1e-16)
+
+
+def test_zero_lead_far_from_its_comparisons_asks_for_more():
+    leads = list(detector.OFFSET_LEADS)
+    with pytest.raises(detector.TooFewNear) as error:
+        detector.zero_lead(leads, line(leads, zero=95e-12))
+    assert error.value.estimate == pytest.approx(95e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("leads, charges", [
+    ([-20e-12, 0.0, 20e-12], line([-20e-12, 0.0, 20e-12], slope=-SLOPE)),
+    ([-20e-12, 0.0, 20e-12], [1e-15, np.nan, 3e-15]),
+    ([0.0, 0.0, 0.0], [1e-15, 2e-15, 3e-15]),
+    ([-20e-12, 20e-12], [1e-15]),
+    ([-20e-12, 0.0, 20e-12], line([-20e-12, 0.0, 20e-12], zero=400e-12)),
 ])
-def test_zero_crossing_refuses_bad_points(points):
+def test_zero_lead_refuses_bad_comparisons(leads, charges):
     with pytest.raises(BenchError):
-        detector.zero_crossing(*points)
+        detector.zero_lead(leads, charges)
+
+
+def test_offset_runs_again_about_a_far_zero(monkeypatch):
+    # the stage places each lead 3 ps late at the ports, and the PFD sees it 8 ps later still
+    runs = []
+
+    def fake_run(corner, name, vcp, code, leads):
+        runs.append(list(leads))
+        ports = [lead - 3e-12 for lead in leads]
+        return list(leads), ports, [lead - 8e-12 for lead in ports], line(ports, zero=85e-12)
+
+    monkeypatch.setattr(detector, "offset_run", fake_run)
+    ports, inputs = detector.offset(None, "low", 0.4, 75)
+    assert ports == pytest.approx(85e-12, abs=1e-16)
+    assert inputs == pytest.approx(77e-12, abs=1e-16)
+    assert runs[0] == list(detector.OFFSET_LEADS)
+    assert runs[1] == pytest.approx([88e-12 + step for step in detector.OFFSET_LEADS], abs=1e-18)
+
+
+def test_offset_near_its_comparisons_takes_one_run(monkeypatch):
+    runs = []
+
+    def fake_run(corner, name, vcp, code, leads):
+        runs.append(list(leads))
+        return list(leads), list(leads), list(leads), line(leads, zero=-31e-12)
+
+    monkeypatch.setattr(detector, "offset_run", fake_run)
+    assert detector.offset(None, "low", 0.4, 75)[0] == pytest.approx(-31e-12, abs=1e-16)
+    assert len(runs) == 1
+
+
+# LEAD AT THE PORTS
+def test_rise_lead_of_the_product_file():
+    # div crosses 0.9 V at 11.8 ns and ref_in at 11.95 ns, in the reference cycle 1
+    data = detector.read_product(CASES / "detector_product.data")
+    start = detector.window(1, 1)[0]
+    found = detector.rise_lead(data["time"], data["ref_in"], data["div"], 0.9, start, start + detector.T_REF)
+    assert found == pytest.approx(150e-12, abs=1e-16)
+    swapped = detector.rise_lead(data["time"], data["div"], data["ref_in"], 0.9, start, start + detector.T_REF)
+    assert swapped == pytest.approx(-150e-12, abs=1e-16)
+
+
+def test_rise_lead_refuses_a_missing_edge():
+    data = detector.read_product(CASES / "detector_product.data")
+    start = detector.window(2, 1)[0]
+    with pytest.raises(BenchError, match="reference"):
+        detector.rise_lead(data["time"], data["ref_in"], data["div"], 0.9, start, start + detector.T_REF)
+    with pytest.raises(BenchError, match="divider"):
+        detector.rise_lead(data["time"], data["ref_g"], data["div"], 0.9, 11.85e-9, 20e-9)
+
+
+# DIVIDER STAGE DELAY
+class DelayCorner:
+    vdd = 1.71
+
+    def __init__(self, workdir):
+        self.workdir = workdir
+
+
+@pytest.mark.parametrize("printed", [{}, {"divider_delay": 1.3e-9}, {"divider_delay": -5e-12}])
+def test_divider_delay_refuses_a_missing_or_odd_delay(monkeypatch, tmp_path, printed):
+    monkeypatch.setattr(detector, "delay_deck", lambda corner: "")
+    monkeypatch.setattr(detector, "ngspice", lambda deck, name, corner: printed)
+    with pytest.raises(BenchError):
+        detector.divider_delay(DelayCorner(tmp_path / str(len(printed))))
+
+
+def test_divider_delay_runs_once_a_corner(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(detector, "delay_deck", lambda corner: "")
+    monkeypatch.setattr(detector, "ngspice", lambda deck, name, corner: calls.append(name) or {"divider_delay": 144e-12})
+    corner = DelayCorner(tmp_path / "once")
+    assert detector.divider_delay(corner) == detector.divider_delay(corner) == 144e-12
+    assert len(calls) == 1
 
 
 # WORST OF THE THREE
@@ -139,6 +228,14 @@ def test_divider_pulse_sits_at_the_lead():
     mids = np.array(rises) + detector.EDGE / 2
     assert mids[2] == pytest.approx(detector.ref_rise(2) - 1.5e-9)
     assert mids[6] == pytest.approx(detector.ref_rise(6) + 0.3e-9)
+
+
+def test_divider_pulse_comes_early_by_the_stage_delay():
+    leads = detector.schedule([(3, 20e-12)])
+    plain = detector.div_wave(leads, 5, 1.8)
+    early = detector.div_wave(leads, 5, 1.8, delay=144e-12)
+    assert len(plain) == len(early)
+    assert [t - u for (t, _), (u, _) in zip(plain[1:], early[1:])] == pytest.approx([144e-12] * (len(plain) - 1))
 
 
 def test_arm_spans_the_falling_edge_before_the_comparison():

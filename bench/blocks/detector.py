@@ -1,10 +1,12 @@
 """Gated detector bench on transistors."""
 import pathlib
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+import edges
 from common import ROOT, STANDARD_CELLS, BenchError, figure, ngspice, run_deck as run_plain_deck
 
 T_REF = 10e-9
@@ -16,7 +18,13 @@ Q = 20
 CODE = 175
 FIRST_CYCLE = 2
 SPACING = 4                    # cycles between comparisons that need no q = 20 window
-OFFSET_PROBES = (-50e-12, 50e-12)
+# The offset's comparisons are a q = 20 period apart, each after one that only settles the PFD,
+# and its line runs through those within OFFSET_WINDOW of the zero, at the block's own ports.
+OFFSET_SPACING = Q
+OFFSET_LEADS = (-40e-12, -20e-12, 0.0, 20e-12, 40e-12)
+OFFSET_WINDOW = 40e-12
+OFFSET_POINTS = 3
+OFFSET_BOUND = 200e-12
 # Lowest code the logic picks at q = 20 at each corner, from the bench model's replay of the
 # calibration over all 174 legal channels with TRIM_A 516. The bench can't run the model, so the
 # codes are kept here, and the bench model fails when its replay gives a lower one.
@@ -54,7 +62,20 @@ BIAS_WINDOW = 10e-3            # V, within which the bias nodes count as settled
 DUMP_WINDOW = 1e-3             # V, within which dump counts as back on cp
 RUNS_AT_ONCE = 3               # nominal runs of the bench side by side
 PRODUCT_COLUMNS = ("into_cp", "supply", "wide", "change", "iref_current", "vbp", "vcn", "iref", "cp", "dump",
-                   "ref_g", "div_g")
+                   "ref_g", "div_g", "ref_in", "div")
+# The counters' output stage drives div in lisfrac, with their own 5 fF and the 10 fF of wire to
+# the detector. bench/detector.sp holds the same lines.
+DIVIDER_STAGE = """xstagep divb div_src vbench vbench sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 mult=1 m=1
+xstagen divb div_src divbn vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 mult=1 m=1
+xstagen2 divbn div_src vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 mult=1 m=1
+xlatchp latch divb vbench vbench sky130_fd_pr__pfet_01v8 L=0.15 W=1.3 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 nrd=0.223 nrs=0.223 sa=0 sb=0 sd=0 mult=1 m=1
+xlatchn latch divb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0 mult=1 m=1
+cdivb divb vss 1.5f
+xoutp div divb vbench vbench sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xoutn div divb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+cdiv_counters div vss 5f
+cdiv_wire div vss 10f
+"""
 
 
 
@@ -85,17 +106,44 @@ def charge(time, current, start, stop):
     return float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)))
 
 
-def zero_crossing(delay_a, charge_a, delay_b, charge_b, bound=500e-12):
-    """Delay at which the net charge is zero, from two points on a straight line."""
-    values = (delay_a, charge_a, delay_b, charge_b)
-    if not all(np.isfinite(v) for v in values):
-        raise BenchError("zero crossing: a point is not finite")
-    if delay_a == delay_b or charge_a == charge_b:
-        raise BenchError("zero crossing: the two points do not define a slope")
-    crossing = delay_a - charge_a * (delay_b - delay_a) / (charge_b - charge_a)
-    if abs(crossing) > bound:
-        raise BenchError(f"zero crossing at {crossing:.3e} s lies past the {bound:.0e} s bound")
-    return crossing
+class TooFewNear(BenchError):
+    """Fewer comparisons than needed lie near the zero; estimate holds the zero found so far."""
+
+    def __init__(self, message, estimate):
+        super().__init__(message)
+        self.estimate = estimate
+
+
+def zero_lead(leads, charges, window=OFFSET_WINDOW, points=OFFSET_POINTS, bound=OFFSET_BOUND):
+    """Lead at which a comparison leaves no net charge, from the line through the comparisons
+    within window of it.
+
+    The first estimate is the line through every comparison. The line through those within the
+    window then moves it, until the window holds the same comparisons twice."""
+    leads, charges = paired(leads, charges, "zero lead: leads and charges")
+    if np.unique(leads).size < 2:
+        raise BenchError("zero lead: every comparison has the same lead")
+    slope, intercept = np.polyfit(leads, charges, 1)
+    if not slope > 0:
+        raise BenchError(f"zero lead: the charge does not rise with the divider lead ({slope:.3g} A)")
+    estimate = -intercept / slope
+    chosen = None
+    for _ in range(10):
+        if not abs(estimate) <= bound:
+            raise BenchError(f"zero lead at {estimate * 1e12:.1f} ps lies past the {bound * 1e12:.0f} ps bound")
+        near = np.abs(leads - estimate) <= window * (1 + 1e-9)
+        if near.sum() < points or np.unique(leads[near]).size < 2:
+            raise TooFewNear(f"zero lead: {near.sum()} comparisons within {window * 1e12:.0f} ps of "
+                             f"{estimate * 1e12:.1f} ps, {points} needed", estimate)
+        if chosen is not None and np.array_equal(near, chosen):
+            return float(estimate)
+        chosen = near
+        slope, intercept = np.polyfit(leads[near], charges[near], 1)
+        if not slope > 0:
+            raise BenchError(f"zero lead: the charge does not rise with the divider lead near "
+                             f"{estimate * 1e12:.1f} ps ({slope:.3g} A)")
+        estimate = -intercept / slope
+    raise BenchError("zero lead: the comparisons near the zero do not settle")
 
 
 def worst_magnitude(values):
@@ -135,13 +183,14 @@ def pwl(points):
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
-def div_wave(leads, cycles, vdd):
-    """One divider pulse a reference cycle; leads maps the cycle compared to its lead."""
+def div_wave(leads, cycles, vdd, delay=0.0):
+    """One divider pulse a reference cycle; leads maps the cycle compared to its lead, and every
+    pulse comes delay early, so that it reaches the port at its lead."""
     points = [(0, 0)]
     lead = 0.0
     for cycle in range(cycles):
         lead = leads.get(cycle, lead)
-        rise = ref_rise(cycle) - lead - EDGE / 2
+        rise = ref_rise(cycle) - lead - delay - EDGE / 2
         if rise <= points[-1][0]:
             continue
         fall = rise + DIV_WIDTH
@@ -194,6 +243,7 @@ def deck(corner, vcp, compared_leads, stop, data, title, probes=()):
     cycles = int(stop / T_REF) + 2
     compared = [cycle for cycle, _ in compared_leads]
     leads = schedule(compared_leads)
+    delay = divider_delay(corner)
     codes = " ".join("vdd" if CODE >> k & 1 else "vss" for k in range(8))
     return f"""* {title}
 {corner.preamble()}{parent_netlist(corner)}{buffer_cell()}
@@ -202,12 +252,13 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vbench vbench 0 {vdd}
 
-* REFERENCE AND DIVIDER THROUGH THE SOURCE IMPEDANCE
+* REFERENCE THROUGH THE SOURCE IMPEDANCE
 vref ref_src 0 pulse(0 {vdd} {FIRST_RISE - EDGE / 2:.6e} {EDGE} {EDGE} {T_REF / 2 - EDGE:.6e} {T_REF})
 rref ref_src ref_in {SOURCE_OHMS}
-vdiv div_src 0 pwl({pwl(div_wave(leads, cycles, vdd))})
-rdiv div_src div {SOURCE_OHMS}
 
+* DIVIDER FROM A COPY OF THE COUNTERS' OUTPUT STAGE
+vdiv div_src 0 pwl({pwl(div_wave(leads, cycles, vdd, delay))})
+{DIVIDER_STAGE}
 * LOGIC OUTPUTS THROUGH KIT BUFFERS
 varm arm_src 0 pwl({pwl(arm_wave(compared, vdd))})
 xarm arm_src vss vss vbench vbench arm sky130_fd_sc_hd__buf_2
@@ -235,6 +286,54 @@ wrdata {data} i(vsense) i(vdd) v(wide) v(change){''.join(' ' + probe for probe i
 .endc
 .end
 """
+
+
+# DIVIDER STAGE DELAY
+# Every deck places the divider's source edges early by the stage's delay, so that the lead asked
+# is the lead at the block's ports. The offset itself is read against the lead measured there.
+
+DELAY_EDGE = 1e-9
+_delays = {}
+_delay_lock = threading.Lock()
+
+
+def delay_deck(corner):
+    vdd = corner.vdd
+    edge = f"pwl(0 0 {DELAY_EDGE:.3e} 0 {DELAY_EDGE + EDGE:.3e} {vdd})"
+    return f"""* divider stage delay against the reference at the detector's ports
+{corner.preamble()}
+vdd vdd 0 {vdd}
+vss vss 0 0
+vbench vbench 0 {vdd}
+vref ref_src 0 {edge}
+rref ref_src ref_in {SOURCE_OHMS}
+vdiv div_src 0 {edge}
+{DIVIDER_STAGE}xref_load ref_in ref_load ref_load_b vdd vss ref_buffer
+xdiv_load div div_load div_load_b vdd vss ref_buffer
+
+.control
+set num_threads=1
+tran 1p {DELAY_EDGE + 2e-9:.3e}
+meas tran ref_mid when v(ref_in)={vdd / 2:.4f} rise=1
+meas tran div_mid when v(div)={vdd / 2:.4f} rise=1
+let divider_delay = div_mid - ref_mid
+print divider_delay
+.endc
+.end
+"""
+
+
+def divider_delay(corner):
+    """Rise of div after that of ref_in at vdd/2 for source edges at the same time, once a corner."""
+    key = str(corner.workdir)
+    with _delay_lock:
+        if key not in _delays:
+            found = ngspice(delay_deck(corner), "detector_divider_delay", corner).get("divider_delay")
+            if found is None or not 0 < found < 1e-9:
+                raise BenchError(f"divider stage delay: {found} s, expected 0 to 1 ns")
+            print(f"divider stage delay {found * 1e12:.1f} ps", file=sys.stderr)
+            _delays[key] = found
+        return _delays[key]
 
 
 # RUNS
@@ -300,8 +399,9 @@ def product_include(corner, start, compared_leads, stop, codes, ungated=((0, 0),
     vdd = corner.vdd
     leads = schedule(compared_leads) if leads is None else leads
     arm = arm_wave([cycle for cycle, _ in compared_leads], vdd)
+    delay = divider_delay(corner)
     lines = [f".param t_ref={T_REF:g} edge={EDGE:g} first_rise={FIRST_RISE:g} start={start:.4f}",
-             f"vdiv div_src 0 pwl({held(div_wave(leads, cycles, vdd), stop)})",
+             f"vdiv div_src 0 pwl({held(div_wave(leads, cycles, vdd, delay), stop)})",
              f"varm arm_src 0 pwl({held(arm, stop)})",
              f"vungated ungated_src 0 pwl({held(level_wave(list(ungated), vdd), stop)})"]
     lines += [f"vcode{k} code{k}_src 0 pwl({held(bit_wave(list(codes), k, vdd), stop)})" for k in range(8)]
@@ -476,13 +576,50 @@ def offset_code(corner):
     return code
 
 
+def rise_lead(time, reference, divided, level, start, stop):
+    """First rise of reference less the first rise of divided through level within [start, stop]."""
+    found = []
+    for name, value in (("reference", reference), ("divider", divided)):
+        keep = (time >= start) & (time <= stop)
+        rises = edges.crossings(time[keep], value[keep], level) if keep.sum() >= 2 else np.array([])
+        if rises.size == 0:
+            raise BenchError(f"no {name} rise through {level:.3g} V between {start:.4g} and {stop:.4g} s")
+        found.append(float(rises[0]))
+    return found[0] - found[1]
+
+
+def offset_run(corner, name, vcp, code, leads):
+    """Asked leads, the leads measured at the ports and at the PFD's inputs, and each comparison's
+    charge into the filter over its q = 20 period. The first comparison only settles the PFD."""
+    compared = [(FIRST_CYCLE + OFFSET_SPACING * k, lead) for k, lead in enumerate([leads[0]] + list(leads))]
+    stop = window(compared[-1][0], OFFSET_SPACING)[1]
+    data = run_product(corner, name, vcp, compared, stop, [(0, code)])
+    time, level = data["time"], corner.vdd / 2
+    ports, inputs, charges = [], [], []
+    for cycle, _ in compared[1:]:
+        start = window(cycle, 1)[0]
+        ports.append(rise_lead(time, data["ref_in"], data["div"], level, start, start + T_REF))
+        inputs.append(rise_lead(time, data["ref_g"], data["div_g"], level, start, start + T_REF))
+        charges.append(charge(time, data["into_cp"], *window(cycle, OFFSET_SPACING)))
+    return list(leads), ports, inputs, charges
+
+
 def offset(corner, label, vcp, code):
-    """Lead of the divider at which a comparison leaves no net charge on cp."""
-    compared = [(FIRST_CYCLE, OFFSET_PROBES[0]), (FIRST_CYCLE + SPACING, OFFSET_PROBES[1])]
-    stop = window(compared[-1][0], SPACING)[1]
-    data = run_product(corner, f"detector_offset_{label}_{code}", vcp, compared, stop, [(0, code)])
-    charges = [charge(data["time"], data["into_cp"], *window(cycle, SPACING)) for cycle, _ in compared]
-    return zero_crossing(OFFSET_PROBES[0], charges[0], OFFSET_PROBES[1], charges[1])
+    """Divider lead at the block's ports, and at the PFD's inputs, at which a comparison leaves no
+    net charge on cp. A second run centred on the first zero follows when too few comparisons lie
+    near it."""
+    name = f"detector_offset_{label}_{code}"
+    asked, ports, inputs, charges = offset_run(corner, name, vcp, code, OFFSET_LEADS)
+    try:
+        found = zero_lead(ports, charges)
+    except TooFewNear as error:
+        shift = float(np.mean(np.subtract(ports, asked)))
+        centred = [error.estimate - shift + step for step in OFFSET_LEADS]
+        _, more_ports, more_inputs, more_charges = offset_run(corner, f"{name}_centred", vcp, code, centred)
+        ports, inputs, charges = ports + more_ports, inputs + more_inputs, charges + more_charges
+        found = zero_lead(ports, charges)
+    # the PFD's inputs follow the ports with their buffers' delays, nearly one to one
+    return found, float(np.polyval(np.polyfit(ports, inputs, 1), found))
 
 
 def dump_settle(time, dump, cp, start, stop):
@@ -518,9 +655,12 @@ def cases(corner):
     return flags, power, lag_charge, settle
 
 
-def offset_figures(offsets, suffix=""):
+def offset_figures(found, suffix=""):
+    offsets = {label: ports for label, (ports, _) in found.items()}
     signed = ", ".join(f"{label} {value * 1e12:+.2f} ps" for label, value in offsets.items())
     print(f"divider lead at zero charge{suffix}: {signed}", file=sys.stderr)
+    inputs = ", ".join(f"{label} {value * 1e12:+.2f} ps" for label, (_, value) in found.items())
+    print(f"the same at the PFD's inputs{suffix}: {inputs}", file=sys.stderr)
     for label, _ in CP_LEVELS:
         figure(f"offset_ps{suffix}_{label}", abs(offsets[label]) * 1e12)
     figure(f"offset_ps{suffix}", worst_magnitude(offsets.values()) * 1e12)
