@@ -165,12 +165,14 @@ def job(name, bench):
 
 
 def limits():
-    """(bench, figure) to (row, min, max) for the specification's rows on these benches."""
+    """(bench, figure) to (row, min, max) for the specification's rows on these benches.
+
+    A row bound to named corners is left out, because a crossing is none of them."""
     rows = {}
     for path in (LIMITS, CONFIG):
         for spec in tomllib.loads(path.read_text()).get("spec", []):
             bench, _, name = spec.get("figure", "").partition(".")
-            if bench in BENCHES and ("min" in spec or "max" in spec):
+            if bench in BENCHES and ("min" in spec or "max" in spec) and "corners" not in spec:
                 rows[(bench, name)] = (spec["name"], spec.get("min"), spec.get("max"))
     return rows
 
