@@ -58,7 +58,7 @@ def line(leads, slope=SLOPE, zero=ZERO):
 
 
 def test_zero_lead_of_a_known_line():
-    leads = list(detector.OFFSET_LEADS)
+    leads = [-40e-12, -20e-12, 0.0, 20e-12, 40e-12]
     assert detector.zero_lead(leads, line(leads)) == pytest.approx(ZERO, abs=1e-16)
 
 
@@ -79,7 +79,7 @@ def test_zero_lead_takes_only_the_comparisons_near_it():
 
 
 def test_zero_lead_far_from_its_comparisons_asks_for_more():
-    leads = list(detector.OFFSET_LEADS)
+    leads = [-40e-12, -20e-12, 0.0, 20e-12, 40e-12]
     with pytest.raises(detector.TooFewNear) as error:
         detector.zero_lead(leads, line(leads, zero=95e-12))
     assert error.value.estimate == pytest.approx(95e-12, abs=1e-16)
@@ -97,33 +97,40 @@ def test_zero_lead_refuses_bad_comparisons(leads, charges):
         detector.zero_lead(leads, charges)
 
 
-def test_offset_runs_again_about_a_far_zero(monkeypatch):
-    # the stage places each lead 3 ps late at the ports, and the PFD sees it 8 ps later still
-    runs = []
-
-    def fake_run(corner, name, vcp, code, leads):
-        runs.append(list(leads))
+def fake_offset_runs(runs, zero, probe_error):
+    """Runs whose ports see each lead 3 ps late and the PFD 8 ps later still; the short run's
+    line is probe_error off the q = 20 one."""
+    def fake_run(corner, name, vcp, code, leads, spacing=detector.OFFSET_SPACING):
+        runs.append((spacing, list(leads)))
         ports = [lead - 3e-12 for lead in leads]
-        return list(leads), ports, [lead - 8e-12 for lead in ports], line(ports, zero=85e-12)
+        shown = zero + (probe_error if spacing != detector.OFFSET_SPACING else 0)
+        return list(leads), ports, [lead - 8e-12 for lead in ports], line(ports, zero=shown)
+    return fake_run
 
-    monkeypatch.setattr(detector, "offset_run", fake_run)
+
+def test_offset_centres_its_q20_run_on_the_short_one(monkeypatch):
+    runs = []
+    monkeypatch.setattr(detector, "offset_run", fake_offset_runs(runs, 85e-12, 2e-12))
     ports, inputs = detector.offset(None, "low", 0.4, 75)
     assert ports == pytest.approx(85e-12, abs=1e-16)
     assert inputs == pytest.approx(77e-12, abs=1e-16)
-    assert runs[0] == list(detector.OFFSET_LEADS)
-    assert runs[1] == pytest.approx([88e-12 + step for step in detector.OFFSET_LEADS], abs=1e-18)
+    assert [spacing for spacing, _ in runs] == [detector.SPACING, detector.OFFSET_SPACING]
+    assert runs[0][1] == list(detector.OFFSET_PROBES)
+    assert runs[1][1] == pytest.approx([90e-12 + step for step in detector.OFFSET_LEADS], abs=1e-18)
 
 
-def test_offset_near_its_comparisons_takes_one_run(monkeypatch):
+def test_offset_runs_again_when_the_short_run_misleads(monkeypatch):
     runs = []
+    monkeypatch.setattr(detector, "offset_run", fake_offset_runs(runs, -31e-12, 50e-12))
+    assert detector.offset(None, "high", 1.3, 75)[0] == pytest.approx(-31e-12, abs=1e-16)
+    assert len(runs) == 3
+    assert runs[2][1] == pytest.approx([-28e-12 + step for step in detector.OFFSET_LEADS], abs=1e-18)
 
-    def fake_run(corner, name, vcp, code, leads):
-        runs.append(list(leads))
-        return list(leads), list(leads), list(leads), line(leads, zero=-31e-12)
 
-    monkeypatch.setattr(detector, "offset_run", fake_run)
-    assert detector.offset(None, "low", 0.4, 75)[0] == pytest.approx(-31e-12, abs=1e-16)
-    assert len(runs) == 1
+def test_offset_refuses_a_short_run_far_off(monkeypatch):
+    monkeypatch.setattr(detector, "offset_run", fake_offset_runs([], 10e-12, 400e-12))
+    with pytest.raises(BenchError):
+        detector.offset(None, "mid", 0.85, 75)
 
 
 # LEAD AT THE PORTS
@@ -363,6 +370,21 @@ def test_dump_settling_of_a_known_decay():
     settle = detector.dump_settle(data["time"], data["dump"], data["cp"], 10e-9, 40e-9)
     assert settle == pytest.approx(2e-9 * np.log(20), abs=0.1e-9)
     assert detector.dump_settle(data["time"], data["cp"], data["cp"], 10e-9, 40e-9) == 0
+
+
+# POOL
+def test_pool_defaults_and_takes_a_smaller_one(monkeypatch):
+    monkeypatch.delenv(detector.POOL_VARIABLE, raising=False)
+    assert detector.runs_at_once() == detector.RUNS_AT_ONCE
+    monkeypatch.setenv(detector.POOL_VARIABLE, "1")
+    assert detector.runs_at_once() == 1
+
+
+@pytest.mark.parametrize("text", ["0", "4", "two", "-1"])
+def test_pool_refuses_a_bad_size(monkeypatch, text):
+    monkeypatch.setenv(detector.POOL_VARIABLE, text)
+    with pytest.raises(BenchError):
+        detector.runs_at_once()
 
 
 # OFFSET CODE

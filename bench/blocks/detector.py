@@ -1,4 +1,5 @@
 """Gated detector bench on transistors."""
+import os
 import pathlib
 import sys
 import threading
@@ -18,10 +19,13 @@ Q = 20
 CODE = 175
 FIRST_CYCLE = 2
 SPACING = 4                    # cycles between comparisons that need no q = 20 window
-# The offset's comparisons are a q = 20 period apart, each after one that only settles the PFD,
-# and its line runs through those within OFFSET_WINDOW of the zero, at the block's own ports.
+# The offset is read at the block's own ports from comparisons a q = 20 period apart, through
+# those within OFFSET_WINDOW of the zero. A short run at the bench's usual spacing finds where to
+# put them, because each q = 20 comparison costs about 25 s of CPU. Every run opens with one
+# comparison that only settles the PFD.
 OFFSET_SPACING = Q
-OFFSET_LEADS = (-40e-12, -20e-12, 0.0, 20e-12, 40e-12)
+OFFSET_PROBES = (-30e-12, 30e-12)
+OFFSET_LEADS = (-20e-12, 0.0, 20e-12)
 OFFSET_WINDOW = 40e-12
 OFFSET_POINTS = 3
 OFFSET_BOUND = 200e-12
@@ -60,7 +64,9 @@ STEP_ACQUIRED = 6              # ungated comparisons before the gated switch
 STEP_AFTER = 12                # cycles run after the switch; the last 5 ns give the settled bias
 BIAS_WINDOW = 10e-3            # V, within which the bias nodes count as settled
 DUMP_WINDOW = 1e-3             # V, within which dump counts as back on cp
-RUNS_AT_ONCE = 3               # nominal runs of the bench side by side
+RUNS_AT_ONCE = 3               # runs of the bench side by side
+# Design runs of many samples at once may run fewer ngspice a sample; CI never sets it.
+POOL_VARIABLE = "LISFRAC_DETECTOR_POOL"
 PRODUCT_COLUMNS = ("into_cp", "supply", "wide", "change", "iref_current", "vbp", "vcn", "iref", "cp", "dump",
                    "ref_g", "div_g", "ref_in", "div")
 # The counters' output stage drives div in lisfrac, with their own 5 fF and the 10 fF of wire to
@@ -114,6 +120,17 @@ class TooFewNear(BenchError):
         self.estimate = estimate
 
 
+def line_zero(leads, charges):
+    """Lead at which the line through every comparison leaves no charge."""
+    leads, charges = paired(leads, charges, "zero lead: leads and charges")
+    if np.unique(leads).size < 2:
+        raise BenchError("zero lead: every comparison has the same lead")
+    slope, intercept = np.polyfit(leads, charges, 1)
+    if not slope > 0:
+        raise BenchError(f"zero lead: the charge does not rise with the divider lead ({slope:.3g} A)")
+    return float(-intercept / slope)
+
+
 def zero_lead(leads, charges, window=OFFSET_WINDOW, points=OFFSET_POINTS, bound=OFFSET_BOUND):
     """Lead at which a comparison leaves no net charge, from the line through the comparisons
     within window of it.
@@ -121,12 +138,7 @@ def zero_lead(leads, charges, window=OFFSET_WINDOW, points=OFFSET_POINTS, bound=
     The first estimate is the line through every comparison. The line through those within the
     window then moves it, until the window holds the same comparisons twice."""
     leads, charges = paired(leads, charges, "zero lead: leads and charges")
-    if np.unique(leads).size < 2:
-        raise BenchError("zero lead: every comparison has the same lead")
-    slope, intercept = np.polyfit(leads, charges, 1)
-    if not slope > 0:
-        raise BenchError(f"zero lead: the charge does not rise with the divider lead ({slope:.3g} A)")
-    estimate = -intercept / slope
+    estimate = line_zero(leads, charges)
     chosen = None
     for _ in range(10):
         if not abs(estimate) <= bound:
@@ -569,6 +581,15 @@ def code_step(corner, label, low, high):
     return results
 
 
+def runs_at_once():
+    text = os.environ.get(POOL_VARIABLE, "")
+    if not text:
+        return RUNS_AT_ONCE
+    if not text.isdigit() or not 1 <= int(text) <= RUNS_AT_ONCE:
+        raise BenchError(f"{POOL_VARIABLE}={text!r} is not a pool of 1 to {RUNS_AT_ONCE} runs")
+    return int(text)
+
+
 def offset_code(corner):
     code = OFFSET_CODE.get(corner.name)
     if not isinstance(code, int) or not 1 <= code <= 255:
@@ -588,11 +609,11 @@ def rise_lead(time, reference, divided, level, start, stop):
     return found[0] - found[1]
 
 
-def offset_run(corner, name, vcp, code, leads):
+def offset_run(corner, name, vcp, code, leads, spacing=OFFSET_SPACING):
     """Asked leads, the leads measured at the ports and at the PFD's inputs, and each comparison's
-    charge into the filter over its q = 20 period. The first comparison only settles the PFD."""
-    compared = [(FIRST_CYCLE + OFFSET_SPACING * k, lead) for k, lead in enumerate([leads[0]] + list(leads))]
-    stop = window(compared[-1][0], OFFSET_SPACING)[1]
+    charge into the filter over its spacing. The first comparison only settles the PFD."""
+    compared = [(FIRST_CYCLE + spacing * k, lead) for k, lead in enumerate([leads[0]] + list(leads))]
+    stop = window(compared[-1][0], spacing)[1]
     data = run_product(corner, name, vcp, compared, stop, [(0, code)])
     time, level = data["time"], corner.vdd / 2
     ports, inputs, charges = [], [], []
@@ -600,22 +621,32 @@ def offset_run(corner, name, vcp, code, leads):
         start = window(cycle, 1)[0]
         ports.append(rise_lead(time, data["ref_in"], data["div"], level, start, start + T_REF))
         inputs.append(rise_lead(time, data["ref_g"], data["div_g"], level, start, start + T_REF))
-        charges.append(charge(time, data["into_cp"], *window(cycle, OFFSET_SPACING)))
+        charges.append(charge(time, data["into_cp"], *window(cycle, spacing)))
     return list(leads), ports, inputs, charges
+
+
+def centred(asked, ports, centre, steps=OFFSET_LEADS):
+    """Leads to ask so that they land about centre at the ports."""
+    shift = float(np.mean(np.subtract(ports, asked)))
+    return [centre - shift + step for step in steps]
 
 
 def offset(corner, label, vcp, code):
     """Divider lead at the block's ports, and at the PFD's inputs, at which a comparison leaves no
-    net charge on cp. A second run centred on the first zero follows when too few comparisons lie
-    near it."""
+    net charge on cp. One more q = 20 run, centred on the zero found, follows when too few
+    comparisons lie near it."""
     name = f"detector_offset_{label}_{code}"
-    asked, ports, inputs, charges = offset_run(corner, name, vcp, code, OFFSET_LEADS)
+    asked, ports, _, charges = offset_run(corner, f"{name}_probe", vcp, code, OFFSET_PROBES, SPACING)
+    first = line_zero(ports, charges)
+    if not abs(first) <= OFFSET_BOUND:
+        raise BenchError(f"offset at {label}: the short run puts the zero at {first * 1e12:.1f} ps")
+    leads = centred(asked, ports, first)
+    asked, ports, inputs, charges = offset_run(corner, name, vcp, code, leads)
     try:
         found = zero_lead(ports, charges)
     except TooFewNear as error:
-        shift = float(np.mean(np.subtract(ports, asked)))
-        centred = [error.estimate - shift + step for step in OFFSET_LEADS]
-        _, more_ports, more_inputs, more_charges = offset_run(corner, f"{name}_centred", vcp, code, centred)
+        more = centred(asked, ports, error.estimate)
+        _, more_ports, more_inputs, more_charges = offset_run(corner, f"{name}_centred", vcp, code, more)
         ports, inputs, charges = ports + more_ports, inputs + more_inputs, charges + more_charges
         found = zero_lead(ports, charges)
     # the PFD's inputs follow the ports with their buffers' delays, nearly one to one
@@ -672,7 +703,7 @@ def run(corner):
 
     # a mismatch sample is judged on the offset alone
     if corner.seed:
-        with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
+        with ThreadPoolExecutor(runs_at_once()) as pool:
             futures = {label: pool.submit(offset, corner, label, vcp, code) for label, vcp in CP_LEVELS}
             offset_figures({label: future.result() for label, future in futures.items()})
         return
@@ -684,7 +715,7 @@ def run(corner):
     jobs.update({f"step_{label}": (code_step, corner, label, low, high) for label, low, high in CODE_STEPS})
     jobs.update({f"offset_{label}": (offset, corner, label, vcp, code) for label, vcp in CP_LEVELS})
     jobs.update({f"offset175_{label}": (offset, corner, label, vcp, CODE) for label, vcp in CP_LEVELS})
-    with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
+    with ThreadPoolExecutor(runs_at_once()) as pool:
         futures = {name: pool.submit(*job) for name, job in jobs.items()}
         results = {name: future.result() for name, future in futures.items()}
 
