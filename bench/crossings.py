@@ -144,9 +144,12 @@ def run_one(bench):
         return
     module = importlib.import_module(f"blocks.{bench}")
 
-    # The vco bench runs three points at once. One keeps this job to a single ngspice.
+    # The vco bench runs three points at once and the detector three runs. One keeps this job
+    # to a single ngspice.
     if hasattr(module, "PROCESSES"):
         module.PROCESSES = 1
+    if hasattr(module, "RUNS_AT_ONCE"):
+        module.RUNS_AT_ONCE = 1
     module.run(corner)
 
 
