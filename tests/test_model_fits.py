@@ -508,6 +508,57 @@ def test_pump_sweep_runs_coarse_then_fine(monkeypatch):
     assert len(result["leads"]) == len(result["charges"]) == 7
 
 
+def test_pump_sweep_from_a_guess_runs_fine_leads_alone(monkeypatch):
+    runs = []
+
+    def fake_run(corner, name, code, leads):
+        runs.append((name, list(leads)))
+        return list(leads), list(leads), [bent(lead) for lead in leads], 4.1e-6
+
+    monkeypatch.setattr(model, "sweep_run", fake_run)
+    result = model.pump_sweep(None, 25, guess=STATIC + 2.4e-12)
+    assert [name for name, _ in runs] == ["model_sweep_25"]
+    assert runs[0][1] == pytest.approx([lead * 1e-12 for lead in (42, 32, 52, 22, 62)], abs=1e-18)
+    assert result["static_s"] == pytest.approx(STATIC, abs=1e-15)
+    assert result["slope_a"] == pytest.approx(SLOPE, rel=1e-9)
+
+
+def test_pump_sweep_from_a_poor_guess_adds_a_fine_run(monkeypatch):
+    runs = []
+
+    def fake_run(corner, name, code, leads):
+        runs.append((name, list(leads)))
+        return list(leads), list(leads), [bent(lead) for lead in leads], 4.1e-6
+
+    monkeypatch.setattr(model, "sweep_run", fake_run)
+    result = model.pump_sweep(None, 25, guess=STATIC - 30e-12)
+    assert [name for name, _ in runs] == ["model_sweep_25", "model_sweep_25_fine"]
+    assert result["static_s"] == pytest.approx(STATIC, abs=1e-15)
+    assert result["slope_a"] == pytest.approx(SLOPE, rel=1e-9)
+
+
+def test_guide_codes_take_the_ends_and_the_middle():
+    assert model.guide_codes((16, 18, 41, 45, 82, 86, 88, 91)) == ([16, 41, 91], [18, 45, 82, 86, 88])
+    assert model.guide_codes((91, 45, 16, 18)) == ([16, 45, 91], [18])
+    assert model.guide_codes((16, 91)) == ([16, 91], [])
+
+
+def test_lag_guess_is_linear_in_the_inverse_code_either_order():
+    swept = [(20, 50e-12), (80, -10e-12)]
+    # 1/40 lies a third of the way from 1/20 to 1/80
+    for order in (1, -1):
+        assert model.lag_guess(40, swept[::order]) == pytest.approx(10e-12, abs=1e-18)
+    assert model.lag_guess(10, swept) == pytest.approx(50e-12, abs=1e-18)
+    assert model.lag_guess(160, swept) == pytest.approx(-10e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("code, swept", [(40, [(20, 50e-12)]), (40, [(20, 50e-12), (80, math.nan)]),
+                                         (0, [(20, 50e-12), (80, -10e-12)])])
+def test_lag_guess_without_two_swept_lags_fails(code, swept):
+    with pytest.raises(BenchError):
+        model.lag_guess(code, swept)
+
+
 def far_lag(lead, lag=110e-12):
     """A charge that steepens by a half above 50 ps, so the coarse line puts the lag at 140 ps."""
     offset = 1.5 * SLOPE * (lag - 50e-12)
@@ -554,13 +605,44 @@ def test_pump_fractions_refuse_bad_sweeps(sweeps):
         model.pump_fractions(sweeps)
 
 
-def test_sweep_codes_span_the_replay():
-    replayed = {(1, 4): {(5, 21), (5, 22)}, (1, 20): {(4, 107)}, (19, 20): set(), (9, 10): {(9, 55)}}
-    assert model.sweep_codes(replayed) == (21, round(math.sqrt(21 * 107)), 107)
+REPLAYED = {(1, 4): {(5, 17), (5, 18)}, (3, 4): {(6, 16)}, (2, 5): {(5, 21)}, (1, 10): {(4, 41)},
+            (7, 10): {(3, 45)}, (1, 20): {(4, 87)}, (7, 20): {(3, 86)}, (16, 20): {(5, 82)},
+            (10, 20): {(4, 91)}, (19, 20): set()}
+RANKED = {(1, 20, 4, 87): 460e3, (7, 20, 3, 86): 496e3, (16, 20, 5, 82): 507e3, (10, 20, 4, 91): 470e3,
+          (1, 4, 5, 17): 350e3, (3, 4, 6, 16): 339e3}
+
+
+def test_sweep_codes_take_each_row_span_and_the_q20_ends():
+    assert model.sweep_codes(REPLAYED, RANKED) == (16, 18, 41, 45, 82, 87, 91)
+
+
+def test_sweep_codes_follow_the_ranking_either_way():
+    lowest = {**RANKED, (7, 20, 3, 86): 300e3}
+    assert model.sweep_codes(REPLAYED, lowest) == (16, 18, 41, 45, 82, 86, 91)
+    highest = {**RANKED, (7, 20, 3, 86): 520e3}
+    assert model.sweep_codes(REPLAYED, highest) == (16, 18, 41, 45, 82, 86, 87, 91)
+
+
+@pytest.mark.parametrize("replayed, ranked", [
+    ({(1, 4): set()}, RANKED),
+    ({key: value for key, value in REPLAYED.items() if key[1] != 10}, RANKED),
+    (REPLAYED, {key: value for key, value in RANKED.items() if key[1] != 20}),
+    ({(1, 4): {(5, 21)}, (1, 10): {(5, 21)}, (1, 20): {(5, 21)}}, {(1, 20, 5, 21): 400e3}),
+])
+def test_sweep_codes_without_a_row_or_a_ranking_fail(replayed, ranked):
     with pytest.raises(BenchError):
-        model.sweep_codes({(1, 4): set()})
-    with pytest.raises(BenchError):
-        model.sweep_codes({(1, 4): {(5, 21)}, (2, 4): {(5, 22)}})
+        model.sweep_codes(replayed, ranked)
+
+
+def test_ranking_params_replace_the_swept_pump_alone():
+    values = {"r1_ohm": 36.9e3, "pump_unit_a": 4e-6, "pump_code_k0": 16, "pump_gain_a_k0": 4.6e-6,
+              "pump_fixed_c_k0": 1e-15, "pump_code_k1": 88, "pump_gain_a_k1": 4.9e-6, "pump_fixed_c_k1": 1e-15,
+              "pump_code_k2": 120, "pump_gain_a_k2": 5e-6, "pump_fixed_c_k2": 1e-15}
+    ranked = model.ranking_params(values)
+    assert ranked["r1_ohm"] == values["r1_ohm"] and ranked["pump_unit_a"] == values["pump_unit_a"]
+    assert [ranked[f"pump_code_k{k}"] for k in range(2)] == list(model.RANKING_CODES)
+    assert {ranked[f"pump_gain_a_k{k}"] for k in range(2)} == {model.RANKING_GAIN_A}
+    assert "pump_code_k2" not in ranked and values["pump_code_k2"] == 120
 
 
 def test_lowest_code_at_q20_and_the_offset_check(monkeypatch):

@@ -72,7 +72,8 @@ def test_committed_file_names_its_run_and_corner(corner):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_committed_file_was_swept_at_the_trim_in_use(corner):
     values = read_params(ROOT / "tests" / "cases" / f"model_params_{corner}.txt")
-    replayed, _ = rows.replay_all(values)
+    ranking = bench_model.ranking_params(values)
+    replayed, curves = rows.replay_all(ranking)
     codes, _, _ = rows.sweep_points(values)
-    assert tuple(codes) == bench_model.sweep_codes(replayed)
+    assert tuple(codes) == bench_model.sweep_codes(replayed, rows.replay_loops(ranking, replayed, curves)[0])
     assert bench_model.lowest_code(replayed, detector.Q) == detector.OFFSET_CODE[corner]

@@ -213,6 +213,11 @@ def test_missing_parameter_file_fails(folder):
     ("compliance_missing", params_text(drop="pump_compliance_sink_k1")),
     ("compliance_top", params_text().replace("pump_compliance_sink_k1 1", "pump_compliance_sink_k1 0.9")),
     ("compliance_gap", params_text(extra="pump_compliance_v_k3 0.5\n")),
+    ("pump_one_code", params_text(drop="pump_code_k1")),
+    ("pump_incomplete", params_text(drop="pump_fixed_c_k2")),
+    ("pump_gap", params_text(extra="pump_code_k4 200\npump_gain_a_k4 4.8e-6\npump_fixed_c_k4 4.1e-15\n")),
+    ("pump_order", params_text().replace("pump_code_k1 50", "pump_code_k1 150")),
+    ("pump_beyond", params_text(extra="pump_code_k16 250\n")),
 ])
 def test_bad_parameter_file_stops_the_model(folder, name, text):
     path = folder / f"params_{name}.txt"
@@ -233,6 +238,23 @@ def test_cold_start_on_straight_tuning_lines(folder, monkeypatch):
     assert result["vctrl_v"] == pytest.approx(0.75, abs=0.005)
     assert abs(result["gain"] - 128.0) <= 1.5
     assert 0 < result["lock_us"] < 64
+    assert abs(result["error_ppm"]) < 1.0
+    assert result["assertions"] == 0
+
+
+# Five swept codes are read, and the loop locks on them.
+def test_more_swept_codes_are_read(folder, monkeypatch):
+    path = folder / "params_five_codes.txt"
+    more = {f"pump_{part}_k{k}": value for k, (code, gain) in enumerate(((3, 4.6e-6), (11, 4.8e-6), (17, 5.0e-6),
+                                                                          (120, 5.2e-6), (200, 5.4e-6)))
+            for part, value in (("code", code), ("gain_a", gain), ("fixed_c", 4.1e-15))}
+    text = params_text()
+    for name, value in more.items():
+        text = "\n".join(line for line in text.splitlines() if not line.startswith(name + " ")) + "\n"
+    path.write_text(text + "".join(f"{name} {value:.10g}\n" for name, value in more.items()))
+    monkeypatch.chdir(folder.parent)
+    [result] = rn_run.run_channels(path, [(1, 4)], folder.name)
+    assert result["band"] == 6
     assert abs(result["error_ppm"]) < 1.0
     assert result["assertions"] == 0
 

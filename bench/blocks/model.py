@@ -66,6 +66,10 @@ REACH = 200e-12                # farthest a lag may lie from the coarse leads
 SWEEP_SPACING = 12
 LOCK_WINDOW = 25e-12           # the slope at lock is taken within this of the static lag
 LOCK_POINTS = 5                # fewest comparisons inside that window
+# The lock points are ranked by bandwidth before the sweep with a flat gain a code, about the
+# pump's at tt. Only their order is used.
+RANKING_CODES = (1, 255)
+RANKING_GAIN_A = 5e-6
 
 # DIVIDERS
 DIVIDER_PERIODS = 4            # one carry period of the bench's Johnson counter
@@ -436,16 +440,43 @@ def grid_params(grid, levels, taps):
     return values
 
 
-def sweep_codes(replayed):
-    """Lowest and highest code over every replayed outcome, and their rounded geometric mean."""
-    codes = sorted({code for outcomes in replayed.values() for _, code in outcomes})
+def ranking_params(values):
+    """The values with a flat pump gain in place of the swept one, to rank the lock points
+    before the pump sweep has run."""
+    ranked = {name: value for name, value in values.items() if not name.startswith(("pump_code_k", "pump_gain_a_k",
+                                                                                    "pump_fixed_c_k"))}
+    for k, code in enumerate(RANKING_CODES):
+        ranked.update({f"pump_code_k{k}": code, f"pump_gain_a_k{k}": RANKING_GAIN_A, f"pump_fixed_c_k{k}": 0.0})
+    return ranked
+
+
+def filter_params(network, cwell_low, cwell_high):
+    r1, c1, c2, r3, c3 = network
+    return {"r1_ohm": r1, "c1_f": c1, "c2_f": c2, "r3_ohm": r3, "c3_f": c3,
+            "cwell_low_f": cwell_low, "cwell_high_f": cwell_high,
+            "cwell_low_v": WELL_LEVELS[0], "cwell_high_v": WELL_LEVELS[1]}
+
+
+def sweep_codes(replayed, bandwidths):
+    """Codes of the pump sweep, rising: the lowest and highest over every replayed outcome and over
+    the outcomes of each row q, and the codes of the lowest and highest bandwidth at the largest
+    row q, bandwidths being keyed (s, q, band, code) as the replay's loops give them."""
+    codes = {code for outcomes in replayed.values() for _, code in outcomes}
     if not codes:
         raise BenchError("pump sweep: the replay gives no code at any channel")
-    low, high = codes[0], codes[-1]
-    middle = round(math.sqrt(low * high))
-    if not low < middle < high:
-        raise BenchError(f"pump sweep: codes {low} to {high} leave no code between")
-    return low, middle, high
+    chosen = {min(codes), max(codes)}
+    for q in loop_rows.ROW_QS:
+        row = [code for (_, channel_q), outcomes in replayed.items() if channel_q == q for _, code in outcomes]
+        if not row:
+            raise BenchError(f"pump sweep: the replay gives no code at q = {q}")
+        chosen.update((min(row), max(row)))
+    largest = [key for key in bandwidths if key[1] == max(loop_rows.ROW_QS)]
+    if not largest:
+        raise BenchError(f"pump sweep: no lock point at q = {max(loop_rows.ROW_QS)} to rank")
+    chosen.update(pick(largest, key=bandwidths.get)[3] for pick in (min, max))
+    if len(chosen) < 2:
+        raise BenchError(f"pump sweep: the replay gives code {min(chosen)} alone")
+    return tuple(sorted(chosen))
 
 
 def lowest_code(replayed, q):
@@ -526,7 +557,26 @@ def near_lag(leads, charges, window=LOCK_WINDOW):
 def fine_leads(static, taken):
     """Leads about the static lag on a 1 ps grid, leaving out any within 3 ps of one already run."""
     leads = [round((static + offset) / 1e-12) * 1e-12 for offset in FINE_OFFSETS]
-    return [lead for lead in leads if min(abs(lead - other) for other in taken) > 3e-12]
+    return [lead for lead in leads if all(abs(lead - other) > 3e-12 for other in taken)]
+
+
+def guide_codes(codes):
+    """The lowest, highest and the code nearest their geometric mean, swept from the coarse run,
+    and the rest, swept about the lag the first give."""
+    codes = sorted(codes)
+    if len(codes) < 3:
+        return codes, []
+    middle = min(codes[1:-1], key=lambda code: abs(math.log(code / math.sqrt(codes[0] * codes[-1]))))
+    return [codes[0], middle, codes[-1]], [code for code in codes if code not in (codes[0], middle, codes[-1])]
+
+
+def lag_guess(code, swept):
+    """Static lag at a code from swept (code, lag) pairs, linear in 1/code between them and held
+    beyond them."""
+    pairs = sorted((1 / sweep_code, lag) for sweep_code, lag in swept)
+    if len(pairs) < 2 or not all(math.isfinite(lag) for _, lag in pairs) or code <= 0:
+        raise BenchError(f"pump sweep: no lag at code {code} from {len(pairs)} swept codes")
+    return float(np.interp(1 / code, [inverse for inverse, _ in pairs], [lag for _, lag in pairs]))
 
 
 def sweep_plan(leads):
@@ -561,15 +611,17 @@ def sweep_run(corner, name, code, leads):
     return list(leads), measured, charges, detector.unit_current(data["time"], data["iref_current"], 0, stop)
 
 
-def pump_sweep(corner, code, runs=FINE_RUNS):
+def pump_sweep(corner, code, runs=FINE_RUNS, guess=None):
     """Static lag, slope at lock (A), its line's charge at zero lead (C) and the LSB at one code,
     all against the lead measured at the PFD's inputs.
 
-    A fine run is added while fewer than LOCK_POINTS comparisons lie within LOCK_WINDOW of the
-    lag that all the runs so far give, so a lag far from the coarse leads costs a run, not a wrong
-    slope. A fine run asks for its leads less the mean amount by which the measured leads have
-    exceeded the asked ones, so that they land about the measured lag."""
-    asked, leads, charges, lsb = sweep_run(corner, f"model_sweep_{code}", code, COARSE_LEADS)
+    The first run is the coarse one, or with a guess of the lag the fine leads about it. A fine
+    run is added while fewer than LOCK_POINTS comparisons lie within LOCK_WINDOW of the lag that
+    all the runs so far give, so a lag far from the first leads costs a run, not a wrong slope.
+    A fine run asks for its leads less the mean amount by which the measured leads have exceeded
+    the asked ones, so that they land about the measured lag."""
+    first = COARSE_LEADS if guess is None else fine_leads(guess, [])
+    asked, leads, charges, lsb = sweep_run(corner, f"model_sweep_{code}", code, first)
     units = [lsb]
     for number in range(runs):
         if near_lag(leads, charges) >= LOCK_POINTS:
@@ -744,7 +796,7 @@ def parameters(corner):
     # sweeps on those codes. The other runs follow the sweeps, longest first, so that the lanes
     # end together. Each compliance level is a run of its own for the same reason.
     levels = grid_control(corner.vdd)
-    grid_jobs = [("taps", taps_run, corner)]
+    grid_jobs = [("taps", taps_run, corner), ("filter", filter_run, corner)]
     grid_jobs += [(("vco", band, control), vco_frequency, corner, folder, band, control)
                   for band, control in vco_points(levels)]
     jobs = [("prescaler_fmax", prescaler_fmax, corner)]
@@ -753,7 +805,7 @@ def parameters(corner):
     jobs += [("pump_ungated", detector.ungated_fraction, corner), ("divider_timing", divider_timing, corner),
              ("detector", detector_run, corner),
              (("vco", DRIFT_BAND, MID_CONTROL, "warm"), vco_frequency, warm, warm_folder, DRIFT_BAND, MID_CONTROL),
-             ("div2_fmax", div2_fmax, corner), ("filter", filter_run, corner)]
+             ("div2_fmax", div2_fmax, corner)]
     inductance = COIL_HENRY * corner.coil_scale
     with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
         futures = [pool.submit(timed, *job) for job in grid_jobs]
@@ -765,11 +817,22 @@ def parameters(corner):
                                                  levels)
             taps, tau = results["taps"]
             grid = tuning_grid(solution, loss, inductance, levels, (taps[0], taps[2]))
-            replayed, _ = loop_rows.replay_all(grid_params(grid, levels, taps))
-            codes = sweep_codes(replayed)
-            jobs = [(("sweep", code), pump_sweep, corner, code) for code in codes] + jobs
-            futures = [pool.submit(timed, *job) for job in jobs]
-            done += [future.result() for future in futures]
+            (r1, c1, c2, r3, c3), _, _, cwell_low, cwell_high = results["filter"]
+            ranking = ranking_params({**grid_params(grid, levels, taps), **filter_params(
+                (r1, c1, c2, r3, c3), cwell_low, cwell_high)})
+            replayed, curves = loop_rows.replay_all(ranking)
+            codes = sweep_codes(replayed, loop_rows.replay_loops(ranking, replayed, curves)[0])
+
+            # The other codes take their first leads about the lag that the outer codes and the
+            # middle one give, which saves their coarse runs.
+            first, rest = guide_codes(codes)
+            futures = [pool.submit(timed, *job) for job in
+                       [(("sweep", code), pump_sweep, corner, code) for code in first] + jobs]
+            done += [future.result() for future in futures[:len(first)]]
+            swept = [(result["code"], result["static_s"]) for _, _, result in done[-len(first):]]
+            futures += [pool.submit(timed, ("sweep", code), pump_sweep, corner, code, FINE_RUNS,
+                                    lag_guess(code, swept)) for code in rest]
+            done += [future.result() for future in futures[len(first):]]
         except BaseException:
             for future in futures:
                 future.cancel()
@@ -808,9 +871,7 @@ def parameters(corner):
 
     values = {"vdd": corner.vdd, "temp_c": corner.temp, **grid_params(grid, levels, taps)}
     values.update({"vco_drift_hz_per_c": drift, "force_tau_s": tau,
-                   "r1_ohm": r1, "c1_f": c1, "c2_f": c2, "r3_ohm": r3, "c3_f": c3,
-                   "cwell_low_f": cwell_low, "cwell_high_f": cwell_high,
-                   "cwell_low_v": WELL_LEVELS[0], "cwell_high_v": WELL_LEVELS[1],
+                   **filter_params((r1, c1, c2, r3, c3), cwell_low, cwell_high),
                    "pump_unit_a": unit, "pump_ungated_gain_ratio": ungated_ratio,
                    "pump_ungated_fixed_c": ungated_fixed, "pump_reset_s": pump["pump_reset_s"],
                    "cp_leak_a": pump["cp_leak_a"], "cmp_charge_c": pump["cmp_charge_c"],
@@ -825,9 +886,11 @@ def parameters(corner):
             f"worst error {error_ppm:.0f} ppm.\n"
             f"vco_drift_hz_per_c from band {DRIFT_BAND} at {MID_CONTROL:.3f} V and {warm_temperature:g} C.\n"
             f"Leakage, comparison charge and moment, reset and wide window at code {detector.CODE}, cp {DETECTOR_CP} V.\n"
-            f"pump_code_kN are the lowest, a middle and the highest code of the replayed calibration over every\n"
-            f"legal channel. At each, gated comparisons {SWEEP_SPACING} cycles apart through the detector bench's "
-            f"product deck,\n"
+            f"pump_code_kN are the lowest and highest code of the replayed calibration over every legal channel\n"
+            f"and over the channels of each q of {', '.join(map(str, loop_rows.ROW_QS))}, and the codes of the lowest "
+            f"and highest bandwidth at q = {max(loop_rows.ROW_QS)}\n"
+            f"with a flat pump gain. At each, gated comparisons {SWEEP_SPACING} cycles apart through the detector "
+            f"bench's product deck,\n"
             f"{len(COARSE_LEADS)} at 0 and +-50 ps and {len(FINE_OFFSETS)} about the static lag, each against its lead "
             f"measured from div_g to ref_g at vdd/2,\n"
             f"give the static lag, the slope within {LOCK_WINDOW * 1e12:.0f} ps of it over the code (pump_gain_a_kN) "

@@ -12,10 +12,10 @@ package lisfrac_rn_pkg;
     localparam int BANDS = 16;
     localparam int MAX_POINTS = 16;        // control levels of the VCO grid, as the file gives them
     localparam int MAX_COMPLIANCE = 8;     // cp levels of the pump's compliance table
-    localparam int PUMP_CODES = 3;         // codes of the pump's sweep at lock
+    localparam int MAX_PUMP_CODES = 16;    // codes of the pump's sweep at lock
 
     // SCALAR KEYS
-    localparam int SCALARS = 37;
+    localparam int SCALARS = 28;
     function automatic string scalar_name(int index);
         case (index)
             0: return "vdd";
@@ -34,27 +34,18 @@ package lisfrac_rn_pkg;
             13: return "cwell_low_f";
             14: return "cwell_high_f";
             15: return "pump_unit_a";
-            16: return "pump_code_k0";
-            17: return "pump_gain_a_k0";
-            18: return "pump_reset_s";
-            19: return "cp_leak_a";
-            20: return "cmp_charge_c";
-            21: return "cmp_moment_cs";
-            22: return "wide_window_s";
-            23: return "div_delay_s";
-            24: return "div_width_s";
-            25: return "divider_fmax_hz";
-            26: return "pump_fixed_c_k0";
-            27: return "cwell_low_v";
-            28: return "cwell_high_v";
-            29: return "pump_ungated_gain_ratio";
-            30: return "pump_ungated_fixed_c";
-            31: return "pump_code_k1";
-            32: return "pump_gain_a_k1";
-            33: return "pump_fixed_c_k1";
-            34: return "pump_code_k2";
-            35: return "pump_gain_a_k2";
-            36: return "pump_fixed_c_k2";
+            16: return "pump_reset_s";
+            17: return "cp_leak_a";
+            18: return "cmp_charge_c";
+            19: return "cmp_moment_cs";
+            20: return "wide_window_s";
+            21: return "div_delay_s";
+            22: return "div_width_s";
+            23: return "divider_fmax_hz";
+            24: return "cwell_low_v";
+            25: return "cwell_high_v";
+            26: return "pump_ungated_gain_ratio";
+            27: return "pump_ungated_fixed_c";
             default: return "";
         endcase
     endfunction
@@ -64,9 +55,10 @@ package lisfrac_rn_pkg;
     real tap_low_v, tap_mid_v, tap_high_v, force_tau_s;
     real r1_ohm, c1_f, c2_f, r3_ohm, c3_f, cwell_low_f, cwell_high_f;
     real pump_unit_a, pump_reset_s, cp_leak_a;
-    real pump_code [PUMP_CODES];           // swept codes, rising
-    real pump_gain_a [PUMP_CODES];         // gain per code step at lock (A)
-    real pump_fixed_c [PUMP_CODES];        // charge a comparison at zero lag
+    int  pump_codes = 0;
+    real pump_code [MAX_PUMP_CODES];       // swept codes, rising
+    real pump_gain_a [MAX_PUMP_CODES];     // gain per code step at lock (A)
+    real pump_fixed_c [MAX_PUMP_CODES];    // charge a comparison at zero lag
     real cmp_charge_c, cmp_moment_cs, wide_window_s, div_delay_s, div_width_s;
     real divider_fmax_hz, cwell_low_v, cwell_high_v;
     real pump_ungated_gain_ratio, pump_ungated_fixed_c;
@@ -112,12 +104,14 @@ package lisfrac_rn_pkg;
 
     // KEY LOOKUP
     // Scalars take 0 to SCALARS - 1, the control levels the next MAX_POINTS, the grid follows
-    // band by band, then the compliance table's levels, source and sink ratios, and -1 is an unknown key. A return from inside the nested loops crashes
-    // Icarus 13, so the match is kept until the end.
+    // band by band, then the compliance table's levels, source and sink ratios, then the pump
+    // sweep's codes, gains and fixed charges, and -1 is an unknown key. A return from inside the
+    // nested loops crashes Icarus 13, so the match is kept until the end.
     localparam int LEVEL_KEYS = SCALARS;
     localparam int GRID_KEYS = SCALARS + MAX_POINTS;
     localparam int COMPLIANCE_KEYS = GRID_KEYS + BANDS * MAX_POINTS;
-    localparam int KEYS = COMPLIANCE_KEYS + 3 * MAX_COMPLIANCE;
+    localparam int PUMP_KEYS = COMPLIANCE_KEYS + 3 * MAX_COMPLIANCE;
+    localparam int KEYS = PUMP_KEYS + 3 * MAX_PUMP_CODES;
 
     function automatic int key_index(string name);
         int found = -1;
@@ -137,6 +131,12 @@ package lisfrac_rn_pkg;
                     found = COMPLIANCE_KEYS + MAX_COMPLIANCE + k;
                 if (name == $sformatf("pump_compliance_sink_k%0d", k))
                     found = COMPLIANCE_KEYS + 2 * MAX_COMPLIANCE + k;
+            end
+        if (name.len() > 5 && name.substr(0, 4) == "pump_")
+            for (int k = 0; k < MAX_PUMP_CODES; k++) begin
+                if (name == $sformatf("pump_code_k%0d", k)) found = PUMP_KEYS + k;
+                if (name == $sformatf("pump_gain_a_k%0d", k)) found = PUMP_KEYS + MAX_PUMP_CODES + k;
+                if (name == $sformatf("pump_fixed_c_k%0d", k)) found = PUMP_KEYS + 2 * MAX_PUMP_CODES + k;
             end
         return found;
     endfunction
@@ -194,8 +194,14 @@ package lisfrac_rn_pkg;
                 compliance_v[index - COMPLIANCE_KEYS] = value.atoreal();
             else if (index < COMPLIANCE_KEYS + 2 * MAX_COMPLIANCE)
                 compliance_source[index - COMPLIANCE_KEYS - MAX_COMPLIANCE] = value.atoreal();
-            else
+            else if (index < PUMP_KEYS)
                 compliance_sink[index - COMPLIANCE_KEYS - 2 * MAX_COMPLIANCE] = value.atoreal();
+            else if (index < PUMP_KEYS + MAX_PUMP_CODES)
+                pump_code[index - PUMP_KEYS] = value.atoreal();
+            else if (index < PUMP_KEYS + 2 * MAX_PUMP_CODES)
+                pump_gain_a[index - PUMP_KEYS - MAX_PUMP_CODES] = value.atoreal();
+            else
+                pump_fixed_c[index - PUMP_KEYS - 2 * MAX_PUMP_CODES] = value.atoreal();
         end
         $fclose(file);
 
@@ -234,6 +240,16 @@ package lisfrac_rn_pkg;
         if (compliance_source[compliance_points - 1] != 1.0 || compliance_sink[compliance_points - 1] != 1.0)
             $fatal(1, "%s: the top compliance level's ratios are not 1", path);
 
+        // PUMP AT LOCK
+        // Codes from k0 without a gap, each with its gain and fixed charge.
+        pump_codes = 0;
+        while (pump_codes < MAX_PUMP_CODES && seen[PUMP_KEYS + pump_codes]) pump_codes++;
+        if (pump_codes < 2) $fatal(1, "%s: %0d swept pump codes, two or more needed", path, pump_codes);
+        for (int k = 0; k < MAX_PUMP_CODES; k++)
+            for (int part = 0; part < 3; part++)
+                if (seen[PUMP_KEYS + part * MAX_PUMP_CODES + k] != (k < pump_codes))
+                    $fatal(1, "%s: pump code k%0d is incomplete or follows a gap", path, k);
+
         vdd = scalar[0];
         temp_c = scalar[1];
         ref_hz = scalar[2];
@@ -250,34 +266,25 @@ package lisfrac_rn_pkg;
         cwell_low_f = scalar[13];
         cwell_high_f = scalar[14];
         pump_unit_a = scalar[15];
-        pump_code[0] = scalar[16];
-        pump_code[1] = scalar[31];
-        pump_code[2] = scalar[34];
-        pump_gain_a[0] = scalar[17];
-        pump_gain_a[1] = scalar[32];
-        pump_gain_a[2] = scalar[35];
-        pump_fixed_c[0] = scalar[26];
-        pump_fixed_c[1] = scalar[33];
-        pump_fixed_c[2] = scalar[36];
-        pump_reset_s = scalar[18];
-        cp_leak_a = scalar[19];
-        cmp_charge_c = scalar[20];
-        cmp_moment_cs = scalar[21];
-        wide_window_s = scalar[22];
-        div_delay_s = scalar[23];
-        div_width_s = scalar[24];
-        divider_fmax_hz = scalar[25];
-        cwell_low_v = scalar[27];
-        cwell_high_v = scalar[28];
-        pump_ungated_gain_ratio = scalar[29];
-        pump_ungated_fixed_c = scalar[30];
+        pump_reset_s = scalar[16];
+        cp_leak_a = scalar[17];
+        cmp_charge_c = scalar[18];
+        cmp_moment_cs = scalar[19];
+        wide_window_s = scalar[20];
+        div_delay_s = scalar[21];
+        div_width_s = scalar[22];
+        divider_fmax_hz = scalar[23];
+        cwell_low_v = scalar[24];
+        cwell_high_v = scalar[25];
+        pump_ungated_gain_ratio = scalar[26];
+        pump_ungated_fixed_c = scalar[27];
 
         // values the models divide by
         if (ref_hz <= 0.0 || force_tau_s <= 0.0 || r1_ohm <= 0.0 || c1_f <= 0.0 || c2_f <= 0.0
             || r3_ohm <= 0.0 || c3_f + cwell_low_f <= 0.0 || c3_f + cwell_high_f <= 0.0
             || cwell_high_v <= cwell_low_v)
             $fatal(1, "%s: a rate, resistor or capacitor is not positive", path);
-        for (int k = 0; k < PUMP_CODES; k++)
+        for (int k = 0; k < pump_codes; k++)
             if (pump_gain_a[k] <= 0.0 || (k > 0 && pump_code[k] <= pump_code[k - 1]))
                 $fatal(1, "%s: pump codes do not rise or a gain is not positive at k%0d", path, k);
 
@@ -346,9 +353,9 @@ package lisfrac_rn_pkg;
         int  k = 0;
         real low, high;
         if (code <= pump_code[0]) return fixed ? pump_fixed_c[0] : pump_gain_a[0];
-        if (code >= pump_code[PUMP_CODES - 1])
-            return fixed ? pump_fixed_c[PUMP_CODES - 1] : pump_gain_a[PUMP_CODES - 1];
-        while (k < PUMP_CODES - 2 && code >= pump_code[k + 1]) k++;
+        if (code >= pump_code[pump_codes - 1])
+            return fixed ? pump_fixed_c[pump_codes - 1] : pump_gain_a[pump_codes - 1];
+        while (k < pump_codes - 2 && code >= pump_code[k + 1]) k++;
         low = fixed ? pump_fixed_c[k] : pump_gain_a[k];
         high = fixed ? pump_fixed_c[k + 1] : pump_gain_a[k + 1];
         return low + (high - low) * (code - pump_code[k]) / (pump_code[k + 1] - pump_code[k]);
