@@ -518,7 +518,8 @@ def test_pump_sweep_from_a_guess_runs_fine_leads_alone(monkeypatch):
     monkeypatch.setattr(model, "sweep_run", fake_run)
     result = model.pump_sweep(None, 25, guess=STATIC + 2.4e-12)
     assert [name for name, _ in runs] == ["model_sweep_25"]
-    assert runs[0][1] == pytest.approx([lead * 1e-12 for lead in (42, 32, 52, 22, 62)], abs=1e-18)
+    # the coarse run's 50 ps lies within 25 ps of the guess, so it is run and 52 ps is not
+    assert runs[0][1] == pytest.approx([lead * 1e-12 for lead in (50, 42, 32, 22, 62)], abs=1e-18)
     assert result["static_s"] == pytest.approx(STATIC, abs=1e-15)
     assert result["slope_a"] == pytest.approx(SLOPE, rel=1e-9)
 

@@ -615,12 +615,17 @@ def pump_sweep(corner, code, runs=FINE_RUNS, guess=None):
     """Static lag, slope at lock (A), its line's charge at zero lead (C) and the LSB at one code,
     all against the lead measured at the PFD's inputs.
 
-    The first run is the coarse one, or with a guess of the lag the fine leads about it. A fine
-    run is added while fewer than LOCK_POINTS comparisons lie within LOCK_WINDOW of the lag that
-    all the runs so far give, so a lag far from the first leads costs a run, not a wrong slope.
-    A fine run asks for its leads less the mean amount by which the measured leads have exceeded
-    the asked ones, so that they land about the measured lag."""
-    first = COARSE_LEADS if guess is None else fine_leads(guess, [])
+    The first run is the coarse one, or with a guess of the lag the fine leads about it and any
+    coarse lead within LOCK_WINDOW of it, so that the slope is fitted to the same leads either way.
+    A fine run is added while fewer than LOCK_POINTS comparisons lie within LOCK_WINDOW of the lag
+    that all the runs so far give, so a lag far from the first leads costs a run, not a wrong
+    slope. A fine run asks for its leads less the mean amount by which the measured leads have
+    exceeded the asked ones, so that they land about the measured lag."""
+    if guess is None:
+        first = list(COARSE_LEADS)
+    else:
+        first = [lead for lead in COARSE_LEADS if abs(lead - guess) <= LOCK_WINDOW]
+        first += fine_leads(guess, first)
     asked, leads, charges, lsb = sweep_run(corner, f"model_sweep_{code}", code, first)
     units = [lsb]
     for number in range(runs):
