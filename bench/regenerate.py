@@ -101,25 +101,28 @@ def main():
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at a time")
     arguments = parser.parse_args()
 
+    moved = None
     for number in range(1, arguments.passes + 1):
         commit = clean_commit()
         files = {corner: keep_params(corner, run_corner(corner, arguments.jobs), commit) for corner in CORNERS}
-        trim_a, (low, high) = rows.centre_trim(list(files.values()))
-        print(f"pass {number} at commit {commit}, TRIM_A {replay.TRIM_A}: centred A {trim_a}, "
+        trim_a, (low, high) = rows.balance_trim(list(files.values()))
+        print(f"pass {number} at commit {commit}, TRIM_A {replay.TRIM_A}: balanced A {trim_a}, "
               f"{low / 1e3:.1f} to {high / 1e3:.1f} kHz over every lock point of the three corners")
-        if trim_a == replay.TRIM_A:
+        moved = trim_a if trim_a != replay.TRIM_A else None
+        if moved is None or number == arguments.passes:
             break
         set_trim(trim_a)
-        print(f"TRIM_A set to {trim_a}: commit it, and the files are swept again")
-        if number < arguments.passes:
-            git("commit", "-q", "-m", f"TRIM_A {trim_a}, centred on the design runs of bench model at commit {commit}",
-                *[str(path) for path in TRIM_FILES])
-    else:
-        sys.exit(f"TRIM_A still moves after {arguments.passes} passes: the files were swept at the old value")
+        git("commit", "-q", "-m", f"TRIM_A {trim_a}, balanced on the design runs of bench model at commit {commit}",
+            *[str(path) for path in TRIM_FILES])
+        print(f"TRIM_A {trim_a} committed; the three corners run again at it")
 
+    # The files stay those swept at the TRIM_A in use, so the offset codes follow them.
     codes = {corner: lowest_q20_code(values) for corner, values in files.items()}
     set_offset_codes(codes)
     print("offset codes: " + ", ".join(f"{corner} {code}" for corner, code in codes.items()))
+    if moved is not None:
+        sys.exit(f"TRIM_A left at {replay.TRIM_A}, where the files were swept; the balanced A is {moved}, "
+                 f"so run again with more passes")
 
 
 if __name__ == "__main__":

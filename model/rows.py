@@ -10,6 +10,7 @@ ROW_QS = (4, 10, 20)
 ROW_CHANNELS = {4: 1, 10: 7, 20: 1}      # q: s of the figures at the ends of the control range
 SPUR_Q = 20
 TARGET_HZ = 400e3
+LIMITS_HZ = (320e3, 480e3)               # bandwidth rows, 400 kHz +- 20 %
 CONTROL_V = (0.4, 1.3)
 ACQUIRE_STEP_V = 0.45                     # 0.6 band step
 SETTLE_PPM = 20.0
@@ -359,6 +360,22 @@ def centre_trim(corners, start=replay.TRIM_A):
         trim_a = following
     best = min(tried, key=lambda value: abs(tried[value][0]))
     return best, tried[best][1]
+
+
+def balance_trim(corners, start=replay.TRIM_A, reach=16):
+    """A within reach of the centred one whose lowest and highest bandwidth over the corners leave
+    the largest margin to the nearer limit, in ratio, with that spread.
+
+    The codes are integers, so the lowest bandwidth (q = 4, codes near 16) moves in steps with A
+    while the highest moves almost smoothly, and the centred A can sit on a step's wrong side.
+    Equal margins go to the A nearest the centred one."""
+    centre, _ = centre_trim(corners, start)
+    found = {}
+    for trim_a in range(max(1, centre - reach), centre + reach + 1):
+        low, high = trim_spread(corners, trim_a)
+        found[trim_a] = (min(math.log(low / LIMITS_HZ[0]), math.log(LIMITS_HZ[1] / high)), (low, high))
+    best = max(found, key=lambda trim_a: (found[trim_a][0], -abs(trim_a - centre)))
+    return best, found[best][1]
 
 
 def worst_channel(bandwidths):

@@ -484,3 +484,26 @@ def test_centre_trim_of_a_known_spread(monkeypatch):
     assert trim_a == 620
     assert (low, high) == pytest.approx((310e3, 516.67e3), rel=1e-4)
     assert rows.centre_trim([None], start=300)[0] == 620
+
+
+def test_balance_trim_keeps_the_low_end_off_its_step(monkeypatch):
+    # The low end steps from 340 to 320 kHz below A = 610 and the high end follows A. From 610
+    # up the low end's 6.1 % binds until the high end reaches 480 kHz / 1.061 = 451.8 kHz at
+    # 612.4, so 612 is balanced where the centred 620 would leave 4.3 % to 480 kHz.
+    def spread(corners, trim_a):
+        return 340e3 if trim_a >= 610 else 320e3, 450e3 * trim_a / 610
+
+    monkeypatch.setattr(rows, "centre_trim", lambda corners, start: (620, None))
+    monkeypatch.setattr(rows, "trim_spread", spread)
+    trim_a, (low, high) = rows.balance_trim([None], start=620)
+    assert trim_a == 612
+    assert (low, high) == pytest.approx((340e3, 450e3 * 612 / 610))
+
+
+def test_balance_trim_follows_the_nearer_limit_either_way(monkeypatch):
+    monkeypatch.setattr(rows, "centre_trim", lambda corners, start: (600, None))
+    monkeypatch.setattr(rows, "trim_spread", lambda corners, trim_a: (330e3 * trim_a / 600, 430e3 * trim_a / 600))
+    # sqrt(320 x 480) = 391.9 kHz is the balanced centre, against sqrt(330 x 430) = 376.7 kHz at 600
+    assert rows.balance_trim([None], start=600)[0] == 616
+    monkeypatch.setattr(rows, "trim_spread", lambda corners, trim_a: (350e3 * trim_a / 600, 470e3 * trim_a / 600))
+    assert rows.balance_trim([None], start=600)[0] == 584
