@@ -408,3 +408,9 @@ run covers it and whether that run exists yet.
        run that wrote it in its first line.
      - ``tests/test_model_params.py`` checks each file's first line, its swept codes against the
        replay at the ``TRIM_A`` in use, and the offset codes (exists).
+   * - R45
+     - The pump's slope was swept at three codes with ``div`` through 300 Ω and
+       interpolated across q.
+     - major
+     - Sweep each row q's codes and the q = 20 extremes, ``div`` driven as in lisfrac.
+     - Bench ``model`` row ``bandwidth_q20`` (exists).

@@ -10,8 +10,8 @@ COARSE_WINDOW = 64             # first two bits of the band search
 GAIN_WINDOW = 320
 GAIN_RANGE = (20, 400)
 TRIM_A = 516                   # A with 4 fractional bits, the register's reset value
-# A puts the geometric mean of the lowest and highest bandwidth over the lock points of every
-# channel at the three corners at 400 kHz, with the pump swept at lock (rows.centre_trim).
+# A comes from the lock points of every channel at the three corners, with the pump swept at
+# lock at the codes in use (rows.balance_trim, run by bench/regenerate.py).
 NINT = 17
 MODULUS_RANGE = (17.0, 17.8)
 Q_RANGE = (4, 20)
