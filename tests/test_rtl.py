@@ -181,14 +181,27 @@ def test_slices_out_of_order_or_not_from_the_top_fail(starts):
         logic_bench.slices(("a", "b", "c", "d"), starts)
 
 
+SWEPT_KEY = re.compile(r"pump_(code|gain_a|fixed_c)_k(\d+)\Z")
+
+
 @pytest.mark.parametrize("corner", ["ss_hot", "ff_cold"])
 def test_corner_parameter_files_hold_the_typical_keys(corner):
+    # The number of swept pump codes follows the corner's replay, so those keys are checked apart.
     def keys(path):
         return [line.split()[0] for line in path.read_text().splitlines() if line and not line.startswith("#")]
 
+    def swept(names):
+        found = sorted((int(match[2]), match[1]) for match in map(SWEPT_KEY.match, names) if match)
+        codes = len(found) // 3
+        assert found == sorted((k, part) for k in range(codes) for part in ("code", "gain_a", "fixed_c"))
+        return codes
+
     path = logic_bench.CORNER_PARAMS[corner]
     assert path.read_text().startswith("# Written by bench model")
-    assert keys(path) == keys(logic_bench.PARAMS)
+    corner_keys, typical_keys = keys(path), keys(logic_bench.PARAMS)
+    assert [name for name in corner_keys if not SWEPT_KEY.match(name)] == \
+        [name for name in typical_keys if not SWEPT_KEY.match(name)]
+    assert swept(corner_keys) >= 2 and swept(typical_keys) >= 2
 
 
 def test_timed_out_run_fails(tmp_path, monkeypatch):
