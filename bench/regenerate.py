@@ -6,6 +6,7 @@ import pathlib
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -98,13 +99,15 @@ def lowest_q20_code(values):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--passes", type=int, default=2, help="runs of the three corners at most")
-    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at a time")
+    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at a time in each corner's run; the three corners run side by side")
     arguments = parser.parse_args()
 
     moved = None
     for number in range(1, arguments.passes + 1):
         commit = clean_commit()
-        files = {corner: keep_params(corner, run_corner(corner, arguments.jobs), commit) for corner in CORNERS}
+        with ThreadPoolExecutor(len(CORNERS)) as pool:
+            written = dict(zip(CORNERS, pool.map(lambda corner: run_corner(corner, arguments.jobs), CORNERS)))
+        files = {corner: keep_params(corner, written[corner], commit) for corner in CORNERS}
         trim_a, (low, high) = rows.balance_trim(list(files.values()))
         print(f"pass {number} at commit {commit}, TRIM_A {replay.TRIM_A}: balanced A {trim_a}, "
               f"{low / 1e3:.1f} to {high / 1e3:.1f} kHz over every lock point of the three corners")
