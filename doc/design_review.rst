@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working concrete
 cases by arithmetic. A second reading of the plan added four cases (S1 to S4), and a review of the
 first transistor build added R11 to R19, a review of the logic, model and corners build added
-R20 to R28, a review of the loop-gain build added R29 to R35, and a review of the pump-gain
-build added R36 to R43. Each finding below
+R20 to R28, a review of the loop-gain build added R29 to R35, a review of the pump-gain
+build added R36 to R43, and a review of the static offset added R44. Each finding below
 holds for the plan as it stood, and the plan carries the fix. The last column says which test or
 run covers it and whether that run exists yet.
 
@@ -408,3 +408,8 @@ run covers it and whether that run exists yet.
        run that wrote it in its first line.
      - ``tests/test_model_params.py`` checks each file's first line, its swept codes against the
        replay at the ``TRIM_A`` in use, and the offset codes (exists).
+   * - R44
+     - Offset samples drawn at tt alone, with ``div`` through 300 Ω unloaded, hid a miss at ss_hot.
+     - major
+     - ``div`` driven and loaded as in lisfrac, offset read at the ports at q = 20 spacing.
+     - Bench ``detector``, ``static_phase_offset_corners`` (exists).

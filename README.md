@@ -48,9 +48,9 @@ Every figure below comes from the schematic (no block is drawn yet) with junctio
 | least band overlap (`band_overlap`) | 20 % of a step or more | 109.7 | 94.5 | 126.6 | bench `vco` |
 | VCO gain spread over the lock span (`kvco_flatness`) | 22 % or less | 4.0 | 10.5 | 5.3 | bench `vco` |
 | lowest `vctrl` of a falling curve (`kvco_monotonic`) | 0.1 V or lower | 0.05 | 0.05 | 0.05 | bench `vco` |
-| static phase offset at the lowest q = 20 code (76, 75, 83), worst of 0.4, 0.85 and 1.3 V, pump into the loop filter from the bias block (`static_phase_offset`, ps) | 50 ps or less | 11.1, and 35.2 over 20 mismatch samples | 35.8 nominal; over mismatch the offset at this code fails the 50 ps limit | 7.1 | bench `detector`, with `div` driven through 300 Ω and without lisfrac's 10 fF wire load |
+| static phase offset at the lowest q = 20 code (79, 75, 82), worst of 0.4, 0.85 and 1.3 V, at the block's ports with `div` driven and loaded as in lisfrac, pump into the loop filter from the bias block (`static_phase_offset`, `static_phase_offset_corners`, ps) | 50 ps or less | 18.5 nominal; the 20 mismatch samples were not all run | 12.4, and 45.7 over 20 mismatch samples | 18.7, and 27.4 over 20 mismatch samples | bench `detector`, design runs of `signoff sim` at commit 7167b15 |
 | `wide` at 1.5 ns lead and lag, and at 0.3 ns | 1, 1 and 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | bench `detector` |
-| bias moved at the next comparison by the code step at q = 4 and q = 20 (`pump_code_step_q4`, `_q20`, mV), from code 31/4 to 31 and 175/20 to 175, the plan's codes rather than the logic's (17 and 88 at tt) | 10 mV or less | 25.8, 31.2 (missed) | 22.7, 32.6 (missed) | 24.7, 29.8 (missed) | bench `detector` |
+| bias moved at the next comparison by the code step at q = 4 and q = 20 (`pump_code_step_q4`, `_q20`, mV), from code 31/4 to 31 and 175/20 to 175, the plan's codes rather than the logic's (17 and 88 at tt) | 10 mV or less | 31.5, 36.8 (missed) | 28.7, 32.9 (missed) | 28.8, 33.9 (missed) | bench `detector`, design runs of `signoff sim` at commit 7167b15 |
 | settled LO error, whole loop on transistors (`lock_transistors_typical`) | 20 ppm or less | 12.1 (VCO warm start, see below) | | | bench `loop`, at the plan's code 22 (see Loop runs for the logic's code) |
 | supply power in gated lock (`power`) | 20 mW or less | 8.23 | | | bench `loop`, at the plan's code 22 (see Loop runs for the logic's code) |
 | miscounted divider periods in ten cycles (`ten_cycles_count`) | 0 | 0 | 0 | 0 | bench `loop`, at the plan's codes 22, 20 and 24 (see Loop runs for the logic's) |
@@ -70,6 +70,8 @@ The bias start-up rows (bench `startup`) and `model_assertions` (0 at every corn
 
 Over all 174 legal channels the bench `model` replays the logic's band choice and trim, and the bandwidth at every outcome's lock point lies within 363 to 415 kHz at tt, 338 to 393 kHz at ss_hot and 354 to 471 kHz at ff_cold, with 55.4 degrees or more.
 
+The bench `detector` drives `div` from a copy of the counters' output stage with their 5 fF and lisfrac's 10 fF of wire, and reads the static offset at the block's ports, from the rise of `div` to that of `ref_in` at vdd/2. A short run with comparisons 40 ns apart finds the zero, and three comparisons within 20 ps of it, 200 ns apart as at q = 20, give the line whose zero is the offset. Each run opens with one comparison that only settles the PFD. The spacing moves the zero a little: at ss_hot, code 75 and 0.4 V on `cp` it read 48.0, 47.0 and 45.8 ps with comparisons 40, 100 and 200 ns apart, on the pump before its driver change (design runs of commit 2dfc21f, schematic). A mismatch sample took 6.0 CPU minutes on average at ss_hot and 7.2 at ff_cold in the design runs of commit 7167b15 (four or five samples at once on a loaded machine), so the 60 samples of CI cost about six and a half CPU hours.
+
 Figures printed beside the rows, gating nothing:
 
 | figure | tt | ss_hot | ff_cold | source |
@@ -79,7 +81,7 @@ Figures printed beside the rows, gating nothing:
 | Kvco in band 8, 0.75 to 0.95 V (MHz/V) | -60.4 | -55.7 | -65.5 | bench `vco` |
 | largest `vctrl` ripple, peak to peak (mV), at twice the VCO frequency | 96.5 | 75.2 | 108.9 | bench `vco` |
 | detector and pump power at code 175, q = 20 (mW) | 2.30 | 1.81 | 2.98 | bench `detector` |
-| static offset at code 175 (ps) | 20.7 | 14.1 | 28.6 | bench `detector` |
+| static offset at code 175, above every code the logic picks (ps) | 62.7 | 51.3 | 56.2 | bench `detector`, design runs of `signoff sim` at commit 7167b15 |
 | VCO drift (kHz/°C) | -3.3 | 21.1 | -1.0 | bench `model` |
 | pump's LSB, iref/5 (µA) | 4.08 | 3.34 | 5.10 | bench `model` |
 | swept codes | 16, 38, 89 | 15, 36, 86 | 17, 40, 92 | bench `model` |
@@ -317,4 +319,4 @@ On a machine with fewer cores, `LISFRAC_LOOP_POOL` (1 to 3) sets how many ngspic
 
 ## Open
 
-The pump's charge bends at zero lag: near the static lag, where the settled loop works, its slope is 1.10 to 1.36 of code × iref/5 over the corners (bench `model`), where the plan's bandwidth budget allows 0.95 to 1.05. The loop model and the bandwidth rows take the measured gain, and the trim constant holds the bandwidth, so the loop's gain is controlled, but the pump row stays open. A code step at the gated switch still moves `vcn` by 22 to 33 mV, because `vcn` is both the output switches' rail and the dummy path's gate bias. Five attempts at the pump are recorded in `doc/failures.md`. `lock` can't be sound within the 1.2 µs planned for the start-up run on transistors, because it needs 800 quiet cycles. The lowest varactor segment's wells swing to about -0.4 V, past the 0.3 V margin we keep from the n-well diode, and the tap that cures it costs the gain's flatness (`doc/vco.md`). The crossing runs have not been repeated on the segmented varactor and the steered pump, and on the steered pump the static offset at `ss_rc_low` fails the 50 ps limit at the lowest q = 20 code. Each of these stands in `signoff/pending` with its figures, beside the parts not built yet: the logic's own start-up sequence in the whole transistor run and its lock flag, the flow, the bring-up code and the layout.
+The pump's charge bends at zero lag: near the static lag, where the settled loop works, its slope is 1.10 to 1.36 of code × iref/5 over the corners (bench `model`), where the plan's bandwidth budget allows 0.95 to 1.05. The loop model and the bandwidth rows take the measured gain, and the trim constant holds the bandwidth, so the loop's gain is controlled, but the pump row stays open. A code step at the gated switch still moves `vcn` by 22 to 33 mV, because `vcn` is both the output switches' rail and the dummy path's gate bias. Five attempts at the pump are recorded in `doc/failures.md`. `lock` can't be sound within the 1.2 µs planned for the start-up run on transistors, because it needs 800 quiet cycles. The lowest varactor segment's wells swing to about -0.4 V, past the 0.3 V margin we keep from the n-well diode, and the tap that cures it costs the gain's flatness (`doc/vco.md`). The crossing runs have not been repeated on the segmented varactor and the steered pump, except the bench `detector` at `ss_rc_low`, which gave 38.3 ps of static offset nominal at its estimated lowest q = 20 code of 68, so over mismatch it is expected past the 50 ps limit. Each of these stands in `signoff/pending` with its figures, beside the parts not built yet: the logic's own start-up sequence in the whole transistor run and its lock flag, the flow, the bring-up code and the layout.

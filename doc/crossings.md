@@ -1,6 +1,6 @@
 # Corner crossings
 
-The CI corners pair slow transistors with a low supply, heat and high passives (ss_hot), and fast transistors with a high supply, cold and low passives (ff_cold). The specification's ranges of 1.8 V ± 5 % and -40 to 85 °C also allow the crossings of those pairings. Before the corners count as closed, we ran the shortest bench of each block once at four crossings, outside CI. Every figure here comes from the schematic, with junction areas and estimated wire loads, in one run of `bench/crossings.py`, the command behind `make crossings`, at commit 97c6d4f. That design had the earlier varactor, with its wells on `vctrl`, and the source-switched pump, and its offset row is at code 175, not at the lowest q = 20 code. The crossings have not been run on the segmented varactor and the steered pump, and on the steered pump the static offset at `ss_rc_low` at the lowest q = 20 code fails the 50 ps limit.
+The CI corners pair slow transistors with a low supply, heat and high passives (ss_hot), and fast transistors with a high supply, cold and low passives (ff_cold). The specification's ranges of 1.8 V ± 5 % and -40 to 85 °C also allow the crossings of those pairings. Before the corners count as closed, we ran the shortest bench of each block once at four crossings, outside CI. Every figure here comes from the schematic, with junction areas and estimated wire loads, in one run of `bench/crossings.py`, the command behind `make crossings`, at commit 97c6d4f. That design had the earlier varactor, with its wells on `vctrl`, and the source-switched pump, and its offset row is at code 175, not at the lowest q = 20 code. Only the bench `detector` at `ss_rc_low` has been run again since, on the steered pump with the sink drivers of commit 7167b15 (see Detector at ss_rc_low on the current pump). Every other figure here is of the design at commit 97c6d4f.
 
 ## Crossings
 
@@ -66,6 +66,22 @@ We note the following about these runs:
 - The lowest LO is nearest its limit at `ff_hot` (822.5 MHz, 27.5 MHz below 850).
 
 The benches `loop`, `model` and the noise benches were not run at the crossings, and neither were the detector's mismatch samples or a rate sweep of the divide-by-2.
+
+## Detector at ss_rc_low on the current pump
+
+We ran the bench `detector` again at `ss_rc_low`, nominal, with `bench/crossings.py --crossing ss_rc_low --bench detector` at commit a646abd (schematic, one ngspice at a time, 16.5 minutes). It drives `div` as lisfrac does and reads the offset at the block's ports. The crossing has no replay of the logic's calibration, so the offset runs at code 68. The logic's code follows its gain count and nothing of the pump, and ss_hot's lowest q = 20 code of 75, scaled by the band-8 Kvco at ss_hot and `ss_rc_low` at commit 97c6d4f (-58.6 and -64.3 MHz/V), gives 68. A lower code means less pump current for the same fixed charge, so it is the harder case.
+
+| row | limit | `ss_rc_low` |
+|---|---|---|
+| static phase offset at code 68, worst of 0.4, 0.85 and 1.3 V (ps) | 50 or less | 38.3 pass (36.4, 38.3 and 9.0) |
+| `wide` at 1.5 ns lead and lag, and at 0.3 ns | 1, 1 and 0 | 1, 1, 0 pass |
+| bias moved by the code step at q = 4 and q = 20 (mV) | 10 or less | 39.4, 45.2 miss |
+| static offset at code 175 (ps) | | 34.5 |
+| charge after a 3 ns lag, q = 20 (pC) | | -1.41 |
+| detector and pump power at code 175 (mW) | | 2.39 |
+| pump LSB, iref/5 (µA) | | 4.44 |
+
+No mismatch samples were run here. At ss_hot the 20 samples of the same pump moved the worst offset from 12.4 ps nominal to 45.7 ps, and a spread like that would take `ss_rc_low` past 50 ps, so its offset stays open under `crossings` in the pending list, beside the code steps, which miss at every corner.
 
 ## Wall time
 

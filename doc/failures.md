@@ -44,6 +44,10 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Third attempt: cascoded units, code step met, offset and fraction not (open).** Every unit got its own cascode, the reference diodes were cascoded to the units' drain voltage, the switch rail was split from a quiet cascode bias `vcn`, the code inverters were scaled with their bit (the pfet switches of bit 7 had turned on 2 ns after their dummy switches turned off, which kicked `vbp`), and the output pairs and their drivers were made faster. In `signoff sim` of the bench `detector` at the three corners (schematic, not committed) the code step moved the bias by 4.9 to 9.3 mV at q = 4 and 4.0 to 7.2 mV at q = 20, and the delivered fraction was 0.996 to 1.001 at code 30, but 0.934 to 0.944 at code 175, and the static offset was 80.9 ps at ss_hot. The faster drivers traded the code-175 fraction for fixed charge (up to -71 fC a comparison in design runs of the bench's `fraction` case at tt, schematic), and the raised switch rail moved the offset by about 30 ps. The remaining deficit at code 175 is the output pairs' finite gain against the step of `cp` during a pulse. The pump is unchanged, and `pump_delivered_fraction`, `pump_code_step_q4` and `pump_code_step_q20` stay open after three attempts.
 - **Fourth attempt: the third's array with the committed rail, drivers tuned (open).** The cascoded array, the scaled code inverters and the quiet cascode bias (`Ccbc` 7 pF) were kept, with the switch rail back at its committed level. Two driver sets went through `signoff sim` of the bench `detector` at the three corners (schematic, no mismatch samples, not committed). The first (the pfet dump-side pull-up at W = 4, the nfet lvt pull-up at 4.5) gave code steps of 1.9 to 3.7 mV, fractions of 1.035 to 1.055 at code 30 and 0.914 to 0.955 at code 175, and 22.0, 26.6 and 40.5 ps of static offset at tt, ss_hot and ff_cold. The second (every driver fast, pairs at L = 0.21) gave 1.002 to 1.007 at code 30 but 0.931 to 0.941 at code 175, and 20.1, 39.6 and 27.6 ps. Probe runs at tt (design runs of a copy of the detector deck, schematic) show why the fraction at the loop's codes is worse than the bench's 0.5 ns case: each half delivers about 53 ps more effective width in a long pulse than in the 0.3 ns reset pulse, a fixed charge per comparison, so at code 20 the first set gave 1.27 at 0.1 ns and 1.12 at 0.25 ns. Driver changes move both codes together; the loss of about 9 % at code 175 is the output pairs' finite gain against the step of `cp`, and the corner spread of the offset follows the pfet half's charge in the reset pulse. The start-up of the first set at tt took 1.96 us for `vcn` against the 2 us row (`signoff sim` of the bench `startup` at tt, schematic), because the 7 pF bias charges from 8 uA. Neither set holds the offset margin and the fraction together, so the pump is unchanged. The next attempt should start from the second set with more start-up current on `vcn`, and judge every variant at 0.1 ns lags too.
 - **Fifth attempt: faster sink gate drivers, bend gone, offset lost (open).** Probe runs of the detector's product deck at tt (design runs, schematic, `cp` at 0.85 V, nine comparisons from -0.5 to +0.5 ns, 24 cycles apart) showed that at zero lag the sink half turns on about 100 ps after the source half, because `gn_dump` falls slowly through its weak pull-down (1.13 to 0.31 V in about 250 ps). The overshoot of `gn_cp` comes at turn-off, not turn-on: it reaches 1.22 V against `vcn` at 1.13 V when `dn_b` rises, and the sink current spikes to 1.35 mA. On the committed pump the slope within 25 ps of the static lag was 1.21 of code x iref/5 at code 175 and 1.16 at code 24, with 1.25 and 1.03 below and above zero lag at code 175 and 1.47 and 1.15 at code 24. Pull-downs of W 1, L 0.15 and lvt pull-ups of W 2 on the sink drivers straightened the slopes to 0.92 and 0.94 at code 175 and 0.94 and 0.99 at code 24, but the charge at zero lag rose to +148 and +14.5 fC, so the static lag went to -200 and -136 ps and the variant was not taken. At code 175 long pulses deliver 0.89 of the code against 1.01 to 1.05 at code 24. About 0.06 of that is DC (the units give 0.94 of the LSB, and the sink's switch node idles at 0.23 V against 0.37 V at code 24); the rest was not traced. Only tt was run. The next attempt should keep the sink's faster turn-on and restore the balance of the two halves' charge in the reset pulse (the source half's drivers, or a matched delay), judging the offset first.
+- **Static offset over mismatch missed at ss_hot with `div` driven as lisfrac drives it.** The offset row drew its 20 samples at tt alone, and the bench drove `div` through 300 Ω with no wire load, where lisfrac drives it from the counters' output inverter (pfet W 4, nfet W 2) with their own 5 fF and 10 fF of wire. The bench now drives and loads `div` that way and reads the offset at the block's ports at q = 20 spacing. At ss_hot it gave 46.0, 41.5 and 26.2 ps at 0.4, 0.85 and 1.3 V at code 75 (design run of `signoff sim` of the bench `detector`, commit 2dfc21f, schematic), 7 ps more than at the PFD's inputs, and one mismatch sample gave 67.0 ps. Most of it is the pump's: at zero lag at the PFD's inputs a comparison leaves -10.2 fC, because the sink half turns on about 75 ps after the source half and then tails for about 250 ps after the reset, with a spike to twice its current as `dn_b` kicks `gn_cp` above `vcn` through the pull-up's gate capacitance (probe run at ss_hot, below). Probe runs of a copy of the product deck (design runs, schematic, comparisons 40 ns apart, `cp` at 0.4 V, codes 79, 75 and 82) gave 8.4, 46.4 and -5.5 ps at tt, ss_hot and ff_cold. The three attempts below change the sink's gate drivers (`Mgnc_p`, `Mgnc_n` and their dump-side copies) in the same probe runs.
+- **First attempt at the offset: smaller sink pull-ups (not taken).** W 3.5 in place of 4 moved every corner by 20 to 30 ps together: 16.4 and -0.7 ps at ss_hot (0.4 and 1.3 V), -18.0 at tt and -26.6 at ff_cold. The 43 ps between ss_hot and ff_cold stayed, which leaves no room for the mismatch spread, so it was not taken.
+- **Second attempt at the offset: fast sink pull-downs with larger pull-ups (not taken).** Pull-downs of L 0.15 at W 0.42, 1 and 2 in place of W 0.42, L 0.5 end the sink with the reset. They gave 26.1 and -13.4, -1.3 and -25.1, and -19.7 and -34.9 ps at ss_hot and ff_cold, so the spread between the corners fell from 52 to 39.5, 24 and 15 ps, and tt went to -37.8 ps at W 2. Pull-ups of W 5 with the W 2 pull-downs centred them: 19.6 and 6.3 ps at ss_hot (0.4 and 1.3 V), -3.8 and -1.9 at tt and -5.9 and 7.0 at ff_cold. With pull-ups of W 4.75, five mismatch samples at ss_hot (design run of `signoff sim`, schematic, bench of commit 6c0c293) gave 16.9 to 54.7 ps, worst at 0.85 V. The input buffers moved the offset by -7 to +12 ps of that, and the PFD and pump did the rest, so it was not taken.
+- **Third attempt at the offset: fast sink pull-downs, pull-ups of W 4.5 (taken).** The sink's pull-downs are W 2, L 0.15 and its lvt pull-ups W 4.5, L 0.35, on both the `cp` and the dump side. Over 20 mismatch samples (design runs of `signoff sim` of the bench `detector` at commit 7167b15, schematic) the offset was 7.4 to 45.7 ps at ss_hot, worst at 0.85 V in one sample, with -37.4 ps the worst of the other sign, at 1.3 V. At ff_cold it was 6.4 to 27.4 ps, worst at 0.4 V. Nominal, the offset was 18.5, 12.4 and 18.7 ps at tt, ss_hot and ff_cold. The bench's other rows held at every corner (the `wide` flags, the 3 ns lag's charge and dump settling, and 2.30, 1.81 and 2.98 mW), and so did the start-up rows (bench `startup`, `vcn` within 1.74 us at ss_hot). The code steps grew to 28.7 to 31.5 mV at q = 4 and 32.9 to 36.8 mV at q = 20, two rows that were open before. At code 175, above every code the logic picks, the offset went to -62.7, -51.3 and -56.2 ps, because the source's charge in the reset pulse now grows faster with the code than the sink's. At ss_hot the fraction at ±0.5 ns went from 1.074 to 1.090 at code 30 and from 0.954 to 0.979 at code 175, and the static lag at code 75 from 46.0 to 12.4 ps, so the pump's gain at lock must be measured again by the bench `model`.
 
 ## Bias start-up
 
