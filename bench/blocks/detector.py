@@ -19,11 +19,12 @@ Q = 20
 CODE = 175
 FIRST_CYCLE = 2
 SPACING = 4                    # cycles between comparisons that need no q = 20 window
-# The offset is read at the block's own ports from comparisons a q = 20 period apart, through
-# those within OFFSET_WINDOW of the zero. A short run at the bench's usual spacing finds where to
-# put them, because each q = 20 comparison costs about 25 s of CPU. Every run opens with one
-# comparison that only settles the PFD.
-OFFSET_SPACING = Q
+# The offset is read at the block's own ports through the comparisons within OFFSET_WINDOW of the
+# zero, and a short run at the bench's usual spacing finds where to put them. Comparisons half a
+# q = 20 period apart read within 0.7 ps of whole periods at ss_hot (two mismatch samples at the
+# three cp levels) for less than half the CPU. Every run opens with one comparison at the middle
+# lead that only settles the PFD.
+OFFSET_SPACING = Q // 2
 OFFSET_PROBES = (-30e-12, 30e-12)
 OFFSET_LEADS = (-20e-12, 0.0, 20e-12)
 OFFSET_WINDOW = 40e-12
@@ -615,7 +616,8 @@ def rise_lead(time, reference, divided, level, start, stop):
 def offset_run(corner, name, vcp, code, leads, spacing=OFFSET_SPACING):
     """Asked leads, the leads measured at the ports and at the PFD's inputs, and each comparison's
     charge into the filter over its spacing. The first comparison only settles the PFD."""
-    compared = [(FIRST_CYCLE + spacing * k, lead) for k, lead in enumerate([leads[0]] + list(leads))]
+    compared = [(FIRST_CYCLE, float(np.mean(leads)))]
+    compared += [(FIRST_CYCLE + SPACING + spacing * k, lead) for k, lead in enumerate(leads)]
     stop = window(compared[-1][0], spacing)[1]
     data = run_product(corner, name, vcp, compared, stop, [(0, code)])
     time, level = data["time"], corner.vdd / 2
@@ -636,7 +638,7 @@ def centred(asked, ports, centre, steps=OFFSET_LEADS):
 
 def offset(corner, label, vcp, code):
     """Divider lead at the block's ports, and at the PFD's inputs, at which a comparison leaves no
-    net charge on cp. One more q = 20 run, centred on the zero found, follows when too few
+    net charge on cp. One more run, centred on the zero found, follows when too few
     comparisons lie near it."""
     name = f"detector_offset_{label}_{code}"
     asked, ports, _, charges = offset_run(corner, f"{name}_probe", vcp, code, OFFSET_PROBES, SPACING)
