@@ -70,7 +70,7 @@ The bias start-up rows (bench `startup`) and `model_assertions` (0 at every corn
 
 Over all 174 legal channels the bench `model` replays the logic's band choice and trim, and the bandwidth at every outcome's lock point lies within 363 to 415 kHz at tt, 338 to 393 kHz at ss_hot and 354 to 471 kHz at ff_cold, with 55.4 degrees or more.
 
-The bench `detector` drives `div` from a copy of the counters' output stage with their 5 fF and lisfrac's 10 fF of wire, and reads the static offset at the block's ports, from the rise of `div` to that of `ref_in` at vdd/2. A short run with comparisons 40 ns apart finds the zero, and three comparisons within 20 ps of it, 100 ns apart (half the q = 20 period), give the line whose zero is the offset. Each run opens with one comparison that only settles the PFD. The spacing moves the zero a little: at ss_hot, code 75 and 0.4 V on `cp` it read 48.0, 47.0 and 45.8 ps with comparisons 40, 100 and 200 ns apart, on the pump before its driver change (design runs of commit 2dfc21f, schematic). On today's pump, two ss_hot mismatch samples (the two worst of 20) read 34.8, 45.1 and 21.0 ps and 36.4, 43.3 and 22.7 ps at 0.4, 0.85 and 1.3 V with comparisons 100 ns apart, against 35.5, 45.7 and 20.4 ps and 37.1, 43.9 and 22.1 ps 200 ns apart (design runs of commits 7167b15 and its successor, schematic). A sample took 6.0 CPU minutes at ss_hot with comparisons 200 ns apart and 4.6 with 100 ns on the same loaded machine.
+The bench `detector` drives `div` from a copy of the counters' output stage with their 5 fF and lisfrac's 10 fF of wire, and reads the static offset at the block's ports, from the rise of `div` to that of `ref_in` at vdd/2. A short run with comparisons 40 ns apart finds the zero, and three comparisons within 20 ps of it, 100 ns apart (half the q = 20 period), give the line whose zero is the offset. Each run opens with one comparison that only settles the PFD. The spacing moves the zero a little: at ss_hot, code 75 and 0.4 V on `cp` it read 48.0, 47.0 and 45.8 ps with comparisons 40, 100 and 200 ns apart, on the pump before its driver change (design runs of commit 2dfc21f, schematic). On today's pump, two ss_hot mismatch samples (the two worst of 20) read 34.8, 45.1 and 21.0 ps and 36.4, 43.3 and 22.7 ps at 0.4, 0.85 and 1.3 V with comparisons 100 ns apart, against 35.5, 45.7 and 20.4 ps and 37.1, 43.9 and 22.1 ps 200 ns apart (design runs, schematic, of the bench of commit 354057f and of commit 7167b15). A sample took 6.0 CPU minutes at ss_hot with comparisons 200 ns apart and 4.6 with 100 ns on the same loaded machine.
 
 Figures printed beside the rows, gating nothing:
 
