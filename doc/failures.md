@@ -47,7 +47,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Static offset over mismatch missed at ss_hot with `div` driven as lisfrac drives it.** The offset row drew its 20 samples at tt alone, and the bench drove `div` through 300 Ω with no wire load, where lisfrac drives it from the counters' output inverter (pfet W 4, nfet W 2) with their own 5 fF and 10 fF of wire. The bench now drives and loads `div` that way and reads the offset at the block's ports at q = 20 spacing. At ss_hot it gave 46.0, 41.5 and 26.2 ps at 0.4, 0.85 and 1.3 V at code 75 (design run of `signoff sim` of the bench `detector`, commit 2dfc21f, schematic), 7 ps more than at the PFD's inputs, and one mismatch sample gave 67.0 ps. Most of it is the pump's: at zero lag at the PFD's inputs a comparison leaves -10.2 fC, because the sink half turns on about 75 ps after the source half and then tails for about 250 ps after the reset, with a spike to twice its current as `dn_b` kicks `gn_cp` above `vcn` through the pull-up's gate capacitance (probe run at ss_hot, below). Probe runs of a copy of the product deck (design runs, schematic, comparisons 40 ns apart, `cp` at 0.4 V, codes 79, 75 and 82) gave 8.4, 46.4 and -5.5 ps at tt, ss_hot and ff_cold. The three attempts below change the sink's gate drivers (`Mgnc_p`, `Mgnc_n` and their dump-side copies) in the same probe runs.
 - **First attempt at the offset: smaller sink pull-ups (not taken).** W 3.5 in place of 4 moved every corner by 20 to 30 ps together: 16.4 and -0.7 ps at ss_hot (0.4 and 1.3 V), -18.0 at tt and -26.6 at ff_cold. The 43 ps between ss_hot and ff_cold stayed, which leaves no room for the mismatch spread, so it was not taken.
 - **Second attempt at the offset: fast sink pull-downs with larger pull-ups (not taken).** Pull-downs of L 0.15 at W 0.42, 1 and 2 in place of W 0.42, L 0.5 end the sink with the reset. They gave 26.1 and -13.4, -1.3 and -25.1, and -19.7 and -34.9 ps at ss_hot and ff_cold, so the spread between the corners fell from 52 to 39.5, 24 and 15 ps, and tt went to -37.8 ps at W 2. Pull-ups of W 5 with the W 2 pull-downs centred them: 19.6 and 6.3 ps at ss_hot (0.4 and 1.3 V), -3.8 and -1.9 at tt and -5.9 and 7.0 at ff_cold. With pull-ups of W 4.75, five mismatch samples at ss_hot (design run of `signoff sim`, schematic, bench of commit 6c0c293) gave 16.9 to 54.7 ps, worst at 0.85 V. The input buffers moved the offset by -7 to +12 ps of that, and the PFD and pump did the rest, so it was not taken.
-- **Third attempt at the offset: fast sink pull-downs, pull-ups of W 4.5 (taken).** The sink's pull-downs are W 2, L 0.15 and its lvt pull-ups W 4.5, L 0.35, on both the `cp` and the dump side. Over 20 mismatch samples (design runs of `signoff sim` of the bench `detector` at commit 7167b15, schematic) the offset was 7.4 to 45.7 ps at ss_hot, worst at 0.85 V in one sample, with -37.4 ps the worst of the other sign, at 1.3 V. At ff_cold it was 6.4 to 27.4 ps, worst at 0.4 V. Nominal, the offset was 18.5, 12.4 and 18.7 ps at tt, ss_hot and ff_cold. The bench's other rows held at every corner (the `wide` flags, the 3 ns lag's charge and dump settling, and 2.30, 1.81 and 2.98 mW), and so did the start-up rows (bench `startup`, `vcn` within 1.74 us at ss_hot). The code steps grew to 28.7 to 31.5 mV at q = 4 and 32.9 to 36.8 mV at q = 20, two rows that were open before. At code 175, above every code the logic picks, the offset went to -62.7, -51.3 and -56.2 ps, because the source's charge in the reset pulse now grows faster with the code than the sink's. At ss_hot the fraction at ±0.5 ns went from 1.074 to 1.090 at code 30 and from 0.954 to 0.979 at code 175, and the static lag at code 75 from 46.0 to 12.4 ps, so the pump's gain at lock must be measured again by the bench `model`.
+- **Third attempt at the offset: fast sink pull-downs, pull-ups of W 4.5 (taken).** The sink's pull-downs are W 2, L 0.15 and its lvt pull-ups W 4.5, L 0.35, on both the `cp` and the dump side. Over 20 mismatch samples (design runs of `signoff sim` of the bench `detector` at commit 7167b15, schematic) the offset was 7.4 to 45.7 ps at ss_hot, worst at 0.85 V in one sample, with -37.4 ps the worst of the other sign, at 1.3 V. At ff_cold it was 6.4 to 27.4 ps, worst at 0.4 V. At tt only 8 of the 20 samples were run (1 to 6, 19 and 20), which gave 5.7 to 29.9 ps. Nominal, the offset was 18.5, 12.4 and 18.7 ps at tt, ss_hot and ff_cold. The bench's other rows held at every corner (the `wide` flags, the 3 ns lag's charge and dump settling, and 2.30, 1.81 and 2.98 mW), and so did the start-up rows (bench `startup`, `vcn` within 1.74 us at ss_hot). The code steps grew to 28.7 to 31.5 mV at q = 4 and 32.9 to 36.8 mV at q = 20, two rows that were open before. At code 175, above every code the logic picks, the offset went to -62.7, -51.3 and -56.2 ps, because the source's charge in the reset pulse now grows faster with the code than the sink's. At ss_hot the fraction at ±0.5 ns went from 1.074 to 1.090 at code 30 and from 0.954 to 0.979 at code 175, and the static lag at code 75 from 46.0 to 12.4 ps, so the pump's gain at lock must be measured again by the bench `model`.
 
 ## Bias start-up
 
