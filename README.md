@@ -59,8 +59,8 @@ Every figure below comes from the schematic (no block is drawn yet) with junctio
 | settled LO error, behavioural VCO and dividers (`settling_behavioural`) | 20 ppm or less | 10.9 | 4.7 | 13.3 | bench `loop`, at the plan's codes 22, 20 and 24 (see Loop runs for the logic's) |
 | model against the deck after a phase step (`model_agreement`) | 20 % or less | 12.1 | 4.5 | 2.6 | bench `loop`, at the plan's codes 22, 20 and 24 (see Loop runs for the logic's) |
 | divider margin (`divider_margin`) | 10 % or more | 98.3 | 66.5 | 117.3 | bench `model` |
-| bandwidth at the lock points of q = 4, 10, 20, farthest from 400 kHz (`bandwidth_q4`, `_q10`, `_q20`) | 320 to 480 kHz | 357.7, 374.8, 385.2 | 342.1, 365.9, 348.3 | 342.2, 388.7, 445.2 | bench `model`, design runs of commit cf82635 (see Model) |
-| lowest margin over those lock points (`phase_margin_q4`, `_q10`, `_q20`) | 50 degrees or more | 60.8, 58.8, 57.0 | 59.0, 58.6, 57.8 | 58.9, 58.5, 55.8 | bench `model`, design runs of commit cf82635 (see Model) |
+| bandwidth at the lock points of q = 4, 10, 20, farthest from 400 kHz (`bandwidth_q4`, `_q10`, `_q20`) | 320 to 480 kHz | 357.7, 374.8, 385.2 | 342.1, 366.9, 348.3 | 342.2, 388.7, 445.2 | bench `model`, design runs of commit 8dfc7b4 (see Model) |
+| lowest margin over those lock points (`phase_margin_q4`, `_q10`, `_q20`) | 50 degrees or more | 60.8, 58.8, 57.0 | 59.0, 58.7, 57.8 | 58.9, 58.5, 55.8 | bench `model`, design runs of commit 8dfc7b4 (see Model) |
 | lock time, worst over the channel set at four release phases and the hops (`lock_time`) | 30 µs or less | 28.0 | 28.7 | 28.0 | bench `model` |
 | gated spur at 5 MHz, s/q = 1/20 (`spur_gated`), ungated beside it | -40 dBc or lower | -91.4 (-41.9 ungated) | -72.5 (-43.8) | -79.8 (-41.0) | bench `model` |
 | LO jitter 10 kHz to 50 MHz, s/q = 1/20, estimate (`jitter`) | 3 ps rms or less | 1.83 | | | bench `model`'s noise runs at the logic's code 88 |
@@ -68,7 +68,7 @@ Every figure below comes from the schematic (no block is drawn yet) with junctio
 
 The bias start-up rows (bench `startup`) and `model_assertions` (0 at every corner) passed in the same run. `doc/plots/phase_noise.png` splits the 1.83 ps estimate by source at the code the logic picks for 1/20 at tt (88): pump 1.77, filter resistors 0.25 and 0.24, PFD edges 0.21, VCO 0.18 ps and the rest under 0.12 ps (design run of bench `model` at tt at commit 23ae4e0 through `make phase-noise-plot`, schematic, the same figures as the CI run). The earlier pump gave 2.77 ps at its code near 175.
 
-Over all 174 legal channels the bench `model` replays the logic's band choice and trim, and the bandwidth at every outcome's lock point lies within 357.7 to 410.8 kHz at tt, 342.1 to 389.8 kHz at ss_hot and 336.6 to 463.0 kHz at ff_cold, with 55.5 degrees or more (the design runs of commit cf82635 below).
+Over all 174 legal channels the bench `model` replays the logic's band choice and trim, and the bandwidth at every outcome's lock point lies within 357.7 to 410.8 kHz at tt, 342.1 to 391.4 kHz at ss_hot and 336.6 to 459.1 kHz at ff_cold, with 55.3 degrees or more (the design runs of commit 8dfc7b4 below).
 
 Figures printed beside the rows, gating nothing:
 
@@ -182,7 +182,7 @@ In the loop's slow tail 20 ppm at 1/4 is about 0.6 mV on C1, held by a mean lag 
 | 0x08 | `TRIM` | [7:0] `code_override`, [11:8] `band_override`, [12] `code_override_en`, [13] `band_override_en`, [15:14] start tap of a stored start (0 low, 1 mid, 2 high, 3 none, reset 1); the next start takes the enables and clears them |
 | 0x0C | `STATUS` | [0] `lock`, [1] `lost` (write 1 to clear), [2] `cal_done`, [5:3] `cal_error`, [9:6] `band`, [10] `gated`, [14:11] sequencer state |
 | 0x10 | `GAIN` | [11:0] last gain count difference |
-| 0x14 | `TRIM_A` | [11:0] trim constant A, 4 fractional bits (reset 516, 32.25) |
+| 0x14 | `TRIM_A` | [11:0] trim constant A, 4 fractional bits (reset 515, 32.1875) |
 | 0x18 | `CODE` | [7:0] pump code applied now, [9:8] start tap of the last calibration or stored start |
 | 0x1C | `SETTLE` | [4:0] start wait in units of 4 cycles (reset 25, least 12, 48 cycles), [9:5] acquisition count in units of 20 cycles (reset 25, least 24, 480 cycles), [14:10] gated settle count in units of 25 cycles from the gated switch (reset 14, least 12, 300 cycles); a write with any field below its least value is not applied and sets `cal_error` 6 |
 | 0x20 | `QUIET` | [5:0] the lock detector's quiet wait in units of 25 cycles from the gated switch (reset 14, least 12, 300 cycles); a write below the least value is not applied and sets `cal_error` 6 |
@@ -208,28 +208,28 @@ The bench `model` (`bench/blocks/model.py`) runs short block decks at the corner
 - The bench runs a cold start from enable at 1/4, 7/10, 1/20, 3/8, 8/20, 0/4 and a channel midway between two bands at the corner, each from four reference phases at the release of acquisition (the divider moved on by 0, 0.25, 0.5 and 0.75 of a period), and the hops 1/4 to 13/20 and back from the same four phases (`tb/tb_channels.sv`). `lock_time` is the worst time to within 20 ppm with `lock` asserted and held 10 µs, and `model_assertions` counts over every run. The bench also writes the out-of-range channel 19/20 (N = 17.95) while locked at 1/20, from the same four phases, and fails unless the write is refused with `cal_error` 5 and 1/20 stays in lock through a 10 µs hold. It restarts every channel of the set from stored calibration (its own cold start's band, code and start tap in `TRIM`, `SETTLE` at reset) at the four phases and prints `stored_lock_us`, the worst of them, beside `lock_time` with no limit, and it writes 17/19 (N = 17.895) before `enable` and fails unless the write is refused and the loop never starts. Every wait of the testbench is bounded in reference cycles and every Icarus run has a time-out, and either failure fails the bench. The cold starts of 1/20 are the first stages of the refused-hop and stored-relock runs, which begin with them, so they are not run again on their own, and the Icarus runs start longest first.
 - The bandwidth and phase-margin rows are taken at the lock point of every legal channel of q = 4, 10 and 20 (4, 9 and 17 channels), with the band, code and locked `vctrl` that the real-number models give there, at the local gain and varactor capacitance of that point. `bw_qQ_khz` is the channel farthest from 400 kHz, with the lowest and highest printed beside it, and `pm_qQ_deg` is the lowest margin. `model/replay.py` replays the band search, the gain counts and the trim's integer arithmetic on the model's curves for all 174 legal channels, following both roundings of every count. The bench fails when a row channel's band and code from the real-number models are not among the replay's outcomes, and prints the worst bandwidth and margin over every outcome beside the rows.
 - The pump's gain at lock comes from gated comparisons through the detector's product deck (the multiplexers, the bias block and the loop filter, with real clock edges, and `div` driven by a copy of the counters' output stage with their 5 fF and lisfrac's 10 fF), 12 cycles apart, at the codes in use at the corner: the lowest and highest code the replay gives over the 174 channels and over the channels of each of q = 4, 10 and 20, and the codes of the two q = 20 lock points that a flat pump gain ranks lowest and highest in bandwidth, seven or eight codes in all. The lowest, the highest and the code nearest their geometric mean each have a coarse run at 0 and ±50 ps, whose points give a first static lag (extrapolated along the two outer points when it lies beyond them, 200 ps at most), and a fine run at five leads about it. The other codes skip the coarse run: their first run places the five fine leads, and any coarse lead within 25 ps, about the lag interpolated linearly in 1/code between those three. Another fine run is added, three at most, while fewer than five comparisons lie within 25 ps of the lag. Each run opens with one comparison, 12 cycles ahead, whose charge is dropped. Every comparison's lead is measured where the PFD sees it, from the rise of `div_g` to that of `ref_g` at vdd/2 (positive when the divider leads), and a fine run asks for its leads less the mean difference found so far, so that they land about the measured lag. The bench takes the corner's LSB (iref/5 from the same run) and, against the measured lead, the static lag, the slope within 25 ps of it and the fixed charge, and the loop model and the real-number pump interpolate them linearly over the code, between swept codes of the same q for every row channel. `pump_delivered_fraction` is that slope over code × iref/5, the worse of the lowest and highest codes. The bench fails when its replay gives a lower q = 20 code than the detector bench's committed offset code for the corner.
-- `TRIM_A` is 516 (32.25). `rows.balance_trim` takes the A, within 16 of the one that puts the geometric mean of the lowest and highest bandwidth over every lock point of all 174 channels at the three corners at 400 kHz (`rows.centre_trim`), that leaves the largest margin to the nearer of 320 and 480 kHz. The lowest bandwidth is a q = 4 channel whose code near 16 moves in steps with A, while the highest (q = 20) moves almost smoothly, so the centred A can sit just past a step. On the committed files (design runs of commit cf82635) A = 516 gives 336.6 to 463.0 kHz, 5.2 % and 3.7 % inside the limits, the centred A is 521 (342.1 to 467.8 kHz) and the balanced A is 515 (336.6 to 451.1 kHz, 5.2 % and 6.4 %). At 515 the replay moves some swept codes at ss_hot and ff_cold, so the files must be swept again before `TRIM_A` follows. `python3 bench/regenerate.py` runs bench `model` at tt, ss_hot and ff_cold through `signoff sim` one after another, writes the three committed files with their first line, sets and commits the balanced `TRIM_A` and runs the corners again (two passes unless `--passes` says otherwise), and writes the detector bench's offset codes, the replay's lowest q = 20 codes on the final files (79, 75 and 82 at tt, ss_hot and ff_cold now). It stops on uncommitted changes, so every file names a commit that holds its run.
+- `TRIM_A` is 515 (32.1875). `rows.balance_trim` takes the A, within 16 of the one that puts the geometric mean of the lowest and highest bandwidth over every lock point of all 174 channels at the three corners at 400 kHz (`rows.centre_trim`), that leaves the largest margin to the nearer of 320 and 480 kHz. The lowest bandwidth is a q = 4 channel whose code near 16 moves in steps with A, while the highest (q = 20) moves almost smoothly, so the centred A can sit just past a step. On the files of the design runs of commit cf82635 (swept at 516) A = 516 gave 336.6 to 463.0 kHz, 5.2 % and 3.7 % inside the limits, the centred A was 521 (342.1 to 467.8 kHz) and the balanced A 515 (336.6 to 451.1 kHz, 5.2 % and 6.4 %). The committed files were swept again at 515 (design runs of commit 8dfc7b4) and give 336.6 to 459.1 kHz over every lock point of the three corners. `python3 bench/regenerate.py` runs bench `model` at tt, ss_hot and ff_cold through `signoff sim` one after another, writes the three committed files with their first line, sets and commits the balanced `TRIM_A` and runs the corners again (two passes unless `--passes` says otherwise), and writes the detector bench's offset codes, the replay's lowest q = 20 codes on the final files (79, 75 and 82 at tt, ss_hot and ff_cold now). It stops on uncommitted changes, so every file names a commit that holds its run.
 - The Python loop model (`model/sampled.py`, `model/rows.py`) takes the exact sampled loop, one charge impulse per comparison into the filter and VCO. The gated spur (`model/spur.py`) comes from the pump's charge moment and leakage through the filter, and the ungated spur from the accumulator's ramp at code/q, both at the lock point of 1/20. At tt the jitter estimate (`model/jitter.py`) integrates the VCO's phase noise from its impulse sensitivity (20 charge kicks in one transient) and .noise of its devices, the pump's noise current while on, the filter resistors, the edge jitter of the reference buffer, divider and PFD, the reference and the LO buffer, each through its loop transfer (`bench/blocks/noise.py`, decks `bench/noise_*.sp`).
 
-With the segmented varactor the local gain at the lock points of the row channels runs -58 to -66 MHz/V at tt. The design runs of bench `model` at commit cf82635 with `TRIM_A` at 516 (`signoff sim` one corner at a time, outside CI, schematic, on a machine with every core busy) gave the figures below. The committed parameter files `tests/cases/model_params_*.txt` are those runs' files. At ss_hot one real-number run timed out on the loaded machine after the parameter file was written, and the rows there come from the same bench's real-number stage run again on that file.
+With the segmented varactor the local gain at the lock points of the row channels runs -58 to -66 MHz/V at tt. The design runs of bench `model` at commit 8dfc7b4 with `TRIM_A` at 515 (`bench/regenerate.py`, `signoff sim` one corner at a time, outside CI, schematic, on a machine with every core busy) gave the figures below. The committed parameter files `tests/cases/model_params_*.txt` are those runs' files.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| `bw_q4_khz`, `bw_q10_khz`, `bw_q20_khz` | 357.7, 374.8, 385.2 | 342.1, 365.9, 348.3 | 342.2, 388.7, 445.2 |
-| `pm_q4_deg`, `pm_q10_deg`, `pm_q20_deg` | 60.8, 58.8, 57.0 | 59.0, 58.6, 57.8 | 58.9, 58.5, 55.8 |
-| bandwidth over every lock point of the 174 channels (kHz), lowest margin there (degrees) | 357.7 to 410.8, 56.9 | 342.1 to 389.8, 57.6 | 336.6 to 463.0, 55.5 |
-| `lock_time_us` | 28.03 | 28.71 | 27.94 |
-| `pump_fraction_worst` | 1.200 | 1.107 | 1.372 |
-| swept codes | 16, 18, 39, 44, 79, 81, 83, 88 | 15, 17, 38, 42, 75, 80, 85 | 16, 18, 41, 45, 82, 86, 88, 91 |
-| slope at lock at each (µA a code) | 4.57, 4.68, 4.85, 4.86, 4.94, 4.94, 4.92, 4.90 | 3.70, 3.93, 3.95, 3.92, 3.72, 3.70, 3.67 | 5.38, 5.44, 6.20, 6.18, 6.59, 6.59, 6.63, 6.99 |
+| `bw_q4_khz`, `bw_q10_khz`, `bw_q20_khz` | 357.7, 374.8, 385.2 | 342.1, 366.9, 348.3 | 342.2, 388.7, 445.2 |
+| `pm_q4_deg`, `pm_q10_deg`, `pm_q20_deg` | 60.8, 58.8, 57.0 | 59.0, 58.7, 57.8 | 58.9, 58.5, 55.8 |
+| bandwidth over every lock point of the 174 channels (kHz), lowest margin there (degrees) | 357.7 to 410.8, 56.9 | 342.1 to 391.4, 57.6 | 336.6 to 459.1, 55.3 |
+| `lock_time_us` | 28.43 | 28.71 | 27.94 |
+| `pump_fraction_worst` | 1.200 | 1.107 | 1.374 |
+| swept codes | 16, 18, 39, 44, 79, 81, 83, 88 | 15, 17, 37, 42, 75, 77, 82, 85 | 16, 18, 41, 45, 82, 86, 88, 90 |
+| slope at lock at each (µA a code) | 4.57, 4.68, 4.85, 4.86, 4.94, 4.94, 4.92, 4.90 | 3.70, 3.93, 3.99, 3.92, 3.72, 3.70, 3.69, 3.67 | 5.38, 5.44, 6.20, 6.18, 6.59, 6.59, 6.63, 7.01 |
 | codes the logic picks at 1/4 and 1/20, lowest q = 20 code | 17, 87, 79 | 16, 83, 75 | 17, 89, 82 |
 | `spur_gated_dbc` | -90.2 | -71.6 | -78.3 |
 | `jitter_ps` (estimate, at the logic's code 87) | 1.84 | | |
 | `divider_margin_pct` | 98.3 | 66.5 | 117.3 |
 | `assertion_failures` | 0 | 0 | 0 |
-| CPU and wall minutes | 38.6, 14.2 | | 35.2, 12.4 |
+| CPU and wall minutes | 42.5, 15.4 | 34.8, 13.1 | 35.1, 13.4 |
 
-The pump sweep's lanes took 1020, 2261 and 914 s at tt, ss_hot and ff_cold for seven or eight codes, where three codes with a coarse and a fine run each took about half of that, so the sweep at the codes in use adds about 6 to 9 CPU minutes a corner (more on the loaded machine). The runs at commit 097aba8, with three codes on a quieter machine, took 26.5, 22.9 and 22.6 CPU minutes.
+The pump sweep's lanes took 1167, 1070 and 1043 s at tt, ss_hot and ff_cold for seven or eight codes, where three codes with a coarse and a fine run each take about half of that, so the sweep at the codes in use adds about 6 to 9 CPU minutes a corner (more on the loaded machine). The runs at commit 097aba8, with three codes on a quieter machine, took 26.5, 22.9 and 22.6 CPU minutes.
 
 ## Logic bench and faults
 
