@@ -26,7 +26,7 @@ OFFSET_WINDOW = 40e-12
 OFFSET_POINTS = 3
 OFFSET_BOUND = 200e-12
 # Lowest code the logic picks at q = 20 at each corner, from the bench model's replay of the
-# calibration over all 174 legal channels with TRIM_A 516. The bench can't run the model, so the
+# calibration over all 174 legal channels with TRIM_A 515. The bench can't run the model, so the
 # codes are kept here, and the bench model fails when its replay gives a lower one.
 OFFSET_CODE = {"tt": 79, "ss_hot": 75, "ff_cold": 82}
 CONTROL_RANGE = (0.4, 1.3)     # vctrl span the pump must serve, from the VCO's tuning curve
