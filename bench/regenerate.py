@@ -83,7 +83,10 @@ def set_trim(trim_a):
 
 def set_offset_codes(codes):
     text = DETECTOR.read_text()
-    entries = ", ".join(f'"{corner}": {code}' for corner, code in codes.items())
+    # a crossing's code, which no replay gives, is kept
+    table = re.search(r"^OFFSET_CODE = \{[^}]*\}", text, flags=re.M)
+    held = dict(re.findall(r'"(\w+)": (\d+)', table.group(0))) if table else {}
+    entries = ", ".join(f'"{corner}": {code}' for corner, code in {**held, **codes}.items())
     text, count = re.subn(r"^OFFSET_CODE = \{[^}]*\}", f"OFFSET_CODE = {{{entries}}}", text, flags=re.M)
     text, other = re.subn(r"(with TRIM_A )\d+", rf"\g<1>{replay.TRIM_A}", text)
     if count != 1 or other != 1:

@@ -40,7 +40,7 @@ def test_set_offset_codes_rewrites_the_table(tmp_path, monkeypatch):
     copy.write_text(regenerate.DETECTOR.read_text())
     monkeypatch.setattr(regenerate, "DETECTOR", copy)
     regenerate.set_offset_codes({"tt": 70, "ss_hot": 66, "ff_cold": 73})
-    assert 'OFFSET_CODE = {"tt": 70, "ss_hot": 66, "ff_cold": 73}' in copy.read_text()
+    assert 'OFFSET_CODE = {"tt": 70, "ss_hot": 66, "ff_cold": 73, "ss_rc_low": 68}' in copy.read_text()
 
 
 def test_a_missing_definition_stops_the_script(tmp_path, monkeypatch):

@@ -31,7 +31,7 @@ OFFSET_WINDOW = 40e-12
 OFFSET_POINTS = 3
 OFFSET_BOUND = 200e-12
 # Lowest code the logic picks at q = 20 at each corner, from the bench model's replay of the
-# calibration over all 174 legal channels with TRIM_A 516. The bench can't run the model, so the
+# calibration over all 174 legal channels with TRIM_A 515. The bench can't run the model, so the
 # codes are kept here, and the bench model fails when its replay gives a lower one. The crossing
 # ss_rc_low has no replay. Its code is ss_hot's scaled by the Kvco of band 8 at the two, -58.6
 # and -64.3 MHz/V in the crossing runs of commit 97c6d4f, because the logic's code follows its
