@@ -114,7 +114,7 @@ def test_offset_centres_its_q20_run_on_the_short_one(monkeypatch):
     ports, inputs = detector.offset(None, "low", 0.4, 75)
     assert ports == pytest.approx(85e-12, abs=1e-16)
     assert inputs == pytest.approx(77e-12, abs=1e-16)
-    assert [spacing for spacing, _ in runs] == [detector.SPACING, detector.OFFSET_SPACING]
+    assert [spacing for spacing, _ in runs] == [detector.PROBE_SPACING, detector.OFFSET_SPACING]
     assert runs[0][1] == list(detector.OFFSET_PROBES)
     assert runs[1][1] == pytest.approx([90e-12 + step for step in detector.OFFSET_LEADS], abs=1e-18)
 

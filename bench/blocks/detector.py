@@ -20,11 +20,13 @@ CODE = 175
 FIRST_CYCLE = 2
 SPACING = 4                    # cycles between comparisons that need no q = 20 window
 # The offset is read at the block's own ports through the comparisons within OFFSET_WINDOW of the
-# zero, and a short run at the bench's usual spacing finds where to put them. Comparisons half a
-# q = 20 period apart read within 0.7 ps of whole periods at ss_hot (two mismatch samples at the
-# three cp levels) for less than half the CPU. Every run opens with one comparison at the middle
-# lead that only settles the PFD.
+# zero, and a short run with comparisons 20 ns apart finds where to put them. Comparisons half a
+# q = 20 period apart read within 1.5 ps of whole periods at ss_hot (two mismatch samples at the
+# three cp levels) for half the CPU, where 40 ns apart read 2 to 4 ps low, because the bias has
+# not settled from the comparison before. Every run opens with one comparison at the
+# middle lead that only settles the PFD.
 OFFSET_SPACING = Q // 2
+PROBE_SPACING = 2
 OFFSET_PROBES = (-30e-12, 30e-12)
 OFFSET_LEADS = (-20e-12, 0.0, 20e-12)
 OFFSET_WINDOW = 40e-12
@@ -617,7 +619,7 @@ def offset_run(corner, name, vcp, code, leads, spacing=OFFSET_SPACING):
     """Asked leads, the leads measured at the ports and at the PFD's inputs, and each comparison's
     charge into the filter over its spacing. The first comparison only settles the PFD."""
     compared = [(FIRST_CYCLE, float(np.mean(leads)))]
-    compared += [(FIRST_CYCLE + SPACING + spacing * k, lead) for k, lead in enumerate(leads)]
+    compared += [(FIRST_CYCLE + min(spacing, SPACING) + spacing * k, lead) for k, lead in enumerate(leads)]
     stop = window(compared[-1][0], spacing)[1]
     data = run_product(corner, name, vcp, compared, stop, [(0, code)])
     time, level = data["time"], corner.vdd / 2
@@ -641,7 +643,7 @@ def offset(corner, label, vcp, code):
     net charge on cp. One more run, centred on the zero found, follows when too few
     comparisons lie near it."""
     name = f"detector_offset_{label}_{code}"
-    asked, ports, _, charges = offset_run(corner, f"{name}_probe", vcp, code, OFFSET_PROBES, SPACING)
+    asked, ports, _, charges = offset_run(corner, f"{name}_probe", vcp, code, OFFSET_PROBES, PROBE_SPACING)
     first = line_zero(ports, charges)
     if not abs(first) <= OFFSET_BOUND:
         raise BenchError(f"offset at {label}: the short run puts the zero at {first * 1e12:.1f} ps")

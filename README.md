@@ -70,7 +70,7 @@ The bias start-up rows (bench `startup`) and `model_assertions` (0 at every corn
 
 Over all 174 legal channels the bench `model` replays the logic's band choice and trim, and the bandwidth at every outcome's lock point lies within 357.7 to 410.8 kHz at tt, 342.1 to 391.4 kHz at ss_hot and 336.6 to 459.1 kHz at ff_cold, with 55.3 degrees or more (the design runs of commit 8dfc7b4 below).
 
-The bench `detector` drives `div` from a copy of the counters' output stage with their 5 fF and lisfrac's 10 fF of wire, and reads the static offset at the block's ports, from the rise of `div` to that of `ref_in` at vdd/2. A short run with comparisons 40 ns apart finds the zero, and three comparisons within 20 ps of it, 100 ns apart (half the q = 20 period), give the line whose zero is the offset. Each run opens with one comparison that only settles the PFD. The spacing moves the zero a little: at ss_hot, code 75 and 0.4 V on `cp` it read 48.0, 47.0 and 45.8 ps with comparisons 40, 100 and 200 ns apart, on the pump before its driver change (design runs of commit 2dfc21f, schematic). On today's pump, two ss_hot mismatch samples (the two worst of 20) read 34.8, 45.1 and 21.0 ps and 36.4, 43.3 and 22.7 ps at 0.4, 0.85 and 1.3 V with comparisons 100 ns apart, against 35.5, 45.7 and 20.4 ps and 37.1, 43.9 and 22.1 ps 200 ns apart (design runs, schematic, of the bench of commit 354057f and of commit 7167b15). A sample took 6.0 CPU minutes at ss_hot with comparisons 200 ns apart and 4.6 with 100 ns on the same loaded machine.
+The bench `detector` drives `div` from a copy of the counters' output stage with their 5 fF and lisfrac's 10 fF of wire, and reads the static offset at the block's ports, from the rise of `div` to that of `ref_in` at vdd/2. A short run with comparisons 20 ns apart finds the zero, and three comparisons within 20 ps of it, 100 ns apart (half the q = 20 period), give the line whose zero is the offset. Each run opens with one comparison at the middle lead that only settles the PFD. The spacing moves the zero a little. On the pump before its driver change, at ss_hot, code 75 and 0.4 V on `cp`, it read 48.0, 47.0 and 45.8 ps with comparisons 40, 100 and 200 ns apart (design runs of commit 2dfc21f, schematic). On today's pump the two worst of the 20 ss_hot mismatch samples read 35.5, 45.7 and 20.4 ps and 37.1, 43.9 and 22.1 ps at 0.4, 0.85 and 1.3 V with comparisons 200 ns apart (design runs of commit 7167b15), 35.7, 44.7 and 21.9 ps and 37.5, 43.0 and 23.6 ps with the bench as it is (100 ns apart), and 32.9, 43.2 and 20.3 ps and 34.1, 41.3 and 20.8 ps with comparisons 40 ns apart, which read low because the bias has not settled from the comparison before (design runs of the bench of commit 59e6f96 and its change to the present spacing, schematic). With comparisons 200 ns apart a sample took 6.0 CPU minutes at ss_hot on a loaded machine, and the 60 samples of CI would have kept the loop bench from starting for most of an hour. The bench as it is took 3.0 CPU minutes a sample with six ngspice on the machine.
 
 Figures printed beside the rows, gating nothing:
 
@@ -213,7 +213,7 @@ The bench `model` (`bench/blocks/model.py`) runs short block decks at the corner
 - `TRIM_A` is 515 (32.1875). `rows.balance_trim` takes the A, within 16 of the one that puts the geometric mean of the lowest and highest bandwidth over every lock point of all 174 channels at the three corners at 400 kHz (`rows.centre_trim`), that leaves the largest margin to the nearer of 320 and 480 kHz. The lowest bandwidth is a q = 4 channel whose code near 16 moves in steps with A, while the highest (q = 20) moves almost smoothly, so the centred A can sit just past a step. On the files of the design runs of commit cf82635 (swept at 516) A = 516 gave 336.6 to 463.0 kHz, 5.2 % and 3.7 % inside the limits, the centred A was 521 (342.1 to 467.8 kHz) and the balanced A 515 (336.6 to 451.1 kHz, 5.2 % and 6.4 %). The committed files were swept again at 515 (design runs of commit 8dfc7b4) and give 336.6 to 459.1 kHz over every lock point of the three corners. `python3 bench/regenerate.py` runs bench `model` at tt, ss_hot and ff_cold through `signoff sim` one after another, writes the three committed files with their first line, sets and commits the balanced `TRIM_A` and runs the corners again (two passes unless `--passes` says otherwise), and writes the detector bench's offset codes, the replay's lowest q = 20 codes on the final files (79, 75 and 82 at tt, ss_hot and ff_cold now). It stops on uncommitted changes, so every file names a commit that holds its run.
 - The Python loop model (`model/sampled.py`, `model/rows.py`) takes the exact sampled loop, one charge impulse per comparison into the filter and VCO. The gated spur (`model/spur.py`) comes from the pump's charge moment and leakage through the filter, and the ungated spur from the accumulator's ramp at code/q, both at the lock point of 1/20. At tt the jitter estimate (`model/jitter.py`) integrates the VCO's phase noise from its impulse sensitivity (20 charge kicks in one transient) and .noise of its devices, the pump's noise current while on, the filter resistors, the edge jitter of the reference buffer, divider and PFD, the reference and the LO buffer, each through its loop transfer (`bench/blocks/noise.py`, decks `bench/noise_*.sp`).
 
-With the segmented varactor the local gain at the lock points of the row channels runs -58 to -66 MHz/V at tt. The design runs of bench `model` at commit 8dfc7b4 with `TRIM_A` at 515 (`bench/regenerate.py`, `signoff sim` one corner at a time, outside CI, schematic, on a machine with every core busy) gave the figures below. The committed parameter files `tests/cases/model_params_*.txt` are those runs' files.
+With the segmented varactor the local gain at the lock points of the row channels runs -58 to -66 MHz/V at tt. The design runs of bench `model` at commit 8dfc7b4 with `TRIM_A` at 515 (`bench/regenerate.py`, `signoff sim` one corner at a time, outside CI, schematic, on a machine with every core busy) gave the figures below. The committed parameter files `tests/cases/model_params_*.txt` are those runs' files. Those runs are of the pump before the sink drivers of commit 7167b15, and bench `model` has not been run on today's pump outside CI.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
