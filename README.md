@@ -70,7 +70,7 @@ The bias start-up rows (bench `startup`) and `model_assertions` (0 at every corn
 
 Over all 174 legal channels the bench `model` replays the logic's band choice and trim, and the bandwidth at every outcome's lock point lies within 357.7 to 410.8 kHz at tt, 342.1 to 391.4 kHz at ss_hot and 336.6 to 459.1 kHz at ff_cold, with 55.3 degrees or more (the design runs of commit 8dfc7b4 below).
 
-The bench `detector` drives `div` from a copy of the counters' output stage with their 5 fF and lisfrac's 10 fF of wire, and reads the static offset at the block's ports, from the rise of `div` to that of `ref_in` at vdd/2. A short run with comparisons 20 ns apart finds the zero, and three comparisons within 20 ps of it, 100 ns apart (half the q = 20 period), give the line whose zero is the offset. Each run opens with one comparison at the middle lead that only settles the PFD. The spacing moves the zero a little. On the pump before its driver change, at ss_hot, code 75 and 0.4 V on `cp`, it read 48.0, 47.0 and 45.8 ps with comparisons 40, 100 and 200 ns apart (design runs of commit 2dfc21f, schematic). On today's pump the two worst of the 20 ss_hot mismatch samples read 35.5, 45.7 and 20.4 ps and 37.1, 43.9 and 22.1 ps at 0.4, 0.85 and 1.3 V with comparisons 200 ns apart (design runs of commit 7167b15), 35.7, 44.7 and 21.9 ps and 37.5, 43.0 and 23.6 ps with the bench as it is (100 ns apart), and 32.9, 43.2 and 20.3 ps and 34.1, 41.3 and 20.8 ps with comparisons 40 ns apart, which read low because the bias has not settled from the comparison before (design runs of the bench of commit 59e6f96 and its change to the present spacing, schematic). With comparisons 200 ns apart a sample took 6.0 CPU minutes at ss_hot on a loaded machine, and the 60 samples of CI would have kept the loop bench from starting for most of an hour. The bench as it is took 3.0 CPU minutes a sample with six ngspice on the machine.
+The bench `detector` drives `div` from a copy of the counters' output stage with their 5 fF and lisfrac's 10 fF of wire, and reads the static offset at the block's ports, from the rise of `div` to that of `ref_in` at vdd/2. A short run with comparisons 20 ns apart finds the zero, and three comparisons within 20 ps of it, 100 ns apart (half the q = 20 period), give the line whose zero is the offset. Each run opens with one comparison at the middle lead that only settles the PFD. The spacing moves the zero a little. On the pump before its driver change, at ss_hot, code 75 and 0.4 V on `cp`, it read 48.0, 47.0 and 45.8 ps with comparisons 40, 100 and 200 ns apart (design runs of commit 2dfc21f, schematic). On today's pump the two worst of the 20 ss_hot mismatch samples read 35.5, 45.7 and 20.4 ps and 37.1, 43.9 and 22.1 ps at 0.4, 0.85 and 1.3 V with comparisons 200 ns apart (design runs of commit 7167b15), 35.7, 44.7 and 21.9 ps and 37.5, 43.0 and 23.6 ps with the bench as it is (100 ns apart), and 32.9, 43.2 and 20.3 ps and 34.1, 41.3 and 20.8 ps with comparisons 40 ns apart, which read low because the bias has not settled from the comparison before (design runs of the benches of commits 59e6f96 and 4fb3106, schematic). With comparisons 200 ns apart a sample took 6.0 CPU minutes at ss_hot on a loaded machine, and the 60 samples of CI would have kept the loop bench from starting for most of an hour. The bench as it is took 3.0 CPU minutes a sample with six ngspice on the machine.
 
 Figures printed beside the rows, gating nothing:
 
