@@ -708,11 +708,10 @@ def run(corner):
     code = offset_code(corner)
     figure("offset_code", code)
 
-    # a mismatch sample is judged on the offset alone
+    # A mismatch sample is judged on the offset alone. signoff runs as many samples as there are
+    # cores, so a sample's levels run one after another.
     if corner.seed:
-        with ThreadPoolExecutor(runs_at_once()) as pool:
-            futures = {label: pool.submit(offset, corner, label, vcp, code) for label, vcp in CP_LEVELS}
-            offset_figures({label: future.result() for label, future in futures.items()})
+        offset_figures({label: offset(corner, label, vcp, code) for label, vcp in CP_LEVELS})
         return
 
     # Long runs go first, so the short ones fill in behind them. The compliance levels and the
