@@ -292,7 +292,7 @@ xlogic_wide wide vss vss vbench vbench wide_load sky130_fd_sc_hd__buf_2
 vsense cp cp_load 0
 xload cp_load vss sky130_fd_pr__cap_mim_m3_1 W={LOAD_WIDTH} L={LOAD_WIDTH} MF=1 m=1
 .ic v(cp_load)={vcp} v(cp)={vcp}
-.ic v(xdet.xpfd.uq)=0 v(xdet.xpfd.dq)=0 v(xdet.xpfd.w)=0 v(xdet.xflop.q1)=0 v(xdet.xflop.q2)=0
+.ic v(xdet.xpfd.uq)=0 v(xdet.xpfd.dq)=0 v(xdet.xpfd.w)=0 v(xdet.xflop.q1)=0 v(xdet.xflop.q2)=0 v(xdet.xflop.am1)=0
 
 .option method=trap reltol=1e-4
 .control

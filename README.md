@@ -210,7 +210,7 @@ The bench `model` (`bench/blocks/model.py`) runs short block decks at the corner
 - The bench runs a cold start from enable at 1/4, 7/10, 1/20, 3/8, 8/20, 0/4 and a channel midway between two bands at the corner, each from four reference phases at the release of acquisition (the divider moved on by 0, 0.25, 0.5 and 0.75 of a period), and the hops 1/4 to 13/20 and back from the same four phases (`tb/tb_channels.sv`). `lock_time` is the worst time to within 20 ppm with `lock` asserted and held 10 µs, and `model_assertions` counts over every run. The bench also writes the out-of-range channel 19/20 (N = 17.95) while locked at 1/20, from the same four phases, and fails unless the write is refused with `cal_error` 5 and 1/20 stays in lock through a 10 µs hold. It restarts every channel of the set from stored calibration (its own cold start's band, code and start tap in `TRIM`, `SETTLE` at reset) at the four phases and prints `stored_lock_us`, the worst of them, beside `lock_time` with no limit, and it writes 17/19 (N = 17.895) before `enable` and fails unless the write is refused and the loop never starts. Every wait of the testbench is bounded in reference cycles and every Icarus run has a time-out, and either failure fails the bench. The cold starts of 1/20 are the first stages of the refused-hop and stored-relock runs, which begin with them, so they are not run again on their own, and the Icarus runs start longest first.
 - The bandwidth and phase-margin rows are taken at the lock point of every legal channel of q = 4, 10 and 20 (4, 9 and 17 channels), with the band, code and locked `vctrl` that the real-number models give there, at the local gain and varactor capacitance of that point. `bw_qQ_khz` is the channel farthest from 400 kHz, with the lowest and highest printed beside it, and `pm_qQ_deg` is the lowest margin. `model/replay.py` replays the band search, the gain counts and the trim's integer arithmetic on the model's curves for all 174 legal channels, following both roundings of every count. The bench fails when a row channel's band and code from the real-number models are not among the replay's outcomes, and prints the worst bandwidth and margin over every outcome beside the rows.
 - The pump's gain at lock comes from gated comparisons through the detector's product deck (the multiplexers, the bias block and the loop filter, with real clock edges, and `div` driven by a copy of the counters' output stage with their 5 fF and lisfrac's 10 fF), 12 cycles apart, at the codes in use at the corner: the lowest and highest code the replay gives over the 174 channels and over the channels of each of q = 4, 10 and 20, and the codes of the two q = 20 lock points that a flat pump gain ranks lowest and highest in bandwidth, seven or eight codes in all. The lowest, the highest and the code nearest their geometric mean each have a coarse run at 0 and ±50 ps, whose points give a first static lag (extrapolated along the two outer points when it lies beyond them, 200 ps at most), and a fine run at five leads about it. The other codes skip the coarse run: their first run places the five fine leads, and any coarse lead within 25 ps, about the lag interpolated linearly in 1/code between those three. Another fine run is added, three at most, while fewer than five comparisons lie within 25 ps of the lag. Each run opens with one comparison, 12 cycles ahead, whose charge is dropped. Every comparison's lead is measured where the PFD sees it, from the rise of `div_g` to that of `ref_g` at vdd/2 (positive when the divider leads), and a fine run asks for its leads less the mean difference found so far, so that they land about the measured lag. The bench takes the corner's LSB (iref/5 from the same run) and, against the measured lead, the static lag, the slope within 25 ps of it and the fixed charge, and the loop model and the real-number pump interpolate them linearly over the code, between swept codes of the same q for every row channel. `pump_delivered_fraction` is that slope over code × iref/5, the worse of the lowest and highest codes. The bench fails when its replay gives a lower q = 20 code than the detector bench's committed offset code for the corner.
-- `TRIM_A` is 515 (32.1875). `rows.balance_trim` takes the A, within 16 of the one that puts the geometric mean of the lowest and highest bandwidth over every lock point of all 174 channels at the three corners at 400 kHz (`rows.centre_trim`), that leaves the largest margin to the nearer of 320 and 480 kHz. The lowest bandwidth is a q = 4 channel whose code near 16 moves in steps with A, while the highest (q = 20) moves almost smoothly, so the centred A can sit just past a step. On the files of the design runs of commit cf82635 (swept at 516) A = 516 gave 336.6 to 463.0 kHz, 5.2 % and 3.7 % inside the limits, the centred A was 521 (342.1 to 467.8 kHz) and the balanced A 515 (336.6 to 451.1 kHz, 5.2 % and 6.4 %). The committed files were swept again at 515 (design runs of commit 8dfc7b4) and give 336.6 to 459.1 kHz over every lock point of the three corners. `python3 bench/regenerate.py` runs bench `model` at tt, ss_hot and ff_cold through `signoff sim` one after another, writes the three committed files with their first line, sets and commits the balanced `TRIM_A` and runs the corners again (two passes unless `--passes` says otherwise), and writes the detector bench's offset codes, the replay's lowest q = 20 codes on the final files (79, 75 and 82 at tt, ss_hot and ff_cold now). It stops on uncommitted changes, so every file names a commit that holds its run.
+- `TRIM_A` is 515 (32.1875). `rows.balance_trim` takes the A, within 16 of the one that puts the geometric mean of the lowest and highest bandwidth over every lock point of all 174 channels at the three corners at 400 kHz (`rows.centre_trim`), that leaves the largest margin to the nearer of 320 and 480 kHz. The lowest bandwidth is a q = 4 channel whose code near 16 moves in steps with A, while the highest (q = 20) moves almost smoothly, so the centred A can sit just past a step. On the files of the design runs of commit cf82635 (swept at 516) A = 516 gave 336.6 to 463.0 kHz, 5.2 % and 3.7 % inside the limits, the centred A was 521 (342.1 to 467.8 kHz) and the balanced A 515 (336.6 to 451.1 kHz, 5.2 % and 6.4 %). The committed files were swept again at 515 (design runs of commit 8dfc7b4) and give 336.6 to 459.1 kHz over every lock point of the three corners. On them the balanced A is 509 (336.3 to 444.9 kHz), which was not taken, because the files have not been swept at 509 and the pump has changed since (commit 7167b15). `python3 bench/regenerate.py` runs bench `model` at tt, ss_hot and ff_cold through `signoff sim` side by side, writes the three committed files with their first line, sets and commits the balanced `TRIM_A` and runs the corners again (two passes unless `--passes` says otherwise), and writes the detector bench's offset codes, the replay's lowest q = 20 codes on the final files (79, 75 and 82 at tt, ss_hot and ff_cold now). It stops on uncommitted changes, so every file names a commit that holds its run.
 - The Python loop model (`model/sampled.py`, `model/rows.py`) takes the exact sampled loop, one charge impulse per comparison into the filter and VCO. The gated spur (`model/spur.py`) comes from the pump's charge moment and leakage through the filter, and the ungated spur from the accumulator's ramp at code/q, both at the lock point of 1/20. At tt the jitter estimate (`model/jitter.py`) integrates the VCO's phase noise from its impulse sensitivity (20 charge kicks in one transient) and .noise of its devices, the pump's noise current while on, the filter resistors, the edge jitter of the reference buffer, divider and PFD, the reference and the LO buffer, each through its loop transfer (`bench/blocks/noise.py`, decks `bench/noise_*.sp`).
 
 With the segmented varactor the local gain at the lock points of the row channels runs -58 to -66 MHz/V at tt. The design runs of bench `model` at commit 8dfc7b4 with `TRIM_A` at 515 (`bench/regenerate.py`, `signoff sim` one corner at a time, outside CI, schematic, on a machine with every core busy) gave the figures below. The committed parameter files `tests/cases/model_params_*.txt` are those runs' files. Those runs are of the pump before the sink drivers of commit 7167b15, and bench `model` has not been run on today's pump outside CI.

@@ -49,6 +49,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Second attempt at the offset: fast sink pull-downs with larger pull-ups (not taken).** Pull-downs of L 0.15 at W 0.42, 1 and 2 in place of W 0.42, L 0.5 end the sink with the reset. They gave 26.1 and -13.4, -1.3 and -25.1, and -19.7 and -34.9 ps at ss_hot and ff_cold, so the spread between the corners fell from 52 to 39.5, 24 and 15 ps, and tt went to -37.8 ps at W 2. Pull-ups of W 5 with the W 2 pull-downs centred them: 19.6 and 6.3 ps at ss_hot (0.4 and 1.3 V), -3.8 and -1.9 at tt and -5.9 and 7.0 at ff_cold. With pull-ups of W 4.75, five mismatch samples at ss_hot (design run of `signoff sim`, schematic, bench of commit 6c0c293) gave 16.9 to 54.7 ps, worst at 0.85 V. The input buffers moved the offset by -7 to +12 ps of that, and the PFD and pump did the rest, so it was not taken.
 - **Third attempt at the offset: fast sink pull-downs, pull-ups of W 4.5 (taken).** The sink's pull-downs are W 2, L 0.15 and its lvt pull-ups W 4.5, L 0.35, on both the `cp` and the dump side. Over 20 mismatch samples (design runs of `signoff sim` of the bench `detector` at commit 7167b15, schematic) the offset was 7.4 to 45.7 ps at ss_hot, worst at 0.85 V in one sample, with -37.4 ps the worst of the other sign, at 1.3 V. At ff_cold it was 6.4 to 27.4 ps, worst at 0.4 V. At tt only 8 of the 20 samples were run (1 to 6, 19 and 20), which gave 5.7 to 29.9 ps. Nominal, the offset was 18.5, 12.4 and 18.7 ps at tt, ss_hot and ff_cold. The bench's other rows held at every corner (the `wide` flags, the 3 ns lag's charge and dump settling, and 2.30, 1.81 and 2.98 mW), and so did the start-up rows (bench `startup`, `vcn` within 1.74 us at ss_hot). The code steps grew to 28.7 to 31.5 mV at q = 4 and 32.9 to 36.8 mV at q = 20, two rows that were open before. At code 175, above every code the logic picks, the offset went to -62.7, -51.3 and -56.2 ps, because the source's charge in the reset pulse now grows faster with the code than the sink's. At ss_hot the fraction at ±0.5 ns went from 1.074 to 1.090 at code 30 and from 0.954 to 0.979 at code 175, and the static lag at code 75 from 46.0 to 12.4 ps, so the pump's gain at lock must be measured again by the bench `model`.
 - **Offset samples at whole q = 20 periods cost too much CPU.** With three comparisons 200 ns apart a mismatch sample took 6.0 CPU minutes at ss_hot and 7.2 at ff_cold (design runs of commit 7167b15 on a loaded machine). The 60 samples of CI come before the loop bench in the run order, so in the CI run of commit 59e6f96 (comparisons 100 ns apart after a probe run 40 ns apart, 5.1 CPU minutes a sample at tt) the loop had not started after 35 minutes, and that run was stopped. A tail cure, comparisons 40 ns apart with the last one's charge over the rest of its period added to each, read 0.5 to 3.1 ps low on the two worst ss_hot samples, and plain comparisons 40 ns apart read 2 to 4 ps low on four samples, because the bias has not settled from the comparison before, so neither was taken. The probe run's comparisons now come 20 ns apart and the offset's three comparisons 100 ns apart, which read within 1.5 ps of whole periods on the two samples (the worst level 1.0 ps lower) for 3.0 CPU minutes a sample (design runs of the bench of commit 4fb3106, schematic).
+- **A comparison before the first one at ss_hot, from the Change flop's start.** With the sink drivers of commit 7167b15, bench `model`'s compliance run at 0.2 V at ss_hot found `cp` 14.5 mV low at its first comparison (the spec stage of the CI run of commit 408edb2), and the bench failed. Change rose 0.5 ns into the run and let the first reference and divider edges through, because the decks gave the flop's slave an initial level but left its master's storage node `am1` to the operating point, which settled it high. The detector decks now start `am1` low, as `arm` is. The compliance levels then opened at 0.1000, 0.2000, 0.3000 and 0.4000 V (design run at ss_hot on that CI run's header, schematic).
 
 ## Bias start-up
 
