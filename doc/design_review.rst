@@ -414,8 +414,9 @@ run covers it and whether that run exists yet.
      - ``div`` driven and loaded as in lisfrac, offset read at the ports, half a q = 20 period apart.
      - Bench ``detector``, ``static_phase_offset_corners`` (exists).
    * - R45
-     - The pump's slope was swept at three codes with ``div`` through 300 Ω and
-       interpolated across q.
+     - The pump's slope was swept at three codes with ``div`` through 300 Ω,
+       interpolated across q, and taken as the line over 25 ps.
      - major
-     - Sweep each row q's codes and the q = 20 extremes, ``div`` driven as in lisfrac.
+     - Sweep each row q's codes and the q = 20 extremes, ``div`` driven as in lisfrac; take the
+       slope at the lock point.
      - Bench ``model`` row ``bandwidth_q20`` (exists).

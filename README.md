@@ -68,7 +68,7 @@ Every figure below comes from the schematic (no block is drawn yet) with junctio
 
 The bias start-up rows (bench `startup`) and `model_assertions` (0 at every corner) passed in the same run. `doc/plots/phase_noise.png` splits the 1.83 ps estimate by source at the code the logic picks for 1/20 at tt (88): pump 1.77, filter resistors 0.25 and 0.24, PFD edges 0.21, VCO 0.18 ps and the rest under 0.12 ps (design run of bench `model` at tt at commit 23ae4e0 through `make phase-noise-plot`, schematic, the same figures as the CI run). The earlier pump gave 2.77 ps at its code near 175.
 
-Over all 174 legal channels the bench `model` replays the logic's band choice and trim, and the bandwidth at every outcome's lock point lies within 357.7 to 410.8 kHz at tt, 342.1 to 391.4 kHz at ss_hot and 336.6 to 459.1 kHz at ff_cold, with 55.3 degrees or more (the design runs of commit 8dfc7b4 below).
+Over all 174 legal channels the bench `model` replays the logic's band choice and trim, and the bandwidth at every outcome's lock point lies within 357.7 to 410.8 kHz at tt, 342.1 to 391.4 kHz at ss_hot and 336.6 to 459.1 kHz at ff_cold, with 55.3 degrees or more (the design runs of commit 8dfc7b4 below, at `TRIM_A` 515 with the line's slope). On the committed files of commit c84e3a5 at `TRIM_A` 509 the loop model gives 335.1 to 473.5 kHz over the three corners (see Model).
 
 The bench `detector` drives `div` from a copy of the counters' output stage with their 5 fF and lisfrac's 10 fF of wire, and reads the static offset at the block's ports, from the rise of `div` to that of `ref_in` at vdd/2. A short run with comparisons 20 ns apart finds the zero, and three comparisons within 20 ps of it, 100 ns apart (half the q = 20 period), give the line whose zero is the offset. Each run opens with one comparison at the middle lead that only settles the PFD. The spacing moves the zero a little. On the pump before its driver change, at ss_hot, code 75 and 0.4 V on `cp`, it read 48.0, 47.0 and 45.8 ps with comparisons 40, 100 and 200 ns apart (design runs of commit 2dfc21f, schematic). On today's pump the two worst of the 20 ss_hot mismatch samples read 35.5, 45.7 and 20.4 ps and 37.1, 43.9 and 22.1 ps at 0.4, 0.85 and 1.3 V with comparisons 200 ns apart (design runs of commit 7167b15), 35.7, 44.7 and 21.9 ps and 37.5, 43.0 and 23.6 ps with the bench as it is (100 ns apart), and 32.9, 43.2 and 20.3 ps and 34.1, 41.3 and 20.8 ps with comparisons 40 ns apart, which read low because the bias has not settled from the comparison before (design runs of the benches of commits 59e6f96 and 4fb3106, schematic). With comparisons 200 ns apart a sample took 6.0 CPU minutes at ss_hot on a loaded machine, and the 60 samples of CI would have kept the loop bench from starting for most of an hour. The bench as it is took 3.0 CPU minutes a sample with six ngspice on the machine.
 
@@ -184,7 +184,7 @@ In the loop's slow tail 20 ppm at 1/4 is about 0.6 mV on C1, held by a mean lag 
 | 0x08 | `TRIM` | [7:0] `code_override`, [11:8] `band_override`, [12] `code_override_en`, [13] `band_override_en`, [15:14] start tap of a stored start (0 low, 1 mid, 2 high, 3 none, reset 1); the next start takes the enables and clears them |
 | 0x0C | `STATUS` | [0] `lock`, [1] `lost` (write 1 to clear), [2] `cal_done`, [5:3] `cal_error`, [9:6] `band`, [10] `gated`, [14:11] sequencer state |
 | 0x10 | `GAIN` | [11:0] last gain count difference |
-| 0x14 | `TRIM_A` | [11:0] trim constant A, 4 fractional bits (reset 515, 32.1875) |
+| 0x14 | `TRIM_A` | [11:0] trim constant A, 4 fractional bits (reset 509, 31.8125) |
 | 0x18 | `CODE` | [7:0] pump code applied now, [9:8] start tap of the last calibration or stored start |
 | 0x1C | `SETTLE` | [4:0] start wait in units of 4 cycles (reset 25, least 12, 48 cycles), [9:5] acquisition count in units of 20 cycles (reset 25, least 24, 480 cycles), [14:10] gated settle count in units of 25 cycles from the gated switch (reset 14, least 12, 300 cycles); a write with any field below its least value is not applied and sets `cal_error` 6 |
 | 0x20 | `QUIET` | [5:0] the lock detector's quiet wait in units of 25 cycles from the gated switch (reset 14, least 12, 300 cycles); a write below the least value is not applied and sets `cal_error` 6 |
@@ -209,11 +209,11 @@ The bench `model` (`bench/blocks/model.py`) runs short block decks at the corner
 - The real-number models (`model/rn/`, one file a block) wrap `lisfrac_ctrl` and read that file. The VCO is modelled by its phase on a 0.5 ns step, with divider and counter edges placed at interpolated times, and the filter takes the pump's charge exactly. The tuning curve between grid points is a monotone cubic over the whole span `vctrl` can reach, so the models never extrapolate. While gated the pump takes the gain and fixed charge at lock at the code in use, and while ungated the 10 ns figures, each scaled by the compliance table when `cp` is low. Assertions count a lock more than 20 ppm off, `vctrl` outside 0.4 to 1.3 V in lock, a rising Change while a clock is high and an unknown code. They run in Icarus and build in Verilator.
 - The bench runs a cold start from enable at 1/4, 7/10, 1/20, 3/8, 8/20, 0/4 and a channel midway between two bands at the corner, each from four reference phases at the release of acquisition (the divider moved on by 0, 0.25, 0.5 and 0.75 of a period), and the hops 1/4 to 13/20 and back from the same four phases (`tb/tb_channels.sv`). `lock_time` is the worst time to within 20 ppm with `lock` asserted and held 10 µs, and `model_assertions` counts over every run. The bench also writes the out-of-range channel 19/20 (N = 17.95) while locked at 1/20, from the same four phases, and fails unless the write is refused with `cal_error` 5 and 1/20 stays in lock through a 10 µs hold. It restarts every channel of the set from stored calibration (its own cold start's band, code and start tap in `TRIM`, `SETTLE` at reset) at the four phases and prints `stored_lock_us`, the worst of them, beside `lock_time` with no limit, and it writes 17/19 (N = 17.895) before `enable` and fails unless the write is refused and the loop never starts. Every wait of the testbench is bounded in reference cycles and every Icarus run has a time-out, and either failure fails the bench. The cold starts of 1/20 are the first stages of the refused-hop and stored-relock runs, which begin with them, so they are not run again on their own, and the Icarus runs start longest first.
 - The bandwidth and phase-margin rows are taken at the lock point of every legal channel of q = 4, 10 and 20 (4, 9 and 17 channels), with the band, code and locked `vctrl` that the real-number models give there, at the local gain and varactor capacitance of that point. `bw_qQ_khz` is the channel farthest from 400 kHz, with the lowest and highest printed beside it, and `pm_qQ_deg` is the lowest margin. `model/replay.py` replays the band search, the gain counts and the trim's integer arithmetic on the model's curves for all 174 legal channels, following both roundings of every count. The bench fails when a row channel's band and code from the real-number models are not among the replay's outcomes, and prints the worst bandwidth and margin over every outcome beside the rows.
-- The pump's gain at lock comes from gated comparisons through the detector's product deck (the multiplexers, the bias block and the loop filter, with real clock edges, and `div` driven by a copy of the counters' output stage with their 5 fF and lisfrac's 10 fF), 12 cycles apart, at the codes in use at the corner: the lowest and highest code the replay gives over the 174 channels and over the channels of each of q = 4, 10 and 20, and the codes of the two q = 20 lock points that a flat pump gain ranks lowest and highest in bandwidth, seven or eight codes in all. The lowest, the highest and the code nearest their geometric mean each have a coarse run at 0 and ±50 ps, whose points give a first static lag (extrapolated along the two outer points when it lies beyond them, 200 ps at most), and a fine run at five leads about it. The other codes skip the coarse run: their first run places the five fine leads, and any coarse lead within 25 ps, about the lag interpolated linearly in 1/code between those three. Another fine run is added, three at most, while fewer than five comparisons lie within 25 ps of the lag. Each run opens with one comparison, 12 cycles ahead, whose charge is dropped. Every comparison's lead is measured where the PFD sees it, from the rise of `div_g` to that of `ref_g` at vdd/2 (positive when the divider leads), and a fine run asks for its leads less the mean difference found so far, so that they land about the measured lag. The bench takes the corner's LSB (iref/5 from the same run) and, against the measured lead, the static lag, the slope within 25 ps of it and the fixed charge, and the loop model and the real-number pump interpolate them linearly over the code, between swept codes of the same q for every row channel. `pump_delivered_fraction` is that slope over code × iref/5, the worse of the lowest and highest codes. The bench fails when its replay gives a lower q = 20 code than the detector bench's committed offset code for the corner.
-- `TRIM_A` is 515 (32.1875). `rows.balance_trim` takes the A, within 16 of the one that puts the geometric mean of the lowest and highest bandwidth over every lock point of all 174 channels at the three corners at 400 kHz (`rows.centre_trim`), that leaves the largest margin to the nearer of 320 and 480 kHz. The lowest bandwidth is a q = 4 channel whose code near 16 moves in steps with A, while the highest (q = 20) moves almost smoothly, so the centred A can sit just past a step. On the files of the design runs of commit cf82635 (swept at 516) A = 516 gave 336.6 to 463.0 kHz, 5.2 % and 3.7 % inside the limits, the centred A was 521 (342.1 to 467.8 kHz) and the balanced A 515 (336.6 to 451.1 kHz, 5.2 % and 6.4 %). The committed files were swept again at 515 (design runs of commit 8dfc7b4) and give 336.6 to 459.1 kHz over every lock point of the three corners. On them the balanced A is 509 (336.3 to 444.9 kHz), which was not taken, because the files have not been swept at 509 and the pump has changed since (commit 7167b15). `python3 bench/regenerate.py` runs bench `model` at tt, ss_hot and ff_cold through `signoff sim` side by side, writes the three committed files with their first line, sets and commits the balanced `TRIM_A` and runs the corners again (two passes unless `--passes` says otherwise), and writes the detector bench's offset codes, the replay's lowest q = 20 codes on the final files (79, 75 and 82 at tt, ss_hot and ff_cold now). It stops on uncommitted changes, so every file names a commit that holds its run.
+- The pump's gain at lock comes from gated comparisons through the detector's product deck (the multiplexers, the bias block and the loop filter, with real clock edges, and `div` driven by a copy of the counters' output stage with their 5 fF and lisfrac's 10 fF), 12 cycles apart, at the codes in use at the corner: the lowest and highest code the replay gives over the 174 channels and over the channels of each of q = 4, 10 and 20, and the codes of the two q = 20 lock points that a flat pump gain ranks lowest and highest in bandwidth, seven or eight codes in all. The lowest, the highest and the code nearest their geometric mean each have a coarse run at 0 and ±50 ps, whose points give a first static lag (extrapolated along the two outer points when it lies beyond them, 200 ps at most), and a fine run at five leads about it. The other codes skip the coarse run: their first run places the five fine leads, and any coarse lead within 25 ps, about the lag interpolated linearly in 1/code between those three. Another fine run is added, three at most, while fewer than five comparisons lie within 25 ps of the lag. Each run opens with one comparison, 12 cycles ahead, whose charge is dropped. Every comparison's lead is measured where the PFD sees it, from the rise of `div_g` to that of `ref_g` at vdd/2 (positive when the divider leads), and a fine run asks for its leads less the mean difference found so far, so that they land about the measured lag. The bench takes the corner's LSB (iref/5 from the same run) and, against the measured lead, the static lag and the line through the comparisons within 25 ps of it. In lock each comparison sees that lag and a few picoseconds about it, so the loop's gain is the slope at the zero of a parabola through the same comparisons, with the fixed charge of the line of that slope through that zero. The loop model and the real-number pump interpolate both linearly over the code, between swept codes of the same q for every row channel. `pump_delivered_fraction` is the line's slope over code × iref/5, as its row reads, the worse of the lowest and highest codes. The bench fails when its replay gives a lower q = 20 code than the detector bench's committed offset code for the corner.
+- `TRIM_A` is 509 (31.8125). `rows.balance_trim` takes the A, within 16 of the one that puts the geometric mean of the lowest and highest bandwidth over every lock point of all 174 channels at the three corners at 400 kHz (`rows.centre_trim`), that leaves the largest margin to the nearer of 320 and 480 kHz. The lowest bandwidth is a q = 4 channel whose code near 16 moves in steps with A, while the highest (q = 20) moves almost smoothly. The committed files are those of the design runs of bench `model` at commit c84e3a5 with `TRIM_A` at 509, the slope at the lock point in the models and the pump's sink drivers of commit 7167b15. On them the loop model (`model/rows.py`, over every replayed outcome of the 174 channels at the three corners) gives 335.1 to 473.5 kHz at 509, 4.7 % and 1.4 % inside the limits. The balanced A on them is 499 (328.6 to 465.3 kHz, 2.7 % and 3.1 %), with lowest q = 20 codes 76, 72 and 79; it was not taken, because the files were not swept at 499 (their swept codes must be the replay's at the `TRIM_A` in use) and the detector's offset has not been run at those lower codes. `python3 bench/regenerate.py` runs bench `model` at tt, ss_hot and ff_cold through `signoff sim` side by side, writes the three committed files with their first line, sets and commits the balanced `TRIM_A` and runs the corners again (two passes unless `--passes` says otherwise), and writes the detector bench's offset codes, the replay's lowest q = 20 codes on the final files (78, 74 and 81 at tt, ss_hot and ff_cold now). It stops on uncommitted changes, so every file names a commit that holds its run.
 - The Python loop model (`model/sampled.py`, `model/rows.py`) takes the exact sampled loop, one charge impulse per comparison into the filter and VCO. The gated spur (`model/spur.py`) comes from the pump's charge moment and leakage through the filter, and the ungated spur from the accumulator's ramp at code/q, both at the lock point of 1/20. At tt the jitter estimate (`model/jitter.py`) integrates the VCO's phase noise from its impulse sensitivity (20 charge kicks in one transient) and .noise of its devices, the pump's noise current while on, the filter resistors, the edge jitter of the reference buffer, divider and PFD, the reference and the LO buffer, each through its loop transfer (`bench/blocks/noise.py`, decks `bench/noise_*.sp`).
 
-With the segmented varactor the local gain at the lock points of the row channels runs -58 to -66 MHz/V at tt. The design runs of bench `model` at commit 8dfc7b4 with `TRIM_A` at 515 (`bench/regenerate.py`, `signoff sim` one corner at a time, outside CI, schematic, on a machine with every core busy) gave the figures below. The committed parameter files `tests/cases/model_params_*.txt` are those runs' files. Those runs are of the pump before the sink drivers of commit 7167b15, and bench `model` has not been run on today's pump outside CI.
+With the segmented varactor the local gain at the lock points of the row channels runs -58 to -66 MHz/V at tt. The design runs of bench `model` at commit 8dfc7b4 with `TRIM_A` at 515 and the line's slope in the models (`bench/regenerate.py`, `signoff sim` one corner at a time, outside CI, schematic, on a machine with every core busy) gave the figures below; they are the last whole set of the bench's printed rows at the three corners. Those runs are of the pump before the sink drivers of commit 7167b15. The design runs of commit c84e3a5 that wrote today's files printed their rows, but their logs were emptied by a further run, so no figure here comes from them; the ff_cold column of the results table names the run that gives it.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
