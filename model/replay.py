@@ -9,7 +9,7 @@ BAND_WINDOW = 128
 COARSE_WINDOW = 64             # first two bits of the band search
 GAIN_WINDOW = 320
 GAIN_RANGE = (20, 400)
-TRIM_A = 515                   # A with 4 fractional bits, the register's reset value
+TRIM_A = 509                   # A with 4 fractional bits, the register's reset value
 # A comes from the lock points of every channel at the three corners, with the pump swept at
 # lock at the codes in use (rows.balance_trim, run by bench/regenerate.py).
 NINT = 17

@@ -31,7 +31,7 @@ module lisfrac_ctrl (
     output logic        irq
 );
 
-    localparam logic [11:0] TRIM_A_RESET = 12'd515;   // 32.1875, from the model's lock points at three corners
+    localparam logic [11:0] TRIM_A_RESET = 12'd509;   // 31.8125, from the model's lock points at three corners
 
     // RESET SYNCHRONIZER
     logic reset_meta, reset_sync_n;

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module lisfrac_regs #(
-    parameter logic [11:0] TRIM_A_RESET = 12'd515
+    parameter logic [11:0] TRIM_A_RESET = 12'd509
 ) (
     input  logic        clk,
     input  logic        rst_n,
