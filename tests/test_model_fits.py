@@ -827,3 +827,54 @@ def test_noise_inputs_read_back(tmp_path):
 def test_noise_inputs_refuse_other_objects(tmp_path):
     with pytest.raises(TypeError, match="set is not JSON"):
         model.write_noise_inputs(tmp_path, {"vco": {1, 2}}, [])
+
+
+def parabola(lead, bend):
+    """Charge whose slope is SLOPE at STATIC and changes by 2 * bend * SLOPE a second of lead."""
+    return SLOPE * (lead - STATIC) + bend * SLOPE * (lead - STATIC) ** 2
+
+
+def test_local_slope_of_a_parabola_bent_either_way():
+    # points to one side of the lag, where the line through them reads the slope of their middle
+    leads = [STATIC + offset * 1e-12 for offset in (-5, 3, 9, 15, 21, 24)]
+    for bend in (1e10, -1e10):
+        charges = [parabola(lead, bend) for lead in leads]
+        line = np.polyfit(leads, charges, 1)[0]
+        assert line == pytest.approx(SLOPE * (1 + bend * 2 * 11.17e-12), rel=0.05)
+        zero, slope = model.local_slope(leads, charges, STATIC + 2e-12)
+        assert zero == pytest.approx(STATIC, abs=1e-18)
+        assert slope == pytest.approx(SLOPE, rel=1e-6)
+
+
+def test_local_slope_of_a_line_is_its_slope_and_not_twice():
+    leads = [STATIC + offset * 1e-12 for offset in (-20, -10, 0, 10, 20, 60)]
+    charges = [2 * SLOPE * (lead - STATIC) for lead in leads]
+    assert model.local_slope(leads, charges, STATIC)[1] == pytest.approx(2 * SLOPE, rel=1e-9)
+    # the point 60 ps off lies outside the window and does not bend the fit
+    charges[-1] += 1e-12
+    assert model.local_slope(leads, charges, STATIC)[1] == pytest.approx(2 * SLOPE, rel=1e-9)
+
+
+def test_local_slope_of_falling_short_or_garbled_input_fails():
+    leads = [STATIC + offset * 1e-12 for offset in (-20, -10, 0, 10, 20)]
+    charges = [parabola(lead, 0.0) for lead in leads]
+    with pytest.raises(BenchError, match="not positive"):
+        model.local_slope(leads, [-charge for charge in charges], STATIC)
+    with pytest.raises(BenchError, match="within"):
+        model.local_slope(leads, charges, STATIC + 60e-12)
+    for bad_leads, bad_charges, static in ((leads, charges[:-1], STATIC), (leads, charges[:-1] + [math.nan], STATIC),
+                                           (leads, charges, math.nan), ([STATIC] * 5, charges, STATIC)):
+        with pytest.raises(BenchError):
+            model.local_slope(bad_leads, bad_charges, static)
+
+
+def test_pump_sweep_gives_the_local_slope_beside_the_line(monkeypatch):
+    def fake_run(corner, name, code, leads):
+        return list(leads), list(leads), [parabola(lead, 2e10) for lead in leads], 4e-6
+
+    monkeypatch.setattr(model, "sweep_run", fake_run)
+    result = model.pump_sweep(None, 25, guess=STATIC)
+    assert result["local_a"] == pytest.approx(SLOPE, rel=1e-6)
+    assert result["local_s"] == pytest.approx(STATIC, abs=1e-18)
+    # the fraction keeps the line through the window
+    assert result["fraction"] == pytest.approx(result["slope_a"] / (25 * 4e-6), rel=1e-12)

@@ -527,6 +527,33 @@ def lock_slope(leads, charges, window=LOCK_WINDOW, points=LOCK_POINTS):
     raise BenchError("lock slope: the points within the window do not settle")
 
 
+def local_slope(leads, charges, static, window=LOCK_WINDOW, points=LOCK_POINTS):
+    """Zero charge of the parabola through the comparisons within window of the static lag, and
+    the parabola's slope there.
+
+    In lock each comparison sees the static lag and a few picoseconds about it, so the loop's
+    small-signal gain is the charge's slope there. The line through the window weighs the far
+    points as much as the near ones and reads low where the charge bends near the lag."""
+    leads, charges = detector.paired(leads, charges, "local slope: leads and charges")
+    if not math.isfinite(static):
+        raise BenchError("local slope: the static lag is not finite")
+    near = np.abs(leads - static) <= window * (1 + 1e-9)
+    if near.sum() < max(points, 3):
+        raise BenchError(f"local slope: {near.sum()} comparisons within {window * 1e12:.0f} ps of the "
+                         f"static lag {static * 1e12:.1f} ps, {points} needed")
+    if np.unique(leads[near]).size < 3:
+        raise BenchError("local slope: fewer than three distinct leads near the static lag")
+    parabola = np.polyfit((leads[near] - static) / window, charges[near], 2)
+    roots = [float(root.real) for root in np.roots(parabola) if abs(root.imag) < 1e-9 and abs(root.real) <= 1]
+    if not roots:
+        raise BenchError("local slope: the parabola has no zero within the window")
+    root = min(roots, key=abs)
+    slope = float(np.polyval(np.polyder(parabola), root) / window)
+    if not slope > 0:
+        raise BenchError(f"local slope: {slope:.3g} A at the zero, not positive")
+    return static + root * window, slope
+
+
 def crossing(leads, charges, reach=REACH):
     """Divider lead at which the charge crosses zero, rising with the lead, or a BenchError.
 
@@ -641,8 +668,10 @@ def pump_sweep(corner, code, runs=FINE_RUNS, guess=None):
         units.append(more_lsb)
     lsb = float(np.mean(units))
     static, slope, fixed = lock_slope(leads, charges)
+    local_static, local = local_slope(leads, charges, static)
     return {"code": code, "static_s": static, "slope_a": slope, "fixed_c": fixed, "lsb_a": lsb,
-            "fraction": slope / (code * lsb), "asked": asked, "leads": leads, "charges": charges}
+            "local_s": local_static, "local_a": local, "fraction": slope / (code * lsb), "asked": asked, "leads": leads,
+            "charges": charges}
 
 
 def lead_shifts(sweeps):
@@ -883,8 +912,8 @@ def parameters(corner):
                    "cmp_moment_cs": pump["cmp_moment_cs"], "wide_window_s": pump["wide_window_s"],
                    "div_delay_s": delay, "div_width_s": width, "divider_fmax_hz": fmax})
     for k, sweep in enumerate(sweeps):
-        values.update({f"pump_code_k{k}": sweep["code"], f"pump_gain_a_k{k}": sweep["slope_a"] / sweep["code"],
-                       f"pump_fixed_c_k{k}": sweep["fixed_c"]})
+        values.update({f"pump_code_k{k}": sweep["code"], f"pump_gain_a_k{k}": sweep["local_a"] / sweep["code"],
+                       f"pump_fixed_c_k{k}": -sweep["local_a"] * sweep["local_s"]})
     values.update(detector.compliance_parameters(compliance))
     note = (f"Schematic block runs at {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C).\n"
             f"VCO grid from the tank fit to {len(measured)} forced points at {len(levels)} control levels, "
@@ -899,10 +928,11 @@ def parameters(corner):
             f"{len(COARSE_LEADS)} at 0 and +-50 ps and {len(FINE_OFFSETS)} about the static lag (the coarse ones only at "
             f"the lowest, highest and middle codes),\n"
             f"each against its lead measured from div_g to ref_g at vdd/2,\n"
-            f"give the static lag, the slope within {LOCK_WINDOW * 1e12:.0f} ps of it over the code (pump_gain_a_kN) "
-            f"and that line's charge\n"
-            f"at zero lag (pump_fixed_c_kN). The models take both linear in the code between the swept codes and "
-            f"held beyond them.\n"
+            f"give the static lag, and over the code the slope at its zero of the parabola through the comparisons "
+            f"within {LOCK_WINDOW * 1e12:.0f} ps of it (pump_gain_a_kN)\n"
+            f"and the charge at zero lag of the line of that slope through that zero (pump_fixed_c_kN). "
+            f"The models take both linear in the code\n"
+            f"between the swept codes and held beyond them.\n"
             f"pump_unit_a is the bias block's iref/5 in those runs.\n"
             f"pump_ungated_gain_ratio and pump_ungated_fixed_c from the detector bench's product deck with Change "
             f"held open,\n"
@@ -937,6 +967,7 @@ def parameters(corner):
             file=sys.stderr)
         figure(f"pump_static_lag_ps_{code}", sweep["static_s"] * 1e12)
         figure(f"pump_slope_ua_per_code_{code}", sweep["slope_a"] / code * 1e6)
+        figure(f"pump_local_ua_per_code_{code}", sweep["local_a"] / code * 1e6)
         figure(f"pump_fraction_{code}", sweep["fraction"])
         figure(f"pump_fixed_at_lock_fc_{code}", sweep["fixed_c"] * 1e15)
     shift_low, shift_high = lead_shifts(sweeps)
