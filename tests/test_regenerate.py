@@ -39,8 +39,10 @@ def test_set_offset_codes_rewrites_the_table(tmp_path, monkeypatch):
     copy = tmp_path / "detector.py"
     copy.write_text(regenerate.DETECTOR.read_text())
     monkeypatch.setattr(regenerate, "DETECTOR", copy)
+    held = re.search(r'"ss_rc_low": (\d+)', copy.read_text()).group(1)
     regenerate.set_offset_codes({"tt": 70, "ss_hot": 66, "ff_cold": 73})
-    assert 'OFFSET_CODE = {"tt": 70, "ss_hot": 66, "ff_cold": 73, "ss_rc_low": 68}' in copy.read_text()
+    # the crossing's code, which no replay gives, is kept
+    assert f'OFFSET_CODE = {{"tt": 70, "ss_hot": 66, "ff_cold": 73, "ss_rc_low": {held}}}' in copy.read_text()
 
 
 def test_a_missing_definition_stops_the_script(tmp_path, monkeypatch):

@@ -33,12 +33,12 @@ OFFSET_WINDOW = 40e-12
 OFFSET_POINTS = 3
 OFFSET_BOUND = 200e-12
 # Lowest code the logic picks at q = 20 at each corner, from the bench model's replay of the
-# calibration over all 174 legal channels with TRIM_A 515. The bench can't run the model, so the
+# calibration over all 174 legal channels with TRIM_A 509. The bench can't run the model, so the
 # codes are kept here, and the bench model fails when its replay gives a lower one. The crossing
 # ss_rc_low has no replay. Its code is ss_hot's scaled by the Kvco of band 8 at the two, -58.6
 # and -64.3 MHz/V in the crossing runs of commit 97c6d4f, because the logic's code follows its
 # gain count and nothing of the pump.
-OFFSET_CODE = {"tt": 79, "ss_hot": 75, "ff_cold": 82, "ss_rc_low": 68}
+OFFSET_CODE = {"tt": 78, "ss_hot": 74, "ff_cold": 81, "ss_rc_low": 67}
 CONTROL_RANGE = (0.4, 1.3)     # vctrl span the pump must serve, from the VCO's tuning curve
 CP_LEVELS = (("low", CONTROL_RANGE[0]), ("mid", sum(CONTROL_RANGE) / 2), ("high", CONTROL_RANGE[1]))
 WIDE_CASES = (("wide_lead1p5", 1.5e-9), ("wide_0p3", 0.3e-9), ("wide_lag1p5", -1.5e-9))
