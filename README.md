@@ -48,7 +48,7 @@ Every figure below comes from the schematic (no block is drawn yet) with junctio
 | least band overlap (`band_overlap`) | 20 % of a step or more | 109.7 | 94.5 | 126.6 | bench `vco` |
 | VCO gain spread over the lock span (`kvco_flatness`) | 22 % or less | 4.0 | 10.5 | 5.3 | bench `vco` |
 | lowest `vctrl` of a falling curve (`kvco_monotonic`) | 0.1 V or lower | 0.05 | 0.05 | 0.05 | bench `vco` |
-| static phase offset at the lowest q = 20 code (79, 75, 82), worst of 0.4, 0.85 and 1.3 V, at the block's ports with `div` driven and loaded as in lisfrac, pump into the loop filter from the bias block (`static_phase_offset`, `static_phase_offset_corners`, ps) | 50 ps or less | 18.5, and 29.9 over 8 of the 20 mismatch samples (1 to 6, 19 and 20) | 12.4, and 45.7 over 20 mismatch samples | 18.7, and 27.4 over 20 mismatch samples | bench `detector`, design runs of `signoff sim` at commit 7167b15 |
+| static phase offset at the lowest q = 20 code (79, 75, 82), worst of 0.4, 0.85 and 1.3 V, at the block's ports with `div` driven and loaded as in lisfrac, pump into the loop filter from the bias block (`static_phase_offset`, `static_phase_offset_corners`, ps) | 50 ps or less | 18.5, and 29.9 over 8 of the 20 mismatch samples (1 to 6, 19 and 20) | 12.4, and 45.7 over 20 mismatch samples | 18.7, and 27.4 over 20 mismatch samples | bench `detector`, design runs of `signoff sim` at commit 7167b15, at codes 79, 75 and 82; the codes are now 78, 74 and 81 (`TRIM_A` 509), not run outside CI |
 | `wide` at 1.5 ns lead and lag, and at 0.3 ns | 1, 1 and 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | bench `detector` |
 | bias moved at the next comparison by the code step at q = 4 and q = 20 (`pump_code_step_q4`, `_q20`, mV), from code 31/4 to 31 and 175/20 to 175, the plan's codes rather than the logic's (17 and 88 at tt) | 10 mV or less | 31.5, 36.8 (missed) | 28.7, 32.9 (missed) | 28.8, 33.9 (missed) | bench `detector`, design runs of `signoff sim` at commit 7167b15 |
 | settled LO error, whole loop on transistors (`lock_transistors_typical`) | 20 ppm or less | 12.1 (VCO warm start, see below) | | | bench `loop`, at the plan's code 22 (see Loop runs for the logic's code) |
