@@ -55,12 +55,12 @@ Every figure below comes from the schematic (no block is drawn yet) with junctio
 | supply power in gated lock (`power`) | 20 mW or less | 8.23 | | | bench `loop`, at the plan's code 22 (see Loop runs for the logic's code) |
 | miscounted divider periods in ten cycles (`ten_cycles_count`) | 0 | 0 | 0 | 0 | bench `loop`, at the plan's codes 22, 20 and 24 (see Loop runs for the logic's) |
 | pump correction of the right sign and size from a lead and a lag (`ten_cycles_correction`) | 1 | 1 | 1 | 1 | bench `loop`, at the plan's codes 22, 20 and 24 (see Loop runs for the logic's) |
-| pump's delivered fraction: slope within 25 ps of the static lag over code × iref/5, worse of the lowest and highest swept codes (`pump_delivered_fraction`) | 0.95 to 1.05 | 1.300 (missed) | 1.107 (missed, before the sink drivers of commit 7167b15) | 1.377 (missed) | bench `model`, tt and ff_cold in the spec stage of the CI run of commit 408edb2, ss_hot in the design run of commit 8dfc7b4 |
+| pump's delivered fraction: slope within 25 ps of the static lag over code × iref/5, worse of the lowest and highest swept codes (`pump_delivered_fraction`) | 0.95 to 1.05 | 1.300 (missed) | 1.107 (missed, before the sink drivers of commit 7167b15) | 1.360 (missed) | bench `model`, tt in the spec stage of the CI run of commit 408edb2, ss_hot in the design run of commit 8dfc7b4, ff_cold in the design run of commit ef43bc1 (`TRIM_A` 509) |
 | settled LO error, behavioural VCO and dividers (`settling_behavioural`) | 20 ppm or less | 10.9 | 4.7 | 13.3 | bench `loop`, at the plan's codes 22, 20 and 24 (see Loop runs for the logic's) |
 | model against the deck after a phase step (`model_agreement`) | 20 % or less | 12.1 | 4.5 | 2.6 | bench `loop`, at the plan's codes 22, 20 and 24 (see Loop runs for the logic's) |
 | divider margin (`divider_margin`) | 10 % or more | 98.3 | 66.5 | 117.3 | bench `model` |
-| bandwidth at the lock points of q = 4, 10, 20, farthest from 400 kHz (`bandwidth_q4`, `_q10`, `_q20`) | 320 to 480 kHz | 347.6, 373.9, 439.8 | 342.1, 366.9, 348.3 (before the sink drivers of commit 7167b15) | 341.9, 377.8, 461.1 | bench `model`, tt and ff_cold in the spec stage of the CI run of commit 408edb2, ss_hot in the design run of commit 8dfc7b4 (see Model) |
-| lowest margin over those lock points (`phase_margin_q4`, `_q10`, `_q20`) | 50 degrees or more | 60.9, 58.9, 56.1 | 59.0, 58.7, 57.8 (before the sink drivers) | 58.9, 58.5, 55.6 | as the row above |
+| bandwidth at the lock points of q = 4, 10, 20, farthest from 400 kHz (`bandwidth_q4`, `_q10`, `_q20`) | 320 to 480 kHz | 347.6, 373.9, 439.8 | 342.1, 366.9, 348.3 (before the sink drivers of commit 7167b15) | 335.2, 374.6, 472.2 | bench `model`, tt in the spec stage of the CI run of commit 408edb2 and ss_hot in the design run of commit 8dfc7b4, both at `TRIM_A` 515 with the line's slope; ff_cold in the design run of commit ef43bc1, at 509 with the slope at the lock point (see Model) |
+| lowest margin over those lock points (`phase_margin_q4`, `_q10`, `_q20`) | 50 degrees or more | 60.9, 58.9, 56.1 | 59.0, 58.7, 57.8 (before the sink drivers) | 58.8, 58.5, 55.5 | as the row above |
 | lock time, worst over the channel set at four release phases and the hops (`lock_time`) | 30 µs or less | 28.4 | 28.7 (before the sink drivers) | 27.9 | as the bandwidth row |
 | gated spur at 5 MHz, s/q = 1/20 (`spur_gated`), ungated beside it | -40 dBc or lower | -69.9 (-41.9 ungated) | -72.5 (-43.8), the CI run of commit 38b4131 | -72.2 (-41.1) | as the bandwidth row |
 | LO jitter 10 kHz to 50 MHz, s/q = 1/20, estimate (`jitter`) | 3 ps rms or less | 1.74 | | | bench `model`'s noise runs at the logic's code 88, in the spec stage of the CI run of commit 408edb2 |
