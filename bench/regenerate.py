@@ -95,8 +95,7 @@ def set_offset_codes(codes):
 
 
 def lowest_q20_code(values):
-    # the trim in use, not the default that rows bound when it was first imported
-    replayed, _ = rows.replay_all(values, replay.TRIM_A)
+    replayed, _ = rows.replay_all(values)
     return min(code for (_, q), outcomes in replayed.items() if q == 20 for _, code in outcomes)
 
 
@@ -112,7 +111,7 @@ def main():
         with ThreadPoolExecutor(len(CORNERS)) as pool:
             written = dict(zip(CORNERS, pool.map(lambda corner: run_corner(corner, arguments.jobs), CORNERS)))
         files = {corner: keep_params(corner, written[corner], commit) for corner in CORNERS}
-        trim_a, (low, high) = rows.balance_trim(list(files.values()), replay.TRIM_A)
+        trim_a, (low, high) = rows.balance_trim(list(files.values()))
         print(f"pass {number} at commit {commit}, TRIM_A {replay.TRIM_A}: balanced A {trim_a}, "
               f"{low / 1e3:.1f} to {high / 1e3:.1f} kHz over every lock point of the three corners")
         moved = trim_a if trim_a != replay.TRIM_A else None

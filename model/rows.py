@@ -276,8 +276,10 @@ def control_end_rows(params, channels):
     return rows
 
 
-def replay_all(params, trim_a=replay.TRIM_A):
-    """Band and code outcomes of the replayed calibration for every legal channel."""
+def replay_all(params, trim_a=None):
+    """Band and code outcomes of the replayed calibration for every legal channel, at trim_a or
+    the TRIM_A in use when called."""
+    trim_a = replay.TRIM_A if trim_a is None else trim_a
     curves = [band_curve(params, band) for band in range(16)]
     (reference,) = need(params, "ref_hz")
     frequencies = replay.tap_frequencies(params, curves)
@@ -335,7 +337,7 @@ def trim_spread(corners, trim_a):
     return min(values), max(values)
 
 
-def centre_trim(corners, start=replay.TRIM_A):
+def centre_trim(corners, start=None):
     """A (4 fractional bits) whose lowest and highest bandwidth over the corners have their
     geometric mean nearest 400 kHz, with that spread.
 
@@ -345,7 +347,7 @@ def centre_trim(corners, start=replay.TRIM_A):
         low, high = trim_spread(corners, trim_a)
         return math.log(math.sqrt(low * high) / TARGET_HZ), (low, high)
 
-    trim_a = int(start)
+    trim_a = int(replay.TRIM_A if start is None else start)
     error, _ = miss(trim_a)
     for _ in range(3):
         trim_a = max(1, round(trim_a * math.exp(-error)))
@@ -362,7 +364,7 @@ def centre_trim(corners, start=replay.TRIM_A):
     return best, tried[best][1]
 
 
-def balance_trim(corners, start=replay.TRIM_A, reach=16):
+def balance_trim(corners, start=None, reach=16):
     """A within reach of the centred one whose lowest and highest bandwidth over the corners leave
     the largest margin to the nearer limit, in ratio, with that spread.
 
