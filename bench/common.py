@@ -1,10 +1,14 @@
 """Corner set-up, ngspice runs and figure printing shared by the block benches."""
+import contextlib
+import fcntl
 import os
 import pathlib
 import re
 import resource
 import subprocess
 import sys
+import tempfile
+import time
 
 import numpy as np
 
@@ -65,9 +69,48 @@ class Corner:
         return f".include {self.header}\n.include {self.netlist}\n"
 
 
+# CORES
+# signoff runs up to one bench a core, and most benches run several ngspice at once, so the benches
+# side by side asked for about three simulators a core. Every ngspice run of every bench on the
+# machine now holds one of as many slots as there are cores, each a lock file in one folder.
+SLOT_FOLDER = pathlib.Path(tempfile.gettempdir()) / "lisfrac-cores"
+SLOT_LOOK = 0.2                # s between looks for a free slot
+
+
+@contextlib.contextmanager
+def core_slot(count=None, folder=SLOT_FOLDER, patience=None):
+    """Hold one of count slots (the cores this process may use) while the block runs.
+
+    Waits for a free slot, without end unless patience (s) is given."""
+    count = len(os.sched_getaffinity(0)) if count is None else count
+    if not isinstance(count, int) or count < 1:
+        raise BenchError(f"core slots: {count!r} is not a count of one or more")
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    start = time.monotonic()
+    while True:
+        for index in range(count):
+            handle = open(folder / f"core{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        if patience is not None and time.monotonic() - start > patience:
+            raise BenchError(f"core slots: none of {count} in {folder} came free within {patience} s")
+        time.sleep(SLOT_LOOK)
+
+
 def run_ngspice(deck, folder, log, label):
     """Run ngspice on a deck file in a folder; any exit code or error line fails. Returns its output."""
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    with core_slot():
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"{label}: ngspice exited {result.returncode}, see {log}")

@@ -70,7 +70,8 @@ xrforce force_src force vss sky130_fd_pr__res_high_po W=1 L=1 mult=1 m=1
 .ic v(cp)={start} v(cp_filter)={start} v(xfilt.zero)={start} v(vctrl)={start}
 .ic v(xdet.xpfd.uq)=0 v(xdet.xpfd.dq)=0 v(xdet.xpfd.w)=0 v(xdet.xflop.q1)=0 v(xdet.xflop.q2)=0 v(xdet.xflop.am1)=0
 
-.option method=trap reltol=1e-4
+* KLU gave the same offsets to four digits as the default solver, for a fifth less CPU a mismatch sample
+.option method=trap reltol=1e-4 klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -41,8 +41,10 @@ BIAS_WINDOW = 2e-9
 FILTER_NODES = ("xtop.xfilt.zero", "xtop.cp", "xtop.vctrl")
 
 # Design runs on a machine with fewer cores may run fewer ngspice at a time; CI never sets it.
+# Four, so the four ten-cycle runs go at once; the core slots keep the machine from running more
+# simulators than cores.
 POOL_VARIABLE = "LISFRAC_LOOP_POOL"
-POOL = 3
+POOL = 4
 
 TRIM_SOURCES = (ROOT / "rtl" / "lisfrac_trim.sv", ROOT / "bench" / "trim_driver.sv")
 CTRL_SOURCE = ROOT / "rtl" / "lisfrac_ctrl.sv"

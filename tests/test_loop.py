@@ -952,13 +952,13 @@ def test_search_runs_only_the_bands_the_search_visits(monkeypatch):
     assert ends(outcomes) == [(7, "")]
 
 
-@pytest.mark.parametrize("text,size", [("", 3), ("1", 1), ("2", 2)])
+@pytest.mark.parametrize("text,size", [("", 4), ("1", 1), ("3", 3)])
 def test_pool_size_from_the_environment(monkeypatch, text, size):
     monkeypatch.setenv(loop_setup.POOL_VARIABLE, text)
     assert loop_setup.pool_size() == size
 
 
-@pytest.mark.parametrize("text", ["0", "4", "two", "-1"])
+@pytest.mark.parametrize("text", ["0", "5", "two", "-1"])
 def test_pool_size_refuses_a_garbled_value(monkeypatch, text):
     monkeypatch.setenv(loop_setup.POOL_VARIABLE, text)
     with pytest.raises(common.BenchError):

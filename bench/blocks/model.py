@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 from model import replay, rn_run, rows as loop_rows  # noqa: E402
 from model.params import read_params, write_params  # noqa: E402
 
-PROCESSES = 3                  # ngspice runs at a time
+PROCESSES = 4                  # ngspice runs at a time, within the machine's core slots
 PARAMS_FILE = "model_params.txt"
 REF_HZ = 100e6
 
