@@ -404,8 +404,8 @@ run covers it and whether that run exists yet.
      - The sweep fits the static lag, the slope and the fixed charge against the lead measured
        from ``div_g`` to ``ref_g`` at every comparison, which differs from the asked lead by
        -0.57 to +0.87 ps. ``TRIM_A`` went from 522 to 516, centred on the refitted files, and
-       the detector's offset codes to 79, 75 and 82. Each committed parameter file names the
-       run that wrote it in its first line.
+       the detector's offset codes to 79, 75 and 82 (78, 74 and 81 at today's 509). Each
+       committed parameter file names the run that wrote it in its first line.
      - ``tests/test_model_params.py`` checks each file's first line, its swept codes against the
        replay at the ``TRIM_A`` in use, and the offset codes (exists).
    * - R44

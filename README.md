@@ -39,7 +39,7 @@ Buses are named bit by bit because brackets clash with the XSPICE vectors of the
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) with junction areas and estimated wire loads. Unless a cell says otherwise it is from the spec stage of the CI run of commit 38b4131 (`.ci/run` in a clean clone with an empty HOME, `signoff run signoff/lisfrac.toml`). The jitter is an estimate from .noise and the VCO's impulse sensitivity, not a simulation of random noise.
+Every figure below comes from the schematic (no block is drawn yet) with junction areas and estimated wire loads. Unless a cell says otherwise it is from the spec stage of the CI run of commit 35d792c (`.ci/run` in a clean clone with an empty HOME, `signoff run signoff/lisfrac.toml`, 8 cores). The jitter is an estimate from .noise and the VCO's impulse sensitivity, not a simulation of random noise.
 
 | row | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
@@ -48,29 +48,29 @@ Every figure below comes from the schematic (no block is drawn yet) with junctio
 | least band overlap (`band_overlap`) | 20 % of a step or more | 109.7 | 94.5 | 126.6 | bench `vco` |
 | VCO gain spread over the lock span (`kvco_flatness`) | 22 % or less | 4.0 | 10.5 | 5.3 | bench `vco` |
 | lowest `vctrl` of a falling curve (`kvco_monotonic`) | 0.1 V or lower | 0.05 | 0.05 | 0.05 | bench `vco` |
-| static phase offset at the lowest q = 20 code (79, 75, 82), worst of 0.4, 0.85 and 1.3 V, at the block's ports with `div` driven and loaded as in lisfrac, pump into the loop filter from the bias block (`static_phase_offset`, `static_phase_offset_corners`, ps) | 50 ps or less | 18.5, and 29.9 over 8 of the 20 mismatch samples (1 to 6, 19 and 20) | 12.4, and 45.7 over 20 mismatch samples | 18.7, and 27.4 over 20 mismatch samples | bench `detector`, design runs of `signoff sim` at commit 7167b15, at codes 79, 75 and 82; the codes are now 78, 74 and 81 (`TRIM_A` 509), not run outside CI |
+| static phase offset at the lowest q = 20 code (78, 74, 81), worst of 0.4, 0.85 and 1.3 V, at the block's ports with `div` driven and loaded as in lisfrac, pump into the loop filter from the bias block (`static_phase_offset`, `static_phase_offset_corners`, ps) | 50 ps or less | 17.8 nominal; 4.5 to 32.3 over 20 mismatch samples | 12.7 nominal; 7.3 to 45.5 over 20 mismatch samples | 18.4 nominal; 6.4 to 27.2 over 20 mismatch samples | bench `detector` |
 | `wide` at 1.5 ns lead and lag, and at 0.3 ns | 1, 1 and 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | bench `detector` |
-| bias moved at the next comparison by the code step at q = 4 and q = 20 (`pump_code_step_q4`, `_q20`, mV), from code 31/4 to 31 and 175/20 to 175, the plan's codes rather than the logic's (17 and 88 at tt) | 10 mV or less | 31.5, 36.8 (missed) | 28.7, 32.9 (missed) | 28.8, 33.9 (missed) | bench `detector`, design runs of `signoff sim` at commit 7167b15 |
-| settled LO error, whole loop on transistors (`lock_transistors_typical`) | 20 ppm or less | 12.1 (VCO warm start, see below) | | | bench `loop`, at the plan's code 22 (see Loop runs for the logic's code) |
-| supply power in gated lock (`power`) | 20 mW or less | 8.23 | | | bench `loop`, at the plan's code 22 (see Loop runs for the logic's code) |
-| miscounted divider periods in ten cycles (`ten_cycles_count`) | 0 | 0 | 0 | 0 | bench `loop`, at the plan's codes 22, 20 and 24 (see Loop runs for the logic's) |
-| pump correction of the right sign and size from a lead and a lag (`ten_cycles_correction`) | 1 | 1 | 1 | 1 | bench `loop`, at the plan's codes 22, 20 and 24 (see Loop runs for the logic's) |
-| pump's delivered fraction: slope within 25 ps of the static lag over code × iref/5, worse of the lowest and highest swept codes (`pump_delivered_fraction`) | 0.95 to 1.05 | 1.300 (missed) | 1.107 (missed, before the sink drivers of commit 7167b15) | 1.360 (missed) | bench `model`, tt in the spec stage of the CI run of commit 408edb2, ss_hot in the design run of commit 8dfc7b4, ff_cold in the design run of commit ef43bc1 (`TRIM_A` 509) |
-| settled LO error, behavioural VCO and dividers (`settling_behavioural`) | 20 ppm or less | 10.9 | 4.7 | 13.3 | bench `loop`, at the plan's codes 22, 20 and 24 (see Loop runs for the logic's) |
-| model against the deck after a phase step (`model_agreement`) | 20 % or less | 12.1 | 4.5 | 2.6 | bench `loop`, at the plan's codes 22, 20 and 24 (see Loop runs for the logic's) |
+| bias moved at the next comparison by the code step at q = 4 and q = 20 (`pump_code_step_q4`, `_q20`, mV), from code 31/4 to 31 and 175/20 to 175, the plan's codes rather than the logic's (17 and 86 at tt) | 10 mV or less | 31.5, 36.8 (missed) | 28.7, 32.9 (missed) | 28.8, 33.9 (missed) | bench `detector` |
+| settled LO error, whole loop on transistors (`lock_transistors_typical`) | 20 ppm or less | 1.11 | | | bench `loop`, at the logic's code 17 |
+| supply power in gated lock (`power`) | 20 mW or less | 8.22 | | | bench `loop`, at the logic's code 17 |
+| miscounted divider periods in ten cycles (`ten_cycles_count`) | 0 | 0 | 0 | 0 | bench `loop`, at the logic's codes 17, 16 and 17 |
+| pump correction of the right sign and size from a lead and a lag (`ten_cycles_correction`) | 1 | 1 | 1 | 1 | bench `loop`, at the logic's codes |
+| pump's delivered fraction: slope within 25 ps of the static lag over code × iref/5, worse of the lowest and highest swept codes (`pump_delivered_fraction`) | 0.95 to 1.05 | 1.302 (missed) | 1.159 (missed) | 1.360 (missed) | bench `model` |
+| settled LO error, behavioural VCO and dividers (`settling_behavioural`) | 20 ppm or less | 7.5 | 9.8 | 9.8 | bench `loop`, at the logic's codes |
+| model against the deck after a phase step (`model_agreement`) | 20 % or less | 8.2 | 5.7 | 2.6 | bench `loop`, at the logic's codes |
 | divider margin (`divider_margin`) | 10 % or more | 98.3 | 66.5 | 117.3 | bench `model` |
-| bandwidth at the lock points of q = 4, 10, 20, farthest from 400 kHz (`bandwidth_q4`, `_q10`, `_q20`) | 320 to 480 kHz | 347.6, 373.9, 439.8 | 342.1, 366.9, 348.3 (before the sink drivers of commit 7167b15) | 335.2, 374.6, 472.2 | bench `model`, tt in the spec stage of the CI run of commit 408edb2 and ss_hot in the design run of commit 8dfc7b4, both at `TRIM_A` 515 with the line's slope; ff_cold in the design run of commit ef43bc1, at 509 with the slope at the lock point (see Model) |
-| lowest margin over those lock points (`phase_margin_q4`, `_q10`, `_q20`) | 50 degrees or more | 60.9, 58.9, 56.1 | 59.0, 58.7, 57.8 (before the sink drivers) | 58.8, 58.5, 55.5 | as the row above |
-| lock time, worst over the channel set at four release phases and the hops (`lock_time`) | 30 µs or less | 28.4 | 28.7 (before the sink drivers) | 27.9 | as the bandwidth row |
-| gated spur at 5 MHz, s/q = 1/20 (`spur_gated`), ungated beside it | -40 dBc or lower | -69.9 (-41.9 ungated) | -72.5 (-43.8), the CI run of commit 38b4131 | -72.2 (-41.1) | as the bandwidth row |
-| LO jitter 10 kHz to 50 MHz, s/q = 1/20, estimate (`jitter`) | 3 ps rms or less | 1.74 | | | bench `model`'s noise runs at the logic's code 88, in the spec stage of the CI run of commit 408edb2 |
-| logic bench failures and cases, unknown outputs after reset | 0, 8 or more, 0 | 0, 34, 0 (two listed misses) | | | bench `logic` |
+| bandwidth at the lock points of q = 4, 10, 20, farthest from 400 kHz (`bandwidth_q4`, `_q10`, `_q20`) | 320 to 480 kHz | 348.9, 363.9, 441.0 | 346.9, 340.4, 356.1 | 334.9, 374.6, 472.2 | bench `model`, `TRIM_A` 509 with the slope at the lock point (see Model) |
+| lowest margin over those lock points (`phase_margin_q4`, `_q10`, `_q20`) | 50 degrees or more | 60.9, 59.1, 56.4 | 59.0, 59.4, 57.4 | 58.8, 58.5, 55.5 | bench `model` |
+| lock time, worst over the channel set at four release phases and the hops (`lock_time`) | 30 µs or less | 28.5 | 28.8 | 27.9 | bench `model` |
+| gated spur at 5 MHz, s/q = 1/20 (`spur_gated`), ungated beside it | -40 dBc or lower | -69.9 (-41.9 ungated) | -72.7 (-43.7) | -72.2 (-41.1) | bench `model` |
+| LO jitter 10 kHz to 50 MHz, s/q = 1/20, estimate (`jitter`) | 3 ps rms or less | 1.72 | | | bench `model`'s noise runs at the logic's code 86 |
+| logic bench failures and cases, unknown outputs after reset | 0, 8 or more, 0 | 0, 46, 0 | | | bench `logic` |
 
-The bias start-up rows (bench `startup`) and `model_assertions` (0 at every corner) passed in the same run. `doc/plots/phase_noise.png` splits the 1.83 ps estimate by source at the code the logic picks for 1/20 at tt (88): pump 1.77, filter resistors 0.25 and 0.24, PFD edges 0.21, VCO 0.18 ps and the rest under 0.12 ps (design run of bench `model` at tt at commit 23ae4e0 through `make phase-noise-plot`, schematic, the same figures as the CI run). The earlier pump gave 2.77 ps at its code near 175.
+The bias start-up rows (bench `startup`) and `model_assertions` (0 at every corner) passed in the same run. `doc/plots/phase_noise.png` splits the 1.83 ps estimate by source at the code the logic picks for 1/20 at tt (88): pump 1.77, filter resistors 0.25 and 0.24, PFD edges 0.21, VCO 0.18 ps and the rest under 0.12 ps (design run of bench `model` at tt at commit 23ae4e0 through `make phase-noise-plot`, schematic); the CI run of commit 35d792c gives 1.72 ps at the code the logic now picks there (86). The earlier pump gave 2.77 ps at its code near 175.
 
-Over all 174 legal channels the bench `model` replays the logic's band choice and trim, and the bandwidth at every outcome's lock point lies within 357.7 to 410.8 kHz at tt, 342.1 to 391.4 kHz at ss_hot and 336.6 to 459.1 kHz at ff_cold, with 55.3 degrees or more (the design runs of commit 8dfc7b4 below, at `TRIM_A` 515 with the line's slope). On the committed files of commit c84e3a5 at `TRIM_A` 509 the loop model gives 335.1 to 473.5 kHz over the three corners (see Model).
+Over all 174 legal channels the bench `model` replays the logic's band choice and trim, and the bandwidth at every outcome's lock point lies within 338.3 to 441.0 kHz at tt, 335.1 to 382.3 kHz at ss_hot and 334.9 to 473.5 kHz at ff_cold, with 55.4 degrees or more (`TRIM_A` 509, the slope at the lock point).
 
-The bench `detector` drives `div` from a copy of the counters' output stage with their 5 fF and lisfrac's 10 fF of wire, and reads the static offset at the block's ports, from the rise of `div` to that of `ref_in` at vdd/2. A short run with comparisons 20 ns apart finds the zero, and three comparisons within 20 ps of it, 100 ns apart (half the q = 20 period), give the line whose zero is the offset. Each run opens with one comparison at the middle lead that only settles the PFD. The spacing moves the zero a little. On the pump before its driver change, at ss_hot, code 75 and 0.4 V on `cp`, it read 48.0, 47.0 and 45.8 ps with comparisons 40, 100 and 200 ns apart (design runs of commit 2dfc21f, schematic). On today's pump the two worst of the 20 ss_hot mismatch samples read 35.5, 45.7 and 20.4 ps and 37.1, 43.9 and 22.1 ps at 0.4, 0.85 and 1.3 V with comparisons 200 ns apart (design runs of commit 7167b15), 35.7, 44.7 and 21.9 ps and 37.5, 43.0 and 23.6 ps with the bench as it is (100 ns apart), and 32.9, 43.2 and 20.3 ps and 34.1, 41.3 and 20.8 ps with comparisons 40 ns apart, which read low because the bias has not settled from the comparison before (design runs of the benches of commits 59e6f96 and 4fb3106, schematic). With comparisons 200 ns apart a sample took 6.0 CPU minutes at ss_hot on a loaded machine, and the 60 samples of CI would have kept the loop bench from starting for most of an hour. The bench as it is took 3.0 CPU minutes a sample with six ngspice on the machine.
+The bench `detector` drives `div` from a copy of the counters' output stage with their 5 fF and lisfrac's 10 fF of wire, and reads the static offset at the block's ports, from the rise of `div` to that of `ref_in` at vdd/2. A short run with comparisons 20 ns apart finds the zero, and three comparisons within 20 ps of it, 100 ns apart (half the q = 20 period), give the line whose zero is the offset. Each run opens with one comparison at the middle lead that only settles the PFD. The spacing moves the zero a little. On the pump before its driver change, at ss_hot, code 75 and 0.4 V on `cp`, it read 48.0, 47.0 and 45.8 ps with comparisons 40, 100 and 200 ns apart (design runs of commit 2dfc21f, schematic). On today's pump the two worst of the 20 ss_hot mismatch samples read 35.5, 45.7 and 20.4 ps and 37.1, 43.9 and 22.1 ps at 0.4, 0.85 and 1.3 V with comparisons 200 ns apart (design runs of commit 7167b15), 35.7, 44.7 and 21.9 ps and 37.5, 43.0 and 23.6 ps with the bench as it is (100 ns apart), and 32.9, 43.2 and 20.3 ps and 34.1, 41.3 and 20.8 ps with comparisons 40 ns apart, which read low because the bias has not settled from the comparison before (design runs of the benches of commits 59e6f96 and 4fb3106, schematic). With comparisons 200 ns apart a sample took 6.0 CPU minutes at ss_hot on a loaded machine, and the 60 samples of CI would have kept the loop bench from starting for most of an hour. The bench as it is took 3.0 CPU minutes a sample with six ngspice on the machine, and 2.3 to 3.7 CPU minutes with KLU in the CI run of commit 35d792c.
 
 Figures printed beside the rows, gating nothing:
 
@@ -81,39 +81,40 @@ Figures printed beside the rows, gating nothing:
 | Kvco in band 8, 0.75 to 0.95 V (MHz/V) | -60.4 | -55.7 | -65.5 | bench `vco` |
 | largest `vctrl` ripple, peak to peak (mV), at twice the VCO frequency | 96.5 | 75.2 | 108.9 | bench `vco` |
 | detector and pump power at code 175, q = 20 (mW) | 2.30 | 1.81 | 2.98 | bench `detector` |
-| static offset at code 175, above every code the logic picks (ps) | 62.7 | 51.3 | 56.2 | bench `detector`, design runs of `signoff sim` at commit 7167b15 |
+| static offset at code 175, above every code the logic picks (ps) | 63.6 | 52.3 | 56.7 | bench `detector` |
 | VCO drift (kHz/°C) | -3.3 | 21.1 | -1.0 | bench `model` |
 | pump's LSB, iref/5 (µA) | 4.08 | 3.34 | 5.10 | bench `model` |
-| swept codes | 16, 38, 89 | 15, 36, 86 | 17, 40, 92 | bench `model` |
-| pump's slope at lock (µA a code), lowest to highest swept code | 4.63, 4.82, 4.95 | 3.73, 4.01, 3.68 | 5.63, 6.14, 6.91 | bench `model` |
-| pump's static lag (ps) and fixed charge (fC) at the lowest and highest swept codes | 58.2, -4.3; 3.5, -1.5 | 89.7, -5.0; 31.4, -9.9 | 52.4, -5.0; -4.0, 2.5 | bench `model` |
-| pump's gain and fixed charge ungated, comparisons 10 ns apart at code 8 (fC) | 1.046, -3.1 | 1.025, -3.4 | 1.063, -3.6 | bench `model` |
-| codes the logic picks at 1/4 and 1/20 | 17, 88 | 16, 84 | 18, 90 | bench `model` |
-| lock from stored calibration at 1/4 and 1/20, worst of four phases (µs) | 12.0, 12.6 | 12.2, 12.2 | 13.6, 13.6 | bench `model` |
-| preset band, `vctrl` (V) | 7, 0.677 | 11, 0.760 | 3, 0.931 | bench `loop` |
-| Kvco at the lock point, Kvco between the gain taps (MHz/V) | -60.1, -59.0 | -66.0, -65.7 | -54.5, -55.0 | bench `loop` |
-| ten-cycle line at ±0.5 ns over code × iref/5, static lag (ps) | 1.110, -52.2 | 0.893, -76.1 | 1.385, -45.5 | bench `loop` |
-| pump curve's least and greatest slope over code × iref/5 | 0.99, 1.37 | 0.98, 1.24 | 0.96, 1.46 | bench `loop` |
-| averaged loop model against the deck (%) | 8.3 | 13.9 | 20.2 | bench `loop` |
-| VCO gain between the two probes (MHz/V), second probe's shift (mV), warm VCO off the channel at the preset (ppm) | -60.7, -37.9, -296 | -66.1, -29.3, -34 | -54.5, -34.3, -115 | bench `loop` |
-| whole-loop settling run: first and last lag (ps), length (µs) | 14.1, -61.3, 0.93 | | | bench `loop` |
-| filter fit: R1, C1, C2, R3 (kΩ, pF), C3 with the varactor at the preset (fF) | 36.9, 54.6, 2.22, 25.9, 884 | 42.8, 61.2, 2.49, 30.0, 910 | 31.0, 48.3, 1.97, 21.7, 1078 | bench `loop` |
+| swept codes | 16, 17, 39, 43, 78, 80, 82, 87 | 15, 17, 37, 42, 74, 79, 84 | 16, 18, 41, 45, 81, 85, 87, 89 | bench `model` |
+| pump's slope at lock (µA a code) at the lowest, third and highest swept code | 4.44, 4.78, 5.38 | 3.82, 3.67, 3.88 | 5.35, 6.01, 7.02 | bench `model` |
+| pump's static lag (ps) and fixed charge (fC) at the lowest and highest swept codes | 46.7, -3.3; -16.0, 7.4 | 68.1, -3.9; -0.3, 0.1 | 59.7, -5.1; -11.2, 6.9 | bench `model` |
+| pump's gain and fixed charge ungated, comparisons 10 ns apart at code 8 (fC) | 1.050, -2.5 | 1.040, -2.5 | 1.055, -3.4 | bench `model` |
+| codes the logic picks at 1/4 and 1/20 | 17, 86 | 16, 82 | 17, 87 | bench `model` |
+| lock from stored calibration, worst of the stored cases and four phases (µs) | 13.8 | 14.0 | 12.9 | bench `model` |
+| preset band, `vctrl` (V) | 7, 0.673 | 11, 0.757 | 3, 0.926 | bench `loop` |
+| Kvco at the lock point, Kvco between the gain taps (MHz/V) | -60.2, -58.9 | -66.0, -65.6 | -54.4, -54.9 | bench `loop` |
+| ten-cycle line at ±0.5 ns over code × iref/5, static lag (ps) | 1.093, -54.2 | 1.081, -70.3 | 1.089, -59.1 | bench `loop` |
+| pump curve's least and greatest slope over code × iref/5 | 1.03, 1.28 | 1.03, 1.21 | 0.99, 1.30 | bench `loop` |
+| averaged loop model against the deck (%) | 5.9 | 13.1 | 20.3 | bench `loop` |
+| VCO gain between the two probes (MHz/V), second probe's shift (mV), warm VCO off the channel at the preset (ppm) | -60.4, -33.7, -149 | -65.8, -26.0, 94 | -54.8, -29.2, 47 | bench `loop` |
+| whole-loop settling run: first and last lag (ps), length (µs) | 13.0, -65.0, 1.06 | | | bench `loop` |
+| filter fit: R1, C1, C2, R3 (kΩ, pF), C3 with the varactor at the preset (fF) | 36.9, 54.6, 2.22, 25.9, 882 | 42.8, 61.2, 2.49, 30.0, 908 | 31.0, 48.3, 1.97, 21.7, 1075 | bench `loop` |
 
-Wall and CPU time of each bench in the CI run of commit 38b4131 (a clean clone with an empty HOME, started 00:49:27 UTC, 8 cores), wall from its command file's time to its log's last write in `build/signoff/lisfrac/`, CPU from the bench's own `cpu_minutes` figure (the bench process and its finished children). The bench `startup` is a plain deck and `logic` runs outside `bench/measure`, so neither prints its CPU.
+Wall and CPU time of each bench in the CI run of commit 35d792c (a clean clone with an empty HOME, started 17:32:43 UTC, 8 cores), wall from its command file's time to its log's last write in `build/signoff/lisfrac/`, CPU from the bench's own `cpu_minutes` figure (the bench process and its finished children). The bench `startup` is a plain deck and `logic` runs outside `bench/measure`, so neither prints its CPU.
 
 | bench | minutes | wall tt | wall ss_hot | wall ff_cold | CPU tt | CPU ss_hot | CPU ff_cold |
 |---|---|---|---|---|---|---|---|
-| `vco` | 15 | 6.0 | 5.7 | 7.7 | 6.1 | 5.7 | 7.7 |
-| `detector` (nominal runs; the 20 mismatch samples at tt took 20.1 CPU minutes in all) | 30 a run | 10.7 | 9.8 | 8.3 | 8.2 | 8.3 | 9.9 |
-| `model` | 60 | 34.4 | 32.7 | 34.1 | 30.6 | 28.7 | 30.5 |
-| `logic` (once) | 10 | 2.3 | | | | | |
-| `startup` | 15 | 5.1 | 4.4 | 6.5 | | | |
-| `loop` | 70 | 23.2 | 46.6 | 45.8 | 54.4 | 74.8 | 83.3 |
-| faults: `vco` under `vco_bank_weight` | 15 | 3.4 | 3.2 | 3.1 | 6.5 | 6.2 | 8.1 |
-| faults: `model` under `prescaler_slow` | 60 | 11.3 | 10.1 | 7.6 | 26.9 | 25.1 | 22.6 |
-| faults: `logic` under `gain_sign` | 10 | 0.9 | | | | | |
+| `vco` | 15 | 10.9 | 11.7 | 10.3 | 6.7 | 6.6 | 9.0 |
+| `detector`, nominal runs | 30 a run | 9.9 | 13.9 | 17.6 | 10.4 | 10.4 | 9.3 |
+| `detector`, 20 mismatch samples a corner (each a run) | 30 a run | 2.8 to 9.9 | 2.3 to 3.1 | 2.8 to 5.6 | 54.3 in all | 53.6 in all | 63.1 in all |
+| `model` | 90 | 16.6 | 16.0 | 21.5 | 33.3 | 32.8 | 33.3 |
+| `logic` (once) | 10 | 1.6 | | | | | |
+| `startup` | 15 | 7.0 | 6.1 | 8.8 | | | |
+| `loop` | 90 | 29.8 | 30.4 | 33.5 | 67.3 | 41.4 | 66.4 |
+| faults: `vco` under `vco_bank_weight` | 15 | 3.8 | 5.6 | 4.8 | 6.1 | 5.9 | 7.9 |
+| faults: `model` under `prescaler_slow` | 90 | 12.2 | 10.3 | 9.2 | 29.9 | 29.4 | 31.4 |
+| faults: `logic` under `gain_sign` | 10 | 0.5 | | | | | |
 
-The whole `.ci/run` took 4375 s (72.9 minutes): the spec stage 3264 s (54.4 minutes) and the faults stage 1065 s (17.8 minutes). The benches that print their CPU took about 465 CPU minutes (370 in the spec stage and 95 in the faults stage), over the 400 aimed for. The bench `model`'s parameter stage is shorter now (its compliance levels run side by side and the pump sweep's coarse run is shorter), but with more runs at once the benches `loop` at ss_hot and ff_cold, which start only when the bench `vco` frees its cores, took 46 minutes and 75 to 83 CPU minutes for the same runs that took 37 minutes and 48 to 55 CPU minutes in the CI run of commit 968e675, and they end the spec stage.
+The whole `.ci/run` took 5401 s (90.0 minutes): the spec stage 4147 s (69.1 minutes) and the faults stage 1172 s (19.5 minutes). The benches that print their CPU took about 609 CPU minutes (498 in the spec stage and 111 in the faults stage), over the 400 aimed for. Every ngspice run of the benches holds one of as many core slots as the machine has cores (`core_slot` in `bench/common.py`, lock files in the temporary folder), so the benches side by side never run more simulators than cores; before, signoff's eight benches ran three or four ngspice each. In the CI run of commit 38b4131 the bench `loop` at ss_hot took 46.6 minutes and 74.8 CPU minutes; here it took 30.4 and 41.4, with 60 mismatch samples of the detector in the run instead of 20. The loop benches start 35 minutes in, behind the detector's 60 samples in signoff's run order, and end the spec stage; the faults stage runs the bench `model` again at every corner.
 
 ## Loop runs
 
@@ -131,7 +132,7 @@ A gate can give its count on either side of its fractional cycle, the upper coun
 | ss_hot | 11 | 5585, 5446 | 139 | 16, 4 | 1 | design run of commit 7035ace, schematic |
 | ff_cold | 3 | 5596, 5469 | 127 | 18, 4 | 0.928 | design run of commit 444b700, schematic |
 
-At tt and ss_hot every rounding of the counts gave the same band and code. Those runs were made at commit 7035ace, which failed wherever any rounding changed the band or code, so today's rule gives the same band and code there with a chance of 1. At ff_cold the gain count is 129 and the code 17 when the low tap's count rounds up and the high tap's down. The codes equal the ones the replay of bench `model` picks at 1/4 (17, 16 and 18 at tt, ss_hot and ff_cold in the CI run of commit 38b4131). Before, the bench computed its code from the plan's constants (35 µA per unit of q at 38 MHz/V) and ran 22, 20 and 24, about 1.3 times the product's gain, and every figure of bench `loop` in the results above comes from those codes. The design runs (`signoff sim` of bench `loop`, schematic, commits as in the table above, one ngspice in the pool beside the behavioural thread under `nice` on a shared machine, so their wall times don't compare with CI's) gave these rows and figures at the logic's code:
+At tt and ss_hot every rounding of the counts gave the same band and code. Those runs were made at commit 7035ace, which failed wherever any rounding changed the band or code, so today's rule gives the same band and code there with a chance of 1. At ff_cold the gain count is 129 and the code 17 when the low tap's count rounds up and the high tap's down. Those rows are of earlier trims. At `TRIM_A` 509, in the CI run of commit 35d792c, the bench ran codes 17, 16 and 17, each with a chance of 1 (gain counts 131, 139 and 127), the codes the replay of bench `model` picks at 1/4 in the same run, and the results above come from them. Before, the bench computed its code from the plan's constants (35 µA per unit of q at 38 MHz/V) and ran 22, 20 and 24, about 1.3 times the product's gain. The design runs (`signoff sim` of bench `loop`, schematic, commits as in the table above, one ngspice in the pool beside the behavioural thread under `nice` on a shared machine, so their wall times don't compare with CI's) gave these rows and figures at the logic's code:
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -210,28 +211,29 @@ The bench `model` (`bench/blocks/model.py`) runs short block decks at the corner
 - The bench runs a cold start from enable at 1/4, 7/10, 1/20, 3/8, 8/20, 0/4 and a channel midway between two bands at the corner, each from four reference phases at the release of acquisition (the divider moved on by 0, 0.25, 0.5 and 0.75 of a period), and the hops 1/4 to 13/20 and back from the same four phases (`tb/tb_channels.sv`). `lock_time` is the worst time to within 20 ppm with `lock` asserted and held 10 µs, and `model_assertions` counts over every run. The bench also writes the out-of-range channel 19/20 (N = 17.95) while locked at 1/20, from the same four phases, and fails unless the write is refused with `cal_error` 5 and 1/20 stays in lock through a 10 µs hold. It restarts every channel of the set from stored calibration (its own cold start's band, code and start tap in `TRIM`, `SETTLE` at reset) at the four phases and prints `stored_lock_us`, the worst of them, beside `lock_time` with no limit, and it writes 17/19 (N = 17.895) before `enable` and fails unless the write is refused and the loop never starts. Every wait of the testbench is bounded in reference cycles and every Icarus run has a time-out, and either failure fails the bench. The cold starts of 1/20 are the first stages of the refused-hop and stored-relock runs, which begin with them, so they are not run again on their own, and the Icarus runs start longest first.
 - The bandwidth and phase-margin rows are taken at the lock point of every legal channel of q = 4, 10 and 20 (4, 9 and 17 channels), with the band, code and locked `vctrl` that the real-number models give there, at the local gain and varactor capacitance of that point. `bw_qQ_khz` is the channel farthest from 400 kHz, with the lowest and highest printed beside it, and `pm_qQ_deg` is the lowest margin. `model/replay.py` replays the band search, the gain counts and the trim's integer arithmetic on the model's curves for all 174 legal channels, following both roundings of every count. The bench fails when a row channel's band and code from the real-number models are not among the replay's outcomes, and prints the worst bandwidth and margin over every outcome beside the rows.
 - The pump's gain at lock comes from gated comparisons through the detector's product deck (the multiplexers, the bias block and the loop filter, with real clock edges, and `div` driven by a copy of the counters' output stage with their 5 fF and lisfrac's 10 fF), 12 cycles apart, at the codes in use at the corner: the lowest and highest code the replay gives over the 174 channels and over the channels of each of q = 4, 10 and 20, and the codes of the two q = 20 lock points that a flat pump gain ranks lowest and highest in bandwidth, seven or eight codes in all. The lowest, the highest and the code nearest their geometric mean each have a coarse run at 0 and ±50 ps, whose points give a first static lag (extrapolated along the two outer points when it lies beyond them, 200 ps at most), and a fine run at five leads about it. The other codes skip the coarse run: their first run places the five fine leads, and any coarse lead within 25 ps, about the lag interpolated linearly in 1/code between those three. Another fine run is added, three at most, while fewer than five comparisons lie within 25 ps of the lag. Each run opens with one comparison, 12 cycles ahead, whose charge is dropped. Every comparison's lead is measured where the PFD sees it, from the rise of `div_g` to that of `ref_g` at vdd/2 (positive when the divider leads), and a fine run asks for its leads less the mean difference found so far, so that they land about the measured lag. The bench takes the corner's LSB (iref/5 from the same run) and, against the measured lead, the static lag and the line through the comparisons within 25 ps of it. In lock each comparison sees that lag and a few picoseconds about it, so the loop's gain is the slope at the zero of a parabola through the same comparisons, with the fixed charge of the line of that slope through that zero. The loop model and the real-number pump interpolate both linearly over the code, between swept codes of the same q for every row channel. `pump_delivered_fraction` is the line's slope over code × iref/5, as its row reads, the worse of the lowest and highest codes. The bench fails when its replay gives a lower q = 20 code than the detector bench's committed offset code for the corner.
-- `TRIM_A` is 509 (31.8125). `rows.balance_trim` takes the A, within 16 of the one that puts the geometric mean of the lowest and highest bandwidth over every lock point of all 174 channels at the three corners at 400 kHz (`rows.centre_trim`), that leaves the largest margin to the nearer of 320 and 480 kHz. The lowest bandwidth is a q = 4 channel whose code near 16 moves in steps with A, while the highest (q = 20) moves almost smoothly. The committed files are those of the design runs of bench `model` at commit c84e3a5 with `TRIM_A` at 509, the slope at the lock point in the models and the pump's sink drivers of commit 7167b15. On them the loop model (`model/rows.py`, over every replayed outcome of the 174 channels at the three corners) gives 335.1 to 473.5 kHz at 509, 4.7 % and 1.4 % inside the limits. The balanced A on them is 499 (328.6 to 465.3 kHz, 2.7 % and 3.1 %), with lowest q = 20 codes 76, 72 and 79; it was not taken, because the files were not swept at 499 (their swept codes must be the replay's at the `TRIM_A` in use) and the detector's offset has not been run at those lower codes. `python3 bench/regenerate.py` runs bench `model` at tt, ss_hot and ff_cold through `signoff sim` side by side, writes the three committed files with their first line, sets and commits the balanced `TRIM_A` and runs the corners again (two passes unless `--passes` says otherwise), and writes the detector bench's offset codes, the replay's lowest q = 20 codes on the final files (78, 74 and 81 at tt, ss_hot and ff_cold now). It stops on uncommitted changes, so every file names a commit that holds its run.
+- `TRIM_A` is 509 (31.8125). `rows.balance_trim` takes the A, within 16 of the one that puts the geometric mean of the lowest and highest bandwidth over every lock point of all 174 channels at the three corners at 400 kHz (`rows.centre_trim`), that leaves the largest margin to the nearer of 320 and 480 kHz. The lowest bandwidth is a q = 4 channel whose code near 16 moves in steps with A, while the highest (q = 20) moves almost smoothly. The committed files are those of the design runs of bench `model` at commit c84e3a5 with `TRIM_A` at 509, the slope at the lock point in the models and the pump's sink drivers of commit 7167b15. On them the loop model (`model/rows.py`, over every replayed outcome of the 174 channels at the three corners) gives 335.1 to 473.5 kHz at 509, 4.7 % and 1.4 % inside the limits, and bench `model` in the CI run of commit 35d792c gives 334.9 to 473.5 kHz. The balanced A on them is 499 (328.6 to 465.3 kHz, 2.7 % and 3.1 %), with lowest q = 20 codes 76, 72 and 79; it was not taken, because the files were not swept at 499 (their swept codes must be the replay's at the `TRIM_A` in use) and the detector's offset has not been run at those lower codes. `python3 bench/regenerate.py` runs bench `model` at tt, ss_hot and ff_cold through `signoff sim` side by side, writes the three committed files with their first line, sets and commits the balanced `TRIM_A` and runs the corners again (two passes unless `--passes` says otherwise), and writes the detector bench's offset codes, the replay's lowest q = 20 codes on the final files (78, 74 and 81 at tt, ss_hot and ff_cold now). It stops on uncommitted changes, so every file names a commit that holds its run.
 - The Python loop model (`model/sampled.py`, `model/rows.py`) takes the exact sampled loop, one charge impulse per comparison into the filter and VCO. The gated spur (`model/spur.py`) comes from the pump's charge moment and leakage through the filter, and the ungated spur from the accumulator's ramp at code/q, both at the lock point of 1/20. At tt the jitter estimate (`model/jitter.py`) integrates the VCO's phase noise from its impulse sensitivity (20 charge kicks in one transient) and .noise of its devices, the pump's noise current while on, the filter resistors, the edge jitter of the reference buffer, divider and PFD, the reference and the LO buffer, each through its loop transfer (`bench/blocks/noise.py`, decks `bench/noise_*.sp`).
 
-With the segmented varactor the local gain at the lock points of the row channels runs -58 to -66 MHz/V at tt. The design runs of bench `model` at commit 8dfc7b4 with `TRIM_A` at 515 and the line's slope in the models (`bench/regenerate.py`, `signoff sim` one corner at a time, outside CI, schematic, on a machine with every core busy) gave the figures below; they are the last whole set of the bench's printed rows at the three corners. Those runs are of the pump before the sink drivers of commit 7167b15. The design runs of commit c84e3a5 that wrote today's files printed their rows, but their logs were emptied by a further run, so no figure here comes from them; the ff_cold column of the results table names the run that gives it.
+With the segmented varactor the local gain at the lock points of the row channels runs -58 to -66 MHz/V at tt. The bench `model` on the committed files and `TRIM_A` 509, with the slope at the lock point in the models, gave these figures in the spec stage of the CI run of commit 35d792c (schematic):
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| `bw_q4_khz`, `bw_q10_khz`, `bw_q20_khz` | 357.7, 374.8, 385.2 | 342.1, 366.9, 348.3 | 342.2, 388.7, 445.2 |
-| `pm_q4_deg`, `pm_q10_deg`, `pm_q20_deg` | 60.8, 58.8, 57.0 | 59.0, 58.7, 57.8 | 58.9, 58.5, 55.8 |
-| bandwidth over every lock point of the 174 channels (kHz), lowest margin there (degrees) | 357.7 to 410.8, 56.9 | 342.1 to 391.4, 57.6 | 336.6 to 459.1, 55.3 |
-| `lock_time_us` | 28.43 | 28.71 | 27.94 |
-| `pump_fraction_worst` | 1.200 | 1.107 | 1.374 |
-| swept codes | 16, 18, 39, 44, 79, 81, 83, 88 | 15, 17, 37, 42, 75, 77, 82, 85 | 16, 18, 41, 45, 82, 86, 88, 90 |
-| slope at lock at each (µA a code) | 4.57, 4.68, 4.85, 4.86, 4.94, 4.94, 4.92, 4.90 | 3.70, 3.93, 3.99, 3.92, 3.72, 3.70, 3.69, 3.67 | 5.38, 5.44, 6.20, 6.18, 6.59, 6.59, 6.63, 7.01 |
-| codes the logic picks at 1/4 and 1/20, lowest q = 20 code | 17, 87, 79 | 16, 83, 75 | 17, 89, 82 |
-| `spur_gated_dbc` | -90.2 | -71.6 | -78.3 |
-| `jitter_ps` (estimate, at the logic's code 87) | 1.84 | | |
+| `bw_q4_khz`, `bw_q10_khz`, `bw_q20_khz` | 348.9, 363.9, 441.0 | 346.9, 340.4, 356.1 | 334.9, 374.6, 472.2 |
+| `pm_q4_deg`, `pm_q10_deg`, `pm_q20_deg` | 60.9, 59.1, 56.4 | 59.0, 59.4, 57.4 | 58.8, 58.5, 55.5 |
+| bandwidth over every lock point of the 174 channels (kHz), lowest margin there (degrees) | 338.3 to 441.0, 56.1 | 335.1 to 382.3, 57.3 | 334.9 to 473.5, 55.4 |
+| `lock_time_us` | 28.55 | 28.79 | 27.94 |
+| `pump_fraction_worst` | 1.302 | 1.159 | 1.360 |
+| swept codes | 16, 17, 39, 43, 78, 80, 82, 87 | 15, 17, 37, 42, 74, 79, 84 | 16, 18, 41, 45, 81, 85, 87, 89 |
+| slope at lock at each (µA a code) | 4.44, 4.51, 4.78, 4.84, 5.36, 5.33, 5.43, 5.38 | 3.82, 3.89, 3.67, 3.70, 3.86, 3.87, 3.88 | 5.35, 5.43, 6.01, 6.10, 6.99, 7.10, 7.07, 7.02 |
+| codes the logic picks at 1/4 and 1/20, lowest q = 20 code | 17, 86, 78 | 16, 82, 74 | 17, 87, 81 |
+| `spur_gated_dbc` | -69.9 | -72.7 | -72.2 |
+| `jitter_ps` (estimate, at the logic's code 86) | 1.72 | | |
 | `divider_margin_pct` | 98.3 | 66.5 | 117.3 |
 | `assertion_failures` | 0 | 0 | 0 |
-| CPU and wall minutes | 42.5, 15.4 | 34.8, 13.1 | 35.1, 13.4 |
+| CPU and wall minutes | 33.3, 16.6 | 32.8, 16.0 | 33.3, 21.5 |
 
-The pump sweep's lanes took 1167, 1070 and 1043 s at tt, ss_hot and ff_cold for seven or eight codes, where three codes with a coarse and a fine run each take about half of that, so the sweep at the codes in use adds about 6 to 9 CPU minutes a corner (more on the loaded machine). The runs at commit 097aba8, with three codes on a quieter machine, took 26.5, 22.9 and 22.6 CPU minutes.
+The pump sweep's lanes took 1061, 1419 and 1582 s at tt, ss_hot and ff_cold in that run.
+In the design runs of commit 8dfc7b4 (`TRIM_A` 515, the line's slope, before the sink drivers of commit 7167b15) the lanes took 1167, 1070 and 1043 s at tt, ss_hot and ff_cold for seven or eight codes, where three codes with a coarse and a fine run each take about half of that, so the sweep at the codes in use adds about 6 to 9 CPU minutes a corner (more on the loaded machine). The runs at commit 097aba8, with three codes on a quieter machine, took 26.5, 22.9 and 22.6 CPU minutes.
 
 ## Logic bench and faults
 
@@ -305,7 +307,7 @@ Two commands do all the set-up on a fresh machine with the tools of the `chip` i
 `signoff sim` exits with 1 when any row of its bench is missed or not measured, and `make loop` still draws the plot and then fails with that status. While `lock_flag_typical` stands pending (the bench `loop` prints no `full_lock_flag`), `make loop` therefore always ends in an error, with that row shown as not measured in the sim's table (`spec/table.md` in its run folder), and every other row of the bench judged as usual.
 
 `python3 bench/measure BENCH CORNER` runs one bench outside signoff for design work, with a corner header copied from a `signoff sim` run into `build/header/`.
-On a machine with fewer cores, `LISFRAC_LOOP_POOL` (1 to 3) sets how many ngspice runs the bench `loop` keeps in its pool beside the behavioural thread in design runs. CI never sets it, and the pool then holds three.
+On a machine with fewer cores, `LISFRAC_LOOP_POOL` (1 to 4) sets how many ngspice runs the bench `loop` keeps in its pool beside the behavioural thread in design runs. CI never sets it, and the pool then holds four. Whatever the pools, every ngspice run of the benches waits for one of as many core slots as the machine has cores (lock files in `lisfrac-cores` under the temporary folder), so benches run side by side, and design runs in other work trees, share the cores.
 
 ## Tree
 

@@ -151,3 +151,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Pump slope interpolated across q on a deck that drove `div` differently.** The pump sweep of bench `model` ran three codes (16, 38 and 91 at ff_cold) on the detector's product deck, which drove `div` through 300 Ω with no wire load, and the models interpolated the slope between them, so every row channel but the ends took a slope from codes of another q. A review of the q = 20 channels at ff_cold on `gated_detector` wired as in lisfrac found 622 to 644 µA at codes 82 to 87 and bandwidths of 460 to 507 kHz, against the model's 557 µA at code 82 and 462.4 kHz. The sweep now runs on the deck with `div` from a copy of the counters' output stage and its 5 fF and 10 fF, at the span of each row q and at the q = 20 lock points a flat gain ranks lowest and highest (seven or eight codes), and the models interpolate between codes of the same q. That bench does not reproduce the review's slope: at ff_cold it gives 6.59 µA a code at code 82 (540 µA, static lag -0.65 ps at the PFD's inputs) and `bw_q20_khz` 445.2 kHz, 336.6 to 463.0 kHz over every lock point (design run of commit cf82635, schematic). A dense run at code 82 (21 leads 2.5 ps apart at the PFD's inputs, -26 to +22 ps) shows the bend: 650 to 710 µA a side with the divider lagging by more than 10 ps, 400 to 600 µA with it leading, and 565 to 588 µA fitted within 5 to 25 ps of the lag, 570 µA with `cp` at 0.70 V instead of 0.85 V (design runs of the sweep's deck at commit cf82635, schematic). Single charges scatter by about 0.2 fC, so a five-point slope moves by about 3 % with where its leads fall (540 to 573 µA at code 82 in these runs). On the files of those runs `rows.balance_trim`, which takes the A with the largest margin to the nearer of 320 and 480 kHz, gave 515 (336.6 to 451.1 kHz over the three corners) where the centred A was 521, and `TRIM_A` went from 516 to 515. Swept again at 515 (design runs of commit 8dfc7b4, schematic), every lock point of the three corners lies within 336.6 to 459.1 kHz, with 55.3 degrees or more.
 - **Loop models took the pump's line, not its slope at the lock point.** The line through the comparisons within 25 ps of the static lag averages the charge's bend. At ff_cold the slope steepens on the lag side (code 81: 631 µA between -26 and -15 ps, 574 µA between -15 and -5 ps, 517 µA above), and the slope at the zero of a parabola through the same comparisons was 2.0 to 2.9 % above the line at the q = 20 codes (design runs of bench `model` at commit 5cb90ad, schematic). With it the highest lock-point bandwidth at `TRIM_A` 509 rose from 458.7 to about 470 kHz (analysis of those runs' points). The loop models now take the parabola's slope and the delivered fraction keeps the line, as its row reads.
 - **Offset codes replayed at a stale trim.** `bench/regenerate.py` set `TRIM_A` on `model/replay.py` after `model/rows.py` had bound its default on import, so it wrote the offset codes of `TRIM_A` 515 (79, 75 and 82) over files swept at 509, and bench `model` failed its offset-code check at every corner (replay 78 below 79 at tt, design runs of commit 5cb90ad). The replay and the trim searches of `model/rows.py` now read `TRIM_A` when called, not on import.
+
+## CI time
+
+- **Landing CI past its hard limit.** The whole `.ci/run` of commit 1fbdb62 ran past CI's 120 minutes in its landing run, where that of commit e780189, with the same benches, had taken 113.4. signoff runs one bench a core, and most benches ran three or four ngspice each, so through most of the run about three simulators shared each of the 8 cores. The bench `loop` at ss_hot took 14.4 minutes of wall time and 35.4 CPU minutes in a design run with four other cores busy (commit 1fbdb62, schematic), against 46.6 and 74.8 in the CI run of commit 38b4131; twelve copies of one offset run beside the loop bench took 38 to 42 s of CPU each, where four took 32 to 36 s (design runs). Every ngspice run of the benches now holds one of as many core slots as the machine has cores, the pools of the benches `loop` and `model` went from three to four runs, and the detector deck takes KLU, which gave the same offsets to four digits for 2.35 rather than 2.96 CPU minutes a mismatch sample at ss_hot (two samples, design runs). The CI run of commit 35d792c took 90.0 minutes and about 609 CPU minutes of the benches; KLU in the VCO deck gave the same figures for the same CPU (7.22 against 7.27 minutes at tt), so it was not taken.
