@@ -70,9 +70,9 @@ class Corner:
 
 
 # CORES
-# signoff runs up to one bench a core, and most benches run several ngspice at once, so the benches
-# side by side asked for about three simulators a core. Every ngspice run of every bench on the
-# machine now holds one of as many slots as there are cores, each a lock file in one folder.
+# signoff runs up to one bench a core, and most benches run several ngspice at once. So that the
+# benches side by side never run more simulators than cores, every ngspice run of every bench on
+# the machine holds one of as many slots as there are cores, each a lock file in one folder.
 SLOT_FOLDER = pathlib.Path(tempfile.gettempdir()) / "lisfrac-cores"
 SLOT_LOOK = 0.2                # s between looks for a free slot
 
