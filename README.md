@@ -17,7 +17,7 @@ The loop uses gated phase comparison. Two pass-transistor multiplexers hold the 
 
 Kvco is negative because the varactor's gates sit on `vctrl` and its capacitance rises with it, so the detector drives the pump's sink from the PFD's `up`. The coil is a pi model inside `lc_vco`, because the PDK has no inductor.
 
-The varactor is five segments a side of pfet_01v8 with their gates on `vctrl` and source and drain at vss. Each segment's n-well is coupled to its tank node through its own MIM and held at a supply tap (1/18 to 13/18 of vdd) through res_high_po, so each segment goes from depletion to accumulation as `vctrl` rises, at a level set by its tap. The sum gives a gain flat within 4 to 9 % over the lock span and a curve that falls from 0.05 V to vdd - 0.05 V at every corner (`doc/vco.md`). The pump is a current-steering array: every unit stays biased, its code bit steers it at the drain to the output path or to a dummy path into the dump node, and the output meets `cp` and `dump` through saturated switch pairs.
+The varactor is five segments a side of pfet_01v8 with their gates on `vctrl` and source and drain at vss. Each segment's n-well is coupled to its tank node through its own MIM and held at a supply tap (1/18 to 13/18 of vdd) through res_high_po, so each segment goes from depletion to accumulation as `vctrl` rises, at a level set by its tap. The sum gives a gain flat within 4 to 9 % over the lock span and a curve that falls from 0.05 V to vdd - 0.05 V at every corner (the notes headed VCO). The pump is a current-steering array: every unit stays biased, its code bit steers it at the drain to the output path or to a dummy path into the dump node, and the output meets `cp` and `dump` through saturated switch pairs.
 
 | port of `lisfrac` | direction | use |
 |---|---|---|
@@ -324,4 +324,4 @@ On a machine with fewer cores, `LISFRAC_LOOP_POOL` (1 to 4) sets how many ngspic
 
 ## Open
 
-The pump's charge bends at zero lag: near the static lag, where the settled loop works, its slope is 1.10 to 1.36 of code × iref/5 over the corners (bench `model`), where the plan's bandwidth budget allows 0.95 to 1.05. The loop model and the bandwidth rows take the measured gain, and the trim constant holds the bandwidth, so the loop's gain is controlled, but the pump row stays open. A code step at the gated switch still moves `vcn` by 22 to 33 mV, because `vcn` is both the output switches' rail and the dummy path's gate bias. Five attempts at the pump are recorded in `doc/failures.md`. `lock` can't be sound within the 1.2 µs planned for the start-up run on transistors, because it needs 800 quiet cycles. The lowest varactor segment's wells swing to about -0.4 V, past the 0.3 V margin we keep from the n-well diode, and the tap that cures it costs the gain's flatness (`doc/vco.md`). The crossing runs have not been repeated on the segmented varactor and the steered pump, except the bench `detector` at `ss_rc_low`, which gave 38.3 ps of static offset nominal at its estimated lowest q = 20 code of 68, so over mismatch it is expected past the 50 ps limit. Each of these stands in `signoff/pending` with its figures, beside the parts not built yet: the logic's own start-up sequence in the whole transistor run and its lock flag, the flow, the bring-up code and the layout.
+The pump's charge bends at zero lag: near the static lag, where the settled loop works, its slope is 1.10 to 1.36 of code × iref/5 over the corners (bench `model`), where the plan's bandwidth budget allows 0.95 to 1.05. The loop model and the bandwidth rows take the measured gain, and the trim constant holds the bandwidth, so the loop's gain is controlled, but the pump row stays open. A code step at the gated switch still moves `vcn` by 22 to 33 mV, because `vcn` is both the output switches' rail and the dummy path's gate bias. Five attempts at the pump are recorded in the design failures. `lock` can't be sound within the 1.2 µs planned for the start-up run on transistors, because it needs 800 quiet cycles. The lowest varactor segment's wells swing to about -0.4 V, past the 0.3 V margin we keep from the n-well diode, and the tap that cures it costs the gain's flatness (the notes headed VCO). The crossing runs have not been repeated on the segmented varactor and the steered pump, except the bench `detector` at `ss_rc_low`, which gave 38.3 ps of static offset nominal at its estimated lowest q = 20 code of 68, so over mismatch it is expected past the 50 ps limit. Each of these stands in `signoff/pending` with its figures, beside the parts not built yet: the logic's own start-up sequence in the whole transistor run and its lock flag, the flow, the bring-up code and the layout.
