@@ -39,8 +39,9 @@ COUNT_ROWS = (("divider_counts", "count_errors"), ("counter_reads", "counter_err
 
 # HEADERS
 
-def header_text(name, corner):
-    """A corner header laid out as signoff writes its own, for one crossing."""
+def header_text(name, corner, seed=None):
+    """A corner header laid out as signoff writes its own, for one crossing; with a seed, one
+    mismatch sample of it, as signoff writes its samples."""
     keys = {"process", "vdd", "temp", "res", "cap", "coil_scale"}
     if set(corner) != keys:
         raise BenchError(f"{name}: corner keys {sorted(corner)}, expected {sorted(keys)}")
@@ -70,19 +71,21 @@ def header_text(name, corner):
     if missing:
         raise BenchError(f"{name}: no {missing[0]} under {KIT}")
 
-    lines = [f"* {name}"]
-    lines += [f".param {switch}=0" for switch in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
+    if seed is not None and (not isinstance(seed, int) or seed < 1):
+        raise BenchError(f"{name}: seed {seed!r} is not a count of one or more")
+    lines = [f"* {name}" if seed is None else f"* {name} sample {seed}"]
+    lines += [f".param MC_MM_SWITCH={0 if seed is None else 1}", ".param MC_PR_SWITCH=0"]
     lines += [f".param {factor}=1" for factor in ("corner_factor", "process_mc_factor", "mismatch_factor")]
     lines += [f".include {KIT / path}" for path in files]
-    lines += [".option seed=1 ", f".temp {temp:g}", f".param vdd={vdd:g}", f".param coil_scale={coil:g}"]
+    lines += [f".option seed={seed or 1} ", f".temp {temp:g}", f".param vdd={vdd:g}", f".param coil_scale={coil:g}"]
     return "\n".join(lines) + "\n"
 
 
-def write_header(folder, name, corner):
+def write_header(folder, name, corner, seed=None):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.spice"
-    path.write_text(header_text(name, corner))
+    path = folder / f"{run_name(name, seed)}.spice"
+    path.write_text(header_text(name, corner, seed))
     return path
 
 
@@ -99,7 +102,11 @@ def write_cells(path):
     return path
 
 
-def environment(name, folder):
+def run_name(name, seed=None):
+    return name if seed is None else f"{name}_sample_{seed}"
+
+
+def environment(name, folder, seed=None):
     """The SIGNOFF_* variables a command bench reads, pointed at a crossing's own files."""
     corner = CROSSINGS[name]
     home = FOLDER / "home"
@@ -111,8 +118,8 @@ def environment(name, folder):
         "SIGNOFF_VDD": f"{corner['vdd']:g}",
         "SIGNOFF_TEMP": f"{corner['temp']:g}",
         "SIGNOFF_COIL_SCALE": f"{corner['coil_scale']:g}",
-        "SIGNOFF_SEED": "",
-        "SIGNOFF_HEADER": str(FOLDER / "header" / f"{name}.spice"),
+        "SIGNOFF_SEED": "" if seed is None else str(seed),
+        "SIGNOFF_HEADER": str(FOLDER / "header" / f"{run_name(name, seed)}.spice"),
         "SIGNOFF_NETLIST": str(FOLDER / name / "cells.spice"),
         "SIGNOFF_DIR": str(folder),
         "HOME": str(home),
@@ -155,16 +162,56 @@ def run_one(bench):
 
 # ALL CROSSINGS
 
-def job(name, bench):
-    folder = FOLDER / name / bench
+def job(name, bench, seed=None):
+    folder = FOLDER / name / (bench if seed is None else f"{bench}_sample_{seed}")
     folder.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, **environment(name, folder))
+    env = dict(os.environ, **environment(name, folder, seed))
     start = time.monotonic()
     result = subprocess.run([sys.executable, __file__, "--one", name, bench], cwd=ROOT, env=env,
                             capture_output=True, text=True)
     seconds = time.monotonic() - start
     (folder / "bench.log").write_text(result.stdout + result.stderr)
     return name, bench, result.returncode, seconds
+
+
+def run_samples(names, count):
+    """The detector's mismatch samples 1 to count at each crossing, seeded as signoff seeds its own."""
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    jobs = []
+    for name in names:
+        (FOLDER / name).mkdir(parents=True, exist_ok=True)
+        write_cells(FOLDER / name / "cells.spice")
+        for seed in range(1, count + 1):
+            write_header(FOLDER / "header", name, CROSSINGS[name], seed)
+            jobs.append((name, "detector", seed))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
+        results = list(pool.map(lambda triple: job(*triple), jobs))
+    failed = sum(code != 0 for *_, code, _ in results)
+    print(f"crossings: {len(results) - failed} samples ran, {failed} failed")
+    missed = sum(judge_samples(name, count) for name in names)
+    return 1 if failed or missed else 0
+
+
+def judge_samples(name, count, figure_name="offset_ps"):
+    """Hold the worst of the detector's samples at one crossing to its row; a sample with no
+    figure is a miss. Returns the count of misses (0 or 1)."""
+    row, low, high = limits()[("detector", figure_name)]
+    values = {}
+    for seed in range(1, count + 1):
+        log = FOLDER / name / f"detector_sample_{seed}" / "bench.log"
+        values[seed] = parse_figures(log.read_text()).get(figure_name) if log.exists() else None
+    lines = ["crossing,sample,figure,value"]
+    lines += [f"{name},{seed},detector.{figure_name},{'' if value is None else f'{value:.6g}'}"
+              for seed, value in values.items()]
+    absent = [seed for seed, value in values.items() if value is None]
+    found = [value for value in values.values() if value is not None]
+    worst = max(found) if found else None
+    outcome = "no figure" if absent or worst is None else verdict(worst, low, high)
+    lines.append(f"{name},worst,detector.{figure_name},{'' if worst is None else f'{worst:.6g}'},{outcome}")
+    (FOLDER / f"{name}_samples.csv").write_text("\n".join(lines) + "\n")
+    shown = "-" if worst is None else f"{worst:.6g}"
+    print(f"{name} {row} over {count} samples: worst {shown}, samples without a figure {absent or 'none'}: {outcome}")
+    return int(outcome != "pass")
 
 
 def limits():
@@ -254,6 +301,8 @@ def main():
     parser.add_argument("--bench", action="append", choices=BENCHES)
     parser.add_argument("--headers", action="store_true", help="write the headers only")
     parser.add_argument("--judge", action="store_true", help="judge the logs of the last run only")
+    parser.add_argument("--samples", type=int, metavar="N",
+                        help="the detector's mismatch samples 1 to N in place of its nominal run")
     arguments = parser.parse_args()
     try:
         if arguments.one:
@@ -267,6 +316,12 @@ def main():
                 print(write_header(FOLDER / "header", name, CROSSINGS[name]))
             return 0
         benches = [bench for bench in BENCHES if bench in (arguments.bench or BENCHES)]
+        if arguments.samples is not None:
+            if benches != ["detector"] or arguments.samples < 1:
+                raise BenchError("--samples needs --bench detector alone and a count of one or more")
+            if arguments.judge:
+                return 1 if sum(judge_samples(name, arguments.samples) for name in names) else 0
+            return run_samples(names, arguments.samples)
         if arguments.judge:
             return 1 if judge(names, benches) else 0
         return run_all(names, benches)

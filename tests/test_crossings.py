@@ -130,3 +130,54 @@ def test_judge_all_pass(tmp_path, monkeypatch):
     assert crossings.judge(["ff_hot"], ["divider"]) == 0
     write_log(tmp_path, "ss_cold", "divider", "count_errors = 1\ncounter_errors = 0\n")
     assert crossings.judge(["ss_cold"], ["divider"]) == 1
+
+
+# MISMATCH SAMPLES
+def test_sample_header_switches_mismatch_on_with_its_seed(tmp_path):
+    text = crossings.header_text("ss_rc_low", crossings.CROSSINGS["ss_rc_low"], seed=7)
+    lines = text.splitlines()
+    assert lines[0] == "* ss_rc_low sample 7"
+    assert lines[1:3] == [".param MC_MM_SWITCH=1", ".param MC_PR_SWITCH=0"]
+    assert ".option seed=7 " in lines
+    nominal = crossings.header_text("ss_rc_low", crossings.CROSSINGS["ss_rc_low"]).splitlines()
+    assert [line for line in lines if line not in nominal] == lines[:2] + [".option seed=7 "]
+    path = crossings.write_header(tmp_path, "ss_rc_low", crossings.CROSSINGS["ss_rc_low"], 7)
+    assert path.name == "ss_rc_low_sample_7.spice"
+
+
+@pytest.mark.parametrize("seed", [0, -1, 2.0, "3"])
+def test_sample_header_refuses_a_bad_seed(seed):
+    with pytest.raises(BenchError):
+        crossings.header_text("ss_rc_low", crossings.CROSSINGS["ss_rc_low"], seed=seed)
+
+
+def write_samples(folder, values):
+    for seed, value in enumerate(values, 1):
+        text = "" if value is None else (value if isinstance(value, str) else f"offset_ps = {value}\n")
+        write_log(folder, "ss_rc_low", f"detector_sample_{seed}", text)
+
+
+@pytest.mark.parametrize("values", [[12.0, 55.0, 30.0], [30.0, 55.0, 12.0], [55.0, 12.0, 30.0]])
+def test_samples_worst_is_judged_in_any_order(tmp_path, monkeypatch, values):
+    monkeypatch.setattr(crossings, "FOLDER", tmp_path)
+    write_samples(tmp_path, values)
+    assert crossings.judge_samples("ss_rc_low", 3) == 1
+    assert (tmp_path / "ss_rc_low_samples.csv").read_text().splitlines()[-1] == \
+        "ss_rc_low,worst,detector.offset_ps,55,miss"
+
+
+def test_samples_within_the_row_pass(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "FOLDER", tmp_path)
+    write_samples(tmp_path, [25.0, 49.5])
+    assert crossings.judge_samples("ss_rc_low", 2) == 0
+    assert (tmp_path / "ss_rc_low_samples.csv").read_text().splitlines()[-1] == \
+        "ss_rc_low,worst,detector.offset_ps,49.5,pass"
+
+
+def test_a_missing_or_garbled_sample_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "FOLDER", tmp_path)
+    write_samples(tmp_path, [25.0, "offset_ps_low = 3\n"])
+    assert crossings.judge_samples("ss_rc_low", 2) == 1
+    assert crossings.judge_samples("ss_rc_low", 3) == 1
+    assert (tmp_path / "ss_rc_low_samples.csv").read_text().splitlines()[-1] == \
+        "ss_rc_low,worst,detector.offset_ps,25,no figure"

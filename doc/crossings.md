@@ -69,19 +69,21 @@ The benches `loop`, `model` and the noise benches were not run at the crossings,
 
 ## Detector at ss_rc_low on the current pump
 
-We ran the bench `detector` again at `ss_rc_low`, nominal, with `bench/crossings.py --crossing ss_rc_low --bench detector` at commit a646abd (schematic, one ngspice at a time, 16.5 minutes). It drives `div` as lisfrac does and reads the offset at the block's ports. The crossing has no replay of the logic's calibration, so the offset runs at code 68. The logic's code follows its gain count and nothing of the pump, and ss_hot's lowest q = 20 code of 75, scaled by the band-8 Kvco at ss_hot and `ss_rc_low` at commit 97c6d4f (-58.6 and -64.3 MHz/V), gives 68. A lower code means less pump current for the same fixed charge, so it is the harder case.
+We ran the bench `detector` at `ss_rc_low` on the pump of commit 7167b15, at commit 70ec522 with `bench/crossings.py` (schematic): the nominal run with `--crossing ss_rc_low --bench detector` (one ngspice at a time, 8.3 minutes) and 20 mismatch samples with `--samples 20` added, seeded 1 to 20 as signoff seeds its own (eight at a time, about 10 minutes). It drives `div` as lisfrac does and reads the offset at the block's ports. The crossing has no replay of the logic's calibration, so the offset runs at code 67: the logic's code follows its gain count and nothing of the pump, and ss_hot's lowest q = 20 code of 74, scaled by the band-8 Kvco at ss_hot and `ss_rc_low` at commit 97c6d4f (-58.6 and -64.3 MHz/V), gives 67. A lower code means less pump current for the same fixed charge, so it is the harder case.
 
 | row | limit | `ss_rc_low` |
 |---|---|---|
-| static phase offset at code 68, worst of 0.4, 0.85 and 1.3 V (ps) | 50 or less | 38.3 pass (36.4, 38.3 and 9.0) |
+| static phase offset at code 67, worst of 0.4, 0.85 and 1.3 V, nominal (ps) | 50 or less | 38.8 pass (38.6, 38.8 and 10.1) |
+| the same over 20 mismatch samples (ps) | 50 or less | 18.8 to 70.2, miss (8 samples over 50) |
 | `wide` at 1.5 ns lead and lag, and at 0.3 ns | 1, 1 and 0 | 1, 1, 0 pass |
 | bias moved by the code step at q = 4 and q = 20 (mV) | 10 or less | 39.4, 45.2 miss |
-| static offset at code 175 (ps) | | 34.5 |
+| static offset at code 175 (ps) | | 35.3 |
 | charge after a 3 ns lag, q = 20 (pC) | | -1.41 |
+| fixed charge at zero lag, code 30 (fC) | | -9.48 |
 | detector and pump power at code 175 (mW) | | 2.39 |
 | pump LSB, iref/5 (µA) | | 4.44 |
 
-No mismatch samples were run here. At ss_hot the 20 samples of the same pump moved the worst offset from 12.4 ps nominal to 45.7 ps, and a spread like that would take `ss_rc_low` past 50 ps, so its offset stays open under `crossings` in the pending list, beside the code steps, which miss at every corner.
+The worst samples are worst at 0.4 and 0.85 V on `cp` (70.2 and 69.3 ps in sample 18, against 44.8 ps at 1.3 V), as the nominal run is. The nominal offset here is about three times ss_hot's (12.7 ps at code 74 in the CI run of commit 35d792c), and the mismatch spread about the same (ss_hot's 20 samples: 7.3 to 45.5 ps in that run), so the miss comes from the nominal offset at the crossing. Its fixed charge at zero lag at code 30 is -9.48 fC, against -6.05 fC at ss_hot (bench `detector` in the CI run of commit 70ec522), and the low resistors' larger pump LSB (4.44 against 3.34 µA) does not make up for it at code 67; we have not traced the fixed charge further. The offset at `ss_rc_low` stays open under `crossings` in the pending list with these figures, beside the code steps, which miss at every corner.
 
 ## Wall time
 
