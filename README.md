@@ -99,22 +99,22 @@ Figures printed beside the rows, gating nothing:
 | whole-loop settling run: first and last lag (ps), length (µs) | 13.0, -65.0, 1.06 | | | bench `loop` |
 | filter fit: R1, C1, C2, R3 (kΩ, pF), C3 with the varactor at the preset (fF) | 36.9, 54.6, 2.22, 25.9, 882 | 42.8, 61.2, 2.49, 30.0, 908 | 31.0, 48.3, 1.97, 21.7, 1075 | bench `loop` |
 
-Wall and CPU time of each bench in the CI run of commit 35d792c (a clean clone with an empty HOME, started 17:32:43 UTC, 8 cores), wall from its command file's time to its log's last write in `build/signoff/lisfrac/`, CPU from the bench's own `cpu_minutes` figure (the bench process and its finished children). The bench `startup` is a plain deck and `logic` runs outside `bench/measure`, so neither prints its CPU.
+Wall and CPU time of each bench in the CI run of commit 70ec522 (a clean clone with an empty HOME, started 21:27:06 UTC, 8 cores), wall from its command file's time to its log's last write in `build/signoff/lisfrac/`, CPU from the bench's own `cpu_minutes` figure (the bench process and its finished children). The bench `startup` is a plain deck and `logic` runs outside `bench/measure`, so neither prints its CPU. That run printed the same figures as the run of commit 35d792c behind the tables above, to the last digit of signoff's values.
 
 | bench | minutes | wall tt | wall ss_hot | wall ff_cold | CPU tt | CPU ss_hot | CPU ff_cold |
 |---|---|---|---|---|---|---|---|
-| `vco` | 15 | 10.9 | 11.7 | 10.3 | 6.7 | 6.6 | 9.0 |
-| `detector`, nominal runs | 30 a run | 9.9 | 13.9 | 17.6 | 10.4 | 10.4 | 9.3 |
-| `detector`, 20 mismatch samples a corner (each a run) | 30 a run | 2.8 to 9.9 | 2.3 to 3.1 | 2.8 to 5.6 | 54.3 in all | 53.6 in all | 63.1 in all |
-| `model` | 90 | 16.6 | 16.0 | 21.5 | 33.3 | 32.8 | 33.3 |
-| `logic` (once) | 10 | 1.6 | | | | | |
-| `startup` | 15 | 7.0 | 6.1 | 8.8 | | | |
-| `loop` | 90 | 29.8 | 30.4 | 33.5 | 67.3 | 41.4 | 66.4 |
-| faults: `vco` under `vco_bank_weight` | 15 | 3.8 | 5.6 | 4.8 | 6.1 | 5.9 | 7.9 |
-| faults: `model` under `prescaler_slow` | 90 | 12.2 | 10.3 | 9.2 | 29.9 | 29.4 | 31.4 |
-| faults: `logic` under `gain_sign` | 10 | 0.5 | | | | | |
+| `vco` | 25 | 14.4 | 14.1 | 9.2 | 6.9 | 6.3 | 8.8 |
+| `detector`, nominal runs | 35 a run | 12.1 | 10.4 | 18.2 | 11.7 | 10.9 | 10.7 |
+| `detector`, 20 mismatch samples a corner (each a run) | 35 a run | 2.7 to 5.6 | 2.3 to 2.8 | 2.4 to 4.5 | 55.9 in all | 52.0 in all | 57.9 in all |
+| `model` | 90 | 18.1 | 21.8 | 18.5 | 33.0 | 33.5 | 32.5 |
+| `logic` (once) | 10 | 1.7 | | | | | |
+| `startup` | 20 | 7.1 | 6.2 | 8.7 | | | |
+| `loop` | 90 | 38.3 | 33.3 | 39.9 | 75.9 | 46.9 | 79.8 |
+| faults: `vco` under `vco_bank_weight` | 25 | 5.3 | 6.5 | 4.4 | 7.1 | 6.8 | 8.4 |
+| faults: `model` under `prescaler_slow` | 90 | 12.6 | 13.2 | 9.5 | 34.9 | 33.2 | 31.9 |
+| faults: `logic` under `gain_sign` | 10 | 0.6 | | | | | |
 
-The whole `.ci/run` took 5401 s (90.0 minutes): the spec stage 4147 s (69.1 minutes) and the faults stage 1172 s (19.5 minutes). The benches that print their CPU took about 609 CPU minutes (498 in the spec stage and 111 in the faults stage), over the 400 aimed for. Every ngspice run of the benches holds one of as many core slots as the machine has cores (`core_slot` in `bench/common.py`, lock files in the temporary folder), so the benches side by side never run more simulators than cores; before, signoff's eight benches ran three or four ngspice each. In the CI run of commit 38b4131 the bench `loop` at ss_hot took 46.6 minutes and 74.8 CPU minutes; here it took 30.4 and 41.4, with 60 mismatch samples of the detector in the run instead of 20. The loop benches start 35 minutes in, behind the detector's 60 samples in signoff's run order, and end the spec stage; the faults stage runs the bench `model` again at every corner.
+The whole `.ci/run` took 5938 s (99.0 minutes): the spec stage 4528 s (75.5 minutes) and the faults stage 1326 s (22.1 minutes). The benches that print their CPU took about 645 CPU minutes (523 in the spec stage and 122 in the faults stage), over the 400 aimed for; the same benches had taken 609 in the run of commit 35d792c (90.0 minutes), most of the difference in the bench `loop`. Every ngspice run of the benches holds one of as many core slots as the machine has cores (`core_slot` in `bench/common.py`, lock files in the temporary folder), so the benches side by side never run more simulators than cores. signoff queues the runs in the order of the rows that first need them: `vco` and `model` start at once beside the first detector samples, the loop benches start 35 minutes in, behind the detector's 60 samples, and end the spec stage. A bench's wall time holds its waits for core slots: the bench `vco` took 14.4 minutes for 6.9 CPU minutes beside the pools of bench `model`, so each bench's `minutes` is about twice the most it took. In the faults stage signoff ran two corners of each fault at a time, so bench `model` ran there in two rounds of about 13 and 10 minutes.
 
 ## Loop runs
 
@@ -324,4 +324,4 @@ On a machine with fewer cores, `LISFRAC_LOOP_POOL` (1 to 4) sets how many ngspic
 
 ## Open
 
-The pump's charge bends at zero lag: near the static lag, where the settled loop works, its slope is 1.10 to 1.36 of code × iref/5 over the corners (bench `model`), where the plan's bandwidth budget allows 0.95 to 1.05. The loop model and the bandwidth rows take the measured gain, and the trim constant holds the bandwidth, so the loop's gain is controlled, but the pump row stays open. A code step at the gated switch still moves `vcn` by 22 to 33 mV, because `vcn` is both the output switches' rail and the dummy path's gate bias. Five attempts at the pump are recorded in the design failures. `lock` can't be sound within the 1.2 µs planned for the start-up run on transistors, because it needs 800 quiet cycles. The lowest varactor segment's wells swing to about -0.4 V, past the 0.3 V margin we keep from the n-well diode, and the tap that cures it costs the gain's flatness (the notes headed VCO). The crossing runs have not been repeated on the segmented varactor and the steered pump, except the bench `detector` at `ss_rc_low`, which gave 38.3 ps of static offset nominal at its estimated lowest q = 20 code of 68, so over mismatch it is expected past the 50 ps limit. Each of these stands in `signoff/pending` with its figures, beside the parts not built yet: the logic's own start-up sequence in the whole transistor run and its lock flag, the flow, the bring-up code and the layout.
+The pump's charge bends at zero lag: near the static lag, where the settled loop works, its slope is 1.10 to 1.36 of code × iref/5 over the corners (bench `model`), where the plan's bandwidth budget allows 0.95 to 1.05. The loop model and the bandwidth rows take the measured gain, and the trim constant holds the bandwidth, so the loop's gain is controlled, but the pump row stays open. A code step at the gated switch still moves `vcn` by 22 to 33 mV, because `vcn` is both the output switches' rail and the dummy path's gate bias. Five attempts at the pump are recorded in the design failures. `lock` can't be sound within the 1.2 µs planned for the start-up run on transistors, because it needs 800 quiet cycles. The lowest varactor segment's wells swing to about -0.4 V, past the 0.3 V margin we keep from the n-well diode, and the tap that cures it costs the gain's flatness (the notes headed VCO). The crossing runs have not been repeated on the segmented varactor and the steered pump, except the bench `detector` at `ss_rc_low`, which gave 38.8 ps of static offset nominal and up to 70.2 ps over 20 mismatch samples at its estimated lowest q = 20 code of 67, past the 50 ps limit (Corner crossings). Each of these stands in `signoff/pending` with its figures, beside the parts not built yet: the logic's own start-up sequence in the whole transistor run and its lock flag, the flow, the bring-up code and the layout.

@@ -156,4 +156,4 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 - **Landing CI past its hard limit.** The whole `.ci/run` of commit 1fbdb62 ran past CI's 120 minutes in its landing run, where that of commit e780189, with the same benches, had taken 113.4. signoff runs one bench a core, and most benches ran three or four ngspice each, so through most of the run about three simulators shared each of the 8 cores. The bench `loop` at ss_hot took 14.4 minutes of wall time and 35.4 CPU minutes in a design run with four other cores busy (commit 1fbdb62, schematic), against 46.6 and 74.8 in the CI run of commit 38b4131; twelve copies of one ss_hot offset run of the detector deck beside the loop bench took 38 to 42 s of CPU each, where four took 32 to 36 s (design runs of commit 1fbdb62, schematic). Every ngspice run of the benches now holds one of as many core slots as the machine has cores, the pools of the benches `loop` and `model` went from three to four runs, and the detector deck takes KLU, which gave the same offsets to four digits for 2.35 rather than 2.96 CPU minutes a mismatch sample at ss_hot (two samples, design runs of `signoff sim` at commit 1fbdb62, schematic). The CI run of commit 35d792c took 90.0 minutes and about 609 CPU minutes of the benches; KLU in the VCO deck gave the same figures for the same CPU (7.22 against 7.27 minutes at tt, design runs of bench `vco` at commit 1fbdb62, schematic), so it was not taken.
 
-- **A bench's time-out behind the core slots.** The landing run of commit db10931 failed after 94.5 minutes (5671 s): `band_overlap` failed in the spec stage, so the fault `vco_bank_weight` could catch nothing. The part of that run's output on record names no cause. The row's figures were 94.5 to 126.6 % against 20 % in the CI run of commit 35d792c, so we read it as the bench `vco` stopped at its 15 minutes: in that run it took 10.3 to 11.7 minutes of wall time for 6.6 to 9.0 CPU minutes, about 4 minutes a corner waiting for core slots behind the three pools of four of bench `model`, which start beside it, and the slots are taken by whoever looks first, not in turn. Each bench's `minutes` is now about twice the most it took in that run (`vco` 25, `detector` 35, `startup` 20).
+- **A bench's time-out behind the core slots.** The landing run of commit db10931 failed after 94.5 minutes (5671 s): `band_overlap` failed in the spec stage, so the fault `vco_bank_weight` could catch nothing. The part of that run's output on record names no cause. The row's figures were 94.5 to 126.6 % against 20 % in the CI run of commit 35d792c, so we read it as the bench `vco` stopped at its 15 minutes: in that run it took 10.3 to 11.7 minutes of wall time for 6.6 to 9.0 CPU minutes, about 4 minutes a corner waiting for core slots behind the three pools of four of bench `model`, which start beside it, and the slots are taken by whoever looks first, not in turn. Each bench's `minutes` is now about twice the most it took in that run (`vco` 25, `detector` 35, `startup` 20). The CI run of commit 70ec522, with those minutes, passed; there the bench `vco` took 14.4 and 14.1 minutes at tt and ss_hot for 6.9 and 6.3 CPU minutes, within a minute of the old 15.
