@@ -71,7 +71,7 @@ def header_text(name, corner, seed=None):
     if missing:
         raise BenchError(f"{name}: no {missing[0]} under {KIT}")
 
-    if seed is not None and (not isinstance(seed, int) or seed < 1):
+    if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 1):
         raise BenchError(f"{name}: seed {seed!r} is not a count of one or more")
     lines = [f"* {name}" if seed is None else f"* {name} sample {seed}"]
     lines += [f".param MC_MM_SWITCH={0 if seed is None else 1}", ".param MC_PR_SWITCH=0"]
@@ -103,6 +103,7 @@ def write_cells(path):
 
 
 def run_name(name, seed=None):
+    """A crossing's or a bench's name, or that of its mismatch sample."""
     return name if seed is None else f"{name}_sample_{seed}"
 
 
@@ -163,7 +164,7 @@ def run_one(bench):
 # ALL CROSSINGS
 
 def job(name, bench, seed=None):
-    folder = FOLDER / name / (bench if seed is None else f"{bench}_sample_{seed}")
+    folder = FOLDER / name / run_name(bench, seed)
     folder.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, **environment(name, folder, seed))
     start = time.monotonic()
@@ -174,16 +175,20 @@ def job(name, bench, seed=None):
     return name, bench, result.returncode, seconds
 
 
-def run_samples(names, count):
-    """The detector's mismatch samples 1 to count at each crossing, seeded as signoff seeds its own."""
-    FOLDER.mkdir(parents=True, exist_ok=True)
-    jobs = []
+def prepare(names, seeds=(None,)):
+    """Each crossing's headers (nominal, or one a seed) and its cells, before any job starts."""
     for name in names:
+        for seed in seeds:
+            write_header(FOLDER / "header", name, CROSSINGS[name], seed)
         (FOLDER / name).mkdir(parents=True, exist_ok=True)
         write_cells(FOLDER / name / "cells.spice")
-        for seed in range(1, count + 1):
-            write_header(FOLDER / "header", name, CROSSINGS[name], seed)
-            jobs.append((name, "detector", seed))
+
+
+def run_samples(names, count):
+    """The detector's mismatch samples 1 to count at each crossing, seeded as signoff seeds its own."""
+    seeds = range(1, count + 1)
+    prepare(names, seeds)
+    jobs = [(name, "detector", seed) for name in names for seed in seeds]
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         results = list(pool.map(lambda triple: job(*triple), jobs))
     failed = sum(code != 0 for *_, code, _ in results)
@@ -198,7 +203,7 @@ def judge_samples(name, count, figure_name="offset_ps"):
     row, low, high = limits()[("detector", figure_name)]
     values = {}
     for seed in range(1, count + 1):
-        log = FOLDER / name / f"detector_sample_{seed}" / "bench.log"
+        log = FOLDER / name / run_name("detector", seed) / "bench.log"
         values[seed] = parse_figures(log.read_text()).get(figure_name) if log.exists() else None
     lines = ["crossing,sample,figure,value"]
     lines += [f"{name},{seed},detector.{figure_name},{'' if value is None else f'{value:.6g}'}"
@@ -245,11 +250,7 @@ def divider_margin(figures):
 
 
 def run_all(names, benches):
-    FOLDER.mkdir(parents=True, exist_ok=True)
-    for name in names:
-        write_header(FOLDER / "header", name, CROSSINGS[name])
-        (FOLDER / name).mkdir(parents=True, exist_ok=True)
-        write_cells(FOLDER / name / "cells.spice")
+    prepare(names)
 
     jobs = [(name, bench) for name in names for bench in benches]
     with concurrent.futures.ThreadPoolExecutor(max_workers=LANES) as pool:

@@ -145,7 +145,7 @@ def test_sample_header_switches_mismatch_on_with_its_seed(tmp_path):
     assert path.name == "ss_rc_low_sample_7.spice"
 
 
-@pytest.mark.parametrize("seed", [0, -1, 2.0, "3"])
+@pytest.mark.parametrize("seed", [0, -1, 2.0, "3", True])
 def test_sample_header_refuses_a_bad_seed(seed):
     with pytest.raises(BenchError):
         crossings.header_text("ss_rc_low", crossings.CROSSINGS["ss_rc_low"], seed=seed)
