@@ -24,7 +24,7 @@ run covers it and whether that run exists yet.
      - critical
      - 15 steps of about 1.3 to 1.7 % and a varactor swing of at least 1.4 steps at cap-high.
      - Bench ``vco`` rows ``lo_low_edge``, ``lo_high_edge`` and ``band_overlap`` at every corner
-       (exists). The crossing runs are recorded in ``doc/crossings.md``.
+       (exists). The crossing runs are recorded in the Corner crossings notes.
    * - R2
      - A binary band search that keeps the lower band can leave the target a whole step above the
        band's mid-tap frequency, which needs ``vctrl`` of about 1.53 V.
@@ -399,10 +399,10 @@ run covers it and whether that run exists yet.
        ``model`` (exist). The bring-up code's cases (not built).
    * - R42
      - The committed tt parameter file was older than the README's tt figures, and the pump
-       sweep fitted its slope against the lead asked for.
+       sweep fitted its slope against the lead set at its sources.
      - minor
      - The sweep fits the static lag, the slope and the fixed charge against the lead measured
-       from ``div_g`` to ``ref_g`` at every comparison, which differs from the asked lead by
+       from ``div_g`` to ``ref_g`` at every comparison, which differs from the lead set at the sources by
        -0.57 to +0.87 ps. ``TRIM_A`` went from 522 to 516, centred on the refitted files, and
        the detector's offset codes to 79, 75 and 82 (78, 74 and 81 at today's 509). Each
        committed parameter file names the run that wrote it in its first line.
@@ -412,7 +412,9 @@ run covers it and whether that run exists yet.
      - Offset samples drawn at tt alone, with ``div`` through 300 Ω unloaded, hid a miss at ss_hot.
      - major
      - ``div`` driven and loaded as in lisfrac, offset read at the ports, half a q = 20 period apart.
-     - Bench ``detector``, ``static_phase_offset_corners`` (exists).
+     - Bench ``detector``, ``static_phase_offset_corners`` (exists). At the crossing ss_rc_low,
+       20 samples of ``bench/crossings.py --samples 20``, run by hand outside CI, which miss
+       (70.2 ps; pending ``crossings``).
    * - R45
      - The pump's slope was swept at three codes with ``div`` through 300 Ω,
        interpolated across q, and taken as the line over 25 ps.

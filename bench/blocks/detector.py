@@ -307,8 +307,9 @@ wrdata {data} i(vsense) i(vdd) v(wide) v(change){''.join(' ' + probe for probe i
 
 
 # DIVIDER STAGE DELAY
-# Every deck places the divider's source edges early by the stage's delay, so that the lead asked
-# is the lead at the block's ports. The offset itself is read against the lead measured there.
+# Every deck places the divider's source edges early by the stage's delay, so that the lead set at
+# the sources is the divider's lead at the block's ports. The offset itself is read against the
+# lead measured there.
 
 DELAY_EDGE = 1e-9
 _delays = {}

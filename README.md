@@ -99,22 +99,22 @@ Figures printed beside the rows, gating nothing:
 | whole-loop settling run: first and last lag (ps), length (µs) | 13.0, -65.0, 1.06 | | | bench `loop` |
 | filter fit: R1, C1, C2, R3 (kΩ, pF), C3 with the varactor at the preset (fF) | 36.9, 54.6, 2.22, 25.9, 882 | 42.8, 61.2, 2.49, 30.0, 908 | 31.0, 48.3, 1.97, 21.7, 1075 | bench `loop` |
 
-Wall and CPU time of each bench in the CI run of commit 70ec522 (a clean clone with an empty HOME, started 21:27:06 UTC, 8 cores), wall from its command file's time to its log's last write in `build/signoff/lisfrac/`, CPU from the bench's own `cpu_minutes` figure (the bench process and its finished children). The bench `startup` is a plain deck and `logic` runs outside `bench/measure`, so neither prints its CPU. That run printed the same figures as the run of commit 35d792c behind the tables above, to the last digit of signoff's values.
+Wall and CPU time of each bench in the CI run of commit 7df3feb (a clean clone with an empty HOME, started 23:45:06 UTC, 8 cores), wall from its command file's time to its log's last write in `build/signoff/lisfrac/`, CPU from the bench's own `cpu_minutes` figure (the bench process and its finished children). The bench `startup` is a plain deck and `logic` runs outside `bench/measure`, so neither prints its CPU. That run printed the same figures as the run of commit 35d792c behind the tables above, to the last digit of signoff's values.
 
 | bench | minutes | wall tt | wall ss_hot | wall ff_cold | CPU tt | CPU ss_hot | CPU ff_cold |
 |---|---|---|---|---|---|---|---|
-| `vco` | 25 | 14.4 | 14.1 | 9.2 | 6.9 | 6.3 | 8.8 |
-| `detector`, nominal runs | 35 a run | 12.1 | 10.4 | 18.2 | 11.7 | 10.9 | 10.7 |
-| `detector`, 20 mismatch samples a corner (each a run) | 35 a run | 2.7 to 5.6 | 2.3 to 2.8 | 2.4 to 4.5 | 55.9 in all | 52.0 in all | 57.9 in all |
-| `model` | 90 | 18.1 | 21.8 | 18.5 | 33.0 | 33.5 | 32.5 |
-| `logic` (once) | 10 | 1.7 | | | | | |
-| `startup` | 20 | 7.1 | 6.2 | 8.7 | | | |
-| `loop` | 90 | 38.3 | 33.3 | 39.9 | 75.9 | 46.9 | 79.8 |
-| faults: `vco` under `vco_bank_weight` | 25 | 5.3 | 6.5 | 4.4 | 7.1 | 6.8 | 8.4 |
-| faults: `model` under `prescaler_slow` | 90 | 12.6 | 13.2 | 9.5 | 34.9 | 33.2 | 31.9 |
-| faults: `logic` under `gain_sign` | 10 | 0.6 | | | | | |
+| `vco` | 25 | 8.4 | 8.2 | 9.6 | 6.9 | 6.7 | 9.2 |
+| `detector`, nominal runs | 35 a run | 11.8 | 12.5 | 16.4 | 12.0 | 10.1 | 10.2 |
+| `detector`, 20 mismatch samples a corner (each a run) | 35 a run | 2.7 to 8.8 | 2.6 to 4.6 | 2.7 to 4.8 | 56.0 in all | 58.4 in all | 61.4 in all |
+| `model` | 90 | 26.1 | 16.5 | 18.5 | 35.2 | 31.9 | 34.5 |
+| `logic` (once) | 10 | 1.6 | | | | | |
+| `startup` | 20 | 7.3 | 6.1 | 8.4 | | | |
+| `loop` | 90 | 35.3 | 30.8 | 37.9 | 72.6 | 45.7 | 71.8 |
+| faults: `vco` under `vco_bank_weight` | 25 | 6.2 | 3.8 | 5.3 | 6.9 | 6.3 | 8.8 |
+| faults: `model` under `prescaler_slow` | 90 | 13.1 | 11.7 | 9.2 | 31.8 | 31.5 | 31.0 |
+| faults: `logic` under `gain_sign` | 10 | 0.5 | | | | | |
 
-The whole `.ci/run` took 5938 s (99.0 minutes): the spec stage 4528 s (75.5 minutes) and the faults stage 1326 s (22.1 minutes). The benches that print their CPU took about 645 CPU minutes (523 in the spec stage and 122 in the faults stage), over the 400 aimed for; the same benches had taken 609 in the run of commit 35d792c (90.0 minutes), most of the difference in the bench `loop`. Every ngspice run of the benches holds one of as many core slots as the machine has cores (`core_slot` in `bench/common.py`, lock files in the temporary folder), so the benches side by side never run more simulators than cores. signoff queues the runs in the order of the rows that first need them: `vco` and `model` start at once beside the first detector samples, the loop benches start 35 minutes in, behind the detector's 60 samples, and end the spec stage. A bench's wall time holds its waits for core slots: the bench `vco` took 14.4 minutes for 6.9 CPU minutes beside the pools of bench `model`, so each bench's `minutes` is about twice the most it took. In the faults stage signoff ran two corners of each fault at a time, so bench `model` ran there in two rounds of about 13 and 10 minutes.
+The whole `.ci/run` took 5812 s (96.9 minutes): the spec stage 4482 s (74.7 minutes) and the faults stage 1257 s (21.0 minutes). The benches that print their CPU took about 639 CPU minutes (523 in the spec stage and 116 in the faults stage), over the 400 aimed for; the same benches took 609 in the run of commit 35d792c (90.0 minutes) and 645 in that of commit 70ec522 (99.0 minutes), so the machine's own pace moves them by about a tenth. Every ngspice run of the benches holds one of as many core slots as the machine has cores (`core_slot` in `bench/common.py`, lock files in the temporary folder), so the benches side by side never run more simulators than cores. signoff queues the runs in the order of the rows that first need them: `vco` and `model` start at once beside the first detector samples, the loop benches start 36 minutes in, behind the detector's 60 samples, and end the spec stage. A bench's wall time holds its waits for core slots: in the run of commit 70ec522 the bench `vco` took 14.4 minutes for 6.9 CPU minutes beside the pools of bench `model`, against 8.4 here, so each bench's `minutes` is about twice the most it took. In the faults stage signoff ran two corners of each fault at a time, so bench `model` ran there in two rounds of about 12 and 9 minutes. The bench `loop`'s whole-loop settling run at tt is one ngspice of 27 minutes here (29 in the run of commit 70ec522), from 8 minutes into the bench. Since the run of commit db10931 only the bench minutes changed in CI; the sample runs of `bench/crossings.py` run by hand, outside CI, and its unit tests take under a second.
 
 ## Loop runs
 

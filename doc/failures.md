@@ -139,7 +139,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Stale-wide cases read a parameter the pump model no longer had.** After the pump model took its gain at lock, the stale-wide cases still scaled their extra charge by the old LSB parameter, and the logic bench stopped at compilation in the CI run of commit 968e675. They now scale by the pump's unit current, as the ungated pump model does.
 - **Patched gain-sign bench still past its minutes.** With the stored-relock wait bounded, the cases added for stale `wide`, the start tap and stored calibration still waited out their time-outs one after another under the slipped sign, and the patched bench ran past 15.7 minutes. Every wait of `tb_logic` now ends at a `cal_error` or the FAIL state, and the stored-calibration cases stop when the first calibration never locks. The patched bench now takes 55 s with 29 failures besides the two listed misses.
 - **Lock at the transistor run's short counts before the loop settles.** With `SETTLE` 0x0442 and `QUIET` 2 (50 cycles), a relock from stored calibration at 1/4 locked 142.8 ppm off, 3.05 µs after the write, from a filter preset at the 0.638 V lock voltage with a 300 ps lag (logic bench at tt, real-number models). The start wait forces the filter toward the mid tap whatever it held, so `vctrl` reaches about 0.705 V, ungated acquisition at code 4 sees `wide` for about 2.6 µs, and the gated switch comes about 460 ppm off. A preset held through to acquisition still locked 223 to 549 ppm off for lags of -500 to +500 ps, and `QUIET` 4 to 16 locked 34 to 122 ppm off; 20 (500 cycles) was the shortest within 20 ppm, at 7.4 µs (design runs of the same case). No change of the logic makes a short `QUIET` sound from this start, so the two short cases stay as listed misses.
-- **Pump sweep fitted against the asked lead.** The sweep fitted each comparison's charge against the lead its sources were given, while the lead at the PFD's inputs (`div_g` to `ref_g` at vdd/2) differs from it by -0.57 to +0.80 ps over the swept codes at the three corners (design runs of bench `model` at commits 0b6a09b and 0555661, schematic). The difference grows by about 1.3 ps over the fine leads at ff_cold's lowest code (17), so the slope within 25 ps of the static lag fell from 5.63 µA a code (CI run of commit 38b4131) to 5.43 once fitted against the measured lead, and the model's bandwidth at 0/4 with it. We have not traced whether the difference comes from the circuit or from the simulator's time points. The sweep now measures every comparison's lead at the multiplexers' outputs and fits the static lag, the slope and the fixed charge against it, and `TRIM_A` was centred again (522 to 516).
+- **Pump sweep fitted against the lead set at its sources.** The sweep fitted each comparison's charge against the lead its sources were given, while the lead at the PFD's inputs (`div_g` to `ref_g` at vdd/2) differs from it by -0.57 to +0.80 ps over the swept codes at the three corners (design runs of bench `model` at commits 0b6a09b and 0555661, schematic). The difference grows by about 1.3 ps over the fine leads at ff_cold's lowest code (17), so the slope within 25 ps of the static lag fell from 5.63 µA a code (CI run of commit 38b4131) to 5.43 once fitted against the measured lead, and the model's bandwidth at 0/4 with it. We have not traced whether the difference comes from the circuit or from the simulator's time points. The sweep now measures every comparison's lead at the multiplexers' outputs and fits the static lag, the slope and the fixed charge against it, and `TRIM_A` was centred again (522 to 516).
 - **Bench `model` over its CPU in loaded design runs.** With the sweep fitted against the measured lead and `TRIM_A` at 522 the bench took 31.5, 31.1 and 33.4 CPU minutes at tt, ss_hot and ff_cold, against 30.6, 28.7 and 30.5 in the CI run of commit 38b4131, while other runs kept five to seven cores of the machine busy (design runs of commits 0b6a09b and 0555661, schematic). The ngspice runs are the same in number and length, and the next runs at tt and ss_hot took 26.5 and 22.9 CPU minutes for the same work, so the excess came from the load and not from the two probes added to the product deck. No run was shortened.
 - **Lock counted from acquisition.** `QUIET` counted from the start of acquisition or the last wide comparison, so with a long acquisition (`SETTLE` 0x07F9, 620 cycles) it was long done at the gated switch and `lock` came 25 to 180 cycles after it, while the code step at the switch swings the LO by +350 and -215 ppm (design review, R36). `QUIET` now counts reference cycles from the switch, `lock` waits for it and for the gated settle count, and under `force_ungated` the loop settles ungated for the same wait after its acquisition. `SETTLE` and `QUIET` writes below the least values are refused with `cal_error` 6.
 - **Locks off at counts one unit below the least values.** In the sweep of `make lock-minima` (channel set of the bench `model` at the three committed parameter files, 108 runs a setting, real-number models, design runs on the tree committed as 27c4e27) a start wait of 44 cycles left 13/20 at ff_cold in a wrong band 17 500 ppm off at every phase, and 40 cycles left 1/4 at ff_cold 41 100 ppm off, because the first band count began before the bias block was ready. An acquisition of 460 cycles locked 1/4 at ss_hot 20.7 to 20.9 ppm off, 420 cycles 23.5, 360 cycles 28.6 and 240 cycles 44.3 ppm off. A gated settle or `QUIET` of 275 cycles (the other at 25) locked 1/4 at ss_hot 22.3 to 22.5 ppm off, and with the reset start wait and acquisition 275 cycles gave 21.3, 250 cycles 24.5 (1/4 at ss_hot) and 175 cycles 22.1 ppm off (the hop to 13/20 at tt). The least values are the next unit up (48, 480, 300 and 300 cycles), with no margin.
@@ -156,4 +156,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 - **Landing CI past its hard limit.** The whole `.ci/run` of commit 1fbdb62 ran past CI's 120 minutes in its landing run, where that of commit e780189, with the same benches, had taken 113.4. signoff runs one bench a core, and most benches ran three or four ngspice each, so through most of the run about three simulators shared each of the 8 cores. The bench `loop` at ss_hot took 14.4 minutes of wall time and 35.4 CPU minutes in a design run with four other cores busy (commit 1fbdb62, schematic), against 46.6 and 74.8 in the CI run of commit 38b4131; twelve copies of one ss_hot offset run of the detector deck beside the loop bench took 38 to 42 s of CPU each, where four took 32 to 36 s (design runs of commit 1fbdb62, schematic). Every ngspice run of the benches now holds one of as many core slots as the machine has cores, the pools of the benches `loop` and `model` went from three to four runs, and the detector deck takes KLU, which gave the same offsets to four digits for 2.35 rather than 2.96 CPU minutes a mismatch sample at ss_hot (two samples, design runs of `signoff sim` at commit 1fbdb62, schematic). The CI run of commit 35d792c took 90.0 minutes and about 609 CPU minutes of the benches; KLU in the VCO deck gave the same figures for the same CPU (7.22 against 7.27 minutes at tt, design runs of bench `vco` at commit 1fbdb62, schematic), so it was not taken.
 
-- **A bench's time-out behind the core slots.** The landing run of commit db10931 failed after 94.5 minutes (5671 s): `band_overlap` failed in the spec stage, so the fault `vco_bank_weight` could catch nothing. The part of that run's output on record names no cause. The row's figures were 94.5 to 126.6 % against 20 % in the CI run of commit 35d792c, so we read it as the bench `vco` stopped at its 15 minutes: in that run it took 10.3 to 11.7 minutes of wall time for 6.6 to 9.0 CPU minutes, about 4 minutes a corner waiting for core slots behind the three pools of four of bench `model`, which start beside it, and the slots are taken by whoever looks first, not in turn. Each bench's `minutes` is now about twice the most it took in that run (`vco` 25, `detector` 35, `startup` 20). The CI run of commit 70ec522, with those minutes, passed; there the bench `vco` took 14.4 and 14.1 minutes at tt and ss_hot for 6.9 and 6.3 CPU minutes, within a minute of the old 15.
+- **A bench's time-out behind the core slots.** The landing run of commit db10931 failed after 94.5 minutes (5671 s): `band_overlap` failed in the spec stage, so the fault `vco_bank_weight` could catch nothing. The part of that run's output on record names no cause. The row's figures were 94.5 to 126.6 % against 20 % in the CI run of commit 35d792c, so we read it as the bench `vco` stopped at its 15 minutes: in that run it took 10.3 to 11.7 minutes of wall time for 6.6 to 9.0 CPU minutes, about 4 minutes a corner waiting for core slots behind the three pools of four of bench `model`, which start beside it, and the slots are taken by whoever looks first, not in turn. Each bench's `minutes` is now about twice the most it took in that run (`vco` 25, `detector` 35, `startup` 20). The CI run of commit 70ec522, with those minutes, passed; there the bench `vco` took 14.4 and 14.1 minutes at tt and ss_hot for 6.9 and 6.3 CPU minutes, within a minute of the old 15; in that of commit 7df3feb it took 8.2 to 9.6 minutes.
+
+## Static offset at the crossing ss_rc_low
+
+- **Offset over mismatch past the limit at ss_rc_low.** At the crossing ss_rc_low (ss, 1.71 V, 85 °C, passives low), at code 67, the bench `detector` gave 38.8 ps of static offset nominal and 18.8 to 70.2 ps over 20 mismatch samples, 8 of them over 50 ps (design runs of `bench/crossings.py` at commit 70ec522, schematic); ss_hot gave 12.7 ps nominal and 7.3 to 45.5 ps (CI run of commit 35d792c). Cause, as far as traced: the nominal offset, not the spread; its fixed charge at zero lag at code 30 is -9.48 fC against -6.05 fC at ss_hot, and the crossing's larger pump LSB (4.44 against 3.34 µA) does not make up for it. Fix: none yet; the row stays under `crossings` in the pending list with these figures.
